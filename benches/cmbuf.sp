@@ -1,0 +1,67 @@
+Buffer as a follower over the control window
+
+* Supply, bias and input
+vsup vdd 0 {vdd}
+ibias vdd ibias 20u
+ven en 0 {vdd}
+vin inp 0 dc 0.9 ac 1
+
+xdut inp bo en ibias vdd 0 cmbuf
+
+* RY at code 7 back to a node held at the input, both Cp segments on the output
+vhigh high 0 {vdd}
+vlow low 0 0
+xlf inp inp bo high high high high low low high low vdd 0 lf
+
+* Disabled copy with its output forced to mid supply, fed by a kit mirror so the bias pin can rise
+vsup_off vdd_off 0 {vdd}
+iref_off ref_off 0 20u
+xmref_off ref_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmout_off ibias_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vforce out_off 0 0.9
+xoff out_off out_off low ibias_off vdd_off 0 cmbuf
+
+.control
+set num_threads=1
+
+* Sweep the input over the control window
+dc vin 0.4 1.4 0.005
+let follow_err_mv = 1000 * vecmax(abs(v(bo) - v(inp)))
+print follow_err_mv
+
+* Take supply current and leakage at mid window
+op
+let idd_ua = -1e6 * i(vsup)
+let off_leak_na = 1e9 * abs(i(vforce))
+print idd_ua off_leak_na
+
+* Recover the loop gain from the follower response, A = H / (1 - H)
+set gbw_min = 1e12
+set pm_min = 1e3
+foreach vcm 0.4 0.6 0.8 1.0 1.2 1.4
+  alter vin dc = $vcm
+  ac dec 40 1e4 1e10
+  let gain = v(bo) / (v(inp) - v(bo))
+  let gain_mag = abs(gain)
+  let gain_ph = 180 / pi * cph(gain)
+
+  * Zero both results first, so a crossing that is not found reads as a failure
+  let ugf = 0
+  let ph_ugf = -180
+  meas ac ugf when gain_mag=1 fall=1
+  meas ac ph_ugf find gain_ph at=ugf
+  let gbw = ugf / 1e6
+  let pm = 180 + ph_ugf
+  echo "at $vcm V: crossover $&gbw MHz, margin $&pm deg"
+  if gbw < $gbw_min
+    set gbw_min = "$&gbw"
+  end
+  if pm < $pm_min
+    set pm_min = "$&pm"
+  end
+end
+echo "gbw_mhz = $gbw_min"
+echo "pm_deg = $pm_min"
+.endc
+
+.end

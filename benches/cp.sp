@@ -1,0 +1,181 @@
+* lakcap charge pump testbench
+
+.param upon=1 dnon=0 c2=0 c1=1 c0=0 enon=1 probeup=0
+
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctrl 0 0.9
+
+* drive up, upb, dn, dnb through kit inverters
+vua ua 0 dc {vdd*(1-upon)} pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
+vub ub 0 dc {vdd*upon} pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
+vda da 0 dc {vdd*(1-dnon)} pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
+vdb db 0 dc {vdd*dnon} pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
+xiu ua 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
+xiub ub 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xid da 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
+xidb db 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+
+* code and enable
+ven en 0 {vdd*enon}
+vi2 i2 0 {vdd*c2}
+vi1 i1 0 {vdd*c1}
+vi0 i0 0 {vdd*c0}
+
+xdut up upb dn dnb vctrl en i2 i1 i0 iref vdd 0 cp
+
+* second copy for input capacitance, pins held by sources
+vsup2 vdd2 0 {vdd}
+iref2 vdd2 iref2 20u
+vpu pup 0 {vdd*probeup} ac 0
+vpub pupb 0 {vdd*(1-probeup)} ac 0
+ven2 en2 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
+vpd pdn 0 0 ac 0
+vpdb pdnb 0 {vdd} ac 0
+vpc vctrl2 0 0.9 ac 0
+xprobe pup pupb pdn pdnb vctrl2 en2 i2 i1 i0 iref2 vdd2 0 cp
+
+.control
+set num_threads=1
+
+* sweep the window with up on, then dn on, at code 2 and code 1
+alterparam c1=1
+alterparam c0=0
+alterparam upon=1
+alterparam dnon=0
+reset
+dc vctl 0.4 1.4 0.05
+alterparam upon=0
+alterparam dnon=1
+reset
+dc vctl 0.4 1.4 0.05
+alterparam c1=0
+alterparam c0=1
+alterparam upon=1
+alterparam dnon=0
+reset
+dc vctl 0.4 1.4 0.05
+alterparam upon=0
+alterparam dnon=1
+reset
+dc vctl 0.4 1.4 0.05
+
+* report currents at mid window and the worst mismatch
+setplot const
+let iup2 = dc1.i(vctl)
+let idn2 = -dc2.i(vctl)
+let iup1 = dc3.i(vctl)
+let idn1 = -dc4.i(vctl)
+let vmid = dc1.v(vctrl)[10]
+let iup_ua_c2 = iup2[10]*1e6
+let idn_ua_c2 = idn2[10]*1e6
+let iup_ua_c1 = iup1[10]*1e6
+let idn_ua_c1 = idn1[10]*1e6
+let mis2 = 200*abs(iup2 - idn2)/(iup2 + idn2)
+let mis1 = 200*abs(iup1 - idn1)/(iup1 + idn1)
+let mismatch_pct_c2 = vecmax(mis2)
+let mismatch_pct_c1 = vecmax(mis1)
+let mismatch_pct = mismatch_pct_c1
+if mismatch_pct_c2 > mismatch_pct_c1
+  let mismatch_pct = mismatch_pct_c2
+end
+echo "vctrl_mid = $&vmid"
+echo "iup_ua_c2 = $&iup_ua_c2"
+echo "idn_ua_c2 = $&idn_ua_c2"
+echo "iup_ua_c1 = $&iup_ua_c1"
+echo "idn_ua_c1 = $&idn_ua_c1"
+echo "mismatch_pct_c2 = $&mismatch_pct_c2"
+echo "mismatch_pct_c1 = $&mismatch_pct_c1"
+echo "mismatch_pct = $&mismatch_pct"
+let droop2 = 100*(vecmax(iup2) - vecmin(iup2))/iup2[10]
+let droop1 = 100*(vecmax(iup1) - vecmin(iup1))/iup1[10]
+let icp_spread_pct = droop1
+if droop2 > droop1
+  let icp_spread_pct = droop2
+end
+echo "icp_spread_pct = $&icp_spread_pct"
+
+* quiescent current and node capacitances at code 2, both off
+alterparam c1=1
+alterparam c0=0
+alterparam upon=0
+alterparam dnon=0
+reset
+op
+let idd_ua = -i(vsup)*1e6
+echo "idd_ua = $&idd_ua"
+
+* node capacitances, one pin at a time
+alter vpc acmag=1
+ac lin 1 100meg 100meg
+let cvctrl_ff = abs(imag(i(vpc)))/(2*pi*100e6)*1e15
+echo "cvctrl_ff = $&cvctrl_ff"
+alter vpc acmag=0
+alter vpu acmag=1
+ac lin 1 100meg 100meg
+let cin_up_ff = abs(imag(i(vpu)))/(2*pi*100e6)*1e15
+echo "cin_up_ff = $&cin_up_ff"
+alter vpu acmag=0
+alter vpub acmag=1
+ac lin 1 100meg 100meg
+let cin_upb_ff = abs(imag(i(vpub)))/(2*pi*100e6)*1e15
+echo "cin_upb_ff = $&cin_upb_ff"
+alter vpub acmag=0
+alter vpd acmag=1
+ac lin 1 100meg 100meg
+let cin_dn_ff = abs(imag(i(vpd)))/(2*pi*100e6)*1e15
+echo "cin_dn_ff = $&cin_dn_ff"
+alter vpd acmag=0
+alter vpdb acmag=1
+ac lin 1 100meg 100meg
+let cin_dnb_ff = abs(imag(i(vpdb)))/(2*pi*100e6)*1e15
+echo "cin_dnb_ff = $&cin_dnb_ff"
+
+* leakage into vctrl with the pump disabled and up then dn held on
+alterparam enon=0
+alterparam upon=1
+alterparam dnon=0
+reset
+op
+let ioff_up_na = i(vctl)*1e9
+echo "ioff_up_na = $&ioff_up_na"
+alterparam upon=0
+alterparam dnon=1
+reset
+op
+let ioff_dn_na = -i(vctl)*1e9
+echo "ioff_dn_na = $&ioff_dn_na"
+alterparam enon=1
+
+* up and dn pulse together as in lock, code 2 then code 1
+* The probe copy holds up on and has en low from 5 to 15 ns, for the recovery after enable.
+alterparam c1=1
+alterparam c0=0
+alterparam probeup=1
+reset
+tran 10p 66n 0 10p
+meas tran ion find i(vpc) at=65n
+meas tran ioff find i(vpc) at=14n
+let ienerr = abs(i(vpc) - ion)
+let threshold = 0.03*ion
+meas tran tsettle when ienerr=$&threshold fall=last
+let en_off_ua = ioff*1e6
+let en_settle_ns = tsettle*1e9 - 15.1
+echo "en_off_ua = $&en_off_ua"
+echo "en_settle_ns = $&en_settle_ns"
+meas tran inet2 avg i(vctl) from=21.2n to=66n
+meas tran vdump2 avg v(xdut.dump) from=21.2n to=66n
+let net_ua_lock = inet2*1e6
+let dump_mv_lock = (vdump2 - 0.9)*1e3
+echo "net_ua_lock = $&net_ua_lock"
+echo "dump_mv_lock = $&dump_mv_lock"
+alterparam c1=0
+alterparam c0=1
+reset
+tran 10p 66n 0 10p
+meas tran inet1 avg i(vctl) from=21.2n to=66n
+let net_ua_lock_c1 = inet1*1e6
+echo "net_ua_lock_c1 = $&net_ua_lock_c1"
+.endc
+
+.end

@@ -1,0 +1,185 @@
+PFD and lock detector bench
+
+.param offset=0 fbper=6.4e-9
+.param tref=6.4e-9 tstart=1e-9 edge=40e-12
+
+* supplies
+vdrv vdrv 0 {vdd}
+vpfd vpfd 0 {vdd}
+vlock vlock 0 {vdd}
+vhalf vhalf 0 {vdd}
+
+* reference and feedback through kit drivers
+* The sources idle high because the drivers invert, so ref and fb rise at
+* tstart plus the driver delay.
+vrefs refs 0 pulse({vdd} 0 {tstart} {edge} {edge} {tref/2-edge} {tref})
+vfbs fbs 0 pulse({vdd} 0 {tstart+offset} {edge} {edge} {fbper/2-edge} {fbper})
+xdrvref refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
+xdrvfb fbs 0 0 vdrv vdrv fb sky130_fd_sc_hd__inv_2
+cw_ref ref 0 20f
+cw_fb fb 0 20f
+
+* detector with pump switch gates and wires
+xpfd ref fb up upb dn dnb vpfd 0 pfd
+cl_up up 0 20f
+cl_upb upb 0 20f
+cl_dn dn 0 20f
+cl_dnb dnb 0 20f
+
+* lock detector into a logic flip-flop
+xlock up dn phase_bad vlock 0 lockdet
+xlogic clk_ref2 phase_bad 0 0 vdrv vdrv phase_seen sky130_fd_sc_hd__dfxtp_1
+
+* reference halver into a clock root
+xhalf ref clk_ref2 vhalf 0 half
+xroot clk_ref2 0 0 vdrv vdrv clk_root sky130_fd_sc_hd__clkinv_4
+cl_root clk_root 0 30f
+
+.control
+set num_threads=1
+set names = ( p0 p60 m60 p150 m150 p400 m400 )
+set offsets = ( 0 60e-12 -60e-12 150e-12 -150e-12 400e-12 -400e-12 )
+set failed = 0
+
+* set up counters before the first run
+* Vectors made after a tran belong to that run's plot and vanish in the next
+* one, so every counter and constant that spans runs is made here.
+let tref = 6.4e-9
+let tstart = 1e-9
+let tstep = 5e-12
+let tsample = 4.5e-9
+let flags_static = 0
+let missed_wide = 0
+let offfreq_min = 99
+let case = 1
+let sweep = 1
+
+* fixed offsets, a settling cycle then eight counted cycles
+while case le 7
+  alterparam offset = $offsets[$&case]
+  alterparam fbper = 6.4e-9
+  reset
+  tran 5p 58n 0 20p
+  let vm = 0.5*mean(v(vpfd))
+  set vmid = "$&vm"
+
+  * overlap, tau, half ratio and supply current in lock
+  if case eq 1
+    let tcyc = tstart + 3*tref - 1e-9
+    let up_rise = -1
+    let dn_rise = -1
+    let up_fall = -1
+    let dn_fall = -1
+    let upd_rise = -1
+    let half_a = -1
+    let half_b = -1
+    let ref_a = -1
+    let ref_b = -1
+    let ipfd = 1
+    let ilock = 1
+    let ihalf = 1
+    meas tran up_rise when v(up)=$vmid rise=1 td=$&tcyc
+    meas tran dn_rise when v(dn)=$vmid rise=1 td=$&tcyc
+    meas tran up_fall when v(up)=$vmid fall=1 td=$&tcyc
+    meas tran dn_fall when v(dn)=$vmid fall=1 td=$&tcyc
+    meas tran upd_rise when v(xlock.upd)=$vmid rise=1 td=$&tcyc
+    meas tran half_a when v(clk_ref2)=$vmid rise=2
+    meas tran half_b when v(clk_ref2)=$vmid rise=4
+    meas tran ref_a when v(ref)=$vmid rise=2
+    meas tran ref_b when v(ref)=$vmid rise=4
+    let tfrom = tstart + tref
+    let tto = tstart + 9*tref
+    meas tran ipfd avg i(vpfd) from=$&tfrom to=$&tto
+    meas tran ilock avg i(vlock) from=$&tfrom to=$&tto
+    meas tran ihalf avg i(vhalf) from=$&tfrom to=$&tto
+    let ok = up_rise gt 0 and dn_rise gt 0 and up_fall gt up_rise and dn_fall gt dn_rise and upd_rise gt up_rise
+    if ok
+      let overlap = 1e12*(min(up_fall, dn_fall) - max(up_rise, dn_rise))
+      let tau = 1e12*(upd_rise - up_rise)
+      echo "overlap_ps = $&overlap"
+      echo "lockdet_tau_ps = $&tau"
+    else
+      echo "pfd bench: an overlap or tau edge was not found"
+      set failed = 1
+    end
+    if half_a gt 0 and half_b gt half_a and ref_a gt 0 and ref_b gt ref_a
+      let ratio = (half_b - half_a)/(ref_b - ref_a)
+      echo "half_ratio = $&ratio"
+    else
+      echo "pfd bench: a half divider edge was not found"
+      set failed = 1
+    end
+    if ipfd lt 0 and ilock lt 0 and ihalf lt 0
+      let ipfd_ua = -1e6*ipfd
+      let ilock_ua = -1e6*ilock
+      let ihalf_ua = -1e6*ihalf
+      echo "pfd_idd_ua = $&ipfd_ua"
+      echo "lockdet_idd_ua = $&ilock_ua"
+      echo "half_idd_ua = $&ihalf_ua"
+    else
+      echo "pfd bench: a supply current was not measured"
+      set failed = 1
+    end
+  end
+
+  * count flagged reference cycles
+  * phase_bad is read 4.5 ns after each reference edge, when every case
+  * has settled and the next edge has not yet come.
+  linearize v(phase_bad)
+  let nflag = 0
+  let cycle = 1
+  while cycle le 8
+    let index = floor((tstart + cycle*tref + tsample)/tstep + 0.5)
+    if v(phase_bad)[index] gt $vmid
+      let nflag = nflag + 1
+    end
+    let cycle = cycle + 1
+  end
+  echo "flags_$names[$&case] = $&nflag"
+  if case le 3
+    let flags_static = flags_static + nflag
+  end
+  if case ge 6
+    let missed_wide = missed_wide + 8 - nflag
+  end
+  let case = case + 1
+end
+
+* fb 1 MHz fast then slow, counted once per main cycle
+set freqnames = ( fast slow )
+set periods = ( 6.35930e-9 6.44122e-9 )
+while sweep le 2
+  alterparam offset = 0
+  alterparam fbper = $periods[$&sweep]
+  reset
+  tran 5p 212n 0 20p
+  let vm = 0.5*mean(v(vpfd))
+  set vmid = "$&vm"
+  linearize v(phase_bad)
+  let nflag = 0
+  let cycle = 2
+  while cycle le 32
+    let index = floor((tstart + cycle*tref + tsample)/tstep + 0.5)
+    if v(phase_bad)[index] gt $vmid
+      let nflag = nflag + 1
+    end
+    let cycle = cycle + 2
+  end
+  echo "flags_$freqnames[$&sweep]_16 = $&nflag"
+  if nflag lt offfreq_min
+    let offfreq_min = nflag
+  end
+  let sweep = sweep + 1
+end
+
+* summary, withheld if any edge was missing
+if $failed eq 0
+  echo "lockdet_false = $&flags_static"
+  echo "lockdet_missed = $&missed_wide"
+  echo "lockdet_offfreq_min = $&offfreq_min"
+else
+  echo "pfd bench: summary withheld because a measure failed"
+end
+.endc
+
+.end

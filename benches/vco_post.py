@@ -1,0 +1,92 @@
+"""VCO bench figures from the tuning and node capacitance tables."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lakcap import tuning  # noqa: E402
+
+TARGET_HZ = 5.0e9
+CNODE_POINTS = {0.4: "cnode_04_ff", 0.9: "cnode_09_ff", 1.4: "cnode_14_ff"}
+
+
+def read_cnode(path, band):
+    """{vctrl: farads} for the given band; every point must be present and positive."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["band", "vctrl_v", "cnode_f"]:
+        raise ValueError(f"{path}: missing header")
+    found = {}
+    for fields in lines[1:]:
+        if len(fields) != 3:
+            raise ValueError(f"{path}: garbled row {fields}")
+        value = float(fields[2])
+        if int(fields[0]) != band:
+            raise ValueError(f"{path}: measured in band {fields[0]}, not in band {band}")
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{path}: no valid capacitance at {fields[1]} V")
+        found[round(float(fields[1]), 3)] = value
+    missing = [v for v in CNODE_POINTS if v not in found]
+    if missing:
+        raise ValueError(f"{path}: no capacitance at {missing} V")
+    return found
+
+
+def plot(table, center, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=90)
+    for band, points in table.items():
+        axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], marker=".", linewidth=1.6 if band == center else 0.8,
+                  color="C3" if band == center else "C0")
+        axes.annotate(str(band), (points[-1][0], points[-1][1] / 1e9), fontsize=6, xytext=(3, -2), textcoords="offset points")
+    axes.axhspan(4.9, 5.1, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO bands at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", fontsize=9)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading tables in {folder}")
+    table = tuning.read_table(folder / "vco_table.txt")
+    if sorted(table) != list(range(16)):
+        raise ValueError(f"expected bands 0 to 15, found {sorted(table)}")
+
+    center = tuning.nearest_band(table, TARGET_HZ)
+    cnode = read_cnode(folder / "vco_cnode.txt", center)
+
+    # figures over every band
+    print(f"f_low_ghz = {tuning.f_low(table) / 1e9:.4f}")
+    print(f"f_high_ghz = {tuning.f_high(table) / 1e9:.4f}")
+    print(f"overlap_min = {tuning.overlap_min(table):.3f}")
+    for band, points in table.items():
+        print(f"kvco_b{band} = {tuning.kvco(points) / 1e6:.1f}")
+
+    # figures of the band nearest 5.0 GHz
+    vctrl = tuning.vctrl_for(table[center], TARGET_HZ)
+    print(f"band_center = {center}")
+    print(f"kvco_spread_pct = {100 * tuning.kvco_spread(table[center]):.1f}")
+    if vctrl is not None:
+        print(f"vctrl_center_v = {vctrl:.3f}")
+    else:
+        print(f"band {center} does not reach 5.0 GHz inside the table")
+    for point, name in CNODE_POINTS.items():
+        print(f"{name} = {cnode[point] * 1e15:.1f}")
+
+    tuning.write_table(table, folder / "vco_tuning.txt")
+    plot(table, center, folder / "vco_tuning.png")
+    print(f"wrote {folder / 'vco_tuning.txt'} and {folder / 'vco_tuning.png'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+* CML-to-CMOS and TSPC divide-by-16
+
+.subckt div16 inp inn fb ibias vdd vss
+
+* sink the bias current
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ terminates the unused bias line
+
+* couple the CML swing in
+xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, 50 MHz high-pass with the feedback resistor
+xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* amplify around the inverter threshold
+xrfp gp ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, biases the inverter at its threshold
+xrfn gn an vss sky130_fd_pr__res_high_po_0p35 l=50
+xm1pn ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps overdrive at ss, -40 C, 1.71 V
+xm1pp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 3x to lift the threshold off the lvt side
+xm1nn an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm1np an gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+
+* square up the clock
+* ckn drives nothing. It matches the load on the inn side, so div2 stays balanced.
+xm2pn ckp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same threshold as the first inverter
+xm2pp ckp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 $ full swing into the first TSPC clock at ss, -40 C
+xm2nn ckn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2np ckn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+
+* divide by 16
+xt1 ckp q1 vdd vss div16_tspc
+xt2 q1 q2 vdd vss div16_tspc
+xt3 q2 q3 vdd vss div16_tspc
+xt4 q3 q4 vdd vss div16_tspc
+
+* buffer fb with a kit inverter
+xout q4 vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
+
+cw_gp gp vss 2f
+cw_gn gn vss 2f
+cw_ap ap vss 2f
+cw_an an vss 2f
+cw_ckp ckp vss 4f
+cw_ckn ckn vss 4f
+cw_q1 q1 vss 3f
+cw_q2 q2 vss 3f
+cw_q3 q3 vss 3f
+cw_q4 q4 vss 2f
+cw_fb fb vss 5f
+.ends div16
+
+* TSPC toggle stage
+.subckt div16_tspc ck q vdd vss
+
+* sample while ck is low
+xmp1 n1 q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pull-up, wide
+xmp2 a ck n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pull-up, wide
+xmn1 a q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ single device, small
+
+* precharge, then evaluate on ck high
+xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ precharge within half a 2.8 GHz cycle
+xmn2 b a n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ evaluate stack
+xmn3 n2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ evaluate stack
+
+* drive the output while ck is high
+xmp4 q b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next clock
+xmn4 q ck n3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the next clock
+xmn5 n3 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the next clock
+
+cw_a a vss 1f
+cw_b b vss 1f
+cw_q q vss 2f
+.ends div16_tspc

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The lock detector sampled UP or DN at a fixed time after the reference edge. The kit flip-flop's clock-to-Q (0.29 ns at tt, about 0.6 ns at ss) kept UP low at the sample whatever the error, so a slow VCO was never flagged, and at ff every cycle was flagged.
+     - blocker
+     - ``lockdet`` compares the pump pulses. One flip-flop samples DN on UP delayed by tau, the other UP on DN delayed by tau, with tau built from the same kit cells as the detector's reset path.
+     - Bench ``pfd``: feedback offset by 0, plus and minus 60, 150 and 400 ps, and 1 MHz fast and slow. Rows ``lockdet_false``, ``lockdet_missed`` and ``lockdet_offfreq``. The logic-bench case with the VCO 60 MHz slow is not built yet (pending row ``review-R1-logic``).
+   * - R2
+     - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
+     - blocker
+     - The overlap is taken per corner from the detector bench. The pump holds its dump node at vctrl with a replica branch and an amplifier.
+     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). The static phase error and spur rows are not built yet (pending).
+   * - R3
+     - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
+     - blocker
+     - A fifth count keeps the band nearer the target. cal_fail judges the kept band's own count. Acquisition times out after 3 us, reruns the search once and then sets cal_fail.
+     - Not built yet (pending row ``review-R3``).
+   * - R4
+     - The varactors, pump, switches and wires put about 0.35 pF on node P, which the planned 0.16 pF Cp left out. Passive peaking reached 1.49 dB at ss.
+     - major
+     - Cp counts every capacitance on node P, which may carry at most 0.3 pF before the bank. Kvco is held within 15 % over the locked band.
+     - Bench ``vco`` prints the node capacitance at 0.4, 0.9 and 1.4 V. Bench ``loop`` measures the oscillator's load on vctrl at the lock voltage and puts it in the behavioural oscillator. The model rows are not built yet (pending).
+   * - R5
+     - The multiplier gear's slow pole left 38 to 53 ps of a 1 ns step after 1.2 us, and a settled transistor run would take 28 to 58 minutes.
+     - major
+     - The multiplier gear runs in two parts: a 3 us settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock.
+     - Bench ``loop`` prints ``settle_pass_ps`` and ``settle_mult_ps`` (the change of the lock figure between the last two 16-cycle windows) and the CPU time of each run. The full transistor run of the multiplier gear at ss is not built yet (pending row ``review-R5-full``).
+   * - R6
+     - When the reference stops the main clock stops, so lock, the synchroniser of ref_lost and the register port freeze.
+     - major
+     - ref_lost clears lock asynchronously, its synchroniser sets asynchronously, and status.ref_lost is sticky.
+     - Not built yet (pending row ``review-R6``).
+   * - R7
+     - The droop of the filter before the watchdog acts was missing from the relock budget.
+     - major
+     - The watchdog asserts ref_lost within 40 ns of the first missing edge, and the relock budget counts the droop.
+     - Not built yet (pending row ``review-R7``).
+   * - R8
+     - At the first gear shift the unselected Cp segments, sitting at 0 V, were closed onto node P and stepped it by 0.55 V.
+     - major
+     - For 16 cycles after the buffer powers up, cp_pre holds the unselected segments on the buffer output, which follows node X and so node P. The codes then switch on one edge.
+     - Bench ``shift`` with node P at 0.5, 0.9 and 1.3 V (row ``shift_step``). The model figures are not built yet (pending).
+   * - R9
+     - Setting band_override jumped to the reset band.
+     - major
+     - The override value follows the chosen band while band_override is clear.
+     - Not built yet (pending row ``review-R9``).
+   * - R10
+     - With standard-threshold input pairs at 1.71 V the buffer could have both pairs off inside the control window.
+     - major, to be shown
+     - The buffer's input pairs are low-threshold devices.
+     - Bench ``cmbuf``: follower sweep over 0.4 to 1.4 V (row ``cmbuf_follow``).
+   * - R11
+     - At the slow corner with low capacitance the fastest tank meets the slowest logic, about 2.8 GHz into the TSPC stage.
+     - major, to be shown
+     - div2 and div16 are sized for the highest band at that crossing.
+     - Bench ``div`` at 5.6 GHz (row ``div_ratio``). The crossing of slow transistors with low capacitance is not run yet (pending row ``review-R11-crossing``).
+   * - S1
+     - In lock the reference and feedback halves can rise together, so the watchdog's flag can be set and cleared by coinciding edges and two clk_fb2 edges find no flag. ref_lost then stops the pump on a healthy link. Zero-delay RTL passes.
+     - major
+     - The watchdog must not rest on the order of two coinciding edges. The rule for the logic is to count clk_ref2 edges in a 2-bit Gray counter, synchronise it into the clk_fb2 domain and assert ref_lost after two unchanged samples, tested at both half-divider phases with gate delays and swept skew.
+     - Not built yet (pending row ``review-S1``).
+   * - S2
+     - The search may keep a band 52 MHz off at 0.9 V against a reach of 60 MHz, which leaves about 8 MHz, or 50 mV, for temperature drift after lock.
+     - major
+     - The rule for the search and the oscillator is a selection error plus the simulated drift from -40 to 125 C that stays inside the window, by a finer count or a wider reach.
+     - Not built yet (pending row ``review-S2``). A case with the band chosen at -40 C and held to 125 C, and the reverse, comes with the band search.
+   * - S3
+     - After a long outage the returning reference may find the feedback far off in phase, and leakage droops the filter by far more than 0.1 V, so relock can exceed 1.5 us.
+     - major
+     - The rule for the watchdog is to restart the feedback divider on a reference edge when the reference returns, and to hold the filter at the park voltage during a long outage.
+     - Not built yet (pending row ``review-S3``). The relock row is to run over reference phases and a 1 ms outage.
+   * - S4
+     - An outage during the gear shift restarts the band search, and a second outage in tracking can count as a second loss of lock in the same band.
+     - major
+     - The rule for the sequencer is that an outage in the shift state is treated as in tracking (passive codes, band held), and reference outages are excluded from the loss-of-lock count, which is cleared after sustained lock.
+     - Not built yet (pending row ``review-S4``).
+   * - S5
+     - The static phase error bench found one pump offset at an unstated control voltage, where the pump and buffer are at their best.
+     - major
+     - The rule for the bench is to run under mismatch at 0.4, 0.9 and 1.4 V, report the worst voltage, and use that offset and voltage for the spur.
+     - Not built yet (pending row ``review-S5``).

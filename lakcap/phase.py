@@ -1,0 +1,95 @@
+"""Phase error and lock checks."""
+
+import numpy as np
+
+from lakcap.edges import _series, period_stats
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference time for every reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, which
+    must lie within half the mean reference period. Positive means the
+    feedback is late. Trim the reference edges to the span the feedback
+    covers, because an unpaired reference edge raises.
+    """
+    ref = _increasing(ref_edges, "reference edges")
+    fb = _increasing(fb_edges, "feedback edges")
+    if len(fb) == 0:
+        raise ValueError("no feedback edges")
+    half_period = 0.5 * period_stats(ref)
+
+    # Find the nearest feedback edge on either side
+    after = np.clip(np.searchsorted(fb, ref), 0, len(fb) - 1)
+    before = np.clip(after - 1, 0, len(fb) - 1)
+    take_before = np.abs(fb[before] - ref) < np.abs(fb[after] - ref)
+    nearest = np.where(take_before, before, after)
+    errors = fb[nearest] - ref
+
+    # Reject edges with no partner and shared partners
+    far = np.flatnonzero(np.abs(errors) >= half_period)
+    if len(far):
+        edge = far[0]
+        raise ValueError(
+            f"reference edge {edge} at {ref[edge]:.6e} s has no feedback edge "
+            f"within half a period ({half_period:.3e} s)")
+    if len(np.unique(nearest)) != len(nearest):
+        raise ValueError("one feedback edge is paired with two reference edges")
+    return errors
+
+
+def lock_figure(errors, window=16):
+    """Largest |error| over the last window, and its change from the window before.
+
+    Returns (last, abs(last - previous)), where previous is the largest
+    |error| over the window just before the last one.
+    """
+    if not isinstance(window, (int, np.integer)) or window < 1:
+        raise ValueError(f"window must be a positive integer, not {window!r}")
+    errors = _series(errors, "phase errors")
+    if len(errors) < 2 * window:
+        raise ValueError(f"{len(errors)} errors, need at least {2 * window}")
+    last = float(np.max(np.abs(errors[-window:])))
+    previous = float(np.max(np.abs(errors[-2 * window:-window])))
+    return last, abs(last - previous)
+
+
+def cycles_per_period(vco_edges, fb_edges):
+    """Number of VCO rising edges in each feedback period.
+
+    Period k runs from feedback edge k (included) to edge k + 1 (excluded).
+    The VCO edges must start before the first feedback edge and end after
+    the last one, so that no period is counted short.
+    """
+    vco = _increasing(vco_edges, "VCO edges")
+    fb = _increasing(fb_edges, "feedback edges")
+    if len(fb) < 2:
+        raise ValueError(f"{len(fb)} feedback edges, need at least 2")
+    if len(vco) == 0 or vco[0] > fb[0] or vco[-1] < fb[-1]:
+        raise ValueError("VCO edges do not span the feedback edges")
+    marks = np.searchsorted(vco, fb, side="left")
+    return [int(count) for count in np.diff(marks)]
+
+
+def correction_sign(v_before, v_after, offset_sign, kvco_sign):
+    """+1 when node P moved the way that reduces the phase offset, else -1.
+
+    offset_sign is +1 for feedback late, which needs a faster VCO, so with
+    kvco_sign +1 node P must rise.
+    """
+    for name, value in (("offset_sign", offset_sign), ("kvco_sign", kvco_sign)):
+        if value not in (1, -1):
+            raise ValueError(f"{name} must be +1 or -1, not {value!r}")
+    move = _series([v_before, v_after], "node P voltages")
+    change = move[1] - move[0]
+    if change == 0:
+        raise ValueError("node P did not move")
+    wanted = offset_sign * kvco_sign
+    return 1 if np.sign(change) == wanted else -1
+
+
+def _increasing(values, name):
+    array = _series(values, name)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} do not increase")
+    return array

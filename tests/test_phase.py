@@ -1,0 +1,116 @@
+"""Phase error and lock check tests."""
+
+import numpy as np
+import pytest
+
+from lakcap.phase import correction_sign, cycles_per_period, lock_figure, phase_errors
+
+REF_PERIOD = 6.4e-9
+
+
+def ref_edges(count=40):
+    return 1e-9 + REF_PERIOD * np.arange(count)
+
+
+def test_late_and_early_feedback():
+    ref = ref_edges()
+    np.testing.assert_allclose(phase_errors(ref, ref + 10e-12), 10e-12, atol=1e-16)
+    np.testing.assert_allclose(phase_errors(ref, ref - 25e-12), -25e-12, atol=1e-16)
+
+
+def test_pairs_with_the_nearest_edge():
+    ref = ref_edges(4)
+    fb = np.concatenate(([ref[0] - 3.0e-9], ref + 1e-9, [ref[-1] + 3.3e-9]))
+    np.testing.assert_allclose(phase_errors(ref, fb), 1e-9, atol=1e-16)
+    fb = np.concatenate((ref[:2] - 3.0e-9, ref[2:] + 3.0e-9))
+    np.testing.assert_allclose(phase_errors(ref, fb), [-3e-9, -3e-9, 3e-9, 3e-9],
+                               atol=1e-16)
+
+
+def test_unpaired_reference_edge_raises():
+    ref = ref_edges(5)
+    with pytest.raises(ValueError, match="no feedback edge"):
+        phase_errors(ref, ref[:-1])
+    with pytest.raises(ValueError, match="no feedback edge"):
+        phase_errors(ref, ref + 3.3e-9)
+    with pytest.raises(ValueError, match="no feedback"):
+        phase_errors(ref, [])
+    with pytest.raises(ValueError):
+        phase_errors(ref[:1], ref[:1])
+    with pytest.raises(ValueError, match="NaN"):
+        phase_errors(ref, np.where(ref > 2e-9, np.nan, ref))
+
+
+def test_lock_figure_takes_the_largest_error_in_either_order():
+    errors = np.zeros(48)
+    errors[-16] = -30e-12
+    errors[-1] = 12e-12
+    errors[-20] = 50e-12
+    last, change = lock_figure(errors)
+    assert last == pytest.approx(30e-12)
+    assert change == pytest.approx(20e-12)
+
+    errors = np.zeros(48)
+    errors[-16] = 12e-12
+    errors[-1] = -30e-12
+    errors[-32] = 8e-12
+    last, change = lock_figure(errors)
+    assert last == pytest.approx(30e-12)
+    assert change == pytest.approx(22e-12)
+
+
+def test_lock_figure_window_and_length():
+    errors = np.concatenate((np.full(8, 40e-12), np.full(8, -5e-12)))
+    assert lock_figure(errors, window=8) == pytest.approx((5e-12, 35e-12))
+    with pytest.raises(ValueError, match="at least 32"):
+        lock_figure(np.zeros(31))
+    with pytest.raises(ValueError, match="window"):
+        lock_figure(np.zeros(40), window=0)
+    with pytest.raises(ValueError, match="NaN"):
+        lock_figure(np.full(32, np.nan))
+
+
+def test_cycles_per_period():
+    vco = np.arange(0, 200) * 200e-12 + 13e-12
+    fb = vco[5:200:32] + 80e-12
+    assert cycles_per_period(vco, fb) == [32] * 6
+    assert cycles_per_period(np.delete(vco, 60), fb) == [32, 31, 32, 32, 32, 32]
+    assert cycles_per_period(vco[::2], fb) == [16] * 6
+
+    # Count an edge on the feedback edge in the period it opens
+    assert cycles_per_period(vco, [vco[5], vco[37] + 80e-12]) == [33]
+    assert cycles_per_period(vco, [vco[5] + 80e-12, vco[37]]) == [31]
+
+
+def test_cycles_per_period_needs_covering_edges():
+    vco = np.arange(0, 200) * 200e-12
+    fb = vco[5:200:32] + 80e-12
+    with pytest.raises(ValueError, match="span"):
+        cycles_per_period(vco[10:], fb)
+    with pytest.raises(ValueError, match="span"):
+        cycles_per_period(vco[:150], fb)
+    with pytest.raises(ValueError, match="at least 2"):
+        cycles_per_period(vco, fb[:1])
+
+
+@pytest.mark.parametrize("before, after, offset, kvco, sign", [
+    (0.90, 0.91, 1, 1, 1),
+    (0.90, 0.89, 1, 1, -1),
+    (0.90, 0.89, -1, 1, 1),
+    (0.90, 0.91, -1, 1, -1),
+    (0.90, 0.89, 1, -1, 1),
+    (0.90, 0.91, -1, -1, 1),
+])
+def test_correction_sign(before, after, offset, kvco, sign):
+    assert correction_sign(before, after, offset, kvco) == sign
+
+
+def test_correction_sign_rejects_bad_input():
+    with pytest.raises(ValueError, match="did not move"):
+        correction_sign(0.9, 0.9, 1, 1)
+    with pytest.raises(ValueError, match="offset_sign"):
+        correction_sign(0.9, 1.0, 0, 1)
+    with pytest.raises(ValueError, match="kvco_sign"):
+        correction_sign(0.9, 1.0, 1, 2)
+    with pytest.raises(ValueError, match="NaN"):
+        correction_sign(np.nan, 1.0, 1, 1)
