@@ -36,7 +36,7 @@ TUNING_NS = 14
 TUNING_START = 30
 TUNING_CYCLES = 30
 STEP_PS = 4
-SETTLE_STEP_PS = 20
+SETTLE_STEP_PS = 50
 PRERUN_NS = 16
 PROBE_EDGE = 4e-9
 FIRST_EDGE_AFTER = 1.5e-9
@@ -309,31 +309,38 @@ class Bench:
         return ref_edges, errors
 
     def offset_runs(self, gear):
-        """Ten reference cycles on transistors alone, started in lock with 50 ps of phase offset each way."""
-        signs, counts, watts = [], [], []
+        """Ten reference cycles on transistors alone, started in lock, with no offset and 50 ps each way.
+
+        The run with no offset is the baseline for node P, so that the start-up drift of the oscillator and the
+        static error cancel. The first feedback period starts from a preset divider state and is not counted.
+        """
+        finals, counts, watts = {}, [], []
         save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vco_p)", "v(xpll.vco_n)", "i(vdd)"]
-        for sign in (1, -1):
-            name = f"pll_{gear}_offset_{'late' if sign > 0 else 'early'}"
-            first = self.source_edge(sign * OFFSET_PS * 1e-12)
-            stop = first + (OFFSET_CYCLES + 0.6) * T_REF
+        for offset, label in ((0, "lock"), (1, "late"), (-1, "early")):
+            name = f"pll_{gear}_{label}"
+            first = self.source_edge(offset * OFFSET_PS * 1e-12)
+            stop = first + (OFFSET_CYCLES + 1.6) * T_REF
             self.run(name, self.pll_deck(name, GEARS[gear], first, stop, save))
             table = waves.read_table(self.folder / f"{name}.txt")
             t = table["time"]
             ref_edges = edges.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
             fb_edges = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
-            fb_edges = fb_edges[fb_edges > ref_edges[0] - T_REF / 2]
             vco = edges.crossings(t, table["v(xpll.vco_p)"] - table["v(xpll.vco_n)"], 0.0, "rise")
-            counts += phase.cycles_per_period(vco, fb_edges)
-            before = window_mean(t, table["v(xpll.vctrl)"], ref_edges[0] - 1e-9, ref_edges[0] - 0.1e-9)
-            after = window_mean(t, table["v(xpll.vctrl)"], ref_edges[-2], ref_edges[-1])
-            signs.append(phase.correction_sign(before, after, sign, 1 if self.kvco > 0 else -1))
-            watts.append(power.mean_power(t, table["i(vdd)"], self.vdd, ref_edges[0], ref_edges[-1]))
-            print(f"move_{gear}_{'late' if sign > 0 else 'early'}_mv = {(after - before) * 1e3:.2f}")
+            if len(fb_edges) < OFFSET_CYCLES + 2:
+                raise RuntimeError(f"{name}: {len(fb_edges)} feedback edges, expected {OFFSET_CYCLES + 2}")
+            counts += phase.cycles_per_period(vco, fb_edges[1:OFFSET_CYCLES + 2])
+            finals[offset] = window_mean(t, table["v(xpll.vctrl)"], ref_edges[-2], ref_edges[-1])
+            watts.append(power.mean_power(t, table["i(vdd)"], self.vdd, ref_edges[1], ref_edges[-1]))
             print(f"cpu_{name}_s = {self.cpu[name]:.0f}")
+        kvco_sign = 1 if self.kvco > 0 else -1
+        signs = []
+        for offset, label in ((1, "late"), (-1, "early")):
+            print(f"move_{gear}_{label}_mv = {(finals[offset] - finals[0]) * 1e3:.2f}")
+            signs.append(phase.correction_sign(finals[0], finals[offset], offset, kvco_sign))
         for count in counts:
             print(f"cycles_{gear} = {count}")
         print(f"sign_{gear} = {min(signs)}")
-        return max(watts)
+        return watts[0]
 
     # Settling runs, behavioural oscillator and dividers
 
@@ -376,9 +383,16 @@ class Bench:
     def behavioural_oscillator(self):
         """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load."""
         volts, freqs = self.curve
+        low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
         fit = np.polyfit(volts - self.lock_volts, freqs, 3)
-        frequency = " + ".join(f"({c:.9e})*pow(v(vctrl)-{self.lock_volts:.4f},{len(fit) - 1 - k})"
-                               for k, c in enumerate(fit[:-1])) + f" + ({fit[-1]:.9e})"
+        edge_slopes = np.polyval(np.polyder(fit), [low, high])
+
+        # Cubic inside the measured window, straight lines outside it
+        inside = f"min(max(v(vctrl)-{self.lock_volts:.4f},{low:.4f}),{high:.4f})"
+        below = f"min(v(vctrl)-{self.lock_volts:.4f}-({low:.4f}),0)"
+        above = f"max(v(vctrl)-{self.lock_volts:.4f}-({high:.4f}),0)"
+        cubic = f"(({fit[0]:.9e}*{inside} + {fit[1]:.9e})*{inside} + {fit[2]:.9e})*{inside} + {fit[3]:.9e}"
+        frequency = f"{cubic} + {edge_slopes[0]:.9e}*{below} + {edge_slopes[1]:.9e}*{above}"
         return [
             f"cvco_node vctrl vss {self.cnode:.4e}",
             "cphase phase 0 1",
@@ -393,10 +407,13 @@ class Bench:
 
 
 def window_mean(t, v, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if inside.sum() < 2:
+    """Time average of v from start to stop, with the window's ends interpolated."""
+    if not t[0] <= start < stop <= t[-1]:
         raise RuntimeError(f"no samples between {start:.3e} and {stop:.3e} s")
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def read_tuning(path):
