@@ -30,7 +30,8 @@ GEARS = {
     "mult": {"icp": 1, "rx": 7, "cp": 3, "buf_en": 1, "ry_en": 1},
 }
 
-BAND_VOLTS = 0.9
+BAND_VOLTS = (0.6, 1.2)
+CENTRE_VOLTS = 0.9
 CURVE_VOLTS = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 TUNING_NS = 14
 TUNING_START = 30
@@ -39,7 +40,7 @@ STEP_PS = 4
 SETTLE_STEP_PS = 50
 PRERUN_NS = 16
 PROBE_EDGE = 4e-9
-FIRST_EDGE_AFTER = 1.5e-9
+FIRST_EDGE_AFTER = 1e-9
 SETTLE_US = {"pass": 1.2, "mult": 3.0}
 OFFSET_CYCLES = 10
 KICK_VOLTS = 0.05
@@ -48,7 +49,7 @@ KICK_VOLTS = 0.05
 # a kit flip-flop with its clock high passes D, which is tied high, and no preset holds against it.
 DETECTOR_PRESET = {"xpfd.qup": 0, "xpfd.qdn": 0}
 
-# Divider state with fb low that puts the first fb edge about 2 ns in, once the oscillator has its amplitude
+# Divider state with fb low that puts the first fb edge 1.5 to 2.7 ns in, by corner, as the oscillator reaches its amplitude
 DIVIDER_PRESET = {"div_p": 0.94, "div_n": 0.69, "xdiv2.qmp": 0.69, "xdiv2.qmn": 0.94,
                   "xdiv16.q1": 0, "xdiv16.q2": 1, "xdiv16.q3": 1, "xdiv16.q4": 1}
 
@@ -64,7 +65,6 @@ class Bench:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as missing:
             raise SystemExit(f"loop: {missing} is not set; run this bench through signoff") from None
         for path in (self.header, self.netlist):
@@ -112,7 +112,7 @@ class Bench:
     def supply(self):
         return ["vdd vdd 0 {vdd}", "vss vss 0 0"]
 
-    def run(self, name, lines, minutes=60):
+    def run(self, name, lines):
         """Run one deck in its own folder; return the log text. Any ngspice error fails the bench."""
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines + [".end", ""]))
@@ -192,11 +192,10 @@ class Bench:
         return [f".ic v({prefix}vco_p)={self.vdd:.3f} v({prefix}vco_n)={self.vdd - KICK_VOLTS:.3f}"]
 
     def characterise(self):
-        """Band nearest 5.0 GHz at 0.9 V, its tuning curve, the voltage for 5.0 GHz and the load on vctrl."""
-        self.run("oscillator_bands", self.tuning_deck([(band, BAND_VOLTS) for band in range(16)]))
-        table = read_tuning(self.folder / "tuning.txt")
-        band = min(table, key=lambda row: abs(row[2] - F_TARGET))[0]
-        log(f"band {band} is nearest {F_TARGET / 1e9:.3f} GHz at {BAND_VOLTS} V")
+        """Band whose 5.0 GHz point is nearest 0.9 V, its tuning curve, the lock voltage and the load on vctrl."""
+        self.run("oscillator_bands", self.tuning_deck([(band, v) for band in range(16) for v in BAND_VOLTS]))
+        band = nearest_band(read_tuning(self.folder / "tuning.txt"))
+        log(f"band {band} has its {F_TARGET / 1e9:.3f} GHz point nearest {CENTRE_VOLTS} V")
         self.run("oscillator_curve", self.tuning_deck([(band, v) for v in CURVE_VOLTS]))
         curve = read_tuning(self.folder / "tuning.txt")
         volts = np.array([row[1] for row in curve])
@@ -218,7 +217,6 @@ class Bench:
         print(f"vctrl_lock_v = {lock_volts:.4f}")
         print(f"kvco_lock_mhz_v = {kvco / 1e6:.2f}")
         print(f"cnode_vco_ff = {cnode * 1e15:.1f}")
-
 
     # Whole loop on transistors
 
@@ -375,7 +373,7 @@ class Bench:
             f"tran {SETTLE_STEP_PS}p {stop:.6e} 0 {SETTLE_STEP_PS}p",
             f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(x) v(bo)", ".endc",
         ]
-        self.run(name, lines, minutes=60)
+        self.run(name, lines)
         table = waves.read_table(self.folder / f"{name}.txt")
         ref_edges, errors = self.settle(name, table, gear)
         self.save_transient(name, table, errors, ref_edges)
@@ -414,6 +412,24 @@ def window_mean(t, v, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def nearest_band(table):
+    """The band whose straight line through its two points reaches the target nearest the centre voltage."""
+    points = {}
+    for band, volts, freq in table:
+        points.setdefault(band, []).append((volts, freq))
+    best, distance = None, None
+    for band, pairs in sorted(points.items()):
+        if len(pairs) != 2 or pairs[0][0] == pairs[1][0]:
+            raise RuntimeError(f"band {band} has {len(pairs)} tuning points, expected two voltages")
+        (v1, f1), (v2, f2) = sorted(pairs)
+        if f2 <= f1:
+            raise RuntimeError(f"band {band}: frequency does not rise with vctrl")
+        crossing = v1 + (F_TARGET - f1) * (v2 - v1) / (f2 - f1)
+        if distance is None or abs(crossing - CENTRE_VOLTS) < distance:
+            best, distance = band, abs(crossing - CENTRE_VOLTS)
+    return best
 
 
 def read_tuning(path):

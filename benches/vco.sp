@@ -25,7 +25,7 @@ ikick outp outn pulse(0 1m 50p 20p 20p 100p 1)
 .control
 set num_threads=1
 echo "band vctrl_v freq_hz" > vco_table.txt
-save v(outp) v(outn) v(vdd) i(vctrl)
+save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -70,8 +70,7 @@ while band < 16
   let band = band + 1
 end
 
-* ramp the control in the band nearest 5.0 GHz and average its current over whole cycles
-echo "band vctrl_v cnode_f" > vco_cnode.txt
+* run the band nearest 5.0 GHz at 0.9 V for swing, current and early drift
 let center = $best_band
 let bit0 = center - 2*floor(center/2)
 let bit1 = floor(center/2) - 2*floor(center/4)
@@ -85,6 +84,31 @@ alter vbit0 dc = $&level0
 alter vbit1 dc = $&level1
 alter vbit2 dc = $&level2
 alter vbit3 dc = $&level3
+alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
+echo "name value" > vco_wave.txt
+tran 4p 20n 0 4p
+meas tran early_start when v(outp)=v(outn) rise=1 td=3n
+meas tran early_stop when v(outp)=v(outn) rise=9 td=3n
+meas tran late_start when v(outp)=v(outn) rise=1 td=18n
+meas tran late_stop when v(outp)=v(outn) rise=9 td=18n
+meas tran swing_high max v(outp) from=18n to=20n
+meas tran swing_low min v(outp) from=18n to=20n
+meas tran supply_avg avg i(vsupply) from=18n to=20n
+if early_stop > early_start and late_stop > late_start and late_start > early_stop
+  let drift = (8/(late_stop - late_start) - 8/(early_stop - early_start))/1e6
+  let amp = (swing_high - swing_low)/2
+  let idd = -supply_avg*1e3
+  echo "amp_v $&amp" >> vco_wave.txt
+  echo "peak_v $&swing_high" >> vco_wave.txt
+  echo "idd_ma $&idd" >> vco_wave.txt
+  echo "drift_mhz $&drift" >> vco_wave.txt
+else
+  echo "amp_v nan" >> vco_wave.txt
+end
+setplot const
+
+* ramp the control in the band nearest 5.0 GHz and average its current over whole cycles
+echo "band vctrl_v cnode_f" > vco_cnode.txt
 foreach vc 0.4 0.9 1.4
   let low = $vc - 0.05
   let high = $vc + 0.05

@@ -34,6 +34,30 @@ def read_cnode(path, band):
     return found
 
 
+WAVE_FIGURES = ["amp_v", "peak_v", "idd_ma", "drift_mhz"]
+
+
+def read_wave(path):
+    """{name: value} of the centre-band run; every figure must be present and finite."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["name", "value"]:
+        raise ValueError(f"{path}: missing header")
+    found = {}
+    for fields in lines[1:]:
+        if len(fields) != 2:
+            raise ValueError(f"{path}: garbled row {fields}")
+        value = float(fields[1])
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: no valid value for {fields[0]}")
+        found[fields[0]] = value
+    missing = [name for name in WAVE_FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no value for {missing}")
+    if found["amp_v"] <= 0 or found["idd_ma"] <= 0:
+        raise ValueError(f"{path}: the oscillator did not run")
+    return found
+
+
 def plot(table, center, path):
     import matplotlib
 
@@ -82,6 +106,11 @@ def main():
         print(f"band {center} does not reach 5.0 GHz inside the table")
     for point, name in CNODE_POINTS.items():
         print(f"{name} = {cnode[point] * 1e15:.1f}")
+    wave = read_wave(folder / "vco_wave.txt")
+    print(f"amp_v = {wave['amp_v']:.3f}")
+    print(f"peak_v = {wave['peak_v']:.3f}")
+    print(f"idd_ma = {wave['idd_ma']:.2f}")
+    print(f"drift_mhz = {wave['drift_mhz']:.2f}")
 
     tuning.write_table(table, folder / "vco_tuning.txt")
     plot(table, center, folder / "vco_tuning.png")

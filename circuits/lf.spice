@@ -3,33 +3,51 @@
 .subckt lf p x bo r2 r1 r0 ry_en c1 c0 cp_pre park vdd vss
 
 * control inverses
-xi_r0_b r0 vss vss vdd vdd r0_b sky130_fd_sc_hd__inv_1
-xi_r0_t r0_b vss vss vdd vdd r0_t sky130_fd_sc_hd__inv_1
-xi_r1_b r1 vss vss vdd vdd r1_b sky130_fd_sc_hd__inv_1
-xi_r1_t r1_b vss vss vdd vdd r1_t sky130_fd_sc_hd__inv_1
-xi_r2_b r2 vss vss vdd vdd r2_b sky130_fd_sc_hd__inv_1
-xi_r2_t r2_b vss vss vdd vdd r2_t sky130_fd_sc_hd__inv_1
-xi_ry_en_b ry_en vss vss vdd vdd ry_en_b sky130_fd_sc_hd__inv_1
-xi_ry_en_t ry_en_b vss vss vdd vdd ry_en_t sky130_fd_sc_hd__inv_1
-xi_c0_b c0 vss vss vdd vdd c0_b sky130_fd_sc_hd__inv_1
-xi_c0_t c0_b vss vss vdd vdd c0_t sky130_fd_sc_hd__inv_1
-xi_c1_b c1 vss vss vdd vdd c1_b sky130_fd_sc_hd__inv_1
-xi_c1_t c1_b vss vss vdd vdd c1_t sky130_fd_sc_hd__inv_1
-xi_cp_pre_b cp_pre vss vss vdd vdd cp_pre_b sky130_fd_sc_hd__inv_1
-xi_cp_pre_t cp_pre_b vss vss vdd vdd cp_pre_t sky130_fd_sc_hd__inv_1
 xi_park_b park vss vss vdd vdd park_b sky130_fd_sc_hd__inv_1
 xi_park_t park_b vss vss vdd vdd park_t sky130_fd_sc_hd__inv_1
+xi_c0_b c0 vss vss vdd vdd c0_b sky130_fd_sc_hd__inv_1
+xi_c1_b c1 vss vss vdd vdd c1_b sky130_fd_sc_hd__inv_1
 
-* The P end of RY closes with cp_pre, ahead of the gear edge, so its switch charge
-* lands in the passive gear. The bo end closes on the edge and its charge goes to the buffer.
-xn_ryp ry_en cp_pre vss vss vdd vdd ryp_b sky130_fd_sc_hd__nor2_1
-xi_ryp_t ryp_b vss vss vdd vdd ryp_t sky130_fd_sc_hd__inv_1
+* RY bo end, closed through the precharge so the ladder sits at bo before it meets P
+xn_ryb ry_en cp_pre vss vss vdd vdd ryb_b sky130_fd_sc_hd__nor2_1
+xi_ryb_t ryb_b vss vss vdd vdd ryb_t sky130_fd_sc_hd__inv_1
 
 * unselected segments follow bo during cp_pre
-xn_pre0 cp_pre_t c0_b vss vss vdd vdd pre0_b sky130_fd_sc_hd__nand2_1
-xi_pre0_t pre0_b vss vss vdd vdd pre0_t sky130_fd_sc_hd__inv_1
-xn_pre1 cp_pre_t c1_b vss vss vdd vdd pre1_b sky130_fd_sc_hd__nand2_1
-xi_pre1_t pre1_b vss vss vdd vdd pre1_t sky130_fd_sc_hd__inv_1
+xn_pre0 cp_pre c0_b vss vss vdd vdd pre0_b sky130_fd_sc_hd__nand2_1
+xi_pre0 pre0_b vss vss vdd vdd pre0 sky130_fd_sc_hd__inv_1
+xn_pre1 cp_pre c1_b vss vss vdd vdd pre1_b sky130_fd_sc_hd__nand2_1
+xi_pre1 pre1_b vss vss vdd vdd pre1 sky130_fd_sc_hd__inv_1
+
+* Order the gear change inside the cell. The RY bits move first, while RY hangs on bo
+* alone. About 10 ns after the edge the Cp segments start closing onto P while their
+* precharge switches still hold them at bo, so bo holds P through them. RY meets P and
+* RX takes its new code about 20 ns after the edge, and the precharge switches open near
+* 50 ns. Every gate ramps over several ns, so channel charge drains to the held side.
+xd_c0 c0 c0_d vdd vss lf_delay
+xd_c1 c1 c1_d vdd vss lf_delay
+xd_ry ry_en ry_d1 vdd vss lf_delay
+xd_ry2 ry_d1 ry_d vdd vss lf_delay
+xd_r0 r0 r0_d1 vdd vss lf_delay
+xd_r0_2 r0_d1 r0_d vdd vss lf_delay
+xd_r1 r1 r1_d1 vdd vss lf_delay
+xd_r1_2 r1_d1 r1_d vdd vss lf_delay
+xd_r2 r2 r2_d1 vdd vss lf_delay
+xd_r2_2 r2_d1 r2_d vdd vss lf_delay
+xd_pre0 pre0 pre0_d vdd vss lf_delay_long
+xd_pre1 pre1 pre1_d vdd vss lf_delay_long
+
+* ramped gate drives
+xg_ryp ry_d ryp_on ryp_onb vdd vss lf_ramp
+xg_ry0 r0 ry0_onb ry0_on vdd vss lf_ramp
+xg_ry1 r1 ry1_onb ry1_on vdd vss lf_ramp
+xg_ry2 r2 ry2_onb ry2_on vdd vss lf_ramp
+xg_rx0 r0_d rx0_onb rx0_on vdd vss lf_ramp_slow
+xg_rx1 r1_d rx1_onb rx1_on vdd vss lf_ramp_slow
+xg_rx2 r2_d rx2_onb rx2_on vdd vss lf_ramp_slow
+xg_cp0 c0_d cp0_on cp0_onb vdd vss lf_ramp
+xg_cp1 c1_d cp1_on cp1_onb vdd vss lf_ramp
+xg_pre0 pre0_d pre0_on pre0_onb vdd vss lf_ramp_slow
+xg_pre1 pre1_d pre1_on pre1_onb vdd vss lf_ramp_slow
 
 * RX, base of four 2.58 k units, bits of 3.25 k units. The base is short by 3.7 k because
 * two always-on switches and, in the passive code, two bit switches sit in series.
@@ -53,10 +71,10 @@ xrx2_12 x2_12 x2_13 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx2_13 x2_13 x2_14 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx2_14 x2_14 x2_15 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx2_15 x2_15 xb vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswx2_0 xa xb r2_b r2_t vdd vss lf_sw
-xswx2_1 xa xb r2_b r2_t vdd vss lf_sw
-xswx2_2 xa xb r2_b r2_t vdd vss lf_sw
-xswx2_3 xa xb r2_b r2_t vdd vss lf_sw
+xswx2_0 xa xb rx2_on rx2_onb vdd vss lf_sw
+xswx2_1 xa xb rx2_on rx2_onb vdd vss lf_sw
+xswx2_2 xa xb rx2_on rx2_onb vdd vss lf_sw
+xswx2_3 xa xb rx2_on rx2_onb vdd vss lf_sw
 xrx1_0 xb x1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx1_1 x1_1 x1_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx1_2 x1_2 x1_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
@@ -65,18 +83,18 @@ xrx1_4 x1_4 x1_5 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx1_5 x1_5 x1_6 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx1_6 x1_6 x1_7 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx1_7 x1_7 xc vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswx1_0 xb xc r1_b r1_t vdd vss lf_sw
-xswx1_1 xb xc r1_b r1_t vdd vss lf_sw
-xswx1_2 xb xc r1_b r1_t vdd vss lf_sw
-xswx1_3 xb xc r1_b r1_t vdd vss lf_sw
+xswx1_0 xb xc rx1_on rx1_onb vdd vss lf_sw
+xswx1_1 xb xc rx1_on rx1_onb vdd vss lf_sw
+xswx1_2 xb xc rx1_on rx1_onb vdd vss lf_sw
+xswx1_3 xb xc rx1_on rx1_onb vdd vss lf_sw
 xrx0_0 xc x0_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx0_1 x0_1 x0_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx0_2 x0_2 x0_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xrx0_3 x0_3 xd vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswx0_0 xc xd r0_b r0_t vdd vss lf_sw
-xswx0_1 xc xd r0_b r0_t vdd vss lf_sw
-xswx0_2 xc xd r0_b r0_t vdd vss lf_sw
-xswx0_3 xc xd r0_b r0_t vdd vss lf_sw
+xswx0_0 xc xd rx0_on rx0_onb vdd vss lf_sw
+xswx0_1 xc xd rx0_on rx0_onb vdd vss lf_sw
+xswx0_2 xc xd rx0_on rx0_onb vdd vss lf_sw
+xswx0_3 xc xd rx0_on rx0_onb vdd vss lf_sw
 * always on, each matching a quarter of an RY end switch
 xswxd_0 xd xe vdd vss vdd vss lf_sw
 xswxd_1 xd xe vdd vss vdd vss lf_sw
@@ -84,46 +102,45 @@ xswxf_0 xe x vdd vss vdd vss lf_sw
 xswxf_1 xe x vdd vss vdd vss lf_sw
 
 * RY, a quarter of RX in every piece, switches four times as wide
-xswyp_0 p ya ryp_t ryp_b vdd vss lf_sw4
-xswyp_1 p ya ryp_t ryp_b vdd vss lf_sw4
+xswyp_0 p ya ryp_on ryp_onb vdd vss lf_sw4
+xswyp_1 p ya ryp_on ryp_onb vdd vss lf_sw4
 xryb_0 ya yb vss sky130_fd_pr__res_high_po_0p69 l=4.36
 xry2_0 yb y2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xry2_1 y2_1 y2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xry2_2 y2_2 y2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xry2_3 y2_3 yc vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswy2_0 yb yc r2_b r2_t vdd vss lf_sw4
-xswy2_1 yb yc r2_b r2_t vdd vss lf_sw4
-xswy2_2 yb yc r2_b r2_t vdd vss lf_sw4
-xswy2_3 yb yc r2_b r2_t vdd vss lf_sw4
+xswy2_0 yb yc ry2_on ry2_onb vdd vss lf_sw4
+xswy2_1 yb yc ry2_on ry2_onb vdd vss lf_sw4
+xswy2_2 yb yc ry2_on ry2_onb vdd vss lf_sw4
+xswy2_3 yb yc ry2_on ry2_onb vdd vss lf_sw4
 xry1_0 yc y1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
 xry1_1 y1_1 yd vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswy1_0 yc yd r1_b r1_t vdd vss lf_sw4
-xswy1_1 yc yd r1_b r1_t vdd vss lf_sw4
-xswy1_2 yc yd r1_b r1_t vdd vss lf_sw4
-xswy1_3 yc yd r1_b r1_t vdd vss lf_sw4
+xswy1_0 yc yd ry1_on ry1_onb vdd vss lf_sw4
+xswy1_1 yc yd ry1_on ry1_onb vdd vss lf_sw4
+xswy1_2 yc yd ry1_on ry1_onb vdd vss lf_sw4
+xswy1_3 yc yd ry1_on ry1_onb vdd vss lf_sw4
 xry0_0 yd ye vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswy0_0 yd ye r0_b r0_t vdd vss lf_sw4
-xswy0_1 yd ye r0_b r0_t vdd vss lf_sw4
-xswy0_2 yd ye r0_b r0_t vdd vss lf_sw4
-xswy0_3 yd ye r0_b r0_t vdd vss lf_sw4
-xswyb_0 ye bo ry_en_t ry_en_b vdd vss lf_sw4
-xswyb_1 ye bo ry_en_t ry_en_b vdd vss lf_sw4
+xswy0_0 yd ye ry0_on ry0_onb vdd vss lf_sw4
+xswy0_1 yd ye ry0_on ry0_onb vdd vss lf_sw4
+xswy0_2 yd ye ry0_on ry0_onb vdd vss lf_sw4
+xswy0_3 yd ye ry0_on ry0_onb vdd vss lf_sw4
+xswyb_0 ye bo ryb_t ryb_b vdd vss lf_sw4
+xswyb_1 ye bo ryb_t ryb_b vdd vss lf_sw4
 
 * integrating capacitor, 8 pF
 xc x vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1  $ 8.0 pF
 
 * Cp bank, 0.2 and 0.4 pF
+* One switch unit per 0.2 pF. Their gates couple into P before P is held, and the
+* resulting pole above 400 MHz is well clear of the reference.
 xcp0 s0 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 0.2 pF
 xcp1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99  $ 0.4 pF
-xswc0p_0 s0 p c0_t c0_b vdd vss lf_sw
-xswc0p_1 s0 p c0_t c0_b vdd vss lf_sw
-xswc0b_0 s0 bo pre0_t pre0_b vdd vss lf_sw
-xswc1p_0 s1 p c1_t c1_b vdd vss lf_sw
-xswc1p_1 s1 p c1_t c1_b vdd vss lf_sw
-xswc1p_2 s1 p c1_t c1_b vdd vss lf_sw
-xswc1p_3 s1 p c1_t c1_b vdd vss lf_sw
-xswc1b_0 s1 bo pre1_t pre1_b vdd vss lf_sw
-xswc1b_1 s1 bo pre1_t pre1_b vdd vss lf_sw
+xswc0p_0 s0 p cp0_on cp0_onb vdd vss lf_sw
+xswc0b_0 s0 bo pre0_on pre0_onb vdd vss lf_sw
+xswc1p_0 s1 p cp1_on cp1_onb vdd vss lf_sw
+xswc1p_1 s1 p cp1_on cp1_onb vdd vss lf_sw
+xswc1b_0 s1 bo pre1_on pre1_onb vdd vss lf_sw
+xswc1b_1 s1 bo pre1_on pre1_onb vdd vss lf_sw
 
 * park divider, on only while park is high
 xmpk_top dt park_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 100 Ohm, 1 % of the leg
@@ -154,3 +171,39 @@ xs1 a b on onb vdd vss lf_sw
 xs2 a b on onb vdd vss lf_sw
 xs3 a b on onb vdd vss lf_sw
 .ends lf_sw4
+
+.subckt lf_delay in out vdd vss
+xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
+xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=54  $ 50 k
+xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 10 ns to the inverter threshold
+xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+cw_slow slow vss 2f
+.ends lf_delay
+
+.subckt lf_delay_long in out vdd vss
+xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
+xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=108  $ 100 k
+xc slow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, about 55 ns to the inverter threshold
+xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+cw_slow slow vss 2f
+.ends lf_delay_long
+
+* on follows en and onb its inverse, each an RC ramp of about 5 ns
+.subckt lf_ramp en on onb vdd vss
+xi_en en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xi_on en_b vss vss vdd vdd on_fast sky130_fd_sc_hd__inv_1
+xr_on on_fast on vss sky130_fd_pr__res_high_po_0p35 l=54  $ 50 k
+xc_on on vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07  $ 100 fF, so light and heavy switch groups ramp alike
+xr_onb en_b onb vss sky130_fd_pr__res_high_po_0p35 l=54
+xc_onb onb vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+.ends lf_ramp
+
+* RX bits and precharge switches, about 15 ns
+.subckt lf_ramp_slow en on onb vdd vss
+xi_en en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xi_on en_b vss vss vdd vdd on_fast sky130_fd_sc_hd__inv_1
+xr_on on_fast on vss sky130_fd_pr__res_high_po_0p35 l=162  $ 150 k
+xc_on on vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07  $ 100 fF
+xr_onb en_b onb vss sky130_fd_pr__res_high_po_0p35 l=162
+xc_onb onb vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+.ends lf_ramp_slow

@@ -55,20 +55,26 @@ def lock_figure(errors, window=16):
 
 
 def cycles_per_period(vco_edges, fb_edges):
-    """Number of VCO rising edges in each feedback period.
+    """Number of VCO cycles in each feedback period.
 
-    Period k runs from feedback edge k (included) to edge k + 1 (excluded).
-    The VCO edges must start before the first feedback edge and end after
-    the last one, so that no period is counted short.
+    Each feedback edge is placed on the VCO's cycle count by interpolating
+    between the VCO edges around it, and a period holds the difference,
+    rounded. Counting edges inside the period would be off by one whenever
+    the divider delay puts a feedback edge on a VCO edge. A period that is
+    not within a quarter cycle of a whole number raises.
     """
     vco = _increasing(vco_edges, "VCO edges")
     fb = _increasing(fb_edges, "feedback edges")
     if len(fb) < 2:
         raise ValueError(f"{len(fb)} feedback edges, need at least 2")
-    if len(vco) == 0 or vco[0] > fb[0] or vco[-1] < fb[-1]:
+    if len(vco) < 2 or vco[0] > fb[0] or vco[-1] < fb[-1]:
         raise ValueError("VCO edges do not span the feedback edges")
-    marks = np.searchsorted(vco, fb, side="left")
-    return [int(count) for count in np.diff(marks)]
+    cycles = np.diff(np.interp(fb, vco, np.arange(len(vco))))
+    counts = np.rint(cycles)
+    odd = np.flatnonzero(np.abs(cycles - counts) > 0.25)
+    if len(odd):
+        raise ValueError(f"feedback period {odd[0]} holds {cycles[odd[0]]:.2f} VCO cycles, not a whole number")
+    return [int(count) for count in counts]
 
 
 def correction_sign(v_before, v_after, offset_sign, kvco_sign):

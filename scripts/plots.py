@@ -17,14 +17,14 @@ sys.path.insert(0, str(ROOT))
 from lakcap import waves  # noqa: E402
 
 RUNS = {
-    "pass": ("pll_pass_settle", "Passive gear, every block on transistors"),
-    "mult": ("mult_settle", "Multiplier gear, behavioural oscillator and dividers"),
+    "pass": ("pass_settle", "Passive gear"),
+    "mult": ("mult_settle", "Multiplier gear"),
 }
 
 
-def find(build, name):
-    """The newest file of that name under the typical corner's loop runs."""
-    found = sorted(Path(build).glob(f"lakcap.sim.loop/spec/tt*/{name}"), key=lambda path: path.stat().st_mtime)
+def find(build, name, bench="loop"):
+    """The newest file of that name under the typical corner's runs of a bench, from signoff sim or run."""
+    found = sorted(Path(build).glob(f"*/spec/{bench}/tt/{name}"), key=lambda path: path.stat().st_mtime)
     if not found:
         raise SystemExit(f"plots: no {name} under {build}; run 'make loop' first")
     return found[-1]
@@ -40,12 +40,10 @@ def lock_transient(build, out, gear):
     top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", markersize=2, linewidth=0.8)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"{title}, tt")
+    top.set_title(f"{title} settling run, tt: transistors with behavioural oscillator and dividers", fontsize=8)
     step = max(1, len(table["time"]) // 20000)
-    bottom.plot(table["time"][::step] * 1e6, table["v(xpll.vctrl)" if gear == "pass" else "v(vctrl)"][::step],
-                linewidth=0.6, label="node P")
-    bottom.plot(table["time"][::step] * 1e6, table["v(xpll.x)" if gear == "pass" else "v(x)"][::step],
-                linewidth=0.8, label="node X")
+    bottom.plot(table["time"][::step] * 1e6, table["v(vctrl)"][::step], linewidth=0.6, label="node P")
+    bottom.plot(table["time"][::step] * 1e6, table["v(x)"][::step], linewidth=0.8, label="node X")
     bottom.set_ylabel("voltage (V)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="best", fontsize=8)
@@ -57,7 +55,7 @@ def lock_transient(build, out, gear):
 
 
 def tuning(build, out):
-    found = sorted(Path(build).glob("lakcap.sim.vco/spec/tt*/*.png"), key=lambda path: path.stat().st_mtime)
+    found = sorted(Path(build).glob("*/spec/vco/tt/*.png"), key=lambda path: path.stat().st_mtime)
     if not found:
         raise SystemExit(f"plots: no tuning-curve plot under {build}; run 'make blocks' first")
     shutil.copy(found[-1], Path(out) / "vco_tuning.png")

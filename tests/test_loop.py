@@ -133,3 +133,19 @@ def test_value_file(tmp_path):
         loop.read_value(path, "cnode_f")
     with pytest.raises(RuntimeError):
         loop.read_value(tmp_path / "absent.txt", "cnode_f")
+
+
+# Band choice
+
+def test_band_whose_target_point_is_nearest_the_centre():
+    # Band 2 is nearest 5.0 GHz at 0.9 V, but its steep neighbour band 1 reaches 5.0 GHz nearer 0.9 V.
+    table = [(1, 0.6, 4.90e9), (1, 1.2, 5.14e9), (2, 0.6, 4.995e9), (2, 1.2, 5.011e9)]
+    assert loop.nearest_band(table) == 1
+    assert loop.nearest_band(list(reversed(table))) == 1
+
+
+def test_band_with_falling_or_missing_points_fails():
+    with pytest.raises(RuntimeError, match="does not rise"):
+        loop.nearest_band([(1, 0.6, 5.1e9), (1, 1.2, 5.0e9)])
+    with pytest.raises(RuntimeError, match="expected two"):
+        loop.nearest_band([(1, 0.6, 5.1e9)])

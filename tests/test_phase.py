@@ -77,9 +77,13 @@ def test_cycles_per_period():
     assert cycles_per_period(np.delete(vco, 60), fb) == [32, 31, 32, 32, 32, 32]
     assert cycles_per_period(vco[::2], fb) == [16] * 6
 
-    # Count an edge on the feedback edge in the period it opens
-    assert cycles_per_period(vco, [vco[5], vco[37] + 80e-12]) == [33]
-    assert cycles_per_period(vco, [vco[5] + 80e-12, vco[37]]) == [31]
+    # A feedback edge that falls on a VCO edge does not add or drop a cycle
+    assert cycles_per_period(vco, [vco[5] - 3e-12, vco[37] + 0.2e-12]) == [32]
+    assert cycles_per_period(vco, [vco[5] + 0.2e-12, vco[37] - 3e-12]) == [32]
+
+    # A period that is no whole number of cycles is not counted
+    with pytest.raises(ValueError, match="whole number"):
+        cycles_per_period(vco, [vco[5], vco[37] + 80e-12])
 
 
 def test_cycles_per_period_needs_covering_edges():

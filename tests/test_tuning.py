@@ -184,3 +184,30 @@ def test_post_refuses_incomplete_capacitance(tmp_path, rows):
     path.write_text("band vctrl_v cnode_f\n" + rows)
     with pytest.raises(ValueError):
         post.read_cnode(path, 7)
+
+
+def test_post_reads_wave_figures(tmp_path):
+    print("reading a complete centre-band run")
+    post = load_post()
+    path = tmp_path / "wave.txt"
+    path.write_text("name value\namp_v 0.49\npeak_v 2.05\nidd_ma 6.1\ndrift_mhz -0.8\n")
+    found = post.read_wave(path)
+    assert found["amp_v"] == pytest.approx(0.49)
+    assert found["drift_mhz"] == pytest.approx(-0.8)
+
+
+@pytest.mark.parametrize("rows", ["amp_v nan\n", "amp_v 0.49\npeak_v 2.05\nidd_ma 6.1\n", "amp_v 0.49 1\n",
+                                  "amp_v 0\npeak_v 1.6\nidd_ma 6.1\ndrift_mhz 0\n"])
+def test_post_refuses_bad_wave_table(tmp_path, rows):
+    print("checking that a failed or incomplete centre-band run is refused")
+    post = load_post()
+    path = tmp_path / "wave.txt"
+    path.write_text("name value\n" + rows)
+    with pytest.raises(ValueError):
+        post.read_wave(path)
+
+
+def test_post_refuses_missing_wave_table(tmp_path):
+    post = load_post()
+    with pytest.raises(OSError):
+        post.read_wave(tmp_path / "absent.txt")

@@ -23,3 +23,11 @@ With 50 ps of offset either way, node P rose in both runs, by 120 and 64 mV in t
 ## First feedback period one cycle long
 
 The first feedback period of each ten-cycle run held 33 oscillator cycles. It starts from a preset divider state, not a counted one. The runs are now one period longer and the first period is not counted.
+
+## One period read 33 cycles at ss
+
+At ss, 2 of 30 feedback periods of the passive runs read 33 oscillator cycles, although every feedback period was 6.40 to 6.48 ns, or 32 cycles of 200 ps. The divider delay there is almost a whole number of oscillator periods, so a feedback edge fell within 3 ps of an oscillator edge and drifted across it as the loop pulled in. Counting the oscillator edges inside each period then gave 33 and, in the next period, 31. The count now places each feedback edge on the oscillator's cycle count by interpolation and takes the difference, which read 32.00 within 0.003 cycles in every period at tt, ss and ff. A period that is not within a quarter cycle of a whole number fails the bench.
+
+## Passive gear at ss settles slowly
+
+At ss the passive settling run met the lock row (81 ps against 100 ps) but had not settled: the largest error changed by 6.5 ps between the last two 16-cycle windows, against the 5 ps that counts as settled. The error rings at about 4.3 MHz and decays by only half in 1 us, which points to a small phase margin. The oscillator alone puts about 0.5 pF on node P at the lock voltage there (cnode_vco_ff), so with RX at 40 k and the resistor corner high the RX-Cp pole sits near 6 MHz, close to the passive gear's crossover. This is the design review's node-capacitance finding, now larger than planned. The passive codes and the node capacitance are to be set again with the model, which computes bandwidth and peaking at each corner.
