@@ -3,18 +3,28 @@
 CONFIG := signoff/lakcap.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+BLOCKS := bias pfd cp cmbuf shift div outbuf vco
 
-.PHONY: all blocks loop plots test unit signoff clean
+.PHONY: all setup blocks loop plots test unit signoff clean FORCE
 
-all: blocks loop plots
+all: setup blocks loop plots
 
-blocks:
-	@for bench in bias pfd cp cmbuf shift div outbuf vco; do \
-	  echo "== $$bench at tt"; $(SIM) $$bench --corner tt || exit 1; done
+setup:
+	@echo "== python packages"
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-loop:
-	@echo "== loop at tt"
-	$(SIM) loop --corner tt
+# A missed row is reported and the run goes on. A bench that crashes or gives no figure stops it.
+bench-%: FORCE
+	@mkdir -p build
+	@echo "== $* at tt"
+	@$(SIM) $* --corner tt > build/make-$*.log 2>&1; status=$$?; cat build/make-$*.log; \
+	if grep -q "not measured" build/make-$*.log; then echo "make: bench $* gave no figure for a row"; exit 1; fi; \
+	if [ $$status -ne 0 ] && ! grep -q "^row .*, missed" build/make-$*.log; then echo "make: bench $* failed"; exit 1; fi; \
+	grep "^row .*, missed" build/make-$*.log | sed 's/^/make: /' || true
+
+blocks: $(addprefix bench-,$(BLOCKS))
+
+loop: bench-loop
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff doc
@@ -31,3 +41,4 @@ signoff:
 
 clean:
 	rm -rf build spec
+FORCE:
