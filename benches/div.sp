@@ -1,7 +1,7 @@
 * Dividers at the highest band, restart and search tap
 
-* 5.6 GHz lies above the highest band at ff, so both dividers are checked beyond any frequency the VCO reaches
-.param fin=5.6e9 vcm=1.4 vpk=0.5
+* 6.0 GHz lies above the highest band that the vco bench shows at any corner
+.param fin=6.0e9 vcm=1.4 vpk=0.5
 .param tstep={1/(50*fin)} tstop=112.8n
 .param tref=6.4n tfirst=1n edge=40p
 
@@ -33,10 +33,10 @@ xhalfref ref halfrd 0 0 vddl vddl halfrq halfrd sky130_fd_sc_hd__dfxbp_1
 
 * drive restart from a logic output, inverted by its driver
 * restart is high from the start and is released at the ref edges near 20.2,
-* 58.6, 77.8, 97.0 and 109.8 ns, which meet the divided clock at phases about
-* a quarter cycle apart. The first release runs free for five fb periods.
+* 58.6, 71.4, 97.0 and 109.8 ns, which meet the divided clock at five phases
+* a fifth of its cycle apart. The first release runs free for five fb periods.
 vrsts rsts 0 pwl(0 0 16.9n 0 16.95n {vdd} 51.0n {vdd} 51.05n 0 55.3n 0 55.35n {vdd}
-+ 62.1n {vdd} 62.15n 0 74.5n 0 74.55n {vdd} 81.3n {vdd} 81.35n 0 93.7n 0 93.75n {vdd}
++ 62.1n {vdd} 62.15n 0 68.1n 0 68.15n {vdd} 74.9n {vdd} 74.95n 0 93.7n 0 93.75n {vdd}
 + 100.5n {vdd} 100.55n 0 106.9n 0 106.95n {vdd})
 xdrvrst rsts 0 0 vddl vddl restart sky130_fd_sc_hd__inv_1
 cw_restart restart 0 20f
@@ -72,8 +72,8 @@ set failed = 0
 * time each release
 * The hold window of each release starts once the previous hold has forced
 * fb low, so any fb edge while held shows as a negative delay.
-set holdfrom = ( 11.9e-9 52.0e-9 63.1e-9 82.3e-9 101.5e-9 )
-set refnear = ( 19.7e-9 58.1e-9 77.3e-9 96.5e-9 109.3e-9 )
+set holdfrom = ( 11.9e-9 52.0e-9 63.1e-9 75.9e-9 101.5e-9 )
+set refnear = ( 19.7e-9 58.1e-9 70.9e-9 96.5e-9 109.3e-9 )
 let release = 1
 let delay_min = 1
 let delay_max = -1

@@ -12,17 +12,17 @@ xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * amplify around the inverter threshold
 xrfp gp ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, biases the inverter at its threshold
 xrfn gn an vss sky130_fd_pr__res_high_po_0p35 l=50
-xm1pn ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps overdrive at ss, -40 C, 1.71 V
-xm1pp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 3x to lift the threshold off the lvt side
-xm1nn an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xm1np an gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xm1pn ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ lvt keeps overdrive at ss, -40 C, 1.71 V
+xm1pp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.48 as=1.48 pd=10.78 ps=10.78 $ 3x to lift the threshold off the lvt side
+xm1nn an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xm1np an gn vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.48 as=1.48 pd=10.78 ps=10.78
 
 * square up the clock
 * ckn drives nothing. It matches the load on the inn side, so div2 stays balanced.
-xm2pn ckp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same threshold as the first inverter
-xm2pp ckp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 $ full swing into the first TSPC clock at ss, -40 C
-xm2nn ckn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2np ckn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+xm2pn ckp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ same threshold as the first inverter
+xm2pp ckp ap vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ full swing into the first TSPC clock at ss, -40 C, low cap, 6 GHz
+xm2nn ckn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xm2np ckn an vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18
 
 * divide by 16
 xt1 ckp q1 run vdd vss div16_tspc_held
