@@ -44,7 +44,9 @@ xms4 q4 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * release on a reference edge
 * restart clears the flip-flop at once. Once restart is low, the next rising
-* ref edge clocks the tied-high D through and releases the divider.
+* ref edge clocks the tied-high D through and releases the divider. run rises
+* at any phase of the divided clock, so a release late in a clock high phase
+* can lose that edge and wait for the next one.
 xrsb restart vss vss vdd vdd restartb sky130_fd_sc_hd__inv_1 $ light load on the logic's line
 xrun ref vdd restartb vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1 $ smallest kit flip-flop with reset
 xhold run vss vss vdd vdd hold sky130_fd_sc_hd__inv_1 $ three preset gates

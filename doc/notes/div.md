@@ -31,7 +31,7 @@ The bench prints the ratio of the worst of four fb periods, so a single skipped 
 | idd_div2_ma | 1.075 | 1.000 | 1.062 | 1.148 |
 | idd_div16_ma | 0.560 | 0.521 | 0.650 | 0.376 |
 
-The last column is the crossing of slow transistors with low capacitance, where the fastest tank meets the slowest logic (the design review, R11). A row can't hold it, because the corners of the limits file set res and cap together with the process and the `at` key reaches only temperature, supply and bench parameters. It was run once on a copy of the ss deck with the kit's ss transistor, low resistor and low capacitor models, at -40 C and 1.71 V. Its first release reads about one divided-clock period above the other four, which fits a release that met the end of a clock high phase and waited for the next edge.
+The last column is the crossing of slow transistors with low capacitance, where the fastest tank meets the slowest logic (the design review, R11). A row can't hold it, because the corners of the limits file set res and cap together with the process and the `at` key reaches only temperature, supply and bench parameters. It was run once on a copy of the ss deck with the kit's ss transistor, low resistor and low capacitor models, at -40 C and 1.71 V. Its first release reads about one divided-clock period above the other four, which fits a release that met the end of a clock high phase and waited for the next edge. The ss corner at -40 C with its own high res and cap, which `signoff sim` reaches with `--at temp=-40`, gives a ratio of 32, tap_ratio 16, restart delays of 1225 to 1424 ps and 0.955 ns of delay.
 
 The row div_restart holds every release within 0.5 to 2.0 ns. The lower bound fails a divider that lets an fb edge through while held or that runs before the reference edge. The upper bound is the slowest sum of the release flip-flop (about 0.6 ns at ss), one divided-clock period at the lowest band (0.41 ns) and the divider's own ripple, with margin, and it keeps the restart error near the divider delay that the relock budget assumes (the architecture, Budgets). A bench run costs about 2.3 CPU-minutes a corner.
 
