@@ -43,6 +43,6 @@ Without the buf_1 the overlap drops only from 519 to 479 ps at ss and from 264 t
 
 ## Missing-edge flag
 
-The planted fault that clocks the lock detector's flip-flops on the undelayed pulses (tests/faults, lockdet_undelayed) still applies to the new cell, whose first eighteen lines are unchanged. With it applied, a scratch copy of the pfd bench's fixed-offset runs at tt flagged all 8 cycles at 0, +60 and -60 ps (lockdet_false 24), and ref_miss stayed low.
+The planted fault lockdet_undelayed, which clocks the lock detector's flip-flops on the undelayed pulses, still applies unchanged to the new cell. With it applied, a scratch copy of the pfd bench's fixed-offset runs at tt flagged all 8 cycles at 0, +60 and -60 ps (lockdet_false 24), and ref_miss stayed low.
 
 The first missing-edge runs found no gap times, because vectors made before a `tran` belong to the previous plot and vanish with it, and `linearize` makes a plot of its own. The bench now recomputes the gap times after each run and passes them into the sampling loop as strings.
