@@ -95,6 +95,29 @@ if droop2 > droop1
 end
 echo "icp_spread_pct = $&icp_spread_pct"
 
+* delivered current of every code at 0.9 V, up alone then dn alone
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code/4)
+  let bit1 = floor(($code - 4*bit2)/2)
+  let bit0 = $code - 4*bit2 - 2*bit1
+  alterparam c2=$&bit2
+  alterparam c1=$&bit1
+  alterparam c0=$&bit0
+  alterparam upon=1
+  alterparam dnon=0
+  reset
+  op
+  let iup_ua = i(vctl)*1e6
+  echo "iup_ua_code$code = $&iup_ua"
+  alterparam upon=0
+  alterparam dnon=1
+  reset
+  op
+  let idn_ua = -i(vctl)*1e6
+  echo "idn_ua_code$code = $&idn_ua"
+end
+alterparam c2=0
+
 * quiescent current and node capacitances at code 2, both off
 alterparam c1=1
 alterparam c0=0
@@ -131,8 +154,14 @@ ac lin 1 100meg 100meg
 let cin_dnb_ff = abs(imag(i(vpdb)))/(2*pi*100e6)*1e15
 echo "cin_dnb_ff = $&cin_dnb_ff"
 
-* leakage into vctrl with the pump disabled and up then dn held on
+* net current into vctrl with the pump disabled and idle, then with up or dn held on
 alterparam enon=0
+alterparam upon=0
+alterparam dnon=0
+reset
+op
+let leak_na = i(vctl)*1e9
+echo "leak_na = $&leak_na"
 alterparam upon=1
 alterparam dnon=0
 reset

@@ -16,12 +16,16 @@ xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * decode code and enable
 xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xinvb enb vss vss vdd vdd eb sky130_fd_sc_hd__inv_1
-xinvc0 i0 vss vss vdd vdd e0b sky130_fd_sc_hd__inv_1
-xinv0 e0b vss vss vdd vdd e0 sky130_fd_sc_hd__inv_1
-xinvc1 i1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
-xinv1 e1b vss vss vdd vdd e1 sky130_fd_sc_hd__inv_1
-xinvc2 i2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
-xinv2 e2b vss vss vdd vdd e2 sky130_fd_sc_hd__inv_1
+
+* Delay every code change by about 30 ns. On a gear edge the filter has its Cp segments on
+* node P, held by the buffer, from about 20 to 50 ns after the edge, and the unit gates'
+* switching kick lands then instead of on the bare node.
+xdl0 i0 e0 vdd vss cp_delay
+xinv0 e0 vss vss vdd vdd e0b sky130_fd_sc_hd__inv_1
+xdl1 i1 e1 vdd vss cp_delay
+xinv1 e1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
+xdl2 i2 e2 vdd vss cp_delay
+xinv2 e2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
 
 * pass the pulses to the switches, or park them on the dump when en is low
 * All four paths are the same transmission gate, so they add delay but no width skew.
@@ -146,3 +150,11 @@ xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 cw_mid mid vss 2f
 cw_out out vss 2f
 .ends cp_ota
+
+.subckt cp_delay in out vdd vss
+xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
+xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=162  $ 150 k, the filter's delay resistor kind
+xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 30 ns to the inverter threshold
+xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+cw_slow slow vss 2f
+.ends cp_delay

@@ -49,77 +49,80 @@ xg_cp1 c1_d cp1_on cp1_onb vdd vss lf_ramp
 xg_pre0 pre0_d pre0_on pre0_onb vdd vss lf_ramp_slow
 xg_pre1 pre1_d pre1_on pre1_onb vdd vss lf_ramp_slow
 
-* RX, base of four 2.58 k units, bits of 3.25 k units. The base is short by 3.7 k because
-* two always-on switches and, in the passive code, two bit switches sit in series.
-xrxb_0 p xb_1 vss sky130_fd_pr__res_high_po_0p69 l=4.36
-xrxb_1 xb_1 xb_2 vss sky130_fd_pr__res_high_po_0p69 l=4.36
-xrxb_2 xb_2 xb_3 vss sky130_fd_pr__res_high_po_0p69 l=4.36
-xrxb_3 xb_3 xa vss sky130_fd_pr__res_high_po_0p69 l=4.36
-xrx2_0 xa x2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_1 x2_1 x2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_2 x2_2 x2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_3 x2_3 x2_4 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_4 x2_4 x2_5 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_5 x2_5 x2_6 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_6 x2_6 x2_7 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_7 x2_7 x2_8 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_8 x2_8 x2_9 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_9 x2_9 x2_10 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_10 x2_10 x2_11 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_11 x2_11 x2_12 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_12 x2_12 x2_13 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_13 x2_13 x2_14 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_14 x2_14 x2_15 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx2_15 x2_15 xb vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswx2_0 xa xb rx2_on rx2_onb vdd vss lf_sw
-xswx2_1 xa xb rx2_on rx2_onb vdd vss lf_sw
-xswx2_2 xa xb rx2_on rx2_onb vdd vss lf_sw
-xswx2_3 xa xb rx2_on rx2_onb vdd vss lf_sw
-xrx1_0 xb x1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_1 x1_1 x1_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_2 x1_2 x1_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_3 x1_3 x1_4 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_4 x1_4 x1_5 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_5 x1_5 x1_6 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_6 x1_6 x1_7 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx1_7 x1_7 xc vss sky130_fd_pr__res_high_po_0p69 l=5.78
+* RX from P: base, bit 0, bit 1, bit 2, two always-on switches. The shorted bits sit
+* nearest X, so in the passive code their switches and resistors hang on X, not on P.
+* Bits are 5.25 k units (21 k a code step) and the base four 4.38 k units, short by the
+* switch resistance in series (two always-on pairs and, in the passive code, two shorted bits).
+xrxb_0 p xb_1 vss sky130_fd_pr__res_high_po_0p69 l=8.16
+xrxb_1 xb_1 xb_2 vss sky130_fd_pr__res_high_po_0p69 l=8.16
+xrxb_2 xb_2 xb_3 vss sky130_fd_pr__res_high_po_0p69 l=8.16
+xrxb_3 xb_3 xa vss sky130_fd_pr__res_high_po_0p69 l=8.16
+xrx0_0 xa x0_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx0_1 x0_1 x0_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx0_2 x0_2 x0_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx0_3 x0_3 xb vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xswx0_0 xa xb rx0_on rx0_onb vdd vss lf_sw
+xswx0_1 xa xb rx0_on rx0_onb vdd vss lf_sw
+xswx0_2 xa xb rx0_on rx0_onb vdd vss lf_sw
+xswx0_3 xa xb rx0_on rx0_onb vdd vss lf_sw
+xrx1_0 xb x1_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_1 x1_1 x1_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_2 x1_2 x1_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_3 x1_3 x1_4 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_4 x1_4 x1_5 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_5 x1_5 x1_6 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_6 x1_6 x1_7 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx1_7 x1_7 xc vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xswx1_0 xb xc rx1_on rx1_onb vdd vss lf_sw
 xswx1_1 xb xc rx1_on rx1_onb vdd vss lf_sw
 xswx1_2 xb xc rx1_on rx1_onb vdd vss lf_sw
 xswx1_3 xb xc rx1_on rx1_onb vdd vss lf_sw
-xrx0_0 xc x0_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx0_1 x0_1 x0_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx0_2 x0_2 x0_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xrx0_3 x0_3 xd vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xswx0_0 xc xd rx0_on rx0_onb vdd vss lf_sw
-xswx0_1 xc xd rx0_on rx0_onb vdd vss lf_sw
-xswx0_2 xc xd rx0_on rx0_onb vdd vss lf_sw
-xswx0_3 xc xd rx0_on rx0_onb vdd vss lf_sw
-* always on, each matching a quarter of an RY end switch
+xrx2_0 xc x2_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_1 x2_1 x2_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_2 x2_2 x2_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_3 x2_3 x2_4 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_4 x2_4 x2_5 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_5 x2_5 x2_6 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_6 x2_6 x2_7 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_7 x2_7 x2_8 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_8 x2_8 x2_9 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_9 x2_9 x2_10 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_10 x2_10 x2_11 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_11 x2_11 x2_12 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_12 x2_12 x2_13 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_13 x2_13 x2_14 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_14 x2_14 x2_15 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xrx2_15 x2_15 xd vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xswx2_0 xc xd rx2_on rx2_onb vdd vss lf_sw
+xswx2_1 xc xd rx2_on rx2_onb vdd vss lf_sw
+xswx2_2 xc xd rx2_on rx2_onb vdd vss lf_sw
+xswx2_3 xc xd rx2_on rx2_onb vdd vss lf_sw
+* always on, each matching an RY end switch
 xswxd_0 xd xe vdd vss vdd vss lf_sw
 xswxd_1 xd xe vdd vss vdd vss lf_sw
 xswxf_0 xe x vdd vss vdd vss lf_sw
 xswxf_1 xe x vdd vss vdd vss lf_sw
 
-* RY, a quarter of RX in every piece, switches four times as wide
+* RY from P, a quarter of RX in every piece, switches four times as wide. The largest
+* segment comes first, so the wide bit switches sit away from P in the multiplier gear.
 xswyp_0 p ya ryp_on ryp_onb vdd vss lf_sw4
 xswyp_1 p ya ryp_on ryp_onb vdd vss lf_sw4
-xryb_0 ya yb vss sky130_fd_pr__res_high_po_0p69 l=4.36
-xry2_0 yb y2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xry2_1 y2_1 y2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xry2_2 y2_2 y2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xry2_3 y2_3 yc vss sky130_fd_pr__res_high_po_0p69 l=5.78
+xryb_0 ya yb vss sky130_fd_pr__res_high_po_0p69 l=8.16
+xry2_0 yb y2_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xry2_1 y2_1 y2_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xry2_2 y2_2 y2_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xry2_3 y2_3 yc vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xswy2_0 yb yc ry2_on ry2_onb vdd vss lf_sw4
 xswy2_1 yb yc ry2_on ry2_onb vdd vss lf_sw4
 xswy2_2 yb yc ry2_on ry2_onb vdd vss lf_sw4
 xswy2_3 yb yc ry2_on ry2_onb vdd vss lf_sw4
-xry1_0 yc y1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.78
-xry1_1 y1_1 yd vss sky130_fd_pr__res_high_po_0p69 l=5.78
+xry1_0 yc y1_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
+xry1_1 y1_1 yd vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xswy1_0 yc yd ry1_on ry1_onb vdd vss lf_sw4
 xswy1_1 yc yd ry1_on ry1_onb vdd vss lf_sw4
 xswy1_2 yc yd ry1_on ry1_onb vdd vss lf_sw4
 xswy1_3 yc yd ry1_on ry1_onb vdd vss lf_sw4
-xry0_0 yd ye vss sky130_fd_pr__res_high_po_0p69 l=5.78
+xry0_0 yd ye vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xswy0_0 yd ye ry0_on ry0_onb vdd vss lf_sw4
 xswy0_1 yd ye ry0_on ry0_onb vdd vss lf_sw4
 xswy0_2 yd ye ry0_on ry0_onb vdd vss lf_sw4
@@ -127,8 +130,8 @@ xswy0_3 yd ye ry0_on ry0_onb vdd vss lf_sw4
 xswyb_0 ye bo ryb_t ryb_b vdd vss lf_sw4
 xswyb_1 ye bo ryb_t ryb_b vdd vss lf_sw4
 
-* integrating capacitor, 8 pF
-xc x vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1  $ 8.0 pF
+* integrating capacitor, 10 pF
+xc x vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71  $ 10.0 pF
 
 * Cp bank, 0.2 and 0.4 pF
 * One switch unit per 0.2 pF. Their gates couple into P before P is held, and the
@@ -147,8 +150,7 @@ xmpk_top dt park_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 xrpk_top dt pm vss sky130_fd_pr__res_high_po_0p69 l=20.09  $ 10 k legs, 90 uA while parked
 xrpk_bot pm db vss sky130_fd_pr__res_high_po_0p69 l=20.09
 xmpk_bot db park_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 100 Ohm, 1 % of the leg
-xswpk_0 pm p park_t park_b vdd vss lf_sw
-xswpk_1 pm p park_t park_b vdd vss lf_sw
+xswpk pm p park_t park_b vdd vss lf_sw  $ one unit, light on P
 
 * wire loads
 cw_p p vss 5f

@@ -7,8 +7,8 @@ F_TARGET = F_REF * N_DIV
 
 # reset codes of the two register columns
 GEARS = {
-    "pass": {"icp": 2, "rx": 2, "cp": 0},
-    "mult": {"icp": 1, "rx": 7, "cp": 3},
+    "pass": {"icp": 2, "rx": 1, "cp": 0},
+    "mult": {"icp": 1, "rx": 6, "cp": 3},
 }
 
 BAND_RESET = 8
