@@ -96,12 +96,18 @@ xmrn rn iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06
 
 * replica loop
 * The amplifier sets vbp so the replica node sits at vctrl, which makes the up units match the down units there.
-xamprep rep vctrl vbp pbias pcas ncas iref vdd vss cp_ota
+* It sees vctrl through a 160 kHz low-pass. Tracking vctrl at the loop's own frequencies made vbp move,
+* which moved every idle unit's current into the dump node and pulled it off vctrl.
+xamprep rep vslow vbp pbias pcas ncas iref vdd vss cp_ota
+xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=136  $ about 1 MOhm
+xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller, about 1.8 pF across the replica source
 
 * dump follower
+* No capacitor on the dump node, so the follower tracks vctrl to well above the loop bandwidth.
+* The idle units' drains (about 230 fF at code 2) land on vctrl at every pulse, and any lag
+* of the dump behind vctrl becomes a charge error in each cycle.
 xampdump vctrl dump dump pbias pcas ncas iref vdd vss cp_ota
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ absorbs short one-sided pulses
 
 * wire loads
 cw_vctrl vctrl vss 10f
@@ -110,6 +116,7 @@ cw_gv gv vss 2f
 cw_gd gd vss 2f
 cw_ge ge vss 2f
 cw_dump dump vss 5f
+cw_vslow vslow vss 2f
 cw_spb spb vss 3f
 cw_sp0 sp0 vss 3f
 cw_sp1 sp1 vss 3f

@@ -2,7 +2,7 @@
 
 The pump is a current-steering design built from 50 uA units. Each unit has a PMOS source, an NMOS sink and its own pair of steering switches, which send the unit's current either to vctrl or to a dump node. The base unit is always on and the code adds one, two and four units (i0, i1, i2), so the pump current is 50 uA times (code + 1).
 
-A replica of two units, with its switches held on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. A second copy of the amplifier, wired as a follower, holds the dump node at vctrl so that a unit's drain does not move when it is steered. This is the fix recorded under R2 in the lakcap design review.
+A replica of two units, with its switches held on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies. A second copy of the amplifier, wired as a follower, holds the dump node at vctrl so that a unit's drain does not move when it is steered. The dump node has no capacitor of its own, so the follower tracks vctrl up to 28 MHz at ss. This is the fix recorded under R2 in the lakcap design review, and the slow-ring finding L5 of the same review is described in the notes on the loop at ss.
 
 The switch gates are fed from up, upb, dn and dnb through four identical transmission gates. When en is low the gates open and the switch gates are parked so that every unit is steered to the dump. The sources stay biased, so the pump is ready as soon as en rises.
 
@@ -23,13 +23,15 @@ Feed iref from the bias cell's iref_cp. That current is vdd/2 over a res_high_po
 
 Drive up/upb and dn/dnb as true complements with kit-cell edges. The transmission gates add the same delay to all four paths, so they shift the pulses without changing their widths. The input capacitances are listed below.
 
-A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns. In lock this moves the up and down currents together, so the net charge per cycle barely changes.
+The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell). In lock the disturbance moves the up and down currents together, so the net charge per cycle barely changes.
 
-The dump follower can supply only about 15 uA. In lock the up and down currents cancel at the dump node, which stays within 1 mV of vctrl. A one-sided pulse longer than a few ns (acquisition, or up held on) pulls the dump node away from vctrl, and it recovers in 50 to 100 ns. When such a unit is steered back to vctrl its drain steps and couples into vbp, which is what en_settle_ns shows. That figure is measured with up held on, so the dump node starts near 0 V.
+The dump follower can supply only about 15 uA. In lock the up and down currents cancel at the dump node, which stays within 4 mV of vctrl at every corner. A one-sided pulse (acquisition, or up held on) pulls the dump node away from vctrl within a few ns, because the node carries only the unit drains, and the follower brings it back. When such a unit is steered back to vctrl its drain steps and couples into vbp, which is what en_settle_ns shows. That figure is measured with up held on, so the dump node starts near 0 V.
+
+The unit drains and their switches carry about 230 fF, and they move from the dump voltage to vctrl at the start of every pulse. Any lag of the dump behind vctrl therefore adds a charge of that capacitance times the lag in each cycle. At the loop's frequencies this acts as about 124, 215 and 97 fF of extra capacitance on node P at tt, ss and ff, which the model carries (see the notes on the loop at ss).
 
 ## Results
 
-All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, at each signoff corner. The mismatch and spread are taken over vctrl 0.4 to 1.4 V at codes 1 and 2.
+All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, signoff sim at each signoff corner, after the replica filter, the dump change and the code delay. The mismatch and spread are taken over vctrl 0.4 to 1.4 V at codes 1 and 2.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -37,15 +39,29 @@ All figures are from the schematic, on the cp testbench (benches/cp.sp) with an 
 | iup_ua_c1 / idn_ua_c1 (uA, vctrl 0.9 V) | 99.58 / 99.58 | 99.02 / 99.02 | 99.80 / 99.81 |
 | mismatch_pct (worst over window and codes) | 0.017 | 0.009 | 0.014 |
 | icp_spread_pct (up current over the window) | 3.3 | 4.7 | 3.7 |
-| net_ua_lock (code 2, 0.4 ns pulses together) | 0.031 | -0.037 | 0.123 |
-| net_ua_lock_c1 (code 1) | -0.012 | -0.052 | 0.049 |
-| dump_mv_lock (dump minus vctrl in lock) | 0.46 | 2.35 | -0.36 |
+| net_ua_lock (code 2, 0.4 ns pulses together) | 0.002 | -0.107 | 0.115 |
+| net_ua_lock_c1 (code 1) | -0.036 | -0.110 | 0.037 |
+| dump_mv_lock (dump minus vctrl in lock) | 0.88 | 3.82 | -0.22 |
 | idd_ua (code 2, both off) | 362 | 362 | 362 |
-| cvctrl_ff | 51.1 | 52.6 | 49.8 |
-| cin_up_ff / cin_upb_ff | 25.5 / 22.4 | 28.3 / 22.1 | 23.3 / 22.8 |
-| cin_dn_ff / cin_dnb_ff | 14.1 / 18.3 | 14.4 / 17.8 | 13.9 / 19.5 |
-| ioff_up_na (en low, up held on) | 0.000004 | 0.074 | 0.0007 |
-| en_settle_ns (to within 3 %, up held on) | 24 | 28 | 21 |
+| cvctrl_ff | 38.1 | 41.1 | 34.7 |
+| cin_up_ff / cin_upb_ff | 26.9 / 22.4 | 29.8 / 22.1 | 24.2 / 22.8 |
+| cin_dn_ff / cin_dnb_ff | 14.1 / 18.8 | 14.4 / 18.3 | 13.9 / 19.9 |
+| leak_na (en low, up and dn low, into vctrl) | 4.2e-06 | 0.074 | 0.00072 |
+| ioff_up_na (en low, up held on) | 4.2e-06 | 0.074 | 0.00072 |
+| en_settle_ns (to within 3 %, up held on) | 23.1 | 26.5 | 19.5 |
+
+The delivered current of every code at 0.9 V (iup_ua_codeN and idn_ua_codeN, uA, up then down):
+
+| Code | tt | ss | ff |
+| --- | --- | --- | --- |
+| 0 | 49.79 / 49.79 | 49.52 / 49.51 | 49.90 / 49.90 |
+| 1 | 99.58 / 99.58 | 99.02 / 99.02 | 99.80 / 99.81 |
+| 2 | 149.37 / 149.37 | 148.52 / 148.52 | 149.71 / 149.71 |
+| 3 | 199.16 / 199.16 | 198.02 / 198.03 | 199.61 / 199.61 |
+| 4 | 248.95 / 248.95 | 247.53 / 247.54 | 249.51 / 249.51 |
+| 5 | 298.74 / 298.74 | 297.03 / 297.05 | 299.41 / 299.42 |
+| 6 | 348.53 / 348.53 | 346.53 / 346.56 | 349.31 / 349.32 |
+| 7 | 398.32 / 398.32 | 396.03 / 396.07 | 399.22 / 399.22 |
 
 Random mismatch was checked once outside signoff with a scratch deck on the kit's tt_mm library: 20 seeds, vctrl at 0.9 V, code 2, with up and dn both on so that the net current is the difference. The standard deviation was 0.62 % of the pump current (3 sigma 1.9 %) and the sample mean was -0.44 %. The cpbuf testbench measures the effect on static phase error with samples.
 

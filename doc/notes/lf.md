@@ -1,8 +1,12 @@
 # lf design notes
 
-lf holds the RX and RY ladders, the 8 pF integrating capacitor, the Cp bank and the park divider. RX runs from P to X as a base followed by the bit 2, bit 1 and bit 0 segments, each shorted by a transmission gate when its bit is low, and two always-on gates. RY runs from P to bo with exactly a quarter of every RX piece: one 2.58 k unit for four, one 3.25 k unit for four, and four switch units for one. Its switches therefore scale with RX, and the ratio holds whatever the switch resistance does. Every switch is built from one unit gate, an lvt NMOS and an lvt PMOS of the same size (1.5 um by 0.35 um).
+lf holds the RX and RY ladders, the 10 pF integrating capacitor (cap_mim_m3_1, 70.7 um square), the Cp bank and the park divider. RX runs from P to X as a base, then the bit 0, bit 1 and bit 2 segments, each shorted by a transmission gate when its bit is low, and two always-on gates. The bit segments are 4, 8 and 16 units of 5.25 k (21, 42 and 84 k), so RX steps by about 21 k a code and reads about 21 k x (code + 1) at tt. RY runs from P to bo with exactly a quarter of every RX piece: one 4.38 k base unit for four, one 5.25 k unit for four, and four switch units for one. Its switches therefore scale with RX, and the ratio holds whatever the switch resistance does. Every switch is built from one unit gate, an lvt NMOS and an lvt PMOS of the same size (1.5 um by 0.35 um).
 
-The RY ladder has a switch at each end. The bo end closes with ry_en or cp_pre, so during the precharge the ladder already sits at bo. The P end closes only with ry_en. In the passive gear both are open, so only the P-end switch loads node P. The Cp segments connect to P when their code bit is high, and to bo while cp_pre is high and their bit is low. park connects P to a 10 k and 10 k divider that is powered only while park is high (90 uA).
+The ladder step was chosen so that one code sits on each gear's plan value with a code on either side. The two targets are 3.6 apart, and a uniform 3-bit ladder can place them only at codes 1 and 6 (ratio 3.5) if both are to have neighbours. Code 1 (43 k at tt) is the passive gear and code 6 (147 k) the multiplier gear. Their neighbours are 23 and 64 k for the passive gear (the pump code gives the finer steps there) and 126 and 167 k for the multiplier gear.
+
+The order of the RX segments keeps the passive gear's capacitance off node P. In the passive code only bit 0 conducts, so the shorted bit 1 and bit 2 segments, with their switches, sit beyond 38 k of the 43 k and hang on X. RY keeps its largest segment next to P, so that its wide bit switches sit away from P in the multiplier gear.
+
+The RY ladder has a switch at each end. The bo end closes with ry_en or cp_pre, so during the precharge the ladder already sits at bo. The P end closes only with ry_en. In the passive gear both are open, so only the P-end switch loads node P. The Cp segments connect to P when their code bit is high, and to bo while cp_pre is high and their bit is low. park connects P, through one switch unit, to a 10 k and 10 k divider that is powered only while park is high (90 uA).
 
 ## Gear change inside the cell
 
@@ -19,17 +23,29 @@ The delays are made from a kit inverter, a res_high_po resistor and a MIM capaci
 
 ## Results
 
-The ladder values are from direct ngspice runs of the schematic with X and bo at the common mode and P stepped by 10 mV. The first pass measured every corner and voltage, and only the tt point at 0.9 V was repeated after the control changes (RX code 2 40.8 k, RX code 7 104.3 k, RY code 7 26.09 k, the same to four digits).
+The ladder and capacitance figures are from direct ngspice runs of the schematic at each signoff corner (with its res and cap corner). For the ladders, X and bo are held at the common mode and P is 10 mV above it. RX is read with RY open, and RY with ry_en high and X left on its capacitor, so that no DC current flows in RX. The capacitance on P is read at 10 MHz with X and bo held, in the passive gear (code 1, RY open) and the multiplier gear (code 6, RY closed), with the bank off.
 
-| Quantity | tt, 0.4 / 0.9 / 1.4 V | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
+| Code | tt RX / RY (k) | ss RX / RY (k) | ff RX / RY (k) | RX/RY, every corner at 0.4, 0.9, 1.4 V |
+| --- | --- | --- | --- | --- |
+| 0 | 22.8 / 5.70 | 30.0 / 7.51 | 17.7 / 4.44 | 3.993 to 4.003 |
+| 1 | 43.0 / 10.76 | 53.5 / 13.40 | 35.0 / 8.76 | 3.995 to 4.006 |
+| 2 | 63.9 / 15.99 | 78.4 / 19.62 | 52.7 / 13.18 | 3.997 to 4.002 |
+| 3 | 84.1 / 21.04 | 102.1 / 25.52 | 70.0 / 17.50 | 3.997 to 4.005 |
+| 4 | 105.8 / 26.45 | 128.2 / 32.11 | 88.1 / 22.02 | 3.991 to 4.000 |
+| 5 | 126.0 / 31.50 | 151.9 / 38.03 | 105.4 / 26.35 | 3.993 to 4.000 |
+| 6 | 146.9 / 36.74 | 176.8 / 44.30 | 123.1 / 30.77 | 3.992 to 4.000 |
+| 7 | 167.1 / 41.79 | 200.6 / 50.23 | 140.3 / 35.09 | 3.994 to 4.000 |
+
+The values in the table are at 0.9 V. Over 0.4, 0.9 and 1.4 V the gear codes read as follows, the switch resistance making most of the change.
+
+| Quantity | tt, 0.4 / 0.9 / 1.4 V | ss | ff |
 | --- | --- | --- | --- |
-| RX code 2 | 38.3 / 40.8 / 42.2 k | 41.0 / 45.6 / 45.2 k | 37.2 / 38.5 / 40.5 k |
-| RX code 7 | 102.6 / 104.3 / 105.3 k | 107.6 / 110.9 / 110.6 k | 101.1 / 102.0 / 103.4 k |
-| RX/RY, every code | 3.993 to 4.003 | 3.995 to 4.003 | 3.998 to 4.002 |
-| lf capacitance on P, passive (code 2, RY open) | 67 fF at 0.9 V | 72 fF | 63 fF |
-| lf capacitance on P, multiplier (code 7, RY closed, bank off) | 153 fF at 0.9 V | 158 fF | 147 fF |
+| RX code 1 (k) | 40.4 / 43.0 / 44.4 | 48.8 / 53.5 / 53.2 | 33.7 / 35.0 / 37.1 |
+| RX code 6 (k) | 144.7 / 146.9 / 148.1 | 172.8 / 176.8 / 176.5 | 122.0 / 123.1 / 124.8 |
+| lf capacitance on P, passive gear (fF) | 29.5 / 30.0 / 31.1 | 32.5 / 34.1 / 34.5 | 26.5 / 26.6 / 28.0 |
+| lf capacitance on P, multiplier gear, bank off (fF) | 141 / 179 / 156 | 156 / 186 / 168 | 130 / 173 / 148 |
 
-The capacitance figures are from the first pass and were not re-run. The Cp switches on P went from six units to three since then, so the passive figure can only have dropped, by a few fF. The res corners of signoff move both ladders by about 14 % on top of this, which the pump's V/R reference follows.
+The ss and ff figures include the res corner (about 14 %) and the temperature, which the pump's V/R reference follows. The multiplier figure peaks at mid window, where both devices of the closed RY end switches conduct. It is part of the gear's Cp together with the bank and is carried by the model as cnode_mult_extra.
 
 ## Gear shift
 
