@@ -144,6 +144,11 @@ xswc1p_0 s1 p cp1_on cp1_onb vdd vss lf_sw
 xswc1p_1 s1 p cp1_on cp1_onb vdd vss lf_sw
 xswc1b_0 s1 bo pre1_on pre1_onb vdd vss lf_sw
 xswc1b_1 s1 bo pre1_on pre1_onb vdd vss lf_sw
+* NMOS dummies on P, gates in antiphase, take back the channel charge that the segment
+* switches draw from P near their threshold at the low end of the window. The PMOS side
+* needs none, because its charge goes to the held segment.
+xdmc0 p cp0_onb vss lf_dummy
+xdmc1 p cp1_onb vss lf_dummy
 
 * park divider, on only while park is high
 xmpk_top dt park_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 100 Ohm, 1 % of the leg
@@ -166,6 +171,11 @@ cw_pm pm vss 2f
 xmn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ lvt, so the pair conducts mid window at 1.71 V
 xmp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ shortest lvt PMOS
 .ends lf_sw
+
+* Drain and source both on a, so all of its channel charge lands there
+.subckt lf_dummy a on vss
+xmn a on a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends lf_dummy
 
 .subckt lf_sw4 a b on onb vdd vss
 xs0 a b on onb vdd vss lf_sw

@@ -78,3 +78,8 @@ Leakage with low-threshold sources. With pfet_01v8_lvt sources switched off at t
 Random mismatch too large. The first tt_mm samples gave 3.1 % sigma. Part of that came from setting the unit multiplier with m alone, because the kit's mismatch model reads mult, so every multiplied device now carries mult equal to m. With mult set, the one-unit replica and units of 20 um2 (PMOS) and 10 um2 (NMOS) still gave 1.6 % sigma (4.8 % at 3 sigma). The units are now 80 um2 (PMOS, L = 1 um) and 28 um2 (NMOS, L = 2 um) and the replica has two units, which gave 0.62 % sigma. The cost is 50 uA more supply current and about 5 pF on vbp, with the Miller capacitor raised to 1.8 pF.
 
 Slow recovery after enable. The first enable switched the unit gates to the rails. Reconnecting them pulled vbp up by 0.3 V and the current took about 100 ns to settle, with a 12 % overshoot (scratch step run, 1.71 V, tt, schematic). Gating up and dn with a NAND and a NOR was rejected, because their unequal rise and fall delays would skew the pulse widths by tens of ps. The transmission gates steer the units to the dump instead, and the sources stay biased.
+
+Slow ring of the passive loop at ss (the design review's L5). The replica amplifier followed vctrl at the loop's frequencies, so vbp moved and pushed the idle units' current into the dump node, and the 0.8 pF dump capacitor held the follower to 10 MHz. The dump response peaked at 1.72 near 7.9 MHz at ss, and the 230 fF of unit drains that meet vctrl at each pulse turned the dump error into a negative conductance of about 19 uS on node P at 4.3 MHz (direct ngspice at ss with pfd, pump and filter, see the notes on the loop at ss). The replica amplifier now sees vctrl through a 160 kHz low-pass and the dump capacitor is gone. The dump response no longer peaks, and its -3 dB point is 28 MHz at ss. net_ua_lock at ss moved from -0.037 to -0.107 uA and dump_mv_lock from 2.35 to 3.82 mV (cp bench, ss).
+
+Code change on the gear edge moved node P (shift bench, ff, 5.35 mV at the 0.9 V preset, 1.5 ns after the edge). Switching the unit gates between the bias lines and the rails kicks vbp, the reference diode and the amplifiers, and their input devices couple the kick into vctrl while the node still floats at about 0.35 pF. The code now passes a 30 ns RC delay, so the kick lands while the filter holds P through its Cp segments. In the one-lane run at ff and 0.9 V the peak near 1.5 ns is gone and the largest excursion, 4.61 mV at 19 ns, comes from the filter's own Cp switches (direct ngspice, ff, schematic).
+

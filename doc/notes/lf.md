@@ -17,6 +17,7 @@ The codes arrive on one edge, and lf spreads their effect over about 60 ns so th
 | 0 | RY bits take the new code | P is untouched, RY hangs on bo |
 | about 10 ns | Cp segments start closing onto P | bo, through the precharge switches |
 | about 20 ns | RY P end closes, RX bits take the new code | bo, through the segments |
+| about 30 ns | The pump takes its new code (its own delay inside cp) | bo, through the segments |
 | about 50 ns | Precharge switches open | RY to bo |
 
 The delays are made from a kit inverter, a res_high_po resistor and a MIM capacitor, so they follow the res and cap corners by about 25 % and need no bias. A change of rx code alone, in either gear, goes through the same delays and ramps.
@@ -81,8 +82,6 @@ The Cp switches couple their gate ramps into P before they conduct, because the 
 
 ## Open items
 
-The pump moves P when its code changes on the edge. With the pump code held, the step at 0.9 V and ff drops from 5.35 to 3.70 mV, and the 5.3 mV peak 1.5 ns after the edge comes from the pump alone (direct ngspice, one lane, ff). At that instant P carries only about 0.35 pF, because the Cp segments are not on it yet.
-
 The return to the passive gear goes through the same delays. RY then changes its bits while its P end is still closed, so that edge moves P more than the forward shift. It is not measured by any bench.
 
-The passive gear's Cp total of 0.4 pF has no fixed part in lf. It relies on node P itself (varactors, pump, wires and the 67 fF above).
+The multiplier gear puts 130 to 186 fF of lf on node P besides the bank, against 26 to 35 fF in the passive gear. Most of it is the closed RY end switches and the first RY bit switch, which the ratio of four makes wide.
