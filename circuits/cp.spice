@@ -104,10 +104,11 @@ xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller, about 1.8 pF across the replica source
 
 * dump follower
-* No capacitor on the dump node, so the follower tracks vctrl to well above the loop bandwidth.
+* No capacitor on the dump node, and the amplifier runs at 1.5 times the replica's current,
+* so the follower tracks vctrl to well above the loop bandwidth.
 * The idle units' drains (about 230 fF at code 2) land on vctrl at every pulse, and any lag
 * of the dump behind vctrl becomes a charge error in each cycle.
-xampdump vctrl dump dump pbias pcas ncas iref vdd vss cp_ota
+xampdump vctrl dump dump pbias pcas ncas iref vdd vss cp_ota_dump
 
 * wire loads
 cw_vctrl vctrl vss 10f
@@ -165,3 +166,28 @@ xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 30 ns to
 xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 cw_slow slow vss 2f
 .ends cp_delay
+
+* the same amplifier at 1.5 times the current, for the dump follower
+.subckt cp_ota_dump inp inn out pbias pcas ncas nbias vdd vss
+
+* input pairs
+xmn1 fa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low threshold, on from about 0.6 V
+xmn2 fb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmp1 ga inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low threshold, on up to about 1.1 V at 1.71 V
+xmp2 gb inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.218 as=1.218 pd=9.27 ps=9.27 $ 10 uA
+xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ 10 uA
+
+* folded cascode
+xmta fa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1 ad=6.525 as=6.525 pd=45.87 ps=45.87 $ 15 uA
+xmtb fb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1 ad=6.525 as=6.525 pd=45.87 ps=45.87
+xmca mid pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmcb out pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmna mid ncas ga vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmnb out ncas gb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmsa ga mid vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.87 ps=15.87
+
+cw_mid mid vss 2f
+cw_out out vss 2f
+.ends cp_ota_dump

@@ -2,7 +2,7 @@
 
 The pump is a current-steering design built from 50 uA units. Each unit has a PMOS source, an NMOS sink and its own pair of steering switches, which send the unit's current either to vctrl or to a dump node. The base unit is always on and the code adds one, two and four units (i0, i1, i2), so the pump current is 50 uA times (code + 1).
 
-A replica of two units, with its switches held on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies. A second copy of the amplifier, wired as a follower, holds the dump node at vctrl so that a unit's drain does not move when it is steered. The dump node has no capacitor of its own, so the follower tracks vctrl up to 28 MHz at ss. This is the fix recorded under R2 in the lakcap design review, and the slow-ring finding L5 of the same review is described in the notes on the loop at ss.
+A replica of two units, with its switches held on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies. A second copy of the amplifier, wired as a follower, holds the dump node at vctrl so that a unit's drain does not move when it is steered. The dump node has no capacitor of its own and the follower's amplifier runs at 1.5 times the replica amplifier's current, so it tracks vctrl up to 50 MHz at ss. This is the fix recorded under R2 in the lakcap design review, and the slow-ring finding L5 of the same review is described in the notes on the loop at ss.
 
 The switch gates are fed from up, upb, dn and dnb through four identical transmission gates. When en is low the gates open and the switch gates are parked so that every unit is steered to the dump. The sources stay biased, so the pump is ready as soon as en rises.
 
@@ -27,7 +27,7 @@ The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0
 
 The dump follower can supply only about 15 uA. In lock the up and down currents cancel at the dump node, which stays within 4 mV of vctrl at every corner. A one-sided pulse (acquisition, or up held on) pulls the dump node away from vctrl within a few ns, because the node carries only the unit drains, and the follower brings it back. When such a unit is steered back to vctrl its drain steps and couples into vbp, which is what en_settle_ns shows. That figure is measured with up held on, so the dump node starts near 0 V.
 
-The unit drains and their switches carry about 230 fF, and they move from the dump voltage to vctrl at the start of every pulse. Any lag of the dump behind vctrl therefore adds a charge of that capacitance times the lag in each cycle. At the loop's frequencies this acts as about 124, 215 and 97 fF of extra capacitance on node P at tt, ss and ff, which the model carries (see the notes on the loop at ss).
+The unit drains and their switches carry about 230 fF, and they move from the dump voltage to vctrl at the start of every pulse. Any lag of the dump behind vctrl therefore adds a charge of that capacitance times the lag in each cycle. At the loop's frequencies this acts as about 81, 141 and 63 fF of extra capacitance on node P at tt, ss and ff, which the model carries (see the notes on the loop at ss).
 
 ## Results
 
@@ -79,7 +79,7 @@ Random mismatch too large. The first tt_mm samples gave 3.1 % sigma. Part of tha
 
 Slow recovery after enable. The first enable switched the unit gates to the rails. Reconnecting them pulled vbp up by 0.3 V and the current took about 100 ns to settle, with a 12 % overshoot (scratch step run, 1.71 V, tt, schematic). Gating up and dn with a NAND and a NOR was rejected, because their unequal rise and fall delays would skew the pulse widths by tens of ps. The transmission gates steer the units to the dump instead, and the sources stay biased.
 
-Slow ring of the passive loop at ss (the design review's L5). The replica amplifier followed vctrl at the loop's frequencies, so vbp moved and pushed the idle units' current into the dump node, and the 0.8 pF dump capacitor held the follower to 10 MHz. The dump response peaked at 1.72 near 7.9 MHz at ss, and the 230 fF of unit drains that meet vctrl at each pulse turned the dump error into a negative conductance of about 19 uS on node P at 4.3 MHz (direct ngspice at ss with pfd, pump and filter, see the notes on the loop at ss). The replica amplifier now sees vctrl through a 160 kHz low-pass and the dump capacitor is gone. The dump response no longer peaks, and its -3 dB point is 28 MHz at ss. net_ua_lock at ss moved from -0.037 to -0.107 uA and dump_mv_lock from 2.35 to 3.82 mV (cp bench, ss).
+Slow ring of the passive loop at ss (the design review's L5). The replica amplifier followed vctrl at the loop's frequencies, so vbp moved and pushed the idle units' current into the dump node, and the 0.8 pF dump capacitor held the follower to 10 MHz. The dump response peaked at 1.72 near 7.9 MHz at ss, and the 230 fF of unit drains that meet vctrl at each pulse turned the dump error into a negative conductance of about 19 uS on node P at 4.3 MHz (direct ngspice at ss with pfd, pump and filter, see the notes on the loop at ss). The replica amplifier now sees vctrl through a 160 kHz low-pass, the dump capacitor is gone and the follower runs at 1.5 times the current. The dump response no longer peaks, and its -3 dB point is 50 MHz at ss. net_ua_lock at ss moved from -0.037 to -0.107 uA and dump_mv_lock from 2.35 to 3.82 mV (cp bench, ss).
 
 Code change on the gear edge moved node P (shift bench, ff, 5.35 mV at the 0.9 V preset, 1.5 ns after the edge). Switching the unit gates between the bias lines and the rails kicks vbp, the reference diode and the amplifiers, and their input devices couple the kick into vctrl while the node still floats at about 0.35 pF. The code now passes a 30 ns RC delay, so the kick lands while the filter holds P through its Cp segments. In the one-lane run at ff and 0.9 V the peak near 1.5 ns is gone and the largest excursion, 4.61 mV at 19 ns, comes from the filter's own Cp switches (direct ngspice, ff, schematic).
 

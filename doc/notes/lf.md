@@ -6,7 +6,7 @@ The ladder step was chosen so that one code sits on each gear's plan value with 
 
 The order of the RX segments keeps the passive gear's capacitance off node P. In the passive code only bit 0 conducts, so the shorted bit 1 and bit 2 segments, with their switches, sit beyond 38 k of the 43 k and hang on X. RY keeps its largest segment next to P, so that its wide bit switches sit away from P in the multiplier gear.
 
-The RY ladder has a switch at each end. The bo end closes with ry_en or cp_pre, so during the precharge the ladder already sits at bo. The P end closes only with ry_en. In the passive gear both are open, so only the P-end switch loads node P. The Cp segments connect to P when their code bit is high, and to bo while cp_pre is high and their bit is low. park connects P, through one switch unit, to a 10 k and 10 k divider that is powered only while park is high (90 uA).
+The RY ladder has a switch at each end. The bo end closes with ry_en or cp_pre, so during the precharge the ladder already sits at bo. The P end closes only with ry_en. In the passive gear both are open, so only the P-end switch loads node P. The Cp segments connect to P when their code bit is high, and to bo while cp_pre is high and their bit is low. Two small NMOS dummies on P (0.42 um, one a segment), driven in antiphase with the segment switches, take back the charge those switches draw from P as they close at the low end of the window. park connects P, through one switch unit, to a 10 k and 10 k divider that is powered only while park is high (90 uA).
 
 ## Gear change inside the cell
 
@@ -79,6 +79,18 @@ Ramps from a long-channel inverter (L = 8 um) were first used for the gates. The
 RX read about 10 k at code 7 after the first reordering edit (direct ngspice, tt). The RX switch gates had been tied to the ramps in the wrong sense, so every bit was shorted when high. The gate lines were swapped and RX reads 104.3 k again.
 
 The Cp switches couple their gate ramps into P before they conduct, because the NMOS gate charge grows near threshold while the PMOS is still off. With six units this moved P by 5.5 mV at 0.5 V (shift bench, tt). The bank now has one unit for 0.2 pF and two for 0.4 pF, which halves it. The pole of a segment and its switch stays above 400 MHz.
+
+Shift step of 5.35 mV at ff and 0.9 V (shift bench, ff, the 8 pF filter), from the pump's own code change 1.5 ns after the edge. The pump now delays its code by about 30 ns (see the cp notes). With the new ladder and 10 pF the bench read 4.20, 4.81 and 4.27 mV at tt before that delay and 4.77, 3.40 and 3.06 mV after it (shift bench, tt, schematic, 0.5, 0.9 and 1.3 V presets).
+
+Shift step of 5.08 mV at ff and the 0.5 V preset (shift bench, ff, schematic, after the pump delay). The peak came 19 to 22 ns after the edge, as the Cp switches closed onto P while P still floated (+4.86 mV at 21.5 ns at tt and 0.5 V, +4.61 mV at 19 ns at ff and 0.9 V, direct ngspice, one lane). Three attempts followed, each on the bench's own deck with the cells swapped (direct ngspice, schematic).
+
+| Attempt | tt, 0.5 / 0.9 / 1.3 V (mV) | ff, 0.5 / 0.9 / 1.3 V (mV) |
+| --- | --- | --- |
+| Half-size NMOS and PMOS dummies on P (0.75 um, one pair a switch unit) | -9.04 at 0.5 V (one lane) | not run |
+| NMOS and PMOS dummies of 0.42 um, one pair a segment | 3.22 / 3.41 / 5.29 | 3.95 / 3.45 / 5.96 |
+| NMOS dummies of 0.42 um alone, one a segment | 3.22 / 3.36 / 3.44 | 3.95 / 3.05 / 3.54 |
+
+The half-size pairs assumed that half of each switch's channel charge reaches P. Most of it goes to the segment, which bo holds through its precharge switch, so they overcompensated. The PMOS dummy then added a kick of its own at 1.3 V, where the main PMOS draws little from P. The NMOS dummies alone were kept.
 
 ## Open items
 

@@ -24,36 +24,43 @@ Every run below is a direct ngspice run of the schematic at ss (1.71 V, 125 C, h
 | sine | first pump | fb offset 70 ps x sin(2 pi 4.3 MHz t), 80 cycles | Charge lags the offset by 24 deg (15.5 ns). The fit with the sharing term gives 147 uA, C_share 246 fF and 0.64 fC rms residual |
 | follower ac | first pump | vctrl ac, pump idle | Dump response peaks at 1.72 (7.9 MHz), abs(1 - H) is 0.53 at 4.3 MHz |
 | follower ac, vbp held | first pump, vbp forced to its operating point | the same | No peaking, -3 dB at 10 MHz, abs(1 - H) 0.41 at 4.3 MHz |
-| steps | mended pump | as the first steps run | No overshoot. The first cycle after each step gives 6.9, -6.1 and -3.3 fC, settling monotonically to 8.9, -12.0 and -2.3 fC within about 10 cycles, while the dump lags vctrl by at most 13 mV |
+| steps | replica filter and no dump capacitor | as the first steps run | No overshoot. The first cycle after each step gives 6.9, -6.1 and -3.3 fC, settling monotonically to 8.9, -12.0 and -2.3 fC within about 10 cycles, while the dump lags vctrl by at most 13 mV |
 
 The linear loop was then evaluated with the measured follower response and C_share, in a short numpy script on the pump's ac results (root locus of the loop with a second-order Pade delay of half a reference period). With the first filter at ss (Icp 132 uA, RX 52 k, C 8.9 pF, 0.57 pF on P besides the pump, Kvco 132 MHz/V) an ideal pump gives a ring at 3.9 MHz that decays by 97 % a period. With the sharing term the loop has a pair at 4.75 MHz that grows by about 24 % a period. The settling run's ring (4.3 MHz, decaying about 15 %) lies between, which is as close as a fitted second-order follower allows.
 
 ## Mend
 
-Two changes to cp remove the peaking and most of the lag.
+Three changes to cp remove the peaking and most of the lag.
 
 - The replica amplifier sees vctrl through a 1 MOhm (res_xhigh_po) and 1 pF low-pass at 160 kHz. The replica still matches the up and down currents at the lock voltage, but vbp no longer moves at the loop's frequencies.
-- The dump capacitor is removed. The dump node then carries only the unit drains and switches, and the follower reaches 28 MHz at ss.
+- The dump capacitor is removed. The dump node then carries only the unit drains and switches.
+- The dump follower runs at 1.5 times the replica amplifier's current (60 against 40 uA), which raises the pump's supply current from 362 to about 382 uA, inside its 0.4 mA budget.
 
-| Pump | Corner | Peak of the dump response | abs(1 - H) at 4.3 MHz | Equivalent capacitance on P below 1 MHz |
-| --- | --- | --- | --- | --- |
-| first | tt | 1.77 at 14 MHz | 0.34 | -430 fF |
-| first | ss | 1.72 at 7.9 MHz | 0.53 | -630 fF |
-| first | ff | 1.78 at 22 MHz | 0.22 | -280 fF |
-| mended | tt | none, -3 dB at 50 MHz | 0.094 | 124 fF |
-| mended | ss | none, -3 dB at 28 MHz | 0.16 | 215 fF |
-| mended | ff | none, -3 dB at 126 MHz | 0.066 | 97 fF |
+| Pump | Corner | Peak of the dump response | Follower -3 dB | abs(1 - H) at 4.3 MHz | Equivalent capacitance on P below 1 MHz |
+| --- | --- | --- | --- | --- | --- |
+| first | tt | 1.77 at 14 MHz | 56 MHz | 0.34 | -430 fF |
+| first | ss | 1.72 at 7.9 MHz | 32 MHz | 0.53 | -630 fF |
+| first | ff | 1.78 at 22 MHz | 89 MHz | 0.22 | -280 fF |
+| filter and no dump capacitor | tt | none | 50 MHz | 0.094 | 124 fF |
+| filter and no dump capacitor | ss | none | 28 MHz | 0.16 | 215 fF |
+| filter and no dump capacitor | ff | none | 126 MHz | 0.066 | 97 fF |
+| mended (follower at 1.5 times) | tt | none | 79 MHz | 0.061 | 81 fF |
+| mended (follower at 1.5 times) | ss | none | 50 MHz | 0.106 | 141 fF |
+| mended (follower at 1.5 times) | ff | none | 355 MHz | 0.043 | 63 fF |
 
-The equivalent capacitance is C_share x tau / T, where tau is the follower's lag at 1 MHz and T the reference period. With the mended pump the new passive gear at ss (RX 53.5 k, C 11.15 pF, 0.40 pF on P besides the pump, Kvco 115 MHz/V) has 54 deg of margin and 1.27 dB of peaking in the linear loop, against 57 deg and 0.89 dB with an ideal pump. A follower at twice the current would bring that to 1.03 dB, at 40 uA more supply current, which the pump's 0.4 mA budget does not hold.
+The equivalent capacitance is C_share x tau / T, with C_share 229 fF, tau the follower's lag at 1 MHz and T the reference period. Negative values mean that the first pump took charge away from node P as vctrl rose. In the linear loop at ss (RX 53.5 k, C 11.15 pF, 0.40 pF on P besides the pump, Kvco 115 MHz/V, Icp 132 uA) the passive gear has 56 deg of margin and 1.11 dB of peaking with the mended pump, against 57 deg and 0.89 dB with an ideal pump, 54 deg and 1.27 dB with the filter and no dump capacitor alone, and about -5 deg with the first pump. A follower at twice the current would give 1.03 dB at 40 uA more than the first pump, which the pump's 0.4 mA budget does not hold.
+
+The steps run with the replica filter and no dump capacitor (before the follower current was raised) shows the remaining lag. The charge no longer overshoots, and the first cycle after each step carries about half of the settled charge, which it reaches within about 10 cycles.
 
 ## For the model
 
-The model's pump should add, in each reference cycle, a charge of C_share x (v_dump - v_ctrl) at the pulse, with v_dump following vctrl through a first-order lag. The values are below, from the runs above (schematic, ss measured for C_share, the follower at each corner from its ac run). Where the model carries no such state, the equivalent capacitance from the table above can be added to node P instead, which holds below about 10 MHz.
+The model's pump should add, in each reference cycle, a charge of C_share x (v_dump - v_ctrl) at the pulse, with v_dump following vctrl through a first-order lag. The values are below, from the runs above (schematic; C_share from the ss runs of the first pump, whose unit drains are unchanged; the follower at each corner from its ac run with the mended pump). Where the model carries no such state, the equivalent capacitance from the table above can be added to node P instead, which holds below about 10 MHz.
 
 | Parameter | tt | ss | ff |
 | --- | --- | --- | --- |
-| C_share (code 2) | 229 fF (ss value) | 229 fF (steps), 246 fF (sine) | 229 fF (ss value) |
-| Follower lag tau | 3.5 ns | 6.0 ns | 2.7 ns |
-| Follower -3 dB | 50 MHz | 28 MHz | 126 MHz |
+| C_share, code 2 | 229 fF (the ss value) | 229 fF (steps run), 246 fF (sine run) | 229 fF (the ss value) |
+| Follower lag tau | 2.3 ns | 4.0 ns | 1.8 ns |
+| Follower -3 dB | 79 MHz | 50 MHz | 355 MHz |
+| Equivalent capacitance on P | 81 fF | 141 fF | 63 fF |
 
-The other suspects were weighed against these runs. The lock-time offset of UP and DN (net_ua_lock, a few tens of nA) is a static error and does not damp. The detector has no dead zone, because the UP/DN overlap of 0.7 to 0.8 ns at ss exceeds the pump's switching time. The node capacitance moves by about 20 % over the window, which the linear loop already carries. None of them is large enough to move the ring's decay from 90 % to 15 %, while the sharing term alone accounts for the whole change.
+The other suspects were weighed from existing bench figures, not from runs of their own. The lock-time offset of UP and DN (net_ua_lock, at most about 0.1 uA in the cp bench) is a static error of a few ps and does not damp a ring. The detector has no dead zone, because its UP/DN overlap (0.7 to 0.8 ns at ss in the design review's R2) is longer than the pump's switching time. The node capacitance moves by about 20 % over the window, which the linear loop already carries. None of them can move the decay from about 90 % to 15 % a period, while the sharing term alone accounts for the change.
