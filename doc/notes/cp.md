@@ -35,20 +35,20 @@ All figures are from the schematic, on the cp testbench (benches/cp.sp) with an 
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| iup_ua_c2 / idn_ua_c2 (uA, vctrl 0.9 V) | 149.37 / 149.37 | 148.52 / 148.52 | 149.71 / 149.71 |
+| iup_ua_c2 / idn_ua_c2 (uA, vctrl 0.9 V) | 149.37 / 149.37 | 148.52 / 148.53 | 149.71 / 149.71 |
 | iup_ua_c1 / idn_ua_c1 (uA, vctrl 0.9 V) | 99.58 / 99.58 | 99.02 / 99.02 | 99.80 / 99.81 |
-| mismatch_pct (worst over window and codes) | 0.017 | 0.009 | 0.014 |
+| mismatch_pct (worst over window and codes) | 0.017 | 0.013 | 0.014 |
 | icp_spread_pct (up current over the window) | 3.3 | 4.7 | 3.7 |
-| net_ua_lock (code 2, 0.4 ns pulses together) | 0.002 | -0.107 | 0.115 |
-| net_ua_lock_c1 (code 1) | -0.036 | -0.110 | 0.037 |
-| dump_mv_lock (dump minus vctrl in lock) | 0.88 | 3.82 | -0.22 |
-| idd_ua (code 2, both off) | 362 | 362 | 362 |
-| cvctrl_ff | 38.1 | 41.1 | 34.7 |
-| cin_up_ff / cin_upb_ff | 26.9 / 22.4 | 29.8 / 22.1 | 24.2 / 22.8 |
-| cin_dn_ff / cin_dnb_ff | 14.1 / 18.8 | 14.4 / 18.3 | 13.9 / 19.9 |
+| net_ua_lock (code 2, 0.4 ns pulses together) | 0.010 | -0.097 | 0.118 |
+| net_ua_lock_c1 (code 1) | -0.032 | -0.102 | 0.037 |
+| dump_mv_lock (dump minus vctrl in lock) | 0.32 | 2.10 | -0.30 |
+| idd_ua (code 2, both off) | 379 | 380 | 379 |
+| cvctrl_ff | 41.9 | 45.8 | 37.9 |
+| cin_up_ff / cin_upb_ff | 26.4 / 22.4 | 29.5 / 22.1 | 23.6 / 22.8 |
+| cin_dn_ff / cin_dnb_ff | 14.1 / 18.7 | 14.4 / 18.2 | 13.9 / 19.7 |
 | leak_na (en low, up and dn low, into vctrl) | 4.2e-06 | 0.074 | 0.00072 |
 | ioff_up_na (en low, up held on) | 4.2e-06 | 0.074 | 0.00072 |
-| en_settle_ns (to within 3 %, up held on) | 23.1 | 26.5 | 19.5 |
+| en_settle_ns (to within 3 %, up held on) | 23.4 | 26.9 | 19.5 |
 
 The delivered current of every code at 0.9 V (iup_ua_codeN and idn_ua_codeN, uA, up then down):
 
@@ -56,7 +56,7 @@ The delivered current of every code at 0.9 V (iup_ua_codeN and idn_ua_codeN, uA,
 | --- | --- | --- | --- |
 | 0 | 49.79 / 49.79 | 49.52 / 49.51 | 49.90 / 49.90 |
 | 1 | 99.58 / 99.58 | 99.02 / 99.02 | 99.80 / 99.81 |
-| 2 | 149.37 / 149.37 | 148.52 / 148.52 | 149.71 / 149.71 |
+| 2 | 149.37 / 149.37 | 148.52 / 148.53 | 149.71 / 149.71 |
 | 3 | 199.16 / 199.16 | 198.02 / 198.03 | 199.61 / 199.61 |
 | 4 | 248.95 / 248.95 | 247.53 / 247.54 | 249.51 / 249.51 |
 | 5 | 298.74 / 298.74 | 297.03 / 297.05 | 299.41 / 299.42 |
@@ -79,7 +79,7 @@ Random mismatch too large. The first tt_mm samples gave 3.1 % sigma. Part of tha
 
 Slow recovery after enable. The first enable switched the unit gates to the rails. Reconnecting them pulled vbp up by 0.3 V and the current took about 100 ns to settle, with a 12 % overshoot (scratch step run, 1.71 V, tt, schematic). Gating up and dn with a NAND and a NOR was rejected, because their unequal rise and fall delays would skew the pulse widths by tens of ps. The transmission gates steer the units to the dump instead, and the sources stay biased.
 
-Slow ring of the passive loop at ss (the design review's L5). The replica amplifier followed vctrl at the loop's frequencies, so vbp moved and pushed the idle units' current into the dump node, and the 0.8 pF dump capacitor held the follower to 10 MHz. The dump response peaked at 1.72 near 7.9 MHz at ss, and the 230 fF of unit drains that meet vctrl at each pulse turned the dump error into a negative conductance of about 19 uS on node P at 4.3 MHz (direct ngspice at ss with pfd, pump and filter, see the notes on the loop at ss). The replica amplifier now sees vctrl through a 160 kHz low-pass, the dump capacitor is gone and the follower runs at 1.5 times the current. The dump response no longer peaks, and its -3 dB point is 50 MHz at ss. net_ua_lock at ss moved from -0.037 to -0.107 uA and dump_mv_lock from 2.35 to 3.82 mV (cp bench, ss).
+Slow ring of the passive loop at ss (the design review's L5). The replica amplifier followed vctrl at the loop's frequencies, so vbp moved and pushed the idle units' current into the dump node, and the 0.8 pF dump capacitor held the follower to 10 MHz. The dump response peaked at 1.72 near 7.9 MHz at ss, and the 230 fF of unit drains that meet vctrl at each pulse turned the dump error into a negative conductance of about 19 uS on node P at 4.3 MHz (direct ngspice at ss with pfd, pump and filter, see the notes on the loop at ss). The replica amplifier now sees vctrl through a 160 kHz low-pass, the dump capacitor is gone and the follower runs at 1.5 times the current. The dump response no longer peaks, and its -3 dB point is 50 MHz at ss. net_ua_lock at ss moved from -0.037 to -0.097 uA and the supply current from 362 to 379 uA at tt (cp bench).
 
 Code change on the gear edge moved node P (shift bench, ff, 5.35 mV at the 0.9 V preset, 1.5 ns after the edge). Switching the unit gates between the bias lines and the rails kicks vbp, the reference diode and the amplifiers, and their input devices couple the kick into vctrl while the node still floats at about 0.35 pF. The code now passes a 30 ns RC delay, so the kick lands while the filter holds P through its Cp segments. In the one-lane run at ff and 0.9 V the peak near 1.5 ns is gone and the largest excursion, 4.61 mV at 19 ns, comes from the filter's own Cp switches (direct ngspice, ff, schematic).
 

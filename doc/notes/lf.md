@@ -50,17 +50,17 @@ The ss and ff figures include the res corner (about 14 %) and the temperature, w
 
 ## Gear shift
 
-The shift bench starts cold (buffer off, Cp code 0, unselected segments at 0 V), enables cmbuf with cp_pre high for 16 main cycles and then switches to the multiplier column on one edge. It prints the largest excursion of P in the 100 ns after that edge against P just before it. All figures are from the schematic, shift bench, signoff sim at each corner.
+The shift bench starts cold (buffer off, Cp code 0, unselected segments at 0 V), enables cmbuf with cp_pre high for 16 main cycles and then switches to the multiplier column on one edge: pump code 2 to 1, RX code 1 to 6, Cp code 0 to 3, RY closed. It prints the largest excursion of P in the 100 ns after that edge against P just before it. Node P carries 0.25 pF for the oscillator. All figures are from the schematic, shift bench, signoff sim at each corner, with the final pump and filter.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| step_p05_mv | 4.05 | 3.63 | 4.21 |
-| step_p09_mv | 4.48 | 3.86 | 5.35 |
-| step_p13_mv | 3.98 | 3.59 | 4.71 |
-| step_max_mv | 4.48 | 3.86 | 5.35 |
-| P drift before the edge, 0.5 / 0.9 / 1.3 V preset | -2.0 / -4.4 / -4.6 | -1.9 / -4.2 / -4.5 | -1.7 / -4.5 / -4.5 |
+| step_p05_mv | 3.30 | 2.85 | 3.97 |
+| step_p09_mv | 4.01 | 3.19 | 3.71 |
+| step_p13_mv | 3.59 | 3.60 | 3.55 |
+| step_max_mv | 4.01 | 3.60 | 3.97 |
+| P drift before the edge, 0.5 / 0.9 / 1.3 V preset (mV) | -1.5 / -3.4 / -3.5 | -1.4 / -3.3 / -3.5 | -1.3 / -3.5 / -3.5 |
 
-The row shift_step (at most 5 mV) is met at tt and ss. At ff it is missed by 0.35 mV at the 0.9 V preset, and that peak comes 1.5 ns after the edge from the pump (see the open items). The drift row gives P just before the edge against its preset, in mV.
+The row shift_step (at most 5 mV) is met at every corner. The drift row gives P just before the edge against its preset.
 
 ## Design failures met
 
