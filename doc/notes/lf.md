@@ -43,8 +43,8 @@ The values in the table are at 0.9 V. Over 0.4, 0.9 and 1.4 V the gear codes rea
 | --- | --- | --- | --- |
 | RX code 1 (k) | 40.4 / 43.0 / 44.4 | 48.8 / 53.5 / 53.2 | 33.7 / 35.0 / 37.1 |
 | RX code 6 (k) | 144.7 / 146.9 / 148.1 | 172.8 / 176.8 / 176.5 | 122.0 / 123.1 / 124.8 |
-| lf capacitance on P, passive gear (fF) | 29.5 / 30.0 / 31.1 | 32.5 / 34.1 / 34.5 | 26.5 / 26.6 / 28.0 |
-| lf capacitance on P, multiplier gear, bank off (fF) | 141 / 179 / 156 | 156 / 186 / 168 | 130 / 173 / 148 |
+| lf capacitance on P, passive gear (fF) | 32.8 / 33.0 / 32.5 | 35.9 / 37.1 / 36.0 | 29.7 / 29.6 / 29.4 |
+| lf capacitance on P, multiplier gear, bank off (fF) | 144 / 182 / 157 | 160 / 189 / 169 | 133 / 176 / 149 |
 
 The ss and ff figures include the res corner (about 14 %) and the temperature, which the pump's V/R reference follows. The multiplier figure peaks at mid window, where both devices of the closed RY end switches conduct. It is part of the gear's Cp together with the bank and is carried by the model as cnode_mult_extra.
 
@@ -80,6 +80,8 @@ RX read about 10 k at code 7 after the first reordering edit (direct ngspice, tt
 
 The Cp switches couple their gate ramps into P before they conduct, because the NMOS gate charge grows near threshold while the PMOS is still off. With six units this moved P by 5.5 mV at 0.5 V (shift bench, tt). The bank now has one unit for 0.2 pF and two for 0.4 pF, which halves it. The pole of a segment and its switch stays above 400 MHz.
 
+RX of the passive code moved by about 16 % over the window with single always-on switches (37.7, 42.0 and 44.3 k at 0.4, 0.9 and 1.4 V, direct ngspice, tt), because two switch units in series made about 8 k of it. Pairs of units were restored, with RY's end switches at eight units to keep the ratio, which gave 40.4, 43.0 and 44.4 k for about 6 fF more on P in the passive gear.
+
 Shift step of 5.35 mV at ff and 0.9 V (shift bench, ff, the 8 pF filter), from the pump's own code change 1.5 ns after the edge. The pump now delays its code by about 30 ns (see the cp notes). With the new ladder and 10 pF the bench read 4.20, 4.81 and 4.27 mV at tt before that delay and 4.77, 3.40 and 3.06 mV after it (shift bench, tt, schematic, 0.5, 0.9 and 1.3 V presets).
 
 Shift step of 5.08 mV at ff and the 0.5 V preset (shift bench, ff, schematic, after the pump delay). The peak came 19 to 22 ns after the edge, as the Cp switches closed onto P while P still floated (+4.86 mV at 21.5 ns at tt and 0.5 V, +4.61 mV at 19 ns at ff and 0.9 V, direct ngspice, one lane). Three attempts followed, each on the bench's own deck with the cells swapped (direct ngspice, schematic).
@@ -90,10 +92,10 @@ Shift step of 5.08 mV at ff and the 0.5 V preset (shift bench, ff, schematic, af
 | NMOS and PMOS dummies of 0.42 um, one pair a segment | 3.22 / 3.41 / 5.29 | 3.95 / 3.45 / 5.96 |
 | NMOS dummies of 0.42 um alone, one a segment | 3.22 / 3.36 / 3.44 | 3.95 / 3.05 / 3.54 |
 
-The half-size pairs assumed that half of each switch's channel charge reaches P. Most of it goes to the segment, which bo holds through its precharge switch, so they overcompensated. The PMOS dummy then added a kick of its own at 1.3 V, where the main PMOS draws little from P. The NMOS dummies alone were kept.
+The half-size pairs assumed that half of each switch's channel charge reaches P. Most of it goes to the segment, which bo holds through its precharge switch, so they overcompensated. The PMOS dummy then added a kick of its own at 1.3 V, where the main PMOS draws little from P. The NMOS dummies alone were kept. The figures under Gear shift are from the bench after the pump's dump follower was made faster, which moved the 0.9 V preset at tt from 3.36 to 4.01 mV.
 
 ## Open items
 
 The return to the passive gear goes through the same delays. RY then changes its bits while its P end is still closed, so that edge moves P more than the forward shift. It is not measured by any bench.
 
-The multiplier gear puts 130 to 186 fF of lf on node P besides the bank, against 26 to 35 fF in the passive gear. Most of it is the closed RY end switches and the first RY bit switch, which the ratio of four makes wide.
+The multiplier gear puts 133 to 189 fF of lf on node P besides the bank, against 29 to 37 fF in the passive gear. It comes from the closed RY ladder, whose switches the ratio of four makes wide.
