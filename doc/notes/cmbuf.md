@@ -6,15 +6,17 @@ The PMOS input pair has its well on vdd, not on the tail node. When en is low, e
 
 ## Results
 
-All figures are from the schematic, cmbuf bench, signoff sim at each corner. The supply current includes the 20 uA bias input.
+All figures are from the schematic, cmbuf bench, signoff sim at each corner, with the filter on its 10 pF ladder (RY at code 7 is now 41.8 k at tt, against 26.1 k before). The supply current includes the 20 uA bias input.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | follow_err_mv | 0.36 | 1.14 | 0.23 |
-| gbw_mhz | 65.6 | 50.4 | 82.3 |
-| pm_deg | 70.2 | 74.3 | 65.9 |
+| gbw_mhz | 65.1 | 49.9 | 81.9 |
+| pm_deg | 69.6 | 73.7 | 65.2 |
 | idd_ua | 188 | 193 | 185 |
 | off_leak_na | 0.002 | 0.29 | 0.0001 |
+
+The lighter RY moved the crossover by at most 0.5 MHz and the margin by at most 0.7 degrees against the 8 pF filter's ladder.
 
 The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (tt_mm, 20 seeds, follower with the cmbuf bench's load). Its 3 sigma is 5.8 mV at 0.4 V input and at most 6.2 mV over the window (near 1.1 V), with a mean between -0.5 and -0.35 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
 

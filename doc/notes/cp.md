@@ -25,7 +25,7 @@ Drive up/upb and dn/dnb as true complements with kit-cell edges. The transmissio
 
 The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell). In lock the disturbance moves the up and down currents together, so the net charge per cycle barely changes.
 
-The dump follower can supply only about 15 uA. In lock the up and down currents cancel at the dump node, which stays within 4 mV of vctrl at every corner. A one-sided pulse (acquisition, or up held on) pulls the dump node away from vctrl within a few ns, because the node carries only the unit drains, and the follower brings it back. When such a unit is steered back to vctrl its drain steps and couples into vbp, which is what en_settle_ns shows. That figure is measured with up held on, so the dump node starts near 0 V.
+The dump follower can supply only about 22 uA. In lock the up and down currents cancel at the dump node, which stays within 4 mV of vctrl at every corner. A one-sided pulse (acquisition, or up held on) pulls the dump node away from vctrl within a few ns, because the node carries only the unit drains, and the follower brings it back. When such a unit is steered back to vctrl its drain steps and couples into vbp, which is what en_settle_ns shows. That figure is measured with up held on, so the dump node starts near 0 V.
 
 The unit drains and their switches carry about 230 fF, and they move from the dump voltage to vctrl at the start of every pulse. Any lag of the dump behind vctrl therefore adds a charge of that capacitance times the lag in each cycle. At the loop's frequencies this acts as about 81, 141 and 63 fF of extra capacitance on node P at tt, ss and ff, which the model carries (see the notes on the loop at ss).
 
