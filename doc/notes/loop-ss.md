@@ -25,6 +25,9 @@ Every run below is a direct ngspice run of the schematic at ss (1.71 V, 125 C, h
 | follower ac | first pump | vctrl ac, pump idle | Dump response peaks at 1.72 (7.9 MHz), abs(1 - H) is 0.53 at 4.3 MHz |
 | follower ac, vbp held | first pump, vbp forced to its operating point | the same | No peaking, -3 dB at 10 MHz, abs(1 - H) 0.41 at 4.3 MHz |
 | steps | replica filter and no dump capacitor | as the first steps run | No overshoot. The first cycle after each step gives 6.9, -6.1 and -3.3 fC, settling monotonically to 8.9, -12.0 and -2.3 fC within about 10 cycles, while the dump lags vctrl by at most 13 mV |
+| steps | mended pump (follower at 1.5 times) | as the first steps run | First cycles 6.9, -6.1 and -4.0 fC, settling to 9.4, -13.1 and -2.5 fC with a time constant of about 6 cycles. The dump sits 19 mV below vctrl at +100 ps and 23 mV above it at -100 ps, from the first cycle on |
+| steps | behavioural pump (121 uA from up and dn), diagnosis only | as the first steps run | 14.5, -12.9 and 0.2 fC in every cycle, with no memory |
+| follower output | mended pump, ac current into the dump | pump idle | 7.2 kOhm up to 10 MHz |
 
 The linear loop was then evaluated with the measured follower response and C_share, in a short numpy script on the pump's ac results (root locus of the loop with a second-order Pade delay of half a reference period). With the first filter at ss (Icp 132 uA, RX 52 k, C 8.9 pF, 0.57 pF on P besides the pump, Kvco 132 MHz/V) an ideal pump gives a ring at 3.9 MHz that decays by 97 % a period. With the sharing term the loop has a pair at 4.75 MHz that grows by about 24 % a period. The settling run's ring (4.3 MHz, decaying about 15 %) lies between, which is as close as a fitted second-order follower allows.
 
@@ -52,9 +55,13 @@ The equivalent capacitance is C_share x tau / T, with C_share 229 fF, tau the fo
 
 The steps run with the replica filter and no dump capacitor (before the follower current was raised) shows the remaining lag. The charge no longer overshoots, and the first cycle after each step carries about half of the settled charge, which it reaches within about 10 cycles.
 
+## What is left
+
+The mended pump has no overshoot and no negative conductance, but it still has memory. After a phase step at ss its charge per cycle starts at about half of what the behavioural pump delivers on the same bench and reaches about 0.82 of it with a time constant of about 6 reference cycles (40 ns). The first part comes from the follower's output resistance, about 1/gm or 7.2 kOhm. The idle units put a net current of about the pump current times the phase error over the period into the dump node, so the dump sits off vctrl in proportion to the phase error (19 mV at +100 ps), and the shared drain charge takes about C_share x 7.2 kOhm / T, or a quarter, of the pump's charge back. The slower part was not traced in the time left. A follower with a low output resistance (a second gain stage or a class-AB output) or smaller unit drains would remove both, at more current or more mismatch.
+
 ## For the model
 
-The model's pump should add, in each reference cycle, a charge of C_share x (v_dump - v_ctrl) at the pulse, with v_dump following vctrl through a first-order lag. The values are below, from the runs above (schematic; C_share from the ss runs of the first pump, whose unit drains are unchanged; the follower at each corner from its ac run with the mended pump). Where the model carries no such state, the equivalent capacitance from the table above can be added to node P instead, which holds below about 10 MHz.
+The model's pump should add, in each reference cycle, a charge of C_share x (v_dump - v_ctrl) at the pulse, with v_dump following vctrl through a first-order lag, and the phase-error memory described above: a charge gain of about 0.47 of the ideal in the first cycle after a change of phase error, rising to about 0.82 with a 40 ns time constant (ss, schematic, steps run of the mended pump against the behavioural pump). The values are below, from the runs above (schematic; C_share from the ss runs of the first pump, whose unit drains are unchanged; the follower at each corner from its ac run with the mended pump). Where the model carries no such state, the equivalent capacitance from the table above can be added to node P instead, which holds below about 10 MHz.
 
 | Parameter | tt | ss | ff |
 | --- | --- | --- | --- |
