@@ -19,7 +19,7 @@ Every run below is a direct ngspice run of the schematic at ss (1.71 V, 125 C, h
 
 | Run | Pump | Input | Result |
 | --- | --- | --- | --- |
-| steps | first pump | fb offset 0, +100, -100, 0 ps, 20 cycles each | The charge per cycle took 10 to 13 cycles to reach its level after each step and overshot by up to 2x (-23.7 fC at -100 ps against -12 fC expected) |
+| steps | first pump | fb offset 0, +100, -100, 0 ps, 20 cycles each | The charge per cycle took 10 to 13 cycles to reach its level after each step and overshot by up to 2x (-23.7 fC at -100 ps against -12.9 fC from the behavioural pump) |
 | steps, fit | first pump | the same | Charge = 132 uA x offset + 229 fF x (v_dump - v_ctrl) - 1.8 fC, residual 1.6 fC rms against 12.6 fC of signal |
 | sine | first pump | fb offset 70 ps x sin(2 pi 4.3 MHz t), 80 cycles | Charge lags the offset by 24 deg (15.5 ns). The fit with the sharing term gives 147 uA, C_share 246 fF and 0.64 fC rms residual |
 | follower ac | first pump | vctrl ac, pump idle | Dump response peaks at 1.72 (7.9 MHz), abs(1 - H) is 0.53 at 4.3 MHz |
@@ -37,7 +37,7 @@ Three changes to cp remove the peaking and most of the lag.
 
 - The replica amplifier sees vctrl through a 1 MOhm (res_xhigh_po) and 1 pF low-pass at 160 kHz. The replica still matches the up and down currents at the lock voltage, but vbp no longer moves at the loop's frequencies.
 - The dump capacitor is removed. The dump node then carries only the unit drains and switches.
-- The dump follower runs at 1.5 times the replica amplifier's current (60 against 40 uA), which raises the pump's supply current from 362 to about 382 uA, inside its 0.4 mA budget.
+- The dump follower runs at 1.5 times the replica amplifier's current (60 against 40 uA), which raises the pump's supply current from 362 to 379 uA at tt (cp bench), inside its 0.4 mA budget.
 
 | Pump | Corner | Peak of the dump response | Follower -3 dB | abs(1 - H) at 4.3 MHz | Equivalent capacitance on P below 1 MHz |
 | --- | --- | --- | --- | --- | --- |
@@ -51,13 +51,13 @@ Three changes to cp remove the peaking and most of the lag.
 | mended (follower at 1.5 times) | ss | none | 50 MHz | 0.106 | 141 fF |
 | mended (follower at 1.5 times) | ff | none | 355 MHz | 0.043 | 63 fF |
 
-The equivalent capacitance is C_share x tau / T, with C_share 229 fF, tau the follower's lag at 1 MHz and T the reference period. Negative values mean that the first pump took charge away from node P as vctrl rose. In the linear loop at ss (RX 53.5 k, C 11.15 pF, 0.40 pF on P besides the pump, Kvco 115 MHz/V, Icp 132 uA) the passive gear has 56 deg of margin and 1.11 dB of peaking with the mended pump, against 57 deg and 0.89 dB with an ideal pump, 54 deg and 1.27 dB with the filter and no dump capacitor alone, and about -5 deg with the first pump. A follower at twice the current would give 1.03 dB at 40 uA more than the first pump, which the pump's 0.4 mA budget does not hold.
+The equivalent capacitance is C_share x tau / T, with C_share 229 fF, tau the follower's lag at 1 MHz and T the reference period. Negative values mean that the first pump took charge away from node P as vctrl rose. The loop gain was also evaluated directly on the measured ac data of the pump. In the linear loop at ss (RX 53.5 k, C 11.15 pF, 0.40 pF on P besides the pump, Kvco 115 MHz/V, Icp 132 uA) the passive gear has 56 deg of margin and 1.11 dB of peaking with the mended pump, against 57 deg and 0.89 dB with an ideal pump, 54 deg and 1.27 dB with the filter and no dump capacitor alone, and about -5 deg with the first pump. A follower at twice the current would give 1.03 dB at 40 uA more than the first pump, which the pump's 0.4 mA budget does not hold. These linear figures leave out the memory described below.
 
 The steps run with the replica filter and no dump capacitor (before the follower current was raised) shows the remaining lag. The charge no longer overshoots, and the first cycle after each step carries about half of the settled charge, which it reaches within about 10 cycles.
 
 ## What is left
 
-The mended pump has no overshoot and no negative conductance, but it still has memory. After a phase step at ss its charge per cycle starts at about half of what the behavioural pump delivers on the same bench and reaches about 0.82 of it with a time constant of about 6 reference cycles (40 ns). The first part comes from the follower's output resistance, about 1/gm or 7.2 kOhm. The idle units put a net current of about the pump current times the phase error over the period into the dump node, so the dump sits off vctrl in proportion to the phase error (19 mV at +100 ps), and the shared drain charge takes about C_share x 7.2 kOhm / T, or a quarter, of the pump's charge back. The slower part was not traced in the time left. A follower with a low output resistance (a second gain stage or a class-AB output) or smaller unit drains would remove both, at more current or more mismatch.
+The mended pump has no overshoot and no negative conductance, but it still has memory. After a phase step at ss its charge per cycle starts at about half of what the behavioural pump delivers on the same bench and reaches about 0.82 of it with a time constant of about 6 reference cycles (40 ns). The first part comes from the follower's output resistance, about 1/gm or 7.2 kOhm. The idle units put a net current of about the pump current times the phase error over the period into the dump node, so the dump sits off vctrl in proportion to the phase error (19 mV at +100 ps), and the shared drain charge takes about C_share x 7.2 kOhm / T, or a quarter, of the pump's charge back. The first pump had the same deficit in its first cycles (6.1 and -5.3 fC). The slower part was not traced. A follower with a low output resistance (a second gain stage or a class-AB output) or smaller unit drains would remove both, at more current or more mismatch.
 
 ## For the model
 
