@@ -27,6 +27,7 @@ Every run below is a direct ngspice run of the schematic at ss (1.71 V, 125 C, h
 | steps | replica filter and no dump capacitor | as the first steps run | No overshoot. The first cycle after each step gives 6.9, -6.1 and -3.3 fC, settling monotonically to 8.9, -12.0 and -2.3 fC within about 10 cycles, while the dump lags vctrl by at most 13 mV |
 | steps | mended pump (follower at 1.5 times) | as the first steps run | First cycles 6.9, -6.1 and -4.0 fC, settling to 9.4, -13.1 and -2.5 fC with a time constant of about 6 cycles. The dump sits 19 mV below vctrl at +100 ps and 23 mV above it at -100 ps, from the first cycle on |
 | steps | behavioural pump (121 uA from up and dn), diagnosis only | as the first steps run | 14.5, -12.9 and 0.2 fC in every cycle, with no memory |
+| steps, dump forced | mended pump, dump held on vctrl by an ideal source (diagnosis only) | as the first steps run | First cycles 7.5, -9.4 and -3.5 fC, settling to 8.6, -13.3 and -2.3 fC |
 | follower output | mended pump, ac current into the dump | pump idle | 7.2 kOhm up to 10 MHz |
 
 The linear loop was then evaluated with the measured follower response and C_share, in a short numpy script on the pump's ac results (root locus of the loop with a second-order Pade delay of half a reference period). With the first filter at ss (Icp 132 uA, RX 52 k, C 8.9 pF, 0.57 pF on P besides the pump, Kvco 132 MHz/V) an ideal pump gives a ring at 3.9 MHz that decays by 97 % a period. With the sharing term the loop has a pair at 4.75 MHz that grows by about 24 % a period. The settling run's ring (4.3 MHz, decaying about 15 %) lies between, which is as close as a fitted second-order follower allows.
@@ -57,7 +58,7 @@ The steps run with the replica filter and no dump capacitor (before the follower
 
 ## What is left
 
-The mended pump has no overshoot and no negative conductance, but it still has memory. After a phase step at ss its charge per cycle starts at about half of what the behavioural pump delivers on the same bench and reaches about 0.82 of it with a time constant of about 6 reference cycles (40 ns). The first part comes from the follower's output resistance, about 1/gm or 7.2 kOhm. The idle units put a net current of about the pump current times the phase error over the period into the dump node, so the dump sits off vctrl in proportion to the phase error (19 mV at +100 ps), and the shared drain charge takes about C_share x 7.2 kOhm / T, or a quarter, of the pump's charge back. The first pump had the same deficit in its first cycles (6.1 and -5.3 fC). The slower part was not traced. A follower with a low output resistance (a second gain stage or a class-AB output) or smaller unit drains would remove both, at more current or more mismatch.
+The mended pump has no overshoot and no negative conductance, but it still has memory. After a phase step at ss its charge per cycle starts at about half of what the behavioural pump delivers on the same bench and reaches about 0.82 of it with a time constant of about 6 reference cycles (40 ns). The first part comes from the follower's output resistance, about 1/gm or 7.2 kOhm. The idle units put a net current of about the pump current times the phase error over the period into the dump node, so the dump sits off vctrl in proportion to the phase error (19 mV at +100 ps), and the shared drain charge takes about C_share x 7.2 kOhm / T, or a quarter, of the pump's charge back. The first pump had the same deficit in its first cycles (6.1 and -5.3 fC). With the dump held on vctrl by an ideal source the first cycles still deliver 7.5 and -9.4 fC against 8.6 and -13.3 fC settled, so part of the memory, including most of the slow part, lies outside the dump and was not traced. A follower with a low output resistance (a second gain stage or a class-AB output) or smaller unit drains would remove both, at more current or more mismatch.
 
 ## For the model
 
