@@ -16,12 +16,16 @@ xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * decode code and enable
 xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xinvb enb vss vss vdd vdd eb sky130_fd_sc_hd__inv_1
-xinvc0 i0 vss vss vdd vdd e0b sky130_fd_sc_hd__inv_1
-xinv0 e0b vss vss vdd vdd e0 sky130_fd_sc_hd__inv_1
-xinvc1 i1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
-xinv1 e1b vss vss vdd vdd e1 sky130_fd_sc_hd__inv_1
-xinvc2 i2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
-xinv2 e2b vss vss vdd vdd e2 sky130_fd_sc_hd__inv_1
+
+* Delay every code change by about 30 ns. On a gear edge the filter has its Cp segments on
+* node P, held by the buffer, from about 20 to 50 ns after the edge, and the unit gates'
+* switching kick lands then instead of on the bare node.
+xdl0 i0 e0 vdd vss cp_delay
+xinv0 e0 vss vss vdd vdd e0b sky130_fd_sc_hd__inv_1
+xdl1 i1 e1 vdd vss cp_delay
+xinv1 e1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
+xdl2 i2 e2 vdd vss cp_delay
+xinv2 e2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
 
 * pass the pulses to the switches, or park them on the dump when en is low
 * All four paths are the same transmission gate, so they add delay but no width skew.
@@ -92,12 +96,19 @@ xmrn rn iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06
 
 * replica loop
 * The amplifier sets vbp so the replica node sits at vctrl, which makes the up units match the down units there.
-xamprep rep vctrl vbp pbias pcas ncas iref vdd vss cp_ota
+* It sees vctrl through a 160 kHz low-pass. Tracking vctrl at the loop's own frequencies made vbp move,
+* which moved every idle unit's current into the dump node and pulled it off vctrl.
+xamprep rep vslow vbp pbias pcas ncas iref vdd vss cp_ota
+xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=136  $ about 1 MOhm
+xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller, about 1.8 pF across the replica source
 
 * dump follower
-xampdump vctrl dump dump pbias pcas ncas iref vdd vss cp_ota
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ absorbs short one-sided pulses
+* No capacitor on the dump node, and the amplifier runs at 1.5 times the replica's current,
+* so the follower tracks vctrl to well above the loop bandwidth.
+* The idle units' drains (about 230 fF at code 2) land on vctrl at every pulse, and any lag
+* of the dump behind vctrl becomes a charge error in each cycle.
+xampdump vctrl dump dump pbias pcas ncas iref vdd vss cp_ota_dump
 
 * wire loads
 cw_vctrl vctrl vss 10f
@@ -106,6 +117,7 @@ cw_gv gv vss 2f
 cw_gd gd vss 2f
 cw_ge ge vss 2f
 cw_dump dump vss 5f
+cw_vslow vslow vss 2f
 cw_spb spb vss 3f
 cw_sp0 sp0 vss 3f
 cw_sp1 sp1 vss 3f
@@ -146,3 +158,36 @@ xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 cw_mid mid vss 2f
 cw_out out vss 2f
 .ends cp_ota
+
+.subckt cp_delay in out vdd vss
+xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
+xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=162  $ 150 k, the filter's delay resistor kind
+xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 30 ns to the inverter threshold
+xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+cw_slow slow vss 2f
+.ends cp_delay
+
+* the same amplifier at 1.5 times the current, for the dump follower
+.subckt cp_ota_dump inp inn out pbias pcas ncas nbias vdd vss
+
+* input pairs
+xmn1 fa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low threshold, on from about 0.6 V
+xmn2 fb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmp1 ga inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low threshold, on up to about 1.1 V at 1.71 V
+xmp2 gb inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.218 as=1.218 pd=9.27 ps=9.27 $ 10 uA
+xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ 10 uA
+
+* folded cascode
+xmta fa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1 ad=6.525 as=6.525 pd=45.87 ps=45.87 $ 15 uA
+xmtb fb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=1 ad=6.525 as=6.525 pd=45.87 ps=45.87
+xmca mid pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmcb out pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xmna mid ncas ga vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmnb out ncas gb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmsa ga mid vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.87 ps=15.87
+
+cw_mid mid vss 2f
+cw_out out vss 2f
+.ends cp_ota_dump
