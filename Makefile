@@ -4,7 +4,7 @@ CONFIG := signoff/lakcap.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all blocks loop plots test unit signoff clean
+.PHONY: all blocks loop plots test unit signoff clean vco-curves
 
 all: blocks loop plots
 
@@ -18,6 +18,10 @@ loop:
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff doc
+
+vco-curves:
+	@echo "== vco tuning curves at tt, -40, 27 and 125 C"
+	$(PYTHON) scripts/vco_curves.py
 
 test: unit signoff
 

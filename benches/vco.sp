@@ -1,8 +1,10 @@
-lakcap vco tuning curves and control node capacitance
+lakcap vco tuning curves, control node load, drift and device stress
 
-* supply and bias current
+* supply, bias cell and the unused bias lines
 vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
+xbias vdd iref_cp ibias_buf ibias_vco ibias_div2 ibias_div16 ibias_out vdd 0 bias
+xmref iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbuf ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control voltage and band code
 vctrl vctrl 0 pwl(0 0.9 1 0.9)
@@ -11,20 +13,28 @@ vbit1 b1 0 0
 vbit2 b2 0 0
 vbit3 b3 0 0
 
-xdut outp outn vctrl b3 b2 b1 b0 ibias vdd 0 vco
+xdut outp outn vctrl b3 b2 b1 b0 ibias_vco vdd 0 vco
 
-* div2 and outbuf inputs, and the wire to them
-cload_p outp 0 40f
-cload_n outn 0 40f
+* next stages as in the loop: dividers, output buffer and trunk
+xdiv2 outp outn div_p div_n ibias_div2 vdd 0 div2
+xdiv16 div_p div_n fb tap 0 0 ibias_div16 vdd 0 div16
+xtap_load tap 0 0 0 vdd vdd tap_q sky130_fd_sc_hd__dfxtp_1
+cw_tap tap 0 20f
+xoutbuf outp outn clk_p clk_n ibias_out vdd 0 outbuf
+rtrunk_p clk_p trunk_p 100
+rtrunk_n clk_n trunk_n 100
+ctrunk_p trunk_p 0 250f
+ctrunk_n trunk_n 0 250f
 cwire_p outp 0 15f
 cwire_n outn 0 15f
+cw_fb fb 0 20f
+xfb_load fb 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_2
 
 * kick the tank from its true operating point, about 0.1 V differential
 ikick outp outn pulse(0 1m 50p 20p 20p 100p 1)
 
 .control
 set num_threads=1
-echo "band vctrl_v freq_hz" > vco_table.txt
 save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
 op
 let supply_now = v(vdd)
@@ -33,9 +43,11 @@ setplot const
 let vsup = $supply
 set best_band = -1
 set best_error = 1e12
-let band = 0
 
-* sweep every band over the window
+* sweep every band at the model's points
+* 5 ns of start-up leaves the frequency within about 0.5 MHz of its settled value.
+echo "band vctrl_v freq_hz" > vco_table.txt
+let band = 0
 while band < 16
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
@@ -49,13 +61,13 @@ while band < 16
   alter vbit1 dc = $&level1
   alter vbit2 dc = $&level2
   alter vbit3 dc = $&level3
-  foreach vc 0.4 0.6 0.8 0.9 1.0 1.2 1.4
+  foreach vc 0.4 0.65 0.9 1.15 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-    tran 4p 11.5n 0 4p
-    meas tran tstart when v(outp)=v(outn) rise=1 td=4n
-    meas tran tstop when v(outp)=v(outn) rise=31 td=4n
+    tran 4p 8.2n 0 4p
+    meas tran tstart when v(outp)=v(outn) rise=1 td=5n
+    meas tran tstop when v(outp)=v(outn) rise=13 td=5n
     if tstop > tstart
-      let freq = 30/(tstop - tstart)
+      let freq = 12/(tstop - tstart)
       echo "$&band $vc $&freq" >> vco_table.txt
       let miss = abs(freq - 5e9)
       if $vc = 0.9 and miss < $best_error
@@ -65,12 +77,13 @@ while band < 16
     else
       echo "$&band $vc nan" >> vco_table.txt
     end
+    destroy all
     setplot const
   end
   let band = band + 1
 end
 
-* run the band nearest 5.0 GHz at 0.9 V for swing, current and early drift
+* set the band nearest 5.0 GHz at 0.9 V
 let center = $best_band
 let bit0 = center - 2*floor(center/2)
 let bit1 = floor(center/2) - 2*floor(center/4)
@@ -84,53 +97,154 @@ alter vbit0 dc = $&level0
 alter vbit1 dc = $&level1
 alter vbit2 dc = $&level2
 alter vbit3 dc = $&level3
+
+* swing, current and settling at 0.9 V
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
 echo "name value" > vco_wave.txt
+save v(outp) v(outn) v(xdut.ctap) i(vsupply)
 tran 4p 20n 0 4p
-meas tran early_start when v(outp)=v(outn) rise=1 td=3n
-meas tran early_stop when v(outp)=v(outn) rise=9 td=3n
-meas tran late_start when v(outp)=v(outn) rise=1 td=18n
-meas tran late_stop when v(outp)=v(outn) rise=9 td=18n
+meas tran early_start when v(outp)=v(outn) rise=1 td=5n
+meas tran early_stop when v(outp)=v(outn) rise=16 td=5n
+meas tran late_start when v(outp)=v(outn) rise=1 td=16n
+meas tran late_stop when v(outp)=v(outn) rise=16 td=16n
 meas tran swing_high max v(outp) from=18n to=20n
 meas tran swing_low min v(outp) from=18n to=20n
+meas tran common avg v(xdut.ctap) from=18n to=20n
 meas tran supply_avg avg i(vsupply) from=18n to=20n
 if early_stop > early_start and late_stop > late_start and late_start > early_stop
-  let drift = (8/(late_stop - late_start) - 8/(early_stop - early_start))/1e6
+  let settle = (15/(late_stop - late_start) - 15/(early_stop - early_start))/1e6
   let amp = (swing_high - swing_low)/2
   let idd = -supply_avg*1e3
   echo "amp_v $&amp" >> vco_wave.txt
   echo "peak_v $&swing_high" >> vco_wave.txt
+  echo "cm_v $&common" >> vco_wave.txt
   echo "idd_ma $&idd" >> vco_wave.txt
-  echo "drift_mhz $&drift" >> vco_wave.txt
+  echo "settle_mhz $&settle" >> vco_wave.txt
 else
   echo "amp_v nan" >> vco_wave.txt
 end
+destroy all
 setplot const
 
-* ramp the control in the band nearest 5.0 GHz and average its current over whole cycles
+* load on vctrl, taken 20 ns after the kick
+* Whole cycles before and after the ramp give the baseline, so leakage and start-up residue cancel.
 echo "band vctrl_v cnode_f" > vco_cnode.txt
+save v(outp) v(outn) i(vctrl)
 foreach vc 0.4 0.9 1.4
   let low = $vc - 0.05
   let high = $vc + 0.05
-  alter @vctrl[pwl] = [ 0 $&low 6n $&low 10n $&high 12n $&high ]
-  tran 4p 10n 0 4p
-  meas tran base_start when v(outp)=v(outn) rise=1 td=3.5n
-  meas tran base_stop when v(outp)=v(outn) rise=11 td=3.5n
-  meas tran ramp_start when v(outp)=v(outn) rise=1 td=6.5n
-  meas tran ramp_stop when v(outp)=v(outn) rise=11 td=6.5n
+  alter @vctrl[pwl] = [ 0 $&low 20n $&low 24n $&high 30n $&high ]
+  tran 4p 28n 0 4p
+  meas tran before_start when v(outp)=v(outn) rise=1 td=16n
+  meas tran before_stop when v(outp)=v(outn) rise=1 td=20n
+  meas tran ramp_start when v(outp)=v(outn) rise=1 td=20.2n
+  meas tran ramp_stop when v(outp)=v(outn) rise=1 td=23.8n
+  meas tran after_start when v(outp)=v(outn) rise=1 td=24n
+  meas tran after_stop when v(outp)=v(outn) rise=16 td=24n
   let charge = integ(i(vctrl))
-  meas tran q_base_start find charge at=$&base_start
-  meas tran q_base_stop find charge at=$&base_stop
+  meas tran q_before_start find charge at=$&before_start
+  meas tran q_before_stop find charge at=$&before_stop
   meas tran q_ramp_start find charge at=$&ramp_start
   meas tran q_ramp_stop find charge at=$&ramp_stop
-  if ramp_start > base_stop
-    let i_base = (q_base_stop - q_base_start)/(base_stop - base_start)
+  meas tran q_after_start find charge at=$&after_start
+  meas tran q_after_stop find charge at=$&after_stop
+  if before_stop > before_start and ramp_stop > ramp_start and after_stop > after_start and ramp_start >= before_stop
+    let i_before = (q_before_stop - q_before_start)/(before_stop - before_start)
+    let i_after = (q_after_stop - q_after_start)/(after_stop - after_start)
     let i_ramp = (q_ramp_stop - q_ramp_start)/(ramp_stop - ramp_start)
-    let cnode = -(i_ramp - i_base)/(0.1/4e-9)
+    let cnode = -(i_ramp - (i_before + i_after)/2)/(0.1/4e-9)
     echo "$&center $vc $&cnode" >> vco_cnode.txt
   else
     echo "$&center $vc nan" >> vco_cnode.txt
   end
+  destroy all
   setplot const
 end
+
+* largest voltage across two terminals of any 1.8 V device of the tank and bank
+* Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch closed.
+echo "case device volts" > vco_stress.txt
+save v(outp) v(outn) v(vctrl) v(vdd) v(b0) v(b3) v(ibias_vco) v(xdut.tail) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.xband0.sp) v(xdut.xband0.sn) v(xdut.xband3.sp) v(xdut.xband3.sn) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n)
+foreach code 0 15
+  if $code = 0
+    alter vbit0 dc = 0
+    alter vbit1 dc = 0
+    alter vbit2 dc = 0
+    alter vbit3 dc = 0
+    alter @vctrl[pwl] = [ 0 1.4 1 1.4 ]
+  else
+    alter vbit0 dc = $&vsup
+    alter vbit1 dc = $&vsup
+    alter vbit2 dc = $&vsup
+    alter vbit3 dc = $&vsup
+    alter @vctrl[pwl] = [ 0 0.4 1 0.4 ]
+  end
+  tran 4p 8n 0 4p
+  let tank = vecmax(abs(v(outp)))
+  let pair_gd = vecmax(abs(v(outp) - v(outn)))
+  let pair_ds = vecmax(abs(v(outp) - v(xdut.tail)))
+  let tail = vecmax(abs(v(xdut.tail)))
+  let mirror = vecmax(abs(v(xdut.tail) - v(ibias_vco)))
+  let switch_ds = vecmax(abs(v(xdut.xband3.sp) - v(xdut.xband3.sn)))
+  let switch_gd = vecmax(abs(v(b3) - v(xdut.xband3.sp)))
+  let switch_b = vecmax(abs(v(xdut.xband3.sp)))
+  let pullup_sd = vecmax(abs(v(xdut.xband3.sp) - v(xdut.vlev1)))
+  let pullup_bd = vecmax(abs(v(vdd) - v(xdut.xband3.sp)))
+  let pullup_gs = vecmax(abs(v(b3) - v(xdut.vlev1)))
+  let pullup_gb = vecmax(abs(v(vdd) - v(b3)))
+  let unit_gd = vecmax(abs(v(b0) - v(xdut.xband0.sp)))
+  let unit_bd = vecmax(abs(v(vdd) - v(xdut.xband0.sp)))
+  let varactor_top = vecmax(abs(v(xdut.g3p) - v(vctrl)))
+  let varactor_top_b = vecmax(abs(v(xdut.g3p)))
+  let varactor_mid = vecmax(abs(v(xdut.g2p) - v(vctrl)))
+  let varactor_low = vecmax(abs(v(xdut.g1p) - v(vctrl)))
+  let varactor_temp = vecmax(abs(v(outp) - v(xdut.vlev1)))
+  let ladder = vecmax(abs(v(vdd) - v(xdut.vlev1)))
+  echo "band$code tank $&tank" >> vco_stress.txt
+  echo "band$code pair_gd $&pair_gd" >> vco_stress.txt
+  echo "band$code pair_ds $&pair_ds" >> vco_stress.txt
+  echo "band$code tail $&tail" >> vco_stress.txt
+  echo "band$code mirror $&mirror" >> vco_stress.txt
+  echo "band$code switch_ds $&switch_ds" >> vco_stress.txt
+  echo "band$code switch_gd $&switch_gd" >> vco_stress.txt
+  echo "band$code switch_b $&switch_b" >> vco_stress.txt
+  echo "band$code pullup_sd $&pullup_sd" >> vco_stress.txt
+  echo "band$code pullup_bd $&pullup_bd" >> vco_stress.txt
+  echo "band$code pullup_gs $&pullup_gs" >> vco_stress.txt
+  echo "band$code pullup_gb $&pullup_gb" >> vco_stress.txt
+  echo "band$code unit_gd $&unit_gd" >> vco_stress.txt
+  echo "band$code unit_bd $&unit_bd" >> vco_stress.txt
+  echo "band$code varactor_top $&varactor_top" >> vco_stress.txt
+  echo "band$code varactor_top_b $&varactor_top_b" >> vco_stress.txt
+  echo "band$code varactor_mid $&varactor_mid" >> vco_stress.txt
+  echo "band$code varactor_low $&varactor_low" >> vco_stress.txt
+  echo "band$code varactor_temp $&varactor_temp" >> vco_stress.txt
+  echo "band$code ladder $&ladder" >> vco_stress.txt
+  destroy all
+  setplot const
+end
+
+* frequency of the centre band at 0.9 V from -40 to 125 C
+alter vbit0 dc = $&level0
+alter vbit1 dc = $&level1
+alter vbit2 dc = $&level2
+alter vbit3 dc = $&level3
+alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
+echo "temp_c band freq_hz" > vco_drift.txt
+save v(outp) v(outn)
+foreach celsius -40 27 125
+  option temp = $celsius
+  tran 4p 8.2n 0 4p
+  meas tran tstart when v(outp)=v(outn) rise=1 td=5n
+  meas tran tstop when v(outp)=v(outn) rise=13 td=5n
+  if tstop > tstart
+    let freq = 12/(tstop - tstart)
+    echo "$celsius $&center $&freq" >> vco_drift.txt
+  else
+    echo "$celsius $&center nan" >> vco_drift.txt
+  end
+  destroy all
+  setplot const
+end
+rusage time
 .endc

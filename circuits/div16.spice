@@ -1,6 +1,6 @@
 * CML-to-CMOS and TSPC divide-by-16
 
-.subckt div16 inp inn fb ibias vdd vss
+.subckt div16 inp inn fb tap restart ref ibias vdd vss
 
 * sink the bias current
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ terminates the unused bias line
@@ -17,10 +17,14 @@ xm1pp ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78
 xm1nn an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm1np an gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
-* square up the clock
-* ckn drives nothing. It matches the load on the inn side, so div2 stays balanced.
+* square up the clock, gated low while held
+* ckp is a NOR of ap and hold. The header is twice the pull-up's width, so
+* the stack costs little of the rising edge. ckn drives nothing. It matches
+* the load on the inn side, so div2 stays balanced.
 xm2pn ckp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same threshold as the first inverter
-xm2pp ckp ap vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 $ full swing into the first TSPC clock at ss, -40 C
+xm2pp ckp ap hd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 $ full swing into the first TSPC clock at ss, -40 C
+xm2ph hd hold vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ header, off while held
+xm2pg ckp hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the first clock low
 xm2nn ckn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2np ckn an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
@@ -30,20 +34,46 @@ xt2 q1 q2 vdd vss div16_tspc
 xt3 q2 q3 vdd vss div16_tspc
 xt4 q3 q4 vdd vss div16_tspc
 
+* preset the stages while held
+* A TSPC output floats while its clock is low, so every stage needs its own
+* preset device once the clock stops. q1 to q3 low and q4 high is the count
+* one input edge before fb rises, so the first clock edge after release
+* ripples straight through to a rising fb. No preset fights a driver, because
+* every clock is low while hold is high.
+xmr1 q1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest device, light load on q1
+xmr2 q2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr3 q3 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms4 q4 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* release on a reference edge
+* restart clears the flip-flop at once. Once restart is low, the next rising
+* ref edge clocks the tied-high D through and releases the divider.
+xrsb restart vss vss vdd vdd restartb sky130_fd_sc_hd__inv_1 $ light load on the logic's line
+xrun ref vdd restartb vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1 $ smallest kit flip-flop with reset
+xhold run vss vss vdd vdd hold sky130_fd_sc_hd__inv_2 $ about 20 fF of header, clamp and preset gates
+
 * buffer fb with a kit inverter
 xout q4 vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
+
+* buffer the third stage for the band search
+xtap q3 vss vss vdd vdd tap sky130_fd_sc_hd__buf_2 $ 1.7 fF on q3, the smallest kit clock load
 
 cw_gp gp vss 2f
 cw_gn gn vss 2f
 cw_ap ap vss 2f
 cw_an an vss 2f
+cw_hd hd vss 1f
 cw_ckp ckp vss 4f
 cw_ckn ckn vss 4f
 cw_q1 q1 vss 3f
 cw_q2 q2 vss 3f
-cw_q3 q3 vss 3f
+cw_q3 q3 vss 4f
 cw_q4 q4 vss 2f
 cw_fb fb vss 5f
+cw_tap tap vss 2f
+cw_restartb restartb vss 1f
+cw_run run vss 2f
+cw_hold hold vss 6f
 .ends div16
 
 * TSPC toggle stage

@@ -116,6 +116,23 @@ def vctrl_for(points, target_hz):
     return None
 
 
+def lock_point(points, target_hz):
+    """(vctrl, Kvco) where a band reaches the target; Kvco is the segment slope interpolated between segment midpoints."""
+    vctrl = vctrl_for(points, target_hz)
+    if vctrl is None:
+        return None, None
+    middles = [(v1 + v2) / 2 for (v1, _), (v2, _) in zip(points, points[1:])]
+    slopes = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(points, points[1:])]
+    if vctrl <= middles[0]:
+        return vctrl, slopes[0]
+    if vctrl >= middles[-1]:
+        return vctrl, slopes[-1]
+    for (m1, s1), (m2, s2) in zip(zip(middles, slopes), zip(middles[1:], slopes[1:])):
+        if m1 <= vctrl <= m2:
+            return vctrl, s1 + (s2 - s1) * (vctrl - m1) / (m2 - m1)
+    raise ValueError(f"vctrl {vctrl} V could not be placed between segment midpoints")
+
+
 def write_table(table, path):
     rows = [" ".join(HEADER)] + [f"{band} {v:.3f} {f:.6e}" for band, points in table.items() for v, f in points]
     Path(path).write_text("\n".join(rows) + "\n")

@@ -190,14 +190,14 @@ def test_post_reads_wave_figures(tmp_path):
     print("reading a complete centre-band run")
     post = load_post()
     path = tmp_path / "wave.txt"
-    path.write_text("name value\namp_v 0.49\npeak_v 2.05\nidd_ma 6.1\ndrift_mhz -0.8\n")
+    path.write_text("name value\namp_v 0.49\npeak_v 1.75\ncm_v 1.2\nidd_ma 6.1\nsettle_mhz -0.8\n")
     found = post.read_wave(path)
     assert found["amp_v"] == pytest.approx(0.49)
-    assert found["drift_mhz"] == pytest.approx(-0.8)
+    assert found["settle_mhz"] == pytest.approx(-0.8)
 
 
-@pytest.mark.parametrize("rows", ["amp_v nan\n", "amp_v 0.49\npeak_v 2.05\nidd_ma 6.1\n", "amp_v 0.49 1\n",
-                                  "amp_v 0\npeak_v 1.6\nidd_ma 6.1\ndrift_mhz 0\n"])
+@pytest.mark.parametrize("rows", ["amp_v nan\n", "amp_v 0.49\npeak_v 1.75\ncm_v 1.2\nidd_ma 6.1\n", "amp_v 0.49 1\n",
+                                  "amp_v 0\npeak_v 1.6\ncm_v 1.2\nidd_ma 6.1\nsettle_mhz 0\n"])
 def test_post_refuses_bad_wave_table(tmp_path, rows):
     print("checking that a failed or incomplete centre-band run is refused")
     post = load_post()
@@ -211,3 +211,71 @@ def test_post_refuses_missing_wave_table(tmp_path):
     post = load_post()
     with pytest.raises(OSError):
         post.read_wave(tmp_path / "absent.txt")
+
+
+# lock point
+
+def test_lock_point_known_slope():
+    print("placing the lock point on a curve of 100, 200, 100 and 40 MHz/V segments")
+    points = [(0.4, 4.900e9), (0.65, 4.925e9), (0.9, 4.975e9), (1.15, 5.000e9), (1.4, 5.010e9)]
+    vctrl, slope = tuning.lock_point(points, 4.95e9)
+    assert vctrl == pytest.approx(0.775)
+    assert slope == pytest.approx(200e6)
+    vctrl, slope = tuning.lock_point(points, 4.9875e9)
+    assert vctrl == pytest.approx(1.025)
+    assert slope == pytest.approx(100e6)
+    vctrl, slope = tuning.lock_point(points, 4.9125e9)
+    assert vctrl == pytest.approx(0.525)
+    assert slope == pytest.approx(100e6)
+
+
+def test_lock_point_between_midpoints_and_outside():
+    points = [(0.4, 4.90e9), (0.9, 4.95e9), (1.4, 5.05e9)]     # 100 then 200 MHz/V, midpoints 0.65 and 1.15
+    _, slope = tuning.lock_point(points, 4.975e9)               # at 1.025 V
+    assert slope == pytest.approx(100e6 + 100e6 * (1.025 - 0.65) / 0.5)
+    assert tuning.lock_point(points, 5.2e9) == (None, None)
+    assert tuning.lock_point(points, 4.8e9) == (None, None)
+
+
+# stress and drift tables
+
+def test_post_stress_picks_largest_in_both_orders(tmp_path):
+    print("finding the largest terminal-pair voltage")
+    post = load_post()
+    path = tmp_path / "stress.txt"
+    for rows, worst in [("band0 tank 1.80\nband15 switch_gd 1.90\n", ("band15", "switch_gd")),
+                        ("band0 tank 1.90\nband15 switch_gd 1.80\n", ("band0", "tank"))]:
+        path.write_text("case device volts\n" + rows)
+        volts, case, device = post.read_stress(path)
+        assert volts == pytest.approx(1.90)
+        assert (case, device) == worst
+
+
+@pytest.mark.parametrize("rows", ["band0 tank 1.8\n", "band0 tank nan\nband15 tank 1.8\n", "band0 tank\nband15 tank 1.8\n"])
+def test_post_refuses_bad_stress_table(tmp_path, rows):
+    post = load_post()
+    path = tmp_path / "stress.txt"
+    path.write_text("case device volts\n" + rows)
+    with pytest.raises(ValueError):
+        post.read_stress(path)
+
+
+def test_post_reads_drift(tmp_path):
+    print("reading the centre band at three temperatures")
+    post = load_post()
+    path = tmp_path / "drift.txt"
+    path.write_text("temp_c band freq_hz\n-40 7 5.004e9\n27 7 5.000e9\n125 7 4.990e9\n")
+    found = post.read_drift(path, 7)
+    assert max(found.values()) - min(found.values()) == pytest.approx(14e6)
+    assert found[-40] == pytest.approx(5.004e9)
+    with pytest.raises(ValueError):
+        post.read_drift(path, 8)
+
+
+@pytest.mark.parametrize("rows", ["-40 7 5e9\n125 7 5e9\n", "-40 7 5e9\n27 7 nan\n125 7 5e9\n", "-40 7\n27 7 5e9\n125 7 5e9\n"])
+def test_post_refuses_bad_drift_table(tmp_path, rows):
+    post = load_post()
+    path = tmp_path / "drift.txt"
+    path.write_text("temp_c band freq_hz\n" + rows)
+    with pytest.raises(ValueError):
+        post.read_drift(path, 7)
