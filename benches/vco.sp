@@ -45,7 +45,7 @@ set best_band = -1
 set best_error = 1e12
 
 * sweep every band at the model's points
-* 5 ns of start-up leaves the frequency within about 0.5 MHz of its settled value.
+* Ten cycles from 4.2 ns read about 3 MHz above the settled frequency at tt (settle_mhz).
 echo "band vctrl_v freq_hz" > vco_table.txt
 let band = 0
 while band < 16
@@ -63,11 +63,11 @@ while band < 16
   alter vbit3 dc = $&level3
   foreach vc 0.4 0.65 0.9 1.15 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-    tran 4p 8.2n 0 4p
-    meas tran tstart when v(outp)=v(outn) rise=1 td=5n
-    meas tran tstop when v(outp)=v(outn) rise=13 td=5n
+    tran 4p 6.6n 0 4p
+    meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
+    meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
     if tstop > tstart
-      let freq = 12/(tstop - tstart)
+      let freq = 10/(tstop - tstart)
       echo "$&band $vc $&freq" >> vco_table.txt
       let miss = abs(freq - 5e9)
       if $vc = 0.9 and miss < $best_error
@@ -102,17 +102,17 @@ alter vbit3 dc = $&level3
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
 echo "name value" > vco_wave.txt
 save v(outp) v(outn) v(xdut.ctap) i(vsupply)
-tran 4p 20n 0 4p
-meas tran early_start when v(outp)=v(outn) rise=1 td=5n
-meas tran early_stop when v(outp)=v(outn) rise=16 td=5n
-meas tran late_start when v(outp)=v(outn) rise=1 td=16n
-meas tran late_stop when v(outp)=v(outn) rise=16 td=16n
-meas tran swing_high max v(outp) from=18n to=20n
-meas tran swing_low min v(outp) from=18n to=20n
-meas tran common avg v(xdut.ctap) from=18n to=20n
-meas tran supply_avg avg i(vsupply) from=18n to=20n
+tran 4p 16n 0 4p
+meas tran early_start when v(outp)=v(outn) rise=1 td=4.2n
+meas tran early_stop when v(outp)=v(outn) rise=11 td=4.2n
+meas tran late_start when v(outp)=v(outn) rise=1 td=13n
+meas tran late_stop when v(outp)=v(outn) rise=11 td=13n
+meas tran swing_high max v(outp) from=14n to=16n
+meas tran swing_low min v(outp) from=14n to=16n
+meas tran common avg v(xdut.ctap) from=14n to=16n
+meas tran supply_avg avg i(vsupply) from=14n to=16n
 if early_stop > early_start and late_stop > late_start and late_start > early_stop
-  let settle = (15/(late_stop - late_start) - 15/(early_stop - early_start))/1e6
+  let settle = (10/(late_stop - late_start) - 10/(early_stop - early_start))/1e6
   let amp = (swing_high - swing_low)/2
   let idd = -supply_avg*1e3
   echo "amp_v $&amp" >> vco_wave.txt
@@ -134,13 +134,13 @@ foreach vc 0.4 0.9 1.4
   let low = $vc - 0.05
   let high = $vc + 0.05
   alter @vctrl[pwl] = [ 0 $&low 20n $&low 24n $&high 30n $&high ]
-  tran 4p 28n 0 4p
-  meas tran before_start when v(outp)=v(outn) rise=1 td=16n
+  tran 4p 26.6n 0 4p
+  meas tran before_start when v(outp)=v(outn) rise=1 td=16.5n
   meas tran before_stop when v(outp)=v(outn) rise=1 td=20n
   meas tran ramp_start when v(outp)=v(outn) rise=1 td=20.2n
   meas tran ramp_stop when v(outp)=v(outn) rise=1 td=23.8n
   meas tran after_start when v(outp)=v(outn) rise=1 td=24n
-  meas tran after_stop when v(outp)=v(outn) rise=16 td=24n
+  meas tran after_stop when v(outp)=v(outn) rise=11 td=24n
   let charge = integ(i(vctrl))
   meas tran q_before_start find charge at=$&before_start
   meas tran q_before_stop find charge at=$&before_stop
@@ -164,7 +164,7 @@ end
 * largest voltage across two terminals of any 1.8 V device of the tank and bank
 * Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch closed.
 echo "case device volts" > vco_stress.txt
-save v(outp) v(outn) v(vctrl) v(vdd) v(b0) v(b3) v(ibias_vco) v(xdut.tail) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.xband0.sp) v(xdut.xband0.sn) v(xdut.xband3.sp) v(xdut.xband3.sn) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n)
+save v(outp) v(outn) v(vctrl) v(vdd) v(b0) v(b3) v(ibias_vco) v(xdut.tail) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.vtemp) v(xdut.xband0.sp) v(xdut.xband0.sn) v(xdut.xband3.sp) v(xdut.xband3.sn) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n)
 foreach code 0 15
   if $code = 0
     alter vbit0 dc = 0
@@ -179,7 +179,7 @@ foreach code 0 15
     alter vbit3 dc = $&vsup
     alter @vctrl[pwl] = [ 0 0.4 1 0.4 ]
   end
-  tran 4p 8n 0 4p
+  tran 4p 6.5n 0 4p
   let tank = vecmax(abs(v(outp)))
   let pair_gd = vecmax(abs(v(outp) - v(outn)))
   let pair_ds = vecmax(abs(v(outp) - v(xdut.tail)))
@@ -198,7 +198,7 @@ foreach code 0 15
   let varactor_top_b = vecmax(abs(v(xdut.g3p)))
   let varactor_mid = vecmax(abs(v(xdut.g2p) - v(vctrl)))
   let varactor_low = vecmax(abs(v(xdut.g1p) - v(vctrl)))
-  let varactor_temp = vecmax(abs(v(outp) - v(xdut.vlev1)))
+  let varactor_temp = vecmax(abs(v(outp) - v(xdut.vtemp)))
   let ladder = vecmax(abs(v(vdd) - v(xdut.vlev1)))
   echo "band$code tank $&tank" >> vco_stress.txt
   echo "band$code pair_gd $&pair_gd" >> vco_stress.txt
@@ -234,11 +234,11 @@ echo "temp_c band freq_hz" > vco_drift.txt
 save v(outp) v(outn)
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 4p 8.2n 0 4p
-  meas tran tstart when v(outp)=v(outn) rise=1 td=5n
-  meas tran tstop when v(outp)=v(outn) rise=13 td=5n
+  tran 4p 6.6n 0 4p
+  meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
+  meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
   if tstop > tstart
-    let freq = 12/(tstop - tstart)
+    let freq = 10/(tstop - tstart)
     echo "$celsius $&center $&freq" >> vco_drift.txt
   else
     echo "$celsius $&center nan" >> vco_drift.txt

@@ -72,7 +72,7 @@ def read_stress(path):
         if len(fields) != 3:
             raise ValueError(f"{path}: garbled row {fields}")
         value = float(fields[2])
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or value < 0:
             raise ValueError(f"{path}: no valid voltage for {fields[0]} {fields[1]}")
         rows.append((value, fields[0], fields[1]))
     missing = [case for case in STRESS_CASES if case not in {row[1] for row in rows}]

@@ -33,7 +33,7 @@ xband2 outp outn b2 vlev1 vdd vss vco_band units=4
 xband3 outp outn b3 vlev1 vdd vss vco_band units=8
 
 * fixed tank capacitance
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ centres the bands on 5.0 GHz between ss and ff
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ centres the bands on 5.0 GHz between ss and ff
 
 * control varactor levels
 * Three gate levels spread the tuning over the window; the lowest is closest to the control.
@@ -45,10 +45,17 @@ xl3p outp g3p vctrl vlev3 vss vco_level count=5
 xl3n outn g3n vctrl vlev3 vss vco_level count=5
 
 * temperature varactors
-* The tank common mode falls about 0.3 V from -40 to 125 C as the tail current rises. Between the tank and vlev1
-* these varactors lose capacitance as it falls, which cancels the drop of the other tank capacitance with temperature.
-xvtp outp vlev1 vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.3 m=10
-xvtn outn vlev1 vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.3 m=10
+* The tank common mode falls about 0.3 V from -40 to 125 C as the tail current rises, so varactors between the tank
+* and a fixed node lose capacitance as it warms. That cancels the fall of the other tank capacitance with temperature.
+* Four groups on four nodes spread the correction, so the varactor's threshold at the process corners moves it little.
+xvtap outp vtemp vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5 $ strongest when hot
+xvtan outn vtemp vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
+xvtbp outp vlev1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
+xvtbn outn vlev1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
+xvtcp outp vlev2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
+xvtcn outn vlev2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
+xvtdp outp vlev3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4 $ strongest when cold at ff
+xvtdn outn vlev3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4
 
 * level ladder, about 36 uA
 * The diode sits near its zero temperature coefficient, so the control levels hold over temperature.
@@ -59,6 +66,9 @@ xmlev vlev1 vlev1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.
 xcl1 vlev1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcl2 vlev2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcl3 vlev3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrt1 vlev1 vtemp vss sky130_fd_pr__res_high_po_0p69 l=30 $ vtemp at 0.7 of vlev1
+xrt2 vtemp vss vss sky130_fd_pr__res_high_po_0p69 l=70
+xclt vtemp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads
 cw_outp outp vss 10f
@@ -70,6 +80,7 @@ cw_ibias ibias vss 5f
 cw_vlev1 vlev1 vss 5f
 cw_vlev2 vlev2 vss 2f
 cw_vlev3 vlev3 vss 2f
+cw_vtemp vtemp vss 2f
 
 .ends vco
 
