@@ -63,7 +63,7 @@ while band < 16
   alter vbit3 dc = $&level3
   foreach vc 0.4 0.65 0.9 1.15 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-    tran 4p 6.6n 0 4p
+    tran 4p 7n 0 4p
     meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
     meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
     if tstop > tstart
@@ -234,7 +234,7 @@ echo "temp_c band freq_hz" > vco_drift.txt
 save v(outp) v(outn)
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 4p 6.6n 0 4p
+  tran 4p 7n 0 4p
   meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
   meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
   if tstop > tstart

@@ -36,7 +36,7 @@ xband3 outp outn b3 vlev1 vdd vss vco_band units=8
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 $ centres the bands on 5.0 GHz between ss and ff
 
 * control varactor levels
-* Three gate levels spread the tuning over the window; the lowest is closest to the control.
+* Three gate levels spread the tuning over the window.
 xl1p outp g1p vctrl vlev1 vss vco_level count=4
 xl1n outn g1n vctrl vlev1 vss vco_level count=4
 xl2p outp g2p vctrl vlev2 vss vco_level count=4
@@ -50,25 +50,35 @@ xl3n outn g3n vctrl vlev3 vss vco_level count=5
 * Four groups on four nodes spread the correction, so the varactor's threshold at the process corners moves it little.
 xvtap outp vtemp vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5 $ strongest when hot
 xvtan outn vtemp vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
-xvtbp outp vlev1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
-xvtbn outn vlev1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
-xvtcp outp vlev2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
-xvtcn outn vlev2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
-xvtdp outp vlev3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4 $ strongest when cold at ff
-xvtdn outn vlev3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4
+xvtbp outp vtref1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
+xvtbn outn vtref1 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=3
+xvtcp outp vtref2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
+xvtcn outn vtref2 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=5
+xvtdp outp vtref3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4 $ strongest when cold at ff
+xvtdn outn vtref3 vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m=4
 
 * level ladder, about 36 uA
-* The diode sits near its zero temperature coefficient, so the control levels hold over temperature.
+* The diode runs near its zero temperature coefficient, so the control levels hardly move with temperature.
 xrl3 vdd vlev3 vss sky130_fd_pr__res_high_po_0p69 l=24.5
-xrl2 vlev3 vlev2 vss sky130_fd_pr__res_high_po_0p69 l=15.3 $ 0.26 V a step
-xrl1 vlev2 vlev1 vss sky130_fd_pr__res_high_po_0p69 l=15.3
-xmlev vlev1 vlev1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrl2 vlev3 vlev2 vss sky130_fd_pr__res_high_po_0p69 l=9.3 $ 0.16 V, the top level held under the gate rating
+xrl1 vlev2 vlev1 vss sky130_fd_pr__res_high_po_0p69 l=15.3 $ 0.26 V
+xmlev vlev1 vlev1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ vlev1 near 0.95 V
 xcl1 vlev1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcl2 vlev2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcl3 vlev3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrt1 vlev1 vtemp vss sky130_fd_pr__res_high_po_0p69 l=30 $ vtemp at 0.7 of vlev1
-xrt2 vtemp vss vss sky130_fd_pr__res_high_po_0p69 l=70
-xclt vtemp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* temperature varactor ladder
+* A copy of the level ladder with a tap below its diode node, so the temperature groups keep their own bias points.
+xrt3 vdd vtref3 vss sky130_fd_pr__res_high_po_0p69 l=24.5
+xrt2 vtref3 vtref2 vss sky130_fd_pr__res_high_po_0p69 l=15.3
+xrt1 vtref2 vtref1 vss sky130_fd_pr__res_high_po_0p69 l=15.3
+xmtref vtref1 vtref1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrt0 vtref1 vtemp vss sky130_fd_pr__res_high_po_0p69 l=30 $ vtemp at 0.7 of vtref1
+xrtb vtemp vss vss sky130_fd_pr__res_high_po_0p69 l=70
+xctr1 vtref1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctr2 vtref2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctr3 vtref3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctt vtemp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads
 cw_outp outp vss 10f
@@ -81,6 +91,9 @@ cw_vlev1 vlev1 vss 5f
 cw_vlev2 vlev2 vss 2f
 cw_vlev3 vlev3 vss 2f
 cw_vtemp vtemp vss 2f
+cw_vtref1 vtref1 vss 2f
+cw_vtref2 vtref2 vss 2f
+cw_vtref3 vtref3 vss 2f
 
 .ends vco
 

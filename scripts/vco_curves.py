@@ -79,10 +79,10 @@ def deck(temp):
         for volts in VOLTS:
             lines += [
                 f"alter @vctrl[pwl] = [ 0 {volts} 1 {volts} ]",
-                "tran 4p 10n 0 4p",
-                "meas tran tstart when v(outp)=v(outn) rise=1 td=6n",
-                "meas tran tstop when v(outp)=v(outn) rise=13 td=6n",
-                "let freq = 12/(tstop - tstart)",
+                "tran 4p 7n 0 4p",
+                "meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n",
+                "meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n",
+                "let freq = 10/(tstop - tstart)",
                 f'echo "{band} {volts} $&freq" >> curves.txt',
                 "destroy all",
             ]

@@ -8,11 +8,11 @@ The tank is the 1 nH coil with its centre tap fed from vdd through about 110 Ohm
 
 ### Control varactors
 
-The control varactors sit at three gate levels (4, 4 and 5 varactors of 4 by 0.3 um a side). Each level is AC-coupled to the tank through 200 fF of MIM per varactor, about 18 times its largest capacitance, and its gates are biased through 5 kOhm from a ladder node (vlev1, vlev2 and vlev3). The ladder runs from vdd through res_high_po to a diode-connected NMOS biased near its zero temperature coefficient, so the levels follow the supply but hardly move with temperature. Node P sees the whole varactor capacitance, while the tank sees it through the coupling capacitor, so the large coupling capacitor keeps the load on node P low for a given Kvco. The 0.3 um length gives a capacitance ratio of about 3.7 with a Q above 5 at 5 GHz. Longer varactors have a better ratio, but their Q in the transition falls below 2, and the tank then sees less of their capacitance than node P does.
+The control varactors sit at three gate levels (4, 4 and 5 varactors of 4 by 0.3 um a side). Each level is AC-coupled to the tank through 200 fF of MIM per varactor, about 18 times its largest capacitance, and its gates are biased through 5 kOhm from a ladder node (vlev1, vlev2 and vlev3, near 0.95, 1.20 and 1.37 V at tt). The ladder runs from vdd through res_high_po to a diode-connected NMOS run near its zero temperature coefficient, so the levels follow the supply but hardly move with temperature. The top level is held 0.16 V above the middle one, because its gate (vlev3 plus the coupled swing) must stay under 1.95 V at ff. Node P sees the whole varactor capacitance, while the tank sees it through the coupling capacitor, so the large coupling capacitor keeps the load on node P low for a given Kvco. The 0.3 um length gives a capacitance ratio of about 3.7 with a Q above 5 at 5 GHz. Longer varactors have a better ratio, but their Q in the transition falls below 2, and the tank then sees less of their capacitance than node P does.
 
 ### Temperature varactors
 
-The tank common mode falls by about 0.3 V from -40 to 125 C, because the bias cell's current rises with temperature. Holding the common mode at its cold value in a 125 C run moved the frequency by less than 1 MHz, so the drift of about 30 MHz (tt, 0.9 V, fixed ladder) comes from the other tank capacitance and not from the common mode itself. Four groups of varactors sit between each tank node and a fixed node (vtemp at 0.7 of vlev1, vlev1, vlev2 and vlev3, with 5, 3, 5 and 4 varactors a side). They are off node P. As the tank warms its common mode falls, these varactors lose capacitance, and that cancels most of the drift. One group alone corrects well at one process corner only, because the varactor's threshold moves by 0.112 V between the corners, so the groups are spread over four bias points.
+The tank common mode falls by about 0.3 V from -40 to 125 C, because the bias cell's current rises with temperature. Holding the common mode at its cold value in a 125 C run moved the frequency by less than 1 MHz, so the drift of about 30 MHz (tt, 0.9 V, fixed ladder) comes from the other tank capacitance and not from the common mode itself. Four groups of varactors sit between each tank node and a fixed node, off node P: 5, 3, 5 and 4 varactors a side on vtemp, vtref1, vtref2 and vtref3. These nodes come from a second ladder like the first, with vtemp at 0.7 of vtref1, so the groups keep their bias points whatever the control levels are set to. As the tank warms its common mode falls, these varactors lose capacitance, and that cancels most of the drift. One group alone corrects well at one process corner only, because the varactor's threshold moves by 0.112 V between the corners, so the groups are spread over four bias points.
 
 ### Band bank
 
