@@ -24,7 +24,7 @@ The bench takes the largest voltage between any two terminals of every 1.8 V dev
 
 ## Results
 
-Each figure is from one vco bench run at that corner (`signoff sim signoff/lakcap.toml vco --corner CORNER`), on the schematic.
+Each figure is from one run of the vco bench deck at that corner, on the schematic.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -114,4 +114,4 @@ The least step is about 35 MHz, below the 50 MHz of the plan. It was set while t
 
 ### Crossings
 
-CROSSINGS
+The ss process at -40 C (1.71 V, high resistor and capacitor corners) was run once with the vco bench deck, outside CI. The bands cover 4.425 to 5.155 GHz with an overlap of 0.491 and steps of 36 to 52 MHz, node P carries at most 237 fF, and the largest terminal-pair voltage is 1.726 V. The centre band (2) locks at 0.772 V with Kvco 149.5 MHz/V, outside 100 to 130 MHz/V. The ff process at 125 C and 1.71 V has not been run.
