@@ -45,7 +45,7 @@ set best_band = -1
 set best_error = 1e12
 
 * sweep every band at the model's points
-* Ten cycles from 4.2 ns read about 3 MHz above the settled frequency at tt (settle_mhz).
+* Ten cycles from 4.2 ns read 1 to 5 MHz above the settled frequency (settle_mhz).
 echo "band vctrl_v freq_hz" > vco_table.txt
 let band = 0
 while band < 16

@@ -46,7 +46,7 @@ Each figure is from one run of the vco bench deck at that corner, on the schemat
 | settle_mhz | -4.03 | -1.12 | -4.69 |
 | ngspice analysis time (s) | 780 | 607 | 689 |
 
-The tt column is from `signoff sim signoff/lakcap.toml vco --corner tt`. The ss and ff columns are from the same deck run by ngspice directly with the sign-off header of that corner, because two runs of one bench cannot share the sign-off build folder. The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of a closed band switch in band 15 at ff (vdd of 1.89 V against a node 21 mV below ground).
+The tt column is from `signoff sim signoff/lakcap.toml vco --corner tt`. The ss and ff columns are from the same deck run by ngspice directly with the sign-off header of that corner, because two runs of one bench cannot share the sign-off build folder. The runs used div16 as it stood before its CML-to-CMOS inverters were widened. With the wider ones, band 6 at 0.9 V at tt reads the same 5.0180 GHz in a scratch run, and the bench draws 0.15 mA more. The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of a closed band switch in band 15 at ff (vdd of 1.89 V against a node 21 mV below ground).
 
 The tuning table of every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V is written to vco_tuning.txt in the run folder. The frequencies are counted over ten cycles from 4.2 ns after the kick, and they read a few MHz above the settled value (settle_mhz compares that window with one at 13 ns). The node P capacitance is taken 20 ns after the kick, from a 0.1 V ramp over 4 ns, with whole-cycle baselines before and after the ramp.
 
