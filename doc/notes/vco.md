@@ -16,7 +16,7 @@ The tank common mode falls by about 0.3 V from -40 to 125 C, because the bias ce
 
 ### Band bank
 
-The bank has four binary bits of MIM pairs (4.31 um square a unit) switched by NMOS across the tank. The open switch's nodes are pulled to vlev1 through 4 um PMOS, so their swing stays between about 0.3 and 1.6 V and the switch, its pull-downs and pull-ups stay under 1.95 V. The step at 0.9 V runs from about 35 MHz in the lowest bands to about 47 MHz in the highest.
+The bank has four binary bits of MIM pairs (4.31 um square a unit) switched by NMOS across the tank. The open switch's nodes are pulled to vlev1 through 4 um PMOS, so their swing stays between about 0.4 and 1.6 V and the switch, its pull-downs and pull-ups stay under 1.95 V. The step at 0.9 V runs from about 35 MHz in the lowest bands to about 47 MHz in the highest.
 
 ### Device stress
 
@@ -70,7 +70,7 @@ The centre tap on 36 Ohm put the tank peak at 2.24 V at ff, across the drain and
 
 ### Off band switches at vdd plus the swing
 
-The open switches' nodes were pulled to vdd, so the tank swing coupled through the bank MIM took them to 2.24 V at ff. They are now pulled to vlev1 (about 0.8 V).
+The open switches' nodes were pulled to vdd, so the tank swing coupled through the bank MIM took them to 2.24 V at ff. They are now pulled to vlev1 (about 0.95 V at tt).
 
 ### Drift over temperature
 
