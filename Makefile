@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCKS := bias pfd cp cmbuf shift div outbuf vco
 
-.PHONY: all setup blocks loop plots test unit signoff clean FORCE
+.PHONY: all setup blocks loop plots test unit signoff clean vco-curves FORCE
 
 all: setup blocks loop plots
 
@@ -28,6 +28,10 @@ loop: bench-loop
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff doc
+
+vco-curves:
+	@echo "== vco tuning curves at tt, -40, 27 and 125 C"
+	$(PYTHON) scripts/vco_curves.py
 
 test: unit signoff
 
