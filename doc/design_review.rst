@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,68 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - The rule for the bench is to run under mismatch at 0.4, 0.9 and 1.4 V, report the worst voltage, and use that offset and voltage for the spur.
      - Not built yet (pending row ``review-S5``).
+   * - L1
+     - Node P carried 0.36 to 0.82 pF against an 8 pF integrator, so the passive gear peaked at 1.9 to 3.4 dB whatever its codes, and the ss settling run still rang at 4.3 MHz after 1.2 us.
+     - blocker
+     - The integrator is 10 pF. The oscillator's varactors put at most 0.33 pF on node P, with Kvco of 100 to 130 MHz/V at lock. The RX ladder was re-scaled to about 21 k a code so that the passive and multiplier codes sit near 42 k and 150 k.
+     - Rows ``bw_pass`` and ``peak_pass`` on the model at every corner. Bench ``vco`` prints the node capacitance at 0.4, 0.9 and 1.4 V (row ``vco_cnode``).
+   * - L2
+     - The tank peaks at 2.24 V at ff, and the off band switches saw it from drain to gate, above the 1.95 V rating of a 1.8 V device.
+     - major
+     - The exposed devices of the bank are biased or chosen so that no 1.8 V device sees more than 1.95 V.
+     - Bench ``vco`` prints the largest voltage across any device of the tank and bank (row ``vco_stress``).
+   * - L3
+     - The loop bench took the oscillator's node capacitance 4 to 8 ns after the kick, during start-up, and read 252 fF at ff against 564 fF from the vco bench.
+     - major
+     - The load is taken after 20 ns of settling, on a falling and a rising ramp, each against the flats on both sides.
+     - Bench ``model`` and ``loop`` repeat the vco bench's method in the same run and fail when the two differ by more than 15 %. A unit test runs the measurement on a synthetic record with a known capacitance and a start-up transient.
+   * - L4
+     - A 16-cycle lock figure that changed by 4.7 ps between windows passed a loop still ringing at 147 ps peak to peak.
+     - major
+     - A run has settled when the peak-to-peak error about its mean over a window longer than the slowest ringing is under 10 ps and smaller than in the window before. The mean is printed as the static error.
+     - Rows ``settle_pass`` and ``settle_mult`` at every corner. Unit tests with a ringing record that must fail and a settled one that must pass.
+   * - L5
+     - The ss passive ring decayed about 15 % a period where its phase margin predicts about 90 %.
+     - major
+     - The cause was the pump. Its idle units' drains (about 230 fF) sit on the dump node, whose follower ran ahead of vctrl near the passive crossover because the replica amplifier moved the unit bias with vctrl. The replica now sees vctrl through a 160 kHz low-pass, the dump capacitor is gone and the follower runs at 1.5 times its current.
+     - Rows ``agree_pass`` and ``agree_mult`` at every corner, which compare the model with the transistors on the same phase step. The runs are in the note on the slow-corner ring.
+   * - L6
+     - The band nearest the target locked 0.2 V off centre and a count of fb resolved only 20 MHz, which left about 10 MHz of reach for drift.
+     - major
+     - The bank's least step is near 50 MHz, and the search counts div16's third stage, 9.8 MHz a count.
+     - Rows ``vco_low``, ``vco_high`` and ``vco_overlap``. Bench ``div`` prints the tap ratio (row ``div_tap``). The S2 case of the logic bench.
+   * - L7
+     - After an outage at ss the feedback could return 5.4 ns early, and relock took 1.58 us.
+     - major
+     - div16 is held when the reference returns and released on a reference edge, so the first feedback edge follows it by about the divider delay.
+     - Bench ``div`` (row ``div_restart``). Row ``relock`` over eight returning phases and outages of 200 ns, 2 us and 1 ms.
+   * - L8
+     - Parking after 2 us threw away the held frequency, and relock after 10 us took up to 1.91 us.
+     - major
+     - Park is raised only after an outage long enough for the worst leakage at 125 C to move node P by 50 mV.
+     - Row ``relock`` with its 2 us and 1 ms outages and the leakage measured at the corner. The logic bench's long-outage case.
+   * - L9
+     - Half a band step and one count of selection error, with 12 to 25 MHz of drift from -40 to 125 C, took vctrl past 1.4 V.
+     - major
+     - The varactors' bias tracks temperature, so that the locked band drifts by less than 10 MHz over the range.
+     - Bench ``vco`` prints the drift (row ``vco_drift``). The S2 case of the logic bench.
+   * - L10
+     - One or two missing reference edges left ref_lost low while DN ran, and counted as a loss of lock.
+     - major
+     - A kit flip-flop clocked by fb flags DN still set from the cycle before (ref_miss). It gates the pump at once, and a loss of lock that follows it counts as an outage.
+     - Bench ``pfd`` (rows ``refmiss_false`` and ``refmiss_missed``). The logic bench's cases with one, two and three missing edges in each gear.
+   * - L11
+     - ref_lost could not rise within 40 ns, and the droop at ss grew to 0.127 V.
+     - major
+     - ref_miss gates the pump within one reference period, and the Gray count only decides the outage state.
+     - Row ``relock``, and the S1 case of the logic bench at both half-divider phases.
+   * - L12
+     - The vco bench loaded the tank with plain capacitors, and band 9 ran 31 to 33 MHz slower than in the loop.
+     - minor
+     - The vco bench loads the tank with div2, div16, outbuf and the trunk, fed from the bias cell.
+     - The vco rows. The loop benches repeat the tuning with the same loads.
+   * - L13
+     - The README's first command stopped at the first pending row and never drew the plots.
+     - major
+     - ``make`` installs its Python packages, reports each missed row and goes on, and still stops on a bench that crashes or gives no figure.
+     - ``make`` on a clean clone with an empty HOME.
