@@ -16,8 +16,9 @@ module lakcap_sync #(
 `ifdef LAKCAP_GATE_DELAYS
   // Kit flip-flop timing for simulation only. The source changes a clock-to-Q after its own clock,
   // and a change inside the first stage's setup and hold window samples either value at random.
-  parameter realtime TCQ = 0.33ns;
-  parameter realtime SETUP = 0.12ns;
+  // The figures cover sky130_fd_sc_hd__dfxtp_1 in the typical Liberty with a light load.
+  parameter realtime TCQ = 0.30ns;
+  parameter realtime SETUP = 0.15ns;
   parameter realtime HOLD = 0.05ns;
   parameter int SEED = 1;
 
