@@ -119,3 +119,83 @@ def test_reset_report_fails_on_garbled_or_unfinished_runs():
         reset.count_unknown(report(values) + "\noutput band 1?00")
     with pytest.raises(ValueError):
         reset.count_unknown(report(values, done=False))
+
+
+# logic bench verdicts
+
+def case_log(name, checks, verdict):
+    lines = [f"case {name} start"] + [f"check {name}: {what} {result}" for what, result in checks]
+    if verdict:
+        lines.append(f"case {name} {verdict}, {len(checks)} checks, 0 failed, 10.0 us simulated")
+    return "\n".join(lines)
+
+
+def test_logic_judge_passes_a_clean_case():
+    logic = load_bench("logic")
+    text = case_log("cold_lock", [("reaches tracking", "ok"), ("no cal_fail", "ok")], "pass")
+    assert logic.judge("cold_lock", text) == ([], True)
+
+
+def test_logic_judge_counts_failed_checks():
+    logic = load_bench("logic")
+    text = case_log("cal_fail", [("ends in the failed state", "FAIL"), ("never locked", "ok"),
+                                 ("exactly two searches (3)", "FAIL")], "fail")
+    failed, passed = logic.judge("cal_fail", text)
+    assert not passed
+    assert failed == ["ends in the failed state", "exactly two searches (3)"]
+
+
+def test_logic_judge_fails_a_case_without_its_verdict():
+    logic = load_bench("logic")
+    text = case_log("override", [("cold lock", "ok")], None)
+    assert logic.judge("override", text) == (["no verdict"], False)
+    other = case_log("hold_passive", [("cold lock", "ok")], "pass")
+    assert logic.judge("override", other)[1] is False
+
+
+def test_logic_judge_fails_a_contradicting_verdict():
+    logic = load_bench("logic")
+    assert logic.judge("x", case_log("x", [("a", "FAIL")], "pass"))[1] is False
+    assert logic.judge("x", case_log("x", [("a", "ok")], "fail"))[1] is False
+
+
+def write_curves_table(path, temps=(-40, 27, 125), bands=16, shift=1.0e6):
+    rows = ["temp_c band vctrl_v freq_hz"]
+    for temp in temps:
+        for band in range(bands):
+            for volts in (0.4, 0.9, 1.4):
+                rows.append(f"{temp} {band} {volts} {5.3e9 - 50e6 * band + 120e6 * (volts - 0.9) + shift * temp:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_logic_curves_are_interpolated_at_the_model_voltages(tmp_path):
+    logic = load_bench("logic")
+    path = tmp_path / "curves.txt"
+    write_curves_table(path)
+    curves = logic.read_curves(path)
+    assert curves[-40.0][3][2] == pytest.approx(5.15e9 - 40e6)
+    assert curves[125.0][3][1] == pytest.approx(5.15e9 - 30e6 + 125e6)
+    assert curves[125.0][0][4] - curves[125.0][0][0] == pytest.approx(120e6)
+
+
+def test_logic_curves_fail_on_a_missing_temperature_or_band(tmp_path):
+    logic = load_bench("logic")
+    path = tmp_path / "curves.txt"
+    write_curves_table(path, temps=(-40, 27))
+    with pytest.raises(ValueError):
+        logic.read_curves(path)
+    write_curves_table(path, bands=15)
+    with pytest.raises(ValueError):
+        logic.read_curves(path)
+
+
+def test_logic_curves_fail_on_a_garbled_table(tmp_path):
+    logic = load_bench("logic")
+    path = tmp_path / "curves.txt"
+    write_curves_table(path)
+    path.write_text(path.read_text().replace("5.", "five.", 1))
+    with pytest.raises(ValueError):
+        logic.read_curves(path)
+    path.write_text("band freq_hz\n0 5e9\n")
+    with pytest.raises(ValueError):
+        logic.read_curves(path)
