@@ -103,7 +103,7 @@ module logic_tb;
 
   always @(posedge dut.u_ctrl.search_start) searches++;
   always @(posedge dut.u_ctrl.lost) losses++;
-  always @(posedge dut.u_ctrl.bad) bad_flags++;
+  always @(posedge cfg_clk) if (dut.u_ctrl.bad === 1'b1) bad_flags++;
   always @(negedge locked) unlocked_at = $realtime;
 
   // Judge every lock as it rises: the phase must be settled and the frequency on target
@@ -203,6 +203,7 @@ module logic_tb;
     set_offset(offset);
     rst_n = 1'b0;
     #100 rst_n = 1'b1;
+    #50;
   endtask
 
   task automatic cold_lock(input real offset, output bit reached);
@@ -281,6 +282,7 @@ module logic_tb;
       write_register(4'd0, 8'b0000_0101);
       write_register(4'd3, {4'd0, code[3:0]});
       wait_state(ACQUIRE, 2000.0, reached);
+      check(reached && band() == code, $sformatf("acquisition starts in band %0d", code));
       lock_rises = 0;
       early_locks = 0;
       bad_flags = 0;
@@ -518,22 +520,20 @@ module logic_tb;
     for (int i = 0; i < 64; i++) error_history[i] = 0.0;
     for (int i = 0; i < 16; i++) period_history[i] = 0.0;
     $display("case %s start", case_name);
-    case (case_name)
-      "cold_lock":     case_cold_lock();
-      "nearest_band":  case_nearest_band();
-      "cal_fail":      case_cal_fail();
-      "slow_vco":      case_slow_vco();
-      "outage_track":  case_outage_track();
-      "outage_shift":  case_outage_shift();
-      "outage_twice":  case_outage_twice();
-      "missing_edges": case_missing_edges();
-      "return_phase":  case_return_phase();
-      "override":      case_override();
-      "hold_passive":  case_hold_passive();
-      "drift_up":      case_drift_up();
-      "drift_down":    case_drift_down();
-      default:         check(1'b0, "known case");
-    endcase
+    if (case_name == "cold_lock") case_cold_lock();
+    else if (case_name == "nearest_band") case_nearest_band();
+    else if (case_name == "cal_fail") case_cal_fail();
+    else if (case_name == "slow_vco") case_slow_vco();
+    else if (case_name == "outage_track") case_outage_track();
+    else if (case_name == "outage_shift") case_outage_shift();
+    else if (case_name == "outage_twice") case_outage_twice();
+    else if (case_name == "missing_edges") case_missing_edges();
+    else if (case_name == "return_phase") case_return_phase();
+    else if (case_name == "override") case_override();
+    else if (case_name == "hold_passive") case_hold_passive();
+    else if (case_name == "drift_up") case_drift_up();
+    else if (case_name == "drift_down") case_drift_down();
+    else check(1'b0, "known case");
     $display("case %s %s, %0d checks, %0d failed, %.1f us simulated", case_name, failures == 0 ? "pass" : "fail",
              checks, failures, $realtime / 1000.0);
     $finish;

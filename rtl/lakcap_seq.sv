@@ -11,8 +11,8 @@ module lakcap_seq #(
   // div16 waits for the next reference edge after restart falls, and its first fb edge follows
   // that edge by the divider delay, well inside four cycles
   parameter int RELEASE_CYCLES = 4,
-  // A loss of lock this soon after a missing reference edge is an outage
-  parameter int MISS_CYCLES = 32,
+  // A loss of lock within 0.8 us of a missing reference edge is an outage
+  parameter int MISS_CYCLES = 63,
   // 1 ms of sustained lock clears the loss count
   parameter int SUSTAIN_CYCLES = 78125
 ) (
