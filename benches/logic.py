@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params_tt.svh"
 CURVES = ROOT / "model" / "vco_curves_tt.txt"
 WATCHDOG_CASES = ["watchdog_skew"]
-MODEL_CASES = ["cold_lock", "nearest_band", "cal_fail", "slow_vco", "outage_track", "outage_shift",
+MODEL_CASES = ["cold_lock", "nearest_band", "cal_fail", "slow_vco", "outage_track", "outage_search", "outage_shift",
                "outage_twice", "missing_edges", "return_phase", "override", "hold_passive",
                "drift_up", "drift_down"]
 VERDICT = re.compile(r"^case (\w+) (pass|fail)\b")

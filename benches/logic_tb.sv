@@ -326,6 +326,31 @@ module logic_tb;
     check(reached && band() == held && searches == searched, "back in tracking in the held band, no search");
   endtask
 
+  // Reference stopped for 1 us inside each of the five count windows
+  task automatic case_outage_search();
+    bit         reached;
+    logic [3:0] undisturbed;
+    power_up(0.0);
+    wait_state(ACQUIRE, 11000.0, reached);
+    undisturbed = band();
+    check(reached, $sformatf("undisturbed search keeps band %0d", undisturbed));
+    for (int window = 0; window < 5; window++) begin
+      power_up(0.0);
+      searches = 0;
+      while (!(dut.u_ctrl.u_search.step == window && dut.u_ctrl.u_search.timer == 8'd60
+               && dut.u_ctrl.u_search.phase == 2'd2) && $realtime < 30000.0 * (window + 1) + 20000.0)
+        @(posedge cfg_clk);
+      ref_running = 1'b0;
+      #1000 ref_running = 1'b1;
+      wait_state(ACQUIRE, 12000.0, reached);
+      $display("  outage in window %0d: band %0d after %0d searches, cal_fail %0b", window, band(), searches,
+               dut.u_ctrl.cal_fail);
+      check(reached && band() == undisturbed && dut.u_ctrl.cal_fail === 1'b0,
+            $sformatf("outage in window %0d keeps the undisturbed band", window));
+      check(searches == 2, $sformatf("the search restarts after the outage in window %0d", window));
+    end
+  endtask
+
   // Reference stopped for 1 us during the gear shift, then twice in a row while tracking
   task automatic case_outage_shift();
     bit         reached;
@@ -472,6 +497,7 @@ module logic_tb;
           "buffer off and RY open");
     write_register(4'd0, 8'b0000_0001);
     wait_state(TRACK, 1000.0, reached);
+    #50;
     check(reached && dut.u_ctrl.ry_en === 1'b1, "shifts once cleared");
     #2000;
     check(locked === 1'b1 && losses == 0, "lock held through the shift");
@@ -525,6 +551,7 @@ module logic_tb;
     else if (case_name == "cal_fail") case_cal_fail();
     else if (case_name == "slow_vco") case_slow_vco();
     else if (case_name == "outage_track") case_outage_track();
+    else if (case_name == "outage_search") case_outage_search();
     else if (case_name == "outage_shift") case_outage_shift();
     else if (case_name == "outage_twice") case_outage_twice();
     else if (case_name == "missing_edges") case_missing_edges();
