@@ -351,6 +351,37 @@ module logic_tb;
     end
   endtask
 
+  // Reference stopped for 320 us: park after the leakage time, relock in the held band
+  task automatic case_long_outage();
+    bit         reached;
+    logic [3:0] held;
+    int         searched;
+    realtime    stop, parked_at, back;
+    cold_lock(0.0, reached);
+    check(reached, "cold lock");
+    #1000;
+    held = band();
+    searched = searches;
+    stop = $realtime;
+    ref_running = 1'b0;
+    dut.u_div.coast = 1'b1;
+    parked_at = 0.0;
+    while ($realtime - stop < 320000.0) begin
+      #1000;
+      if (parked_at == 0.0 && dut.u_ctrl.park === 1'b1) parked_at = $realtime;
+    end
+    dut.u_div.coast = 1'b0;
+    ref_running = 1'b1;
+    @(posedge ref_clk) back = $realtime;
+    $display("  parked %.0f us into the outage", (parked_at - stop) / 1000.0);
+    check(parked_at - stop >= 261000.0 && parked_at - stop < 310000.0, "park after 261 us and before 310 us");
+    wait_locked(3000.0, reached);
+    $display("  relock %.3f us after the return", ($realtime - back) / 1000.0);
+    check(reached && $realtime - back <= 1500.0, "relock within 1.5 us of the return");
+    wait_state(TRACK, 2000.0, reached);
+    check(reached && band() == held && searches == searched, "tracking in the held band, no search");
+  endtask
+
   // Reference stopped for 1 us during the gear shift, then twice in a row while tracking
   task automatic case_outage_shift();
     bit         reached;
@@ -553,6 +584,7 @@ module logic_tb;
     else if (case_name == "outage_track") case_outage_track();
     else if (case_name == "outage_search") case_outage_search();
     else if (case_name == "outage_shift") case_outage_shift();
+    else if (case_name == "long_outage") case_long_outage();
     else if (case_name == "outage_twice") case_outage_twice();
     else if (case_name == "missing_edges") case_missing_edges();
     else if (case_name == "return_phase") case_return_phase();

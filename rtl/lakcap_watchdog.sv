@@ -4,7 +4,7 @@
 module lakcap_watchdog #(
   // Park after an outage long enough for the leakage to move node P by 50 mV. With 2 nA into
   // 10.45 pF (the integrator and 0.45 pF on node P) that is 261 us, and 24000 cycles of clk_fb2
-  // last 265 us at the fastest band (90.6 MHz) and longer at every other.
+  // last 265 us at the fastest band (90.6 MHz) and 307 us in lock.
   parameter int PARK_CYCLES = 24000
 ) (
   input  logic clk_ref2,

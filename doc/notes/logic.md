@@ -55,7 +55,7 @@ Lock is declared after 32 consecutive main cycles without a flag, and lost after
 
 The missing-edge flag ref_miss gates pump_en low combinationally while it is high. The watchdog compares successive clk_fb2 samples of the 2-bit Gray count of clk_ref2 and sets ref_lost after two unchanged samples. In lock the two clocks can rise together, and a sample then reads either the old or the new count, but two unchanged samples need the count to stop for more than a clk_fb2 period. ref_lost stays set until the main domain acknowledges it. ref_lost gates pump_en, buf_en and ry_en low directly and clears the lock.
 
-The outage timer counts clk_fb2 cycles while ref_lost is set and raises park after 24000 of them. The leakage taken is 2 nA into 10.45 pF (the integrator and 0.45 pF on node P), which moves node P by 50 mV in 261 us, and 24000 cycles last 265 us at the fastest band (90.6 MHz) and longer at every other. The count must be set again from the leakage of the pump and filter measured at 125 C.
+The outage timer counts clk_fb2 cycles while ref_lost is set and raises park after 24000 of them. The leakage taken is 2 nA into 10.45 pF (the integrator and 0.45 pF on node P), which moves node P by 50 mV in 261 us, and 24000 cycles last 265 us at the fastest band (90.6 MHz) and 307 us in lock. The count must be set again from the leakage of the pump and filter measured at 125 C.
 
 When the reference returns, the first main edge sees ref_lost. The sequencer enters Return, raises restart to hold div16 and acknowledges the watchdog, which clears it asynchronously while div16 is held. Once ref_lost has fallen in the main domain it drops the acknowledgement, then restart, and div16 releases itself on the next reference edge. Four cycles later the pump is released. An outage in Start-up or Search restarts the search from its first count, so no count window that the outage touched is used. An outage in Acquire, Shift, Track or Passive hold resumes in Acquire with the passive codes and the band held, and an outage in Fail stays there.
 
