@@ -14,7 +14,7 @@ PARAMS = ROOT / "model" / "params_tt.svh"
 CURVES = ROOT / "model" / "vco_curves_tt.txt"
 WATCHDOG_CASES = ["watchdog_skew"]
 MODEL_CASES = ["cold_lock", "nearest_band", "cal_fail", "slow_vco", "outage_track", "outage_search", "outage_shift",
-               "outage_twice", "long_outage", "missing_edges", "return_phase", "override", "hold_passive",
+               "outage_twice", "long_outage", "missing_edges", "second_loss", "return_phase", "override", "hold_passive",
                "drift_up", "drift_down"]
 VERDICT = re.compile(r"^case (\w+) (pass|fail)\b")
 CHECK = re.compile(r"^check (\w+): (.*) (ok|FAIL)$")

@@ -382,6 +382,27 @@ module logic_tb;
     check(reached && band() == held && searches == searched, "tracking in the held band, no search");
   endtask
 
+  // Two losses of lock in the same band within 1 ms: the first holds the band, the second searches
+  task automatic case_second_loss();
+    bit         reached;
+    logic [3:0] held;
+    cold_lock(0.0, reached);
+    check(reached, "cold lock");
+    #1000;
+    held = band();
+    set_offset(25.0e6);
+    wait_state(ACQUIRE, 2000.0, reached);
+    check(reached && losses == 1 && searches == 1 && band() == held, "first loss: passive acquisition in the held band");
+    wait_state(TRACK, 4000.0, reached);
+    check(reached, "relock after the first loss");
+    #1000;
+    set_offset(0.0);
+    wait_state(SEARCH, 2000.0, reached);
+    check(reached && losses == 2 && searches == 2, "second loss: the search runs again");
+    wait_state(TRACK, 15000.0, reached);
+    check(reached && locked === 1'b1, "relock after the second search");
+  endtask
+
   // Reference stopped for 1 us during the gear shift, then twice in a row while tracking
   task automatic case_outage_shift();
     bit         reached;
@@ -585,6 +606,7 @@ module logic_tb;
     else if (case_name == "outage_search") case_outage_search();
     else if (case_name == "outage_shift") case_outage_shift();
     else if (case_name == "long_outage") case_long_outage();
+    else if (case_name == "second_loss") case_second_loss();
     else if (case_name == "outage_twice") case_outage_twice();
     else if (case_name == "missing_edges") case_missing_edges();
     else if (case_name == "return_phase") case_return_phase();
