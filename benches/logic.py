@@ -93,8 +93,9 @@ def write_curves(curves, path):
     Path(path).write_text("\n".join(lines))
 
 
-def compile_image(image, sources, work):
-    command = ["iverilog", "-g2012", "-DLAKCAP_GATE_DELAYS", "-I", str(work), "-o", str(image), *map(str, sources)]
+def compile_image(image, top, sources, work):
+    command = ["iverilog", "-g2012", "-DLAKCAP_GATE_DELAYS", "-I", str(work), "-s", top, "-o", str(image),
+               *map(str, sources)]
     run = subprocess.run(command, capture_output=True, text=True)
     errors = [line for line in (run.stdout + run.stderr).splitlines() if "sorry:" not in line and line.strip()]
     if run.returncode != 0:
@@ -119,7 +120,7 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    model = sorted((ROOT / "model").glob("*.sv"))
+    model = [path for path in sorted((ROOT / "model").glob("*.sv")) if not path.name.startswith("bench")]
     if not PARAMS.exists():
         raise RuntimeError(f"{PARAMS.relative_to(ROOT)} is missing")
     if not model:
@@ -134,8 +135,8 @@ def main():
     write_curves(curves, work / "curves.svh")
 
     log("compiling the watchdog case and the model cases")
-    compile_image(work / "watchdog.vvp", [ROOT / "benches" / "logic_watchdog_tb.sv", *rtl], work)
-    compile_image(work / "model.vvp", [ROOT / "benches" / "logic_tb.sv", *model, *rtl], work)
+    compile_image(work / "watchdog.vvp", "logic_watchdog_tb", [ROOT / "benches" / "logic_watchdog_tb.sv", *rtl], work)
+    compile_image(work / "model.vvp", "logic_tb", [ROOT / "benches" / "logic_tb.sv", *model, *rtl], work)
 
     results = {}
     for image, names in (("watchdog.vvp", WATCHDOG_CASES), ("model.vvp", MODEL_CASES)):
