@@ -568,20 +568,22 @@ module logic_tb;
         dut.u_vco.freq_table[code * 5 + i] = cold_first ? curve_cold(code, i) : curve_hot(code, i);
     cold_lock(0.0, reached);
     check(reached, "cold lock");
-    for (int step = 1; step <= 50; step++) begin
-      real weight = step / 50.0;
+    // Move the curves in 40 steps of 1 us, slow enough for the loop to follow as it does a temperature change
+    for (int step = 1; step <= 40; step++) begin
+      real weight = step / 40.0;
       for (int code = 0; code < 16; code++)
         for (int i = 0; i < 5; i++)
           dut.u_vco.freq_table[code * 5 + i] = cold_first
             ? curve_cold(code, i) + weight * (curve_hot(code, i) - curve_cold(code, i))
             : curve_hot(code, i) + weight * (curve_cold(code, i) - curve_hot(code, i));
-      #100;
+      #1000;
       if (vctrl < low) low = vctrl;
       if (vctrl > high) high = vctrl;
     end
     #2000;
     $display("  vctrl %.3f to %.3f V", low, high);
     check(low > 0.4 && high < 1.4, "vctrl inside 0.4 to 1.4 V");
+    $display("  locked %0b, %0d losses, %0d searches, band %0d", locked, losses, searches, band());
     check(locked === 1'b1 && losses == 0 && searches == 1, "lock held in the chosen band");
   endtask
 
