@@ -205,6 +205,21 @@ def filter_matrix(params, gear, codes, volts):
     return a, cp_tot
 
 
+def pump_gain(params, gear, codes):
+    """Charge per second of fb delay at the static error: UP's current when fb lags, else DN's.
+
+    In lock the pump must cancel the leakage and, in the multiplier gear,
+    the buffer offset's current through RY. With both pulses one overlap
+    wide, fb lags when that needs more charge than the UP/DN mismatch
+    over the overlap gives, and then only UP's width follows fb.
+    """
+    up = params["icp_up"][codes["icp"]]
+    dn = params["icp_dn"][codes["icp"]]
+    offset = params["buf_offset"] / params["ry"][codes["rx"]] if gear == "mult" else 0.0
+    needed = -(params["cp_leak"] + offset) * T_REF
+    return up if needed > (up - dn) * params["pfd_overlap"] else dn
+
+
 def loop_gain(params, gear, codes, band, freqs):
     """Open-loop gain L and closed loop H = L / (1 + L) of the sampled loop at freqs.
 
@@ -227,7 +242,7 @@ def loop_gain(params, gear, codes, band, freqs):
     b[0] = 1.0 / cp_tot
     c = np.zeros(n + 1)
     c[n] = 1.0
-    icp = 0.5 * (p["icp_up"][codes["icp"]] + p["icp_dn"][codes["icp"]])
+    icp = pump_gain(p, gear, codes)
     f_vco = F_REF * N_DIV
     delay = p["pfd_delay"] + p["div_delay"]
     whole = int(math.floor(delay / T_REF))
@@ -335,7 +350,7 @@ def run_bench(params, folder, bench, settings, tables=None):
     list of its matched groups. A failed compile or run, a line of no known
     form and a run that does not reach its end line all raise.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_params(params, folder / "params.svh")
     (folder / "bench.svh").write_text(_bench_header(settings, tables or {}))
@@ -406,7 +421,7 @@ def _tone_bins(bw_hz, peak_hz):
     bins = set()
     for f in np.geomspace(min(0.15 * bw_hz, 0.5 * peak_hz), 3.5 * bw_hz, TONE_COUNT):
         odd = 2 * int(round((f / base - 1) / 2)) + 1
-        if 1 <= odd < WINDOW // 2:
+        if 3 <= odd < WINDOW // 2:
             bins.add(odd)
     return sorted(bins)
 
@@ -435,21 +450,30 @@ def _edges(records, first_cycle):
 
 
 def measured_transfer(ref_offsets, fb_offsets, bins, window):
-    """Ratio of the Hann-windowed DFTs of the fb and reference offsets at each bin."""
+    """Ratio of the fb and reference phasors at each bin, over the last window cycles.
+
+    Each sequence is fitted by weighted least squares to an offset, a
+    slope and a sine and cosine at every bin, with Hann weights, so the
+    static error and what is left of the settling stay off the tones.
+    """
     ref_offsets = np.asarray(ref_offsets, dtype=float)[-window:]
     fb_offsets = np.asarray(fb_offsets, dtype=float)[-window:]
     if len(ref_offsets) != window or len(fb_offsets) != window:
         raise ValueError(f"need {window} cycles of offsets")
+    if not np.all(np.isfinite(ref_offsets)) or not np.all(np.isfinite(fb_offsets)):
+        raise ValueError("an offset is not finite")
     k = np.arange(window)
-    hann = 0.5 * (1 - np.cos(2 * np.pi * k / window))
-    result = []
+    columns = [np.ones(window), (k - window / 2) / window]
     for b in bins:
-        kernel = hann * np.exp(-2j * np.pi * b * k / window)
-        ref = np.sum(kernel * ref_offsets)
-        if abs(ref) == 0:
-            raise ValueError(f"no reference modulation at bin {b}")
-        result.append(np.sum(kernel * fb_offsets) / ref)
-    return np.array(result)
+        columns += [np.cos(2 * np.pi * b * k / window), np.sin(2 * np.pi * b * k / window)]
+    weight = np.sqrt(0.5 * (1 - np.cos(2 * np.pi * (k + 0.5) / window)))
+    basis = np.array(columns).T * weight[:, None]
+    fits = np.linalg.lstsq(basis, np.array([ref_offsets, fb_offsets]).T * weight[:, None], rcond=None)[0]
+    ref = fits[2::2, 0] - 1j * fits[3::2, 0]
+    fb = fits[2::2, 1] - 1j * fits[3::2, 1]
+    if np.any(np.abs(ref) == 0):
+        raise ValueError("no reference modulation at a bin")
+    return fb / ref
 
 
 def response_figures(freqs, gains_db):
@@ -528,7 +552,8 @@ def step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, 
     cycles = int(math.ceil(stop_s / T_REF))
     settings = _loop_settings(params, gear, codes, band, volts, step_s, cycles, 0)
     settings["tone_count"] = 0
-    records, cpu = run_bench(params, folder, "bench_loop", settings, {})
+    records, cpu = run_bench(params, folder, "bench_loop", settings,
+                             {"tone_freq": [0.0], "tone_amp": [0.0], "tone_phase": [0.0]})
     index, times, node, fb, first = _edges(records, 0)
     from lakcap.phase import phase_errors
     last = fb[-1]
@@ -546,6 +571,17 @@ LOCK_LIMIT_NS = 40000.0
 HOLD_NS = 2000.0
 OUTAGES = (200e-9, 2e-6, 1e-3)
 RETURN_PHASES = tuple(i / 8 for i in range(8))
+
+
+def worst(values, key=None):
+    """Largest of the values (by key), raising on an empty or non-finite list."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to take the worst of")
+    keys = [value if key is None else key(value) for value in values]
+    if not all(np.isfinite(k) for k in keys):
+        raise ValueError("a value is not finite")
+    return values[int(np.argmax(keys))]
 
 
 def _events(records):
@@ -575,7 +611,7 @@ def cold_lock_time(events):
     gear = [t for name, t, v in events if name == "gear" and v == 1 and t <= track[0]]
     if not gear:
         raise ValueError("no gear edge before lock in the multiplier gear")
-    return max(gear[-1], track[0] - T_REF) - release[0]
+    return gear[-1] - release[0]
 
 
 def cold_lock(params, folder="build/model/cold", phases=(0.0, 0.25, 0.5, 0.75), workers=1):
@@ -596,7 +632,7 @@ def cold_lock(params, folder="build/model/cold", phases=(0.0, 0.25, 0.5, 0.75), 
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
         results = list(pool.map(one, range(len(phases))))
     times = [r[0] for r in results]
-    return {"cold_lock_us": max(times) * 1e6, "each_us": [t * 1e6 for t in times],
+    return {"cold_lock_us": worst(times) * 1e6, "each_us": [t * 1e6 for t in times],
             "cpu_s": sum(r[1] for r in results)}
 
 
@@ -645,8 +681,8 @@ def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_P
         cases = relock_times(_events(records))
         if len(cases) != len(phases):
             raise ValueError(f"outage {outages[index]:.3e} s: {len(cases)} of {len(phases)} cases ran")
-        worst = max(cases)
-        log(f"relock after {outages[index] * 1e6:g} us: worst {worst[0] * 1e6:.3f} us, "
+        slowest = worst(cases, key=lambda case: case[0])
+        log(f"relock after {outages[index] * 1e6:g} us: worst {slowest[0] * 1e6:.3f} us, "
             f"droop up to {max(abs(c[1]) for c in cases) * 1e3:.1f} mV, {cpu:.1f} s CPU")
         return cases, cpu
 
@@ -656,8 +692,9 @@ def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_P
     for outage, (cases, _) in zip(outages, results):
         for phase, (time_s, droop) in zip(phases, cases):
             each.append({"outage_s": outage, "phase": phase, "relock_us": time_s * 1e6, "droop_v": droop})
-    worst = max(each, key=lambda case: case["relock_us"])
-    return {"relock_us": worst["relock_us"], "droop_v": max((case["droop_v"] for case in each), key=abs),
+    slowest = worst(each, key=lambda case: case["relock_us"])
+    deepest = worst(each, key=lambda case: abs(case["droop_v"]))
+    return {"relock_us": slowest["relock_us"], "droop_v": deepest["droop_v"],
             "cases": each, "cpu_s": sum(r[1] for r in results)}
 
 
