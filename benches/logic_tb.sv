@@ -101,7 +101,14 @@ module logic_tb;
   int      early_locks = 0;
   int      bad_flags = 0;
 
+  int      misses = 0;
+  int      lock_falls = 0;
+  int      outages = 0;
+
   always @(posedge dut.u_ctrl.search_start) searches++;
+  always @(posedge dut.u_ctrl.miss) misses++;
+  always @(negedge locked) lock_falls++;
+  always @(posedge dut.u_ctrl.ref_lost) outages++;
   always @(posedge dut.u_ctrl.lost) losses++;
   always @(posedge cfg_clk) if (dut.u_ctrl.bad === 1'b1) bad_flags++;
   always @(negedge locked) unlocked_at = $realtime;
@@ -456,9 +463,14 @@ module logic_tb;
     logic [3:0] held = band();
     int         searched = searches;
     for (int missing = 1; missing <= 3; missing++) begin
+      int missed_before = misses;
+      int falls_before = lock_falls;
+      int outages_before = outages;
       @(posedge ref_clk);
       ref_skip = missing;
       #3000;
+      $display("  %s gear, %0d missing: ref_miss caught %0d, ref_lost %0d, lock fell %0d", gear, missing,
+               misses - missed_before, outages - outages_before, lock_falls - falls_before);
       wait_state(gear_state, 3000.0, reached);
       check(reached && locked === 1'b1, $sformatf("%s gear locked again after %0d missing edges", gear, missing));
       check(band() == held && searches == searched, $sformatf("band held, no search after %0d missing", missing));
