@@ -65,9 +65,9 @@ def test_reset_codes_parser_fails_on_a_missing_code():
 
 # synthesis
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 def test_synthesis_has_no_latch_and_no_error(tmp_path):
     print("synthesising lakcap_ctrl with Yosys")
+    assert shutil.which("yosys"), "yosys is not installed"
     sources = " ".join(sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")))
     script = (f"read_slang {sources} --top lakcap_ctrl; synth -top lakcap_ctrl; "
               "check -assert; stat")
