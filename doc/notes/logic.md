@@ -75,6 +75,33 @@ The reset test (bench `reset`) runs the logic in Icarus from power-up with every
 
 The logic bench (bench `logic`) closes the loops around the real-number model with the typical parameters in `model/params_tt.svh`, one scenario per simulation. The synchronisers model the kit flip-flop in simulation only (`LAKCAP_GATE_DELAYS`): the source changes 0.30 ns after its clock, and a change inside a 0.20 ns setup and hold window samples either value at random, with a fixed seed. The watchdog case runs the logic alone with both clocks made by half dividers of 0.30 ns delay, at both half-divider phases, over 101 skews from -1 to 1 ns.
 
+## Results
+
+The table comes from one run of `python3 benches/logic.py` (model with the real logic). model/params_tt.svh was not generated yet, so the run used the nominal parameter set of tests/cases/model_nominal.json written by `write_params`, in which band 8 reaches 5.0 GHz at 0.9 V. The two drift cases had no oscillator curves at -40 and 125 C and stand as misses. The run took 133 s of CPU time.
+
+| Case | What it checks | Result |
+| --- | --- | --- |
+| watchdog_skew | No ref_lost in lock over 202 points (two half-divider phases, skew -1 to 1 ns), ref_lost within 70 ns of a stop | pass, slowest detection 54.7 ns |
+| cold_lock | Tracking within 15 us, the nearer band, vctrl inside 0.45 to 1.35 V, phase error under 100 ps | pass, tracking at 10.02 us in band 8 |
+| nearest_band | Target 2 and 15 MHz either side of a band: that band kept, no cal_fail | pass |
+| cal_fail | No band reaches 5.0 GHz: two searches, cal_fail, parked, never locked | pass, Fail state at 24.10 us |
+| slow_vco | Acquisition starts 60 and 30 MHz slow in the held band: no lock before the phase and frequency settle | pass, both lock on target |
+| outage_track | 2 us outage while tracking: locked falls within 0.2 us, relock within 1.5 us, status.ref_lost sticky | pass, relock 0.704 us |
+| outage_search | 1 us outage inside each of the five count windows: the undisturbed band, no cal_fail | pass |
+| outage_shift | 1 us outage during the gear shift: passive acquisition in the held band, no search | pass |
+| outage_twice | Two 1 us outages while tracking: relock each time, no loss counted | pass |
+| long_outage | 320 us outage: park between 261 and 310 us, relock within 1.5 us in the held band | pass, parked at 308 us, relock 0.704 us |
+| missing_edges | One, two and three missing edges in each gear: relock in the held band, no search, no loss counted | pass |
+| second_loss | A second loss of lock in the band runs the search | pass |
+| return_phase | Return at eight phases after 200 ns and once after 2 us: relock within 1.5 us | pass, slowest 0.704 us |
+| override | band_override set in band 11 keeps band and lock, then a written neighbour runs with no search | pass |
+| hold_passive | Locks and stays in the passive gear, shifts once the bit is cleared | pass |
+| drift_up, drift_down | Band chosen on the -40 C curves and held to 125 C, and the reverse, vctrl inside the window | miss, no curves |
+
+In every missing-edge case the detector's ref_miss was caught and the lock fell once, and the loop relocked in the held band. Three missing edges also raised ref_lost, so that case went through the return sequence.
+
+The planted fault tests/faults/search_farther.patch (the search keeps the farther band of the fifth count) fails cold_lock, nearest_band and outage_search.
+
 ## Failures met
 
 | What failed | Cause | Fix |
