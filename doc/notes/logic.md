@@ -109,5 +109,5 @@ The planted fault tests/faults/search_farther.patch (the search keeps the farthe
 | The first watchdog case passed a watchdog that flags one unchanged sample | The bench drove fb 3.2 ns after the reference, so no edges coincided | fb is now placed at the swept skew around the reference edge, and the one-sample watchdog then gives 104 false flags |
 | The watchdog domain stayed unknown in the first point of the watchdog case | The bench held rst_n low from time zero with clk_fb2 stopped, and a declaration gives no reset edge in simulation | Benches start rst_n high and pull it low, as power-up does |
 | Register writes right after reset were lost | The main domain leaves reset two edges after rst_n rises | The bench waits 50 ns after the release |
-| The drift cases lost lock once while the curves moved | The bench moved the curves by about 24 MHz in 5 us, far faster than any temperature change, and the multiplier gear could not follow | The curves now move in 40 steps of 1 us |
+| The drift cases lost lock once while the curves moved, with made-up test curves 24 MHz apart | The bench moved the curves by 24 MHz in 5 us, far faster than any temperature change, and the multiplier gear could not follow | The curves now move in 40 steps of 1 us |
 | The long-outage case found no park within 300 us | 24000 cycles of clk_fb2 last 265 us only at the fastest band, and 307 us in lock | The case runs 320 us and expects the park between 261 and 310 us, and the parameter's reason gives both times |
