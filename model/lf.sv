@@ -75,6 +75,7 @@ module lf (
 
   integer wake_id;
   longint wake_at, wake_thread_at;
+  logic acting;
   longint updates, builds, lookups;
 
   // inputs as last applied
@@ -246,20 +247,19 @@ module lf (
         apply(index);
         rest = rest - 64'd1099511627776;
       end
-      for (level = 0; level < LEVELS && rest > 0; level = level + 1) begin
-        d = rest % 16;
+      if (rest >= 64'd1099511627776) $fatal(1, "lf: step of %0d fs too long", dt);
+      for (level = 0; level < LEVELS; level = level + 1) begin
+        d = rest[4 * level +: 4];
         if (d != 0) begin
           index = (slot * LEVELS + level) * 16 + d;
           if (built[index]) index = index * W;
           else digit(slot, level, d, index);
           apply(index);
         end
-        rest = rest / 16;
       end
-      if (rest != 0) $fatal(1, "lf: step of %0d fs too long", dt);
       for (d = 0; d < 2; d = d + 1) begin
         if (seg_p[d]) seg_v[d] = vp;
-        else if (seg_b[d] && buf_on) seg_v[d] = vb;
+        else if (seg_b[d]) seg_v[d] = vb;
       end
     end
   endtask
@@ -268,7 +268,7 @@ module lf (
   task reconfigure;
     logic [1:0] new_p, new_b;
     logic new_ry, new_buf;
-    real c, gx, gy, gpk, gsat, bias_in, off_in, wb;
+    real c, gx, gy, gpk, gsat, bias_in, wb;
     integer i, code;
     begin
       code = code_of(rx_code);
@@ -408,16 +408,20 @@ module lf (
     logic done;
     begin
       done = 1'b0;
-      for (n = 0; n < 1000000 && !done; n = n + 1) begin
+      for (n = 0; n < 1000000000 && !done; n = n + 1) begin
         #((target - now_fs()) * 1.0e-6);
         if (id != wake_id) done = 1'b1;
-        else if (now_fs() >= wake_at) begin
-          wake_thread_at = 0;
-          done = 1'b1;
-          update;
-        end else begin
-          target = wake_at;
-          wake_thread_at = target;
+        else begin
+          if (now_fs() >= wake_at) begin
+            acting = 1'b1;
+            update;
+            acting = 1'b0;
+          end
+          if (id != wake_id) done = 1'b1;
+          else begin
+            target = wake_at;
+            wake_thread_at = target;
+          end
         end
       end
     end
@@ -426,7 +430,7 @@ module lf (
   task schedule(input longint target);
     begin
       wake_at = target;
-      if (wake_thread_at == 0 || wake_thread_at > target) begin
+      if (!acting && (wake_thread_at == 0 || wake_thread_at > target)) begin
         wake_id = wake_id + 1;
         wake_thread_at = target;
         fork
@@ -504,6 +508,7 @@ module lf (
     wake_id = 0;
     wake_at = 0;
     wake_thread_at = 0;
+    acting = 1'b0;
     updates = 0;
     builds = 0;
     lookups = 0;
