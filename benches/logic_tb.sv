@@ -42,6 +42,15 @@ module logic_tb;
   realtime ref_step = 0.0;
   realtime ref_stopped_at = 0.0;
   realtime ref_back_at = 0.0;
+  realtime disturbed_at = 0.0;
+  int      false_outages = 0;
+
+  // Flag ref_lost that no stop or missing edge explains
+  always @(posedge dut.u_ctrl.ref_lost)
+    if ($realtime - disturbed_at > 200.0) begin
+      false_outages++;
+      $display("  ref_lost at %.3f us with the reference running", $realtime / 1000.0);
+    end
 
   always begin
     if (ref_step != 0.0) begin
@@ -54,6 +63,7 @@ module logic_tb;
       #(T_REF / 2);
     end else begin
       if (ref_skip > 0) ref_skip--;
+      disturbed_at = $realtime;
       #(T_REF);
     end
   end
@@ -629,6 +639,7 @@ module logic_tb;
     else if (case_name == "drift_up") case_drift_up();
     else if (case_name == "drift_down") case_drift_down();
     else check(1'b0, "known case");
+    check(false_outages == 0, "no ref_lost with the reference running");
     $display("case %s %s, %0d checks, %0d failed, %.1f us simulated", case_name, failures == 0 ? "pass" : "fail",
              checks, failures, $realtime / 1000.0);
     $finish;
