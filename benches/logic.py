@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params_tt.svh"
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.json"
 CURVES = ROOT / "model" / "vco_curves_tt.txt"
 WATCHDOG_CASES = ["watchdog_skew"]
 MODEL_CASES = ["cold_lock", "nearest_band", "cal_fail", "slow_vco", "outage_track", "outage_search", "outage_shift",
@@ -93,6 +94,18 @@ def write_curves(curves, path):
     Path(path).write_text("\n".join(lines))
 
 
+def write_params(path):
+    """The typical parameters, or the model's nominal set until the typical file is generated."""
+    if PARAMS.exists():
+        shutil.copy(PARAMS, path)
+        log(f"parameters from {PARAMS.relative_to(ROOT)}")
+        return
+    sys.path.insert(0, str(ROOT))
+    from lakcap import model
+    model.write_params(model.load_params(NOMINAL), path)
+    log(f"{PARAMS.relative_to(ROOT)} is not generated, parameters from {NOMINAL.relative_to(ROOT)}")
+
+
 def compile_image(image, top, sources, work):
     command = ["iverilog", "-g2012", "-DLAKCAP_GATE_DELAYS", "-I", str(work), "-s", top, "-o", str(image),
                *map(str, sources)]
@@ -121,11 +134,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     model = [path for path in sorted((ROOT / "model").glob("*.sv")) if not path.name.startswith("bench")]
-    if not PARAMS.exists():
-        raise RuntimeError(f"{PARAMS.relative_to(ROOT)} is missing")
     if not model:
         raise RuntimeError("model/ holds no SystemVerilog")
-    shutil.copy(PARAMS, work / "params.svh")
+    write_params(work / "params.svh")
     try:
         curves = read_curves(CURVES)
         log(f"drift cases use {CURVES.relative_to(ROOT)}")
@@ -158,6 +169,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError, subprocess.SubprocessError) as error:
+    except (RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)
