@@ -73,11 +73,11 @@ When the reference returns, the first main edge sees ref_lost. The sequencer ent
 
 The reset test (bench `reset`) runs the logic in Icarus from power-up with every input defined and every clock running, releases rst_n and reads every output at each read address. It prints `unknown_outputs`.
 
-The logic bench (bench `logic`) closes the loops around the real-number model with the typical parameters in `model/params_tt.svh`, one scenario per simulation. The synchronisers model the kit flip-flop in simulation only (`LAKCAP_GATE_DELAYS`): the source changes 0.30 ns after its clock, and a change inside a 0.20 ns setup and hold window samples either value at random, with a fixed seed. The watchdog case runs the logic alone with both clocks made by half dividers of 0.30 ns delay, at both half-divider phases, over 101 skews from -1 to 1 ns. Every model case also fails on a ref_lost that comes more than 200 ns after the last stop or missing edge.
+The logic bench (bench `logic`) closes the loops around the real-number model, one scenario per simulation. It takes the typical parameters of `model/params_tt.svh`, and until that file is generated the nominal set of `tests/cases/model_nominal.json`, and prints which. The synchronisers model the kit flip-flop in simulation only (`LAKCAP_GATE_DELAYS`): the source changes 0.30 ns after its clock, and a change inside a 0.20 ns setup and hold window samples either value at random, with a fixed seed. The watchdog case runs the logic alone with both clocks made by half dividers of 0.30 ns delay, at both half-divider phases, over 101 skews from -1 to 1 ns. Every model case also fails on a ref_lost that comes more than 200 ns after the last stop or missing edge.
 
 ## Results
 
-The table comes from one run of `python3 benches/logic.py` (model with the real logic). model/params_tt.svh was not generated yet, so the run used the nominal parameter set of tests/cases/model_nominal.json written by `write_params`, in which band 8 reaches 5.0 GHz at 0.9 V. The two drift cases had no oscillator curves at -40 and 125 C and stand as misses. The run took 118 s of CPU time.
+The table comes from one run of `python3 benches/logic.py` (model with the real logic). model/params_tt.svh was not generated yet, so the run used the nominal set of tests/cases/model_nominal.json, in which band 8 reaches 5.0 GHz at 0.9 V. The two drift cases had no oscillator curves at -40 and 125 C and stand as misses. The run took 102 s of CPU time.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
