@@ -77,7 +77,7 @@ The logic bench (bench `logic`) closes the loops around the real-number model, o
 
 ## Results
 
-The table comes from one run of `python3 benches/logic.py` (model with the real logic). model/params_tt.svh was not generated yet, so the run used the nominal set of tests/cases/model_nominal.json, in which band 8 reaches 5.0 GHz at 0.9 V. The two drift cases had no oscillator curves at -40 and 125 C and stand as misses. The run took 102 s of CPU time.
+The table comes from one run of `python3 benches/logic.py` (model with the real logic). model/params_tt.svh was not generated yet, so the run used the nominal set of tests/cases/model_nominal.json, in which band 8 reaches 5.0 GHz at 0.9 V. The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run took 133 s of CPU time and printed `failures = 0` and `cases = 17`.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
@@ -96,7 +96,8 @@ The table comes from one run of `python3 benches/logic.py` (model with the real 
 | return_phase | Return at eight phases after 200 ns and once after 2 us: relock within 1.5 us | pass, slowest 0.704 us |
 | override | band_override set in band 11 keeps band and lock, then a written neighbour runs with no search | pass |
 | hold_passive | Locks and stays in the passive gear, shifts once the bit is cleared | pass |
-| drift_up, drift_down | Band chosen on the -40 C curves and held to 125 C, and the reverse, vctrl inside the window | miss, no curves |
+| drift_up | Band chosen on the -40 C curves and held while they move to 125 C: lock held, vctrl inside 0.4 to 1.4 V | pass, band 6, vctrl 0.774 to 0.816 V |
+| drift_down | The reverse, from 125 C to -40 C | pass, band 7, vctrl 1.091 to 1.094 V |
 
 In every missing-edge case the detector's ref_miss was caught and the lock fell once, and the loop relocked in the held band. Three missing edges also raised ref_lost, so that case went through the return sequence.
 
