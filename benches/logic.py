@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the control logic's scenarios around the real-number model, in Icarus."""
 
+import json
 import os
 import re
 import resource
@@ -102,7 +103,7 @@ def write_params(path):
         return
     sys.path.insert(0, str(ROOT))
     from lakcap import model
-    model.write_params(model.load_params(NOMINAL), path)
+    model.write_params(json.loads(NOMINAL.read_text()), path)
     log(f"{PARAMS.relative_to(ROOT)} is not generated, parameters from {NOMINAL.relative_to(ROOT)}")
 
 
