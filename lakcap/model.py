@@ -81,13 +81,13 @@ def write_params(params, path):
         if shape is None:
             lines.append(f"localparam real {key} = {value:.17e};")
         elif len(shape) == 1:
-            lines += [f"function automatic real {key}(input integer index);",
+            lines += [f"function real {key}(input integer index);",
                       "  case (index)"]
             lines += [f"    {i}: {key} = {v:.17e};" for i, v in enumerate(value)]
             lines += [f"    default: $fatal(1, \"{key} index %0d out of range\", index);",
                       "  endcase", "endfunction"]
         else:
-            lines += [f"function automatic real {key}(input integer row, input integer column);",
+            lines += [f"function real {key}(input integer row, input integer column);",
                       f"  case (row * {shape[1]} + column)"]
             lines += [f"    {i}: {key} = {v:.17e};" for i, v in enumerate(value.ravel())]
             lines += [f"    default: $fatal(1, \"{key} index %0d, %0d out of range\", row, column);",
@@ -322,7 +322,7 @@ def _bench_header(settings, tables):
         kind = "integer" if isinstance(value, (bool, int)) else "real"
         lines.append(f"localparam {kind} {key} = {_svh_value(value)};")
     for key, values in tables.items():
-        lines += [f"function automatic real {key}(input integer index);", "  case (index)"]
+        lines += [f"function real {key}(input integer index);", "  case (index)"]
         lines += [f"    {i}: {key} = {float(v):.17e};" for i, v in enumerate(values)]
         lines += [f"    default: {key} = 0.0;", "  endcase", "endfunction"]
     return "\n".join(lines) + "\n"
@@ -537,3 +537,163 @@ def step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, 
     log(f"step {gear}: {len(errors)} edges, first error {errors[0] * 1e12:.1f} ps, "
         f"last {errors[-1] * 1e12:.1f} ps, {cpu:.1f} s CPU")
     return {"ref_s": times[keep] - times[0], "errors_s": errors, "vctrl": node[keep], "cpu_s": cpu}
+
+
+# Runs through the control logic
+
+RELEASE_AT = 20.0
+LOCK_LIMIT_NS = 40000.0
+HOLD_NS = 2000.0
+OUTAGES = (200e-9, 2e-6, 1e-3)
+RETURN_PHASES = tuple(i / 8 for i in range(8))
+
+
+def _events(records):
+    """Printed events as (name, time in s, value) in order."""
+    events = []
+    for name, t, value in records["event"]:
+        events.append((name, float(t) * 1e-9, None if value is None or value == "" else float(value)))
+    return events
+
+
+def _first(events, name, after, value=None):
+    for event, t, v in events:
+        if event == name and t >= after and (value is None or v == value):
+            return t, v
+    return None
+
+
+def cold_lock_time(events):
+    """Reset release to the multiplier gear with lock held, s; raise if lock was not reached and held."""
+    release = _first(events, "release", 0.0)
+    track = _first(events, "track", 0.0)
+    held = _first(events, "held", 0.0)
+    if release is None or track is None or held is None:
+        raise ValueError("the cold-lock run printed no release, track or held event")
+    if track[1] != 1 or held[1] != 1:
+        raise ValueError("the loop did not reach or hold lock in the multiplier gear")
+    gear = [t for name, t, v in events if name == "gear" and v == 1 and t <= track[0]]
+    if not gear:
+        raise ValueError("no gear edge before lock in the multiplier gear")
+    return max(gear[-1], track[0] - T_REF) - release[0]
+
+
+def cold_lock(params, folder="build/model/cold", phases=(0.0, 0.25, 0.5, 0.75), workers=1):
+    """Reset release to lock in the multiplier gear, the worst over starting reference phases, us."""
+    phases = [float(phase) for phase in phases]
+    if not phases or any(not 0.0 <= phase < 1.0 for phase in phases):
+        raise ValueError("phases must be fractions of a reference period in [0, 1)")
+
+    def one(index):
+        settings = {"mode": 0, "ref_phase": phases[index], "release_at": RELEASE_AT,
+                    "lock_limit": LOCK_LIMIT_NS, "hold_ns": HOLD_NS, "case_count": 0}
+        records, cpu = run_bench(params, Path(folder) / f"phase{index}", "bench_ctrl", settings,
+                                 {"outage_ns": [0.0], "case_phase": [0.0]})
+        result = cold_lock_time(_events(records))
+        log(f"cold lock, phase {phases[index]:.3f}: {result * 1e6:.3f} us, {cpu:.1f} s CPU")
+        return result, cpu
+
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        results = list(pool.map(one, range(len(phases))))
+    times = [r[0] for r in results]
+    return {"cold_lock_us": max(times) * 1e6, "each_us": [t * 1e6 for t in times],
+            "cpu_s": sum(r[1] for r in results)}
+
+
+def relock_times(events):
+    """Return time (s) and droop (V) of each outage: reference return to lock in the passive gear."""
+    cases = []
+    for i, (name, t, v) in enumerate(events):
+        if name != "outage":
+            continue
+        back = _first(events[i:], "return", t)
+        if back is None:
+            raise ValueError(f"outage at {t:.6e} s has no return")
+        relocked = _first(events[i:], "relock", back[0])
+        if relocked is None or relocked[1] != 1:
+            raise ValueError(f"no lock after the reference returned at {back[0]:.6e} s")
+        rise = _first(events[i:], "locked", back[0], 1.0)
+        if rise is None:
+            raise ValueError(f"no locked edge after the return at {back[0]:.6e} s")
+        gear = [g for name2, tg, g in events[i:] if name2 == "gear" and back[0] <= tg <= rise[0]]
+        if gear and gear[-1] == 1:
+            raise ValueError(f"lock after the return at {back[0]:.6e} s came in the multiplier gear")
+        cases.append((rise[0] - back[0], back[1] - v))
+    if not cases:
+        raise ValueError("the relock run printed no outage")
+    return cases
+
+
+def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_PHASES, workers=1):
+    """Reference removed in multiplier-gear lock and returned, to lock in the passive gear.
+
+    Every outage is taken at every returning phase, one run for each
+    outage length, each case starting from lock in the multiplier gear.
+    Returns the worst relock time (us), the worst droop of node P (V) and
+    the figures of each case.
+    """
+    outages = [float(outage) for outage in outages]
+    phases = [float(phase) for phase in phases]
+    if not outages or not phases or any(o <= 0 for o in outages) or any(not 0 <= p < 1 for p in phases):
+        raise ValueError("outages must be positive and phases fractions of a period in [0, 1)")
+
+    def one(index):
+        settings = {"mode": 1, "ref_phase": 0.0, "release_at": RELEASE_AT, "lock_limit": LOCK_LIMIT_NS,
+                    "hold_ns": HOLD_NS, "case_count": len(phases)}
+        tables = {"outage_ns": [outages[index] * 1e9] * len(phases), "case_phase": phases}
+        records, cpu = run_bench(params, Path(folder) / f"outage{index}", "bench_ctrl", settings, tables)
+        cases = relock_times(_events(records))
+        if len(cases) != len(phases):
+            raise ValueError(f"outage {outages[index]:.3e} s: {len(cases)} of {len(phases)} cases ran")
+        worst = max(cases)
+        log(f"relock after {outages[index] * 1e6:g} us: worst {worst[0] * 1e6:.3f} us, "
+            f"droop up to {max(abs(c[1]) for c in cases) * 1e3:.1f} mV, {cpu:.1f} s CPU")
+        return cases, cpu
+
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        results = list(pool.map(one, range(len(outages))))
+    each = []
+    for outage, (cases, _) in zip(outages, results):
+        for phase, (time_s, droop) in zip(phases, cases):
+            each.append({"outage_s": outage, "phase": phase, "relock_us": time_s * 1e6, "droop_v": droop})
+    worst = max(each, key=lambda case: case["relock_us"])
+    return {"relock_us": worst["relock_us"], "droop_v": max((case["droop_v"] for case in each), key=abs),
+            "cases": each, "cpu_s": sum(r[1] for r in results)}
+
+
+def shift_excursion(times, fb, events):
+    """Largest |phase error - settled passive mean| from the shift's start to the end of the run, s."""
+    from lakcap.phase import phase_errors
+    buffer_on = _first(events, "buffer", times[0], 1.0)
+    gear = _first(events, "gear", times[0], 1.0)
+    if buffer_on is None or gear is None:
+        raise ValueError("the shift run printed no buffer or gear edge")
+    keep = times <= fb[-1] + T_REF / 2
+    times = times[keep]
+    errors = phase_errors(times, fb)
+    before = errors[times < buffer_on[0]]
+    if len(before) < 16:
+        raise ValueError(f"{len(before)} cycles before the shift, need 16")
+    baseline = float(np.mean(before[-16:]))
+    after = errors[times >= buffer_on[0]]
+    if len(after) < 32:
+        raise ValueError(f"{len(after)} cycles after the shift, need 32")
+    return float(np.max(np.abs(after - baseline))), float(np.mean(after[-32:]) - baseline)
+
+
+def shift_hit(params, folder="build/model/shift"):
+    """Largest phase excursion caused by the gear shift, ps, from settled passive lock."""
+    settings = {"mode": 2, "ref_phase": 0.0, "release_at": RELEASE_AT, "lock_limit": LOCK_LIMIT_NS,
+                "hold_ns": HOLD_NS, "case_count": 0}
+    records, cpu = run_bench(params, folder, "bench_ctrl", settings, {"outage_ns": [0.0], "case_phase": [0.0]})
+    events = _events(records)
+    held = _first(events, "held", 0.0)
+    if held is None or held[1] != 1:
+        raise ValueError("the loop did not hold lock through the gear shift")
+    ref = np.array([float(t) * 1e-9 for _, t, _ in records["ref"]])
+    fb = np.array([float(t[0]) * 1e-9 for t in records["fb"]])
+    if len(ref) < 64 or len(fb) < 64:
+        raise ValueError("the shift run printed too few edges")
+    hit, moved = shift_excursion(ref[1:], fb, events)
+    log(f"shift hit {hit * 1e12:.2f} ps, static error moved {moved * 1e12:.2f} ps, {cpu:.1f} s CPU")
+    return {"shift_hit_ps": hit * 1e12, "static_move_ps": moved * 1e12, "cpu_s": cpu}

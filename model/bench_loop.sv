@@ -22,7 +22,7 @@ module bench_loop;
   );
 
   // reference phase offset of cycle k, ns
-  function automatic real wobble(input integer k);
+  function real wobble(input integer k);
     integer i;
     real sum;
     begin

@@ -21,18 +21,31 @@ module div (
   localparam integer checks_max = 4;
   localparam integer edges_max = 64;
 
-  // bench control: during a long outage, skip the tap and the fb refinement
+  // Bench control for a long outage with the pump gated: the tap stops and
+  // fb edges are set at their extrapolated times without refinement.
   logic coast;
+
+  // Bench control inside coast once the logic's fb-clocked state is at rest:
+  // fb stops, and restarts on a rising edge after an even number of skipped
+  // rising edges, so the half divider keeps its phase.
+  logic silent;
+  logic resync;
+  longint silent_from;
+
+  localparam integer IDLE = 0, CHECK = 1, FIRE = 2, COAST = 3;
+  localparam real never = 1.0e15;
 
   real origin;
   longint m_next;
+  integer act_kind, wake_id;
+  real act_at, act_cross, sleeping_at;
   real t_vco, ph, f, df;
   logic held, waiting, releasing;
-  integer generation, epoch, checks;
+  integer epoch, checks;
   longint edges;
 
   // time from the last commit until the phase gains delta cycles
-  function automatic real time_to(input real delta);
+  function real time_to(input real delta);
     real disc;
     begin
       if (delta <= 0.0) time_to = delta / f;
@@ -72,17 +85,61 @@ module div (
     end
   endtask
 
-  task automatic wake(input real delay, input logic check, input real t_cross, input integer g);
+  // One thread sleeps until the next action, as in the filter
+  task automatic sleeper(input real target, input integer id);
+    integer n;
+    logic done;
     begin
-      #(delay);
-      if (g == generation) begin
-        if (check) begin
-          checks = checks + 1;
-          sample = ~sample;
+      done = 1'b0;
+      for (n = 0; n < 1000000 && !done; n = n + 1) begin
+        #(target - $realtime);
+        if (id != wake_id) done = 1'b1;
+        else if (act_at >= never) begin
+          sleeping_at = -1.0;
+          done = 1'b1;
+        end else if ($realtime + 0.5e-6 >= act_at) begin
+          sleeping_at = -1.0;
+          done = 1'b1;
+          act;
         end else begin
-          fire(t_cross);
-          plan;
+          target = act_at;
+          sleeping_at = target;
         end
+      end
+    end
+  endtask
+
+  task schedule(input real target);
+    begin
+      target = longint'(target * 1.0e6) / 1.0e6;
+      if (target < $realtime) target = $realtime;
+      act_at = target;
+      if (sleeping_at < 0.0 || sleeping_at > target) begin
+        wake_id = wake_id + 1;
+        sleeping_at = target;
+        fork
+          sleeper(target, wake_id);
+        join_none
+      end
+    end
+  endtask
+
+  task act;
+    integer r;
+    begin
+      if (act_kind == CHECK) begin
+        checks = checks + 1;
+        sample = ~sample;
+      end else if (act_kind == FIRE) begin
+        fire(act_cross);
+        plan;
+      end else if (act_kind == COAST) begin
+        r = m_next % 4;
+        if (r == 0) fb = 1'b1;
+        if (r == 2) fb = 1'b0;
+        m_next = m_next + 2;
+        edges = edges + 1;
+        plan;
       end
     end
   endtask
@@ -94,25 +151,41 @@ module div (
     integer n;
     logic done;
     begin
-      generation = generation + 1;
       now = $realtime * 1.0e-9;
       done = held || !(f > 0.0);
+      act_kind = IDLE;
+      if (coast && silent) done = 1'b1;
+      if (coast && resync && !done) begin
+        m_next = longint'((ph - origin) / grid - 0.5) + 1;
+        if (m_next % 4 != 0) m_next = m_next + 4 - m_next % 4;
+        if (((m_next - silent_from + 3) / 4) % 2 == 1) m_next = m_next + 4;
+        fb = 1'b0;
+        resync = 1'b0;
+      end
+      if (coast && !done) begin
+        // Skip the tap and set fb at the predicted time, because the pump is gated
+        if (m_next % 2 == 1) m_next = m_next + 1;
+        tau = time_to(origin + grid * m_next - ph);
+        act_kind = COAST;
+        schedule((t_vco + tau + div_delay) * 1.0e9);
+        done = 1'b1;
+      end
       for (n = 0; n < edges_max && !done; n = n + 1) begin
         tau = time_to(origin + grid * m_next - ph);
-        if (m_next % 4 == 0 && !coast && tau > exact_within && checks < checks_max) begin
-          fork
-            wake((t_vco + tau - now) * 1.0e9, 1'b1, 0.0, generation);
-          join_none
+        if (m_next % 4 == 0 && tau > exact_within && checks < checks_max) begin
+          act_kind = CHECK;
+          schedule((t_vco + tau) * 1.0e9);
           done = 1'b1;
-        end else if (t_vco + tau <= now + 1.0e-16 || (m_next % 4 == 0 && !coast))
+        end else if (t_vco + tau <= now + 1.0e-16 || m_next % 4 == 0)
           fire(t_vco + tau);
         else begin
-          fork
-            wake((t_vco + tau - now) * 1.0e9, 1'b0, t_vco + tau, generation);
-          join_none
+          act_kind = FIRE;
+          act_cross = t_vco + tau;
+          schedule((t_vco + tau) * 1.0e9);
           done = 1'b1;
         end
       end
+      if (act_kind == IDLE) act_at = never;
     end
   endtask
 
@@ -130,13 +203,24 @@ module div (
     plan;
   end
 
+  always @(coast) plan;
+
+  always @(silent)
+    if (silent === 1'b1) begin
+      silent_from = m_next;
+      plan;
+    end else if (silent === 1'b0 && coast) begin
+      resync = 1'b1;
+      sample = ~sample;
+    end
+
   // restart holds the divider until a reference edge after it falls
   always @(restart)
     if (restart === 1'b1) begin
       held = 1'b1;
       waiting = 1'b0;
       epoch = epoch + 1;
-      generation = generation + 1;
+      act_at = never;
       fb = 1'b0;
       tap = 1'b0;
     end else if (held)
@@ -170,6 +254,9 @@ module div (
     tap = 1'b0;
     sample = 1'b0;
     coast = 1'b0;
+    silent = 1'b0;
+    resync = 1'b0;
+    silent_from = 0;
     origin = 0.0;
     m_next = 0;
     t_vco = 0.0;
@@ -179,7 +266,11 @@ module div (
     held = 1'b0;
     waiting = 1'b0;
     releasing = 1'b0;
-    generation = 0;
+    act_kind = IDLE;
+    act_at = never;
+    act_cross = 0.0;
+    sleeping_at = -1.0;
+    wake_id = 0;
     epoch = 0;
     checks = 0;
     edges = 0;

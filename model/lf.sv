@@ -48,7 +48,7 @@ module lf (
   // state: node P, node X, buffer output, integral of node P, input current, 1
   real vp, vx, vb, vi, iin;
   real seg_v [0:1];
-  longint t_fs;
+  longint t_fs, t_update;
 
   // applied configuration
   logic [1:0] seg_p, seg_b;
@@ -72,7 +72,8 @@ module lf (
   real sb [0:W-1];
   real sc [0:W-1];
 
-  integer generation;
+  integer wake_id;
+  longint wake_at, wake_thread_at;
   longint updates, builds, lookups;
 
   // inputs as last applied
@@ -80,16 +81,16 @@ module lf (
   logic [9:0] last_controls;
   logic last_up_sat, last_dn_sat;
 
-  function automatic longint now_fs();
+  function longint now_fs();
     now_fs = longint'($realtime * 1.0e6);
   endfunction
 
-  function automatic real seg_c(input integer index);
+  function real seg_c(input integer index);
     seg_c = cp_seg(index);
   endfunction
 
   // node P capacitance, bank off, quadratic through 0.4, 0.9 and 1.4 V
-  function automatic real cnode_at(input real v);
+  function real cnode_at(input real v);
     real u;
     begin
       u = (v < 0.4) ? 0.4 : (v > 1.4) ? 1.4 : v;
@@ -99,7 +100,7 @@ module lf (
     end
   endfunction
 
-  function automatic integer code_of(input logic [2:0] code);
+  function integer code_of(input logic [2:0] code);
     code_of = (^code === 1'bx) ? 0 : code;
   endfunction
 
@@ -277,13 +278,13 @@ module lf (
       new_ry = (ry_en === 1'b1);
       if ((buf_en === 1'b1) && (ready === 1'b1) && !buf_req) begin
         buf_req = 1'b1;
-        buf_ready_fs = now_fs() + longint'(buf_enable * 1.0e15);
+        buf_ready_fs = t_update + longint'(buf_enable * 1.0e15);
         fork
-          wake(buf_enable * 1.0e9, -1);
+          buffer_timer(buf_enable * 1.0e9);
         join_none
       end
       if (!((buf_en === 1'b1) && (ready === 1'b1))) buf_req = 1'b0;
-      new_buf = buf_req && (now_fs() >= buf_ready_fs);
+      new_buf = buf_req && (t_update >= buf_ready_fs);
 
       // node P: RY's end capacitance comes from the buffer side, then the new segments
       c = cnode_at(cbin * cbin_width) + ((new_ry && ry_on) ? cnode_mult_extra : 0.0);
@@ -374,15 +375,15 @@ module lf (
     end
   endtask
 
-  function automatic logic [9:0] controls();
+  function logic [9:0] controls();
     controls = {rx_code, cp_code, ry_en, buf_en, cp_pre, park, ready};
   endfunction
 
   // true when the network must be rebuilt before the next step
-  function automatic logic stale();
+  function logic stale();
     stale = (i_up != last_up) || (i_dn != last_dn) || (i_leak != last_leak)
          || (controls() !== last_controls)
-         || (buf_req && !buf_on && now_fs() >= buf_ready_fs)
+         || (buf_req && !buf_on && t_update >= buf_ready_fs)
          || vp < (cbin - 0.5) * cbin_width - cbin_hysteresis
          || vp > (cbin + 0.5) * cbin_width + cbin_hysteresis
          || ((i_up > 0.0 && vp > vdd - knee) != last_up_sat)
@@ -398,23 +399,59 @@ module lf (
     end
   endtask
 
-  task automatic wake(input real delay, input integer g);
+  // One thread sleeps until the next sub-step. A later target only moves
+  // wake_at, so the thread sleeps again, and an earlier one starts a new
+  // thread that retires the old one, so no stale threads pile up.
+  task automatic sleeper(input longint target, input integer id);
+    integer n;
+    logic done;
+    begin
+      done = 1'b0;
+      for (n = 0; n < 1000000 && !done; n = n + 1) begin
+        #((target - now_fs()) * 1.0e-6);
+        if (id != wake_id) done = 1'b1;
+        else if (now_fs() >= wake_at) begin
+          wake_thread_at = 0;
+          done = 1'b1;
+          update;
+        end else begin
+          target = wake_at;
+          wake_thread_at = target;
+        end
+      end
+    end
+  endtask
+
+  task schedule(input longint target);
+    begin
+      wake_at = target;
+      if (wake_thread_at == 0 || wake_thread_at > target) begin
+        wake_id = wake_id + 1;
+        wake_thread_at = target;
+        fork
+          sleeper(target, wake_id);
+        join_none
+      end
+    end
+  endtask
+
+  // buffer enable time
+  task automatic buffer_timer(input real delay);
     begin
       #(delay);
-      if (g < 0 || g == generation) update;
+      update;
     end
   endtask
 
   task update;
-    longint now;
     real step;
     begin
       updates = updates + 1;
       if (updates > updates_max) $fatal(1, "lf: more than %0d updates", updates_max);
-      now = now_fs();
-      if (now > t_fs) begin
-        advance(now - t_fs);
-        t_fs = now;
+      t_update = now_fs();
+      if (t_update > t_fs) begin
+        advance(t_update - t_fs);
+        t_fs = t_update;
       end
       if (stale()) reconfigure;
       publish;
@@ -423,10 +460,7 @@ module lf (
       step = step_max;
       if (slope * step > dv_step || -slope * step > dv_step) step = dv_step / ((slope > 0.0) ? slope : -slope);
       if (step < step_min) step = step_min;
-      generation = generation + 1;
-      fork
-        wake(step * 1.0e9, generation);
-      join_none
+      schedule(t_update + longint'(step * 1.0e15));
     end
   endtask
 
@@ -434,6 +468,7 @@ module lf (
   task preset(input real p, input real x, input real b);
     begin
       t_fs = now_fs();
+      t_update = t_fs;
       vp = p;
       vx = x;
       vb = b;
@@ -455,6 +490,7 @@ module lf (
     seg_v[0] = 0.0;
     seg_v[1] = 0.0;
     t_fs = 0;
+    t_update = 0;
     seg_p = 2'b00;
     seg_b = 2'b00;
     ry_on = 1'b0;
@@ -464,7 +500,9 @@ module lf (
     cbin = 0;
     buf_ready_fs = 0;
     slot_ok = 1'b0;
-    generation = 0;
+    wake_id = 0;
+    wake_at = 0;
+    wake_thread_at = 0;
     updates = 0;
     builds = 0;
     lookups = 0;

@@ -25,13 +25,13 @@ module vco (
   integer band_used;
   real offset_used;
 
-  function automatic integer band_of(input logic [3:0] code);
+  function integer band_of(input logic [3:0] code);
     band_of = (^code === 1'bx) ? 0 : code;
   endfunction
 
   // Cubic Hermite through the five points with centred-difference slopes,
   // continued as straight lines outside the window
-  function automatic real curve(input integer b, input real v, input logic derivative);
+  function real curve(input integer b, input real v, input logic derivative);
     integer k;
     real x0, x1, h, s, f0, f1, m0, m1, h00, h10, h01, h11;
     begin
@@ -64,7 +64,7 @@ module vco (
     end
   endfunction
 
-  function automatic real knot_slope(input integer b, input integer k);
+  function real knot_slope(input integer b, input integer k);
     integer lo, hi;
     begin
       lo = (k == 0) ? 0 : k - 1;
@@ -73,7 +73,7 @@ module vco (
     end
   endfunction
 
-  function automatic real end_slope(input integer b, input integer k);
+  function real end_slope(input integer b, input integer k);
     end_slope = knot_slope(b, k);
   endfunction
 
