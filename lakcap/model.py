@@ -528,7 +528,8 @@ def step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, 
     cycles = int(math.ceil(stop_s / T_REF))
     settings = _loop_settings(params, gear, codes, band, volts, step_s, cycles, 0)
     settings["tone_count"] = 0
-    records, cpu = run_bench(params, folder, "bench_loop", settings, {})
+    records, cpu = run_bench(params, folder, "bench_loop", settings,
+                             {"tone_freq": [0.0], "tone_amp": [0.0], "tone_phase": [0.0]})
     index, times, node, fb, first = _edges(records, 0)
     from lakcap.phase import phase_errors
     last = fb[-1]
@@ -546,6 +547,17 @@ LOCK_LIMIT_NS = 40000.0
 HOLD_NS = 2000.0
 OUTAGES = (200e-9, 2e-6, 1e-3)
 RETURN_PHASES = tuple(i / 8 for i in range(8))
+
+
+def worst(values, key=None):
+    """Largest of the values (by key), raising on an empty or non-finite list."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to take the worst of")
+    keys = [value if key is None else key(value) for value in values]
+    if not all(np.isfinite(k) for k in keys):
+        raise ValueError("a value is not finite")
+    return values[int(np.argmax(keys))]
 
 
 def _events(records):
@@ -575,7 +587,7 @@ def cold_lock_time(events):
     gear = [t for name, t, v in events if name == "gear" and v == 1 and t <= track[0]]
     if not gear:
         raise ValueError("no gear edge before lock in the multiplier gear")
-    return max(gear[-1], track[0] - T_REF) - release[0]
+    return gear[-1] - release[0]
 
 
 def cold_lock(params, folder="build/model/cold", phases=(0.0, 0.25, 0.5, 0.75), workers=1):
@@ -596,7 +608,7 @@ def cold_lock(params, folder="build/model/cold", phases=(0.0, 0.25, 0.5, 0.75), 
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
         results = list(pool.map(one, range(len(phases))))
     times = [r[0] for r in results]
-    return {"cold_lock_us": max(times) * 1e6, "each_us": [t * 1e6 for t in times],
+    return {"cold_lock_us": worst(times) * 1e6, "each_us": [t * 1e6 for t in times],
             "cpu_s": sum(r[1] for r in results)}
 
 
@@ -645,8 +657,8 @@ def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_P
         cases = relock_times(_events(records))
         if len(cases) != len(phases):
             raise ValueError(f"outage {outages[index]:.3e} s: {len(cases)} of {len(phases)} cases ran")
-        worst = max(cases)
-        log(f"relock after {outages[index] * 1e6:g} us: worst {worst[0] * 1e6:.3f} us, "
+        slowest = worst(cases, key=lambda case: case[0])
+        log(f"relock after {outages[index] * 1e6:g} us: worst {slowest[0] * 1e6:.3f} us, "
             f"droop up to {max(abs(c[1]) for c in cases) * 1e3:.1f} mV, {cpu:.1f} s CPU")
         return cases, cpu
 
@@ -656,8 +668,9 @@ def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_P
     for outage, (cases, _) in zip(outages, results):
         for phase, (time_s, droop) in zip(phases, cases):
             each.append({"outage_s": outage, "phase": phase, "relock_us": time_s * 1e6, "droop_v": droop})
-    worst = max(each, key=lambda case: case["relock_us"])
-    return {"relock_us": worst["relock_us"], "droop_v": max((case["droop_v"] for case in each), key=abs),
+    slowest = worst(each, key=lambda case: case["relock_us"])
+    deepest = worst(each, key=lambda case: abs(case["droop_v"]))
+    return {"relock_us": slowest["relock_us"], "droop_v": deepest["droop_v"],
             "cases": each, "cpu_s": sum(r[1] for r in results)}
 
 

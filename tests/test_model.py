@@ -1,0 +1,218 @@
+"""Real-number model: parameters, linear loop, measurements and short runs."""
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lakcap import model
+from lakcap.gears import F_REF, N_DIV
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def nominal():
+    return json.loads((CASES / "model_nominal.json").read_text())
+
+
+def rtl_present():
+    return any("module lakcap_ctrl" in path.read_text() for path in (model.ROOT / "rtl").glob("*.sv"))
+
+
+needs_model = pytest.mark.skipif(not rtl_present(), reason="rtl/lakcap_ctrl.sv is not in this tree")
+
+
+# Parameter file
+
+def test_params_file_holds_every_key(nominal, tmp_path):
+    path = model.write_params(nominal, tmp_path / "params.svh")
+    text = path.read_text()
+    for key in model.KEYS:
+        assert f" {key}" in text
+    assert float(re.search(r"localparam real c_int = ([^;]+);", text)[1]) == 1e-11
+    assert float(re.search(r"    2: icp_up = ([^;]+);", text)[1]) == 150e-6
+    assert float(re.search(r"    42: vco_freq = ([^;]+);", text)[1]) == 5.0e9
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("div_delay"),
+    lambda p: p.__setitem__("cp_leak", float("nan")),
+    lambda p: p.__setitem__("icp_dn", p["icp_dn"][:7]),
+    lambda p: p.__setitem__("vco_freq", [row[:4] for row in p["vco_freq"]]),
+    lambda p: p.__setitem__("rx", "42k"),
+    lambda p: p.__setitem__("c_int", -1e-11),
+])
+def test_params_file_refuses_bad_input(nominal, tmp_path, change):
+    change(nominal)
+    with pytest.raises(ValueError):
+        model.write_params(nominal, tmp_path / "params.svh")
+    assert not (tmp_path / "params.svh").exists()
+
+
+# Tuning curve and lock point
+
+def test_curve_reproduces_a_straight_table(nominal):
+    assert model.curve(nominal, 8, 0.9) == pytest.approx(5.0e9, abs=1.0)
+    assert model.curve(nominal, 8, 0.77) == pytest.approx(5.0e9 - 0.13 * 115e6, abs=1.0)
+    assert model.curve(nominal, 8, 0.77, derivative=True) == pytest.approx(115e6, rel=1e-9)
+    assert model.curve(nominal, 8, 1.6) == pytest.approx(5.0e9 + 0.7 * 115e6, abs=1.0)
+
+
+def test_lock_point_of_a_higher_band_sits_lower(nominal):
+    assert model.lock_volts(nominal, 8) == pytest.approx(0.9, abs=1e-9)
+    assert model.lock_volts(nominal, 7) == pytest.approx(0.9 - 50e6 / 115e6, abs=1e-9)
+    assert model.lock_volts(nominal, 9) == pytest.approx(0.9 + 50e6 / 115e6, abs=1e-9)
+
+
+def test_lock_point_out_of_reach_fails(nominal):
+    with pytest.raises(ValueError):
+        model.lock_volts(nominal, 0)
+
+
+# Linear loop
+
+def test_open_loop_matches_the_continuous_loop_well_below_the_reference(nominal):
+    """At 100 kHz the sampled loop gain is Icp Z(s) Kvco / (s N) with the passive filter's Z."""
+    f = 100e3
+    gain, _ = model.loop_gain(nominal, "pass", None, 8, [f])
+    s = 2j * math.pi * f
+    r, c = nominal["rx"][2], nominal["c_int"]
+    cp = model.cnode_at(nominal, 0.9)
+    z = (1 + s * r * c) / (s * (c + cp) * (1 + s * r * c * cp / (c + cp)))
+    expected = 150e-6 * z * 115e6 / (s * N_DIV)
+    assert abs(gain[0]) == pytest.approx(abs(expected), rel=0.02)
+    assert abs(np.angle(gain[0] / expected)) < 0.02
+
+
+def test_linear_loop_on_the_nominal_set(nominal):
+    passive = model.linear_loop(nominal, "pass")
+    mult = model.linear_loop(nominal, "mult")
+    assert passive["bw_mhz"] == pytest.approx(5.23, rel=0.02)
+    assert passive["peak_db"] == pytest.approx(0.82, abs=0.05)
+    assert mult["bw_mhz"] == pytest.approx(2.40, rel=0.02)
+    assert mult["peak_db"] == pytest.approx(0.47, abs=0.05)
+
+
+def test_more_pump_current_widens_the_loop(nominal):
+    low = model.linear_loop(nominal, "pass", {"icp": 1})
+    high = model.linear_loop(nominal, "pass", {"icp": 3})
+    assert high["bw_mhz"] > 1.5 * low["bw_mhz"]
+
+
+def test_bad_gear_or_code_fails(nominal):
+    with pytest.raises(ValueError):
+        model.linear_loop(nominal, "fast")
+    with pytest.raises(ValueError):
+        model.linear_loop(nominal, "pass", {"icp": 8})
+
+
+# Measurements
+
+def test_response_figures_of_known_responses():
+    freqs = np.geomspace(0.1e6, 20e6, 40)
+    first_order = -10 * np.log10(1 + (freqs / 3e6) ** 2)
+    bw, peak = model.response_figures(freqs, first_order)
+    assert bw == pytest.approx(3e6 * math.sqrt(10 ** 0.3 - 1), rel=0.01)
+    assert peak == pytest.approx(first_order[0], abs=1e-9)
+
+    # second order with damping 0.3 peaks at 1 / (2 z sqrt(1 - z^2))
+    zeta, fn = 0.3, 2e6
+    u = freqs / fn
+    second = -10 * np.log10((1 - u ** 2) ** 2 + (2 * zeta * u) ** 2)
+    bw, peak = model.response_figures(freqs, second)
+    assert peak == pytest.approx(20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2))), abs=0.05)
+    assert bw > fn
+
+
+@pytest.mark.parametrize("freqs, gains", [
+    ([1e6, 2e6], [0.0, -4.0]),
+    ([1e6, 3e6, 2e6], [0.0, -1.0, -4.0]),
+    ([1e6, 2e6, 3e6], [0.0, float("nan"), -4.0]),
+    ([1e6, 2e6, 3e6], [0.0, -1.0, -2.0]),
+])
+def test_response_figures_refuse_bad_input(freqs, gains):
+    with pytest.raises(ValueError):
+        model.response_figures(freqs, gains)
+
+
+def test_measured_transfer_of_a_scaled_delayed_copy():
+    window = 512
+    k = np.arange(window + 100)
+    ref = 2e-12 * np.sin(2 * np.pi * 9 * k / window)
+    fb = 0.5 * 2e-12 * np.sin(2 * np.pi * 9 * (k - 3) / window)
+    gain = model.measured_transfer(ref, fb, [9], window)[0]
+    assert abs(gain) == pytest.approx(0.5, rel=1e-6)
+    assert np.angle(gain) == pytest.approx(-2 * np.pi * 9 * 3 / window, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.measured_transfer(ref[:100], fb[:100], [9], window)
+
+
+def test_worst_in_both_orders():
+    assert model.worst([1.2, 0.7]) == 1.2
+    assert model.worst([0.7, 1.2]) == 1.2
+    cases = [{"relock_us": 0.9}, {"relock_us": 1.1}]
+    assert model.worst(cases, key=lambda c: c["relock_us"])["relock_us"] == 1.1
+    assert model.worst(cases[::-1], key=lambda c: c["relock_us"])["relock_us"] == 1.1
+    with pytest.raises(ValueError):
+        model.worst([])
+
+
+# Printed output
+
+def test_output_parser_takes_known_lines():
+    records = model.parse_output("start 12.5\nref 3 19.3 0.9\nfb 19.31\nevent locked 100.0 1\nupdates = 7\nend\n")
+    assert records["ref"] == [("3", "19.3", "0.9")]
+    assert model.figures(records) == {"updates": 7.0}
+
+
+@pytest.mark.parametrize("text", ["ref 3 19.3 0.9\n", "ref 3 19.3 0.9\nVCD info: dumping\nend\n", ""])
+def test_output_parser_refuses_garbled_or_cut_output(text):
+    with pytest.raises(ValueError):
+        model.parse_output(text)
+
+
+def test_relock_times_from_events():
+    events = [("gear", 1e-6, 1.0), ("outage", 2e-6, 0.90), ("locked", 2.05e-6, 0.0), ("gear", 2.05e-6, 0.0),
+              ("return", 2.2e-6, 0.85), ("locked", 2.9e-6, 1.0), ("relock", 2.91e-6, 1.0)]
+    (time_s, droop), = model.relock_times(events)
+    assert time_s == pytest.approx(0.7e-6)
+    assert droop == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        model.relock_times(events[:5])
+
+
+def test_cold_lock_time_from_events():
+    events = [("release", 20e-9, None), ("gear", 10.1e-6, 1.0), ("track", 10.11e-6, 1.0), ("held", 12e-6, 1.0)]
+    assert model.cold_lock_time(events) == pytest.approx(10.1e-6 - 20e-9)
+    with pytest.raises(ValueError):
+        model.cold_lock_time(events[:3] + [("held", 12e-6, 0.0)])
+
+
+# Model runs
+
+def test_missing_control_logic_fails(nominal, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "CTRL_SOURCES", [tmp_path / "none.sv"])
+    with pytest.raises(FileNotFoundError):
+        model.step_response(nominal, "pass", folder=tmp_path / "run", stop_s=0.1e-6)
+
+
+@needs_model
+def test_step_is_corrected_in_the_right_direction(nominal, tmp_path):
+    result = model.step_response(nominal, "pass", step_s=0.5e-9, stop_s=1.0e-6, folder=tmp_path / "step")
+    errors = result["errors_s"]
+    assert errors[0] == pytest.approx(0.5e-9, abs=20e-12)
+    assert result["vctrl"][3] > result["vctrl"][0]
+    assert abs(errors[-1]) < 0.1 * errors[0]
+
+
+@needs_model
+@pytest.mark.parametrize("gear", ["pass", "mult"])
+def test_model_transfer_agrees_with_the_linear_loop(nominal, tmp_path, gear):
+    result = model.transfer(nominal, gear, folder=tmp_path / gear)
+    assert result["bw_mhz"] == pytest.approx(result["linear_bw_mhz"], rel=0.10)
+    assert result["peak_db"] == pytest.approx(result["linear_peak_db"], rel=0.10, abs=0.05)
+    assert np.max(np.abs(result["model_db"] - result["linear_db"])) < 0.1
