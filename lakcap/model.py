@@ -205,6 +205,21 @@ def filter_matrix(params, gear, codes, volts):
     return a, cp_tot
 
 
+def pump_gain(params, gear, codes):
+    """Charge per second of fb delay at the static error: UP's current when fb lags, else DN's.
+
+    In lock the pump must cancel the leakage and, in the multiplier gear,
+    the buffer offset's current through RY. With both pulses one overlap
+    wide, fb lags when that needs more charge than the UP/DN mismatch
+    over the overlap gives, and then only UP's width follows fb.
+    """
+    up = params["icp_up"][codes["icp"]]
+    dn = params["icp_dn"][codes["icp"]]
+    offset = params["buf_offset"] / params["ry"][codes["rx"]] if gear == "mult" else 0.0
+    needed = -(params["cp_leak"] + offset) * T_REF
+    return up if needed > (up - dn) * params["pfd_overlap"] else dn
+
+
 def loop_gain(params, gear, codes, band, freqs):
     """Open-loop gain L and closed loop H = L / (1 + L) of the sampled loop at freqs.
 
@@ -227,7 +242,7 @@ def loop_gain(params, gear, codes, band, freqs):
     b[0] = 1.0 / cp_tot
     c = np.zeros(n + 1)
     c[n] = 1.0
-    icp = 0.5 * (p["icp_up"][codes["icp"]] + p["icp_dn"][codes["icp"]])
+    icp = pump_gain(p, gear, codes)
     f_vco = F_REF * N_DIV
     delay = p["pfd_delay"] + p["div_delay"]
     whole = int(math.floor(delay / T_REF))
@@ -335,7 +350,7 @@ def run_bench(params, folder, bench, settings, tables=None):
     list of its matched groups. A failed compile or run, a line of no known
     form and a run that does not reach its end line all raise.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_params(params, folder / "params.svh")
     (folder / "bench.svh").write_text(_bench_header(settings, tables or {}))
@@ -406,7 +421,7 @@ def _tone_bins(bw_hz, peak_hz):
     bins = set()
     for f in np.geomspace(min(0.15 * bw_hz, 0.5 * peak_hz), 3.5 * bw_hz, TONE_COUNT):
         odd = 2 * int(round((f / base - 1) / 2)) + 1
-        if 1 <= odd < WINDOW // 2:
+        if 3 <= odd < WINDOW // 2:
             bins.add(odd)
     return sorted(bins)
 
@@ -441,6 +456,11 @@ def measured_transfer(ref_offsets, fb_offsets, bins, window):
     if len(ref_offsets) != window or len(fb_offsets) != window:
         raise ValueError(f"need {window} cycles of offsets")
     k = np.arange(window)
+
+    # Remove the static error and what is left of the settling as a straight
+    # line, which the window would otherwise spread into the lowest bins
+    ref_offsets = ref_offsets - np.polyval(np.polyfit(k, ref_offsets, 1), k)
+    fb_offsets = fb_offsets - np.polyval(np.polyfit(k, fb_offsets, 1), k)
     hann = 0.5 * (1 - np.cos(2 * np.pi * k / window))
     result = []
     for b in bins:
