@@ -450,26 +450,30 @@ def _edges(records, first_cycle):
 
 
 def measured_transfer(ref_offsets, fb_offsets, bins, window):
-    """Ratio of the Hann-windowed DFTs of the fb and reference offsets at each bin."""
+    """Ratio of the fb and reference phasors at each bin, over the last window cycles.
+
+    Each sequence is fitted by weighted least squares to an offset, a
+    slope and a sine and cosine at every bin, with Hann weights, so the
+    static error and what is left of the settling stay off the tones.
+    """
     ref_offsets = np.asarray(ref_offsets, dtype=float)[-window:]
     fb_offsets = np.asarray(fb_offsets, dtype=float)[-window:]
     if len(ref_offsets) != window or len(fb_offsets) != window:
         raise ValueError(f"need {window} cycles of offsets")
+    if not np.all(np.isfinite(ref_offsets)) or not np.all(np.isfinite(fb_offsets)):
+        raise ValueError("an offset is not finite")
     k = np.arange(window)
-
-    # Remove the static error and what is left of the settling as a straight
-    # line, which the window would otherwise spread into the lowest bins
-    ref_offsets = ref_offsets - np.polyval(np.polyfit(k, ref_offsets, 1), k)
-    fb_offsets = fb_offsets - np.polyval(np.polyfit(k, fb_offsets, 1), k)
-    hann = 0.5 * (1 - np.cos(2 * np.pi * k / window))
-    result = []
+    columns = [np.ones(window), (k - window / 2) / window]
     for b in bins:
-        kernel = hann * np.exp(-2j * np.pi * b * k / window)
-        ref = np.sum(kernel * ref_offsets)
-        if abs(ref) == 0:
-            raise ValueError(f"no reference modulation at bin {b}")
-        result.append(np.sum(kernel * fb_offsets) / ref)
-    return np.array(result)
+        columns += [np.cos(2 * np.pi * b * k / window), np.sin(2 * np.pi * b * k / window)]
+    weight = np.sqrt(0.5 * (1 - np.cos(2 * np.pi * (k + 0.5) / window)))
+    basis = np.array(columns).T * weight[:, None]
+    fits = np.linalg.lstsq(basis, np.array([ref_offsets, fb_offsets]).T * weight[:, None], rcond=None)[0]
+    ref = fits[2::2, 0] - 1j * fits[3::2, 0]
+    fb = fits[2::2, 1] - 1j * fits[3::2, 1]
+    if np.any(np.abs(ref) == 0):
+        raise ValueError("no reference modulation at a bin")
+    return fb / ref
 
 
 def response_figures(freqs, gains_db):
