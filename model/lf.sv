@@ -34,9 +34,10 @@ module lf (
   localparam real cbin_hysteresis = 0.004;
 
   // Sub-steps keep node P within 50 mV between commits, so the oscillator's
-  // linearised tuning and the bins stay accurate, and never last over 5 us.
+  // linearised tuning and the bins stay accurate, and never last over 1 us,
+  // so a bench that rewrites the tuning table is seen within 1 us.
   localparam real dv_step = 0.05;
-  localparam real step_max = 5.0e-6;
+  localparam real step_max = 1.0e-6;
   localparam real step_min = 20.0e-12;
   localparam longint updates_max = 64'd100000000;
 

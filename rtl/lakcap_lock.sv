@@ -2,7 +2,9 @@
 `timescale 1ns/1fs
 
 module lakcap_lock #(
+  // 32 clean main cycles are 64 reference cycles, 0.41 us
   parameter int LOCK_CYCLES = 32,
+  // An off-frequency loop is flagged in at least 4 main cycles of 16, as the lockdet_offfreq row holds
   parameter int LOSS_FLAGS = 4,
   parameter int LOSS_WINDOW = 16
 ) (

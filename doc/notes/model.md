@@ -1,0 +1,101 @@
+# Real-number model
+
+The model is event-driven SystemVerilog for Icarus (`iverilog -g2012`). It puts one module for each analog block around the unchanged control logic, rtl/lakcap_ctrl, and passes voltages, currents and phase as `real` ports. Nothing runs on a fixed time step. The filter is solved exactly between detector events, the oscillator's phase is the integral of its frequency between the filter's commits, and the divider places each feedback edge where that phase crosses its count.
+
+Every block reads its parameters at the corner from `params.svh` in the run folder, which `lakcap.model.write_params` writes and `iverilog -I RUNDIR` finds. The keys are those of the specification's model contract, in SI units. Scalars become `localparam real`, and an array becomes a function of its index (`icp_up(code)`, `vco_freq(band, point)`), because Icarus has no unpacked array parameters.
+
+## Blocks
+
+| Instance | Module | What it carries |
+| --- | --- | --- |
+| u_bias | bias | ready, `bias_startup` after time zero |
+| u_half_ref, u_half_fb | half | toggle on every rising edge, `half_delay` later |
+| u_pfd | pfd | UP and DN set `pfd_delay` after ref and fb, both cleared `pfd_overlap` after the later one |
+| u_lockdet | lockdet | phase_bad when the other pulse has not risen `lockdet_lag` after UP or `lockdet_lead` after DN, ref_miss when DN is still high at a rising fb edge |
+| u_cp | cp | `icp_up(code)` and `icp_dn(code)` while the pulse, pump_en and the bias are up, and `cp_leak` always |
+| u_lf | lf | node P, node X, the buffer output and the integral of node P, solved exactly between events |
+| u_vco | vco | the band's tuning curve at node P, plus `f_offset`, started `vco_startup` after the bias |
+| u_div | div | fb and tap from the phase, `div_delay` after each count, and the restart hold |
+| u_ctrl | lakcap_ctrl | the control logic, unchanged |
+
+### Filter
+
+Node P carries its own capacitance (`cnode`, a quadratic through 0.4, 0.9 and 1.4 V, taken at the centre of 20 mV bins), the selected Cp segments and, with RY closed, `cnode_mult_extra`. RX joins node P to node X, which holds `c_int`. With ry_en high, RY joins node P to the buffer output. The buffer is a follower of node X with `buf_offset` and a single pole at `buf_bw`, and it starts following `buf_enable` after buf_en rises with the bias up. While it is off, its output is a floating node of 50 fF plus any segment that cp_pre holds on it. Park ties node P to `park_v` through `park_r`.
+
+Each Cp segment keeps its own voltage. It follows node P while its bit is set, follows the buffer output while cp_pre holds it there, and otherwise keeps its charge. When a segment or RY's end capacitance lands on a node, the charges are shared at that instant, so the first gear shift without cp_pre shows the dump that the design review describes.
+
+The pump delivers its full current between 0.35 V and vdd - 0.35 V. Nearer the rails it becomes a conductance that reaches zero current 0.1 V from the rail, which limits node P during acquisition.
+
+Between two events the inputs are constant, so the state z = (P, X, buffer output, integral of P, input current, 1) obeys dz/dt = A z with a fixed A. The filter keeps tables of exp(A d 16^k fs) for each of the last 16 distinct matrices, built on first use by a Taylor series over one femtosecond and repeated doubling of exp(A t) - I, which keeps the small terms exact. A step of any length is then one product per non-zero hexadecimal digit of its length in femtoseconds. The filter commits its state at every input change, at every request from the oscillator or divider, and at sub-steps that keep node P within 50 mV between commits and never more than 1 us apart. The run stops with a fatal error after 10^8 commits.
+
+### Oscillator and divider
+
+At each commit the oscillator adds the frequency at the mean node P voltage over the interval (the change of the integral over the time) times the interval to its phase. The frequency is a cubic Hermite curve through the band's five points of `freq_table`, with centred-difference slopes, continued as straight lines outside 0.4 to 1.4 V, plus `f_offset`. The bench may write `freq_table` (80 entries, band times 5 plus point) and `f_offset` at any time after time zero. A change of band or offset commits at once, and a new table is seen at the next commit, within 1 us.
+
+The divider counts a grid of eight oscillator cycles. tap toggles at every grid point, fb rises at every fourth and falls two later, each `div_delay` after the crossing. The crossing is predicted from the last commit with the frequency and its slope. For a rising fb edge the divider commits at the predicted time and predicts once more, so that edge is placed to within femtoseconds. restart holds fb and tap low. After restart falls, the next ref edge sets the count so that the first fb edge follows it by `restart_delay`.
+
+Two controls let a bench run a long outage cheaply, with the pump gated. `u_div.coast` stops the tap and places fb edges by prediction alone. `u_div.silent`, set inside coast, stops fb as well, and fb starts again on a rising edge after an even number of skipped rising edges, so the half divider keeps its phase. Use silent only while the logic's fb-clocked state is at rest (the watchdog with park raised repeats its state on every clk_fb2 edge).
+
+## Python side
+
+`lakcap.model` writes the parameters, computes the linear loop from the same parameters, runs the benches model/bench_loop.sv and model/bench_ctrl.sv in a folder of its own, and parses what they print. Every printed line must match a known form, and a run that does not print its end line fails, as does a failed compile or a non-zero exit.
+
+| Function | Returns |
+| --- | --- |
+| `write_params(params, path)` | params.svh, refusing a missing key, a non-finite value or a wrong shape |
+| `linear_loop(params, gear, codes=None, band=8)` | bw_mhz, peak_db, peak_mhz, lock_volts, kvco_mhz_v of the sampled linear loop |
+| `transfer(params, gear, codes=None, band=8, folder)` | bw_mhz and peak_db of the model, linear_bw_mhz and linear_peak_db, the tones and the CPU time |
+| `step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, stop_s=3e-6, folder)` | ref_s, errors_s (fb minus ref), vctrl at each reference edge |
+| `cold_lock(params, folder, phases=(0, 0.25, 0.5, 0.75), workers=1)` | cold_lock_us (worst), each_us |
+| `relock(params, folder, outages=(200 ns, 2 us, 1 ms), phases=eight, workers=1)` | relock_us (worst), droop_v (largest), the figures of every case |
+| `shift_hit(params, folder)` | shift_hit_ps, static_move_ps |
+
+The linear loop is the sampled loop, evaluated exactly in z. The pump's charge lands `pfd_delay` after the reference edge, and it moves the oscillator's phase, which the divider turns into an fb edge `div_delay` later, once a reference period. The filter matrix is the model's, with node P's capacitance at the lock voltage and Kvco the slope of the same tuning curve there. The pump's gain is the current of the pulse whose width follows fb at the static error, UP's when the leakage and, in the multiplier gear, the buffer offset's current through RY need more charge than the UP/DN mismatch over the overlap gives, DN's otherwise.
+
+`transfer` forces the gear's codes, presets node P, node X and the buffer output at the lock voltage and aligns fb to the first reference edge. It modulates the reference phase with 2 ps tones at odd bins of a 2048-cycle window, from half the linear loop's peak frequency (or 0.15 times its bandwidth) to 3.5 times its bandwidth, all in one run. After 1024 cycles of settling it fits an offset, a slope and every tone to the reference and fb offsets by least squares with Hann weights, and takes their ratio at each tone. The -3 dB point is interpolated between tones in log frequency, and the peak is the largest tone refined by a parabola.
+
+`cold_lock` releases reset 20 ns in and gives the time of the gear edge into the multiplier gear with locked high, provided lock is still held 2 us later. `relock` locks once, then for each returning phase removes the reference after an edge for the outage plus that fraction of a period, and gives the time from the first returning edge to locked rising in the passive gear, and the change of node P from the last edge to the return. Outages over 10 us coast from 1 us in, and go silent 2 us after park rises until 2 us before the return. Between cases the loop is back in the multiplier gear and held there for 2 us. `shift_hit` holds the passive gear through the register, lets it settle for 2 us, releases it, and gives the largest phase error from the buffer's enable to 2 us after lock in the multiplier gear, against the mean of the last 16 passive cycles.
+
+## Results on the nominal set
+
+The set in tests/cases/model_nominal.json takes the architecture's figures: 150 and 100 uA, RX 42 k and 150 k with RY = RX/4, C 10 pF, bank segments 0.2 and 0.4 pF, node P 0.40 pF at 0.9 V, 16 bands 50 MHz apart with band 8 at 5.0 GHz at 0.9 V and 115 MHz/V, higher codes slower, divider delay 0.8 ns. Every figure below is from the model, run on one core.
+
+RESULTS_TABLE
+
+## Failures met
+
+### ref is a keyword
+
+`ref` is a SystemVerilog keyword, so `input logic ref` does not compile. The top and the detector name the port with an escaped identifier, `\ref `, and a bench connects it as `.\ref (signal)`.
+
+### A matrix exponential per event was too slow
+
+Icarus takes about a microsecond for each real operation on an array element, so a 6 by 6 matrix product took about 0.5 ms and a matrix exponential by scaling and squaring several ms, at four or five events a reference cycle. The filter now keeps the tables of exp(A d 16^k fs) described above, so a step costs one matrix-vector product a digit (17 us each) and a table entry is built once for each matrix.
+
+### The band search ran to band 15
+
+In the first nominal set the frequency rose with the band code. The logic's search takes a higher code as a slower band, because the bank adds capacitance, so it stepped up to band 15 and never locked. The set now has higher codes slower, as the oscillator does.
+
+### Stale timer threads
+
+Every commit forked a timer thread for its next sub-step and left the old one sleeping, so thousands piled up and freeing their frames took 15% of the run. One sleeping thread now serves each block: a later target only moves the wake time, and an earlier one starts a new thread and retires the old.
+
+### The divider's timer spun at one instant
+
+Two faults made the divider's timer loop at zero delay. Its target kept digits below a femtosecond, so the wake-up time never reached it. An idle target of 10^30 ns overflowed the delay. Targets are now rounded to the femtosecond and compared with half a femtosecond of slack, and an idle target retires the thread.
+
+### A 1 ms outage cost every fb edge
+
+The watchdog raises park after 24000 clk_fb2 cycles (about 307 us), so fb must run through most of the outage, and a first 1 ms outage took 14 s of CPU. coast stops the tap and the edge refinement, and silent stops fb once park has held node P for 2 us, which leaves about 5 s for each 1 ms case.
+
+### The multiplier gear's peak lay below the tones
+
+The first tones started at 0.15 times the bandwidth, and the multiplier gear's peak (0.31 MHz on the nominal set) lay below them, so the peaking read as the lowest tone. The tones now start at half the linear loop's peak frequency.
+
+### The static error leaked into the lowest tone
+
+With 8 mV of buffer offset and 2 nA of leakage the static error and the end of the settling leaked through the window into the lowest bin, which read 24 dB. The analysis now fits an offset and a slope with the tones, and tones start at the third bin.
+
+### Pump gain with UP/DN mismatch
+
+With the pump's UP and DN currents 2% apart, the model's bandwidth differed from the linear loop's by 1.4%, because only the pulse whose edge follows fb changes width at the static error. The linear loop now takes that pulse's current.
