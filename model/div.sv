@@ -39,6 +39,7 @@ module div (
   longint m_next;
   integer act_kind, wake_id;
   real act_at, act_cross, sleeping_at;
+  logic acting;
   real t_vco, ph, f, df;
   logic held, waiting, releasing;
   integer epoch, checks;
@@ -91,19 +92,26 @@ module div (
     logic done;
     begin
       done = 1'b0;
-      for (n = 0; n < 1000000 && !done; n = n + 1) begin
+      for (n = 0; n < 1000000000 && !done; n = n + 1) begin
         #(target - $realtime);
         if (id != wake_id) done = 1'b1;
         else if (act_at >= never) begin
           sleeping_at = -1.0;
           done = 1'b1;
-        end else if ($realtime + 0.5e-6 >= act_at) begin
-          sleeping_at = -1.0;
-          done = 1'b1;
-          act;
         end else begin
-          target = act_at;
-          sleeping_at = target;
+          if ($realtime + 0.5e-6 >= act_at) begin
+            acting = 1'b1;
+            act;
+            acting = 1'b0;
+          end
+          if (id != wake_id) done = 1'b1;
+          else if (act_at >= never) begin
+            sleeping_at = -1.0;
+            done = 1'b1;
+          end else begin
+            target = act_at;
+            sleeping_at = target;
+          end
         end
       end
     end
@@ -114,7 +122,7 @@ module div (
       target = longint'(target * 1.0e6) / 1.0e6;
       if (target < $realtime) target = $realtime;
       act_at = target;
-      if (sleeping_at < 0.0 || sleeping_at > target) begin
+      if (!acting && (sleeping_at < 0.0 || sleeping_at > target)) begin
         wake_id = wake_id + 1;
         sleeping_at = target;
         fork
@@ -127,6 +135,7 @@ module div (
   task act;
     integer r;
     begin
+      act_at = never;
       if (act_kind == CHECK) begin
         checks = checks + 1;
         sample = ~sample;
@@ -270,6 +279,7 @@ module div (
     act_at = never;
     act_cross = 0.0;
     sleeping_at = -1.0;
+    acting = 1'b0;
     wake_id = 0;
     epoch = 0;
     checks = 0;

@@ -75,6 +75,7 @@ module lf (
 
   integer wake_id;
   longint wake_at, wake_thread_at;
+  logic acting;
   longint updates, builds, lookups;
 
   // inputs as last applied
@@ -408,16 +409,20 @@ module lf (
     logic done;
     begin
       done = 1'b0;
-      for (n = 0; n < 1000000 && !done; n = n + 1) begin
+      for (n = 0; n < 1000000000 && !done; n = n + 1) begin
         #((target - now_fs()) * 1.0e-6);
         if (id != wake_id) done = 1'b1;
-        else if (now_fs() >= wake_at) begin
-          wake_thread_at = 0;
-          done = 1'b1;
-          update;
-        end else begin
-          target = wake_at;
-          wake_thread_at = target;
+        else begin
+          if (now_fs() >= wake_at) begin
+            acting = 1'b1;
+            update;
+            acting = 1'b0;
+          end
+          if (id != wake_id) done = 1'b1;
+          else begin
+            target = wake_at;
+            wake_thread_at = target;
+          end
         end
       end
     end
@@ -426,7 +431,7 @@ module lf (
   task schedule(input longint target);
     begin
       wake_at = target;
-      if (wake_thread_at == 0 || wake_thread_at > target) begin
+      if (!acting && (wake_thread_at == 0 || wake_thread_at > target)) begin
         wake_id = wake_id + 1;
         wake_thread_at = target;
         fork
@@ -504,6 +509,7 @@ module lf (
     wake_id = 0;
     wake_at = 0;
     wake_thread_at = 0;
+    acting = 1'b0;
     updates = 0;
     builds = 0;
     lookups = 0;
