@@ -167,7 +167,7 @@ module div (
       if (coast && resync && !done) begin
         m_next = longint'((ph - origin) / grid - 0.5) + 1;
         if (m_next % 4 != 0) m_next = m_next + 4 - m_next % 4;
-        if (((m_next - silent_from + 3) / 4) % 2 == 1) m_next = m_next + 4;
+        if (((m_next - silent_from - (4 - silent_from % 4) % 4) / 4) % 2 == 1) m_next = m_next + 4;
         fb = 1'b0;
         resync = 1'b0;
       end

@@ -260,7 +260,7 @@ module lf (
       if (rest != 0) $fatal(1, "lf: step of %0d fs too long", dt);
       for (d = 0; d < 2; d = d + 1) begin
         if (seg_p[d]) seg_v[d] = vp;
-        else if (seg_b[d] && buf_on) seg_v[d] = vb;
+        else if (seg_b[d]) seg_v[d] = vb;
       end
     end
   endtask
@@ -269,7 +269,7 @@ module lf (
   task reconfigure;
     logic [1:0] new_p, new_b;
     logic new_ry, new_buf;
-    real c, gx, gy, gpk, gsat, bias_in, off_in, wb;
+    real c, gx, gy, gpk, gsat, bias_in, wb;
     integer i, code;
     begin
       code = code_of(rx_code);

@@ -60,7 +60,18 @@ The linear loop is the sampled loop, evaluated exactly in z. The pump's charge l
 
 The set in tests/cases/model_nominal.json takes the architecture's figures: 150 and 100 uA, RX 42 k and 150 k with RY = RX/4, C 10 pF, bank segments 0.2 and 0.4 pF, node P 0.40 pF at 0.9 V, 16 bands 50 MHz apart with band 8 at 5.0 GHz at 0.9 V and 115 MHz/V, higher codes slower, divider delay 0.8 ns. Every figure below is from the model, run on one core.
 
-RESULTS_TABLE
+| Figure | Model | Linear loop | CPU |
+| --- | --- | --- | --- |
+| Passive gear bandwidth and peaking (`transfer`) | 5.21 MHz, 0.82 dB | 5.23 MHz, 0.82 dB | 5 to 8 s |
+| Multiplier gear bandwidth and peaking (`transfer`) | 2.39 MHz, 0.47 dB | 2.40 MHz, 0.47 dB | 6 to 8 s |
+| Cold lock, worst of four reference phases (`cold_lock`) | 10.87 us (10.09 to 10.87) | | 12 to 14 s |
+| Relock after 200 ns, 2 us and 1 ms, worst of eight phases each (`relock`) | 0.698 us | | 81 s |
+| Largest droop of node P over an outage (`relock`) | 68.7 mV (200 ns) | | |
+| Phase excursion of the gear shift (`shift_hit`) | 3.62 ps, of which 3.44 ps is the change of static error | | 3 s |
+
+The model's gain at each tone agrees with the linear loop's within 0.01 dB in both gears. The relock time hardly moves with the outage, because div16 restarts on the returning edge and the lock count (32 main cycles, 0.41 us) is most of it. On this set the lock voltage equals the park voltage, so the park after a 1 ms outage moves node P by only 0.1 mV. The whole set of calls took 1 min 53 s of CPU on one core, most of it in the eight 1 ms outages (45 s).
+
+A second set with slow-corner values (pump 19% low with 2% UP/DN mismatch, RX and C at their high corners, 0.45 pF on node P, 2 nA of leakage out of node P, 8 mV of buffer offset at 30 MHz, 0.7 ns of overlap, 1.3 ns of divider delay and curved bands that lock at 1.09 V) gave 4.18 MHz and 0.84 dB in the passive gear against 4.19 MHz and 0.84 dB, and 1.90 MHz and 0.46 dB in the multiplier gear against 1.91 MHz and 0.46 dB. Its relock after 1 ms took 0.83 us with a droop of 189 mV, because the park moves node P from 1.09 to 0.9 V.
 
 ## Failures met
 
