@@ -103,6 +103,16 @@ def test_more_pump_current_widens_the_loop(nominal):
     assert high["bw_mhz"] > 1.5 * low["bw_mhz"]
 
 
+def test_pump_gain_follows_the_side_of_the_static_error(nominal):
+    nominal["icp_up"] = [1.02 * x for x in nominal["icp_dn"]]
+    nominal["cp_leak"] = 0.0
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == nominal["icp_dn"][2]
+    nominal["cp_leak"] = -200e-9
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == nominal["icp_up"][2]
+    nominal["buf_offset"] = 10e-3
+    assert model.pump_gain(nominal, "mult", model.gear_codes("mult")) == nominal["icp_dn"][1]
+
+
 def test_bad_gear_or_code_fails(nominal):
     with pytest.raises(ValueError):
         model.linear_loop(nominal, "fast")
@@ -210,9 +220,10 @@ def test_step_is_corrected_in_the_right_direction(nominal, tmp_path):
 
 
 @needs_model
-@pytest.mark.parametrize("gear", ["pass", "mult"])
-def test_model_transfer_agrees_with_the_linear_loop(nominal, tmp_path, gear):
-    result = model.transfer(nominal, gear, folder=tmp_path / gear)
+@pytest.mark.parametrize("case, gear", [("nominal", "pass"), ("nominal", "mult"), ("slow", "mult")])
+def test_model_transfer_agrees_with_the_linear_loop(case, gear, tmp_path):
+    params = json.loads((CASES / f"model_{case}.json").read_text())
+    result = model.transfer(params, gear, folder=tmp_path / gear)
     assert result["bw_mhz"] == pytest.approx(result["linear_bw_mhz"], rel=0.10)
     assert result["peak_db"] == pytest.approx(result["linear_peak_db"], rel=0.10, abs=0.05)
     assert np.max(np.abs(result["model_db"] - result["linear_db"])) < 0.1
