@@ -306,7 +306,7 @@ LINE_FORMS = {
     "start": re.compile(r"start (-?[\d.]+)"),
     "ref": re.compile(r"ref (\d+) (-?[\d.]+) (-?[\d.]+)"),
     "fb": re.compile(r"fb (-?[\d.]+)"),
-    "figure": re.compile(r"(\w+) = (-?[\d.eE+\-]+|nan|inf)"),
+    "figure": re.compile(r"(\w+) = (-?[\d.]+(?:[eE][+\-]?\d+)?)"),
     "event": re.compile(r"event (\w+) (-?[\d.]+)(?: (-?[\d.eE+\-]+))?"),
     "end": re.compile(r"end"),
 }
@@ -502,7 +502,7 @@ def response_figures(freqs, gains_db):
     return bw, peak
 
 
-def transfer(params, gear, codes=None, band=8, folder="build/model/transfer", workers=1):
+def transfer(params, gear, codes=None, band=8, folder="build/model/transfer"):
     """Closed-loop phase transfer of the model in one gear, against the linear loop.
 
     The reference phase carries small tones at odd bins of a 2048-cycle

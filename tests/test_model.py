@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -179,7 +180,8 @@ def test_output_parser_takes_known_lines():
     assert model.figures(records) == {"updates": 7.0}
 
 
-@pytest.mark.parametrize("text", ["ref 3 19.3 0.9\n", "ref 3 19.3 0.9\nVCD info: dumping\nend\n", ""])
+@pytest.mark.parametrize("text", ["ref 3 19.3 0.9\n", "ref 3 19.3 0.9\nVCD info: dumping\nend\n", "",
+                                  "updates = nan\nend\n"])
 def test_output_parser_refuses_garbled_or_cut_output(text):
     with pytest.raises(ValueError):
         model.parse_output(text)
@@ -227,3 +229,25 @@ def test_model_transfer_agrees_with_the_linear_loop(case, gear, tmp_path):
     assert result["bw_mhz"] == pytest.approx(result["linear_bw_mhz"], rel=0.10)
     assert result["peak_db"] == pytest.approx(result["linear_peak_db"], rel=0.10, abs=0.05)
     assert np.max(np.abs(result["model_db"] - result["linear_db"])) < 0.1
+
+
+@pytest.mark.parametrize("offset_ps, skip, flags, misses", [
+    (0, -1, 0, 0),
+    (150, -1, 0, 0),
+    (-150, -1, 9, 0),
+    (300, -1, 9, 0),
+    (-60, -1, 0, 0),
+    (0, 4, 2, 1),
+])
+def test_lock_detector_thresholds_each_way(nominal, tmp_path, offset_ps, skip, flags, misses):
+    """A 150 ps lag passes the 200 ps lag threshold and a 150 ps lead fails the 100 ps one."""
+    nominal["lockdet_lead"] = 100e-12
+    nominal["lockdet_lag"] = 200e-12
+    model.write_params(nominal, tmp_path / "params.svh")
+    image = tmp_path / "lockdet.vvp"
+    sources = [CASES / "lockdet_tb.sv", model.MODEL_DIR / "pfd.sv", model.MODEL_DIR / "lockdet.sv"]
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), f"-DOFFSET={offset_ps}", f"-DSKIP={skip}",
+                    "-o", str(image)] + [str(path) for path in sources], check=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    counts = model.figures(model.parse_output(ran.stdout))
+    assert counts == {"flags": flags, "misses": misses}
