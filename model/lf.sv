@@ -247,17 +247,16 @@ module lf (
         apply(index);
         rest = rest - 64'd1099511627776;
       end
-      for (level = 0; level < LEVELS && rest > 0; level = level + 1) begin
-        d = rest % 16;
+      if (rest >= 64'd1099511627776) $fatal(1, "lf: step of %0d fs too long", dt);
+      for (level = 0; level < LEVELS; level = level + 1) begin
+        d = rest[4 * level +: 4];
         if (d != 0) begin
           index = (slot * LEVELS + level) * 16 + d;
           if (built[index]) index = index * W;
           else digit(slot, level, d, index);
           apply(index);
         end
-        rest = rest / 16;
       end
-      if (rest != 0) $fatal(1, "lf: step of %0d fs too long", dt);
       for (d = 0; d < 2; d = d + 1) begin
         if (seg_p[d]) seg_v[d] = vp;
         else if (seg_b[d]) seg_v[d] = vb;

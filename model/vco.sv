@@ -31,59 +31,51 @@ module vco (
 
   // Cubic Hermite through the five points with centred-difference slopes,
   // continued as straight lines outside the window
-  function real curve(input integer b, input real v, input logic derivative);
-    integer k;
-    real x0, x1, h, s, f0, f1, m0, m1, h00, h10, h01, h11;
-    begin
-      if (v <= vco_volts(0) || v >= vco_volts(4)) begin
-        k = (v <= vco_volts(0)) ? 0 : 4;
-        m0 = end_slope(b, k);
-        curve = derivative ? m0 : freq_table[b * 5 + k] + m0 * (v - vco_volts(k));
-      end else begin
-        k = 0;
-        while (k < 3 && v > vco_volts(k + 1)) k = k + 1;
-        x0 = vco_volts(k);
-        x1 = vco_volts(k + 1);
-        h = x1 - x0;
-        s = (v - x0) / h;
-        f0 = freq_table[b * 5 + k];
-        f1 = freq_table[b * 5 + k + 1];
-        m0 = knot_slope(b, k) * h;
-        m1 = knot_slope(b, k + 1) * h;
-        if (derivative)
-          curve = ((6.0 * s * s - 6.0 * s) * f0 + (3.0 * s * s - 4.0 * s + 1.0) * m0
-                 + (-6.0 * s * s + 6.0 * s) * f1 + (3.0 * s * s - 2.0 * s) * m1) / h;
-        else begin
-          h00 = 2.0 * s * s * s - 3.0 * s * s + 1.0;
-          h10 = s * s * s - 2.0 * s * s + s;
-          h01 = -2.0 * s * s * s + 3.0 * s * s;
-          h11 = s * s * s - s * s;
-          curve = h00 * f0 + h10 * m0 + h01 * f1 + h11 * m1;
-        end
-      end
-    end
-  endfunction
+  real volts [0:4];
 
   function real knot_slope(input integer b, input integer k);
     integer lo, hi;
     begin
       lo = (k == 0) ? 0 : k - 1;
       hi = (k == 4) ? 4 : k + 1;
-      knot_slope = (freq_table[b * 5 + hi] - freq_table[b * 5 + lo]) / (vco_volts(hi) - vco_volts(lo));
+      knot_slope = (freq_table[b * 5 + hi] - freq_table[b * 5 + lo]) / (volts[hi] - volts[lo]);
     end
   endfunction
 
-  function real end_slope(input integer b, input integer k);
-    end_slope = knot_slope(b, k);
-  endfunction
+  task curve(input integer b, input real v, output real f, output real slope_f);
+    integer k;
+    real h, s, f0, f1, m0, m1;
+    begin
+      if (v <= volts[0] || v >= volts[4]) begin
+        k = (v <= volts[0]) ? 0 : 4;
+        slope_f = knot_slope(b, k);
+        f = freq_table[b * 5 + k] + slope_f * (v - volts[k]);
+      end else begin
+        k = (v > volts[1]) + (v > volts[2]) + (v > volts[3]);
+        h = volts[k + 1] - volts[k];
+        s = (v - volts[k]) / h;
+        f0 = freq_table[b * 5 + k];
+        f1 = freq_table[b * 5 + k + 1];
+        m0 = knot_slope(b, k) * h;
+        m1 = knot_slope(b, k + 1) * h;
+        f = (2.0 * s * s * s - 3.0 * s * s + 1.0) * f0 + (s * s * s - 2.0 * s * s + s) * m0
+          + (-2.0 * s * s * s + 3.0 * s * s) * f1 + (s * s * s - s * s) * m1;
+        slope_f = ((6.0 * s * s - 6.0 * s) * (f0 - f1) + (3.0 * s * s - 4.0 * s + 1.0) * m0
+                 + (3.0 * s * s - 2.0 * s) * m1) / h;
+      end
+    end
+  endtask
 
   // phase over the last interval at the mean node P voltage, then the new operating point
   always @(lf_stamp) begin : commit
-    real now, dt;
+    real now, dt, f, slope_f;
     now = $realtime * 1.0e-9;
     dt = now - t_last;
     if (dt > 0.0) begin
-      if (running_used) phase = phase + (curve(band_used, (vint - vint_last) / dt, 1'b0) + offset_used) * dt;
+      if (running_used) begin
+        curve(band_used, (vint - vint_last) / dt, f, slope_f);
+        phase = phase + (f + offset_used) * dt;
+      end
       t_last = now;
       vint_last = vint;
     end
@@ -91,8 +83,9 @@ module vco (
     offset_used = f_offset;
     running_used = running;
     if (running) begin
-      freq = curve(band_used, vctrl, 1'b0) + offset_used;
-      dfreq = curve(band_used, vctrl, 1'b1) * slope;
+      curve(band_used, vctrl, f, slope_f);
+      freq = f + offset_used;
+      dfreq = slope_f * slope;
     end else begin
       freq = 0.0;
       dfreq = 0.0;
@@ -124,6 +117,7 @@ module vco (
     band_used = 0;
     f_offset = 0.0;
     offset_used = 0.0;
+    for (k = 0; k < 5; k = k + 1) volts[k] = vco_volts(k);
     for (b = 0; b < 16; b = b + 1)
       for (k = 0; k < 5; k = k + 1)
         freq_table[b * 5 + k] = vco_freq(b, k);
