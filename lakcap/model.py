@@ -361,20 +361,34 @@ def run_bench(params, folder, bench, settings, tables=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise FileNotFoundError("iverilog and vvp are needed to run the model")
 
-    import resource
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "sim.vvp")]
-                              + [str(path) for path in sources], capture_output=True, text=True)
+    compiled, compile_cpu = _run_counted(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "sim.vvp")]
+                                         + [str(path) for path in sources], folder)
     if compiled.returncode != 0 or "error" in compiled.stderr.lower():
         raise RuntimeError(f"{bench}: compile failed\n{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(folder / "sim.vvp")], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    ran, run_cpu = _run_counted(["vvp", "-n", str(folder / "sim.vvp")], folder)
+    cpu = compile_cpu + run_cpu
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"{bench}: vvp exited with {ran.returncode}\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
     records = parse_output(ran.stdout, bench)
     return records, cpu
+
+
+def _run_counted(command, folder):
+    """Run a command with its output in files, and return it with its own CPU time.
+
+    The child is reaped with wait4, so the time is its own even while other
+    workers run beside it.
+    """
+    out_path, err_path = folder / "stdout.txt", folder / "stderr.txt"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    result = subprocess.CompletedProcess(command, child.returncode, out_path.read_text(), err_path.read_text())
+    out_path.unlink()
+    err_path.unlink()
+    return result, usage.ru_utime + usage.ru_stime
 
 
 def parse_output(text, bench="bench"):

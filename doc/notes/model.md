@@ -28,6 +28,10 @@ The pump delivers its full current between 0.35 V and vdd - 0.35 V. Nearer the r
 
 Between two events the inputs are constant, so the state z = (P, X, buffer output, integral of P, input current, 1) obeys dz/dt = A z with a fixed A. The filter keeps tables of exp(A d 16^k fs) for each of the last 16 distinct matrices, built on first use by a Taylor series over one femtosecond and repeated doubling of exp(A t) - I, which keeps the small terms exact. A step of any length is then one product per non-zero hexadecimal digit of its length in femtoseconds. The filter commits its state at every input change, at every request from the oscillator or divider, and at sub-steps that keep node P within 50 mV between commits and never more than 1 us apart. The run stops with a fatal error after 10^8 commits.
 
+### Detector and lock detector
+
+Each of the lock detector's two samples holds until its own pulse rises again, as the flip-flops do. A missing reference edge therefore flags its own cycle and the next one, because DN stays high and does not rise again to resample UP. The test of the lock detector (tests/cases/lockdet_tb.sv) runs the detector with 100 ps and 200 ps thresholds and fb 60 and 150 ps early, 150 and 300 ps late, and one reference edge missing.
+
 ### Oscillator and divider
 
 At each commit the oscillator adds the frequency at the mean node P voltage over the interval (the change of the integral over the time) times the interval to its phase. The frequency is a cubic Hermite curve through the band's five points of `freq_table`, with centred-difference slopes, continued as straight lines outside 0.4 to 1.4 V, plus `f_offset`. The bench may write `freq_table` (80 entries, band times 5 plus point) and `f_offset` at any time after time zero. A change of band or offset commits at once, and a new table is seen at the next commit, within 1 us.
@@ -62,14 +66,14 @@ The set in tests/cases/model_nominal.json takes the architecture's figures: 150 
 
 | Figure | Model | Linear loop | CPU |
 | --- | --- | --- | --- |
-| Passive gear bandwidth and peaking (`transfer`) | 5.21 MHz, 0.82 dB | 5.23 MHz, 0.82 dB | 5 to 8 s |
-| Multiplier gear bandwidth and peaking (`transfer`) | 2.39 MHz, 0.47 dB | 2.40 MHz, 0.47 dB | 6 to 8 s |
-| Cold lock, worst of four reference phases (`cold_lock`) | 10.87 us (10.09 to 10.87) | | 12 to 14 s |
-| Relock after 200 ns, 2 us and 1 ms, worst of eight phases each (`relock`) | 0.698 us | | 81 s |
+| Passive gear bandwidth and peaking (`transfer`) | 5.21 MHz, 0.82 dB | 5.23 MHz, 0.82 dB | 4 to 8 s |
+| Multiplier gear bandwidth and peaking (`transfer`) | 2.39 MHz, 0.47 dB | 2.40 MHz, 0.47 dB | 4 to 7 s |
+| Cold lock, worst of four reference phases (`cold_lock`) | 10.87 us (10.09 to 10.87) | | 9 to 14 s |
+| Relock after 200 ns, 2 us and 1 ms, worst of eight phases each (`relock`) | 0.698 us | | 64 to 81 s |
 | Largest droop of node P over an outage (`relock`) | 68.7 mV (200 ns) | | |
 | Phase excursion of the gear shift (`shift_hit`) | 3.62 ps, of which 3.44 ps is the change of static error | | 3 s |
 
-The model's gain at each tone agrees with the linear loop's within 0.01 dB in both gears. The relock time hardly moves with the outage, because div16 restarts on the returning edge and the lock count (32 main cycles, 0.41 us) is most of it. On this set the lock voltage equals the park voltage, so the park after a 1 ms outage moves node P by only 0.1 mV. The whole set of calls took 1 min 53 s of CPU on one core, most of it in the eight 1 ms outages (45 s).
+The model's gain at each tone agrees with the linear loop's within 0.01 dB in both gears. The relock time hardly moves with the outage, because div16 restarts on the returning edge and the lock count (32 main cycles, 0.41 us) is most of it. On this set the lock voltage equals the park voltage, so the park after a 1 ms outage moves node P by only 0.1 mV. The whole set of calls took 1.5 to 2 min of CPU on one core of a loaded machine, most of it in the eight 1 ms outages (37 to 45 s).
 
 A second set, tests/cases/model_slow.json, with slow-corner values (pump 19% low with 2% UP/DN mismatch, RX and C at their high corners, 0.45 pF on node P, 2 nA of leakage out of node P, 8 mV of buffer offset at 30 MHz, 0.7 ns of overlap, 1.3 ns of divider delay and curved bands that lock at 1.09 V) gave 4.18 MHz and 0.84 dB in the passive gear against 4.19 MHz and 0.84 dB, and 1.90 MHz and 0.46 dB in the multiplier gear against 1.91 MHz and 0.46 dB. Its relock after 1 ms, at two returning phases, took 0.83 us with a droop of 189 mV, because the park moves node P from 1.09 to 0.9 V.
 
