@@ -85,7 +85,7 @@ module bench_ctrl;
   initial begin : run
     logic reached;
     integer i;
-    real start, droop_start, back;
+    real start, back;
     rst_n = 1'b0;
     reg_we = 1'b0;
     reg_addr = 4'd0;
@@ -130,7 +130,6 @@ module bench_ctrl;
         @(posedge ref_clk);
         gap_request = 1'b1;
         start = $realtime;
-        droop_start = vctrl;
         $display("event outage %.6f %.9f", start, vctrl);
 
         // Over a long outage, with the pump gated, skip the tap and the fb

@@ -75,7 +75,7 @@ The set in tests/cases/model_nominal.json takes the architecture's figures: 150 
 
 The model's gain at each tone agrees with the linear loop's within 0.01 dB in both gears. The relock time hardly moves with the outage, because div16 restarts on the returning edge and the lock count (32 main cycles, 0.41 us) is most of it. On this set the lock voltage equals the park voltage, so the park after a 1 ms outage moves node P by only 0.1 mV. The whole set of calls took 1.5 to 2 min of CPU on one core of a loaded machine, most of it in the eight 1 ms outages (37 to 45 s).
 
-A second set, tests/cases/model_slow.json, with slow-corner values (pump 19% low with 2% UP/DN mismatch, RX and C at their high corners, 0.45 pF on node P, 2 nA of leakage out of node P, 8 mV of buffer offset at 30 MHz, 0.7 ns of overlap, 1.3 ns of divider delay and curved bands that lock at 1.09 V) gave 4.18 MHz and 0.84 dB in the passive gear against 4.19 MHz and 0.84 dB, and 1.90 MHz and 0.46 dB in the multiplier gear against 1.91 MHz and 0.46 dB. Its relock after 1 ms, at two returning phases, took 0.83 us with a droop of 189 mV, because the park moves node P from 1.09 to 0.9 V.
+A second set, tests/cases/model_slow.json, with slow-corner values (pump 19% low with 2% UP/DN mismatch, RX and C at their high corners, 0.45 pF on node P, 2 nA of leakage out of node P, 8 mV of buffer offset at 30 MHz, 0.7 ns of overlap, 1.3 ns of divider delay and curved bands that lock at 1.09 V) gave 4.18 MHz and 0.84 dB in the passive gear against 4.19 MHz and 0.84 dB, and 1.90 MHz and 0.46 dB in the multiplier gear against 1.91 MHz and 0.46 dB. Its cold lock took at most 11.06 us, its relock at most 0.954 us (after 200 ns), and its relock after 1 ms 0.83 us with a droop of 189 mV, because the park moves node P from 1.09 to 0.9 V. The gear shift moved the phase by 16.0 ps, of which 15.6 ps is the change of static error from the buffer offset's current through RY. The whole set took 1.5 min of CPU.
 
 ## Failures met
 
