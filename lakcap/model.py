@@ -1,12 +1,10 @@
 """Real-number model runs and the linear loop."""
 
-import json
 import math
 import os
 import re
 import shutil
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,12 +94,6 @@ def write_params(params, path):
     path = Path(path)
     path.write_text("\n".join(lines))
     return path
-
-
-def load_params(path):
-    """Read a parameter set from JSON."""
-    with open(path) as handle:
-        return json.load(handle)
 
 
 # Tuning curve and node capacitance, as the model evaluates them
