@@ -2,7 +2,7 @@
 
 The model is event-driven SystemVerilog for Icarus (`iverilog -g2012`). It puts one module for each analog block around the unchanged control logic, rtl/lakcap_ctrl, and passes voltages, currents and phase as `real` ports. Nothing runs on a fixed time step. The filter is solved exactly between detector events, the oscillator's phase is the integral of its frequency between the filter's commits, and the divider places each feedback edge where that phase crosses its count.
 
-Every block reads its parameters at the corner from `params.svh` in the run folder, which `lakcap.model.write_params` writes and `iverilog -I RUNDIR` finds. The keys are those of the specification's model contract, in SI units. Scalars become `localparam real`, and an array becomes a function of its index (`icp_up(code)`, `vco_freq(band, point)`), because Icarus has no unpacked array parameters.
+Every block reads its parameters at the corner from `params.svh` in the run folder, which `lakcap.model.write_params` writes and `iverilog -I RUNDIR` finds. Every bench that runs the model uses the same file name and keys, in SI units. Scalars become `localparam real`, and an array becomes a function of its index (`icp_up(code)`, `vco_freq(band, point)`), because Icarus has no unpacked array parameters.
 
 ## Blocks
 
@@ -101,7 +101,7 @@ Two faults made the divider's timer loop at zero delay. Its target kept digits b
 
 ### A 1 ms outage cost every fb edge
 
-The watchdog raises park after 24000 clk_fb2 cycles (about 307 us), so fb must run through most of the outage, and a first 1 ms outage took 14 s of CPU. coast stops the tap and the edge refinement, and silent stops fb once park has held node P for 2 us, which leaves about 5 s for each 1 ms case.
+The watchdog raises park after 24000 clk_fb2 cycles (about 307 us), so fb must run through most of the outage, and a first 1 ms outage took 14 s of CPU. coast stops the tap and the edge refinement, and silent stops fb once park has held node P for 2 us, which leaves about 4.5 s for each 1 ms case.
 
 ### The multiplier gear's peak lay below the tones
 
