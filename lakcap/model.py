@@ -283,8 +283,9 @@ def linear_loop(params, gear, codes=None, band=8):
             high = mid
         else:
             low = mid
-    return {"bw_mhz": math.sqrt(low * high) / 1e6, "peak_db": peak, "peak_mhz": peak_f / 1e6,
-            "lock_volts": lock_volts(params, band), "kvco_mhz_v": curve(params, band, lock_volts(params, band), True) / 1e6}
+    volts = lock_volts(params, band)
+    return {"bw_mhz": math.sqrt(low * high) / 1e6, "peak_db": peak, "peak_mhz": float(peak_f) / 1e6,
+            "lock_volts": volts, "kvco_mhz_v": float(curve(params, band, volts, True)) / 1e6}
 
 
 # Compiling and running the model
