@@ -81,7 +81,7 @@ def test_open_loop_matches_the_continuous_loop_well_below_the_reference(nominal)
     f = 100e3
     gain, _ = model.loop_gain(nominal, "pass", None, 8, [f])
     s = 2j * math.pi * f
-    r, c = nominal["rx"][2], nominal["c_int"]
+    r, c = nominal["rx"][model.gear_codes("pass")["rx"]], nominal["c_int"]
     cp = model.cnode_at(nominal, 0.9)
     z = (1 + s * r * c) / (s * (c + cp) * (1 + s * r * c * cp / (c + cp)))
     expected = 150e-6 * z * 115e6 / (s * N_DIV)
@@ -94,7 +94,7 @@ def test_linear_loop_on_the_nominal_set(nominal):
     mult = model.linear_loop(nominal, "mult")
     assert passive["bw_mhz"] == pytest.approx(5.23, rel=0.02)
     assert passive["peak_db"] == pytest.approx(0.82, abs=0.05)
-    assert mult["bw_mhz"] == pytest.approx(2.40, rel=0.02)
+    assert mult["bw_mhz"] == pytest.approx(2.34, rel=0.02)
     assert mult["peak_db"] == pytest.approx(0.47, abs=0.05)
 
 

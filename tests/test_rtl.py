@@ -52,8 +52,8 @@ def test_reset_codes_agree_with_gears():
 
 
 def test_reset_codes_parser_sees_a_changed_code():
-    text = REGS.read_text().replace("MULT_RX = 3'd7", "MULT_RX = 3'd6")
-    assert reset_codes(text)["mult"]["rx"] == 6
+    text = REGS.read_text().replace("MULT_RX = 3'd6", "MULT_RX = 3'd5")
+    assert reset_codes(text)["mult"]["rx"] == 5
     assert reset_codes(text)["mult"] != gears.GEARS["mult"]
 
 
