@@ -16,7 +16,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - The lock detector sampled UP or DN at a fixed time after the reference edge. The kit flip-flop's clock-to-Q (0.29 ns at tt, about 0.6 ns at ss) kept UP low at the sample whatever the error, so a slow VCO was never flagged, and at ff every cycle was flagged.
      - blocker
      - ``lockdet`` compares the pump pulses. One flip-flop samples DN on UP delayed by tau, the other UP on DN delayed by tau, with tau built from the same kit cells as the detector's reset path.
-     - Bench ``pfd``: feedback offset by 0, plus and minus 60, 150 and 400 ps, and 1 MHz fast and slow. Rows ``lockdet_false``, ``lockdet_missed`` and ``lockdet_offfreq``. The logic-bench case with the VCO 60 MHz slow is not built yet (pending row ``review-R1-logic``).
+     - Bench ``pfd``: feedback offset by 0, plus and minus 60, 150 and 400 ps, and 1 MHz fast and slow. Rows ``lockdet_false``, ``lockdet_missed`` and ``lockdet_offfreq``. The logic bench's case with the VCO 60 and 30 MHz slow, where lock must not rise early.
    * - R2
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
@@ -26,37 +26,37 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
      - blocker
      - A fifth count keeps the band nearer the target. cal_fail judges the kept band's own count. Acquisition times out after 3 us, reruns the search once and then sets cal_fail.
-     - Not built yet (pending row ``review-R3``).
+     - The logic bench's cases ``nearest_band`` (a band 2 and 15 MHz either side of the target), ``cal_fail`` (no band reaches 5.0 GHz: two searches, then cal_fail and park) and ``second_loss``. Row ``cold_lock`` on the model at every corner.
    * - R4
      - The varactors, pump, switches and wires put about 0.35 pF on node P, which the planned 0.16 pF Cp left out. Passive peaking reached 1.49 dB at ss.
      - major
      - Cp counts every capacitance on node P, which may carry at most 0.3 pF before the bank. Kvco is held within 15 % over the locked band.
-     - Bench ``vco`` prints the node capacitance at 0.4, 0.9 and 1.4 V. Bench ``loop`` measures the oscillator's load on vctrl at the lock voltage and puts it in the behavioural oscillator. The model rows are not built yet (pending).
+     - Bench ``vco`` prints the node capacitance at 0.4, 0.9 and 1.4 V. Benches ``model`` and ``loop`` measure the load on node P at the corner and carry it into the model and the behavioural oscillator. Rows ``bw_mult`` and ``peak_pass`` on the model at every corner.
    * - R5
      - The multiplier gear's slow pole left 38 to 53 ps of a 1 ns step after 1.2 us, and a settled transistor run would take 28 to 58 minutes.
      - major
      - The multiplier gear runs in two parts: a 3 us settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock.
-     - Bench ``loop`` prints ``settle_pass_ps`` and ``settle_mult_ps`` (the change of the lock figure between the last two 16-cycle windows) and the CPU time of each run. The full transistor run of the multiplier gear at ss is not built yet (pending row ``review-R5-full``).
+     - Bench ``loop`` judges settling on the peak-to-peak error over a window longer than the slowest ringing (rows ``settle_pass`` and ``settle_mult``) and prints the CPU time of each run. The full transistor run of the multiplier gear at ss is not built yet (pending row ``review-R5-full``).
    * - R6
      - When the reference stops the main clock stops, so lock, the synchroniser of ref_lost and the register port freeze.
      - major
      - ref_lost clears lock asynchronously, its synchroniser sets asynchronously, and status.ref_lost is sticky.
-     - Not built yet (pending row ``review-R6``).
+     - The logic bench's cases ``outage_track`` (2 us outage in tracking, sticky status) and ``outage_search`` (1 us outage inside each of the five count windows).
    * - R7
      - The droop of the filter before the watchdog acts was missing from the relock budget.
      - major
      - The watchdog asserts ref_lost within 40 ns of the first missing edge, and the relock budget counts the droop.
-     - Not built yet (pending row ``review-R7``).
+     - Row ``relock`` on the model at every corner, with outages of 200 ns, 2 us and 1 ms and the droop from the leakage measured at the corner.
    * - R8
      - At the first gear shift the unselected Cp segments, sitting at 0 V, were closed onto node P and stepped it by 0.55 V.
      - major
      - For 16 cycles after the buffer powers up, cp_pre holds the unselected segments on the buffer output, which follows node X and so node P. The codes then switch on one edge.
-     - Bench ``shift`` with node P at 0.5, 0.9 and 1.3 V (row ``shift_step``). The model figures are not built yet (pending).
+     - Bench ``shift`` with node P at 0.5, 0.9 and 1.3 V (row ``shift_step``). ``shift_hit_ps`` and row ``cold_lock`` on the model.
    * - R9
      - Setting band_override jumped to the reset band.
      - major
      - The override value follows the chosen band while band_override is clear.
-     - Not built yet (pending row ``review-R9``).
+     - The logic bench's case ``override``, locked in band 11.
    * - R10
      - With standard-threshold input pairs at 1.71 V the buffer could have both pairs off inside the control window.
      - major, to be shown
@@ -71,22 +71,22 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - In lock the reference and feedback halves can rise together, so the watchdog's flag can be set and cleared by coinciding edges and two clk_fb2 edges find no flag. ref_lost then stops the pump on a healthy link. Zero-delay RTL passes.
      - major
      - The watchdog must not rest on the order of two coinciding edges. The rule for the logic is to count clk_ref2 edges in a 2-bit Gray counter, synchronise it into the clk_fb2 domain and assert ref_lost after two unchanged samples, tested at both half-divider phases with gate delays and swept skew.
-     - Not built yet (pending row ``review-S1``).
+     - The logic bench's case ``watchdog_skew``: the logic alone with both clocks from half dividers of kit delay, at both half-divider phases and 101 skews from -1 to 1 ns.
    * - S2
      - The search may keep a band 52 MHz off at 0.9 V against a reach of 60 MHz, which leaves about 8 MHz, or 50 mV, for temperature drift after lock.
      - major
      - The rule for the search and the oscillator is a selection error plus the simulated drift from -40 to 125 C that stays inside the window, by a finer count or a wider reach.
-     - Not built yet (pending row ``review-S2``). A case with the band chosen at -40 C and held to 125 C, and the reverse, comes with the band search.
+     - The logic bench's cases ``drift_up`` and ``drift_down``, with the tuning curves of the vco bench at -40 and 125 C (``make vco-curves``). Row ``vco_drift``.
    * - S3
      - After a long outage the returning reference may find the feedback far off in phase, and leakage droops the filter by far more than 0.1 V, so relock can exceed 1.5 us.
      - major
      - The rule for the watchdog is to restart the feedback divider on a reference edge when the reference returns, and to hold the filter at the park voltage during a long outage.
-     - Not built yet (pending row ``review-S3``). The relock row is to run over reference phases and a 1 ms outage.
+     - The logic bench's case ``return_phase`` (eight returning phases) and row ``relock`` on the model over eight phases and outages up to 1 ms.
    * - S4
      - An outage during the gear shift restarts the band search, and a second outage in tracking can count as a second loss of lock in the same band.
      - major
      - The rule for the sequencer is that an outage in the shift state is treated as in tracking (passive codes, band held), and reference outages are excluded from the loss-of-lock count, which is cleared after sustained lock.
-     - Not built yet (pending row ``review-S4``).
+     - The logic bench's cases ``outage_shift`` and ``outage_twice``.
    * - S5
      - The static phase error bench found one pump offset at an unstated control voltage, where the pump and buffer are at their best.
      - major
