@@ -1,5 +1,7 @@
 """Phase error and lock checks."""
 
+from typing import NamedTuple
+
 import numpy as np
 
 from lakcap.edges import _series, period_stats
@@ -52,6 +54,49 @@ def lock_figure(errors, window=16):
     last = float(np.max(np.abs(errors[-window:])))
     previous = float(np.max(np.abs(errors[-2 * window:-window])))
     return last, abs(last - previous)
+
+
+class Settling(NamedTuple):
+    mean: float
+    ripple: float
+    ripple_before: float
+    settled: bool
+
+
+def settling(errors, window, limit=10e-12):
+    """Judge a phase-error record settled on its last window against the window before.
+
+    The window must be longer than the slowest ringing of the loop. The record has settled when the
+    peak-to-peak error over the last window is under limit and smaller than over the window before.
+    The mean of the last window is the static error.
+    """
+    if not isinstance(window, (int, np.integer)) or window < 2:
+        raise ValueError(f"window must be an integer of at least 2, not {window!r}")
+    errors = _series(errors, "phase errors")
+    if len(errors) < 2 * window:
+        raise ValueError(f"{len(errors)} errors, need at least {2 * window} for two windows")
+    last, before = errors[-window:], errors[-2 * window:-window]
+    ripple, ripple_before = float(np.ptp(last)), float(np.ptp(before))
+    return Settling(float(np.mean(last)), ripple, ripple_before, ripple < limit and ripple < ripple_before)
+
+
+def agreement(measured, model, step):
+    """Largest difference of two phase-step records, cycle by cycle from the step, as a share of the step.
+
+    Both records must begin with the step itself, so that their cycles line up.
+    """
+    measured = _series(measured, "measured phase errors")
+    model = _series(model, "model phase errors")
+    step = float(step)
+    if step == 0 or not np.isfinite(step):
+        raise ValueError("the step must be finite and not zero")
+    for name, record in (("measured", measured), ("model", model)):
+        if len(record) < 2:
+            raise ValueError(f"the {name} record has fewer than 2 cycles")
+        if abs(record[0] - step) > 0.25 * abs(step):
+            raise ValueError(f"the {name} record starts at {record[0]:.3e} s, not at the step of {step:.3e} s")
+    count = min(len(measured), len(model))
+    return float(np.max(np.abs(measured[:count] - model[:count])) / abs(step))
 
 
 def cycles_per_period(vco_edges, fb_edges):

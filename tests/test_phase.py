@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lakcap.phase import correction_sign, cycles_per_period, lock_figure, phase_errors
+from lakcap.phase import agreement, correction_sign, cycles_per_period, lock_figure, phase_errors, settling
 
 REF_PERIOD = 6.4e-9
 
@@ -118,3 +118,69 @@ def test_correction_sign_rejects_bad_input():
         correction_sign(0.9, 1.0, 1, 2)
     with pytest.raises(ValueError, match="NaN"):
         correction_sign(np.nan, 1.0, 1, 1)
+
+
+# Settling judgement
+
+def ringing(cycles, amplitude, period, decay, static=12e-12):
+    """A phase step response that rings about a static error, decaying by decay each ringing period."""
+    k = np.arange(cycles)
+    return static + amplitude * np.exp(np.log(decay) * k / period) * np.cos(2 * np.pi * k / period)
+
+
+def test_ringing_record_fails():
+    # The ss passive case of the first loop: 147 ps peak to peak, period 36 cycles, 15 % lost a period
+    errors = ringing(190, 200e-12, 36, 0.85)
+    judged = settling(errors, 48)
+    assert not judged.settled
+    assert judged.ripple > 10e-12
+    assert judged.ripple < judged.ripple_before
+
+
+def test_settled_record_passes_with_its_mean_as_static_error():
+    errors = ringing(190, 500e-12, 36, 0.1)
+    judged = settling(errors, 48)
+    assert judged.settled
+    assert judged.mean == pytest.approx(12e-12, abs=0.5e-12)
+    assert judged.ripple < 10e-12
+
+
+def test_small_ripple_that_grows_fails():
+    # Unequal windows in both orders: growing fails, decaying passes
+    quiet, louder = np.full(48, 5e-12), np.full(48, 5e-12)
+    quiet[::2] += 2e-12
+    louder[::2] += 6e-12
+    assert not settling(np.concatenate((quiet, louder)), 48).settled
+    assert settling(np.concatenate((louder, quiet)), 48).settled
+
+
+def test_settling_window_and_length():
+    with pytest.raises(ValueError, match="two windows"):
+        settling(np.zeros(95), 48)
+    with pytest.raises(ValueError, match="window"):
+        settling(np.zeros(100), 1)
+    with pytest.raises(ValueError, match="NaN"):
+        settling(np.full(100, np.nan), 48)
+
+
+# Model against transistors
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    step = 0.5e-9
+    measured = step * np.exp(-np.arange(100) / 20)
+    model = measured.copy()
+    model[30] += 40e-12
+    assert agreement(measured, model, step) == pytest.approx(0.08)
+    assert agreement(model, measured, step) == pytest.approx(0.08)
+    assert agreement(measured, model[:50], step) == pytest.approx(0.08)
+
+
+def test_agreement_needs_records_that_start_at_the_step():
+    step = 0.5e-9
+    record = step * np.exp(-np.arange(100) / 20)
+    with pytest.raises(ValueError, match="starts at"):
+        agreement(record[10:], record, step)
+    with pytest.raises(ValueError, match="starts at"):
+        agreement(record, -record, step)
+    with pytest.raises(ValueError, match="fewer than 2"):
+        agreement(record[:1], record, step)

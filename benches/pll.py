@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Model and closed-loop bench."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lakcap import blocks, edges, model, phase, power, waves  # noqa: E402
+from lakcap.gears import F_TARGET, GEARS, N_DIV, T_REF  # noqa: E402
+
+STEP_NS = 0.5
+OFFSET_PS = 50.0
+OFFSET_CYCLES = 10
+STEP_PS = 4
+SETTLE_STEP_PS = 50
+PRERUN_NS = 6
+PROBE_EDGE = 3e-9
+FIRST_EDGE_AFTER = 1e-9
+KICK_VOLTS = 0.05
+MODEL_TOLERANCE = 0.10
+CNODE_TOLERANCE = 0.15
+LOCK_WINDOW = 16
+
+# Settling runs: length and the judging window, longer than the slowest ringing of each gear
+SETTLE_US = {"pass": 1.2, "mult": 3.0}
+SETTLE_WINDOW = {"pass": 48, "mult": 96}
+
+# Detector flip-flops cleared, as the first reference cycle would leave them. Both clocks must start low:
+# a kit flip-flop with its clock high passes D, which is tied high, and no preset holds against it.
+DETECTOR_PRESET = {"xpfd.qup": 0, "xpfd.qdn": 0}
+
+# Divider state with fb low that puts the first fb edge 1.5 to 2.7 ns in, by corner, as the oscillator reaches its amplitude
+DIVIDER_PRESET = {"div_p": 0.94, "div_n": 0.69, "xdiv2.qmp": 0.69, "xdiv2.qmn": 0.94,
+                  "xdiv16.q1": 0, "xdiv16.q2": 1, "xdiv16.q3": 1, "xdiv16.q4": 1}
+
+TOP_PORTS = ["band3", "band2", "band1", "band0", "icp2", "icp1", "icp0", "rx2", "rx1", "rx0", "cp1", "cp0",
+             "cp_pre", "buf_en", "ry_en", "pump_en", "park", "restart"]
+
+
+def log(text):
+    print(f"pll: {text}", flush=True)
+
+
+def gear_codes(gear):
+    """Register codes of a gear, with the buffer and RY on in the multiplier gear."""
+    codes = dict(GEARS[gear])
+    codes["buf_en"] = codes["ry_en"] = int(gear == "mult")
+    return codes
+
+
+def ties(codes, band):
+    """Control inputs tied to the rails as tie cells would tie them."""
+    level = {0: "vss", 1: "vdd"}
+    nets = {f"band{bit}": level[(band >> bit) & 1] for bit in range(4)}
+    for bit in range(3):
+        nets[f"icp{bit}"] = level[(codes["icp"] >> bit) & 1]
+        nets[f"rx{bit}"] = level[(codes["rx"] >> bit) & 1]
+    for bit in range(2):
+        nets[f"cp{bit}"] = level[(codes["cp"] >> bit) & 1]
+    nets.update({"buf_en": level[codes["buf_en"]], "ry_en": level[codes["ry_en"]], "pump_en": "vdd",
+                 "cp_pre": "vss", "park": "vss", "restart": "vss"})
+    return nets
+
+
+class Bench:
+    def __init__(self, mode):
+        self.mode = mode
+        self.sim = blocks.Simulator.from_environment()
+        self.folder, self.vdd = self.sim.folder, self.sim.vdd
+        self.blocks = blocks.Blocks(self.sim)
+
+    # Blocks and the model
+
+    def measure(self):
+        params = self.blocks.measure()
+        blocks_ = self.blocks
+        self.band, self.lock_volts, self.kvco, self.curve = (blocks_.band, blocks_.lock_volts, blocks_.kvco,
+                                                             blocks_.curve)
+        self.cnode = blocks_.cnode_vco[round(self.lock_volts, 4)][0]
+        print(f"cnode_vco_ff = {self.cnode * 1e15:.1f}")
+        self.check_node_capacitance()
+        for key in ("pfd_delay", "pfd_overlap", "lockdet_lead", "lockdet_lag", "div_delay", "restart_delay",
+                    "half_delay", "buf_enable", "bias_startup", "vco_startup"):
+            print(f"{key}_ps = {params[key] * 1e12:.1f}")
+        print(f"icp_pass_ua = {params['icp_up'][GEARS['pass']['icp']] * 1e6:.2f}")
+        print(f"icp_mult_ua = {params['icp_up'][GEARS['mult']['icp']] * 1e6:.2f}")
+        print(f"rx_pass_kohm = {params['rx'][GEARS['pass']['rx']] / 1e3:.2f}")
+        print(f"rx_mult_kohm = {params['rx'][GEARS['mult']['rx']] / 1e3:.2f}")
+        print(f"c_int_pf = {params['c_int'] * 1e12:.3f}")
+        print(f"cp_leak_na = {params['cp_leak'] * 1e9:.3f}")
+        print(f"buf_offset_mv = {params['buf_offset'] * 1e3:.3f}")
+        print(f"buf_bw_mhz = {params['buf_bw'] / 1e6:.1f}")
+        for volts, value in zip(blocks.CNODE_VOLTS, params["cnode"]):
+            print(f"cnode_p_{int(round(volts * 10)):02d}_ff = {value * 1e15:.1f}")
+        self.params_path = self.folder / "params.svh"
+        model.write_params(params, self.params_path)
+        log(f"wrote {self.params_path}")
+        self.params = params
+        return params
+
+    def check_node_capacitance(self):
+        """The settled figure against the vco bench's own method at the same voltages."""
+        worst = 0.0
+        for volts in blocks.CNODE_VOLTS:
+            settled, bench, falling, rising = self.blocks.cnode_vco[volts]
+            tag = f"{int(round(volts * 10)):02d}"
+            print(f"cnode_vco_{tag}_ff = {settled * 1e15:.1f}")
+            print(f"cnode_vcobench_{tag}_ff = {bench * 1e15:.1f}")
+            print(f"cnode_fall_rise_{tag}_ff = {(falling - rising) * 1e15:.1f}")
+            worst = max(worst, abs(settled - bench) / bench)
+        print(f"cnode_vco_diff_pct = {worst * 100:.1f}")
+        self.cnode_mismatch = worst > CNODE_TOLERANCE
+
+    def model_figures(self):
+        """Bandwidth and peaking from the model beside the linear loop, and the model's sequences."""
+        self.model_mismatch = []
+        for gear in ("pass", "mult"):
+            response = model.transfer(self.params_path, gear, self.folder)
+            linear = model.linear_loop(self.params, gear)
+            for name, key, scale, unit in (("bw", "bw_hz", 1e-6, "mhz"), ("peak", "peak_db", 1, "db")):
+                value, reference = response[key], linear[key]
+                print(f"{name}_{gear}_{unit} = {value * scale:.4g}")
+                print(f"{name}_{gear}_lin_{unit} = {reference * scale:.4g}")
+                if name == "bw":
+                    share = abs(value - reference) / reference
+                else:
+                    share = abs(value - reference) / max(abs(reference), 1.0)
+                if share > MODEL_TOLERANCE:
+                    self.model_mismatch.append(f"{name}_{gear} differs from the linear loop by {share * 100:.0f} %")
+        print(f"cold_lock_us = {model.cold_lock(self.params_path, self.folder) * 1e6:.3f}")
+        print(f"relock_us = {model.relock(self.params_path, self.folder) * 1e6:.3f}")
+        print(f"shift_hit_ps = {model.shift_hit(self.params_path, self.folder) * 1e12:.2f}")
+
+    # Whole loop on transistors
+
+    def pll_deck(self, title, codes, first_edges, stop, save, probe=False):
+        """The analog top on transistors, preset to the lock voltage, one transient for each reference start."""
+        sim = self.sim
+        nets = ties(codes, self.band)
+        nets.update({"ref": "ref", "clk_p": "clk_p", "clk_n": "clk_n", "clk_ref2": "clk_ref2", "clk_fb2": "clk_fb2",
+                     "fb": "fb", "tap": "tap", "ref_miss": "ref_miss", "phase_bad": "phase_bad", "vdd": "vdd",
+                     "vss": "vss"})
+        lines = sim.preamble(title, ["sky130_fd_sc_hd__dfxtp_1"])
+        lines += [sim.instance("xpll", "pll", nets), *blocks.trunk(), *blocks.logic_loads(sim)]
+        if sim.has_port("pll", "tap"):
+            lines += ["xtap_load tap vss vss vss vdd vdd tap_q sky130_fd_sc_hd__dfxtp_1", "cw_tap tap vss 20f"]
+        first = first_edges[0] if first_edges else stop
+        cycles = int((stop - first) / T_REF) + 2
+        high = T_REF / 2 - 60e-12
+        lines += [f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {high:.6e} {T_REF:.6e} {cycles})",
+                  "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+        if probe:
+            lines += self.reference_probe()
+        volts = f"{self.lock_volts:.4f}"
+        presets = [f"v(xpll.vctrl)={volts}", f"v(xpll.x)={volts}", f"v(xpll.bo)={volts}",
+                   f"v(xpll.vco_p)={self.vdd:.3f}", f"v(xpll.vco_n)={self.vdd - KICK_VOLTS:.3f}"]
+        presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in (DIVIDER_PRESET | DETECTOR_PRESET).items()]
+        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), ".option klu"]
+        body = []
+        for index, edge in enumerate(first_edges or [None]):
+            if edge is not None:
+                body.append(f"alter @vref[pulse] = [ 0 {self.vdd} {edge:.6e} 60p 60p {high:.6e} {T_REF:.6e} {cycles} ]")
+            body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}_{index}.txt " + " ".join(save),
+                     "destroy all"]
+        return lines + sim.control(body)
+
+    def reference_probe(self):
+        """A copy of the reference buffer with the same load, timed from a known source edge."""
+        return [
+            f"vprobe probesrc 0 pulse(0 {self.vdd} {PROBE_EDGE:.6e} 60p 60p 3n 1u 1)",
+            "xprobebuf probesrc vss vss vdd vdd probe sky130_fd_sc_hd__buf_2",
+            "xprobe_pfd probe vss probe_up probe_upb probe_dn probe_dnb vdd vss pfd",
+            "xprobe_half probe probe_half vdd vss half",
+            "cw_probe probe vss 20f",
+        ]
+
+    def prerun(self):
+        """Time of the first feedback edge with no reference, and the delay of the reference buffer."""
+        save = ["v(fb)", "v(probe)", "v(probesrc)"]
+        self.sim.run("pll_prerun", self.pll_deck("pll_prerun", gear_codes("pass"), [], PRERUN_NS * 1e-9, save,
+                                                 probe=True))
+        table = waves.read_table(self.folder / "pll_prerun_0.txt")
+        t = table["time"]
+        fb = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
+        if len(fb) == 0:
+            raise RuntimeError("no feedback edge in the run before the reference starts")
+        if fb[0] < FIRST_EDGE_AFTER:
+            raise RuntimeError(f"the first feedback edge comes at {fb[0]:.3e} s, before the reference can lead it")
+        probe = edges.crossings(t, table["v(probe)"], self.vdd / 2, "rise")
+        source = edges.crossings(t, table["v(probesrc)"], self.vdd / 2, "rise")
+        if len(probe) != 1 or len(source) != 1:
+            raise RuntimeError("the reference buffer probe gave no single edge")
+        self.first_fb = float(fb[0])
+        self.buffer_delay = float(probe[0] - source[0])
+        print(f"first_fb_ns = {self.first_fb * 1e9:.4f}")
+        print(f"ref_buffer_ps = {self.buffer_delay * 1e12:.1f}")
+
+    def source_edge(self, fb_late):
+        """Source edge that puts the reference edge at the top fb_late seconds before the first feedback edge."""
+        edge = self.first_fb - fb_late - self.buffer_delay - 30e-12
+        if edge < 0.2e-9:
+            raise RuntimeError(f"the first feedback edge at {self.first_fb:.3e} s comes too early for the reference")
+        return edge
+
+    def offset_runs(self, gear):
+        """Ten reference cycles on transistors alone, started in lock with fb 50 ps late, then 50 ps early.
+
+        Both runs share the oscillator's start-up drift, so node P of the late run must end above the early
+        run's for a rising tuning curve. The first feedback period starts from a preset divider state and is
+        not counted.
+        """
+        name = f"pll_{gear}"
+        save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vco_p)", "v(xpll.vco_n)", "i(vdd)"]
+        firsts = [self.source_edge(OFFSET_PS * 1e-12), self.source_edge(-OFFSET_PS * 1e-12)]
+        stop = max(firsts) + (OFFSET_CYCLES + 1.6) * T_REF
+        self.sim.run(name, self.pll_deck(name, gear_codes(gear), firsts, stop, save))
+        finals, counts, watts = [], [], None
+        for index, label in enumerate(("late", "early")):
+            table = waves.read_table(self.folder / f"{name}_{index}.txt")
+            t = table["time"]
+            ref_edges = edges.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
+            fb_edges = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
+            vco = edges.crossings(t, table["v(xpll.vco_p)"] - table["v(xpll.vco_n)"], 0.0, "rise")
+            if len(fb_edges) < OFFSET_CYCLES + 2 or len(ref_edges) < OFFSET_CYCLES + 1:
+                raise RuntimeError(f"{name} {label}: {len(fb_edges)} feedback edges, expected {OFFSET_CYCLES + 2}")
+            counts += phase.cycles_per_period(vco, fb_edges[1:OFFSET_CYCLES + 2])
+            finals.append(blocks.mean_over(t, table["v(xpll.vctrl)"], ref_edges[OFFSET_CYCLES - 1],
+                                           ref_edges[OFFSET_CYCLES]))
+            if label == "late":
+                watts = power.mean_power(t, table["i(vdd)"], self.vdd, ref_edges[1], ref_edges[OFFSET_CYCLES])
+        print(f"move_{gear}_mv = {(finals[0] - finals[1]) * 1e3:.2f}")
+        for count in counts:
+            print(f"cycles_{gear} = {count}")
+        print(f"sign_{gear} = {phase.correction_sign(finals[1], finals[0], 1, 1 if self.kvco > 0 else -1)}")
+        return watts
+
+    # Settling runs, behavioural oscillator and dividers
+
+    def settling(self, gear):
+        """Pump, filter, buffer, detector, lock detector and bias on transistors, from a 0.5 ns phase step."""
+        sim = self.sim
+        name, stop = f"{gear}_settle", SETTLE_US[gear] * 1e-6
+        nets = ties(gear_codes(gear), self.band)
+        first = 2e-9
+        volts = f"{self.lock_volts:.4f}"
+        start_phase = -(first + 30e-12 + STEP_NS * 1e-9) * F_TARGET / N_DIV
+        bias = {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf", "ibias_vco": "ibias_vco",
+                "ibias_div2": "ibias_div2", "ibias_div16": "ibias_div16", "ibias_out": "ibias_out", "vdd": "vdd",
+                "vss": "vss"}
+        filter_nets = {"p": "vctrl", "x": "x", "bo": "bo", "r2": nets["rx2"], "r1": nets["rx1"], "r0": nets["rx0"],
+                       "ry_en": nets["ry_en"], "c1": nets["cp1"], "c0": nets["cp0"], "cp_pre": "vss", "park": "vss",
+                       "vdd": "vdd", "vss": "vss"}
+        cycles = int(stop / T_REF) + 2
+        lines = sim.preamble(name, ["sky130_fd_sc_hd__dfxtp_1"]) + [
+            sim.instance("xbias", "bias", bias),
+            *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
+              for net in ("ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
+            sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                                         "vdd": "vdd", "vss": "vss"}),
+            sim.instance("xlockdet", "lockdet", {"up": "up", "dn": "dn", "fb": "fb", "phase_bad": "phase_bad",
+                                                 "ref_miss": "ref_miss", "vdd": "vdd", "vss": "vss"}),
+            f"xcpbuf up upb dn dnb vctrl x bo vdd {nets['icp2']} {nets['icp1']} {nets['icp0']} "
+            f"iref_cp {nets['buf_en']} ibias_buf vdd vss cpbuf",
+            sim.instance("xlf", "lf", filter_nets),
+            *[f"cw_{net} {net} vss {value}" for net, value in
+              (("vctrl", f"{blocks.pll_wire('cw_vctrl') * 1e15:.1f}f"), ("x", "10f"), ("bo", "10f"), ("fb", "20f"),
+               ("ref", "20f"), ("up", "10f"), ("upb", "10f"), ("dn", "10f"), ("dnb", "10f"))],
+            *self.behavioural_oscillator(),
+            f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e} {cycles})",
+            "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+            "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
+            *blocks.logic_loads(sim),
+            f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
+            + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
+            ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
+            ".option klu",
+        ]
+        body = [f"tran {SETTLE_STEP_PS}p {stop:.6e} 0 {SETTLE_STEP_PS}p",
+                f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(x) v(bo)"]
+        sim.run(name, lines + sim.control(body))
+        table = waves.read_table(self.folder / f"{name}.txt")
+        t = table["time"]
+        ref_edges = edges.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
+        fb_edges = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
+        ref_edges = ref_edges[(ref_edges > fb_edges[0] - T_REF / 2) & (ref_edges < fb_edges[-1] + T_REF / 2)]
+        errors = phase.phase_errors(ref_edges, fb_edges)
+        np.savetxt(self.folder / f"{name}_errors.txt", np.column_stack([ref_edges, errors]),
+                   header="ref_edge_s phase_error_s", comments="")
+        last, _ = phase.lock_figure(errors, LOCK_WINDOW)
+        judged = phase.settling(errors, SETTLE_WINDOW[gear])
+        print(f"lock_{gear}_ps = {last * 1e12:.2f}")
+        print(f"static_{gear}_ps = {judged.mean * 1e12:.2f}")
+        print(f"ripple_{gear}_ps = {judged.ripple * 1e12:.2f}")
+        print(f"ripple_before_{gear}_ps = {judged.ripple_before * 1e12:.2f}")
+        print(f"settled_{gear} = {int(judged.settled)}")
+        return ref_edges, errors
+
+    def behavioural_oscillator(self):
+        """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load."""
+        volts, freqs = self.curve
+        low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
+        fit = np.polyfit(volts - self.lock_volts, freqs, 3)
+        edge_slopes = np.polyval(np.polyder(fit), [low, high])
+
+        # Cubic inside the measured window, straight lines outside it
+        inside = f"min(max(v(vctrl)-{self.lock_volts:.4f},{low:.4f}),{high:.4f})"
+        below = f"min(v(vctrl)-{self.lock_volts:.4f}-({low:.4f}),0)"
+        above = f"max(v(vctrl)-{self.lock_volts:.4f}-({high:.4f}),0)"
+        cubic = f"(({fit[0]:.9e}*{inside} + {fit[1]:.9e})*{inside} + {fit[2]:.9e})*{inside} + {fit[3]:.9e}"
+        frequency = f"{cubic} + {edge_slopes[0]:.9e}*{below} + {edge_slopes[1]:.9e}*{above}"
+        return [
+            f"cvco_node vctrl vss {self.cnode:.4e}",
+            "cphase phase 0 1",
+            f"bphase 0 phase i = ({frequency})/{N_DIV}",
+            "bedge fb_edge 0 v = {vdd}/2*(1+tanh(20*sin(6.283185307*v(phase))))",
+            "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+        ]
+
+    def agreement(self, gear, ref_edges, errors):
+        """Largest difference of the model's phase-error record from the settling run's, as a share of the step."""
+        times, model_errors = model.step_response(self.params_path, gear, STEP_NS * 1e-9, len(errors), self.folder)
+        share = phase.agreement(errors, model_errors, STEP_NS * 1e-9)
+        np.savetxt(self.folder / f"{gear}_model_errors.txt", np.column_stack([times, model_errors]),
+                   header="ref_edge_s phase_error_s", comments="")
+        print(f"agree_{gear}_pct = {share * 100:.2f}")
+
+    def gear(self, gear):
+        ref_edges, errors = self.settling(gear)
+        self.agreement(gear, ref_edges, errors)
+        return self.offset_runs(gear)
+
+    def report_cpu(self):
+        for name, seconds in self.sim.cpu.items():
+            log(f"{name}: {seconds:.0f} s CPU")
+        print(f"cpu_total_s = {sum(self.sim.cpu.values()):.0f}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("model", "loop"):
+        raise SystemExit("usage: pll.py model|loop")
+    bench = Bench(mode)
+    failures = []
+    try:
+        bench.measure()
+        if bench.cnode_mismatch:
+            failures.append("the settled node capacitance and the vco bench's differ by more than 15 %")
+        if mode == "model":
+            bench.model_figures()
+            failures += bench.model_mismatch
+        else:
+            bench.prerun()
+
+            # One worker for each gear
+            with ThreadPoolExecutor(2) as pool:
+                passive = pool.submit(bench.gear, "pass")
+                multiplier = pool.submit(bench.gear, "mult")
+                watts_pass, watts_mult = passive.result(), multiplier.result()
+            print(f"power_pass_mw = {watts_pass * 1e3:.2f}")
+            print(f"power_mult_mw = {watts_mult * 1e3:.2f}")
+            print(f"power_mw = {max(watts_pass, watts_mult) * 1e3:.2f}")
+    finally:
+        bench.report_cpu()
+    if failures:
+        for failure in failures:
+            log(failure)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"pll: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+"""Block measurement tests."""
+
+import numpy as np
+import pytest
+
+from lakcap import blocks
+
+F_OSC = 5.0e9
+
+
+def node_record(capacitance, centre=0.9, startup=20e-6, drift=1e-6, step=2e-12):
+    """Oscillator current into vctrl on the node-capacitance ramps, with a start-up transient.
+
+    The current carries the ramp's C dv/dt, a large second harmonic from the varactors, an exponential
+    start-up current of 3 ns and a slow drift, all with ngspice's sign: negative while charging the node.
+    """
+    t = np.arange(0, blocks.SETTLED_TIMES[-1] + step / 2, step)
+    low, high = centre - blocks.RAMP_VOLTS / 2, centre + blocks.RAMP_VOLTS / 2
+    ramp_start, ramp_stop = blocks.VCO_BENCH_TIMES[:2]
+    times = blocks.SETTLED_TIMES
+    knots_t = [0, ramp_start, ramp_stop, times[1], times[2], times[3], times[4], times[5]]
+    knots_v = [low, low, high, high, low, low, high, high]
+    volts = np.interp(t, knots_t, knots_v)
+    slope = np.gradient(volts, t)
+    amplitude = 0.6 * (1 - np.exp(-t / 1.5e-9))
+    vdiff = amplitude * np.sin(2 * np.pi * F_OSC * t + 0.3)
+    current = (-capacitance * slope + 80e-6 * np.cos(4 * np.pi * F_OSC * t) - startup * np.exp(-t / 3e-9)
+               + drift * t / 1e-9 * 1e-3)
+    return t, current, vdiff
+
+
+def test_settled_capacitance_recovers_the_node():
+    for capacitance in (300e-15, 600e-15):
+        t, current, vdiff = node_record(capacitance)
+        value, falling, rising = blocks.settled_capacitance(t, current, vdiff, blocks.SETTLED_TIMES, blocks.RAMP_VOLTS)
+        assert value == pytest.approx(capacitance, rel=0.02)
+        assert falling == pytest.approx(capacitance, rel=0.03)
+        assert rising == pytest.approx(capacitance, rel=0.03)
+
+
+def test_vco_bench_method_is_pulled_by_the_start_up():
+    # The vco bench averages inside the start-up, so its figure moves with the start-up current.
+    t, current, vdiff = node_record(400e-15, startup=20e-6)
+    early = blocks.vco_bench_capacitance(t, current, vdiff, *blocks.VCO_BENCH_TIMES, blocks.RAMP_VOLTS)
+    t, current, vdiff = node_record(400e-15, startup=0.0)
+    quiet = blocks.vco_bench_capacitance(t, current, vdiff, *blocks.VCO_BENCH_TIMES, blocks.RAMP_VOLTS)
+    assert quiet == pytest.approx(400e-15, rel=0.03)
+    assert abs(early - 400e-15) > 0.2 * 400e-15
+    settled = blocks.settled_capacitance(*node_record(400e-15, startup=20e-6), blocks.SETTLED_TIMES,
+                                         blocks.RAMP_VOLTS)[0]
+    assert settled == pytest.approx(400e-15, rel=0.02)
+
+
+def test_settled_capacitance_needs_oscillation_and_ordered_times():
+    t, current, vdiff = node_record(300e-15)
+    with pytest.raises(RuntimeError, match="cycles"):
+        blocks.settled_capacitance(t, current, np.zeros_like(t) - 1, blocks.SETTLED_TIMES, blocks.RAMP_VOLTS)
+    with pytest.raises(ValueError, match="increasing"):
+        blocks.settled_capacitance(t, current, vdiff, blocks.SETTLED_TIMES[::-1], blocks.RAMP_VOLTS)
+    with pytest.raises(RuntimeError, match="cycles"):
+        blocks.settled_capacitance(t[: len(t) // 2], current[: len(t) // 2], vdiff[: len(t) // 2],
+                                   blocks.SETTLED_TIMES, blocks.RAMP_VOLTS)
+
+
+# Lock detector thresholds
+
+def test_threshold_in_either_order():
+    offsets = [20e-12, 40e-12, 60e-12, 80e-12, 100e-12]
+    flags = [False, False, True, True, True]
+    assert blocks.threshold(offsets, flags) == (60e-12, 40e-12)
+    assert blocks.threshold(offsets[::-1], flags[::-1]) == (60e-12, 40e-12)
+
+
+def test_threshold_rejects_bad_flags():
+    offsets = [20e-12, 40e-12, 60e-12]
+    with pytest.raises(RuntimeError, match="not flagged"):
+        blocks.threshold(offsets, [False, False, False])
+    with pytest.raises(RuntimeError, match="already flagged"):
+        blocks.threshold(offsets, [True, True, True])
+    with pytest.raises(RuntimeError, match="monotonically"):
+        blocks.threshold(offsets + [80e-12], [False, True, False, True])
+    with pytest.raises(ValueError):
+        blocks.threshold(offsets, [False, True])
+
+
+# Divider delay
+
+def divider_copies(delay, slowed_delay, first_index=11, count=5, after=3e-9):
+    """Crossings of both polarities for two copies that part at `after`, and their fb edges."""
+    same = 1e-9 + 100e-12 * np.arange(first_index + 64 * count + 20)
+    slowed = same.copy()
+    late = same > after
+    slowed[late] = after + (same[late] - after) * 1.25
+    causes = first_index + 64 * np.arange(count)
+    return same, same[causes] + delay, slowed, slowed[causes] + slowed_delay, after
+
+
+def test_divider_delay_longer_than_an_input_period():
+    for delay in (150e-12, 780e-12, 2.1e-9):
+        assert blocks.divider_delay(*divider_copies(delay, delay + 2e-12)) == pytest.approx(delay, abs=0.5e-12)
+        assert blocks.divider_delay(*divider_copies(delay, delay - 2e-12)) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_divider_delay_rejects_copies_that_disagree():
+    # A delay that moves by half an edge spacing between the copies names no edge
+    with pytest.raises(RuntimeError, match="same delay"):
+        blocks.divider_delay(*divider_copies(500e-12, 512e-12))
+    same, fb, slowed, fb_slowed, after = divider_copies(500e-12, 500e-12)
+    with pytest.raises(RuntimeError, match="differ before"):
+        blocks.divider_delay(same, fb, slowed + 5e-12, fb_slowed, after)
+    with pytest.raises(RuntimeError, match="too few"):
+        blocks.divider_delay(same, fb[:2], slowed, fb_slowed[:2], after)
+
+
+# Small helpers
+
+def test_staircase_windows_follow_the_steps():
+    points, windows, stop = blocks.staircase([0.4, 0.9, 1.4])
+    assert [level for _, level in points][::2][:1] == [0.4]
+    assert len(windows) == 3
+    assert windows[0][0] == pytest.approx(blocks.START_NS * 1e-9)
+    for (start, stop_), (next_start, _) in zip(windows, windows[1:]):
+        assert stop_ < next_start
+    assert windows[-1][1] == pytest.approx(stop)
+
+
+def test_settled_time():
+    t = np.linspace(0, 100e-9, 1001)
+    values = np.where(t < 30e-9, 1.0, 0.001)
+    assert blocks.settled_time(t, values, 10e-9, 0.0, 0.01) == pytest.approx(20.1e-9, abs=0.2e-9)
+    with pytest.raises(RuntimeError, match="never settles"):
+        blocks.settled_time(t, np.ones_like(t), 0.0, 0.0, 0.01)
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("offset -1.5e-3\nbandwidth 6.1e7\n")
+    assert blocks.read_values(path, ["offset", "bandwidth"]) == {"offset": -1.5e-3, "bandwidth": 6.1e7}
+    with pytest.raises(RuntimeError, match="no value for gain"):
+        blocks.read_values(path, ["gain"])
+    path.write_text("offset nan\n")
+    with pytest.raises(RuntimeError, match="not finite"):
+        blocks.read_values(path, ["offset"])
+    path.write_text("offset 1 2\n")
+    with pytest.raises(RuntimeError, match="expected"):
+        blocks.read_values(path, ["offset"])
+    path.write_text("offset fast\n")
+    with pytest.raises(RuntimeError, match="not a number"):
+        blocks.read_values(path, ["offset"])
+    with pytest.raises(RuntimeError, match="not written"):
+        blocks.read_values(tmp_path / "absent.txt", ["offset"])
+
+
+def test_subckt_ports_join_continuations():
+    text = ".subckt pll ref clk_p\n+ fb vdd vss\nx1 a b c\n.ends\n.subckt vco_level tank gate count=1 side=10\n.ends\n"
+    assert blocks.subckt_ports(text) == {"pll": ["ref", "clk_p", "fb", "vdd", "vss"], "vco_level": ["tank", "gate"]}
