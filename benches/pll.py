@@ -26,9 +26,10 @@ MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
 LOCK_WINDOW = 16
 
-# Settling runs: length and the judging window, longer than the slowest ringing of each gear
+# Settling runs: the longest run, and the shortest judging window in reference cycles
 SETTLE_US = {"pass": 1.2, "mult": 3.0}
-SETTLE_WINDOW = {"pass": 48, "mult": 96}
+LEAST_WINDOW = 32
+SETTLED_PS = 10.0
 
 # Detector flip-flops cleared, as the first reference cycle would leave them. Both clocks must start low:
 # a kit flip-flop with its clock high passes D, which is tied high, and no preset holds against it.
@@ -38,8 +39,8 @@ DETECTOR_PRESET = {"xpfd.qup": 0, "xpfd.qdn": 0}
 DIVIDER_PRESET = {"div_p": 0.94, "div_n": 0.69, "xdiv2.qmp": 0.69, "xdiv2.qmn": 0.94,
                   "xdiv16.q1": 0, "xdiv16.q2": 1, "xdiv16.q3": 1, "xdiv16.q4": 1}
 
-TOP_PORTS = ["band3", "band2", "band1", "band0", "icp2", "icp1", "icp0", "rx2", "rx1", "rx0", "cp1", "cp0",
-             "cp_pre", "buf_en", "ry_en", "pump_en", "park", "restart"]
+# div16 already released, as if restart had fallen before a reference edge long ago
+RELEASED_PRESET = {"xdiv16.run": 1, "xdiv16.hold": 0, "xdiv16.xrun.a_1283_21#": 0, "xdiv16.xrun.a_1108_47#": 1}
 
 
 def log(text):
@@ -81,7 +82,7 @@ class Bench:
         blocks_ = self.blocks
         self.band, self.lock_volts, self.kvco, self.curve = (blocks_.band, blocks_.lock_volts, blocks_.kvco,
                                                              blocks_.curve)
-        self.cnode = blocks_.cnode_vco[round(self.lock_volts, 4)][0]
+        self.cnode = blocks_.cnode_at_lock()
         print(f"cnode_vco_ff = {self.cnode * 1e15:.1f}")
         self.check_node_capacitance()
         for key in ("pfd_delay", "pfd_overlap", "lockdet_lead", "lockdet_lag", "div_delay", "restart_delay",
@@ -120,21 +121,27 @@ class Bench:
         """Bandwidth and peaking from the model beside the linear loop, and the model's sequences."""
         self.model_mismatch = []
         for gear in ("pass", "mult"):
-            response = model.transfer(self.params_path, gear, self.folder)
-            linear = model.linear_loop(self.params, gear)
-            for name, key, scale, unit in (("bw", "bw_hz", 1e-6, "mhz"), ("peak", "peak_db", 1, "db")):
-                value, reference = response[key], linear[key]
-                print(f"{name}_{gear}_{unit} = {value * scale:.4g}")
-                print(f"{name}_{gear}_lin_{unit} = {reference * scale:.4g}")
-                if name == "bw":
-                    share = abs(value - reference) / reference
-                else:
-                    share = abs(value - reference) / max(abs(reference), 1.0)
+            response = model.transfer(self.params, gear, band=self.band, folder=self.folder / f"model_transfer_{gear}")
+            self.sim.cpu[f"model_transfer_{gear}"] = response["cpu_s"]
+            linear = model.linear_loop(self.params, gear, band=self.band)
+            for name, unit in (("bw", "mhz"), ("peak", "db")):
+                value, reference = response[f"{name}_{unit}"], linear[f"{name}_{unit}"]
+                print(f"{name}_{gear}_{unit} = {value:.4g}")
+                print(f"{name}_{gear}_lin_{unit} = {reference:.4g}")
+
+                # Peaking near 0 dB is compared in dB, bandwidth as a share
+                share = abs(value - reference) / (abs(reference) if name == "bw" else max(abs(reference), 1.0))
                 if share > MODEL_TOLERANCE:
                     self.model_mismatch.append(f"{name}_{gear} differs from the linear loop by {share * 100:.0f} %")
-        print(f"cold_lock_us = {model.cold_lock(self.params_path, self.folder) * 1e6:.3f}")
-        print(f"relock_us = {model.relock(self.params_path, self.folder) * 1e6:.3f}")
-        print(f"shift_hit_ps = {model.shift_hit(self.params_path, self.folder) * 1e12:.2f}")
+        cold = model.cold_lock(self.params, folder=self.folder / "model_cold", workers=2)
+        relock = model.relock(self.params, folder=self.folder / "model_relock", workers=2)
+        shift = model.shift_hit(self.params, folder=self.folder / "model_shift")
+        for name, result in (("cold", cold), ("relock", relock), ("shift", shift)):
+            self.sim.cpu[f"model_{name}"] = result["cpu_s"]
+        print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")
+        print(f"relock_us = {relock['relock_us']:.3f}")
+        print(f"relock_droop_mv = {relock['droop_v'] * 1e3:.1f}")
+        print(f"shift_hit_ps = {shift['shift_hit_ps']:.2f}")
 
     # Whole loop on transistors
 
@@ -160,6 +167,8 @@ class Bench:
         presets = [f"v(xpll.vctrl)={volts}", f"v(xpll.x)={volts}", f"v(xpll.bo)={volts}",
                    f"v(xpll.vco_p)={self.vdd:.3f}", f"v(xpll.vco_n)={self.vdd - KICK_VOLTS:.3f}"]
         presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in (DIVIDER_PRESET | DETECTOR_PRESET).items()]
+        if sim.has_port("div16", "restart"):
+            presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in RELEASED_PRESET.items()]
         lines += [".ic " + " ".join(presets), ".save " + " ".join(save), ".option klu"]
         body = []
         for index, edge in enumerate(first_edges or [None]):
@@ -241,10 +250,36 @@ class Bench:
 
     # Settling runs, behavioural oscillator and dividers
 
-    def settling(self, gear):
+    def plan(self, gear):
+        """The model on the same step: the judging window and the length of the transistor run.
+
+        The window is 1.2 times the model's slowest ringing period, or its closed-loop period where it does
+        not ring. The run ends one and a half windows after the model has settled to half the limit, so
+        that the window before the last still holds some of the decay.
+        """
+        step = model.step_response(self.params, gear, band=self.band, vctrl0=self.lock_volts, step_s=STEP_NS * 1e-9,
+                                   stop_s=SETTLE_US[gear] * 1e-6, folder=self.folder / f"model_step_{gear}")
+        self.sim.cpu[f"model_step_{gear}"] = step["cpu_s"]
+        errors = step["errors_s"]
+        period = phase.ringing_cycles(errors)
+        if period == 0:
+            linear = model.linear_loop(self.params, gear, band=self.band)
+            period = int(np.ceil(1 / (linear["bw_mhz"] * 1e6 * T_REF)))
+        window = max(LEAST_WINDOW, int(np.ceil(1.2 * period)))
+        settled = len(errors)
+        for start in range(len(errors) - window, -1, -1):
+            if np.ptp(errors[start:start + window]) >= 0.5 * SETTLED_PS * 1e-12:
+                break
+            settled = start
+        cycles = min(max(settled + 3 * window // 2, 2 * window) + LOCK_WINDOW, int(SETTLE_US[gear] * 1e-6 / T_REF))
+        print(f"window_{gear}_cycles = {window}")
+        print(f"settle_{gear}_us = {cycles * T_REF * 1e6:.3f}")
+        return step, window, cycles * T_REF + 2e-9
+
+    def settling(self, gear, window, stop):
         """Pump, filter, buffer, detector, lock detector and bias on transistors, from a 0.5 ns phase step."""
         sim = self.sim
-        name, stop = f"{gear}_settle", SETTLE_US[gear] * 1e-6
+        name = f"{gear}_settle"
         nets = ties(gear_codes(gear), self.band)
         first = 2e-9
         volts = f"{self.lock_volts:.4f}"
@@ -292,7 +327,7 @@ class Bench:
         np.savetxt(self.folder / f"{name}_errors.txt", np.column_stack([ref_edges, errors]),
                    header="ref_edge_s phase_error_s", comments="")
         last, _ = phase.lock_figure(errors, LOCK_WINDOW)
-        judged = phase.settling(errors, SETTLE_WINDOW[gear])
+        judged = phase.settling(errors, window, SETTLED_PS * 1e-12)
         print(f"lock_{gear}_ps = {last * 1e12:.2f}")
         print(f"static_{gear}_ps = {judged.mean * 1e12:.2f}")
         print(f"ripple_{gear}_ps = {judged.ripple * 1e12:.2f}")
@@ -321,17 +356,17 @@ class Bench:
             "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
         ]
 
-    def agreement(self, gear, ref_edges, errors):
+    def agreement(self, gear, errors, step):
         """Largest difference of the model's phase-error record from the settling run's, as a share of the step."""
-        times, model_errors = model.step_response(self.params_path, gear, STEP_NS * 1e-9, len(errors), self.folder)
-        share = phase.agreement(errors, model_errors, STEP_NS * 1e-9)
-        np.savetxt(self.folder / f"{gear}_model_errors.txt", np.column_stack([times, model_errors]),
+        share = phase.agreement(errors, step["errors_s"], STEP_NS * 1e-9)
+        np.savetxt(self.folder / f"{gear}_model_errors.txt", np.column_stack([step["ref_s"], step["errors_s"]]),
                    header="ref_edge_s phase_error_s", comments="")
         print(f"agree_{gear}_pct = {share * 100:.2f}")
 
     def gear(self, gear):
-        ref_edges, errors = self.settling(gear)
-        self.agreement(gear, ref_edges, errors)
+        step, window, stop = self.plan(gear)
+        _, errors = self.settling(gear, window, stop)
+        self.agreement(gear, errors, step)
         return self.offset_runs(gear)
 
     def report_cpu(self):

@@ -29,8 +29,8 @@ SETTLED_TIMES = (20e-9, 23e-9, 26e-9, 29e-9, 32e-9, 35e-9)
 CNODE_CYCLES = 10
 
 # Detector offsets, coarse sweep then a fine one inside the bracket
-COARSE_PS = tuple(range(40, 281, 40))
-FINE_STEPS = 7
+COARSE_PS = tuple(range(50, 251, 50))
+FINE_STEPS = 5
 LOCK_CYCLES = 3
 
 # Divider drive, the target and a slower copy that fixes which input edge makes each fb edge
@@ -432,7 +432,7 @@ class Blocks:
     def node_capacitance(self):
         """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure."""
         sim = self.sim
-        volts = sorted(set(CNODE_VOLTS) | {round(self.lock_volts, 4)})
+        volts = CNODE_VOLTS
         lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads()
         lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(self.band),
                   f".ic v(vco_p)={self.vdd:.3f} v(vco_n)={self.vdd - KICK_VOLTS:.3f}",
@@ -461,6 +461,12 @@ class Blocks:
             found[centre] = (settled, bench, falling, rising)
         self.cnode_vco = found
         return found
+
+    def cnode_at_lock(self):
+        """The oscillator's settled load at the lock voltage, a quadratic through the three points."""
+        volts = np.array(CNODE_VOLTS)
+        values = np.array([self.cnode_vco[v][0] for v in CNODE_VOLTS])
+        return float(np.polyval(np.polyfit(volts, values, 2), self.lock_volts))
 
     # Filter, pump and wires on node P
 
@@ -749,7 +755,7 @@ class Blocks:
         # The first reference edge releases both copies while their inputs are still flat, so they count
         # from the same input edge.
         start, first_ref = 1e-9, 0.3e-9
-        restart_at = start + 3.4 * gears.N_DIV / fast
+        restart_at = start + 2.4 * gears.N_DIV / fast
         ref_edge = first_ref + gears.T_REF * np.ceil((restart_at + 2e-9 - first_ref) / gears.T_REF)
         release_at = ref_edge - 1e-9
         stop = ref_edge + 2e-9
@@ -760,7 +766,7 @@ class Blocks:
                                                  "vdd": "vdd", "vss": "vss"}),
                   *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
                     for net in ("iref_cp", "ibias_buf", "ibias_vco", "ibias_out")]]
-        part = start + 1.2 * gears.N_DIV / fast
+        part = start + 0.3 * gears.N_DIV / fast
         for name, freq, restart in (("fast", fast, "restart"), ("slow", slow, "vss")):
             # Half the tank swing each side, through about the tank's own impedance. The slow copy's input
             # follows the fast one's until `part`, then runs at its own period.

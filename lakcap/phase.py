@@ -80,6 +80,29 @@ def settling(errors, window, limit=10e-12):
     return Settling(float(np.mean(last)), ripple, ripple_before, ripple < limit and ripple < ripple_before)
 
 
+def ringing_cycles(errors, least=2e-12):
+    """Longest ringing period of a step response, in reference cycles, or 0 where it does not ring.
+
+    A ringing half period runs between two crossings of the final value with an excursion of at least
+    least between them, so that the noise of a settled tail does not count.
+    """
+    errors = _series(errors, "phase errors")
+    if len(errors) < 8:
+        raise ValueError(f"{len(errors)} errors, too few to find a ringing period")
+    deviation = errors - errors[-max(4, len(errors) // 4):].mean()
+    crossings, peak, last_sign, start = [], 0.0, np.sign(deviation[0]), 0
+    for index, value in enumerate(deviation):
+        sign = np.sign(value)
+        if sign != 0 and sign != last_sign:
+            if peak >= least:
+                crossings.append(index)
+            peak, last_sign = 0.0, sign
+        peak = max(peak, abs(value))
+    if len(crossings) < 2:
+        return 0
+    return int(2 * np.max(np.diff(crossings)))
+
+
 def agreement(measured, model, step):
     """Largest difference of two phase-step records, cycle by cycle from the step, as a share of the step.
 

@@ -37,10 +37,16 @@ def lock_transient(build, out, gear):
 
     # Draw phase error and control voltage
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", markersize=2, linewidth=0.8)
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", markersize=2, linewidth=0.8, label="transistors")
+
+    # Overlay the model on the same step, its edges counted from the first reference edge
+    model = np.loadtxt(find(build, f"{gear}_model_errors.txt"), skiprows=1)
+    top.plot((model[:, 0] + errors[0, 0]) * 1e6, model[:, 1] * 1e12, linewidth=0.8, label="model")
+    top.legend(loc="best", fontsize=8)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"{title} settling run, tt: transistors with behavioural oscillator and dividers", fontsize=8)
+    top.set_title(f"{title} settling run at tt: transistors with behavioural oscillator and dividers, and the model",
+                  fontsize=8)
     step = max(1, len(table["time"]) // 20000)
     bottom.plot(table["time"][::step] * 1e6, table["v(vctrl)"][::step], linewidth=0.6, label="node P")
     bottom.plot(table["time"][::step] * 1e6, table["v(x)"][::step], linewidth=0.8, label="node X")

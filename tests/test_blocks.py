@@ -154,3 +154,11 @@ def test_read_values(tmp_path):
 def test_subckt_ports_join_continuations():
     text = ".subckt pll ref clk_p\n+ fb vdd vss\nx1 a b c\n.ends\n.subckt vco_level tank gate count=1 side=10\n.ends\n"
     assert blocks.subckt_ports(text) == {"pll": ["ref", "clk_p", "fb", "vdd", "vss"], "vco_level": ["tank", "gate"]}
+
+
+def test_node_capacitance_at_the_lock_voltage():
+    found = blocks.Blocks.__new__(blocks.Blocks)
+    found.cnode_vco = {v: (600e-15 - 300e-15 * (v - 0.4) + 40e-15 * (v - 0.4) ** 2, 0, 0, 0)
+                       for v in blocks.CNODE_VOLTS}
+    found.lock_volts = 1.1
+    assert found.cnode_at_lock() == pytest.approx(600e-15 - 300e-15 * 0.7 + 40e-15 * 0.49, rel=1e-9)

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from lakcap.phase import agreement, correction_sign, cycles_per_period, lock_figure, phase_errors, settling
+from lakcap.phase import (agreement, correction_sign, cycles_per_period, lock_figure, phase_errors,
+                          ringing_cycles, settling)
 
 REF_PERIOD = 6.4e-9
 
@@ -184,3 +185,11 @@ def test_agreement_needs_records_that_start_at_the_step():
         agreement(record, -record, step)
     with pytest.raises(ValueError, match="fewer than 2"):
         agreement(record[:1], record, step)
+
+
+def test_ringing_period_of_a_step_response():
+    assert ringing_cycles(ringing(300, 500e-12, 36, 0.3)) == pytest.approx(36, rel=0.1)
+    assert ringing_cycles(ringing(300, 500e-12, 80, 0.3)) == pytest.approx(80, rel=0.1)
+    assert ringing_cycles(500e-12 * np.exp(-np.arange(300) / 30)) == 0
+    with pytest.raises(ValueError, match="too few"):
+        ringing_cycles(np.zeros(4))
