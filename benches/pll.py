@@ -16,7 +16,9 @@ from lakcap.gears import F_TARGET, GEARS, N_DIV, T_REF  # noqa: E402
 STEP_NS = 0.5
 OFFSET_PS = 50.0
 OFFSET_CYCLES = 10
-STEP_PS = 4
+# The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
+# The numerical frequency is then 4 MHz below the tuning runs', a drift the late and early runs share.
+STEP_PS = 5
 SETTLE_STEP_PS = 50
 PRERUN_NS = 6
 PROBE_EDGE = 3e-9
@@ -122,7 +124,7 @@ class Bench:
         self.model_mismatch = []
         for gear in ("pass", "mult"):
             response = model.transfer(self.params, gear, band=self.band, folder=self.folder / f"model_transfer_{gear}")
-            self.sim.cpu[f"model_transfer_{gear}"] = response["cpu_s"]
+            self.note_cpu(f"model_transfer_{gear}", response["cpu_s"])
             linear = model.linear_loop(self.params, gear, band=self.band)
             for name, unit in (("bw", "mhz"), ("peak", "db")):
                 value, reference = response[f"{name}_{unit}"], linear[f"{name}_{unit}"]
@@ -133,11 +135,11 @@ class Bench:
                 share = abs(value - reference) / (abs(reference) if name == "bw" else max(abs(reference), 1.0))
                 if share > MODEL_TOLERANCE:
                     self.model_mismatch.append(f"{name}_{gear} differs from the linear loop by {share * 100:.0f} %")
-        cold = model.cold_lock(self.params, folder=self.folder / "model_cold", workers=2)
-        relock = model.relock(self.params, folder=self.folder / "model_relock", workers=2)
+        cold = model.cold_lock(self.params, folder=self.folder / "model_cold")
+        relock = model.relock(self.params, folder=self.folder / "model_relock")
         shift = model.shift_hit(self.params, folder=self.folder / "model_shift")
         for name, result in (("cold", cold), ("relock", relock), ("shift", shift)):
-            self.sim.cpu[f"model_{name}"] = result["cpu_s"]
+            self.note_cpu(f"model_{name}", result["cpu_s"])
         print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")
         print(f"relock_us = {relock['relock_us']:.3f}")
         print(f"relock_droop_mv = {relock['droop_v'] * 1e3:.1f}")
@@ -226,7 +228,7 @@ class Bench:
         name = f"pll_{gear}"
         save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vco_p)", "v(xpll.vco_n)", "i(vdd)"]
         firsts = [self.source_edge(OFFSET_PS * 1e-12), self.source_edge(-OFFSET_PS * 1e-12)]
-        stop = max(firsts) + (OFFSET_CYCLES + 1.6) * T_REF
+        stop = max(firsts) + (OFFSET_CYCLES + 1) * T_REF + 1e-9
         self.sim.run(name, self.pll_deck(name, gear_codes(gear), firsts, stop, save))
         finals, counts, watts = [], [], None
         for index, label in enumerate(("late", "early")):
@@ -253,18 +255,16 @@ class Bench:
     def plan(self, gear):
         """The model on the same step: the judging window and the length of the transistor run.
 
-        The window is 1.2 times the model's slowest ringing period, or its closed-loop period where it does
-        not ring. The run ends one and a half windows after the model has settled to half the limit, so
+        The window is 1.2 times the longer of the model's slowest ringing period and 1.25 periods of the
+        closed-loop bandwidth, which a ring damped within a period or two may not show. The run ends one and a half windows after the model has settled to half the limit, so
         that the window before the last still holds some of the decay.
         """
         step = model.step_response(self.params, gear, band=self.band, vctrl0=self.lock_volts, step_s=STEP_NS * 1e-9,
                                    stop_s=SETTLE_US[gear] * 1e-6, folder=self.folder / f"model_step_{gear}")
-        self.sim.cpu[f"model_step_{gear}"] = step["cpu_s"]
+        self.note_cpu(f"model_step_{gear}", step["cpu_s"])
         errors = step["errors_s"]
-        period = phase.ringing_cycles(errors)
-        if period == 0:
-            linear = model.linear_loop(self.params, gear, band=self.band)
-            period = int(np.ceil(1 / (linear["bw_mhz"] * 1e6 * T_REF)))
+        linear = model.linear_loop(self.params, gear, band=self.band)
+        period = max(phase.ringing_cycles(errors), 1.25 / (linear["bw_mhz"] * 1e6 * T_REF))
         window = max(LEAST_WINDOW, int(np.ceil(1.2 * period)))
         settled = len(errors)
         for start in range(len(errors) - window, -1, -1):
@@ -274,7 +274,7 @@ class Bench:
         cycles = min(max(settled + 3 * window // 2, 2 * window) + LOCK_WINDOW, int(SETTLE_US[gear] * 1e-6 / T_REF))
         print(f"window_{gear}_cycles = {window}")
         print(f"settle_{gear}_us = {cycles * T_REF * 1e6:.3f}")
-        return step, window, cycles * T_REF + 2e-9
+        return window, cycles * T_REF + 2e-9
 
     def settling(self, gear, window, stop):
         """Pump, filter, buffer, detector, lock detector and bias on transistors, from a 0.5 ns phase step."""
@@ -336,7 +336,11 @@ class Bench:
         return ref_edges, errors
 
     def behavioural_oscillator(self):
-        """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load."""
+        """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load.
+
+        The edge into the fb buffer rises over about 450 ps. A B-source has no truncation-error control, and
+        a steeper edge sampled at the 50 ps step moved the phase error by up to 7 ps from cycle to cycle.
+        """
         volts, freqs = self.curve
         low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
         fit = np.polyfit(volts - self.lock_volts, freqs, 3)
@@ -352,22 +356,34 @@ class Bench:
             f"cvco_node vctrl vss {self.cnode:.4e}",
             "cphase phase 0 1",
             f"bphase 0 phase i = ({frequency})/{N_DIV}",
-            "bedge fb_edge 0 v = {vdd}/2*(1+tanh(20*sin(6.283185307*v(phase))))",
+            "bedge fb_edge 0 v = {vdd}/2*(1+tanh(5*sin(6.283185307*v(phase))))",
             "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
         ]
 
-    def agreement(self, gear, errors, step):
-        """Largest difference of the model's phase-error record from the settling run's, as a share of the step."""
-        share = phase.agreement(errors, step["errors_s"], STEP_NS * 1e-9)
+    def agreement(self, gear, errors):
+        """Largest difference of the model's phase-error record from the settling run's, as a share of the step.
+
+        The settling run's first error is the step it met, edge delays included, so the model takes that
+        step.
+        """
+        step = model.step_response(self.params, gear, band=self.band, vctrl0=self.lock_volts, step_s=errors[0],
+                                   stop_s=len(errors) * T_REF, folder=self.folder / f"model_agree_{gear}")
+        self.note_cpu(f"model_agree_{gear}", step["cpu_s"])
+        print(f"step_{gear}_ps = {errors[0] * 1e12:.1f}")
+        share = phase.agreement(errors, step["errors_s"], errors[0])
         np.savetxt(self.folder / f"{gear}_model_errors.txt", np.column_stack([step["ref_s"], step["errors_s"]]),
                    header="ref_edge_s phase_error_s", comments="")
         print(f"agree_{gear}_pct = {share * 100:.2f}")
 
     def gear(self, gear):
-        step, window, stop = self.plan(gear)
+        window, stop = self.plan(gear)
         _, errors = self.settling(gear, window, stop)
-        self.agreement(gear, errors, step)
+        self.agreement(gear, errors)
         return self.offset_runs(gear)
+
+    def note_cpu(self, name, seconds):
+        self.sim.cpu[name] = seconds
+        print(f"cpu_{name}_s = {seconds:.1f}", flush=True)
 
     def report_cpu(self):
         for name, seconds in self.sim.cpu.items():

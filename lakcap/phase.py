@@ -83,24 +83,28 @@ def settling(errors, window, limit=10e-12):
 def ringing_cycles(errors, least=2e-12):
     """Longest ringing period of a step response, in reference cycles, or 0 where it does not ring.
 
-    A ringing half period runs between two crossings of the final value with an excursion of at least
-    least between them, so that the noise of a settled tail does not count.
+    The turning points are those the record leaves by at least least, so that a slow monotonic tail and
+    the noise of a settled record do not count. A ringing half period runs between two turning points.
     """
     errors = _series(errors, "phase errors")
     if len(errors) < 8:
         raise ValueError(f"{len(errors)} errors, too few to find a ringing period")
-    deviation = errors - errors[-max(4, len(errors) // 4):].mean()
-    crossings, peak, last_sign, start = [], 0.0, np.sign(deviation[0]), 0
-    for index, value in enumerate(deviation):
-        sign = np.sign(value)
-        if sign != 0 and sign != last_sign:
-            if peak >= least:
-                crossings.append(index)
-            peak, last_sign = 0.0, sign
-        peak = max(peak, abs(value))
-    if len(crossings) < 2:
+    turns, extreme, extreme_at, rising = [], errors[0], 0, None
+    for index, value in enumerate(errors):
+        if rising is None:
+            if abs(value - errors[0]) >= least:
+                rising = value > errors[0]
+                extreme, extreme_at = value, index
+            continue
+        if (value > extreme) == rising and value != extreme:
+            extreme, extreme_at = value, index
+        elif abs(value - extreme) >= least:
+            turns.append(extreme_at)
+            rising = not rising
+            extreme, extreme_at = value, index
+    if len(turns) < 2:
         return 0
-    return int(2 * np.max(np.diff(crossings)))
+    return int(2 * np.max(np.diff(turns)))
 
 
 def agreement(measured, model, step):

@@ -1,33 +1,135 @@
 # Closed loop
 
-The loop was first closed on behavioural blocks: an XSPICE detector, an ideal pump, the filter's R and C as plain elements and a phase-integrator oscillator with divider. In the passive gear at typical it settled from a 0.5 ns step in about 10 reference cycles, with 11 ps of static error from the edge shapes. That deck was a scratch run and is not kept.
+One script, `benches/pll.py`, serves two benches of signoff. Both first measure the blocks at the corner with short decks and write the real-number model's parameters to `params.svh` in the run folder. The bench `model` then runs the model: the phase transfer of each gear beside the linear loop, cold lock, relock and the phase hit of the gear shift. The bench `loop` goes on to the transistor runs of the closed loop and compares each settling run with the model on the same phase step. Benches share no results, so each measures the blocks itself.
 
-The blocks then went in at transistor level in two steps rather than one at a time. The first step put the detector, pump, filter, buffer, lock detector and bias on transistors around the behavioural oscillator and dividers (the settling run of the bench). The second step put every block on transistors (the ten-cycle runs). The failures met on the way are below.
+The closed loop is measured in the two-run form for both gears, because a passive-gear run of 1.2 us on transistors alone takes about 80 minutes. The settling run keeps the detector, lock detector, pump, buffer, filter and bias on transistors and replaces the oscillator and dividers by a phase integrator fitted to the tuning curve and node capacitance measured at the corner. Ten reference cycles with every block on transistors, started in lock, give the cycle count and the sign of the correction.
 
-## Passive gear too slow on transistors alone
+## Runs
 
-The whole transistor loop took 64 to 76 s of CPU for 16 ns at a 4 ps step, or about 80 minutes for the planned 1.2 us, against 25 minutes. Most of it is device evaluation (40 of 54 s in the accounting), so the KLU solver gained only a factor of 1.5. The passive gear therefore takes the two-run form too: a settling run with the behavioural oscillator and dividers, and ten reference cycles on transistors alone. The full transistor run of either gear is left as a recorded run outside CI.
+| Run | Bench | Blocks | What it gives |
+| --- | --- | --- | --- |
+| `tuning` | both | oscillator with div2, div16, outbuf and trunk, bias cell | every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the lock band and voltage, oscillator start-up |
+| `oscillator_node` | both | as `tuning`, lock band | oscillator load on node P at 0.4, 0.9 and 1.4 V, settled and by the vco bench's method |
+| `pump` | both | cp, bias | pump current per code each way, leakage when disabled, pump load on P |
+| `filter` | both | lf, cmbuf | RX and RY per code, C, the Cp segments, load on P with RY open and closed, park divider, leakage |
+| `buffer` | both | cmbuf, lf, bias | buffer offset, follower pole, enable time, bias start-up |
+| `detector_coarse`, `detector_fine` | both | pfd, lockdet, cp, half | detector delay and UP/DN overlap, lock-detector thresholds, half-cell delay |
+| `divider` | both | div2, div16, bias | divider delay, restart delay |
+| model transfer, cold lock, relock, shift | model | real-number model and the logic | `bw_*`, `peak_*`, `cold_lock_us`, `relock_us`, `shift_hit_ps` |
+| `pll_prerun` | loop | every block | first fb edge with no reference, reference buffer delay |
+| `pass_settle`, `mult_settle` | loop | all but oscillator and dividers | `lock_*`, `static_*`, `ripple_*`, `settled_*` |
+| model step | loop | real-number model | run length and window; `agree_*` |
+| `pll_pass`, `pll_mult` | loop | every block | `cycles_*`, `sign_*`, `power_mw` |
 
-## Pump ran down from the first instant
+Every run prints its CPU time as `cpu_NAME_s`, and the bench prints `cpu_total_s`.
 
-Node P fell by about 0.25 V/ns from time zero, before any reference edge. The divider preset left fb high at the operating point, and a kit flip-flop whose clock is high passes its D input, which the detector ties high. The DN flip-flop therefore started set and held the pump on. The divider is now preset to a state with fb low, and the detector's flip-flops are preset clear, which holds once both clocks are low.
+## Block measurements for the model
 
-## Behavioural oscillator ran away below the lock voltage
+Each parameter is measured at the corner with the block's real neighbours where they set it. The capacitances come from the imaginary part of a source current in an AC run, each node's neighbours held by sources.
 
-The first fit wrote the cubic as powers of (vctrl - vlock). ngspice's pow() of a negative base lost its sign, so the model oscillator sped up as vctrl fell and the settling run ran off to 0 V. The cubic is now written as nested products, held inside the measured window and continued as straight lines outside it. A test evaluates the expression over 0 to 1.8 V and checks that it rises.
+| Parameter | Run and method |
+| --- | --- |
+| `pfd_delay`, `pfd_overlap` | three cycles in lock, ref and fb from kit buffers, the pump as load: ref edge to UP, and the time UP and DN are both high |
+| `lockdet_lead`, `lockdet_lag` | fb offsets of 50 to 250 ps each way, then five steps inside the bracket; the smallest offset flagged |
+| `icp_up`, `icp_dn` | operating point at 0.9 V for every code, reference current from the bias cell |
+| `cp_leak` | pump disabled and filter in the passive code at the lock voltage, summed with what leaks from node X |
+| `rx`, `ry` | 10 mV across each ladder at every code, RY closed |
+| `c_int`, `cp_seg` | AC at 1 MHz into X with P held; AC at 10 MHz into P with each segment selected |
+| `cnode` | settled oscillator load (below) plus the pump, filter and wire load on P at 10 MHz, passive code, bank off |
+| `cnode_mult_extra` | AC into P with RY closed less RY open, multiplier RX code |
+| `park_v`, `park_r` | park on, P forced to 0.8 and 1.0 V |
+| `buf_offset`, `buf_bw`, `buf_enable` | follower with the multiplier-gear load and P held: output minus input, the single pole that gives its phase lag at 10 MHz, and the time from enable to within 5 mV with the precharge on |
+| `vco_freq`, `vco_startup` | one start-up a band, the control stepped through the five points, five cycles counted after 0.8 ns of settling at each |
+| `div_delay`, `restart_delay` | two driven copies of div2 and div16 (below); the faster copy is then restarted and released on a reference edge |
+| `half_delay` | ref to clk_ref2, both edges, in the detector run |
+| `bias_startup` | enable to the pump reference within 5 % of its final value |
 
-## Both offsets moved node P the same way
+The follower's magnitude dips to 0.75 near 80 MHz and peaks again near 160 MHz with its load, so its -3 dB point (216 MHz at tt) says little about the phase it adds inside the loop. The model's single pole is therefore the one with the same phase lag at 10 MHz (51.6 MHz at tt).
 
-With 50 ps of offset either way, node P rose in both runs, by 120 and 64 mV in the passive gear. The oscillator slows by about 20 MHz over its first 100 ns as its varactor bias settles, and the loop follows it. A third run with no offset is now the baseline, and each offset run is judged against it.
+The divider is a ripple counter whose delay (0.78 ns at tt) is longer than several input periods, so the input edge that makes an fb edge cannot be picked by nearness. Two copies see one input until a chosen instant and then run at 5.0 and 4.0 GHz. For an fb edge caused after that instant, only the true input edge gives the same delay in both copies. The crossings of both polarities count, because the divider acts on either.
 
-## First feedback period one cycle long
+## Node capacitance of the oscillator
 
-The first feedback period of each ten-cycle run held 33 oscillator cycles. It starts from a preset divider state, not a counted one. The runs are now one period longer and the first period is not counted.
+The oscillator's load on node P is taken in the lock band after 20 ns of settling, as the charge over whole cycles on a falling and then a rising ramp of 100 mV in 3 ns. Each ramp is measured against the flats on both sides of it, interpolated to the ramp's middle, so a drift of the bias current cancels. The figure is the mean of the two ramps, and `cnode_fall_rise_*` prints their difference. The same run first repeats the vco bench's method (a ramp 6 to 10 ns after the kick, against a flat 3.5 to 5.5 ns in), and the bench fails when the two differ by more than 15 % at 0.4, 0.9 or 1.4 V (`cnode_vco_diff_pct`). The value at the lock voltage, which the settling run uses, is a quadratic through the three points.
 
-## One period read 33 cycles at ss
+## Settling
 
-At ss, 2 of 30 feedback periods of the passive runs read 33 oscillator cycles, although every feedback period was 6.40 to 6.48 ns, or 32 cycles of 200 ps. The divider delay there is almost a whole number of oscillator periods, so a feedback edge fell within 3 ps of an oscillator edge and drifted across it as the loop pulled in. Counting the oscillator edges inside each period then gave 33 and, in the next period, 31. The count now places each feedback edge on the oscillator's cycle count by interpolation and takes the difference, which read 32.00 within 0.003 cycles in every period at tt, ss and ff. A period that is not within a quarter cycle of a whole number fails the bench.
+A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends one and a half windows after the model has settled to 5 ps, so that the window before the last still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
 
-## Passive gear at ss settles slowly
+| Figure | Meaning |
+| --- | --- |
+| `lock_*_ps` | largest phase error over the last 16 reference cycles |
+| `static_*_ps` | mean phase error over the last window |
+| `ripple_*_ps`, `ripple_before_*_ps` | peak-to-peak error over the last window and the one before |
+| `settled_*` | 1 when settled as above (rows `settle_pass`, `settle_mult`) |
+| `window_*_cycles`, `settle_*_us` | the judging window and the run length |
+| `agree_*_pct` | largest difference of the model's phase-error record from the run's, as a share of the step |
 
-At ss the passive settling run met the lock row (81 ps against 100 ps) but had not settled: the largest error changed by 6.5 ps between the last two 16-cycle windows, against the 5 ps that counts as settled. The error rings at about 4.3 MHz and decays by only half in 1 us, which points to a small phase margin. The oscillator alone puts about 0.5 pF on node P at the lock voltage there (cnode_vco_ff), so with RX at 40 k and the resistor corner high the RX-Cp pole sits near 6 MHz, close to the passive gear's crossover. This is the design review's node-capacitance finding, now larger than planned. The passive codes and the node capacitance are to be set again with the model, which computes bandwidth and peaking at each corner.
+## Ten-cycle runs
+
+Both ten-cycle runs of a gear are in one ngspice session, one with fb 50 ps late and one with fb 50 ps early at the first reference edge. Both share the oscillator's start-up drift, so node P at the end of the late run must lie above the early run's for a rising tuning curve (`move_*_mv`, `sign_*`). Power comes from the late run. The first feedback period starts from a preset divider state and is not counted. The analog top's restart input is tied low, and div16 starts released, with its release flip-flop preset set. tap and ref_miss are loaded with a kit flip-flop pin and 20 fF each.
+
+## Failures met
+
+### Passive gear too slow on transistors alone
+
+The whole transistor loop took 64 to 76 s of CPU for 16 ns at a 4 ps step, or about 80 minutes for the planned 1.2 us. Most of it is device evaluation, so the KLU solver gained only a factor of 1.5. Both gears therefore take the two-run form.
+
+### Pump ran down from the first instant
+
+Node P fell by about 0.25 V/ns from time zero, before any reference edge. The divider preset left fb high at the operating point, and a kit flip-flop whose clock is high passes its D input, which the detector ties high. The divider is now preset to a state with fb low, and the detector's flip-flops are preset clear, which holds once both clocks are low.
+
+### Behavioural oscillator ran away below the lock voltage
+
+The first fit wrote the cubic as powers of (vctrl - vlock). ngspice's pow() of a negative base lost its sign, so the model oscillator sped up as vctrl fell. The cubic is now written as nested products, held inside the measured window and continued as straight lines outside it.
+
+### Both offsets moved node P the same way
+
+With 50 ps of offset either way, node P rose in both runs, by 120 and 64 mV in the passive gear, because the oscillator slows by about 20 MHz over its first 100 ns and the loop follows it. A third run with no offset served as the baseline at first. The late and early runs are now judged against each other, which cancels the same drift with one run less.
+
+### First feedback period one cycle long, and one period read 33 cycles at ss
+
+The first feedback period starts from a preset divider state and is not counted. At ss a feedback edge fell within 3 ps of an oscillator edge, so counting edges inside each period gave 33 and then 31. Each feedback edge is now placed on the oscillator's cycle count by interpolation, which read 32.00 within 0.003 cycles in every period.
+
+### The loop took its node capacitance during start-up (the design review, L3)
+
+The loop bench took the oscillator's load on P 4 to 8 ns after the kick, while the oscillator was still settling, and read 252 fF at ff against 564 fF from the vco bench at 0.9 V. It is now measured as above, after 20 ns, and checked against the vco bench's method in the same run.
+
+### The settling rule passed a ringing loop (the design review, L4)
+
+The ss passive run rang at 147 ps peak to peak with a period of 36 cycles, while the 16-cycle lock figure changed by only 4.7 ps between windows and was taken as settled. Settling is now judged as above, with its own rows.
+
+### ngspice ran on several threads
+
+The loop's decks did not set num_threads, so a 16 ns run of the whole loop took 129 s of CPU for 77 s of wall time. Every deck now sets one thread.
+
+### Every operating point of the first static deck went through gmin stepping
+
+With the bias cell, pump, filter and buffer in one deck, each of 36 operating points fell back to dynamic gmin stepping and took about 2 s, 85 s in all. The bias cell's start-up state was the cause. The pump now has a deck of its own with the bias cell (10 s), and the filter deck biases the buffer from a bench current (4 to 6 s).
+
+### Divider copies started together counted different edges
+
+Two copies driven from reset at 5.0 and 4.0 GHz gave a delay of 2.78 ns where a trace through the stages gave 0.78 ns. Their first fb edges came from the start transient, after 6.4 and 3.7 input cycles, so the copies did not count the same edges. They now share one input until they part, as above, and read 782 ps at tt, within 1 ps of the trace.
+
+### div16 waited for a reference edge
+
+The new div16 holds its stages until a reference edge clocks its release flip-flop. The divider runs saw no fb edge until the first reference edge, and the ten-cycle runs would have started with the divider held. The divider runs now start the reference before the input, and the loop decks preset the release flip-flop set.
+
+### fb edge of the behavioural oscillator sampled coarsely
+
+A 100 ns passive settling run at a 50 ps step differed from one at 10 ps by up to 7 ps from cycle to cycle, and by up to 70 ps at 200 ps. The edge into the fb buffer came from a B-source as a 110 ps tanh, which the step control does not see. The edge now rises over about 450 ps, and the 50 ps run then stays within 5 ps of a 20 ps run.
+
+### The transistor loop settles more slowly than the model from a 0.5 ns step
+
+In the settling runs at tt the phase error falls by 10 to 25 ps a cycle and crosses zero after 26 cycles in the passive gear, where the model crosses after 10, so `agree_pass_pct` reads 64 and `agree_mult_pct` 46 against 20. The pump delivers much less charge on a long UP pulse than its DC current promises. Driven by the detector with fb late or early by a fixed offset and node P held at the lock voltage (code 2, a 20 uA reference, a run outside the bench at tt), it delivered the following charge a cycle, less the 4.2 fC toward DN that it delivers with no offset.
+
+| fb offset | Net charge a cycle | Current for the offset |
+| --- | --- | --- |
+| 50 ps late | 7.3 fC | 146 uA |
+| 200 ps late | 18.9 fC | 95 uA |
+| 500 ps late | 37 fC | 74 uA |
+| 50 ps early | -8.4 fC | 168 uA |
+| 200 ps early | -27 fC | 135 uA |
+| 500 ps early | -55 fC | 110 uA |
+
+Near lock the pump gives about its DC current of 148 uA, which the model carries, so the small-signal figures agree. A long UP pulse delivers half of it, so a large step slews. The 4.2 fC toward DN with no offset is also the static error of +25 ps that both settling runs show. The remedy lies in the pump's switching or in a pump model that carries the charge against pulse width, and the two agreement rows stay unmet until one of them lands.
