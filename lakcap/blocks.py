@@ -21,6 +21,7 @@ KICK_VOLTS = 0.05
 START_NS = 3.0
 SETTLE_NS = 0.8
 COUNT_NS = 1.0
+STARTUP_NS = 30
 
 # Node capacitance run: the vco bench's ramp first, then settled ramps of both signs
 RAMP_VOLTS = 0.1
@@ -240,6 +241,17 @@ def settled_capacitance(t, current, vdiff, times, swing, margin=0.5e-9):
     return 0.5 * (fall_cap + rise_cap), fall_cap, rise_cap
 
 
+def startup_time(t, vdiff, stop, share=0.9, tail=3e-9):
+    """First time the swing reaches share of its mean over the last tail of the run."""
+    envelope_times = np.arange(t[0], stop - 0.2e-9, 0.2e-9)
+    envelope = np.array([np.max(np.abs(vdiff[(t >= a) & (t < a + 0.2e-9)])) for a in envelope_times])
+    final = float(np.mean(envelope[envelope_times >= stop - tail]))
+    if not final > 0.1:
+        raise RuntimeError(f"the oscillator reached only {final:.3f} V of swing")
+    reached = np.flatnonzero(envelope >= share * final)
+    return float(envelope_times[reached[0]])
+
+
 def threshold(offsets, flagged):
     """Smallest offset flagged, where every larger offset is flagged and every smaller one is not."""
     offsets = np.asarray(offsets, dtype=float)
@@ -393,18 +405,23 @@ class Blocks:
             table[band] = list(zip(MODEL_VOLTS, freqs))
             last = (t >= windows[-1][0]) & (t <= windows[-1][1])
             swing[band] = (0.5 * (np.max(diff[last]) - np.min(diff[last])), float(np.mean(record["mid"][last])))
-            if band == gears.BAND_RESET:
-                first = (t >= windows[0][0]) & (t <= windows[0][1])
-                amplitude = 0.5 * (np.max(diff[first]) - np.min(diff[first]))
-                above = np.flatnonzero(np.abs(diff) > 0.9 * amplitude)
-                if len(above) == 0:
-                    raise RuntimeError("the oscillator never reached its amplitude")
-                self.params["vco_startup"] = float(t[above[0]])
         self.table, self.swing = table, swing
         self.params["vco_volts"] = list(MODEL_VOLTS)
         self.params["vco_freq"] = [[f for _, f in table[band]] for band in range(16)]
         log("tuning: " + ", ".join(f"band {band} {table[band][0][1] / 1e9:.3f}-{table[band][-1][1] / 1e9:.3f} GHz"
                                    for band in (0, 15)))
+
+    def startup(self):
+        """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
+        sim = self.sim
+        lines = sim.preamble("oscillator start-up") + self.oscillator_loads()
+        lines += ["vctrl vctrl 0 0.9", *self.band_sources(gears.BAND_RESET),
+                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)", ".option klu"]
+        body = [f"tran {STEP_PS}p {STARTUP_NS}n 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                "wrdata startup.txt diff"]
+        sim.run("startup", lines + sim.control(body))
+        record = waves.read_table(sim.folder / "startup.txt")
+        self.params["vco_startup"] = startup_time(record["time"], record["diff"], STARTUP_NS * 1e-9)
 
     def lock_point(self):
         """The band whose 5.0 GHz point lies nearest the middle of the window, its curve and lock voltage."""
@@ -824,6 +841,7 @@ class Blocks:
     def measure(self):
         """Every block run at this corner, in order; the lock band comes from the tuning runs."""
         self.tuning()
+        self.startup()
         self.lock_point()
         self.node_capacitance()
         self.static()

@@ -162,3 +162,14 @@ def test_node_capacitance_at_the_lock_voltage():
                        for v in blocks.CNODE_VOLTS}
     found.lock_volts = 1.1
     assert found.cnode_at_lock() == pytest.approx(600e-15 - 300e-15 * 0.7 + 40e-15 * 0.49, rel=1e-9)
+
+
+def test_startup_time_of_a_growing_swing():
+    t = np.arange(0, 30e-9, 4e-12)
+    for rise in (2e-9, 6e-9):
+        swing = 0.6 * (1 - np.exp(-t / rise))
+        found = blocks.startup_time(t, swing * np.sin(2 * np.pi * 5e9 * t), 30e-9)
+        final = np.mean(0.6 * (1 - np.exp(-np.linspace(27e-9, 30e-9, 50) / rise)))
+        assert found == pytest.approx(-rise * np.log(1 - 0.9 * final / 0.6), abs=0.25e-9)
+    with pytest.raises(RuntimeError, match="swing"):
+        blocks.startup_time(t, 0.01 * np.sin(2 * np.pi * 5e9 * t), 30e-9)

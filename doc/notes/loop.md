@@ -8,7 +8,8 @@ The closed loop is measured in the two-run form for both gears, because a passiv
 
 | Run | Bench | Blocks | What it gives |
 | --- | --- | --- | --- |
-| `tuning` | both | oscillator with div2, div16, outbuf and trunk, bias cell | every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the lock band and voltage, oscillator start-up |
+| `tuning` | both | oscillator with div2, div16, outbuf and trunk, bias cell | every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the lock band and voltage |
+| `startup` | both | as `tuning` | oscillator start-up |
 | `oscillator_node` | both | as `tuning`, lock band | oscillator load on node P at 0.4, 0.9 and 1.4 V, settled and by the vco bench's method |
 | `pump` | both | cp, bias | pump current per code each way, leakage when disabled, pump load on P |
 | `filter` | both | lf, cmbuf | RX and RY per code, C, the Cp segments, load on P with RY open and closed, park divider, leakage |
@@ -39,7 +40,8 @@ Each parameter is measured at the corner with the block's real neighbours where 
 | `cnode_mult_extra` | AC into P with RY closed less RY open, multiplier RX code |
 | `park_v`, `park_r` | park on, P forced to 0.8 and 1.0 V |
 | `buf_offset`, `buf_bw`, `buf_enable` | follower with the multiplier-gear load and P held: output minus input, the single pole that gives its phase lag at 10 MHz, and the time from enable to within 5 mV with the precharge on |
-| `vco_freq`, `vco_startup` | one start-up a band, the control stepped through the five points, five cycles counted after 0.8 ns of settling at each |
+| `vco_freq` | one start-up a band, the control stepped through the five points, five cycles counted after 0.8 ns of settling at each |
+| `vco_startup` | reset band at 0.9 V, from its operating point and a 0.1 pC differential kick, to 90 % of the swing over the last 3 ns of 30 ns |
 | `div_delay`, `restart_delay` | two driven copies of div2 and div16 (below); the faster copy is then restarted and released on a reference edge |
 | `half_delay` | ref to clk_ref2, both edges, in the detector run |
 | `bias_startup` | enable to the pump reference within 5 % of its final value |
@@ -133,3 +135,7 @@ In the settling runs at tt the phase error falls by 10 to 25 ps a cycle and cros
 | 500 ps early | -55 fC | 110 uA |
 
 Near lock the pump gives about its DC current of 148 uA, which the model carries, so the small-signal figures agree. A long UP pulse delivers half of it, so a large step slews. The 4.2 fC toward DN with no offset is also the static error of +25 ps that both settling runs show. The remedy lies in the pump's switching or in a pump model that carries the charge against pulse width, and the two agreement rows stay unmet until one of them lands.
+
+### The oscillator's start-up came from a forced initial state
+
+The start-up time was first read from the tuning run, which starts the tank from an initial condition with both nodes near the supply. With the revised oscillator that condition launched a swing of 0.52 V within 0.5 ns, so the start-up read 49 ps. It now comes from a run of its own that starts from the operating point with a small kick.
