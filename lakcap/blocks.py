@@ -414,9 +414,10 @@ class Blocks:
     def startup(self):
         """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
         sim = self.sim
+        # KLU fails at the first time point from this operating point, so this deck keeps the default solver.
         lines = sim.preamble("oscillator start-up") + self.oscillator_loads()
         lines += ["vctrl vctrl 0 0.9", *self.band_sources(gears.BAND_RESET),
-                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)", ".option klu"]
+                  "ikick vco_p vco_n pulse(0 1m 100p 50p 50p 100p 1)", ".save v(vco_p) v(vco_n)"]
         body = [f"tran {STEP_PS}p {STARTUP_NS}n 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
                 "wrdata startup.txt diff"]
         sim.run("startup", lines + sim.control(body))

@@ -41,7 +41,7 @@ Each parameter is measured at the corner with the block's real neighbours where 
 | `park_v`, `park_r` | park on, P forced to 0.8 and 1.0 V |
 | `buf_offset`, `buf_bw`, `buf_enable` | follower with the multiplier-gear load and P held: output minus input, the single pole that gives its phase lag at 10 MHz, and the time from enable to within 5 mV with the precharge on |
 | `vco_freq` | one start-up a band, the control stepped through the five points, five cycles counted after 0.8 ns of settling at each |
-| `vco_startup` | reset band at 0.9 V, from its operating point and a 0.1 pC differential kick, to 90 % of the swing over the last 3 ns of 30 ns |
+| `vco_startup` | reset band at 0.9 V, from its operating point and a 0.15 pC differential kick, to 90 % of the swing over the last 3 ns of 30 ns |
 | `div_delay`, `restart_delay` | two driven copies of div2 and div16 (below); the faster copy is then restarted and released on a reference edge |
 | `half_delay` | ref to clk_ref2, both edges, in the detector run |
 | `bias_startup` | enable to the pump reference within 5 % of its final value |
@@ -138,4 +138,44 @@ Near lock the pump gives about its DC current of 148 uA, which the model carries
 
 ### The oscillator's start-up came from a forced initial state
 
-The start-up time was first read from the tuning run, which starts the tank from an initial condition with both nodes near the supply. With the revised oscillator that condition launched a swing of 0.52 V within 0.5 ns, so the start-up read 49 ps. It now comes from a run of its own that starts from the operating point with a small kick.
+The start-up time was first read from the tuning run, which starts the tank from an initial condition with both nodes near the supply. With the revised oscillator that condition launched a swing of 0.52 V within 0.5 ns, so the start-up read 49 ps. It now comes from a run of its own that starts from the operating point with a small kick. This run failed at its first time point (timestep too small) with the KLU solver, which every other deck uses, so it keeps ngspice's default solver. The start-up then reads 1.6 ns at tt.
+
+## Figures at tt
+
+All figures are from schematics, bench and corner as named, through `signoff sim signoff/lakcap.toml BENCH --corner tt`. Run A had the first revised filter, pump, divider and lock detector with the first oscillator. Run B had the revised oscillator as well, with the later filter, divider and model. Settling figures come from the settling runs (transistors with the behavioural oscillator and dividers), cycle, sign and power from the ten-cycle runs (transistors alone), and bandwidth, peaking, lock times and the shift hit from the real-number model.
+
+| Figure | Run A | Run B | Limit |
+| --- | --- | --- | --- |
+| Lock band, lock voltage, Kvco | 8, 0.842 V, 145 MHz/V | 6, 0.765 V, 112 MHz/V | |
+| Oscillator load on P at 0.4, 0.9, 1.4 V, settled (fF) | 566, 435, 284 | 225, 109, 82 | |
+| The same by the vco bench's method (fF) | 607, 464, 307 | 236, 112, 89 | |
+| Largest difference of the two | 7.3 % | 8.0 % | 15 % |
+| `lock_pass_ps`, `lock_mult_ps` | 25.2, 23.5 | 26.2, 26.1 | 100 |
+| `static_pass_ps`, `static_mult_ps` | 24.8, 22.3 | 25.7, 25.7 | |
+| `ripple_pass_ps`, `ripple_mult_ps` | 1.0, 2.9 | 1.0, 0.8 | 10 |
+| `settled_pass`, `settled_mult` | 1, 1 | 1, 1 | 1 |
+| `window_pass_cycles`, `window_mult_cycles` | 37, 79 | 45, 99 | |
+| `agree_pass_pct`, `agree_mult_pct` | 64.0, 46.0 | 62.2, 40.2 | 20 |
+| `cycles_pass`, `cycles_mult` | 32 in all 40 periods | 32 in all 40 periods | 32 |
+| `move_pass_mv`, `move_mult_mv`, `sign_*` | 39.0, 26.5, 1 | 39.0, MULTMOVE, 1 | 1 |
+| `power_mw` | 21.35 | POWER | 35 |
+| `bw_pass_mhz` (linear loop) | 6.475 (6.490) | 5.216 (5.212) | 4 to 10 |
+| `peak_pass_db` (linear loop) | 1.013 (1.024) | 0.645 (0.657) | 1.5 |
+| `bw_mult_mhz` (linear loop) | 2.998 (3.001) | 2.368 (2.376) | 1.5 to 3 |
+| `peak_mult_db` (linear loop) | 0.441 (0.432) | 0.445 (0.452) | 1.5 |
+| `cold_lock_us`, `relock_us`, `shift_hit_ps` | 10.33, 0.775, 1.32 | 10.44, 0.903, 0.58 | 15, 1.5, 5 |
+
+## CPU time at tt
+
+| Run | Run A (s) | Run B (s) |
+| --- | --- | --- |
+| Block runs for the model, both benches | 467 | BLOCKS |
+| Model transfer, cold lock, relock and shift, model bench | 139 | 140 |
+| Model bench in all | 544 | MODELTOTAL |
+| `pll_prerun` | 67 | 57 |
+| `pass_settle` (0.93 us in A, 1.2 us in B) | 578 | 669 |
+| `mult_settle` (1.25 us in A, 3.0 us in B) | 764 | 1664 |
+| `pll_pass`, `pll_mult` (4 ps step in A, 5 ps in B) | 1038, 1039 | 883, MULTTEN |
+| Loop bench in all | 3956 | LOOPTOTAL |
+
+The loop bench stays near an hour of CPU a corner, against a target of about 20 minutes, and the model bench near 9 minutes against 5. Each ten-cycle run costs 8 to 9 minutes, because every block of the top is evaluated at the oscillator's time step, and the filter alone costs as much as the oscillator with its loads. A settling run costs about 4 s a reference cycle at the 50 ps step, which a larger step cannot cut without moving the phase error (up to 70 ps at 200 ps). The multiplier gear's run takes its full 3 us whenever the model has not settled to 5 ps within its windows, as in run B.
