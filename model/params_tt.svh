@@ -195,7 +195,7 @@ function real vco_freq(input integer row, input integer column);
   endcase
 endfunction
 
-localparam real vco_startup = 4.91200000000000007e-11;
+localparam real vco_startup = 1.60000000000000006e-09;
 
 localparam real div_delay = 7.55281170180539554e-10;
 

@@ -142,7 +142,7 @@ The start-up time was first read from the tuning run, which starts the tank from
 
 ## Figures at tt
 
-All figures are from schematics, bench and corner as named, through `signoff sim signoff/lakcap.toml BENCH --corner tt`. Run A had the first revised filter, pump, divider and lock detector with the first oscillator. Run B had the revised oscillator as well, with the later filter, divider and model. Settling figures come from the settling runs (transistors with the behavioural oscillator and dividers), cycle, sign and power from the ten-cycle runs (transistors alone), and bandwidth, peaking, lock times and the shift hit from the real-number model.
+All figures are from schematics, bench and corner as named, through `signoff sim signoff/lakcap.toml BENCH --corner tt`. Run A had the first revised filter, pump, divider and lock detector with the first oscillator. Run B had the revised oscillator as well, with the later filter, divider and model, and its model figures come from the model bench after the start-up run was added (1.6 ns, 32 s of CPU). Settling figures come from the settling runs (transistors with the behavioural oscillator and dividers), cycle, sign and power from the ten-cycle runs (transistors alone), and bandwidth, peaking, lock times and the shift hit from the real-number model.
 
 | Figure | Run A | Run B | Limit |
 | --- | --- | --- | --- |
@@ -157,25 +157,25 @@ All figures are from schematics, bench and corner as named, through `signoff sim
 | `window_pass_cycles`, `window_mult_cycles` | 37, 79 | 45, 99 | |
 | `agree_pass_pct`, `agree_mult_pct` | 64.0, 46.0 | 62.2, 40.2 | 20 |
 | `cycles_pass`, `cycles_mult` | 32 in all 40 periods | 32 in all 40 periods | 32 |
-| `move_pass_mv`, `move_mult_mv`, `sign_*` | 39.0, 26.5, 1 | 39.0, MULTMOVE, 1 | 1 |
-| `power_mw` | 21.35 | POWER | 35 |
+| `move_pass_mv`, `move_mult_mv`, `sign_*` | 39.0, 26.5, 1 | 39.0, 28.5, 1 | 1 |
+| `power_mw` | 21.35 | 17.24 | 35 |
 | `bw_pass_mhz` (linear loop) | 6.475 (6.490) | 5.216 (5.212) | 4 to 10 |
 | `peak_pass_db` (linear loop) | 1.013 (1.024) | 0.645 (0.657) | 1.5 |
 | `bw_mult_mhz` (linear loop) | 2.998 (3.001) | 2.368 (2.376) | 1.5 to 3 |
 | `peak_mult_db` (linear loop) | 0.441 (0.432) | 0.445 (0.452) | 1.5 |
-| `cold_lock_us`, `relock_us`, `shift_hit_ps` | 10.33, 0.775, 1.32 | 10.44, 0.903, 0.58 | 15, 1.5, 5 |
+| `cold_lock_us`, `relock_us`, `shift_hit_ps` | 10.33, 0.775, 1.32 | 10.44, 0.903, 1.63 | 15, 1.5, 5 |
 
 ## CPU time at tt
 
 | Run | Run A (s) | Run B (s) |
 | --- | --- | --- |
-| Block runs for the model, both benches | 467 | BLOCKS |
-| Model transfer, cold lock, relock and shift, model bench | 139 | 140 |
-| Model bench in all | 544 | MODELTOTAL |
+| Block runs for the model, both benches | 467 | 426 |
+| Model transfer, cold lock, relock and shift, model bench | 139 | 79 |
+| Model bench in all | 544 | 510 |
 | `pll_prerun` | 67 | 57 |
 | `pass_settle` (0.93 us in A, 1.2 us in B) | 578 | 669 |
 | `mult_settle` (1.25 us in A, 3.0 us in B) | 764 | 1664 |
-| `pll_pass`, `pll_mult` (4 ps step in A, 5 ps in B) | 1038, 1039 | 883, MULTTEN |
-| Loop bench in all | 3956 | LOOPTOTAL |
+| `pll_pass`, `pll_mult` (4 ps step in A, 5 ps in B) | 1038, 1039 | 883, 881 |
+| Loop bench in all | 3956 | 4584 |
 
 The loop bench stays near an hour of CPU a corner, against a target of about 20 minutes, and the model bench near 9 minutes against 5. Each ten-cycle run costs 8 to 9 minutes, because every block of the top is evaluated at the oscillator's time step, and the filter alone costs as much as the oscillator with its loads. A settling run costs about 4 s a reference cycle at the 50 ps step, which a larger step cannot cut without moving the phase error (up to 70 ps at 200 ps). The multiplier gear's run takes its full 3 us whenever the model has not settled to 5 ps within its windows, as in run B.
