@@ -5,9 +5,9 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCKS := bias pfd cp cmbuf shift div outbuf vco
 
-.PHONY: all setup blocks loop plots test unit signoff clean vco-curves FORCE
+.PHONY: all setup blocks model loop plots model-params test unit signoff clean vco-curves FORCE
 
-all: setup blocks loop plots
+all: setup blocks model loop plots
 
 setup:
 	@echo "== python packages"
@@ -24,7 +24,15 @@ bench-%: FORCE
 
 blocks: $(addprefix bench-,$(BLOCKS))
 
+model: bench-model
+
 loop: bench-loop
+
+# The logic bench's parameters, from the block runs of the model bench at tt
+model-params:
+	@echo "== model parameters at tt"
+	-$(SIM) model --corner tt
+	$(PYTHON) scripts/model_params.py build/signoff model/params_tt.svh
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff doc
