@@ -66,7 +66,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - At the slow corner with low capacitance the fastest tank meets the slowest logic, about 2.8 GHz into the TSPC stage.
      - major, to be shown
      - div2 and div16 are sized for the highest band at that crossing.
-     - Bench ``div`` at 5.6 GHz (row ``div_ratio``). The crossing of slow transistors with low capacitance is not run yet (pending row ``review-R11-crossing``).
+     - Bench ``div`` at 6.0 GHz (row ``div_ratio``), and once outside CI at slow transistors with low resistance and capacitance at -40 C and 1.71 V, where it divides by 32 (the divider note).
    * - S1
      - In lock the reference and feedback halves can rise together, so the watchdog's flag can be set and cleared by coinciding edges and two clk_fb2 edges find no flag. ref_lost then stops the pump on a healthy link. Zero-delay RTL passes.
      - major
