@@ -1,6 +1,6 @@
 # lakcap
 
-lakcap is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit clock for 10 Gb/s half-rate serial lanes. It multiplies a 156.25 MHz reference by 32. Its loop filter is a capacitor multiplier: a unity-gain buffer copies the voltage across the series resistor RX onto RY = RX/4, so the 8 pF MIM capacitor acts as 40 pF. A passive gear, with the buffer off and RY open, acquires lock and is kept as a fallback. Every circuit is drawn at transistor level on the SKY130 kit.
+lakcap is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit clock for 10 Gb/s half-rate serial lanes. It multiplies a 156.25 MHz reference by 32. Its loop filter is a capacitor multiplier: a unity-gain buffer copies the voltage across the series resistor RX onto RY = RX/4, so the 10 pF MIM capacitor acts as 50 pF. A passive gear, with the buffer off and RY open, acquires lock and is kept as a fallback. Every circuit is drawn at transistor level on the SKY130 kit. A synthesisable SystemVerilog control logic starts the loop, searches the oscillator band, acquires lock in the passive gear, shifts to the multiplier gear and watches the reference. A real-number SystemVerilog model carries the unchanged logic for the long runs.
 
 ```
  ref ─► pfd ──up/dn──► cp ──► node P (vctrl) ──────────────────────► vco ──► outbuf ──► clk_p/clk_n
@@ -14,60 +14,89 @@ lakcap is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit c
  half(ref) ► clk_ref2 (main logic clock)   half(fb) ► clk_fb2 (watchdog)
 ```
 
+## Operation
+
+After reset the logic waits 0.5 us for the bias and the oscillator, then searches the 16 oscillator bands with the pump off and node P parked at 0.9 V. Each band is judged by counting div16's third stage (f_vco/16) over 128 cycles of the 78.125 MHz logic clock, where 5.0 GHz counts 512 and one count is 9.8 MHz. Four binary steps and a fifth count on the neighbour keep the band whose count is nearer 512. The loop then acquires lock in the passive gear, powers the buffer up, precharges the unselected Cp segments on its output for 16 cycles and switches to the multiplier gear on one clock edge. Lock is declared after 32 clean cycles and lost after 4 flagged cycles in 16.
+
+| Gear | Pump | RX | RY | Cp bank | Buffer |
+| --- | --- | --- | --- | --- | --- |
+| Passive | code 2, 150 uA | code 1, about 43 k | open | off | off |
+| Multiplier | code 1, 100 uA | code 6, about 147 k | RX/4, about 37 k | 0.6 pF | on |
+
+A missing reference edge raises ref_miss within one reference period, which gates the pump at once. A stopped reference raises ref_lost in the feedback clock's domain, which also turns the buffer and RY off and clears lock. When the reference returns, div16 is held and released on a reference edge, and the loop relocks in the passive gear with the band held. The registers are listed in the control logic note, under Registers.
+
 ## Results
 
-The table comes from `signoff run signoff/lakcap.toml` as CI ran it on a clean clone of commit 50014cb, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Every figure is from schematics with estimated wire loads; nothing is drawn yet. The last column names the run. The closed loop is measured in two runs for each gear. The settling run keeps the detector, pump, filter, buffer, lock detector and bias on transistors and replaces the oscillator and dividers by a phase integrator fitted to the oscillator's tuning curve and vctrl load at that corner. The ten-cycle runs have every block on transistors and start in lock. A passive-gear run of 1.2 us on transistors alone would take about 80 minutes, so neither gear runs that way in CI.
+Every figure below is from `signoff sim signoff/lakcap.toml BENCH --corner tt` on the schematics of this commit, run bench by bench while the blocks were finished. The slow and fast corners run in CI and are not repeated here. The model rows come from the real-number model with the block parameters that the same bench measured at tt. The settling rows come from the settling run, where the pump, filter, buffer, detector, lock detector and bias are on transistors around a behavioural oscillator and divider fitted at the corner. The cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock.
 
-| Row | Limit | tt | ss | ff | Run |
-| --- | --- | --- | --- | --- | --- |
-| VCO lowest frequency, every band, control window 0.4 to 1.4 V (`vco_low`) | at most 4.9 GHz | 4.557 | 4.355 | 4.767 | transistors, bench vco |
-| VCO highest frequency, every band, control window 0.4 to 1.4 V (`vco_high`) | at least 5.1 GHz | 5.645 | 5.458 | 5.81 | transistors, bench vco |
-| Smallest overlap of adjacent bands, as a share of the narrower band's span (`vco_overlap`) | at least 0.25 band | 0.576 | 0.436 | 0.64 | transistors, bench vco |
-| Passive gear locked at typical: largest phase error over the last 16 reference cycles of the settling run (`lock_pass_typical`) | at most 100 ps | 20.5 | not required | not required | settling run: transistors with behavioural oscillator and dividers, bench loop |
-| Multiplier gear locked at typical: largest phase error over the last 16 reference cycles of the settling run (`lock_mult_typical`) | at most 100 ps | 18.64 | not required | not required | settling run: transistors with behavioural oscillator and dividers, bench loop |
-| Passive gear locked: largest phase error over the last 16 reference cycles of the settling run (`lock_pass`) | at most 100 ps | 20.5 | 82 | 20.02 | settling run: transistors with behavioural oscillator and dividers, bench loop |
-| Multiplier gear locked: largest phase error over the last 16 reference cycles of the settling run (`lock_mult`) | at most 100 ps | 18.64 | 1.19 | 40.42 | settling run: transistors with behavioural oscillator and dividers, bench loop |
-| Passive gear on transistors: VCO cycles in each feedback period over ten reference cycles (`cycles_pass`) | exactly 32  | 32 | 32 | 32 | transistors alone, ten-cycle runs, bench loop |
-| Multiplier gear on transistors: VCO cycles in each feedback period over ten reference cycles (`cycles_mult`) | exactly 32  | 32 | 32 | 32 | transistors alone, ten-cycle runs, bench loop |
-| Passive gear on transistors: 1 when a 50 ps phase offset of either sign is corrected in the right direction (`sign_pass`) | at least 1  | 1 | 1 | 1 | transistors alone, ten-cycle runs, bench loop |
-| Multiplier gear on transistors: 1 when a 50 ps phase offset of either sign is corrected in the right direction (`sign_mult`) | at least 1  | 1 | 1 | 1 | transistors alone, ten-cycle runs, bench loop |
-| Supply power in lock, larger of the two gears, on transistors (`power`) | at most 35 mW | 21.29 | not required | not required | transistors alone, ten-cycle runs, bench loop |
-| Lock detector flags with fb at 0 and 60 ps early or late, eight reference cycles each (`lockdet_false`) | at most 0  | 0 | 0 | 0 | transistors, bench pfd |
-| Reference cycles left unflagged with fb 400 ps early or late, eight each (`lockdet_missed`) | at most 0  | 0 | 0 | 0 | transistors, bench pfd |
-| Flagged main cycles out of 16 with fb 1 MHz fast or slow, the smaller count (`lockdet_offfreq`) | at least 4  | 15 | 15 | 15 | transistors, bench pfd |
-| Systematic UP/DN mismatch over 0.4 to 1.4 V (`cp_mismatch`) | at most 1 % | 0.01668 | 0.009071 | 0.01401 | transistors, bench cp |
-| UP current at code 2 with vctrl at 0.9 V, from a 20 uA reference (`cp_current`) | 135 to 165 uA | 149.4 | 148.5 | 149.7 | transistors, bench cp |
-| Buffer as a follower with RY at code 7 and 0.6 pF: largest output error over 0.4 to 1.4 V (`cmbuf_follow`) | at most 10 mV | 0.3604 | 1.139 | 0.2316 | transistors, bench cmbuf |
-| Buffer loop-gain crossover with its load, smallest over 0.4 to 1.4 V (`cmbuf_gbw`) | at least 40 MHz | 65.57 | 50.37 | 82.27 | transistors, bench cmbuf |
-| Buffer phase margin with its load, smallest over 0.4 to 1.4 V (`cmbuf_margin`) | at least 60 deg | 70.24 | 74.32 | 65.93 | transistors, bench cmbuf |
-| Buffer supply current at 0.9 V input, bias current included (`cmbuf_current`) | at most 200 uA | 188.4 | 193.3 | 185.4 | transistors, bench cmbuf |
-| Largest excursion of node P in the 100 ns after the gear edge, cold start with P at 0.5, 0.9 and 1.3 V (`shift_step`) | at most 5 mV | 4.475 | 3.861 | 5.348 | transistors, bench shift |
-| Division ratio at the highest band frequency (`div_ratio`) | exactly 32  | 32 | 32 | 32 | transistors, bench div |
-| Clock swing, differential peak-to-peak at the far end of the trunk (100 Ohm, 250 fF a side), 0.8 V peak tank drive; the project's own bound for the lanes' CML clock receivers (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
-| Output buffer supply current, its share of the power budget (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.367 | 4.056 | transistors, bench outbuf |
-| Input capacitance a side at the tank's 5 GHz swing, which loads the oscillator's tuning range (`outbuf_cin`) | at most 20 fF | 16.19 | 16.2 | 16.01 | transistors, bench outbuf |
-| Every bias output within 20 % of its settled value 2 us after a supply ramp from zero (`bias_startup`) | at least 1  | 1 | 1 | 1 | transistors, bench bias |
+| Row | Limit | tt | Run |
+| --- | --- | --- | --- |
+| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.639 | transistors, bench vco |
+| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.330 | transistors, bench vco |
+| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.606 | transistors, bench vco |
+| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 279 | transistors, bench vco |
+| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.842 | transistors, bench vco |
+| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.30 (12.78 at ff, unmet) | transistors, bench vco |
+| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 135.6 (unmet) | transistors, bench vco |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.216 (linear loop 5.212) | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.368 (linear loop 2.376) | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.645 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.445 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | model, bench model |
+| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.903 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 1.63 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 26.2 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 26.1 | settling run, bench loop |
+| Passive gear settled (`settle_pass`) | 1 | 1 (ripple 1.0 ps) | settling run, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | 1 (ripple 0.8 ps) | settling run, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 62.2 (unmet) | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 40.2 (unmet) | settling run and model, bench loop |
+| VCO cycles per feedback period (`cycles_pass`, `cycles_mult`) | exactly 32 | 32, 32 | transistors alone, bench loop |
+| Correction of a 50 ps offset (`sign_pass`, `sign_mult`) | 1 | 1, 1 | transistors alone, bench loop |
+| Power in lock (`power`) | at most 35 mW | 17.24 | transistors alone, bench loop |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 4.01 | transistors, bench shift |
+| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.017 | transistors, bench cp |
+| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 149.4 | transistors, bench cp |
+| Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.36 | transistors, bench cmbuf |
+| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 65.1 | transistors, bench cmbuf |
+| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 69.6 | transistors, bench cmbuf |
+| Buffer supply current (`cmbuf_current`) | at most 200 uA | 188 | transistors, bench cmbuf |
+| Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | transistors, bench div |
+| Search tap ratio (`div_tap`) | exactly 16 | 16 | transistors, bench div |
+| Reference edge to first fb edge after restart (`div_restart`) | 500 to 2000 ps | 861 to 1135 | transistors, bench div |
+| Lock detector, false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | transistors, bench pfd |
+| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | transistors, bench pfd |
+| Missing-edge flag, false and missed (`refmiss_false`, `refmiss_missed`) | 0 | 0, 0 | transistors, bench pfd |
+| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 17 | model with the RTL, bench logic |
+| Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | RTL in Icarus, bench reset |
 
-The rows of the specification that need the real-number model, the control logic, the noise budget, the static-phase and spur benches, and the drawn pump and buffer are not built yet. They stand as open items in `signoff/pending`, with the one own row that is missed (`shift_step`, 5.35 mV at ff against 5 mV), so the run ends in SIGNOFF OPEN. No release can be cut while they stand.
+The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with the project's own rows that are missed, so a sign-off run ends in SIGNOFF OPEN at best. No release can be cut while they stand.
 
-The lock transient of each gear at tt is in `doc/lock_pass.png` and `doc/lock_mult.png`, and the tuning curves in `doc/vco_tuning.png`. `scripts/plots.py` draws them from the typical-corner runs of the bench loop and the bench vco.
+The model and the transistors disagree on the 0.5 ns phase step. The pump delivers 146 uA on a 50 ps pulse but 74 uA on a 500 ps one, so the transistor loop slews where the model, which carries the pump's DC current, does not (the loop note). The oscillator misses its gain and drift rows at some corners (the oscillator note).
+
+The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. At tt alone the loop bench takes about 76 CPU-minutes (its two settling runs 39, its two ten-cycle runs 29, its block runs 7) and the model bench about 9. This is the first open item of the next work on the loop bench.
 
 ## Using it
 
-You need the tools that this machine carries: ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. signoff is the project's sign-off command. It runs every bench at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+You need the tools that this machine carries: ngspice, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with read_slang, Python 3 and `signoff`. signoff is the project's sign-off command. It runs every bench at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make` | Runs the block benches and the closed loop at the typical corner and writes the plots in `doc/` |
+| `make` | Installs the Python packages of `requirements.txt`, runs the block benches, the model and the closed loop at the typical corner, reports every missed row, and writes the plots in `doc/`. It stops on a bench that crashes or gives no figure |
 | `make test` | Runs the project's own tests, then `signoff run signoff/lakcap.toml` |
+| `make crossings` | Runs each block's bench once at the crossings of the supply, temperature and process ranges, outside CI |
+| `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
+| `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `circuits/` | One SPICE subcircuit per block, with the reason for each size beside the device. `cpbuf.spice` and `pll.spice` are hierarchy files |
-| `benches/` | ngspice decks of the block benches, and `loop.py`, the closed-loop bench |
-| `lakcap/` | Measurement code: waveform tables, edges, phase error, power and tuning curves |
-| `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `rtl/` | The control logic, one SystemVerilog module a file, top `lakcap_ctrl` |
+| `model/` | The real-number model, one module per analog block around the control logic, and its two generated parameter files |
+| `benches/` | ngspice decks of the block benches, `pll.py` (benches model and loop), and the logic and reset benches |
+| `lakcap/` | Measurement code: waveform tables, edges, phase error, settling, power, tuning curves, block measurements, the model's driver and the gear codes |
+| `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the specification's locked limits and the list of open items |
 | `doc/` | The design review, one note per block on what failed and how it was fixed, and the plots |
