@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCKS := bias pfd cp cmbuf shift div outbuf vco
 
-.PHONY: all setup blocks loop plots test unit signoff clean FORCE
+.PHONY: all setup blocks loop plots test unit signoff crossings clean FORCE
 
 all: setup blocks loop plots
 
@@ -38,6 +38,23 @@ unit:
 signoff:
 	@echo "== signoff run"
 	signoff run $(CONFIG)
+
+# Each block bench once at each crossing of the ranges, outside CI. A missed row is reported and the
+# run goes on; a bench that crashes or gives no figure is listed at the end and fails the target.
+CROSSINGS := ss_cold ff_hot_low ss_lowrc ff_highrc
+
+crossings: FORCE
+	@mkdir -p build/crossings
+	@broken=""; \
+	for bench in $(BLOCKS); do for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$bench-$$corner.log; \
+	  echo "== $$bench at $$corner"; \
+	  /usr/bin/time -f "cpu: %U s user, %S s sys" -o $$log.time signoff sim crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; status=$$?; \
+	  cat $$log $$log.time; \
+	  if grep -q "not measured" $$log || { [ $$status -ne 0 ] && ! grep -q "^row .*, missed" $$log; }; then broken="$$broken $$bench/$$corner"; fi; \
+	  grep "^row .*, missed" $$log | sed 's/^/make: /' || true; \
+	done; done; \
+	if [ -n "$$broken" ]; then echo "make: no run or no figure:$$broken"; exit 1; fi
 
 clean:
 	rm -rf build spec
