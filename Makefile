@@ -50,6 +50,7 @@ crossings: FORCE
 	  log=build/crossings/$$bench-$$corner.log; \
 	  echo "== $$bench at $$corner"; \
 	  /usr/bin/time -f "cpu: %U s user, %S s sys" -o $$log.time signoff sim crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; status=$$?; \
+	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log $$log.run 2>/dev/null; \
 	  cat $$log $$log.time; \
 	  if grep -q "not measured" $$log || { [ $$status -ne 0 ] && ! grep -q "^row .*, missed" $$log; }; then broken="$$broken $$bench/$$corner"; fi; \
 	  grep "^row .*, missed" $$log | sed 's/^/make: /' || true; \
