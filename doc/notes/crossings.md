@@ -13,7 +13,7 @@ crossings/crossings.toml holds these corners with the same kit, cells, schematic
 
 ## Sources of each run
 
-Every run is on the schematics with their estimated wire loads, through `make crossings` with the BLOCKS of each group. bias, pfd (with lockdet and half), div (div2 and div16) and outbuf ran on commit a4177b6. cp, cmbuf and shift ran on the same tree with the pump, filter, buffer, their benches and the gear codes taken from commit 99337d3 (circuits/lf.spice, cp.spice, cmbuf.spice, cpbuf.spice, benches/shift.sp, cp.sp, cmbuf.sp and lakcap/gears.py). vco ran with those files and with circuits/vco.spice, benches/vco.sp, benches/vco_post.py and lakcap/tuning.py from commit d8106af, whose configuration adds the rows vco_cnode, vco_stress and vco_drift that crossings/crossings.toml also holds. CPU time is user time of the whole run, on a loaded machine.
+Every run is on the schematics with their estimated wire loads, through `make crossings` with the BLOCKS of each group. bias, pfd (with lockdet and half), div (div2 and div16) and outbuf ran on commit a4177b6. cp, cmbuf and shift ran on the same tree with the pump, filter, buffer, their benches and the gear codes taken from commit 99337d3 (circuits/lf.spice, cp.spice, cmbuf.spice, cpbuf.spice, benches/shift.sp, cp.sp, cmbuf.sp and lakcap/gears.py). vco ran with those files and with circuits/vco.spice, benches/vco.sp, benches/vco_post.py and lakcap/tuning.py from commit d8106af, whose configuration adds the rows vco_cnode, vco_stress and vco_drift that crossings/crossings.toml also holds. The scratch runs of the bias section ran on the tree of the vco runs. CPU time is user time of the whole run, on a loaded machine.
 
 ## Results
 
@@ -145,16 +145,16 @@ Scratch runs show what the spread does to the other users. They are copies of th
 | outbuf idd_ma (row at most 5.0) | 2.72, met | 4.72, met | 3.84, met | 2.79, met |
 | outbuf cin_ff (row at most 20) | 15.2, met | 16.8, met | 16.3, met | 15.2, met |
 | outbuf swing_weak_mv, 0.5 V peak drive | 416 | 417 | 374 | 429 |
-| cmbuf gbw_mhz (row at least 40) | not run | not run | CMB2_GBW | 36.7, missed |
-| cmbuf pm_deg (row at least 60) | not run | not run | CMB2_PM | 81.5, met |
-| cmbuf idd_ua (row at most 200) | not run | not run | CMB2_IDD | 110.2, met |
-| cmbuf follow_err_mv (row at most 10) | not run | not run | CMB2_FOL | 0.07, met |
+| cmbuf gbw_mhz (row at least 40) | not run | not run | 58.9, met | 36.7, missed |
+| cmbuf pm_deg (row at least 60) | not run | not run | 64.9, met | 81.5, met |
+| cmbuf idd_ua (row at most 200) | not run | not run | 340.4, missed | 110.2, met |
+| cmbuf follow_err_mv (row at most 10) | not run | not run | 33.2, missed | 0.07, met |
 | div ratio, tap_ratio (rows exactly 32 and 16) | 32, 16, met | 32, 16, met | 32, 16, met | 32, 16, met |
 | div restart_delay_ps (row 500 to 2000) | 1523 to 2178, missed | 830 to 1059, met | 1147 to 1359, met | 688 to 859, met |
 | div delay_ns | 0.999 | 0.680 | 0.880 | 0.597 |
 | div idd_div2_ma | 0.806 | 1.350 | 1.325 | 0.664 |
 
-The output buffer meets its rows with the real bias at every crossing. The dividers still divide by 32 and 16 everywhere, but at ss_cold the smaller div2 tail (0.81 mA) slows the divider to 1.0 ns, and one release takes 2178 ps against the 2000 ps of div_restart. Its tail leaves saturation at ss_lowrc (tail node 0.10 V), so the extra bias current buys little there. The buffer's margin at ff_highrc recovers with the real bias (81.5 degrees), but its crossover falls to 36.7 MHz, under the 40 MHz of cmbuf_gbw, so in the loop at that crossing the buffer misses a row either way. The bias cell was not changed. The spread stands as an open item, and the bias outputs at the crossings are a case for the bias cell and for every bench that feeds a block from an ideal source.
+The output buffer meets its rows with the real bias at every crossing. The dividers still divide by 32 and 16 everywhere, but at ss_cold the smaller div2 tail (0.81 mA) slows the divider to 1.0 ns, and one release takes 2178 ps against the 2000 ps of div_restart. Its tail leaves saturation at ss_lowrc (tail node 0.10 V), so the extra bias current buys little there. The buffer's margin at ff_highrc recovers with the real bias (81.5 degrees), but its crossover falls to 36.7 MHz, under the 40 MHz of cmbuf_gbw, so in the loop at that crossing the buffer misses a row either way. At ss_lowrc the real bias of 37.0 uA raises the buffer's current to 340 uA against 200 uA, and its following error to 33.2 mV against 10 mV. The bias cell was not changed. The spread stands as an open item, and the bias outputs at the crossings are a case for the bias cell and for every bench that feeds a block from an ideal source.
 
 ## Other observations
 
@@ -174,5 +174,5 @@ These cases were not mended here, and each stands open until its block is mended
 | cmbuf_margin at ff_highrc | cmbuf | 51.1 against 60 degrees | cmbuf bench, schematic |
 | vco at ss_lowrc | vco | no figure (ngspice cosh errors in a varactor), and from its tables f_low 4.935 GHz against 4.9 and stress 1.973 V against 1.95 V | vco bench, schematic |
 | vco_high and vco_drift at ff_highrc | vco, bias | 5.063 against 5.1 GHz, 18.58 against 10 MHz | vco bench, schematic |
-| Bias outputs of 12.1 to 37.0 uA at the crossings | bias and its users | no row; with it, cmbuf_gbw 36.7 against 40 MHz at ff_highrc and div_restart 2178 against 2000 ps at ss_cold | bias bench, and scratch copies of the cmbuf and div benches, schematic |
+| Bias outputs of 12.1 to 37.0 uA at the crossings | bias and its users | no row; with it, cmbuf_gbw 36.7 against 40 MHz at ff_highrc, cmbuf_current 340 against 200 uA and cmbuf_follow 33.2 against 10 mV at ss_lowrc, and div_restart 2178 against 2000 ps at ss_cold | bias bench, and scratch copies of the cmbuf and div benches, schematic |
 
