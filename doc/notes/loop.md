@@ -179,3 +179,11 @@ All figures are from schematics, bench and corner as named, through `signoff sim
 | Loop bench in all | 3956 | 4584 |
 
 The loop bench stays near an hour of CPU a corner, against a target of about 20 minutes, and the model bench near 9 minutes against 5. Each ten-cycle run costs 8 to 9 minutes, because every block of the top is evaluated at the oscillator's time step, and the filter alone costs as much as the oscillator with its loads. A settling run costs about 4 s a reference cycle at the 50 ps step, which a larger step cannot cut without moving the phase error (up to 70 ps at 200 ps). The multiplier gear's run takes its full 3 us whenever the model has not settled to 5 ps within its windows, as in run B.
+
+## Attempts on the agreement rows
+
+| Attempt | Change | agree_pass, agree_mult (%) | Run |
+| --- | --- | --- | --- |
+| 1 | The model started from the step that the settling run met, with the pump's DC current per code | 64.0, 46.0 (first oscillator), 62.2, 40.2 (revised oscillator) | bench loop at tt, runs A and B |
+
+One attempt is recorded. The second is to carry the pump's charge against pulse width in the model's pump, measured by the block runs at the corner, or to mend the pump's switching so that a long pulse delivers its DC current. Both rows stay open until then.
