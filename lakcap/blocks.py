@@ -296,7 +296,9 @@ def divider_delay(in_same, fb_same, in_slowed, fb_slowed, after, edges_per_fb=2 
         if not np.any(causes):
             raise RuntimeError(f"fb edge {j} has no input edge after the copies part")
         index = int(np.flatnonzero(causes)[np.argmin(mismatch[causes])])
-        if mismatch[index] > 0.3 * step:
+        # The delay itself moves with the input period by up to 11 ps at ss, so the bound is just under
+        # half the step, where the nearest edge is still the only one that fits.
+        if mismatch[index] > 0.45 * step:
             raise RuntimeError(f"fb edge {j}: no input edge gives the same delay in both copies")
         delays.append(fb_same[j] - in_same[index])
         indices.append(index)
