@@ -27,54 +27,53 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-Every figure below is from `signoff sim signoff/lakcap.toml BENCH --corner tt` on the schematics of this commit, run bench by bench while the blocks were finished. The slow and fast corners run in CI and are not repeated here. The model rows come from the real-number model with the block parameters that the same bench measured at tt. The settling rows come from the settling run, where the pump, filter, buffer, detector, lock detector and bias are on transistors around a behavioural oscillator and divider fitted at the corner. The cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock.
+The table comes from one run of `.ci/run` on a clean clone of commit f6d9b75, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock. "no figure" means that the bench stopped before the row, and a dash that the row is not required there.
 
-| Row | Limit | tt | Run |
-| --- | --- | --- | --- |
-| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.639 | transistors, bench vco |
-| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.330 | transistors, bench vco |
-| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.606 | transistors, bench vco |
-| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 279 | transistors, bench vco |
-| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.842 | transistors, bench vco |
-| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.30 (12.78 at ff, unmet) | transistors, bench vco |
-| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 135.6 (unmet) | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.216 (linear loop 5.212) | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.368 (linear loop 2.376) | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.645 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.445 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | model, bench model |
-| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.903 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 1.63 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 26.2 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 26.1 | settling run, bench loop |
-| Passive gear settled (`settle_pass`) | 1 | 1 (ripple 1.0 ps) | settling run, bench loop |
-| Multiplier gear settled (`settle_mult`) | 1 | 1 (ripple 0.8 ps) | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 62.2 (unmet) | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 40.2 (unmet) | settling run and model, bench loop |
-| VCO cycles per feedback period (`cycles_pass`, `cycles_mult`) | exactly 32 | 32, 32 | transistors alone, bench loop |
-| Correction of a 50 ps offset (`sign_pass`, `sign_mult`) | 1 | 1, 1 | transistors alone, bench loop |
-| Power in lock (`power`) | at most 35 mW | 17.24 | transistors alone, bench loop |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 4.01 | transistors, bench shift |
-| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.017 | transistors, bench cp |
-| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 149.4 | transistors, bench cp |
-| Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.36 | transistors, bench cmbuf |
-| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 65.1 | transistors, bench cmbuf |
-| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 69.6 | transistors, bench cmbuf |
-| Buffer supply current (`cmbuf_current`) | at most 200 uA | 188 | transistors, bench cmbuf |
-| Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | transistors, bench div |
-| Search tap ratio (`div_tap`) | exactly 16 | 16 | transistors, bench div |
-| Reference edge to first fb edge after restart (`div_restart`) | 500 to 2000 ps | 861 to 1135 | transistors, bench div |
-| Lock detector, false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | transistors, bench pfd |
-| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | transistors, bench pfd |
-| Missing-edge flag, false and missed (`refmiss_false`, `refmiss_missed`) | 0 | 0, 0 | transistors, bench pfd |
-| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 17 | model with the RTL, bench logic |
-| Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | RTL in Icarus, bench reset |
+| Row | Limit | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- | --- |
+| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.639 | 4.446 | 4.832 | transistors, bench vco |
+| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.330 | 5.138 | 5.497 | transistors, bench vco |
+| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.606 | 0.411 | 0.690 | transistors, bench vco |
+| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 278.9 | 231.6 | 313.8 | transistors, bench vco |
+| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.842 | 1.773 | 1.911 | transistors, bench vco |
+| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.29 | 4.32 | 12.22, unmet | transistors, bench vco |
+| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 135.6, unmet | 113.4 | 131.5, unmet | transistors, bench vco |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 4.915 | no figure | 8.418 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.238 | no figure | 3.81, unmet | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.664 | no figure | 0.691 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.478 | no figure | 0.418 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 11.76 | no figure | 10.83 | model, bench model |
+| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.800 | no figure | 0.736 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 0.29 | no figure | 0.08 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 25.14 | no figure | 39.96 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | see below | no figure | 18.09 | settling run, bench loop |
+| Passive gear settled (`settle_pass`) | 1 | 1 | no figure | 0, unmet | settling run, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | see below | no figure | 0, unmet | settling run, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 41.5, unmet | no figure | 60.7, unmet | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | see below | no figure | 42.3, unmet | settling run and model, bench loop |
+| VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | no figure | 32 | transistors alone, bench loop |
+| Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | no figure | 1 | transistors alone, bench loop |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 4.01 | 3.60 | 3.97 | transistors, bench shift |
+| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.017 | 0.013 | 0.014 | transistors, bench cp |
+| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 149.4 | 148.5 | 149.7 | transistors, bench cp |
+| Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.36 | 1.14 | 0.23 | transistors, bench cmbuf |
+| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 65.1 | 49.9 | 81.9 | transistors, bench cmbuf |
+| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 69.6 | 73.7 | 65.2 | transistors, bench cmbuf |
+| Buffer supply current (`cmbuf_current`) | at most 200 uA | 188.4 | 193.3 | 185.4 | transistors, bench cmbuf |
+| Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
+| Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
+| Reference edge to first fb edge after restart, latest of five (`div_restart`) | 500 to 2000 ps | 1036 | 1210 | 882 | transistors, bench div |
+| Lock detector false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
+| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 15 | 15 | transistors, bench pfd |
+| Missing-edge flag, false and missed (`refmiss_false`, `refmiss_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
+| Output buffer swing (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
+| Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
+| Output buffer input capacitance (`outbuf_cin`) | at most 20 fF | 16.2 | 16.2 | 16.0 | transistors, bench outbuf |
+| Bias start-up (`bias_startup`) | 1 | 1 | 1 | 1 | transistors, bench bias |
+| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 2, 17 | - | - | model with the RTL, bench logic |
+| Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with the project's own rows that are missed, so a sign-off run ends in SIGNOFF OPEN at best. No release can be cut while they stand.
-
-The model and the transistors disagree on the 0.5 ns phase step. The pump delivers 146 uA on a 50 ps pulse but 74 uA on a 500 ps one, so the transistor loop slews where the model, which carries the pump's DC current, does not (the loop note). The oscillator misses its gain and drift rows at some corners (the oscillator note).
-
-The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. At tt alone the loop bench takes about 76 CPU-minutes (its two settling runs 39, its two ten-cycle runs 29, its block runs 7) and the model bench about 9. This is the first open item of the next work on the loop bench.
+RESULTS_TAIL
 
 ## Using it
 
