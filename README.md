@@ -73,7 +73,13 @@ The table comes from one run of `.ci/run` on a clean clone of commit f6d9b75, at
 | Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 2, 17 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-RESULTS_TAIL
+In the same run at tt the multiplier gear's settling run gave `lock_mult` 26.07 ps, `settle_mult` 1 and `agree_mult` 34.9 %. The slow corner's model and loop benches stopped in their block runs, where the divider delay could not be placed, so no model or loop row has a figure there. Two later commits mend the block runs: the divider delay accepts the nearest input edge up to just under half the edge step, and the tuning staircase waits 4 ns after each control step, because a 0.8 ns wait read every tuning curve too flat. A model run at ss after both (`signoff sim`, bench model) then locks band 3 at 0.877 V with a Kvco of 47.9 MHz/V. The oscillator's own curves flatten above about 1 V at ss, so the model rows there stay open with the oscillator. The logic bench's two failures (slow_vco and outage_search) came with `model/params_tt.svh` as generated with the short wait. Generated again after it, the file leaves one failure, slow_vco with the VCO 30 MHz slow, which reaches lock but fails its check that lock holds once pulled in (bench logic, run after the CI run).
+
+The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+
+The model and the transistors disagree on the 0.5 ns phase step. The pump delivers 146 uA on a 50 ps pulse but 74 uA on a 500 ps one, so the transistor loop slews where the model, which carries the pump's DC current, does not (the loop note, Attempts on the agreement rows).
+
+The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. At tt the loop bench takes about 76 CPU-minutes (its two settling runs 39, its two ten-cycle runs 29, its block runs 7) and the model bench about 9, and both grow with the longer tuning wait. Cutting them is the first open item of the next work on the loop bench.
 
 ## Using it
 
