@@ -327,8 +327,16 @@ class Bench:
         np.savetxt(self.folder / f"{name}_errors.txt", np.column_stack([ref_edges, errors]),
                    header="ref_edge_s phase_error_s", comments="")
         last, _ = phase.lock_figure(errors, LOCK_WINDOW)
-        judged = phase.settling(errors, window, SETTLED_PS * 1e-12)
         print(f"lock_{gear}_ps = {last * 1e12:.2f}")
+
+        # A loop too slow for two judging windows inside the longest run cannot show that it settled
+        if len(errors) < 2 * window:
+            print(f"loop: {gear} settling run holds {len(errors)} cycles, fewer than two windows of {window}; "
+                  "judged not settled")
+            print(f"static_{gear}_ps = {np.mean(errors[-LOCK_WINDOW:]) * 1e12:.2f}")
+            print(f"settled_{gear} = 0")
+            return ref_edges, errors
+        judged = phase.settling(errors, window, SETTLED_PS * 1e-12)
         print(f"static_{gear}_ps = {judged.mean * 1e12:.2f}")
         print(f"ripple_{gear}_ps = {judged.ripple * 1e12:.2f}")
         print(f"ripple_before_{gear}_ps = {judged.ripple_before * 1e12:.2f}")
