@@ -195,3 +195,5 @@ The first run of both benches at tt, ss and ff (the clean-clone CI run of commit
 The divider delay failed at ss: "no input edge gives the same delay in both copies". The delay itself moves with the input period, by 10 to 11 ps between the 5.0 and 4.0 GHz copies at ss, against a bound of 0.3 of the 25 ps edge step. The nearest and the next input edge gave mismatches of 10.7 and 14.3 ps. The bound is now 0.45 of the step, just under the half step at which the nearest edge stops being the only fit. The divider delay at ss then reads 946.6 ps (bench model, ss).
 
 The tuning staircase read the oscillator's curves too flat, most of all at ss, where band 3 locked at 1.04 V with a Kvco of 17 MHz/V and every model row missed (bw_pass 0.82 MHz). Each step of the control waited only 0.8 ns, while the varactor gates recover through about 5 k in some 4 ns. The wait is now 4 ns. At ss band 3 then locks at 0.877 V with 47.9 MHz/V, and at tt band 7 at 0.873 V with 126 MHz/V (bench model). The oscillator's own curves at ss flatten above about 1 V as well (25 MHz/V from 1.15 to 1.4 V in band 2, vco bench, ss), so the model rows at ss stay open with the oscillator.
+
+The same slow corner gives windows longer than half the longest run. With the block runs mended, the model's passive bandwidth at ss is 1.95 MHz and its multiplier bandwidth 0.85 MHz, so the judging windows come to about 120 and 280 reference cycles against runs of 187 and 469. The settling judgement then had too few cycles for two windows and raised. Such a run is now printed as not settled, with its lock figure and the mean of its last 16 cycles.
