@@ -46,13 +46,16 @@ The table comes from one run of `.ci/run` on a clean clone of commit f6d9b75, at
 | Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.800 | no figure | 0.736 | model, bench model |
 | Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 0.29 | no figure | 0.08 | model, bench model |
 | Passive gear locked (`lock_pass`) | at most 100 ps | 25.14 | no figure | 39.96 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | see below | no figure | 18.09 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 26.07 | no figure | 18.09 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | no figure | 0, unmet | settling run, bench loop |
-| Multiplier gear settled (`settle_mult`) | 1 | see below | no figure | 0, unmet | settling run, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | 1 | no figure | 0, unmet | settling run, bench loop |
 | Model against transistors, passive (`agree_pass`) | at most 20 % | 41.5, unmet | no figure | 60.7, unmet | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | see below | no figure | 42.3, unmet | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 34.9, unmet | no figure | 42.3, unmet | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | no figure | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | no figure | 1 | transistors alone, bench loop |
+| VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | no figure | 32 | transistors alone, bench loop |
+| Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | no figure | 1 | transistors alone, bench loop |
+| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.31 | - | - | transistors alone, bench loop |
 | Node P step at the gear edge (`shift_step`) | at most 5 mV | 4.01 | 3.60 | 3.97 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.017 | 0.013 | 0.014 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 149.4 | 148.5 | 149.7 | transistors, bench cp |
@@ -73,7 +76,7 @@ The table comes from one run of `.ci/run` on a clean clone of commit f6d9b75, at
 | Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 2, 17 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-In the same run at tt the multiplier gear's settling run gave `lock_mult` 26.07 ps, `settle_mult` 1 and `agree_mult` 34.9 %. The slow corner's model and loop benches stopped in their block runs, where the divider delay could not be placed, so no model or loop row has a figure there. Two later commits mend the block runs: the divider delay accepts the nearest input edge up to just under half the edge step, and the tuning staircase waits 4 ns after each control step, because a 0.8 ns wait read every tuning curve too flat. A model run at ss after both (`signoff sim`, bench model) then locks band 3 at 0.877 V with a Kvco of 47.9 MHz/V. The oscillator's own curves flatten above about 1 V at ss, so the model rows there stay open with the oscillator. The logic bench's two failures (slow_vco and outage_search) came with `model/params_tt.svh` as generated with the short wait. Generated again after it, the file leaves one failure, slow_vco with the VCO 30 MHz slow, which reaches lock but fails its check that lock holds once pulled in (bench logic, run after the CI run).
+The slow corner's model and loop benches stopped in their block runs, where the divider delay could not be placed, so no model or loop row has a figure there. Two later commits mend the block runs: the divider delay accepts the nearest input edge up to just under half the edge step, and the tuning staircase waits 4 ns after each control step, because a 0.8 ns wait read every tuning curve too flat. A model run at ss after both (`signoff sim`, bench model) then locks band 3 at 0.877 V with a Kvco of 47.9 MHz/V. The oscillator's own curves flatten above about 1 V at ss, so the model rows there stay open with the oscillator. The logic bench's two failures (slow_vco and outage_search) came with `model/params_tt.svh` as generated with the short wait. Generated again after it, the file leaves one failure, slow_vco with the VCO 30 MHz slow, which reaches lock but fails its check that lock holds once pulled in (bench logic, run after the CI run).
 
 The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
