@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit f6d9b75, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock. "no figure" means that the bench stopped before the row, and a dash that the row is not required there.
+The table comes from the spec stage of one run of `.ci/run` on a clean clone of commit f6d9b75, which signoff ended in FAIL for the slow corner's block runs described below (its planted-fault stage had not finished when this table was written), at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock. "no figure" means that the bench stopped before the row, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -82,7 +82,7 @@ The rows of the specification that need the noise budget, the static-phase and s
 
 The model and the transistors disagree on the 0.5 ns phase step. The pump delivers 146 uA on a 50 ps pulse but 74 uA on a 500 ps one, so the transistor loop slews where the model, which carries the pump's DC current, does not (the loop note, Attempts on the agreement rows).
 
-The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. At tt the loop bench takes about 76 CPU-minutes (its two settling runs 39, its two ten-cycle runs 29, its block runs 7) and the model bench about 9, and both grow with the longer tuning wait. Cutting them is the first open item of the next work on the loop bench.
+The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. In that run the spec stage took 62 minutes of wall time on 8 cores. The loop bench took 81 CPU-minutes at tt and 70 at ff (its settling runs and its ten-cycle runs most of it), and the model bench 9 to 11 at each corner, before the planted faults rerun the pfd, logic and model benches at every corner. The longer tuning wait adds to both benches. Cutting them is the first open item of the next work on the loop bench.
 
 ## Using it
 
