@@ -42,6 +42,6 @@ Charge into node X at enable of +31 mV at 1.3 V and +8 to +20 mV lower in the wi
 
 ## Open items
 
-The cmbuf bench now takes about 7 minutes (direct ngspice, tt) against about 2 minutes before. Its operating points fall back on gmin stepping more often since the bias lines were cut to 2.5 uA (100 times in the short follower deck against 64 before). It completes inside the default bench time.
+The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CPU before it was stopped, with other runs on the machine). Its DC sweep of the follower in 5 mV steps fell back on dynamic gmin stepping at almost every one of its 201 points. In 20 mV steps (51 points) the sweep converges from one point to the next, takes about 10 s, and gives the same following error (0.360 mV at tt, against 0.36 in the CI run of f6d9b75), and the whole deck takes 29 s with the same crossover and margin at every common-mode voltage (direct ngspice on the bench's own deck, tt). The error is a smooth function of the input over the window, so 20 mV steps resolve its largest value.
 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
