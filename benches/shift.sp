@@ -48,7 +48,9 @@ xlane13 p13 x13 bo13 buf_n pre_n gear_n gear high_n low_n iref_cp13 iref_buf13 v
 .ic v(p09)=0.9 v(x09)=0.9 v(bo09)=0 v(xlane09.xlf.s0)=0 v(xlane09.xlf.s1)=0
 .ic v(p13)=1.3 v(x13)=1.3 v(bo13)=0 v(xlane13.xlf.s0)=0 v(xlane13.xlf.s1)=0
 
-.tran 0.05n {tedge+110n}
+* The print step also caps the time step. At 0.2 ns the step reads within 0.3 % of a 0.05 ns run
+* (3.997 against 4.008 mV at tt) in about half the CPU time.
+.tran 0.2n {tedge+110n}
 
 * excursion of node P after the edge
 .meas tran p05_ref find v(p05) at={tedge-0.2n}
