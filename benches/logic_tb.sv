@@ -197,13 +197,9 @@ module logic_tb;
   endfunction
 
   function automatic int nearest_band(input real offset);
-    real best = 1.0e12;
     nearest_band = 0;
-    for (int code = 0; code < 16; code++)
-      if ((table_hz(code, park_v) + offset - F_TARGET) ** 2 < best) begin
-        best = (table_hz(code, park_v) + offset - F_TARGET) ** 2;
-        nearest_band = code;
-      end
+    for (int code = 1; code < 16; code++)
+      if (band_error(code, offset) < band_error(nearest_band, offset)) nearest_band = code;
   endfunction
 
   function automatic real band_error(input int code, input real offset);
@@ -289,11 +285,15 @@ module logic_tb;
     check(lock_rises == 0, "never locked");
   endtask
 
-  // The VCO starts acquisition 60 and 30 MHz slow in the held band: lock must not rise early
+  // The VCO starts acquisition slow in the held band, by 60 MHz and by the band's whole reach above the
+  // park voltage: lock must not rise early, and in reach it must rise within 3 us and hold
   task automatic case_slow_vco();
     bit  reached;
     int  code = nearest_band(0.0);
-    real slow [2] = '{60.0e6, 30.0e6};
+    real slow [2];
+    int  falls;
+    slow[0] = 60.0e6;
+    slow[1] = table_hz(code, 1.4) - table_hz(code, park_v);
     for (int i = 0; i < 2; i++) begin
       power_up(F_TARGET - slow[i] - table_hz(code, park_v));
       write_register(4'd0, 8'b0000_0101);
@@ -304,12 +304,17 @@ module logic_tb;
       early_locks = 0;
       bad_flags = 0;
       wait_locked(3000.0, reached);
-      #1000;
-      $display("  %.0f MHz slow: %0d lock rises, %0d flagged cycles, VCO %.2f MHz off", slow[i] / 1.0e6,
-               lock_rises, bad_flags, (vco_hz() - F_TARGET) / 1.0e6);
+      falls = lock_falls;
+      #(i == 1 && reached ? 2000.0 : 1000.0);
+      $display("  %.2f MHz slow: %0d lock rises, %0d flagged cycles, VCO %.2f MHz off, vctrl %.3f V", slow[i] / 1.0e6,
+               lock_rises, bad_flags, (vco_hz() - F_TARGET) / 1.0e6, vctrl);
       check(bad_flags > 0, "the detector flags the slow VCO");
       check(early_locks == 0, "no lock before the phase and frequency settle");
-      if (i == 1) check(reached, "locks once pulled in");
+      if (i == 1) begin
+        check(reached, "locks within 3 us once pulled in");
+        check(reached && locked === 1'b1 && state() == TRACK && lock_falls == falls,
+              "lock holds in the multiplier gear 2 us later");
+      end
     end
   endtask
 

@@ -41,8 +41,10 @@ module lf (
   localparam real step_min = 20.0e-12;
   localparam longint updates_max = 64'd100000000;
 
-  // tables of exp(A t) for t = d * 16^level fs
-  localparam integer SLOTS = 16;
+  // tables of exp(A t) for t = d * 16^level fs, one slot a network. A pull-in from
+  // a large phase error crosses more node P bins and pump states than 16 slots hold,
+  // and the tables would then be rebuilt on every pass.
+  localparam integer SLOTS = 64;
   localparam integer LEVELS = 10;
   localparam integer W = 24;
 

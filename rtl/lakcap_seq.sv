@@ -62,6 +62,7 @@ module lakcap_seq #(
   localparam logic [3:0] PASSIVE = 4'd6;
   localparam logic [3:0] FAIL = 4'd7;
   localparam logic [3:0] RETURN = 4'd8;
+  localparam logic [3:0] ALIGN = 4'd9;
 
   localparam logic [1:0] RESUME_IDLE = 2'd0;
   localparam logic [1:0] RESUME_SEARCH = 2'd1;
@@ -149,8 +150,10 @@ module lakcap_seq #(
           if (timer != STARTUP_CYCLES - 1) timer <= timer + 1'b1;
           else begin
             timer <= '0;
-            if (band_override) state <= ACQUIRE;
-            else begin
+            if (band_override) begin
+              state <= ALIGN;
+              return_phase <= RETURN_ACK;
+            end else begin
               state <= SEARCH;
               search_start <= 1'b1;
             end
@@ -158,7 +161,8 @@ module lakcap_seq #(
 
         SEARCH:
           if (search_done) begin
-            state <= ACQUIRE;
+            state <= ALIGN;
+            return_phase <= RETURN_ACK;
             timer <= '0;
             cal_fail <= search_cal_fail;
             if (!band_override) band_chosen <= search_band;
@@ -234,6 +238,23 @@ module lakcap_seq #(
               end
           endcase
 
+        // Start the pump with div16 released in phase, as on a return, so acquisition never
+        // begins with up to a whole reference cycle of phase error
+        ALIGN:
+          case (return_phase)
+            RETURN_ACK: return_phase <= RETURN_UNACK;
+            RETURN_UNACK: begin
+              return_phase <= RETURN_RELEASE;
+              timer <= '0;
+            end
+            default:
+              if (timer != RELEASE_CYCLES - 1) timer <= timer + 1'b1;
+              else begin
+                timer <= '0;
+                state <= ACQUIRE;
+              end
+          endcase
+
         default: state <= FAIL;
       endcase
     end
@@ -243,7 +264,7 @@ module lakcap_seq #(
     mult_next = state == TRACK;
     pump_next = state == ACQUIRE || state == SHIFT || state == TRACK || state == PASSIVE;
     buf_next = state == SHIFT || state == TRACK;
-    park_next = state == IDLE || state == STARTUP || state == SEARCH || state == FAIL
+    park_next = state == IDLE || state == STARTUP || state == SEARCH || state == FAIL || state == ALIGN
              || (state == RETURN && resume != RESUME_ACQUIRE);
     if (band_override) band_next = band_register;
     else if (state == SEARCH) band_next = search_band;
@@ -271,8 +292,8 @@ module lakcap_seq #(
       ry_en <= mult_next;
       pump_en <= pump_next;
       park <= park_next;
-      restart <= state == RETURN && return_phase != RETURN_RELEASE;
-      ack <= state == RETURN && return_phase == RETURN_ACK;
+      restart <= (state == RETURN || state == ALIGN) && return_phase != RETURN_RELEASE;
+      ack <= (state == RETURN || state == ALIGN) && return_phase == RETURN_ACK;
       lock_enable <= pump_next;
     end
 

@@ -199,3 +199,50 @@ def test_logic_curves_fail_on_a_garbled_table(tmp_path):
     path.write_text("band freq_hz\n0 5e9\n")
     with pytest.raises(ValueError):
         logic.read_curves(path)
+
+
+# divider alignment before acquisition
+
+ALIGN_RESULT = re.compile(r"^result (\w+) (-?\d+)$")
+
+
+def align_results(text):
+    """Counts of the alignment testbench as {name: int}; an unfinished or garbled run fails."""
+    if "align test done" not in text:
+        raise ValueError("the alignment testbench did not finish")
+    results = {}
+    for line in text.splitlines():
+        if line.startswith("result "):
+            match = ALIGN_RESULT.match(line.strip())
+            if not match:
+                raise ValueError(f"unreadable result line {line!r}")
+            results[match.group(1)] = int(match.group(2))
+    names = ["restart_pulses", "held_cycles", "released_cycles", "unparked_cycles", "pump_started"]
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise ValueError(f"no result for {', '.join(missing)}")
+    return results
+
+
+def test_pump_starts_after_div16_is_released_in_phase(tmp_path):
+    print("running the alignment testbench in Icarus")
+    image = tmp_path / "align.vvp"
+    sources = [ROOT / "tests" / "cases" / "align_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    results = align_results(run.stdout)
+    print(results)
+    assert results == {"restart_pulses": 1, "held_cycles": 2, "released_cycles": 4, "unparked_cycles": 0,
+                       "pump_started": 1}
+
+
+def test_align_results_fail_on_missing_or_garbled_lines():
+    good = "\n".join(["result restart_pulses 1", "result held_cycles 2", "result released_cycles 4",
+                      "result unparked_cycles 0", "result pump_started 1", "align test done"])
+    assert align_results(good)["released_cycles"] == 4
+    with pytest.raises(ValueError):
+        align_results(good.replace("result held_cycles 2\n", ""))
+    with pytest.raises(ValueError):
+        align_results(good.replace("held_cycles 2", "held_cycles two"))
+    with pytest.raises(ValueError):
+        align_results(good.replace("align test done", ""))
