@@ -292,6 +292,7 @@ module logic_tb;
     int  code = nearest_band(0.0);
     real slow [2];
     int  falls;
+    realtime start;
     slow[0] = 60.0e6;
     slow[1] = table_hz(code, 1.4) - table_hz(code, park_v);
     for (int i = 0; i < 2; i++) begin
@@ -300,14 +301,16 @@ module logic_tb;
       write_register(4'd3, {4'd0, code[3:0]});
       wait_state(ACQUIRE, 2000.0, reached);
       check(reached && band() == code, $sformatf("acquisition starts in band %0d", code));
+      start = $realtime;
       lock_rises = 0;
       early_locks = 0;
       bad_flags = 0;
       wait_locked(3000.0, reached);
       falls = lock_falls;
       #(i == 1 && reached ? 2000.0 : 1000.0);
-      $display("  %.2f MHz slow: %0d lock rises, %0d flagged cycles, VCO %.2f MHz off, vctrl %.3f V", slow[i] / 1.0e6,
-               lock_rises, bad_flags, (vco_hz() - F_TARGET) / 1.0e6, vctrl);
+      $display("  %.2f MHz slow: %0d lock rises, the first %.2f us into acquisition, %0d flagged cycles", slow[i] / 1.0e6,
+               lock_rises, lock_rises > 0 ? (locked_at - start) / 1000.0 : 0.0, bad_flags);
+      $display("  then the VCO %.2f MHz off, vctrl %.3f V", (vco_hz() - F_TARGET) / 1.0e6, vctrl);
       check(bad_flags > 0, "the detector flags the slow VCO");
       check(early_locks == 0, "no lock before the phase and frequency settle");
       if (i == 1) begin
