@@ -16,6 +16,7 @@ from lakcap.gears import F_TARGET, GEARS, N_DIV, T_REF  # noqa: E402
 STEP_NS = 0.5
 OFFSET_PS = 50.0
 OFFSET_CYCLES = 10
+FLIP_EDGE = 6
 # The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
 # The numerical frequency is then 4 MHz below the tuning runs', a drift the late and early runs share.
 STEP_PS = 5
@@ -27,6 +28,9 @@ KICK_VOLTS = 0.05
 MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
 LOCK_WINDOW = 16
+
+# Clock pin of sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty at tt (its D pin is 1.68 fF)
+FLIP_FLOP_PIN = 1.79e-15
 
 # Settling runs: the longest run, and the shortest judging window in reference cycles
 SETTLE_US = {"pass": 1.2, "mult": 3.0}
@@ -68,6 +72,21 @@ def ties(codes, band):
     nets.update({"buf_en": level[codes["buf_en"]], "ry_en": level[codes["ry_en"]], "pump_en": "vdd",
                  "cp_pre": "vss", "park": "vss", "restart": "vss"})
     return nets
+
+
+def logic_pins(sim):
+    """The logic's flip-flop pins on the half cells and lock detector outputs, with 20 fF of wire each.
+
+    The logic does not act in a settling run, so its flip-flops stand as their pin capacitance, which keeps
+    the outputs' loads and saves about an eighth of the run. clk_ref2 clocks its own flip-flop and the two
+    that sample the lock detector.
+    """
+    sampled = ["phase_bad"] + (["ref_miss"] if sim.has_port("lockdet", "ref_miss") else [])
+    pins = {"clk_ref2": 1 + len(sampled), "clk_fb2": 1} | {net: 1 for net in sampled}
+    lines = []
+    for net, count in pins.items():
+        lines += [f"cpin_{net} {net} vss {count * FLIP_FLOP_PIN * 1e15:.2f}f", f"cw_{net} {net} vss 20f"]
+    return lines
 
 
 class Bench:
@@ -147,8 +166,8 @@ class Bench:
 
     # Whole loop on transistors
 
-    def pll_deck(self, title, codes, first_edges, stop, save, probe=False):
-        """The analog top on transistors, preset to the lock voltage, one transient for each reference start."""
+    def pll_deck(self, title, codes, source_edges, stop, save, probe=False):
+        """The analog top on transistors, preset to the lock voltage, with the reference's source edges given."""
         sim = self.sim
         nets = ties(codes, self.band)
         nets.update({"ref": "ref", "clk_p": "clk_p", "clk_n": "clk_n", "clk_ref2": "clk_ref2", "clk_fb2": "clk_fb2",
@@ -158,11 +177,12 @@ class Bench:
         lines += [sim.instance("xpll", "pll", nets), *blocks.trunk(), *blocks.logic_loads(sim)]
         if sim.has_port("pll", "tap"):
             lines += ["xtap_load tap vss vss vss vdd vdd tap_q sky130_fd_sc_hd__dfxtp_1", "cw_tap tap vss 20f"]
-        first = first_edges[0] if first_edges else stop
-        cycles = int((stop - first) / T_REF) + 2
-        high = T_REF / 2 - 60e-12
-        lines += [f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {high:.6e} {T_REF:.6e} {cycles})",
-                  "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+        knots = [(0.0, 0.0)]
+        for edge in source_edges:
+            knots += blocks.pulse_knots(edge + 30e-12, T_REF, self.vdd)
+        knots.append((stop + 1e-9, 0.0))
+        pwl = "\n".join(f"+ {when:.6e} {level:.4f}" for when, level in knots)
+        lines += [f"vref refsrc 0 pwl(\n{pwl} )", "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
         if probe:
             lines += self.reference_probe()
         volts = f"{self.lock_volts:.4f}"
@@ -172,12 +192,7 @@ class Bench:
         if sim.has_port("div16", "restart"):
             presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in RELEASED_PRESET.items()]
         lines += [".ic " + " ".join(presets), ".save " + " ".join(save), ".option klu"]
-        body = []
-        for index, edge in enumerate(first_edges or [None]):
-            if edge is not None:
-                body.append(f"alter @vref[pulse] = [ 0 {self.vdd} {edge:.6e} 60p 60p {high:.6e} {T_REF:.6e} {cycles} ]")
-            body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}_{index}.txt " + " ".join(save),
-                     "destroy all"]
+        body = [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}.txt " + " ".join(save)]
         return lines + sim.control(body)
 
     def reference_probe(self):
@@ -195,7 +210,7 @@ class Bench:
         save = ["v(fb)", "v(probe)", "v(probesrc)"]
         self.sim.run("pll_prerun", self.pll_deck("pll_prerun", gear_codes("pass"), [], PRERUN_NS * 1e-9, save,
                                                  probe=True))
-        table = waves.read_table(self.folder / "pll_prerun_0.txt")
+        table = waves.read_table(self.folder / "pll_prerun.txt")
         t = table["time"]
         fb = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
         if len(fb) == 0:
@@ -221,33 +236,41 @@ class Bench:
     def offset_runs(self, gear):
         """Ten reference cycles on transistors alone, started in lock with fb 50 ps late, then 50 ps early.
 
-        Both runs share the oscillator's start-up drift, so node P of the late run must end above the early
-        run's for a rising tuning curve. The first feedback period starts from a preset divider state and is
-        not counted.
+        The reference moves 100 ps later after FLIP_EDGE edges, so one run shows both signs. Node P must
+        rise more over the late half than over the early half for a rising tuning curve, which a drift
+        shared by both halves cannot change. The first feedback period starts from a preset divider state
+        and is not counted.
         """
         name = f"pll_{gear}"
         save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vco_p)", "v(xpll.vco_n)", "i(vdd)"]
-        firsts = [self.source_edge(OFFSET_PS * 1e-12), self.source_edge(-OFFSET_PS * 1e-12)]
-        stop = max(firsts) + (OFFSET_CYCLES + 1) * T_REF + 1e-9
-        self.sim.run(name, self.pll_deck(name, gear_codes(gear), firsts, stop, save))
-        finals, counts, watts = [], [], None
-        for index, label in enumerate(("late", "early")):
-            table = waves.read_table(self.folder / f"{name}_{index}.txt")
-            t = table["time"]
-            ref_edges = edges.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
-            fb_edges = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
-            vco = edges.crossings(t, table["v(xpll.vco_p)"] - table["v(xpll.vco_n)"], 0.0, "rise")
-            if len(fb_edges) < OFFSET_CYCLES + 2 or len(ref_edges) < OFFSET_CYCLES + 1:
-                raise RuntimeError(f"{name} {label}: {len(fb_edges)} feedback edges, expected {OFFSET_CYCLES + 2}")
-            counts += phase.cycles_per_period(vco, fb_edges[1:OFFSET_CYCLES + 2])
-            finals.append(blocks.mean_over(t, table["v(xpll.vctrl)"], ref_edges[OFFSET_CYCLES - 1],
-                                           ref_edges[OFFSET_CYCLES]))
-            if label == "late":
-                watts = power.mean_power(t, table["i(vdd)"], self.vdd, ref_edges[1], ref_edges[OFFSET_CYCLES])
-        print(f"move_{gear}_mv = {(finals[0] - finals[1]) * 1e3:.2f}")
+        first = self.source_edge(OFFSET_PS * 1e-12)
+        shift = 2 * OFFSET_PS * 1e-12
+        sources = [first + index * T_REF + (shift if index >= FLIP_EDGE else 0.0) for index in range(OFFSET_CYCLES + 2)]
+        stop = sources[-1] + T_REF / 2
+        self.sim.run(name, self.pll_deck(name, gear_codes(gear), sources, stop, save))
+
+        table = waves.read_table(self.folder / f"{name}.txt")
+        t = table["time"]
+        ref_edges = edges.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
+        fb_edges = edges.crossings(t, table["v(fb)"], self.vdd / 2, "rise")
+        vco = edges.crossings(t, table["v(xpll.vco_p)"] - table["v(xpll.vco_n)"], 0.0, "rise")
+        if len(fb_edges) < OFFSET_CYCLES + 2 or len(ref_edges) < OFFSET_CYCLES + 2:
+            raise RuntimeError(f"{name}: {len(fb_edges)} feedback and {len(ref_edges)} reference edges, "
+                               f"expected {OFFSET_CYCLES + 2} of each")
+        counts = phase.cycles_per_period(vco, fb_edges[1:OFFSET_CYCLES + 2])
+
+        # Node P over the cycle after the first pulse, before the flip and at the end
+        vctrl = table["v(xpll.vctrl)"]
+        level = [blocks.mean_over(t, vctrl, ref_edges[index], ref_edges[index + 1])
+                 for index in (0, FLIP_EDGE - 1, OFFSET_CYCLES)]
+        late, early = level[1] - level[0], level[2] - level[1]
+        watts = power.mean_power(t, table["i(vdd)"], self.vdd, ref_edges[1], ref_edges[OFFSET_CYCLES])
+        print(f"move_{gear}_late_mv = {late * 1e3:.2f}")
+        print(f"move_{gear}_early_mv = {early * 1e3:.2f}")
+        print(f"move_{gear}_mv = {(late - early) * 1e3:.2f}")
         for count in counts:
             print(f"cycles_{gear} = {count}")
-        print(f"sign_{gear} = {phase.correction_sign(finals[1], finals[0], 1, 1 if self.kvco > 0 else -1)}")
+        print(f"sign_{gear} = {phase.correction_sign(early, late, 1, 1 if self.kvco > 0 else -1)}")
         return watts
 
     # Settling runs, behavioural oscillator and dividers
@@ -256,8 +279,9 @@ class Bench:
         """The model on the same step: the judging window and the length of the transistor run.
 
         The window is 1.2 times the longer of the model's slowest ringing period and 1.25 periods of the
-        closed-loop bandwidth, which a ring damped within a period or two may not show. The run ends one and a half windows after the model has settled to half the limit, so
-        that the window before the last still holds some of the decay.
+        closed-loop bandwidth, which a ring damped within a period or two may not show. The run ends a window
+        and the lock window after the model has settled to half the limit, so that the window before the last
+        still holds some of the decay.
         """
         step = model.step_response(self.params, gear, band=self.band, vctrl0=self.lock_volts, step_s=STEP_NS * 1e-9,
                                    stop_s=SETTLE_US[gear] * 1e-6, folder=self.folder / f"model_step_{gear}")
@@ -271,7 +295,7 @@ class Bench:
             if np.ptp(errors[start:start + window]) >= 0.5 * SETTLED_PS * 1e-12:
                 break
             settled = start
-        cycles = min(max(settled + 3 * window // 2, 2 * window) + LOCK_WINDOW, int(SETTLE_US[gear] * 1e-6 / T_REF))
+        cycles = min(max(settled + window, 2 * window) + LOCK_WINDOW, int(SETTLE_US[gear] * 1e-6 / T_REF))
         print(f"window_{gear}_cycles = {window}")
         print(f"settle_{gear}_us = {cycles * T_REF * 1e6:.3f}")
         return window, cycles * T_REF + 2e-9
@@ -309,7 +333,7 @@ class Bench:
             f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e} {cycles})",
             "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
             "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
-            *blocks.logic_loads(sim),
+            *logic_pins(sim),
             f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
@@ -346,6 +370,9 @@ class Bench:
     def behavioural_oscillator(self):
         """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load.
 
+        Node phase holds the feedback phase in cycles less that of an ideal 5.0 GHz oscillator, so it stays
+        near zero and keeps its precision over a run of hundreds of cycles.
+
         The edge into the fb buffer rises over about 450 ps. A B-source has no truncation-error control, and
         a steeper edge sampled at the 50 ps step moved the phase error by up to 7 ps from cycle to cycle.
         """
@@ -363,8 +390,8 @@ class Bench:
         return [
             f"cvco_node vctrl vss {self.cnode:.4e}",
             "cphase phase 0 1",
-            f"bphase 0 phase i = ({frequency})/{N_DIV}",
-            "bedge fb_edge 0 v = {vdd}/2*(1+tanh(5*sin(6.283185307*v(phase))))",
+            f"bphase 0 phase i = ({frequency} - {F_TARGET:.6e})/{N_DIV}",
+            f"bedge fb_edge 0 v = {{vdd}}/2*(1+tanh(5*sin(6.283185307*(v(phase) + {F_TARGET / N_DIV:.6e}*time))))",
             "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
         ]
 

@@ -29,9 +29,27 @@ def evaluate(expression, vctrl):
 
 
 def frequency_of(bench, vctrl):
+    """The oscillator frequency that the phase node integrates, less the ideal 5.0 GHz, added back."""
     line = next(line for line in bench.behavioural_oscillator() if line.startswith("bphase"))
     expression = re.fullmatch(r"bphase 0 phase i = \((.*)\)/32", line)[1]
-    return evaluate(expression, vctrl)
+    return evaluate(expression, vctrl) + 5.0e9
+
+
+def test_feedback_edge_adds_the_ideal_phase():
+    bench = bench_with_curve([0.4, 0.9, 1.4], [4.9e9, 5.0e9, 5.1e9], 0.9)
+    line = next(line for line in bench.behavioural_oscillator() if line.startswith("bedge"))
+    assert "(v(phase) + 1.562500e+08*time)" in line
+
+
+def test_logic_pins_load_clk_ref2_with_three_clock_pins():
+    class Sim:
+        def has_port(self, cell, port):
+            return True
+
+    lines = pll.logic_pins(Sim())
+    assert "cpin_clk_ref2 clk_ref2 vss 5.37f" in lines
+    assert "cpin_clk_fb2 clk_fb2 vss 1.79f" in lines
+    assert sum(line.startswith("cw_") for line in lines) == 4
 
 
 # Behavioural oscillator

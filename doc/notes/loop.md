@@ -56,7 +56,7 @@ The oscillator's load on node P is taken in the lock band after 20 ns of settlin
 
 ## Settling
 
-A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends one and a half windows after the model has settled to 5 ps, so that the window before the last still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
+A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window and the 16-cycle lock window after the model has settled to 5 ps, so that the window before the last still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
 
 | Figure | Meaning |
 | --- | --- |
@@ -69,7 +69,9 @@ A settling run is judged on its last window against the window before. It has se
 
 ## Ten-cycle runs
 
-Both ten-cycle runs of a gear are in one ngspice session, one with fb 50 ps late and one with fb 50 ps early at the first reference edge. Both share the oscillator's start-up drift, so node P at the end of the late run must lie above the early run's for a rising tuning curve (`move_*_mv`, `sign_*`). Power comes from the late run. The first feedback period starts from a preset divider state and is not counted. The analog top's restart input is tied low, and div16 starts released, with its release flip-flop preset set. tap and ref_miss are loaded with a kit flip-flop pin and 20 fF each.
+Each gear has one ten-cycle run. It starts with fb 50 ps late at the first reference edge, and from the seventh reference edge on the reference comes 100 ps later, so fb is 50 ps early for the rest of the run. Node P must rise more over the late half (from the cycle after the first edge to the cycle before the move) than over the early half (to the last cycle) for a rising tuning curve (`move_*_late_mv`, `move_*_early_mv`, `move_*_mv`, `sign_*`). A drift that both halves share, such as the oscillator's start-up, cannot change that difference. Power is the mean over reference cycles 1 to 10. The first feedback period starts from a preset divider state and is not counted. The analog top's restart input is tied low, and div16 starts released, with its release flip-flop preset set. tap and ref_miss are loaded with a kit flip-flop pin and 20 fF each.
+
+In the settling runs the logic does not act, so its flip-flops on clk_ref2, clk_fb2, phase_bad and ref_miss stand as their pin capacitance from the kit's Liberty (1.79 fF a clock pin, three on clk_ref2) with 20 fF of wire each.
 
 ## Failures met
 
