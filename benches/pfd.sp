@@ -73,7 +73,15 @@ while case le 7
   alterparam offset = $offsets[$&case]
   alterparam fbper = 6.4e-9
   reset
-  tran 5p 58n 0 20p
+
+  * run the timing case finely and count flags coarsely
+  * Edges set the time step wherever something switches, so a long maximum
+  * step only skips the quiet part of each cycle and leaves the flags alone.
+  if case eq 1
+    tran 5p 58n 0 50p
+  else
+    tran 5p 58n 0 400p
+  end
   let vm = 0.5*mean(v(vpfd))
   set vmid = "$&vm"
 
@@ -176,7 +184,7 @@ while sweep le 2
   alterparam offset = 0
   alterparam fbper = $periods[$&sweep]
   reset
-  tran 5p 212n 0 20p
+  tran 5p 212n 0 400p
   let vm = 0.5*mean(v(vpfd))
   set vmid = "$&vm"
   let miss_peak = 9
@@ -205,7 +213,8 @@ end
 * one, two and three missing reference edges in lock
 * The first missing edge is the fourth. ref_miss is read 1.5 ns after each
 * fb edge that follows a missing edge, and once more one cycle after the
-* reference returns, when it must have cleared.
+* reference returns, when it must have cleared. Each run stops soon after
+* that last reading.
 while gap le 3
   let tgap = tstart + 3*tref
   let tgapend = tgap + gap*tref
@@ -214,7 +223,8 @@ while gap le 3
   alterparam gapstart = $&tgap
   alterparam gapend = $&tgapend
   reset
-  tran 5p 48n 0 20p
+  let tstop = tgapend + tref + tcheck + 0.5e-9
+  tran 5p $&tstop 0 400p
   let tgap = tstart + 3*tref
   let tgapend = tgap + gap*tref
   let vm = 0.5*mean(v(vpfd))

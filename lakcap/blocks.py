@@ -31,13 +31,22 @@ VCO_BENCH_TIMES = (6e-9, 10e-9, 3.5e-9, 6.5e-9)
 SETTLED_TIMES = (20e-9, 23e-9, 26e-9, 29e-9, 32e-9, 35e-9)
 CNODE_CYCLES = 10
 
+# The node's current is averaged over whole cycles, so 25 steps a cycle move it by under 1 %
+NODE_STEP_PS = 8
+
 # Detector offsets, coarse sweep then a fine one inside the bracket
 COARSE_PS = tuple(range(50, 251, 50))
 FINE_STEPS = 5
 LOCK_CYCLES = 3
+DETECTOR_STEP_PS = 50
 
 # Divider drive, the target and a slower copy that fixes which input edge makes each fb edge
 DIVIDER_SLOW = 0.8
+DIVIDER_STEP_PS = 8
+
+# Buffer enable and bias start-up records, about twice the slowest settling (ss)
+ENABLE_NS = 250
+BIAS_START_NS = 1200
 
 
 def log(text):
@@ -137,6 +146,43 @@ def kit_cell(name):
     if not found:
         raise RuntimeError(f"the kit has no cell {name}")
     return found[0].splitlines()
+
+
+def initial_solution(text, prefix=""):
+    """{node: volts} from the initial transient solution that ngspice prints, nodes under prefix only."""
+    lines = text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise RuntimeError("the log holds no initial transient solution") from None
+    found = {}
+    for line in lines[first + 1:]:
+        fields = line.split()
+        if not fields or set(fields[0]) == {"-"} or fields[0] == "Node":
+            if found and not fields:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        if "#" in fields[0] or not fields[0].startswith(prefix):
+            continue
+        try:
+            found[fields[0]] = float(fields[1])
+        except ValueError:
+            raise RuntimeError(f"unreadable initial solution line {line!r}") from None
+    if not found:
+        raise RuntimeError(f"the initial transient solution has no node under {prefix!r}")
+    return found
+
+
+def read_record(path):
+    """A wrdata table, without the repeated last row that ngspice can print at the stop time."""
+    path = Path(path)
+    if path.is_file():
+        rows = [line for line in path.read_text().splitlines() if line.split()]
+        if len(rows) > 3 and rows[-1].split()[0] == rows[-2].split()[0]:
+            path.write_text("\n".join(rows[:-1]) + "\n")
+    return waves.read_table(path)
 
 
 def read_values(path, names):
@@ -337,8 +383,12 @@ class Blocks:
 
     # Oscillator
 
-    def oscillator_loads(self, prefix=""):
-        """The oscillator with its real loads: dividers, output buffer, trunk and logic, fed by the bias cell."""
+    def oscillator_loads(self, prefix="", div16=True):
+        """The oscillator with its real loads: dividers, output buffer, trunk and logic, fed by the bias cell.
+
+        Without div16, div2 drives only its wire and the bias line ends in a diode. div16 is more than half
+        the deck's devices, and the tank sees it only through div2, so runs that measure the tank leave it out.
+        """
         sim = self.sim
         lines = [
             sim.instance("xbias", "bias", {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf",
@@ -360,6 +410,9 @@ class Blocks:
             "xmref_diode iref_cp iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xmbuf_diode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1",
         ]
+        if not div16:
+            lines = [line for line in lines if not line.startswith(("xdiv16 ", "cw_fb ", "cw_tap "))]
+            lines.append("xmdiv16_diode ibias_div16 ibias_div16 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1")
         return lines
 
     def feedback_loads(self, fb, tap):
@@ -419,7 +472,7 @@ class Blocks:
         """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
         sim = self.sim
         # KLU fails at the first time point from this operating point, so this deck keeps the default solver.
-        lines = sim.preamble("oscillator start-up") + self.oscillator_loads()
+        lines = sim.preamble("oscillator start-up") + self.oscillator_loads(div16=False)
         lines += ["vctrl vctrl 0 0.9", *self.band_sources(gears.BAND_RESET),
                   "ikick vco_p vco_n pulse(0 1m 100p 50p 50p 100p 1)", ".save v(vco_p) v(vco_n)"]
         body = [f"tran {STEP_PS}p {STARTUP_NS}n 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
@@ -455,7 +508,7 @@ class Blocks:
         """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure."""
         sim = self.sim
         volts = CNODE_VOLTS
-        lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads()
+        lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads(div16=False)
         lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(self.band),
                   f".ic v(vco_p)={self.vdd:.3f} v(vco_n)={self.vdd - KICK_VOLTS:.3f}",
                   ".save v(vco_p) v(vco_n) i(vctrl)", ".option klu"]
@@ -467,13 +520,13 @@ class Blocks:
             knots = [(0, low), (ramp_start, low), (ramp_stop, high), (times[1], high), (times[2], low),
                      (times[3], low), (times[4], high), (times[5], high)]
             pwl = " ".join(f"{when:.4e} {level:.4f}" for when, level in knots)
-            body += [f"alter @vctrl[pwl] = [ {pwl} ]", f"tran {STEP_PS}p {times[5]:.6e} 0 {STEP_PS}p",
+            body += [f"alter @vctrl[pwl] = [ {pwl} ]", f"tran {NODE_STEP_PS}p {times[5]:.6e} 0 {NODE_STEP_PS}p",
                      "let diff = v(vco_p) - v(vco_n)", f"wrdata cnode_{index}.txt diff i(vctrl)", "destroy all"]
         sim.run("oscillator_node", lines + sim.control(body))
 
         found = {}
         for index, centre in enumerate(volts):
-            record = waves.read_table(sim.folder / f"cnode_{index}.txt")
+            record = read_record(sim.folder / f"cnode_{index}.txt")
             t, diff, current = record["time"], record["diff"], record["i(vctrl)"]
             bench = vco_bench_capacitance(t, current, diff, ramp_start, ramp_stop, VCO_BENCH_TIMES[2],
                                           VCO_BENCH_TIMES[3], RAMP_VOLTS)
@@ -638,12 +691,12 @@ class Blocks:
 
                 # enable with the precharge on and RY open, as at the gear shift
                 f"alter @vbuf_en[pwl] = [ 0 0 5n 0 5.06n {vdd} ]", f"alter vpre dc={vdd}", "alter vry dc=0",
-                "tran 0.1n 400n 0 0.5n", "wrdata buffer_enable.txt v(bo) v(x) v(buf_en)", "destroy all",
+                f"tran 0.1n {ENABLE_NS}n 0 0.5n", "wrdata buffer_enable.txt v(bo) v(x) v(buf_en)", "destroy all",
 
                 # bias from its enable, the buffer on
                 f"alter @vbuf_en[pwl] = [ 0 {vdd} 1 {vdd} ]", "alter vpre dc=0", f"alter vry dc={vdd}",
                 f"alter @vbias_en[pwl] = [ 0 0 10n 0 10.06n {vdd} ]",
-                "tran 0.5n 2u 0 5n", "wrdata bias_start.txt i(vmeter)", "destroy all"]
+                f"tran 0.5n {BIAS_START_NS}n 0 5n", "wrdata bias_start.txt i(vmeter)", "destroy all"]
         sim.run("buffer", lines + sim.control(body))
 
         values = read_values(sim.folder / "buffer.txt", ["offset", "bandwidth", "lag"])
@@ -672,11 +725,12 @@ class Blocks:
 
     # Detector, lock detector and half cells
 
-    def detector_deck(self, name, offsets, lock_cycles):
+    def detector_deck(self, name, offsets, lock_cycles, nodeset=None):
         """Reference and fb with a chosen offset each probe cycle, after cycles in lock.
 
         Probe cycles run at twice the reference rate to save time. The lock detector's flip-flops act within
-        a nanosecond of each edge, so the shorter cycle does not move its thresholds.
+        a nanosecond of each edge, so the shorter cycle does not move its thresholds. nodeset is a starting
+        guess for the operating point, {node: volts}.
         """
         sim, vdd = self.sim, self.vdd
         first = 2e-9
@@ -709,9 +763,12 @@ class Blocks:
                   "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
                   *logic_loads(sim),
                   ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"]
-        body = [f"tran 1p {stop:.6e} 0 50p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)"]
-        sim.run(name, lines + sim.control(body))
-        return waves.read_table(sim.folder / f"{name}.txt"), starts
+        if nodeset:
+            lines += [f"+ v({node})={volts:.6g}" for node, volts in nodeset.items()]
+            lines.insert(len(lines) - len(nodeset), ".nodeset")
+        body = [f"tran 1p {stop:.6e} 0 {DETECTOR_STEP_PS}p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)"]
+        text = sim.run(name, lines + sim.control(body))
+        return waves.read_table(sim.folder / f"{name}.txt"), starts, text
 
     def flags(self, table, starts, lock_cycles, count):
         """phase_bad late in each probe cycle, after the lock detector has acted and before the next edge."""
@@ -721,7 +778,7 @@ class Blocks:
     def detector(self):
         """Detector delay and overlap in lock, and the lock detector's threshold each way."""
         coarse = [sign * offset * 1e-12 for offset in COARSE_PS for sign in (1, -1)]
-        table, starts = self.detector_deck("detector_coarse", coarse, LOCK_CYCLES)
+        table, starts, text = self.detector_deck("detector_coarse", coarse, LOCK_CYCLES)
         flagged = self.flags(table, starts, LOCK_CYCLES, len(coarse))
         lag = threshold([o for o in coarse if o > 0], [f for o, f in zip(coarse, flagged) if o > 0])
         lead = threshold([-o for o in coarse if o < 0], [f for o, f in zip(coarse, flagged) if o < 0])
@@ -757,7 +814,10 @@ class Blocks:
         for sign, (flag_at, clear_at) in ((1, lag), (-1, lead)):
             fine += [sign * value for value in np.linspace(clear_at, flag_at, FINE_STEPS + 2)[1:-1]]
         fine += [lag[0], -lead[0], lag[1], -lead[1]]
-        table, starts = self.detector_deck("detector_fine", fine, 1)
+        # The pump's two amplifiers send this deck's operating point through gmin stepping, which costs
+        # several seconds, so the fine run starts from the pump's nodes as the coarse run found them.
+        start = initial_solution(text, "xcp.")
+        table, starts, _ = self.detector_deck("detector_fine", fine, 1, nodeset=start)
         flagged = self.flags(table, starts, 1, len(fine))
         lag_fine = threshold([o for o in fine if o > 0], [f for o, f in zip(fine, flagged) if o > 0])
         lead_fine = threshold([-o for o in fine if o < 0], [f for o, f in zip(fine, flagged) if o < 0])
@@ -815,7 +875,7 @@ class Blocks:
                   f"vrefsrc refsrc 0 pulse(0 {vdd} {first_ref:.4e} 60p 60p {gears.T_REF / 2:.4e} {gears.T_REF:.4e})",
                   "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2", "cw_ref ref vss 20f"]
         save = "v(in_fast_p) v(in_fast_n) v(fb_fast) v(in_slow_p) v(in_slow_n) v(fb_slow) v(ref) v(restart)"
-        body = [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata divider.txt {save}"]
+        body = [f"tran {DIVIDER_STEP_PS}p {stop:.6e} 0 {DIVIDER_STEP_PS}p", f"wrdata divider.txt {save}"]
         sim.run("divider", lines + [".option klu"] + sim.control(body))
 
         table = waves.read_table(sim.folder / "divider.txt")

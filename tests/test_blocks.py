@@ -173,3 +173,51 @@ def test_startup_time_of_a_growing_swing():
         assert found == pytest.approx(-rise * np.log(1 - 0.9 * final / 0.6), abs=0.25e-9)
     with pytest.raises(RuntimeError, match="swing"):
         blocks.startup_time(t, 0.01 * np.sin(2 * np.pi * 5e9 * t), 30e-9)
+
+
+LOG = """Circuit: * detector
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xcp.pbias                              1.16391
+xcp.dump                              0.899512
+xpfd.qup                                     0
+vdd#branch                         -0.00037872
+
+No. of Data Rows : 1564
+"""
+
+
+def test_initial_solution_under_a_prefix():
+    print("initial solution: the pump's nodes of a known log")
+    assert blocks.initial_solution(LOG, "xcp.") == {"xcp.pbias": 1.16391, "xcp.dump": 0.899512}
+    assert len(blocks.initial_solution(LOG)) == 4
+
+
+def test_initial_solution_rejects_a_missing_or_garbled_table():
+    print("initial solution: a log without the table, a prefix with no node, a garbled value")
+    with pytest.raises(RuntimeError):
+        blocks.initial_solution("No. of Data Rows : 1564\n", "xcp.")
+    with pytest.raises(RuntimeError):
+        blocks.initial_solution(LOG, "xbuf.")
+    with pytest.raises(RuntimeError):
+        blocks.initial_solution(LOG.replace("1.16391", "1.1e6x"), "xcp.")
+
+
+def test_read_record_drops_a_repeated_stop_time(tmp_path):
+    print("record: a repeated last time point is dropped, a repeat inside is refused")
+    path = tmp_path / "record.txt"
+    path.write_text("time diff\n0 0.1\n1e-12 0.2\n2e-12 0.3\n2e-12 0.30001\n")
+    record = blocks.read_record(path)
+    assert list(record["time"]) == [0, 1e-12, 2e-12]
+    assert record["diff"][-1] == 0.3
+    path.write_text("time diff\n0 0.1\n1e-12 0.2\n1e-12 0.25\n2e-12 0.3\n")
+    with pytest.raises(ValueError):
+        blocks.read_record(path)
+    with pytest.raises(ValueError):
+        blocks.read_record(tmp_path / "missing.txt")
