@@ -38,10 +38,11 @@ NODE_STEP_PS = 8
 COARSE_PS = tuple(range(50, 251, 50))
 FINE_STEPS = 5
 LOCK_CYCLES = 3
-DETECTOR_STEP_PS = 50
 
 # Divider drive, the target and a slower copy that fixes which input edge makes each fb edge
 DIVIDER_SLOW = 0.8
+
+# Edges are interpolated between time points, so 8 ps steps move both divider delays by under 1 ps
 DIVIDER_STEP_PS = 8
 
 # Buffer enable and bias start-up records, about twice the slowest settling (ss)
@@ -764,9 +765,8 @@ class Blocks:
                   *logic_loads(sim),
                   ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"]
         if nodeset:
-            lines += [f"+ v({node})={volts:.6g}" for node, volts in nodeset.items()]
-            lines.insert(len(lines) - len(nodeset), ".nodeset")
-        body = [f"tran 1p {stop:.6e} 0 {DETECTOR_STEP_PS}p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)"]
+            lines += [".nodeset", *[f"+ v({node})={volts:.6g}" for node, volts in nodeset.items()]]
+        body = [f"tran 1p {stop:.6e} 0 50p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)"]
         text = sim.run(name, lines + sim.control(body))
         return waves.read_table(sim.folder / f"{name}.txt"), starts, text
 
@@ -878,7 +878,7 @@ class Blocks:
         body = [f"tran {DIVIDER_STEP_PS}p {stop:.6e} 0 {DIVIDER_STEP_PS}p", f"wrdata divider.txt {save}"]
         sim.run("divider", lines + [".option klu"] + sim.control(body))
 
-        table = waves.read_table(sim.folder / "divider.txt")
+        table = read_record(sim.folder / "divider.txt")
         t = table["time"]
         found = {}
         for name, freq in (("fast", fast), ("slow", slow)):
