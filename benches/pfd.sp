@@ -74,9 +74,9 @@ while case le 7
   alterparam fbper = 6.4e-9
   reset
 
-  * run the timing case finely and count flags coarsely
-  * Edges set the time step wherever something switches, so a long maximum
-  * step only skips the quiet part of each cycle and leaves the flags alone.
+  * run the timing case finely and the flag counts coarsely
+  * The edges set the time step wherever a cell switches, so a long maximum
+  * step only skips the quiet part of each cycle.
   if case eq 1
     tran 5p 58n 0 50p
   else

@@ -77,6 +77,51 @@ The model's gain at each tone agrees with the linear loop's within 0.01 dB in bo
 
 A second set, tests/cases/model_slow.json, with slow-corner values (pump 19% low with 2% UP/DN mismatch, RX and C at their high corners, 0.45 pF on node P, 2 nA of leakage out of node P, 8 mV of buffer offset at 30 MHz, 0.7 ns of overlap, 1.3 ns of divider delay and curved bands that lock at 1.09 V) gave 4.18 MHz and 0.84 dB in the passive gear against 4.19 MHz and 0.84 dB, and 1.90 MHz and 0.46 dB in the multiplier gear against 1.91 MHz and 0.46 dB. Its cold lock took at most 11.06 us, its relock at most 0.954 us (after 200 ns), and its relock after 1 ms 0.83 us with a droop of 189 mV, because the park moves node P from 1.09 to 0.9 V. The gear shift moved the phase by 16.0 ps, of which 15.6 ps is the change of static error from the buffer offset's current through RY. The whole set took 1.5 min of CPU.
 
+## Cost of the block runs
+
+The block runs of lakcap/blocks.py measure the model's parameters at each corner, in the model bench, in the loop bench and again in every planted fault on those benches, so each CPU-second is paid several times a corner. The cost of a transient is the number of time points times the number of devices, and each deck pays a few seconds to expand the SKY130 models. The runs are kept cheap as follows.
+
+- The start-up and node-capacitance runs leave div16 out, and its bias line ends in a diode. div16 is more than half of the oscillator deck's devices, and the tank sees it only through div2. Both figures are unchanged by it (within 0.1 fF at tt).
+- The node-capacitance runs take steps of 8 ps, 25 a cycle, because their figure is a current averaged over whole cycles. The tuning and start-up runs keep 4 ps.
+- The divider run takes steps of 8 ps. Its edges are interpolated between time points, and both delays move by under 1 ps.
+- The pump's two amplifiers send the detector deck's operating point through gmin stepping (about 1100 Newton iterations). The fine detector run therefore starts from the pump's nodes as the coarse run found them, which gives the same operating point in some 70 iterations.
+- The buffer's enable record is 250 ns long and the bias start-up record 1.2 us, about twice the slowest settling (108 ns and 482 ns at ss).
+
+The CPU times below are from the model bench on the schematic (`signoff sim signoff/lakcap.toml model`), before and after these changes, on a shared machine whose load made repeated runs differ by up to about 15 %.
+
+| Run | tt before (s) | tt after (s) | ss before (s) | ss after (s) |
+| --- | --- | --- | --- | --- |
+| `startup` | 45.6 | 22.2 | 47.2 | 23.1 |
+| `oscillator_node` | 131.3 | 41.3 | 140.9 | 38.8 |
+| `filter` | 3.9 | 4.0 | 5.7 | 5.3 |
+| `buffer` | 27.2 | 22.0 | 31.6 | 25.8 |
+| `detector_coarse` | 44.6 | 36.9 | 38.2 | 37.0 |
+| `detector_fine` | 49.6 | 41.6 | 45.8 | 32.6 |
+| `divider` | 60.3 | 35.1 | 61.1 | 30.3 |
+| These runs in all | 362.5 | 203.1 | 370.5 | 192.9 |
+| `tuning`, `pump` (unchanged) | 501.3, 15.3 | 542.1, 14.5 | 480.8, 14.9 | 479.3, 15.3 |
+
+The same runs gave these figures.
+
+| Figure | tt before | tt after | ss before | ss after |
+| --- | --- | --- | --- | --- |
+| Oscillator load on P, settled, at 0.4, 0.9, 1.4 V (fF) | 260.3, 129.4, 81.8 | 259.4, 128.2, 81.9 | 166.2, 95.9, 75.1 | 167.0, 94.6, 75.0 |
+| The same by the vco bench's method (fF) | 270.2, 131.3, 87.4 | 269.8, 128.2, 88.5 | 184.1, 92.1, 85.2 | 184.4, 91.8, 85.1 |
+| Largest difference of the two methods (%, at most 15) | 6.4 | 7.4 | 11.8 | 11.9 |
+| Node P in all, `cnode` (fF) | 358.2, 220.4, 175.2 | 357.4, 219.2, 175.2 | 268.7, 192.9, 175.8 | 269.5, 191.6, 175.6 |
+| `vco_startup` (ps) | 1600 | 1600 | 2000 | 2000 |
+| `div_delay`, `restart_delay` (ps) | 755.6, 857.6 | 756.1, 858.3 | 949.2, 1340.8 | 949.5, 1341.3 |
+| `pfd_delay`, `pfd_overlap`, `half_delay` (ps) | 518.8, 372.5, 487.1 | same | 699.4, 520.8, 630.7 | same |
+| `lockdet_lead`, `lockdet_lag` (ps) | 116.7, 116.7 | same | 150.0, 141.7 | same |
+| `buf_enable`, `bias_startup` (ns) | 84.1, 423.8 | same | 108.4, 482.3 | same |
+| `bw_pass_mhz`, `peak_pass_db` | 6.026, 0.6098 | 6.023, 0.6078 | 1.951, 0.9548 | 1.951, 0.9533 |
+| `bw_mult_mhz`, `peak_mult_db` | 2.739, 0.4076 | 2.738, 0.4075 | 0.8505, 0.6373 | 0.8504, 0.6371 |
+| `cold_lock_us`, `relock_us`, `shift_hit_ps` | 11.609, 0.890, 0.28 | 11.622, 0.890, 0.27 | 22.606, 2.081, 0.35 | 22.593, 2.081, 0.35 |
+
+The largest change is the oscillator's settled load at 0.9 V at ss, 1.3 fF or 1.4 %, which moves node P's capacitance by 0.7 % and the loop bandwidths by under 0.1 %. The vco bench's method moves by up to 2.4 % (0.9 V at tt) and stays within 12 % of the settled figure. At ss the model bench stops with an error both before and after, because its multiplier peaking differs from the linear loop's by 11 %.
+
+Three other savings were tried and not kept. Steps of 100 ps in the detector runs moved `pfd_delay` by 6 % and the lag threshold by one fine step. Steps of 8 ps in the start-up run end on a repeated time point, and the start-up time is read in 0.2 ns bins, so that run keeps 4 ps. Moving the node-capacitance run's settled ramps 6 ns earlier saved another 15 s at tt but moved the settled figure by 1.5 %.
+
 ## Failures met
 
 ### ref is a keyword

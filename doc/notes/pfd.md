@@ -13,19 +13,21 @@ Every figure below is from the schematic, on the pfd testbench, unless a note na
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| UP/DN overlap in lock (ps) | 365 | 520 | 267 |
-| Lock detector tau, up to its delayed copy (ps) | 152 | 199 | 118 |
+| UP/DN overlap in lock (ps) | 368 | 530 | 271 |
+| Lock detector tau, up to its delayed copy (ps) | 152 | 206 | 117 |
 | Flags at 0, +60, -60 ps (of 8 each) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Flags at +150, -150, +400, -400 ps (of 8 each) | 8 each | 8 each | 8 each |
+| Flags at +150, -150, +400, -400 ps (of 8 each) | 8 each | 8, 1, 8, 8 | 8 each |
 | Flags with fb 1 MHz fast, slow (of 16 main cycles) | 15, 15 | 15, 15 | 15, 15 |
 | half_ratio | 2 | 2 | 2 |
 | ref_miss rises at any offset or off frequency (runs of 9) | 0 | 0 | 0 |
 | ref_miss low after a missing edge (samples of 6) | 0 | 0 | 0 |
-| ref_miss rise after the missing edge, one, two, three missing (ns) | 6.77 each | 6.88 each | 6.70 each |
+| ref_miss rise after the missing edge, one, two, three missing (ns) | 6.78 each | 6.93 each | 6.71 each |
 | ref_miss still set one cycle after the reference returns (of 3) | 0 | 0 | 0 |
-| Supply current, pfd, lockdet, half (uA) | 72, 15, 10 | 69, 14, 10 | 75, 16, 11 |
+| Supply current, pfd, lockdet, half (uA) | 72, 15, 10 | 69, 14, 10 | 76, 16, 11 |
 
-To remove reference edges, the bench puts two more pulse trains in series with the reference source, equal to its low pulses and started at the first removed edge and one period after the last. Between them the driver input stays high, and elsewhere the two trains cancel exactly, so the fixed-offset and off-frequency runs see the same reference as before. The first removed edge is the fourth, with fb in lock. ref_miss is read 1.5 ns after each fb edge that follows a removed edge, and one cycle after the reference returns, when it must have cleared. It rises one reference period plus the flip-flop's clock-to-Q after the missing edge, at the first fb edge that can see it, so the pump is gated before a second cycle of DN. A rise of ref_miss is looked for over every fixed-offset and off-frequency run after the first fb edge, because the flip-flop has no reset and its first sample may follow the detector's power-up state. The bench costs about 5 CPU-minutes a corner, most of it in the fixed-offset and off-frequency runs.
+To remove reference edges, the bench puts two more pulse trains in series with the reference source, equal to its low pulses and started at the first removed edge and one period after the last. Between them the driver input stays high, and elsewhere the two trains cancel exactly, so the fixed-offset and off-frequency runs see the same reference as before. The first removed edge is the fourth, with fb in lock. ref_miss is read 1.5 ns after each fb edge that follows a removed edge, and one cycle after the reference returns, when it must have cleared. It rises one reference period plus the flip-flop's clock-to-Q after the missing edge, at the first fb edge that can see it, so the pump is gated before a second cycle of DN. A rise of ref_miss is looked for over every fixed-offset and off-frequency run after the first fb edge, because the flip-flop has no reset and its first sample may follow the detector's power-up state. Its cost is set by the switching edges, so the first fixed-offset run, which gives the overlap, tau, half ratio and supply currents, takes steps of at most 50 ps, and every other run, which only counts flags, at most 400 ps. The missing-edge runs stop 0.5 ns after their last reading. On a shared, loaded machine the bench took 134, 120 and 187 to 211 CPU-seconds at tt, ss and ff, most of it in the two off-frequency runs. With 20 ps steps in every run it took 371, 362 and FF_BASE CPU-seconds, and gave 365 and 520 ps of overlap and 152 and 199 ps of tau at tt and ss.
+
+At ss, fb 150 ps early lies on the lead threshold (150 ps from the block runs of the model bench), so its flag count follows the time step: 8 of 8 with 20 ps steps and 1 of 8 with 400 ps steps. No row uses this case.
 
 The flagging threshold, from a separate offset sweep in 20 ps steps on the testbench netlist (three cycles a point), lies between 100 and 120 ps at tt and between 80 and 100 ps at ff for either sign. At ss it lies between 120 and 140 ps for an early fb and between 140 and 150 ps for a late one. The same sweep was run at ss and ff with the combined library's process corners and the typical resistor and capacitor models, which do not enter these cells.
 
