@@ -25,7 +25,9 @@ Every figure below is from the schematic, on the pfd testbench, unless a note na
 | ref_miss still set one cycle after the reference returns (of 3) | 0 | 0 | 0 |
 | Supply current, pfd, lockdet, half (uA) | 72, 15, 10 | 69, 14, 10 | 76, 16, 11 |
 
-To remove reference edges, the bench puts two more pulse trains in series with the reference source, equal to its low pulses and started at the first removed edge and one period after the last. Between them the driver input stays high, and elsewhere the two trains cancel exactly, so the fixed-offset and off-frequency runs see the same reference as before. The first removed edge is the fourth, with fb in lock. ref_miss is read 1.5 ns after each fb edge that follows a removed edge, and one cycle after the reference returns, when it must have cleared. It rises one reference period plus the flip-flop's clock-to-Q after the missing edge, at the first fb edge that can see it, so the pump is gated before a second cycle of DN. A rise of ref_miss is looked for over every fixed-offset and off-frequency run after the first fb edge, because the flip-flop has no reset and its first sample may follow the detector's power-up state. Its cost is set by the switching edges, so the first fixed-offset run, which gives the overlap, tau, half ratio and supply currents, takes steps of at most 50 ps, and every other run, which only counts flags, at most 400 ps. The missing-edge runs stop 0.5 ns after their last reading. On a shared, loaded machine the bench took 134, 120 and 187 to 211 CPU-seconds at tt, ss and ff, most of it in the two off-frequency runs. With 20 ps steps in every run it took 371, 362 and FF_BASE CPU-seconds, and gave 365 and 520 ps of overlap and 152 and 199 ps of tau at tt and ss.
+To remove reference edges, the bench puts two more pulse trains in series with the reference source, equal to its low pulses and started at the first removed edge and one period after the last. Between them the driver input stays high, and elsewhere the two trains cancel exactly, so the fixed-offset and off-frequency runs see the same reference as before. The first removed edge is the fourth, with fb in lock. ref_miss is read 1.5 ns after each fb edge that follows a removed edge, and one cycle after the reference returns, when it must have cleared. It rises one reference period plus the flip-flop's clock-to-Q after the missing edge, at the first fb edge that can see it, so the pump is gated before a second cycle of DN. A rise of ref_miss is looked for over every fixed-offset and off-frequency run after the first fb edge, because the flip-flop has no reset and its first sample may follow the detector's power-up state.
+
+The bench's cost is set by the switching edges, so the first fixed-offset run, which gives the overlap, tau, half ratio and supply currents, takes steps of at most 50 ps, and every other run, which only counts flags, at most 400 ps. The missing-edge runs stop 0.5 ns after their last reading. On a shared, loaded machine the bench took 134, 120 and 187 to 211 CPU-seconds at tt, ss and ff, most of it in the two off-frequency runs. With 20 ps steps in every run and 48 ns missing-edge runs it took 371, 362 and 315 CPU-seconds, and gave 365, 520 and 267 ps of overlap and 152, 199 and 118 ps of tau at tt, ss and ff, with the same rows.
 
 At ss, fb 150 ps early lies on the lead threshold (150 ps from the block runs of the model bench), so its flag count follows the time step: 8 of 8 with 20 ps steps and 1 of 8 with 400 ps steps. No row uses this case.
 
@@ -45,6 +47,6 @@ Without the buf_1 the overlap drops only from 519 to 479 ps at ss and from 264 t
 
 ## Missing-edge flag
 
-The planted fault lockdet_undelayed, which clocks the lock detector's flip-flops on the undelayed pulses, still applies unchanged to the new cell. With it applied, a scratch copy of the pfd bench's fixed-offset runs at tt flagged all 8 cycles at 0, +60 and -60 ps (lockdet_false 24), and ref_miss stayed low.
+The planted fault lockdet_undelayed, which clocks the lock detector's flip-flops on the undelayed pulses, still applies unchanged to the new cell. With it applied, a scratch copy of the pfd bench's fixed-offset runs at tt flagged all 8 cycles at 0, +60 and -60 ps (lockdet_false 24), and ref_miss stayed low. The bench with its present time steps, run on a copy with the fault applied, still gives lockdet_false 24 at tt, with every other row met.
 
 The first missing-edge runs found no gap times, because vectors made before a `tran` belong to the previous plot and vanish with it, and `linearize` makes a plot of its own. The bench now recomputes the gap times after each run and passes them into the sampling loop as strings.
