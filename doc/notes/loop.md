@@ -9,8 +9,8 @@ The closed loop is measured in the two-run form for both gears, because a passiv
 | Run | Bench | Blocks | What it gives |
 | --- | --- | --- | --- |
 | `tuning` | both | oscillator with div2, div16, outbuf and trunk, bias cell | every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the lock band and voltage |
-| `startup` | both | as `tuning` | oscillator start-up |
-| `oscillator_node` | both | as `tuning`, lock band | oscillator load on node P at 0.4, 0.9 and 1.4 V, settled and by the vco bench's method |
+| `startup` | both | as `tuning`, without div16 (its bias line ends in a diode) | oscillator start-up |
+| `oscillator_node` | both | as `startup`, lock band | oscillator load on node P at 0.4, 0.9 and 1.4 V, settled and by the vco bench's method |
 | `pump` | both | cp, bias | pump current per code each way, leakage when disabled, pump load on P |
 | `filter` | both | lf, cmbuf | RX and RY per code, C, the Cp segments, load on P with RY open and closed, park divider, leakage |
 | `buffer` | both | cmbuf, lf, bias | buffer offset, follower pole, enable time, bias start-up |
