@@ -44,8 +44,9 @@ let vsup = $supply
 set best_band = -1
 set best_error = 1e12
 
-* sweep every band at the model's points
-* Ten cycles from 4.2 ns read 1 to 5 MHz above the settled frequency (settle_mhz).
+* sweep every band at the model's points, one start-up a point
+* The swing has settled within 1 % by 3 ns. A staircase of the control read Kvco about 10 % low at ff, because the
+* tank's common mode takes tens of nanoseconds to follow each step, so every point starts from its own operating point.
 echo "band vctrl_v freq_hz" > vco_table.txt
 let band = 0
 while band < 16
@@ -63,11 +64,13 @@ while band < 16
   alter vbit3 dc = $&level3
   foreach vc 0.4 0.65 0.9 1.15 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-    tran 4p 7n 0 4p
-    meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
-    meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
-    if tstop > tstart
-      let freq = 10/(tstop - tstart)
+    tran 4p 4.4n 0 4p
+    let tstart = -1
+    let tstop = -1
+    meas tran tstart when v(outp)=v(outn) rise=1 td=3n
+    meas tran tstop when v(outp)=v(outn) rise=6 td=3n
+    if tstart >= 3e-9 and tstop > tstart
+      let freq = 5/(tstop - tstart)
       echo "$&band $vc $&freq" >> vco_table.txt
       let miss = abs(freq - 5e9)
       if $vc = 0.9 and miss < $best_error
@@ -126,40 +129,63 @@ end
 destroy all
 setplot const
 
-* load on vctrl, taken 20 ns after the kick
-* Whole cycles before and after the ramp give the baseline, so leakage and start-up residue cancel.
+* load on vctrl, the first ramp 20 ns after the kick and the others in the same run
+* Whole cycles before and after each ramp give the baseline, so leakage and start-up residue cancel.
+* The control moves to the next point over 2 ns and rests 2 ns before the baseline, so the varactor gates and the ladder recover.
 echo "band vctrl_v cnode_f" > vco_cnode.txt
 save v(outp) v(outn) i(vctrl)
+alter @vctrl[pwl] = [ 0 0.35 20n 0.35 24n 0.45 28n 0.45 30n 0.85 34.5n 0.85 38.5n 0.95 42.5n 0.95 44.5n 1.35 49n 1.35 53n 1.45 60n 1.45 ]
+tran 4p 55.6n 0 4p
+let charge = integ(i(vctrl))
+let ramp = 0
 foreach vc 0.4 0.9 1.4
-  let low = $vc - 0.05
-  let high = $vc + 0.05
-  alter @vctrl[pwl] = [ 0 $&low 20n $&low 24n $&high 30n $&high ]
-  tran 4p 26.6n 0 4p
-  meas tran before_start when v(outp)=v(outn) rise=1 td=16.5n
-  meas tran before_stop when v(outp)=v(outn) rise=1 td=20n
-  meas tran ramp_start when v(outp)=v(outn) rise=1 td=20.2n
-  meas tran ramp_stop when v(outp)=v(outn) rise=1 td=23.8n
-  meas tran after_start when v(outp)=v(outn) rise=1 td=24n
-  meas tran after_stop when v(outp)=v(outn) rise=11 td=24n
-  let charge = integ(i(vctrl))
-  meas tran q_before_start find charge at=$&before_start
-  meas tran q_before_stop find charge at=$&before_stop
-  meas tran q_ramp_start find charge at=$&ramp_start
-  meas tran q_ramp_stop find charge at=$&ramp_stop
-  meas tran q_after_start find charge at=$&after_start
-  meas tran q_after_stop find charge at=$&after_stop
-  if before_stop > before_start and ramp_stop > ramp_start and after_stop > after_start and ramp_start >= before_stop
+  let ramp_at = 20e-9 + ramp*14.5e-9
+  let t_before = ramp_at - 2.5e-9
+  let t_ramp = ramp_at + 0.2e-9
+  let t_ramp_end = ramp_at + 3.8e-9
+  let t_after = ramp_at + 4e-9
+  let before_start = -1
+  let before_stop = -1
+  let ramp_start = -1
+  let ramp_stop = -1
+  let after_start = -1
+  let after_stop = -1
+  meas tran before_start when v(outp)=v(outn) rise=1 td=$&t_before
+  meas tran before_stop when v(outp)=v(outn) rise=1 td=$&ramp_at
+  meas tran ramp_start when v(outp)=v(outn) rise=1 td=$&t_ramp
+  meas tran ramp_stop when v(outp)=v(outn) rise=1 td=$&t_ramp_end
+  meas tran after_start when v(outp)=v(outn) rise=1 td=$&t_after
+  meas tran after_stop when v(outp)=v(outn) rise=11 td=$&t_after
+  let settled = ramp_at + 6.5e-9
+  if before_start > 0 and before_stop > before_start and ramp_stop > ramp_start and after_stop > after_start and ramp_start >= before_stop and after_stop < settled
+    let q_before_start = 1
+    let q_before_stop = 1
+    let q_ramp_start = 1
+    let q_ramp_stop = 1
+    let q_after_start = 1
+    let q_after_stop = 1
+    meas tran q_before_start find charge at=$&before_start
+    meas tran q_before_stop find charge at=$&before_stop
+    meas tran q_ramp_start find charge at=$&ramp_start
+    meas tran q_ramp_stop find charge at=$&ramp_stop
+    meas tran q_after_start find charge at=$&after_start
+    meas tran q_after_stop find charge at=$&after_stop
     let i_before = (q_before_stop - q_before_start)/(before_stop - before_start)
     let i_after = (q_after_stop - q_after_start)/(after_stop - after_start)
     let i_ramp = (q_ramp_stop - q_ramp_start)/(ramp_stop - ramp_start)
     let cnode = -(i_ramp - (i_before + i_after)/2)/(0.1/4e-9)
-    echo "$&center $vc $&cnode" >> vco_cnode.txt
+    if q_before_start < 1 and q_before_stop < 1 and q_ramp_start < 1 and q_ramp_stop < 1 and q_after_start < 1 and q_after_stop < 1
+      echo "$&center $vc $&cnode" >> vco_cnode.txt
+    else
+      echo "$&center $vc nan" >> vco_cnode.txt
+    end
   else
     echo "$&center $vc nan" >> vco_cnode.txt
   end
-  destroy all
-  setplot const
+  let ramp = ramp + 1
 end
+destroy all
+setplot const
 
 * largest voltage across two terminals of any 1.8 V device of the tank and bank
 * Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch closed.
@@ -234,7 +260,7 @@ echo "temp_c band freq_hz" > vco_drift.txt
 save v(outp) v(outn)
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 4p 7n 0 4p
+  tran 4p 6.5n 0 4p
   meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
   meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
   if tstop > tstart

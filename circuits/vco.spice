@@ -98,11 +98,11 @@ cw_vtref3 vtref3 vss 2f
 .ends vco
 
 * one control varactor level, AC-coupled
-* The control sees the whole varactor and the tank sees it through the coupling capacitor, so the coupling is
-* made about ten times larger to keep the node P load per MHz/V low.
+* The coupling capacitor is only about 7.5 times the varactor, so the MIM corner, which runs against the varactor's
+* own capacitance corner, narrows the spread of Kvco between ss and ff.
 .subckt vco_level tank gate vctrl bias vss count=1
-xcc tank gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={count} $ 200 fF a varactor
-xrb gate bias vss sky130_fd_pr__res_high_po_0p69 l=10 $ about 5 k, settles in 4 ns
+xcc tank gate sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 m={count} $ 80 fF a varactor
+xrb gate bias vss sky130_fd_pr__res_high_po_0p69 l=10 $ about 5 k, settles in about 2 ns
 xvar gate vctrl vss sky130_fd_pr__cap_var_lvt w=4 l=0.3 m={count} $ 0.3 um for the capacitance ratio at a Q above 5
 cw_gate gate vss 2f
 .ends vco_level

@@ -389,9 +389,11 @@ class Blocks:
         points, windows, stop = staircase(MODEL_VOLTS)
         pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
         lines = sim.preamble("oscillator tuning, every band") + self.oscillator_loads()
+        # Start from the operating point with a current kick, as the vco bench does. An initial condition of vdd
+        # on the tank pulled the varactor levels about 0.25 V low through the coupling capacitors for longer than
+        # the staircase, which read the curves flat and high at ss. KLU fails from this operating point.
         lines += [f"vctrl vctrl 0 pwl({pwl})", *self.band_sources(0),
-                  f".ic v(vco_p)={self.vdd:.3f} v(vco_n)={self.vdd - KICK_VOLTS:.3f}",
-                  ".save v(vco_p) v(vco_n)", ".option klu"]
+                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)"]
         body = []
         for band in range(16):
             body += [f"alter vb{bit} dc={sim.level((band >> bit) & 1)}" for bit in range(4)]

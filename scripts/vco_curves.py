@@ -79,11 +79,17 @@ def deck(temp):
         for volts in VOLTS:
             lines += [
                 f"alter @vctrl[pwl] = [ 0 {volts} 1 {volts} ]",
-                "tran 4p 7n 0 4p",
-                "meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n",
-                "meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n",
-                "let freq = 10/(tstop - tstart)",
-                f'echo "{band} {volts} $&freq" >> curves.txt',
+                "tran 4p 4.4n 0 4p",
+                "let tstart = -1",
+                "let tstop = -1",
+                "meas tran tstart when v(outp)=v(outn) rise=1 td=3n",
+                "meas tran tstop when v(outp)=v(outn) rise=6 td=3n",
+                "if tstart >= 3e-9 and tstop > tstart",
+                "  let freq = 5/(tstop - tstart)",
+                f'  echo "{band} {volts} $&freq" >> curves.txt',
+                "else",
+                f'  echo "{band} {volts} nan" >> curves.txt',
+                "end",
                 "destroy all",
             ]
     return "\n".join(lines + [".endc", ".end", ""])

@@ -8,7 +8,9 @@ The tank is the 1 nH coil with its centre tap fed from vdd through about 110 Ohm
 
 ### Control varactors
 
-The control varactors sit at three gate levels (4, 4 and 5 varactors of 4 by 0.3 um a side). Each level is AC-coupled to the tank through 200 fF of MIM per varactor, about 18 times its largest capacitance, and its gates are biased through 5 kOhm from a ladder node (vlev1, vlev2 and vlev3, near 0.95, 1.20 and 1.37 V at tt). The ladder runs from vdd through res_high_po to a diode-connected NMOS run near its zero temperature coefficient, so the levels follow the supply but hardly move with temperature. The top level is held 0.16 V above the middle one, because its gate (vlev3 plus the coupled swing) must stay under 1.95 V at ff. Node P sees the whole varactor capacitance, while the tank sees it through the coupling capacitor, so the large coupling capacitor keeps the load on node P low for a given Kvco. The 0.3 um length gives a capacitance ratio of about 3.7 with a Q above 5 at 5 GHz. Longer varactors have a better ratio, but their Q in the transition falls below 2, and the tank then sees less of their capacitance than node P does.
+The control varactors sit at three gate levels (4, 4 and 5 varactors of 4 by 0.3 um a side). Each level is AC-coupled to the tank through 80 fF of MIM per varactor, about 7.5 times its largest capacitance, and its gates are biased through 5 kOhm from a ladder node (vlev1, vlev2 and vlev3, near 0.95, 1.20 and 1.37 V at tt). The ladder runs from vdd through res_high_po to a diode-connected NMOS run near its zero temperature coefficient, so the levels follow the supply but hardly move with temperature. The top level is held 0.16 V above the middle one, because its gate (vlev3 plus the coupled swing) must stay under 1.95 V at ff. Node P sees the whole varactor capacitance, while the tank sees it through the coupling capacitor. The 0.3 um length gives a capacitance ratio of about 3.7 with a Q above 5 at 5 GHz. Longer varactors have a better ratio, but their Q in the transition falls below 2, and the tank then sees less of their capacitance than node P does.
+
+The coupling capacitor sets how much of the varactor's swing the tank sees, and it moves with the MIM corner against the varactor. At ss the varactor's capacitance swing is about 5 % smaller and the MIM about 11.5 % larger, and at ff the reverse, so a coupling capacitor only a few times the varactor's capacitance takes back part of the spread in Kvco between the corners. At 80 fF it also trims Kvco at tt by about 8 %, where 200 fF put it above 130 MHz/V. The gates then settle through 5 kOhm in about 0.5 ns.
 
 ### Temperature varactors
 
@@ -24,39 +26,54 @@ The bench takes the largest voltage between any two terminals of every 1.8 V dev
 
 ## Results
 
-Each figure is from one run of the vco bench deck at that corner, on the schematic.
+Each figure is from one run of `signoff sim signoff/lakcap.toml vco --corner CORNER` on the schematic, with the coupling capacitors at 80 fF.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| f_low_ghz | 4.639 | 4.446 | 4.832 |
-| f_high_ghz | 5.330 | 5.139 | 5.497 |
-| overlap_min | 0.606 | 0.411 | 0.690 |
-| band step at 0.9 V, smallest to largest (MHz) | 34.2 to 45.5 | 35.6 to 47.5 | 31.9 to 41.7 |
-| band nearest 5.0 GHz at 0.9 V | 6 | 2 | 11 |
-| lock voltage (V) | 0.764 | 0.725 | 0.884 |
-| Kvco at the lock point (MHz/V) | 135.6 | 113.6 | 131.4 |
-| node P capacitance at 0.4 / 0.9 / 1.4 V (fF) | 279 / 184 / 93 | 232 / 119 / 76 | 313 / 256 / 115 |
-| centre band at 0.9 V, -40 / 27 / 125 C (GHz) | 5.0125 / 5.0188 / 5.0168 | 5.0192 / 5.0236 / 5.0201 | 5.0018 / 4.9978 / 4.9890 |
-| drift_mhz, largest minus smallest (MHz) | 6.30 | 4.38 | 12.78 |
-| stress_v, largest terminal-pair voltage (V) | 1.842 | 1.772 | 1.911 |
-| swing a side at 0.9 V, centre band (V) | 0.404 | 0.423 | 0.423 |
-| tank peak, centre band (V) | 1.569 | 1.391 | 1.755 |
-| tank common mode (V) | 1.178 | 0.974 | 1.350 |
-| supply current of the bench, bias cell and loads included (mA) | 8.93 | 7.37 | 9.79 |
-| settle_mhz | -4.03 | -1.12 | -4.69 |
-| ngspice analysis time (s) | 780 | 607 | 689 |
+| f_low_ghz | 4.648 | 4.450 | 4.847 |
+| f_high_ghz | 5.332 | 5.140 | 5.500 |
+| overlap_min | 0.571 | 0.382 | 0.651 |
+| band step at 0.9 V, smallest to largest (MHz) | 34.2 to 45.5 | 35.7 to 47.5 | 31.9 to 41.7 |
+| band nearest 5.0 GHz at 0.9 V | 7 | 2 | 11 |
+| lock voltage (V) | 1.044 | 0.703 | 0.795 |
+| Kvco at the lock point (MHz/V) | 115.6 | 106.8 | 100.4 |
+| segment slopes of that band, 0.4 to 1.4 V (MHz/V) | 71, 122, 120, 65 | 100, 109, 68, 25 | 44, 97, 138, 114 |
+| node P capacitance at 0.4 / 0.9 / 1.4 V (fF) | 271 / 188 / 97 | 226 / 124 / 75 | 299 / 250 / 120 |
+| centre band at 0.9 V, -40 / 27 / 125 C (GHz) | 4.9749 / 4.9817 / 4.9802 | 5.0209 / 5.0250 / 5.0210 | 5.0091 / 5.0047 / 4.9958 |
+| drift_mhz, largest minus smallest (MHz) | 6.79 | 4.09 | 13.30 |
+| stress_v, largest terminal-pair voltage (V) | 1.840 | 1.777 | 1.912 |
+| swing a side at 0.9 V, centre band (V) | 0.401 | 0.426 | 0.431 |
+| tank peak, centre band (V) | 1.567 | 1.393 | 1.764 |
+| tank common mode (V) | 1.179 | 0.972 | 1.350 |
+| supply current of the bench, bias cell and loads included (mA) | 9.07 | 7.51 | 9.71 |
+| settle_mhz | -3.43 | -0.98 | -3.59 |
+| analysis_s, ngspice analysis time (s) | 1238 | 1239 | 1361 |
 
-The tt column is from `signoff sim signoff/lakcap.toml vco --corner tt`. The ss and ff columns are from the same deck run by ngspice directly with the sign-off header of that corner, because two runs of one bench cannot share the sign-off build folder. The runs used div16 as it stood before its CML-to-CMOS inverters were widened. With the wider ones, band 6 at 0.9 V at tt reads the same 5.0180 GHz in a scratch run, and the bench draws 0.15 mA more. The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of a closed band switch in band 15 at ff (vdd of 1.89 V against a node 21 mV below ground).
+The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of the closed band 0 switch and body to drain of its pull-up in band 15 at ff (vdd of 1.89 V against a node 22 mV below ground).
 
-The tuning table of every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V is written to vco_tuning.txt in the run folder. The frequencies are counted over ten cycles from 4.2 ns after the kick, and they read a few MHz above the settled value (settle_mhz compares that window with one at 13 ns). The node P capacitance is taken 20 ns after the kick, from a 0.1 V ramp over 4 ns, with whole-cycle baselines before and after the ramp.
+### How the bench measures
 
-The bench simulates about 730 ns at each corner. Its analysis took 780 s at tt, 607 s at ss and 689 s at ff with every core of the machine busy, a little over the 10 CPU-minutes aimed for. An earlier copy of the deck ran at about 0.7 s of CPU per ns on a quieter machine, which would be about 8.5 minutes.
+The tuning table of every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V is written to vco_tuning.txt in the run folder. Every point is a transient of its own from the operating point and a current kick, and the frequency is counted over five cycles from 3 ns, when the swing has settled within 1 % at every corner. The frequency still falls by 1 to 4 MHz over the next tens of nanoseconds as the tail capacitor and the tank's common mode settle (settle_mhz compares the windows at 4.2 and 13 ns), much alike at every control voltage, so the slopes are hardly affected. At ff in band 11 (scratch runs of 20 ns at one control voltage) the slope from 0.65 to 1.15 V read 117.5 MHz/V at 4.2 ns and 115.1 MHz/V at 20 ns.
+
+A staircase of the control in one transient a band, with 1 ns of settling after each step, was tried to save time and rejected. Each step is followed by a settling of several MHz that lasts tens of nanoseconds, so the later points of a band read low and Kvco at ff came out 10 % low (103 against 115 MHz/V for the slope above). A ladder of four times the current did not change that reading, so the level ladder is not the cause.
+
+The node P capacitance is taken in one transient. The first 0.1 V ramp over 4 ns starts 20 ns after the kick, and the ramps at 0.9 and 1.4 V follow 14.5 ns apart after the control has moved over 2 ns. Each ramp has whole-cycle baselines before and after it. The first ramp is placed as in the earlier deck, which started a run of its own for each voltage, and it gives the largest figure at every corner. With a plain 200 fF capacitor on the control and two sine sources for the tank, the three ramps read 192, 196 and 200 fF, where the earlier deck read 194.5 fF at each, so the method is good to about 4 %.
+
+The bench simulates about 460 ns at each corner against about 730 ns before. Its analysis took 1238 s at tt, 1239 s at ss and 1361 s at ff, printed as analysis_s, with the machine loaded to between 10 and 15 runs on 8 cores. The earlier deck took 1058 s at ss with the earlier oscillator under a similar load, and one transient of 4.4 ns took 7.5 s with the machine a little less busy, so the new deck's 460 ns would take about 13 minutes at that rate and about 8 on a quiet machine. The aim of 5 CPU-minutes a corner is not reached. The rest of the cost is the 80 start-ups of the tuning table (about 350 ns), which the staircase would have saved at the price of the error above.
+
+### Tuning curves in the block runs
+
+The block runs of the model measure every band with a staircase of the control in one transient a band, with 4 ns of settling after each step. They started the tank from an initial condition of vdd on one side and vdd less 50 mV on the other. With that start the tank's common mode falls from vdd to its operating point while the tail capacitor charges, and the coupling capacitors drag the varactor gates down with it. The gates pull their charge from the level ladder through 5 kOhm, so the levels sat about 0.25 V low for the whole staircase (vlev1 0.65 to 0.70 V against 0.914 V from 3 to 30 ns, ss, band 2, scratch runs with the bench's loads). Lower levels move the varactors' transition to lower control voltages, so the curves read high and flat: at ss band 3 read 4.952, 4.985, 5.002, 5.007 and 5.009 GHz in the block runs against 4.919, 4.946, 4.974, 4.992 and 4.998 GHz in the vco bench, and the model locked band 3 at 0.877 V with Kvco 47.9 MHz/V where the bench finds band 2 at 0.725 V with 113.6 MHz/V.
+
+The vco bench is right. It starts each point from the operating point with a small kick, and a run of 70 ns at one control voltage (ss, band 2, 0.65 and 1.4 V) moved by about 3 MHz from the bench's reading (-2.9 MHz at 0.65 V and +3.3 MHz at 1.4 V after 70 ns). The block runs now start the same way, and with the earlier oscillator they read every band at ss within about 2 MHz of the bench (bands 0 to 8, for example 4.965, 4.990, 5.018, 5.037 and 5.044 GHz in band 2). The staircase still differs from single points by up to 9 MHz/V in a segment's slope (ss, band 2: 100, 113, 74 and 30 against 109, 114, 69 and 25 MHz/V), for the reason given under How the bench measures.
+
+The node capacitance run of the block runs still starts from the same initial condition, so its levels are low while it measures.
 
 ### Tuning curves over temperature
 
-`make vco-curves` runs every band at the model's five voltages at tt and -40, 27 and 125 C, with the bench's loads, and writes model/vco_curves_tt.txt. It counts ten cycles from 4.2 ns, as the bench does.
+`make vco-curves` runs every band at the model's five voltages at tt and -40, 27 and 125 C, with the bench's loads, and writes model/vco_curves_tt.txt. It counts five cycles from 3 ns, as the bench does.
 
-The table holds the curves that the logic bench uses for its temperature case. The band nearest 5.0 GHz at 0.9 V (band 6) moves by 6.3 MHz over the range, but the correction is set for that band: the spread at 0.9 V grows to 12 MHz in band 0 and to 19 MHz in band 15, where the tank's other capacitance and the swing differ. The run took 512, 461 and 519 s of analysis at -40, 27 and 125 C, with one worker.
+The table holds the curves that the logic bench uses for its temperature case. It was made with the 200 fF coupling capacitors and ten cycles from 4.2 ns, and it has not been made again since. In it the band nearest 5.0 GHz at 0.9 V (band 6) moves by 6.3 MHz over the range, but the correction is set for that band: the spread at 0.9 V grows to 12 MHz in band 0 and to 19 MHz in band 15, where the tank's other capacitance and the swing differ. The run took 512, 461 and 519 s of analysis at -40, 27 and 125 C, with one worker.
 
 ## Design failures met
 
@@ -88,25 +105,28 @@ The first bench counted 15 cycles from 5 ns in an 8.2 ns transient. Below about 
 
 ### Drift at ff
 
-The centre band drifts by 6.3 MHz at tt and 4.4 MHz at ss, but by 12.8 MHz at ff (5.0018 GHz at -40 C to 4.9890 GHz at 125 C), against 10 MHz, so the row is not in the configuration. At ff the varactor's lower threshold leaves the temperature groups past their steep region at the cold end. These attempts were made:
+The centre band drifts by 6.8 MHz at tt and 4.1 MHz at ss, but by 13.3 MHz at ff (5.0091 GHz at -40 C to 4.9958 GHz at 125 C), against 10 MHz, so the row is not in the configuration. At ff the varactor's lower threshold leaves the temperature groups past their steep region at the cold end. These attempts were made:
 
 1. The fixed ladder alone: 31.6 MHz at tt (scratch run with the bench loads).
 2. Control levels biased from the tank common mode: 5.2 MHz at tt, but the ss overlap fell to about 0.1.
 3. One group of ten temperature varactors on vlev1: 9.35 (tt), 8.4 (ss) and 12.0 MHz (ff), vco bench runs.
-4. Four groups on four bias points (this design): 6.3 (tt), 4.4 (ss) and 12.8 MHz (ff). In scratch runs (without the bench's wire load and with its earlier control ladder) the same groups gave 8.7, 5.6 and 7.2 MHz, so the ff figure moved with the control levels.
+4. Four groups on four bias points: 6.3 (tt), 4.4 (ss) and 12.8 MHz (ff) with the 200 fF coupling capacitors. In scratch runs (without the bench's wire load and with its earlier control ladder) the same groups gave 8.7, 5.6 and 7.2 MHz, so the ff figure moved with the control levels.
 
-A fifth group biased above vtref3 for the cold end at ff, sized against the tt and ss spreads, is the next step.
+With the 80 fF coupling capacitors (this design) the same groups give 6.8 (tt, band 7), 4.1 (ss) and 13.3 MHz (ff), vco bench runs, so the change of coupling added 0.5 MHz at ff. A fifth group biased above vtref3 for the cold end at ff, sized against the tt and ss spreads, is the next step.
 
 ### Kvco at the lock point
 
-Kvco at the lock point is 135.6 MHz/V at tt, 113.6 at ss and 131.4 at ff, against 100 to 130 MHz/V, so the row is not in the configuration. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.2 V lower at ss than at ff. Which part of its band's curve the lock point lands on then depends on where the band falls against 5.0 GHz. These attempts were made:
+Kvco at the lock point is 115.6 MHz/V at tt, 106.8 at ss and 100.4 at ff (vco bench, this design), inside 100 to 130 MHz/V, but with 0.4 % to spare at ff, and it depends on where the bands fall against 5.0 GHz. Over lock points from 0.72 to 1.08 V, which the band nearest 5.0 GHz at 0.9 V can reach, the centre band's curve gives 108 to 121 MHz/V at tt, 58 to 109 at ss and 85 to 137 at ff. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.2 V lower at ss than at ff. Which part of its band's curve the lock point lands on then depends on where the band falls against 5.0 GHz. These attempts were made:
 
 1. A model of the kit's varactor equations with the swing, for one to three levels: the ratio of highest to lowest Kvco over 0.65 to 1.15 V and the three corners was at least 1.45 for every level set tried, where 100 to 130 MHz/V allows 1.3.
 2. Three levels of 4, 4 and 5 varactors on a ladder at 0.86, 1.12 and 1.38 V: 110.2 (tt), 96.8 (ss) and 135.1 MHz/V (ff), vco bench runs with one group of temperature varactors.
 3. A fifth varactor on the middle level lifted the ss slope, but node P at 0.4 V reached 339 fF at ff (scratch run, band 12). A coupling capacitor 1.5 times larger raised the ss slope by 2 % (scratch run).
-4. The control ladder raised to 0.95, 1.20 and 1.37 V (this design): 135.6 (tt), 113.6 (ss) and 131.4 MHz/V (ff).
+4. The control ladder raised to 0.95, 1.20 and 1.37 V: 135.6 (tt), 113.6 (ss) and 131.4 MHz/V (ff), vco bench runs with 200 fF coupling capacitors and ten cycles counted from 4.2 ns.
+5. A ladder that follows the varactor's threshold. The only kit devices whose model moves with it are the varactors themselves, and a transistor moves with the corner's temperature as well. A diode-connected 1.8 V NMOS of 4 by 1 um moves the wrong way at the paired corners, by -0.064 to -0.006 V at ss from 0.2 to 20 uA. At its zero temperature coefficient a 5 V NMOS of 4 by 0.5 um moves +0.072 V at ss and -0.062 V at ff at a fixed current, but no current source on the chip is fixed at both: fed through a resistor from vdd, a Vgs multiplier on it gave -0.044 V at ss and +0.034 V at ff at its top level (1.42 V), and fed from the bias cell it gave +0.088 and -0.073 V but rose 0.18 V from -40 to 125 C at tt, which would add about 20 MHz of drift. DC scratch runs, not built into the oscillator. A model of the varactor equations with the swing, fitted to the bench's curves, also found no split of 10 to 17 varactors a side over five levels from 0.7 to 1.39 V that keeps node P under 318 fF and holds Kvco closer than 77 to 152 MHz/V over lock points from 0.72 to 1.08 V at the three corners, because at the same place on the curve Kvco at ss runs about 15 % below ff.
+6. Coupling capacitors of 80 fF in place of 200 fF (this design), measured with the staircase bench described above: 106.8 (tt), 104.9 (ss) and 95.5 MHz/V (ff). The staircase reads Kvco low at ff, so this bench was not kept.
+7. The same design with every point started on its own (this design and bench): 115.6 (tt, band 7 at 1.044 V), 106.8 (ss, band 2 at 0.703 V) and 100.4 MHz/V (ff, band 11 at 0.795 V). The smaller coupling capacitors raised every band by a few MHz, which moved the ff lock point from 0.884 to 0.795 V, below the steep part of its curve.
 
-Levels that follow the varactor's threshold over process but not over temperature would close the gap. No kit device tried here does that: an NMOS diode at its zero temperature coefficient moves by only about 0.03 V between ss and ff.
+A fixed capacitor about 2 fF larger (xcfix 17.28 um square) would lower every band by about 5 MHz and, from the tables above, move the lock points to about 0.76 V in band 6 at tt, 0.76 V in band 2 at ss and 0.86 V in band 11 at ff, with about 122, 108 and 111 MHz/V. That needs new runs at the three corners. A level ladder built on a reference that holds the current of a 5 V NMOS at its zero temperature coefficient (its gate-source voltage across a resistor, held by an amplifier), with every level a resistor ratio of that voltage, would follow about two thirds of the varactor's threshold without a temperature coefficient, and is the way to hold Kvco over the whole reach of the lock point.
 
 ### Band step
 
