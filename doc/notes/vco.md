@@ -67,7 +67,7 @@ The block runs of the model measure every band with a staircase of the control i
 
 The vco bench is right. It starts each point from the operating point with a small kick, and a run of 70 ns at one control voltage (ss, band 2, 0.65 and 1.4 V) moved by about 3 MHz from the bench's reading (-2.9 MHz at 0.65 V and +3.3 MHz at 1.4 V after 70 ns). The block runs now start the same way, and with the earlier oscillator they read every band at ss within about 2 MHz of the bench (bands 0 to 8, for example 4.965, 4.990, 5.018, 5.037 and 5.044 GHz in band 2). The staircase still differs from single points by up to 9 MHz/V in a segment's slope (ss, band 2: 100, 113, 74 and 30 against 109, 114, 69 and 25 MHz/V), for the reason given under How the bench measures.
 
-The node capacitance run of the block runs still starts from the same initial condition, so its levels are low while it measures.
+The node capacitance run of the block runs still starts from the same initial condition, so its levels are low while it measures (see Model rows at ss).
 
 ### Tuning curves over temperature
 
@@ -127,6 +127,12 @@ Kvco at the lock point is 115.6 MHz/V at tt, 106.8 at ss and 100.4 at ff (vco be
 7. The same design with every point started on its own (this design and bench): 115.6 (tt, band 7 at 1.044 V), 106.8 (ss, band 2 at 0.703 V) and 100.4 MHz/V (ff, band 11 at 0.795 V). The smaller coupling capacitors raised every band by a few MHz, which moved the ff lock point from 0.884 to 0.795 V, below the steep part of its curve.
 
 A fixed capacitor about 2 fF larger (xcfix 17.28 um square) would lower every band by about 5 MHz and, from the tables above, move the lock points to about 0.76 V in band 6 at tt, 0.76 V in band 2 at ss and 0.86 V in band 11 at ff, with about 122, 108 and 111 MHz/V. That needs new runs at the three corners. A level ladder built on a reference that holds the current of a 5 V NMOS at its zero temperature coefficient (its gate-source voltage across a resistor, held by an amplifier), with every level a resistor ratio of that voltage, would follow about two thirds of the varactor's threshold without a temperature coefficient, and is the way to hold Kvco over the whole reach of the lock point.
+
+### Model rows at ss
+
+The loop rows of the model at ss (bw_pass, peak_pass, peak_mult, cold_lock and relock) and bw_mult at ff missed because the block runs read the oscillator's curves flat at ss and steep at ff (see Tuning curves in the block runs). These attempts were made:
+
+1. The block runs' tuning started from the operating point with a current kick, with the 80 fF coupling capacitors, one run of `signoff sim signoff/lakcap.toml model --corner ss` (model). The block runs now lock band 2 at 0.727 V with Kvco 104.3 MHz/V, against band 3 at 0.877 V with 47.9 MHz/V before, and the model gives bw_pass 5.121 MHz (linear loop 5.147), peak_pass 0.526 dB, bw_mult 2.259 MHz, peak_mult 0.380 dB, cold lock 10.68 us at the worst of four phases, relock 1.057 us at the worst case and a shift hit of 0.47 ps, every one inside its limit. The bench still exited with a failure, because its own check of the node capacitance found the settled figure 20.2 % from the vco bench's method (202.8 against 250.6 fF at 0.4 V, where the vco bench reads 225.6 fF), so signoff recorded no figure for these rows. The node capacitance run of the block runs still starts the tank from vdd. Started from the operating point with a current kick, as the tuning run now is, the same run reads 231.9, 119.9 and 75.4 fF settled at 0.4, 0.9 and 1.4 V against 249.1, 127.8 and 80.1 fF by the vco bench's method, at most 6.9 % apart, where the vco bench reads 225.6, 123.7 and 74.5 fF (scratch run of that block run at ss in band 2). bw_mult at ff was not run again. The vco bench now reads 100.4 MHz/V at the ff lock point, against 168 MHz/V in the earlier block runs, so the multiplier bandwidth at ff should fall to about 2 MHz (the tt figure of 2.24 MHz scaled by Kvco, an estimate, not a run).
 
 ### Band step
 
