@@ -99,7 +99,7 @@ The first build of the four groups took vtemp from a divider on vlev1. The divid
 
 ### Tuning points that found no tenth cycle
 
-The first bench counted 15 cycles from 5 ns in an 8.2 ns transient. Below about 4.65 GHz the 16th crossing fell after the end, and those points came out as nan. The bench now counts ten cycles from 4.2 ns in 6.6 ns.
+The first bench counted 15 cycles from 5 ns in an 8.2 ns transient. Below about 4.65 GHz the 16th crossing fell after the end, and those points came out as nan. The bench now counts five cycles from 3 ns in a 4.4 ns transient, which finds its sixth crossing down to about 4.29 GHz, and the drift runs count ten cycles from 4.2 ns in 6.5 ns.
 
 ## Open items
 
@@ -136,7 +136,7 @@ The loop rows of the model at ss (bw_pass, peak_pass, peak_mult, cold_lock and r
 
 ### Band step
 
-The least step is about 35 MHz, below the 50 MHz of the plan. It was set while the ss band span was about 62 MHz, and a 50 MHz step needs a span of at least 67 MHz for a quarter overlap. With the control levels raised, the ss span is now 68 to 81 MHz, so a step nearer 50 MHz may fit, but it needs new coverage runs at ss and ff before it is changed.
+The least step is about 35 MHz, below the 50 MHz of the plan. It was set while the ss band span was about 62 MHz, and a 50 MHz step needs a span of at least 67 MHz for a quarter overlap. With the 80 fF coupling capacitors the ss span is 64 to 77 MHz, so a step nearer 50 MHz leaves little overlap at ss, and it needs new coverage runs at ss and ff before it is changed.
 
 ### Crossings
 
