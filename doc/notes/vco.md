@@ -59,7 +59,7 @@ A staircase of the control in one transient a band, with 1 ns of settling after 
 
 The node P capacitance is taken in one transient. The first 0.1 V ramp over 4 ns starts 20 ns after the kick, and the ramps at 0.9 and 1.4 V follow 14.5 ns apart after the control has moved over 2 ns. Each ramp has whole-cycle baselines before and after it. The first ramp is placed as in the earlier deck, which started a run of its own for each voltage, and it gives the largest figure at every corner. With a plain 200 fF capacitor on the control and two sine sources for the tank, the three ramps read 192, 196 and 200 fF, where the earlier deck read 194.5 fF at each, so the method is good to about 4 %.
 
-The bench simulates about 460 ns at each corner against about 730 ns before. Its analysis took 1238 s at tt, 1239 s at ss and 1361 s at ff, printed as analysis_s, with the machine loaded to between 10 and 15 runs on 8 cores. The earlier deck took 1058 s at ss with the earlier oscillator under a similar load, and one transient of 4.4 ns took 7.5 s with the machine a little less busy, so the new deck's 460 ns would take about 13 minutes at that rate and about 8 on a quiet machine. The aim of 5 CPU-minutes a corner is not reached. The rest of the cost is the 80 start-ups of the tuning table (about 350 ns), which the staircase would have saved at the price of the error above.
+The bench simulates about 460 ns at each corner against about 730 ns before. Its analysis took 1238 s at tt, 1239 s at ss and 1361 s at ff, printed as analysis_s, with the machine loaded to between 10 and 15 runs on 8 cores. A second run at tt with the final deck, with the machine at a load of about 2 to 6, gave the same figures in 706 s. The earlier deck took 1058 s at ss with the earlier oscillator under a load like the first runs', and 780, 607 and 689 s in its own earlier runs. The aim of 5 CPU-minutes a corner is not reached. The rest of the cost is the 80 start-ups of the tuning table (about 350 ns), which the staircase would have saved at the price of the error above.
 
 ### Tuning curves in the block runs
 
