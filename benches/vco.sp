@@ -44,7 +44,7 @@ let vsup = $supply
 set best_band = -1
 set best_error = 1e12
 
-* sweep every band at the model's points, one start-up a point
+* sweep every band at the window's ends and middle, one start-up a point
 * The swing has settled within 1 % by 3 ns. A staircase of the control read Kvco about 10 % low at ff, because the
 * tank's common mode takes tens of nanoseconds to follow each step, so every point starts from its own operating point.
 echo "band vctrl_v freq_hz" > vco_table.txt
@@ -62,7 +62,7 @@ while band < 16
   alter vbit1 dc = $&level1
   alter vbit2 dc = $&level2
   alter vbit3 dc = $&level3
-  foreach vc 0.4 0.65 0.9 1.15 1.4
+  foreach vc 0.4 0.9 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
     tran 4p 4.4n 0 4p
     let tstart = -1
@@ -100,6 +100,24 @@ alter vbit0 dc = $&level0
 alter vbit1 dc = $&level1
 alter vbit2 dc = $&level2
 alter vbit3 dc = $&level3
+
+* add the centre band's inner points for its gain at the lock point
+foreach vc 0.65 1.15
+  alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
+  tran 4p 4.4n 0 4p
+  let tstart = -1
+  let tstop = -1
+  meas tran tstart when v(outp)=v(outn) rise=1 td=3n
+  meas tran tstop when v(outp)=v(outn) rise=6 td=3n
+  if tstart >= 3e-9 and tstop > tstart
+    let freq = 5/(tstop - tstart)
+    echo "$&center $vc $&freq" >> vco_table.txt
+  else
+    echo "$&center $vc nan" >> vco_table.txt
+  end
+  destroy all
+  setplot const
+end
 
 * swing, current and settling at 0.9 V
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]

@@ -13,6 +13,7 @@ from lakcap import tuning  # noqa: E402
 TARGET_HZ = 5.0e9
 CNODE_POINTS = {0.4: "cnode_04_ff", 0.9: "cnode_09_ff", 1.4: "cnode_14_ff"}
 MODEL_VOLTS = (0.4, 0.65, 0.9, 1.15, 1.4)
+EDGE_VOLTS = (0.4, 0.9, 1.4)
 
 
 def read_cnode(path, band):
@@ -131,17 +132,25 @@ def plot(table, center, path):
     plt.close(figure)
 
 
+def check_points(table):
+    """The band nearest the target, after checking that every band has the window's ends and middle and
+    that band all five model points."""
+    for band, points in table.items():
+        if not set(EDGE_VOLTS) <= {round(v, 3) for v, _ in points}:
+            raise ValueError(f"band {band}: expected points at {EDGE_VOLTS} V at least")
+    center = tuning.nearest_band(table, TARGET_HZ)
+    if [round(v, 3) for v, _ in table[center]] != list(MODEL_VOLTS):
+        raise ValueError(f"band {center}, nearest {TARGET_HZ / 1e9} GHz: expected points at {MODEL_VOLTS} V")
+    return center
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading tables in {folder}")
     table = tuning.read_table(folder / "vco_table.txt")
     if sorted(table) != list(range(16)):
         raise ValueError(f"expected bands 0 to 15, found {sorted(table)}")
-    for band, points in table.items():
-        if [round(v, 3) for v, _ in points] != list(MODEL_VOLTS):
-            raise ValueError(f"band {band}: expected points at {MODEL_VOLTS} V")
-
-    center = tuning.nearest_band(table, TARGET_HZ)
+    center = check_points(table)
     cnode = read_cnode(folder / "vco_cnode.txt", center)
 
     # figures over every band

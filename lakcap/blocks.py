@@ -512,9 +512,10 @@ class Blocks:
         sim = self.sim
         volts = CNODE_VOLTS
         lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads(div16=False)
+        # Start from the operating point with the tuning run's kick. An initial condition of vdd on the tank pulls
+        # the varactor levels low through the coupling capacitors for longer than the run. KLU fails from it.
         lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(self.band),
-                  f".ic v(vco_p)={self.vdd:.3f} v(vco_n)={self.vdd - KICK_VOLTS:.3f}",
-                  ".save v(vco_p) v(vco_n) i(vctrl)", ".option klu"]
+                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n) i(vctrl)"]
         ramp_start, ramp_stop = VCO_BENCH_TIMES[:2]
         times = SETTLED_TIMES
         body = []

@@ -279,3 +279,17 @@ def test_post_refuses_bad_drift_table(tmp_path, rows):
     path.write_text("temp_c band freq_hz\n" + rows)
     with pytest.raises(ValueError):
         post.read_drift(path, 7)
+
+
+def test_post_points_centre_band_needs_all_five():
+    post = load_post()
+    edges = {band: [(0.4, 4.80e9 + band * 0.04e9), (0.9, 4.90e9 + band * 0.04e9), (1.4, 5.00e9 + band * 0.04e9)]
+             for band in range(4)}
+    table = {band: list(points) for band, points in edges.items()}
+    table[2] = sorted(table[2] + [(0.65, 4.94e9), (1.15, 5.02e9)])
+    assert post.check_points(table) == 2
+    with pytest.raises(ValueError, match="all five|expected points at"):
+        post.check_points(edges)
+    table[1] = [point for point in table[1] if point[0] != 1.4]
+    with pytest.raises(ValueError, match="band 1"):
+        post.check_points(table)
