@@ -1,16 +1,17 @@
 * lakcap charge pump testbench
 
 .param upon=1 dnon=0 c2=0 c1=1 c0=0 enon=1 probeup=0
+.param upw=0.4n dnw=0.4n upd=2n dnd=2n
 
 vsup vdd 0 {vdd}
 iref vdd iref 20u
 vctl vctrl 0 0.9
 
 * drive up, upb, dn, dnb through kit inverters
-vua ua 0 dc {vdd*(1-upon)} pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
-vub ub 0 dc {vdd*upon} pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
-vda da 0 dc {vdd*(1-dnon)} pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
-vdb db 0 dc {vdd*dnon} pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
+vua ua 0 dc {vdd*(1-upon)} pulse({vdd} 0 {upd} 30p 30p {upw} 6.4n)
+vub ub 0 dc {vdd*upon} pulse(0 {vdd} {upd} 30p 30p {upw} 6.4n)
+vda da 0 dc {vdd*(1-dnon)} pulse({vdd} 0 {dnd} 30p 30p {dnw} 6.4n)
+vdb db 0 dc {vdd*dnon} pulse(0 {vdd} {dnd} 30p 30p {dnw} 6.4n)
 xiu ua 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
 xiub ub 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
 xid da 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
@@ -193,11 +194,10 @@ let en_settle_ns = tsettle*1e9 - 15.1
 echo "en_off_ua = $&en_off_ua"
 echo "en_settle_ns = $&en_settle_ns"
 meas tran inet2 avg i(vctl) from=21.2n to=66n
-meas tran vdump2 avg v(xdut.dump) from=21.2n to=66n
+meas tran qlock integ i(vctl) from=21.2n to=40.4n
+set qlock_c = "$&qlock"
 let net_ua_lock = inet2*1e6
-let dump_mv_lock = (vdump2 - 0.9)*1e3
 echo "net_ua_lock = $&net_ua_lock"
-echo "dump_mv_lock = $&dump_mv_lock"
 alterparam c1=0
 alterparam c0=1
 reset
@@ -205,6 +205,29 @@ tran 10p 66n 0 10p
 meas tran inet1 avg i(vctl) from=21.2n to=66n
 let net_ua_lock_c1 = inet1*1e6
 echo "net_ua_lock_c1 = $&net_ua_lock_c1"
+
+* UP leading DN by 0.5 ns, then DN leading UP, as the detector gives them after a phase step
+* Each is the charge over three cycles beyond the lock run's, as a share of the DC current for 0.5 ns.
+alterparam c1=1
+alterparam c0=0
+alterparam upw=0.9n
+alterparam dnd=2.5n
+reset
+tran 10p 41n 0 10p
+meas tran qup integ i(vctl) from=21.2n to=40.4n
+set qup_c = "$&qup"
+alterparam upw=0.4n
+alterparam dnd=2n
+alterparam upd=2.5n
+alterparam dnw=0.9n
+reset
+tran 10p 41n 0 10p
+meas tran qdn integ i(vctl) from=21.2n to=40.4n
+set qdn_c = "$&qdn"
+let pulse_up_pct = 100*($qup_c - $qlock_c)/(3*0.5e-9*iup_ua_c2*1e-6)
+let pulse_dn_pct = 100*($qlock_c - $qdn_c)/(3*0.5e-9*idn_ua_c2*1e-6)
+echo "pulse_up_pct = $&pulse_up_pct"
+echo "pulse_dn_pct = $&pulse_dn_pct"
 .endc
 
 .end

@@ -36,6 +36,13 @@ COARSE_PS = tuple(range(50, 251, 50))
 FINE_STEPS = 5
 LOCK_CYCLES = 3
 
+# Pump pulses: net widths of UP or DN alone, and the lock cycles that give the reference charge
+PULSE_WIDTHS_PS = (0, 25, 250, 1000)
+PULSE_LOCK_CYCLES = 2
+
+# A 50 ps step moved the charge of a cycle by up to 5 fC against a 10 ps step; 20 ps keeps it within 0.4 fC.
+PULSE_STEP_PS = 20
+
 # Divider drive, the target and a slower copy that fixes which input edge makes each fb edge
 DIVIDER_SLOW = 0.8
 
@@ -318,6 +325,47 @@ def settled_time(t, values, start, final, tolerance):
     if last + 1 >= len(t):
         raise RuntimeError("the record never settles within its tolerance")
     return float(t[last + 1] - start)
+
+
+def cycle_charges(t, current, starts, period, lead):
+    """Charge into P over each reference cycle, from `lead` before its edge to `lead` before the next."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if len(t) != len(current) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise RuntimeError("the pump record is not an increasing time series")
+    charges = []
+    for start in starts:
+        low, high = start - lead, start - lead + period
+        if low < t[0] or high > t[-1]:
+            raise RuntimeError(f"the cycle at {start:.4e} s is outside the record")
+        inside = (t > low) & (t < high)
+        times = np.concatenate(([low], t[inside], [high]))
+        values = np.concatenate(([np.interp(low, t, current)], current[inside], [np.interp(high, t, current)]))
+        charges.append(float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+    return charges
+
+
+def pulse_gains(widths, up_charges, dn_charges, icp_up, icp_dn):
+    """Delivered current over DC current between consecutive net widths, UP alone then DN alone.
+
+    The charges are net of the lock cycle's and positive for either side, the first width is zero
+    and its charges are taken as zero.
+    """
+    widths = np.asarray(widths, dtype=float)
+    if len(widths) < 2 or widths[0] != 0 or np.any(np.diff(widths) <= 0):
+        raise ValueError(f"pulse widths must start at zero and increase: {widths}")
+    gains = []
+    for charges, icp, side in ((up_charges, icp_up, "UP"), (dn_charges, icp_dn, "DN")):
+        charges = np.concatenate(([0.0], np.asarray(charges, dtype=float)))
+        if len(charges) != len(widths):
+            raise ValueError(f"{side}: {len(charges) - 1} charges for {len(widths) - 1} widths")
+        if not icp > 0:
+            raise ValueError(f"{side}: DC current {icp} is not positive")
+        segment = np.diff(charges) / (icp * np.diff(widths))
+        if np.any(segment <= 0.2) or np.any(segment > 5):
+            raise RuntimeError(f"{side} alone delivers {np.round(segment, 3)} of its DC current between "
+                               f"{widths * 1e12} ps, which no working pump gives")
+        gains.append([float(value) for value in segment])
+    return gains
 
 
 def corner_factor(value, low, high, name):
@@ -670,6 +718,83 @@ class Blocks:
         self.params.update({"buf_offset": values["offset"], "buf_bw": pole, "buf_enable": enable_time,
                             "bias_startup": startup})
 
+    def lockdet_pins(self):
+        """The lock detector's input pins on UP and DN: a kit buffer each and its flip-flops' D pins.
+
+        The flip-flops themselves cost more to simulate than the detector and pump, and only their pins
+        load the detector.
+        """
+        return ["xup_pin up vss vss vdd vdd up_pin sky130_fd_sc_hd__buf_1",
+                "xdn_pin dn vss vss vdd vdd dn_pin sky130_fd_sc_hd__buf_1",
+                "cup_pins up vss 2f", "cdn_pins dn vss 4f"]
+
+    def pulse_charge(self):
+        """Charge a pulse delivers against its net width, at both gear codes, through the detector.
+
+        P is held at the lock voltage. After lock cycles fb is late, then early, by each width in turn, one
+        cycle each, and every cycle's charge is taken less the lock cycle's.
+        """
+        sim, vdd, period = self.sim, self.vdd, gears.T_REF
+        widths = [w * 1e-12 for w in PULSE_WIDTHS_PS[1:]]
+        offsets = [0.0] * PULSE_LOCK_CYCLES + [sign * w for w in widths for sign in (1, -1)]
+        ref, fb, starts = [], [], []
+        now = 3e-9
+        for offset in offsets:
+            ref += pulse_knots(now, period, vdd)
+            fb += pulse_knots(now + offset, period, vdd)
+            starts.append(now)
+            now += period
+        stop = now - 1.9e-9
+        bias = {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf", "ibias_vco": "ibias_vco",
+                "ibias_div2": "ibias_div2", "ibias_div16": "ibias_div16", "ibias_out": "ibias_out",
+                "vdd": "vdd", "vss": "vss"}
+        lines = sim.preamble("pump pulses through the detector")
+        lines += [sim.instance("xbias", "bias", bias),
+                  *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
+                    for net in ("ibias_buf", "ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
+                  f"vrefsrc refsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in ref)})",
+                  f"vfbsrc fbsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in fb)})",
+                  "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+                  "xfbbuf fbsrc vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+                  "cw_ref ref vss 20f", "cw_fb fb vss 20f",
+                  sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                               "dnb": "dnb", "vdd": "vdd", "vss": "vss"}),
+                  *self.lockdet_pins(),
+                  *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
+                  sim.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "p",
+                                             "en": "vdd", "i2": "i2", "i1": "i1", "i0": "i0", "iref": "iref_cp",
+                                             "vdd": "vdd", "vss": "vss"}),
+                  f"vp p 0 {self.lock_volts:.4f}", "vi2 i2 0 0", "vi1 i1 0 0", "vi0 i0 0 0",
+                  ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0", ".save i(vp)", ".option klu"]
+        codes = sorted({gears.GEARS[gear]["icp"] for gear in ("pass", "mult")})
+        body = []
+        for code in codes:
+            body += [f"alter vi{bit} dc={sim.level(code >> bit & 1)}" for bit in range(3)]
+            body += [f"tran 5p {stop:.6e} 0 {PULSE_STEP_PS}p", f"wrdata pulse_{code}.txt i(vp)",
+                     "destroy all"]
+        sim.run("pump_pulses", lines + sim.control(body))
+
+        # UP's charge with fb late, DN's with fb early, each less the lock cycles' mean
+        values = self.static_values
+        found = {}
+        for code in codes:
+            record = waves.read_table(sim.folder / f"pulse_{code}.txt")
+            charges = cycle_charges(record["time"], record["i(vp)"], starts, period, 2e-9)
+            lock = charges[PULSE_LOCK_CYCLES - 1]
+            late = [charges[PULSE_LOCK_CYCLES + 2 * k] - lock for k in range(len(widths))]
+            early = [lock - charges[PULSE_LOCK_CYCLES + 2 * k + 1] for k in range(len(widths))]
+            found[code] = (lock, *pulse_gains([0.0] + widths, late, early, values[f"icp_up_{code}"],
+                                              -values[f"icp_dn_{code}"]))
+            log(f"pump pulses, code {code}: lock {lock * 1e15:.2f} fC, UP " +
+                " ".join(f"{g:.3f}" for g in found[code][1]) + ", DN " + " ".join(f"{g:.3f}" for g in found[code][2]))
+
+        # codes with no run of their own take the nearest measured code's table
+        nearest = [min(codes, key=lambda measured: (abs(measured - code), measured)) for code in range(8)]
+        self.params["cp_width"] = [w * 1e-12 for w in PULSE_WIDTHS_PS]
+        self.params["cp_lock_q"] = [found[nearest[code]][0] for code in range(8)]
+        self.params["cp_gain_up"] = [found[nearest[code]][1] for code in range(8)]
+        self.params["cp_gain_dn"] = [found[nearest[code]][2] for code in range(8)]
+
     # Detector, lock detector and half cells
 
     def detector_deck(self, name, offsets, lock_cycles):
@@ -850,6 +975,7 @@ class Blocks:
         self.lock_point()
         self.node_capacitance()
         self.static()
+        self.pulse_charge()
         self.buffer()
         self.detector()
         self.divider()
