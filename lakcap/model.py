@@ -20,6 +20,7 @@ KEYS = {
     "pfd_delay": None, "pfd_overlap": None,
     "lockdet_lead": None, "lockdet_lag": None,
     "icp_up": (8,), "icp_dn": (8,), "cp_leak": None,
+    "cp_width": (4,), "cp_gain_up": (8, 3), "cp_gain_dn": (8, 3), "cp_lock_q": (8,),
     "rx": (8,), "ry": (8,), "c_int": None, "cp_seg": (2,), "cnode": (3,),
     "cnode_mult_extra": None, "park_v": None, "park_r": None,
     "buf_offset": None, "buf_bw": None, "buf_enable": None,
@@ -67,6 +68,13 @@ def check_params(params):
             raise ValueError(f"{key} must be positive")
     if np.any(np.diff(checked["vco_volts"]) <= 0):
         raise ValueError("vco_volts must increase")
+    if checked["cp_width"][0] != 0 or np.any(np.diff(checked["cp_width"]) <= 0):
+        raise ValueError("cp_width must start at zero and increase")
+    for key in ("cp_gain_up", "cp_gain_dn"):
+        if np.any(checked[key] <= 0):
+            raise ValueError(f"{key} must be positive")
+    if checked["pfd_overlap"] <= 0:
+        raise ValueError("pfd_overlap must be positive")
     return checked
 
 
@@ -200,16 +208,16 @@ def filter_matrix(params, gear, codes, volts):
 def pump_gain(params, gear, codes):
     """Charge per second of fb delay at the static error: UP's current when fb lags, else DN's.
 
-    In lock the pump must cancel the leakage and, in the multiplier gear,
-    the buffer offset's current through RY. With both pulses one overlap
-    wide, fb lags when that needs more charge than the UP/DN mismatch
-    over the overlap gives, and then only UP's width follows fb.
+    In lock the pump must cancel the leakage, the charge of the lock pulses themselves and, in the
+    multiplier gear, the buffer offset's current through RY. fb lags when that needs more charge than
+    the lock pulses give, and then only UP's width follows fb, at the first width segment's gain.
     """
-    up = params["icp_up"][codes["icp"]]
-    dn = params["icp_dn"][codes["icp"]]
+    code = codes["icp"]
+    up = params["icp_up"][code] * params["cp_gain_up"][code][0]
+    dn = params["icp_dn"][code] * params["cp_gain_dn"][code][0]
     offset = params["buf_offset"] / params["ry"][codes["rx"]] if gear == "mult" else 0.0
     needed = -(params["cp_leak"] + offset) * T_REF
-    return up if needed > (up - dn) * params["pfd_overlap"] else dn
+    return up if needed > params["cp_lock_q"][code] else dn
 
 
 def loop_gain(params, gear, codes, band, freqs):

@@ -173,3 +173,48 @@ def test_startup_time_of_a_growing_swing():
         assert found == pytest.approx(-rise * np.log(1 - 0.9 * final / 0.6), abs=0.25e-9)
     with pytest.raises(RuntimeError, match="swing"):
         blocks.startup_time(t, 0.01 * np.sin(2 * np.pi * 5e9 * t), 30e-9)
+
+
+def test_cycle_charges_of_a_known_current():
+    t = np.linspace(0, 20e-9, 2001)
+    current = np.where((t % 5e-9) < 1e-9, 100e-6, 0.0)
+    charges = blocks.cycle_charges(t, current, [2e-9, 7e-9, 12e-9], 5e-9, 1.5e-9)
+    assert charges == pytest.approx([100e-15] * 3, rel=0.02)
+
+
+@pytest.mark.parametrize("t, starts", [
+    (np.linspace(0, 20e-9, 2001)[::-1], [2e-9]),
+    (np.linspace(0, 20e-9, 2001), [19e-9]),
+    (np.linspace(0, 20e-9, 2001)[:1], [2e-9]),
+])
+def test_cycle_charges_refuse_a_bad_record(t, starts):
+    with pytest.raises(RuntimeError):
+        blocks.cycle_charges(t, np.zeros(len(t)), starts, 5e-9, 1e-9)
+
+
+def test_pulse_gains_of_known_pumps():
+    widths = [0.0, 25e-12, 250e-12, 1e-9]
+    full = [100e-6 * w for w in widths[1:]]
+    half = [50e-6 * w for w in widths[1:]]
+    up, dn = blocks.pulse_gains(widths, full, half, 100e-6, 100e-6)
+    assert up == pytest.approx([1.0, 1.0, 1.0])
+    assert dn == pytest.approx([0.5, 0.5, 0.5])
+    up, dn = blocks.pulse_gains(widths, half, full, 100e-6, 100e-6)
+    assert up == pytest.approx([0.5, 0.5, 0.5])
+    assert dn == pytest.approx([1.0, 1.0, 1.0])
+
+    # a short pulse with 1 fC extra, then the DC current
+    extra = [100e-6 * w + 1e-15 for w in widths[1:]]
+    up, _ = blocks.pulse_gains(widths, extra, full, 100e-6, 100e-6)
+    assert up == pytest.approx([1.4, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("widths, up, dn", [
+    ([25e-12, 250e-12, 1e-9], [1e-15, 2e-15], [1e-15, 2e-15]),
+    ([0.0, 250e-12, 25e-12], [1e-15, 2e-15], [1e-15, 2e-15]),
+    ([0.0, 25e-12, 250e-12], [2.5e-15], [2.5e-15, 25e-15]),
+    ([0.0, 25e-12, 250e-12], [-2.5e-15, -25e-15], [2.5e-15, 25e-15]),
+])
+def test_pulse_gains_refuse_bad_input(widths, up, dn):
+    with pytest.raises((ValueError, RuntimeError)):
+        blocks.pulse_gains(widths, up, dn, 100e-6, 100e-6)

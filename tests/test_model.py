@@ -46,6 +46,11 @@ def test_params_file_holds_every_key(nominal, tmp_path):
     lambda p: p.__setitem__("vco_freq", [row[:4] for row in p["vco_freq"]]),
     lambda p: p.__setitem__("rx", "42k"),
     lambda p: p.__setitem__("c_int", -1e-11),
+    lambda p: p.__setitem__("cp_width", [25e-12, 50e-12, 250e-12, 1e-9]),
+    lambda p: p.__setitem__("cp_width", [0.0, 250e-12, 25e-12, 1e-9]),
+    lambda p: p.__setitem__("cp_gain_up", [[1.0, 0.0, 1.0]] * 8),
+    lambda p: p.__setitem__("cp_gain_dn", [[1.0, 1.0]] * 8),
+    lambda p: p.__setitem__("cp_lock_q", [0.0] * 7),
 ])
 def test_params_file_refuses_bad_input(nominal, tmp_path, change):
     change(nominal)
@@ -112,6 +117,20 @@ def test_pump_gain_follows_the_side_of_the_static_error(nominal):
     assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == nominal["icp_up"][2]
     nominal["buf_offset"] = 10e-3
     assert model.pump_gain(nominal, "mult", model.gear_codes("mult")) == nominal["icp_dn"][1]
+
+
+def test_pump_gain_takes_the_short_pulse_gain_of_its_side(nominal):
+    nominal["cp_gain_up"][2] = [1.3, 1.0, 1.0]
+    nominal["cp_gain_dn"][2] = [0.8, 1.0, 1.0]
+    codes = model.gear_codes("pass")
+    nominal["cp_leak"] = -200e-9
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3 * nominal["icp_up"][2])
+    nominal["cp_leak"] = 0.0
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(0.8 * nominal["icp_dn"][2])
+
+    # lock pulses that give DN's side more charge leave fb lagging
+    nominal["cp_lock_q"][2] = -5e-15
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3 * nominal["icp_up"][2])
 
 
 def test_bad_gear_or_code_fails(nominal):
@@ -219,6 +238,30 @@ def test_step_is_corrected_in_the_right_direction(nominal, tmp_path):
     assert errors[0] == pytest.approx(0.5e-9, abs=20e-12)
     assert result["vctrl"][3] > result["vctrl"][0]
     assert abs(errors[-1]) < 0.1 * errors[0]
+
+
+@needs_model
+def test_pulse_gain_scales_the_first_correction(nominal, tmp_path):
+    full = model.step_response(nominal, "pass", step_s=0.5e-9, stop_s=0.1e-6, folder=tmp_path / "full")
+    nominal["cp_gain_up"] = [[0.5, 0.5, 0.5]] * 8
+    half = model.step_response(nominal, "pass", step_s=0.5e-9, stop_s=0.1e-6, folder=tmp_path / "half")
+    moved_full = full["vctrl"][1] - full["vctrl"][0]
+    moved_half = half["vctrl"][1] - half["vctrl"][0]
+    print(f"first move {moved_full * 1e3:.3f} mV with the DC current, {moved_half * 1e3:.3f} mV at half")
+    assert moved_full > 0
+    assert moved_half / moved_full == pytest.approx(0.5, abs=0.05)
+
+
+@needs_model
+def test_lock_charge_moves_the_static_error(nominal, tmp_path):
+    # 1.5 fC into P on every lock cycle must be taken back by DN alone, 10 ps at 150 uA
+    nominal["cp_leak"] = 0.0
+    base = model.step_response(nominal, "pass", step_s=0.1e-9, stop_s=1.5e-6, folder=tmp_path / "base")
+    nominal["cp_lock_q"] = [1.5e-15] * 8
+    moved = model.step_response(nominal, "pass", step_s=0.1e-9, stop_s=1.5e-6, folder=tmp_path / "moved")
+    shift = np.mean(moved["errors_s"][-16:]) - np.mean(base["errors_s"][-16:])
+    print(f"static error moved by {shift * 1e12:.2f} ps")
+    assert shift == pytest.approx(-1.5e-15 / nominal["icp_dn"][2], abs=2e-12)
 
 
 @needs_model

@@ -34,6 +34,7 @@ Each parameter is measured at the corner with the block's real neighbours where 
 | `lockdet_lead`, `lockdet_lag` | fb offsets of 50 to 250 ps each way, then five steps inside the bracket; the smallest offset flagged |
 | `icp_up`, `icp_dn` | operating point at 0.9 V for every code, reference current from the bias cell |
 | `cp_leak` | pump disabled and filter in the passive code at the lock voltage, summed with what leaks from node X |
+| `cp_width`, `cp_gain_up`, `cp_gain_dn`, `cp_lock_q` | detector and pump from the bias cell with P held at the lock voltage, at each gear's pump code. After two lock cycles fb is late, then early, by 25, 250 and 1000 ps for one cycle each. Each cycle's charge less the lock cycle's, over the DC current, gives the gain between consecutive widths, and the lock cycle's own charge is kept. Other codes take the nearest gear code's table |
 | `rx`, `ry` | 10 mV across each ladder at every code, RY closed |
 | `c_int`, `cp_seg` | AC at 1 MHz into X with P held; AC at 10 MHz into P with each segment selected |
 | `cnode` | settled oscillator load (below) plus the pump, filter and wire load on P at 10 MHz, passive code, bank off |
