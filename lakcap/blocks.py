@@ -774,7 +774,8 @@ class Blocks:
                      "destroy all"]
         sim.run("pump_pulses", lines + sim.control(body))
 
-        # UP's charge with fb late, DN's with fb early, each less the lock cycles' mean
+        # UP's charge with fb late, DN's with fb early, each less the last lock cycle's
+        # The first lock cycle still carries the start from the operating point, so it is not used.
         values = self.static_values
         found = {}
         for code in codes:

@@ -137,6 +137,12 @@ In the settling runs at tt the phase error falls by 10 to 25 ps a cycle and cros
 
 Near lock the pump gives about its DC current of 148 uA, which the model carries, so the small-signal figures agree. A long UP pulse delivers half of it, so a large step slews. The 4.2 fC toward DN with no offset is also the static error of +25 ps that both settling runs show. The remedy lies in the pump's switching or in a pump model that carries the charge against pulse width, and the two agreement rows stay unmet until one of them lands.
 
+The cause was the pump's dump follower, which could not hold the dump node while one side pulsed alone, so the idle units' drains shared their charge with P (see the pump notes, Long pulses delivered half the DC current). The pump's switches now run saturated and its dumps are diodes, so a 0.5 ns UP-alone or DN-alone pulse delivers 99 to 102 % of the DC charge at every corner (cp testbench). The model's pump also carries what the block runs measure through the detector, the charge of a one-sided pulse against its width and the net charge of a lock cycle (`cp_gain_up`, `cp_gain_dn`, `cp_lock_q`). The pump gain of the linear loop is that of the first 25 ps on the side where the static error lies.
+
+In a scratch copy of the loop bench at tt that ran only its block runs, the settling runs and the agreement (schematic pump, filter, detector and bias, behavioural oscillator and dividers, as in the settling runs), the passive gear's error now crosses zero after 23 cycles, as the model's does after 20, and follows the model within 34 ps over the first 40 cycles. The multiplier gear's error crosses zero after 48 cycles against the model's 35, and the largest difference, 44 ps, comes near that crossing. What remains in both gears is the static error. The transistor runs settle at -40.6 ps (passive) and -39.4 ps (multiplier) and the model near 0, which alone gives 7 % of the 567 ps step.
+
+Most of that static error comes from the settling runs' 50 ps time step. The block run's deck with the step raised from 20 to 50 ps reads the net charge of a lock cycle at the lock voltage as 3.56 fC instead of -1.09 fC (tt, code 2), a shift of 32 ps of static error at the pump's 144 uA. A 10 ps step gives the same charges as the 20 ps step within 0.4 fC.
+
 ### The oscillator's start-up came from a forced initial state
 
 The start-up time was first read from the tuning run, which starts the tank from an initial condition with both nodes near the supply. With the revised oscillator that condition launched a swing of 0.52 V within 0.5 ns, so the start-up read 49 ps. It now comes from a run of its own that starts from the operating point with a small kick. This run failed at its first time point (timestep too small) with the KLU solver, which every other deck uses, so it keeps ngspice's default solver. The start-up then reads 1.6 ns at tt.
@@ -186,8 +192,9 @@ The loop bench stays near an hour of CPU a corner, against a target of about 20 
 | Attempt | Change | agree_pass, agree_mult (%) | Run |
 | --- | --- | --- | --- |
 | 1 | The model started from the step that the settling run met, with the pump's DC current per code | 64.0, 46.0 (first oscillator), 62.2, 40.2 (revised oscillator) | bench loop at tt, runs A and B |
+| 2 | Pump with saturated switches and diode dumps, and the model's pump carrying the charge against pulse width and the lock cycle's charge, from the block runs | 7.06, 7.76 | scratch copy of bench loop at tt (block runs, settling and agreement only), schematic |
 
-One attempt is recorded. The second is to carry the pump's charge against pulse width in the model's pump, measured by the block runs at the corner, or to mend the pump's switching so that a long pulse delivers its DC current. Both rows stay open until then.
+Both rows are met at tt in the second attempt, on a scratch copy of the loop bench rather than the signoff run. The ss and ff corners have not been run with the new pump.
 
 ## Failures met in the first run at every corner
 
