@@ -102,6 +102,6 @@ Driver edges pumped the cascode levels. The first levels ran at 10 uA. Every dri
 
 Both switches of a pair off at the start of a pulse. With rail-to-rail gate swings the PMOS switch turned off early in its gate's rise and its partner turned on late in its gate's fall, because vlowp lies only about 0.2 V beyond the switch threshold. For some tens of ps neither switch conducted, the unit drain rose by 55 mV, and its recovery over about 0.5 ns made a 10 ps offset deliver about 1.3 times the DC current (scratch run through the detector, tt, schematic). The drivers now stop short of the rails, through a diode each, and the switches of a pair overlap. The first 25 ps of a one-sided pulse then deliver 1.11 (UP) and 1.05 (DN) times the DC current at tt, in the block run for the model.
 
-Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC into P at ss (code 2, P at 0.8 V, bias-cell reference, block run for the model), about 100 ps of static error at the 117 uA that the pump gives there. The PMOS-switch drivers' turn-off devices and the NMOS-switch drivers' turn-on devices were made stronger, which gives 1.1, 2.0 and 3.4 fC at tt, ss and ff.
+Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC into P at ss (code 2, P at 0.8 V, bias-cell reference, block run for the model), about 100 ps of static error at the 117 uA that the pump gives there. The PMOS-switch drivers' turn-off devices and the NMOS-switch drivers' turn-on devices were made stronger, which gives 1.1, 2.0 and 3.4 fC at tt, ss and ff. The lock charge does not scale with the code, so the static error differs between the gears' codes. At the lock voltage at tt it is -1.09 fC at code 2 and -1.17 fC at code 1, 7.6 and 12.2 ps of static error, and the model's gear shift now shows that difference (`shift_hit` 4.65 ps at tt, bench model, and 0.29 ps from the same parameters with the lock charge set to zero). A pump whose lock charge is nearer zero, or in proportion to its current, would remove it.
 
 The random mismatch and crossing runs above were made on the pump before the saturated switches and have not been repeated.
