@@ -41,7 +41,7 @@ Each parameter is measured at the corner with the block's real neighbours where 
 | `cnode_mult_extra` | AC into P with RY closed less RY open, multiplier RX code |
 | `park_v`, `park_r` | park on, P forced to 0.8 and 1.0 V |
 | `buf_offset`, `buf_bw`, `buf_enable` | follower with the multiplier-gear load and P held: output minus input, the single pole that gives its phase lag at 10 MHz, and the time from enable to within 5 mV with the precharge on |
-| `vco_freq` | one start-up a band, the control stepped through the five points, five cycles counted after 0.8 ns of settling at each |
+| `vco_freq` | one start-up a band from the operating point and a current kick, the control stepped through the five points, five cycles counted after 2 ns of settling at each (3 ns for the first) |
 | `vco_startup` | reset band at 0.9 V, from its operating point and a 0.15 pC differential kick, to 90 % of the swing over the last 3 ns of 30 ns |
 | `div_delay`, `restart_delay` | two driven copies of div2 and div16 (below); the faster copy is then restarted and released on a reference edge |
 | `half_delay` | ref to clk_ref2, both edges, in the detector run |
@@ -189,6 +189,27 @@ All figures are from schematics, bench and corner as named, through `signoff sim
 
 The loop bench stays near an hour of CPU a corner, against a target of about 20 minutes, and the model bench near 9 minutes against 5. Each ten-cycle run costs 8 to 9 minutes, because every block of the top is evaluated at the oscillator's time step, and the filter alone costs as much as the oscillator with its loads. A settling run costs about 4 s a reference cycle at the 50 ps step, which a larger step cannot cut without moving the phase error (up to 70 ps at 200 ps). The multiplier gear's run takes its full 3 us whenever the model has not settled to 5 ps within its windows, as in run B.
 
+### Cutting the loop bench
+
+The first run at every corner (the clean-clone CI run of commit 3afeef6) took 513 CPU-minutes in all, against 200. The loop bench then changed as follows.
+
+- One ten-cycle run a gear instead of two: the reference moves 100 ps later half way, so the one run shows both signs (Ten-cycle runs above).
+- The settling runs end a window after the model holds the limit, not a window and a half after it holds half the limit (Settling above).
+- The logic's flip-flops in the settling runs stand as their pin capacitance, which cut a 100 ns piece of the run by 13 % (direct ngspice on the ss deck).
+
+Run C was made with these changes (`signoff sim`, bench loop, tt, before the second run of the plan change), on a machine loaded with nine to ten runs on eight cores, so its times read high against runs A and B.
+
+| Run | Run C (s) |
+| --- | --- |
+| Block runs | 853 |
+| `pll_prerun` | 76 |
+| `pass_settle` (1.2 us) | 792 |
+| `mult_settle` (2.45 us) | 1498 |
+| `pll_pass`, `pll_mult` | 561, 547 |
+| Loop bench in all | 4382 |
+
+Measured on the settling deck at ss (direct ngspice, 100 to 200 ns pieces): each ngspice session spends 21 s expanding the kit's models for the settling deck and 41 s for the whole analog top before any analysis. The filter costs half of each time point and the lock detector, half cells and logic flip-flops most of the rest. A time step of 100 ps moved the phase error by 15 ps against a 25 ps reference, and 200 ps by 25 ps, with the phase node held as the excess over an ideal oscillator or not, and with the feedback edge through an RC or not. trtol of 1 or 2 with a 500 ps cap kept the error under 1 ps but took more time points than the 50 ps cap. Device bypass moved the error by 35 ps, and looser abstol and vntol changed nothing.
+
 ## Attempts on the agreement rows
 
 | Attempt | Change | agree_pass, agree_mult (%) | Run |
@@ -204,6 +225,6 @@ The first run of both benches at tt, ss and ff (the clean-clone CI run of commit
 
 The divider delay failed at ss: "no input edge gives the same delay in both copies". The delay itself moves with the input period, by 10 to 11 ps between the 5.0 and 4.0 GHz copies at ss, against a bound of 0.3 of the 25 ps edge step. The nearest and the next input edge gave mismatches of 10.7 and 14.3 ps. The bound is now 0.45 of the step, just under the half step at which the nearest edge stops being the only fit. The divider delay at ss then reads 946.6 ps (bench model, ss).
 
-The tuning staircase read the oscillator's curves too flat, most of all at ss, where band 3 locked at 1.04 V with a Kvco of 17 MHz/V and every model row missed (bw_pass 0.82 MHz). Each step of the control waited only 0.8 ns, while the varactor gates recover through about 5 k in some 4 ns. The wait is now 4 ns. At ss band 3 then locks at 0.877 V with 47.9 MHz/V, and at tt band 7 at 0.873 V with 126 MHz/V (bench model). The oscillator's own curves at ss flatten above about 1 V as well (25 MHz/V from 1.15 to 1.4 V in band 2, vco bench, ss), so the model rows at ss stay open with the oscillator.
+The tuning staircase read the oscillator's curves too flat, most of all at ss, where band 3 locked at 1.04 V with a Kvco of 17 MHz/V and every model row missed (bw_pass 0.82 MHz). Each step of the control waited only 0.8 ns, while the varactor gates recover through about 5 k in some 4 ns. The wait is now 4 ns. At ss band 3 then locks at 0.877 V with 47.9 MHz/V, and at tt band 7 at 0.873 V with 126 MHz/V (bench model). The oscillator's own curves at ss flatten above about 1 V as well (25 MHz/V from 1.15 to 1.4 V in band 2, vco bench, ss), so the model rows at ss stay open with the oscillator. That flat reading had a second cause: the run started the tank from an initial condition at vdd, and as its common mode fell the coupling capacitors pulled the varactor levels about 0.25 V low for the whole staircase. The run now starts from the operating point with a current kick, as the vco bench does (the oscillator note). With the coupling capacitors cut to 80 fF the wait after each step is 2 ns, which reads band 0 at tt within 0.8 MHz of a 4 ns wait (direct ngspice on the tuning deck).
 
 The same slow corner gives windows longer than half the longest run. With the block runs mended, the model's passive bandwidth at ss is 1.95 MHz and its multiplier bandwidth 0.85 MHz, so the judging windows come to about 120 and 280 reference cycles against runs of 187 and 469. The settling judgement then had too few cycles for two windows and raised. Such a run is now printed as not settled, with its lock figure and the mean of its last 16 cycles.
