@@ -20,7 +20,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - R2
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
-     - The overlap is taken per corner from the detector bench. The pump holds its dump node at vctrl with a replica branch and an amplifier.
+     - The overlap is taken per corner from the detector bench. The pump's steering switches run saturated at cascode levels, so a unit's drain does not move with the side it is steered to, and the model carries the charge of the lock cycle measured at the corner.
      - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). The static phase error and spur rows are not built yet (pending).
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
@@ -115,8 +115,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - L5
      - The ss passive ring decayed about 15 % a period where its phase margin predicts about 90 %.
      - major
-     - The cause was the pump. Its idle units' drains (about 230 fF) sit on the dump node, whose follower ran ahead of vctrl near the passive crossover because the replica amplifier moved the unit bias with vctrl. The replica now sees vctrl through a 160 kHz low-pass, the dump capacitor is gone and the follower runs at 1.5 times its current.
-     - Rows ``agree_pass`` and ``agree_mult`` at every corner, which compare the model with the transistors on the same phase step. The runs are in the note on the slow-corner ring.
+     - The cause was the pump. Its idle units' drains (about 230 fF) sit on the dump node, whose follower ran ahead of vctrl near the passive crossover because the replica amplifier moved the unit bias with vctrl. The replica first saw vctrl through a 160 kHz low-pass, with the dump capacitor gone. Later the follower and the shared dump were removed: the switches run saturated and each side dumps into its own diode, so a 0.5 ns pulse delivers its DC charge.
+     - Rows ``agree_pass`` and ``agree_mult`` at every corner, which compare the model with the transistors on the same phase step, and rows ``cp_pulse_up`` and ``cp_pulse_dn`` on the pump's charge for a long pulse. The runs are in the note on the slow-corner ring.
    * - L6
      - The band nearest the target locked 0.2 V off centre and a count of fb resolved only 20 MHz, which left about 10 MHz of reach for drift.
      - major
