@@ -129,3 +129,7 @@ The figures come from the logic bench (model with the real logic, tt parameters 
 1. The nearest-band search of the bench was mended alone. slow_vco then ran in band 7, and its 30 MHz case ended unlocked with the VCO 1.00 MHz fast and node P near 1.5 V, because the target lies outside band 7's window at tt. The case still failed its lock check.
 2. With the logic unchanged, the slow case was set to band 7's whole reach (27.67 MHz) and started at eight points spread over one beat of fb against the reference (acquisition delayed by 0 to 938 ns in steps of 134 ns). Five of the eight missed the 3 us lock check. Two never locked, and stayed 3.7 to 4.2 MHz fast with node P at 1.51 V. The phase at which the pump starts decides the outcome, so the cause was placed in the logic.
 3. Align was added to the sequencer. The original case (band 0, 30 MHz slow) locked 1.90 us into acquisition. Band 7 at its whole reach locked at all eight starting points with 168 to 183 flagged cycles, and with the VCO 15, 20, 24 and 27 MHz slow it locked 0.88, 1.13, 1.59 and 2.41 us into acquisition. The whole bench then printed `failures = 0` and `cases = 17`.
+
+## outage_search with the revised oscillator's parameters
+
+With model/params_tt.svh generated for the oscillator with 80 fF coupling capacitors and the pump with saturated switches, outage_search fails five checks (bench logic, tt parameters). At the park voltage the target lies 16.6 MHz above band 6 and 23.5 MHz below band 7, within one search count (9.8 MHz) of equal distance. The undisturbed search keeps band 7, and the search that reruns after an outage in any of the five windows keeps band 6, which is the nearer band. The check asks for the undisturbed search's band, while the search promises the nearer band within one count. The case stays in as a listed miss, and no attempt on it is recorded yet. A longer count window, or a count that repeats the last comparison between the two nearest bands, would settle such ties.
