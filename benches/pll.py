@@ -280,8 +280,8 @@ class Bench:
 
         The window is 1.2 times the longer of the model's slowest ringing period and 1.25 periods of the
         closed-loop bandwidth, which a ring damped within a period or two may not show. The run ends a window
-        after the model's peak-to-peak error over a window has fallen under the limit, so that the last window
-        lies where the model holds the limit and the window before it still holds some of the decay.
+        after the model's peak-to-peak error over a window has fallen under half the limit, so that the last
+        window lies where the model holds that margin and the window before it still holds some of the decay.
         """
         step = model.step_response(self.params, gear, band=self.band, vctrl0=self.lock_volts, step_s=STEP_NS * 1e-9,
                                    stop_s=SETTLE_US[gear] * 1e-6, folder=self.folder / f"model_step_{gear}")
@@ -292,7 +292,7 @@ class Bench:
         window = max(LEAST_WINDOW, int(np.ceil(1.2 * period)))
         settled = len(errors)
         for start in range(len(errors) - window, -1, -1):
-            if np.ptp(errors[start:start + window]) >= SETTLED_PS * 1e-12:
+            if np.ptp(errors[start:start + window]) >= 0.5 * SETTLED_PS * 1e-12:
                 break
             settled = start
         cycles = min(max(settled + window, 2 * window), int(SETTLE_US[gear] * 1e-6 / T_REF))
