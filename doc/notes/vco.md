@@ -134,6 +134,9 @@ The loop rows of the model at ss (bw_pass, peak_pass, peak_mult, cold_lock and r
 
 1. The block runs' tuning started from the operating point with a current kick, with the 80 fF coupling capacitors, one run of `signoff sim signoff/lakcap.toml model --corner ss` (model). The block runs now lock band 2 at 0.727 V with Kvco 104.3 MHz/V, against band 3 at 0.877 V with 47.9 MHz/V before, and the model gives bw_pass 5.121 MHz (linear loop 5.147), peak_pass 0.526 dB, bw_mult 2.259 MHz, peak_mult 0.380 dB, cold lock 10.68 us at the worst of four phases, relock 1.057 us at the worst case and a shift hit of 0.47 ps, every one inside its limit. The bench still exited with a failure, because its own check of the node capacitance found the settled figure 20.2 % from the vco bench's method (202.8 against 250.6 fF at 0.4 V, where the vco bench reads 225.6 fF), so signoff recorded no figure for these rows. The node capacitance run of the block runs still starts the tank from vdd. Started from the operating point with a current kick, as the tuning run now is, the same run reads 231.9, 119.9 and 75.4 fF settled at 0.4, 0.9 and 1.4 V against 249.1, 127.8 and 80.1 fF by the vco bench's method, at most 6.9 % apart, where the vco bench reads 225.6, 123.7 and 74.5 fF (scratch run of that block run at ss in band 2). bw_mult at ff was not run again. The vco bench now reads 100.4 MHz/V at the ff lock point, against 168 MHz/V in the earlier block runs, so the multiplier bandwidth at ff should fall to about 2 MHz (the tt figure of 2.24 MHz scaled by Kvco, an estimate, not a run).
 
+2. The node capacitance run of the block runs also started from the operating point with the kick, and the pump with saturated switches and the model's pulse-charge table came in (clean-clone CI run of commit 7f99cf7, bench model, ss). The node capacitance check held (7.1 %), and every row is inside its limit at ss: bw_pass 5.719 MHz, peak_pass 0.546 dB, bw_mult 2.605 MHz, peak_mult 0.675 dB, cold lock 10.70 us, relock 1.223 us. The bench still exits with a failure, because the multiplier peaking differs from the linear loop's 0.345 dB by 0.33 dB, more than the 10 % allowed, so signoff records no figure for these rows at ss. At tt and ff the model and the linear loop agree (bw_mult 2.333 against 2.369 MHz at ff, which now meets its row). The cause is the model's pump: at ss the lock cycle's charge is cancelled by a DN pulse of about 17 ps in the multiplier gear and 24 ps in the passive gear, close to the 25 ps edge of the first segment of the pulse-charge table, and the 2 ps tones cross that edge, where the charge per ps changes from 1.20 to 0.99 of the DC current.
+3. With the tones cut from 2 to 0.5 ps (the same parameters, model transfer outside the bench), the multiplier gear agrees with the linear loop at ss (2.706 MHz and 0.345 dB against 2.713 MHz and 0.345 dB), and tt and ff still agree in both gears. The passive gear at ss then reads 5.819 MHz and 0.609 dB against 6.155 MHz and 0.474 dB, because its static DN pulse sits within 1 ps of the segment edge, where no single gain describes the model's pump. The tones were left at 2 ps. A pump table that changes its charge per ps smoothly across the widths, and a linear loop that takes the slope at the static pulse width, would remove the edge.
+
 ### Band step
 
 The least step is about 35 MHz, below the 50 MHz of the plan. It was set while the ss band span was about 62 MHz, and a 50 MHz step needs a span of at least 67 MHz for a quarter overlap. With the 80 fF coupling capacitors the ss span is 64 to 77 MHz, so a step nearer 50 MHz leaves little overlap at ss, and it needs new coverage runs at ss and ff before it is changed.
