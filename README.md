@@ -27,38 +27,39 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from the spec stage of one run of `.ci/run` on a clean clone of commit f6d9b75, which signoff ended in FAIL for the slow corner's block runs described below (its planted-fault stage had not finished when this table was written), at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from ten reference cycles with every block on transistors, started in lock. "no figure" means that the bench stopped before the row, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 7f99cf7 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.639 | 4.446 | 4.832 | transistors, bench vco |
-| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.330 | 5.138 | 5.497 | transistors, bench vco |
-| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.606 | 0.411 | 0.690 | transistors, bench vco |
-| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 278.9 | 231.6 | 313.8 | transistors, bench vco |
-| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.842 | 1.773 | 1.911 | transistors, bench vco |
-| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.29 | 4.32 | 12.22, unmet | transistors, bench vco |
-| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 135.6, unmet | 113.4 | 131.5, unmet | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 4.915 | no figure | 8.418 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.238 | no figure | 3.81, unmet | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.664 | no figure | 0.691 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.478 | no figure | 0.418 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 11.76 | no figure | 10.83 | model, bench model |
-| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.800 | no figure | 0.736 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 0.29 | no figure | 0.08 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 25.14 | no figure | 39.96 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 26.07 | no figure | 18.09 | settling run, bench loop |
-| Passive gear settled (`settle_pass`) | 1 | 1 | no figure | 0, unmet | settling run, bench loop |
-| Multiplier gear settled (`settle_mult`) | 1 | 1 | no figure | 0, unmet | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 41.5, unmet | no figure | 60.7, unmet | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 34.9, unmet | no figure | 42.3, unmet | settling run and model, bench loop |
-| VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | no figure | 32 | transistors alone, bench loop |
-| Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | no figure | 1 | transistors alone, bench loop |
-| VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | no figure | 32 | transistors alone, bench loop |
-| Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | no figure | 1 | transistors alone, bench loop |
-| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.31 | - | - | transistors alone, bench loop |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 4.01 | 3.60 | 3.97 | transistors, bench shift |
-| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.017 | 0.013 | 0.014 | transistors, bench cp |
-| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 149.4 | 148.5 | 149.7 | transistors, bench cp |
+| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.648 | 4.450 | 4.847 | transistors, bench vco |
+| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.332 | 5.140 | 5.500 | transistors, bench vco |
+| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.571 | 0.382 | 0.651 | transistors, bench vco |
+| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 271.1 | 225.6 | 299.2 | transistors, bench vco |
+| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
+| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
+| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.308 | no figure (5.719) | 5.255 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.339 | no figure (2.605) | 2.333 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.728 | no figure (0.546) | 0.937 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.439 | no figure (0.675) | 0.603 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | no figure (10.70) | 10.38 | model, bench model |
+| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.852 | no figure (1.223) | 0.903 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.50 | no figure (4.56) | 2.66 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 68.12 | 61.67 | 22.86 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 64.93 | 52.76 | 21.65 | settling run, bench loop |
+| Passive gear settled (`settle_pass`) | 1 | 0, unmet | 1 | 1 | settling run, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.22 | 12.51 | 10.02 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 8.79 | 11.07 | 5.23 | settling run and model, bench loop |
+| VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
+| Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
+| VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
+| Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
+| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.18 | 3.67 | 3.69 | transistors, bench shift |
+| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
+| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 143.9 | 145.2 | 142.3 | transistors, bench cp |
+| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 101.9, 99.7 | 101.5, 101.0 | 101.1, 99.4 | transistors, bench cp |
 | Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.36 | 1.14 | 0.23 | transistors, bench cmbuf |
 | Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 65.1 | 49.9 | 81.9 | transistors, bench cmbuf |
 | Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 69.6 | 73.7 | 65.2 | transistors, bench cmbuf |
@@ -73,16 +74,18 @@ The table comes from the spec stage of one run of `.ci/run` on a clean clone of 
 | Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
 | Output buffer input capacitance (`outbuf_cin`) | at most 20 fF | 16.2 | 16.2 | 16.0 | transistors, bench outbuf |
 | Bias start-up (`bias_startup`) | 1 | 1 | 1 | 1 | transistors, bench bias |
-| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 2, 17 | - | - | model with the RTL, bench logic |
+| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 5, unmet, 17 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-The slow corner's model and loop benches stopped in their block runs, where the divider delay could not be placed, so no model or loop row has a figure there. Two later commits mend the block runs: the divider delay accepts the nearest input edge up to just under half the edge step, and the tuning staircase waits 4 ns after each control step, because a 0.8 ns wait read every tuning curve too flat. A model run at ss after both (`signoff sim`, bench model) then locks band 3 at 0.877 V with a Kvco of 47.9 MHz/V. The oscillator's own curves flatten above about 1 V at ss, so the model rows there stay open with the oscillator. The logic bench's two failures (slow_vco and outage_search) came with `model/params_tt.svh` as generated with the short wait. Generated again after it, the file leaves one failure, slow_vco with the VCO 30 MHz slow, which reaches lock but fails its check that lock holds once pulled in (bench logic, run after the CI run).
+At ss the model bench measures every row inside its limit (the figures in parentheses, from its own log), but it fails its own comparison with the linear loop: the multiplier gear's peaking reads 0.675 dB against 0.345 dB for the linear loop, more than the 10 % allowed. The model's pump carries the charge of a pulse in three width segments, and at ss the DN pulse that cancels the lock cycle's charge lies close to the edge of the first segment, which the 2 ps test tones cross. The attempts are in the oscillator note (loop rows of the model).
+
+The passive settling run at tt ended with 11.85 ps of peak-to-peak error over its last window, down from 75.8 ps over the window before, so it was judged not settled. The run was planned to end a window after the model held 10 ps over a window. A later commit makes the plan wait again for 5 ps, half the limit, which adds about a window to the passive runs (the loop note, Settling). That commit was checked against the model's plan at each corner with the parameters of this run, not by a second CI run.
+
+The logic bench's five failures are one case, outage_search: the target lies within one search count of equal distance from bands 6 and 7, and a search rerun after an outage keeps the nearer band 6 where the undisturbed search keeps band 7 (the logic note).
 
 The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The model and the transistors disagree on the 0.5 ns phase step. The pump delivers 146 uA on a 50 ps pulse but 74 uA on a 500 ps one, so the transistor loop slews where the model, which carries the pump's DC current, does not (the loop note, Attempts on the agreement rows).
-
-The whole of CI takes far more than the 200 CPU-minutes that a two-core machine allows in two hours. In that run the spec stage took 62 minutes of wall time on 8 cores. The loop bench took 81 CPU-minutes at tt and 70 at ff (its settling runs and its ten-cycle runs most of it), and the model bench 9 to 11 at each corner, before the planted faults rerun the pfd, logic and model benches at every corner. The longer tuning wait adds to both benches. Cutting them is the first open item of the next work on the loop bench.
+CI_TIME_PLACEHOLDER
 
 ## Using it
 
