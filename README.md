@@ -85,7 +85,7 @@ The logic bench's five failures are one case, outage_search: the target lies wit
 
 The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-That CI run took 61.2 minutes of wall time and 298.3 CPU-minutes on 8 cores, against the 200 CPU-minutes that a two-core machine allows in two hours (the earlier run of commit 3afeef6 took 102.5 minutes and 513 CPU-minutes). The loop bench took 47.5, 43.8 and 52.9 CPU-minutes at tt, ss and ff, the model bench about 12 at each corner, the vco bench about 9, and the planted faults 21 minutes of wall time, one after the other, most of it the model bench again at each corner. Each corner's loop bench spends about 7 minutes on block runs, 17 on its two settling runs and 17 on its two ten-cycle runs on transistors; the loop note gives the cost of each run and what was tried to cut it.
+That CI run took 61.2 minutes of wall time and 298.3 CPU-minutes on 8 cores, against the 200 CPU-minutes that a two-core machine allows in two hours (the earlier run of commit 3afeef6 took 102.5 minutes and 513 CPU-minutes). The loop bench took 47.5, 43.8 and 52.9 CPU-minutes at tt, ss and ff, the model bench about 12 at each corner, the vco bench about 9, and the planted faults 21 minutes of wall time, one after the other, most of it the model bench again at each corner. Each corner's loop bench spends about 10 minutes on block runs, 16 to 24 on its two settling runs and about 17 on its two ten-cycle runs on transistors; the loop note gives the cost of each run and what was tried to cut it.
 
 ## Using it
 
