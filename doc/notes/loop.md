@@ -208,6 +208,19 @@ Run C was made with these changes (`signoff sim`, bench loop, tt, before the sec
 | `pll_pass`, `pll_mult` | 561, 547 |
 | Loop bench in all | 4382 |
 
+Run D is the clean-clone CI run of commit 7f99cf7, with the pump's saturated switches, the 2 ns tuning wait, the block-run cuts (the model note, Cost of the block runs) and runs that ended a window after the model held 10 ps. The whole of CI then took 298 CPU-minutes and 61 minutes of wall time on 8 cores.
+
+| Run D (s) | tt | ss | ff |
+| --- | --- | --- | --- |
+| Block runs | 603 | 600 | 680 |
+| `pll_prerun` | 65 | 65 | 78 |
+| `pass_settle` | 403 (0.69 us) | 353 (0.64 us) | 562 (0.75 us) |
+| `mult_settle` | 766 (1.31 us) | 607 (1.11 us) | 879 (1.27 us) |
+| `pll_pass`, `pll_mult` | 520, 488 | 513, 483 | 490, 478 |
+| Loop bench in all | 2850 | 2628 | 3171 |
+
+The plan that waits for half the limit again (Settling above) lengthens the passive runs by about a window, to 144 to 159 cycles, and the multiplier runs at ss and ff to 211 and 249 cycles (the model's step response with run D's parameters).
+
 Measured on the settling deck at ss (direct ngspice, 100 to 200 ns pieces): each ngspice session spends 21 s expanding the kit's models for the settling deck and 41 s for the whole analog top before any analysis. The filter costs half of each time point and the lock detector, half cells and logic flip-flops most of the rest. A time step of 100 ps moved the phase error by 15 ps against a 25 ps reference, and 200 ps by 25 ps, with the phase node held as the excess over an ideal oscillator or not, and with the feedback edge through an RC or not. trtol of 1 or 2 with a 500 ps cap kept the error under 1 ps but took more time points than the 50 ps cap. Device bypass moved the error by 35 ps, and looser abstol and vntol changed nothing.
 
 ## Attempts on the agreement rows
