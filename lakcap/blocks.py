@@ -809,13 +809,7 @@ class Blocks:
         lines += [sim.instance("xbias", "bias", bias),
                   *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
                     for net in ("ibias_buf", "ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
-                  f"vrefsrc refsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in ref)})",
-                  f"vfbsrc fbsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in fb)})",
-                  "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-                  "xfbbuf fbsrc vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
-                  "cw_ref ref vss 20f", "cw_fb fb vss 20f",
-                  sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
-                                               "dnb": "dnb", "vdd": "vdd", "vss": "vss"}),
+                  *self.driven_detector(ref, fb),
                   *self.lockdet_pins(),
                   *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
                   sim.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "p",
@@ -855,6 +849,17 @@ class Blocks:
 
     # Detector, lock detector and half cells
 
+    def driven_detector(self, ref, fb):
+        """The detector fed from kit buffers, whose sources follow the given PWL knots."""
+        sim = self.sim
+        return [f"vrefsrc refsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in ref)})",
+                f"vfbsrc fbsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in fb)})",
+                "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+                "xfbbuf fbsrc vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+                "cw_ref ref vss 20f", "cw_fb fb vss 20f",
+                sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                             "dnb": "dnb", "vdd": "vdd", "vss": "vss"})]
+
     def detector_deck(self, name, offsets, lock_cycles, nodeset=None):
         """Reference and fb with a chosen offset each probe cycle, after cycles in lock.
 
@@ -876,13 +881,7 @@ class Blocks:
             now += period
         stop = now - 0.1 * gears.T_REF
         lines = sim.preamble(f"detector, {name}", ["sky130_fd_sc_hd__dfxtp_1"])
-        lines += [f"vrefsrc refsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in ref)})",
-                  f"vfbsrc fbsrc 0 pwl({' '.join(f'{a:.6e} {b:.3f}' for a, b in fb)})",
-                  "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-                  "xfbbuf fbsrc vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
-                  "cw_ref ref vss 20f", "cw_fb fb vss 20f",
-                  sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
-                                               "dnb": "dnb", "vdd": "vdd", "vss": "vss"}),
+        lines += [*self.driven_detector(ref, fb),
                   sim.instance("xlockdet", "lockdet", {"up": "up", "dn": "dn", "fb": "fb", "phase_bad": "phase_bad",
                                                        "ref_miss": "ref_miss", "vdd": "vdd", "vss": "vss"}),
                   *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
