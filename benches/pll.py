@@ -18,7 +18,7 @@ OFFSET_PS = 50.0
 OFFSET_CYCLES = 10
 FLIP_EDGE = 6
 # The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
-# The numerical frequency is then 4 MHz below the tuning runs', a drift the late and early runs share.
+# The numerical frequency is then 4 MHz below the tuning runs', a drift both halves of a run share.
 STEP_PS = 5
 SETTLE_STEP_PS = 50
 PRERUN_NS = 6
