@@ -57,7 +57,7 @@ The oscillator's load on node P is taken in the lock band after 20 ns of settlin
 
 ## Settling
 
-A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
+A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The passive run at tt then lasts 0.97 us and settles, with 3.83 ps over its last window against 12.07 ps over the window before (`signoff sim`, bench loop, tt, 526 s of CPU). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
 
 | Figure | Meaning |
 | --- | --- |
