@@ -384,10 +384,7 @@ def cycle_charges(t, current, starts, period, lead):
         low, high = start - lead, start - lead + period
         if low < t[0] or high > t[-1]:
             raise RuntimeError(f"the cycle at {start:.4e} s is outside the record")
-        inside = (t > low) & (t < high)
-        times = np.concatenate(([low], t[inside], [high]))
-        values = np.concatenate(([np.interp(low, t, current)], current[inside], [np.interp(high, t, current)]))
-        charges.append(float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+        charges.append(mean_over(t, current, low, high) * period)
     return charges
 
 
