@@ -79,7 +79,7 @@ The table comes from one run of `.ci/run` on a clean clone of commit 7f99cf7 wit
 
 At ss the model bench measures every row inside its limit (the figures in parentheses, from its own log), but it fails its own comparison with the linear loop: the multiplier gear's peaking reads 0.675 dB against 0.345 dB for the linear loop, more than the 10 % allowed. The model's pump carries the charge of a pulse in three width segments, and at ss the DN pulse that cancels the lock cycle's charge lies close to the edge of the first segment, which the 2 ps test tones cross. The attempts are in the oscillator note (loop rows of the model).
 
-The passive settling run at tt ended with 11.85 ps of peak-to-peak error over its last window, down from 75.8 ps over the window before, so it was judged not settled. The run was planned to end a window after the model held 10 ps over a window. A later commit makes the plan wait again for 5 ps, half the limit, which adds about a window to the passive runs (the loop note, Settling). A single run of the loop bench at tt after that commit (`signoff sim`, bench loop, tt) ran the passive gear for 0.97 us and judged it settled, with 3.83 ps over its last window against 12.07 ps over the one before. ss and ff were checked only against the model's plan with the parameters of the CI run, and no second CI run was made.
+The passive settling run at tt ended with 11.85 ps of peak-to-peak error over its last window, down from 75.8 ps over the window before, so it was judged not settled. The run was planned to end a window after the model held 10 ps over a window. A later commit makes the plan wait again for 5 ps, half the limit, which adds about a window to the passive runs (the loop note, Settling). A single run of the loop bench at tt after that commit (`signoff sim`, bench loop, tt) ran the passive gear for 0.97 us and judged it settled, with 3.83 ps over its last window against 12.07 ps over the one before. A second clean-clone CI run, of commit e467037, then found the passive run at ss, now 1.02 us long, unsettled: 10.95 ps over its last window against 9.93 ps before, so settle_pass stands in `signoff/pending` for ss (the loop note, Passive ripple at ss).
 
 The logic bench's five failures are one case, outage_search: the target lies within one search count of equal distance from bands 6 and 7, and a search rerun after an outage keeps the nearer band 6 where the undisturbed search keeps band 7 (the logic note).
 

@@ -232,6 +232,10 @@ Measured on the settling deck at ss (direct ngspice, 100 to 200 ns pieces): each
 
 Both rows are met at tt in the second attempt, on a scratch copy of the loop bench rather than the signoff run. The ss and ff corners have not been run with the new pump.
 
+## Passive ripple at ss
+
+With the plan that waits for half the limit, the passive settling run at ss lasts 1.02 us and ends with 10.95 ps of peak-to-peak error over its last 39-cycle window, against 9.93 ps over the window before, so it is judged not settled (clean-clone CI run of commit e467037, bench loop, ss). The multiplier run there ends with 9.81 ps, just inside the limit. The shorter passive run of the run of 7f99cf7 (0.64 us) had read 8.82 ps after 62.1 ps. The error at ss therefore stops decaying near 10 ps peak to peak, while tt and ff settle to 3.83 and 2.50 ps. The cause is not found, and no attempt on it is recorded yet.
+
 ## Failures met in the first run at every corner
 
 The first run of both benches at tt, ss and ff (the clean-clone CI run of commit f6d9b75) found two faults of the block runs, both at ss.
