@@ -13,6 +13,7 @@ from lakcap import edges, gears, waves
 ROOT = Path(__file__).resolve().parent.parent
 
 MODEL_VOLTS = (0.4, 0.65, 0.9, 1.15, 1.4)
+PARK_VOLTS = 0.9
 CNODE_VOLTS = (0.4, 0.9, 1.4)
 STEP_PS = 4
 KICK_VOLTS = 0.05
@@ -264,6 +265,28 @@ def staircase(volts):
     return points, windows, now * 1e-9
 
 
+def measured_bands(at_park):
+    """The band nearest the target at the park voltage, where the search counts, and its neighbours."""
+    if len(at_park) == 0 or not all(np.isfinite(freq) and freq > 0 for freq in at_park.values()):
+        raise RuntimeError(f"no usable frequency at the park voltage: {at_park}")
+    nearest = min(at_park, key=lambda band: abs(at_park[band] - gears.F_TARGET))
+    return [band for band in (nearest - 1, nearest, nearest + 1) if band in at_park]
+
+
+def shifted_curves(table, at_park):
+    """Every band's curve: the measured ones, and for each other band the nearest measured curve moved onto
+    its own point at the park voltage. Only the band search reads those bands, and only at the park voltage."""
+    curves = dict(table)
+    for band, freq in at_park.items():
+        if band in table:
+            continue
+        nearest = min(table, key=lambda other: (abs(other - band), other))
+        volts, freqs = zip(*table[nearest])
+        offset = freq - float(np.interp(PARK_VOLTS, volts, freqs))
+        curves[band] = [(volts_, freq_ + offset) for volts_, freq_ in table[nearest]]
+    return curves
+
+
 def vco_bench_capacitance(t, current, vdiff, ramp_start, ramp_stop, base_from, ramp_from, swing):
     """The vco bench's figure: charge over ten whole cycles on the flat and on the rising ramp."""
     slope = swing / (ramp_stop - ramp_start)
@@ -483,25 +506,40 @@ class Blocks:
         return [f"vb{bit} b{bit} 0 {self.sim.level((band >> bit) & 1)}" for bit in range(4)]
 
     def tuning(self):
-        """Every band over the five model points, one start-up a band and a staircase of the control."""
+        """Every band at the park voltage, then whole curves of the band nearest the target and its neighbours."""
         sim = self.sim
-        points, windows, stop = staircase(MODEL_VOLTS)
-        pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
-        lines = sim.preamble("oscillator tuning, every band") + self.oscillator_loads()
+        lines = sim.preamble("oscillator tuning") + self.oscillator_loads()
         # Start from the operating point with a current kick, as the vco bench does. An initial condition of vdd
         # on the tank pulled the varactor levels about 0.25 V low through the coupling capacitors for longer than
         # the staircase, which read the curves flat and high at ss. KLU fails from this operating point.
-        lines += [f"vctrl vctrl 0 pwl({pwl})", *self.band_sources(0),
+        lines += [f"vctrl vctrl 0 {PARK_VOLTS}", *self.band_sources(0),
                   "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)"]
+        park_stop = (START_NS + COUNT_NS) * 1e-9
         body = []
         for band in range(16):
-            body += [f"alter vb{bit} dc={sim.level((band >> bit) & 1)}" for bit in range(4)]
+            body += self.band_alters(band)
+            body += [f"tran {STEP_PS}p {park_stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                     f"wrdata park_{band}.txt diff", "destroy all"]
+        sim.run("tuning_park", lines + sim.control(body))
+        at_park = {}
+        for band in range(16):
+            record = waves.read_table(sim.folder / f"park_{band}.txt")
+            at_park[band] = frequency_between(record["time"], record["diff"], START_NS * 1e-9, park_stop)
+
+        # Whole curves where the loop can lock
+        whole = measured_bands(at_park)
+        points, windows, stop = staircase(MODEL_VOLTS)
+        pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
+        lines[lines.index(f"vctrl vctrl 0 {PARK_VOLTS}")] = f"vctrl vctrl 0 pwl({pwl})"
+        body = []
+        for band in whole:
+            body += self.band_alters(band)
             body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
                      "let mid = 0.5*(v(vco_p) + v(vco_n))", f"wrdata tuning_{band}.txt diff mid", "destroy all"]
         sim.run("tuning", lines + sim.control(body))
 
         table, swing = {}, {}
-        for band in range(16):
+        for band in whole:
             record = waves.read_table(sim.folder / f"tuning_{band}.txt")
             t, diff = record["time"], record["diff"]
             freqs = [frequency_between(t, diff, *window) for window in windows]
@@ -511,10 +549,14 @@ class Blocks:
             last = (t >= windows[-1][0]) & (t <= windows[-1][1])
             swing[band] = (0.5 * (np.max(diff[last]) - np.min(diff[last])), float(np.mean(record["mid"][last])))
         self.table, self.swing = table, swing
+        curves = shifted_curves(table, at_park)
         self.params["vco_volts"] = list(MODEL_VOLTS)
-        self.params["vco_freq"] = [[f for _, f in table[band]] for band in range(16)]
-        log("tuning: " + ", ".join(f"band {band} {table[band][0][1] / 1e9:.3f}-{table[band][-1][1] / 1e9:.3f} GHz"
-                                   for band in (0, 15)))
+        self.params["vco_freq"] = [[f for _, f in curves[band]] for band in range(16)]
+        log("tuning: " + ", ".join(f"band {band} {at_park[band] / 1e9:.3f} GHz" for band in (0, 15))
+            + f" at {PARK_VOLTS} V, whole curves of bands {whole}")
+
+    def band_alters(self, band):
+        return [f"alter vb{bit} dc={self.sim.level((band >> bit) & 1)}" for bit in range(4)]
 
     def startup(self):
         """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""

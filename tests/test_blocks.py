@@ -266,3 +266,32 @@ def test_pulse_gains_of_known_pumps():
 def test_pulse_gains_refuse_bad_input(widths, up, dn):
     with pytest.raises((ValueError, RuntimeError)):
         blocks.pulse_gains(widths, up, dn, 100e-6, 100e-6)
+
+
+# Bands measured whole
+
+def test_measured_bands_are_the_nearest_at_park_and_its_neighbours():
+    at_park = {band: 4.80e9 + 0.04e9 * band for band in range(16)}
+    assert blocks.measured_bands(at_park) == [4, 5, 6]
+    at_park[5], at_park[6] = at_park[6], at_park[5]
+    assert blocks.measured_bands(at_park) == [5, 6, 7]
+    assert blocks.measured_bands({15: 5.01e9, 14: 4.97e9}) == [14, 15]
+
+
+def test_measured_bands_with_a_missing_point_fail():
+    with pytest.raises(RuntimeError, match="park voltage"):
+        blocks.measured_bands({0: 4.9e9, 1: float("nan")})
+    with pytest.raises(RuntimeError, match="park voltage"):
+        blocks.measured_bands({})
+
+
+def test_shifted_curves_pass_through_each_park_point():
+    volts = [0.4, 0.65, 0.9, 1.15, 1.4]
+    table = {6: [(v, 5.0e9 + 0.1e9 * (v - 0.9)) for v in volts],
+             8: [(v, 5.1e9 + 0.2e9 * (v - 0.9)) for v in volts]}
+    curves = blocks.shifted_curves(table, {2: 4.8e9, 6: 5.0e9, 8: 5.1e9, 12: 5.3e9})
+    assert curves[6] == table[6]
+    assert dict(curves[2])[0.9] == pytest.approx(4.8e9)
+    assert dict(curves[2])[1.4] - dict(curves[2])[0.4] == pytest.approx(0.1e9)
+    assert dict(curves[12])[1.4] - dict(curves[12])[0.4] == pytest.approx(0.2e9)
+    assert dict(curves[12])[0.9] == pytest.approx(5.3e9)
