@@ -25,7 +25,7 @@ xoff out_off out_off low ibias_off vdd_off 0 cmbuf
 set num_threads=1
 
 * Sweep the input over the control window
-dc vin 0.4 1.4 0.02
+dc vin 0.4 1.4 0.1
 let follow_err_mv = 1000 * vecmax(abs(v(bo) - v(inp)))
 print follow_err_mv
 

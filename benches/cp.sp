@@ -1,35 +1,32 @@
 * lakcap charge pump testbench
 
-.param upon=1 dnon=0 c2=0 c1=1 c0=0 enon=1 probeup=0
-.param upw=0.4n dnw=0.4n upd=2n dnd=2n
-
 vsup vdd 0 {vdd}
 iref vdd iref 20u
 vctl vctrl 0 0.9
 
 * drive up, upb, dn, dnb through kit inverters
-vua ua 0 dc {vdd*(1-upon)} pulse({vdd} 0 {upd} 30p 30p {upw} 6.4n)
-vub ub 0 dc {vdd*upon} pulse(0 {vdd} {upd} 30p 30p {upw} 6.4n)
-vda da 0 dc {vdd*(1-dnon)} pulse({vdd} 0 {dnd} 30p 30p {dnw} 6.4n)
-vdb db 0 dc {vdd*dnon} pulse(0 {vdd} {dnd} 30p 30p {dnw} 6.4n)
+vua ua 0 dc 0 pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
+vub ub 0 dc {vdd} pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
+vda da 0 dc {vdd} pulse({vdd} 0 2n 30p 30p 0.4n 6.4n)
+vdb db 0 dc 0 pulse(0 {vdd} 2n 30p 30p 0.4n 6.4n)
 xiu ua 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
 xiub ub 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
 xid da 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 xidb db 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 * code and enable
-ven en 0 {vdd*enon}
-vi2 i2 0 {vdd*c2}
-vi1 i1 0 {vdd*c1}
-vi0 i0 0 {vdd*c0}
+ven en 0 {vdd}
+vi2 i2 0 0
+vi1 i1 0 {vdd}
+vi0 i0 0 0
 
 xdut up upb dn dnb vctrl en i2 i1 i0 iref vdd 0 cp
 
 * second copy for input capacitance, pins held by sources
 vsup2 vdd2 0 {vdd}
 iref2 vdd2 iref2 20u
-vpu pup 0 {vdd*probeup} ac 0
-vpub pupb 0 {vdd*(1-probeup)} ac 0
+vpu pup 0 0 ac 0
+vpub pupb 0 {vdd} ac 0
 ven2 en2 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
 vpd pdn 0 0 ac 0
 vpdb pdnb 0 {vdd} ac 0
@@ -39,27 +36,30 @@ xprobe pup pupb pdn pdnb vctrl2 en2 i2 i1 i0 iref2 vdd2 0 cp
 .control
 set num_threads=1
 
+* The sources are altered in place, because alterparam needs a reset that parses the kit models again.
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+
 * sweep the window with up on, then dn on, at code 2 and code 1
-alterparam c1=1
-alterparam c0=0
-alterparam upon=1
-alterparam dnon=0
-reset
-dc vctl 0.4 1.4 0.05
-alterparam upon=0
-alterparam dnon=1
-reset
-dc vctl 0.4 1.4 0.05
-alterparam c1=0
-alterparam c0=1
-alterparam upon=1
-alterparam dnon=0
-reset
-dc vctl 0.4 1.4 0.05
-alterparam upon=0
-alterparam dnon=1
-reset
-dc vctl 0.4 1.4 0.05
+dc vctl 0.4 1.4 0.1
+alter vua dc = $supply
+alter vub dc = 0
+alter vda dc = 0
+alter vdb dc = $supply
+dc vctl 0.4 1.4 0.1
+alter vi1 dc = 0
+alter vi0 dc = $supply
+alter vua dc = 0
+alter vub dc = $supply
+alter vda dc = $supply
+alter vdb dc = 0
+dc vctl 0.4 1.4 0.1
+alter vua dc = $supply
+alter vub dc = 0
+alter vda dc = 0
+alter vdb dc = $supply
+dc vctl 0.4 1.4 0.1
 
 * report currents at mid window and the worst mismatch
 setplot const
@@ -67,11 +67,11 @@ let iup2 = dc1.i(vctl)
 let idn2 = -dc2.i(vctl)
 let iup1 = dc3.i(vctl)
 let idn1 = -dc4.i(vctl)
-let vmid = dc1.v(vctrl)[10]
-let iup_ua_c2 = iup2[10]*1e6
-let idn_ua_c2 = idn2[10]*1e6
-let iup_ua_c1 = iup1[10]*1e6
-let idn_ua_c1 = idn1[10]*1e6
+let vmid = dc1.v(vctrl)[5]
+let iup_ua_c2 = iup2[5]*1e6
+let idn_ua_c2 = idn2[5]*1e6
+let iup_ua_c1 = iup1[5]*1e6
+let idn_ua_c1 = idn1[5]*1e6
 let mis2 = 200*abs(iup2 - idn2)/(iup2 + idn2)
 let mis1 = 200*abs(iup1 - idn1)/(iup1 + idn1)
 let mismatch_pct_c2 = vecmax(mis2)
@@ -88,8 +88,8 @@ echo "idn_ua_c1 = $&idn_ua_c1"
 echo "mismatch_pct_c2 = $&mismatch_pct_c2"
 echo "mismatch_pct_c1 = $&mismatch_pct_c1"
 echo "mismatch_pct = $&mismatch_pct"
-let droop2 = 100*(vecmax(iup2) - vecmin(iup2))/iup2[10]
-let droop1 = 100*(vecmax(iup1) - vecmin(iup1))/iup1[10]
+let droop2 = 100*(vecmax(iup2) - vecmin(iup2))/iup2[5]
+let droop1 = 100*(vecmax(iup1) - vecmin(iup1))/iup1[5]
 let icp_spread_pct = droop1
 if droop2 > droop1
   let icp_spread_pct = droop2
@@ -101,30 +101,36 @@ foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code/4)
   let bit1 = floor(($code - 4*bit2)/2)
   let bit0 = $code - 4*bit2 - 2*bit1
-  alterparam c2=$&bit2
-  alterparam c1=$&bit1
-  alterparam c0=$&bit0
-  alterparam upon=1
-  alterparam dnon=0
-  reset
+  let level2 = bit2*$supply
+  let level1 = bit1*$supply
+  let level0 = bit0*$supply
+  alter vi2 dc = $&level2
+  alter vi1 dc = $&level1
+  alter vi0 dc = $&level0
+  alter vua dc = 0
+  alter vub dc = $supply
+  alter vda dc = $supply
+  alter vdb dc = 0
   op
   let iup_ua = i(vctl)*1e6
   echo "iup_ua_code$code = $&iup_ua"
-  alterparam upon=0
-  alterparam dnon=1
-  reset
+  alter vua dc = $supply
+  alter vub dc = 0
+  alter vda dc = 0
+  alter vdb dc = $supply
   op
   let idn_ua = -i(vctl)*1e6
   echo "idn_ua_code$code = $&idn_ua"
 end
-alterparam c2=0
+alter vi2 dc = 0
 
 * quiescent current and node capacitances at code 2, both off
-alterparam c1=1
-alterparam c0=0
-alterparam upon=0
-alterparam dnon=0
-reset
+alter vi1 dc = $supply
+alter vi0 dc = 0
+alter vua dc = $supply
+alter vub dc = 0
+alter vda dc = $supply
+alter vdb dc = 0
 op
 let idd_ua = -i(vsup)*1e6
 echo "idd_ua = $&idd_ua"
@@ -156,33 +162,30 @@ let cin_dnb_ff = abs(imag(i(vpdb)))/(2*pi*100e6)*1e15
 echo "cin_dnb_ff = $&cin_dnb_ff"
 
 * net current into vctrl with the pump disabled and idle, then with up or dn held on
-alterparam enon=0
-alterparam upon=0
-alterparam dnon=0
-reset
+alter ven dc = 0
 op
 let leak_na = i(vctl)*1e9
 echo "leak_na = $&leak_na"
-alterparam upon=1
-alterparam dnon=0
-reset
+alter vua dc = 0
+alter vub dc = $supply
 op
 let ioff_up_na = i(vctl)*1e9
 echo "ioff_up_na = $&ioff_up_na"
-alterparam upon=0
-alterparam dnon=1
-reset
+alter vua dc = $supply
+alter vub dc = 0
+alter vda dc = 0
+alter vdb dc = $supply
 op
 let ioff_dn_na = -i(vctl)*1e9
 echo "ioff_dn_na = $&ioff_dn_na"
-alterparam enon=1
+alter ven dc = $supply
+alter vda dc = $supply
+alter vdb dc = 0
 
 * up and dn pulse together as in lock, code 2 then code 1
 * The probe copy holds up on and has en low from 5 to 15 ns, for the recovery after enable.
-alterparam c1=1
-alterparam c0=0
-alterparam probeup=1
-reset
+alter vpu dc = $supply
+alter vpub dc = 0
 tran 10p 66n 0 10p
 meas tran ion find i(vpc) at=65n
 meas tran ioff find i(vpc) at=14n
@@ -198,9 +201,8 @@ meas tran qlock integ i(vctl) from=21.2n to=40.4n
 set qlock_c = "$&qlock"
 let net_ua_lock = inet2*1e6
 echo "net_ua_lock = $&net_ua_lock"
-alterparam c1=0
-alterparam c0=1
-reset
+alter vi1 dc = 0
+alter vi0 dc = $supply
 tran 10p 66n 0 10p
 meas tran inet1 avg i(vctl) from=21.2n to=66n
 let net_ua_lock_c1 = inet1*1e6
@@ -208,19 +210,19 @@ echo "net_ua_lock_c1 = $&net_ua_lock_c1"
 
 * UP leading DN by 0.5 ns, then DN leading UP, as the detector gives them after a phase step
 * Each is the charge over three cycles beyond the lock run's, as a share of the DC current for 0.5 ns.
-alterparam c1=1
-alterparam c0=0
-alterparam upw=0.9n
-alterparam dnd=2.5n
-reset
+alter vi1 dc = $supply
+alter vi0 dc = 0
+alter @vua[pulse] = [ $supply 0 2n 30p 30p 0.9n 6.4n ]
+alter @vub[pulse] = [ 0 $supply 2n 30p 30p 0.9n 6.4n ]
+alter @vda[pulse] = [ $supply 0 2.5n 30p 30p 0.4n 6.4n ]
+alter @vdb[pulse] = [ 0 $supply 2.5n 30p 30p 0.4n 6.4n ]
 tran 10p 41n 0 10p
 meas tran qup integ i(vctl) from=21.2n to=40.4n
 set qup_c = "$&qup"
-alterparam upw=0.4n
-alterparam dnd=2n
-alterparam upd=2.5n
-alterparam dnw=0.9n
-reset
+alter @vua[pulse] = [ $supply 0 2.5n 30p 30p 0.4n 6.4n ]
+alter @vub[pulse] = [ 0 $supply 2.5n 30p 30p 0.4n 6.4n ]
+alter @vda[pulse] = [ $supply 0 2n 30p 30p 0.9n 6.4n ]
+alter @vdb[pulse] = [ 0 $supply 2n 30p 30p 0.9n 6.4n ]
 tran 10p 41n 0 10p
 meas tran qdn integ i(vctl) from=21.2n to=40.4n
 set qdn_c = "$&qdn"

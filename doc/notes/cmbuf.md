@@ -44,4 +44,6 @@ Charge into node X at enable of +31 mV at 1.3 V and +8 to +20 mV lower in the wi
 
 The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CPU before it was stopped, with other runs on the machine). Its DC sweep of the follower in 5 mV steps fell back on dynamic gmin stepping at almost every one of its 201 points. In 20 mV steps (51 points) the sweep converges from one point to the next, takes about 10 s, and gives the same following error (0.360 mV at tt, against 0.36 in the CI run of f6d9b75), and the whole deck takes 29 s with the same crossover and margin at every common-mode voltage (direct ngspice on the bench's own deck, tt). The error is a smooth function of the input over the window, so 20 mV steps resolve its largest value.
 
+That figure was taken without the simulator settings that signoff gives its runs. Under them (the HSPICE compatibility mode of ngspice among them) the same deck falls back on gmin stepping at most of the 51 points and takes 204 s at tt, against 21 s without them (direct ngspice on the bench's deck with and without signoff's start-up file). In 0.1 V steps (11 points) it takes 52 s and gives the same following error, supply current, crossover and margin to every printed digit (0.3604 mV, 188.39 uA, 65.11 MHz, 69.61 deg at tt). The sweep now takes 0.1 V steps.
+
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.

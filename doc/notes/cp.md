@@ -105,3 +105,7 @@ Both switches of a pair off at the start of a pulse. With rail-to-rail gate swin
 Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC into P at ss (code 2, P at 0.8 V, bias-cell reference, block run for the model), about 100 ps of static error at the 117 uA that the pump gives there. The PMOS-switch drivers' turn-off devices and the NMOS-switch drivers' turn-on devices were made stronger, which gives 1.1, 2.0 and 3.4 fC at tt, ss and ff. The lock charge does not scale with the code, so the static error differs between the gears' codes. At the lock voltage at tt it is -1.09 fC at code 2 and -1.17 fC at code 1, 7.6 and 12.2 ps of static error, and the model's gear shift now shows that difference (`shift_hit` 4.65 ps at tt, bench model, and 0.29 ps from the same parameters with the lock charge set to zero). A pump whose lock charge is nearer zero, or in proportion to its current, would remove it.
 
 The random mismatch and crossing runs above were made on the pump before the saturated switches and have not been repeated.
+
+## Cost of the bench
+
+The bench took 219 s of CPU at tt under signoff. Half of it went into its four DC sweeps, where every one of the 84 points fell back on gmin stepping under the simulator settings that signoff gives its runs, and most of the rest into the parsing of the kit models again after each of its 30 parameter changes. The sweeps now take 0.1 V steps (11 points each, the mid-window point and both ends among them), and the codes, pump states and pulses are set by altering the sources in place, with no reset. Every printed figure at tt is unchanged to its last digit (signoff sim, bench cp, tt), and the bench takes 171 s.
