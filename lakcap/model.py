@@ -205,19 +205,104 @@ def filter_matrix(params, gear, codes, volts):
     return a, cp_tot
 
 
-def pump_gain(params, gear, codes):
-    """Charge per second of fb delay at the static error: UP's current when fb lags, else DN's.
+def pulse_knots(params, side, code):
+    """Knot widths, charges in seconds of DC current, and the charge's slope at each knot, for one side.
+
+    Between knots the charge is a cubic spline with a continuous second derivative. Its curvature is
+    zero at zero width, and its slope at the last knot is the last gain, so the charge runs on past
+    the last knot at that gain without a step in its slope.
+    """
+    if side not in ("up", "dn"):
+        raise ValueError(f"side must be up or dn, not {side!r}")
+    widths = np.asarray(params["cp_width"], dtype=float)
+    gains = np.asarray(params[f"cp_gain_{side}"][code], dtype=float)
+    steps = np.diff(widths)
+    if len(widths) < 3 or widths[0] != 0 or np.any(steps <= 0) or len(gains) != len(steps):
+        raise ValueError(f"pulse table of {side}, code {code}: widths {widths}, gains {gains}")
+    if np.any(gains <= 0) or not np.all(np.isfinite(gains)):
+        raise ValueError(f"pulse gains of {side}, code {code} must be positive: {gains}")
+    charges = np.concatenate(([0.0], np.cumsum(gains * steps)))
+
+    # slopes from the continuity of the second derivative at every inner knot
+    count = len(widths)
+    system = np.zeros((count, count))
+    right = np.zeros(count)
+    system[0, :2] = 2.0, 1.0
+    right[0] = 3.0 * gains[0]
+    for k in range(1, count - 1):
+        system[k, k - 1:k + 2] = 1.0 / steps[k - 1], 2.0 / steps[k - 1] + 2.0 / steps[k], 1.0 / steps[k]
+        right[k] = 3.0 * (gains[k - 1] / steps[k - 1] + gains[k] / steps[k])
+    system[-1, -1] = 1.0
+    right[-1] = gains[-1]
+    slopes = np.linalg.solve(system, right)
+
+    # the slope is quadratic in each segment, so its least value is at an end or at its vertex
+    for k in range(count - 1):
+        a = 3.0 * (slopes[k] + slopes[k + 1] - 2.0 * gains[k])
+        b = 2.0 * (3.0 * gains[k] - 2.0 * slopes[k] - slopes[k + 1])
+        least = min(slopes[k], slopes[k + 1])
+        if a > 0 and 0 < -b / (2 * a) < 1:
+            least = min(least, slopes[k] - b * b / (4 * a))
+        if not least > 0:
+            raise ValueError(f"pulse charge of {side}, code {code} falls between {widths[k]:.3e} and "
+                             f"{widths[k + 1]:.3e} s for gains {gains}")
+    return widths, charges, slopes
+
+
+def pulse_charge(params, side, code, width, derivative=False):
+    """Charge of a one-sided pulse of the given width, in seconds of DC current, or its slope."""
+    widths, charges, slopes = pulse_knots(params, side, code)
+    if not width >= 0:
+        raise ValueError(f"pulse width must be zero or more, not {width}")
+    if width >= widths[-1]:
+        return slopes[-1] if derivative else charges[-1] + slopes[-1] * (width - widths[-1])
+    k = int(np.searchsorted(widths, width, side="right")) - 1
+    h = widths[k + 1] - widths[k]
+    t = (width - widths[k]) / h
+    if derivative:
+        return ((6 * t * t - 6 * t) / h * (charges[k] - charges[k + 1])
+                + (3 * t * t - 4 * t + 1) * slopes[k] + (3 * t * t - 2 * t) * slopes[k + 1])
+    return ((2 * t ** 3 - 3 * t * t + 1) * charges[k] + (t ** 3 - 2 * t * t + t) * h * slopes[k]
+            + (-2 * t ** 3 + 3 * t * t) * charges[k + 1] + (t ** 3 - t * t) * h * slopes[k + 1])
+
+
+def static_pulse(params, gear, codes):
+    """Side and width of the one-sided pulse that balances a lock cycle.
 
     In lock the pump must cancel the leakage, the charge of the lock pulses themselves and, in the
     multiplier gear, the buffer offset's current through RY. fb lags when that needs more charge than
-    the lock pulses give, and then only UP's width follows fb, at the first width segment's gain.
+    the lock pulses give, and then UP alone makes up the rest, else DN alone takes the excess.
     """
     code = codes["icp"]
-    up = params["icp_up"][code] * params["cp_gain_up"][code][0]
-    dn = params["icp_dn"][code] * params["cp_gain_dn"][code][0]
     offset = params["buf_offset"] / params["ry"][codes["rx"]] if gear == "mult" else 0.0
     needed = -(params["cp_leak"] + offset) * T_REF
-    return up if needed > params["cp_lock_q"][code] else dn
+    excess = needed - params["cp_lock_q"][code]
+    side = "up" if excess > 0 else "dn"
+    target = abs(excess) / params[f"icp_{side}"][code]
+
+    # bisect the monotone charge curve
+    low, high = 0.0, max(float(params["cp_width"][-1]), 1e-12)
+    for _ in range(200):
+        if pulse_charge(params, side, code, high) >= target:
+            break
+        high *= 2
+    else:
+        raise ValueError(f"no pulse width gives {abs(excess):.3e} C")
+    for _ in range(100):
+        mid = 0.5 * (low + high)
+        if pulse_charge(params, side, code, mid) < target:
+            low = mid
+        else:
+            high = mid
+    return side, 0.5 * (low + high)
+
+
+def pump_gain(params, gear, codes):
+    """Charge per second of fb delay at the static error, the slope of the charge curve of the pulse
+    that follows fb, at its static width."""
+    side, width = static_pulse(params, gear, codes)
+    code = codes["icp"]
+    return params[f"icp_{side}"][code] * pulse_charge(params, side, code, width, derivative=True)
 
 
 def loop_gain(params, gear, codes, band, freqs):

@@ -20,10 +20,91 @@ module cp (
   integer up_seg = 0, dn_seg = 0;
   integer up_tick = -1, dn_tick = -1;
   real up_gain = 1.0, dn_gain = 1.0;
+  real up_start = 0.0, dn_start = 0.0;
+  real up_fix = 0.0, dn_fix = 0.0;
   real lock_extra;
   logic on, up_alone, dn_alone, both;
 
   initial i_leak = cp_leak;
+
+  function automatic real gain_of(input logic down, input integer row, input integer k);
+    gain_of = down ? cp_gain_dn(row, k) : cp_gain_up(row, k);
+  endfunction
+
+  // Charge of a one-sided pulse, in seconds of DC current, as the segments deliver it
+  function automatic real stepped_charge(input logic down, input integer row, input real width);
+    integer k;
+    real total, span;
+    begin
+      total = 0.0;
+      for (k = 0; k < SEGMENTS; k = k + 1) begin
+        span = (k == SEGMENTS - 1) ? width - cp_width(k)
+               : ((width < cp_width(k + 1) ? width : cp_width(k + 1)) - cp_width(k));
+        if (span > 0.0) total = total + span * gain_of(down, row, k);
+      end
+      stepped_charge = total;
+    end
+  endfunction
+
+  // Slopes of the smooth charge curve at the knots, as lakcap.model.pulse_knots takes them: a spline
+  // with no curvature at zero width and the last gain at the last knot, solved as a tridiagonal system
+  real below [0:SEGMENTS], centre [0:SEGMENTS], above [0:SEGMENTS], known [0:SEGMENTS], slope [0:SEGMENTS];
+
+  function real knot_slope(input logic down, input integer row, input integer knot);
+    integer k;
+    real h0, h1, ratio;
+    begin
+      below[0] = 0.0;
+      centre[0] = 2.0;
+      above[0] = 1.0;
+      known[0] = 3.0 * gain_of(down, row, 0);
+      for (k = 1; k < SEGMENTS; k = k + 1) begin
+        h0 = cp_width(k) - cp_width(k - 1);
+        h1 = cp_width(k + 1) - cp_width(k);
+        below[k] = 1.0 / h0;
+        centre[k] = 2.0 / h0 + 2.0 / h1;
+        above[k] = 1.0 / h1;
+        known[k] = 3.0 * (gain_of(down, row, k - 1) / h0 + gain_of(down, row, k) / h1);
+      end
+      below[SEGMENTS] = 0.0;
+      centre[SEGMENTS] = 1.0;
+      above[SEGMENTS] = 0.0;
+      known[SEGMENTS] = gain_of(down, row, SEGMENTS - 1);
+
+      // eliminate downwards, then substitute back
+      for (k = 1; k <= SEGMENTS; k = k + 1) begin
+        ratio = below[k] / centre[k - 1];
+        centre[k] = centre[k] - ratio * above[k - 1];
+        known[k] = known[k] - ratio * known[k - 1];
+      end
+      slope[SEGMENTS] = known[SEGMENTS] / centre[SEGMENTS];
+      for (k = SEGMENTS - 1; k >= 0; k = k - 1)
+        slope[k] = (known[k] - above[k] * slope[k + 1]) / centre[k];
+      knot_slope = slope[knot];
+    end
+  endfunction
+
+  // The same charge on that spline, whose slope has no step at a knot
+  function automatic real smooth_charge(input logic down, input integer row, input real width);
+    integer k;
+    real h, t, q0, q1;
+    begin
+      if (width >= cp_width(SEGMENTS))
+        smooth_charge = stepped_charge(down, row, width);
+      else begin
+        k = 0;
+        while (k < SEGMENTS - 1 && width >= cp_width(k + 1)) k = k + 1;
+        h = cp_width(k + 1) - cp_width(k);
+        t = (width - cp_width(k)) / h;
+        q0 = stepped_charge(down, row, cp_width(k));
+        q1 = stepped_charge(down, row, cp_width(k + 1));
+        smooth_charge = (2.0 * t * t * t - 3.0 * t * t + 1.0) * q0
+                      + (t * t * t - 2.0 * t * t + t) * h * knot_slope(down, row, k)
+                      + (-2.0 * t * t * t + 3.0 * t * t) * q1
+                      + (t * t * t - t * t) * h * knot_slope(down, row, k + 1);
+      end
+    end
+  endfunction
 
   always @* begin
     on = (en === 1'b1 && ready === 1'b1);
@@ -35,6 +116,7 @@ module cp (
   // UP alone: its gain steps through the width segments
   // A tick carries its run and segment, so a tick left over from an earlier pulse is ignored.
   always @(posedge up_alone) begin
+    up_start = $realtime;
     up_run = up_run + 1;
     up_seg = 0;
     up_gain = (^code === 1'bx) ? 1.0 : cp_gain_up(code, 0);
@@ -51,6 +133,7 @@ module cp (
 
   // DN alone, the same way
   always @(posedge dn_alone) begin
+    dn_start = $realtime;
     dn_run = dn_run + 1;
     dn_seg = 0;
     dn_gain = (^code === 1'bx) ? 1.0 : cp_gain_dn(code, 0);
@@ -65,6 +148,23 @@ module cp (
         dn_tick <= #((cp_width(dn_seg + 1) - cp_width(dn_seg)) * 1.0e9) dn_run * SEGMENTS + dn_seg;
     end
 
+  // End of a pulse alone: the charge the smooth curve gives beyond what the segments gave is
+  // delivered over the overlap that follows, so it lands within the same cycle.
+  always @(negedge up_alone)
+    if (both && on && ^code !== 1'bx)
+      up_fix = icp_up(code) * (smooth_charge(1'b0, code, ($realtime - up_start) * 1.0e-9)
+                               - stepped_charge(1'b0, code, ($realtime - up_start) * 1.0e-9)) / pfd_overlap;
+
+  always @(negedge dn_alone)
+    if (both && on && ^code !== 1'bx)
+      dn_fix = icp_dn(code) * (smooth_charge(1'b1, code, ($realtime - dn_start) * 1.0e-9)
+                               - stepped_charge(1'b1, code, ($realtime - dn_start) * 1.0e-9)) / pfd_overlap;
+
+  always @(negedge both) begin
+    up_fix = 0.0;
+    dn_fix = 0.0;
+  end
+
   // Both high: the lock pulses' own net charge, less the DC mismatch that the currents already carry
   always @(code)
     if (^code === 1'bx)
@@ -72,10 +172,12 @@ module cp (
     else
       lock_extra = (cp_lock_q(code) - (icp_up(code) - icp_dn(code)) * pfd_overlap) / pfd_overlap;
 
-  always @(on, up, dn, up_alone, dn_alone, both, up_gain, dn_gain, code, lock_extra) begin
+  always @(on, up, dn, up_alone, dn_alone, both, up_gain, dn_gain, code, lock_extra, up_fix, dn_fix) begin
     i_up = (up === 1'b1 && on) ? icp_up(code) * (up_alone ? up_gain : 1.0) : 0.0;
     i_dn = (dn === 1'b1 && on) ? icp_dn(code) * (dn_alone ? dn_gain : 1.0) : 0.0;
     if (both && on) begin
+      i_up = i_up + up_fix;
+      i_dn = i_dn + dn_fix;
       if (lock_extra >= 0.0)
         i_up = i_up + lock_extra;
       else
