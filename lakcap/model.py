@@ -73,6 +73,9 @@ def check_params(params):
     for key in ("cp_gain_up", "cp_gain_dn"):
         if np.any(checked[key] <= 0):
             raise ValueError(f"{key} must be positive")
+    for side in ("up", "dn"):
+        for code in range(len(checked[f"cp_gain_{side}"])):
+            pulse_knots(checked, side, code)
     if checked["pfd_overlap"] <= 0:
         raise ValueError("pfd_overlap must be positive")
     return checked
@@ -251,7 +254,11 @@ def pulse_knots(params, side, code):
 
 def pulse_charge(params, side, code, width, derivative=False):
     """Charge of a one-sided pulse of the given width, in seconds of DC current, or its slope."""
-    widths, charges, slopes = pulse_knots(params, side, code)
+    return _on_knots(pulse_knots(params, side, code), width, derivative)
+
+
+def _on_knots(knots, width, derivative):
+    widths, charges, slopes = knots
     if not width >= 0:
         raise ValueError(f"pulse width must be zero or more, not {width}")
     if width >= widths[-1]:
@@ -279,18 +286,15 @@ def static_pulse(params, gear, codes):
     excess = needed - params["cp_lock_q"][code]
     side = "up" if excess > 0 else "dn"
     target = abs(excess) / params[f"icp_{side}"][code]
+    knots = pulse_knots(params, side, code)
 
-    # bisect the monotone charge curve
-    low, high = 0.0, max(float(params["cp_width"][-1]), 1e-12)
-    for _ in range(200):
-        if pulse_charge(params, side, code, high) >= target:
-            break
-        high *= 2
-    else:
-        raise ValueError(f"no pulse width gives {abs(excess):.3e} C")
-    for _ in range(100):
+    # bisect the rising charge curve, past its last knot if need be
+    low, high = 0.0, float(knots[0][-1])
+    if _on_knots(knots, high, False) < target:
+        high += (target - _on_knots(knots, high, False)) / knots[2][-1] * 1.01
+    for _ in range(80):
         mid = 0.5 * (low + high)
-        if pulse_charge(params, side, code, mid) < target:
+        if _on_knots(knots, mid, False) < target:
             low = mid
         else:
             high = mid

@@ -31,23 +31,8 @@ module cp (
     gain_of = down ? cp_gain_dn(row, k) : cp_gain_up(row, k);
   endfunction
 
-  // Charge of a one-sided pulse, in seconds of DC current, as the segments deliver it
-  function automatic real stepped_charge(input logic down, input integer row, input real width);
-    integer k;
-    real total, span;
-    begin
-      total = 0.0;
-      for (k = 0; k < SEGMENTS; k = k + 1) begin
-        span = (k == SEGMENTS - 1) ? width - cp_width(k)
-               : ((width < cp_width(k + 1) ? width : cp_width(k + 1)) - cp_width(k));
-        if (span > 0.0) total = total + span * gain_of(down, row, k);
-      end
-      stepped_charge = total;
-    end
-  endfunction
-
-  // Slopes of the smooth charge curve at the knots, as lakcap.model.pulse_knots takes them: a spline
-  // with no curvature at zero width and the last gain at the last knot, solved as a tridiagonal system
+  // Slopes of the smooth charge curve at the knots, as lakcap.model.pulse_knots takes them
+  // The spline has no curvature at zero width and the last gain at the last knot.
   real below [0:SEGMENTS], centre [0:SEGMENTS], above [0:SEGMENTS], known [0:SEGMENTS], slope [0:SEGMENTS];
 
   function real knot_slope(input logic down, input integer row, input integer knot);
@@ -84,24 +69,42 @@ module cp (
     end
   endfunction
 
-  // The same charge on that spline, whose slope has no step at a knot
-  function automatic real smooth_charge(input logic down, input integer row, input real width);
+  // Knot charges and slopes of both sides at the present code, in seconds of DC current
+  real up_charge [0:SEGMENTS], dn_charge [0:SEGMENTS], up_slope [0:SEGMENTS], dn_slope [0:SEGMENTS];
+
+  always @(code)
+    if (^code !== 1'bx) begin : knots
+      integer k;
+      up_charge[0] = 0.0;
+      dn_charge[0] = 0.0;
+      for (k = 1; k <= SEGMENTS; k = k + 1) begin
+        up_charge[k] = up_charge[k - 1] + cp_gain_up(code, k - 1) * (cp_width(k) - cp_width(k - 1));
+        dn_charge[k] = dn_charge[k - 1] + cp_gain_dn(code, k - 1) * (cp_width(k) - cp_width(k - 1));
+      end
+      for (k = 0; k <= SEGMENTS; k = k + 1) begin
+        up_slope[k] = knot_slope(1'b0, code, k);
+        dn_slope[k] = knot_slope(1'b1, code, k);
+      end
+    end
+
+  // Charge of a pulse alone on the spline less what the segments delivered, zero past the last knot
+  function automatic real excess(input logic down, input integer row, input real width);
     integer k;
-    real h, t, q0, q1;
+    real h, t, q0, q1, m0, m1;
     begin
-      if (width >= cp_width(SEGMENTS))
-        smooth_charge = stepped_charge(down, row, width);
-      else begin
+      excess = 0.0;
+      if (width < cp_width(SEGMENTS)) begin
         k = 0;
         while (k < SEGMENTS - 1 && width >= cp_width(k + 1)) k = k + 1;
         h = cp_width(k + 1) - cp_width(k);
         t = (width - cp_width(k)) / h;
-        q0 = stepped_charge(down, row, cp_width(k));
-        q1 = stepped_charge(down, row, cp_width(k + 1));
-        smooth_charge = (2.0 * t * t * t - 3.0 * t * t + 1.0) * q0
-                      + (t * t * t - 2.0 * t * t + t) * h * knot_slope(down, row, k)
-                      + (-2.0 * t * t * t + 3.0 * t * t) * q1
-                      + (t * t * t - t * t) * h * knot_slope(down, row, k + 1);
+        q0 = down ? dn_charge[k] : up_charge[k];
+        q1 = down ? dn_charge[k + 1] : up_charge[k + 1];
+        m0 = down ? dn_slope[k] : up_slope[k];
+        m1 = down ? dn_slope[k + 1] : up_slope[k + 1];
+        excess = (2.0 * t * t * t - 3.0 * t * t + 1.0) * q0 + (t * t * t - 2.0 * t * t + t) * h * m0
+               + (-2.0 * t * t * t + 3.0 * t * t) * q1 + (t * t * t - t * t) * h * m1
+               - (q0 + gain_of(down, row, k) * (width - cp_width(k)));
       end
     end
   endfunction
@@ -148,17 +151,15 @@ module cp (
         dn_tick <= #((cp_width(dn_seg + 1) - cp_width(dn_seg)) * 1.0e9) dn_run * SEGMENTS + dn_seg;
     end
 
-  // End of a pulse alone: the charge the smooth curve gives beyond what the segments gave is
-  // delivered over the overlap that follows, so it lands within the same cycle.
+  // Add what the smooth curve gives beyond the segments when a pulse alone ends
+  // The difference is spread over the overlap that follows, so it lands within the same cycle.
   always @(negedge up_alone)
     if (both && on && ^code !== 1'bx)
-      up_fix = icp_up(code) * (smooth_charge(1'b0, code, ($realtime - up_start) * 1.0e-9)
-                               - stepped_charge(1'b0, code, ($realtime - up_start) * 1.0e-9)) / pfd_overlap;
+      up_fix = icp_up(code) * excess(1'b0, code, ($realtime - up_start) * 1.0e-9) / pfd_overlap;
 
   always @(negedge dn_alone)
     if (both && on && ^code !== 1'bx)
-      dn_fix = icp_dn(code) * (smooth_charge(1'b1, code, ($realtime - dn_start) * 1.0e-9)
-                               - stepped_charge(1'b1, code, ($realtime - dn_start) * 1.0e-9)) / pfd_overlap;
+      dn_fix = icp_dn(code) * excess(1'b1, code, ($realtime - dn_start) * 1.0e-9) / pfd_overlap;
 
   always @(negedge both) begin
     up_fix = 0.0;

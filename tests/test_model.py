@@ -50,6 +50,7 @@ def test_params_file_holds_every_key(nominal, tmp_path):
     lambda p: p.__setitem__("cp_width", [0.0, 250e-12, 25e-12, 1e-9]),
     lambda p: p.__setitem__("cp_gain_up", [[1.0, 0.0, 1.0]] * 8),
     lambda p: p.__setitem__("cp_gain_dn", [[1.0, 1.0]] * 8),
+    lambda p: p.__setitem__("cp_gain_dn", [[4.0, 0.25, 1.0]] * 8),
     lambda p: p.__setitem__("cp_lock_q", [0.0] * 7),
 ])
 def test_params_file_refuses_bad_input(nominal, tmp_path, change):
@@ -112,25 +113,84 @@ def test_more_pump_current_widens_the_loop(nominal):
 def test_pump_gain_follows_the_side_of_the_static_error(nominal):
     nominal["icp_up"] = [1.02 * x for x in nominal["icp_dn"]]
     nominal["cp_leak"] = 0.0
-    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == nominal["icp_dn"][2]
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_dn"][2], rel=1e-9)
     nominal["cp_leak"] = -200e-9
-    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == nominal["icp_up"][2]
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_up"][2], rel=1e-9)
     nominal["buf_offset"] = 10e-3
-    assert model.pump_gain(nominal, "mult", model.gear_codes("mult")) == nominal["icp_dn"][1]
+    assert model.pump_gain(nominal, "mult", model.gear_codes("mult")) == pytest.approx(nominal["icp_dn"][1], rel=1e-9)
 
 
-def test_pump_gain_takes_the_short_pulse_gain_of_its_side(nominal):
+def test_pump_gain_is_the_slope_at_the_static_width(nominal):
     nominal["cp_gain_up"][2] = [1.3, 1.0, 1.0]
     nominal["cp_gain_dn"][2] = [0.8, 1.0, 1.0]
     codes = model.gear_codes("pass")
-    nominal["cp_leak"] = -200e-9
-    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3 * nominal["icp_up"][2])
-    nominal["cp_leak"] = 0.0
-    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(0.8 * nominal["icp_dn"][2])
 
-    # lock pulses that give DN's side more charge leave fb lagging
-    nominal["cp_lock_q"][2] = -5e-15
-    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3 * nominal["icp_up"][2])
+    # 200 nA out of P over a period is 1.28 fC, which UP alone gives in about 6.5 ps
+    nominal["cp_leak"] = -200e-9
+    side, width = model.static_pulse(nominal, "pass", codes)
+    assert side == "up"
+    assert nominal["icp_up"][2] * model.pulse_charge(nominal, "up", 2, width) == pytest.approx(1.28e-15, rel=1e-6)
+    assert width == pytest.approx(6.4895e-12, rel=1e-3)
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3128 * nominal["icp_up"][2], rel=1e-3)
+
+    # lock pulses that put 5 fC into P leave DN alone to take it back, in about 41 ps
+    nominal["cp_leak"] = 0.0
+    nominal["cp_lock_q"][2] = 5e-15
+    side, width = model.static_pulse(nominal, "pass", codes)
+    assert side == "dn"
+    assert width == pytest.approx(40.851e-12, rel=1e-3)
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(0.86039 * nominal["icp_dn"][2], rel=1e-3)
+
+
+# Pump charge curve
+
+def test_flat_pulse_table_gives_the_dc_charge(nominal):
+    for width in (0.0, 10e-12, 25e-12, 400e-12, 2e-9):
+        assert model.pulse_charge(nominal, "up", 2, width) == pytest.approx(width, abs=1e-18)
+        assert model.pulse_charge(nominal, "dn", 1, width, derivative=True) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_pulse_charge_of_a_known_table(nominal):
+    """Values of the spline in its moment form, with no curvature at zero width and the last gain at 1 ns."""
+    nominal["cp_gain_up"][2] = [1.3, 1.0, 1.0]
+    nominal["cp_gain_dn"][2] = [0.8, 1.0, 1.0]
+
+    def up(ps, derivative=False):
+        return model.pulse_charge(nominal, "up", 2, ps * 1e-12, derivative) * (1 if derivative else 1e12)
+
+    def dn(ps, derivative=False):
+        return model.pulse_charge(nominal, "dn", 2, ps * 1e-12, derivative) * (1 if derivative else 1e12)
+
+    # the measured points stay where they are
+    assert (up(25), up(250), up(1000)) == pytest.approx((32.5, 257.5, 1007.5), rel=1e-12)
+    assert (dn(25), dn(250), dn(1000)) == pytest.approx((20.0, 245.0, 995.0), rel=1e-12)
+
+    # between them
+    assert (up(10), up(100)) == pytest.approx((13.13466, 118.14885), rel=1e-5)
+    assert (dn(10), dn(100)) == pytest.approx((7.91023, 87.90076), rel=1e-5)
+    assert up(25, True) == pytest.approx(1.26794, rel=1e-4)
+    assert dn(25, True) == pytest.approx(0.82137, rel=1e-4)
+
+    # no step in the slope at a knot, and the last gain past the last one
+    for knot in (25, 250, 1000):
+        assert up(knot - 1e-6, True) == pytest.approx(up(knot + 1e-6, True), abs=1e-6)
+        assert dn(knot - 1e-6, True) == pytest.approx(dn(knot + 1e-6, True), abs=1e-6)
+    assert up(1500, True) == pytest.approx(1.0, rel=1e-12)
+    assert up(1500) == pytest.approx(1507.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("side, width, gains", [
+    ("both", 10e-12, [1.0, 1.0, 1.0]),
+    ("up", -1e-12, [1.0, 1.0, 1.0]),
+    ("up", float("nan"), [1.0, 1.0, 1.0]),
+    ("up", 10e-12, [1.0, -1.0, 1.0]),
+    ("up", 10e-12, [1.0, 1.0]),
+    ("up", 10e-12, [5.0, 0.21, 5.0]),
+])
+def test_pulse_charge_refuses_bad_input(nominal, side, width, gains):
+    nominal["cp_gain_up"][2] = gains
+    with pytest.raises(ValueError):
+        model.pulse_charge(nominal, side, 2, width)
 
 
 def test_bad_gear_or_code_fails(nominal):
@@ -250,6 +310,23 @@ def test_pulse_gain_scales_the_first_correction(nominal, tmp_path):
     print(f"first move {moved_full * 1e3:.3f} mV with the DC current, {moved_half * 1e3:.3f} mV at half")
     assert moved_full > 0
     assert moved_half / moved_full == pytest.approx(0.5, abs=0.05)
+
+
+def test_model_pump_delivers_the_smooth_charge(nominal, tmp_path):
+    """UP and DN alone for 10, 25 and 100 ps, each followed by the overlap, on the table of the test above."""
+    nominal["cp_gain_up"][2] = [1.3, 1.0, 1.0]
+    nominal["cp_gain_dn"][2] = [0.8, 1.0, 1.0]
+    nominal["cp_lock_q"][2] = 1.5e-15
+    model.write_params(nominal, tmp_path / "params.svh")
+    image = tmp_path / "cp_charge.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(image), str(CASES / "cp_charge_tb.sv"),
+                    str(model.MODEL_DIR / "cp.sv")], check=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    charges = model.figures(model.parse_output(ran.stdout))
+    print(" ".join(f"{name} {value * 1e15:.4f} fC" for name, value in sorted(charges.items())))
+    for k, (up_ps, dn_ps) in enumerate([(13.13466, 7.91023), (32.5, 20.0), (118.14885, 87.90076)]):
+        assert charges[f"up{k}"] == pytest.approx(nominal["icp_up"][2] * up_ps * 1e-12, rel=1e-5)
+        assert charges[f"dn{k}"] == pytest.approx(nominal["icp_dn"][2] * dn_ps * 1e-12, rel=1e-5)
 
 
 @needs_model

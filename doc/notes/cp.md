@@ -27,7 +27,7 @@ Drive up/upb and dn/dnb as true complements with kit-cell edges. The transmissio
 
 The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell). In lock the disturbance moves the up and down currents together, so the net charge per cycle barely changes.
 
-The charge a pulse delivers follows its width at close to the DC current, from about 1.1 times it for the first 25 ps to 1.0 beyond 250 ps (the block runs for the model, below). The model carries the table per gear code, with the net charge of a lock cycle.
+The charge a pulse delivers follows its width at close to the DC current, from about 1.1 times it for the first 25 ps to 1.0 beyond 250 ps (the block runs for the model, below). The model carries the table per gear code, with the net charge of a lock cycle, and follows a smooth curve through its measured points (see the notes on the real-number model, Pump).
 
 ## Results
 

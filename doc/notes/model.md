@@ -12,7 +12,7 @@ Every block reads its parameters at the corner from `params.svh` in the run fold
 | u_half_ref, u_half_fb | half | toggle on every rising edge, `half_delay` later |
 | u_pfd | pfd | UP and DN set `pfd_delay` after ref and fb, both cleared `pfd_overlap` after the later one |
 | u_lockdet | lockdet | phase_bad when the other pulse has not risen `lockdet_lag` after UP or `lockdet_lead` after DN, ref_miss when DN is still high at a rising fb edge |
-| u_cp | cp | `icp_up(code)` and `icp_dn(code)` while the pulse, pump_en and the bias are up, and `cp_leak` always |
+| u_cp | cp | `icp_up(code)` and `icp_dn(code)` while the pulse, pump_en and the bias are up, a pulse alone scaled by its side's charge curve, and `cp_leak` always |
 | u_lf | lf | node P, node X, the buffer output and the integral of node P, solved exactly between events |
 | u_vco | vco | the band's tuning curve at node P, plus `f_offset`, started `vco_startup` after the bias |
 | u_div | div | fb and tap from the phase, `div_delay` after each count, and the restart hold |
@@ -27,6 +27,12 @@ Each Cp segment keeps its own voltage. It follows node P while its bit is set, f
 The pump delivers its full current between 0.35 V and vdd - 0.35 V. Nearer the rails it becomes a conductance that reaches zero current 0.1 V from the rail, which limits node P during acquisition.
 
 Between two events the inputs are constant, so the state z = (P, X, buffer output, integral of P, input current, 1) obeys dz/dt = A z with a fixed A. The filter keeps tables of exp(A d 16^k fs) for each of the last 16 distinct matrices, built on first use by a Taylor series over one femtosecond and repeated doubling of exp(A t) - I, which keeps the small terms exact. A step of any length is then one product per non-zero hexadecimal digit of its length in femtoseconds. The filter commits its state at every input change, at every request from the oscillator or divider, and at sub-steps that keep node P within 50 mV between commits and never more than 1 us apart. The run stops with a fatal error after 10^8 commits.
+
+### Pump
+
+A pulse of UP or DN alone delivers the charge that the pump's table gives for its width. The table (`cp_width`, `cp_gain_up`, `cp_gain_dn`) holds the measured charge at widths of 0, 25, 250 and 1000 ps as the gain of each segment between them, that is the charge per ps over the DC current. Between the measured points the charge follows a cubic spline with a continuous second derivative, no curvature at zero width and the last segment's gain at 1000 ps, so its slope has no step at a segment edge and it runs on at the last gain beyond 1000 ps. `lakcap.model.pulse_knots` and the pump compute the same spline, and the parameter file refuses a table whose charge would fall with width anywhere.
+
+While the pulse is alone, the pump delivers each segment's gain in turn. When the other side rises, the pump adds the difference between the spline and the segments' charge at that width, spread over the overlap that follows, where it also adds the lock pulses' own net charge (`cp_lock_q`). The charge of every cycle therefore follows the spline, and it lands within a few hundred ps of where the transistor pump delivers it.
 
 ### Detector and lock detector
 
@@ -47,6 +53,8 @@ Two controls let a bench run a long outage cheaply, with the pump gated. `u_div.
 | Function | Returns |
 | --- | --- |
 | `write_params(params, path)` | params.svh, refusing a missing key, a non-finite value or a wrong shape |
+| `pulse_charge(params, side, code, width, derivative=False)` | charge of a pulse of UP or DN alone, in seconds of DC current, or its slope |
+| `static_pulse(params, gear, codes)` | the side (up or dn) and the width of the pulse alone that balances a lock cycle |
 | `linear_loop(params, gear, codes=None, band=8)` | bw_mhz, peak_db, peak_mhz, lock_volts, kvco_mhz_v of the sampled linear loop |
 | `transfer(params, gear, codes=None, band=8, folder)` | bw_mhz and peak_db of the model, linear_bw_mhz and linear_peak_db, the tones and the CPU time |
 | `step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, stop_s=3e-6, folder)` | ref_s, errors_s (fb minus ref), vctrl at each reference edge |
@@ -54,7 +62,7 @@ Two controls let a bench run a long outage cheaply, with the pump gated. `u_div.
 | `relock(params, folder, outages=(200 ns, 2 us, 1 ms), phases=eight, workers=1)` | relock_us (worst), droop_v (largest), the figures of every case |
 | `shift_hit(params, folder)` | shift_hit_ps, static_move_ps |
 
-The linear loop is the sampled loop, evaluated exactly in z. The pump's charge lands `pfd_delay` after the reference edge, and it moves the oscillator's phase, which the divider turns into an fb edge `div_delay` later, once a reference period. The filter matrix is the model's, with node P's capacitance at the lock voltage and Kvco the slope of the same tuning curve there. The pump's gain is the current of the pulse whose width follows fb at the static error, UP's when the leakage and, in the multiplier gear, the buffer offset's current through RY need more charge than the UP/DN mismatch over the overlap gives, DN's otherwise.
+The linear loop is the sampled loop, evaluated exactly in z. The pump's charge lands `pfd_delay` after the reference edge, and it moves the oscillator's phase, which the divider turns into an fb edge `div_delay` later, once a reference period. The filter matrix is the model's, with node P's capacitance at the lock voltage and Kvco the slope of the same tuning curve there. The pump's gain is the slope of the charge curve of the pulse whose width follows fb, taken at its static width, times that side's current. UP alone follows fb when the leakage and, in the multiplier gear, the buffer offset's current through RY need more charge than the lock pulses give, and DN alone otherwise. The static width is the width whose charge on that curve balances the rest of the cycle (`static_pulse`).
 
 `transfer` forces the gear's codes, presets node P, node X and the buffer output at the lock voltage and aligns fb to the first reference edge. It modulates the reference phase with 2 ps tones at odd bins of a 2048-cycle window, from half the linear loop's peak frequency (or 0.15 times its bandwidth) to 3.5 times its bandwidth, all in one run. After 1024 cycles of settling it fits an offset, a slope and every tone to the reference and fb offsets by least squares with Hann weights, and takes their ratio at each tone. The -3 dB point is interpolated between tones in log frequency, and the peak is the largest tone refined by a parabola.
 
@@ -159,3 +167,7 @@ With 8 mV of buffer offset and 2 nA of leakage the static error and the end of t
 ### Pump gain with UP/DN mismatch
 
 With the pump's UP and DN currents 2% apart, the model's bandwidth differed from the linear loop's by 1.4%, because only the pulse whose edge follows fb changes width at the static error. The linear loop now takes that pulse's current.
+
+### Pump gain at a segment edge
+
+The first pump table changed its gain in steps at 25 and 250 ps. At ss the DN pulse that balances a lock cycle lies at 20 ps in the multiplier gear and 24 ps in the passive gear, and the 2 ps tones of `transfer` swing the width across the 25 ps edge, where the gain falls from 1.22 to 0.99. No single gain then described the pump, and the multiplier peaking read 0.675 dB against 0.345 dB for the linear loop, which took the first segment's gain. The charge now follows the spline described under Pump, and the linear loop takes its slope at the static width. A monotone piecewise cubic (slopes from the weighted harmonic mean of the neighbouring gains) was tried first. It removed the step, but its slope curves strongly over the first 25 ps, and with the tones swinging the width by about 20 ps the multiplier peaking still read 0.465 dB against 0.352 dB (model transfer at ss on the parameters of the model bench's block runs).
