@@ -136,6 +136,19 @@ The loop rows of the model at ss (bw_pass, peak_pass, peak_mult, cold_lock and r
 
 2. The node capacitance run of the block runs also started from the operating point with the kick, and the pump with saturated switches and the model's pulse-charge table came in (clean-clone CI run of commit 7f99cf7, bench model, ss). The node capacitance check held (7.1 %), and every row is inside its limit at ss: bw_pass 5.719 MHz, peak_pass 0.546 dB, bw_mult 2.605 MHz, peak_mult 0.675 dB, cold lock 10.70 us, relock 1.223 us. The bench still exits with a failure, because the multiplier peaking differs from the linear loop's 0.345 dB by 0.33 dB, more than the 10 % allowed, so signoff records no figure for these rows at ss. At tt and ff the model and the linear loop agree (bw_mult 2.333 against 2.369 MHz at ff, which now meets its row). The cause is the model's pump: at ss the lock cycle's charge is cancelled by a DN pulse of about 17 ps in the multiplier gear and 24 ps in the passive gear, close to the 25 ps edge of the first segment of the pulse-charge table, and the 2 ps tones cross that edge, where the charge per ps changes from 1.20 to 0.99 of the DC current.
 3. With the tones cut from 2 to 0.5 ps (the same parameters, model transfer outside the bench), the multiplier gear agrees with the linear loop at ss (2.706 MHz and 0.345 dB against 2.713 MHz and 0.345 dB), and tt and ff still agree in both gears. The passive gear at ss then reads 5.819 MHz and 0.609 dB against 6.155 MHz and 0.474 dB, because its static DN pulse sits within 1 ps of the segment edge, where no single gain describes the model's pump. The tones were left at 2 ps. A pump table that changes its charge per ps smoothly across the widths, and a linear loop that takes the slope at the static pulse width, would remove the edge.
+4. The model's pump now delivers a charge that follows a smooth curve of the pulse width through the same measured points, and the linear loop takes the pump's gain as the slope of that curve at the static DN width of each gear (see the notes on the real-number model, Pump). At ss that width is 20.2 ps in the multiplier gear and 24.1 ps in the passive gear, where the slope is 1.209 and 1.182 of the DC current. A monotone piecewise cubic through the points was tried first. Its slope falls from 1.25 to 1.13 over the first 25 ps, the tones swing the width by about 20 ps, and the multiplier peaking read 0.465 dB against 0.352 dB (model transfer outside the bench, on the parameters that the ss block runs give, the same as in the runs below). The curve kept is a cubic spline with a continuous second derivative, whose slope falls only from 1.23 to 1.20 over the first 25 ps. One run of `signoff sim signoff/lakcap.toml model` at each corner (model) gives the figures below, and the bench passes its own comparison at all three.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| bw_pass (MHz), model against linear loop | 5.315 / 5.300 | 6.092 / 6.043 | 5.281 / 5.315 |
+| peak_pass (dB) | 0.724 / 0.698 | 0.566 / 0.479 | 0.922 / 0.920 |
+| bw_mult (MHz) | 2.342 / 2.323 | 2.671 / 2.686 | 2.354 / 2.393 |
+| peak_mult (dB) | 0.438 / 0.468 | 0.386 / 0.347 | 0.570 / 0.570 |
+| cold_lock (us) | 10.424 | 10.662 | 10.355 |
+| relock (us) | 0.852 | 1.185 | 0.877 |
+| shift_hit (ps) | 4.49 | 4.62 | 2.64 |
+
+The passive peaking at ss is the closest to the 10 % allowed (0.087 dB). It does not come from the pump. The tones move node P by up to about 17 mV at the reference edges, across the model's 20 mV bins of node P's capacitance, and with that capacitance held at its lock value the same run reads 6.014 MHz and 0.493 dB against 6.043 MHz and 0.479 dB (model transfer outside the bench). With 0.5 ps tones it reads 6.016 MHz and 0.484 dB.
 
 ### Band step
 
