@@ -21,16 +21,18 @@ FLIP_EDGE = 6
 # The numerical frequency is then 4 MHz below the tuning runs', a drift both halves of a run share.
 STEP_PS = 5
 SETTLE_STEP_PS = 50
-PRERUN_NS = 6
-PROBE_EDGE = 3e-9
+# The first feedback edge comes 1.5 to 2.7 ns in, by corner
+PRERUN_NS = 3.6
+PROBE_EDGE = 1.5e-9
 FIRST_EDGE_AFTER = 1e-9
 KICK_VOLTS = 0.05
 MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
 LOCK_WINDOW = 16
 
-# Clock pin of sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty at tt (its D pin is 1.68 fF)
+# Clock pins of sky130_fd_sc_hd__dfxtp_1 (the logic) and dfxbp_1 (the half cells) in the kit's Liberty at tt
 FLIP_FLOP_PIN = 1.79e-15
+HALF_PIN = 1.78e-15
 
 # Settling runs: the longest run, and the shortest judging window in reference cycles
 SETTLE_US = {"pass": 1.2, "mult": 3.0}
@@ -75,17 +77,16 @@ def ties(codes, band):
 
 
 def logic_pins(sim):
-    """The logic's flip-flop pins on the half cells and lock detector outputs, with 20 fF of wire each.
+    """The flip-flop pins that the lock detector outputs and the two half-rate dividers present, with wire.
 
-    The logic does not act in a settling run, so its flip-flops stand as their pin capacitance, which keeps
-    the outputs' loads and saves about an eighth of the run. clk_ref2 clocks its own flip-flop and the two
-    that sample the lock detector.
+    Neither the logic nor the half-rate clocks act in a settling run, so the logic's flip-flops and the half
+    cells stand as their pin capacitance. That keeps the loads on ref, fb and the lock detector outputs and
+    takes two toggling flip-flops and their clock buffers out of every cycle.
     """
     sampled = ["phase_bad"] + (["ref_miss"] if sim.has_port("lockdet", "ref_miss") else [])
-    pins = {"clk_ref2": 1 + len(sampled), "clk_fb2": 1} | {net: 1 for net in sampled}
-    lines = []
-    for net, count in pins.items():
-        lines += [f"cpin_{net} {net} vss {count * FLIP_FLOP_PIN * 1e15:.2f}f", f"cw_{net} {net} vss 20f"]
+    lines = [f"chalf_{net} {net} vss {HALF_PIN * 1e15:.2f}f" for net in ("ref", "fb")]
+    for net in sampled:
+        lines += [f"cpin_{net} {net} vss {FLIP_FLOP_PIN * 1e15:.2f}f", f"cw_{net} {net} vss 20f"]
     return lines
 
 
@@ -332,7 +333,6 @@ class Bench:
             *self.behavioural_oscillator(),
             f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e} {cycles})",
             "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-            "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
             *logic_pins(sim),
             f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),

@@ -41,15 +41,21 @@ def test_feedback_edge_adds_the_ideal_phase():
     assert "(v(phase) + 1.562500e+08*time)" in line
 
 
-def test_logic_pins_load_clk_ref2_with_three_clock_pins():
+def test_logic_pins_load_ref_fb_and_the_lock_detector_outputs():
     class Sim:
-        def has_port(self, cell, port):
-            return True
+        def __init__(self, ports):
+            self.ports = ports
 
-    lines = pll.logic_pins(Sim())
-    assert "cpin_clk_ref2 clk_ref2 vss 5.37f" in lines
-    assert "cpin_clk_fb2 clk_fb2 vss 1.79f" in lines
-    assert sum(line.startswith("cw_") for line in lines) == 4
+        def has_port(self, cell, port):
+            return port in self.ports
+
+    lines = pll.logic_pins(Sim({"ref_miss"}))
+    assert "chalf_ref ref vss 1.78f" in lines
+    assert "chalf_fb fb vss 1.78f" in lines
+    assert "cpin_ref_miss ref_miss vss 1.79f" in lines
+    assert sum(line.startswith("cw_") for line in lines) == 2
+    assert not any("clk_ref2" in line or "clk_fb2" in line for line in lines)
+    assert sum(line.startswith("cw_") for line in pll.logic_pins(Sim(set()))) == 1
 
 
 # Behavioural oscillator
