@@ -246,3 +246,55 @@ def test_align_results_fail_on_missing_or_garbled_lines():
         align_results(good.replace("held_cycles 2", "held_cycles two"))
     with pytest.raises(ValueError):
         align_results(good.replace("align test done", ""))
+
+
+# band search between two bands near equal distance
+
+SEARCH_RESULT = re.compile(r"^result above=(\d+) phase=(\d+) kept=(\d+) cal_fail=([01]) weighted=(\d+) "
+                           r"expected=(\d+\.\d+)$")
+
+
+def search_results(text):
+    """Runs of the search testbench as dicts; an unfinished, garbled or short run fails."""
+    if "search test done" not in text:
+        raise ValueError("the search testbench did not finish")
+    runs = []
+    for line in text.splitlines():
+        if line.startswith("result "):
+            match = SEARCH_RESULT.match(line.strip())
+            if not match:
+                raise ValueError(f"unreadable result line {line!r}")
+            above, phase, kept, cal_fail, weighted, expected = match.groups()
+            runs.append({"above_khz": int(above), "phase": int(phase), "kept": int(kept),
+                         "cal_fail": int(cal_fail), "weighted": int(weighted), "expected": float(expected)})
+    if len(runs) != 16:
+        raise ValueError(f"expected 16 searches, found {len(runs)}")
+    return runs
+
+
+def test_search_keeps_the_nearer_band_within_a_count(tmp_path):
+    print("running the search testbench in Icarus")
+    image = tmp_path / "search.vvp"
+    sources = [ROOT / "tests" / "cases" / "search_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    runs = search_results(run.stdout)
+    for result in runs:
+        print(result)
+    # Expect the nearer band, with band 6 16.6 or 23.5 MHz above the target and band 7 40.1 MHz below it
+    assert all(result["kept"] == (6 if result["above_khz"] == 16600 else 7) for result in runs)
+    assert all(result["cal_fail"] == 0 for result in runs)
+    # Compare band 7's weighted count with 32 times its exact count, to half a count
+    assert all(abs(result["weighted"] - result["expected"]) < 16 for result in runs)
+
+
+def test_search_results_fail_on_missing_or_garbled_lines():
+    line = "result above=16600 phase={} kept=6 cal_fail=0 weighted=16300 expected=16307.0"
+    good = "\n".join([line.format(phase) for phase in range(16)] + ["search test done"])
+    assert search_results(good)[3]["weighted"] == 16300
+    with pytest.raises(ValueError):
+        search_results(good.replace(line.format(5) + "\n", ""))
+    with pytest.raises(ValueError):
+        search_results(good.replace("kept=6 cal_fail=0 weighted=16300 expected=16307.0\nsearch", "kept=six\nsearch"))
+    with pytest.raises(ValueError):
+        search_results(good.replace("search test done", ""))

@@ -50,7 +50,13 @@ The first acquisition timeout runs the search once more. The second sets cal_fai
 
 ## Band search
 
-The bank adds capacitance with the code, so a higher band runs slower. Each of five counts switches the band, waits 9 cycles (0.1 us after the output register) and takes the difference of the tap count over 128 main cycles. The tap runs at f_vco/16 and 128 main cycles last 1.6384 us, so 5.0 GHz counts 512 and one count is 9.8 MHz. Four binary steps start from band 8 and keep a bit when the count is at or above 512. The fifth count takes the neighbour across the target from the fourth band, and the band whose count is nearer 512 is kept. cal_fail is set when the kept count is further from 512 than half the difference of the two counts plus one. The difference of two neighbouring counts is the local band step, so the rule holds whatever the step at the corner, and it fails only when the target lies outside the bands.
+The bank adds capacitance with the code, so a higher band runs slower. Each of five counts switches the band, waits 9 cycles (0.1 us after the output register) and counts the tap over a window of 128 main cycles. The tap runs at f_vco/16 and 128 main cycles last 1.6384 us, so 5.0 GHz counts 512 and one count is 9.8 MHz.
+
+The count is weighted. The running count of the window is summed over its last 64 main cycles, and its sum over the first 64 is subtracted. The result is 32 times the plain count (16384 at 5.0 GHz), and it holds 16 bits. A plain count can be off by one either way, set by the tap's phase at the two ends of the window. The weighted count averages that phase over each half of the window instead. Near the target the tap slips slowly against four main cycles, once in 75 main cycles for a band 16.6 MHz off, so the two bands either side of the target are read to a fraction of a count, and the nearer band wins where a plain count ties. Its error is largest, up to two counts and always in the direction of the band's true offset, for a band within a few MHz of the target, whose neighbours then lie almost a whole step away.
+
+Four binary steps start from band 8 and keep a bit when the weighted count is at or above 16384. The fifth count takes the neighbour across the target from the fourth band, and the band whose count is nearer the target is kept. cal_fail is set when the kept count is further from the target than half the difference of the two counts plus one count (32). The difference of two neighbouring counts is the local band step, so the rule holds whatever the step at the corner, and it fails only when the target lies outside the bands.
+
+A unit test in tests/test_rtl.py runs the logic alone with bands 40.1 MHz apart and the target 16.6 MHz below band 6 and 23.5 MHz above band 7, then the reverse, each at eight tap phases. Every search must keep the nearer band without cal_fail, and band 7's weighted count must lie within half a count of 32 times its exact count. The last run kept the nearer band in all 16 searches, with band 7's count within 10 (0.3 of a count) of the exact figure. The plain count of the previous logic kept the farther band in three of the eight searches of the first order.
 
 ## Lock detection
 
@@ -84,31 +90,31 @@ The bench takes the band nearest 5.0 GHz at the park voltage from the parameters
 
 ## Results
 
-The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 7 is nearest 5.0 GHz at the park voltage (4.0 MHz above it). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 17`, and 193 s of CPU time on a machine loaded to about 10 processes on 8 cores. In alternating runs on that machine the bench took 162 and 180 s, and the previous logic and bench 173 and 179 s. The filter model now keeps 64 table slots in place of 16, which cuts its table builds in the relock cases by three to six times (missing_edges from 18716 to 6237, return_phase from 32993 to 5312), so the bench costs no more than before Align.
+The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 6 is nearest 5.0 GHz at the park voltage (16.6 MHz above it, with band 7 23.5 MHz below). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 17`, and 162 s of CPU time.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
 | watchdog_skew | No ref_lost in lock over 202 points (two half-divider phases, skew -1 to 1 ns), ref_lost within 70 ns of a stop | pass, slowest detection 54.7 ns |
-| cold_lock | Tracking within 15 us, the nearer band, vctrl inside 0.45 to 1.35 V, phase error under 100 ps | pass, tracking at 10.30 us in band 7, 18 ps |
-| nearest_band | Target 2 and 15 MHz either side of the nearest band: that band kept, no cal_fail | pass, band 7 kept each time |
+| cold_lock | Tracking within 15 us, the nearer band, vctrl inside 0.45 to 1.35 V, phase error under 100 ps | pass, tracking at 10.37 us in band 6, 22 ps |
+| nearest_band | Target 2 and 15 MHz either side of the nearest band: that band kept, no cal_fail | pass, band 6 kept each time |
 | cal_fail | No band reaches 5.0 GHz: two searches, cal_fail, parked, never locked | pass, Fail state at 24.25 us |
-| slow_vco | Acquisition in the nearest band with the VCO 60 MHz slow and slow by the band's whole reach: no lock before the phase and frequency settle, and in reach lock within 3 us that holds | pass, 60 MHz never locks (VCO 26.1 MHz slow, node P 1.69 V), 27.67 MHz locks 2.36 us into acquisition and holds at 1.393 V |
-| outage_track | 2 us outage while tracking: locked falls within 0.2 us, relock within 1.5 us, status.ref_lost sticky | pass, relock 0.768 us |
-| outage_search | 1 us outage inside each of the five count windows: the undisturbed band, no cal_fail | pass |
+| slow_vco | Acquisition in the nearest band with the VCO 60 MHz slow and slow by the band's whole reach: no lock before the phase and frequency settle, and in reach lock within 3 us that holds | pass, 60 MHz never locks (VCO 1.07 MHz fast, node P 1.525 V), 49.37 MHz locks 1.48 us into acquisition and holds at 1.399 V |
+| outage_track | 2 us outage while tracking: locked falls within 0.2 us, relock within 1.5 us, status.ref_lost sticky | pass, relock 0.717 us |
+| outage_search | 1 us outage inside each of the five count windows: the undisturbed band, no cal_fail | pass, band 6 each time |
 | outage_shift | 1 us outage during the gear shift: passive acquisition in the held band, no search | pass |
 | outage_twice | Two 1 us outages while tracking: relock each time, no loss counted | pass |
-| long_outage | 320 us outage: park between 261 and 310 us, relock within 1.5 us in the held band | pass, parked at 308 us, relock 0.896 us |
+| long_outage | 320 us outage: park between 261 and 310 us, relock within 1.5 us in the held band | pass, parked at 308 us, relock 0.973 us |
 | missing_edges | One, two and three missing edges in each gear: relock in the held band, no search, no loss counted | pass |
 | second_loss | A second loss of lock in the band runs the search | pass |
-| return_phase | Return at eight phases after 200 ns and once after 2 us: relock within 1.5 us | pass, slowest 0.768 us |
-| override | band_override set in band 10 keeps band and lock, then a written neighbour runs with no search | pass, band 11 cannot lock and ends in Fail |
+| return_phase | Return at eight phases after 200 ns and once after 2 us: relock within 1.5 us | pass, slowest 0.717 us |
+| override | band_override set in band 9 keeps band and lock, then a written neighbour runs with no search | pass, band 10 locks |
 | hold_passive | Locks and stays in the passive gear, shifts once the bit is cleared | pass |
-| drift_up | Band chosen on the -40 C curves and held while they move to 125 C: lock held, vctrl inside 0.4 to 1.4 V | pass, band 6, vctrl 0.774 to 0.816 V |
-| drift_down | The reverse, from 125 C to -40 C | pass, band 6, vctrl 0.774 to 0.818 V |
+| drift_up | Band chosen on the -40 C curves and held while they move to 125 C: lock held, vctrl inside 0.4 to 1.4 V | pass, band 6, vctrl 0.741 to 0.768 V |
+| drift_down | The reverse, from 125 C to -40 C | pass, band 7, vctrl 1.068 to 1.072 V |
 
 In every missing-edge case the detector's ref_miss was caught and the lock fell once, and the loop relocked in the held band. No missing-edge case raised ref_lost, so none went through the return sequence.
 
-The planted fault tests/faults/search_farther.patch (the search keeps the farther band of the fifth count) makes the bench print `failures = 56`, in cold_lock, nearest_band, outage_search and nine other cases that begin with a search.
+The planted fault tests/faults/search_farther.patch (the search keeps the farther band of the fifth count) makes the bench print `failures = 6`, all in nearest_band: band 7 or 5 is kept in all four searches, with cal_fail in the two with the target 2 MHz from band 6. With the typical parameters the farther band at the park voltage (band 7, 23.5 MHz off) lies within the one count that cold_lock allows over the nearest band, so cold_lock passes under the fault, and outage_search passes because every search now keeps the same band.
 
 ## Failures met
 
@@ -122,6 +128,10 @@ The planted fault tests/faults/search_farther.patch (the search keeps the farthe
 | slow_vco failed with model/params_tt.svh: with the VCO 30 MHz slow, lock rose 3.61 us after acquisition began, past the 3 us check | Two faults together. The bench's nearest-band search started from a best squared error of 10^12 Hz^2, so it returned band 0 whenever no band lay within 1 MHz of 5.0 GHz at the park voltage. With the typical parameters band 7 is 4.0 MHz off there and band 0 is 320 MHz off, so the case ran in band 0, moved down by 350 MHz, with its lock point at 1.38 V. The same fault left the cold-lock check of the nearer band with nothing to compare (band 0's error is 320 MHz) and moved the nearest_band and override cases to bands 0 and 3. Secondly, the pump started at the phase of the free-running divider. In the failing run fb lagged the reference by about 3.7 ns when the pump came on, so the integrator charged past the lock point to node P near 1.5 V, in the pump's headroom, and the VCO then ran 7.6 MHz fast for 3 us while the phase walked back at 9 ps a cycle | The bench compares the bands' errors directly, and the sequencer passes through Align before every acquisition from the parked loop. The failing case itself (band 0, 30 MHz slow) then locks 1.90 us after acquisition begins |
 | With the nearest band found, the 30 MHz slow case could not lock, with Align or without | At tt band 7 rises only 27.7 MHz from the park voltage to 1.4 V, so a VCO 30 MHz slow needs about 1.49 V, outside the window and above the pump's 1.45 V knee, where each UP pulse loses part of its charge. With Align the run ended unlocked after 313 flagged cycles, with the VCO 1.13 MHz fast and node P at 1.51 V | The in-reach case starts at the band's whole reach above the park voltage, taken from the same tuning table |
 
+## outage_search with the revised oscillator's parameters
+
+With model/params_tt.svh generated for the oscillator with 80 fF coupling capacitors and the pump with saturated switches, outage_search failed five checks with the plain count (bench logic, tt parameters). At the park voltage the target lies 16.6 MHz above band 6 and 23.5 MHz below band 7, within one search count (9.8 MHz) of equal distance. The binary steps end on band 7, whose plain count read 510 or 509 (2.4 counts below the target), and the fifth count read band 6 at 514 (1.7 above). A count of 510 ties with 514, and a tie keeps the fourth band, so the undisturbed search kept band 7 and every search rerun after an outage, which read 509, kept band 6. The weighted count of attempt 6 below settled the tie, and the case now passes.
+
 ## Attempts on logic_failures
 
 The figures come from the logic bench (model with the real logic, tt parameters of model/params_tt.svh) or from single runs of its slow_vco case, as named.
@@ -130,6 +140,10 @@ The figures come from the logic bench (model with the real logic, tt parameters 
 2. With the logic unchanged, the slow case was set to band 7's whole reach (27.67 MHz) and started at eight points spread over one beat of fb against the reference (acquisition delayed by 0 to 938 ns in steps of 134 ns). Five of the eight missed the 3 us lock check. Two never locked, and stayed 3.7 to 4.2 MHz fast with node P at 1.51 V. The phase at which the pump starts decides the outcome, so the cause was placed in the logic.
 3. Align was added to the sequencer. The original case (band 0, 30 MHz slow) locked 1.90 us into acquisition. Band 7 at its whole reach locked at all eight starting points with 168 to 183 flagged cycles, and with the VCO 15, 20, 24 and 27 MHz slow it locked 0.88, 1.13, 1.59 and 2.41 us into acquisition. The whole bench then printed `failures = 0` and `cases = 17`.
 
-## outage_search with the revised oscillator's parameters
+Attempts 4 to 6 were made on outage_search. Their figures come from the logic bench, or from single runs of its outage_search and cold_lock cases with the search's counts printed, as named.
 
-With model/params_tt.svh generated for the oscillator with 80 fF coupling capacitors and the pump with saturated switches, outage_search fails five checks (bench logic, tt parameters). At the park voltage the target lies 16.6 MHz above band 6 and 23.5 MHz below band 7, within one search count (9.8 MHz) of equal distance. The undisturbed search keeps band 7, and the search that reruns after an outage in any of the five windows keeps band 6, which is the nearer band. The check asks for the undisturbed search's band, while the search promises the nearer band within one count. The case stays in as a listed miss, and no attempt on it is recorded yet. A longer count window, or a count that repeats the last comparison between the two nearest bands, would settle such ties.
+4. The fifth count ran over 256 main cycles and was compared with twice the fourth count, with an 11-bit tap counter. The search grew by 1.64 us and cold_lock tracked at 12.01 us. The bench printed `failures = 3`. One was outage_search: after the outage in window 1 band 7 read 510 (1020 doubled) and band 6 1028, another tie at 4 from 1024, and band 7 was kept. The doubled fourth count moves in steps of two and is no better resolved than before, so the two bands can still read the same distance. The two others were nearest_band searches that ended after the bench's 11 us wait for acquisition, because the longer search no longer fits inside it.
+5. The fourth binary step and the fifth count both ran over 256 main cycles, so both bands were read at twice the resolution, with the bench's waits lengthened in a scratch copy to fit the longer search. outage_search passed in a single run of the case, with band 7 at 1019 and band 6 at 1027 or 1028 in all six searches. The two distances differ by only 1.4 counts of 256 cycles against a reading error of up to one count in each band, so a reading of 1020 against 1028 would still tie. The search grew by 3.28 us, and cold_lock tracked at 13.65 us. The idea of counting both bands again over 256 cycles in the fifth step would add 5.0 us and take the model's cold lock from 10.44 to about 15.5 us at tt, past the 15 us limit, so it was not run.
+6. Every count was weighted over its 128-cycle window (see Band search), which costs no time. In a single run of outage_search with the counts printed, band 6 read 16435 to 16439 (1.6 to 1.7 counts above the target) and band 7 16302 to 16310 (2.3 to 2.6 counts below) in all six searches, a margin of at least 19 (0.6 of a count), and band 6 was kept each time. The whole bench printed `failures = 0` and `cases = 17`, and cold_lock tracked at 10.37 us in band 6. This met the row.
+
+The weighted count departs from the architecture's wording, which describes each count as a plain count over 128 main cycles with one count worth 10 MHz. The window, the five counts and the rule that keeps the band whose count is nearer the target are unchanged.
