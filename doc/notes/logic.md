@@ -54,6 +54,8 @@ The bank adds capacitance with the code, so a higher band runs slower. Each of f
 
 The count is weighted. The running count of the window is summed over its last 64 main cycles, and its sum over the first 64 is subtracted. The result is 32 times the plain count (16384 at 5.0 GHz), and it holds 16 bits. A plain count can be off by one either way, set by the tap's phase at the two ends of the window. The weighted count averages that phase over each half of the window instead. Near the target the tap slips slowly against four main cycles, once in 75 main cycles for a band 16.6 MHz off, so the two bands either side of the target are read to a fraction of a count, and the nearer band wins where a plain count ties. Its error is largest, up to two counts and always in the direction of the band's true offset, for a band within a few MHz of the target, whose neighbours then lie almost a whole step away.
 
+The weighted count adds 22 flip-flops to the logic (the 16-bit sum and six more bits of the stored count), and the generic synthesis of lakcap_ctrl by Yosys grew from 1380 to 1742 cells with it.
+
 Four binary steps start from band 8 and keep a bit when the weighted count is at or above 16384. The fifth count takes the neighbour across the target from the fourth band, and the band whose count is nearer the target is kept. cal_fail is set when the kept count is further from the target than half the difference of the two counts plus one count (32). The difference of two neighbouring counts is the local band step, so the rule holds whatever the step at the corner, and it fails only when the target lies outside the bands.
 
 A unit test in tests/test_rtl.py runs the logic alone with bands 40.1 MHz apart and the target 16.6 MHz below band 6 and 23.5 MHz above band 7, then the reverse, each at eight tap phases. Every search must keep the nearer band without cal_fail, and band 7's weighted count must lie within half a count of 32 times its exact count. The last run kept the nearer band in all 16 searches, with band 7's count within 10 (0.3 of a count) of the exact figure. The plain count of the previous logic kept the farther band in three of the eight searches of the first order.
@@ -145,5 +147,7 @@ Attempts 4 to 6 were made on outage_search. Their figures come from the logic be
 4. The fifth count ran over 256 main cycles and was compared with twice the fourth count, with an 11-bit tap counter. The search grew by 1.64 us and cold_lock tracked at 12.01 us. The bench printed `failures = 3`. One was outage_search: after the outage in window 1 band 7 read 510 (1020 doubled) and band 6 1028, another tie at 4 from 1024, and band 7 was kept. The doubled fourth count moves in steps of two and is no better resolved than before, so the two bands can still read the same distance. The two others were nearest_band searches that ended after the bench's 11 us wait for acquisition, because the longer search no longer fits inside it.
 5. The fourth binary step and the fifth count both ran over 256 main cycles, so both bands were read at twice the resolution, with the bench's waits lengthened in a scratch copy to fit the longer search. outage_search passed in a single run of the case, with band 7 at 1019 and band 6 at 1027 or 1028 in all six searches. The two distances differ by only 1.4 counts of 256 cycles against a reading error of up to one count in each band, so a reading of 1020 against 1028 would still tie. The search grew by 3.28 us, and cold_lock tracked at 13.65 us. The idea of counting both bands again over 256 cycles in the fifth step would add 5.0 us and take the model's cold lock from 10.44 to about 15.5 us at tt, past the 15 us limit, so it was not run.
 6. Every count was weighted over its 128-cycle window (see Band search), which costs no time. In a single run of outage_search with the counts printed, band 6 read 16435 to 16439 (1.6 to 1.7 counts above the target) and band 7 16302 to 16310 (2.3 to 2.6 counts below) in all six searches, a margin of at least 19 (0.6 of a count), and band 6 was kept each time. The whole bench printed `failures = 0` and `cases = 17`, and cold_lock tracked at 10.37 us in band 6. This met the row.
+
+The model bench at tt (`signoff sim signoff/lakcap.toml model --corner tt`, model with the real logic and parameters from the block runs at tt) was run with the plain count and with the weighted count. cold_lock_us read 10.436 and 10.444, shift_hit_ps 4.50 and 4.53, and relock_us 0.852 and 0.967 us. The plain count locked in band 7, the farther band, at 1.089 V, and the weighted count locks in band 6 at 0.757 V. The slowest relock follows the 1 ms outage, after which node P returns from the park voltage (0.898 V), and band 6 must pull it down by 141 mV where band 7 pulled it up by 191 mV. The relocks after 0.2 and 2 us outages became faster (0.788 to 0.711 us).
 
 The weighted count departs from the architecture's wording, which describes each count as a plain count over 128 main cycles with one count worth 10 MHz. The window, the five counts and the rule that keeps the band whose count is nearer the target are unchanged.
