@@ -52,7 +52,7 @@ The first acquisition timeout runs the search once more. The second sets cal_fai
 
 The bank adds capacitance with the code, so a higher band runs slower. Each of five counts switches the band, waits 9 cycles (0.1 us after the output register) and counts the tap over a window of 128 main cycles. The tap runs at f_vco/16 and 128 main cycles last 1.6384 us, so 5.0 GHz counts 512 and one count is 9.8 MHz.
 
-The count is weighted. The running count of the window is summed over its last 64 main cycles, and its sum over the first 64 is subtracted. The result is 32 times the plain count (16384 at 5.0 GHz), and it holds 16 bits. A plain count can be off by one either way, set by the tap's phase at the two ends of the window. The weighted count averages that phase over each half of the window instead. Near the target the tap slips slowly against four main cycles, once in 75 main cycles for a band 16.6 MHz off, so the two bands either side of the target are read to a fraction of a count, and the nearer band wins where a plain count ties. Its error is largest, up to two counts and always in the direction of the band's true offset, for a band within a few MHz of the target, whose neighbours then lie almost a whole step away.
+The count is weighted. The running count of the window is summed over its last 64 main cycles, and its sum over the first 64 is subtracted. The result is 32 times the plain count (16384 at 5.0 GHz), held in 16 bits. A plain count can be off by one either way, set by the tap's phase at the two ends of the window. The weighted count averages that phase over each half of the window instead. Near the target the tap slips slowly against four main cycles, once in 75 main cycles for a band 16.6 MHz off, so the two bands either side of the target are read to a fraction of a count, and the nearer band wins where a plain count ties. Its error is largest, up to two counts and always in the direction of the band's true offset, for a band within a few MHz of the target, whose neighbours then lie almost a whole step away.
 
 The weighted count adds 22 flip-flops to the logic (the 16-bit sum and six more bits of the stored count), and the generic synthesis of lakcap_ctrl by Yosys grew from 1380 to 1742 cells with it.
 
