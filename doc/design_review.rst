@@ -25,8 +25,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
      - blocker
-     - A fifth count keeps the band nearer the target. cal_fail judges the kept band's own count. Acquisition times out after 3 us, reruns the search once and then sets cal_fail.
-     - The logic bench's cases ``nearest_band`` (a band 2 and 15 MHz either side of the target), ``cal_fail`` (no band reaches 5.0 GHz: two searches, then cal_fail and park) and ``second_loss``. Row ``cold_lock`` on the model at every corner.
+     - A fifth count keeps the band nearer the target. cal_fail judges the kept band's own count. Acquisition times out after 3 us, reruns the search once and then sets cal_fail. A plain count of the tap left two bands 16.6 and 23.5 MHz from the target within one count of a tie, so each 128-cycle count is weighted over the two halves of its window, which reads those bands to a fraction of a count with no longer search (22 more flip-flops).
+     - The logic bench's cases ``nearest_band`` (a band 2 and 15 MHz either side of the target), ``cal_fail`` (no band reaches 5.0 GHz: two searches, then cal_fail and park), ``outage_search`` and ``second_loss``. The unit test of the search with the target 16.6 and 23.5 MHz from its two nearest bands, both ways round, at eight tap phases. The planted fault ``search_farther``, caught by ``nearest_band``. Row ``cold_lock`` on the model at every corner.
    * - R4
      - The varactors, pump, switches and wires put about 0.35 pF on node P, which the planned 0.16 pF Cp left out. Passive peaking reached 1.49 dB at ss.
      - major
