@@ -61,10 +61,7 @@ xrx0_0 xa x0_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx0_1 x0_1 x0_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx0_2 x0_2 x0_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx0_3 x0_3 xb vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswx0_0 xa xb rx0_on rx0_onb vdd vss lf_sw
-xswx0_1 xa xb rx0_on rx0_onb vdd vss lf_sw
-xswx0_2 xa xb rx0_on rx0_onb vdd vss lf_sw
-xswx0_3 xa xb rx0_on rx0_onb vdd vss lf_sw
+xswx0 xa xb rx0_on rx0_onb vdd vss lf_sw units=4
 xrx1_0 xb x1_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx1_1 x1_1 x1_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx1_2 x1_2 x1_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
@@ -73,10 +70,7 @@ xrx1_4 x1_4 x1_5 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx1_5 x1_5 x1_6 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx1_6 x1_6 x1_7 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx1_7 x1_7 xc vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswx1_0 xb xc rx1_on rx1_onb vdd vss lf_sw
-xswx1_1 xb xc rx1_on rx1_onb vdd vss lf_sw
-xswx1_2 xb xc rx1_on rx1_onb vdd vss lf_sw
-xswx1_3 xb xc rx1_on rx1_onb vdd vss lf_sw
+xswx1 xb xc rx1_on rx1_onb vdd vss lf_sw units=4
 xrx2_0 xc x2_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx2_1 x2_1 x2_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx2_2 x2_2 x2_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
@@ -93,42 +87,26 @@ xrx2_12 x2_12 x2_13 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx2_13 x2_13 x2_14 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx2_14 x2_14 x2_15 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xrx2_15 x2_15 xd vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswx2_0 xc xd rx2_on rx2_onb vdd vss lf_sw
-xswx2_1 xc xd rx2_on rx2_onb vdd vss lf_sw
-xswx2_2 xc xd rx2_on rx2_onb vdd vss lf_sw
-xswx2_3 xc xd rx2_on rx2_onb vdd vss lf_sw
+xswx2 xc xd rx2_on rx2_onb vdd vss lf_sw units=4
 * always on, each matching an RY end switch
-xswxd_0 xd xe vdd vss vdd vss lf_sw
-xswxd_1 xd xe vdd vss vdd vss lf_sw
-xswxf_0 xe x vdd vss vdd vss lf_sw
-xswxf_1 xe x vdd vss vdd vss lf_sw
+xswxd xd xe vdd vss vdd vss lf_sw units=2
+xswxf xe x vdd vss vdd vss lf_sw units=2
 
 * RY from P, a quarter of RX in every piece, switches four times as wide. The largest
 * segment comes first, so the wide bit switches sit away from P in the multiplier gear.
-xswyp_0 p ya ryp_on ryp_onb vdd vss lf_sw4
-xswyp_1 p ya ryp_on ryp_onb vdd vss lf_sw4
+xswyp p ya ryp_on ryp_onb vdd vss lf_sw units=8
 xryb_0 ya yb vss sky130_fd_pr__res_high_po_0p69 l=8.16
 xry2_0 yb y2_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xry2_1 y2_1 y2_2 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xry2_2 y2_2 y2_3 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xry2_3 y2_3 yc vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswy2_0 yb yc ry2_on ry2_onb vdd vss lf_sw4
-xswy2_1 yb yc ry2_on ry2_onb vdd vss lf_sw4
-xswy2_2 yb yc ry2_on ry2_onb vdd vss lf_sw4
-xswy2_3 yb yc ry2_on ry2_onb vdd vss lf_sw4
+xswy2 yb yc ry2_on ry2_onb vdd vss lf_sw units=16
 xry1_0 yc y1_1 vss sky130_fd_pr__res_high_po_0p69 l=10.0
 xry1_1 y1_1 yd vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswy1_0 yc yd ry1_on ry1_onb vdd vss lf_sw4
-xswy1_1 yc yd ry1_on ry1_onb vdd vss lf_sw4
-xswy1_2 yc yd ry1_on ry1_onb vdd vss lf_sw4
-xswy1_3 yc yd ry1_on ry1_onb vdd vss lf_sw4
+xswy1 yc yd ry1_on ry1_onb vdd vss lf_sw units=16
 xry0_0 yd ye vss sky130_fd_pr__res_high_po_0p69 l=10.0
-xswy0_0 yd ye ry0_on ry0_onb vdd vss lf_sw4
-xswy0_1 yd ye ry0_on ry0_onb vdd vss lf_sw4
-xswy0_2 yd ye ry0_on ry0_onb vdd vss lf_sw4
-xswy0_3 yd ye ry0_on ry0_onb vdd vss lf_sw4
-xswyb_0 ye bo ryb_t ryb_b vdd vss lf_sw4
-xswyb_1 ye bo ryb_t ryb_b vdd vss lf_sw4
+xswy0 yd ye ry0_on ry0_onb vdd vss lf_sw units=16
+xswyb ye bo ryb_t ryb_b vdd vss lf_sw units=8
 
 * integrating capacitor, 10 pF
 xc x vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71  $ 10.0 pF
@@ -140,10 +118,8 @@ xcp0 s0 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 0.2 pF
 xcp1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99  $ 0.4 pF
 xswc0p_0 s0 p cp0_on cp0_onb vdd vss lf_sw
 xswc0b_0 s0 bo pre0_on pre0_onb vdd vss lf_sw
-xswc1p_0 s1 p cp1_on cp1_onb vdd vss lf_sw
-xswc1p_1 s1 p cp1_on cp1_onb vdd vss lf_sw
-xswc1b_0 s1 bo pre1_on pre1_onb vdd vss lf_sw
-xswc1b_1 s1 bo pre1_on pre1_onb vdd vss lf_sw
+xswc1p s1 p cp1_on cp1_onb vdd vss lf_sw units=2
+xswc1b s1 bo pre1_on pre1_onb vdd vss lf_sw units=2
 * NMOS dummies on P, gates in antiphase, take back the channel charge that the segment
 * switches draw from P near their threshold at the low end of the window. The PMOS side
 * needs none, because its charge goes to the held segment.
@@ -166,10 +142,11 @@ cw_s1 s1 vss 2f
 cw_pm pm vss 2f
 .ends lf
 
-* Same W and L for both devices, so their gate charges largely cancel on every edge
-.subckt lf_sw a b on onb vdd vss
-xmn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ lvt, so the pair conducts mid window at 1.71 V
-xmp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ shortest lvt PMOS
+* Same W and L for both devices, so their gate charges largely cancel on every edge.
+* A switch of several units is one instance with the units as its multiplier.
+.subckt lf_sw a b on onb vdd vss units=1
+xmn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult={units} m={units}  $ lvt, so the pair conducts mid window at 1.71 V
+xmp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult={units} m={units}  $ shortest lvt PMOS
 .ends lf_sw
 
 * Drain and source both on a, so all of its channel charge lands there
@@ -177,12 +154,6 @@ xmp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.
 xmn a on a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lf_dummy
 
-.subckt lf_sw4 a b on onb vdd vss
-xs0 a b on onb vdd vss lf_sw
-xs1 a b on onb vdd vss lf_sw
-xs2 a b on onb vdd vss lf_sw
-xs3 a b on onb vdd vss lf_sw
-.ends lf_sw4
 
 .subckt lf_delay in out vdd vss
 xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1

@@ -62,6 +62,10 @@ The shift bench starts cold (buffer off, Cp code 0, unselected segments at 0 V),
 
 The row shift_step (at most 5 mV) is met at every corner. The drift row gives P just before the edge against its preset.
 
+## Switch units
+
+Each switch is built from one unit of 1.5/0.35 um lvt devices, and a wider switch is one instance with its units as the multiplier (`units=4` for an RX bit, 16 for an RY bit), which gives the kit's mismatch model the area of all its units. The filter used to carry every unit as an instance of its own, 87 of them. With one instance a group every figure of the shift bench at tt is unchanged to its last digit (3.1688 mV), the bench takes 67 s of CPU against 109 s, and 150 ns of the passive settling run at tt gives the same phase error to 0.01 ps in 8 % less time (direct ngspice on the bench's decks).
+
 ## Design failures met
 
 Multiplier-gear capacitance on P of 325 fF (direct ngspice, tt). The large RY bit switches sat next to the P end of the ladder. The bits were reordered so that the base and the largest segment are nearest P, and the RX bit switches were cut from six to four units, which brought it to 153 fF.
