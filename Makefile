@@ -3,7 +3,7 @@
 CONFIG := signoff/lakcap.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
-BLOCKS := bias pfd cp cmbuf shift div outbuf vco
+BLOCKS := bias pfd lockdet cp cmbuf shift div outbuf vco
 
 .PHONY: all setup blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
 

@@ -58,15 +58,9 @@ let tstep = 5e-12
 let tsample = 4.5e-9
 let flags_static = 0
 let missed_wide = 0
-let offfreq_min = 99
 let refmiss_false = 0
-let refmiss_missed = 0
-let refmiss_stuck = 0
 let case = 1
-let sweep = 1
-let gap = 1
 let tquiet = tstart + tref + 1.5e-9
-let tcheck = 1.5e-9
 
 * fixed offsets, a settling cycle then eight counted cycles
 while case le 7
@@ -177,96 +171,11 @@ while case le 7
   let case = case + 1
 end
 
-* fb 1 MHz fast then slow, counted once per main cycle
-set freqnames = ( fast slow )
-set periods = ( 6.35930e-9 6.44122e-9 )
-while sweep le 2
-  alterparam offset = 0
-  alterparam fbper = $periods[$&sweep]
-  reset
-  tran 5p 212n 0 400p
-  let vm = 0.5*mean(v(vpfd))
-  set vmid = "$&vm"
-  let miss_peak = 9
-  meas tran miss_peak max v(ref_miss) from=$&tquiet
-  if miss_peak gt $vmid
-    let refmiss_false = refmiss_false + 1
-    echo "pfd bench: ref_miss rose with fb $freqnames[$&sweep]"
-  end
-  linearize v(phase_bad)
-  let nflag = 0
-  let cycle = 2
-  while cycle le 32
-    let index = floor((tstart + cycle*tref + tsample)/tstep + 0.5)
-    if v(phase_bad)[index] gt $vmid
-      let nflag = nflag + 1
-    end
-    let cycle = cycle + 2
-  end
-  echo "flags_$freqnames[$&sweep]_16 = $&nflag"
-  if nflag lt offfreq_min
-    let offfreq_min = nflag
-  end
-  let sweep = sweep + 1
-end
-
-* one, two and three missing reference edges in lock
-* The first missing edge is the fourth. ref_miss is read 1.5 ns after each
-* fb edge that follows a missing edge, and once more one cycle after the
-* reference returns, when it must have cleared. Each run stops soon after
-* that last reading.
-while gap le 3
-  let tgap = tstart + 3*tref
-  let tgapend = tgap + gap*tref
-  alterparam offset = 0
-  alterparam fbper = 6.4e-9
-  alterparam gapstart = $&tgap
-  alterparam gapend = $&tgapend
-  reset
-  let tstop = tgapend + tref + tcheck + 0.5e-9
-  tran 5p $&tstop 0 400p
-  let tgap = tstart + 3*tref
-  let tgapend = tgap + gap*tref
-  let vm = 0.5*mean(v(vpfd))
-  set vmid = "$&vm"
-  let ref_last = -1
-  let miss_rise = -1
-  let from_ref = tgap - tref - 0.5e-9
-  meas tran ref_last when v(ref)=$vmid rise=1 from=$&from_ref
-  meas tran miss_rise when v(ref_miss)=$vmid rise=1 from=$&tgap
-  if ref_last gt 0 and miss_rise gt 0
-    let rise_ns = 1e9*(miss_rise - ref_last - tref)
-    echo "refmiss_rise_ns_$&gap = $&rise_ns"
-  else
-    echo "pfd bench: ref_miss never rose with $&gap missing edges"
-    set failed = 1
-  end
-  set gapat = "$&tgap"
-  set gapendat = "$&tgapend"
-  linearize v(ref_miss)
-  let cycle = 1
-  while cycle le gap
-    let index = floor(($gapat + cycle*tref + tcheck)/tstep + 0.5)
-    if v(ref_miss)[index] lt $vmid
-      let refmiss_missed = refmiss_missed + 1
-    end
-    let cycle = cycle + 1
-  end
-  let index = floor(($gapendat + tref + tcheck)/tstep + 0.5)
-  if v(ref_miss)[index] gt $vmid
-    let refmiss_stuck = refmiss_stuck + 1
-  end
-  let gap = gap + 1
-end
-
 * summary, withheld if any edge was missing
 if $failed eq 0
   echo "lockdet_false = $&flags_static"
   echo "lockdet_missed = $&missed_wide"
-  echo "lockdet_offfreq_min = $&offfreq_min"
   echo "refmiss_false = $&refmiss_false"
-  echo "refmiss_missed = $&refmiss_missed"
-  echo "refmiss_stuck = $&refmiss_stuck"
 else
   echo "pfd bench: summary withheld because a measure failed"
 end

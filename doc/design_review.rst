@@ -16,7 +16,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - The lock detector sampled UP or DN at a fixed time after the reference edge. The kit flip-flop's clock-to-Q (0.29 ns at tt, about 0.6 ns at ss) kept UP low at the sample whatever the error, so a slow VCO was never flagged, and at ff every cycle was flagged.
      - blocker
      - ``lockdet`` compares the pump pulses. One flip-flop samples DN on UP delayed by tau, the other UP on DN delayed by tau, with tau built from the same kit cells as the detector's reset path.
-     - Bench ``pfd``: feedback offset by 0, plus and minus 60, 150 and 400 ps, and 1 MHz fast and slow. Rows ``lockdet_false``, ``lockdet_missed`` and ``lockdet_offfreq``. The logic bench's case with the VCO 60 and 30 MHz slow, where lock must not rise early.
+     - Bench ``pfd``: feedback offset by 0, plus and minus 60, 150 and 400 ps (rows ``lockdet_false`` and ``lockdet_missed``). Bench ``lockdet``: feedback 1 MHz fast and slow (row ``lockdet_offfreq``). The logic bench's case with the VCO 60 and 30 MHz slow, where lock must not rise early.
    * - R2
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
@@ -141,7 +141,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - One or two missing reference edges left ref_lost low while DN ran, and counted as a loss of lock.
      - major
      - A kit flip-flop clocked by fb flags DN still set from the cycle before (ref_miss). It gates the pump at once, and a loss of lock that follows it counts as an outage.
-     - Bench ``pfd`` (rows ``refmiss_false`` and ``refmiss_missed``). The logic bench's cases with one, two and three missing edges in each gear.
+     - Bench ``pfd`` (row ``refmiss_false``) and bench ``lockdet`` (rows ``refmiss_slip`` and ``refmiss_missed``). The logic bench's cases with one, two and three missing edges in each gear.
    * - L11
      - ref_lost could not rise within 40 ns, and the droop at ss grew to 0.127 V.
      - major
