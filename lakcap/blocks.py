@@ -24,7 +24,9 @@ KICK_VOLTS = 0.05
 START_NS = 3.0
 SETTLE_NS = 2.0
 COUNT_NS = 1.0
-STARTUP_NS = 30
+
+# Start-up reaches 90 % of its swing in 1.2 to 2 ns at the corners; the last 3 ns give the final swing
+STARTUP_NS = 12
 
 # Node capacitance run: the vco bench's ramp first, then settled ramps of both signs
 RAMP_VOLTS = 0.1
