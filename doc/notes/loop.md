@@ -234,7 +234,34 @@ Both rows are met at tt in the second attempt, on a scratch copy of the loop ben
 
 ## Passive ripple at ss
 
-With the plan that waits for half the limit, the passive settling run at ss lasts 1.02 us and ends with 10.95 ps of peak-to-peak error over its last 39-cycle window, against 9.93 ps over the window before, so it is judged not settled (clean-clone CI run of commit e467037, bench loop, ss). The multiplier run there ends with 9.81 ps, just inside the limit. The shorter passive run of the run of 7f99cf7 (0.64 us) had read 8.82 ps after 62.1 ps. The error at ss therefore stops decaying near 10 ps peak to peak, while tt and ff settle to 3.83 and 2.50 ps. The cause is not found, and no attempt on it is recorded yet.
+With the plan that waits for half the limit, the passive settling run at ss lasts 1.02 us and ends with 10.95 ps of peak-to-peak error over its last 39-cycle window, against 9.93 ps over the window before, so it is judged not settled (clean-clone CI run of commit e467037, bench loop, ss). The multiplier run there ends with 9.81 ps, just inside the limit. The shorter passive run of the run of 7f99cf7 (0.64 us) had read 8.82 ps after 62.1 ps, while tt and ff settle to 3.83 and 2.50 ps.
+
+### What the error record shows
+
+The record is neither a ring, a limit cycle nor noise. From cycle 45 on the error creeps in one direction, from -70.4 ps toward the static error, by 0.22 ps a cycle at cycle 70 and 0.29 ps a cycle at cycle 155, and over its last 100 cycles it departs from a smooth quartic by 0.23 ps peak to peak. The last window's 10.95 ps is 39 cycles of that creep. The passive gear at ss is overdamped, and its slow pole is that of RX and C (53.5 k and 11.6 pF, 0.62 us or 97 reference cycles). At the end of the run node X still sits 8 mV above node P, and the pump's excess DN charge carries that current through RX. The model's tail has slowed to 0.14 ps a cycle by then (5.7 ps over the last window), as the tail of one pole does, where the transistor run's creep speeds up.
+
+### Cause
+
+The cause is the settling runs' 50 ps time step, so the floor is an error of the simulation and not of the loop. The charge that the pump delivers in each reference cycle was taken against the phase error on the settling deck at ss, with node P held at 0.72 V by a source and fb moved 1 ps later every cycle from -89 to -3 ps (direct ngspice, schematic pump, detector and bias, the bench's behavioural fb edge, 90 cycles a run). Against a smooth fit the charge departs as follows.
+
+| Time step | Departure, peak to peak (rms) | Incremental gain, 5th to 95th percentile | Charge balances at | Time points |
+| --- | --- | --- | --- | --- |
+| 50 ps | 1.27 fC (0.41 fC) | 62 to 251 uA | -21.1 ps | 12 738 |
+| 25 ps | 0.38 fC (0.10 fC) | 98 to 168 uA | -22.9 ps | 24 208 |
+| 20 ps | 0.22 fC (0.06 fC) | 101 to 153 uA | -23.6 ps | 29 988 |
+| 10 ps | 0.065 fC (0.010 fC) | 118 to 134 uA | -23.8 ps | 58 888 |
+
+At 50 ps the gain swings with a period of about 50 ps of phase. The reference edges meet the time grid at one phase, which the source's breakpoints fix, while the fb edge and everything it triggers meet it at a phase that moves with the error. A departure of 1.27 fC is 10 ps of phase at the pump's 127 uA, the size of the floor. In the settling run the tail carries the error through a stretch of low gain (about 73 uA near -45 ps), so the error moves about 1.7 times as fast as it should while node X discharges, and its creep speeds up as the gain falls. The charge per cycle in the settling run, less the pump current times the error, rose from 2.9 to 3.8 fC and fell back to 3.3 fC over cycles 40 to 155, where a true lock charge would stay put.
+
+### Attempts
+
+| Attempt | Change | Figure and run | Outcome |
+| --- | --- | --- | --- |
+| 1 | The fb edge from ngspice's XSPICE square oscillator, which integrates the phase and sets a breakpoint at each edge, 60 ps edges, 50 ps step | Charge departs 0.51 fC peak to peak with 1.5 times the time points, and the measured fb edge scatters by 1.3 ps (sweep above, ss). The settling run stopped on "Timestep too small" at 5.69 ns (settling deck, ss) | Fell short. The events that fb triggers 0.7 ns later (the DN pulse and the reset) still meet the grid at a phase that moves with the error, and the failed run was not pursued |
+| 2 | Tighter truncation control at the 50 ps cap: trtol 1, trtol 3, and gear integration | Departures of 0.88, 1.95 and 2.26 fC (sweep above, ss) | Fell short, no better than trap at the default trtol |
+| 3 | Settling step of 25 ps | The passive run at ss settles with 7.18 ps over its last 39-cycle window against 13.29 ps over the window before, static error -42.77 ps, `lock_pass_ps` 41.76, agreement with the model 11.94 % (12.51 % at 50 ps), 670 s of CPU against 532 s at 50 ps, 1.9 times the time points (scratch driver that runs the bench's own passive settling deck at ss from the block figures of the CI run of commit e467037, schematic) | Met. The creep slows to 0.11 ps a cycle by the end of the run, against 0.29 ps at 50 ps |
+
+The 25 ps step still leaves 0.38 fC of departure in the charge (about 3 ps of phase), and the creep in the passive run at ss still speeds up from cycle 70 to cycle 100 before it slows. The 20 ps step nearly halves it again for about a quarter more time points. The settling runs therefore need a step of 25 ps or finer, and the row settle_pass stays open until the bench's settling step is changed and the loop bench is run at ss.
 
 ## Failures met in the first run at every corner
 
