@@ -260,8 +260,11 @@ At 50 ps the gain swings with a period of about 50 ps of phase. The reference ed
 | 1 | The fb edge from ngspice's XSPICE square oscillator, which integrates the phase and sets a breakpoint at each edge, 60 ps edges, 50 ps step | Charge departs 0.51 fC peak to peak with 1.5 times the time points, and the measured fb edge scatters by 1.3 ps (sweep above, ss). The settling run stopped on "Timestep too small" at 5.69 ns (settling deck, ss) | Fell short. The events that fb triggers 0.7 ns later (the DN pulse and the reset) still meet the grid at a phase that moves with the error, and the failed run was not pursued |
 | 2 | Tighter truncation control at the 50 ps cap: trtol 1, trtol 3, and gear integration | Departures of 0.88, 1.95 and 2.26 fC (sweep above, ss) | Fell short, no better than trap at the default trtol |
 | 3 | Settling step of 25 ps | The passive run at ss settles with 7.18 ps over its last 39-cycle window against 13.29 ps over the window before, static error -42.77 ps, `lock_pass_ps` 41.76, agreement with the model 11.94 % (12.51 % at 50 ps), 670 s of CPU against 532 s at 50 ps, 1.9 times the time points (scratch driver that runs the bench's own passive settling deck at ss from the block figures of the CI run of commit e467037, schematic) | Met. The creep slows to 0.11 ps a cycle by the end of the run, against 0.29 ps at 50 ps |
+| 4 | Settling step of 20 ps, as a check on the 25 ps figure | 6.56 ps over the last window against 12.84 ps before, static error -42.75 ps, 797 s of CPU (the same driver and deck, ss, schematic) | Met. The figure moves by 0.6 ps from the 25 ps step, against 3.8 ps from 50 to 25 ps |
 
-The 25 ps step still leaves 0.38 fC of departure in the charge (about 3 ps of phase), and the creep in the passive run at ss still speeds up from cycle 70 to cycle 100 before it slows. The 20 ps step nearly halves it again for about a quarter more time points. The settling runs therefore need a step of 25 ps or finer, and the row settle_pass stays open until the bench's settling step is changed and the loop bench is run at ss.
+The 25 ps step still leaves 0.38 fC of departure in the charge (about 3 ps of phase), and the creep in the passive run at ss still speeds up from cycle 70 to cycle 100 before it slows, but the figure lies within 0.6 ps of the 20 ps run's. The multiplier gear's run at ss at 25 ps (the same driver, 1.34 us, 87-cycle window) ends with 9.27 ps after 88.19 ps, against 9.81 ps at 50 ps, in 871 s of CPU against 689 s. Its error still creeps by 0.075 ps a cycle at the end of the run, and the model's by 0.061 ps (5.96 ps over the same window). The multiplier run at ss therefore stays close to the limit because its own tail is slow, and the step accounts for only 0.5 ps of its figure.
+
+The settling runs therefore need a step of 25 ps, which costs about a quarter more CPU in each settling run (about 320 s a corner for both gears at ss). The row settle_pass stays open until the bench's settling step is changed and the loop bench is run at ss.
 
 ## Failures met in the first run at every corner
 
