@@ -20,7 +20,9 @@ FLIP_EDGE = 6
 # The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
 # The numerical frequency is then 4 MHz below the tuning runs', a drift both halves of a run share.
 STEP_PS = 5
-SETTLE_STEP_PS = 50
+# Settling runs' time step, the largest at which a smaller step moves the last window's figure at ss by under
+# 1 ps. At 50 ps the passive gear's charge per cycle ripples with the phase at which fb meets the time grid.
+SETTLE_STEP_PS = {"pass": 25, "mult": 50}
 # The first feedback edge comes 1.5 to 2.7 ns in, by corner
 PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
@@ -339,7 +341,8 @@ class Bench:
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
             ".option klu",
         ]
-        body = [f"tran {SETTLE_STEP_PS}p {stop:.6e} 0 {SETTLE_STEP_PS}p",
+        step = SETTLE_STEP_PS[gear]
+        body = [f"tran {step}p {stop:.6e} 0 {step}p",
                 f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(x) v(bo)"]
         sim.run(name, lines + sim.control(body))
         table = waves.read_table(self.folder / f"{name}.txt")
@@ -374,7 +377,7 @@ class Bench:
         near zero and keeps its precision over a run of hundreds of cycles.
 
         The edge into the fb buffer rises over about 450 ps. A B-source has no truncation-error control, and
-        a steeper edge sampled at the 50 ps step moved the phase error by up to 7 ps from cycle to cycle.
+        a steeper edge sampled at a 50 ps step moved the phase error by up to 7 ps from cycle to cycle.
         """
         volts, freqs = self.curve
         low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
