@@ -2,7 +2,8 @@
 
 * 6.0 GHz lies above the highest band that the vco bench shows at any corner
 .param fin=6.0e9 vcm=1.4 vpk=0.5
-.param tstep={1/(50*fin)} tstop=112.8n
+* 30 steps an input cycle read every restart delay within 3.3 ps of 50 steps, in 40 % less time (tt)
+.param tstep={1/(30*fin)} tstop=112.8n
 .param tref=6.4n tfirst=1n edge=40p
 
 * feed each divider from its own supply
