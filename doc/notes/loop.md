@@ -264,7 +264,15 @@ At 50 ps the gain swings with a period of about 50 ps of phase. The reference ed
 
 The 25 ps step still leaves 0.38 fC of departure in the charge (about 3 ps of phase), and the creep in the passive run at ss still speeds up from cycle 70 to cycle 100 before it slows, but the figure lies within 0.6 ps of the 20 ps run's. The multiplier gear's run at ss at 25 ps (the same driver, 1.34 us, 87-cycle window) ends with 9.27 ps after 88.19 ps, against 9.81 ps at 50 ps, in 871 s of CPU against 689 s. Its error still creeps by 0.075 ps a cycle at the end of the run, and the model's by 0.061 ps (5.96 ps over the same window). The multiplier run at ss therefore stays close to the limit because its own tail is slow, and the step accounts for only 0.5 ps of its figure.
 
-The settling runs therefore need a step of 25 ps, which costs about a quarter more CPU in each settling run (about 320 s a corner for both gears at ss). The row settle_pass stays open until the bench's settling step is changed and the loop bench is run at ss.
+The same passive decks of tt and ff, taken from that CI run and rerun at finer steps (direct ngspice, schematic, judged as the bench judges them), show that the 50 ps step shaped the figures there too.
+
+| Corner | 50 ps (CI run of e467037) | 25 ps | 20 ps |
+| --- | --- | --- | --- |
+| tt | 3.83 after 12.07 ps, static -64.20 ps | 6.47 after 14.70 ps, static -12.36 ps | 5.89 after 14.86 ps, static -16.78 ps |
+| ss | 10.95 after 9.93 ps, static -46.51 ps | 7.18 after 13.29 ps, static -42.77 ps | 6.56 after 12.84 ps, static -42.75 ps |
+| ff | 2.50 after 3.70 ps, static -21.48 ps | 7.89 after 22.86 ps, static -18.44 ps | 12.39 after 21.90 ps, static -13.76 ps |
+
+At tt most of the static error of the 50 ps run was numerical. At ff the figure has not converged at 25 ps, and at 20 ps the passive run at ff no longer settles, because its error still creeps toward a static error much nearer zero at the end of the planned run. The 10 ps floor at ss is therefore gone with a finer step, but a finer step alone does not meet settle_pass at every corner. With the step artefact removed, the passive loop's slow tail (the RX and C pole, about 100 reference cycles) is longer in the transistor runs than in the model, whose tail sets the run length, so the plan ends the run before the transistor loop has settled. The row stays open. What is left is a convergence run at ff at 10 ps, and then either a run length that covers the transistor loop's own tail or a model whose lock charge, taken from the block runs at 20 ps, matches the settling run's.
 
 ## Failures met in the first run at every corner
 
