@@ -272,7 +272,7 @@ The same passive decks of tt and ff, taken from that CI run and rerun at finer s
 | ss | 10.95 after 9.93 ps, static -46.51 ps | 7.18 after 13.29 ps, static -42.77 ps | 6.56 after 12.84 ps, static -42.75 ps |
 | ff | 2.50 after 3.70 ps, static -21.48 ps | 7.89 after 22.86 ps, static -18.44 ps | 12.39 after 21.90 ps, static -13.76 ps |
 
-At tt most of the static error of the 50 ps run was numerical. At ff the figure has not converged at 25 ps, and at 20 ps the passive run at ff no longer settles, because its error still creeps toward a static error much nearer zero at the end of the planned run. The 10 ps floor at ss is therefore gone with a finer step, but a finer step alone does not meet settle_pass at every corner. With the step artefact removed, the passive loop's slow tail (the RX and C pole, about 100 reference cycles) is longer in the transistor runs than in the model, whose tail sets the run length, so the plan ends the run before the transistor loop has settled. The row stays open. What is left is a convergence run at ff at 10 ps, and then either a run length that covers the transistor loop's own tail or a model whose lock charge, taken from the block runs at 20 ps, matches the settling run's.
+At tt most of the static error of the 50 ps run was numerical. At ff the figure has not converged at 25 ps, and at 20 ps the passive run at ff no longer settles, because its error still creeps toward a static error much nearer zero at the end of the planned run. The 10 ps floor at ss is therefore gone with a finer step, but a finer step alone does not meet settle_pass at every corner. With the step artefact removed, the passive loop's slow tail (the RX and C pole, about 100 reference cycles) is longer in the transistor runs than in the model, whose tail sets the run length, so the plan ends the run before the transistor loop has settled. The row stays open. What is left is a convergence run at ff at 10 ps, and then either a run length that covers the transistor loop's own tail or a model whose tail matches the transistor loop's.
 
 ## Failures met in the first run at every corner
 
