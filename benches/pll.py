@@ -20,9 +20,10 @@ FLIP_EDGE = 6
 # The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
 # The numerical frequency is then 4 MHz below the tuning runs', a drift both halves of a run share.
 STEP_PS = 5
-# Settling runs' time step, the largest at which a smaller step moves the last window's figure at ss by under
-# 1 ps. At 50 ps the passive gear's charge per cycle ripples with the phase at which fb meets the time grid.
-SETTLE_STEP_PS = {"pass": 25, "mult": 50}
+# Settling runs' time step. At 50 ps the passive gear's charge per cycle ripples with the phase at which fb meets
+# the time grid, by up to 10 ps of phase at ss. From 25 to 20 ps the passive figures at tt and ss move by 0.6 ps,
+# and the multiplier's at ss by 0.5 ps from 50 to 25 ps.
+SETTLE_STEP_PS = {"pass": 20, "mult": 50}
 # The first feedback edge comes 1.5 to 2.7 ns in, by corner
 PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
