@@ -110,7 +110,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - L4
      - A 16-cycle lock figure that changed by 4.7 ps between windows passed a loop still ringing at 147 ps peak to peak.
      - major
-     - A run has settled when the peak-to-peak error about its mean over a window longer than the slowest ringing is under 10 ps and smaller than in the window before. The mean is printed as the static error. The passive runs take a 25 ps time step, because at 50 ps the charge per cycle rippled with the phase at which fb met the time grid and left a floor near 10 ps at ss.
+     - A run has settled when the peak-to-peak error about its mean over a window longer than the slowest ringing is under 10 ps and smaller than in the window before. The mean is printed as the static error. The passive runs take a 20 ps time step, because at 50 ps the charge per cycle rippled with the phase at which fb met the time grid and left a floor near 10 ps at ss.
      - Rows ``settle_pass`` and ``settle_mult`` at every corner. Unit tests with a ringing record that must fail and a settled one that must pass.
    * - L5
      - The ss passive ring decayed about 15 % a period where its phase margin predicts about 90 %.
