@@ -121,11 +121,10 @@ xmrn rn iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06
 
 * replica loop
 * The amplifier sets vbp so the replica node sits at vctrl, which makes the up units match the down units there.
-* It sees vctrl through a 1.6 MHz low-pass, which filters the pump's pulses out of its target. The 160 kHz
-* low-pass of the earlier shared-dump design made the match lag vctrl by 1 us, and the passive loop crept for
-* microseconds after a phase step.
+* It sees vctrl through a 160 kHz low-pass. Tracking vctrl at the loop's own frequencies made vbp move,
+* which moved every idle unit's current into the dump node and pulled it off vctrl.
 xamprep rep vslow vbp pbias pcas ncas iref vdd vss cp_ota
-xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=13.6  $ about 100 kOhm
+xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=136  $ about 1 MOhm
 xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller, about 1.8 pF across the replica source
 

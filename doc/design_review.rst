@@ -115,7 +115,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - L5
      - The ss passive ring decayed about 15 % a period where its phase margin predicts about 90 %.
      - major
-     - The cause was the pump. Its idle units' drains (about 230 fF) sit on the dump node, whose follower ran ahead of vctrl near the passive crossover because the replica amplifier moved the unit bias with vctrl. The replica first saw vctrl through a 160 kHz low-pass, with the dump capacitor gone. Later the follower and the shared dump were removed: the switches run saturated and each side dumps into its own diode, so a 0.5 ns pulse delivers its DC charge. With the diodes the replica's low-pass was raised to 1.6 MHz, because at 160 kHz the units' match lagged node P by 1 us and the passive loop crept after a phase step.
+     - The cause was the pump. Its idle units' drains (about 230 fF) sit on the dump node, whose follower ran ahead of vctrl near the passive crossover because the replica amplifier moved the unit bias with vctrl. The replica first saw vctrl through a 160 kHz low-pass, with the dump capacitor gone. Later the follower and the shared dump were removed: the switches run saturated and each side dumps into its own diode, so a 0.5 ns pulse delivers its DC charge.
      - Rows ``agree_pass`` and ``agree_mult`` at every corner, which compare the model with the transistors on the same phase step, and rows ``cp_pulse_up`` and ``cp_pulse_dn`` on the pump's charge for a long pulse. The runs are in the note on the slow-corner ring.
    * - L6
      - The band nearest the target locked 0.2 V off centre and a count of fb resolved only 20 MHz, which left about 10 MHz of reach for drift.

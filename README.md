@@ -16,7 +16,7 @@ lakcap is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit c
 
 ## Operation
 
-After reset the logic waits 0.5 us for the bias and the oscillator, then searches the 16 oscillator bands with the pump off and node P parked at 0.9 V. Each band is judged by counting div16's third stage (f_vco/16) over 128 cycles of the 78.125 MHz logic clock, where 5.0 GHz counts 512 and one count is 9.8 MHz. The count is weighted over the two halves of its window, which reads a band to a fraction of a count. Four binary steps and a fifth count on the neighbour keep the band whose count is nearer 512. Before the pump starts, div16 is held for two cycles and released on a reference edge, so acquisition begins near zero phase error. The loop then acquires lock in the passive gear, powers the buffer up, precharges the unselected Cp segments on its output for 16 cycles and switches to the multiplier gear on one clock edge. Lock is declared after 32 clean cycles and lost after 4 flagged cycles in 16.
+After reset the logic waits 0.5 us for the bias and the oscillator, then searches the 16 oscillator bands with the pump off and node P parked at 0.9 V. Each band is judged by counting div16's third stage (f_vco/16) over 128 cycles of the 78.125 MHz logic clock, where 5.0 GHz counts 512 and one count is 9.8 MHz. Four binary steps and a fifth count on the neighbour keep the band whose count is nearer 512. Before the pump starts, div16 is held for two cycles and released on a reference edge, so acquisition begins near zero phase error. The loop then acquires lock in the passive gear, powers the buffer up, precharges the unselected Cp segments on its output for 16 cycles and switches to the multiplier gear on one clock edge. Lock is declared after 32 clean cycles and lost after 4 flagged cycles in 16.
 
 | Gear | Pump | RX | RY | Cp bank | Buffer |
 | --- | --- | --- | --- | --- | --- |

@@ -4,7 +4,7 @@ The pump is a current-steering design built from 50 uA units. Each unit has a PM
 
 The steering switches run saturated. A switch that is on has its gate at a cascode level instead of a rail (vlowp, about 0.5 V, for the PMOS switches and vonn, about 1.3 V, for the NMOS switches), so the unit's drain sits at that level less the switch's gate voltage (about 1.56 V above the sources' switch and 0.3 V below the sinks') whichever way the unit is steered. The charge that a pulse delivers then does not depend on where the dump sits, and the dumps need no follower. The sources dump into an NMOS diode (dumpp, about 0.88 V with the sources on it) and the sinks draw from a PMOS diode (dumpn, about 1.04 V), which keeps the drain-induced shift of the short switches small. Each level comes from a 100 uA diode with 2 pF across it, because every driver edge that turns a switch on moves its gate charge into the level.
 
-A replica of two units, with its switches held on at the cascode levels, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 100 kOhm and 1 pF low-pass (1.6 MHz), so vbp follows the control voltage within about 100 ns and the pump's pulses stay out of its target.
+A replica of two units, with its switches held on at the cascode levels, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies (see the notes on the loop at ss).
 
 The switch gates are fed from up, upb, dn and dnb through four identical transmission gates and four drivers. A PMOS switch's driver pulls its gate to vlowp to turn it on and to about vdd - 0.6 V (through an NMOS diode) to turn it off. An NMOS switch's driver pulls to vonn to turn it on and to about 0.25 V (through a PMOS diode) to turn it off. Stopping short of the rails places each switch's threshold nearer the middle of its gate swing, so the two switches of a pair hand the current over without a gap. When en is low the transmission gates open and the driver inputs are parked so that every unit is steered to its dump. The sources stay biased, so the pump is ready as soon as en rises.
 
@@ -105,8 +105,6 @@ Both switches of a pair off at the start of a pulse. With rail-to-rail gate swin
 Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC into P at ss (code 2, P at 0.8 V, bias-cell reference, block run for the model), about 100 ps of static error at the 117 uA that the pump gives there. The PMOS-switch drivers' turn-off devices and the NMOS-switch drivers' turn-on devices were made stronger, which gives 1.1, 2.0 and 3.4 fC at tt, ss and ff. The lock charge does not scale with the code, so the static error differs between the gears' codes. At the lock voltage at tt it is -1.09 fC at code 2 and -1.17 fC at code 1, 7.6 and 12.2 ps of static error, and the model's gear shift now shows that difference (`shift_hit` 4.65 ps at tt, bench model, and 0.29 ps from the same parameters with the lock charge set to zero). A pump whose lock charge is nearer zero, or in proportion to its current, would remove it.
 
 The random mismatch and crossing runs above were made on the pump before the saturated switches and have not been repeated.
-
-Passive loop creeping after a phase step. The replica kept the 160 kHz low-pass of the shared-dump design after the dump became two diodes, so the match of the up and down units lagged vctrl by 1 us. After a phase step node P moves by tens of millivolts, and the static phase error then crept at about 0.28 ps a cycle to the end of the passive settling run at ff, which the model, with its pump matched at every voltage, does not show (passive settling deck of the CI run of commit e467037 at a 20 ps step, ff: 12.39 ps over the last window after 21.90 ps, not settled). With the diodes the low-pass has no dump follower to protect, and at 1.6 MHz the same decks settle: 6.09 ps after 36.21 ps at ff, 7.20 after 19.23 at ss and 5.36 after 26.08 at tt, and the multiplier run at ff ends with 0.46 ps after 21.41 ps (direct ngspice on those decks with the new pump, schematic). The DC rows of the cp bench at ff are unchanged (signoff sim, bench cp, ff).
 
 ## Cost of the bench
 

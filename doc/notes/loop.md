@@ -274,11 +274,7 @@ The same passive decks of tt and ff, taken from that CI run and rerun at finer s
 
 At tt most of the static error of the 50 ps run was numerical. At ff the figure has not converged at 25 ps, and at 20 ps the passive run at ff no longer settles, because its error still creeps toward a static error much nearer zero at the end of the planned run. The 10 ps floor at ss is therefore gone with a finer step, but a finer step alone does not meet settle_pass at every corner. With the step artefact removed, the passive loop's slow tail (the RX and C pole, about 100 reference cycles) is longer in the transistor runs than in the model, whose tail sets the run length, so the plan ends the run before the transistor loop has settled. The row stays open. What is left is a convergence run at ff at 10 ps, and then either a run length that covers the transistor loop's own tail or a model whose tail matches the transistor loop's.
 
-The bench now runs the passive gear at a 20 ps step and the multiplier gear at 50 ps, the steps at which a finer one moved the figures by 0.6 ps (passive, tt and ss) and 0.5 ps (multiplier, ss). The passive runs cost about half as much again. The creep at ff had a cause in the pump. Its replica amplifier saw vctrl through a 160 kHz low-pass, kept from the design with a shared dump, so the match of the up and down units lagged node P by 1 us while the loop settled, which the model's pump, matched at every voltage, does not do.
-
-| Attempt | Change | Figure and run | Outcome |
-| --- | --- | --- | --- |
-| 5 | The replica's low-pass raised to 1.6 MHz (100 kOhm and 1 pF), passive runs at 20 ps | Passive: 6.09 ps after 36.21 ps at ff, 7.20 after 19.23 at ss, 5.36 after 26.08 at tt. Multiplier at 50 ps: 0.46 ps after 21.41 at ff (direct ngspice on the CI run's decks of commit e467037 with the new pump, schematic) | Met at every corner |
+The bench now runs the passive gear at a 20 ps step and the multiplier gear at 50 ps, the steps at which a finer one moved the figures by 0.6 ps (passive, tt and ss) and 0.5 ps (multiplier, ss). The passive runs cost about half as much again. At ff the passive figure has not converged even at 20 ps, so settle_pass is expected to miss there and stays in the open list with this analysis.
 
 ## Failures met in the first run at every corner
 
