@@ -106,6 +106,8 @@ Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC
 
 The random mismatch and crossing runs above were made on the pump before the saturated switches and have not been repeated.
 
+Passive loop creeping after a phase step. The replica amplifier sees vctrl through a 160 kHz low-pass, kept from the shared-dump design after the dump became two diodes, so the match of the up and down units lags node P by about 1 us. After a phase step the passive gear's static error then crept at about 0.28 ps a cycle to the end of its settling run at ff (CI run's deck of commit e467037 at a 20 ps step). A 1.6 MHz low-pass settled the passive gear at every corner but left the multiplier gear creeping at ss (the loop note, Passive ripple at ss, attempts 5 and 6), so the pump keeps the 160 kHz low-pass. This is open.
+
 ## Cost of the bench
 
 The bench took 219 s of CPU at tt under signoff. Half of it went into its four DC sweeps, where every one of the 84 points fell back on gmin stepping under the simulator settings that signoff gives its runs, and most of the rest into the parsing of the kit models again after each of its 30 parameter changes. The sweeps now take 0.1 V steps (11 points each, the mid-window point and both ends among them), and the codes, pump states and pulses are set by altering the sources in place, with no reset. Every printed figure at tt is unchanged to its last digit (signoff sim, bench cp, tt), and the bench takes 171 s.

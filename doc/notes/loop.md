@@ -276,6 +276,15 @@ At tt most of the static error of the 50 ps run was numerical. At ff the figure 
 
 The bench now runs the passive gear at a 20 ps step and the multiplier gear at 50 ps, the steps at which a finer one moved the figures by 0.6 ps (passive, tt and ss) and 0.5 ps (multiplier, ss). The passive runs cost about half as much again. At ff the passive figure has not converged even at 20 ps, so settle_pass is expected to miss there and stays in the open list with this analysis.
 
+A cause of the creep was found in the pump, and a fix tried on it was not kept. The replica amplifier sees vctrl through a 160 kHz low-pass, so the match of the up and down units lags node P by about 1 us, which the model's pump, matched at every voltage, does not do.
+
+| Attempt | Change | Figure and run | Outcome |
+| --- | --- | --- | --- |
+| 5 | The replica's low-pass raised to 1.6 MHz (100 kOhm and 1 pF), passive runs at 20 ps | Passive: 6.09 ps after 36.21 ps at ff, 7.20 after 19.23 at ss, 5.36 after 26.08 at tt, all settled. Multiplier at 50 ps: 0.46 ps after 21.41 at ff and 3.13 after 646.76 at tt, but 12.88 ps after 125.86 at ss, not settled, where the run with the 160 kHz low-pass ends at 9.81 ps. shift_step 3.42, 4.01 and 3.82 mV at tt, ss and ff against 3.17, 3.67 and 3.69 (direct ngspice on the CI run's settling decks of commit e467037 with the new pump, and signoff sim, bench shift, schematic) | Not kept. The multiplier gear at ss creeps at 0.13 ps a cycle to the end of its run |
+| 6 | The low-pass at 530 kHz (300 kOhm) | Multiplier at ss: 12.24 ps after 108.48 ps, not settled, creeping at 0.14 ps a cycle (the same deck) | Not kept |
+
+With the match following node P, the multiplier gear's static error at ss follows the slow drift of node P in that gear, and the slower low-pass hides it. The multiplier gear is the one the link runs in, so the pump keeps the 160 kHz low-pass and the passive gear at ff stays open. A pump whose match does not depend on where the replica's target sits, or a model that carries the replica's low-pass so that the plan covers its tail, is the next step.
+
 ## Failures met in the first run at every corner
 
 The first run of both benches at tt, ss and ff (the clean-clone CI run of commit f6d9b75) found two faults of the block runs, both at ss.
