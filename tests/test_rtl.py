@@ -224,13 +224,17 @@ def align_results(text):
     return results
 
 
+def run_case(tmp_path, name):
+    """A testbench of tests/cases with the whole of rtl/ in Icarus; returns what it printed."""
+    image = tmp_path / f"{name}.vvp"
+    sources = [ROOT / "tests" / "cases" / f"{name}.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+
+
 def test_pump_starts_after_div16_is_released_in_phase(tmp_path):
     print("running the alignment testbench in Icarus")
-    image = tmp_path / "align.vvp"
-    sources = [ROOT / "tests" / "cases" / "align_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    results = align_results(run.stdout)
+    results = align_results(run_case(tmp_path, "align_tb"))
     print(results)
     assert results == {"restart_pulses": 1, "held_cycles": 2, "released_cycles": 4, "unparked_cycles": 0,
                        "pump_started": 1}
@@ -274,11 +278,7 @@ def search_results(text):
 
 def test_search_keeps_the_nearer_band_within_a_count(tmp_path):
     print("running the search testbench in Icarus")
-    image = tmp_path / "search.vvp"
-    sources = [ROOT / "tests" / "cases" / "search_tb.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    runs = search_results(run.stdout)
+    runs = search_results(run_case(tmp_path, "search_tb"))
     for result in runs:
         print(result)
     # Expect the nearer band, with band 6 16.6 or 23.5 MHz above the target and band 7 40.1 MHz below it
