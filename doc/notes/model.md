@@ -130,6 +130,8 @@ The largest change is the oscillator's settled load at 0.9 V at ss, 1.3 fF or 1.
 
 Three other savings were tried and not kept. Steps of 100 ps in the detector runs moved `pfd_delay` by 6 % and the lag threshold by one fine step. Steps of 8 ps in the start-up run end on a repeated time point, and the start-up time is read in 0.2 ns bins, so that run keeps 4 ps. Moving the node-capacitance run's settled ramps 6 ns earlier saved another 15 s at tt but moved the settled figure by 1.5 %.
 
+The tuning run was the largest block run left, about 7 minutes a bench and corner for every band at the five model voltages. It now counts every band at the park voltage alone, where the band search counts, and runs the staircase only for the band nearest the target at that voltage and its two neighbours, the bands in which the loop can lock. Every other band's curve is the nearest whole curve moved onto its own point at the park voltage, which the band search is the only reader of. At tt and ss the run chooses the same band, lock voltage and Kvco as before (band 6 at 0.7484 V and 105.59 MHz/V at tt, band 2 at 0.7267 V against 0.7245 V at ss, direct runs of the tuning block run on the CI run's netlists of commit e467037), and it takes 124 to 132 s against 417 to 444 s. The start-up run now lasts 12 ns, which gives the same start-up time at tt as 30 ns.
+
 ## Failures met
 
 ### ref is a keyword
