@@ -285,6 +285,8 @@ A cause of the creep was found in the pump, and a fix tried on it was not kept. 
 
 With the match following node P, the multiplier gear's static error at ss follows the slow drift of node P in that gear, and the slower low-pass hides it. The multiplier gear is the one the link runs in, so the pump keeps the 160 kHz low-pass and the passive gear at ff stays open. A pump whose match does not depend on where the replica's target sits, or a model that carries the replica's low-pass so that the plan covers its tail, is the next step.
 
+The loop bench itself, with the 20 ps passive step and the 160 kHz low-pass, then judged every run settled in a clean-clone CI run of this design that was stopped after its loop stage (bench loop, schematic): the passive gear ends with 3.99 ps after 16.27 ps at tt, 8.03 after 14.39 at ss and 7.12 after 21.41 at ff, the multiplier gear with 4.22, 7.89 and 0.61 ps. Its ff passive run lasts 0.928 us with a 45-cycle window, as the scratch run of the CI deck of commit e467037 did (0.92 us), which ended with 12.39 ps. The decks differ in the smooth charge curve of the model's pump, which plans the run, in the filter's switches as multiplied units, and in the half cells standing as their clock pins. Which of these moved the creep at ff was not traced, so the passive gear at ff is settled in this run with less margin than tt, and the replica's low-pass remains the suspect for its tail.
+
 ## Failures met in the first run at every corner
 
 The first run of both benches at tt, ss and ff (the clean-clone CI run of commit f6d9b75) found two faults of the block runs, both at ss.
