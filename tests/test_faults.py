@@ -24,6 +24,9 @@ def test_planted_fault_applies_and_says_so(patch):
 
 def test_a_patch_that_misses_its_file_fails(tmp_path):
     broken = tmp_path / "broken.patch"
-    broken.write_text(PATCHES[0].read_text().replace("\n-", "\n-nokit ", 1))
+    lines = PATCHES[0].read_text().splitlines(keepends=True)
+    removed = next(index for index, line in enumerate(lines) if line.startswith("-") and not line.startswith("---"))
+    lines[removed] = "-nokit " + lines[removed][1:]
+    broken.write_text("".join(lines))
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(broken)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0

@@ -16,7 +16,7 @@ lakcap is a 5.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the transmit c
 
 ## Operation
 
-After reset the logic waits 0.5 us for the bias and the oscillator, then searches the 16 oscillator bands with the pump off and node P parked at 0.9 V. Each band is judged by counting div16's third stage (f_vco/16) over 128 cycles of the 78.125 MHz logic clock, where 5.0 GHz counts 512 and one count is 9.8 MHz. Four binary steps and a fifth count on the neighbour keep the band whose count is nearer 512. Before the pump starts, div16 is held for two cycles and released on a reference edge, so acquisition begins near zero phase error. The loop then acquires lock in the passive gear, powers the buffer up, precharges the unselected Cp segments on its output for 16 cycles and switches to the multiplier gear on one clock edge. Lock is declared after 32 clean cycles and lost after 4 flagged cycles in 16.
+After reset the logic waits 0.5 us for the bias and the oscillator, then searches the 16 oscillator bands with the pump off and node P parked at 0.9 V. Each band is judged by counting div16's third stage (f_vco/16) over 128 cycles of the 78.125 MHz logic clock, where 5.0 GHz counts 512 and one count is 9.8 MHz. The count is weighted over the two halves of its window, which reads a band to a fraction of a count. Four binary steps and a fifth count on the neighbour keep the band whose count is nearer 512. Before the pump starts, div16 is held for two cycles and released on a reference edge, so acquisition begins near zero phase error. The loop then acquires lock in the passive gear, powers the buffer up, precharges the unselected Cp segments on its output for 16 cycles and switches to the multiplier gear on one clock edge. Lock is declared after 32 clean cycles and lost after 4 flagged cycles in 16.
 
 | Gear | Pump | RX | RY | Cp bank | Buffer |
 | --- | --- | --- | --- | --- | --- |
@@ -27,36 +27,36 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 7f99cf7 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 4b8c370 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
 | VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.648 | 4.450 | 4.847 | transistors, bench vco |
-| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.332 | 5.140 | 5.500 | transistors, bench vco |
+| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.332 | 5.139 | 5.500 | transistors, bench vco |
 | Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.571 | 0.382 | 0.651 | transistors, bench vco |
 | Oscillator load on node P (`vco_cnode`) | at most 330 fF | 271.1 | 225.6 | 299.2 | transistors, bench vco |
 | Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
 | Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
 | Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.308 | no figure (5.719) | 5.255 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.339 | no figure (2.605) | 2.333 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.728 | no figure (0.546) | 0.937 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.439 | no figure (0.675) | 0.603 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | no figure (10.70) | 10.38 | model, bench model |
-| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.852 | no figure (1.223) | 0.903 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.50 | no figure (4.56) | 2.66 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 68.12 | 61.67 | 22.86 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 64.93 | 52.76 | 21.65 | settling run, bench loop |
-| Passive gear settled (`settle_pass`) | 1 | 0, unmet | 1 | 1 | settling run, bench loop |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.315 | 6.092 | 5.281 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.342 | 2.671 | 2.354 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.724 | 0.566 | 0.922 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.438 | 0.386 | 0.570 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.43 | 10.66 | 10.36 | model, bench model |
+| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.954 | 1.185 | 0.877 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.52 | 4.62 | 2.64 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 16.16 | 44.36 | 12.25 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 65.63 | 53.75 | 21.90 | settling run, bench loop |
+| Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
 | Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.22 | 12.51 | 10.02 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 8.79 | 11.07 | 5.23 | settling run and model, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.38 | 12.33 | 10.44 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 8.96 | 10.98 | 5.88 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.18 | 3.67 | 3.69 | transistors, bench shift |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.17 | 3.65 | 3.72 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 143.9 | 145.2 | 142.3 | transistors, bench cp |
 | Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 101.9, 99.7 | 101.5, 101.0 | 101.1, 99.4 | transistors, bench cp |
@@ -66,22 +66,23 @@ The table comes from one run of `.ci/run` on a clean clone of commit 7f99cf7 wit
 | Buffer supply current (`cmbuf_current`) | at most 200 uA | 188.4 | 193.3 | 185.4 | transistors, bench cmbuf |
 | Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
 | Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
-| Reference edge to first fb edge after restart, latest of five (`div_restart`) | 500 to 2000 ps | 1036 | 1210 | 882 | transistors, bench div |
+| Reference edge to first fb edge after restart, five release phases (`div_restart`) | 500 to 2000 ps | 861 to 1138 | 1156 to 1384 | 687 to 882 | transistors, bench div |
 | Lock detector false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
-| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 15 | 15 | transistors, bench pfd |
-| Missing-edge flag, false and missed (`refmiss_false`, `refmiss_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
+| Missing-edge flag raised at a phase offset (`refmiss_false`) | 0 | 0 | 0 | 0 | transistors, bench pfd |
+| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 15 | 15 | transistors, bench lockdet |
+| Missing-edge flag, raised off frequency and missed (`refmiss_slip`, `refmiss_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench lockdet |
 | Output buffer swing (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
 | Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
 | Output buffer input capacitance (`outbuf_cin`) | at most 20 fF | 16.2 | 16.2 | 16.0 | transistors, bench outbuf |
 | Bias start-up (`bias_startup`) | 1 | 1 | 1 | 1 | transistors, bench bias |
-| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 5, unmet, 17 | - | - | model with the RTL, bench logic |
+| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 17 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-At ss the model bench measures every row inside its limit (the figures in parentheses, from its own log), but it fails its own comparison with the linear loop: the multiplier gear's peaking reads 0.675 dB against 0.345 dB for the linear loop, more than the 10 % allowed. The model's pump carries the charge of a pulse in three width segments, and at ss the DN pulse that cancels the lock cycle's charge lies close to the edge of the first segment, which the 2 ps test tones cross. The attempts are in the oscillator note (loop rows of the model).
+The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-The passive settling run at tt ended with 11.85 ps of peak-to-peak error over its last window, down from 75.8 ps over the window before, so it was judged not settled. The run was planned to end a window after the model held 10 ps over a window. A later commit makes the plan wait again for 5 ps, half the limit, which adds about a window to the passive runs (the loop note, Settling). A single run of the loop bench at tt after that commit (`signoff sim`, bench loop, tt) ran the passive gear for 0.97 us and judged it settled, with 3.83 ps over its last window against 12.07 ps over the one before. A second clean-clone CI run, of commit e467037, then found the passive run at ss, now 1.02 us long, unsettled: 10.95 ps over its last window against 9.93 ps before, so settle_pass stands in `signoff/pending` for ss (the loop note, Passive ripple at ss).
+The passive settling runs take a 20 ps time step and the multiplier runs 50 ps. At 50 ps the passive gear's charge per cycle rippled with the phase at which the feedback edge met the time grid, which left a floor near 10 ps at ss and most of the 64 ps static error that the passive run at tt read before. In this run every settling run is judged settled, the passive gear at ff with 7.12 ps over its last window after 21.41 ps. A scratch run of an earlier CI run's ff deck at the same step did not settle (12.39 ps), because the pump's replica follows node P through a 160 kHz low-pass and the match of its up and down units lags the node by about 1 us. A faster low-pass settled the passive gear but left the multiplier gear creeping at ss, and was not kept (the loop note, Passive ripple at ss).
 
-The logic bench's five failures are one case, outage_search: the target lies within one search count of equal distance from bands 6 and 7, and a search rerun after an outage keeps the nearer band 6 where the undisturbed search keeps band 7 (the logic note).
+The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
 The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
