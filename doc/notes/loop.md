@@ -221,6 +221,19 @@ Run D is the clean-clone CI run of commit 7f99cf7, with the pump's saturated swi
 
 The plan that waits for half the limit again (Settling above) lengthens the passive runs by about a window, to 144 to 159 cycles, and the multiplier runs at ss and ff to 211 and 249 cycles (the model's step response with run D's parameters).
 
+Run E is the clean-clone CI run of commit 4b8c370, with the tuning run cut to the park voltage and three whole curves, the half cells as pin loads, the shorter prerun, the filter's switch units multiplied and the passive runs at a 20 ps step. The whole of CI took 270.4 CPU-minutes before its planted-fault stage stopped on a patch that no longer applied.
+
+| Run E (s) | tt | ss | ff |
+| --- | --- | --- | --- |
+| Block runs | 459 | 440 | 540 |
+| `pll_prerun` | 54 | 54 | 68 |
+| `pass_settle` (20 ps step) | 950 (0.97 us) | 927 (0.94 us) | 932 (0.93 us) |
+| `mult_settle` (50 ps step) | 640 (1.29 us) | 501 (1.13 us) | 922 (1.58 us) |
+| `pll_pass`, `pll_mult` | 472, 505 | 447, 530 | 459, 460 |
+| Loop bench in all | 3085 | 2903 | 3386 |
+
+Every run was slower per simulated nanosecond than in the single runs of the same decks (the tuning at park voltage took 92 s at tt against 74 s alone), because the CI run keeps eight or more simulations on eight cores.
+
 Measured on the settling deck at ss (direct ngspice, 100 to 200 ns pieces): each ngspice session spends 21 s expanding the kit's models for the settling deck and 41 s for the whole analog top before any analysis. The filter costs half of each time point and the lock detector, half cells and logic flip-flops most of the rest. A time step of 100 ps moved the phase error by 15 ps against a 25 ps reference, and 200 ps by 25 ps, with the phase node held as the excess over an ideal oscillator or not, and with the feedback edge through an RC or not. trtol of 1 or 2 with a 500 ps cap kept the error under 1 ps but took more time points than the 50 ps cap. Device bypass moved the error by 35 ps, and looser abstol and vntol changed nothing.
 
 ## Attempts on the agreement rows
