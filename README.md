@@ -86,7 +86,7 @@ The logic bench passes every case since each count of the band search is weighte
 
 The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-That CI run took 42.3 minutes of wall time and 270.4 CPU-minutes on 8 cores up to its planted-fault stage, where the RY fault's patch no longer applied to the filter; the patch was made again for the next run. The run of commit 7f99cf7 took 61.2 minutes and 298.3 CPU-minutes. Both are above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 51.4, 48.4 and 56.4 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 15 to 16 and the multiplier settling run 8 to 15, the two ten-cycle runs about 16 and the block runs about 8. The model bench took 10 to 12 at each corner and the vco bench about 9. The block runs, the cp, cmbuf, shift, div and pfd benches and the filter netlist were cut since the run of 7f99cf7 (the model note, Cost of the block runs, and the bench and block notes), but the finer passive step added back about 6 CPU-minutes a corner; the loop note gives the cost of each run.
+That CI run took 42.3 minutes of wall time and 270.4 CPU-minutes on 8 cores up to its planted-fault stage, where the RY fault's patch no longer applied to the filter. With the patch made again, a clean-clone run of commit f9c026a ended in SIGNOFF OPEN with every planted fault caught and the same spec items, in 50.8 minutes and 265.3 CPU-minutes. The run of commit 7f99cf7 took 61.2 minutes and 298.3 CPU-minutes. Both are above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 51.4, 48.4 and 56.4 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 15 to 16 and the multiplier settling run 8 to 15, the two ten-cycle runs about 16 and the block runs about 8. The model bench took 10 to 12 at each corner and the vco bench about 9. The block runs, the cp, cmbuf, shift, div and pfd benches and the filter netlist were cut since the run of 7f99cf7 (the model note, Cost of the block runs, and the bench and block notes), but the finer passive step added back about 6 CPU-minutes a corner; the loop note gives the cost of each run.
 
 ## Using it
 
