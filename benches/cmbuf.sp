@@ -6,7 +6,8 @@ ibias vdd ibias 20u
 ven en 0 {vdd}
 vin inp 0 dc 0.9 ac 1
 
-xdut inp bo en ibias vdd 0 cmbuf
+* pump half off and unbiased
+xdut 0 vdd 0 vdd 0 inp bo 0 0 0 0 0 en ibias vdd 0 cpbuf
 
 * RY at code 7 back to a node held at the input, both Cp segments on the output
 vhigh high 0 {vdd}
@@ -19,7 +20,7 @@ iref_off ref_off 0 20u
 xmref_off ref_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmout_off ibias_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vforce out_off 0 0.9
-xoff out_off out_off low ibias_off vdd_off 0 cmbuf
+xoff 0 vdd_off 0 vdd_off 0 out_off out_off 0 0 0 0 0 low ibias_off vdd_off 0 cpbuf
 
 .control
 set num_threads=1

@@ -20,7 +20,8 @@ vi2 i2 0 0
 vi1 i1 0 {vdd}
 vi0 i0 0 0
 
-xdut up upb dn dnb vctrl en i2 i1 i0 iref vdd 0 cp
+* buffer half off and unbiased
+xdut up upb dn dnb vctrl 0 0 en i2 i1 i0 iref 0 0 vdd 0 cpbuf
 
 * second copy for input capacitance, pins held by sources
 vsup2 vdd2 0 {vdd}
@@ -31,7 +32,7 @@ ven2 en2 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 15n 0 15.1n {vdd})
 vpd pdn 0 0 ac 0
 vpdb pdnb 0 {vdd} ac 0
 vpc vctrl2 0 0.9 ac 0
-xprobe pup pupb pdn pdnb vctrl2 en2 i2 i1 i0 iref2 vdd2 0 cp
+xprobe pup pupb pdn pdnb vctrl2 0 0 en2 i2 i1 i0 iref2 0 0 vdd2 0 cpbuf
 
 .control
 set num_threads=1

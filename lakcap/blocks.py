@@ -75,8 +75,7 @@ class Simulator:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         text = self.netlist.read_text()
-        for extra in ("cpbuf", "pll"):
-            text += "\n" + (ROOT / "circuits" / f"{extra}.spice").read_text()
+        text += "\n" + (ROOT / "circuits" / "pll.spice").read_text()
         self.ports = subckt_ports(text)
         self.defined = set(self.ports)
 
@@ -90,7 +89,7 @@ class Simulator:
 
     def preamble(self, title, kit_cells=()):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                 f'.include "{ROOT}/circuits/cpbuf.spice"', f'.include "{ROOT}/circuits/pll.spice"']
+                 f'.include "{ROOT}/circuits/pll.spice"']
         for cell in kit_cells:
             if cell not in self.defined:
                 lines += kit_cell(cell)
@@ -157,6 +156,18 @@ def kit_cell(name):
     if not found:
         raise RuntimeError(f"the kit has no cell {name}")
     return found[0].splitlines()
+
+
+def pump_alone(nets):
+    """Nets of a cpbuf instance whose buffer is off and unbiased, for the pump's own runs."""
+    return {"x": "vss", "bo": "vss", "buf_en": "vss", "ibias_buf": "vss", "vdd": "vdd", "vss": "vss", **nets}
+
+
+def buffer_alone(nets):
+    """Nets of a cpbuf instance whose pump is off and unbiased, for the buffer's own runs."""
+    idle = {"up": "vss", "upb": "vdd", "dn": "vss", "dnb": "vdd", "p": "vss", "cp_en": "vss", "i2": "vss",
+            "i1": "vss", "i0": "vss", "iref_cp": "vss", "vdd": "vdd", "vss": "vss"}
+    return idle | nets
 
 
 def initial_solution(text, prefix=""):
@@ -659,9 +670,9 @@ class Blocks:
                                                  "vdd": "vdd", "vss": "vss"}),
                   *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
                     for net in ("ibias_buf", "ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
-                  sim.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "p",
-                                             "en": "en", "i2": "i2", "i1": "i1", "i0": "i0", "iref": "iref_cp",
-                                             "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xcpbuf", "cpbuf", pump_alone({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "p": "p",
+                                                           "cp_en": "en", "i2": "i2", "i1": "i1", "i0": "i0",
+                                                           "iref_cp": "iref_cp"})),
                   "vp p 0 dc 0.9 ac 0", "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
                   f"ven en 0 {vdd}", "vi2 i2 0 0", "vi1 i1 0 0", "vi0 i0 0 0"]
         body = [f"echo \"vdd_v {vdd}\" > pump.txt"]
@@ -697,8 +708,8 @@ class Blocks:
         # every operating point of this large deck through gmin stepping.
         lines = sim.preamble("filter, DC and AC")
         lines += [sim.instance("xlf", "lf", nets),
-                  sim.instance("xbuf", "cmbuf", {"inp": "x", "out": "bo", "en": "vss", "ibias": "ibias_buf",
-                                                 "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xcpbuf", "cpbuf", buffer_alone({"x": "x", "bo": "bo", "buf_en": "vss",
+                                                               "ibias_buf": "ibias_buf"})),
                   "ibias vdd ibias_buf 20u",
                   "vp p 0 dc 0.9 ac 0", "vx x 0 dc 0.9 ac 0", "vbo bo 0 dc 0.9",
                   "vr2 r2 0 0", "vr1 r1 0 0", "vr0 r0 0 0", "vry ry_en 0 0", "vc1 c1 0 0", "vc0 c0 0 0",
@@ -767,8 +778,8 @@ class Blocks:
                   "vmeter iref_cp iref_cp_d 0",
                   *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
                     for net in ("iref_cp_d", "ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
-                  sim.instance("xbuf", "cmbuf", {"inp": "x", "out": "bo", "en": "buf_en", "ibias": "ibias_buf",
-                                                 "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xcpbuf", "cpbuf", buffer_alone({"x": "x", "bo": "bo", "buf_en": "buf_en",
+                                                               "ibias_buf": "ibias_buf"})),
                   sim.instance("xlf", "lf", filter_nets),
                   "vx x 0 dc 0.9 ac 1", "vp p 0 0.9", "cw_bo bo vss 10f", "cw_x x vss 10f",
                   f"vbias_en bias_en_src 0 pwl(0 {vdd} 1 {vdd})",
@@ -853,9 +864,9 @@ class Blocks:
                   *self.driven_detector(ref, fb),
                   *self.lockdet_pins(),
                   *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
-                  sim.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "p",
-                                             "en": "vdd", "i2": "i2", "i1": "i1", "i0": "i0", "iref": "iref_cp",
-                                             "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xcpbuf", "cpbuf", pump_alone({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "p": "p",
+                                                           "cp_en": "vdd", "i2": "i2", "i1": "i1", "i0": "i0",
+                                                           "iref_cp": "iref_cp"})),
                   f"vp p 0 {self.lock_volts:.4f}", "vi2 i2 0 0", "vi1 i1 0 0", "vi0 i0 0 0",
                   ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0", ".save i(vp)", ".option klu"]
         codes = sorted({gears.GEARS[gear]["icp"] for gear in ("pass", "mult")})
@@ -926,9 +937,9 @@ class Blocks:
                   sim.instance("xlockdet", "lockdet", {"up": "up", "dn": "dn", "fb": "fb", "phase_bad": "phase_bad",
                                                        "ref_miss": "ref_miss", "vdd": "vdd", "vss": "vss"}),
                   *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
-                  sim.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vctrl": "pcp",
-                                             "en": "vdd", "i2": "vss", "i1": "vdd", "i0": "vss", "iref": "iref",
-                                             "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xcpbuf", "cpbuf", pump_alone({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "p": "pcp",
+                                                           "cp_en": "vdd", "i2": "vss", "i1": "vdd", "i0": "vss",
+                                                           "iref_cp": "iref"})),
                   "vpcp pcp 0 0.9", "iiref vdd iref 20u",
                   "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
                   *logic_loads(sim),
@@ -985,7 +996,7 @@ class Blocks:
         fine += [lag[0], -lead[0], lag[1], -lead[1]]
         # The pump's two amplifiers send this deck's operating point through gmin stepping, which costs
         # several seconds, so the fine run starts from the pump's nodes as the coarse run found them.
-        start = initial_solution(text, "xcp.")
+        start = initial_solution(text, "xcpbuf.")
         table, starts, _ = self.detector_deck("detector_fine", fine, 1, nodeset=start)
         flagged = self.flags(table, starts, 1, len(fine))
         lag_fine = threshold([o for o in fine if o > 0], [f for o, f in zip(fine, flagged) if o > 0])

@@ -1,210 +1,0 @@
-* lakcap charge pump
-
-.subckt cp up upb dn dnb vctrl en i2 i1 i0 iref vdd vss
-
-* reference diode
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=2 ad=1.668 as=1.668 pd=12.08 ps=12.08 $ 20 uA in, 2.5x to each 50 uA sink
-
-* amplifier bias, 10 uA branches
-xmbn pbias iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcn pcas iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L a fifth of the folding sources
-xmdp ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a fifth of the folding sinks
-
-* decode code and enable
-xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xinvb enb vss vss vdd vdd eb sky130_fd_sc_hd__inv_1
-
-* Delay every code change by about 30 ns. On a gear edge the filter has its Cp segments on
-* node P, held by the buffer, from about 20 to 50 ns after the edge, and the unit gates'
-* switching kick lands then instead of on the bare node.
-xdl0 i0 e0 vdd vss cp_delay
-xinv0 e0 vss vss vdd vdd e0b sky130_fd_sc_hd__inv_1
-xdl1 i1 e1 vdd vss cp_delay
-xinv1 e1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
-xdl2 i2 e2 vdd vss cp_delay
-xinv2 e2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
-
-* pass the pulses to the switch drivers, or park them on the dump when en is low
-* All four paths are the same transmission gate and driver, so they add delay but no width skew.
-xmtngu up eb au vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgu up enb au vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgu au enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtngv upb eb av vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgv upb enb av vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgv av eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtngd dnb eb ad vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgd dnb enb ad vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgd ad eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtnge dn eb ae vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpge dn enb ae vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullge ae enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* switch drivers
-* A switch that is on sits at its cascode level (vlowp or vonn) instead of a rail, so it stays
-* saturated and holds its unit's drain still whichever way the unit is steered.
-xdrvu au gu vlowp vdd vss cp_drvp
-xdrvv av gv vlowp vdd vss cp_drvp
-xdrvd ad gd vonn vdd vss cp_drvn
-xdrve ae ge vonn vdd vss cp_drvn
-
-* cascode levels for the switch gates, 100 uA each
-* Every driver edge that turns a switch on moves its gate charge into the level, about 20 uA on
-* average, so each level runs at five times that and holds within a few tens of mV.
-xmlp vlowp vlowp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmlpn vlowp iref vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xclp vlowp vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, holds the level through the drivers' edges
-xmln vonn vonn vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlnp vonn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xcln vonn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
-
-* switch code units to the bias or off
-xmgn0 gn0 e0 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgo0 gn0 e0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgp0 gp0 e0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgq0 gp0 e0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgn1 gn1 e1 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgo1 gn1 e1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgp1 gp1 e1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgq1 gp1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgn2 gn2 e2 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgo2 gn2 e2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgp2 gp2 e2 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgq2 gp2 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* up sources, 50 uA a unit
-* Standard-threshold PMOS keeps the leakage of unselected units low when hot.
-xmub spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.15 V overdrive for headroom at 1.4 V, area for 1 % sigma
-xmu0 sp0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmu1 sp1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=16 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmu2 sp2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=32 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* down sinks, 50 uA a unit
-xmdb snb iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=1 m=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmd0 sn0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=1 m=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmd1 sn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmd2 sn2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=4 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* steering switches
-* Each unit has its own switch pair at the replica's size. The switches run saturated, so a unit's
-* drain stays put whichever way it is steered.
-xmsub vctrl gu spb vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsvb dumpp gv spb vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsdb vctrl gd snb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmseb dumpn ge snb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu0 vctrl gu sp0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv0 dumpp gv sp0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd0 vctrl gd sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse0 dumpn ge sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu1 vctrl gu sp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv1 dumpp gv sp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd1 vctrl gd sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse1 dumpn ge sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu2 vctrl gu sp2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=4 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv2 dumpp gv sp2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=4 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd2 vctrl gd sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse2 dumpn ge sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* dumps, each a diode near the middle of the window
-* An idle unit's drain then sees about the same switch drain voltage as when it feeds vctrl, which
-* keeps the short switches' drain-induced shift of the drain small.
-xmdumpp dumpp dumpp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdumpn dumpn dumpn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* replica, two units, switches held on at the cascode levels
-xmrp rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=16 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrsp rep vlowp rp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmrsn rep vonn rn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrn rn iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* replica loop
-* The amplifier sets vbp so the replica node sits at vctrl, which makes the up units match the down units there.
-* It sees vctrl through a 160 kHz low-pass. Tracking vctrl at the loop's own frequencies made vbp move,
-* which moved every idle unit's current into the dump node and pulled it off vctrl.
-xamprep rep vslow vbp pbias pcas ncas iref vdd vss cp_ota
-xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=136  $ about 1 MOhm
-xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
-xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller, about 1.8 pF across the replica source
-
-* wire loads
-cw_vctrl vctrl vss 10f
-cw_gu gu vss 2f
-cw_gv gv vss 2f
-cw_gd gd vss 2f
-cw_ge ge vss 2f
-cw_vlowp vlowp vss 5f
-cw_dumpp dumpp vss 5f
-cw_dumpn dumpn vss 5f
-cw_vonn vonn vss 5f
-cw_au au vss 2f
-cw_av av vss 2f
-cw_ad ad vss 2f
-cw_ae ae vss 2f
-cw_vslow vslow vss 2f
-cw_spb spb vss 3f
-cw_sp0 sp0 vss 3f
-cw_sp1 sp1 vss 3f
-cw_sp2 sp2 vss 3f
-cw_snb snb vss 3f
-cw_sn0 sn0 vss 3f
-cw_sn1 sn1 vss 3f
-cw_sn2 sn2 vss 3f
-cw_vbp vbp vss 5f
-cw_rep rep vss 2f
-cw_iref iref vss 5f
-cw_pbias pbias vss 2f
-cw_pcas pcas vss 2f
-cw_ncas ncas vss 2f
-.ends cp
-
-* rail-to-rail folded-cascode amplifier
-.subckt cp_ota inp inn out pbias pcas ncas nbias vdd vss
-
-* input pairs
-xmn1 fa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, on from about 0.6 V
-xmn2 fb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp1 ga inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, on up to about 1.1 V at 1.71 V
-xmp2 gb inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 10 uA
-xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
-
-* folded cascode
-xmta fa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 uA
-xmtb fb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmca mid pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcb out pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmna mid ncas ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb out ncas gb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsa ga mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-cw_mid mid vss 2f
-cw_out out vss 2f
-.ends cp_ota
-
-.subckt cp_delay in out vdd vss
-xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
-xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=162  $ 150 k, the filter's delay resistor kind
-xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 30 ns to the inverter threshold
-xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
-cw_slow slow vss 2f
-.ends cp_delay
-
-* switch driver for the PMOS switches, vlowp on and about vdd - 0.6 V off
-* The off level stops short of the rail so that the switch turns off about as far into the edge as
-* its partner turns on. A full-rail swing left both switches of a pair off for some tens of ps, and
-* the drain's recovery added some 30 % to the charge of a short pulse.
-.subckt cp_drvp in out low vdd vss
-xmp out in hp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmh vdd vdd hp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn out in low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends cp_drvp
-
-* switch driver for the NMOS switches, vonn on and about 0.25 V off
-.subckt cp_drvn in out high vdd vss
-xmp out in high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn out in ln vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml vss vss ln ln sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends cp_drvn
