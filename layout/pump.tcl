@@ -202,7 +202,7 @@ proc plan_row {kind items} {
             cap {
                 lassign $item name w l ctop cbottom
                 set cx [expr {$x + $w / 2.0 + 0.95}]
-                set low [expr {-$l - 0.4 - 0.9}]
+                set low [expr {-$l - 0.4 - 1.8}]
                 lappend terms [list $ctop [expr {$cx - $w / 2.0 + 1.0}] $low down] \
                     [list $cbottom [expr {$cx + $w / 2.0 - 1.5}] $low down]
                 set top 0.3
@@ -286,11 +286,13 @@ proc draw_row {kind well items T} {
                 set cy [expr {$T - $l / 2.0 - 0.2}]
                 place $name $cell $cx $cy
                 set plate [expr {$T - $l - 0.4}]
-                set low [expr {$plate - 0.9}]
+                set low [expr {$plate - 1.8}]
                 # bottom plate: a met3 tab down to via2
                 rect m3 [expr {$cx + $w / 2.0 - 1.8}] [expr {$low - 0.3}] [expr {$cx + $w / 2.0 - 1.2}] [expr {$plate + 0.5}]
                 via2 [expr {$cx + $w / 2.0 - 1.5}] $low
-                # top plate: a met4 tab past the bottom plate, down through via3 and via2
+                # Top plate: a met4 tab past the bottom plate, down through via3 and via2. The met3 there
+                # keeps 1.34 um from the plate, the rule for unrelated met3 beside a MIM.
+                rect m3 [expr {$cx - $w / 2.0 + 0.75}] [expr {$low - 0.25}] [expr {$cx - $w / 2.0 + 1.25}] [expr {$low + 0.25}]
                 rect m4 [expr {$cx - $w / 2.0 + 0.7}] [expr {$low - 0.3}] [expr {$cx - $w / 2.0 + 1.3}] [expr {$plate + 1.0}]
                 via3 [expr {$cx - $w / 2.0 + 1.0}] $low
                 via2 [expr {$cx - $w / 2.0 + 1.0}] $low
