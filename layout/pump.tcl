@@ -65,9 +65,9 @@ set quarter [concat $half [lreverse $half]]
 set row_source [pattern [concat d $quarter $quarter d] $sources]
 
 # steering switches, pass gates, code switches and drivers
-set row_nswitch {}
-set row_pswitch {}
-foreach {unit count} {b 1 0 1 1 2 2 4} {
+set row_nswitch {{xmsdb n 1 0.15 vctrl gd snb} {xmseb n 1 0.15 dumpn ge snb}}
+set row_pswitch {{xmsub p 2.5 0.15 vctrl gu spb} {xmsvb p 2.5 0.15 dumpp gv spb}}
+foreach {unit count} {0 1 1 2 2 4} {
     for {set k 0} {$k < $count} {incr k} {
         lappend row_nswitch [list xmsd$unit n 1 0.15 vctrl gd sn$unit] [list xmse$unit n 1 0.15 dumpn ge sn$unit]
         lappend row_pswitch [list xmsu$unit p 2.5 0.15 vctrl gu sp$unit] [list xmsv$unit p 2.5 0.15 dumpp gv sp$unit]
