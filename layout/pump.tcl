@@ -131,15 +131,17 @@ set row_std {
     {dl2_in i2 dl2_inb} {dl2_out dl2_slow e2} tap
 }
 
-# MIM capacitors: {name w l top bottom}
-set row_cap1 {{xclp 31.6 31.6 vlowp vdd} {xcln 31.6 31.6 vonn vss} {xcc 30 30 vbp rep}}
-set row_cap2 {{xcslow 22.4 22.4 vslow vss} {dl0_xc 12.25 12.25 dl0_slow vss}
-    {dl1_xc 12.25 12.25 dl1_slow vss} {dl2_xc 12.25 12.25 dl2_slow vss}}
+# MIM capacitors, stacked over the rows: {name w l top bottom}
+set caps {
+    {xclp 31.6 31.6 vlowp vdd} {xcln 31.6 31.6 vonn vss} {xcc 30 30 vbp rep}
+    {xcslow 22.4 22.4 vslow vss} {dl0_xc 12.25 12.25 dl0_slow vss}
+    {dl1_xc 12.25 12.25 dl1_slow vss} {dl2_xc 12.25 12.25 dl2_slow vss}
+}
 
 set rows [list \
     {mos n} $row_sink {mos n} $row_nswitch {mos p} $row_pswitch \
     {mos p} $row_source {mos p} $row_source {mos p} $row_pbias {mos n} $row_nbias \
-    {res n} $row_res {std -} $row_std {cap -} $row_cap1 {cap -} $row_cap2]
+    {res n} $row_res {std -} $row_std]
 
 # Row geometry, relative to the row's reference line T: the top of the diffusion for MOS rows.
 # A terminal is {net x dy dir}: dir up goes to the channel above, down to the channel below.
@@ -198,16 +200,6 @@ proc plan_row {kind items} {
                 set top 0.3
                 set bottom -3.02
                 set x [expr {$x + 1.38}]
-            }
-            cap {
-                lassign $item name w l ctop cbottom
-                set cx [expr {$x + $w / 2.0 + 0.95}]
-                set low [expr {-$l - 0.4 - 1.8}]
-                lappend terms [list $ctop [expr {$cx - $w / 2.0 + 1.0}] $low down] \
-                    [list $cbottom [expr {$cx + $w / 2.0 - 1.5}] $low down]
-                set top 0.3
-                set bottom [expr {min($bottom, $low - 0.5)}]
-                set x [expr {$x + $w + 3.5}]
             }
         }
     }
@@ -279,25 +271,6 @@ proc draw_row {kind well items T} {
                 }
                 set x [expr {$x + 1.38}]
             }
-            cap {
-                lassign $item name w l ctop cbottom
-                set cell [devcell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 32 lmax 32]
-                set cx [expr {$x + $w / 2.0 + 0.95}]
-                set cy [expr {$T - $l / 2.0 - 0.2}]
-                place $name $cell $cx $cy
-                set plate [expr {$T - $l - 0.4}]
-                set low [expr {$plate - 1.8}]
-                # bottom plate: a met3 tab down to via2
-                rect m3 [expr {$cx + $w / 2.0 - 1.8}] [expr {$low - 0.3}] [expr {$cx + $w / 2.0 - 1.2}] [expr {$plate + 0.5}]
-                via2 [expr {$cx + $w / 2.0 - 1.5}] $low
-                # Top plate: a met4 tab past the bottom plate, down through via3 and via2. The met3 there
-                # keeps 1.34 um from the plate, the rule for unrelated met3 beside a MIM.
-                rect m3 [expr {$cx - $w / 2.0 + 0.75}] [expr {$low - 0.25}] [expr {$cx - $w / 2.0 + 1.25}] [expr {$low + 0.25}]
-                rect m4 [expr {$cx - $w / 2.0 + 0.7}] [expr {$low - 0.3}] [expr {$cx - $w / 2.0 + 1.3}] [expr {$plate + 1.0}]
-                via3 [expr {$cx - $w / 2.0 + 1.0}] $low
-                via2 [expr {$cx - $w / 2.0 + 1.0}] $low
-                set x [expr {$x + $w + 3.5}]
-            }
         }
     }
     return $x
@@ -328,6 +301,10 @@ foreach band [dict keys $bands] {
 
 # a net is global when it leaves its band, and then has a trunk in the spine
 set global {}
+foreach cap $caps {
+    dict incr uses [lindex $cap 3] 2
+    dict incr uses [lindex $cap 4] 2
+}
 dict for {net n} $uses {
     if {$n > 1 || $net in $ports} {
         lappend global $net
@@ -378,14 +355,21 @@ for {set i 0} {$i < $nrows} {incr i} {
     }
 }
 
-# spine: one met2 trunk per global net, the supplies widest and outermost to the east
-set spine [expr {$xmax + 1.5}]
+# spine: one met2 trunk per global net, then the ports, then the supplies widest and outermost
+set x [expr {$xmax + 1.5}]
 set trunkx [dict create]
-set x $spine
 foreach net [lsort $global] {
-    if {$net in {vdd vss}} continue
-    dict set trunkx $net $x
-    set x [expr {$x + 0.7}]
+    if {$net ni $ports} {
+        dict set trunkx $net $x
+        set x [expr {$x + 0.6}]
+    }
+}
+foreach net $ports {
+    if {$net ni {vdd vss}} {
+        set x [expr {$x + 0.2}]
+        dict set trunkx $net $x
+        set x [expr {$x + 0.6}]
+    }
 }
 set vssx [expr {$x + 1.5}]
 set vddx [expr {$vssx + 4.0}]
@@ -393,8 +377,36 @@ dict set trunkx vss $vssx
 dict set trunkx vdd $vddx
 set east [expr {$vddx + 1.5}]
 
-# tracks, the global ones run east to their trunk
+# MIM capacitors over the west end of the rows, one above the other so that each plate's wire
+# runs east to the spine without crossing another capacitor
 set span [dict create]
+set y 1.0
+foreach cap $caps {
+    lassign $cap name w l ctop cbottom
+    set cx [expr {$w / 2.0 + 0.95}]
+    set cy [expr {$y + $l / 2.0 + 0.2}]
+    place $name [devcell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 32 lmax 32] $cx $cy
+
+    # bottom plate: met3 east to its trunk
+    set trunk [dict get $trunkx $cbottom]
+    rect m3 [expr {$cx + $w / 2.0}] [expr {$cy - 0.5}] [expr {$trunk + 0.3}] [expr {$cy + 0.5}]
+    via2 $trunk $cy
+    dict lappend span $cbottom $cy
+
+    # top plate: met4 north out of the plate, then east, down to its trunk
+    set trunk [dict get $trunkx $ctop]
+    set ys [expr {$cy + $l / 2.0 + 1.4}]
+    rect m4 [expr {$cx - 0.5}] [expr {$cy + $l / 2.0 - 1.0}] [expr {$cx + 0.5}] [expr {$ys + 0.5}]
+    rect m4 [expr {$cx - 0.5}] [expr {$ys - 0.5}] [expr {$trunk + 0.3}] [expr {$ys + 0.5}]
+    rect m3 [expr {$trunk - 0.25}] [expr {$ys - 0.25}] [expr {$trunk + 0.25}] [expr {$ys + 0.25}]
+    via3 $trunk $ys
+    via2 $trunk $ys
+    dict lappend span $ctop $ys
+    set y [expr {$ys + 2.2}]
+}
+set ytop [expr {max($ytop, $y + 1.0)}]
+
+# tracks, the global ones run east to their trunk
 dict for {key xs} $trackx {
     regexp {^(\d+)\.(lo|hi)\.(.+)$} $key -> channel part net
     set ty [dict get $tracky $key]
