@@ -355,15 +355,55 @@ for {set i 0} {$i < $nrows} {incr i} {
     }
 }
 
-# spine: one met2 trunk per global net, then the ports, then the supplies widest and outermost
-set x [expr {$xmax + 1.5}]
-set trunkx [dict create]
-foreach net [lsort $global] {
-    if {$net ni $ports} {
-        dict set trunkx $net $x
-        set x [expr {$x + 0.6}]
+# MIM capacitors over the west end of the rows, one above the other so that each plate's wire
+# runs east to the spine without crossing another capacitor: {name w l top bottom x y top_wire_y}
+set span [dict create]
+set capplan {}
+set y 1.0
+foreach cap $caps {
+    lassign $cap name w l ctop cbottom
+    set cx [expr {$w / 2.0 + 0.95}]
+    set cy [expr {$y + $l / 2.0 + 0.2}]
+    set ys [expr {$cy + $l / 2.0 + 1.4}]
+    lappend capplan [list $name $w $l $ctop $cbottom $cx $cy $ys]
+    dict lappend span $cbottom $cy
+    dict lappend span $ctop $ys
+    set y [expr {$ys + 2.2}]
+}
+set ytop [expr {max($ytop, $y + 1.0)}]
+dict for {key xs} $trackx {
+    regexp {^(\d+)\.(lo|hi)\.(.+)$} $key -> channel part net
+    if {$net in $global} {
+        dict lappend span $net [dict get $tracky $key]
     }
 }
+
+# Spine: one met2 trunk per global net. Trunks whose spans miss each other share a column,
+# filled from the west. The ports follow, each in its own column up to its pin at the top,
+# then the supplies, widest and outermost.
+set x0 [expr {$xmax + 1.5}]
+set trunkx [dict create]
+set columns {}
+set order {}
+foreach net $global {
+    if {$net ni $ports} {
+        lappend order [list $net [tcl::mathfunc::min {*}[dict get $span $net]] [tcl::mathfunc::max {*}[dict get $span $net]]]
+    }
+}
+foreach entry [lsort -real -index 1 $order] {
+    lassign $entry net low high
+    set column 0
+    while {$column < [llength $columns] && [lindex $columns $column] > $low - 0.8} {
+        incr column
+    }
+    if {$column == [llength $columns]} {
+        lappend columns $high
+    } else {
+        lset columns $column $high
+    }
+    dict set trunkx $net [expr {$x0 + 0.6 * $column}]
+}
+set x [expr {$x0 + 0.6 * [llength $columns]}]
 foreach net $ports {
     if {$net ni {vdd vss}} {
         set x [expr {$x + 0.2}]
@@ -377,34 +417,24 @@ dict set trunkx vss $vssx
 dict set trunkx vdd $vddx
 set east [expr {$vddx + 1.5}]
 
-# MIM capacitors over the west end of the rows, one above the other so that each plate's wire
-# runs east to the spine without crossing another capacitor
-set span [dict create]
-set y 1.0
-foreach cap $caps {
-    lassign $cap name w l ctop cbottom
-    set cx [expr {$w / 2.0 + 0.95}]
-    set cy [expr {$y + $l / 2.0 + 0.2}]
+# capacitor wires
+foreach cap $capplan {
+    lassign $cap name w l ctop cbottom cx cy ys
     place $name [devcell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax 32 lmax 32] $cx $cy
 
     # bottom plate: met3 east to its trunk
     set trunk [dict get $trunkx $cbottom]
     rect m3 [expr {$cx + $w / 2.0}] [expr {$cy - 0.5}] [expr {$trunk + 0.3}] [expr {$cy + 0.5}]
     via2 $trunk $cy
-    dict lappend span $cbottom $cy
 
     # top plate: met4 north out of the plate, then east, down to its trunk
     set trunk [dict get $trunkx $ctop]
-    set ys [expr {$cy + $l / 2.0 + 1.4}]
     rect m4 [expr {$cx - 0.5}] [expr {$cy + $l / 2.0 - 1.0}] [expr {$cx + 0.5}] [expr {$ys + 0.5}]
     rect m4 [expr {$cx - 0.5}] [expr {$ys - 0.5}] [expr {$trunk + 0.3}] [expr {$ys + 0.5}]
     rect m3 [expr {$trunk - 0.25}] [expr {$ys - 0.25}] [expr {$trunk + 0.25}] [expr {$ys + 0.25}]
     via3 $trunk $ys
     via2 $trunk $ys
-    dict lappend span $ctop $ys
-    set y [expr {$ys + 2.2}]
 }
-set ytop [expr {max($ytop, $y + 1.0)}]
 
 # tracks, the global ones run east to their trunk
 dict for {key xs} $trackx {
@@ -415,7 +445,6 @@ dict for {key xs} $trackx {
     if {$net in $global} {
         set x2 [dict get $trunkx $net]
         via1 $x2 $ty
-        dict lappend span $net $ty
     }
     track $ty $x1 $x2
 }
@@ -466,5 +495,5 @@ gds write cp.gds
 set file [open cp.pins w]
 puts $file [join $pins \n]
 close $file
-puts "cp: [format %.2f $east] x [format %.2f $ytop] um, [llength $global] trunks"
+puts "cp: [format %.2f $east] x [format %.2f $ytop] um, [llength $global] trunks in [llength $columns] shared columns"
 quit -noprompt
