@@ -139,8 +139,8 @@ set caps {
 }
 
 set rows [list \
-    {mos n} $row_sink {mos n} $row_nswitch {mos p} $row_pswitch \
-    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias {mos n} $row_nbias \
+    {mos n} $row_sink {mos n} [concat $row_nswitch {{gap 1}} $row_nbias] {mos p} $row_pswitch \
+    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias \
     {res n} $row_res {std -} $row_std]
 
 # Row geometry, relative to the row's reference line T: the top of the diffusion for MOS rows.
@@ -312,7 +312,7 @@ dict for {net n} $uses {
 }
 
 # stack channels and rows from the bottom
-set pitch 0.5
+set pitch 0.46
 set y 0.0
 set tracky [dict create]
 set rowT {}
