@@ -49,7 +49,7 @@ set row_sink [concat \
     {{xmtn n 2.8 2 ota_tn iref vss}}]
 
 # unit sources, two equal rows
-# Each row reads the same both ways and holds a quarter of every group, so the groups share one
+# Each row reads the same both ways and holds half of every group, so the groups share one
 # centroid in x and in y and a gradient in either direction cancels to first order. The dummies
 # give the end units the same neighbours as the inner ones.
 set sources {
@@ -60,9 +60,9 @@ set sources {
     r {xmrp p 10 1 rp vbp vdd}
     d {dummy p 10 1 vdd vdd vdd}
 }
-set half {2 1 2 r b 2 0 r 2 1}
-set quarter [concat $half [lreverse $half]]
-set row_source [pattern [concat d $quarter $quarter d] $sources]
+set run {2 1 2 r b 2 0 r 2 1}
+set mirrored [concat $run [lreverse $run]]
+set row_source [pattern [concat d $mirrored $mirrored d] $sources]
 
 # steering switches, pass gates, code switches and drivers
 set row_nswitch {{xmsdb n 1 0.15 vctrl gd snb} {xmseb n 1 0.15 dumpn ge snb}}
@@ -108,6 +108,7 @@ set row_pbias [concat [fingers xmlp p 30 1 vlowp vlowp vdd 3] {{gap 1}} \
     [pattern {a b b a} {a {xmp1 pl 2 0.5 ota_ga rep ota_tp} b {xmp2 pl 2 0.5 ota_gb vslow ota_tp}}]]
 
 # levels and amplifier NMOS, and the drivers' off-level diodes in their own wells
+# The NMOS input pair is interleaved ABBA too.
 set row_nbias [concat \
     {{xmdn n 1 1 ncas ncas vss} {xmln n 4 3 vonn vonn vss} {xmdumpp n 8 0.5 dumpp dumpp vss}} \
     {{xmna n 4 0.5 ota_mid ncas ota_ga} {xmnb n 4 0.5 vbp ncas ota_gb}} \
@@ -117,7 +118,7 @@ set row_nbias [concat \
 
 # resistors: {name kind l nx a b}
 set row_res {
-    {xrslow xhigh 16.65 8 vctrl vslow}
+    {xrslow xhigh 16.695 8 vctrl vslow}
     {dl0_xr high 20.65 8 dl0_inb dl0_slow}
     {dl1_xr high 20.65 8 dl1_inb dl1_slow}
     {dl2_xr high 20.65 8 dl2_inb dl2_slow}
@@ -214,7 +215,7 @@ proc plan_row {kind items} {
 }
 
 # Draw one row with its reference line at T.
-proc draw_row {kind well items T} {
+proc draw_row {kind items T} {
     global devtype
     set x 0.0
     foreach item $items {
@@ -299,15 +300,18 @@ foreach band [dict keys $bands] {
     }
 }
 
-# a net is global when it leaves its band, and then has a trunk in the spine
+# A net is global when it leaves its band or reaches a capacitor, and then has a trunk in the spine.
 set global {}
-foreach cap $caps {
-    dict incr uses [lindex $cap 3] 2
-    dict incr uses [lindex $cap 4] 2
-}
 dict for {net n} $uses {
     if {$n > 1 || $net in $ports} {
         lappend global $net
+    }
+}
+foreach cap $caps {
+    foreach net [lrange $cap 3 4] {
+        if {$net ni $global} {
+            lappend global $net
+        }
     }
 }
 
@@ -335,7 +339,7 @@ for {set i 0} {$i <= $nrows} {incr i} {
 }
 set ytop [expr {$y + 1.0}]
 
-# draw the rows, their taps and well, and the stubs down or up to the tracks
+# draw the rows and the stubs down or up to the tracks
 set xmax 0.0
 set trackx [dict create]
 for {set i 0} {$i < $nrows} {incr i} {
@@ -343,7 +347,7 @@ for {set i 0} {$i < $nrows} {incr i} {
     set items [lindex $rows [expr {2 * $i + 1}]]
     set T [lindex $rowT $i]
     lassign [lindex $plans $i] terms top bottom width
-    draw_row $kind $well $items $T
+    draw_row $kind $items $T
     set xmax [expr {max($xmax, $width)}]
     foreach term $terms {
         lassign $term net x dy dir
