@@ -476,18 +476,24 @@ for {set i 0} {$i < $nrows} {incr i} {
     }
 }
 
-# trunks and pins
-set index 0
+# trunks of the inner nets
 foreach net $global {
+    if {$net ni $ports} {
+        set x [dict get $trunkx $net]
+        set ys [dict get $span $net]
+        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+}
+
+# ports: signal pins at the top edge, the supplies along the east edge
+set index 0
+foreach net $ports {
     set x [dict get $trunkx $net]
-    set ys [dict get $span $net]
     if {$net in {vdd vss}} {
         pin $net m2 [expr {$x - 1.5}] 0.0 [expr {$x + 1.5}] $ytop [incr index]
-    } elseif {$net in $ports} {
-        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.15}] $ytop
-        pin $net m2 [expr {$x - 0.25}] [expr {$ytop - 0.8}] [expr {$x + 0.25}] $ytop [incr index]
     } else {
-        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}[dict get $span $net]] - 0.2}] [expr {$x + 0.15}] $ytop
+        pin $net m2 [expr {$x - 0.25}] [expr {$ytop - 0.8}] [expr {$x + 0.25}] $ytop [incr index]
     }
 }
 
