@@ -293,11 +293,17 @@ for {set i 0} {$i < $nrows} {incr i} {
         dict lappend bands $band $net
     }
 }
+# In every band vctrl has an empty track on each side (net -), which keeps the pulse inputs and
+# switch gates of the band off node P without adding the capacitance of shield tracks.
 foreach band [dict keys $bands] {
-    dict set bands $band [lsort -unique [dict get $bands $band]]
-    foreach net [dict get $bands $band] {
+    set nets [lsort -unique [dict get $bands $band]]
+    foreach net $nets {
         dict incr uses $net
     }
+    if {"vctrl" in $nets} {
+        set nets [concat {- vctrl -} [lsearch -all -inline -not -exact $nets vctrl]]
+    }
+    dict set bands $band $nets
 }
 
 # A net is global when it leaves its band or reaches a capacitor, and then has a trunk in the spine.
@@ -408,14 +414,13 @@ foreach entry [lsort -real -index 1 $order] {
     dict set trunkx $net [expr {$x0 + 0.6 * $column}]
 }
 set x [expr {$x0 + 0.6 * [llength $columns]}]
-foreach net $ports {
-    if {$net ni {vdd vss}} {
-        set x [expr {$x + 0.2}]
-        dict set trunkx $net $x
-        set x [expr {$x + 0.6}]
-    }
+# vctrl goes last, beside the quiet iref and the vss trunk, away from the pulse inputs
+foreach net {up upb dn dnb en i2 i1 i0 iref vctrl} {
+    set x [expr {$x + 0.2}]
+    dict set trunkx $net $x
+    set x [expr {$x + 0.6}]
 }
-set vssx [expr {$x + 1.5}]
+set vssx [expr {$x + 2.5}]
 set vddx [expr {$vssx + 4.0}]
 dict set trunkx vss $vssx
 dict set trunkx vdd $vddx
