@@ -64,25 +64,29 @@ set run {2 1 2 r b 2 0 r 2 1}
 set mirrored [concat $run [lreverse $run]]
 set row_source [pattern [concat d $mirrored $mirrored d] $sources]
 
-# steering switches, pass gates, code switches and drivers
-set row_nswitch {{xmsdb n 1 0.15 vctrl gd snb} {xmseb n 1 0.15 dumpn ge snb}}
-set row_pswitch {{xmsub p 2.5 0.15 vctrl gu spb} {xmsvb p 2.5 0.15 dumpp gv spb}}
+# steering switches, each unit's pair side by side, and the replica's
+set row_nsteer {{xmsdb n 1 0.15 vctrl gd snb} {xmseb n 1 0.15 dumpn ge snb}}
+set row_psteer {{xmsub p 2.5 0.15 vctrl gu spb} {xmsvb p 2.5 0.15 dumpp gv spb}}
 foreach {unit count} {0 1 1 2 2 4} {
     for {set k 0} {$k < $count} {incr k} {
-        lappend row_nswitch [list xmsd$unit n 1 0.15 vctrl gd sn$unit] [list xmse$unit n 1 0.15 dumpn ge sn$unit]
-        lappend row_pswitch [list xmsu$unit p 2.5 0.15 vctrl gu sp$unit] [list xmsv$unit p 2.5 0.15 dumpp gv sp$unit]
+        lappend row_nsteer [list xmsd$unit n 1 0.15 vctrl gd sn$unit] [list xmse$unit n 1 0.15 dumpn ge sn$unit]
+        lappend row_psteer [list xmsu$unit p 2.5 0.15 vctrl gu sp$unit] [list xmsv$unit p 2.5 0.15 dumpp gv sp$unit]
     }
 }
-lappend row_nswitch {xmrsn n 1 0.15 rep vonn rn} {xmrsn n 1 0.15 rep vonn rn}
-lappend row_pswitch {xmrsp p 2.5 0.15 rep vlowp rp} {xmrsp p 2.5 0.15 rep vlowp rp}
-lappend row_nswitch \
-    {xmtngu n 1 0.15 au eb up} {xmtngv n 1 0.15 av eb upb} \
-    {xmtngd n 1 0.15 ad eb dnb} {xmtnge n 1 0.15 ae eb dn} \
+lappend row_nsteer {xmrsn n 1 0.15 rep vonn rn} {xmrsn n 1 0.15 rep vonn rn}
+lappend row_psteer {xmrsp p 2.5 0.15 rep vlowp rp} {xmrsp p 2.5 0.15 rep vlowp rp}
+
+# pass gates, code switches and drivers
+set row_nswitch {
+    {xmtngu n 1 0.15 au eb up} {xmtngv n 1 0.15 av eb upb}
+    {xmtngd n 1 0.15 ad eb dnb} {xmtnge n 1 0.15 ae eb dn}
     {xmpullgu n 0.42 0.15 au enb vss} {xmpullge n 0.42 0.15 ae enb vss}
-lappend row_pswitch \
-    {xmtpgu p 2 0.15 au enb up} {xmtpgv p 2 0.15 av enb upb} \
-    {xmtpgd p 2 0.15 ad enb dnb} {xmtpge p 2 0.15 ae enb dn} \
+}
+set row_pswitch {
+    {xmtpgu p 2 0.15 au enb up} {xmtpgv p 2 0.15 av enb upb}
+    {xmtpgd p 2 0.15 ad enb dnb} {xmtpge p 2 0.15 ae enb dn}
     {xmpullgv p 0.42 0.15 av eb vdd} {xmpullgd p 0.42 0.15 ad eb vdd}
+}
 foreach k {0 1 2} {
     lappend row_nswitch [list xmgn$k n 1 0.15 gn$k e$k iref] [list xmgo$k n 1 0.15 gn$k e${k}b vss] \
         [list xmgp$k n 1 0.15 gp$k e$k vbp]
@@ -107,14 +111,16 @@ set row_pbias [concat [fingers xmlp p 30 1 vlowp vlowp vdd 3] {{gap 1}} \
     {{xmca pl 10 0.5 ota_mid pcas ota_fa} {xmcb pl 10 0.5 vbp pcas ota_fb}} \
     [pattern {a b b a} {a {xmp1 pl 2 0.5 ota_ga rep ota_tp} b {xmp2 pl 2 0.5 ota_gb vslow ota_tp}}]]
 
-# levels and amplifier NMOS, and the drivers' off-level diodes in their own wells
+# levels and amplifier NMOS
 # The NMOS input pair is interleaved ABBA too.
 set row_nbias [concat \
     {{xmdn n 1 1 ncas ncas vss} {xmln n 4 3 vonn vonn vss} {xmdumpp n 8 0.5 dumpp dumpp vss}} \
     {{xmna n 4 0.5 ota_mid ncas ota_ga} {xmnb n 4 0.5 vbp ncas ota_gb}} \
     {{xmsa n 5 1 ota_ga ota_mid vss} {xmsb n 5 1 ota_gb ota_mid vss}} {{gap 1}} \
-    [pattern {a b b a} {a {xmn1 nl 2 0.5 ota_fa rep ota_tn} b {xmn2 nl 2 0.5 ota_fb vslow ota_tn}}] \
-    {{gap 2} {drvd_xml plg 2 0.35 vss vss lnd} {gap 2} {drve_xml plg 2 0.35 vss vss lne}}]
+    [pattern {a b b a} {a {xmn1 nl 2 0.5 ota_fa rep ota_tn} b {xmn2 nl 2 0.5 ota_fb vslow ota_tn}}]]
+
+# the drivers' off-level diodes, each in its own well
+set row_offdiode {{gap 2} {drvd_xml plg 2 0.35 vss vss lnd} {gap 2} {drve_xml plg 2 0.35 vss vss lne}}
 
 # resistors: {name kind l nx a b}
 set row_res {
@@ -139,8 +145,12 @@ set caps {
     {dl1_xc 12.25 12.25 dl1_slow vss} {dl2_xc 12.25 12.25 dl2_slow vss}
 }
 
+# Rows from the bottom, each flush with the spine at the east. The steering switches sit at the
+# east end of their rows, which keeps the vctrl tracks short.
 set rows [list \
-    {mos n} $row_sink {mos n} [concat $row_nswitch {{gap 1}} $row_nbias] {mos p} $row_pswitch \
+    {mos n} $row_sink \
+    {mos n} [concat $row_nbias {{gap 1}} $row_nswitch {{gap 1}} $row_nsteer $row_offdiode] \
+    {mos p} [concat $row_pswitch {{gap 1}} $row_psteer] \
     {mos p} $row_source {mos p} $row_source {mos p} $row_pbias \
     {res n} $row_res {std -} $row_std]
 
@@ -215,9 +225,8 @@ proc plan_row {kind items} {
 }
 
 # Draw one row with its reference line at T.
-proc draw_row {kind items T} {
+proc draw_row {kind items x T} {
     global devtype
-    set x 0.0
     foreach item $items {
         if {[lindex $item 0] eq "gap"} {
             set x [expr {$x + [lindex $item 1]}]
@@ -346,17 +355,18 @@ for {set i 0} {$i <= $nrows} {incr i} {
 set ytop [expr {$y + 1.0}]
 
 # draw the rows and the stubs down or up to the tracks
-set xmax 0.0
+set xmax [tcl::mathfunc::max {*}[lmap plan $plans {lindex $plan 3}]]
 set trackx [dict create]
 for {set i 0} {$i < $nrows} {incr i} {
     lassign [lindex $rows [expr {2 * $i}]] kind well
     set items [lindex $rows [expr {2 * $i + 1}]]
     set T [lindex $rowT $i]
     lassign [lindex $plans $i] terms top bottom width
-    draw_row $kind $items $T
-    set xmax [expr {max($xmax, $width)}]
+    set shift [expr {$xmax - $width}]
+    draw_row $kind $items $shift $T
     foreach term $terms {
         lassign $term net x dy dir
+        set x [expr {$x + $shift}]
         set band [expr {$dir eq "down" ? "$i.hi" : "[expr {$i + 1}].lo"}]
         set ty [dict get $tracky $band.$net]
         stub $x [expr {$T + $dy}] $ty
@@ -463,19 +473,20 @@ for {set i 0} {$i < $nrows} {incr i} {
     lassign [lindex $rows [expr {2 * $i}]] kind well
     set T [lindex $rowT $i]
     lassign [lindex $plans $i] terms top bottom width tapend
+    set shift [expr {$xmax - $width}]
     set rail [expr {$well eq "p" ? $vddx : $vssx}]
     if {$kind in {mos res}} {
         set ty [expr {$T + $bottom + 0.8}]
-        tapstrip [expr {$well eq "p" ? "n" : "p"}] 0.2 $tapend $ty
-        rect m1 [expr {$tapend - 1.0}] [expr {$ty - 0.145}] [expr {$rail + 0.2}] [expr {$ty + 0.145}]
+        tapstrip [expr {$well eq "p" ? "n" : "p"}] [expr {$shift + 0.2}] [expr {$shift + $tapend}] $ty
+        rect m1 [expr {$shift + $tapend - 1.0}] [expr {$ty - 0.145}] [expr {$rail + 0.2}] [expr {$ty + 0.145}]
         via1 $rail $ty
         if {$well eq "p"} {
-            rect nwell -0.3 [expr {$ty - 0.5}] [expr {$width + 0.3}] [expr {$T + 0.8}]
+            rect nwell [expr {$shift - 0.3}] [expr {$ty - 0.5}] [expr {$xmax + 0.3}] [expr {$T + 0.8}]
         }
     }
     if {$kind eq "std"} {
         foreach {rail ry} [list $vssx [expr {$T - 2.72}] $vddx $T] {
-            rect m1 $width [expr {$ry - 0.24}] [expr {$rail + 0.2}] [expr {$ry + 0.24}]
+            rect m1 $xmax [expr {$ry - 0.24}] [expr {$rail + 0.2}] [expr {$ry + 0.24}]
             via1 $rail $ry
         }
     }
