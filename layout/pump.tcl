@@ -146,13 +146,13 @@ set caps {
 }
 
 # Rows from the bottom, each flush with the spine at the east. The steering switches sit at the
-# east end of their rows, which keeps the vctrl tracks short.
+# east end of their rows and the replica's low-pass resistor just above them, which keeps the
+# wiring of node P short.
 set rows [list \
     {mos n} $row_sink \
     {mos n} [concat $row_nbias {{gap 1}} $row_nswitch {{gap 1}} $row_nsteer $row_offdiode] \
-    {mos p} [concat $row_pswitch {{gap 1}} $row_psteer] \
-    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias \
-    {res n} $row_res {std -} $row_std]
+    {mos p} [concat $row_pswitch {{gap 1}} $row_psteer] {res n} $row_res \
+    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias {std -} $row_std]
 
 # Row geometry, relative to the row's reference line T: the top of the diffusion for MOS rows.
 # A terminal is {net x dy dir}: dir up goes to the channel above, down to the channel below.
@@ -399,7 +399,7 @@ dict for {key xs} $trackx {
 }
 
 # Spine: one met2 trunk per global net. Trunks whose spans miss each other share a column,
-# filled from the west. The ports follow, each in its own column up to its pin at the top,
+# filled from the west. The ports follow, each in its own column down to its pin at the bottom,
 # then the supplies, widest and outermost.
 set x0 [expr {$xmax + 1.5}]
 set trunkx [dict create]
@@ -501,15 +501,15 @@ foreach net $global {
     }
 }
 
-# ports: signal pins at the top edge, the supplies along the east edge
+# ports: signal pins at the bottom edge, the supplies along the east edge
 set index 0
 foreach net $ports {
     set x [dict get $trunkx $net]
     if {$net in {vdd vss}} {
         pin $net m2 [expr {$x - 1.5}] 0.0 [expr {$x + 1.5}] $ytop [incr index]
     } else {
-        rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}[dict get $span $net]] - 0.2}] [expr {$x + 0.15}] $ytop
-        pin $net m2 [expr {$x - 0.25}] [expr {$ytop - 0.8}] [expr {$x + 0.25}] $ytop [incr index]
+        rect m2 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}[dict get $span $net]] + 0.2}]
+        pin $net m2 [expr {$x - 0.25}] 0.0 [expr {$x + 0.25}] 0.8 [incr index]
     }
 }
 
