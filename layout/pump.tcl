@@ -302,10 +302,17 @@ for {set i 0} {$i < $nrows} {incr i} {
         dict lappend bands $band $net
     }
 }
-# In every band vctrl has an empty track on each side (net -), which keeps the pulse inputs and
-# switch gates of the band off node P without adding the capacitance of shield tracks.
+# Order each band so that the complementary nets, which sort next to each other (au av, gu gv,
+# up upb), lie two tracks apart with an unrelated net between. In every band vctrl has an empty
+# track on each side (net -), which keeps the pulses off node P without the capacitance of
+# shield tracks.
 foreach band [dict keys $bands] {
-    set nets [lsort -unique [dict get $bands $band]]
+    set sorted [lsort -unique [dict get $bands $band]]
+    set half [expr {([llength $sorted] + 1) / 2}]
+    set nets {}
+    for {set k 0} {$k < $half} {incr k} {
+        lappend nets {*}[lrange $sorted $k $k] {*}[lrange $sorted [expr {$k + $half}] [expr {$k + $half}]]
+    }
     foreach net $nets {
         dict incr uses $net
     }
