@@ -10,7 +10,7 @@ It writes build/layout/cp.mag (with the generated device cells beside it), build
 
 Every transistor is drawn as one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The two off-level diodes of the NMOS switch drivers (xml) have their body on their own source, and each sits in its own well with a generator guard ring. The inverters of the enable path and of the three code delays form one standard-cell row with a well tap at most three cells apart.
 
-Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
+Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The rows are flush with the spine, and the steering switches sit at the east end of their rows with the replica's low-pass resistor in the row above, so the wiring of node P is short. In each band vctrl has an empty track on either side, and complementary nets (au and av, gu and gv, up and upb) are placed two tracks apart. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
 
 ### Matching
 
@@ -36,17 +36,20 @@ The segment lengths (20.65 and 16.695 um) are set so that Magic's extracted leng
 
 ### Pins
 
-Every port is labelled on met2 at the cell's edge. The signal pins are 0.5 by 0.8 um at the top edge. vdd and vss are 3 um wide trunks along the full height at the east edge, vdd outermost, so a cell to the east reaches both directly. build/layout/cp.pins lists one pin a line as `name layer x1 y1 x2 y2`, in um in the cell's own coordinates, in the schematic's port order. Note that the area over the cell is not free on met3 and met4 (capacitors and their wires).
+Every port is labelled on met2 at the cell's edge. The signal pins are 0.5 by 0.8 um at the bottom edge. vdd and vss are 3 um wide trunks along the full height at the east edge, vdd outermost, so a cell to the east reaches both directly. build/layout/cp.pins lists one pin a line as `name layer x1 y1 x2 y2`, in um in the cell's own coordinates, in the schematic's port order. Note that the area over the cell is not free on met3 and met4 (capacitors and their wires).
 
 ### Results
 
-Layout of commit 4f08c27, from `signoff extract` and `signoff run ... --only lvs` and `--only drc` on a scratch configuration of kind analog that includes signoff/cpbuf.limits.toml and lists cell cp alone (schematic circuits/cpbuf.spice, layout build/layout/cp.gds):
+Layout of commit e7307a6, from `signoff extract` and `signoff run ... --only lvs` and `--only drc` on a scratch configuration of kind analog that includes signoff/cpbuf.limits.toml and lists cell cp alone (schematic circuits/cpbuf.spice, layout build/layout/cp.gds):
 
 | Figure | Value |
 | --- | --- |
-| Size | 124.1 by 199.0 um (cp.area_um2 = 24693) |
+| Size | 126.3 by 201.8 um (cp.area_um2 = 25480) |
 | LVS | match, 124 devices and 12 ports |
 | DRC, KLayout deck and Magic full rules | 0 errors |
+| Wiring capacitance (cp.wiring_fF, Magic, c only) | 3.6 pF in all, 116 fF on vctrl |
+| vctrl to up, upb, dn, dnb | 0.6 to 1.3 fF each |
+| Between complementary nets (au av, ad ae, gu gv, gd ge, up upb, dn dnb) | 3.5 to 8.8 fF |
 
 With the planted fault tests/faults/pump_gate_swap.patch applied to a copy, LVS fails with gu and gv wired differently.
 
@@ -62,4 +65,6 @@ li.5 at the tap strips (both decks). The li1 strip ended flush with the last con
 
 MIM terminal spacing (capm.2b_a in KLayout, capm.11 in Magic), met3 area and via3 enclosure. The via stacks of the capacitor terminals sat 0.74 um from the bottom plates, with a 0.33 um met3 pad. The stacks were moved 1.8 um clear of the plates (the rule is 1.2 um in KLayout and 1.34 um in Magic) on a 0.5 um met3 pad, and are now at the spine.
 
-Area. The first complete cell was 160 by 288 um, with the capacitors in their own rows and one spine column a trunk. Stacking the capacitors over the rows gave 137 by 220 um, shared spine columns 122 by 220 um, and one NMOS row for the switches and the amplifier with a 0.46 um track pitch 124 by 199 um. The routing channels and the spine still take most of the area.
+Pulses coupled onto node P. The first extraction put 10 fF between vctrl and each of upb and dnb, from tracks that sort next to vctrl in their band and from the vctrl trunk beside dnb, and 21 to 32 fF between each pair of complementary nets. vctrl's trunk was moved beside the quiet iref, every band got an empty track on each side of vctrl, and the band order now puts complementary nets two tracks apart. Shield tracks of vss and vdd around vctrl were tried first and dropped, because they raised the wiring on vctrl from 135 to 156 fF. Moving the rows flush with the spine and the resistor beside the switch rows then took it to 116 fF.
+
+Area. The first complete cell was 160 by 288 um, with the capacitors in their own rows and one spine column a trunk. Stacking the capacitors over the rows gave 137 by 220 um, shared spine columns 122 by 220 um, and one NMOS row for the switches and the amplifier with a 0.46 um track pitch 124 by 199 um. The spacing around vctrl and between complementary nets brought it to 126 by 202 um. The routing channels and the spine still take most of the area.
