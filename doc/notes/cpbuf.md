@@ -65,6 +65,6 @@ li.5 at the tap strips (both decks). The li1 strip ended flush with the last con
 
 MIM terminal spacing (capm.2b_a in KLayout, capm.11 in Magic), met3 area and via3 enclosure. The via stacks of the capacitor terminals sat 0.74 um from the bottom plates, with a 0.33 um met3 pad. The stacks were moved 1.8 um clear of the plates (the rule is 1.2 um in KLayout and 1.34 um in Magic) on a 0.5 um met3 pad, and are now at the spine.
 
-Pulses coupled onto node P. The first extraction put 10 fF between vctrl and each of upb and dnb, from tracks that sort next to vctrl in their band and from the vctrl trunk beside dnb, and 21 to 32 fF between each pair of complementary nets. vctrl's trunk was moved beside the quiet iref, every band got an empty track on each side of vctrl, and the band order now puts complementary nets two tracks apart. Shield tracks of vss and vdd around vctrl were tried first and dropped, because they raised the wiring on vctrl from 135 to 156 fF. Moving the rows flush with the spine and the resistor beside the switch rows then took it to 116 fF.
+Pulses coupled onto node P. The first extraction put 10 fF between vctrl and each of upb and dnb, from tracks that sort next to vctrl in their band and from the vctrl trunk beside dnb, and 21 to 32 fF between each pair of complementary nets. vctrl's trunk was moved beside the quiet iref, every band got an empty track on each side of vctrl, and the band order now puts complementary nets two tracks apart. Shield tracks of vss and vdd around vctrl were tried first and dropped, because they put 73 fF from vctrl to vss and 42 fF to vdd, against 23 and 18 fF before. The empty tracks raised the wiring on vctrl from 135 to 156 fF, and moving the rows flush with the spine and the resistor beside the switch rows then took it to 116 fF.
 
 Area. The first complete cell was 160 by 288 um, with the capacitors in their own rows and one spine column a trunk. Stacking the capacitors over the rows gave 137 by 220 um, shared spine columns 122 by 220 um, and one NMOS row for the switches and the amplifier with a 0.46 um track pitch 124 by 199 um. The spacing around vctrl and between complementary nets brought it to 126 by 202 um. The routing channels and the spine still take most of the area.
