@@ -8,7 +8,7 @@ The pump is drawn by layout/pump.tcl, which places the kit's devices from Magic'
 
 It writes build/layout/cp.mag (with the generated device cells beside it), build/layout/cp.gds and build/layout/cp.pins. The cell is named cp, like the subcircuit, so it can be matched alone.
 
-Every transistor is drawn as one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The two off-level diodes of the NMOS switch drivers (xml) have their body on their own source, and each sits in its own well with a generator guard ring. The inverters of the enable path and of the three code delays form one standard-cell row with a well tap at most three cells apart.
+Every transistor is drawn as one or more one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The two off-level diodes of the NMOS switch drivers (xml) have their body on their own source, and each sits in its own well with a generator guard ring. The inverters of the enable path and of the three code delays form one standard-cell row with a well tap at most three cells apart.
 
 Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The rows are flush with the spine, and the steering switches sit at the east end of their rows with the replica's low-pass resistor in the row above, so the wiring of node P is short. In each band vctrl has an empty track on either side, and complementary nets (au and av, gu and gv, up and upb) are placed two tracks apart. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
 
@@ -17,12 +17,12 @@ Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in
 | Group | Arrangement | What it cancels |
 | --- | --- | --- |
 | Up sources xmub, xmu0, xmu1, xmu2, xmrp (80 units of 10/1) | Two equal rows of 40, each a palindrome holding half of every group, one dummy at each row end | Linear gradients in x and y, for every code group and the replica alike |
-| Down sinks xmdb, xmd0, xmd1, xmd2, xmrn (10 units of 14/2) | One row, mirror-symmetric, dummy at each end. The base and code-0 units take the two centre places | Linear gradient along the row |
+| Down sinks xmdb, xmd0, xmd1, xmd2, xmrn (10 units of 14/2) | One row, mirror-symmetric, dummy at each end. The single base and code-0 units take the two centre places, half a place either side of the centroid | Linear gradient along the row |
 | Amplifier input pairs (xmp1/xmp2, xmn1/xmn2, each 2 fingers of 2/0.5) | ABBA | Linear gradient across the pair |
 
 ### Drawn forms that differ from the schematic
 
-LVS merges parallel devices and series resistors, so these forms match the schematic's sizes exactly:
+LVS merges parallel devices and series resistors, so these forms match the schematic's sizes (the resistors within 0.3 %):
 
 | Device | Schematic | Drawn |
 | --- | --- | --- |
