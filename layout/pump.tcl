@@ -302,6 +302,7 @@ for {set i 0} {$i < $nrows} {incr i} {
         dict lappend bands $band $net
     }
 }
+
 # Order each band so that the complementary nets, which sort next to each other (au av, gu gv,
 # up upb), lie two tracks apart with an unrelated net between. In every band vctrl has an empty
 # track on each side (net -), which keeps the pulses off node P without the capacitance of
