@@ -386,7 +386,7 @@ foreach net $ports {
         port class inout
     }
     incr index
-    puts $fd [format "%s metal3 %.3f %.3f %.3f %.3f" $net \
+    puts $fd [format "%s m3 %.3f %.3f %.3f %.3f" $net \
         [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 close $fd

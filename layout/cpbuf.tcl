@@ -1,0 +1,120 @@
+# lakcap pump and buffer, top cell
+
+# The pump and the buffer are drawn by their own scripts (layout/pump.tcl, layout/buffer.tcl),
+# which must have written build/layout first.
+cd build/layout
+foreach part {cp cmbuf} {
+    foreach suffix {mag pins} {
+        if {![file exists $part.$suffix]} {
+            puts stderr "cpbuf: build/layout/$part.$suffix is missing, run its layout script first"
+            quit -noprompt
+            exit 1
+        }
+    }
+}
+foreach old [glob -nocomplain cpbuf.mag cpbuf.gds] { file delete $old }
+drc off
+units internal
+snap internal
+load cpbuf
+
+proc um {value} { expr {int(round($value * 200.0))} }
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# read a pin table into name -> layer x1 y1 x2 y2, internal units
+proc read_pins {part} {
+    set pins [dict create]
+    set fd [open $part.pins]
+    foreach line [split [read $fd] "\n"] {
+        if {[string trim $line] eq ""} { continue }
+        if {[llength $line] != 6} { error "cpbuf: bad line in $part.pins: $line" }
+        lassign $line name layer x1 y1 x2 y2
+        dict set pins $name [list $layer [um $x1] [um $y1] [um $x2] [um $y2]]
+    }
+    close $fd
+    return $pins
+}
+set pump [read_pins cp]
+set buffer [read_pins cmbuf]
+
+# place a part with its origin at x y, return its bounding box
+proc place {part name x y} {
+    box 0 0 0 0
+    getcell $part child 0 0 parent ${x}i ${y}i
+    identify $name
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# pump at the origin, buffer to its east with the bottoms aligned
+lassign [place cp xcp 0 0] px1 py1 px2 py2
+lassign [place cmbuf xbuf 0 0] bx1 by1 bx2 by2
+select cell xbuf
+delete
+set bufx [expr {$px2 + [um 2] - $bx1}]
+set bufy [expr {$py1 - $by1}]
+place cmbuf xbuf $bufx $bufy
+
+# shift a pin into the top cell
+proc at {pin dx dy} {
+    lassign $pin layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# join the supplies: a metal3 strap from each buffer rail west onto the pump's trunk
+set stack {m1 via1 m2 via2 m3}
+foreach net {vdd vss} {
+    lassign [at [dict get $pump $net] 0 0] tlayer tx1 ty1 tx2 ty2
+    lassign [at [dict get $buffer $net] $bufx $bufy] blayer bx1 by1 bx2 by2
+    if {$by1 < $ty1 || $by2 > $ty2} { error "cpbuf: buffer $net rail misses the pump's trunk" }
+    rect m3 [expr {$tx1 + 30}] $by1 [expr {$bx1 + 40}] $by2
+    set from [lsearch $stack $tlayer]
+    if {$from < 0} { error "cpbuf: pump $net pin on $tlayer" }
+    # Fill the overlap with a column of contacts at the largest legal pitch.
+    set cx [expr {($tx1 + $tx2) / 2}]
+    for {set y [expr {$by1 + 40}]} {$y + 40 <= $by2} {incr y 90} {
+        for {set k $from} {$k < 4} {incr k 2} {
+            set cut [lindex $stack [expr {$k + 1}]]
+            set half [expr {$cut eq "via1" ? 26 : 28}]
+            rect [lindex $stack $k] [expr {$cx - 40}] [expr {$y - 40}] [expr {$cx + 40}] [expr {$y + 40}]
+            rect [lindex $stack [expr {$k + 2}]] [expr {$cx - 40}] [expr {$y - 40}] [expr {$cx + 40}] [expr {$y + 40}]
+            rect $cut [expr {$cx - $half}] [expr {$y - $half}] [expr {$cx + $half}] [expr {$y + $half}]
+        }
+    }
+}
+
+# top-level pins over the parts' own
+set ports {
+    up cp up  upb cp upb  dn cp dn  dnb cp dnb  p cp vctrl  x cmbuf inp  bo cmbuf out
+    cp_en cp en  i2 cp i2  i1 cp i1  i0 cp i0  iref_cp cp iref  buf_en cmbuf en
+    ibias_buf cmbuf ibias  vdd cmbuf vdd  vss cmbuf vss
+}
+set index 0
+foreach {port part pin} $ports {
+    if {$part eq "cp"} {
+        set shape [at [dict get $pump $pin] 0 0]
+    } else {
+        set shape [at [dict get $buffer $pin] $bufx $bufy]
+    }
+    lassign $shape layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+    label $port c $layer
+    port make [incr index]
+    if {$port in {vdd vss}} {
+        port use [expr {$port eq "vdd" ? "power" : "ground"}]
+        port class inout
+    }
+}
+
+# write
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "cpbuf: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+save cpbuf
+gds write cpbuf.gds
+quit -noprompt
