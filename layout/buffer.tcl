@@ -68,8 +68,9 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# devices by row: instance, kit device, w, l, fingers, drain, gate, source, body
-set rows {
+# device groups, each kept in one row: instance, kit device, w, l, fingers, drain, gate,
+# source, body
+set groups {
   {
     xmi1       pfet_01v8      1     0.15 1 enb  en   vdd  vdd
     xmpu       pfet_01v8      0.5   0.15 1 pb   en   vdd  vdd
@@ -79,12 +80,18 @@ set rows {
     xmkn2      pfet_01v8      1     0.15 1 kx   enb  vdd  vdd
     xmkn1      pfet_01v8      1     0.15 1 kick pbl  kx   vdd
     xmks1      pfet_01v8      0.42  1    1 pbl  pb   vdd  vdd
+  }
+  {
     xmpb       pfet_01v8      3.5   2    1 pb   pb   vdd  vdd
     xmpcn      pfet_01v8      0.875 2    1 vbn  pb   vdd  vdd
     xmprf      pfet_01v8      0.875 2    1 vref pb   vdd  vdd
     xmpcb      pfet_01v8_lvt  0.5   4    1 vbp  vbp  vdd  vdd
     xmpt       pfet_01v8      4.2   2    2 tp   pb   vdd  vdd
+  }
+  {
     xmps       pfet_01v8_lvt  8     1.2  5 sw   vref tp   tp
+  }
+  {
     xmi2       nfet_01v8      0.5   0.15 1 enb  en   vss  vss
     xmen       nfet_01v8      2     0.15 1 ibias en  nb   vss
     xmpd       nfet_01v8      0.5   0.15 1 nb   enb  vss  vss
@@ -94,20 +101,28 @@ set rows {
     xmkn3      nfet_01v8      0.5   0.15 1 kick pbl  vss  vss
     xmkn4      nfet_01v8      0.5   0.15 1 kick enb  vss  vss
     xmkick     nfet_01v8      1     0.5  1 pb   kick vss  vss
+  }
+  {
     xmnb       nfet_01v8      4     2    2 nb   nb   vss  vss
     xmnr1      nfet_01v8      4     2    1 pb   nb   vss  vss
     xmnr2      nfet_01v8      1     2    1 vbp  nb   vss  vss
     xmncb      nfet_01v8      0.5   8    1 vbn  vbn  vss  vss
     xmnrf      nfet_01v8      2     2    1 vref vref vss  vss
+  }
+  {
     xmns       nfet_01v8      4.8   2    2 sw   sw   vss  vss
     xmnt       nfet_01v8      4.8   2    2 tn   sw   vss  vss
     xmno       nfet_01v8      7.5   2    4 out  nb   vss  vss
+  }
+  {
     dn5w       nfet_01v8      2.5   3    1 vss  vss  vss  vss
     xmn5_0     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
     xmn6_0     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
     xmn6_1     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
     xmn5_1     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
     dn5e       nfet_01v8      2.5   3    1 vss  vss  vss  vss
+  }
+  {
     xmn7       nfet_01v8      4     0.5  1 a1   vbn  fn1  vss
     xmn8       nfet_01v8      4     0.5  1 o1   vbn  fn2  vss
   }
@@ -118,28 +133,30 @@ set rows {
     xmn2_1     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
     xmn1_1     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
     dn1e       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
+  }
+  {
     dp1w       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
     xmp1_0     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
     xmp2_0     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
     xmp2_1     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
     xmp1_1     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
     dp1e       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
+  }
+  {
     dp3w       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
     xmp3_0     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
     xmp4_0     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
     xmp4_1     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
     xmp3_1     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
     dp3e       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
+  }
+  {
     xmp5       pfet_01v8_lvt  5     0.5  2 a1   vbp  fp1  vdd
     xmp6       pfet_01v8_lvt  5     0.5  2 o1   vbp  fp2  vdd
     xmpo       pfet_01v8      10    0.3  4 out  o1   vdd  vdd
   }
 }
-# Matching. Each input pair is split into four equal blocks placed A B B A, so both halves
-# share one centroid and a linear gradient cancels, and a dummy at each end gives the outer
-# blocks the same neighbours as the inner ones. The summing-stage sources (xmp3, xmp4) and the
-# mirror (xmn5, xmn6) come next in the offset budget and get the same pattern.
-
+set row_width [um 65]
 # make each device once and find its terminals: net, x, y, kind, side
 set made [dict create]
 proc device {type parameters} {
@@ -157,9 +174,9 @@ proc corner {shapes} {
     return [list [expr {$x1 + 17}] [expr {$y2 - 17}]]
 }
 set parts {}
-foreach row $rows {
+foreach group $groups {
     set list {}
-    foreach {inst type w l nf d g s b} $row {
+    foreach {inst type w l nf d g s b} $group {
         lassign [device sky130_fd_pr__$type [list w $w l $l nf $nf topc 0 botc 1]] def shapes
         set viali [dict get $shapes viali]
         set lowest [lindex [lsort -integer -index 1 $viali] 0 1]
@@ -189,14 +206,11 @@ lappend rterms [list vss {*}[corner $rshapes] ring up]
 lassign [device sky130_fd_pr__cap_mim_m3_1 {w 16 l 16}] cdef cshapes
 lassign [lindex [dict get $cshapes mimcapcontact] 0] x1 y1 x2 y2
 set cterms [list [list out [expr {($x1 + $x2) / 2}] [expr {$y2 - 160}] plate up]]
-set last [expr {[llength $parts] - 1}]
-lset parts $last [concat [lindex $parts $last] \
-    [list [list xcc $cdef $cshapes $cterms {}] [list xrz $rdef $rshapes $rterms {}]]]
+lappend parts [list [list xcc $cdef $cshapes $cterms {}] [list xrz $rdef $rshapes $rterms {}]]
 
-# lay each row out west to east, origins on the row's centre line
+# lay a row out west to east, origins on the row's centre line
 # Separate wells keep 1.27 um apart. Runs of PMOS on vdd share one well instead.
-set layout {}
-foreach list $parts {
+proc arrange {list} {
     set x 0
     set previous ""
     set top 0
@@ -222,8 +236,22 @@ foreach list $parts {
         set bottom [expr {min($bottom, $py1)}]
         set previous $well
     }
-    lappend layout [list $placed $x $bottom $top]
+    return [list $placed $x $bottom $top]
 }
+
+# fill rows group by group up to the row width
+set layout {}
+set row {}
+foreach group $parts {
+    set wider [concat $row $group]
+    if {$row ne {} && [lindex [arrange $wider] 1] > $row_width} {
+        lappend layout [arrange $row]
+        set row $group
+    } else {
+        set row $wider
+    }
+}
+lappend layout [arrange $row]
 
 # nets of each channel, supplies outermost
 proc channel_nets {placed side} {
