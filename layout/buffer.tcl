@@ -68,95 +68,124 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# device groups, each kept in one row: instance, kit device, w, l, fingers, drain, gate,
-# source, body
-set groups {
-  {
-    xmi1       pfet_01v8      1     0.15 1 enb  en   vdd  vdd
-    xmpu       pfet_01v8      0.5   0.15 1 pb   en   vdd  vdd
-    xmvbn_off  pfet_01v8      0.5   0.15 1 vbn  en   vdd  vdd
-    xmvref_off pfet_01v8      0.5   0.15 1 vref en   vdd  vdd
-    xmpo_off   pfet_01v8      0.5   0.15 1 o1   en   vdd  vdd
-    xmkn2      pfet_01v8      1     0.15 1 kx   enb  vdd  vdd
-    xmkn1      pfet_01v8      1     0.15 1 kick pbl  kx   vdd
-    xmks1      pfet_01v8      0.42  1    1 pbl  pb   vdd  vdd
-  }
-  {
-    xmpb       pfet_01v8      3.5   2    1 pb   pb   vdd  vdd
-    xmpcn      pfet_01v8      0.875 2    1 vbn  pb   vdd  vdd
-    xmprf      pfet_01v8      0.875 2    1 vref pb   vdd  vdd
-    xmpcb      pfet_01v8_lvt  0.5   4    1 vbp  vbp  vdd  vdd
-    xmpt       pfet_01v8      4.2   2    2 tp   pb   vdd  vdd
-  }
-  {
-    xmps       pfet_01v8_lvt  8     1.2  5 sw   vref tp   tp
-  }
-  {
-    xmi2       nfet_01v8      0.5   0.15 1 enb  en   vss  vss
-    xmen       nfet_01v8      2     0.15 1 ibias en  nb   vss
-    xmpd       nfet_01v8      0.5   0.15 1 nb   enb  vss  vss
-    xmtp_off   nfet_01v8      0.5   0.15 1 tp   enb  vss  vss
-    xmvbp_off  nfet_01v8      0.5   0.15 1 vbp  enb  vss  vss
-    xmks2      nfet_01v8      2     0.15 1 pbl  pb   vss  vss
-    xmkn3      nfet_01v8      0.5   0.15 1 kick pbl  vss  vss
-    xmkn4      nfet_01v8      0.5   0.15 1 kick enb  vss  vss
-    xmkick     nfet_01v8      1     0.5  1 pb   kick vss  vss
-  }
-  {
-    xmnb       nfet_01v8      4     2    2 nb   nb   vss  vss
-    xmnr1      nfet_01v8      4     2    1 pb   nb   vss  vss
-    xmnr2      nfet_01v8      1     2    1 vbp  nb   vss  vss
-    xmncb      nfet_01v8      0.5   8    1 vbn  vbn  vss  vss
-    xmnrf      nfet_01v8      2     2    1 vref vref vss  vss
-  }
-  {
-    xmns       nfet_01v8      4.8   2    2 sw   sw   vss  vss
-    xmnt       nfet_01v8      4.8   2    2 tn   sw   vss  vss
-    xmno       nfet_01v8      7.5   2    4 out  nb   vss  vss
-  }
-  {
-    dn5w       nfet_01v8      2.5   3    1 vss  vss  vss  vss
-    xmn5_0     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
-    xmn6_0     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
-    xmn6_1     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
-    xmn5_1     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
-    dn5e       nfet_01v8      2.5   3    1 vss  vss  vss  vss
-  }
-  {
-    xmn7       nfet_01v8      4     0.5  1 a1   vbn  fn1  vss
-    xmn8       nfet_01v8      4     0.5  1 o1   vbn  fn2  vss
-  }
-  {
-    dn1w       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
-    xmn1_0     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
-    xmn2_0     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
-    xmn2_1     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
-    xmn1_1     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
-    dn1e       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
-  }
-  {
-    dp1w       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
-    xmp1_0     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
-    xmp2_0     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
-    xmp2_1     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
-    xmp1_1     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
-    dp1e       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
-  }
-  {
-    dp3w       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
-    xmp3_0     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
-    xmp4_0     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
-    xmp4_1     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
-    xmp3_1     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
-    dp3e       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
-  }
-  {
-    xmp5       pfet_01v8_lvt  5     0.5  2 a1   vbp  fp1  vdd
-    xmp6       pfet_01v8_lvt  5     0.5  2 o1   vbp  fp2  vdd
-    xmpo       pfet_01v8      10    0.3  4 out  o1   vdd  vdd
-  }
+# Device groups, each kept whole in one row. Fields: instance, kit device, w, l, fingers,
+# drain, gate, source, body.
+set groups {}
+
+# enable switches, PMOS
+lappend groups {
+  xmi1       pfet_01v8      1     0.15 1 enb  en   vdd  vdd
+  xmpu       pfet_01v8      0.5   0.15 1 pb   en   vdd  vdd
+  xmvbn_off  pfet_01v8      0.5   0.15 1 vbn  en   vdd  vdd
+  xmvref_off pfet_01v8      0.5   0.15 1 vref en   vdd  vdd
+  xmpo_off   pfet_01v8      0.5   0.15 1 o1   en   vdd  vdd
+  xmkn2      pfet_01v8      1     0.15 1 kx   enb  vdd  vdd
+  xmkn1      pfet_01v8      1     0.15 1 kick pbl  kx   vdd
+  xmks1      pfet_01v8      0.42  1    1 pbl  pb   vdd  vdd
 }
+
+# bias, PMOS
+lappend groups {
+  xmpb       pfet_01v8      3.5   2    1 pb   pb   vdd  vdd
+  xmpcn      pfet_01v8      0.875 2    1 vbn  pb   vdd  vdd
+  xmprf      pfet_01v8      0.875 2    1 vref pb   vdd  vdd
+  xmpcb      pfet_01v8_lvt  0.5   4    1 vbp  vbp  vdd  vdd
+  xmpt       pfet_01v8      4.2   2    2 tp   pb   vdd  vdd
+}
+
+# steering device, in its own well on the tail
+lappend groups {
+  xmps       pfet_01v8_lvt  8     1.2  5 sw   vref tp   tp
+}
+
+# enable switches and start-up kick, NMOS
+lappend groups {
+  xmi2       nfet_01v8      0.5   0.15 1 enb  en   vss  vss
+  xmen       nfet_01v8      2     0.15 1 ibias en  nb   vss
+  xmpd       nfet_01v8      0.5   0.15 1 nb   enb  vss  vss
+  xmtp_off   nfet_01v8      0.5   0.15 1 tp   enb  vss  vss
+  xmvbp_off  nfet_01v8      0.5   0.15 1 vbp  enb  vss  vss
+  xmks2      nfet_01v8      2     0.15 1 pbl  pb   vss  vss
+  xmkn3      nfet_01v8      0.5   0.15 1 kick pbl  vss  vss
+  xmkn4      nfet_01v8      0.5   0.15 1 kick enb  vss  vss
+  xmkick     nfet_01v8      1     0.5  1 pb   kick vss  vss
+}
+
+# bias, NMOS
+lappend groups {
+  xmnb       nfet_01v8      4     2    2 nb   nb   vss  vss
+  xmnr1      nfet_01v8      4     2    1 pb   nb   vss  vss
+  xmnr2      nfet_01v8      1     2    1 vbp  nb   vss  vss
+  xmncb      nfet_01v8      0.5   8    1 vbn  vbn  vss  vss
+  xmnrf      nfet_01v8      2     2    1 vref vref vss  vss
+}
+
+# tail mirror and output sink
+lappend groups {
+  xmns       nfet_01v8      4.8   2    2 sw   sw   vss  vss
+  xmnt       nfet_01v8      4.8   2    2 tn   sw   vss  vss
+  xmno       nfet_01v8      7.5   2    4 out  nb   vss  vss
+}
+
+# Feedback mirror, A B B A with a dummy at each end as for the input pairs. After the pairs
+# it is the largest share of the offset.
+lappend groups {
+  dn5w       nfet_01v8      2.5   3    1 vss  vss  vss  vss
+  xmn5_0     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
+  xmn6_0     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
+  xmn6_1     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
+  xmn5_1     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
+  dn5e       nfet_01v8      2.5   3    1 vss  vss  vss  vss
+}
+
+# NMOS cascodes
+lappend groups {
+  xmn7       nfet_01v8      4     0.5  1 a1   vbn  fn1  vss
+  xmn8       nfet_01v8      4     0.5  1 o1   vbn  fn2  vss
+}
+
+# NMOS input pair in four blocks placed A B B A, so both halves share one centroid and a
+# linear gradient cancels. The end dummies give the outer blocks the same neighbours as the
+# inner ones.
+lappend groups {
+  dn1w       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
+  xmn1_0     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
+  xmn2_0     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
+  xmn2_1     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
+  xmn1_1     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
+  dn1e       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
+}
+
+# PMOS input pair, placed as the NMOS pair
+lappend groups {
+  dp1w       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
+  xmp1_0     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
+  xmp2_0     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
+  xmp2_1     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
+  xmp1_1     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
+  dp1e       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
+}
+
+# Summing-stage sources, A B B A with end dummies. They carry the pairs' current, so their
+# mismatch comes straight into the offset.
+lappend groups {
+  dp3w       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
+  xmp3_0     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
+  xmp4_0     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
+  xmp4_1     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
+  xmp3_1     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
+  dp3e       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
+}
+
+# PMOS cascodes and output device
+lappend groups {
+  xmp5       pfet_01v8_lvt  5     0.5  2 a1   vbp  fp1  vdd
+  xmp6       pfet_01v8_lvt  5     0.5  2 o1   vbp  fp2  vdd
+  xmpo       pfet_01v8      10    0.3  4 out  o1   vdd  vdd
+}
+
 set row_width [um 65]
+
 # make each device once and find its terminals: net, x, y, kind, side
 set made [dict create]
 proc device {type parameters} {

@@ -1,17 +1,18 @@
 # lakcap pump and buffer, top cell
 
-# The pump and the buffer are drawn by their own scripts (layout/pump.tcl, layout/buffer.tcl),
-# which must have written build/layout first.
-cd build/layout
-foreach part {cp cmbuf} {
-    foreach suffix {mag pins} {
-        if {![file exists $part.$suffix]} {
-            puts stderr "cpbuf: build/layout/$part.$suffix is missing, run its layout script first"
-            quit -noprompt
-            exit 1
-        }
+# build a part that is missing by running its own script
+set rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+foreach {part script} {cp layout/pump.tcl cmbuf layout/buffer.tcl} {
+    if {![file exists build/layout/$part.mag] || ![file exists build/layout/$part.pins]} {
+        puts "cpbuf: running $script"
+        exec magic -dnull -noconsole -rcfile $rcfile $script >@ stdout 2>@ stderr
+    }
+    if {![file exists build/layout/$part.pins]} {
+        puts stderr "cpbuf: $script wrote no build/layout/$part.pins"
+        exit 1
     }
 }
+cd build/layout
 foreach old [glob -nocomplain cpbuf.mag cpbuf.gds] { file delete $old }
 drc off
 units internal
