@@ -8,18 +8,18 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# kit layer, purpose, colour, label
+# kit layer, purpose, colour, stipple, label
 LAYERS = [
-    (64, 20, 0x9fc5a0, "nwell"),
-    (65, 20, 0x2f9e44, "diff"),
-    (65, 44, 0x6b8e23, "tap"),
-    (66, 20, 0xd9480f, "poly"),
-    (67, 20, 0x8d6e63, "li1"),
-    (68, 20, 0x1c7ed6, "met1"),
-    (69, 20, 0xae3ec9, "met2"),
-    (70, 20, 0xf59f00, "met3"),
-    (71, 20, 0x0ca678, "met4"),
-    (89, 44, 0xe03131, "capm"),
+    (64, 20, 0x74b816, 3, "nwell"),
+    (65, 20, 0x2f9e44, 2, "diff"),
+    (65, 44, 0x5c940d, 2, "tap"),
+    (66, 20, 0xe8590c, 0, "poly"),
+    (67, 20, 0x868e96, 5, "li1"),
+    (68, 20, 0x1971c2, 9, "met1"),
+    (69, 20, 0xae3ec9, 0, "met2"),
+    (70, 20, 0xf08c00, 0, "met3"),
+    (71, 20, 0x0c8599, 4, "met4"),
+    (89, 44, 0xe03131, 1, "capm"),
 ]
 
 
@@ -35,7 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default="build/layout/cpbuf.gds")
     parser.add_argument("png", nargs="?", default="doc/cpbuf_layout.png")
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     gds = pathlib.Path(args.gds)
@@ -47,14 +47,13 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.clear_layers()
-    for layer, purpose, colour, name in LAYERS:
+    for layer, purpose, colour, stipple, name in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{purpose}@1"
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if layer >= 68 else 0
-        props.transparent = True
+        props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
@@ -69,10 +68,11 @@ def main():
     ruler.fmt = f"{length} um"
     ruler.style = lay.Annotation.StyleRuler
     view.insert_annotation(ruler)
-    view.zoom_box(box.enlarged(0.03 * box.width(), 0.12 * box.height()))
+    frame = box.enlarged(0.03 * box.width(), 0.08 * box.height())
+    view.zoom_box(frame)
 
     # render small
-    height = max(200, int(args.width * box.height() / box.width() * 1.3))
+    height = max(200, int(args.width * frame.height() / frame.width()))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
