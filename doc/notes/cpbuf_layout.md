@@ -1,0 +1,100 @@
+# cpbuf layout
+
+cpbuf is drawn as two Magic cells side by side: the charge pump cp to the west and the filter buffer cmbuf to the east, 2 um apart with their bottoms aligned. The top cell adds only the supply joins and the sixteen port pins. Each part has its own script, and every device comes from the kit's Magic generators (sky130::sky130_fd_pr__* through magic::gencell_makecell), so the extracted sizes are the kit's own.
+
+You build the layout from the project's root:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/buffer.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cpbuf.tcl
+```
+
+The last script runs either of the first two itself when its output is missing. Everything lands in build/layout: cp, cmbuf and cpbuf as .mag and .gds, the generated device cells, and a pin table for each part (one line a pin: name, layer, x1 y1 x2 y2 in um). The three scripts take about 6 s together. `python3 scripts/layout_png.py` draws doc/cpbuf_layout.png from build/layout/cpbuf.gds, and fails when the GDS is missing.
+
+## Buffer cell
+
+The 44 transistors of cmbuf stand in rows. Each device has the generator's guard ring, which is its body tap, and the ring is wired to its net like any other terminal (vdd or vss, and tp for the steering device xmps, whose well sits on the tail). Consecutive PMOS on vdd share one merged well. Every row has two channels of metal3 tracks, one track per net. Sources, drains and rings go up on metal2 stubs to the channel above the row, and gates go down to the channel below. A net with tracks in more than one channel is joined by a metal2 riser west of the rows. Supplies get 1.2 um tracks and signals 0.4 um tracks.
+
+The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, and the top plate rises on metal4 to the out track.
+
+The ports are metal3 pins on the west edge, facing the pump.
+
+| Port | Layer | x1, y1 to x2, y2 (um, cell origin) |
+| --- | --- | --- |
+| inp | met3 | -19.40, 75.12 to -18.40, 75.52 |
+| out | met3 | -19.40, 68.32 to -18.40, 68.72 |
+| en | met3 | -19.40, 4.40 to -18.40, 4.80 |
+| ibias | met3 | -19.40, 40.83 to -18.40, 41.23 |
+| vdd | met3 | -19.40, 24.84 to -18.40, 26.04 |
+| vss | met3 | -19.40, 48.03 to -18.40, 49.23 |
+
+The pin table build/layout/cmbuf.pins is written by the script and is the reference. Positions move when the device table changes.
+
+### Matching
+
+| Group | Placement | Reason |
+| --- | --- | --- |
+| Input pairs xmp1/xmp2 and xmn1/xmn2 | four blocks A B B A, a dummy of the same device at each end | Both halves share one centroid, so a linear gradient cancels. The dummies give the outer blocks the same neighbours as the inner ones. |
+| Summing-stage sources xmp3/xmp4 | A B B A with end dummies | They carry the pairs' current, so their mismatch enters the offset directly. |
+| Feedback mirror xmn5/xmn6 | A B B A with end dummies | After the pairs it is the largest share of the offset. |
+
+The dummies have gate, source, drain and body on their rail, and the LVS drops them as shorted devices.
+
+### Drawn forms
+
+LVS merges parallel devices, so a device that was split into blocks or fingers matches its schematic line exactly. The splits keep every finger at 12.5 um or less, so no transistor is taller than the 20 um zero resistor.
+
+| Device | Schematic | Drawn |
+| --- | --- | --- |
+| xmp1, xmp2 | w=100 l=1.2 | 2 blocks of 4 fingers, w=12.5 each |
+| xmn1, xmn2 | w=21 l=2 | 2 blocks of 2 fingers, w=5.25 each |
+| xmp3, xmp4 | w=25.5 l=4 | 2 blocks of 3 fingers, w=4.25 each |
+| xmn5, xmn6 | w=5 l=3 | 2 blocks of 1 finger, w=2.5 each |
+| xmps | w=40 l=1.2 | 5 fingers, w=8 |
+| xmpo | w=40 l=0.3 | 4 fingers, w=10 |
+| xmno | w=30 l=2 | 4 fingers, w=7.5 |
+| xmnb, xmpt, xmns, xmnt, xmp5, xmp6 | as the schematic | 2 fingers each |
+
+Devices of l=0.15 keep one finger, because the generator alternates the gate contacts of short fingers between top and bottom and the gate channel is below the row. Every other device is drawn at its schematic size.
+
+## Top cell
+
+cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of it, and joins the supplies. The pump's vdd and vss are metal2 trunks along its east edge, and a metal3 strap from each of the buffer's rail pins runs west onto its trunk with a column of via2 contacts. The script stops with a message if a rail pin lies outside its trunk. Each of the sixteen ports is a rectangle on the part's pin layer, drawn in the top cell over that pin, with its label.
+
+| cpbuf port | Part pin |
+| --- | --- |
+| up, upb, dn, dnb, i2, i1, i0 | cp, same name (met2, north edge) |
+| p | cp vctrl |
+| cp_en | cp en |
+| iref_cp | cp iref |
+| x | cmbuf inp |
+| bo | cmbuf out |
+| buf_en | cmbuf en |
+| ibias_buf | cmbuf ibias |
+| vdd, vss | cmbuf vdd, vss (met3, on the strap) |
+
+## Results
+
+The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit c404ef9.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| cmbuf size | 92.48 x 153.21 um | layout/buffer.tcl |
+| cmbuf.area_um2 | 14,169 | scratch configuration with the one cell cmbuf, `--only drc,lvs,pex` |
+| cmbuf.wiring_fF | 922 | the same run |
+| cpbuf size | 254.58 x 286.53 um | layout/cpbuf.tcl |
+| cpbuf.area_um2 | 72,945 | `signoff run signoff/cpbuf.toml --only drc,lvs` |
+| cpbuf.wiring_fF | 5,479 | `signoff run signoff/cpbuf.toml --only pex` |
+
+cmbuf alone has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches (46 devices and 6 ports). cpbuf matches its schematic (170 devices and 16 ports). The buffer's wiring adds 45 to 49 fF to each of fn1, fn2, fp1 and fp2, within 3 fF of its partner, 103 fF to out, 50 fF to o1 and 38 fF to inp.
+
+To check while you draw, `signoff extract signoff/cpbuf.toml cpbuf` runs the match in seconds and writes build/extracted/cpbuf.spice.
+
+## Failures met
+
+Lost instances. The first buffer script generated every device at the origin and moved it afterwards. Magic refuses a second use of the same cell at the same place, so devices of equal size vanished and the cell had 30 of its 62 instances. Each device is now made once with magic::gencell_makecell and placed straight at its own position.
+
+cpbuf LVS against the stand-in. Before the pump's script existed, the top cell was built against a stand-in cp with pins and no devices, and `signoff run signoff/cpbuf.toml --only drc,lvs` failed LVS on every pump device, as it had to. The stand-in was kept in build/ and dropped once layout/pump.tcl landed. The same run with the pump of commit c404ef9 matches.
+
+cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with the pump of commit c404ef9 fails 8 DRC items, all inside cp at x below 86 um: li.5, capm.11 and capm.2b_a, via3.5 and met3.6 around its MIM capacitors and diffusion contacts. None lies in cmbuf, the straps or the pins, and cmbuf alone is clean. They are fixed in the pump's script, not here.
