@@ -184,6 +184,7 @@ lappend groups {
   xmpo       pfet_01v8      10    0.3  4 out  o1   vdd  vdd
 }
 
+# Rows end at 65 um. The PMOS pair alone is wider and takes a row of its own.
 set row_width [um 65]
 
 # make each device once and find its terminals: net, x, y, kind, side
@@ -226,7 +227,7 @@ foreach group $groups {
     lappend parts $list
 }
 
-# compensation: resistor with cz on top and o1 below, capacitor with its top plate on out
+# add the zero resistor (cz on top, o1 below) and the Miller capacitor (top plate on out)
 lassign [device sky130_fd_pr__res_high_po_0p69 {l 14}] rdef rshapes
 set ends [lsort -integer -index 1 [dict get $rshapes viali]]
 lassign [lindex $ends 0] x1 y1 x2 y2
@@ -282,7 +283,7 @@ foreach group $parts {
 }
 lappend layout [arrange $row]
 
-# nets of each channel, supplies outermost
+# list the nets of one channel, supplies outermost
 proc channel_nets {placed side} {
     set names {}
     foreach p $placed {
@@ -418,7 +419,7 @@ stub $rx $ry $by
 rect metal2 $bx [expr {$by - 26}] $rx [expr {$by + 26}]
 via2 $bx $by
 
-# risers west of the rows for nets on more than one track
+# join a net's tracks in different channels on a riser west of the rows
 set ports {inp out en ibias vdd vss}
 set keys [dict create]
 foreach key [lsort [dict keys $track]] {

@@ -76,7 +76,7 @@ foreach net {vdd vss} {
     rect m3 [expr {$tx1 + 30}] $by1 [expr {$bx1 + 40}] $by2
     set from [lsearch $stack $tlayer]
     if {$from < 0} { error "cpbuf: pump $net pin on $tlayer" }
-    # Fill the overlap with a column of contacts at the largest legal pitch.
+    # stack contacts from the trunk up to the strap
     set cx [expr {($tx1 + $tx2) / 2}]
     for {set y [expr {$by1 + 40}]} {$y + 40 <= $by2} {incr y 90} {
         for {set k $from} {$k < 4} {incr k 2} {
