@@ -10,7 +10,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cpbuf.tcl
 ```
 
-The last script runs either of the first two itself when its output is missing. Everything lands in build/layout: cp, cmbuf and cpbuf as .mag and .gds, the generated device cells, and a pin table for each part (one line a pin: name, layer, x1 y1 x2 y2 in um). The three scripts take about 6 s together. `$PYTHON_EXE scripts/layout_png.py`, run with a Python that has the klayout module, draws doc/cpbuf_layout.png from build/layout/cpbuf.gds, and fails when the GDS is missing.
+The last script runs either of the first two itself when its output is missing. Everything lands in build/layout: cp, cmbuf and cpbuf as .mag and .gds, the generated device cells, and a pin table for each part (one line a pin: name, layer, x1 y1 x2 y2 in um). The three scripts take about 6 s together. `$PYTHON_EXE scripts/layout_png.py` (a Python with the klayout module) draws doc/cpbuf_layout.png from build/layout/cpbuf.gds, and fails when the GDS is missing.
 
 ## Buffer cell
 
