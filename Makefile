@@ -1,13 +1,16 @@
 # lakcap
 
 CONFIG := signoff/lakcap.toml
+CONFIGS := $(CONFIG) signoff/cpbuf.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 BLOCKS := bias pfd lockdet cp cmbuf shift div outbuf vco
 
-.PHONY: all setup blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: setup blocks model loop plots
+.PHONY: all setup layout layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
+
+all: setup layout blocks model loop plots
 
 setup:
 	@echo "== python packages"
@@ -23,6 +26,18 @@ bench-%: FORCE
 	grep "^row .*, missed" build/make-$*.log | sed 's/^/make: /' || true
 
 blocks: $(addprefix bench-,$(BLOCKS))
+
+# A Tcl error in a Magic script still exits 0, so a missing GDS is what fails the target
+layout:
+	@echo "== layout of cpbuf"
+	rm -rf build/layout
+	$(MAGIC) layout/pump.tcl < /dev/null
+	$(MAGIC) layout/buffer.tcl < /dev/null
+	$(MAGIC) layout/cpbuf.tcl < /dev/null
+	test -f build/layout/cpbuf.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 model: bench-model
 
@@ -41,15 +56,15 @@ vco-curves:
 	@echo "== vco tuning curves at tt, -40, 27 and 125 C"
 	$(PYTHON) scripts/vco_curves.py
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, and a failed one fails the target after the others have run
 signoff:
-	@echo "== signoff run"
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Each block bench once at each crossing of the ranges, outside CI. A missed row is reported and the
 # run goes on; a bench that crashes or gives no figure is listed at the end and fails the target.
