@@ -8,9 +8,9 @@ BLOCKS := bias pfd lockdet cp cmbuf shift div outbuf vco
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup layout layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
+.PHONY: all setup layout extracted layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
 
-all: setup layout blocks model loop plots
+all: setup extracted blocks model loop plots
 
 setup:
 	@echo "== python packages"
@@ -36,6 +36,13 @@ layout:
 	$(MAGIC) layout/cpbuf.tcl < /dev/null
 	test -f build/layout/cpbuf.gds
 
+# Magic's netlist of the drawn cell through signoff, reduced for simulation: parallel fingers merged and
+# couplings under 0.5 fF to ground, which cut the pump bench's transient to a third
+extracted: layout
+	rm -rf build/extracted
+	signoff extract layout/extract.toml cpbuf
+	$(PYTHON) -m lakcap.netlist build/extracted/cpbuf.spice build/extracted/cpbuf.reduced.spice 5e-16
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
@@ -56,7 +63,7 @@ vco-curves:
 	@echo "== vco tuning curves at tt, -40, 27 and 125 C"
 	$(PYTHON) scripts/vco_curves.py
 
-test: unit layout signoff
+test: unit extracted signoff
 
 unit:
 	@echo "== unit tests"
