@@ -17,9 +17,9 @@ STEP_NS = 0.5
 OFFSET_PS = 50.0
 OFFSET_CYCLES = 10
 FLIP_EDGE = 6
-# The whole-loop runs count cycles and compare node P between runs, so 40 steps an oscillator cycle serve.
-# The numerical frequency is then 4 MHz below the tuning runs', a drift both halves of a run share.
-STEP_PS = 5
+# The whole-loop runs count cycles and compare node P between the halves of a run, so 33 steps an oscillator
+# cycle serve. The numerical frequency then lies some MHz below the tuning runs', a drift both halves share.
+STEP_PS = 6
 # Settling runs' time step. At 50 ps the passive gear's charge per cycle ripples with the phase at which fb meets
 # the time grid, by up to 10 ps of phase at ss. From 25 to 20 ps the passive figures at tt and ss move by 0.6 ps,
 # and the multiplier's at ss by 0.5 ps from 50 to 25 ps.
@@ -28,6 +28,10 @@ SETTLE_STEP_PS = {"pass": 20, "mult": 50}
 PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
 FIRST_EDGE_AFTER = 1e-9
+
+# The transistor runs skip a device whose terminals moved less than the tolerances. At tt this cut the
+# passive settling run's CPU time by about 40 %, and its phase errors moved by at most 4 ps.
+RUN_OPTIONS = ".option klu bypass=1"
 KICK_VOLTS = 0.05
 MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
@@ -195,7 +199,7 @@ class Bench:
         presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in (DIVIDER_PRESET | DETECTOR_PRESET).items()]
         if sim.has_port("div16", "restart"):
             presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in RELEASED_PRESET.items()]
-        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), ".option klu"]
+        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), RUN_OPTIONS]
         body = [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}.txt " + " ".join(save)]
         return lines + sim.control(body)
 
@@ -340,7 +344,7 @@ class Bench:
             f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
-            ".option klu",
+            RUN_OPTIONS,
         ]
         step = SETTLE_STEP_PS[gear]
         body = [f"tran {step}p {stop:.6e} 0 {step}p",
