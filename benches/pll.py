@@ -29,9 +29,10 @@ PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
 FIRST_EDGE_AFTER = 1e-9
 
-# The transistor runs skip a device whose terminals moved less than the tolerances. At tt this cut the
-# passive settling run's CPU time by about 40 %, and its phase errors moved by at most 4 ps.
-RUN_OPTIONS = ".option klu bypass=1"
+# The whole-loop runs skip a device whose terminals moved less than the tolerances, which cut their CPU time
+# by about a fifth at tt with the same counts, signs and power. The settling runs evaluate every device,
+# because bypass moved the passive run's phase error at ff by up to 89 ps in the first cycles.
+WHOLE_LOOP_OPTIONS = ".option klu bypass=1"
 KICK_VOLTS = 0.05
 MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
@@ -199,7 +200,7 @@ class Bench:
         presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in (DIVIDER_PRESET | DETECTOR_PRESET).items()]
         if sim.has_port("div16", "restart"):
             presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in RELEASED_PRESET.items()]
-        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), RUN_OPTIONS]
+        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), WHOLE_LOOP_OPTIONS]
         body = [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}.txt " + " ".join(save)]
         return lines + sim.control(body)
 
@@ -344,7 +345,7 @@ class Bench:
             f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
-            RUN_OPTIONS,
+            ".option klu",
         ]
         step = SETTLE_STEP_PS[gear]
         body = [f"tran {step}p {stop:.6e} 0 {step}p",
