@@ -1,0 +1,376 @@
+"""Static phase error of the detector, pump and filter."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lakcap import blocks, edges, gears
+
+ROOT = Path(__file__).resolve().parent.parent
+
+VOLTS = (0.4, 0.9, 1.4)
+
+# Cycles of one transient: fb late by SWEEP, fb early by SWEEP, then fb where the line through those two charges
+# crosses zero. A cycle with fb 100 ps late leaves 0.38 fC in the next cycle at tt and one 100 ps early leaves
+# 0.02 fC, so the refinement follows the early probe. The first cycle after the operating point carries about
+# 0.75 fC more than the next, which moves only where the refinement lands.
+SWEEP = 100e-12
+PLAN = (SWEEP, -SWEEP, None)
+
+# Beyond the sweep the refinement is placed from the nearer probe with the pump's nominal current as the slope,
+# and twice as far out, so that it lands past the zero where the charge flattens towards the ends of the
+# window (0.064 fC/ps beyond +100 ps at 1.4 V, tt). It never goes beyond LIMIT.
+OVERSHOOT = 1.0
+LIMIT = 800e-12
+
+# Largest time step, and the source edges of ref and fb
+STEP = 200e-12
+EDGE = 60e-12
+
+# ngspice's default truncation tolerances let the detector's edges move by a few ps against a 5 ps step, which
+# moved the zero by 2.4 ps at tt with a 20 ps step. These keep it within 0.3 ps of a 5 ps step at tt.
+OPTIONS = (".option klu gminsteps=0 chgtol=1e-15 trtol=1",)
+
+# A cycle's charge is taken between the ends of the falling reference edges before and after it, where
+# ngspice places a time point.
+LEAD = gears.T_REF / 2 - EDGE / 2
+
+# The held node's capacitance rings from step to step under trap, so the current into P is integrated in the
+# run itself, on a capacitor that the simulator steps with the same rule. Its leak is added back.
+INTEGRATOR_C = 0.1e-12
+INTEGRATOR_R = 1e8
+
+# Bench references of pump and buffer, as the pump's own testbench feeds them
+IREF = 20e-6
+
+# fb at the detector's pins may sit this far from its planned offset, after the buffers' own skew
+OFFSET_TOLERANCE = 3e-12
+
+# ngspice places the refinement from the same two charges as the Python arithmetic
+PLACEMENT_TOLERANCE = 0.5e-12
+
+
+def log(text):
+    print(f"static: {text}", flush=True)
+
+
+# Arithmetic
+
+def _checked(offsets, charges):
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise ValueError("offsets and charges must be matching one-dimensional lists")
+    if len(offsets) < 2:
+        raise ValueError(f"{len(offsets)} points, need at least 2")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets and charges must be finite")
+    if len(np.unique(offsets)) != len(offsets):
+        raise ValueError("repeated offset")
+    return offsets, charges
+
+
+def line_zero(offsets, charges):
+    """Offset where a least-squares line of charge against offset crosses zero, and its slope.
+
+    The charge must rise with the offset, because fb later makes UP longer.
+    """
+    offsets, charges = _checked(offsets, charges)
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise RuntimeError(f"the charge does not rise with the offset: {charges * 1e15} fC "
+                           f"at {offsets * 1e12} ps")
+    return float(-intercept / slope), float(slope)
+
+
+def placement(charge_late, charge_early, slope, sweep=SWEEP, overshoot=OVERSHOOT, limit=LIMIT):
+    """Offset of the refinement cycle from the charges of the probes at +sweep and -sweep.
+
+    Between the probes it is the zero of the line through them. Outside, it is extrapolated from the nearer
+    probe with the given slope, and the distance beyond that probe is stretched by 1 + overshoot.
+    """
+    values = (charge_late, charge_early, slope, sweep, overshoot, limit)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"placement needs finite values, not {values}")
+    if not (slope > 0 and sweep > 0 and limit > 0):
+        raise ValueError("slope, sweep and limit must be positive")
+    if charge_early > 0:
+        zero = -sweep - (1 + overshoot) * charge_early / slope
+    elif charge_late < 0:
+        zero = sweep - (1 + overshoot) * charge_late / slope
+    else:
+        if not charge_late > charge_early:
+            raise RuntimeError("the probes' charges do not rise with the offset")
+        zero = -sweep + 2 * sweep * -charge_early / (charge_late - charge_early)
+    return max(-limit, min(limit, zero))
+
+
+def bracket_zero(offsets, charges):
+    """Offset of zero charge between the two adjacent points that bracket it, interpolated linearly.
+
+    The charge must rise strictly with the offset and change sign.
+    """
+    offsets, charges = _checked(offsets, charges)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise RuntimeError(f"the charge does not rise with the offset: {charges * 1e15} fC "
+                           f"at {offsets * 1e12} ps")
+    exact = np.flatnonzero(charges == 0)
+    if len(exact):
+        return float(offsets[exact[0]])
+    above = np.flatnonzero(charges > 0)
+    if len(above) == 0 or above[0] == 0:
+        raise RuntimeError(f"the charge does not change sign: {charges * 1e15} fC at {offsets * 1e12} ps")
+    high = above[0]
+    low = high - 1
+    share = -charges[low] / (charges[high] - charges[low])
+    return float(offsets[low] + share * (offsets[high] - offsets[low]))
+
+
+def worst(values):
+    """(key, value) of the value of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no values to pick from")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"value at {key} is not finite: {value}")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
+def integrated_charges(t, volts, lows, period, capacitance=INTEGRATOR_C, resistance=INTEGRATOR_R):
+    """Charge of each window [low, low + period] from the integrator's voltage, with its leak added back."""
+    t, volts = np.asarray(t, dtype=float), np.asarray(volts, dtype=float)
+    if t.ndim != 1 or len(t) != len(volts) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise RuntimeError("the integrator record is not an increasing time series")
+    if not np.all(np.isfinite(volts)):
+        raise RuntimeError("the integrator record is not finite")
+    charges = []
+    for low in lows:
+        high = low + period
+        if low < t[0] or high > t[-1]:
+            raise RuntimeError(f"the window at {low:.4e} s is outside the record")
+        step = np.interp(high, t, volts) - np.interp(low, t, volts)
+        charges.append(capacitance * step + blocks.mean_over(t, volts, low, high) * period / resistance)
+    return np.array(charges)
+
+
+# Decks
+
+def include_cells(sim, cells):
+    """.include lines for leaf cells that the netlist lacks, with the kit cells they use.
+
+    When a configuration brings only some cells, the others come from their schematics here. A cell
+    that the netlist holds is never included again.
+    """
+    lines, kit = [], []
+    for cell in cells:
+        if cell in sim.ports:
+            continue
+        path = ROOT / "circuits" / f"{cell}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"{cell} is neither in the netlist nor in {path}")
+        text = path.read_text()
+        lines.append(f'.include "{path}"')
+        found = blocks.subckt_ports(text)
+        if cell not in found:
+            raise RuntimeError(f"{path} does not define {cell}")
+        sim.ports.update(found)
+        sim.defined.update(found)
+        kit += [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text) if name not in kit]
+    for name in kit:
+        if name not in sim.defined:
+            lines += blocks.kit_cell(name)
+            sim.defined.add(name)
+    return lines
+
+
+def cycle_knots(offsets, start, vdd):
+    """PWL knots of ref and fb over cycles whose fb edge is offset by the given times."""
+    ref, fb = [], []
+    for index, offset in enumerate(offsets):
+        now = start + index * gears.T_REF
+        ref += blocks.pulse_knots(now, gears.T_REF, vdd, EDGE)
+        fb += blocks.pulse_knots(now + offset, gears.T_REF, vdd, EDGE)
+    return ref, fb
+
+
+def pwl_vector(knots):
+    return " ".join(f"{when:.6e} {level:.4f}" for when, level in knots)
+
+
+@dataclass
+class Search:
+    """One control voltage: fb offsets at the detector and charges of the late, early and refinement cycles."""
+
+    volts: float
+    offsets: list
+    charges: list
+    line: float
+    slope: float
+    offset: float
+
+
+class StaticBench:
+    """Detector, pump and buffer, and filter in one gear, node P and node X held at a control voltage.
+
+    X is held with P because no current flows in RX in lock, so X sits at P's mean. The buffer then drives
+    RY from X plus its own offset, and that current into P is part of each cycle's charge.
+    """
+
+    def __init__(self, sim, gear, step=STEP, options=OPTIONS):
+        if gear not in gears.GEARS:
+            raise ValueError(f"no gear {gear!r}")
+        self.sim, self.gear, self.step, self.options = sim, gear, step, list(options)
+        self.codes = gears.GEARS[gear]
+        self.slope = gears.pump_current(self.codes["icp"])
+        self.multiplied = gear == "mult"
+        self.start = LEAD + 0.2e-9
+
+    def netlist(self, title):
+        sim, vdd = self.sim, self.sim.vdd
+        kit = [name for name in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1") if name not in sim.defined]
+        lines = sim.preamble(title, kit)
+        sim.defined.update(kit)
+        lines += include_cells(sim, ("pfd", "cpbuf", "lf"))
+        tools = blocks.Blocks(sim)
+        ref, fb = cycle_knots([0.0] * len(PLAN), self.start, vdd)
+        icp = self.codes["icp"]
+        level = lambda bit: "vdd" if bit else "vss"  # noqa: E731
+        lines += [*tools.driven_detector(ref, fb),
+                  *tools.lockdet_pins(),
+                  *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
+                  sim.instance("xcpbuf", "cpbuf", {
+                      "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "p": "p", "x": "x", "bo": "bo",
+                      "cp_en": "vdd", "i2": level(icp >> 2 & 1), "i1": level(icp >> 1 & 1), "i0": level(icp & 1),
+                      "iref_cp": "iref_cp", "buf_en": level(self.multiplied), "ibias_buf": "ibias_buf",
+                      "vdd": "vdd", "vss": "vss"}),
+                  sim.instance("xlf", "lf", tools.filter_nets(self.codes, int(self.multiplied))),
+                  f"iiref_cp vdd iref_cp {IREF:.4g}", f"iibias_buf vdd ibias_buf {IREF:.4g}",
+                  f"vp p 0 {VOLTS[1]}", f"vx x 0 {VOLTS[1]}",
+                  "fcharge 0 charge vp 1", f"ccharge charge 0 {INTEGRATOR_C:.4g}", f"rcharge charge 0 {INTEGRATOR_R:.4g}",
+                  ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0",
+                  ".save v(charge) v(ref) v(fb) v(up) v(dn)",
+                  *self.options]
+        return lines
+
+    def control(self, name, volts_list):
+        """Per voltage: run to the end of the early probe, place the refinement cycle from the line through the
+        two probes' charges, and resume."""
+        vdd, period, start = self.sim.vdd, gears.T_REF, self.start
+        last = len(PLAN) - 1
+        ref, fb = cycle_knots([offset or 0.0 for offset in PLAN], start, vdd)
+        edge = start + last * period
+        pause = edge - LIMIT - 0.2e-9
+
+        # Altering a PWL source drops the corners that ngspice has scheduled, so each source gets a flat knot
+        # after the pause and is altered again, and the corners after it become time points.
+        flat = [(pause + 0.1e-9, 0.0)]
+        ref = ref[:-4] + flat + ref[-4:]
+        fixed = fb[:-4] + flat
+        fb = fixed + fb[-4:]
+        stop = edge + period - LEAD + 0.05e-9
+        body = [f"echo \"sweep {SWEEP:.6e}\" > {name}.txt"]
+        for index, volts in enumerate(volts_list):
+            body += [f"alter vp dc={volts:.4f}", f"alter vx dc={volts:.4f}",
+                     f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]", f"alter @vfbsrc[pwl] = [ {pwl_vector(fb)} ]",
+                     f"stop when time > {pause:.6e}",
+                     f"tran 5p {stop:.6e} 0 {self.step:.4e}"]
+            for cycle, probe in enumerate(("late", "early")):
+                low = start + cycle * period - LEAD
+                body += [f"meas tran {probe}_from find v(charge) at={low:.6e}",
+                         f"meas tran {probe}_to find v(charge) at={low + period:.6e}",
+                         f"meas tran {probe}_leak avg v(charge) from={low:.6e} to={low + period:.6e}",
+                         f"let q_{probe} = {INTEGRATOR_C:.4g}*({probe}_to - {probe}_from)"
+                         f" + {probe}_leak*{period / INTEGRATOR_R:.6e}"]
+
+            # as placement() places it
+            reach = f"{1 + OVERSHOOT}/{self.slope:.6e}"
+            body += ["let estimate = 0",
+                     "if q_early > 0",
+                     f"  let estimate = -{SWEEP:.6e} - q_early*{reach}",
+                     "else",
+                     "  if q_late < 0",
+                     f"    let estimate = {SWEEP:.6e} - q_late*{reach}",
+                     "  else",
+                     "    if q_late > q_early",
+                     f"      let estimate = -{SWEEP:.6e} - q_early*{2 * SWEEP:.6e}/(q_late - q_early)",
+                     "    end",
+                     "  end",
+                     "end",
+                     f"if estimate > {LIMIT:.6e}", f"  let estimate = {LIMIT:.6e}", "end",
+                     f"if estimate < -{LIMIT:.6e}", f"  let estimate = -{LIMIT:.6e}", "end",
+                     f"echo \"estimate_{index} $&estimate\" >> {name}.txt"]
+            knots = []
+            for number, (when, level) in enumerate(blocks.pulse_knots(edge, period, vdd, EDGE)):
+                body.append(f"let knot{number} = {when:.6e} + estimate")
+                knots.append(f"$&knot{number} {level:.4f}")
+            body += [f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]",
+                     f"alter @vfbsrc[pwl] = [ {pwl_vector(fixed)} {' '.join(knots)} ]",
+                     "delete all", "resume",
+                     f"wrdata {name}_{index}.txt v(charge) v(ref) v(fb) v(up) v(dn)", "destroy all"]
+        return body
+
+    def search(self, volts_list=VOLTS, name=None):
+        """{volts: Search} from one ngspice run."""
+        sim = self.sim
+        name = name or f"static_{self.gear}"
+        lines = self.netlist(f"static phase, {self.gear} gear")
+        sim.run(name, lines + sim.control(self.control(name, volts_list)))
+        values = blocks.read_values(sim.folder / f"{name}.txt",
+                                    ["sweep"] + [f"estimate_{index}" for index in range(len(volts_list))])
+        if not math.isclose(values["sweep"], SWEEP, rel_tol=1e-6):
+            raise RuntimeError(f"the run swept {values['sweep']:.4g} s, not {SWEEP:.4g} s")
+        found = {}
+        for index, volts in enumerate(volts_list):
+            offsets, charges = self.cycles(sim.folder / f"{name}_{index}.txt", values[f"estimate_{index}"])
+
+            # The skew of the kit buffers moves all three offsets alike
+            line, slope = line_zero(offsets[:2], charges[:2])
+            placed = placement(charges[0], charges[1], self.slope) + offsets[0] - SWEEP
+            if abs(placed - offsets[2]) > PLACEMENT_TOLERANCE:
+                raise RuntimeError(f"{volts} V: the refinement cycle sits at {offsets[2] * 1e12:.2f} ps, "
+                                   f"the probes place it at {placed * 1e12:.2f} ps")
+            offset = bracket_zero(offsets, charges)
+            found[volts] = Search(volts, list(offsets), list(charges), line, slope, offset)
+            log(f"{self.gear} gear, {volts} V: " + ", ".join(
+                f"{q * 1e15:.3f} fC at {o * 1e12:.2f} ps" for o, q in zip(offsets, charges))
+                + f"; zero at {offset * 1e12:.2f} ps")
+        return found
+
+    def cycles(self, path, estimate):
+        """fb offset at the detector's pins and charge into P of each cycle.
+
+        The offset is the planned one plus the skew of the two kit buffers, averaged over the cycles because
+        a crossing read from the record moves by up to a ps with the time points. Each crossing must agree.
+        """
+        table = blocks.read_record(path)
+        t, half = table["time"], self.sim.vdd / 2
+        ref = edges.crossings(t, table["v(ref)"], half, "rise")
+        fb = edges.crossings(t, table["v(fb)"], half, "rise")
+        if len(ref) != len(PLAN) or len(fb) != len(PLAN):
+            raise RuntimeError(f"{path.name}: {len(ref)} reference and {len(fb)} fb edges, "
+                               f"expected {len(PLAN)} each")
+        for net in ("v(up)", "v(dn)"):
+            rising = edges.crossings(t, table[net], half, "rise")
+            for edge in ref:
+                inside = rising[(rising > edge - gears.T_REF / 4) & (rising < edge + gears.T_REF / 2)]
+                if len(inside) != 1:
+                    raise RuntimeError(f"{path.name}: {net} rises {len(inside)} times in the cycle at {edge:.4e} s")
+        planned = np.array([estimate if offset is None else offset for offset in PLAN])
+        skew = float(np.mean(fb - ref - planned))
+        offsets = planned + skew
+        if np.max(np.abs(fb - ref - offsets)) > OFFSET_TOLERANCE:
+            raise RuntimeError(f"{path.name}: fb offsets {(fb - ref) * 1e12} ps at the detector, "
+                               f"planned {planned * 1e12} ps")
+        lows = self.start + gears.T_REF * np.arange(len(PLAN)) - LEAD
+        return offsets, integrated_charges(t, table["v(charge)"], lows, gears.T_REF)
+
+
+def static_offsets(sim, gear, volts_list=VOLTS):
+    """{volts: fb offset in seconds at which a cycle puts no net charge into P}, positive for fb late."""
+    return {volts: result.offset for volts, result in StaticBench(sim, gear).search(volts_list).items()}
