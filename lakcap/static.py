@@ -189,13 +189,20 @@ def include_cells(sim, cells):
     return lines
 
 
+def fb_knots(edge, offset, vdd):
+    """One fb pulse whose rising edge is offset from the reference edge and whose falling edge meets the
+    reference's, so that the falling edges cost the run one event a cycle instead of two."""
+    return [(edge + offset - EDGE / 2, 0.0), (edge + offset + EDGE / 2, vdd),
+            (edge + gears.T_REF / 2 - EDGE / 2, vdd), (edge + gears.T_REF / 2 + EDGE / 2, 0.0)]
+
+
 def cycle_knots(offsets, start, vdd):
     """PWL knots of ref and fb over cycles whose fb edge is offset by the given times."""
     ref, fb = [], []
     for index, offset in enumerate(offsets):
         now = start + index * gears.T_REF
         ref += blocks.pulse_knots(now, gears.T_REF, vdd, EDGE)
-        fb += blocks.pulse_knots(now + offset, gears.T_REF, vdd, EDGE)
+        fb += fb_knots(now, offset, vdd)
     return ref, fb
 
 
@@ -306,9 +313,10 @@ class StaticBench:
                      f"if estimate < -{LIMIT:.6e}", f"  let estimate = -{LIMIT:.6e}", "end",
                      f"echo \"estimate_{index} $&estimate\" >> {name}.txt"]
             knots = []
-            for number, (when, level) in enumerate(blocks.pulse_knots(edge, period, vdd, EDGE)):
+            for number, (when, level) in enumerate(fb_knots(edge, 0.0, vdd)[:2]):
                 body.append(f"let knot{number} = {when:.6e} + estimate")
                 knots.append(f"$&knot{number} {level:.4f}")
+            knots.append(pwl_vector(fb_knots(edge, 0.0, vdd)[2:]))
             body += [f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]",
                      f"alter @vfbsrc[pwl] = [ {pwl_vector(fixed)} {' '.join(knots)} ]",
                      "delete all", "resume",

@@ -1,0 +1,156 @@
+"""Static phase search tests."""
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from lakcap import static
+
+PUMP = 96e-6
+SWEEP = static.SWEEP
+
+
+def charge(offset, zero, up=PUMP, down=PUMP):
+    """Net charge of a cycle whose UP side delivers `up` and DN side `down` per second of offset."""
+    offset = np.asarray(offset, dtype=float)
+    return np.where(offset >= 0, up * offset, down * offset) - (up if zero >= 0 else down) * zero
+
+
+def search(zero, up=PUMP, down=PUMP):
+    """The bench's arithmetic on a known curve: two probes, one refinement, the bracketed zero."""
+    late, early = charge(SWEEP, zero, up, down), charge(-SWEEP, zero, up, down)
+    refine = static.placement(float(late), float(early), PUMP)
+    offsets = [SWEEP, -SWEEP, refine]
+    return static.bracket_zero(offsets, charge(offsets, zero, up, down))
+
+
+@pytest.mark.parametrize("zero", [17e-12, -23e-12, 0.0, 140e-12, -260e-12])
+def test_known_line_gives_its_zero(zero):
+    print(f"zero {zero * 1e12:.0f} ps")
+    assert search(zero) == pytest.approx(zero, abs=0.01e-12)
+
+
+def test_unequal_sides_bend_the_line_a_little():
+    # UP delivers 1.1 times DN's current per ps, so the curve bends at zero offset. A zero on the far side of
+    # the bend from the refinement is read a little early, and never off by a factor or a sign.
+    for zero in (12e-12, 60e-12):
+        assert search(zero, up=1.1 * PUMP) == pytest.approx(zero, abs=0.01e-12)
+    for zero in (-31e-12, -5e-12, 3e-12):
+        assert search(zero, up=1.1 * PUMP) == pytest.approx(zero, abs=0.4e-12)
+
+
+def test_sign_and_scale_of_the_line():
+    offsets = [SWEEP, -SWEEP]
+    zero, slope = static.line_zero(offsets, charge(offsets, 20e-12))
+    assert zero == pytest.approx(20e-12, abs=1e-16)
+    assert slope == pytest.approx(PUMP, rel=1e-9)
+    zero, _ = static.line_zero(offsets, charge(offsets, -20e-12))
+    assert zero == pytest.approx(-20e-12, abs=1e-16)
+
+
+def test_placement_between_and_beyond_the_probes():
+    assert static.placement(PUMP * 80e-12, -PUMP * 120e-12, PUMP) == pytest.approx(20e-12, abs=1e-16)
+
+    # early probe still positive: the zero lies beyond it, placed twice as far out
+    assert static.placement(PUMP * 250e-12, PUMP * 50e-12, PUMP) == pytest.approx(-200e-12, abs=1e-16)
+    assert static.placement(-PUMP * 50e-12, -PUMP * 250e-12, PUMP) == pytest.approx(200e-12, abs=1e-16)
+    assert static.placement(PUMP * 2e-9, PUMP * 1e-9, PUMP) == -static.LIMIT
+
+
+def test_placement_refuses_garbage():
+    with pytest.raises(ValueError):
+        static.placement(math.nan, -1e-15, PUMP)
+    with pytest.raises(ValueError):
+        static.placement(1e-15, -1e-15, 0.0)
+    with pytest.raises(RuntimeError):
+        static.placement(0.0, 0.0, PUMP)
+
+
+def test_no_crossing_fails():
+    offsets = [SWEEP, -SWEEP, 0.0]
+    with pytest.raises(RuntimeError, match="does not change sign"):
+        static.bracket_zero(offsets, charge(offsets, 400e-12))
+    with pytest.raises(RuntimeError, match="does not change sign"):
+        static.bracket_zero(offsets, charge(offsets, -400e-12))
+
+
+def test_flat_or_falling_charge_fails():
+    offsets = [SWEEP, -SWEEP, 0.0]
+    with pytest.raises(RuntimeError, match="does not rise"):
+        static.bracket_zero(offsets, [1e-15, 1e-15, 1e-15])
+    with pytest.raises(RuntimeError, match="does not rise"):
+        static.bracket_zero(offsets, -charge(offsets, 0.0))
+    with pytest.raises(RuntimeError, match="does not rise"):
+        static.line_zero([SWEEP, -SWEEP], [2e-15, 2e-15])
+    with pytest.raises(RuntimeError, match="does not rise"):
+        static.line_zero([SWEEP, -SWEEP], [-5e-15, 5e-15])
+
+
+def test_missing_or_garbled_points_fail():
+    with pytest.raises(ValueError):
+        static.bracket_zero([SWEEP, -SWEEP, 0.0], [1e-15, math.nan, -1e-15])
+    with pytest.raises(ValueError):
+        static.bracket_zero([SWEEP, -SWEEP], [1e-15])
+    with pytest.raises(ValueError):
+        static.bracket_zero([SWEEP], [1e-15])
+    with pytest.raises(ValueError):
+        static.bracket_zero([SWEEP, SWEEP], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        static.line_zero([SWEEP, -SWEEP], [math.inf, 0.0])
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    values = {0.4: -30e-12, 0.9: 10e-12, 1.4: 25e-12}
+    assert static.worst(values) == (0.4, -30e-12)
+    assert static.worst(dict(reversed(list(values.items())))) == (0.4, -30e-12)
+    values = {0.4: -25e-12, 0.9: 10e-12, 1.4: 30e-12}
+    assert static.worst(values) == (1.4, 30e-12)
+    assert static.worst(dict(reversed(list(values.items())))) == (1.4, 30e-12)
+
+
+def test_worst_refuses_garbage():
+    with pytest.raises(ValueError):
+        static.worst({})
+    with pytest.raises(ValueError):
+        static.worst({0.4: 1e-12, 0.9: math.nan})
+
+
+def test_integrator_gives_the_charge_with_its_leak():
+    # a steady 2 uA into the leaky integrator from zero, and 3 uA more for 1 ns in the second window
+    current, extra, period = 2e-6, 3e-6, 6.4e-9
+    t = np.linspace(0, 3 * period, 20001)
+    drive = current + extra * ((t > 8e-9) & (t < 9e-9))
+    tau = static.INTEGRATOR_C * static.INTEGRATOR_R
+    volts = np.zeros_like(t)
+    for index in range(1, len(t)):
+        step = t[index] - t[index - 1]
+        mean = 0.5 * (drive[index] + drive[index - 1])
+        volts[index] = volts[index - 1] + step * (mean / static.INTEGRATOR_C - volts[index - 1] / tau)
+    charges = static.integrated_charges(t, volts, [0.0, period], period)
+    assert charges[0] == pytest.approx(current * period, rel=2e-3)
+    assert charges[1] == pytest.approx(current * period + extra * 1e-9, rel=2e-3)
+
+
+def test_integrator_refuses_a_short_or_garbled_record():
+    t = np.linspace(0, 5e-9, 100)
+    with pytest.raises(RuntimeError, match="outside"):
+        static.integrated_charges(t, np.zeros_like(t), [0.0], 6.4e-9)
+    with pytest.raises(RuntimeError, match="not finite"):
+        static.integrated_charges(t, np.full_like(t, math.nan), [0.0], 1e-9)
+    with pytest.raises(RuntimeError, match="increasing"):
+        static.integrated_charges(t[::-1], np.zeros_like(t), [0.0], 1e-9)
+
+
+def test_cells_missing_from_the_netlist_are_included_once():
+    sim = SimpleNamespace(ports={"cpbuf": ["up"], "pfd": ["ref"], "sky130_fd_sc_hd__inv_1": ["A"]},
+                          defined={"cpbuf", "pfd", "sky130_fd_sc_hd__inv_1"})
+    lines = static.include_cells(sim, ("pfd", "cpbuf", "lf"))
+    includes = [line for line in lines if line.startswith(".include")]
+    assert len(includes) == 1 and includes[0].endswith('circuits/lf.spice"')
+    assert "lf" in sim.ports and "lf_sw" in sim.ports
+    subckts = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    assert "sky130_fd_sc_hd__inv_1" not in subckts
+    assert "sky130_fd_sc_hd__nor2_1" in subckts
+    assert static.include_cells(sim, ("pfd", "cpbuf", "lf")) == []
