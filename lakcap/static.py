@@ -13,12 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VOLTS = (0.4, 0.9, 1.4)
 
-# Cycles of one transient: fb late by SWEEP, fb early by SWEEP, then fb where the line through those two charges
-# crosses zero. A cycle with fb 100 ps late leaves 0.38 fC in the next cycle at tt and one 100 ps early leaves
-# 0.02 fC, so the refinement follows the early probe. The first cycle after the operating point carries about
-# 0.75 fC more than the next, which moves only where the refinement lands.
+# Cycles of one transient: a warm-up in lock, fb late by SWEEP, fb early by SWEEP, then fb where the line through
+# those two charges crosses zero. The warm-up also clears the detector, whose flip-flops can leave the operating
+# point in either state. A cycle with fb 100 ps late leaves 0.38 fC in the next cycle at tt and one 100 ps early
+# leaves 0.02 fC, so the refinement follows the early probe. In lock at 0.9 V and tt the third cycle and the
+# next 57 agree within 0.01 fC.
 SWEEP = 100e-12
-PLAN = (SWEEP, -SWEEP, None)
+PLAN = (0.0, SWEEP, -SWEEP, None)
+FIRST_PROBE = 1
 
 # Beyond the sweep the refinement is placed from the nearer probe with the pump's nominal current as the slope,
 # and twice as far out, so that it lands past the zero where the charge flattens towards the ends of the
@@ -236,7 +238,7 @@ class StaticBench:
         self.codes = gears.GEARS[gear]
         self.slope = gears.pump_current(self.codes["icp"])
         self.multiplied = gear == "mult"
-        self.start = LEAD + 0.2e-9
+        self.start = 0.3e-9
 
     def netlist(self, title):
         sim, vdd = self.sim, self.sim.vdd
@@ -287,7 +289,7 @@ class StaticBench:
                      f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]", f"alter @vfbsrc[pwl] = [ {pwl_vector(fb)} ]",
                      f"stop when time > {pause:.6e}",
                      f"tran 5p {stop:.6e} 0 {self.step:.4e}"]
-            for cycle, probe in enumerate(("late", "early")):
+            for cycle, probe in enumerate(("late", "early"), start=FIRST_PROBE):
                 low = start + cycle * period - LEAD
                 body += [f"meas tran {probe}_from find v(charge) at={low:.6e}",
                          f"meas tran {probe}_to find v(charge) at={low + period:.6e}",
@@ -351,7 +353,7 @@ class StaticBench:
         return found
 
     def cycles(self, path, estimate):
-        """fb offset at the detector's pins and charge into P of each cycle.
+        """fb offset at the detector's pins and charge into P of the late, early and refinement cycles.
 
         The offset is the planned one plus the skew of the two kit buffers, averaged over the cycles because
         a crossing read from the record moves by up to a ps with the time points. Each crossing must agree.
@@ -365,7 +367,7 @@ class StaticBench:
                                f"expected {len(PLAN)} each")
         for net in ("v(up)", "v(dn)"):
             rising = edges.crossings(t, table[net], half, "rise")
-            for edge in ref:
+            for edge in ref[FIRST_PROBE:]:
                 inside = rising[(rising > edge - gears.T_REF / 4) & (rising < edge + gears.T_REF / 2)]
                 if len(inside) != 1:
                     raise RuntimeError(f"{path.name}: {net} rises {len(inside)} times in the cycle at {edge:.4e} s")
@@ -375,8 +377,8 @@ class StaticBench:
         if np.max(np.abs(fb - ref - offsets)) > OFFSET_TOLERANCE:
             raise RuntimeError(f"{path.name}: fb offsets {(fb - ref) * 1e12} ps at the detector, "
                                f"planned {planned * 1e12} ps")
-        lows = self.start + gears.T_REF * np.arange(len(PLAN)) - LEAD
-        return offsets, integrated_charges(t, table["v(charge)"], lows, gears.T_REF)
+        lows = self.start + gears.T_REF * np.arange(FIRST_PROBE, len(PLAN)) - LEAD
+        return offsets[FIRST_PROBE:], integrated_charges(t, table["v(charge)"], lows, gears.T_REF)
 
 
 def static_offsets(sim, gear, volts_list=VOLTS):
