@@ -151,7 +151,7 @@ class Bench:
         codes, ry_en = gear_nets(gear)
         cycles = SETTLE_CYCLES + RECORD_CYCLES + 1
         ref, fb = [], []
-        for index in range(cycles + 1):
+        for index in range(cycles):
             edge = FIRST_EDGE + index * T_REF
             ref += blocks.pulse_knots(edge, T_REF, vdd)
             fb += blocks.pulse_knots(edge + offset, T_REF, vdd)
@@ -190,6 +190,8 @@ class Bench:
             raise RuntimeError(f"{gear}: {len(ref)} reference and {len(fb)} fb edges, expected {cycles}")
         if not (len(up) == len(dn) == cycles):
             raise RuntimeError(f"{gear}: UP rose {len(up)} and DN {len(dn)} times in {cycles} cycles")
+        if np.max(np.abs(fb - ref)) > T_REF / 4:
+            raise RuntimeError(f"{gear}: an fb edge lies more than a quarter cycle from its reference edge")
         measured = float(np.mean(fb - ref))
         print(f"offset_{gear}_pins_ps = {measured * 1e12:.3f}")
         if abs(measured - offset) > OFFSET_TOLERANCE:
