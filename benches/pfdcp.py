@@ -14,6 +14,7 @@ from lakcap import blocks, edges, spur, static, waves  # noqa: E402
 from lakcap.gears import BAND_RESET, F_REF, F_TARGET, GEARS, T_REF  # noqa: E402
 
 VOLTS = (0.4, 0.9, 1.4)
+KVCO_SPAN = 0.05
 
 # Ripple run: cycles to settle from the held operating point, then the whole cycles analysed
 SETTLE_CYCLES = 4
@@ -23,14 +24,13 @@ WINDOW_LEAD = 1e-9
 RIPPLE_STEP_PS = 10
 BENCH_CURRENT = "20u"
 
-# Node P may creep by the residual charge, but its cycle means no more than this over the run
-CREEP_LIMIT = 0.02
+# Node P creeps by the residual charge, but its cycle means must stay inside the span that Kvco is taken over
+CREEP_LIMIT = KVCO_SPAN
 
-# fb must reach the detector's pins at the static offset, which is taken there
-OFFSET_TOLERANCE = 0.5e-12
+# fb must reach the detector's pins at the static offset, which is taken there, within the kit buffers' own skew
+OFFSET_TOLERANCE = 1e-12
 
 # Oscillator: each point from its own operating point, counted once the swing has settled
-KVCO_SPAN = 0.05
 COUNT_START_NS = 3.0
 COUNT_STOP_NS = 5.2
 SEARCH_ROUNDS = 4
@@ -219,10 +219,18 @@ def worst_volts(offsets):
 def main():
     sim = blocks.Simulator.from_environment()
     bench = Bench(sim)
+    failures = []
     try:
+        # Static offset of each gear at every voltage, and the worst voltage
+        # A gear with no offset at some voltage cannot hold lock there, so it gets no spur and the bench fails.
         chosen = {}
         for gear in ("pass", "mult"):
-            offsets = static.static_offsets(sim, gear, list(VOLTS))
+            try:
+                offsets = static.static_offsets(sim, gear, list(VOLTS))
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"{gear}: no static offset over {list(VOLTS)} V: {error}")
+                log(failures[-1])
+                continue
             offsets = {float(volts): float(offset) for volts, offset in offsets.items()}
             for volts in VOLTS:
                 print(f"offset_{gear}_{int(round(volts * 10)):02d}_ps = {offsets[volts] * 1e12:.3f}")
@@ -231,6 +239,7 @@ def main():
             print(f"vctrl_{gear}_v = {volts}")
             print(f"offset_{gear}_ps = {offsets[volts] * 1e12:.3f}")
 
+        # Lock band, Kvco and node load at each chosen voltage
         for gear, (volts, _) in chosen.items():
             found = bench.oscillator(volts)
             print(f"band_{gear} = {found['band']}")
@@ -240,7 +249,7 @@ def main():
             log(f"{gear}: band {found['band']} at {volts} V, {found['freq_low'] / 1e9:.5f} and "
                 f"{found['freq_high'] / 1e9:.5f} GHz at {volts - KVCO_SPAN:.2f} and {volts + KVCO_SPAN:.2f} V")
 
-        # One worker for each gear
+        # Ripple, one worker for each gear
         with ThreadPoolExecutor(2) as pool:
             runs = {gear: pool.submit(bench.ripple, gear, volts, offset, bench.oscillators[volts]["cnode"])
                     for gear, (volts, offset) in chosen.items()}
@@ -250,15 +259,19 @@ def main():
             kvco = bench.oscillators[chosen[gear][0]]["kvco"]
             result = spur.spur(t, p, F_REF, start, RECORD_CYCLES, kvco)
             for harmonic, (amplitude, sideband) in enumerate(zip(result.amplitudes, result.sidebands), start=1):
-                print(f"ripple_{gear}_h{harmonic}_uv = {amplitude * 1e6:.4f}")
+                print(f"ripple_{gear}_h{harmonic}_uv = {amplitude * 1e6:.3f}")
                 print(f"spur_{gear}_h{harmonic}_dbc = {sideband:.2f}")
-            print(f"drift_{gear}_mv_us = {result.drift * 1e-3:.4f}")
+            print(f"drift_{gear}_mv_us = {result.drift * 1e-3:.3f}")
             print(f"spur_{gear}_harmonic = {result.harmonic}")
             print(f"spur_{gear}_dbc = {result.dbc:.2f}")
     finally:
         for name, seconds in sim.cpu.items():
             log(f"{name}: {seconds:.0f} s CPU")
         print(f"cpu_total_s = {sum(sim.cpu.values()):.1f}")
+    if failures:
+        for failure in failures:
+            log(failure)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
