@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lakcap import blocks, edges, spur, static, waves  # noqa: E402
+from lakcap import blocks, edges, spur, static  # noqa: E402
 from lakcap.gears import BAND_RESET, F_REF, F_TARGET, GEARS, T_REF  # noqa: E402
 
 VOLTS = (0.4, 0.9, 1.4)

@@ -1,0 +1,81 @@
+# Reference spur (pfdcp bench)
+
+The pfdcp bench (benches/pfdcp.py) measures the ripple that the detector, pump, buffer and filter leave on node P in lock, and turns it into the reference spur with the oscillator gain measured in the same bench at the same corner. It is a command bench on the schematic netlists of pfd, cpbuf, lf, vco, bias, div2, div16 and outbuf. The rows spur_pass and spur_mult hold the printed spur_pass_dbc and spur_mult_dbc to at most -45 dBc at ss.
+
+## How the bench works
+
+For each gear the bench first finds the static offset at vctrl 0.4, 0.9 and 1.4 V with the static phase search (lakcap/static.py), which holds P and X and finds the fb offset at which a cycle leaves no net charge on P. The voltage whose offset is largest in size is the one that the spur is taken at, and its offset is the one that fb is held at.
+
+At that voltage the oscillator is run with its loads as in the block runs' tuning (bias cell, div2, div16, outbuf, trunk and fb and tap loads). A bounded search finds the band nearest 5.0 GHz there. It counts bands 8 and 9, goes to the band their step points to with its two neighbours, and then to the neighbours of the nearest band found, for at most four rounds. Every point is a transient of its own from the operating point and a current kick, counted from 3 to 5.2 ns. Kvco is the slope between the chosen voltage less and plus 50 mV in that band. The oscillator's load on vctrl is then measured at the chosen voltage in that band with the block runs' settled ramps of both signs, the method that gives the oscillator's share of the model's cnode figure.
+
+The ripple run holds the detector, one cpbuf instance and the filter in the gear's codes (passive: ry_en low and the buffer off, multiplier: ry_en high and the buffer on). Reference and fb come from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) with fb held at the static offset, and the lock detector's input pins and 10 fF of wire load UP and DN. The pump's and the buffer's references are 20 uA bench currents. Node P is free. It carries the oscillator's measured load as a capacitor and the analog top's wire, because a running oscillator on node P would need 5 ps steps over the whole run. P, X and the buffer output start at the chosen voltage. The run lasts nine reference cycles with steps of at most 10 ps.
+
+The spur arithmetic is in lakcap/spur.py. Over four whole cycles from 1 ns before the fifth reference edge, P is resampled onto 4096 points a cycle. The drift is the slope of the four cycle means, which a periodic ripple does not move, and it is removed. The amplitude A_n of harmonics 1 to 5 comes from a DFT over exactly those cycles, and each gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)) by narrowband FM. The largest is the spur.
+
+The bench fails when a gear has no static offset at one of the voltages, when fb reaches the detector more than 1 ps from the offset, when UP or DN do not pulse once a cycle, or when a cycle mean of P leaves the 50 mV span that Kvco is taken over.
+
+## Printed figures
+
+| Figure | Meaning |
+| --- | --- |
+| offset_GEAR_04_ps, _09_ps, _14_ps | Static offset at 0.4, 0.9 and 1.4 V, fb late positive |
+| vctrl_GEAR_v, offset_GEAR_ps | Chosen voltage and its offset |
+| offset_GEAR_pins_ps | fb offset at the detector's pins in the ripple run |
+| band_GEAR, freq_GEAR_ghz | Band nearest 5.0 GHz at the chosen voltage, and its frequency there |
+| kvco_GEAR_mhz_v | Oscillator gain over the chosen voltage plus and minus 50 mV |
+| cnode_vco_GEAR_ff | Oscillator load on node P at the chosen voltage |
+| ripple_GEAR_hN_uv, spur_GEAR_hN_dbc | Amplitude and sideband of harmonic N |
+| drift_GEAR_mv_us | Drift of P removed before the DFT |
+| spur_GEAR_harmonic, spur_GEAR_dbc | Worst harmonic and the spur (the rows) |
+| cpu_RUN_s, cpu_total_s | CPU seconds of each ngspice run and in all |
+
+## Results
+
+Every figure is from `signoff sim signoff/lakcap.toml pfdcp` on the schematic, unless it is named as a scratch run.
+
+| Figure | tt | ss |
+| --- | --- | --- |
+| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -205.35, 10.34, 251.55 | -384.70, 3.48, 575.51 |
+| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -302.55, 14.93, 481.43 | -559.76, 12.14, none |
+| Chosen voltage, both gears (V) | 1.4 | 1.4 (passive) |
+| Band and frequency at 1.4 V | 8, 4.98900 GHz | 3, 4.99876 GHz |
+| Kvco at 1.4 V (MHz/V) | 36.67 | 10.89 |
+| Oscillator load on P at 1.4 V (fF) | 94.6 | 75.8 |
+| Passive A_1 (mV), spur_pass_dbc | 3.907, -66.78 | 13.239, -66.72 |
+| Multiplier A_1 (mV), spur_mult_dbc | 2.372, -71.11 | not measured |
+| CPU in all (s) | 325 | 237, the multiplier gear's ripple not run |
+
+The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its harmonics fall slowly (at ss 13.2, 9.6, 6.4, 4.0 and 4.3 mV).
+
+At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch run of the ripple at -384.70 ps with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
+
+### CPU
+
+The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run. An unloaded passive ripple run at ss took 47 s.
+
+| Run | tt | ss |
+| --- | --- | --- |
+| static_pass, static_mult | 53, 55 | 47, 44 |
+| search_14_0, search_14_1 | 16, 11 | 18, 25 |
+| kvco_14, node_14 | 19, 15 | 16, 15 |
+| ripple_pass, ripple_mult | 78, 78 | 73, not run |
+
+A second chosen voltage adds about 60 s of oscillator runs. With both gears measured at ss the bench should take about 310 to 370 s.
+
+### Accuracy
+
+With steps of at most 20 ps in place of 10 ps, the passive spur at ss moved by 0.2 dB (scratch runs at 0.9 V with a 5 ps offset and 100 fF on P, -57.74 against -57.54 dBc). Starting the four analysed cycles at the third or fourth reference edge in place of the fifth moved it by 0.2 and 0.1 dB in the same runs, so four settling cycles are enough.
+
+## Multiplier gear at ss: no static offset at 1.4 V
+
+At ss the static phase search stops at 1.4 V in the multiplier gear, because the charge of a cycle is -77.33 fC with fb 100 ps late and -75.17 fC with fb 100 ps early. The bench then prints no multiplier figures and exits with an error, so signoff records neither row at ss.
+
+In a DC operating point of the same deck at 1.4 V the buffer output follows X within 0.15 mV and the pump leaks under 4 nA, so the charge is lost in the pulses. The idle UP units' drains (spb) sit at 1.54 V, only 0.14 V above P, with 1.71 V of supply at 125 C, so the UP sources and switches have little headroom at the top of the window. A scratch run of the held deck with fb later in 200 ps steps gave -76.85, -62.35, -45.96, -31.48, -15.13 and 2.43 fC at 0, 200, 400, 600, 800 and 1000 ps. The charge is flat between the search's two probes and rises at about 0.08 fC/ps beyond them, so the zero lies near 985 ps, past the search's 800 ps limit as well.
+
+Attempts, all at ss on the schematic:
+
+1. The bench as built (`signoff sim signoff/lakcap.toml pfdcp --corner ss`). No static offset at 1.4 V, so no spur_mult_dbc. The passive gear gives -66.72 dBc.
+2. Scratch ripple run of the multiplier gear at 0.4 V, the worst voltage with a static offset (-559.76 ps), with band 1, Kvco 78.96 MHz/V and 232.2 fF: -67.20 dBc (A_1 1.728 mV). It meets the limit, but it is not the voltage that the row is defined at.
+3. Scratch ripple run of the multiplier gear at 1.4 V with fb held at the estimated zero of 985 ps, band 3, Kvco 10.89 MHz/V and 75.8 fF: -75.43 dBc (A_1 4.855 mV). With fb held at 800 ps it gave -78.53 dBc. The ripple itself meets the limit, but a static phase error near 1 ns is far past the lock detector's threshold, so the loop does not count as locked there.
+
+The spur row is therefore held back by the pump's headroom at 1.4 V at ss, not by the ripple. The pump needs its UP units to deliver their charge up to 1.4 V at 1.71 V and 125 C, for example with less drop in the UP sources (a lower overdrive or a low-threshold device) or with an idle UP drain that follows P. The static phase search also needs probes that reach past the flat part of the charge curve.
