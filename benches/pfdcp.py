@@ -77,30 +77,16 @@ class Bench:
     def lock_band(self, volts):
         """Band whose frequency at volts is nearest the target, by a search that visits few bands."""
         tag = f"{int(round(volts * 10)):02d}"
-        found = {}
+        rounds = iter(range(SEARCH_ROUNDS + 1))
 
-        def probe(round_, bands):
+        def measure(bands):
+            round_ = next(rounds)
             points = [(band, volts) for band in sorted(bands)]
-            result = self.frequencies(f"search_{tag}_{round_}", points)
-            found.update({band: result[(band, volts)] for band in bands})
-            log(f"search at {volts} V: " + ", ".join(f"band {band} {found[band] / 1e9:.4f} GHz" for band in sorted(bands)))
+            result = {band: freq for (band, _), freq in self.frequencies(f"search_{tag}_{round_}", points).items()}
+            log(f"search at {volts} V: " + ", ".join(f"band {band} {result[band] / 1e9:.4f} GHz" for band in sorted(result)))
+            return result
 
-        # Two neighbours give the step, which points at the target
-        probe(0, {BAND_RESET, BAND_RESET + 1})
-        step = found[BAND_RESET + 1] - found[BAND_RESET]
-        if step == 0:
-            raise RuntimeError(f"bands {BAND_RESET} and {BAND_RESET + 1} run at one frequency")
-        guess = int(np.clip(round(BAND_RESET + (F_TARGET - found[BAND_RESET]) / step), 0, 15))
-
-        # Walk to the nearest band until both its neighbours are known
-        centre = guess
-        for round_ in range(1, SEARCH_ROUNDS + 1):
-            wanted = {band for band in (centre - 1, centre, centre + 1) if 0 <= band <= 15} - set(found)
-            if not wanted:
-                return centre, found[centre]
-            probe(round_, wanted)
-            centre = min(found, key=lambda band: abs(found[band] - F_TARGET))
-        raise RuntimeError(f"the band search at {volts} V found no nearest band in {SEARCH_ROUNDS} rounds: {found}")
+        return nearest_band(measure)
 
     def node_load(self, band, volts):
         """Settled oscillator load on vctrl at volts, by the block runs' ramps of both signs."""
@@ -204,6 +190,29 @@ class Bench:
             raise RuntimeError(f"{gear}: node P moved {creep * 1e3:.1f} mV from {volts} V, so the loop is not in lock")
         start = ref[SETTLE_CYCLES] - WINDOW_LEAD
         return t, p, start
+
+
+def nearest_band(measure, rounds=SEARCH_ROUNDS):
+    """(band, frequency) nearest the target, from measure(bands) -> {band: frequency}.
+
+    Bands 8 and 9 give the step, which points at a first guess, and each later round measures the
+    unknown neighbours of the nearest band so far. The search ends when both neighbours are known.
+    """
+    found = dict(measure({BAND_RESET, BAND_RESET + 1}))
+    step = found[BAND_RESET + 1] - found[BAND_RESET]
+    if not np.isfinite(step) or step == 0:
+        raise RuntimeError(f"bands {BAND_RESET} and {BAND_RESET + 1} give no step: {found}")
+    centre = int(np.clip(round(BAND_RESET + (F_TARGET - found[BAND_RESET]) / step), 0, 15))
+    for _ in range(rounds):
+        wanted = {band for band in (centre - 1, centre, centre + 1) if 0 <= band <= 15} - set(found)
+        if not wanted:
+            return centre, found[centre]
+        result = measure(wanted)
+        if set(result) != wanted or not all(np.isfinite(freq) and freq > 0 for freq in result.values()):
+            raise RuntimeError(f"bands {sorted(wanted)} gave {result}")
+        found.update(result)
+        centre = min(found, key=lambda band: abs(found[band] - F_TARGET))
+    raise RuntimeError(f"the band search found no nearest band in {rounds} rounds: {found}")
 
 
 def worst_volts(offsets):
