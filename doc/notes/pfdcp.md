@@ -35,19 +35,19 @@ Every figure is from `signoff sim signoff/lakcap.toml pfdcp` on the schematic, u
 
 | Figure | tt | ss |
 | --- | --- | --- |
-| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -205.35, 10.34, 251.55 | -384.70, 3.48, 575.51 |
-| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -302.55, 14.93, 481.43 | -559.76, 12.14, none |
+| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -203.59, 10.30, 241.72 | -379.83, 4.43, 544.34 |
+| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -299.99, 14.98, 439.58 | -553.81, 12.87, none |
 | Chosen voltage, both gears (V) | 1.4 | 1.4 (passive) |
 | Band and frequency at 1.4 V | 8, 4.98900 GHz | 3, 4.99876 GHz |
 | Kvco at 1.4 V (MHz/V) | 36.67 | 10.89 |
 | Oscillator load on P at 1.4 V (fF) | 94.6 | 75.8 |
-| Passive A_1 (mV), spur_pass_dbc | 3.907, -66.78 | 13.239, -66.72 |
-| Multiplier A_1 (mV), spur_mult_dbc | 2.372, -71.11 | not measured |
-| CPU in all (s) | 325 | 237, the multiplier gear's ripple not run |
+| Passive A_1 (mV), spur_pass_dbc | 3.384, -68.02 | 12.970, -66.90 |
+| Multiplier A_1 (mV), spur_mult_dbc | 1.984, -72.66 | not measured |
+| CPU in all (s) | 266 | 227, the multiplier gear's ripple not run |
 
-The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its harmonics fall slowly (at ss 13.2, 9.6, 6.4, 4.0 and 4.3 mV).
+The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its harmonics fall slowly (at tt 3.38, 1.16, 0.83, 1.44 and 2.07 mV).
 
-At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch run of the ripple at -384.70 ps with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
+At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch ripple run at -384.70 ps, the offset that an earlier version of the static search gave, with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
 
 ### CPU
 
@@ -55,12 +55,12 @@ The CPU seconds below were taken on a machine shared with other runs, and they v
 
 | Run | tt | ss |
 | --- | --- | --- |
-| static_pass, static_mult | 53, 55 | 47, 44 |
-| search_14_0, search_14_1 | 16, 11 | 18, 25 |
-| kvco_14, node_14 | 19, 15 | 16, 15 |
-| ripple_pass, ripple_mult | 78, 78 | 73, not run |
+| static_pass, static_mult | 52, 48 | 42, 52 |
+| search_14_0, search_14_1 | 12, 6 | 14, 21 |
+| kvco_14, node_14 | 12, 11 | 17, 12 |
+| ripple_pass, ripple_mult | 61, 64 | 68, not run |
 
-A second chosen voltage adds about 60 s of oscillator runs. With both gears measured at ss the bench should take about 310 to 370 s.
+A second chosen voltage adds about 60 s of oscillator runs. With both gears measured at ss the bench should take about 300 to 360 s.
 
 ### Accuracy
 
@@ -68,14 +68,14 @@ With steps of at most 20 ps in place of 10 ps, the passive spur at ss moved by 0
 
 ## Multiplier gear at ss: no static offset at 1.4 V
 
-At ss the static phase search stops at 1.4 V in the multiplier gear, because the charge of a cycle is -77.33 fC with fb 100 ps late and -75.17 fC with fb 100 ps early. The bench then prints no multiplier figures and exits with an error, so signoff records neither row at ss.
+At ss the static phase search finds no zero at 1.4 V in the multiplier gear. The charge of a cycle is -72.70 fC with fb 100 ps early, -64.88 fC with fb 100 ps late and -20.12 fC at the search's limit of 800 ps late. The bench then prints no multiplier figures and exits with an error, so signoff records neither row at ss.
 
-In a DC operating point of the same deck at 1.4 V the buffer output follows X within 0.15 mV and the pump leaks under 4 nA, so the charge is lost in the pulses. The idle UP units' drains (spb) sit at 1.54 V, only 0.14 V above P, with 1.71 V of supply at 125 C, so the UP sources and switches have little headroom at the top of the window. A scratch run of the held deck with fb later in 200 ps steps gave -76.85, -62.35, -45.96, -31.48, -15.13 and 2.43 fC at 0, 200, 400, 600, 800 and 1000 ps. The charge is flat between the search's two probes and rises at about 0.08 fC/ps beyond them, so the zero lies near 985 ps, past the search's 800 ps limit as well.
+In a DC operating point of the same deck at 1.4 V the buffer output follows X within 0.15 mV and the pump leaks under 4 nA, so the charge is lost in the pulses. The idle UP units' drains (spb) sit at 1.54 V, only 0.14 V above P, with 1.71 V of supply at 125 C, so the UP sources and switches have little headroom at the top of the window. A scratch run of the held deck with fb later in 200 ps steps (an earlier version of the search's deck, without its warm-up cycle) gave -76.85, -62.35, -45.96, -31.48, -15.13 and 2.43 fC at 0, 200, 400, 600, 800 and 1000 ps, so the zero lies near 985 ps, past the search's limit.
 
 Attempts, all at ss on the schematic:
 
-1. The bench as built (`signoff sim signoff/lakcap.toml pfdcp --corner ss`). No static offset at 1.4 V, so no spur_mult_dbc. The passive gear gives -66.72 dBc.
-2. Scratch ripple run of the multiplier gear at 0.4 V, the worst voltage with a static offset (-559.76 ps), with band 1, Kvco 78.96 MHz/V and 232.2 fF: -67.20 dBc (A_1 1.728 mV). It meets the limit, but it is not the voltage that the row is defined at.
+1. The bench as built (`signoff sim signoff/lakcap.toml pfdcp --corner ss`). No static offset at 1.4 V, so no spur_mult_dbc. The passive gear gives -66.90 dBc.
+2. Scratch ripple run of the multiplier gear at 0.4 V, the worst voltage with a static offset (-559.76 ps from the earlier search, against -553.81 ps now), with band 1, Kvco 78.96 MHz/V and 232.2 fF: -67.20 dBc (A_1 1.728 mV). It meets the limit, but it is not the voltage that the row is defined at.
 3. Scratch ripple run of the multiplier gear at 1.4 V with fb held at the estimated zero of 985 ps, band 3, Kvco 10.89 MHz/V and 75.8 fF: -75.43 dBc (A_1 4.855 mV). With fb held at 800 ps it gave -78.53 dBc. The ripple itself meets the limit, but a static phase error near 1 ns is far past the lock detector's threshold, so the loop does not count as locked there.
 
-The spur row is therefore held back by the pump's headroom at 1.4 V at ss, not by the ripple. The pump needs its UP units to deliver their charge up to 1.4 V at 1.71 V and 125 C, for example with less drop in the UP sources (a lower overdrive or a low-threshold device) or with an idle UP drain that follows P. The static phase search also needs probes that reach past the flat part of the charge curve.
+The spur row is therefore held back by the pump's headroom at 1.4 V at ss, not by the ripple. The pump needs its UP units to deliver their charge up to 1.4 V at 1.71 V and 125 C, for example with less drop across the UP sources (a lower overdrive or a low-threshold device) or with an idle UP drain that follows P. A static search whose limit reaches past 1 ns would give the multiplier gear a figure at ss, but with about 1 ns of static phase error.
