@@ -45,13 +45,13 @@ Every figure is from `signoff sim signoff/lakcap.toml pfdcp` on the schematic, u
 | Multiplier A_1 (mV), spur_mult_dbc | 1.984, -72.66 | not measured |
 | CPU in all (s) | 266 | 227, the multiplier gear's ripple not run |
 
-The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its harmonics fall slowly (at tt 3.38, 1.16, 0.83, 1.44 and 2.07 mV).
+The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its higher harmonics stay near the fundamental's size (at tt 3.38, 1.16, 0.83, 1.44 and 2.07 mV).
 
 At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch ripple run at -384.70 ps, the offset that an earlier version of the static search gave, with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
 
 ### CPU
 
-The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run. An unloaded passive ripple run at ss took 47 s.
+The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run. A passive ripple run at ss at 0.9 V took 47 s on a quieter machine.
 
 | Run | tt | ss |
 | --- | --- | --- |
