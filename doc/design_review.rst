@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
      - The overlap is taken per corner from the detector bench. The pump's steering switches run saturated at cascode levels, so a unit's drain does not move with the side it is steered to, and the model carries the charge of the lock cycle measured at the corner.
-     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). The static phase error and spur rows are not built yet (pending).
+     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). Both rows stay open (L14).
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
      - blocker
@@ -91,7 +91,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - The static phase error bench found one pump offset at an unstated control voltage, where the pump and buffer are at their best.
      - major
      - The rule for the bench is to run under mismatch at 0.4, 0.9 and 1.4 V, report the worst voltage, and use that offset and voltage for the spur.
-     - Not built yet (pending row ``review-S5``).
+     - Bench ``cpbuf`` finds the offset at which a cycle leaves no charge on node P at 0.4, 0.9 and 1.4 V and prints the worst (row ``static_phase`` with 20 mismatch samples, row ``static_phase_drawn`` on the extracted cell at every corner). Bench ``pfdcp`` finds the offsets of each gear at the three voltages itself and takes the ripple at the worst one (rows ``spur_pass`` and ``spur_mult``).
    * - L1
      - Node P carried 0.36 to 0.82 pF against an 8 pF integrator, so the passive gear peaked at 1.9 to 3.4 dB whatever its codes, and the ss settling run still rang at 4.3 MHz after 1.2 us.
      - blocker
@@ -157,3 +157,18 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - ``make`` installs its Python packages, reports each missed row and goes on, and still stops on a bench that crashes or gives no figure.
      - ``make`` on a clean clone with an empty HOME.
+   * - L14
+     - Near the ends of the control window the pump loses charge at the switch edges. At 0.4 V the NMOS steering switch has under 0.1 V across it, its gate edge lifts the sink's drain above node P, and a 0.4 ns DN pulse delivers a quarter of its charge at 0.9 V. The static phase error in the multiplier gear reads -300, 15 and 440 ps at 0.4, 0.9 and 1.4 V at tt, while the DC currents match within 0.03 %.
+     - blocker
+     - Not found yet. Wider switch-level diodes, slower switch turn-on and both together cut the spread to 165 ps at best (the pump and buffer note, Attempts). The pump needs switch levels that follow node P, so that its switches stay saturated over the window.
+     - Rows ``static_phase``, ``static_phase_drawn``, ``spur_pass`` and ``spur_mult``, open in ``signoff/pending``.
+   * - L15
+     - The first drawing of the pump ran one track a net across the cell, which put 116 fF on node P, some 130 fF on each pulse input and 70 to 230 fF on the switch drivers' and bias nodes. On the extracted cell a lone UP pulse delivered no charge and a lone DN pulse 122 % (rows ``cp_pulse_up`` and ``cp_pulse_dn``). The buffer drawn as narrow fingers drew 208 uA, and its wiring on the output stage cut its margin to 55 degrees.
+     - blocker
+     - The buffer's schematic carries its drawn fingers, with mirrors of equal finger width, and was re-tuned on the extracted cell. The pump's floorplan puts its drivers beside the switches.
+     - The cp and cmbuf rows on the extracted cell. Until they hold there, ``signoff/lakcap.toml`` simulates the cell's schematic (pending row ``cpbuf-extracted``).
+   * - L16
+     - A slip in the layout script, such as two switch gates swapped, changes the drawn cell but not the schematic that the benches simulate.
+     - major
+     - The layout is judged by LVS against the schematic in ``signoff/cpbuf.toml``.
+     - The planted fault ``pump_gate_swap``, which swaps the gate wires of the base unit's UP steering pair in the pump's layout script and is caught by LVS.
