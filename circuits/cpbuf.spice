@@ -199,9 +199,9 @@ xmpo_off o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmtp_off tp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ parks the PMOS tail low, so the pair wakes from off
 
 * bias lines
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA diode, about 0.75 V at typical
-xmnr1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the PMOS reference
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ PMOS reference, 10 uA
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.87 as=0.87 pd=6.435 ps=6.435  $ 20 uA diode, about 0.75 V at typical; every nb mirror but xmnr2 uses its 4 um finger
+xmnr1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the PMOS reference
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=2 ad=0.9244 as=0.9244 pd=6.81 ps=6.81  $ PMOS reference, 10 uA, drawn as the tail and top sources so the ratios hold
 xmnr2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA for the PMOS cascode gate
 xmpcb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak lvt diode, leaves about 0.5 V across the top sources
 xmpcn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.875 l=2 ad=0.2538 as=0.2538 pd=2.33 ps=2.33  $ 2.5 uA for the NMOS cascode gate
@@ -220,33 +220,33 @@ xmkn4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmkick pb kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 100 uA, stops once pb is below the trip point
 
 * tail and current steering
-xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 24 uA tail
-xmps sw vref tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=1.2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ takes the tail from the PMOS pair above about 0.7 V
-xmns sw sw vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ steered current into the NMOS tail
-xmnt tn sw vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=4 ad=0.7703 as=0.7703 pd=5.675 ps=5.675  $ 20 uA tail, four fingers of the reference
+xmps sw vref tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 m=5 ad=1.392 as=1.392 pd=9.948 ps=9.948  $ takes the tail from the PMOS pair above about 0.7 V
+xmns sw sw vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 m=2 ad=1.044 as=1.044 pd=7.635 ps=7.635  $ steered current into the NMOS tail
+xmnt tn sw vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 m=2 ad=1.044 as=1.044 pd=7.635 ps=7.635
 
 * Input pairs, out on the mirror side. The PMOS wells sit on vdd, not on the tail, because
 * a well that follows the tail at enable drags the pair's gate charge into node X.
-xmp1 fn1 out tp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1.2 ad=29 as=29 pd=200.58 ps=200.58  $ 120 um2 for offset
-xmp2 fn2 inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1.2 ad=29 as=29 pd=200.58 ps=200.58
-xmn1 fp1 out tn vss sky130_fd_pr__nfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58  $ 42 um2 for offset, W/L up for the crossover above 1 V
-xmn2 fp2 inp tn vss sky130_fd_pr__nfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmp1 fn1 out tp vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.2 m=8 ad=2.2656 as=2.2656 pd=15.9875 ps=15.9875  $ 120 um2 for offset
+xmp2 fn2 inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.2 m=8 ad=2.2656 as=2.2656 pd=15.9875 ps=15.9875
+xmn1 fp1 out tn vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 m=4 ad=1.1419 as=1.1419 pd=8.31 ps=8.31  $ 42 um2 for offset, W/L up for the crossover above 1 V
+xmn2 fp2 inp tn vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 m=4 ad=1.1419 as=1.1419 pd=8.31 ps=8.31
 
 * folded cascode summing stage
-xmp3 fp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=4 ad=7.395 as=7.395 pd=51.58 ps=51.58  $ 28 uA, long and large to keep its share of offset low
-xmp4 fp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=4 ad=7.395 as=7.395 pd=51.58 ps=51.58
-xmp5 a1 vbp fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt cascode, keeps headroom at 1.71 V
-xmp6 o1 vbp fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp3 fp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=6 ad=0.8217 as=0.8217 pd=6.0533 ps=6.0533  $ 30 uA, six fingers of the reference, long and large to keep its share of offset low
+xmp4 fp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=6 ad=0.8217 as=0.8217 pd=6.0533 ps=6.0533
+xmp5 a1 vbp fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 ad=1.0875 as=1.0875 pd=7.935 ps=7.935  $ lvt cascode, keeps headroom at 1.71 V
+xmp6 o1 vbp fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=2 ad=1.0875 as=1.0875 pd=7.935 ps=7.935
 xmn7 a1 vbn fn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn8 o1 vbn fn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn5 fn1 a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror in the feedback path, area against phase margin
-xmn6 fn2 a1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn5 fn1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ mirror in the feedback path, area against phase margin
+xmn6 fn2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage
-xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ gm near 1 mS for the RY and Cp load
-xmno out nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 75 uA sink, 3.75 times the bias diode
+xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, so its gate adds little to o1 and the zero resistor's pole stays high
+xmno out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=0.6629 as=0.6629 pd=4.9029 ps=4.9029  $ 70 uA sink, seven fingers of the bias diode
 
 * compensation
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF
-xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=14  $ about 6.6 kOhm, zero below the crossover for phase lead
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ about 0.58 pF
+xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=18  $ about 8.5 kOhm, zero below the crossover for phase lead
 .ends cmbuf
