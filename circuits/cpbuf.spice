@@ -220,7 +220,7 @@ xmkn4 kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmkick pb kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 100 uA, stops once pb is below the trip point
 
 * tail and current steering
-xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=4 ad=0.7703 as=0.7703 pd=5.675 ps=5.675  $ 20 uA tail, four fingers of the reference
+xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=5 ad=0.7395 as=0.7395 pd=5.448 ps=5.448  $ 25 uA tail, five fingers of the reference
 xmps sw vref tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 m=5 ad=1.392 as=1.392 pd=9.948 ps=9.948  $ takes the tail from the PMOS pair above about 0.7 V
 xmns sw sw vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 m=2 ad=1.044 as=1.044 pd=7.635 ps=7.635  $ steered current into the NMOS tail
 xmnt tn sw vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 m=2 ad=1.044 as=1.044 pd=7.635 ps=7.635
@@ -243,10 +243,10 @@ xmn5 fn1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5
 xmn6 fn2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage
-xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, so its gate adds little to o1 and the zero resistor's pole stays high
+xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, so its gate adds little to o1; 0.18 rather than 0.15 for the off leakage
 xmno out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=0.6629 as=0.6629 pd=4.9029 ps=4.9029  $ 70 uA sink, seven fingers of the bias diode
 
 * compensation
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ about 0.58 pF
-xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=18  $ about 8.5 kOhm, zero below the crossover for phase lead
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ about 1.06 pF
+xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=16  $ about 7.5 kOhm, zero well below the crossover for phase lead
 .ends cmbuf

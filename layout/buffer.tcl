@@ -90,7 +90,7 @@ lappend groups {
   xmpcn      pfet_01v8      0.875 2    1 vbn  pb   vdd  vdd
   xmprf      pfet_01v8      0.875 2    1 vref pb   vdd  vdd
   xmpcb      pfet_01v8_lvt  0.5   4    1 vbp  vbp  vdd  vdd
-  xmpt       pfet_01v8      4.25  4    4 tp   pb   vdd  vdd
+  xmpt       pfet_01v8      4.25  4    5 tp   pb   vdd  vdd
 }
 
 # steering device, in its own well on the tail
@@ -181,8 +181,8 @@ lappend groups {
 lappend groups {
   xmp5       pfet_01v8_lvt  5     0.5  2 a1   vbp  fp1  vdd
   xmp6       pfet_01v8_lvt  5     0.5  2 o1   vbp  fp2  vdd
-  xmpo_0     pfet_01v8      10    0.15 1 out  o1   vdd  vdd
-  xmpo_1     pfet_01v8      10    0.15 1 out  o1   vdd  vdd
+  xmpo_0     pfet_01v8      10    0.18 1 out  o1   vdd  vdd
+  xmpo_1     pfet_01v8      10    0.18 1 out  o1   vdd  vdd
 }
 
 # Rows end at 65 um. The PMOS pair alone is wider and takes a row of its own.
@@ -229,12 +229,12 @@ foreach group $groups {
 }
 
 # add the zero resistor (cz on top, o1 below) and the Miller capacitor (top plate on out)
-lassign [device sky130_fd_pr__res_high_po_0p69 {l 18}] rdef rshapes
+lassign [device sky130_fd_pr__res_high_po_0p69 {l 16}] rdef rshapes
 set ends [lsort -integer -index 1 [dict get $rshapes viali]]
 lassign [lindex $ends 0] x1 y1 x2 y2
 set rterms [list [list o1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] strip down]]
 lappend rterms [list vss {*}[corner $rshapes] ring up]
-lassign [device sky130_fd_pr__cap_mim_m3_1 {w 17 l 17}] cdef cshapes
+lassign [device sky130_fd_pr__cap_mim_m3_1 {w 23 l 23}] cdef cshapes
 lassign [lindex [dict get $cshapes mimcapcontact] 0] x1 y1 x2 y2
 set cterms [list [list out [expr {($x1 + $x2) / 2}] [expr {$y2 - 160}] plate up]]
 lappend parts [list [list xcc $cdef $cshapes $cterms {}] [list xrz $rdef $rshapes $rterms {}]]
@@ -414,9 +414,9 @@ set rx [expr {$rox + ($x1 + $x2) / 2}]
 set ry [expr {$oy + ($y1 + $y2) / 2}]
 lassign [lindex [dict get $cshapes mimcap] 0] x1 y1 x2 y2
 set bx [expr {$cox + $x2 + 74}]
-set by [expr {$oy + $y2 - 200}]
+set by [expr {min($ry, $oy + $y2 - 200)}]
 via1 $rx $ry
-stub $rx $ry $by
+if {$by < $ry} { stub $rx $ry $by }
 rect metal2 $bx [expr {$by - 26}] $rx [expr {$by + 26}]
 via2 $bx $by
 
