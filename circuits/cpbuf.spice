@@ -199,10 +199,10 @@ xmpo_off o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmtp_off tp enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ parks the PMOS tail low, so the pair wakes from off
 
 * bias lines
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.87 as=0.87 pd=6.435 ps=6.435  $ 20 uA diode, about 0.75 V at typical; every nb mirror but xmnr2 uses its 4 um finger
-xmnr1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the PMOS reference
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.87 as=0.87 pd=6.435 ps=6.435  $ 20 uA diode, about 0.75 V at typical, in the 4 um finger of the nb mirrors
+xmnr1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the PMOS reference, one finger of the diode
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=2 ad=0.9244 as=0.9244 pd=6.81 ps=6.81  $ PMOS reference, 10 uA, drawn as the tail and top sources so the ratios hold
-xmnr2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA for the PMOS cascode gate
+xmnr2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA for the PMOS cascode gate, a narrow finger because its ratio hardly matters
 xmpcb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak lvt diode, leaves about 0.5 V across the top sources
 xmpcn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.875 l=2 ad=0.2538 as=0.2538 pd=2.33 ps=2.33  $ 2.5 uA for the NMOS cascode gate
 xmncb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, leaves about 0.4 V across the bottom mirror
@@ -243,10 +243,10 @@ xmn5 fn1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5
 xmn6 fn2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage
-xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short, so its gate adds little to o1; 0.18 rather than 0.15 for the off leakage
+xmpo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short for a small gate on o1, and 0.18 rather than 0.15 to hold the off leakage
 xmno out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=0.6629 as=0.6629 pd=4.9029 ps=4.9029  $ 70 uA sink, seven fingers of the bias diode
 
 * compensation
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ about 1.06 pF
-xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=16  $ about 7.5 kOhm, zero well below the crossover for phase lead
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ about 0.72 pF
+xrz cz o1 vss sky130_fd_pr__res_high_po_0p69 l=15.5  $ about 7.3 kOhm, zero well below the crossover for phase lead
 .ends cmbuf

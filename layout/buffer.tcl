@@ -229,12 +229,12 @@ foreach group $groups {
 }
 
 # add the zero resistor (cz on top, o1 below) and the Miller capacitor (top plate on out)
-lassign [device sky130_fd_pr__res_high_po_0p69 {l 16}] rdef rshapes
+lassign [device sky130_fd_pr__res_high_po_0p69 {l 15.5}] rdef rshapes
 set ends [lsort -integer -index 1 [dict get $rshapes viali]]
 lassign [lindex $ends 0] x1 y1 x2 y2
 set rterms [list [list o1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] strip down]]
 lappend rterms [list vss {*}[corner $rshapes] ring up]
-lassign [device sky130_fd_pr__cap_mim_m3_1 {w 23 l 23}] cdef cshapes
+lassign [device sky130_fd_pr__cap_mim_m3_1 {w 19 l 19}] cdef cshapes
 lassign [lindex [dict get $cshapes mimcapcontact] 0] x1 y1 x2 y2
 set cterms [list [list out [expr {($x1 + $x2) / 2}] [expr {$y2 - 160}] plate up]]
 lappend parts [list [list xcc $cdef $cshapes $cterms {}] [list xrz $rdef $rshapes $rterms {}]]

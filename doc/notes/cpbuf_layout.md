@@ -16,18 +16,18 @@ The last script runs either of the first two itself when its output is missing. 
 
 The 44 transistors of cmbuf stand in rows. Each device has the generator's guard ring, which is its body tap, and the ring is wired to its net like any other terminal (vdd or vss, and tp for the steering device xmps, whose well sits on the tail). Consecutive PMOS on vdd share one merged well. Every row has two channels of metal3 tracks, one track per net. Sources, drains and rings go up on metal2 stubs to the channel above the row, and gates go down to the channel below. A net with tracks in more than one channel is joined by a metal2 riser west of the rows. Supplies get 1.2 um tracks and signals 0.4 um tracks.
 
-The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, and the top plate rises on metal4 to the out track.
+The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, at the height of the resistor's end or 1 um below the plate's top, whichever is lower, and the top plate rises on metal4 to the out track. A plate taller than the resistor would otherwise bring that metal2 run over the resistor's ring stub, which shorts cz to vss.
 
 The ports are metal3 pins on the west edge, facing the pump.
 
 | Port | Layer | x1, y1 to x2, y2 (um, cell origin) |
 | --- | --- | --- |
-| inp | met3 | -19.40, 75.12 to -18.40, 75.52 |
-| out | met3 | -19.40, 68.32 to -18.40, 68.72 |
-| en | met3 | -19.40, 4.40 to -18.40, 4.80 |
-| ibias | met3 | -19.40, 40.83 to -18.40, 41.23 |
-| vdd | met3 | -19.40, 24.84 to -18.40, 26.04 |
-| vss | met3 | -19.40, 48.03 to -18.40, 49.23 |
+| inp | met3 | -19.40, 79.86 to -18.40, 80.26 |
+| out | met3 | -19.40, 72.26 to -18.40, 72.66 |
+| en | met3 | -19.40, 2.80 to -18.40, 3.20 |
+| ibias | met3 | -19.40, 49.87 to -18.40, 50.27 |
+| vdd | met3 | -19.40, 13.84 to -18.40, 15.04 |
+| vss | met3 | -19.40, 57.07 to -18.40, 58.27 |
 
 The pin table build/layout/cmbuf.pins is written by the script and is the reference. Positions move when the device table changes.
 
@@ -43,20 +43,27 @@ The dummies have gate, source, drain and body on their rail, and the LVS drops t
 
 ### Drawn forms
 
-LVS merges parallel devices, so a device that was split into blocks or fingers matches its schematic line exactly. The splits keep every finger at 12.5 um or less, so no transistor is taller than the 20 um zero resistor.
+Every device of cmbuf is written in the schematic as it is drawn, with the finger's width as w and the number of fingers as m, so the schematic simulates the drawn cell. The kit's models are binned in width, so a mirror keeps its ratio only when its reference and its outputs use one finger width. LVS merges parallel devices, so a device that was split into blocks matches its schematic line exactly.
 
-| Device | Schematic | Drawn |
+| Device | Drawn | Reference it matches |
 | --- | --- | --- |
-| xmp1, xmp2 | w=100 l=1.2 | 2 blocks of 4 fingers, w=12.5 each |
-| xmn1, xmn2 | w=21 l=2 | 2 blocks of 2 fingers, w=5.25 each |
-| xmp3, xmp4 | w=25.5 l=4 | 2 blocks of 3 fingers, w=4.25 each |
-| xmn5, xmn6 | w=5 l=3 | 2 blocks of 1 finger, w=2.5 each |
-| xmps | w=40 l=1.2 | 5 fingers, w=8 |
-| xmpo | w=40 l=0.3 | 4 fingers, w=10 |
-| xmno | w=30 l=2 | 4 fingers, w=7.5 |
-| xmnb, xmpt, xmns, xmnt, xmp5, xmp6 | as the schematic | 2 fingers each |
+| xmp1, xmp2 | 2 blocks of 4 fingers, w=12.5 l=1.2 (m=8) | the pair |
+| xmn1, xmn2 | 2 blocks of 2 fingers, w=5.25 l=2 (m=4) | the pair |
+| xmp3, xmp4 | 2 blocks of 3 fingers, w=4.25 l=4 (m=6) | xmpb |
+| xmn5, xmn6 | 2 blocks of 1 finger, w=2.5 l=3 (m=2) | each other |
+| xmpb | 2 fingers, w=4.25 l=4 | |
+| xmpt | 5 fingers, w=4.25 l=4 | xmpb |
+| xmnb | 2 fingers, w=4 l=2 | |
+| xmnr1 | 1 finger, w=4 l=2 | xmnb |
+| xmno | 7 fingers, w=4 l=2 | xmnb |
+| xmns, xmnt | 2 fingers each, w=4.8 l=2 | each other |
+| xmps | 5 fingers, w=8 l=1.2 | |
+| xmp5, xmp6 | 2 fingers each, w=5 l=0.5 | |
+| xmpo | 2 devices of 1 finger, w=10 l=0.18 | |
+| xcc | MIM, 23 x 23 um | |
+| xrz | res_high_po_0p69, l=16 | |
 
-Devices of l=0.15 keep one finger, because the generator alternates the gate contacts of short fingers between top and bottom and the gate channel is below the row. Every other device is drawn at its schematic size.
+Devices shorter than 0.26 um keep one finger, because below that length the generator alternates the gate contacts of its fingers between top and bottom, and the gate channel is below the row. xmpo is therefore drawn as two separate single-finger devices. The three 2.5 uA bias lines (xmnr2, xmpcn, xmprf) and every other device are drawn as one finger at the schematic's size.
 
 ## Top cell
 
