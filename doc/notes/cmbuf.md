@@ -1,26 +1,28 @@
 # cmbuf design notes
 
-cmbuf is a two-stage Miller op-amp wired as a unity-gain follower. The input stage has an lvt PMOS pair and an lvt NMOS pair on one 24 uA tail. A PMOS steering transistor, with its gate at a 0.7 V reference, hands the tail from the PMOS pair to the NMOS pair as the common mode rises, so one pair always conducts over 0.4 to 1.4 V. The pairs fold into a cascoded summing stage with an NMOS mirror, and a PMOS common-source stage with a 75 uA sink drives the output. The output is tied to the inverting inputs on the mirror side of the summing stage. The Miller capacitor (about 0.5 pF) has a 6.6 k resistor in series, which puts a zero below the crossover and gives the margin.
+cmbuf is a two-stage Miller op-amp wired as a unity-gain follower. The input stage has an lvt PMOS pair and an lvt NMOS pair on one 25 uA tail. A PMOS steering transistor, with its gate at a 0.7 V reference, hands the tail from the PMOS pair to the NMOS pair as the common mode rises, so one pair always conducts over 0.4 to 1.4 V. The pairs fold into a cascoded summing stage with 30 uA top sources and an NMOS mirror, and a PMOS common-source stage with a 70 uA sink drives the output. The output is tied to the inverting inputs on the mirror side of the summing stage. The Miller capacitor (about 0.72 pF) has a 7.3 k resistor in series, which puts a zero well below the crossover and gives the margin.
+
+Every device is written in the schematic as it is drawn: the finger's width as w and the number of fingers as m. The kit's models are binned in width, so each mirror draws its reference and its outputs with one finger width. The PMOS reference, the tail and the top sources are fingers of 4.25 um by 4 um, and the bias diode, its 10 uA copy and the output sink are fingers of 4 um by 2 um.
 
 The PMOS input pair has its well on vdd, not on the tail node. When en is low, every bias line is parked at the rail that turns its devices off, the tail node is pulled low and the output PMOS gate is pulled to vdd, so the output floats and the cell draws no supply current.
 
 ## Results
 
-All figures are from the schematic, cmbuf bench, signoff sim at each corner, with the filter on its 10 pF ladder (RY at code 7 is now 41.8 k at tt, against 26.1 k before). The supply current includes the 20 uA bias input.
+The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf bench, `--out` folder per run), with the filter on its 10 pF ladder and RY at code 7. The supply current includes the 20 uA bias input.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| follow_err_mv | 0.36 | 1.14 | 0.23 |
-| gbw_mhz | 65.1 | 49.9 | 81.9 |
-| pm_deg | 69.6 | 73.7 | 65.2 |
-| idd_ua | 188 | 193 | 185 |
-| off_leak_na | 0.002 | 0.29 | 0.0001 |
+| follow_err_mv | 0.257 | 0.999 | 0.058 |
+| gbw_mhz | 64.5 | 46.6 | 79.8 |
+| pm_deg | 65.8 | 69.2 | 64.6 |
+| idd_ua | 190.3 | 189.9 | 191.8 |
+| off_leak_na | 0.0058 | 0.091 | 0.0043 |
 
-The lighter RY moved the crossover by at most 0.5 MHz and the margin by at most 0.7 degrees against the 8 pF filter's ladder.
+The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. The margin is lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist).
 
-The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (tt_mm, 20 seeds, follower with the cmbuf bench's load). Its 3 sigma is 5.8 mV at 0.4 V input and at most 6.2 mV over the window (near 1.1 V), with a mean between -0.5 and -0.35 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
+The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (MC_MM_SWITCH=1 on the tt models, seeds 1 to 20, follower with the cmbuf bench's load) on the extracted netlist, where every finger is a device of its own and draws its own mismatch. The runs used the netlist of attempt 14 below, whose DC circuit is the design's. The 3 sigma offset is 4.2 mV at 0.4 V and 6.0 mV at 1.1 V, the largest over 0.4, 0.7, 0.9, 1.1 and 1.4 V, with means between -0.43 and +0.13 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
 
-Enabled with node X on 8 pF and the output starting from 0 V into 0.6 pF, the buffer moves X by -2.1, -4.6 and -4.7 mV at 0.5, 0.9 and 1.3 V (direct ngspice, tt), and by at most -5.2 mV at ss and ff. Its output reaches the input within 140 ns at tt and 148 ns at ss, inside the 205 ns precharge.
+The enable was checked with a deck of its own (direct ngspice, extracted netlist): X on 8 pF, the output from 0 V into 0.6 pF, en through a kit inverter. The output comes within 5 mV of X 67, 69 and 96 ns after enable at 0.5, 0.9 and 1.3 V at tt, 96, 94 and 130 ns at ss, and 47, 51 and 69 ns at ff. The cell before the re-sizing gives 56, 65 and 79 ns at tt, 92, 91 and 114 ns at ss, and 40, 50 and 60 ns at ff on the same deck, so the larger Miller capacitor adds up to 17 ns at tt and 16 ns at ss, well inside the 205 ns precharge. X moves by at most -4.7 mV at tt and -5.3 mV at ss, as before.
 
 ## Design failures met
 
@@ -39,6 +41,28 @@ Phase margin of 49 to 57 degrees (cmbuf bench, all corners), worst at ff near 0.
 Supply current of 207 to 215 uA (cmbuf bench, all corners). The output sink went from 90 to 75 uA and the three 5 uA bias lines to 2.5 uA. Halving the 10 uA PMOS reference as well made its narrower diode drift, and the tail fell to 16 uA, so it was kept. The NMOS pair went from 14 um by 3 um to 21 um by 2 um at the same area, which keeps the crossover above 45 MHz at ss when the tail has moved to the NMOS pair.
 
 Charge into node X at enable of +31 mV at 1.3 V and +8 to +20 mV lower in the window (direct ngspice, tt, X on 8 pF). The PMOS pair's well was tied to the tail, which rises by about 0.8 V at enable, and the gate-to-well charge of the 120 um2 pair went into X. With the wells on vdd the figure fell to -2 to -5 mV, and the follow error, margin and offset stayed within their rows. The tail node then had no DC path while disabled, so an NMOS now parks it low.
+
+Supply current of 207.6 uA and margin of 55.0 degrees on the extracted cell (cmbuf bench, tt, extracted layout of commit 7a282de, against 188.4 uA and 70.8 degrees on the schematic). The current came from the drawn fingers. The kit's models are binned in width, and the 30 um sink drawn as four 7.5 um fingers no longer carried 3.75 times the current of the bias diode drawn as two 4 um fingers. The margin came from wiring capacitance on o1 (about 25 fF) and from 5.3 fF between the output and o1. At ss the crossover fell to 48.3 MHz and at ff the margin fell to 48.9 degrees at 0.7 V, a common mode between the bench's points where both pairs conduct and the crossover peaks. The fix writes every device in its drawn form, draws each mirror with one finger width, shortens the output device and re-tunes the compensation. The attempts below are direct ngspice runs of the cmbuf bench's deck on the extracted netlist, reduced to the operating point and the loop gain at the common modes shown. Values that the layout did not yet carry (Miller capacitor, zero resistor, output device, a tail or sink finger) were edited in the extracted netlist. The crossover is the smallest over 0.4, 1.0 and 1.4 V at ss, and the margin the smallest over 0.6, 0.7 and 0.8 V.
+
+| Attempt | Change | ss crossover (MHz) | tt margin (deg) | ff margin (deg) | Current at tt (uA) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | as drawn, 0.5 pF and 6.6 k | 48.3 | 54.3 | 48.9 | 207.6 |
+| 2 | zero resistor 4.7 k | 37.5 | | 54.9 | 207.6 |
+| 3 | zero resistor 9.4 k | | | 14.0 | 207.6 |
+| 4 | 0.65 pF with 4.7 k | 32.2 | | 66.4 | 207.6 |
+| 5 | output device 20 um by 0.15 um | 41.4 | | 66.1 | |
+| 6 | as 5 with 8.5 k | 55.0 | | 54.6 | |
+| 7 | drawn form with matched fingers, 20 uA tail, 70 uA sink, output as in 5 | 35.4 | | 68.5 | 185.5 |
+| 8 | as 7 with 8.5 k | 45.5 | 63.4 | 65.7 | 185.5 |
+| 9 | as 7 with 0.58 pF and 8.5 k | 44.1 | 67.4 | 70.3 | 185.5 |
+| 10 | as 9 with the output device at 0.18 um | | 59.0 | 58.1 | 185.5 |
+| 11 | as 10 with 8.0 k | 44.7 | 64.5 | | 185.5 |
+| 12 | as 10 with 1.06 pF and 8.7 k | 46.1 | 66.6 | 67.9 | 185.5 |
+| 13 | as 10 with a 25 uA tail and a 60 uA sink, 8.0 k | 50.5 | 53.4 | | 180.2 |
+| 14 | as 10 with a 25 uA tail, 1.06 pF and 7.5 k | 45.8 | 69.0 | | 190.3 |
+| 15 | as 14 with 0.72 pF and 7.3 k | 46.6 | 64.3 | 63.3 | 190.3 |
+
+Attempt 9 passed every row on the extracted cell at tt (0.125 mV, 57.7 MHz, 68.1 degrees, 185.5 uA, signoff sim), but its 0.15 um output device leaked 0.148 nA at tt and 8.77 nA at ss with the buffer off (leakage deck at ss, extracted), against 0.29 nA at ss before. At 0.18 um it leaks 0.091 nA at ss (0.186 nA at 0.25 um). Attempt 14 passed every row with the most margin (cmbuf bench, extracted: 64.0 MHz and 70.6 degrees at tt, 46.0 MHz and 74.8 degrees at ss, 78.5 MHz and 71.0 degrees at ff), but its 1.06 pF capacitor slowed the enable. The output slews at the summing stage's current divided by the Miller capacitor, and at ss with the input at 1.3 V it came within 5 mV of the input 179 ns after enable, against 114 ns before (enable deck below). Attempt 15 is the design. Between attempts 11 and 15 the capacitor was also tried at 0.88 pF and the resistor from 7.3 to 8.9 k. Along each of these lines every MHz gained at ss cost about 1.3 degrees at tt, and a larger capacitor raised the line by 2 to 4 degrees. A 10 uA smaller sink lowered it by about 3 degrees. The tail made no difference to the trade, but the 25 uA tail brings the largest 3 sigma offset over the window down from 7.2 mV (0.4 V) to 6.0 mV (1.1 V), 20 seeds each.
 
 ## Open items
 

@@ -83,18 +83,18 @@ cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of 
 
 ## Results
 
-The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit 1f77706.
+The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit 1f77706 and the buffer re-sized in its drawn form (the cmbuf design notes, Design failures met).
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| cmbuf size | 92.48 x 153.21 um | layout/buffer.tcl |
-| cmbuf.area_um2 | 14,169 | scratch configuration with the one cell cmbuf, `--only drc,lvs,pex` |
-| cmbuf.wiring_fF | 922 | the same run |
-| cpbuf size | 218.56 x 199.01 um | layout/cpbuf.tcl |
-| cpbuf.area_um2 | 43,496 | `signoff run signoff/cpbuf.toml --only drc,lvs` |
-| cpbuf.wiring_fF | 5,026 | `signoff run signoff/cpbuf.toml --only pex` |
+| cmbuf size | 92.48 x 162.65 um | layout/buffer.tcl |
+| cpbuf size | 220.76 x 201.77 um | layout/cpbuf.tcl |
+| cpbuf.area_um2 | 44,543 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex` |
+| cpbuf.wiring_fF | 4,538 | the same run |
 
-cmbuf alone and cpbuf as a whole have zero DRC errors in the kit's KLayout deck and in Magic's full rules. cmbuf matches its schematic with 46 devices and 6 ports, and cpbuf with 170 devices and 16 ports. The buffer's wiring adds 45 to 49 fF to each of fn1, fn2, fp1 and fp2, within 3 fF of its partner, 103 fF to out, 50 fF to o1 and 38 fF to inp.
+cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The buffer's wiring adds 46 to 50 fF to each of fn1, fn2, fp1 and fp2, 114 fF to out, 40 fF to o1 and 39 fF to inp, and couples 1.6 fF from out to o1 (5.3 fF before the re-sizing).
+
+Before the re-sizing, cmbuf alone measured 14,169 um2 with 922 fF of wiring (a scratch configuration with the one cell cmbuf, `--only drc,lvs,pex`), and cpbuf 43,496 um2 with 5,026 fF.
 
 To check while you draw, `signoff extract signoff/cpbuf.toml cpbuf` runs the match in seconds and writes build/extracted/cpbuf.spice.
 
@@ -105,3 +105,5 @@ Lost instances. The first buffer script generated every device at the origin and
 cpbuf LVS against the stand-in. Before the pump's script existed, the top cell was built against a stand-in cp with pins and no devices, and `signoff run signoff/cpbuf.toml --only drc,lvs` failed LVS on every pump device, as it had to. The stand-in was kept in build/ and dropped once layout/pump.tcl landed. The same run with the pump of commit c404ef9 matches.
 
 cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with the pump of commit c404ef9 fails 8 DRC items, all inside cp at x below 86 um: li.5, capm.11 and capm.2b_a, via3.5 and met3.6 around its MIM capacitors and diffusion contacts. None lies in cmbuf, the straps or the pins, and cmbuf alone is clean. They were fixed in the pump's script, and the same run with the pump of commit 1f77706 passes DRC and LVS.
+
+Resistor join shorted to vss. With the Miller capacitor at 23 um by 23 um the plate stood taller than the zero resistor, and the metal2 run from the resistor's top end to 1 um below the plate's top crossed the stub of the resistor's guard ring. `signoff extract signoff/cpbuf.toml cpbuf` found cz merged into vss. The run now stays at the height of the resistor's end whenever that is lower, and the same check matches with the 23 um and the 19 um plate.
