@@ -17,6 +17,7 @@ The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf b
 | pm_deg | 65.8 | 69.2 | 64.6 |
 | idd_ua | 190.3 | 189.9 | 191.8 |
 | off_leak_na | 0.0058 | 0.091 | 0.0043 |
+| shift step_max_mv (shift bench) | 6.10 | 5.16 | 5.87 |
 
 The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. The margin is lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist).
 
@@ -64,6 +65,20 @@ Supply current of 207.6 uA and margin of 55.0 degrees on the extracted cell (cmb
 
 Attempt 9 passed every row on the extracted cell at tt (0.125 mV, 57.7 MHz, 68.1 degrees, 185.5 uA, signoff sim), but its 0.15 um output device leaked 0.148 nA at tt and 8.77 nA at ss with the buffer off (leakage deck at ss, extracted), against 0.29 nA at ss before. At 0.18 um it leaks 0.091 nA at ss (0.186 nA at 0.25 um). Attempt 14 passed every row with the most margin (cmbuf bench, extracted: 64.0 MHz and 70.6 degrees at tt, 46.0 MHz and 74.8 degrees at ss, 78.5 MHz and 71.0 degrees at ff), but its 1.06 pF capacitor slowed the enable. The output slews at the summing stage's current divided by the Miller capacitor, and at ss with the input at 1.3 V it came within 5 mV of the input 179 ns after enable, against 114 ns before (enable deck below). Attempt 15 is the design. Between attempts 11 and 15 the capacitor was also tried at 0.88 pF and the resistor from 7.3 to 8.9 k. Along each of these lines every MHz gained at ss cost about 1.3 degrees at tt, and a larger capacitor raised the line by 2 to 4 degrees. A 10 uA smaller sink lowered it by about 3 degrees. The tail made no difference to the trade, but the 25 uA tail brings the largest 3 sigma offset over the window down from 7.2 mV (0.4 V) to 6.0 mV (1.1 V), 20 seeds each.
 
+Gear-shift step above 5 mV on the extracted cell (shift bench, signoff sim, extracted: 6.10 mV at tt, 5.16 mV at ss, 5.87 mV at ff, worst at P = 1.3 V). The cause lies in the pump's wiring, not in the buffer. The figures below are direct ngspice runs of the shift bench's deck at tt, with capacitors removed from the extracted netlist of the design.
+
+| Run | step_max_mv |
+| --- | --- |
+| cpbuf schematic with this cmbuf | 2.98 |
+| extracted, before the re-sizing | 6.22 |
+| extracted, the design | 6.10 |
+| the design without the buffer's wiring capacitance (every capacitor on a buffer net, x or bo) | 6.16 |
+| the design without the pump's wiring capacitance (every capacitor on a pump net or p) | 3.15 |
+| the design without the 116 fF on p alone | 3.18 |
+| the design without the 44.6 fF from p to the pump's switch nodes sn0 to sn2 and sp0 to sp2 | 4.08 |
+
+The pump's code moves at the gear edge (from 150 uA to 100 uA), and its switch nodes swing and couple charge into P through the wiring. The buffer before the re-sizing and the design differ in compensation, output stage and currents, yet their steps differ by 0.12 mV, so the buffer has little hold on this figure. The fix belongs to the pump's layout, which must keep P's wiring away from the switch nodes or shield it.
+
 ## Open items
 
 The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CPU before it was stopped, with other runs on the machine). Its DC sweep of the follower in 5 mV steps fell back on dynamic gmin stepping at almost every one of its 201 points. In 20 mV steps (51 points) the sweep converges from one point to the next, takes about 10 s, and gives the same following error (0.360 mV at tt, against 0.36 in the CI run of f6d9b75), and the whole deck takes 29 s with the same crossover and margin at every common-mode voltage (direct ngspice on the bench's own deck, tt). The error is a smooth function of the input over the window, so 20 mV steps resolve its largest value.
@@ -71,3 +86,5 @@ The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CP
 That figure was taken without the simulator settings that signoff gives its runs. Under them (the HSPICE compatibility mode of ngspice among them) the same deck falls back on gmin stepping at most of the 51 points and takes 204 s at tt, against 21 s without them (direct ngspice on the bench's deck with and without signoff's start-up file). In 0.1 V steps (11 points) it takes 52 s and gives the same following error, supply current, crossover and margin to every printed digit (0.3604 mV, 188.39 uA, 65.11 MHz, 69.61 deg at tt). The sweep now takes 0.1 V steps.
 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
+
+On the extracted cell the cmbuf bench took 131 s of CPU at tt, 248 s at ss and 186 s at ff, and the shift bench 175 s at tt, 147 s at ss and 199 s at ff (signoff sim, with other runs on the machine).
