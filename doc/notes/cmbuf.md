@@ -19,7 +19,7 @@ The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf b
 | off_leak_na | 0.0058 | 0.091 | 0.0043 |
 | shift step_max_mv (shift bench) | 6.10 | 5.16 | 5.87 |
 
-The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. The margin is lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist).
+The schematic in its drawn form (cmbuf bench, `--schematic`, tt) gives 0.26 mV, 70.6 MHz, 80.9 degrees and 190.28 uA, so its current now agrees with the extracted cell's 190.30 uA. Its margin is higher because it carries no wiring. The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. The margin is lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist).
 
 The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (MC_MM_SWITCH=1 on the tt models, seeds 1 to 20, follower with the cmbuf bench's load) on the extracted netlist, where every finger is a device of its own and draws its own mismatch. The runs used the netlist of attempt 14 below, whose DC circuit is the design's. The 3 sigma offset is 4.2 mV at 0.4 V and 6.0 mV at 1.1 V, the largest over 0.4, 0.7, 0.9, 1.1 and 1.4 V, with means between -0.43 and +0.13 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
 
@@ -84,6 +84,8 @@ The pump's code moves at the gear edge (from 150 uA to 100 uA), and its switch n
 The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CPU before it was stopped, with other runs on the machine). Its DC sweep of the follower in 5 mV steps fell back on dynamic gmin stepping at almost every one of its 201 points. In 20 mV steps (51 points) the sweep converges from one point to the next, takes about 10 s, and gives the same following error (0.360 mV at tt, against 0.36 in the CI run of f6d9b75), and the whole deck takes 29 s with the same crossover and margin at every common-mode voltage (direct ngspice on the bench's own deck, tt). The error is a smooth function of the input over the window, so 20 mV steps resolve its largest value.
 
 That figure was taken without the simulator settings that signoff gives its runs. Under them (the HSPICE compatibility mode of ngspice among them) the same deck falls back on gmin stepping at most of the 51 points and takes 204 s at tt, against 21 s without them (direct ngspice on the bench's deck with and without signoff's start-up file). In 0.1 V steps (11 points) it takes 52 s and gives the same following error, supply current, crossover and margin to every printed digit (0.3604 mV, 188.39 uA, 65.11 MHz, 69.61 deg at tt). The sweep now takes 0.1 V steps.
+
+The margin leans on the zero resistor, so it falls where the resistor runs high and the devices fast. At ff with high R and C (the ff_highrc crossing, -40 C and 1.89 V) the design gives 41.6 degrees at 0.6 V and 35.5 at 0.7 V, against 31.7 and 27.2 for the cell before the re-sizing (direct ngspice on the cmbuf bench's deck, extracted). The crossing's row stays open.
 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
 
