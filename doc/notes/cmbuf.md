@@ -63,7 +63,7 @@ Supply current of 207.6 uA and margin of 55.0 degrees on the extracted cell (cmb
 | 14 | as 10 with a 25 uA tail, 1.06 pF and 7.5 k | 45.8 | 69.0 | | 190.3 |
 | 15 | as 14 with 0.72 pF and 7.3 k | 46.6 | 64.3 | 63.3 | 190.3 |
 
-Attempt 9 passed every row on the extracted cell at tt (0.125 mV, 57.7 MHz, 68.1 degrees, 185.5 uA, signoff sim), but its 0.15 um output device leaked 0.148 nA at tt and 8.77 nA at ss with the buffer off (leakage deck at ss, extracted), against 0.29 nA at ss before. At 0.18 um it leaks 0.091 nA at ss (0.186 nA at 0.25 um). Attempt 14 passed every row with the most margin (cmbuf bench, extracted: 64.0 MHz and 70.6 degrees at tt, 46.0 MHz and 74.8 degrees at ss, 78.5 MHz and 71.0 degrees at ff), but its 1.06 pF capacitor slowed the enable. The output slews at the summing stage's current divided by the Miller capacitor, and at ss with the input at 1.3 V it came within 5 mV of the input 179 ns after enable, against 114 ns before (enable deck below). Attempt 15 is the design. Between attempts 11 and 15 the capacitor was also tried at 0.88 pF and the resistor from 7.3 to 8.9 k. Along each of these lines every MHz gained at ss cost about 1.3 degrees at tt, and a larger capacitor raised the line by 2 to 4 degrees. A 10 uA smaller sink lowered it by about 3 degrees. The tail made no difference to the trade, but the 25 uA tail brings the largest 3 sigma offset over the window down from 7.2 mV (0.4 V) to 6.0 mV (1.1 V), 20 seeds each.
+Attempt 9 passed every row on the extracted cell at tt (0.125 mV, 57.7 MHz, 68.1 degrees, 185.5 uA, signoff sim), but its 0.15 um output device leaked 0.148 nA at tt and 8.77 nA at ss with the buffer off (leakage deck at ss, extracted), against 0.29 nA at ss before. At 0.18 um it leaks 0.091 nA at ss (0.186 nA at 0.25 um). Attempt 14 passed every row with the most margin (cmbuf bench, extracted: 64.0 MHz and 70.6 degrees at tt, 46.0 MHz and 74.8 degrees at ss, 78.5 MHz and 71.0 degrees at ff), but its 1.06 pF capacitor slowed the enable. The output slews at the summing stage's current divided by the Miller capacitor, and at ss with the input at 1.3 V it came within 5 mV of the input 179 ns after enable, against 114 ns before (the enable deck under Results). Attempt 15 is the design. Between attempts 11 and 15 the capacitor was also tried at 0.88 pF and the resistor from 7.3 to 8.9 k. Along each of these lines every MHz gained at ss cost about 1.3 degrees at tt, and a larger capacitor raised the line by 2 to 4 degrees. A 10 uA smaller sink lowered it by about 3 degrees. The tail made no difference to the trade, but the 25 uA tail brings the largest 3 sigma offset over the window down from 7.2 mV (0.4 V) to 6.0 mV (1.1 V), 20 seeds each.
 
 Gear-shift step above 5 mV on the extracted cell (shift bench, signoff sim, extracted: 6.10 mV at tt, 5.16 mV at ss, 5.87 mV at ff, worst at P = 1.3 V). The cause lies in the pump's wiring, not in the buffer. The figures below are direct ngspice runs of the shift bench's deck at tt, with capacitors removed from the extracted netlist of the design.
 
