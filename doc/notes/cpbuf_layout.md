@@ -16,18 +16,18 @@ The last script runs either of the first two itself when its output is missing. 
 
 The 44 transistors of cmbuf stand in rows. Each device has the generator's guard ring, which is its body tap, and the ring is wired to its net like any other terminal (vdd or vss, and tp for the steering device xmps, whose well sits on the tail). Consecutive PMOS on vdd share one merged well. Every row has two channels of metal3 tracks, one track per net. Sources, drains and rings go up on metal2 stubs to the channel above the row, and gates go down to the channel below. A net with tracks in more than one channel is joined by a metal2 riser west of the rows. Supplies get 1.2 um tracks and signals 0.4 um tracks.
 
-The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, and the top plate rises on metal4 to the out track.
+The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, at the height of the resistor's end or 1 um below the plate's top, whichever is lower, and the top plate rises on metal4 to the out track. A plate taller than the resistor would otherwise bring that metal2 run over the resistor's ring stub, which shorts cz to vss.
 
 The ports are metal3 pins on the west edge, facing the pump.
 
 | Port | Layer | x1, y1 to x2, y2 (um, cell origin) |
 | --- | --- | --- |
-| inp | met3 | -19.40, 75.12 to -18.40, 75.52 |
-| out | met3 | -19.40, 68.32 to -18.40, 68.72 |
-| en | met3 | -19.40, 4.40 to -18.40, 4.80 |
-| ibias | met3 | -19.40, 40.83 to -18.40, 41.23 |
-| vdd | met3 | -19.40, 24.84 to -18.40, 26.04 |
-| vss | met3 | -19.40, 48.03 to -18.40, 49.23 |
+| inp | met3 | -19.40, 79.86 to -18.40, 80.26 |
+| out | met3 | -19.40, 72.26 to -18.40, 72.66 |
+| en | met3 | -19.40, 2.80 to -18.40, 3.20 |
+| ibias | met3 | -19.40, 49.87 to -18.40, 50.27 |
+| vdd | met3 | -19.40, 13.84 to -18.40, 15.04 |
+| vss | met3 | -19.40, 57.07 to -18.40, 58.27 |
 
 The pin table build/layout/cmbuf.pins is written by the script and is the reference. Positions move when the device table changes.
 
@@ -43,20 +43,27 @@ The dummies have gate, source, drain and body on their rail, and the LVS drops t
 
 ### Drawn forms
 
-LVS merges parallel devices, so a device that was split into blocks or fingers matches its schematic line exactly. The splits keep every finger at 12.5 um or less, so no transistor is taller than the 20 um zero resistor.
+Every device of cmbuf is written in the schematic as it is drawn, with the finger's width as w and the number of fingers as m, so the schematic simulates the drawn cell. The kit's models are binned in width, so a mirror keeps its ratio only when its reference and its outputs use one finger width. LVS merges parallel devices, so a device that was split into blocks matches its schematic line exactly.
 
-| Device | Schematic | Drawn |
+| Device | Drawn | Reference it matches |
 | --- | --- | --- |
-| xmp1, xmp2 | w=100 l=1.2 | 2 blocks of 4 fingers, w=12.5 each |
-| xmn1, xmn2 | w=21 l=2 | 2 blocks of 2 fingers, w=5.25 each |
-| xmp3, xmp4 | w=25.5 l=4 | 2 blocks of 3 fingers, w=4.25 each |
-| xmn5, xmn6 | w=5 l=3 | 2 blocks of 1 finger, w=2.5 each |
-| xmps | w=40 l=1.2 | 5 fingers, w=8 |
-| xmpo | w=40 l=0.3 | 4 fingers, w=10 |
-| xmno | w=30 l=2 | 4 fingers, w=7.5 |
-| xmnb, xmpt, xmns, xmnt, xmp5, xmp6 | as the schematic | 2 fingers each |
+| xmp1, xmp2 | 2 blocks of 4 fingers, w=12.5 l=1.2 (m=8) | the pair |
+| xmn1, xmn2 | 2 blocks of 2 fingers, w=5.25 l=2 (m=4) | the pair |
+| xmp3, xmp4 | 2 blocks of 3 fingers, w=4.25 l=4 (m=6) | xmpb |
+| xmn5, xmn6 | 2 blocks of 1 finger, w=2.5 l=3 (m=2) | each other |
+| xmpb | 2 fingers, w=4.25 l=4 | |
+| xmpt | 5 fingers, w=4.25 l=4 | xmpb |
+| xmnb | 2 fingers, w=4 l=2 | |
+| xmnr1 | 1 finger, w=4 l=2 | xmnb |
+| xmno | 7 fingers, w=4 l=2 | xmnb |
+| xmns, xmnt | 2 fingers each, w=4.8 l=2 | each other |
+| xmps | 5 fingers, w=8 l=1.2 | |
+| xmp5, xmp6 | 2 fingers each, w=5 l=0.5 | |
+| xmpo | 2 devices of 1 finger, w=10 l=0.18 | |
+| xcc | MIM, 23 x 23 um | |
+| xrz | res_high_po_0p69, l=16 | |
 
-Devices of l=0.15 keep one finger, because the generator alternates the gate contacts of short fingers between top and bottom and the gate channel is below the row. Every other device is drawn at its schematic size.
+Devices shorter than 0.26 um keep one finger, because below that length the generator alternates the gate contacts of its fingers between top and bottom, and the gate channel is below the row. xmpo is therefore drawn as two separate single-finger devices. The three 2.5 uA bias lines (xmnr2, xmpcn, xmprf) and every other device are drawn as one finger at the schematic's size.
 
 ## Top cell
 
@@ -76,18 +83,18 @@ cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of 
 
 ## Results
 
-The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit 1f77706.
+The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit 1f77706 and the buffer re-sized in its drawn form (the cmbuf design notes, Design failures met).
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| cmbuf size | 92.48 x 153.21 um | layout/buffer.tcl |
-| cmbuf.area_um2 | 14,169 | scratch configuration with the one cell cmbuf, `--only drc,lvs,pex` |
-| cmbuf.wiring_fF | 922 | the same run |
-| cpbuf size | 218.56 x 199.01 um | layout/cpbuf.tcl |
-| cpbuf.area_um2 | 43,496 | `signoff run signoff/cpbuf.toml --only drc,lvs` |
-| cpbuf.wiring_fF | 5,026 | `signoff run signoff/cpbuf.toml --only pex` |
+| cmbuf size | 92.48 x 162.65 um | layout/buffer.tcl |
+| cpbuf size | 220.76 x 201.77 um | layout/cpbuf.tcl |
+| cpbuf.area_um2 | 44,543 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex` |
+| cpbuf.wiring_fF | 4,538 | the same run |
 
-cmbuf alone and cpbuf as a whole have zero DRC errors in the kit's KLayout deck and in Magic's full rules. cmbuf matches its schematic with 46 devices and 6 ports, and cpbuf with 170 devices and 16 ports. The buffer's wiring adds 45 to 49 fF to each of fn1, fn2, fp1 and fp2, within 3 fF of its partner, 103 fF to out, 50 fF to o1 and 38 fF to inp.
+cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The buffer's wiring adds 46 to 50 fF to each of fn1, fn2, fp1 and fp2, 114 fF to out, 40 fF to o1 and 39 fF to inp, and couples 1.6 fF from out to o1 (5.3 fF before the re-sizing).
+
+Before the re-sizing, cmbuf alone measured 14,169 um2 with 922 fF of wiring (a scratch configuration with the one cell cmbuf, `--only drc,lvs,pex`), and cpbuf 43,496 um2 with 5,026 fF.
 
 To check while you draw, `signoff extract signoff/cpbuf.toml cpbuf` runs the match in seconds and writes build/extracted/cpbuf.spice.
 
@@ -98,3 +105,5 @@ Lost instances. The first buffer script generated every device at the origin and
 cpbuf LVS against the stand-in. Before the pump's script existed, the top cell was built against a stand-in cp with pins and no devices, and `signoff run signoff/cpbuf.toml --only drc,lvs` failed LVS on every pump device, as it had to. The stand-in was kept in build/ and dropped once layout/pump.tcl landed. The same run with the pump of commit c404ef9 matches.
 
 cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with the pump of commit c404ef9 fails 8 DRC items, all inside cp at x below 86 um: li.5, capm.11 and capm.2b_a, via3.5 and met3.6 around its MIM capacitors and diffusion contacts. None lies in cmbuf, the straps or the pins, and cmbuf alone is clean. They were fixed in the pump's script, and the same run with the pump of commit 1f77706 passes DRC and LVS.
+
+Resistor join shorted to vss. With the Miller capacitor at 23 um by 23 um the plate stood taller than the zero resistor, and the metal2 run from the resistor's top end to 1 um below the plate's top crossed the stub of the resistor's guard ring. `signoff extract signoff/cpbuf.toml cpbuf` found cz merged into vss. The run now stays at the height of the resistor's end whenever that is lower, and the same check matches with the 23 um and the 19 um plate.
