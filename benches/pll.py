@@ -29,10 +29,6 @@ PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
 FIRST_EDGE_AFTER = 1e-9
 
-# The whole-loop runs skip a device whose terminals moved less than the tolerances, which cut their CPU time
-# by about a fifth at tt with the same counts, signs and power. The settling runs evaluate every device,
-# because bypass moved the passive run's phase error at ff by up to 89 ps in the first cycles.
-WHOLE_LOOP_OPTIONS = ".option klu bypass=1"
 KICK_VOLTS = 0.05
 MODEL_TOLERANCE = 0.10
 CNODE_TOLERANCE = 0.15
@@ -200,7 +196,7 @@ class Bench:
         presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in (DIVIDER_PRESET | DETECTOR_PRESET).items()]
         if sim.has_port("div16", "restart"):
             presets += [f"v(xpll.{node})={level * self.vdd:.3f}" for node, level in RELEASED_PRESET.items()]
-        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), WHOLE_LOOP_OPTIONS]
+        lines += [".ic " + " ".join(presets), ".save " + " ".join(save), ".option klu"]
         body = [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", f"wrdata {title}.txt " + " ".join(save)]
         return lines + sim.control(body)
 
