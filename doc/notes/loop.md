@@ -309,3 +309,21 @@ The divider delay failed at ss: "no input edge gives the same delay in both copi
 The tuning staircase read the oscillator's curves too flat, most of all at ss, where band 3 locked at 1.04 V with a Kvco of 17 MHz/V and every model row missed (bw_pass 0.82 MHz). Each step of the control waited only 0.8 ns, while the varactor gates recover through about 5 k in some 4 ns. The wait is now 4 ns. At ss band 3 then locks at 0.877 V with 47.9 MHz/V, and at tt band 7 at 0.873 V with 126 MHz/V (bench model). The oscillator's own curves at ss flatten above about 1 V as well (25 MHz/V from 1.15 to 1.4 V in band 2, vco bench, ss), so the model rows at ss stay open with the oscillator. That flat reading had a second cause: the run started the tank from an initial condition at vdd, and as its common mode fell the coupling capacitors pulled the varactor levels about 0.25 V low for the whole staircase. The run now starts from the operating point with a current kick, as the vco bench does (the oscillator note). With the coupling capacitors cut to 80 fF the wait after each step is 2 ns, which reads band 0 at tt within 0.8 MHz of a 4 ns wait (direct ngspice on the tuning deck).
 
 The same slow corner gives windows longer than half the longest run. With the block runs mended, the model's passive bandwidth at ss is 1.95 MHz and its multiplier bandwidth 0.85 MHz, so the judging windows come to about 120 and 280 reference cycles against runs of 187 and 469. The settling judgement then had too few cycles for two windows and raised. Such a run is now printed as not settled, with its lock figure and the mean of its last 16 cycles.
+
+## Cutting the runs again
+
+The clean-clone CI run of commit f9c026a took 265.3 CPU-minutes against 200. The following was tried on the decks of that run (direct ngspice at tt unless named, on a machine shared with four to eight other runs, so the times compare only within a line).
+
+| Attempt | Result | Kept |
+| --- | --- | --- |
+| Whole-loop runs at a 6 ps step instead of 5 ps | 32 cycles a period and the right sign in the passive gear at tt and the multiplier gear at tt and ff; node P moved 218 mV between the halves against 208 mV at 5 ps; 338 s against 474 s for the passive run | Yes |
+| Whole-loop runs at a 7 ps step | Counts and sign held, but fb drifted about 40 ps further from the reference over the run, so the run no longer starts in lock | No |
+| Device bypass in the whole-loop runs | 265 s against 338 s for the passive run at tt with the same counts and power, but the multiplier run at tt stopped on cosh errors in a varactor (bench loop, tt) | No |
+| Device bypass in the settling runs | The passive run at tt took 457 s against about 800 s and its phase errors moved by at most 4.1 ps, but at ff the errors of the first cycles moved by up to 89 ps and the agreement with the model went from 10.4 to 27.1 % | No |
+| trtol of 1 with a 50 ps or 100 ps cap on the passive settling run | 468 s and 399 s, with 8.25 and 10.00 ps over the last window against 3.99 ps | No |
+| A plain 30 ps step on the passive settling run | 10.57 ps over the last window, not settled | No |
+| An RC of 10 ps on the behavioural fb edge with a 100 ps cap | 202 s, but the static error moved from -16.8 to 0.0 ps and the last window read 26.8 ps | No |
+| Device bypass in the block runs of the oscillator and dividers | The band frequencies at the park voltage moved by at most 0.94 MHz, the lock voltage by 10 mV and the model's bandwidths by under 1 % (bench model, tt); the tuning at the park voltage took 78 s against 105 s | Yes |
+| Device bypass in the pump's block runs | The DC currents after an alter came out wrong (-17.7 uA at code 1) and the pulse charges with them | No |
+
+The settling runs stay at 20 ps (passive) and 50 ps (multiplier) with every device evaluated, and they are now the larger part of the bench.
