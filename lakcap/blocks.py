@@ -87,16 +87,13 @@ class Simulator:
         except KeyError as missing:
             raise SystemExit(f"{missing} is not set; run this bench through signoff") from None
 
-    def preamble(self, title, kit_cells=(), bypass=False):
+    def preamble(self, title, kit_cells=()):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
                  f'.include "{ROOT}/circuits/pll.spice"']
         for cell in kit_cells:
             if cell not in self.defined:
                 lines += kit_cell(cell)
-        # The oscillator and divider runs skip a device whose terminals moved less than the tolerances, which
-        # moved the band frequencies at the park voltage by under 1 MHz at tt. The pump's runs keep every
-        # evaluation: with bypass its DC currents after an alter came out wrong, and so did its pulse charges.
-        return lines + ["vdd vdd 0 {vdd}", "vss vss 0 0"] + ([".option bypass=1"] if bypass else [])
+        return lines + ["vdd vdd 0 {vdd}", "vss vss 0 0"]
 
     def instance(self, name, cell, nets):
         """One instance, its ports connected by name, so a port added to a cell must be given a net."""
@@ -524,7 +521,7 @@ class Blocks:
     def tuning(self):
         """Every band at the park voltage, then whole curves of the band nearest the target and its neighbours."""
         sim = self.sim
-        lines = sim.preamble("oscillator tuning", bypass=True) + self.oscillator_loads()
+        lines = sim.preamble("oscillator tuning") + self.oscillator_loads()
         # Start from the operating point with a current kick, as the vco bench does. An initial condition of vdd
         # on the tank pulled the varactor levels about 0.25 V low through the coupling capacitors for longer than
         # the staircase, which read the curves flat and high at ss. KLU fails from this operating point.
@@ -578,7 +575,7 @@ class Blocks:
         """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
         sim = self.sim
         # KLU fails at the first time point from this operating point, so this deck keeps the default solver.
-        lines = sim.preamble("oscillator start-up", bypass=True) + self.oscillator_loads(div16=False)
+        lines = sim.preamble("oscillator start-up") + self.oscillator_loads(div16=False)
         lines += ["vctrl vctrl 0 0.9", *self.band_sources(gears.BAND_RESET),
                   "ikick vco_p vco_n pulse(0 1m 100p 50p 50p 100p 1)", ".save v(vco_p) v(vco_n)"]
         body = [f"tran {STEP_PS}p {STARTUP_NS}n 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
@@ -614,7 +611,7 @@ class Blocks:
         """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure."""
         sim = self.sim
         volts = CNODE_VOLTS
-        lines = sim.preamble("oscillator load on vctrl", bypass=True) + self.oscillator_loads(div16=False)
+        lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads(div16=False)
         # Start from the operating point with the tuning run's kick. An initial condition of vdd on the tank pulls
         # the varactor levels low through the coupling capacitors for longer than the run. KLU fails from it.
         lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(self.band),
@@ -1024,7 +1021,7 @@ class Blocks:
         ref_edge = first_ref + gears.T_REF * np.ceil((restart_at + 2e-9 - first_ref) / gears.T_REF)
         release_at = ref_edge - 1e-9
         stop = ref_edge + 2e-9
-        lines = sim.preamble("dividers, driven", ["sky130_fd_sc_hd__dfxtp_1"], bypass=True)
+        lines = sim.preamble("dividers, driven", ["sky130_fd_sc_hd__dfxtp_1"])
         lines += [sim.instance("xbias", "bias", {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf",
                                                  "ibias_vco": "ibias_vco", "ibias_div2": "ibias_div2",
                                                  "ibias_div16": "ibias_div16", "ibias_out": "ibias_out",

@@ -323,7 +323,7 @@ The clean-clone CI run of commit f9c026a took 265.3 CPU-minutes against 200. The
 | trtol of 1 with a 50 ps or 100 ps cap on the passive settling run | 468 s and 399 s, with 8.25 and 10.00 ps over the last window against 3.99 ps | No |
 | A plain 30 ps step on the passive settling run | 10.57 ps over the last window, not settled | No |
 | An RC of 10 ps on the behavioural fb edge with a 100 ps cap | 202 s, but the static error moved from -16.8 to 0.0 ps and the last window read 26.8 ps | No |
-| Device bypass in the block runs of the oscillator and dividers | The band frequencies at the park voltage moved by at most 0.94 MHz, the lock voltage by 10 mV and the model's bandwidths by under 1 % (bench model, tt); the tuning at the park voltage took 78 s against 105 s | Yes |
+| Device bypass in the block runs of the oscillator and dividers | The band frequencies at the park voltage moved by at most 0.94 MHz, the lock voltage by 10 mV and the model's bandwidths by under 1 % (bench model, tt), and the tuning at the park voltage took 78 s against 105 s, but at ff the tuning run stopped on cosh errors in a varactor (bench model, ff) | No |
 | Device bypass in the pump's block runs | The DC currents after an alter came out wrong (-17.7 uA at code 1) and the pulse charges with them | No |
 
-The settling runs stay at 20 ps (passive) and 50 ps (multiplier) with every device evaluated, and they are now the larger part of the bench.
+Device bypass is therefore used nowhere. The settling runs stay at 20 ps (passive) and 50 ps (multiplier), and they are the larger part of the bench.
