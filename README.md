@@ -95,7 +95,10 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | Command | What it does |
 | --- | --- |
 | `make` | Installs the Python packages of `requirements.txt`, runs the block benches, the model and the closed loop at the typical corner, reports every missed row, and writes the plots in `doc/`. It stops on a bench that crashes or gives no figure |
-| `make test` | Runs the project's own tests, then `signoff run signoff/lakcap.toml` |
+| `make test` | Runs the project's own tests, draws and extracts the pump and buffer, then `signoff run` on `signoff/lakcap.toml` and `signoff/cpbuf.toml` |
+| `make layout` | Draws the pump and buffer in Magic from `layout/`, into `build/layout/cpbuf.gds` |
+| `make extracted` | Extracts the drawn cell through signoff and reduces its netlist for simulation, into `build/extracted/` |
+| `make layout-png` | Renews `doc/cpbuf_layout.png` from the built GDS |
 | `make crossings` | Runs each block's bench once at the crossings of the supply, temperature and process ranges, outside CI |
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
@@ -104,11 +107,12 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 
 | Folder | Contents |
 | --- | --- |
-| `circuits/` | One SPICE subcircuit per block, with the reason for each size beside the device. `cpbuf.spice` and `pll.spice` are hierarchy files |
+| `circuits/` | One SPICE subcircuit per block, with the reason for each size beside the device. `cpbuf.spice` holds the drawn pump and buffer, with their devices as drawn, and `pll.spice` is the hierarchy file of the analog top |
+| `layout/` | The Magic scripts of the pump (`pump.tcl`), the buffer (`buffer.tcl`) and their top cell (`cpbuf.tcl`), with shared drawing procedures |
 | `rtl/` | The control logic, one SystemVerilog module a file, top `lakcap_ctrl` |
 | `model/` | The real-number model, one module per analog block around the control logic, and its two generated parameter files |
-| `benches/` | ngspice decks of the block benches, `pll.py` (benches model and loop), and the logic and reset benches |
-| `lakcap/` | Measurement code: waveform tables, edges, phase error, settling, power, tuning curves, block measurements, the model's driver and the gear codes |
+| `benches/` | ngspice decks of the block benches, `pll.py` (benches model and loop), `cpbuf.py` (static phase error), `pfdcp.py` (reference spur), and the logic and reset benches |
+| `lakcap/` | Measurement code: waveform tables, edges, phase error, settling, power, tuning curves, block measurements, the static phase search, the spur arithmetic, the extracted netlist's reduction, the model's driver and the gear codes |
 | `tests/` | pytest tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the specification's locked limits and the list of open items |
+| `signoff/` | The sign-off configurations of the IP (`lakcap.toml`) and of the drawn pump and buffer (`cpbuf.toml`), the specification's locked limits and the list of open items |
 | `doc/` | The design review, one note per block on what failed and how it was fixed, and the plots |
