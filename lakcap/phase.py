@@ -6,6 +6,9 @@ import numpy as np
 
 from lakcap.edges import _series, period_stats
 
+# Peak-to-peak phase error that a settled settling run still shows from its time grid
+NOISE_FLOOR = 2e-12
+
 
 def phase_errors(ref_edges, fb_edges):
     """Feedback minus reference time for every reference edge.
@@ -63,12 +66,13 @@ class Settling(NamedTuple):
     settled: bool
 
 
-def settling(errors, window, limit=10e-12):
+def settling(errors, window, limit=10e-12, floor=NOISE_FLOOR):
     """Judge a phase-error record settled on its last window against the window before.
 
     The window must be longer than the slowest ringing of the loop. The record has settled when the
-    peak-to-peak error over the last window is under limit and smaller than over the window before.
-    The mean of the last window is the static error.
+    peak-to-peak error over the last window is under limit and smaller than over the window before,
+    or under floor, the run-to-run noise of a settled record, where the two windows no longer differ
+    by more than that noise. The mean of the last window is the static error.
     """
     if not isinstance(window, (int, np.integer)) or window < 2:
         raise ValueError(f"window must be an integer of at least 2, not {window!r}")
@@ -77,10 +81,11 @@ def settling(errors, window, limit=10e-12):
         raise ValueError(f"{len(errors)} errors, need at least {2 * window} for two windows")
     last, before = errors[-window:], errors[-2 * window:-window]
     ripple, ripple_before = float(np.ptp(last)), float(np.ptp(before))
-    return Settling(float(np.mean(last)), ripple, ripple_before, ripple < limit and ripple < ripple_before)
+    return Settling(float(np.mean(last)), ripple, ripple_before,
+                    ripple < limit and (ripple < ripple_before or ripple < floor))
 
 
-def ringing_cycles(errors, least=2e-12):
+def ringing_cycles(errors, least=NOISE_FLOOR):
     """Longest ringing period of a step response, in reference cycles, or 0 where it does not ring.
 
     The turning points are those the record leaves by at least least, so that a slow monotonic tail and

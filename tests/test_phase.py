@@ -155,6 +155,22 @@ def test_small_ripple_that_grows_fails():
     assert settling(np.concatenate((louder, quiet)), 48).settled
 
 
+def test_flat_record_at_the_noise_floor_passes_in_both_orders():
+    # The ff multiplier run of the drawn cell's schematic: 1.26 ps, then 1.27 ps over the last window
+    first, second = np.full(101, -22.6e-12), np.full(101, -22.6e-12)
+    first[::7] += 1.26e-12
+    second[::5] += 1.27e-12
+    assert settling(np.concatenate((first, second)), 101).settled
+    assert settling(np.concatenate((second, first)), 101).settled
+
+
+def test_steady_ripple_above_the_noise_floor_fails():
+    # A ring that holds 3 ps peak to peak over both windows has not decayed
+    steady = np.full(96, 5e-12)
+    steady[::2] += 3e-12
+    assert not settling(steady, 48).settled
+
+
 def test_settling_window_and_length():
     with pytest.raises(ValueError, match="two windows"):
         settling(np.zeros(95), 48)

@@ -327,3 +327,7 @@ The clean-clone CI run of commit f9c026a took 265.3 CPU-minutes against 200. The
 | Device bypass in the pump's block runs | The DC currents after an alter came out wrong (-17.7 uA at code 1) and the pulse charges with them | No |
 
 Device bypass is therefore used nowhere. The settling runs stay at 20 ps (passive) and 50 ps (multiplier), and they are the larger part of the bench.
+
+### A flat record judged not settled
+
+With the buffer in its drawn form, the multiplier gear at ff ended with 1.27 ps peak to peak over its last window and 1.26 ps over the window before (bench loop, ff, schematic), and the rule that the last window must be quieter than the one before judged it not settled. Both windows lie at the time grid's own noise, where their order is chance. A record whose last window holds under 2 ps peak to peak is now settled whatever the window before held. The same 2 ps is the least swing that the search for the ringing period counts. A ring that holds 3 ps over both windows still fails, and so does one that grows from 2 to 6 ps (unit tests of the settling rule).
