@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 4b8c370 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 0954602 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -38,32 +38,34 @@ The table comes from one run of `.ci/run` on a clean clone of commit 4b8c370 wit
 | Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
 | Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
 | Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.315 | 6.092 | 5.281 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.342 | 2.671 | 2.354 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.724 | 0.566 | 0.922 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.438 | 0.386 | 0.570 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.43 | 10.66 | 10.36 | model, bench model |
-| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.954 | 1.185 | 0.877 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.52 | 4.62 | 2.64 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 16.16 | 44.36 | 12.25 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 65.63 | 53.75 | 21.90 | settling run, bench loop |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 4.991 | 5.971 | 5.109 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.220 | 2.624 | 2.272 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.737 | 0.520 | 0.936 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.465 | 0.369 | 0.617 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | 10.62 | 10.37 | model, bench model |
+| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.967 | 1.146 | 0.890 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 5.12, unmet | 4.59 | 2.74 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 15.55 | 41.72 | 13.55 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 66.91 | 51.09 | 22.56 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
 | Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.38 | 12.33 | 10.44 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 8.96 | 10.98 | 5.88 | settling run and model, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 9.91 | 11.63 | 10.05 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 9.27 | 10.21 | 4.07 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.17 | 3.65 | 3.72 | transistors, bench shift |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | 934.6 (mean plus 3 sigma of 20 samples), unmet | - | - | transistors, bench cpbuf |
+| Reference spur, passive and multiplier gear (`spur_pass`, `spur_mult`) | at most -45 dBc | - | no figure, unmet | - | transistors and oscillator gain, bench pfdcp |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.98 | 3.45 | 3.18 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 143.9 | 145.2 | 142.3 | transistors, bench cp |
-| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 101.9, 99.7 | 101.5, 101.0 | 101.1, 99.4 | transistors, bench cp |
-| Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.36 | 1.14 | 0.23 | transistors, bench cmbuf |
-| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 65.1 | 49.9 | 81.9 | transistors, bench cmbuf |
-| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 69.6 | 73.7 | 65.2 | transistors, bench cmbuf |
-| Buffer supply current (`cmbuf_current`) | at most 200 uA | 188.4 | 193.3 | 185.4 | transistors, bench cmbuf |
+| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 101.6, 99.7 | 101.5, 100.4 | 100.9, 99.5 | transistors, bench cp |
+| Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.26 | 1.00 | 0.06 | transistors, bench cmbuf |
+| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 70.6 | 51.5 | 88.6 | transistors, bench cmbuf |
+| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 80.9 | 83.2 | 78.9 | transistors, bench cmbuf |
+| Buffer supply current (`cmbuf_current`) | at most 200 uA | 190.3 | 189.9 | 191.8 | transistors, bench cmbuf |
 | Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
 | Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
 | Reference edge to first fb edge after restart, five release phases (`div_restart`) | 500 to 2000 ps | 861 to 1138 | 1156 to 1384 | 687 to 882 | transistors, bench div |
@@ -80,13 +82,23 @@ The table comes from one run of `.ci/run` on a clean clone of commit 4b8c370 wit
 
 The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-The passive settling runs take a 20 ps time step and the multiplier runs 50 ps. At 50 ps the passive gear's charge per cycle rippled with the phase at which the feedback edge met the time grid, which left a floor near 10 ps at ss and most of the 64 ps static error that the passive run at tt read before. In this run every settling run is judged settled, the passive gear at ff with 7.12 ps over its last window after 21.41 ps. A scratch run of an earlier CI run's ff deck at the same step did not settle (12.39 ps), because the pump's replica follows node P through a 160 kHz low-pass and the match of its up and down units lags the node by about 1 us. A faster low-pass settled the passive gear but left the multiplier gear creeping at ss, and was not kept (the loop note, Passive ripple at ss).
+The passive settling runs take a 20 ps time step and the multiplier runs 50 ps. At 50 ps the passive gear's charge per cycle rippled with the phase at which the feedback edge met the time grid, which left a floor near 10 ps at ss. In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule now accepts under 2 ps (the loop note, A flat record judged not settled).
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The rows of the specification that need the noise budget, the static-phase and spur benches, the drawn pump and buffer and the logic's OpenROAD flow are not built yet. They stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +440 ps at 1.4 V at tt (20 samples, bench cpbuf, schematic), while the DC currents match within 0.03 %. At 0.9 V the samples lie between -23 and 76 ps. At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives no figure there, although the passive gear's ripple there gives -66.9 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-That CI run took 42.3 minutes of wall time and 270.4 CPU-minutes on 8 cores up to its planted-fault stage, where the RY fault's patch no longer applied to the filter. With the patch made again, a clean-clone run of commit f9c026a ended in SIGNOFF OPEN with every planted fault caught and the same spec items, in 50.8 minutes and 265.3 CPU-minutes. The run of commit 7f99cf7 took 61.2 minutes and 298.3 CPU-minutes. Both are above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 51.4, 48.4 and 56.4 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 15 to 16 and the multiplier settling run 8 to 15, the two ten-cycle runs about 16 and the block runs about 8. The model bench took 10 to 12 at each corner and the vco bench about 9. The block runs, the cp, cmbuf, shift, div and pfd benches and the filter netlist were cut since the run of 7f99cf7 (the model note, Cost of the block runs, and the bench and block notes), but the finer passive step added back about 6 CPU-minutes a corner; the loop note gives the cost of each run.
+That CI run ended in SIGNOFF OPEN on both configurations, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 49.4 minutes of wall time and 251.7 CPU-minutes on 8 cores. That is above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 38.0, 35.8 and 42.7 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 11 to 12, the multiplier settling run 6.5 to 12, the two ten-cycle runs, now at a 6 ps step, about 11, and the block runs 5.5 to 7. The model bench took 7 to 8 at each corner, the vco bench 6 to 8, the 20 mismatch samples of the cpbuf bench about 17 and the pfdcp bench at ss 3.6. The run of commit f9c026a, before the drawn cell and its benches, took 265.3 CPU-minutes. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+
+## Drawn pump and buffer
+
+The pump and the filter buffer are drawn together as the cell cpbuf, by short Magic scripts in `layout/` that place the kit's devices and draw their wires (picture below, from the built GDS by `make layout-png`). The pump's unit sources and sinks stand in common-centroid arrays with dummies at their ends, and the buffer's input pairs, summing-stage sources and feedback mirror are placed A B B A with end dummies (the layout notes give each group's reason). `signoff/cpbuf.toml` judges the cell: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the static phase error on the extracted cell at every corner. The cell measures 220.8 by 201.8 um, `cpbuf.area_um2` 44,543 um² (signoff run of `signoff/cpbuf.toml`, checks drc, lvs and pex, on the commit of this README), of which the buffer takes 92.5 by 162.7 um (bounding boxes of the built GDS).
+
+The capacitor multiplier makes the 10 pF integrating MIM capacitor of the filter (5,000 um², a 70.7 um square) act as 50 pF in the multiplier gear. A passive filter with the same multiplier-gear response needs 50 pF, or 25,000 um² of MIM at 2 fF/um². The multiplier saves 20,000 um² of capacitor for the 15,042 um² of the drawn buffer, which also holds its own 0.72 pF Miller capacitor, and for its 190 uA.
+
+The buffer is drawn as narrow fingers, and its schematic carries the same fingers, because the kit's models are binned in width: drawn first as 4 fingers of 7.5 um against a diode of 2 fingers of 4 um, the output sink and its mirror drew 208 uA against 188 on the schematic (bench cmbuf, tt). With its mirrors at equal finger widths and a larger Miller capacitor, every buffer row holds on the extracted cell at every corner (the buffer note). The pump as first drawn does not yet hold its rows on the extracted cell: its pulse inputs carry about 130 fF of wire, so a lone 0.5 ns pulse does not reach the switches (`cp_pulse_up` -0.09 %, bench cp, tt, extracted), and the 116 fF of wire on node P beside the unit drains lifts the gear-shift step to 6.10 mV (bench shift, tt, extracted). Until it does, `signoff/lakcap.toml` simulates the cell's schematic, and the open item `cpbuf-extracted` stands (the design review, L15). In the CI run above, `signoff/cpbuf.toml` passed DRC, LVS, extraction and its planted layout fault, and its row `static_phase_drawn` gave no figure at any corner, because on the extracted cell the search's late-feedback cycle delivers no more charge than its early one (bench cpbuf, extracted).
+
+![cpbuf layout](doc/cpbuf_layout.png)
 
 ## Using it
 

@@ -131,7 +131,7 @@ The 20 mismatch samples at tt (signoff sim with 20 samples) give the following, 
 | static_phase_14_ps | 443.6 ps | 45.8 ps | 306.3 ps | 580.9 ps |
 | static_phase_ps | 410.9 ps | 178.0 ps | -123.0 ps | 944.8 ps |
 
-The row static_phase reads 944.8 ps against 60 ps, so it is missed. In 19 samples the worst voltage is 1.4 V and in one (sample 15) it is 0.4 V, which is why the last row's sigma is so large. Even at 0.9 V alone the spread misses the row.
+The row static_phase reads 944.8 ps against 60 ps, so it is missed. The clean-clone CI run of commit 0954602, with the buffer in its drawn form, read 934.6 ps (mean plus 3 sigma of the same 20 samples), with the mean minus 3 sigma at -123.5 ps. In 19 samples the worst voltage is 1.4 V and in one (sample 15) it is 0.4 V, which is why the last row's sigma is so large. Even at 0.9 V alone the spread misses the row.
 
 Most of the spread at 0.9 V comes from the detector. Across the 20 samples the figure at 0.9 V follows the difference between the detector's DN delay (fb to DN) and UP delay (ref to UP), read on the warm-up cycle, with a correlation of -0.79, and that difference has a sigma of 16.9 ps. The current into P between pulses, which holds the buffer's offset through RY, spreads by the equivalent of 2.8 ps (sigma) and correlates at 0.15. The rest is the pump's own mismatch. A detector whose two paths match to a few ps is needed before any pump meets the row under mismatch.
 

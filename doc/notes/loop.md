@@ -331,3 +331,14 @@ Device bypass is therefore used nowhere. The settling runs stay at 20 ps (passiv
 ### A flat record judged not settled
 
 With the buffer in its drawn form, the multiplier gear at ff ended with 1.27 ps peak to peak over its last window and 1.26 ps over the window before (bench loop, ff, schematic), and the rule that the last window must be quieter than the one before judged it not settled. Both windows lie at the time grid's own noise, where their order is chance. A record whose last window holds under 2 ps peak to peak is now settled whatever the window before held. The same 2 ps is the least swing that the search for the ringing period counts. A ring that holds 3 ps over both windows still fails, and so does one that grows from 2 to 6 ps (unit tests of the settling rule).
+
+Run F is the clean-clone CI run of commit 0954602, with the 6 ps step in the whole-loop runs and the buffer in its drawn form. The whole of CI took 251.7 CPU-minutes, of which the cpbuf bench's 20 mismatch samples took about 17 and the pfdcp bench 3.6.
+
+| Run F (s) | tt | ss | ff |
+| --- | --- | --- | --- |
+| Block runs | 330 | 344 | 429 |
+| `pll_prerun` | 38 | 45 | 47 |
+| `pass_settle` (20 ps step) | 718 | 675 | 688 |
+| `mult_settle` (50 ps step) | 506 | 388 | 723 |
+| `pll_pass`, `pll_mult` (6 ps step) | 331, 356 | 335, 353 | 340, 334 |
+| Loop bench in all | 2282 | 2146 | 2564 |
