@@ -228,17 +228,16 @@ def worst_volts(offsets):
 def main():
     sim = blocks.Simulator.from_environment()
     bench = Bench(sim)
-    failures = []
     try:
         # Static offset of each gear at every voltage, and the worst voltage
-        # A gear with no offset at some voltage cannot hold lock there, so it gets no spur and the bench fails.
+        # A gear with no offset at some voltage cannot hold lock there. It gets no spur figure, which fails
+        # its row, while the other gear's runs go on and its figure stands.
         chosen = {}
         for gear in ("pass", "mult"):
             try:
                 offsets = static.static_offsets(sim, gear, list(VOLTS))
             except (RuntimeError, ValueError) as error:
-                failures.append(f"{gear}: no static offset over {list(VOLTS)} V: {error}")
-                log(failures[-1])
+                log(f"{gear}: no static offset over {list(VOLTS)} V, so no spur_{gear}_dbc: {error}")
                 continue
             offsets = {float(volts): float(offset) for volts, offset in offsets.items()}
             for volts in VOLTS:
@@ -277,10 +276,6 @@ def main():
         for name, seconds in sim.cpu.items():
             log(f"{name}: {seconds:.0f} s CPU")
         print(f"cpu_total_s = {sum(sim.cpu.values()):.1f}")
-    if failures:
-        for failure in failures:
-            log(failure)
-        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -57,7 +57,8 @@ The table comes from one run of `.ci/run` on a clean clone of commit 0954602 wit
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
 | Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | 934.6 (mean plus 3 sigma of 20 samples), unmet | - | - | transistors, bench cpbuf |
-| Reference spur, passive and multiplier gear (`spur_pass`, `spur_mult`) | at most -45 dBc | - | no figure, unmet | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -66.89 | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | no figure, unmet | - | transistors and oscillator gain, bench pfdcp |
 | Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.98 | 3.45 | 3.18 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 143.9 | 145.2 | 142.3 | transistors, bench cp |
@@ -86,7 +87,7 @@ The passive settling runs take a 20 ps time step and the multiplier runs 50 ps. 
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +440 ps at 1.4 V at tt (20 samples, bench cpbuf, schematic), while the DC currents match within 0.03 %. At 0.9 V the samples lie between -23 and 76 ps. At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives no figure there, although the passive gear's ripple there gives -66.9 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +440 ps at 1.4 V at tt (20 samples, bench cpbuf, schematic), while the DC currents match within 0.03 %. At 0.9 V the samples lie between -23 and 76 ps. At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.89 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
 That CI run ended in SIGNOFF OPEN on both configurations, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 49.4 minutes of wall time and 251.7 CPU-minutes on 8 cores. That is above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 38.0, 35.8 and 42.7 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 11 to 12, the multiplier settling run 6.5 to 12, the two ten-cycle runs, now at a 6 ps step, about 11, and the block runs 5.5 to 7. The model bench took 7 to 8 at each corner, the vco bench 6 to 8, the 20 mismatch samples of the cpbuf bench about 17 and the pfdcp bench at ss 3.6. The run of commit f9c026a, before the drawn cell and its benches, took 265.3 CPU-minutes. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 

@@ -12,7 +12,7 @@ The ripple run holds the detector, one cpbuf instance and the filter in the gear
 
 The spur arithmetic is in lakcap/spur.py. Over four whole cycles from 1 ns before the fifth reference edge, P is resampled onto 4096 points a cycle. The drift is the slope of the four cycle means, which a periodic ripple does not move, and it is removed. The amplitude A_n of harmonics 1 to 5 comes from a DFT over exactly those cycles, and each gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)) by narrowband FM. The largest is the spur.
 
-The bench fails when a gear has no static offset at one of the voltages, when fb reaches the detector more than 1 ps from the offset, when UP or DN do not pulse once a cycle, or when a cycle mean of P leaves the 50 mV span that Kvco is taken over.
+A gear with no static offset at one of the voltages gets no spur figure, which fails its row, and the other gear's runs go on. The bench fails when fb reaches the detector more than 1 ps from the offset, when UP or DN do not pulse once a cycle, or when a cycle mean of P leaves the 50 mV span that Kvco is taken over. At first a gear with no offset failed the whole bench, which at ss voided the passive gear's figure as well (clean-clone CI run of commit 0954602).
 
 ## Printed figures
 
@@ -68,7 +68,7 @@ With steps of at most 20 ps in place of 10 ps, the passive spur at ss moved by 0
 
 ## Multiplier gear at ss: no static offset at 1.4 V
 
-At ss the static phase search finds no zero at 1.4 V in the multiplier gear. The charge of a cycle is -72.70 fC with fb 100 ps early, -64.88 fC with fb 100 ps late and -20.12 fC at the search's limit of 800 ps late. The bench then prints no multiplier figures and exits with an error, so signoff records neither row at ss.
+At ss the static phase search finds no zero at 1.4 V in the multiplier gear. The charge of a cycle is -72.70 fC with fb 100 ps early, -64.88 fC with fb 100 ps late and -20.12 fC at the search's limit of 800 ps late. The bench then prints no multiplier figures, so spur_mult has no figure at ss.
 
 In a DC operating point of the same deck at 1.4 V the buffer output follows X within 0.15 mV and the pump leaks under 4 nA, so the charge is lost in the pulses. The idle UP units' drains (spb) sit at 1.54 V, only 0.14 V above P, with 1.71 V of supply at 125 C, so the UP sources and switches have little headroom at the top of the window. A scratch run of the held deck with fb later in 200 ps steps (an earlier version of the search's deck, without its warm-up cycle) gave -76.85, -62.35, -45.96, -31.48, -15.13 and 2.43 fC at 0, 200, 400, 600, 800 and 1000 ps, so the zero lies near 985 ps, past the search's limit.
 
