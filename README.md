@@ -89,7 +89,7 @@ The logic bench passes every case since each count of the band search is weighte
 
 The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +440 ps at 1.4 V at tt (20 samples, bench cpbuf, schematic), while the DC currents match within 0.03 %. At 0.9 V the samples lie between -23 and 76 ps. At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.89 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The CI run of commit 0954602, whose figures equal these but for `spur_pass`, which the pfdcp bench then left without a figure, ended in SIGNOFF OPEN on both configurations, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 49.4 minutes of wall time and 251.7 CPU-minutes on 8 cores. That is above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 38.0, 35.8 and 42.7 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 11 to 12, the multiplier settling run 6.5 to 12, the two ten-cycle runs, now at a 6 ps step, about 11, and the block runs 5.5 to 7. The model bench took 7 to 8 at each corner, the vco bench 6 to 8, the 20 mismatch samples of the cpbuf bench about 17 and the pfdcp bench at ss 3.6. The run of commit f9c026a, before the drawn cell and its benches, took 265.3 CPU-minutes. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The run of commit 451b7ee ended in SIGNOFF OPEN on both configurations with every planted fault caught, in 62.7 minutes and 335.5 CPU-minutes, on a machine that ran each simulation about 30 % slower than in the run before (the loop bench took 49.8, 46.6 and 54.5 CPU-minutes). The CI run of commit 0954602, whose figures equal these but for `spur_pass`, which the pfdcp bench then left without a figure, ended in SIGNOFF OPEN on both configurations, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 49.4 minutes of wall time and 251.7 CPU-minutes on 8 cores. That is above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 38.0, 35.8 and 42.7 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 11 to 12, the multiplier settling run 6.5 to 12, the two ten-cycle runs, now at a 6 ps step, about 11, and the block runs 5.5 to 7. The model bench took 7 to 8 at each corner, the vco bench 6 to 8, the 20 mismatch samples of the cpbuf bench about 17 and the pfdcp bench at ss 3.6. The run of commit f9c026a, before the drawn cell and its benches, took 265.3 CPU-minutes. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
