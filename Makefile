@@ -8,9 +8,16 @@ BLOCKS := bias pfd lockdet cp cmbuf shift div outbuf vco
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup layout extracted layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
+.PHONY: all setup benches layout extracted layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
 
-all: setup extracted blocks model loop plots
+# Independent benches run side by side, one a core, the longest first
+JOBS ?= $(shell nproc)
+
+all: setup
+	$(MAKE) -j$(JOBS) --output-sync=target benches
+	$(MAKE) plots
+
+benches: loop model blocks extracted
 
 setup:
 	@echo "== python packages"

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -47,6 +48,8 @@ def main():
     if names:
         print(f"unknown after reset: {', '.join(names)}")
     print(f"unknown_outputs = {count}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
