@@ -342,3 +342,13 @@ Run F is the clean-clone CI run of commit 0954602, with the 6 ps step in the who
 | `mult_settle` (50 ps step) | 506 | 388 | 723 |
 | `pll_pass`, `pll_mult` (6 ps step) | 331, 356 | 335, 353 | 340, 334 |
 | Loop bench in all | 2282 | 2146 | 2564 |
+
+## Cutting CI under 180 CPU-minutes
+
+A clean-clone CI run of commit 70a00b9 took 258.2 CPU-minutes on 8 cores in 49.4 minutes, of which the loop bench took about 122 and the planted faults' reruns about 30. A machine with 2 cores has 240 CPU-minutes in CI's two hours, less the serial stages, so the whole of `.ci/run` must stay under 180. Every row, corner, sample count and planted fault stays, and so does the loop's two-run form with ten transistor cycles of each gear at every corner. Each cut below was measured alone at one corner against the figures it may move.
+
+`.ci/run` prints a table of CPU-minutes by bench and corner before its last line, read from the run folders that signoff leaves (`python3 -m lakcap.cputable build/signoff`). A command bench prints its own `cpu_total_s`. ngspice states no CPU time of its own in batch mode (its `rusage` gives elapsed and analysis times, both wall time), so a deck bench's row is the time from the command file that signoff writes before starting ngspice to the last write of its log, which is the CPU time at most on a loaded machine. A run folder whose log gives neither is printed as unreadable with its path.
+
+### The planted faults
+
+The RY fault (`tests/faults/ry_segment.patch`) was aimed at `bw_mult`, so it reran the whole model bench at tt, ss and ff, about 24 CPU-minutes. It is now aimed at `bw_mult_typical`, a row of the project on the same figure at tt alone, and reruns the model bench once. With the fault the model bench at tt reads 3.182 MHz against 2.220 MHz without it, and the row's limit is 3 MHz (`signoff sim`, bench model, tt, schematic, on a copy with the patch applied; 354 s of the bench's own CPU). The lock detector fault stays aimed at `lockdet_false` at every corner, because the pfd bench with the fault took 0.6 minutes at tt (24 flags against 0, the same kind of run), so its reruns cost about 2 CPU-minutes in all.
