@@ -41,6 +41,7 @@ module lakcap_ctrl (
   logic       lock_enable;
   logic       search_start, search_done, search_cal_fail;
   logic [3:0] search_band;
+  logic [3:0] band_chosen;
   logic       pump_on, buf_on, ry_on, park_on;
 
   assign cfg_clk = clk_ref2;
@@ -79,7 +80,7 @@ module lakcap_ctrl (
 
   lakcap_regs u_regs (
     .clk(clk_ref2), .rst(rst_main), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-    .band_running(band), .state(state), .cal_fail(cal_fail), .ref_lost(ref_lost_main), .gear(ry_on),
+    .band_chosen(band_chosen), .state(state), .cal_fail(cal_fail), .ref_lost(ref_lost_main), .gear(ry_on),
     .locked(locked), .enable(enable), .hold_passive(hold_passive), .band_override(band_override),
     .restart(restart_request), .passive(passive), .multiplier(multiplier), .band(band_register)
   );
@@ -93,7 +94,7 @@ module lakcap_ctrl (
     .search_start(search_start), .search_done(search_done), .search_band(search_band),
     .search_cal_fail(search_cal_fail),
     .state(state), .cal_fail(cal_fail), .lock_enable(lock_enable), .ack(ack),
-    .band(band), .icp(icp), .rx(rx), .cp(cp), .cp_pre(cp_pre),
+    .band_chosen(band_chosen), .band(band), .icp(icp), .rx(rx), .cp(cp), .cp_pre(cp_pre),
     .buf_en(buf_on), .ry_en(ry_on), .pump_en(pump_on), .park(park_on), .restart(restart)
   );
 

@@ -9,7 +9,7 @@ module lakcap_regs (
   input  logic       we,
   output logic [7:0] rdata,
 
-  input  logic [3:0] band_running,
+  input  logic [3:0] band_chosen,
   input  logic [3:0] state,
   input  logic       cal_fail,
   input  logic       ref_lost,
@@ -58,8 +58,9 @@ module lakcap_regs (
       if (we && addr == ADDR_PASSIVE) passive <= wdata;
       if (we && addr == ADDR_MULTIPLIER) multiplier <= wdata;
 
-      // Follow the running band until the override is set, so setting it freezes that band
-      if (!band_override) band <= band_running;
+      // Follow the chosen band until the override is set, so setting it freezes that band and never
+      // a trial band of a running search
+      if (!band_override) band <= band_chosen;
       else if (we && addr == ADDR_BAND) band <= wdata[3:0];
     end
 

@@ -41,6 +41,7 @@ module lakcap_seq #(
   output logic       cal_fail,
   output logic       lock_enable,
   output logic       ack,
+  output logic [3:0] band_chosen,
   output logic [3:0] band,
   output logic [2:0] icp,
   output logic [2:0] rx,
@@ -80,7 +81,6 @@ module lakcap_seq #(
   logic        loss_seen;
   logic [1:0]  resume;
   logic [1:0]  return_phase;
-  logic [3:0]  band_chosen;
 
   logic        mult_next;
   logic        pump_next;
@@ -159,13 +159,18 @@ module lakcap_seq #(
             end
           end
 
+        // End the search on the override, taking no trial band and no verdict from it
         SEARCH:
-          if (search_done) begin
+          if (band_override) begin
+            state <= ALIGN;
+            return_phase <= RETURN_ACK;
+            timer <= '0;
+          end else if (search_done) begin
             state <= ALIGN;
             return_phase <= RETURN_ACK;
             timer <= '0;
             cal_fail <= search_cal_fail;
-            if (!band_override) band_chosen <= search_band;
+            band_chosen <= search_band;
           end
 
         // Search once more after the first timeout, then give up and park
@@ -174,6 +179,7 @@ module lakcap_seq #(
             state <= hold_passive ? PASSIVE : SHIFT;
             timer <= '0;
             retried <= 1'b0;
+            cal_fail <= 1'b0;
           end else if (timer != ACQUIRE_CYCLES - 1) timer <= timer + 1'b1;
           else begin
             timer <= '0;
@@ -190,18 +196,21 @@ module lakcap_seq #(
             end
           end
 
+        // Restart div16 after a loss that follows a missing edge, as after an outage, because the
+        // reference can return moved by most of a period. A second loss in the band searches again.
         SHIFT, TRACK, PASSIVE:
-          // An outage is not a loss of lock, and a second loss in the band searches again
           if (lost) begin
             state <= ACQUIRE;
             timer <= '0;
-            if (miss_window == '0) begin
-              if (!loss_seen) loss_seen <= 1'b1;
-              else if (!band_override) begin
-                loss_seen <= 1'b0;
-                state <= SEARCH;
-                search_start <= 1'b1;
-              end
+            if (miss_window != '0) begin
+              state <= RETURN;
+              return_phase <= RETURN_ACK;
+              resume <= RESUME_ACQUIRE;
+            end else if (!loss_seen) loss_seen <= 1'b1;
+            else if (!band_override) begin
+              loss_seen <= 1'b0;
+              state <= SEARCH;
+              search_start <= 1'b1;
             end
           end else if (hold_passive) state <= PASSIVE;
           else if (state == PASSIVE) begin
@@ -227,10 +236,14 @@ module lakcap_seq #(
               else begin
                 timer <= '0;
                 case (resume)
-                  RESUME_SEARCH: begin
-                    state <= SEARCH;
-                    search_start <= 1'b1;
-                  end
+                  RESUME_SEARCH:
+                    if (band_override) begin
+                      state <= ALIGN;
+                      return_phase <= RETURN_ACK;
+                    end else begin
+                      state <= SEARCH;
+                      search_start <= 1'b1;
+                    end
                   RESUME_ACQUIRE: state <= ACQUIRE;
                   RESUME_FAIL: state <= FAIL;
                   default: state <= IDLE;
