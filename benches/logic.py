@@ -16,8 +16,9 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.json"
 CURVES = ROOT / "model" / "vco_curves_tt.txt"
 WATCHDOG_CASES = ["watchdog_skew"]
 MODEL_CASES = ["cold_lock", "nearest_band", "cal_fail", "slow_vco", "outage_track", "outage_search", "outage_shift",
-               "outage_twice", "long_outage", "missing_edges", "second_loss", "return_phase", "override", "hold_passive",
-               "drift_up", "drift_down"]
+               "outage_twice", "long_outage", "missing_edges", "missing_phase", "second_loss", "return_phase",
+               "override", "override_search", "override_write", "override_outage", "hold_passive", "drift_up",
+               "drift_down"]
 VERDICT = re.compile(r"^case (\w+) (pass|fail)\b")
 CHECK = re.compile(r"^check (\w+): (.*) (ok|FAIL)$")
 VOLTS = [0.4, 0.65, 0.9, 1.15, 1.4]

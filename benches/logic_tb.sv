@@ -511,6 +511,71 @@ module logic_tb;
     missing_edges(TRACK, "multiplier");
   endtask
 
+  // One and two missing edges in each gear, the reference returning late by eight phases spread over the
+  // period, one drawn at random in each eighth from a fixed seed
+  real     return_phases [8];
+
+  task automatic missing_return(input logic [3:0] gear_state, input string gear);
+    bit         reached;
+    logic [3:0] held = band();
+    int         searched = searches;
+    realtime    worst = 0.0;
+    real        worst_phase = 0.0;
+    for (int missing = 1; missing <= 2; missing++)
+      for (int i = 0; i < 8; i++) begin
+        realtime back, relock;
+        int      rises, falls;
+        @(posedge ref_clk);
+        rises = lock_rises;
+        falls = lock_falls;
+        early_locks = 0;
+        ref_skip = missing;
+        ref_step = return_phases[i] * T_REF;
+        @(posedge ref_clk) back = $realtime;
+
+        // Wait for the loss that the shifted phase brings, then for the relock
+        while ($realtime - back < 500.0 && lock_falls == falls) #(T_REF);
+        wait_locked(3000.0, reached);
+        relock = lock_rises > rises ? locked_at - back : 0.0;
+        if (!reached) relock = 1.0e9;
+        $display("  %s gear, %0d missing, back %.3f of a period late: relock %.3f us, lock fell %0d", gear, missing,
+                 return_phases[i], relock / 1000.0, lock_falls - falls);
+        if (relock >= worst) begin
+          worst = relock;
+          worst_phase = return_phases[i];
+        end
+        check(reached && relock <= 1500.0, $sformatf("%s gear, %0d missing, %.3f late: relock within 1.5 us", gear,
+                                                     missing, return_phases[i]));
+        check(early_locks == 0, $sformatf("%s gear, %0d missing, %.3f late: no lock before the phase settles", gear,
+                                          missing, return_phases[i]));
+
+        // Settle in the gear before the next dropout
+        wait_state(gear_state, 2000.0, reached);
+        #300;
+      end
+    $display("  %s gear: slowest relock %.3f us, the last of them back %.3f of a period late", gear, worst / 1000.0,
+             worst_phase);
+    check(band() == held && searches == searched, $sformatf("%s gear: band held, no search", gear));
+    check(dut.u_ctrl.u_seq.loss_seen === 1'b0, $sformatf("%s gear: no loss of lock counted", gear));
+  endtask
+
+  task automatic case_missing_phase();
+    bit     reached;
+    integer seed = 7;
+    for (int i = 0; i < 8; i++) return_phases[i] = (i + ($random(seed) & 1023) / 1024.0) / 8.0;
+    power_up(0.0);
+    write_register(4'd0, 8'b0000_0011);
+    wait_state(PASSIVE, 16000.0, reached);
+    check(reached, "locks in the passive gear");
+    #1000;
+    missing_return(PASSIVE, "passive");
+    write_register(4'd0, 8'b0000_0001);
+    wait_state(TRACK, 2000.0, reached);
+    check(reached, "shifts to the multiplier gear");
+    #2000;
+    missing_return(TRACK, "multiplier");
+  endtask
+
   // The returning reference at eight phases after 200 ns, and once after 2 us
   task automatic case_return_phase();
     bit         reached;
@@ -564,6 +629,86 @@ module logic_tb;
     check(searches == searched, "no search under the override");
     check((locked === 1'b1 && state() == TRACK) || state() == FAIL, "relock or the timeout path");
     $display("  after the write: state %0d, locked %0b", state(), locked);
+  endtask
+
+  // band_override set in each count window of a search that follows a restart: the band of the finished
+  // search before it is frozen, and the loop locks there with no cal_fail
+  task automatic case_override_search();
+    bit         reached;
+    logic [3:0] held;
+    logic [7:0] status;
+    cold_lock(0.0, reached);
+    check(reached, "cold lock");
+    held = band();
+    for (int window = 0; window < 5; window++) begin
+      write_register(4'd0, 8'b0000_1001);
+      while (!(dut.u_ctrl.u_search.step == window && dut.u_ctrl.u_search.timer == 8'd60
+               && dut.u_ctrl.u_search.phase == 2'd2 && state() == SEARCH) && $realtime < 30000.0 * (window + 1) + 20000.0)
+        @(posedge cfg_clk);
+      write_register(4'd0, 8'b0000_0101);
+      wait_state(TRACK, 6000.0, reached);
+      if (reached) wait_locked(1000.0, reached);
+      read_register(4'd4, status);
+      $display("  override in window %0d: band %0d, status locked %0b, cal_fail %0b, state %0d", window, band(),
+               status[0], status[3], status[7:4]);
+      check(reached && band() == held, $sformatf("override in window %0d locks in band %0d", window, held));
+      check(status[0] === 1'b1 && status[3] === 1'b0 && status[7:4] == TRACK,
+            $sformatf("override in window %0d: status reads locked, tracking, no cal_fail", window));
+      write_register(4'd0, 8'b0000_0001);
+    end
+  endtask
+
+  // Software sets band_override during the search and writes the band that the search would keep
+  task automatic case_override_write();
+    bit         reached;
+    logic [7:0] status;
+    int         code = nearest_band(0.0);
+    power_up(0.0);
+    while (!(dut.u_ctrl.u_search.step == 1 && dut.u_ctrl.u_search.timer == 8'd60
+             && dut.u_ctrl.u_search.phase == 2'd2) && $realtime < 10000.0)
+      @(posedge cfg_clk);
+    write_register(4'd0, 8'b0000_0101);
+    write_register(4'd3, {4'd0, code[3:0]});
+    wait_state(TRACK, 12000.0, reached);
+    if (reached) wait_locked(1000.0, reached);
+    read_register(4'd4, status);
+    $display("  band %0d, status locked %0b, cal_fail %0b, state %0d", band(), status[0], status[3], status[7:4]);
+    check(reached && band() == code, $sformatf("locks in the written band %0d", code));
+    check(status[0] === 1'b1 && status[3] === 1'b0 && status[7:4] == TRACK, "status reads locked, tracking, no cal_fail");
+  endtask
+
+  // band_override held through a restart and an outage in start-up: Align, then acquisition, no search
+  task automatic case_override_outage();
+    bit         reached;
+    bit         aligned = 1'b0;
+    logic [7:0] status;
+    int         code = nearest_band(0.0);
+    realtime    back;
+    power_up(0.0);
+    write_register(4'd0, 8'b0000_0101);
+    write_register(4'd3, {4'd0, code[3:0]});
+    wait_state(TRACK, 6000.0, reached);
+    check(reached, "locks in the written band");
+    searches = 0;
+    write_register(4'd0, 8'b0000_1101);
+    #200;
+    check(state() == 4'd1, "start-up after the restart");
+    ref_running = 1'b0;
+    #1000 ref_running = 1'b1;
+    @(posedge ref_clk) back = $realtime;
+    reached = 1'b0;
+    while (!reached && $realtime - back < 4000.0) begin
+      #(T_REF);
+      if (state() == 4'd9) aligned = 1'b1;
+      reached = state() == TRACK && locked === 1'b1;
+      if (state() == SEARCH || state() == FAIL) break;
+    end
+    read_register(4'd4, status);
+    $display("  %.2f us after the return: state %0d, band %0d, %0d searches, status locked %0b, cal_fail %0b",
+             ($realtime - back) / 1000.0, state(), band(), searches, status[0], status[3]);
+    check(aligned && searches == 0, "Align after the return, no search");
+    check(reached && band() == code, $sformatf("tracking in band %0d within 4 us of the return", code));
+    check(status[0] === 1'b1 && status[3] === 1'b0, "status reads locked, no cal_fail");
   endtask
 
   // hold_passive keeps the passive gear until it is cleared
@@ -641,8 +786,12 @@ module logic_tb;
     else if (case_name == "second_loss") case_second_loss();
     else if (case_name == "outage_twice") case_outage_twice();
     else if (case_name == "missing_edges") case_missing_edges();
+    else if (case_name == "missing_phase") case_missing_phase();
     else if (case_name == "return_phase") case_return_phase();
     else if (case_name == "override") case_override();
+    else if (case_name == "override_search") case_override_search();
+    else if (case_name == "override_write") case_override_write();
+    else if (case_name == "override_outage") case_override_outage();
     else if (case_name == "hold_passive") case_hold_passive();
     else if (case_name == "drift_up") case_drift_up();
     else if (case_name == "drift_down") case_drift_down();
