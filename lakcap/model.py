@@ -676,6 +676,10 @@ HOLD_NS = 2000.0
 OUTAGES = (200e-9, 2e-6, 1e-3)
 RETURN_PHASES = tuple(i / 8 for i in range(8))
 
+# One and two missing reference edges, returning at the slowest phase of the logic bench's missing_phase case
+MISSING_EDGES = (1, 2)
+MISSING_PHASE = 0.836
+
 
 def worst(values, key=None):
     """Largest of the values (by key), raising on an empty or non-finite list."""
@@ -753,8 +757,8 @@ def relock_times(events):
         if relocked is None or relocked[1] != 1:
             raise ValueError(f"no lock after the reference returned at {back[0]:.6e} s")
         rise = _first(events[i:], "locked", back[0], 1.0)
-        if rise is None:
-            raise ValueError(f"no locked edge after the return at {back[0]:.6e} s")
+        if rise is None or rise[0] > relocked[0]:
+            raise ValueError(f"no locked edge between the return at {back[0]:.6e} s and the relock")
         gear = [g for name2, tg, g in events[i:] if name2 == "gear" and back[0] <= tg <= rise[0]]
         if gear and gear[-1] == 1:
             raise ValueError(f"lock after the return at {back[0]:.6e} s came in the multiplier gear")
@@ -764,40 +768,64 @@ def relock_times(events):
     return cases
 
 
-def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_PHASES, workers=1):
+def relock(params, folder="build/model/relock", outages=OUTAGES, phases=RETURN_PHASES, missing=MISSING_EDGES,
+           missing_phase=MISSING_PHASE, workers=1):
     """Reference removed in multiplier-gear lock and returned, to lock in the passive gear.
 
     Every outage is taken at every returning phase, one run for each
-    outage length, each case starting from lock in the multiplier gear.
-    Returns the worst relock time (us), the worst droop of node P (V) and
-    the figures of each case.
+    outage length, and one more run drops each count of missing edges with
+    the reference returning late by missing_phase of a period. Each case
+    starts from lock in the multiplier gear. Returns the worst relock time
+    (us), the worst droop of node P over an outage (V) and the figures of
+    each case. A dropout of a few edges has no droop figure, because node P
+    at its return still carries the pump's pulse through RX.
     """
     outages = [float(outage) for outage in outages]
     phases = [float(phase) for phase in phases]
-    if not outages or not phases or any(o <= 0 for o in outages) or any(not 0 <= p < 1 for p in phases):
+    missing = [int(count) for count in missing]
+    if (outages and not phases) or any(o <= 0 for o in outages) or any(not 0 <= p < 1 for p in phases):
         raise ValueError("outages must be positive and phases fractions of a period in [0, 1)")
+    if any(count < 1 for count in missing) or not 0 <= missing_phase < 1:
+        raise ValueError("missing edges must number at least one and return at a fraction of a period in [0, 1)")
+    if not outages and not missing:
+        raise ValueError("no outage and no missing edge to run")
+
+    # Cases of each run as (outage s, returning phase, missing edges or 0)
+    runs = [[(outage, phase, 0) for phase in phases] for outage in outages]
+    if missing:
+        runs.append([(count * T_REF, float(missing_phase), count) for count in missing])
 
     def one(index):
+        cases = runs[index]
         settings = {"mode": 1, "ref_phase": 0.0, "release_at": RELEASE_AT, "lock_limit": LOCK_LIMIT_NS,
-                    "hold_ns": HOLD_NS, "case_count": len(phases)}
-        tables = {"outage_ns": [outages[index] * 1e9] * len(phases), "case_phase": phases}
-        records, cpu = run_bench(params, Path(folder) / f"outage{index}", "bench_ctrl", settings, tables)
-        cases = relock_times(_events(records))
-        if len(cases) != len(phases):
-            raise ValueError(f"outage {outages[index]:.3e} s: {len(cases)} of {len(phases)} cases ran")
-        slowest = worst(cases, key=lambda case: case[0])
-        log(f"relock after {outages[index] * 1e6:g} us: worst {slowest[0] * 1e6:.3f} us, "
-            f"droop up to {max(abs(c[1]) for c in cases) * 1e3:.1f} mV, {cpu:.1f} s CPU")
-        return cases, cpu
+                    "hold_ns": HOLD_NS, "case_count": len(cases)}
+        tables = {"outage_ns": [case[0] * 1e9 for case in cases], "case_phase": [case[1] for case in cases]}
+        name = f"outage{index}" if index < len(outages) else "missing"
+        records, cpu = run_bench(params, Path(folder) / name, "bench_ctrl", settings, tables)
+        times = relock_times(_events(records))
+        if len(times) != len(cases):
+            raise ValueError(f"{name}: {len(times)} of {len(cases)} cases ran")
+        if index < len(outages):
+            slowest = worst(times, key=lambda case: case[0])
+            log(f"relock after {outages[index] * 1e6:g} us: worst {slowest[0] * 1e6:.3f} us, "
+                f"droop up to {max(abs(c[1]) for c in times) * 1e3:.1f} mV, {cpu:.1f} s CPU")
+        else:
+            for (_, phase, count), (time_s, _) in zip(cases, times):
+                log(f"relock after {count} missing edge{'s' if count > 1 else ''}, back {phase:.3f} of a period "
+                    f"late: {time_s * 1e6:.3f} us")
+            log(f"missing-edge run: {cpu:.1f} s CPU")
+        return times, cpu
 
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        results = list(pool.map(one, range(len(outages))))
+        results = list(pool.map(one, range(len(runs))))
     each = []
-    for outage, (cases, _) in zip(outages, results):
-        for phase, (time_s, droop) in zip(phases, cases):
-            each.append({"outage_s": outage, "phase": phase, "relock_us": time_s * 1e6, "droop_v": droop})
+    for cases, (times, _) in zip(runs, results):
+        for (outage, phase, count), (time_s, droop) in zip(cases, times):
+            each.append({"outage_s": outage, "phase": phase, "missing": count, "relock_us": time_s * 1e6,
+                         "droop_v": None if count else droop})
     slowest = worst(each, key=lambda case: case["relock_us"])
-    deepest = worst(each, key=lambda case: abs(case["droop_v"]))
+    outage_cases = [case for case in each if not case["missing"]]
+    deepest = worst(outage_cases, key=lambda case: abs(case["droop_v"])) if outage_cases else {"droop_v": None}
     return {"relock_us": slowest["relock_us"], "droop_v": deepest["droop_v"],
             "cases": each, "cpu_s": sum(r[1] for r in results)}
 

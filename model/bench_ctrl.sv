@@ -154,6 +154,9 @@ module bench_ctrl;
         @(posedge ref_clk);
         back = $realtime;
         $display("event return %.6f %.9f", back, vctrl);
+
+        // A few missing edges leave ref_lost low, so lock holds until the detector flags the new phase
+        while (locked === 1'b1 && $realtime < back + 1000.0) #(period);
         wait_locked(lock_limit, reached);
         $display("event relock %.6f %0d", $realtime, reached);
         if (reached) begin

@@ -276,6 +276,82 @@ def test_relock_times_from_events():
         model.relock_times(events[:5])
 
 
+def dropout_events(start, gap, relock_s, falls=True):
+    """Events of one case whose lock still reads high at the return, as the model bench prints them."""
+    back = start + gap + 6.4e-9
+    events = [("outage", start, 0.80), ("return", back, 0.83)]
+    if falls:
+        events += [("locked", back + 0.1e-6, 0.0), ("gear", back + 0.11e-6, 0.0), ("locked", back + relock_s, 1.0)]
+    return events + [("relock", back + relock_s + 1e-9, 1.0), ("track", back + relock_s + 0.3e-6, 1.0)]
+
+
+def test_relock_times_of_a_dropout_run_to_the_lock_after_its_fall():
+    events = [("gear", 1e-6, 1.0)] + dropout_events(3e-6, 6.4e-9, 0.71e-6) + dropout_events(8e-6, 12.8e-9, 0.93e-6)
+    times = model.relock_times(events)
+    assert [time_s for time_s, _ in times] == pytest.approx([0.71e-6, 0.93e-6])
+
+
+def test_relock_times_fail_when_lock_never_falls_after_a_dropout():
+    events = [("gear", 1e-6, 1.0)] + dropout_events(3e-6, 6.4e-9, 0.71e-6, falls=False)
+    with pytest.raises(ValueError):
+        model.relock_times(events)
+    # A later case's lock must not stand in for it
+    events += dropout_events(8e-6, 200e-9, 0.70e-6)
+    with pytest.raises(ValueError):
+        model.relock_times(events)
+
+
+def fake_relock_bench(seconds_by_outage_ns, calls):
+    """A stand-in for run_bench that prints one dropout a case, relocking in the time given for its gap."""
+    def run(params, folder, bench, settings, tables):
+        calls.append((Path(folder).name, settings["case_count"], tables))
+        events = [("gear", 1e-6, 1.0)]
+        for i, (outage_ns, phase) in enumerate(zip(tables["outage_ns"], tables["case_phase"])):
+            gap = (outage_ns + phase * 6.4) * 1e-9
+            events += dropout_events(5e-6 + 10e-6 * i, gap, seconds_by_outage_ns[round(outage_ns, 1)])
+        text = [f"event {name} {t * 1e9:.6f} {value:g}" for name, t, value in events]
+        return model.parse_output("\n".join(text + ["end"])), 1.0
+    return run
+
+
+@pytest.mark.parametrize("slow_missing", [True, False])
+def test_relock_runs_one_and_two_missing_edges_and_takes_the_worst(monkeypatch, slow_missing):
+    seconds = {200.0: 0.80e-6, 6.4: 0.70e-6, 12.8: 0.70e-6}
+    seconds[12.8 if slow_missing else 200.0] = 1.20e-6
+    calls = []
+    monkeypatch.setattr(model, "run_bench", fake_relock_bench(seconds, calls))
+    result = model.relock({}, folder="unused", outages=(200e-9,), phases=(0.0, 0.5))
+    missing_run = [call for call in calls if call[0] == "missing"]
+    assert len(calls) == 2 and len(missing_run) == 1
+    _, count, tables = missing_run[0]
+    assert count == 2
+    assert tables["outage_ns"] == pytest.approx([6.4, 12.8])
+    assert tables["case_phase"] == pytest.approx([model.MISSING_PHASE] * 2)
+    assert result["relock_us"] == pytest.approx(1.20)
+    slowest = max(result["cases"], key=lambda case: case["relock_us"])
+    assert slowest["missing"] == (2 if slow_missing else 0)
+    # The droop comes from the outages alone
+    assert result["droop_v"] == pytest.approx(0.03)
+    assert [case["droop_v"] for case in result["cases"] if case["missing"]] == [None, None]
+
+
+def test_relock_fails_when_a_missing_edge_case_does_not_run(monkeypatch):
+    calls = []
+    run = fake_relock_bench({200.0: 0.8e-6, 6.4: 0.7e-6, 12.8: 0.7e-6}, calls)
+
+    def short(params, folder, bench, settings, tables):
+        if Path(folder).name == "missing":
+            tables = {key: values[:1] for key, values in tables.items()}
+        return run(params, folder, bench, settings, tables)
+    monkeypatch.setattr(model, "run_bench", short)
+    with pytest.raises(ValueError):
+        model.relock({}, folder="unused", outages=(200e-9,), phases=(0.0,))
+    with pytest.raises(ValueError):
+        model.relock({}, folder="unused", outages=(), missing=())
+    with pytest.raises(ValueError):
+        model.relock({}, folder="unused", missing=(0,))
+
+
 def test_cold_lock_time_from_events():
     events = [("release", 20e-9, None), ("gear", 10.1e-6, 1.0), ("track", 10.11e-6, 1.0), ("held", 12e-6, 1.0)]
     assert model.cold_lock_time(events) == pytest.approx(10.1e-6 - 20e-9)
@@ -289,6 +365,17 @@ def test_missing_control_logic_fails(nominal, tmp_path, monkeypatch):
     monkeypatch.setattr(model, "CTRL_SOURCES", [tmp_path / "none.sv"])
     with pytest.raises(FileNotFoundError):
         model.step_response(nominal, "pass", folder=tmp_path / "run", stop_s=0.1e-6)
+
+
+@needs_model
+def test_missing_edge_returning_late_relocks_from_a_restarted_divider(nominal, tmp_path):
+    print("running one missing edge in the model, returning late at the slowest phase")
+    result = model.relock(nominal, folder=tmp_path / "relock", outages=(), missing=(1,))
+    (case,) = result["cases"]
+    print(case)
+    # Expect about 0.7 us from a restarted div16, where the shifted phase itself took 1.24 us
+    assert case["missing"] == 1 and case["phase"] == model.MISSING_PHASE
+    assert 0.4 < case["relock_us"] < 1.0
 
 
 @needs_model
