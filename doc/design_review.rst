@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - The layout is judged by LVS against the schematic in ``signoff/cpbuf.toml``.
      - The planted fault ``pump_gate_swap``, which swaps the gate wires of the base unit's UP steering pair in the pump's layout script and is caught by LVS.
+   * - C1
+     - In tracking, one or two missing reference edges with the reference returning late by a fraction of a period. ref_miss gated the pump and no loss of lock was counted, but ref_lost never rose, so div16 was not restarted and the loop relocked from the shifted phase, 2.11 us in the passive gear and 2.12 us in the multiplier gear for a return 0.938 of a period late (logic bench, tt parameters).
+     - major
+     - A loss of lock that follows a missing edge passes through the return sequence, so div16 is restarted on a reference edge before the pump is released, as after an outage, and the loss is still not counted.
+     - The logic bench's case ``missing_phase``: one and two missing edges in each gear, returning at eight phases drawn over the period from a fixed seed, each relock within 1.5 us with the band held and no search. Row ``relock`` on the model at every corner, with one and two missing edges at the slowest of those phases.
+   * - C2
+     - band_override set during the search with the band that the search would keep. The search counted that band in its last windows, judged it, and cal_fail read 1 while the loop was locked in tracking.
+     - minor
+     - A search ends when band_override is set, so no verdict is taken from it, and a lock in acquisition clears cal_fail.
+     - The logic bench's case ``override_write``, which reads status in lock.
+   * - C3
+     - With band_override held, a restart followed by a 1 us outage in start-up returned into a full band search, about 9 us that ends with cal_fail.
+     - minor
+     - Every path into the search honours band_override and goes to Align and then acquisition.
+     - The logic bench's case ``override_outage``.
+   * - C4
+     - band_override set during a search froze the trial band of that window. In the second window that was band 4, acquisition timed out twice and the loop ended in Fail 99 MHz off.
+     - major
+     - The override value follows the band kept by the last finished search (or band 8 after reset), never a trial band, and setting band_override ends the running search.
+     - The logic bench's case ``override_search``: after a cold lock and a restart, band_override set in each of the five count windows, with status read in lock.

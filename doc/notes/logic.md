@@ -31,7 +31,7 @@ The state number is readable in status bits 7:4.
 | --- | --- | --- | --- |
 | Idle | 0 | pump off, parked | enable is set |
 | Start-up | 1 | pump off, parked | 40 cycles (0.5 us) have passed |
-| Search | 2 | pump off, parked at 0.9 V, band stepped by the search | the search is done |
+| Search | 2 | pump off, parked at 0.9 V, band stepped by the search | the search is done, or band_override is set |
 | Align | 9 | pump off, parked, div16 held for 2 cycles and then released | 4 cycles after the release |
 | Acquire | 3 | passive codes, pump on | lock (to shift, or to passive hold), or 235 cycles (3 us) without it |
 | Shift | 4 | passive codes, buf_en and cp_pre high | 16 cycles have passed |
@@ -40,13 +40,13 @@ The state number is readable in status bits 7:4.
 | Fail | 7 | pump off, parked, cal_fail set | a restart write or a reset |
 | Return | 8 | pump off, div16 held, band held | the return sequence is done |
 
-Start-up leaves for Search, or for Align when band_override is set, and Search always leaves for Align.
+Search always leaves for Align. No search starts while band_override is set. The end of start-up and the return from an outage in start-up or search then go to Align, and the first acquisition timeout and a second loss of lock go to Acquire. A search that is running when band_override is set ends at once, and neither its trial band nor its verdict is kept.
 
 Every analog control is registered from the state, so the codes, RY, cp_pre and the buffer change on one main edge without glitches. The last edge of the shift switches RY, the pump, RX and Cp codes to the multiplier column and drops cp_pre together.
 
 Align starts the pump from the parked loop with div16 in phase with the reference. It holds div16 for two cycles and acknowledges the watchdog meanwhile, as the return sequence does, because clk_fb2 stops with div16. div16 then releases itself on the next reference edge, so its first fb edge follows that edge by the divider delay, and the pump is released four cycles later. Without Align the pump starts at whatever phase the free-running divider has, up to a whole reference cycle, and a large frequency error then drives the integrator past its lock point (see Failures met).
 
-The first acquisition timeout runs the search once more. The second sets cal_fail and parks the loop in Fail, so a calibration that cannot succeed ends there. A loss of lock returns to Acquire with the band held. A second loss before 1 ms (78125 cycles) of sustained lock runs the search again. A loss within 0.8 us (63 cycles) of a missing reference edge counts as an outage and is not counted. With band_override set no search runs, and a timeout goes straight to a second acquisition.
+The first acquisition timeout runs the search once more. The second sets cal_fail and parks the loop in Fail, so a calibration that cannot succeed ends there. cal_fail is otherwise taken from the verdict of a finished search, and a lock in acquisition clears it. A loss of lock returns to Acquire with the band held. A second loss before 1 ms (78125 cycles) of sustained lock runs the search again. A loss within 0.8 us (63 cycles) of a missing reference edge counts as an outage and is not counted, and it passes through Return, so div16 is restarted before the pump runs again (see Reference outages).
 
 ## Band search
 
@@ -70,7 +70,9 @@ The missing-edge flag ref_miss gates pump_en low combinationally while it is hig
 
 The outage timer counts clk_fb2 cycles while ref_lost is set and raises park after 24000 of them. The leakage taken is 2 nA into 10.45 pF (the integrator and 0.45 pF on node P), which moves node P by 50 mV in 261 us, and 24000 cycles last 265 us at the fastest band (90.6 MHz) and 307 us in lock. The count must be set again from the leakage of the pump and filter measured at 125 C.
 
-When the reference returns, the first main edge sees ref_lost. The sequencer enters Return, raises restart to hold div16 and acknowledges the watchdog, which clears it asynchronously while div16 is held. Once ref_lost has fallen in the main domain it drops the acknowledgement, then restart, and div16 releases itself on the next reference edge. Four cycles later the pump is released. An outage in Start-up or Search restarts the search from its first count, so no count window that the outage touched is used. An outage in Align, Acquire, Shift, Track or Passive hold resumes in Acquire with the passive codes and the band held, and an outage in Fail stays there.
+When the reference returns, the first main edge sees ref_lost. The sequencer enters Return, raises restart to hold div16 and acknowledges the watchdog, which clears it asynchronously while div16 is held. Once ref_lost has fallen in the main domain it drops the acknowledgement, then restart, and div16 releases itself on the next reference edge. Four cycles later the pump is released. An outage in Start-up or Search restarts the search from its first count, so no count window that the outage touched is used, or goes to Align under band_override. An outage in Align, Acquire, Shift, Track or Passive hold resumes in Acquire with the passive codes and the band held, and an outage in Fail stays there.
+
+One or two missing reference edges raise ref_miss but not ref_lost, because the Gray count stalls for at most one clk_fb2 sample. When the reference comes back late, fb keeps its old phase and can lead it by most of a period. The lock detector then flags the loop, and the loss of lock that follows within 63 cycles of the missing edge takes the same return sequence with the band held and the park left off. The sequencer enters Return, holds div16 for two cycles, lets it restart on the next reference edge and releases the pump four cycles later in the passive gear.
 
 ## Registers
 
@@ -79,8 +81,10 @@ When the reference returns, the first main edge sees ref_lost. The sequencer ent
 | 0 | ctrl | 3 restart (write only, self-clearing), 2 band_override, 1 hold_passive, 0 enable | enable |
 | 1 | passive | 7:6 cp, 5:3 rx, 2:0 icp | cp 0, rx 1, icp 2 |
 | 2 | multiplier | as passive | cp 3, rx 6, icp 1 |
-| 3 | band | 3:0 override value, which follows the running band while band_override is clear | 8 |
-| 4 | status | 7:4 state, 3 cal_fail, 2 ref_lost (sticky, cleared by writing bit 2), 1 gear, 0 locked | read only |
+| 3 | band | 3:0 override value, which follows the band kept by the last finished search while band_override is clear | 8 |
+| 4 | status | 7:4 state, 3 cal_fail (cleared by a lock in acquisition), 2 ref_lost (sticky, cleared by writing bit 2), 1 gear, 0 locked | read only |
+
+Setting band_override freezes the band of the last finished search (or band 8 after reset), never a trial band of a search that is still running. The band register takes a write only while band_override is set, so you set the bit first and then write the band.
 
 ## Verification
 
@@ -90,33 +94,39 @@ The logic bench (bench `logic`) closes the loops around the real-number model, o
 
 The bench takes the band nearest 5.0 GHz at the park voltage from the parameters' tuning table. The slow_vco case starts acquisition in that band under band_override with the VCO slow by two amounts. At 60 MHz the band cannot reach the target, and the case checks that the detector flags the loop and that no lock rises before the phase and frequency settle. The second amount is the band's whole reach above the park voltage (its rise from park_v to 1.4 V), the largest error that the band can still take up inside the 0.4 to 1.4 V window. There lock must rise within the 3 us of one acquisition, and 2 us later the loop must still be locked in the multiplier gear with no fall of lock between.
 
+The missing_phase case drops one and then two reference edges in each gear, with the reference returning late by eight phases, one drawn in each eighth of the period from a fixed seed (0.062, 0.236, 0.292, 0.480, 0.578, 0.738, 0.836 and 0.938 of a period). Each relock is timed from the returning edge to the rise of lock after its fall, and counts as zero if lock never falls. The slowest phase, 0.836 of a period (the last of equal times in both gears), is the one that row `relock` on the model takes for its missing-edge cases.
+
 ## Results
 
-The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 6 is nearest 5.0 GHz at the park voltage (16.6 MHz above it, with band 7 23.5 MHz below). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 17`, and 162 s of CPU time.
+The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 6 is nearest 5.0 GHz at the park voltage (16.6 MHz above it, with band 7 23.5 MHz below). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 21`, and 138 s of CPU time. On the same machine the 17 cases before missing_phase, override_search, override_write and override_outage took 113 s.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
 | watchdog_skew | No ref_lost in lock over 202 points (two half-divider phases, skew -1 to 1 ns), ref_lost within 70 ns of a stop | pass, slowest detection 54.7 ns |
-| cold_lock | Tracking within 15 us, the nearer band, vctrl inside 0.45 to 1.35 V, phase error under 100 ps | pass, tracking at 10.37 us in band 6, 22 ps |
+| cold_lock | Tracking within 15 us, the nearer band, vctrl inside 0.45 to 1.35 V, phase error under 100 ps | pass, tracking at 10.36 us in band 6, 22 ps |
 | nearest_band | Target 2 and 15 MHz either side of the nearest band: that band kept, no cal_fail | pass, band 6 kept each time |
 | cal_fail | No band reaches 5.0 GHz: two searches, cal_fail, parked, never locked | pass, Fail state at 24.25 us |
-| slow_vco | Acquisition in the nearest band with the VCO 60 MHz slow and slow by the band's whole reach: no lock before the phase and frequency settle, and in reach lock within 3 us that holds | pass, 60 MHz never locks (VCO 1.07 MHz fast, node P 1.525 V), 49.37 MHz locks 1.48 us into acquisition and holds at 1.399 V |
+| slow_vco | Acquisition in the nearest band with the VCO 60 MHz slow and slow by the band's whole reach: no lock before the phase and frequency settle, and in reach lock within 3 us that holds | pass, 60 MHz never locks (VCO 1.08 MHz fast, node P 1.525 V), 49.37 MHz locks 1.48 us into acquisition and holds at 1.399 V |
 | outage_track | 2 us outage while tracking: locked falls within 0.2 us, relock within 1.5 us, status.ref_lost sticky | pass, relock 0.717 us |
 | outage_search | 1 us outage inside each of the five count windows: the undisturbed band, no cal_fail | pass, band 6 each time |
 | outage_shift | 1 us outage during the gear shift: passive acquisition in the held band, no search | pass |
 | outage_twice | Two 1 us outages while tracking: relock each time, no loss counted | pass |
-| long_outage | 320 us outage: park between 261 and 310 us, relock within 1.5 us in the held band | pass, parked at 308 us, relock 0.973 us |
+| long_outage | 320 us outage: park between 261 and 310 us, relock within 1.5 us in the held band | pass, parked at 308 us, relock 0.960 us |
 | missing_edges | One, two and three missing edges in each gear: relock in the held band, no search, no loss counted | pass |
+| missing_phase | One and two missing edges in each gear, returning late at eight phases: relock within 1.5 us in the held band, no early lock, no search, no loss counted | pass, slowest 0.724 us passive and 0.711 us multiplier |
 | second_loss | A second loss of lock in the band runs the search | pass |
 | return_phase | Return at eight phases after 200 ns and once after 2 us: relock within 1.5 us | pass, slowest 0.717 us |
 | override | band_override set in band 9 keeps band and lock, then a written neighbour runs with no search | pass, band 10 locks |
+| override_search | After a cold lock, a restart and band_override set in each of the five count windows: lock in the band of the finished search, status reads locked, tracking and no cal_fail | pass, band 6 each time |
+| override_write | band_override set in the second count window of the first search and the nearest band written: status reads locked, tracking and no cal_fail | pass, band 6 |
+| override_outage | band_override held through a restart and a 1 us outage in start-up: Align, no search, tracking within 4 us of the return, no cal_fail | pass, tracking 1.24 us after the return |
 | hold_passive | Locks and stays in the passive gear, shifts once the bit is cleared | pass |
 | drift_up | Band chosen on the -40 C curves and held while they move to 125 C: lock held, vctrl inside 0.4 to 1.4 V | pass, band 6, vctrl 0.741 to 0.768 V |
 | drift_down | The reverse, from 125 C to -40 C | pass, band 7, vctrl 1.068 to 1.072 V |
 
-In every missing-edge case the detector's ref_miss was caught and the lock fell once, and the loop relocked in the held band. No missing-edge case raised ref_lost, so none went through the return sequence.
+In every missing-edge case the detector's ref_miss was caught and the lock fell once, and the loop relocked in the held band. No missing-edge case raised ref_lost, and each went through Return on the loss of lock that followed.
 
-The planted fault tests/faults/search_farther.patch (the search keeps the farther band of the fifth count) makes the bench print `failures = 6`, all in nearest_band: band 7 or 5 is kept in all four searches, with cal_fail in the two with the target 2 MHz from band 6. With the typical parameters the farther band at the park voltage (band 7, 23.5 MHz off) lies within the one count that cold_lock allows over the nearest band, so cold_lock passes under the fault, and outage_search passes because every search now keeps the same band.
+The planted fault tests/faults/search_farther.patch (the search keeps the farther band of the fifth count) makes the bench print `failures = 6`, all in nearest_band, with the 21 cases as with the 17 before them (172 s of CPU on a scratch copy under the fault): band 7 or 5 is kept in all four searches, with cal_fail in the two with the target 2 MHz from band 6. With the typical parameters the farther band at the park voltage (band 7, 23.5 MHz off) lies within the one count that cold_lock allows over the nearest band, so cold_lock passes under the fault, and outage_search passes because every search now keeps the same band.
 
 ## Failures met
 
@@ -151,3 +161,34 @@ Attempts 4 to 6 were made on outage_search. Their figures come from the logic be
 The model bench at tt (`signoff sim signoff/lakcap.toml model --corner tt`, model with the real logic and parameters from the block runs at tt) was run with the plain count and with the weighted count. cold_lock_us read 10.436 and 10.444, shift_hit_ps 4.50 and 4.53, and relock_us 0.852 and 0.967 us. The plain count locked in band 7, the farther band, at 1.089 V, and the weighted count locks in band 6 at 0.757 V. The slowest relock follows the 1 ms outage, after which node P returns from the park voltage (0.898 V), and band 6 must pull it down by 141 mV where band 7 pulled it up by 191 mV. The relocks after 0.2 and 2 us outages became faster (0.788 to 0.711 us).
 
 The weighted count departs from the architecture's wording, which describes each count as a plain count over 128 main cycles with one count worth 10 MHz. The window, the five counts and the rule that keeps the band whose count is nearer the target are unchanged.
+
+## Missing edges and band_override (design review, C1 to C4)
+
+Running the logic around the model in cases that its bench did not use found four faults, and each now has a case of its own. The figures come from the logic bench (model with the real logic, tt parameters of model/params_tt.svh), run on this logic and on a scratch copy of the logic before the fix, outside the project, with the same bench.
+
+| Case | Logic before the fix | This logic |
+| --- | --- | --- |
+| missing_phase | fail, 12 of 71 checks: every relock returning 0.738, 0.836 or 0.938 of a period late took 1.63 to 2.12 us | pass, every relock 0.698 to 0.724 us |
+| override_search | fail, 7 of 12 checks: windows 1 and 2 froze bands 8 and 4 and never locked, windows 3 and 4 locked in bands 6 and 7 with cal_fail set | pass, band 6 with no cal_fail after each window |
+| override_write | fail, 1 of 3 checks: locked in band 6 with cal_fail set | pass |
+| override_outage | fail, 3 of 6 checks: in Search 0.18 us after the return | pass, tracking 1.24 us after the return |
+
+The four cases took 51 s of CPU on the logic before the fix. Across the whole bench they add 25 s (113 to 138 s).
+
+C1, one or two missing edges. ref_miss gated the pump and the loss that followed was not counted, but ref_lost never rose, so div16 was not restarted and the loop pulled in from the phase at which the reference came back. The relock grew with that phase, from 0.49 us at 0.062 of a period to 2.11 us at 0.938 in the passive gear and 2.12 us in the multiplier gear. The loss that follows a missing edge now passes through Return, which restarts div16 on a reference edge before the pump runs, as after an outage, and the relock no longer depends on the phase.
+
+C2, cal_fail under band_override. With band_override set during the search and band 6 written, the search counted band 6 in its last windows. Its fourth and fifth counts then read the same band, so the allowance of half their difference was near zero, and band 6, 1.7 counts above the target, was judged a failure that stayed in status while the loop tracked. The search now ends when band_override is set, so no verdict is taken from it, and a lock in acquisition clears cal_fail.
+
+C3, an outage in start-up under band_override. The return from an outage in start-up resumed into the search whatever band_override held, which would cost about 9 us and end with cal_fail. That return now goes to Align under band_override, like every other path into the search.
+
+C4, a trial band frozen. The band register followed the running band, so band_override set during a search froze the trial band of that window. It now follows the band kept by the last finished search, or band 8 after reset.
+
+Row `relock` on the model now also takes one and two missing edges with the reference returning 0.836 of a period late, the slowest phase of missing_phase, in one more run of the model bench. The figures come from `signoff sim signoff/lakcap.toml model` at each corner (model with the real logic, parameters from the schematic block runs at that corner), run one corner at a time.
+
+| Corner | relock_us, worst of 26 cases | One missing edge | Two missing edges | CPU of the missing-edge run | CPU of the model bench |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.967 us (1 ms outage) | 0.692 us | 0.711 us | 4.7 s | 348 s |
+| ss | 1.146 us (1 ms outage) | 0.769 us | 0.775 us | 5.3 s | 353 s |
+| ff | 0.890 us (1 ms outage) | 0.692 us | 0.698 us | 3.2 s | 407 s |
+
+With the nominal set of tests/cases/model_nominal.json, one missing edge at that phase relocked in 1.242 us on the logic before the fix and in 0.692 us on this logic, and a unit test in tests/test_model.py holds the figure under 1.0 us.
