@@ -59,14 +59,14 @@ Two controls let a bench run a long outage cheaply, with the pump gated. `u_div.
 | `transfer(params, gear, codes=None, band=8, folder)` | bw_mhz and peak_db of the model, linear_bw_mhz and linear_peak_db, the tones and the CPU time |
 | `step_response(params, gear, codes=None, band=8, vctrl0=None, step_s=0.5e-9, stop_s=3e-6, folder)` | ref_s, errors_s (fb minus ref), vctrl at each reference edge |
 | `cold_lock(params, folder, phases=(0, 0.25, 0.5, 0.75), workers=1)` | cold_lock_us (worst), each_us |
-| `relock(params, folder, outages=(200 ns, 2 us, 1 ms), phases=eight, workers=1)` | relock_us (worst), droop_v (largest), the figures of every case |
+| `relock(params, folder, outages=(200 ns, 2 us, 1 ms), phases=eight, missing=(1, 2), missing_phase=0.836, workers=1)` | relock_us (worst), droop_v (largest over the outages), the figures of every case |
 | `shift_hit(params, folder)` | shift_hit_ps, static_move_ps |
 
 The linear loop is the sampled loop, evaluated exactly in z. The pump's charge lands `pfd_delay` after the reference edge, and it moves the oscillator's phase, which the divider turns into an fb edge `div_delay` later, once a reference period. The filter matrix is the model's, with node P's capacitance at the lock voltage and Kvco the slope of the same tuning curve there. The pump's gain is the slope of the charge curve of the pulse whose width follows fb, taken at its static width, times that side's current. UP alone follows fb when the leakage and, in the multiplier gear, the buffer offset's current through RY need more charge than the lock pulses give, and DN alone otherwise. The static width is the width whose charge on that curve balances the rest of the cycle (`static_pulse`).
 
 `transfer` forces the gear's codes, presets node P, node X and the buffer output at the lock voltage and aligns fb to the first reference edge. It modulates the reference phase with 2 ps tones at odd bins of a 2048-cycle window, from half the linear loop's peak frequency (or 0.15 times its bandwidth) to 3.5 times its bandwidth, all in one run. After 1024 cycles of settling it fits an offset, a slope and every tone to the reference and fb offsets by least squares with Hann weights, and takes their ratio at each tone. The -3 dB point is interpolated between tones in log frequency, and the peak is the largest tone refined by a parabola.
 
-`cold_lock` releases reset 20 ns in and gives the time of the gear edge into the multiplier gear with locked high, provided lock is still held 2 us later. `relock` locks once, then for each returning phase removes the reference after an edge for the outage plus that fraction of a period, and gives the time from the first returning edge to locked rising in the passive gear, and the change of node P from the last edge to the return. Outages over 10 us coast from 1 us in, and go silent 2 us after park rises until 2 us before the return. Between cases the loop is back in the multiplier gear and held there for 2 us. `shift_hit` holds the passive gear through the register, lets it settle for 2 us, releases it, and gives the largest phase error from the buffer's enable to 2 us after lock in the multiplier gear, against the mean of the last 16 passive cycles.
+`cold_lock` releases reset 20 ns in and gives the time of the gear edge into the multiplier gear with locked high, provided lock is still held 2 us later. `relock` locks once, then for each returning phase removes the reference after an edge for the outage plus that fraction of a period, and gives the time from the first returning edge to locked rising in the passive gear, and the change of node P from the last edge to the return. One more run drops one and then two reference edges, with the reference returning 0.836 of a period late, waits for lock to fall and times its rise in the passive gear in the same way. Outages over 10 us coast from 1 us in, and go silent 2 us after park rises until 2 us before the return. Between cases the loop is back in the multiplier gear and held there for 2 us. `shift_hit` holds the passive gear through the register, lets it settle for 2 us, releases it, and gives the largest phase error from the buffer's enable to 2 us after lock in the multiplier gear, against the mean of the last 16 passive cycles.
 
 ## Results on the nominal set
 
