@@ -11,12 +11,14 @@ module logic_tb;
   localparam realtime T_REF = 6.4;
 
   localparam logic [3:0] IDLE = 4'd0;
+  localparam logic [3:0] STARTUP = 4'd1;
   localparam logic [3:0] SEARCH = 4'd2;
   localparam logic [3:0] ACQUIRE = 4'd3;
   localparam logic [3:0] SHIFT = 4'd4;
   localparam logic [3:0] TRACK = 4'd5;
   localparam logic [3:0] PASSIVE = 4'd6;
   localparam logic [3:0] FAIL = 4'd7;
+  localparam logic [3:0] ALIGN = 4'd9;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -549,9 +551,11 @@ module logic_tb;
         check(early_locks == 0, $sformatf("%s gear, %0d missing, %.3f late: no lock before the phase settles", gear,
                                           missing, return_phases[i]));
 
-        // Settle in the gear before the next dropout
+        // Settle in the gear before the next dropout, which also catches a lock that never fell
         wait_state(gear_state, 2000.0, reached);
         #300;
+        check(reached && worst_error() < 0.4, $sformatf("%s gear, %0d missing, %.3f late: phase settled in the gear",
+                                                        gear, missing, return_phases[i]));
       end
     $display("  %s gear: slowest relock %.3f us, the last of them back %.3f of a period late", gear, worst / 1000.0,
              worst_phase);
@@ -692,14 +696,14 @@ module logic_tb;
     searches = 0;
     write_register(4'd0, 8'b0000_1101);
     #200;
-    check(state() == 4'd1, "start-up after the restart");
+    check(state() == STARTUP, "start-up after the restart");
     ref_running = 1'b0;
     #1000 ref_running = 1'b1;
     @(posedge ref_clk) back = $realtime;
     reached = 1'b0;
     while (!reached && $realtime - back < 4000.0) begin
       #(T_REF);
-      if (state() == 4'd9) aligned = 1'b1;
+      if (state() == ALIGN) aligned = 1'b1;
       reached = state() == TRACK && locked === 1'b1;
       if (state() == SEARCH || state() == FAIL) break;
     end
