@@ -98,7 +98,7 @@ The missing_phase case drops one and then two reference edges in each gear, with
 
 ## Results
 
-The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 6 is nearest 5.0 GHz at the park voltage (16.6 MHz above it, with band 7 23.5 MHz below). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 21`, and 138 s of CPU time. On the same machine the 17 cases before missing_phase, override_search, override_write and override_outage took 113 s.
+The table comes from one run of `signoff sim signoff/lakcap.toml logic` (model with the real logic), with the typical parameters of model/params_tt.svh, in which band 6 is nearest 5.0 GHz at the park voltage (16.6 MHz above it, with band 7 23.5 MHz below). The drift cases used the schematic tuning curves of model/vco_curves_tt.txt (tt, -40 and 125 C). The run printed `failures = 0` and `cases = 21`, and 153 s of CPU time (138 s in a run before the last check of missing_phase was added). On the same machine, the bench of the logic before C1 to C4 were fixed, with 17 cases, took 113 and 115 s.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
@@ -168,12 +168,12 @@ Running the logic around the model in cases that its bench did not use found fou
 
 | Case | Logic before the fix | This logic |
 | --- | --- | --- |
-| missing_phase | fail, 12 of 71 checks: every relock returning 0.738, 0.836 or 0.938 of a period late took 1.63 to 2.12 us | pass, every relock 0.698 to 0.724 us |
+| missing_phase | fail, 12 of 103 checks: every relock returning 0.738, 0.836 or 0.938 of a period late took 1.63 to 2.12 us | pass, every relock 0.698 to 0.724 us |
 | override_search | fail, 7 of 12 checks: windows 1 and 2 froze bands 8 and 4 and never locked, windows 3 and 4 locked in bands 6 and 7 with cal_fail set | pass, band 6 with no cal_fail after each window |
 | override_write | fail, 1 of 3 checks: locked in band 6 with cal_fail set | pass |
 | override_outage | fail, 3 of 6 checks: in Search 0.18 us after the return | pass, tracking 1.24 us after the return |
 
-The four cases took 51 s of CPU on the logic before the fix. Across the whole bench they add 25 s (113 to 138 s).
+The four cases took 49 s of CPU on the logic before the fix. On this logic they add 25 to 40 s to the bench, most of it in missing_phase (about 26 s for its 51 us of simulated time).
 
 C1, one or two missing edges. ref_miss gated the pump and the loss that followed was not counted, but ref_lost never rose, so div16 was not restarted and the loop pulled in from the phase at which the reference came back. The relock grew with that phase, from 0.49 us at 0.062 of a period to 2.11 us at 0.938 in the passive gear and 2.12 us in the multiplier gear. The loss that follows a missing edge now passes through Return, which restarts div16 on a reference edge before the pump runs, as after an outage, and the relock no longer depends on the phase.
 
