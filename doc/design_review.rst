@@ -178,17 +178,17 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - A loss of lock that follows a missing edge passes through the return sequence, so div16 is restarted on a reference edge before the pump is released, as after an outage, and the loss is still not counted.
      - The logic bench's case ``missing_phase``: one and two missing edges in each gear, returning at eight phases drawn over the period from a fixed seed, each relock within 1.5 us with the band held and no search. Row ``relock`` on the model at every corner, with one and two missing edges at the slowest of those phases.
    * - C2
-     - band_override set during the search with the band that the search would keep. The search counted that band in its last windows, judged it, and cal_fail read 1 while the loop was locked in tracking.
+     - band_override set during the search with the band that the search would keep. The search counted that band in its last windows, judged it, and cal_fail read 1 while the loop was locked in tracking (logic bench, tt parameters).
      - minor
      - A search ends when band_override is set, so no verdict is taken from it, and a lock in acquisition clears cal_fail.
      - The logic bench's case ``override_write``, which reads status in lock.
    * - C3
-     - With band_override held, a restart followed by a 1 us outage in start-up returned into a full band search, about 9 us that ends with cal_fail.
+     - With band_override held, a restart followed by a 1 us outage in start-up returned into a full band search, which was running 0.18 us after the reference came back (logic bench, tt parameters). Under band_override the search judges the written band from its own counts and can set cal_fail.
      - minor
      - Every path into the search honours band_override and goes to Align and then acquisition.
      - The logic bench's case ``override_outage``.
    * - C4
-     - band_override set during a search froze the trial band of that window. In the second window that was band 4, acquisition timed out twice and the loop ended in Fail 99 MHz off.
+     - band_override set during a search froze the trial band of that window. After a cold lock in band 6 and a restart, the first and second windows froze bands 8 and 4, which had not locked 6 us later, and the third and fourth froze bands 6 and 7, which locked with cal_fail set (logic bench, tt parameters).
      - major
      - The override value follows the band kept by the last finished search (or band 8 after reset), never a trial band, and setting band_override ends the running search.
      - The logic bench's case ``override_search``: after a cold lock and a restart, band_override set in each of the five count windows, with status read in lock.
