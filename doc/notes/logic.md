@@ -179,7 +179,7 @@ C1, one or two missing edges. ref_miss gated the pump and the loss that followed
 
 C2, cal_fail under band_override. With band_override set during the search and band 6 written, the search counted band 6 in its last windows. Its fourth and fifth counts then read the same band, so the allowance of half their difference was near zero, and band 6, 1.7 counts above the target, was judged a failure that stayed in status while the loop tracked. The search now ends when band_override is set, so no verdict is taken from it, and a lock in acquisition clears cal_fail.
 
-C3, an outage in start-up under band_override. The return from an outage in start-up resumed into the search whatever band_override held, which would cost about 9 us and end with cal_fail. That return now goes to Align under band_override, like every other path into the search.
+C3, an outage in start-up under band_override. The return from an outage in start-up resumed into the search whatever band_override held, and override_outage found the search running 0.18 us after the return. A search takes 8.7 us, and under band_override it judged the written band from its own counts, as in C2. That return now goes to Align under band_override, and no other path starts a search while the bit is set.
 
 C4, a trial band frozen. The band register followed the running band, so band_override set during a search froze the trial band of that window. It now follows the band kept by the last finished search, or band 8 after reset.
 
