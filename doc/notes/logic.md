@@ -169,11 +169,11 @@ Running the logic around the model in cases that its bench did not use found fou
 | Case | Logic before the fix | This logic |
 | --- | --- | --- |
 | missing_phase | fail, 12 of 103 checks: every relock returning 0.738, 0.836 or 0.938 of a period late took 1.63 to 2.12 us | pass, every relock 0.698 to 0.724 us |
-| override_search | fail, 7 of 12 checks: windows 1 and 2 froze bands 8 and 4 and never locked, windows 3 and 4 locked in bands 6 and 7 with cal_fail set | pass, band 6 with no cal_fail after each window |
+| override_search | fail, 7 of 12 checks: the first and second windows froze bands 8 and 4, which had not locked 6 us later, and the third and fourth froze bands 6 and 7, which locked with cal_fail set | pass, band 6 with no cal_fail after each window |
 | override_write | fail, 1 of 3 checks: locked in band 6 with cal_fail set | pass |
 | override_outage | fail, 3 of 6 checks: in Search 0.18 us after the return | pass, tracking 1.24 us after the return |
 
-The four cases took 49 s of CPU on the logic before the fix. On this logic they add 25 to 40 s to the bench, most of it in missing_phase (about 26 s for its 51 us of simulated time).
+The four cases took 49 s of CPU on the logic before the fix. On this logic they add 25 to 40 s to the bench, most of it in missing_phase (about 26 s for its 50 us of simulated time).
 
 C1, one or two missing edges. ref_miss gated the pump and the loss that followed was not counted, but ref_lost never rose, so div16 was not restarted and the loop pulled in from the phase at which the reference came back. The relock grew with that phase, from 0.49 us at 0.062 of a period to 2.11 us at 0.938 in the passive gear and 2.12 us in the multiplier gear. The loss that follows a missing edge now passes through Return, which restarts div16 on a reference edge before the pump runs, as after an outage, and the relock no longer depends on the phase.
 
