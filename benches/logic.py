@@ -163,7 +163,7 @@ def main():
         if not passed:
             print(f"miss {name}: {'; '.join(failed)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic bench CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"cpu_total_s = {usage.ru_utime + usage.ru_stime:.0f}")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
 
