@@ -35,8 +35,9 @@ EDGE = 60e-12
 # ngspice's default truncation tolerances let the detector's edges move by a few ps against a 5 ps step, which
 # moved the zero by 2.4 ps at tt with a 20 ps step. These keep it within 1.1 ps of a 5 ps step at tt, and
 # within 1.9 ps of trtol=1, which costs a third more time. The operating point keeps ngspice's gmin stepping,
-# because source stepping alone settled one mismatch sample at 1.4 V with 1.1 mA flowing out of P.
-OPTIONS = (".option klu chgtol=1e-15 trtol=3",)
+# because source stepping alone settled one mismatch sample at 1.4 V with 1.1 mA flowing out of P. The plain
+# Newton attempt before it never converges on this deck, so noopiter skips its 100 iterations.
+OPTIONS = (".option klu chgtol=1e-15 trtol=3 noopiter",)
 
 # A cycle's charge is taken between the ends of the falling reference edges before and after it, where
 # ngspice places a time point.
