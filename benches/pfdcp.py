@@ -17,11 +17,14 @@ VOLTS = (0.4, 0.9, 1.4)
 KVCO_SPAN = 0.05
 
 # Ripple run: cycles to settle from the held operating point, then the whole cycles analysed
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 3
 RECORD_CYCLES = 4
 FIRST_EDGE = 3e-9
 WINDOW_LEAD = 1e-9
-RIPPLE_STEP_PS = 10
+
+# Between the pulses nearly every time point sits at this cap, so it sets the run's cost. At 20 ps each
+# harmonic's sideband stays within 0.1 dB of a 10 ps cap, at 40 ps the fifth moves by 0.3 dB.
+RIPPLE_STEP_PS = 20
 BENCH_CURRENT = "20u"
 
 # Node P creeps by the residual charge, but its cycle means must stay inside the span that Kvco is taken over
