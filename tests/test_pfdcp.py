@@ -89,3 +89,33 @@ def test_unusable_offsets_fail():
         pfdcp.worst_volts({0.4: 1e-12, 0.9: np.nan, 1.4: 2e-12})
     with pytest.raises(RuntimeError):
         pfdcp.worst_volts({0.4: 1e-12, 0.9: 2e-12, 1.4: 2e-9})
+
+
+def ripple_record(cycles, offset=20e-12, volts=0.9):
+    """Detector pins and node P over whole cycles, with a 1 mV ripple at the reference rate."""
+    t = np.arange(0.0, pfdcp.FIRST_EDGE + cycles * pfdcp.T_REF, 10e-12)
+    phase = (t - pfdcp.FIRST_EDGE) / pfdcp.T_REF
+    square = lambda shift: np.where((phase - shift) % 1.0 < 0.5, 1.8, 0.0) * (t >= pfdcp.FIRST_EDGE + shift * pfdcp.T_REF)  # noqa: E731
+    pulse = lambda shift: np.where((phase - shift) % 1.0 < 0.05, 1.8, 0.0) * (t >= pfdcp.FIRST_EDGE)  # noqa: E731
+    return {"time": t, "v(ref)": square(0.0), "v(fb)": square(offset / pfdcp.T_REF), "v(up)": pulse(0.0),
+            "v(dn)": pulse(offset / pfdcp.T_REF), "v(p)": volts + 1e-3 * np.sin(2 * np.pi * phase)}
+
+
+def test_ripple_is_analysed_after_the_settling_cycles():
+    bench = pfdcp.Bench.__new__(pfdcp.Bench)
+    bench.vdd = 1.8
+    cycles = pfdcp.SETTLE_CYCLES + pfdcp.RECORD_CYCLES + 1
+    t, p, start = bench.judge("pass", ripple_record(cycles), 0.9, 20e-12)
+    edge = pfdcp.FIRST_EDGE + pfdcp.SETTLE_CYCLES * pfdcp.T_REF
+    assert abs(start - (edge - pfdcp.WINDOW_LEAD)) < 20e-12
+    assert start + pfdcp.RECORD_CYCLES * pfdcp.T_REF <= t[-1]
+    amplitude = pfdcp.spur.spur(t, p, pfdcp.F_REF, start, pfdcp.RECORD_CYCLES, 1e8).amplitudes[0]
+    assert abs(amplitude - 1e-3) < 2e-5
+
+
+def test_short_ripple_record_fails():
+    bench = pfdcp.Bench.__new__(pfdcp.Bench)
+    bench.vdd = 1.8
+    cycles = pfdcp.SETTLE_CYCLES + pfdcp.RECORD_CYCLES
+    with pytest.raises(RuntimeError, match="edges"):
+        bench.judge("pass", ripple_record(cycles), 0.9, 20e-12)
