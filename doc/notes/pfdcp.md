@@ -8,9 +8,9 @@ For each gear the bench first finds the static offset at vctrl 0.4, 0.9 and 1.4 
 
 At that voltage the oscillator is run with its loads as in the block runs' tuning (bias cell, div2, div16, outbuf, trunk and fb and tap loads). A bounded search finds the band nearest 5.0 GHz there. It counts bands 8 and 9, goes to the band their step points to with its two neighbours, and then to the neighbours of the nearest band found, for at most four rounds. Every point is a transient of its own from the operating point and a current kick, counted from 3 to 5.2 ns. Kvco is the slope between the chosen voltage less and plus 50 mV in that band. The oscillator's load on vctrl is then measured at the chosen voltage in that band with the block runs' settled ramps of both signs, the method that gives the oscillator's share of the model's cnode figure.
 
-The ripple run holds the detector, one cpbuf instance and the filter in the gear's codes (passive: ry_en low and the buffer off, multiplier: ry_en high and the buffer on). Reference and fb come from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) with fb held at the static offset, and the lock detector's input pins and 10 fF of wire load UP and DN. The pump's and the buffer's references are 20 uA bench currents. Node P is free. It carries the oscillator's measured load as a capacitor and the analog top's wire, because a running oscillator on node P would need 5 ps steps over the whole run. P, X and the buffer output start at the chosen voltage. The run lasts nine reference cycles with steps of at most 10 ps.
+The ripple run holds the detector, one cpbuf instance and the filter in the gear's codes (passive: ry_en low and the buffer off, multiplier: ry_en high and the buffer on). Reference and fb come from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) with fb held at the static offset, and the lock detector's input pins and 10 fF of wire load UP and DN. The pump's and the buffer's references are 20 uA bench currents. Node P is free. It carries the oscillator's measured load as a capacitor and the analog top's wire, because a running oscillator on node P would need 5 ps steps over the whole run. P, X and the buffer output start at the chosen voltage. The run lasts eight reference cycles with steps of at most 20 ps.
 
-The spur arithmetic is in lakcap/spur.py. Over four whole cycles from 1 ns before the fifth reference edge, P is resampled onto 4096 points a cycle. The drift is the slope of the four cycle means, which a periodic ripple does not move, and it is removed. The amplitude A_n of harmonics 1 to 5 comes from a DFT over exactly those cycles, and each gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)) by narrowband FM. The largest is the spur.
+The spur arithmetic is in lakcap/spur.py. Over four whole cycles from 1 ns before the fourth reference edge, P is resampled onto 4096 points a cycle. The drift is the slope of the four cycle means, which a periodic ripple does not move, and it is removed. The amplitude A_n of harmonics 1 to 5 comes from a DFT over exactly those cycles, and each gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)) by narrowband FM. The largest is the spur.
 
 A gear with no static offset at one of the voltages gets no spur figure, which fails its row, and the other gear's runs go on. The bench fails when fb reaches the detector more than 1 ps from the offset, when UP or DN do not pulse once a cycle, or when a cycle mean of P leaves the 50 mV span that Kvco is taken over. At first a gear with no offset failed the whole bench, which at ss voided the passive gear's figure as well (clean-clone CI run of commit 0954602).
 
@@ -35,36 +35,36 @@ Every figure is from `signoff sim signoff/lakcap.toml pfdcp` on the schematic, u
 
 | Figure | tt | ss |
 | --- | --- | --- |
-| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -203.59, 10.30, 241.72 | -379.83, 4.43, 544.34 |
-| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -299.99, 14.98, 439.58 | -553.81, 12.87, none |
+| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -201.51, 9.60, 242.73 | -378.85, 4.34, 545.68 |
+| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -298.64, 14.74, 440.70 | -554.72, 12.72, none |
 | Chosen voltage, both gears (V) | 1.4 | 1.4 (passive) |
 | Band and frequency at 1.4 V | 8, 4.98900 GHz | 3, 4.99876 GHz |
 | Kvco at 1.4 V (MHz/V) | 36.67 | 10.89 |
 | Oscillator load on P at 1.4 V (fF) | 94.6 | 75.8 |
-| Passive A_1 (mV), spur_pass_dbc | 3.384, -68.02 | 12.970, -66.90 |
-| Multiplier A_1 (mV), spur_mult_dbc | 1.984, -72.66 | not measured |
-| CPU in all (s) | 266 | 227, the multiplier gear's ripple not run |
+| Passive A_1 (mV), spur_pass_dbc | 3.493, -67.75 | 12.934, -66.92 |
+| Multiplier A_1 (mV), spur_mult_dbc | 2.087, -72.22 | not measured |
+| CPU in all (s) | 112 | 124, the multiplier gear's ripple not run |
 
-The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its higher harmonics stay near the fundamental's size (at tt 3.38, 1.16, 0.83, 1.44 and 2.07 mV).
+The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its higher harmonics stay near the fundamental's size (at tt 3.49, 1.18, 0.87, 1.50 and 2.14 mV).
 
 At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch ripple run at -384.70 ps, the offset that an earlier version of the static search gave, with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
 
 ### CPU
 
-The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run. A passive ripple run at ss at 0.9 V took 47 s on a quieter machine.
+The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run.
 
 | Run | tt | ss |
 | --- | --- | --- |
-| static_pass, static_mult | 52, 48 | 42, 52 |
-| search_14_0, search_14_1 | 12, 6 | 14, 21 |
-| kvco_14, node_14 | 12, 11 | 17, 12 |
-| ripple_pass, ripple_mult | 61, 64 | 68, not run |
+| static_pass, static_mult | 23, 25 | 22, 30 |
+| search_14_0, search_14_1 | 7, 4 | 9, 16 |
+| kvco_14, node_14 | 10, 9 | 11, 11 |
+| ripple_pass, ripple_mult | 16, 19 | 27, not run |
 
-A second chosen voltage adds about 60 s of oscillator runs. With both gears measured at ss the bench should take about 300 to 360 s.
+A second chosen voltage adds about 40 s of oscillator runs. With both gears measured at ss the bench should take about 150 s.
 
 ### Accuracy
 
-With steps of at most 20 ps in place of 10 ps, the passive spur at ss moved by 0.2 dB (scratch runs at 0.9 V with a 5 ps offset and 100 fF on P, -57.74 against -57.54 dBc). Starting the four analysed cycles at the third or fourth reference edge in place of the fifth moved it by 0.2 and 0.1 dB in the same runs, so four settling cycles are enough.
+Between the pulses nearly every time point of the ripple run sits at the largest step, so the step sets the run's cost. At ss (the passive ripple deck of the bench, rerun by ngspice) a 10 ps step gives -66.89 dBc, 20 ps gives the same with every harmonic within 0.06 dB in 41 % fewer iterations, 40 ps moves the fifth harmonic by 0.32 dB and 50 ps the spur by 0.14 dB. Analysing the same records from the fourth reference edge in place of the fifth moves the spur by 0.03 dB at ss, and at tt (the passive gear at 20 ps, scratch run of the bench's ripple with nine cycles) by 0.02 dB, with the third harmonic 0.47 dB lower. At tt the 20 ps step moves the passive spur by 0.17 dB and the multiplier spur by 0.01 dB against 10 ps. The bench therefore takes three settling cycles and a largest step of 20 ps. Starting from the third edge moves the passive spur at tt by 0.8 dB, so three settling cycles are the fewest.
 
 ## Multiplier gear at ss: no static offset at 1.4 V
 
