@@ -108,7 +108,9 @@ The checks below are direct ngspice runs of the search at tt on the schematic. A
 | Current into P between pulses, 0.4, 0.9 and 1.4 V | -12, -13 and -16 nA, 1 ps or less of static error |
 | The same in the passive gear (RY open) | 9, -6 and -12 nA, so the buffer's offset through RY is 4 to 22 nA |
 
-The first cycle after the operating point carried 12 fC more than the second at 0.4 V, which is why the probes start after a warm-up. The charge against the offset is close to linear at 0.9 V (0.103 fC/ps with fb late and 0.099 fC/ps with fb early), so the refinement lands within a few ps of the zero and the interpolation across the bend at zero offset moves the figure by well under 0.5 ps. One mismatch sample settled its operating point at 1.4 V with 1.1 mA flowing out of P when ngspice went straight to source stepping, so the runs keep ngspice's gmin stepping.
+The first cycle after the operating point carried 12 fC more than the second at 0.4 V, which is why the probes start after a warm-up. The charge against the offset is close to linear at 0.9 V (0.103 fC/ps with fb late and 0.099 fC/ps with fb early), so the refinement lands within a few ps of the zero and the interpolation across the bend at zero offset moves the figure by well under 0.5 ps. One mismatch sample settled its operating point at 1.4 V with 1.1 mA flowing out of P when ngspice went straight to source stepping, so the runs keep ngspice's gmin stepping. The plain Newton attempt that ngspice makes before it never converges on this deck, so the runs skip it (noopiter).
+
+The figures depend on the operating point that gmin stepping picks. In most samples it leaves one of the detector's flip-flops set at 0.9 and 1.4 V, its output held at 0 V by the bench's .ic, and the late probe keeps up to 0.3 fC of the pulse that the flip-flop fires at the start of the run. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, can settle at more than one level within ngspice's tolerances. Source stepping with the detector held reset put hp about 50 mV lower and the park divider about 0.25 V lower in most samples, and it moved the 1.4 V figure by +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 of the 20 (the loop note, Cutting the cpbuf and pfdcp benches). Part of the spread at 1.4 V therefore comes from the operating point rather than from mismatch, and a pump whose nodes all have one DC level is needed before the statistic can be read as mismatch alone.
 
 ### Results
 
@@ -163,4 +165,4 @@ Attempt 1 cut the spread from 740 to 220 ps, but the pump's gain fell from about
 
 ### Cost of the bench
 
-One run is a single ngspice process: 4.5 s to read the kit's models, about 3.5 s for each operating point with gmin stepping, and about 200 time points for each cycle's edges, most of them in the 1.4 ns after the rising edges. A run took 43 to 73 CPU seconds under signoff while the machine carried a load of five to six other runs, and the 20 samples at tt took 1191 CPU seconds. Side by side, trtol=3 took 42 s where trtol=1 took 55 s.
+One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. The three operating points take about 40 % of the Newton iterations (about 1,300 at 0.4 V, where dynamic gmin stepping converges, and about 2,700 each at 0.9 and 1.4 V, where true gmin stepping follows), and the twelve transient cycles the rest, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Sample 1 at tt takes 16,790 iterations. Under signoff sim with two samples side by side and other runs on the machine, a sample took 21 to 42 CPU seconds and the 20 samples at tt took 663 s (bench cpbuf, tt, schematic). The cuts that were tried and the reasons most were not kept are in the loop note (Cutting the cpbuf and pfdcp benches).
