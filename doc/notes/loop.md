@@ -342,3 +342,59 @@ Run F is the clean-clone CI run of commit 0954602, with the 6 ps step in the who
 | `mult_settle` (50 ps step) | 506 | 388 | 723 |
 | `pll_pass`, `pll_mult` (6 ps step) | 331, 356 | 335, 353 | 340, 334 |
 | Loop bench in all | 2282 | 2146 | 2564 |
+
+### Cutting the cpbuf and pfdcp benches
+
+In the clean-clone CI run of commit 0954602 the 20 mismatch samples of the cpbuf bench took about 17 CPU-minutes and the pfdcp bench at ss 3.6. Each cut below was measured alone against the figures it can move. It was kept only if every sample's static phase at 0.4, 0.9 and 1.4 V stayed within 1 ps or 1 % of the old figure, whichever is larger, and every spur figure within 0.5 dB. The CPU seconds of a run moved by up to 30 % with the load of the machine, which other benches shared, so each cut is also given in ngspice's count of Newton iterations (`rusage all`), which does not move with the load.
+
+One cpbuf sample (sample 1 at tt, its deck from signoff sim rerun by ngspice) takes 17,093 iterations and about 34 s. Its three operating points take 6,786 of them: 1,345 at 0.4 V, where ngspice's dynamic gmin stepping converges, and about 2,700 each at 0.9 and 1.4 V, where dynamic stepping fails and true gmin stepping follows. The plain Newton attempt before gmin stepping failed at all 60 operating points of the 20 samples and at the 6 of the pfdcp bench at ss. The twelve cycles of the three transients take the other 10,307 iterations over 2,066 accepted and 675 rejected time points, about 125 of them in the 1.4 ns after each rising edge, 37 around each falling edge and 17 in the rest of the cycle. Reading the netlist and the kit's models takes 1.9 s a session (0.9 s for the oscillator decks of the pfdcp bench), so fewer sessions would save little.
+
+The attempts on the static search were run by ngspice on the deck of sample 1 (signoff sim, bench cpbuf, tt, schematic), whose figures are -294.83, 12.40 and 455.38 ps.
+
+| Attempt | Change | Iterations | 0.4, 0.9 and 1.4 V | Outcome |
+| --- | --- | --- | --- | --- |
+| 1 | Skip the plain Newton attempt (noopiter) | 16,790 (-1.8 %) | -294.83, 12.40, 455.38 ps | Kept |
+| 2 | Largest step 400 ps in place of 200 ps | 16,850 (-1.4 %) | -294.29, 13.62, 454.77 ps | Not kept, 0.9 V moved 1.2 ps |
+| 3 | Largest step 500 ps | 16,840 (-1.5 %) | -294.91, 12.34, 454.74 ps | Not kept, the 400 ps and 1 ns steps show that the 0.9 V figure moves by about 1 ps with the step |
+| 4 | Largest step 1 ns | 16,738 (-2.1 %) | -294.48, 13.49, 454.85 ps | Not kept, 0.9 V moved 1.1 ps |
+| 5 | chgtol 2e-15 in place of 1e-15 | 15,693 (-8.2 %) | -295.11, 14.83, 454.84 ps | Not kept |
+| 6 | chgtol 1e-14, ngspice's default | 12,976 (-24 %) | -304.67, -4.21, 460.30 ps | Not kept |
+| 7 | chgtol 5e-16, a check of convergence | 18,149 (+6.2 %) | -294.43, 13.74, 455.00 ps | The 0.9 V figure is converged to about 1.3 ps |
+| 8 | Print step 50 ps in place of 5 ps | 17,113 | -294.87, 12.40, 455.34 ps | No gain |
+| 9 | The run ends before the last falling edge, with each cycle's window starting at the start of a falling edge | 16,998 (-0.6 %) | -294.83, 12.40, 455.36 ps | Not kept, under 1 % |
+| 10 | Sparse solver in place of KLU, itl4 of 25, or an integrator leak 100 times larger | 17,264, 17,093, 17,093 | unchanged | No gain, so neither Newton failures nor the integrator limit the steps |
+| 11 | Source stepping for every operating point (gminsteps=0), the detector held in reset through it (.ic on rstn), and gmin stepping again where the point puts over 10 uA into P | about 700 iterations an operating point against 2,700, and 526 s against 704 s for the 20 samples | Over the 20 samples (signoff sim, bench cpbuf, tt, schematic) 0.4 V within 0.56 ps, 0.9 V up to 1.51 ps (four samples over 1 ps), 1.4 V +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 | Not kept |
+
+Options of the operating point alone were tried on an `op` at 1.4 V of the same sample, which takes 2,705 iterations by the default path. A gminfactor of 2, 3, 30 or 100 took 2,428 to 2,859, gmin of 1e-11 took 2,856, gshunt of 1e-12 left dynamic stepping failing, itl1 of 1000 added 1,800 iterations, and itl2 of 20 or 200 gained nothing. ngspice's older fixed gmin ladder (gminsteps of 4 or 10) fails and falls through to source stepping, as in attempt 11. The transient operating point (optran over 2 ns) took 369 iterations but left the enable delays of pump and filter 1.8 V from their DC levels. With the whole DC solution given as .nodeset the point converges in 24 iterations, and with the nodes of cpbuf and pfd alone in 30. No set of nodes whose values are known before the run (the nodes of cpbuf, of pfd or of the top level, each alone) helps, so a nodeset would first need the sample's own solution at each voltage, which costs an operating point of its own.
+
+Attempt 11 showed that the figure depends on the operating point that the solver picks. Gmin stepping leaves one of the detector's flip-flops set at 0.9 and 1.4 V in most samples, with its output held at 0 V by the bench's .ic (265 uA flow into the .ic in sample 1). That flip-flop fires at the start of the run. The warm-up clears it, but the late probe of sample 1 keeps 0.17 fC of it at 0.9 V and 0.28 fC at 1.4 V, and with both flip-flops held reset sample 1 reads -294.83, 12.86 and 452.52 ps. In sample 13 the two points differed in the detector's state alone, and the 1.4 V figure moved by 45.9 ps. Source stepping also leaves high-impedance nodes elsewhere than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). Samples 9 and 15, which moved by 73.0 and 66.9 ps, give the two lowest 1.4 V figures of the old run (383.28 and 325.14 ps), so part of the spread at 1.4 V comes from where the solver leaves these nodes rather than from mismatch. The bench keeps ngspice's gmin stepping, so its figures stay as they were, and the pump's redesign should leave no node of the pump or the detector that the operating point can settle at more than one level.
+
+The search itself was not shortened. The end figures depend on where the probes and the refinement fall: a parabola through the three points of sample 1 crosses zero at -290.1 and 463.4 ps, against -294.83 and 455.38 ps from the bench's line between two points, so any change in the points' offsets moves those figures by more than 1 %. Dropping the probe that the placement does not use (the early probe at 1.4 V) would make the refinement follow the late probe, which leaves 0.38 fC in the next cycle (the pump and buffer note), about 5 ps at 1.4 V. The warm-up cycle stays because the first cycle after the operating point carries 12 fC more than the next at 0.4 V, and a shorter warm-up would save only the quiet part of a cycle, about 17 of its 170 time points.
+
+In the pfdcp bench nearly every time point of the ripple run sits at the largest step, so the cap sets its cost. The attempts were run by ngspice on the passive gear's ripple deck from the run before (bench pfdcp, ss, schematic), which gives -66.89 dBc in 20,956 iterations.
+
+| Attempt | Change | Iterations | Figures | Outcome |
+| --- | --- | --- | --- | --- |
+| 12 | Largest step 20 ps in place of 10 ps | 12,288 (-41 %) | -66.89 dBc, every harmonic within 0.06 dB | Kept |
+| 13 | Largest step 40 ps | 7,692 (-63 %) | -66.91 dBc, the fifth harmonic 0.32 dB lower | Not kept |
+| 14 | Largest step 50 ps | 6,877 (-67 %) | -66.75 dBc, the fifth harmonic 0.37 dB lower | Not kept |
+| 15 | Three settling cycles in place of four, so the run is eight cycles | one cycle of nine less | -66.93 dBc at 10 ps and -66.92 dBc at 20 ps (the same records analysed from the fourth reference edge), -66.95 dBc from the third | Kept |
+
+At tt the 20 ps step moves the passive spur by 0.17 dB and the multiplier spur by 0.01 dB, and three settling cycles move the passive spur by 0.02 dB with its third harmonic 0.47 dB lower (the ripple decks of signoff sim, bench pfdcp, tt, rerun by ngspice at 10 ps, and a scratch run of the passive ripple with nine cycles at 20 ps).
+
+Merging the two static searches of the pfdcp bench into one session would save about 2 s, and the band search, Kvco and node load runs need the band that the run before them finds, so the sessions stay as they are.
+
+The runs of the benches before and after, in signoff sim on the schematic unless named:
+
+| Run | Before | After |
+| --- | --- | --- |
+| cpbuf, 20 samples at tt, CPU | 704.5 s (29.7 to 39.8 s a sample) | 663.2 s (21.3 to 41.6 s a sample) |
+| cpbuf, 20 samples at tt, figures | static_phase_ps 934.56 ps (mean plus 3 sigma), -123.47 ps (mean minus 3 sigma) | every figure of every sample equal |
+| cpbuf, sample 1, iterations | 17,093 | 16,790 |
+| cpbuf on the extracted cell, tt (`signoff/cpbuf.toml`), iterations and CPU of its deck rerun by ngspice | 15,533, 24.9 s | 15,230, 24.9 s |
+| cpbuf on the extracted cell, tt, result | no figure, the charge does not rise with the offset (0.22 and 0.58 fC at +100 and -100 ps) | the same |
+| pfdcp at ss, CPU | 156.4 s (static searches 25.7 and 28.9, oscillator runs 48.1, ripple 53.6) | 124.1 s (21.6 and 29.7, 46.2, ripple 26.6) |
+| pfdcp at ss, ripple run, iterations | 20,956 | 11,092 |
+| pfdcp at ss, figures | offsets -378.85, 4.335, 545.68 ps, band 3, 10.889 MHz/V, 75.8 fF, spur_pass_dbc -66.89 | the same, spur_pass_dbc -66.92, harmonics within 0.11 dB, spur_mult_dbc none as before |
+
+The extracted cell's signoff sim run before the change already used noopiter, so its before figures come from the same deck rerun without it. The cpbuf bench's samples got 1.8 % cheaper and the pfdcp bench at ss about a fifth, which saves under a CPU-minute of CI. Halving the cpbuf bench would need a cheaper operating point, and attempt 11 shows that the one cheaper route found moves the figures by up to 73 ps until the pump leaves no node at more than one level.
