@@ -110,7 +110,7 @@ The checks below are direct ngspice runs of the search at tt on the schematic. A
 
 The first cycle after the operating point carried 12 fC more than the second at 0.4 V, which is why the probes start after a warm-up. The charge against the offset is close to linear at 0.9 V (0.103 fC/ps with fb late and 0.099 fC/ps with fb early), so the refinement lands within a few ps of the zero and the interpolation across the bend at zero offset moves the figure by well under 0.5 ps. One mismatch sample settled its operating point at 1.4 V with 1.1 mA flowing out of P when ngspice went straight to source stepping, so the runs keep ngspice's gmin stepping. The plain Newton attempt that ngspice makes before it never converges on this deck, so the runs skip it (noopiter).
 
-The figures depend on the operating point that gmin stepping picks. In most samples it leaves one of the detector's flip-flops set at 0.9 and 1.4 V, its output held at 0 V by the bench's .ic, and the late probe keeps up to 0.3 fC of the pulse that the flip-flop fires at the start of the run. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, can settle at more than one level within ngspice's tolerances. Source stepping with the detector held reset put hp about 50 mV lower and the park divider about 0.25 V lower in most samples, and it moved the 1.4 V figure by +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 of the 20 (the loop note, Cutting the cpbuf and pfdcp benches). Part of the spread at 1.4 V therefore comes from the operating point rather than from mismatch, and a pump whose nodes all have one DC level is needed before the statistic can be read as mismatch alone.
+The figures depend on the operating point that gmin stepping picks. At 7 of the 40 points at 0.9 and 1.4 V of the 20 samples it leaves one of the detector's flip-flops set, its output held at 0 V by the bench's .ic, and that flip-flop fires at the start of the run. Held in reset through the operating point (.ic on rstn), samples 9, 13 and 15 read 73.8, 46.5 and 67.9 ps more at 1.4 V, while sample 2, whose flip-flops were clear, reads the same (the decks of signoff sim, bench cpbuf, tt, schematic, rerun by ngspice, in the loop note under Cutting the cpbuf and pfdcp benches). The two lowest 1.4 V figures of the 20 (samples 9 and 15) and part of the spread at 1.4 V are therefore artefacts of the operating point. The bench still has this fault. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, also settle at different levels with source stepping than with gmin stepping, which moved the figures by at most 1.4 ps.
 
 ### Results
 

@@ -367,7 +367,7 @@ The attempts on the static search were run by ngspice on the deck of sample 1 (s
 
 Options of the operating point alone were tried on an `op` at 1.4 V of the same sample, which takes 2,705 iterations by the default path. A gminfactor of 2, 3, 30 or 100 took 2,428 to 2,859, gmin of 1e-11 took 2,856, gshunt of 1e-12 left dynamic stepping failing, itl1 of 1000 added 1,800 iterations, and itl2 of 20 or 200 gained nothing. ngspice's older fixed gmin ladder (gminsteps of 4 or 10) fails and falls through to source stepping, as in attempt 11. The transient operating point (optran over 2 ns) took 369 iterations but left the enable delays of pump and filter 1.8 V from their DC levels. With the whole DC solution given as .nodeset the point converges in 24 iterations, and with the nodes of cpbuf and pfd alone in 30. No set of nodes whose values are known before the run (the nodes of cpbuf, of pfd or of the top level, each alone) helps, so a nodeset would first need the sample's own solution at each voltage, which costs an operating point of its own.
 
-Attempt 11 showed that the figure depends on the operating point that the solver picks. Gmin stepping leaves one of the detector's flip-flops set at 0.9 and 1.4 V in most samples, with its output held at 0 V by the bench's .ic (265 uA flow into the .ic in sample 1). That flip-flop fires at the start of the run. The warm-up clears it, but the late probe of sample 1 keeps 0.17 fC of it at 0.9 V and 0.28 fC at 1.4 V, and with both flip-flops held reset sample 1 reads -294.83, 12.86 and 452.52 ps. In sample 13 the two points differed in the detector's state alone, and the 1.4 V figure moved by 45.9 ps. Source stepping also leaves high-impedance nodes elsewhere than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). Samples 9 and 15, which moved by 73.0 and 66.9 ps, give the two lowest 1.4 V figures of the old run (383.28 and 325.14 ps), so part of the spread at 1.4 V comes from where the solver leaves these nodes rather than from mismatch. The bench keeps ngspice's gmin stepping, so its figures stay as they were, and the pump's redesign should leave no node of the pump or the detector that the operating point can settle at more than one level.
+Attempt 11 showed that the figure depends on the operating point that the solver picks. Gmin stepping left one of the detector's flip-flops set at 7 of the 40 points at 0.9 and 1.4 V of the old run (samples 1, 9 and 15 at both voltages, sample 13 at 1.4 V, and sample 3 in part), with its output held at 0 V by the bench's .ic, so 265 to 539 uA flow into the .ic. That flip-flop fires at the start of the run, and the warm-up does not clear all of its effect. The decks of the old run with the detector held in reset through the operating point (.ic on rstn) and gmin stepping unchanged, rerun by ngspice, give 457.11, 505.79 and 393.07 ps at 1.4 V in samples 9, 13 and 15 against 383.28, 459.25 and 325.14 ps, and sample 2, whose flip-flops were clear, 489.20 against 489.19 ps. The two lowest 1.4 V figures of the old run (samples 9 and 15) and part of the spread at 1.4 V therefore come from the detector's state at the operating point, not from mismatch. Holding the detector in reset is the fix, but it moves those three samples far beyond the tolerance of this work, so it is left for a change of its own. Source stepping also leaves high-impedance nodes at other levels than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). In the samples where only these nodes differed, the figures moved by at most 1.36 ps.
 
 The search itself was not shortened. The end figures depend on where the probes and the refinement fall: a parabola through the three points of sample 1 crosses zero at -290.1 and 463.4 ps, against -294.83 and 455.38 ps from the bench's line between two points, so any change in the points' offsets moves those figures by more than 1 %. Dropping the probe that the placement does not use (the early probe at 1.4 V) would make the refinement follow the late probe, which leaves 0.38 fC in the next cycle (the pump and buffer note), about 5 ps at 1.4 V. The warm-up cycle stays because the first cycle after the operating point carries 12 fC more than the next at 0.4 V, and a shorter warm-up would save only the quiet part of a cycle, about 17 of its 170 time points.
 
@@ -397,4 +397,4 @@ The runs of the benches before and after, in signoff sim on the schematic unless
 | pfdcp at ss, ripple run, iterations | 20,956 | 11,092 |
 | pfdcp at ss, figures | offsets -378.85, 4.335, 545.68 ps, band 3, 10.889 MHz/V, 75.8 fF, spur_pass_dbc -66.89 | the same, spur_pass_dbc -66.92, harmonics within 0.11 dB, spur_mult_dbc none as before |
 
-The extracted cell's signoff sim run before the change already used noopiter, so its before figures come from the same deck rerun without it. The cpbuf bench's samples got 1.8 % cheaper and the pfdcp bench at ss about a fifth, which saves under a CPU-minute of CI. Halving the cpbuf bench would need a cheaper operating point, and attempt 11 shows that the one cheaper route found moves the figures by up to 73 ps until the pump leaves no node at more than one level.
+The extracted cell's signoff sim run before the change already used noopiter, so its before figures come from the same deck rerun without it. The cpbuf bench's samples got 1.8 % cheaper and the pfdcp bench at ss about a fifth, which saves under a CPU-minute of CI. Halving the cpbuf bench would need a cheaper operating point. Source stepping is about four times cheaper there, but it lands on other levels of the high-impedance nodes, so it can be weighed again once the detector is held in reset and the pump's redesign leaves no node at more than one level.
