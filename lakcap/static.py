@@ -39,6 +39,11 @@ EDGE = 60e-12
 # Newton attempt before it never converges on this deck, so noopiter skips its 100 iterations.
 OPTIONS = (".option klu chgtol=1e-15 trtol=3 noopiter",)
 
+# Detector nets held through the operating point. Holding the reset as well as the outputs makes both
+# flip-flops start cleared. With only the outputs held, gmin stepping left a flip-flop set at 7 of the 40
+# points at 0.9 and 1.4 V of 20 samples at tt, and its first pulse moved the 1.4 V figure by up to 74 ps.
+DETECTOR_STATE = {"qup": 0, "qdn": 0, "rstn": 0}
+
 # A cycle's charge is taken between the ends of the falling reference edges before and after it, where
 # ngspice places a time point.
 LEAD = gears.T_REF / 2 - EDGE / 2
@@ -194,6 +199,35 @@ def include_cells(sim, cells):
     return lines
 
 
+def subckt_nets(text, name):
+    """Every net that the instances and devices of subcircuit name connect to, ports included."""
+    joined = re.sub(r"\n\+", " ", text)
+    nets, inside = set(), False
+    for line in joined.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            if inside:
+                nets.update(field for field in fields[2:] if "=" not in field)
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and not keyword.startswith("."):
+            nets.update([field for field in fields if "=" not in field][1:-1])
+    if not nets:
+        raise RuntimeError(f"no subcircuit {name} in the netlist")
+    return nets
+
+
+def check_detector(text):
+    """Fail when the pfd subcircuit lacks a net that the operating point holds."""
+    missing = sorted(set(DETECTOR_STATE) - subckt_nets(text, "pfd"))
+    if missing:
+        raise RuntimeError(f"the pfd cell has no net {', '.join(missing)} to hold through the operating point")
+
+
 def fb_knots(edge, offset, vdd):
     """One fb pulse whose rising edge is offset from the reference edge and whose falling edge meets the
     reference's, so that the falling edges cost the run one event a cycle instead of two."""
@@ -248,7 +282,9 @@ class StaticBench:
         kit = [name for name in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1") if name not in sim.defined]
         lines = sim.preamble(title, kit)
         sim.defined.update(kit)
+        detector = sim.netlist.read_text() if "pfd" in sim.ports else (ROOT / "circuits" / "pfd.spice").read_text()
         lines += include_cells(sim, ("pfd", "cpbuf", "lf"))
+        check_detector(detector)
         tools = blocks.Blocks(sim)
         ref, fb = cycle_knots([0.0] * len(PLAN), self.start, vdd)
         icp = self.codes["icp"]
@@ -265,7 +301,7 @@ class StaticBench:
                   f"iiref_cp vdd iref_cp {IREF:.4g}", f"iibias_buf vdd ibias_buf {IREF:.4g}",
                   f"vp p 0 {VOLTS[1]}", f"vx x 0 {VOLTS[1]}",
                   "fcharge 0 charge vp 1", f"ccharge charge 0 {INTEGRATOR_C:.4g}", f"rcharge charge 0 {INTEGRATOR_R:.4g}",
-                  ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0",
+                  ".ic " + " ".join(f"v(xpfd.{net})={level}" for net, level in DETECTOR_STATE.items()),
                   ".save v(charge) v(ref) v(fb) v(up) v(dn)",
                   *self.options]
         return lines

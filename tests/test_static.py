@@ -154,3 +154,30 @@ def test_cells_missing_from_the_netlist_are_included_once():
     assert "sky130_fd_sc_hd__inv_1" not in subckts
     assert "sky130_fd_sc_hd__nor2_1" in subckts
     assert static.include_cells(sim, ("pfd", "cpbuf", "lf")) == []
+
+
+DETECTOR = """* detector
+.subckt pfd ref fb up upb dn dnb vdd vss
+xffup refc vdd rstn vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_2 $ comment rstx
+xffdn fbc vdd rstn vss vss vdd vdd
++ qdn sky130_fd_sc_hd__dfrtp_2
+cw_qup qup vss 2f
+.ends
+.subckt other a b
+r1 a rother 1k
+.ends
+"""
+
+
+def test_nets_of_a_subcircuit_with_continuations_and_comments():
+    nets = static.subckt_nets(DETECTOR, "pfd")
+    assert {"qup", "qdn", "rstn", "refc", "fbc", "ref", "vss"} <= nets
+    assert not nets & {"rstx", "rother", "2f", "sky130_fd_sc_hd__dfrtp_2", "xffup", "cw_qup"}
+    static.check_detector(DETECTOR)
+
+
+def test_detector_without_a_held_net_fails():
+    with pytest.raises(RuntimeError, match="no net rstn"):
+        static.check_detector(DETECTOR.replace("rstn", "resetn"))
+    with pytest.raises(RuntimeError, match="no subcircuit pfd"):
+        static.check_detector(DETECTOR.replace(".subckt pfd", ".subckt pfd2"))
