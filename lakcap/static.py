@@ -34,10 +34,16 @@ EDGE = 60e-12
 
 # ngspice's default truncation tolerances let the detector's edges move by a few ps against a 5 ps step, which
 # moved the zero by 2.4 ps at tt with a 20 ps step. These keep it within 1.1 ps of a 5 ps step at tt, and
-# within 1.9 ps of trtol=1, which costs a third more time. The operating point keeps ngspice's gmin stepping,
-# because source stepping alone settled one mismatch sample at 1.4 V with 1.1 mA flowing out of P. The plain
-# Newton attempt before it never converges on this deck, so noopiter skips its 100 iterations.
+# within 1.9 ps of trtol=1, which costs a third more time. The plain Newton attempt at the operating point
+# never converges on this deck, so noopiter skips its 100 iterations.
 OPTIONS = (".option klu chgtol=1e-15 trtol=3 noopiter",)
+
+# Gmin stepping takes about 2700 iterations at 0.9 and 1.4 V and source stepping about 700, so every operating
+# point goes to source stepping first. Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA
+# flowing out of P, so a point that puts more than OP_CURRENT_LIMIT into P is found again by gmin stepping.
+FIRST_SOLVER = "gminsteps=0"
+FALLBACK_SOLVER = "gminsteps=1"
+OP_CURRENT_LIMIT = 10e-6
 
 # Detector nets held through the operating point. Holding the reset as well as the outputs makes both
 # flip-flops start cleared. With only the outputs held, gmin stepping left a flip-flop set at 7 of the 40
@@ -323,11 +329,23 @@ class StaticBench:
         fb = fixed + fb[-4:]
         stop = edge + period - LEAD + 0.05e-9
         body = [f"echo \"sweep {SWEEP:.6e}\" > {name}.txt"]
+        run = [f"stop when time > {pause:.6e}", f"tran 5p {stop:.6e} 0 {self.step:.4e}"]
         for index, volts in enumerate(volts_list):
             body += [f"alter vp dc={volts:.4f}", f"alter vx dc={volts:.4f}",
                      f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]", f"alter @vfbsrc[pwl] = [ {pwl_vector(fb)} ]",
-                     f"stop when time > {pause:.6e}",
-                     f"tran 5p {stop:.6e} 0 {self.step:.4e}"]
+                     f"option {FIRST_SOLVER}", *run]
+
+            # Judge the operating point by its current into P, which the integrator holds as R times the current.
+            # destroy all drops every vector, so the fallback's flag is set after the rerun.
+            body += [f"let op_current = v(charge)[0]/{INTEGRATOR_R:.4g}", "let fallback = 0",
+                     f"if abs(op_current) > {OP_CURRENT_LIMIT:.4g}",
+                     f"  option {FALLBACK_SOLVER}", "  delete all", "  destroy all",
+                     *[f"  {line}" for line in run],
+                     f"  let op_current = v(charge)[0]/{INTEGRATOR_R:.4g}",
+                     "  let fallback = 1",
+                     "end",
+                     f"echo \"op_current_{index} $&op_current\" >> {name}.txt",
+                     f"echo \"fallback_{index} $&fallback\" >> {name}.txt"]
             for cycle, probe in enumerate(("late", "early"), start=FIRST_PROBE):
                 low = start + cycle * period - LEAD
                 body += [f"meas tran {probe}_from find v(charge) at={low:.6e}",
@@ -370,12 +388,14 @@ class StaticBench:
         name = name or f"static_{self.gear}"
         lines = self.netlist(f"static phase, {self.gear} gear")
         sim.run(name, lines + sim.control(self.control(name, volts_list)))
-        values = blocks.read_values(sim.folder / f"{name}.txt",
-                                    ["sweep"] + [f"estimate_{index}" for index in range(len(volts_list))])
+        names = ["sweep"] + [f"{kind}_{index}" for index in range(len(volts_list))
+                             for kind in ("estimate", "op_current", "fallback")]
+        values = blocks.read_values(sim.folder / f"{name}.txt", names)
         if not math.isclose(values["sweep"], SWEEP, rel_tol=1e-6):
             raise RuntimeError(f"the run swept {values['sweep']:.4g} s, not {SWEEP:.4g} s")
         found = {}
         for index, volts in enumerate(volts_list):
+            check_operating_point(volts, values[f"op_current_{index}"], values[f"fallback_{index}"])
             offsets, charges = self.cycles(sim.folder / f"{name}_{index}.txt", values[f"estimate_{index}"])
 
             # The skew of the kit buffers moves all three offsets alike
@@ -418,6 +438,18 @@ class StaticBench:
                                f"planned {planned * 1e12} ps")
         lows = self.start + gears.T_REF * np.arange(FIRST_PROBE, len(PLAN)) - LEAD
         return offsets[FIRST_PROBE:], integrated_charges(t, table["v(charge)"], lows, gears.T_REF)
+
+
+def check_operating_point(volts, current, fallback, limit=OP_CURRENT_LIMIT):
+    """Fail on an operating point whose current into P is out of bounds even after the fallback solver."""
+    if fallback not in (0, 1) or not math.isfinite(current):
+        raise RuntimeError(f"{volts} V: garbled operating point record ({current}, fallback {fallback})")
+    if fallback:
+        log(f"{volts} V: source stepping put over {limit * 1e6:.3g} uA into P, so gmin stepping found the point "
+            f"again ({current * 1e6:.3g} uA)")
+    if abs(current) > limit:
+        raise RuntimeError(f"{volts} V: the operating point puts {current * 1e6:.3g} uA into P, "
+                           f"over {limit * 1e6:.3g} uA")
 
 
 def static_offsets(sim, gear, volts_list=VOLTS):

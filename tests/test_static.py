@@ -181,3 +181,42 @@ def test_detector_without_a_held_net_fails():
         static.check_detector(DETECTOR.replace("rstn", "resetn"))
     with pytest.raises(RuntimeError, match="no subcircuit pfd"):
         static.check_detector(DETECTOR.replace(".subckt pfd", ".subckt pfd2"))
+
+
+def test_operating_point_within_bounds_passes_either_way():
+    static.check_operating_point(0.9, 74e-9, 0)
+    static.check_operating_point(1.4, -74e-9, 1)
+
+
+@pytest.mark.parametrize("current", [1.1e-3, -1.1e-3, 11e-6])
+def test_operating_point_out_of_bounds_fails(current):
+    with pytest.raises(RuntimeError, match="into P"):
+        static.check_operating_point(1.4, current, 1)
+
+
+@pytest.mark.parametrize("current, fallback", [(math.nan, 0), (1e-8, 2), (math.inf, 1)])
+def test_garbled_operating_point_record_fails(current, fallback):
+    with pytest.raises(RuntimeError, match="garbled"):
+        static.check_operating_point(0.4, current, fallback)
+
+
+def test_each_voltage_starts_with_source_stepping_and_falls_back_to_gmin():
+    bench = static.StaticBench(SimpleNamespace(vdd=1.8), "mult")
+    body = bench.control("run", [0.4, 0.9, 1.4])
+    text = "\n".join(body)
+    guard = f"if abs(op_current) > {static.OP_CURRENT_LIMIT:.4g}"
+    assert text.count(f"option {static.FIRST_SOLVER}") == 3
+    assert text.count(f"option {static.FALLBACK_SOLVER}") == 3
+    assert text.count(guard) == 3
+    for index in range(3):
+        assert f'echo "op_current_{index} $&op_current" >> run.txt' in body
+        assert f'echo "fallback_{index} $&fallback" >> run.txt' in body
+
+    # The fallback reruns the same transient before the probes are measured
+    start = body.index(guard)
+    first = max(index for index in range(start) if body[index].startswith("tran "))
+    rerun = body[start:body.index("end", start)]
+    assert body[first - 2] == f"option {static.FIRST_SOLVER}" and body[first - 1].startswith("stop when")
+    assert rerun[-3].strip() == body[first]
+    assert rerun.index("  destroy all") < rerun.index("  let fallback = 1")
+    assert body.index("meas tran late_from find v(charge) at=3.530000e-09") > start
