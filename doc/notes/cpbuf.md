@@ -83,7 +83,7 @@ Each vctrl gets one transient of four cycles:
 
 | Cycle | fb against ref | Use |
 | --- | --- | --- |
-| 1 | 0 | Warm-up, and it clears the detector, whose flip-flops can leave the operating point set |
+| 1 | 0 | Warm-up |
 | 2 | 100 ps late | Probe |
 | 3 | 100 ps early | Probe |
 | 4 | The zero of the line through the two probes | Refinement, placed by ngspice while the run is paused |
@@ -108,13 +108,17 @@ The checks below are direct ngspice runs of the search at tt on the schematic. A
 | Current into P between pulses, 0.4, 0.9 and 1.4 V | -12, -13 and -16 nA, 1 ps or less of static error |
 | The same in the passive gear (RY open) | 9, -6 and -12 nA, so the buffer's offset through RY is 4 to 22 nA |
 
-The first cycle after the operating point carried 12 fC more than the second at 0.4 V, which is why the probes start after a warm-up. The charge against the offset is close to linear at 0.9 V (0.103 fC/ps with fb late and 0.099 fC/ps with fb early), so the refinement lands within a few ps of the zero and the interpolation across the bend at zero offset moves the figure by well under 0.5 ps. One mismatch sample settled its operating point at 1.4 V with 1.1 mA flowing out of P when ngspice went straight to source stepping, so the runs keep ngspice's gmin stepping. The plain Newton attempt that ngspice makes before it never converges on this deck, so the runs skip it (noopiter).
+The first cycle after the operating point carried 12 fC more than the second at 0.4 V, which is why the probes start after a warm-up. The charge against the offset is close to linear at 0.9 V (0.103 fC/ps with fb late and 0.099 fC/ps with fb early), so the refinement lands within a few ps of the zero and the interpolation across the bend at zero offset moves the figure by well under 0.5 ps.
 
-The figures depend on the operating point that gmin stepping picks. At 7 of the 40 points at 0.9 and 1.4 V of the 20 samples it leaves one of the detector's flip-flops set, its output held at 0 V by the bench's .ic, and that flip-flop fires at the start of the run. Held in reset through the operating point (.ic on rstn), samples 9, 13 and 15 read 73.8, 46.5 and 67.9 ps more at 1.4 V, while sample 2, whose flip-flops were clear, reads the same (the decks of signoff sim, bench cpbuf, tt, schematic, rerun by ngspice, in the loop note under Cutting the cpbuf and pfdcp benches). The two lowest 1.4 V figures of the 20 (samples 9 and 15) and part of the spread at 1.4 V are therefore artefacts of the operating point. The bench still has this fault. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, also settle at different levels with source stepping than with gmin stepping, which moved the figures by at most 1.4 ps.
+### The operating point
+
+Each voltage's operating point is found by source stepping, which takes about 700 Newton iterations where gmin stepping takes about 2,700 at 0.9 and 1.4 V. The plain Newton attempt never converges on this deck and is skipped (noopiter). Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA flowing out of P, so a point that puts more than 10 uA into P is found again by gmin stepping, and the bench fails if that point does too. The bench writes the current into P at each operating point and whether it fell back to gmin stepping.
+
+The detector's reset is held through the operating point together with its outputs, so both flip-flops start cleared. With only the outputs held, gmin stepping left one flip-flop set at 7 of the 40 points at 0.9 and 1.4 V of the 20 samples at tt, its output held at 0 V by the .ic, and its pulse at the start of the run moved the 1.4 V figure of samples 9, 13 and 15 by 73.8, 46.5 and 67.9 ps, which made samples 9 and 15 the lowest of the 20. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, settle about 50 mV and 0.25 V apart under the two solvers. With the reset held, source stepping moves the 20 samples by at most 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V against gmin stepping (the loop note, Cutting the cpbuf and pfdcp benches). A pump and detector in which every node has one DC level would make the figures independent of the solver.
 
 ### Results
 
-All figures are from the cpbuf bench under signoff sim on the schematic (pump and buffer, pfd and lf), in the multiplier gear.
+All figures are from the cpbuf bench under signoff sim on the schematic (pump and buffer, pfd and lf), in the multiplier gear. The table of corners was taken before the detector's reset was held through the operating point and was not run again.
 
 | Corner | 0.4 V | 0.9 V | 1.4 V | static_phase_ps | CPU |
 | --- | --- | --- | --- | --- | --- |
@@ -128,12 +132,12 @@ The 20 mismatch samples at tt (signoff sim with 20 samples) give the following, 
 
 | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- |
-| static_phase_04_ps | -291.9 ps | 25.2 ps | -367.4 ps | -216.4 ps |
-| static_phase_09_ps | 17.2 ps | 20.8 ps | -45.3 ps | 79.7 ps |
-| static_phase_14_ps | 443.6 ps | 45.8 ps | 306.3 ps | 580.9 ps |
-| static_phase_ps | 410.9 ps | 178.0 ps | -123.0 ps | 944.8 ps |
+| static_phase_04_ps | -291.0 ps | 26.4 ps | -370.0 ps | -211.9 ps |
+| static_phase_09_ps | 17.6 ps | 21.1 ps | -45.8 ps | 80.9 ps |
+| static_phase_14_ps | 446.7 ps | 38.8 ps | 330.3 ps | 563.2 ps |
+| static_phase_ps | 446.7 ps | 38.8 ps | 330.3 ps | 563.2 ps |
 
-The row static_phase reads 944.8 ps against 60 ps, so it is missed. The clean-clone CI run of commit 0954602, with the buffer in its drawn form, read 934.6 ps (mean plus 3 sigma of the same 20 samples), with the mean minus 3 sigma at -123.5 ps. In 19 samples the worst voltage is 1.4 V and in one (sample 15) it is 0.4 V, which is why the last row's sigma is so large. Even at 0.9 V alone the spread misses the row.
+The row static_phase reads 563.2 ps against 60 ps, so it is missed. The worst voltage is 1.4 V in every sample. Before the detector's reset was held, sample 15 read 325.1 ps at 1.4 V, so its worst voltage was 0.4 V, and the row read 934.6 ps with a sigma of 176 ps (signoff sim, and the clean-clone CI run of commit 0954602). Even at 0.9 V alone the spread misses the row.
 
 Most of the spread at 0.9 V comes from the detector. Across the 20 samples the figure at 0.9 V follows the difference between the detector's DN delay (fb to DN) and UP delay (ref to UP), read on the warm-up cycle, with a correlation of -0.79, and that difference has a sigma of 16.9 ps. The current into P between pulses, which holds the buffer's offset through RY, spreads by the equivalent of 2.8 ps (sigma) and correlates at 0.15. The rest is the pump's own mismatch. A detector whose two paths match to a few ps is needed before any pump meets the row under mismatch.
 
@@ -165,4 +169,4 @@ Attempt 1 cut the spread from 740 to 220 ps, but the pump's gain fell from about
 
 ### Cost of the bench
 
-One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. The three operating points take about 40 % of the Newton iterations (about 1,300 at 0.4 V, where dynamic gmin stepping converges, and about 2,700 each at 0.9 and 1.4 V, where true gmin stepping follows), and the twelve transient cycles the rest, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Sample 1 at tt takes 16,790 iterations. Under signoff sim with two samples side by side and other runs on the machine, a sample took 21 to 42 CPU seconds and the 20 samples at tt took 663 s (bench cpbuf, tt, schematic). The cuts that were tried and the reasons most were not kept are in the loop note (Cutting the cpbuf and pfdcp benches).
+One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).

@@ -363,11 +363,13 @@ The attempts on the static search were run by ngspice on the deck of sample 1 (s
 | 8 | Print step 50 ps in place of 5 ps | 17,113 | -294.87, 12.40, 455.34 ps | No gain |
 | 9 | The run ends before the last falling edge, with each cycle's window starting at the start of a falling edge | 16,998 (-0.6 %) | -294.83, 12.40, 455.36 ps | Not kept, under 1 % |
 | 10 | Sparse solver in place of KLU, itl4 of 25, or an integrator leak 100 times larger | 17,264, 17,093, 17,093 | unchanged | No gain, so neither Newton failures nor the integrator limit the steps |
-| 11 | Source stepping for every operating point (gminsteps=0), the detector held in reset through it (.ic on rstn), and gmin stepping again where the point puts over 10 uA into P | about 700 iterations an operating point against 2,700, and 526 s against 704 s for the 20 samples | Over the 20 samples (signoff sim, bench cpbuf, tt, schematic) 0.4 V within 0.56 ps, 0.9 V up to 1.51 ps (four samples over 1 ps), 1.4 V +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 | Not kept |
+| 11 | Source stepping for every operating point (gminsteps=0), the detector held in reset through it (.ic on rstn), and gmin stepping again where the point puts over 10 uA into P | about 700 iterations an operating point against 2,700, 12,017 in all for sample 1 | Over the 20 samples (signoff sim, bench cpbuf, tt, schematic) 0.4 V within 0.56 ps, 0.9 V up to 1.51 ps (four samples over 1 ps), 1.4 V +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 | Split into 12 and 13 |
+| 12 | The detector held in reset through the operating point alone, gmin stepping as before | unchanged | 1.4 V +73.8, +46.5 and +67.9 ps in samples 9, 13 and 15, the other 57 figures within 1.51 ps | Kept as a correction of the bench, not as a cut (below) |
+| 13 | Attempt 11 against attempt 12 | 12,017 against 16,790 for sample 1 (-28 %) | Every figure of the 20 samples within 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V | Kept |
 
 Options of the operating point alone were tried on an `op` at 1.4 V of the same sample, which takes 2,705 iterations by the default path. A gminfactor of 2, 3, 30 or 100 took 2,428 to 2,859, gmin of 1e-11 took 2,856, gshunt of 1e-12 left dynamic stepping failing, itl1 of 1000 added 1,800 iterations, and itl2 of 20 or 200 gained nothing. ngspice's older fixed gmin ladder (gminsteps of 4 or 10) fails and falls through to source stepping, as in attempt 11. The transient operating point (optran over 2 ns) took 369 iterations but left the enable delays of pump and filter 1.8 V from their DC levels. With the whole DC solution given as .nodeset the point converges in 24 iterations, and with the nodes of cpbuf and pfd alone in 30. No set of nodes whose values are known before the run (the nodes of cpbuf, of pfd or of the top level, each alone) helps, so a nodeset would first need the sample's own solution at each voltage, which costs an operating point of its own.
 
-Attempt 11 showed that the figure depends on the operating point that the solver picks. Gmin stepping left one of the detector's flip-flops set at 7 of the 40 points at 0.9 and 1.4 V of the old run (samples 1, 9 and 15 at both voltages, sample 13 at 1.4 V, and sample 3 in part), with its output held at 0 V by the bench's .ic, so 265 to 539 uA flow into the .ic. That flip-flop fires at the start of the run, and the warm-up does not clear all of its effect. The decks of the old run with the detector held in reset through the operating point (.ic on rstn) and gmin stepping unchanged, rerun by ngspice, give 457.11, 505.79 and 393.07 ps at 1.4 V in samples 9, 13 and 15 against 383.28, 459.25 and 325.14 ps, and sample 2, whose flip-flops were clear, 489.20 against 489.19 ps. The two lowest 1.4 V figures of the old run (samples 9 and 15) and part of the spread at 1.4 V therefore come from the detector's state at the operating point, not from mismatch. Holding the detector in reset is the fix, but it moves those three samples far beyond the tolerance of this work, so it is left for a change of its own. Source stepping also leaves high-impedance nodes at other levels than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). In the samples where only these nodes differed, the figures moved by at most 1.36 ps.
+Attempt 11 showed that the figure depended on the operating point that the solver picked. Gmin stepping left one of the detector's flip-flops set at 7 of the 40 points at 0.9 and 1.4 V of the old run (samples 1, 9 and 15 at both voltages, sample 13 at 1.4 V, and sample 3 in part), with its output held at 0 V by the bench's .ic, so 265 to 539 uA flow into the .ic. That flip-flop fires at the start of the run, and the warm-up does not clear all of its effect. The decks of the old run with the detector held in reset through the operating point (.ic on rstn) and gmin stepping unchanged, rerun by ngspice, give 457.11, 505.79 and 393.07 ps at 1.4 V in samples 9, 13 and 15 against 383.28, 459.25 and 325.14 ps, and sample 2, whose flip-flops were clear, 489.20 against 489.19 ps. The two lowest 1.4 V figures of the old run (samples 9 and 15) and part of the spread at 1.4 V therefore came from the detector's state at the operating point, not from mismatch. The bench now holds the detector's reset through the operating point (attempt 12). That moves those three samples far beyond the tolerance of this work, and it is kept because it corrects the measurement, not to save time. It takes the row static_phase from 934.56 to 564.19 ps (mean plus 3 sigma), because sample 15's worst voltage moves from 0.4 to 1.4 V. Source stepping also leaves high-impedance nodes at other levels than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). Against the bench with the reset held, these nodes move the figures by at most 2.05 ps (attempt 13), so source stepping is kept, with gmin stepping as the fallback. A fallback forced on sample 1 gives -294.84, 13.75 and 451.76 ps, the figures of attempt 12.
 
 The search itself was not shortened. The end figures depend on where the probes and the refinement fall: a parabola through the three points of sample 1 crosses zero at -290.1 and 463.4 ps, against -294.83 and 455.38 ps from the bench's line between two points, so any change in the points' offsets moves those figures by more than 1 %. Dropping the probe that the placement does not use (the early probe at 1.4 V) would make the refinement follow the late probe, which leaves 0.38 fC in the next cycle (the pump and buffer note), about 5 ps at 1.4 V. The warm-up cycle stays because the first cycle after the operating point carries 12 fC more than the next at 0.4 V, and a shorter warm-up would save only the quiet part of a cycle, about 17 of its 170 time points.
 
@@ -384,17 +386,17 @@ At tt the 20 ps step moves the passive spur by 0.17 dB and the multiplier spur b
 
 Merging the two static searches of the pfdcp bench into one session would save about 2 s, and the band search, Kvco and node load runs need the band that the run before them finds, so the sessions stay as they are.
 
-The runs of the benches before and after, in signoff sim on the schematic unless named:
+The runs of the benches before and after, in signoff sim on the schematic unless named. After means attempts 1, 12 and 13 in the static search and 12 and 15 in the ripple run.
 
 | Run | Before | After |
 | --- | --- | --- |
-| cpbuf, 20 samples at tt, CPU | 704.5 s (29.7 to 39.8 s a sample) | 663.2 s (21.3 to 41.6 s a sample) |
-| cpbuf, 20 samples at tt, figures | static_phase_ps 934.56 ps (mean plus 3 sigma), -123.47 ps (mean minus 3 sigma) | every figure of every sample equal |
-| cpbuf, sample 1, iterations | 17,093 | 16,790 |
-| cpbuf on the extracted cell, tt (`signoff/cpbuf.toml`), iterations and CPU of its deck rerun by ngspice | 15,533, 24.9 s | 15,230, 24.9 s |
-| cpbuf on the extracted cell, tt, result | no figure, the charge does not rise with the offset (0.22 and 0.58 fC at +100 and -100 ps) | the same |
-| pfdcp at ss, CPU | 156.4 s (static searches 25.7 and 28.9, oscillator runs 48.1, ripple 53.6) | 124.1 s (21.6 and 29.7, 46.2, ripple 26.6) |
-| pfdcp at ss, ripple run, iterations | 20,956 | 11,092 |
-| pfdcp at ss, figures | offsets -378.85, 4.335, 545.68 ps, band 3, 10.889 MHz/V, 75.8 fF, spur_pass_dbc -66.89 | the same, spur_pass_dbc -66.92, harmonics within 0.11 dB, spur_mult_dbc none as before |
+| cpbuf, 20 samples at tt, CPU | 704.5 s (29.7 to 39.8 s a sample) | 480.5 s (16.8 to 31.7 s a sample) |
+| cpbuf, samples 1, 9 and 13, iterations of their decks rerun by ngspice | 17,093, 17,066 and 17,434 | 12,017, 11,647 and 12,197 (-30 %) |
+| cpbuf, 20 samples at tt, figures | static_phase_ps 934.56 ps (mean plus 3 sigma) and -123.47 ps (mean minus 3 sigma) | 563.15 and 330.26 ps, samples 9, 13 and 15 moved by attempt 12 as above, the other 57 figures within 0.56, 1.51 and 3.60 ps at 0.4, 0.9 and 1.4 V |
+| cpbuf on the extracted cell, tt (`signoff/cpbuf.toml`), iterations of its deck rerun by ngspice | 15,533 | 10,993 (-29 %) |
+| cpbuf on the extracted cell, tt, ss and ff, result | no figure: the charge does not rise with the offset at tt (0.22 and 0.58 fC at +100 and -100 ps) and ss (0.02 and 2.25 fC), and DN does not pulse in the late probe at 0.4 V at ff | the same (0.22 and 0.57 fC at tt, 0.02 and 2.25 fC at ss) |
+| pfdcp at ss, CPU | 156.4 s (static searches 25.7 and 28.9, oscillator runs 48.1, ripple 53.6) | 104.2 s (18.6 and 22.1, 39.3, ripple 24.2) |
+| pfdcp at ss, iterations of the static searches and the ripple run | 12,773, 15,798 and 20,956 | 10,508, 10,600 and 11,092 |
+| pfdcp at ss, figures | passive offsets -378.85, 4.335 and 545.68 ps, multiplier -554.72 and 12.72 ps and none at 1.4 V, band 3, 10.889 MHz/V, 75.8 fF, spur_pass_dbc -66.89 | -378.82, 4.51, 545.63, -555.50, 12.73 and none, the same band, Kvco and load, spur_pass_dbc -66.92 with every harmonic within 0.11 dB, spur_mult_dbc none as before |
 
-The extracted cell's signoff sim run before the change already used noopiter, so its before figures come from the same deck rerun without it. The cpbuf bench's samples got 1.8 % cheaper and the pfdcp bench at ss about a fifth, which saves under a CPU-minute of CI. Halving the cpbuf bench would need a cheaper operating point. Source stepping is about four times cheaper there, but it lands on other levels of the high-impedance nodes, so it can be weighed again once the detector is held in reset and the pump's redesign leaves no node at more than one level.
+The extracted cell's signoff sim run at tt before the change already used noopiter, so its before count comes from the same deck rerun without it. In the figures of the 20 samples above the 0.9 V figure moved by 1.2 to 1.5 ps in samples 1, 6, 8 and 9, mostly from holding the reset (attempt 12), which perturbs the start of every run, and at most 0.95 ps from source stepping (attempt 13). The static search is therefore about 30 % cheaper a sample and the pfdcp bench at ss about a third, which saves about 6 CPU-minutes of CI (5 of the cpbuf bench's 17, 1.2 of pfdcp's 3.6 and a few tenths on the extracted cell). The cpbuf bench is not halved. What is left is fixed by the figures: about 1,800 iterations of operating points and the twelve cycles of the transients, whose count and placement the end figures depend on.

@@ -35,30 +35,30 @@ Every figure is from `signoff sim signoff/lakcap.toml pfdcp` on the schematic, u
 
 | Figure | tt | ss |
 | --- | --- | --- |
-| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -201.51, 9.60, 242.73 | -378.85, 4.34, 545.68 |
-| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -298.64, 14.74, 440.70 | -554.72, 12.72, none |
+| Passive static offset at 0.4, 0.9, 1.4 V (ps) | -201.70, 9.52, 242.61 | -378.82, 4.51, 545.63 |
+| Multiplier static offset at 0.4, 0.9, 1.4 V (ps) | -298.65, 14.77, 439.97 | -555.50, 12.73, none |
 | Chosen voltage, both gears (V) | 1.4 | 1.4 (passive) |
 | Band and frequency at 1.4 V | 8, 4.98900 GHz | 3, 4.99876 GHz |
 | Kvco at 1.4 V (MHz/V) | 36.67 | 10.89 |
 | Oscillator load on P at 1.4 V (fF) | 94.6 | 75.8 |
-| Passive A_1 (mV), spur_pass_dbc | 3.493, -67.75 | 12.934, -66.92 |
-| Multiplier A_1 (mV), spur_mult_dbc | 2.087, -72.22 | not measured |
-| CPU in all (s) | 112 | 124, the multiplier gear's ripple not run |
+| Passive A_1 (mV), spur_pass_dbc | 3.487, -67.76 | 12.934, -66.92 |
+| Multiplier A_1 (mV), spur_mult_dbc | 2.081, -72.25 | not measured |
+| CPU in all (s) | 167 | 104, the multiplier gear's ripple not run |
 
-The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its higher harmonics stay near the fundamental's size (at tt 3.49, 1.18, 0.87, 1.50 and 2.14 mV).
+The fundamental is the worst harmonic in every case. The passive ripple is a pair of sharp excursions in each cycle, while UP or DN alone and then the overlap run, and it decays through RX and the node capacitance over the rest of the cycle, so its higher harmonics stay near the fundamental's size (at tt 3.49, 1.17, 0.87, 1.50 and 2.14 mV).
 
 At both corners the largest static offset lies at 1.4 V, where the band curves flatten and Kvco is lowest, so the rows are read where the oscillator turns the ripple into the smallest spur. At 0.4 V the passive gear gives -60.07 dBc at ss (scratch ripple run at -384.70 ps, the offset that an earlier version of the static search gave, with band 1, Kvco 78.96 MHz/V and 232.2 fF, as the bench measures them there), which is the larger spur but still inside -45 dBc.
 
 ### CPU
 
-The CPU seconds below were taken on a machine shared with other runs, and they vary by about 30 % from run to run.
+The CPU seconds below were taken on a machine shared with other runs, and the same run took up to twice as long when the machine was busy, as it was during the tt run.
 
 | Run | tt | ss |
 | --- | --- | --- |
-| static_pass, static_mult | 23, 25 | 22, 30 |
-| search_14_0, search_14_1 | 7, 4 | 9, 16 |
-| kvco_14, node_14 | 10, 9 | 11, 11 |
-| ripple_pass, ripple_mult | 16, 19 | 27, not run |
+| static_pass, static_mult | 33, 29 | 19, 22 |
+| search_14_0, search_14_1 | 9, 6 | 9, 15 |
+| kvco_14, node_14 | 10, 10 | 8, 8 |
+| ripple_pass, ripple_mult | 36, 35 | 24, not run |
 
 A second chosen voltage adds about 40 s of oscillator runs. With both gears measured at ss the bench should take about 150 s.
 
