@@ -23,7 +23,7 @@ FIRST_EDGE = 3e-9
 WINDOW_LEAD = 1e-9
 
 # Between the pulses nearly every time point sits at this cap, so it sets the run's cost. At 20 ps each
-# harmonic's sideband stays within 0.1 dB of a 10 ps cap, at 40 ps the fifth moves by 0.3 dB.
+# harmonic's sideband stays within 0.2 dB of a 10 ps cap at tt and ss, at 40 ps the fifth moves by 0.3 dB.
 RIPPLE_STEP_PS = 20
 BENCH_CURRENT = "20u"
 
