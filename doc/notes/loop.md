@@ -364,8 +364,8 @@ The attempts on the static search were run by ngspice on the deck of sample 1 (s
 | 9 | The run ends before the last falling edge, with each cycle's window starting at the start of a falling edge | 16,998 (-0.6 %) | -294.83, 12.40, 455.36 ps | Not kept, under 1 % |
 | 10 | Sparse solver in place of KLU, itl4 of 25, or an integrator leak 100 times larger | 17,264, 17,093, 17,093 | unchanged | No gain, so neither Newton failures nor the integrator limit the steps |
 | 11 | Source stepping for every operating point (gminsteps=0), the detector held in reset through it (.ic on rstn), and gmin stepping again where the point puts over 10 uA into P | about 700 iterations an operating point against 2,700, 12,017 in all for sample 1 | Over the 20 samples (signoff sim, bench cpbuf, tt, schematic) 0.4 V within 0.56 ps, 0.9 V up to 1.51 ps (four samples over 1 ps), 1.4 V +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 | Split into 12 and 13 |
-| 12 | The detector held in reset through the operating point alone, gmin stepping as before | unchanged | 1.4 V +73.8, +46.5 and +67.9 ps in samples 9, 13 and 15, the other 57 figures within 1.51 ps | Kept as a correction of the bench, not as a cut (below) |
-| 13 | Attempt 11 against attempt 12 | 12,017 against 16,790 for sample 1 (-28 %) | Every figure of the 20 samples within 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V | Kept |
+| 12 | The detector held in reset through the operating point alone, gmin stepping as before | unchanged | 1.4 V +73.8, +46.5 and +67.9 ps in samples 9, 13 and 15, the other 57 figures within 0.57, 1.51 and 3.62 ps at 0.4, 0.9 and 1.4 V | Kept as a correction of the bench, not as a cut (below) |
+| 13 | Attempt 11 against attempt 12 | 12,017 for sample 1 against 16,790 in attempt 1 (-28 %) | Every figure of the 20 samples within 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V | Kept |
 
 Options of the operating point alone were tried on an `op` at 1.4 V of the same sample, which takes 2,705 iterations by the default path. A gminfactor of 2, 3, 30 or 100 took 2,428 to 2,859, gmin of 1e-11 took 2,856, gshunt of 1e-12 left dynamic stepping failing, itl1 of 1000 added 1,800 iterations, and itl2 of 20 or 200 gained nothing. ngspice's older fixed gmin ladder (gminsteps of 4 or 10) fails and falls through to source stepping, as in attempt 11. The transient operating point (optran over 2 ns) took 369 iterations but left the enable delays of pump and filter 1.8 V from their DC levels. With the whole DC solution given as .nodeset the point converges in 24 iterations, and with the nodes of cpbuf and pfd alone in 30. No set of nodes whose values are known before the run (the nodes of cpbuf, of pfd or of the top level, each alone) helps, so a nodeset would first need the sample's own solution at each voltage, which costs an operating point of its own.
 
@@ -377,16 +377,16 @@ In the pfdcp bench nearly every time point of the ripple run sits at the largest
 
 | Attempt | Change | Iterations | Figures | Outcome |
 | --- | --- | --- | --- | --- |
-| 12 | Largest step 20 ps in place of 10 ps | 12,288 (-41 %) | -66.89 dBc, every harmonic within 0.06 dB | Kept |
-| 13 | Largest step 40 ps | 7,692 (-63 %) | -66.91 dBc, the fifth harmonic 0.32 dB lower | Not kept |
-| 14 | Largest step 50 ps | 6,877 (-67 %) | -66.75 dBc, the fifth harmonic 0.37 dB lower | Not kept |
-| 15 | Three settling cycles in place of four, so the run is eight cycles | one cycle of nine less | -66.93 dBc at 10 ps and -66.92 dBc at 20 ps (the same records analysed from the fourth reference edge), -66.95 dBc from the third | Kept |
+| 14 | Largest step 20 ps in place of 10 ps | 12,288 (-41 %) | -66.89 dBc, every harmonic within 0.06 dB | Kept |
+| 15 | Largest step 40 ps | 7,692 (-63 %) | -66.91 dBc, the fifth harmonic 0.32 dB lower | Not kept |
+| 16 | Largest step 50 ps | 6,877 (-67 %) | -66.75 dBc, the fifth harmonic 0.37 dB lower | Not kept |
+| 17 | Three settling cycles in place of four, so the run is eight cycles | one cycle of nine less | -66.93 dBc at 10 ps and -66.92 dBc at 20 ps (the same records analysed from the fourth reference edge), -66.95 dBc from the third | Kept |
 
 At tt the 20 ps step moves the passive spur by 0.17 dB and the multiplier spur by 0.01 dB, and three settling cycles move the passive spur by 0.02 dB with its third harmonic 0.47 dB lower (the ripple decks of signoff sim, bench pfdcp, tt, rerun by ngspice at 10 ps, and a scratch run of the passive ripple with nine cycles at 20 ps).
 
 Merging the two static searches of the pfdcp bench into one session would save about 2 s, and the band search, Kvco and node load runs need the band that the run before them finds, so the sessions stay as they are.
 
-The runs of the benches before and after, in signoff sim on the schematic unless named. After means attempts 1, 12 and 13 in the static search and 12 and 15 in the ripple run.
+The runs of the benches before and after, in signoff sim on the schematic unless named. After means attempts 1, 12 and 13 in the static search and 14 and 17 in the ripple run.
 
 | Run | Before | After |
 | --- | --- | --- |
