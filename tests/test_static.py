@@ -154,3 +154,69 @@ def test_cells_missing_from_the_netlist_are_included_once():
     assert "sky130_fd_sc_hd__inv_1" not in subckts
     assert "sky130_fd_sc_hd__nor2_1" in subckts
     assert static.include_cells(sim, ("pfd", "cpbuf", "lf")) == []
+
+
+DETECTOR = """* detector
+.subckt pfd ref fb up upb dn dnb vdd vss
+xffup refc vdd rstn vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_2 $ comment rstx
+xffdn fbc vdd rstn vss vss vdd vdd
++ qdn sky130_fd_sc_hd__dfrtp_2
+cw_qup qup vss 2f
+.ends
+.subckt other a b
+r1 a rother 1k
+.ends
+"""
+
+
+def test_nets_of_a_subcircuit_with_continuations_and_comments():
+    nets = static.subckt_nets(DETECTOR, "pfd")
+    assert {"qup", "qdn", "rstn", "refc", "fbc", "ref", "vss"} <= nets
+    assert not nets & {"rstx", "rother", "2f", "sky130_fd_sc_hd__dfrtp_2", "xffup", "cw_qup"}
+    static.check_detector(DETECTOR)
+
+
+def test_detector_without_a_held_net_fails():
+    with pytest.raises(RuntimeError, match="no net rstn"):
+        static.check_detector(DETECTOR.replace("rstn", "resetn"))
+    with pytest.raises(RuntimeError, match="no subcircuit pfd"):
+        static.check_detector(DETECTOR.replace(".subckt pfd", ".subckt pfd2"))
+
+
+def test_operating_point_within_bounds_passes_either_way():
+    static.check_operating_point(0.9, 74e-9, 0)
+    static.check_operating_point(1.4, -74e-9, 1)
+
+
+@pytest.mark.parametrize("current", [1.1e-3, -1.1e-3, 11e-6])
+def test_operating_point_out_of_bounds_fails(current):
+    with pytest.raises(RuntimeError, match="into P"):
+        static.check_operating_point(1.4, current, 1)
+
+
+@pytest.mark.parametrize("current, fallback", [(math.nan, 0), (1e-8, 2), (math.inf, 1)])
+def test_garbled_operating_point_record_fails(current, fallback):
+    with pytest.raises(RuntimeError, match="garbled"):
+        static.check_operating_point(0.4, current, fallback)
+
+
+def test_each_voltage_starts_with_source_stepping_and_falls_back_to_gmin():
+    bench = static.StaticBench(SimpleNamespace(vdd=1.8), "mult")
+    body = bench.control("run", [0.4, 0.9, 1.4])
+    text = "\n".join(body)
+    guard = f"if abs(op_current) > {static.OP_CURRENT_LIMIT:.4g}"
+    assert text.count(f"option {static.FIRST_SOLVER}") == 3
+    assert text.count(f"option {static.FALLBACK_SOLVER}") == 3
+    assert text.count(guard) == 3
+    for index in range(3):
+        assert f'echo "op_current_{index} $&op_current" >> run.txt' in body
+        assert f'echo "fallback_{index} $&fallback" >> run.txt' in body
+
+    # The fallback reruns the same transient before the probes are measured
+    start = body.index(guard)
+    first = max(index for index in range(start) if body[index].startswith("tran "))
+    rerun = body[start:body.index("end", start)]
+    assert body[first - 2] == f"option {static.FIRST_SOLVER}" and body[first - 1].startswith("stop when")
+    assert rerun[-3].strip() == body[first]
+    assert rerun.index("  destroy all") < rerun.index("  let fallback = 1")
+    assert body.index("meas tran late_from find v(charge) at=3.530000e-09") > start

@@ -352,3 +352,60 @@ A clean-clone CI run of commit 70a00b9 took 258.2 CPU-minutes on 8 cores in 49.4
 ### The planted faults
 
 The RY fault (`tests/faults/ry_segment.patch`) was aimed at `bw_mult`, so it reran the whole model bench at tt, ss and ff, about 24 CPU-minutes. It is now aimed at `bw_mult_typical`, a row of the project on the same figure at tt alone, and reruns the model bench once. With the fault the model bench at tt reads 3.182 MHz against 2.220 MHz without it, and the row's limit is 3 MHz (`signoff sim`, bench model, tt, schematic, on a copy with the patch applied; 354 s of the bench's own CPU). The lock detector fault stays aimed at `lockdet_false` at every corner, because the pfd bench with the fault took 0.6 minutes at tt (24 flags against 0, the same kind of run), so its reruns cost about 2 CPU-minutes in all.
+### Cutting the cpbuf and pfdcp benches
+
+In the clean-clone CI run of commit 0954602 the 20 mismatch samples of the cpbuf bench took about 17 CPU-minutes and the pfdcp bench at ss 3.6. Each cut below was measured alone against the figures it can move. It was kept only if every sample's static phase at 0.4, 0.9 and 1.4 V stayed within 1 ps or 1 % of the old figure, whichever is larger, and every spur figure within 0.5 dB. The CPU seconds of a run moved by up to 30 % with the load of the machine, which other benches shared, so each cut is also given in ngspice's count of Newton iterations (`rusage all`), which does not move with the load.
+
+One cpbuf sample (sample 1 at tt, its deck from signoff sim rerun by ngspice) takes 17,093 iterations and about 34 s. Its three operating points take 6,786 of them: 1,345 at 0.4 V, where ngspice's dynamic gmin stepping converges, and about 2,700 each at 0.9 and 1.4 V, where dynamic stepping fails and true gmin stepping follows. The plain Newton attempt before gmin stepping failed at all 60 operating points of the 20 samples and at the 6 of the pfdcp bench at ss. The twelve cycles of the three transients take the other 10,307 iterations over 2,066 accepted and 675 rejected time points, about 125 of them in the 1.4 ns after each rising edge, 37 around each falling edge and 17 in the rest of the cycle. Reading the netlist and the kit's models takes 1.9 s a session (0.9 s for the oscillator decks of the pfdcp bench), so fewer sessions would save little.
+
+The attempts on the static search were run by ngspice on the deck of sample 1 (signoff sim, bench cpbuf, tt, schematic), whose figures are -294.83, 12.40 and 455.38 ps.
+
+| Attempt | Change | Iterations | 0.4, 0.9 and 1.4 V | Outcome |
+| --- | --- | --- | --- | --- |
+| 1 | Skip the plain Newton attempt (noopiter) | 16,790 (-1.8 %) | -294.83, 12.40, 455.38 ps | Kept |
+| 2 | Largest step 400 ps in place of 200 ps | 16,850 (-1.4 %) | -294.29, 13.62, 454.77 ps | Not kept, 0.9 V moved 1.2 ps |
+| 3 | Largest step 500 ps | 16,840 (-1.5 %) | -294.91, 12.34, 454.74 ps | Not kept, the 400 ps and 1 ns steps show that the 0.9 V figure moves by about 1 ps with the step |
+| 4 | Largest step 1 ns | 16,738 (-2.1 %) | -294.48, 13.49, 454.85 ps | Not kept, 0.9 V moved 1.1 ps |
+| 5 | chgtol 2e-15 in place of 1e-15 | 15,693 (-8.2 %) | -295.11, 14.83, 454.84 ps | Not kept |
+| 6 | chgtol 1e-14, ngspice's default | 12,976 (-24 %) | -304.67, -4.21, 460.30 ps | Not kept |
+| 7 | chgtol 5e-16, a check of convergence | 18,149 (+6.2 %) | -294.43, 13.74, 455.00 ps | The 0.9 V figure is converged to about 1.3 ps |
+| 8 | Print step 50 ps in place of 5 ps | 17,113 | -294.87, 12.40, 455.34 ps | No gain |
+| 9 | The run ends before the last falling edge, with each cycle's window starting at the start of a falling edge | 16,998 (-0.6 %) | -294.83, 12.40, 455.36 ps | Not kept, under 1 % |
+| 10 | Sparse solver in place of KLU, itl4 of 25, or an integrator leak 100 times larger | 17,264, 17,093, 17,093 | unchanged | No gain, so neither Newton failures nor the integrator limit the steps |
+| 11 | Source stepping for every operating point (gminsteps=0), the detector held in reset through it (.ic on rstn), and gmin stepping again where the point puts over 10 uA into P | about 700 iterations an operating point against 2,700, 12,017 in all for sample 1 | Over the 20 samples (signoff sim, bench cpbuf, tt, schematic) 0.4 V within 0.56 ps, 0.9 V up to 1.51 ps (four samples over 1 ps), 1.4 V +73.0, +45.9 and +66.9 ps in samples 9, 13 and 15 | Split into 12 and 13 |
+| 12 | The detector held in reset through the operating point alone, gmin stepping as before | unchanged | 1.4 V +73.8, +46.5 and +67.9 ps in samples 9, 13 and 15, the other 57 figures within 0.57, 1.51 and 3.62 ps at 0.4, 0.9 and 1.4 V | Kept as a correction of the bench, not as a cut (below) |
+| 13 | Attempt 11 against attempt 12 | 12,017 for sample 1 against 16,790 in attempt 1 (-28 %) | Every figure of the 20 samples within 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V | Kept |
+
+Options of the operating point alone were tried on an `op` at 1.4 V of the same sample, which takes 2,705 iterations by the default path. A gminfactor of 2, 3, 30 or 100 took 2,428 to 2,859, gmin of 1e-11 took 2,856, gshunt of 1e-12 left dynamic stepping failing, itl1 of 1000 added 1,800 iterations, and itl2 of 20 or 200 gained nothing. ngspice's older fixed gmin ladder (gminsteps of 4 or 10) fails and falls through to source stepping, as in attempt 11. The transient operating point (optran over 2 ns) took 369 iterations but left the enable delays of pump and filter 1.8 V from their DC levels. With the whole DC solution given as .nodeset the point converges in 24 iterations, and with the nodes of cpbuf and pfd alone in 30. No set of nodes whose values are known before the run (the nodes of cpbuf, of pfd or of the top level, each alone) helps, so a nodeset would first need the sample's own solution at each voltage, which costs an operating point of its own.
+
+Attempt 11 showed that the figure depended on the operating point that the solver picked. Gmin stepping left one of the detector's flip-flops set at 7 of the 40 points at 0.9 and 1.4 V of the old run (samples 1, 9 and 15 at both voltages, sample 13 at 1.4 V, and sample 3 in part), with its output held at 0 V by the bench's .ic, so 265 to 539 uA flow into the .ic. That flip-flop fires at the start of the run, and the warm-up does not clear all of its effect. The decks of the old run with the detector held in reset through the operating point (.ic on rstn) and gmin stepping unchanged, rerun by ngspice, give 457.11, 505.79 and 393.07 ps at 1.4 V in samples 9, 13 and 15 against 383.28, 459.25 and 325.14 ps, and sample 2, whose flip-flops were clear, 489.20 against 489.19 ps. The two lowest 1.4 V figures of the old run (samples 9 and 15) and part of the spread at 1.4 V therefore came from the detector's state at the operating point, not from mismatch. The bench now holds the detector's reset through the operating point (attempt 12). That moves those three samples far beyond the tolerance of this work, and it is kept because it corrects the measurement, not to save time. It takes the row static_phase from 934.56 to 564.19 ps (mean plus 3 sigma), because sample 15's worst voltage moves from 0.4 to 1.4 V. Source stepping also leaves high-impedance nodes at other levels than gmin stepping does. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, sits about 50 mV lower (1.60 against 1.65 V) at 0.9 and 1.4 V in 17 samples, and the filter's park divider (pm, dt and db), which floats while the park switches are off, about 0.25 V lower (1.31 against 1.56 V in sample 9). Against the bench with the reset held, these nodes move the figures by at most 2.05 ps (attempt 13), so source stepping is kept, with gmin stepping as the fallback. A fallback forced on sample 1 gives -294.84, 13.75 and 451.76 ps, the figures of attempt 12.
+
+The search itself was not shortened. The end figures depend on where the probes and the refinement fall: a parabola through the three points of sample 1 crosses zero at -290.1 and 463.4 ps, against -294.83 and 455.38 ps from the bench's line between two points, so any change in the points' offsets moves those figures by more than 1 %. Dropping the probe that the placement does not use (the early probe at 1.4 V) would make the refinement follow the late probe, which leaves 0.38 fC in the next cycle (the pump and buffer note), about 5 ps at 1.4 V. The warm-up cycle stays because the first cycle after the operating point carries 12 fC more than the next at 0.4 V, and a shorter warm-up would save only the quiet part of a cycle, about 17 of its 170 time points.
+
+In the pfdcp bench nearly every time point of the ripple run sits at the largest step, so the cap sets its cost. The attempts were run by ngspice on the passive gear's ripple deck from the run before (bench pfdcp, ss, schematic), which gives -66.89 dBc in 20,956 iterations.
+
+| Attempt | Change | Iterations | Figures | Outcome |
+| --- | --- | --- | --- | --- |
+| 14 | Largest step 20 ps in place of 10 ps | 12,288 (-41 %) | -66.89 dBc, every harmonic within 0.06 dB | Kept |
+| 15 | Largest step 40 ps | 7,692 (-63 %) | -66.91 dBc, the fifth harmonic 0.32 dB lower | Not kept |
+| 16 | Largest step 50 ps | 6,877 (-67 %) | -66.75 dBc, the fifth harmonic 0.37 dB lower | Not kept |
+| 17 | Three settling cycles in place of four, so the run is eight cycles | one cycle of nine less | -66.93 dBc at 10 ps and -66.92 dBc at 20 ps (the same records analysed from the fourth reference edge), -66.95 dBc from the third | Kept |
+
+At tt the 20 ps step moves the passive spur by 0.17 dB and the multiplier spur by 0.01 dB, and three settling cycles move the passive spur by 0.02 dB with its third harmonic 0.47 dB lower (the ripple decks of signoff sim, bench pfdcp, tt, rerun by ngspice at 10 ps, and a scratch run of the passive ripple with nine cycles at 20 ps).
+
+Merging the two static searches of the pfdcp bench into one session would save about 2 s, and the band search, Kvco and node load runs need the band that the run before them finds, so the sessions stay as they are.
+
+The runs of the benches before and after, in signoff sim on the schematic unless named. After means attempts 1, 12 and 13 in the static search and 14 and 17 in the ripple run.
+
+| Run | Before | After |
+| --- | --- | --- |
+| cpbuf, 20 samples at tt, CPU | 704.5 s (29.7 to 39.8 s a sample) | 480.5 s (16.8 to 31.7 s a sample) |
+| cpbuf, samples 1, 9 and 13, iterations of their decks rerun by ngspice | 17,093, 17,066 and 17,434 | 12,017, 11,647 and 12,197 (-30 %) |
+| cpbuf, 20 samples at tt, figures | static_phase_ps 934.56 ps (mean plus 3 sigma) and -123.47 ps (mean minus 3 sigma) | 563.15 and 330.26 ps, samples 9, 13 and 15 moved by attempt 12 as above, the other 57 figures within 0.56, 1.51 and 3.60 ps at 0.4, 0.9 and 1.4 V |
+| cpbuf on the extracted cell, tt (`signoff/cpbuf.toml`), iterations of its deck rerun by ngspice | 15,533 | 10,993 (-29 %) |
+| cpbuf on the extracted cell, tt, ss and ff, result | no figure: the charge does not rise with the offset at tt (0.22 and 0.58 fC at +100 and -100 ps) and ss (0.02 and 2.25 fC), and DN does not pulse in the late probe at 0.4 V at ff | the same (0.22 and 0.57 fC at tt, 0.02 and 2.25 fC at ss) |
+| pfdcp at ss, CPU | 156.4 s (static searches 25.7 and 28.9, oscillator runs 48.1, ripple 53.6) | 104.2 s (18.6 and 22.1, 39.3, ripple 24.2) |
+| pfdcp at ss, iterations of the static searches and the ripple run | 12,773, 15,798 and 20,956 | 10,508, 10,600 and 11,092 |
+| pfdcp at ss, figures | passive offsets -378.85, 4.335 and 545.68 ps, multiplier -554.72 and 12.72 ps and none at 1.4 V, band 3, 10.889 MHz/V, 75.8 fF, spur_pass_dbc -66.89 | -378.82, 4.51, 545.63, -555.50, 12.73 and none, the same band, Kvco and load, spur_pass_dbc -66.92 with every harmonic within 0.11 dB, spur_mult_dbc none as before |
+
+The extracted cell's signoff sim run at tt before the change already used noopiter, so its before count comes from the same deck rerun without it. In the figures of the 20 samples above the 0.9 V figure moved by 1.2 to 1.5 ps in samples 1, 6, 8 and 9, mostly from holding the reset (attempt 12), which perturbs the start of every run, and at most 0.95 ps from source stepping (attempt 13). The static search is therefore about 30 % cheaper a sample and the pfdcp bench at ss about a third, which saves about 6 CPU-minutes of CI (5 of the cpbuf bench's 17, 1.2 of pfdcp's 3.6 and a few tenths on the extracted cell). The cpbuf bench is not halved. What is left is fixed by the figures: about 1,800 iterations of operating points and the twelve cycles of the transients, whose count and placement the end figures depend on.
