@@ -352,6 +352,7 @@ A clean-clone CI run of commit 70a00b9 took 258.2 CPU-minutes on 8 cores in 49.4
 ### The planted faults
 
 The RY fault (`tests/faults/ry_segment.patch`) was aimed at `bw_mult`, so it reran the whole model bench at tt, ss and ff, about 24 CPU-minutes. It is now aimed at `bw_mult_typical`, a row of the project on the same figure at tt alone, and reruns the model bench once. With the fault the model bench at tt reads 3.182 MHz against 2.220 MHz without it, and the row's limit is 3 MHz (`signoff sim`, bench model, tt, schematic, on a copy with the patch applied; 354 s of the bench's own CPU). The lock detector fault stays aimed at `lockdet_false` at every corner, because the pfd bench with the fault took 0.6 minutes at tt (24 flags against 0, the same kind of run), so its reruns cost about 2 CPU-minutes in all.
+
 ### Cutting the cpbuf and pfdcp benches
 
 In the clean-clone CI run of commit 0954602 the 20 mismatch samples of the cpbuf bench took about 17 CPU-minutes and the pfdcp bench at ss 3.6. Each cut below was measured alone against the figures it can move. It was kept only if every sample's static phase at 0.4, 0.9 and 1.4 V stayed within 1 ps or 1 % of the old figure, whichever is larger, and every spur figure within 0.5 dB. The CPU seconds of a run moved by up to 30 % with the load of the machine, which other benches shared, so each cut is also given in ngspice's count of Newton iterations (`rusage all`), which does not move with the load.
