@@ -25,6 +25,13 @@ START_NS = 3.0
 SETTLE_NS = 2.0
 COUNT_NS = 1.0
 
+# Current kick that starts the tank from its operating point
+KICK = "0 1m 50p 20p 20p 100p 1"
+
+# The park run reads every band, and only the band search reads the bands away from the target
+PARK_KICK = KICK
+PARK_START_NS = START_NS
+
 # Start-up reaches 90 % of its swing in 1.2 to 2 ns at the corners; the last 3 ns give the final swing
 STARTUP_NS = 12
 
@@ -54,6 +61,9 @@ DIVIDER_SLOW = 0.8
 
 # Edges are interpolated between time points, so 8 ps steps move both divider delays by under 1 ps
 DIVIDER_STEP_PS = 8
+
+# The buffer's phase lag is read here and its single pole placed to match it
+LAG_HZ = 10e6
 
 # Buffer enable and bias start-up records, about twice the slowest settling (ss)
 ENABLE_NS = 250
@@ -122,12 +132,14 @@ class Simulator:
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         print(f"cpu_{name}_s = {self.cpu[name]:.1f}", flush=True)
         log(f"{name}: {time.monotonic() - start:.0f} s wall")
-        bad = [line for line in text.splitlines()
-               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                            r"interrupted due to error|no such vector|Unable to open|measure.*failed", line)]
+        bad = ngspice_errors(text)
         if process.returncode != 0 or bad:
             raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(bad[:3])}")
         return text
+
+    def session(self, name, lines):
+        """One ngspice process that keeps this circuit for several runs, see Session."""
+        return Session(self, name, lines)
 
     def control(self, body):
         return [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
@@ -135,6 +147,101 @@ class Simulator:
 
     def level(self, bit):
         return f"{self.vdd if bit else 0:.4f}"
+
+
+class Session:
+    """ngspice in pipe mode, holding one circuit for several runs of the same deck.
+
+    Each run sends its commands and reads the output up to a marker, so the kit's models are expanded
+    once for all of them. Every run prints its own CPU time, read from the process between runs. On
+    close the deck NAME.sp is rewritten with every command sent, so it replays the session in batch mode.
+    """
+
+    def __init__(self, simulator, name, lines):
+        self.sim, self.name, self.lines = simulator, name, list(lines)
+        self.sent, self.runs = [], []
+        folder = simulator.folder
+        (folder / f"{name}.cir").write_text("\n".join(self.lines + [".end", ""]))
+        self.logfile = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.ticks = os.sysconf("SC_CLK_TCK")
+        self.used = 0.0
+        self.count = 0
+        self.exchange(["set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+                       f"source {name}.cir"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close()
+
+    def cpu_seconds(self):
+        """User and system time of the ngspice process so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / self.ticks
+
+    def exchange(self, commands):
+        """Send commands, return the output up to the marker; any ngspice error fails."""
+        self.count += 1
+        marker = f"@@{self.name}_{self.count}"
+        self.sent += commands
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.logfile.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.logfile.flush()
+            raise RuntimeError(f"{self.name}: ngspice ended ({self.process.wait()}) before {marker}")
+        self.logfile.flush()
+        text = "".join(output)
+        bad = ngspice_errors(text) + [line for line in output if "no such command" in line]
+        if bad:
+            raise RuntimeError(f"{self.name}: ngspice failed: {'; '.join(bad[:3])}")
+        return text
+
+    def run(self, name, commands):
+        """One run in this session, with its CPU time printed as that of run NAME."""
+        start = time.monotonic()
+        text = self.exchange(commands)
+        now = self.cpu_seconds()
+        self.sim.cpu[name] = now - self.used
+        self.used = now
+        self.runs.append(name)
+        print(f"cpu_{name}_s = {self.sim.cpu[name]:.1f}", flush=True)
+        log(f"{name}: {time.monotonic() - start:.0f} s wall")
+        return text
+
+    def close(self):
+        """Quit ngspice, count what the last run left, and write the replay deck."""
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+            for line in self.process.stdout:
+                self.logfile.write(line)
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            if self.runs:
+                self.sim.cpu[self.runs[-1]] += max(usage.ru_utime + usage.ru_stime - self.used, 0.0)
+        self.logfile.close()
+        commands = [command for command in self.sent if not command.startswith("source ")]
+        (self.sim.folder / f"{self.name}.sp").write_text(
+            "\n".join(self.lines + [".control", *commands, ".endc", ".end", ""]))
+
+
+def ngspice_errors(text):
+    """Lines of ngspice output that report a failure."""
+    return [line for line in text.splitlines()
+            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                         r"interrupted due to error|no such vector|Unable to open|measure.*failed", line)]
 
 
 def subckt_ports(text):
@@ -168,33 +275,6 @@ def buffer_alone(nets):
     idle = {"up": "vss", "upb": "vdd", "dn": "vss", "dnb": "vdd", "p": "vss", "cp_en": "vss", "i2": "vss",
             "i1": "vss", "i0": "vss", "iref_cp": "vss", "vdd": "vdd", "vss": "vss"}
     return idle | nets
-
-
-def initial_solution(text, prefix=""):
-    """{node: volts} from the initial transient solution that ngspice prints, nodes under prefix only."""
-    lines = text.splitlines()
-    try:
-        first = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
-    except StopIteration:
-        raise RuntimeError("the log holds no initial transient solution") from None
-    found = {}
-    for line in lines[first + 1:]:
-        fields = line.split()
-        if not fields or set(fields[0]) == {"-"} or fields[0] == "Node":
-            if found and not fields:
-                break
-            continue
-        if len(fields) != 2:
-            break
-        if "#" in fields[0] or not fields[0].startswith(prefix):
-            continue
-        try:
-            found[fields[0]] = float(fields[1])
-        except ValueError:
-            raise RuntimeError(f"unreadable initial solution line {line!r}") from None
-    if not found:
-        raise RuntimeError(f"the initial transient solution has no node under {prefix!r}")
-    return found
 
 
 def read_record(path):
@@ -525,31 +605,31 @@ class Blocks:
         # Start from the operating point with a current kick, as the vco bench does. An initial condition of vdd
         # on the tank pulled the varactor levels about 0.25 V low through the coupling capacitors for longer than
         # the staircase, which read the curves flat and high at ss. KLU fails from this operating point.
-        lines += [f"vctrl vctrl 0 {PARK_VOLTS}", *self.band_sources(0),
-                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)"]
-        park_stop = (START_NS + COUNT_NS) * 1e-9
-        body = []
-        for band in range(16):
-            body += self.band_alters(band)
-            body += [f"tran {STEP_PS}p {park_stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
-                     f"wrdata park_{band}.txt diff", "destroy all"]
-        sim.run("tuning_park", lines + sim.control(body))
-        at_park = {}
-        for band in range(16):
-            record = waves.read_table(sim.folder / f"park_{band}.txt")
-            at_park[band] = frequency_between(record["time"], record["diff"], START_NS * 1e-9, park_stop)
+        lines += [f"vctrl vctrl 0 pwl(0 {PARK_VOLTS} 1 {PARK_VOLTS})", *self.band_sources(0),
+                  f"ikick vco_p vco_n pulse({PARK_KICK})", ".save v(vco_p) v(vco_n)"]
+        park_stop = (PARK_START_NS + COUNT_NS) * 1e-9
+        with sim.session("tuning", lines) as session:
+            body = []
+            for band in range(16):
+                body += self.band_alters(band)
+                body += [f"tran {STEP_PS}p {park_stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                         f"wrdata park_{band}.txt diff", "destroy all"]
+            session.run("tuning_park", body)
+            at_park = {}
+            for band in range(16):
+                record = waves.read_table(sim.folder / f"park_{band}.txt")
+                at_park[band] = frequency_between(record["time"], record["diff"], PARK_START_NS * 1e-9, park_stop)
 
-        # Whole curves where the loop can lock
-        whole = measured_bands(at_park)
-        points, windows, stop = staircase(MODEL_VOLTS)
-        pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
-        lines[lines.index(f"vctrl vctrl 0 {PARK_VOLTS}")] = f"vctrl vctrl 0 pwl({pwl})"
-        body = []
-        for band in whole:
-            body += self.band_alters(band)
-            body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
-                     "let mid = 0.5*(v(vco_p) + v(vco_n))", f"wrdata tuning_{band}.txt diff mid", "destroy all"]
-        sim.run("tuning", lines + sim.control(body))
+            # Whole curves where the loop can lock
+            whole = measured_bands(at_park)
+            points, windows, stop = staircase(MODEL_VOLTS)
+            pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
+            body = [f"alter @vctrl[pwl] = [ {pwl} ]", f"alter @ikick[pulse] = [ {KICK} ]"]
+            for band in whole:
+                body += self.band_alters(band)
+                body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                         "let mid = 0.5*(v(vco_p) + v(vco_n))", f"wrdata tuning_{band}.txt diff mid", "destroy all"]
+            session.run("tuning", body)
 
         table, swing = {}, {}
         for band in whole:
@@ -571,16 +651,24 @@ class Blocks:
     def band_alters(self, band):
         return [f"alter vb{bit} dc={self.sim.level((band >> bit) & 1)}" for bit in range(4)]
 
-    def startup(self):
-        """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
+    def oscillator(self):
+        """Start-up in the reset band, then the load on vctrl in the lock band, in one session of the
+        oscillator without div16."""
         sim = self.sim
         # KLU fails at the first time point from this operating point, so this deck keeps the default solver.
-        lines = sim.preamble("oscillator start-up") + self.oscillator_loads(div16=False)
-        lines += ["vctrl vctrl 0 0.9", *self.band_sources(gears.BAND_RESET),
-                  "ikick vco_p vco_n pulse(0 1m 100p 50p 50p 100p 1)", ".save v(vco_p) v(vco_n)"]
+        lines = sim.preamble("oscillator start-up and load on vctrl") + self.oscillator_loads(div16=False)
+        lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(gears.BAND_RESET),
+                  "ikick vco_p vco_n pulse(0 1m 100p 50p 50p 100p 1)", ".save v(vco_p) v(vco_n) i(vctrl)"]
+        with sim.session("oscillator", lines) as session:
+            self.startup(session)
+            self.node_capacitance(session)
+
+    def startup(self, session):
+        """Oscillator start-up in the reset band at the park voltage, from its operating point and a small kick."""
+        sim = self.sim
         body = [f"tran {STEP_PS}p {STARTUP_NS}n 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
-                "wrdata startup.txt diff"]
-        sim.run("startup", lines + sim.control(body))
+                "wrdata startup.txt diff", "destroy all"]
+        session.run("startup", body)
         record = waves.read_table(sim.folder / "startup.txt")
         self.params["vco_startup"] = startup_time(record["time"], record["diff"], STARTUP_NS * 1e-9)
 
@@ -607,18 +695,17 @@ class Blocks:
         print(f"vctrl_lock_v = {lock:.4f}")
         print(f"kvco_lock_mhz_v = {kvco / 1e6:.2f}")
 
-    def node_capacitance(self):
-        """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure."""
+    def node_capacitance(self, session):
+        """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure.
+
+        It starts from the operating point with the tuning run's kick. An initial condition of vdd on the tank
+        pulls the varactor levels low through the coupling capacitors for longer than the run.
+        """
         sim = self.sim
         volts = CNODE_VOLTS
-        lines = sim.preamble("oscillator load on vctrl") + self.oscillator_loads(div16=False)
-        # Start from the operating point with the tuning run's kick. An initial condition of vdd on the tank pulls
-        # the varactor levels low through the coupling capacitors for longer than the run. KLU fails from it.
-        lines += ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", *self.band_sources(self.band),
-                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n) i(vctrl)"]
         ramp_start, ramp_stop = VCO_BENCH_TIMES[:2]
         times = SETTLED_TIMES
-        body = []
+        body = [*self.band_alters(self.band), f"alter @ikick[pulse] = [ {KICK} ]"]
         for index, centre in enumerate(volts):
             low, high = centre - RAMP_VOLTS / 2, centre + RAMP_VOLTS / 2
             knots = [(0, low), (ramp_start, low), (ramp_stop, high), (times[1], high), (times[2], low),
@@ -626,7 +713,7 @@ class Blocks:
             pwl = " ".join(f"{when:.4e} {level:.4f}" for when, level in knots)
             body += [f"alter @vctrl[pwl] = [ {pwl} ]", f"tran {NODE_STEP_PS}p {times[5]:.6e} 0 {NODE_STEP_PS}p",
                      "let diff = v(vco_p) - v(vco_n)", f"wrdata cnode_{index}.txt diff i(vctrl)", "destroy all"]
-        sim.run("oscillator_node", lines + sim.control(body))
+        session.run("oscillator_node", body)
 
         found = {}
         for index, centre in enumerate(volts):
@@ -786,12 +873,13 @@ class Blocks:
                   "xbias_drv bias_en_src vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2",
                   f"vbuf_en buf_en_src 0 pwl(0 {vdd} 1 {vdd})",
                   "xbuf_drv buf_en_src vss vss vdd vdd buf_en sky130_fd_sc_hd__buf_2",
-                  "vpre pre 0 0", f"vry ry 0 {vdd}"]
+                  "vpre pre 0 0", f"vry ry 0 {vdd}", ".save v(bo) v(x) v(buf_en) i(vmeter)"]
+        # 10 MHz is the 81st point of the sweep, so one AC run gives both the bandwidth and the phase lag there
         body = ["op", "let offset = v(bo) - v(x)", "echo \"offset $&offset\" > buffer.txt",
                 "ac dec 40 1e5 1e10", "let gain = abs(v(bo))", "let target = gain[0]/sqrt(2)",
                 "meas ac bandwidth when gain=target fall=1", "echo \"bandwidth $&bandwidth\" >> buffer.txt",
-                "destroy all", "ac lin 1 10meg 10meg", "let lag = -cph(v(bo))", "echo \"lag $&lag\" >> buffer.txt",
-                "destroy all",
+                "let lag = -cph(v(bo))[80]", "let lag_freq = real(frequency[80])",
+                "echo \"lag $&lag\" >> buffer.txt", "echo \"lag_freq $&lag_freq\" >> buffer.txt", "destroy all",
 
                 # enable with the precharge on and RY open, as at the gear shift
                 f"alter @vbuf_en[pwl] = [ 0 0 5n 0 5.06n {vdd} ]", f"alter vpre dc={vdd}", "alter vry dc=0",
@@ -803,13 +891,15 @@ class Blocks:
                 f"tran 0.5n {BIAS_START_NS}n 0 5n", "wrdata bias_start.txt i(vmeter)", "destroy all"]
         sim.run("buffer", lines + sim.control(body))
 
-        values = read_values(sim.folder / "buffer.txt", ["offset", "bandwidth", "lag"])
+        values = read_values(sim.folder / "buffer.txt", ["offset", "bandwidth", "lag", "lag_freq"])
+        if abs(values["lag_freq"] / LAG_HZ - 1) > 1e-6:
+            raise RuntimeError(f"the buffer's phase lag was read at {values['lag_freq']:.6g} Hz, not {LAG_HZ:.6g} Hz")
         if not 0 < values["lag"] < np.pi / 2:
             raise RuntimeError(f"the buffer's phase lag at 10 MHz is {values['lag']:.3f} rad")
 
         # The follower's magnitude dips and peaks near 100 MHz with its load, so the model's single pole
         # is the one with the same phase lag at 10 MHz, not the -3 dB point.
-        pole = 10e6 / np.tan(values["lag"])
+        pole = LAG_HZ / np.tan(values["lag"])
         self.buffer_bandwidth = values["bandwidth"]
         enable = waves.read_table(sim.folder / "buffer_enable.txt")
         t = enable["time"]
@@ -912,27 +1002,29 @@ class Blocks:
                 sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
                                              "dnb": "dnb", "vdd": "vdd", "vss": "vss"})]
 
-    def detector_deck(self, name, offsets, lock_cycles, nodeset=None):
-        """Reference and fb with a chosen offset each probe cycle, after cycles in lock.
+    def detector_sources(self, offsets, lock_cycles):
+        """PWL knots of ref and fb with a chosen offset each probe cycle, after cycles in lock.
 
         Probe cycles run at twice the reference rate to save time. The lock detector's flip-flops act within
-        a nanosecond of each edge, so the shorter cycle does not move its thresholds. nodeset is a starting
-        guess for the operating point, {node: volts}.
+        a nanosecond of each edge, so the shorter cycle does not move its thresholds. The record ends with
+        the last probe cycle, because its flag is read at 0.8 of that cycle.
         """
-        sim, vdd = self.sim, self.vdd
-        first = 2e-9
+        vdd = self.vdd
         ref, fb, starts = [], [], []
-        now = first
-        for k in range(lock_cycles + len(offsets) + 1):
-            probe = lock_cycles <= k < lock_cycles + len(offsets)
+        now = 2e-9
+        for k in range(lock_cycles + len(offsets)):
+            probe = k >= lock_cycles
             period = gears.T_REF / 2 if probe else gears.T_REF
             offset = offsets[k - lock_cycles] if probe else 0.0
             ref += pulse_knots(now, period, vdd)
             fb += pulse_knots(now + offset, period, vdd)
             starts.append((now, period))
             now += period
-        stop = now - 0.1 * gears.T_REF
-        lines = sim.preamble(f"detector, {name}", ["sky130_fd_sc_hd__dfxtp_1"])
+        return ref, fb, starts, now
+
+    def detector_circuit(self, ref, fb):
+        sim = self.sim
+        lines = sim.preamble("detector", ["sky130_fd_sc_hd__dfxtp_1"])
         lines += [*self.driven_detector(ref, fb),
                   sim.instance("xlockdet", "lockdet", {"up": "up", "dn": "dn", "fb": "fb", "phase_bad": "phase_bad",
                                                        "ref_miss": "ref_miss", "vdd": "vdd", "vss": "vss"}),
@@ -943,12 +1035,19 @@ class Blocks:
                   "vpcp pcp 0 0.9", "iiref vdd iref 20u",
                   "xhalf_ref ref clk_ref2 vdd vss half", "xhalf_fb fb clk_fb2 vdd vss half",
                   *logic_loads(sim),
-                  ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"]
-        if nodeset:
-            lines += [".nodeset", *[f"+ v({node})={volts:.6g}" for node, volts in nodeset.items()]]
-        body = [f"tran 1p {stop:.6e} 0 50p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)"]
-        text = sim.run(name, lines + sim.control(body))
-        return waves.read_table(sim.folder / f"{name}.txt"), starts, text
+                  ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0",
+                  ".save v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)", ".option klu"]
+        return lines
+
+    def detector_run(self, session, name, offsets, lock_cycles):
+        """One detector record in the session; the sources are set to this run's offsets first."""
+        ref, fb, starts, stop = self.detector_sources(offsets, lock_cycles)
+        pwl = lambda knots: " ".join(f"{a:.6e} {b:.3f}" for a, b in knots)  # noqa: E731
+        body = [f"alter @vrefsrc[pwl] = [ {pwl(ref)} ]", f"alter @vfbsrc[pwl] = [ {pwl(fb)} ]",
+                f"tran 1p {stop:.6e} 0 50p", f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(phase_bad) v(clk_ref2)",
+                "destroy all"]
+        session.run(name, body)
+        return waves.read_table(self.sim.folder / f"{name}.txt"), starts
 
     def flags(self, table, starts, lock_cycles, count):
         """phase_bad late in each probe cycle, after the lock detector has acted and before the next edge."""
@@ -958,11 +1057,28 @@ class Blocks:
     def detector(self):
         """Detector delay and overlap in lock, and the lock detector's threshold each way."""
         coarse = [sign * offset * 1e-12 for offset in COARSE_PS for sign in (1, -1)]
-        table, starts, text = self.detector_deck("detector_coarse", coarse, LOCK_CYCLES)
-        flagged = self.flags(table, starts, LOCK_CYCLES, len(coarse))
-        lag = threshold([o for o in coarse if o > 0], [f for o, f in zip(coarse, flagged) if o > 0])
-        lead = threshold([-o for o in coarse if o < 0], [f for o, f in zip(coarse, flagged) if o < 0])
+        ref, fb, _, _ = self.detector_sources(coarse, LOCK_CYCLES)
+        with self.sim.session("detector", self.detector_circuit(ref, fb)) as session:
+            table, starts = self.detector_run(session, "detector_coarse", coarse, LOCK_CYCLES)
+            flagged = self.flags(table, starts, LOCK_CYCLES, len(coarse))
+            lag = threshold([o for o in coarse if o > 0], [f for o, f in zip(coarse, flagged) if o > 0])
+            lead = threshold([-o for o in coarse if o < 0], [f for o, f in zip(coarse, flagged) if o < 0])
+            found = self.detector_timing(table, starts)
 
+            # Fine pass inside each bracket, whose ends the coarse pass has already flagged and cleared
+            fine = []
+            for sign, (flag_at, clear_at) in ((1, lag), (-1, lead)):
+                fine += [sign * value for value in np.linspace(clear_at, flag_at, FINE_STEPS + 2)[1:-1]]
+            table, starts = self.detector_run(session, "detector_fine", fine, 1)
+        flagged = self.flags(table, starts, 1, len(fine))
+        for key, sign, (flag_at, clear_at) in (("lockdet_lag", 1, lag), ("lockdet_lead", -1, lead)):
+            offsets = [clear_at, flag_at] + [sign * o for o in fine if sign * o > 0]
+            marks = [False, True] + [f for o, f in zip(fine, flagged) if sign * o > 0]
+            found[key] = threshold(offsets, marks)[0]
+        self.params.update(found)
+
+    def detector_timing(self, table, starts):
+        """Delay from ref to UP and the UP/DN overlap over the lock cycles, and the half cell's delay."""
         # lock cycles: delay from ref to UP, and the overlap of UP and DN
         t, half = table["time"], self.vdd / 2
         ref = edges.crossings(t, table["v(ref)"], half, "rise")
@@ -989,21 +1105,8 @@ class Blocks:
         if len(half_delays) < 2:
             raise RuntimeError("the half cell did not toggle")
 
-        # fine pass inside each bracket
-        fine = []
-        for sign, (flag_at, clear_at) in ((1, lag), (-1, lead)):
-            fine += [sign * value for value in np.linspace(clear_at, flag_at, FINE_STEPS + 2)[1:-1]]
-        fine += [lag[0], -lead[0], lag[1], -lead[1]]
-        # The pump's two amplifiers send this deck's operating point through gmin stepping, which costs
-        # several seconds, so the fine run starts from the pump's nodes as the coarse run found them.
-        start = initial_solution(text, "xcpbuf.")
-        table, starts, _ = self.detector_deck("detector_fine", fine, 1, nodeset=start)
-        flagged = self.flags(table, starts, 1, len(fine))
-        lag_fine = threshold([o for o in fine if o > 0], [f for o, f in zip(fine, flagged) if o > 0])
-        lead_fine = threshold([-o for o in fine if o < 0], [f for o, f in zip(fine, flagged) if o < 0])
-        self.params.update({"pfd_delay": float(np.mean(delays)), "pfd_overlap": float(np.mean(overlaps)),
-                            "lockdet_lag": lag_fine[0], "lockdet_lead": lead_fine[0],
-                            "half_delay": float(np.median(half_delays))})
+        return {"pfd_delay": float(np.mean(delays)), "pfd_overlap": float(np.mean(overlaps)),
+                "half_delay": float(np.median(half_delays))}
 
     # Dividers
 
@@ -1056,7 +1159,7 @@ class Blocks:
                   "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2", "cw_ref ref vss 20f"]
         save = "v(in_fast_p) v(in_fast_n) v(fb_fast) v(in_slow_p) v(in_slow_n) v(fb_slow) v(ref) v(restart)"
         body = [f"tran {DIVIDER_STEP_PS}p {stop:.6e} 0 {DIVIDER_STEP_PS}p", f"wrdata divider.txt {save}"]
-        sim.run("divider", lines + [".option klu"] + sim.control(body))
+        sim.run("divider", lines + [f".save {save}", ".option klu"] + sim.control(body))
 
         table = read_record(sim.folder / "divider.txt")
         t = table["time"]
@@ -1086,9 +1189,8 @@ class Blocks:
     def measure(self):
         """Every block run at this corner, in order; the lock band comes from the tuning runs."""
         self.tuning()
-        self.startup()
         self.lock_point()
-        self.node_capacitance()
+        self.oscillator()
         self.static()
         self.pulse_charge()
         self.buffer()

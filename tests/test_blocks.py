@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lakcap import blocks
+from lakcap import blocks, gears
 
 F_OSC = 5.0e9
 
@@ -175,40 +175,6 @@ def test_startup_time_of_a_growing_swing():
         blocks.startup_time(t, 0.01 * np.sin(2 * np.pi * 5e9 * t), 30e-9)
 
 
-LOG = """Circuit: * detector
-Using SPARSE 1.3 as Direct Linear Solver
-
-Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                        1.8
-xcp.pbias                              1.16391
-xcp.dump                              0.899512
-xpfd.qup                                     0
-vdd#branch                         -0.00037872
-
-No. of Data Rows : 1564
-"""
-
-
-def test_initial_solution_under_a_prefix():
-    print("initial solution: the pump's nodes of a known log")
-    assert blocks.initial_solution(LOG, "xcp.") == {"xcp.pbias": 1.16391, "xcp.dump": 0.899512}
-    assert len(blocks.initial_solution(LOG)) == 4
-
-
-def test_initial_solution_rejects_a_missing_or_garbled_table():
-    print("initial solution: a log without the table, a prefix with no node, a garbled value")
-    with pytest.raises(RuntimeError):
-        blocks.initial_solution("No. of Data Rows : 1564\n", "xcp.")
-    with pytest.raises(RuntimeError):
-        blocks.initial_solution(LOG, "xbuf.")
-    with pytest.raises(RuntimeError):
-        blocks.initial_solution(LOG.replace("1.16391", "1.1e6x"), "xcp.")
-
-
 def test_read_record_drops_a_repeated_stop_time(tmp_path):
     print("record: a repeated last time point is dropped, a repeat inside is refused")
     path = tmp_path / "record.txt"
@@ -295,3 +261,55 @@ def test_shifted_curves_pass_through_each_park_point():
     assert dict(curves[2])[1.4] - dict(curves[2])[0.4] == pytest.approx(0.1e9)
     assert dict(curves[12])[1.4] - dict(curves[12])[0.4] == pytest.approx(0.2e9)
     assert dict(curves[12])[0.9] == pytest.approx(5.3e9)
+
+
+# Detector records
+
+def test_detector_sources_end_with_the_last_probe():
+    print("detector sources: two lock cycles, then probes at half the period with fb late and early")
+    simulator = type("Stub", (), {"vdd": 1.8})()
+    detector = blocks.Blocks(simulator)
+    ref, fb, starts, stop = detector.detector_sources([100e-12, -60e-12], 2)
+    period = gears.T_REF
+    assert [length for _, length in starts] == pytest.approx([period, period, period / 2, period / 2])
+    assert stop == pytest.approx(2e-9 + 3 * period)
+    assert len(ref) == len(fb) == 4 * len(starts)
+    rises = lambda knots: [knots[4 * k + 1][0] for k in range(len(starts))]  # noqa: E731
+    assert np.subtract(rises(fb), rises(ref)) == pytest.approx([0, 0, 100e-12, -60e-12], abs=1e-18)
+
+
+# ngspice sessions
+
+DIVIDER_DECK = ["* divider", "v1 a 0 1.0", "r1 a b 3k", "r2 b 0 1k"]
+
+
+@pytest.fixture
+def simulator(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* no cells\n")
+    return blocks.Simulator(header, netlist, tmp_path / "run", 1.8)
+
+
+def test_session_keeps_its_circuit_between_runs(simulator, capsys):
+    print("session: a divider, the source changed between two runs")
+    with simulator.session("divider", DIVIDER_DECK) as session:
+        session.run("first", ["op", "echo \"first $&v(b)\" > values.txt"])
+        session.run("second", ["alter v1 dc=2.0", "op", "echo \"second $&v(b)\" >> values.txt"])
+    values = blocks.read_values(simulator.folder / "values.txt", ["first", "second"])
+    assert values["first"] == pytest.approx(0.25)
+    assert values["second"] == pytest.approx(0.5)
+    assert set(simulator.cpu) == {"first", "second"}
+    assert all(seconds >= 0 for seconds in simulator.cpu.values())
+    printed = capsys.readouterr().out
+    assert "cpu_first_s = " in printed and "cpu_second_s = " in printed
+    replay = (simulator.folder / "divider.sp").read_text()
+    assert replay.index(".control") < replay.index("alter v1 dc=2.0") < replay.index(".endc")
+
+
+@pytest.mark.parametrize("command", ["no_such_command", "let level = v(nowhere)", "quit"])
+def test_session_fails_on_an_error_or_a_lost_process(simulator, command):
+    print(f"session: {command!r} must fail the run")
+    with pytest.raises(RuntimeError):
+        with simulator.session("divider", DIVIDER_DECK) as session:
+            session.run("first", ["op", command])
