@@ -41,6 +41,7 @@ let supply_now = v(vdd)
 set supply = "$&supply_now"
 setplot const
 let vsup = $supply
+let corner_temp = $temp
 set best_band = -1
 set best_error = 1e12
 
@@ -48,6 +49,7 @@ set best_error = 1e12
 * The swing has settled within 1 % by 3 ns. A staircase of the control read Kvco about 10 % low at ff, because the
 * tank's common mode takes tens of nanoseconds to follow each step, so every point starts from its own operating point.
 echo "band vctrl_v freq_hz" > vco_table.txt
+echo "case device volts" > vco_stress.txt
 let band = 0
 while band < 16
   let bit0 = band - 2*floor(band/2)
@@ -64,7 +66,68 @@ while band < 16
   alter vbit3 dc = $&level3
   foreach vc 0.4 0.9 1.4
     alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-    tran 4p 4.4n 0 4p
+
+    * largest voltage across two terminals of any 1.8 V device of the tank and bank
+    * Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch
+    * closed. Those two points run on to 6.5 ns.
+    let stress_point = 0
+    if band = 0
+      if $vc = 1.4
+        let stress_point = 1
+      end
+    end
+    if band = 15
+      if $vc = 0.4
+        let stress_point = 1
+      end
+    end
+    if stress_point = 1
+      save v(outp) v(outn) v(vctrl) v(vdd) v(b0) v(b3) v(ibias_vco) v(xdut.tail) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.vtemp) v(xdut.xband0.sp) v(xdut.xband0.sn) v(xdut.xband3.sp) v(xdut.xband3.sn) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n)
+      tran 4p 6.5n 0 4p
+      let tank = vecmax(abs(v(outp)))
+      let pair_gd = vecmax(abs(v(outp) - v(outn)))
+      let pair_ds = vecmax(abs(v(outp) - v(xdut.tail)))
+      let tail = vecmax(abs(v(xdut.tail)))
+      let mirror = vecmax(abs(v(xdut.tail) - v(ibias_vco)))
+      let switch_ds = vecmax(abs(v(xdut.xband3.sp) - v(xdut.xband3.sn)))
+      let switch_gd = vecmax(abs(v(b3) - v(xdut.xband3.sp)))
+      let switch_b = vecmax(abs(v(xdut.xband3.sp)))
+      let pullup_sd = vecmax(abs(v(xdut.xband3.sp) - v(xdut.vlev1)))
+      let pullup_bd = vecmax(abs(v(vdd) - v(xdut.xband3.sp)))
+      let pullup_gs = vecmax(abs(v(b3) - v(xdut.vlev1)))
+      let pullup_gb = vecmax(abs(v(vdd) - v(b3)))
+      let unit_gd = vecmax(abs(v(b0) - v(xdut.xband0.sp)))
+      let unit_bd = vecmax(abs(v(vdd) - v(xdut.xband0.sp)))
+      let varactor_top = vecmax(abs(v(xdut.g3p) - v(vctrl)))
+      let varactor_top_b = vecmax(abs(v(xdut.g3p)))
+      let varactor_mid = vecmax(abs(v(xdut.g2p) - v(vctrl)))
+      let varactor_low = vecmax(abs(v(xdut.g1p) - v(vctrl)))
+      let varactor_temp = vecmax(abs(v(outp) - v(xdut.vtemp)))
+      let ladder = vecmax(abs(v(vdd) - v(xdut.vlev1)))
+      echo "band$&band tank $&tank" >> vco_stress.txt
+      echo "band$&band pair_gd $&pair_gd" >> vco_stress.txt
+      echo "band$&band pair_ds $&pair_ds" >> vco_stress.txt
+      echo "band$&band tail $&tail" >> vco_stress.txt
+      echo "band$&band mirror $&mirror" >> vco_stress.txt
+      echo "band$&band switch_ds $&switch_ds" >> vco_stress.txt
+      echo "band$&band switch_gd $&switch_gd" >> vco_stress.txt
+      echo "band$&band switch_b $&switch_b" >> vco_stress.txt
+      echo "band$&band pullup_sd $&pullup_sd" >> vco_stress.txt
+      echo "band$&band pullup_bd $&pullup_bd" >> vco_stress.txt
+      echo "band$&band pullup_gs $&pullup_gs" >> vco_stress.txt
+      echo "band$&band pullup_gb $&pullup_gb" >> vco_stress.txt
+      echo "band$&band unit_gd $&unit_gd" >> vco_stress.txt
+      echo "band$&band unit_bd $&unit_bd" >> vco_stress.txt
+      echo "band$&band varactor_top $&varactor_top" >> vco_stress.txt
+      echo "band$&band varactor_top_b $&varactor_top_b" >> vco_stress.txt
+      echo "band$&band varactor_mid $&varactor_mid" >> vco_stress.txt
+      echo "band$&band varactor_low $&varactor_low" >> vco_stress.txt
+      echo "band$&band varactor_temp $&varactor_temp" >> vco_stress.txt
+      echo "band$&band ladder $&ladder" >> vco_stress.txt
+      save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
+    else
+      tran 4p 4.4n 0 4p
+    end
     let tstart = -1
     let tstop = -1
     meas tran tstart when v(outp)=v(outn) rise=1 td=3n
@@ -122,6 +185,7 @@ end
 * swing, current and settling at 0.9 V
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
 echo "name value" > vco_wave.txt
+set early_freq = nan
 save v(outp) v(outn) v(xdut.ctap) i(vsupply)
 tran 4p 16n 0 4p
 meas tran early_start when v(outp)=v(outn) rise=1 td=4.2n
@@ -133,7 +197,9 @@ meas tran swing_low min v(outp) from=14n to=16n
 meas tran common avg v(xdut.ctap) from=14n to=16n
 meas tran supply_avg avg i(vsupply) from=14n to=16n
 if early_stop > early_start and late_stop > late_start and late_start > early_stop
-  let settle = (10/(late_stop - late_start) - 10/(early_stop - early_start))/1e6
+  let early = 10/(early_stop - early_start)
+  set early_freq = "$&early"
+  let settle = (10/(late_stop - late_start) - early)/1e6
   let amp = (swing_high - swing_low)/2
   let idd = -supply_avg*1e3
   echo "amp_v $&amp" >> vco_wave.txt
@@ -205,69 +271,6 @@ end
 destroy all
 setplot const
 
-* largest voltage across two terminals of any 1.8 V device of the tank and bank
-* Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch closed.
-echo "case device volts" > vco_stress.txt
-save v(outp) v(outn) v(vctrl) v(vdd) v(b0) v(b3) v(ibias_vco) v(xdut.tail) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.vtemp) v(xdut.xband0.sp) v(xdut.xband0.sn) v(xdut.xband3.sp) v(xdut.xband3.sn) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n)
-foreach code 0 15
-  if $code = 0
-    alter vbit0 dc = 0
-    alter vbit1 dc = 0
-    alter vbit2 dc = 0
-    alter vbit3 dc = 0
-    alter @vctrl[pwl] = [ 0 1.4 1 1.4 ]
-  else
-    alter vbit0 dc = $&vsup
-    alter vbit1 dc = $&vsup
-    alter vbit2 dc = $&vsup
-    alter vbit3 dc = $&vsup
-    alter @vctrl[pwl] = [ 0 0.4 1 0.4 ]
-  end
-  tran 4p 6.5n 0 4p
-  let tank = vecmax(abs(v(outp)))
-  let pair_gd = vecmax(abs(v(outp) - v(outn)))
-  let pair_ds = vecmax(abs(v(outp) - v(xdut.tail)))
-  let tail = vecmax(abs(v(xdut.tail)))
-  let mirror = vecmax(abs(v(xdut.tail) - v(ibias_vco)))
-  let switch_ds = vecmax(abs(v(xdut.xband3.sp) - v(xdut.xband3.sn)))
-  let switch_gd = vecmax(abs(v(b3) - v(xdut.xband3.sp)))
-  let switch_b = vecmax(abs(v(xdut.xband3.sp)))
-  let pullup_sd = vecmax(abs(v(xdut.xband3.sp) - v(xdut.vlev1)))
-  let pullup_bd = vecmax(abs(v(vdd) - v(xdut.xband3.sp)))
-  let pullup_gs = vecmax(abs(v(b3) - v(xdut.vlev1)))
-  let pullup_gb = vecmax(abs(v(vdd) - v(b3)))
-  let unit_gd = vecmax(abs(v(b0) - v(xdut.xband0.sp)))
-  let unit_bd = vecmax(abs(v(vdd) - v(xdut.xband0.sp)))
-  let varactor_top = vecmax(abs(v(xdut.g3p) - v(vctrl)))
-  let varactor_top_b = vecmax(abs(v(xdut.g3p)))
-  let varactor_mid = vecmax(abs(v(xdut.g2p) - v(vctrl)))
-  let varactor_low = vecmax(abs(v(xdut.g1p) - v(vctrl)))
-  let varactor_temp = vecmax(abs(v(outp) - v(xdut.vtemp)))
-  let ladder = vecmax(abs(v(vdd) - v(xdut.vlev1)))
-  echo "band$code tank $&tank" >> vco_stress.txt
-  echo "band$code pair_gd $&pair_gd" >> vco_stress.txt
-  echo "band$code pair_ds $&pair_ds" >> vco_stress.txt
-  echo "band$code tail $&tail" >> vco_stress.txt
-  echo "band$code mirror $&mirror" >> vco_stress.txt
-  echo "band$code switch_ds $&switch_ds" >> vco_stress.txt
-  echo "band$code switch_gd $&switch_gd" >> vco_stress.txt
-  echo "band$code switch_b $&switch_b" >> vco_stress.txt
-  echo "band$code pullup_sd $&pullup_sd" >> vco_stress.txt
-  echo "band$code pullup_bd $&pullup_bd" >> vco_stress.txt
-  echo "band$code pullup_gs $&pullup_gs" >> vco_stress.txt
-  echo "band$code pullup_gb $&pullup_gb" >> vco_stress.txt
-  echo "band$code unit_gd $&unit_gd" >> vco_stress.txt
-  echo "band$code unit_bd $&unit_bd" >> vco_stress.txt
-  echo "band$code varactor_top $&varactor_top" >> vco_stress.txt
-  echo "band$code varactor_top_b $&varactor_top_b" >> vco_stress.txt
-  echo "band$code varactor_mid $&varactor_mid" >> vco_stress.txt
-  echo "band$code varactor_low $&varactor_low" >> vco_stress.txt
-  echo "band$code varactor_temp $&varactor_temp" >> vco_stress.txt
-  echo "band$code ladder $&ladder" >> vco_stress.txt
-  destroy all
-  setplot const
-end
-
 * frequency of the centre band at 0.9 V from -40 to 125 C
 alter vbit0 dc = $&level0
 alter vbit1 dc = $&level1
@@ -276,19 +279,24 @@ alter vbit3 dc = $&level3
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
 echo "temp_c band freq_hz" > vco_drift.txt
 save v(outp) v(outn)
+* The swing run above counts the same cycles at the corner's own temperature, so that point is not run again.
 foreach celsius -40 27 125
-  option temp = $celsius
-  tran 4p 6.5n 0 4p
-  meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
-  meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
-  if tstop > tstart
-    let freq = 10/(tstop - tstart)
-    echo "$celsius $&center $&freq" >> vco_drift.txt
+  if abs($celsius - corner_temp) < 0.5
+    echo "$celsius $&center $early_freq" >> vco_drift.txt
   else
-    echo "$celsius $&center nan" >> vco_drift.txt
+    option temp = $celsius
+    tran 4p 6.5n 0 4p
+    meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
+    meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
+    if tstop > tstart
+      let freq = 10/(tstop - tstart)
+      echo "$celsius $&center $&freq" >> vco_drift.txt
+    else
+      echo "$celsius $&center nan" >> vco_drift.txt
+    end
+    destroy all
+    setplot const
   end
-  destroy all
-  setplot const
 end
 rusage time
 .endc
