@@ -28,9 +28,11 @@ COUNT_NS = 1.0
 # Current kick that starts the tank from its operating point
 KICK = "0 1m 50p 20p 20p 100p 1"
 
-# The park run reads every band, and only the band search reads the bands away from the target
-PARK_KICK = KICK
-PARK_START_NS = START_NS
+# Park run: a kick four times larger brings the swing up within 2 ns, so each band is counted from 2 ns.
+# Only the band search reads the bands away from the target, and they read within 0.9 MHz of their count
+# from 3 ns after the smaller kick, against steps of 35 to 45 MHz between bands.
+PARK_KICK = "0 4m 50p 20p 20p 100p 1"
+PARK_START_NS = 2.0
 
 # Start-up reaches 90 % of its swing in 1.2 to 2 ns at the corners; the last 3 ns give the final swing
 STARTUP_NS = 12
