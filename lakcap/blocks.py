@@ -766,13 +766,6 @@ class Blocks:
                   f"ven en 0 {vdd}", "vi2 i2 0 0", "vi1 i1 0 0", "vi0 i0 0 0"]
         body = [f"echo \"vdd_v {vdd}\" > pump.txt"]
 
-        # current per code, UP then DN
-        for code in range(8):
-            body += [f"alter vi{bit} dc={sim.level(code >> bit & 1)}" for bit in range(3)]
-            body += [f"alter vup dc={vdd}", "alter vupb dc=0", "op", f"echo \"icp_up_{code} $&i(vp)\" >> pump.txt",
-                     "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op",
-                     f"echo \"icp_dn_{code} $&i(vp)\" >> pump.txt", "alter vdn dc=0", f"alter vdnb dc={vdd}"]
-
         # disabled at the lock voltage, then its load on P in the passive code
         passive = gears.GEARS["pass"]["icp"]
         body += [f"alter vi{bit} dc={sim.level(passive >> bit & 1)}" for bit in range(3)]
@@ -781,6 +774,17 @@ class Blocks:
         for volts in CNODE_VOLTS:
             body += [f"alter vp dc={volts}", "ac lin 1 10meg 10meg", "let yp = imag(i(vp))",
                      f"echo \"pump_cnode_{volts} $&yp\" >> pump.txt", "destroy all"]
+        body += ["alter vp acmag=0", "alter vp dc=0.9"]
+
+        # current per code, UP then DN
+        # Source stepping reaches these operating points several times faster than gmin stepping and gives the
+        # same currents within 1e-5, but it leaves the disabled pump's leakage wrong, so it is set only here.
+        body += ["option gminsteps=0"]
+        for code in range(8):
+            body += [f"alter vi{bit} dc={sim.level(code >> bit & 1)}" for bit in range(3)]
+            body += [f"alter vup dc={vdd}", "alter vupb dc=0", "op", f"echo \"icp_up_{code} $&i(vp)\" >> pump.txt",
+                     "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op",
+                     f"echo \"icp_dn_{code} $&i(vp)\" >> pump.txt", "alter vdn dc=0", f"alter vdnb dc={vdd}"]
         sim.run("pump", lines + sim.control(body))
         names = ([f"icp_{way}_{code}" for way in ("up", "dn") for code in range(8)] + ["pump_leak"]
                  + [f"pump_cnode_{volts}" for volts in CNODE_VOLTS])
