@@ -342,3 +342,52 @@ Run F is the clean-clone CI run of commit 0954602, with the 6 ps step in the who
 | `mult_settle` (50 ps step) | 506 | 388 | 723 |
 | `pll_pass`, `pll_mult` (6 ps step) | 331, 356 | 335, 353 | 340, 334 |
 | Loop bench in all | 2282 | 2146 | 2564 |
+
+### Cutting the block runs and the vco bench
+
+The block runs are made nine times in a CI run (model and loop bench at each corner, and the planted fault on the model bench), and the vco bench once a corner. Most of their CPU is device evaluation at each time point. In one point of the vco bench's sweep (direct ngspice at tt, `rusage all`) the load of the devices took 3.3 s of 4.5 s, the matrix factor and solve 0.6 s, the operating point 0.2 s and the netlist 1.1 s. Expanding and parsing a block deck takes 1 to 2 s for an oscillator deck, 1.4 to 4.1 s for the pump, filter, buffer and divider decks and 8.4 s for the detector deck (direct ngspice at tt, each deck with no analysis). Fewer sessions therefore save a few seconds a deck, far from the 20 to 40 s that the whole analog top pays.
+
+Each cut was measured alone at one corner against the figures it can move, and the kept ones were run through the model bench at tt, ss and ff (`signoff sim`, bench model, schematic) and compared with the runs of commit 70a00b9 on the same netlists. Every figure that the model bench prints came out equal at every corner, except `cnode_vcobench_04_ff` at ss (249.0 against 249.1 fF). The model's parameter files differ only in the park points of the bands away from the target and, by under 1e-5, in the pump currents.
+
+| Attempt | Result | Kept |
+| --- | --- | --- |
+| One ngspice session in pipe mode for the park and whole-curve runs, one for the start-up and node-capacitance runs, one for both detector runs | Figures equal (bench model, tt). Saves one expansion of each deck, about 1 s for an oscillator deck and 8 s for the detector, but the fine detector run goes through gmin stepping again, because a nodeset cannot be added to a loaded deck | Yes |
+| Fine detector run without the four bracket ends that the coarse run has flagged and cleared, both records ending with their last probe cycle, only the recorded signals saved, KLU | Detector figures equal at tt, ss and ff. Detector runs 49.2 to 30.5 s at tt and 101.2 to 61.4 s at ff (direct runs of both versions at once) | Yes |
+| Buffer phase lag read from the 81st point of the bandwidth sweep, in place of a second AC run | `buf_bw` equal | Yes |
+| Divider deck saving only its recorded signals | Delays equal | Yes |
+| Park run counted from 2 ns after a 4 mA kick, against 3 ns after 1 mA | Bands away from the target move by +0.4 to +0.8 MHz at tt, -0.07 to +0.54 MHz at ss and +0.59 to +0.83 MHz at ff, the three whole-curve bands are the same at every corner, every model figure is equal. Park run 62.9 to 47.2 s at tt (runs A and B below) | Yes |
+| Detector probe cycles at a third of the reference period, in place of half | Figures equal at tt and ff, and 50.9 s against 82.8 s at ff, but at ss the lock detector's flags no longer rose monotonically with the offset and the run stopped (direct runs of the block code) | No |
+| Pump codes in one DC sweep of a code source through the codes in Gray order | Every point still went through gmin stepping, 15.6 s against 12.1 s (direct ngspice, tt) | No |
+| Pump operating points with `noopiter`, `itl1=400` or a nodeset from the first point | 13.0, 15.8 and 12.4 s against 12.1 to 13.3 s, every point still through gmin stepping | No |
+| Every pump operating point by source stepping (`gminsteps=0`) | 8.0 s against 13.3 s, the currents within 5e-6, but the disabled pump's leakage -0.29 pA against 3.86 pA (direct ngspice, tt) | No |
+| Source stepping for the sixteen pump currents alone, the leakage and AC runs first with the default stepping | Every value within 5e-6 (`icp_dn` at code 3 190.639 against 190.638 uA), leakage and load equal. Pump run 8.8 to 6.6 s (direct runs of the block code, tt) | Yes |
+| Detector operating points by source stepping | `half_delay` 487.1 to 406.1 ps at tt and `lockdet_lead` 150.0 to 141.7 ps at ss, because the flip-flops settle in other states, and no saving (direct runs of the block code) | No |
+| KLU in the oscillator decks | The park run stopped at the first time point of band 6 ("Timestep too small", tt) | No |
+| `reltol=2e-3`, `abstol=1e-9` with `vntol=1e-5`, `chgtol=1e-13` on three park bands | The same iterations and time (direct ngspice, tt) | No |
+| Park run without div16 | A third cheaper a band, but the bands moved by 1.0 to 1.7 MHz (tt), because div16 loads div2 | No |
+| Park start-up at 8 ps with 4 ps in the count window, forced by breakpoints | More time points than before and the bands 4.8 to 7.5 MHz high, because the step sets the numerical frequency | No |
+| vco bench: the stress taken from the sweep's own points of band 0 at 1.4 V and band 15 at 0.4 V, run on to 6.5 ns, and the drift at the corner's own temperature taken from the swing run | Every vco figure equal at tt, ss and ff (bench vco, schematic). 15 ns of 324 ns simulated | Yes |
+| vco bench: sweep points counted from 2 ns after a 4 mA kick | `f_low_ghz` 4.6482 to 4.6484, `f_high_ghz` 5.3319 to 5.3322, `vctrl_lock_v` 1.044 to 1.039, `kvco_lock_mhz_v` 115.6 to 116.4, `kvco_spread_pct` 31.1 to 32.3 (direct ngspice of the bench deck, tt). The Kvco row has 0.4 % to spare at ff | No |
+| vco bench: node-capacitance run at 8 ps | 266.3, 188.3 and 94.0 fF against 271.1, 187.5 and 97.3 fF (direct ngspice, tt), in half the time | No |
+
+The load of the shared machine moved the CPU of unchanged runs by up to 30 % between bench runs, so the two versions were also run at once on the same netlists, as direct runs of the block code of each commit through the bench's ngspice settings (tt, runs A and B). The bench runs are `signoff sim`, bench model, tt, schematic (runs C, commit 70a00b9, and D, these cuts, an hour apart under different loads).
+
+| Run | A, 70a00b9 (s) | B, these cuts (s) | C, 70a00b9 (s) | D, these cuts (s) |
+| --- | --- | --- | --- | --- |
+| `tuning_park` | 62.9 | 47.2 | 61.9 | 35.5 |
+| `tuning` | 44.6 | 45.2 | 41.9 | 32.1 |
+| `startup` | 5.9 | 6.7 | 6.0 | 5.1 |
+| `oscillator_node` | 25.6 | 27.9 | 29.5 | 25.1 |
+| `pump` | 12.1 | 8.6 | 12.1 | 7.7 |
+| `filter` | 3.4 | 3.1 | 3.3 | 3.5 |
+| `pump_pulses` | 23.6 | 24.2 | 24.6 | 20.0 |
+| `buffer` | 11.8 | 9.1 | 15.8 | 10.0 |
+| `detector_coarse` | 26.9 | 16.6 | 32.2 | 16.1 |
+| `detector_fine` | 22.3 | 13.9 | 27.3 | 14.5 |
+| `divider` | 16.6 | 17.9 | 18.2 | 16.7 |
+| Block runs in all | 255.9 | 220.4 | 272.8 | 186.3 |
+| Model bench, `cpu_total_s` | | | 346 | 250 |
+
+Side by side, the block runs took 220.4 s against 255.9 s at tt, 225.5 s against 271.3 s at ss and 279.3 s against 348.0 s at ff, 14 to 20 % less (direct runs of both versions at once at each corner). The detector runs gain most, from 101.2 to 61.4 s at ff. The model bench with these cuts printed the same figures as commit 70a00b9 at ss and ff as well as at tt, except `cnode_vcobench_04_ff` at ss (bench model, `cpu_total_s` 342 and 352 against 364 and 373 under different loads). The vco bench's analysis took 293 s against 301 s at tt, 237 s against 342 s at ss and 280 s against 293 s at ff (`analysis_s`, bench vco, schematic, the ff figure before the cut from a direct run of the old deck beside the bench).
+
+The aims are not met. The block runs are 14 to 20 % cheaper, not half, and the vco bench about 5 % (15 of 324 ns simulated), not a third. Both are bound by device evaluation in the oscillator runs, whose frequency and capacitance figures move with the time step, the start-up, the kick or the loads, as the rejected attempts show. The park, tuning, start-up, node-capacitance and pump-pulse runs take two thirds of the block runs' CPU (run B).
