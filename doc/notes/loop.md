@@ -362,6 +362,7 @@ Each cut was measured alone at one corner against the figures it can move, and t
 | Every pump operating point by source stepping (`gminsteps=0`) | 8.0 s against 13.3 s, the currents within 5e-6, but the disabled pump's leakage -0.29 pA against 3.86 pA (direct ngspice, tt) | No |
 | Source stepping for the sixteen pump currents alone, the leakage and AC runs first with the default stepping | Every value within 5e-6 (`icp_dn` at code 3 190.639 against 190.638 uA), leakage and load equal. Pump run 8.8 to 6.6 s (direct runs of the block code, tt) | Yes |
 | Detector operating points by source stepping | `half_delay` 487.1 to 406.1 ps at tt and `lockdet_lead` 150.0 to 141.7 ps at ss, because the flip-flops settle in other states, and no saving (direct runs of the block code) | No |
+| Tuning operating points by source stepping | Park points within 1.4 kHz, and no saving that the machine's load let through (47.8 s against 47.2 s for the park run, direct runs of the block code, tt) | No |
 | KLU in the oscillator decks | The park run stopped at the first time point of band 6 ("Timestep too small", tt) | No |
 | `reltol=2e-3`, `abstol=1e-9` with `vntol=1e-5`, `chgtol=1e-13` on three park bands | The same iterations and time (direct ngspice, tt) | No |
 | Park run without div16 | A third cheaper a band, but the bands moved by 1.0 to 1.7 MHz (tt), because div16 loads div2 | No |
