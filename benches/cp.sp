@@ -187,8 +187,8 @@ alter vdb dc = 0
 * The probe copy holds up on and has en low from 5 to 15 ns, for the recovery after enable.
 alter vpu dc = $supply
 alter vpub dc = 0
-tran 10p 66n 0 10p
-meas tran ion find i(vpc) at=65n
+tran 10p 41n 0 10p
+meas tran ion find i(vpc) at=40n
 meas tran ioff find i(vpc) at=14n
 let ienerr = abs(i(vpc) - ion)
 let threshold = 0.03*ion
@@ -197,15 +197,15 @@ let en_off_ua = ioff*1e6
 let en_settle_ns = tsettle*1e9 - 15.1
 echo "en_off_ua = $&en_off_ua"
 echo "en_settle_ns = $&en_settle_ns"
-meas tran inet2 avg i(vctl) from=21.2n to=66n
+meas tran inet2 avg i(vctl) from=21.2n to=40.4n
 meas tran qlock integ i(vctl) from=21.2n to=40.4n
 set qlock_c = "$&qlock"
 let net_ua_lock = inet2*1e6
 echo "net_ua_lock = $&net_ua_lock"
 alter vi1 dc = 0
 alter vi0 dc = $supply
-tran 10p 66n 0 10p
-meas tran inet1 avg i(vctl) from=21.2n to=66n
+tran 10p 41n 0 10p
+meas tran inet1 avg i(vctl) from=21.2n to=40.4n
 let net_ua_lock_c1 = inet1*1e6
 echo "net_ua_lock_c1 = $&net_ua_lock_c1"
 

@@ -460,3 +460,7 @@ The load of the shared machine moved the CPU of unchanged runs by up to 30 % bet
 Side by side, the block runs took 220.4 s against 255.9 s at tt, 225.5 s against 271.3 s at ss and 279.3 s against 348.0 s at ff, 14 to 20 % less (direct runs of both versions at once at each corner). The detector runs gain most, from 101.2 to 61.4 s at ff. The model bench with these cuts printed the same figures as commit 70a00b9 at ss and ff as well as at tt, except `cnode_vcobench_04_ff` at ss (bench model, `cpu_total_s` 342 and 352 against 364 and 373 under different loads). The vco bench's analysis took 293 s against 301 s at tt, 237 s against 342 s at ss and 280 s against 293 s at ff (`analysis_s`, bench vco, schematic, the ff figure before the cut from a direct run of the old deck beside the bench).
 
 The aims are not met. The block runs are 14 to 20 % cheaper, not half, and the vco bench about 5 % (15 of 324 ns simulated), not a third. Both are bound by device evaluation in the oscillator runs, whose frequency and capacitance figures move with the time step, the start-up, the kick or the loads, as the rejected attempts show. The park, tuning, start-up, node-capacitance and pump-pulse runs take two thirds of the block runs' CPU (run B).
+
+### The pump bench
+
+Of the cp bench's 122 s at tt (direct ngspice on its deck from `signoff sim`, bench cp, tt, schematic), the four transients took 84 s. The first two ran for 66 ns, 25 ns past the three lock cycles that the rows read, only to average the lock current over seven cycles and to read the probe copy's settled current after its enable. Both now stop at 41 ns, with the same three-cycle window as the pulse runs and the settled current read at 40 ns. Run side by side on the same deck, the bench took 66.4 s against 79.7 s. Every row's figure is unchanged at tt, and the figures that moved are `en_settle_ns` (0.603 to 0.602), `net_ua_lock` (-0.342285 to -0.342291 uA) and `net_ua_lock_c1` (-0.2890 to -0.2892 uA). At ss and ff the rows read as in the CI run of commit 451b7ee (`signoff sim`, bench cp, schematic).
