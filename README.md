@@ -107,7 +107,7 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 
 | Command | What it does |
 | --- | --- |
-| `make` | Installs the Python packages of `requirements.txt`, runs the block benches, the model and the closed loop at the typical corner, reports every missed row, and writes the plots in `doc/`. It stops on a bench that crashes or gives no figure |
+| `make` | Installs the Python packages of `requirements.txt`, draws and extracts the pump and buffer, runs the block benches, the model and the closed loop at the typical corner side by side, as many at once as `nproc` gives (`make JOBS=N` to change), reports every missed row, and writes the plots in `doc/`. It stops on a bench that crashes or gives no figure |
 | `make test` | Runs the project's own tests, draws and extracts the pump and buffer, then `signoff run` on `signoff/lakcap.toml` and `signoff/cpbuf.toml` |
 | `make layout` | Draws the pump and buffer in Magic from `layout/`, into `build/layout/cpbuf.gds` |
 | `make extracted` | Extracts the drawn cell through signoff and reduces its netlist for simulation, into `build/extracted/` |
