@@ -17,13 +17,22 @@ STEP_NS = 0.5
 OFFSET_PS = 50.0
 OFFSET_CYCLES = 10
 FLIP_EDGE = 6
+# Ten-cycle runs stop 1 ns after the last source edge. Its buffered edge comes about 0.2 ns in, and fb lies within
+# about 0.1 ns of that at tt.
+TAIL_NS = 1.0
 # The whole-loop runs count cycles and compare node P between the halves of a run, so 33 steps an oscillator
 # cycle serve. The numerical frequency then lies some MHz below the tuning runs', a drift both halves share.
 STEP_PS = 6
-# Settling runs' time step. At 50 ps the passive gear's charge per cycle ripples with the phase at which fb meets
-# the time grid, by up to 10 ps of phase at ss. From 25 to 20 ps the passive figures at tt and ss move by 0.6 ps,
-# and the multiplier's at ss by 0.5 ps from 50 to 25 ps.
-SETTLE_STEP_PS = {"pass": 20, "mult": 50}
+# Settling runs' largest time step. Every edge that moves the pump's charge follows a breakpoint, from the
+# reference source or from the behavioural fb edge, and ngspice restarts with a small step there, so the step
+# between edges sets little. At tt the figures at 50, 100 and 200 ps lie within 1 ps of each other and within
+# about 2 ps of a 20 ps run.
+SETTLE_STEP_PS = {"pass": 200, "mult": 200}
+
+# Behavioural feedback edge: d_osc's output delay and the bridge's ramps, as the reference source's
+FB_DELAY = 1e-12
+FB_RAMP = 60e-12
+
 # The first feedback edge comes 1.5 to 2.7 ns in, by corner
 PRERUN_NS = 3.6
 PROBE_EDGE = 1.5e-9
@@ -251,7 +260,7 @@ class Bench:
         first = self.source_edge(OFFSET_PS * 1e-12)
         shift = 2 * OFFSET_PS * 1e-12
         sources = [first + index * T_REF + (shift if index >= FLIP_EDGE else 0.0) for index in range(OFFSET_CYCLES + 2)]
-        stop = sources[-1] + T_REF / 2
+        stop = sources[-1] + TAIL_NS * 1e-9
         self.sim.run(name, self.pll_deck(name, gear_codes(gear), sources, stop, save))
 
         table = waves.read_table(self.folder / f"{name}.txt")
@@ -312,7 +321,6 @@ class Bench:
         nets = ties(gear_codes(gear), self.band)
         first = 2e-9
         volts = f"{self.lock_volts:.4f}"
-        start_phase = -(first + 30e-12 + STEP_NS * 1e-9) * F_TARGET / N_DIV
         bias = {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf", "ibias_vco": "ibias_vco",
                 "ibias_div2": "ibias_div2", "ibias_div16": "ibias_div16", "ibias_out": "ibias_out", "vdd": "vdd",
                 "vss": "vss"}
@@ -334,11 +342,11 @@ class Bench:
             *[f"cw_{net} {net} vss {value}" for net, value in
               (("vctrl", f"{blocks.pll_wire('cw_vctrl') * 1e15:.1f}f"), ("x", "10f"), ("bo", "10f"), ("fb", "20f"),
                ("ref", "20f"), ("up", "10f"), ("upb", "10f"), ("dn", "10f"), ("dnb", "10f"))],
-            *self.behavioural_oscillator(),
+            *self.behavioural_oscillator(first + 30e-12 + STEP_NS * 1e-9),
             f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e} {cycles})",
             "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
             *logic_pins(sim),
-            f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} v(phase)={start_phase:.6f} "
+            f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} "
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
             ".option klu",
@@ -372,14 +380,14 @@ class Bench:
         print(f"settled_{gear} = {int(judged.settled)}")
         return ref_edges, errors
 
-    def behavioural_oscillator(self):
-        """Oscillator and dividers as a phase integrator, fitted to this corner's tuning curve and vctrl load.
+    def behavioural_oscillator(self, edge):
+        """Oscillator and dividers, fitted to this corner's tuning curve and vctrl load, with fb's first edge at edge.
 
-        Node phase holds the feedback phase in cycles less that of an ideal 5.0 GHz oscillator, so it stays
-        near zero and keeps its precision over a run of hundreds of cycles.
-
-        The edge into the fb buffer rises over about 450 ps. A B-source has no truncation-error control, and
-        a steeper edge sampled at a 50 ps step moved the phase error by up to 7 ps from cycle to cycle.
+        Node fb_offset holds the feedback frequency less the ideal 156.25 MHz, in MHz, and d_osc integrates
+        it into the feedback phase. Its edges are events, so each one meets the time grid at a breakpoint, as
+        the reference source's edges do. An edge computed from the phase by a B-source met the grid wherever
+        the step fell, and at a 50 ps step that moved the pump's charge per cycle by up to 7 fC with the phase
+        error.
         """
         volts, freqs = self.curve
         low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
@@ -392,11 +400,20 @@ class Bench:
         above = f"max(v(vctrl)-{self.lock_volts:.4f}-({high:.4f}),0)"
         cubic = f"(({fit[0]:.9e}*{inside} + {fit[1]:.9e})*{inside} + {fit[2]:.9e})*{inside} + {fit[3]:.9e}"
         frequency = f"{cubic} + {edge_slopes[0]:.9e}*{below} + {edge_slopes[1]:.9e}*{above}"
+
+        # Start the phase so that the first ramp is centred on edge
+        ideal = F_TARGET / N_DIV
+        start = edge - FB_DELAY - FB_RAMP / 2
+        phase = (0.5 - start * ideal) % 1.0
         return [
             f"cvco_node vctrl vss {self.cnode:.4e}",
-            "cphase phase 0 1",
-            f"bphase 0 phase i = ({frequency} - {F_TARGET:.6e})/{N_DIV}",
-            f"bedge fb_edge 0 v = {{vdd}}/2*(1+tanh(5*sin(6.283185307*(v(phase) + {F_TARGET / N_DIV:.6e}*time))))",
+            f"bfb_offset fb_offset 0 v = (({frequency}) - {F_TARGET:.6e})/{N_DIV}/1e6",
+            "afb_oscillator fb_offset fb_state fb_oscillator",
+            f".model fb_oscillator d_osc(cntl_array=[-100 100] freq_array=[{ideal - 100e6:.9e} {ideal + 100e6:.9e}]",
+            f"+ duty_cycle=0.5 init_phase={phase * 360:.9f} rise_delay={FB_DELAY:.1e} fall_delay={FB_DELAY:.1e})",
+            "afb_bridge [fb_state] [fb_edge] fb_bridge",
+            f".model fb_bridge dac_bridge(out_low=0 out_high={self.vdd:.4f} out_undef={self.vdd / 2:.4f} "
+            f"t_rise={FB_RAMP:.3e} t_fall={FB_RAMP:.3e})",
             "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
         ]
 

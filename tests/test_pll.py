@@ -28,17 +28,61 @@ def evaluate(expression, vctrl):
     return eval(text, {"min": min, "max": max, "__builtins__": {}})
 
 
-def frequency_of(bench, vctrl):
-    """The oscillator frequency that the phase node integrates, less the ideal 5.0 GHz, added back."""
-    line = next(line for line in bench.behavioural_oscillator() if line.startswith("bphase"))
-    expression = re.fullmatch(r"bphase 0 phase i = \((.*)\)/32", line)[1]
-    return evaluate(expression, vctrl) + 5.0e9
+def joined(lines):
+    """Deck lines with continuation lines joined."""
+    return "\n".join(lines).replace("\n+ ", " ").splitlines()
 
 
-def test_feedback_edge_adds_the_ideal_phase():
-    bench = bench_with_curve([0.4, 0.9, 1.4], [4.9e9, 5.0e9, 5.1e9], 0.9)
-    line = next(line for line in bench.behavioural_oscillator() if line.startswith("bedge"))
-    assert "(v(phase) + 1.562500e+08*time)" in line
+def oscillator_model(lines):
+    """The d_osc model's control and frequency tables, its duty cycle and its initial phase in cycles."""
+    line = next(line for line in joined(lines) if line.startswith(".model fb_oscillator d_osc"))
+    tables = [np.array(re.search(rf"{key}=\[([^\]]*)\]", line)[1].split(), dtype=float)
+              for key in ("cntl_array", "freq_array")]
+    duty = float(re.search(r"duty_cycle=(\S+)", line)[1])
+    phase = float(re.search(r"init_phase=([^ )]+)", line)[1]) / 360
+    return tables[0], tables[1], duty, phase
+
+
+def frequency_of(bench, vctrl, edge=2.53e-9):
+    """The oscillator frequency that d_osc integrates, times the division ratio."""
+    lines = bench.behavioural_oscillator(edge)
+    source = next(line for line in lines if line.startswith("bfb_offset"))
+    expression = re.fullmatch(r"bfb_offset fb_offset 0 v = \(\((.*)\) - 5\.000000e\+09\)/32/1e6", source)[1]
+    offset = (evaluate(expression, vctrl) - 5.0e9) / 32 / 1e6
+    control, freqs, _, _ = oscillator_model(lines)
+
+    # d_osc interpolates its table and continues the end segments outside it
+    slope = (freqs[-1] - freqs[0]) / (control[-1] - control[0])
+    return 32 * (freqs[0] + slope * (offset - control[0]))
+
+
+def test_feedback_oscillator_is_exact_at_the_ideal_frequency():
+    bench = bench_with_curve([0.4, 0.65, 0.9, 1.15, 1.4], [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9], 0.9)
+    control, freqs, duty, _ = oscillator_model(bench.behavioural_oscillator(2.53e-9))
+    assert len(control) == len(freqs) == 2
+    assert np.interp(0.0, control, freqs) == pytest.approx(156.25e6, rel=1e-12)
+    assert duty == 0.5
+
+
+def test_first_feedback_edge_is_centred_where_asked():
+    # d_osc rises when its phase reaches 1 - duty, and the bridge's ramp starts after the output delay
+    bench = bench_with_curve([0.4, 0.65, 0.9, 1.15, 1.4], [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9], 0.9)
+    for edge in (2.53e-9, 3.1e-9):
+        _, _, duty, phase = oscillator_model(bench.behavioural_oscillator(edge))
+        rise = ((1 - duty - phase) % 1.0) / 156.25e6
+        assert rise + pll.FB_DELAY + pll.FB_RAMP / 2 == pytest.approx(edge, abs=1e-15)
+    _, _, _, early = oscillator_model(bench.behavioural_oscillator(2.53e-9))
+    _, _, _, late = oscillator_model(bench.behavioural_oscillator(2.63e-9))
+    assert (early - late) % 1.0 == pytest.approx(0.1e-9 * 156.25e6, abs=1e-12)
+
+
+def test_feedback_edge_ramps_as_the_reference_source_does():
+    bench = bench_with_curve([0.4, 0.65, 0.9, 1.15, 1.4], [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9], 0.9)
+    lines = bench.behavioural_oscillator(2.53e-9)
+    bridge = next(line for line in lines if "dac_bridge" in line)
+    assert "t_rise=6.000e-11" in bridge and "out_high=1.8000" in bridge
+    assert "afb_bridge [fb_state] [fb_edge] fb_bridge" in lines
+    assert "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2" in lines
 
 
 def test_logic_pins_load_ref_fb_and_the_lock_detector_outputs():
