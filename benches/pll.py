@@ -383,11 +383,11 @@ class Bench:
     def behavioural_oscillator(self, edge):
         """Oscillator and dividers, fitted to this corner's tuning curve and vctrl load, with fb's first edge at edge.
 
-        Node fb_offset holds the feedback frequency less the ideal 156.25 MHz, in MHz, and d_osc integrates
-        it into the feedback phase. Its edges are events, so each one meets the time grid at a breakpoint, as
-        the reference source's edges do. An edge computed from the phase by a B-source met the grid wherever
-        the step fell, and at a 50 ps step that moved the pump's charge per cycle by up to 7 fC with the phase
-        error.
+        Node fb_offset holds the feedback frequency less the ideal 156.25 MHz, in MHz. d_osc times each half
+        period of fb from that frequency, read three quarters of the way through the half period, and its
+        edges are events, so each one meets the time grid at a breakpoint as the reference source's edges do.
+        An edge computed by a B-source from an integrated phase met the grid wherever the step fell, and at a
+        50 ps step that moved the pump's charge per cycle by up to 7 fC with the phase error.
         """
         volts, freqs = self.curve
         low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts

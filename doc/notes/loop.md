@@ -2,7 +2,7 @@
 
 One script, `benches/pll.py`, serves two benches of signoff. Both first measure the blocks at the corner with short decks and write the real-number model's parameters to `params.svh` in the run folder. The bench `model` then runs the model: the phase transfer of each gear beside the linear loop, cold lock, relock and the phase hit of the gear shift. The bench `loop` goes on to the transistor runs of the closed loop and compares each settling run with the model on the same phase step. Benches share no results, so each measures the blocks itself.
 
-The closed loop is measured in the two-run form for both gears, because a passive-gear run of 1.2 us on transistors alone takes about 80 minutes. The settling run keeps the detector, lock detector, pump, buffer, filter and bias on transistors and replaces the oscillator and dividers by a phase integrator fitted to the tuning curve and node capacitance measured at the corner. Ten reference cycles with every block on transistors, started in lock, give the cycle count and the sign of the correction.
+The closed loop is measured in the two-run form for both gears, because a passive-gear run of 1.2 us on transistors alone takes about 80 minutes. The settling run keeps the detector, lock detector, pump, buffer, filter and bias on transistors and replaces the oscillator and dividers by a behavioural oscillator fitted to the tuning curve and node capacitance measured at the corner. Ten reference cycles with every block on transistors, started in lock, give the cycle count and the sign of the correction.
 
 ## Runs
 
@@ -57,7 +57,9 @@ The oscillator's load on node P is taken in the lock band after 20 ns of settlin
 
 ## Settling
 
-A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The passive run at tt then lasts 0.97 us and settles, with 3.83 ps over its last window against 12.07 ps over the window before (`signoff sim`, bench loop, tt, 526 s of CPU). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns by some tens of ps.
+A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The passive run at tt then lasts 0.97 us and settles, with 3.83 ps over its last window against 12.07 ps over the window before (`signoff sim`, bench loop, tt, 526 s of CPU). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns (507.2 ps at tt).
+
+The settling runs step at up to 200 ps. Their feedback edge comes from the events of a controlled oscillator whose half periods follow the fitted tuning curve, and every ramp into the fb buffer starts at a breakpoint, as the reference's does, so the pump's charge per cycle does not depend on where the phase error puts fb on the time grid (Cutting the settling and ten-cycle runs).
 
 | Figure | Meaning |
 | --- | --- |
@@ -70,7 +72,7 @@ A settling run is judged on its last window against the window before. It has se
 
 ## Ten-cycle runs
 
-Each gear has one ten-cycle run. It starts with fb 50 ps late at the first reference edge, and from the seventh reference edge on the reference comes 100 ps later, so fb is 50 ps early for the rest of the run. Node P must rise more over the late half (from the cycle after the first edge to the cycle before the move) than over the early half (to the last cycle) for a rising tuning curve (`move_*_late_mv`, `move_*_early_mv`, `move_*_mv`, `sign_*`). A drift that both halves share, such as the oscillator's start-up, cannot change that difference. Power is the mean over reference cycles 1 to 10. The first feedback period starts from a preset divider state and is not counted. The analog top's restart input is tied low, and div16 starts released, with its release flip-flop preset set. tap and ref_miss are loaded with a kit flip-flop pin and 20 fF each.
+Each gear has one ten-cycle run. It starts with fb 50 ps late at the first reference edge, and from the seventh reference edge on the reference comes 100 ps later, so fb is 50 ps early for the rest of the run. Node P must rise more over the late half (from the cycle after the first edge to the cycle before the move) than over the early half (to the last cycle) for a rising tuning curve (`move_*_late_mv`, `move_*_early_mv`, `move_*_mv`, `sign_*`). A drift that both halves share, such as the oscillator's start-up, cannot change that difference. Power is the mean over reference cycles 1 to 10, and the run ends 1 ns after the last source edge. The first feedback period starts from a preset divider state and is not counted. The analog top's restart input is tied low, and div16 starts released, with its release flip-flop preset set. tap and ref_miss are loaded with a kit flip-flop pin and 20 fF each.
 
 In the settling runs the logic does not act, so its flip-flops on clk_ref2, clk_fb2, phase_bad and ref_miss stand as their pin capacitance from the kit's Liberty (1.79 fF a clock pin, three on clk_ref2) with 20 fF of wire each.
 
