@@ -23,11 +23,13 @@ TAIL_NS = 1.0
 # The whole-loop runs count cycles and compare node P between the halves of a run, so 33 steps an oscillator
 # cycle serve. The numerical frequency then lies some MHz below the tuning runs', a drift both halves share.
 STEP_PS = 6
-# Settling runs' largest time step. Every edge that moves the pump's charge follows a breakpoint, from the
-# reference source or from the behavioural fb edge, and ngspice restarts with a small step there, so the step
-# between edges sets little. At tt the figures at 50, 100 and 200 ps lie within 1 ps of each other and within
-# about 2 ps of a 20 ps run.
-SETTLE_STEP_PS = {"pass": 200, "mult": 200}
+# Settling runs' feedback edge and largest time step. With event edges every edge that moves the pump's charge
+# follows a breakpoint, so the step between edges sets little: at tt the passive figures at 50, 100 and 200 ps lie
+# within 1 ps of each other and within 2.5 ps of a 20 ps run. The multiplier gear keeps the B-source edge at 50 ps,
+# because with event edges its run at ff creeps by 13.6 ps over its last window and is not settled, as a 20 ps run
+# with the B-source edge is not either (the loop note, Cutting the settling and ten-cycle runs).
+EVENT_EDGE = {"pass": True, "mult": False}
+SETTLE_STEP_PS = {"pass": 200, "mult": 50}
 
 # Behavioural feedback edge: d_osc's output delay and the bridge's ramps, as the reference source's
 FB_DELAY = 1e-12
@@ -321,6 +323,7 @@ class Bench:
         nets = ties(gear_codes(gear), self.band)
         first = 2e-9
         volts = f"{self.lock_volts:.4f}"
+        edge = first + 30e-12 + STEP_NS * 1e-9
         bias = {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf", "ibias_vco": "ibias_vco",
                 "ibias_div2": "ibias_div2", "ibias_div16": "ibias_div16", "ibias_out": "ibias_out", "vdd": "vdd",
                 "vss": "vss"}
@@ -342,11 +345,12 @@ class Bench:
             *[f"cw_{net} {net} vss {value}" for net, value in
               (("vctrl", f"{blocks.pll_wire('cw_vctrl') * 1e15:.1f}f"), ("x", "10f"), ("bo", "10f"), ("fb", "20f"),
                ("ref", "20f"), ("up", "10f"), ("upb", "10f"), ("dn", "10f"), ("dnb", "10f"))],
-            *self.behavioural_oscillator(first + 30e-12 + STEP_NS * 1e-9),
+            *self.behavioural_oscillator(edge, EVENT_EDGE[gear]),
             f"vref refsrc 0 pulse(0 {self.vdd} {first:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e} {cycles})",
             "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
             *logic_pins(sim),
             f".ic v(vctrl)={volts} v(x)={volts} v(bo)={volts} "
+            + ("" if EVENT_EDGE[gear] else f"v(phase)={-edge * F_TARGET / N_DIV:.6f} ")
             + " ".join(f"v({node})={level * self.vdd:.3f}" for node, level in DETECTOR_PRESET.items()),
             ".save v(ref) v(fb) v(vctrl) v(x) v(bo)",
             ".option klu",
@@ -380,14 +384,15 @@ class Bench:
         print(f"settled_{gear} = {int(judged.settled)}")
         return ref_edges, errors
 
-    def behavioural_oscillator(self, edge):
+    def behavioural_oscillator(self, edge, events=True):
         """Oscillator and dividers, fitted to this corner's tuning curve and vctrl load, with fb's first edge at edge.
 
-        Node fb_offset holds the feedback frequency less the ideal 156.25 MHz, in MHz. d_osc times each half
-        period of fb from that frequency, read three quarters of the way through the half period, and its
-        edges are events, so each one meets the time grid at a breakpoint as the reference source's edges do.
-        An edge computed by a B-source from an integrated phase met the grid wherever the step fell, and at a
-        50 ps step that moved the pump's charge per cycle by up to 7 fC with the phase error.
+        With events, node fb_offset holds the feedback frequency less the ideal 156.25 MHz, in MHz. d_osc times
+        each half period of fb from that frequency, read three quarters of the way through the half period, and
+        its edges are events, so each one meets the time grid at a breakpoint as the reference source's edges
+        do. Without, node phase integrates the feedback phase less that of an ideal oscillator, and a B-source
+        edge rises over about 450 ps, which meets the grid wherever the step falls. At a 50 ps step that moved
+        the pump's charge per cycle by up to 7 fC with the phase error.
         """
         volts, freqs = self.curve
         low, high = volts[0] - self.lock_volts, volts[-1] - self.lock_volts
@@ -400,6 +405,15 @@ class Bench:
         above = f"max(v(vctrl)-{self.lock_volts:.4f}-({high:.4f}),0)"
         cubic = f"(({fit[0]:.9e}*{inside} + {fit[1]:.9e})*{inside} + {fit[2]:.9e})*{inside} + {fit[3]:.9e}"
         frequency = f"{cubic} + {edge_slopes[0]:.9e}*{below} + {edge_slopes[1]:.9e}*{above}"
+
+        if not events:
+            return [
+                f"cvco_node vctrl vss {self.cnode:.4e}",
+                "cphase phase 0 1",
+                f"bphase 0 phase i = ({frequency} - {F_TARGET:.6e})/{N_DIV}",
+                f"bedge fb_edge 0 v = {{vdd}}/2*(1+tanh(5*sin(6.283185307*(v(phase) + {F_TARGET / N_DIV:.6e}*time))))",
+                "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+            ]
 
         # Start the phase so that the first ramp is centred on edge
         ideal = F_TARGET / N_DIV

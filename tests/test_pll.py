@@ -43,9 +43,13 @@ def oscillator_model(lines):
     return tables[0], tables[1], duty, phase
 
 
-def frequency_of(bench, vctrl, edge=2.53e-9):
-    """The oscillator frequency that d_osc integrates, times the division ratio."""
-    lines = bench.behavioural_oscillator(edge)
+def frequency_of(bench, vctrl, events=True, edge=2.53e-9):
+    """The oscillator frequency that the feedback edge follows, times the division ratio."""
+    lines = bench.behavioural_oscillator(edge, events)
+    if not events:
+        line = next(line for line in lines if line.startswith("bphase"))
+        expression = re.fullmatch(r"bphase 0 phase i = \((.*)\)/32", line)[1]
+        return evaluate(expression, vctrl) + 5.0e9
     source = next(line for line in lines if line.startswith("bfb_offset"))
     expression = re.fullmatch(r"bfb_offset fb_offset 0 v = \(\((.*)\) - 5\.000000e\+09\)/32/1e6", source)[1]
     offset = (evaluate(expression, vctrl) - 5.0e9) / 32 / 1e6
@@ -85,6 +89,19 @@ def test_feedback_edge_ramps_as_the_reference_source_does():
     assert "xfb_buf fb_edge vss vss vdd vdd fb sky130_fd_sc_hd__buf_2" in lines
 
 
+def test_feedback_edge_without_events_adds_the_ideal_phase():
+    bench = bench_with_curve([0.4, 0.65, 0.9, 1.15, 1.4], [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9], 0.9)
+    lines = bench.behavioural_oscillator(2.53e-9, events=False)
+    edge = next(line for line in lines if line.startswith("bedge"))
+    assert "(v(phase) + 1.562500e+08*time)" in edge
+    assert not any("d_osc" in line for line in lines)
+
+
+def test_settling_gears_choose_their_edge_and_step():
+    assert pll.EVENT_EDGE == {"pass": True, "mult": False}
+    assert set(pll.SETTLE_STEP_PS) == set(pll.EVENT_EDGE)
+
+
 def test_logic_pins_load_ref_fb_and_the_lock_detector_outputs():
     class Sim:
         def __init__(self, ports):
@@ -104,29 +121,32 @@ def test_logic_pins_load_ref_fb_and_the_lock_detector_outputs():
 
 # Behavioural oscillator
 
-def test_behavioural_oscillator_follows_the_fit():
+@pytest.mark.parametrize("events", [True, False])
+def test_behavioural_oscillator_follows_the_fit(events):
     volts = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
     freqs = [4.90e9, 4.93e9, 4.96e9, 4.99e9, 5.02e9, 5.05e9]
     bench = bench_with_curve(volts, freqs, 1.0667)
     for v, f in zip(volts, freqs):
-        assert frequency_of(bench, v) == pytest.approx(f, rel=1e-6)
+        assert frequency_of(bench, v, events) == pytest.approx(f, rel=1e-6)
 
 
-def test_behavioural_oscillator_falls_below_the_lock_voltage():
+@pytest.mark.parametrize("events", [True, False])
+def test_behavioural_oscillator_falls_below_the_lock_voltage(events):
     # A power of a negative difference once lost its sign and made the model speed up as vctrl fell.
     volts = np.linspace(0.4, 1.4, 6)
     bench = bench_with_curve(volts, 5.0e9 + 0.3e9 * (volts - 0.9) - 0.05e9 * (volts - 0.9) ** 2, 0.9)
-    samples = [frequency_of(bench, v) for v in np.linspace(0.0, 1.8, 37)]
+    samples = [frequency_of(bench, v, events) for v in np.linspace(0.0, 1.8, 37)]
     assert np.all(np.diff(samples) > 0)
-    assert frequency_of(bench, 0.5) < 5.0e9 < frequency_of(bench, 1.3)
+    assert frequency_of(bench, 0.5, events) < 5.0e9 < frequency_of(bench, 1.3, events)
 
 
-def test_behavioural_oscillator_extends_straight_outside_the_window():
+@pytest.mark.parametrize("events", [True, False])
+def test_behavioural_oscillator_extends_straight_outside_the_window(events):
     volts = np.linspace(0.4, 1.4, 6)
     bench = bench_with_curve(volts, 4.85e9 + 0.3e9 * (volts - 0.4), 0.9)
     slope = 0.3e9
-    assert frequency_of(bench, 0.2) == pytest.approx(4.85e9 - 0.2 * slope, rel=1e-6)
-    assert frequency_of(bench, 1.6) == pytest.approx(5.15e9 + 0.2 * slope, rel=1e-6)
+    assert frequency_of(bench, 0.2, events) == pytest.approx(4.85e9 - 0.2 * slope, rel=1e-6)
+    assert frequency_of(bench, 1.6, events) == pytest.approx(5.15e9 + 0.2 * slope, rel=1e-6)
 
 
 # Reference timing
