@@ -83,7 +83,7 @@ The table comes from one run of `.ci/run` on a clean clone of commit 451b7ee wit
 
 The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-In this run the passive settling runs took a 20 ps time step and the multiplier runs 50 ps, because at 50 ps the charge per cycle rippled with the phase at which the feedback edge met the time grid. That left a floor near 10 ps on the passive gear at ss and 54 ps on `lock_mult` at tt, where a run at 20 ps reads 12.76 ps. The settling runs now take their feedback edge from oscillator events, which meet the grid at breakpoints as the reference's edges do, at a 200 ps step (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule now accepts under 2 ps (the loop note, A flat record judged not settled).
+In this run the passive settling runs took a 20 ps time step and the multiplier runs 50 ps, because at 50 ps the charge per cycle rippled with the phase at which the feedback edge met the time grid. That left a floor near 10 ps on the passive gear at ss, and it puts `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The passive settling runs now take their feedback edge from oscillator events, which meet the grid at breakpoints as the reference's edges do, at a 200 ps step. The multiplier runs keep the 50 ps step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule now accepts under 2 ps (the loop note, A flat record judged not settled).
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 

@@ -57,9 +57,9 @@ The oscillator's load on node P is taken in the lock band after 20 ns of settlin
 
 ## Settling
 
-A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The passive run at tt then lasts 0.97 us and settles, with 3.83 ps over its last window against 12.07 ps over the window before (`signoff sim`, bench loop, tt, 526 s of CPU). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns (507.2 ps at tt).
+A settling run is judged on its last window against the window before. It has settled when the peak-to-peak phase error over the last window is under 10 ps and smaller than over the window before. The mean over the last window is printed as the static error. The window is 1.2 times the longer of two periods: the slowest ringing of the model's response to the same step, and 1.25 periods of the linear loop's closed-loop bandwidth, which stands in for a ring that is damped within a period or two. It is at least 32 reference cycles. The run ends a window after the model's peak-to-peak error over a window has fallen under 5 ps, half the limit, so that the last window lies where the model holds that margin and the window before it still holds some of the decay, and never later than 1.2 us (passive) or 3 us (multiplier). The model's response to the step keeps a slow tail of some tens of ps that the transistor runs do not show (at tt the multiplier run's error moves by 3.1 ps over its window after 172 cycles, where the model's still moves by more than 5 ps after 383), so a plan that waited for the model to reach half the limit ran both gears to their longest run. Once the pump delivered its DC charge on long pulses and the model carried it (Attempts on the agreement rows), the model followed the transistors within about 10 %. A plan that ended the run a window after the model held the limit itself then left the passive run at tt unsettled (11.85 ps over its last window, against 75.8 ps over the window before, clean-clone CI run of commit 7f99cf7), so the plan waits again for half the limit. The passive run at tt then lasts 0.97 us and settles, with 3.83 ps over its last window against 12.07 ps over the window before (`signoff sim`, bench loop, tt, 526 s of CPU). The agreement figure compares the settling run with the model started from the step that the run met, its first phase error, because the edge delays make that step differ from 0.5 ns (507.2 ps in the passive run and 567.2 ps in the multiplier run at tt).
 
-The settling runs step at up to 200 ps. Their feedback edge comes from the events of a controlled oscillator whose half periods follow the fitted tuning curve, and every ramp into the fb buffer starts at a breakpoint, as the reference's does, so the pump's charge per cycle does not depend on where the phase error puts fb on the time grid (Cutting the settling and ten-cycle runs).
+The passive settling run steps at up to 200 ps. Its feedback edge comes from the events of a controlled oscillator whose half periods follow the fitted tuning curve, and every ramp into the fb buffer starts at a breakpoint, as the reference's does, so the pump's charge per cycle does not depend on where the phase error puts fb on the time grid. The multiplier settling run keeps the B-source edge at a 50 ps step, because with event edges, as at 20 ps, its run at ff is not settled within the planned length (Cutting the settling and ten-cycle runs).
 
 | Figure | Meaning |
 | --- | --- |
@@ -344,3 +344,105 @@ Run F is the clean-clone CI run of commit 0954602, with the 6 ps step in the who
 | `mult_settle` (50 ps step) | 506 | 388 | 723 |
 | `pll_pass`, `pll_mult` (6 ps step) | 331, 356 | 335, 353 | 340, 334 |
 | Loop bench in all | 2282 | 2146 | 2564 |
+
+### Cutting the settling and ten-cycle runs
+
+The feedback edge of the settling runs now comes from events. A B-source evaluates the fitted tuning curve at node P as the feedback frequency less 156.25 MHz (node `fb_offset`, in MHz), ngspice's XSPICE `d_osc` times each half period of fb from it, and a `dac_bridge` turns each event into a 60 ps ramp into the fb buffer, as the reference source does. Every ramp starts at a breakpoint, where ngspice restarts with a tenth of the step, so the detector and pump meet the time grid the same way whatever the phase error. Note that d_osc, as its source reads, takes the frequency three quarters of the way through each half period instead of integrating it. That puts the frequency about 0.8 ns ahead of the middle of the half period, a phase lead of under 2 degrees at 6 MHz. The passive gear takes these edges at a 200 ps step. The multiplier gear keeps the B-source edge at 50 ps, because with event edges its run at ff does not settle (below).
+
+Run G is `signoff sim`, bench loop, tt, at commit 70a00b9, before these changes, and the tt decks below come from it (schematic). Runs H are `signoff sim`, bench loop, at tt, ss and ff, one corner at a time, with event edges in both gears at 200 ps and the shorter ten-cycle runs (commit c2bad6d, schematic).
+
+#### Charge per cycle against phase
+
+The charge that the pump delivers in each reference cycle was taken as in the Cause section above, on the passive settling deck of run G, with node P held at 0.7484 V by a source and fb moved 1 ps later every cycle for 90 cycles (direct ngspice, tt). The departure is taken from a cubic fit of the charge against a straight line through the measured errors. The B-source decks start 66 ps earlier, because the buffer's output answers the B-source's 450 ps edge that much later than a 60 ps ramp, so that every deck covers measured errors of about -89 to 0 ps.
+
+| fb edge | Largest step | Departure, peak to peak (rms) | Charge balances at | Time points | CPU |
+| --- | --- | --- | --- | --- | --- |
+| B-source | 50 ps | 7.23 fC (1.77 fC) | -53.6 ps | 13 253 | 127 s |
+| B-source | 20 ps | 0.57 fC (0.17 fC) | -6.5 ps | 30 652 | 275 s |
+| d_osc | 50 ps | 1.58 fC (0.30 fC) | -9.0 ps | 19 443 | not recorded |
+| d_osc | 100 ps | 1.66 fC (0.32 fC) | -8.2 ps | 15 561 | 218 s |
+| d_osc | 200 ps | 1.77 fC (0.33 fC) | -8.3 ps | 13 748 | 203 s |
+| d_osc, fb falling over 450 ps | 50 ps | 1.59 fC (0.31 fC) | -8.9 ps | 20 121 | 260 s |
+| d_osc, fb high for a fifth of the cycle | 100 ps | 1.65 fC (0.31 fC) | -8.3 ps | 16 592 | 215 s |
+| d_osc, trtol 15 | 100 ps | as at trtol 7 | -8.2 ps | 15 561 | 197 s |
+| d_osc, a breakpoint every 50 ps for 1.2 ns after each fb edge (d_buffer chain and dac_bridge into 1 kOhm) | 50 ps | 1.11 fC (0.21 fC) | -9.4 ps | 26 128 | 290 s |
+| B-source, a breakpoint every 50 ps from 0.2 ns before to 1.0 ns after each reference source edge (PULSE sources into 1 kOhm) | 50 ps | 1.94 fC (0.31 fC) | -8.3 ps | 20 979 | 212 s |
+
+At 50 ps the B-source edge shifts the balance by 47 ps from the 20 ps run's, which is the static error that the 50 ps runs showed at tt (-64.2 against -16.8 ps, Passive ripple at ss). With its edges at breakpoints the charge balances within 3 ps of the 20 ps run at every step from 50 to 200 ps, and the departure grows only from 1.58 to 1.77 fC. More breakpoints after each fb edge cut the departure to 1.11 fC for nearly as many time points as the 20 ps step, and a comb fixed to the reference did no better than d_osc alone. Neither comb was kept. These CPU times come from a machine shared with other simulations and compare only roughly.
+
+#### Settling runs at tt
+
+The bench's own settling decks were run through a scratch driver on the block figures of run G and judged by the bench's rule, with windows of 48 (passive) and 108 cycles (multiplier) and runs of 161 and 216 cycles (direct ngspice, tt, schematic).
+
+| Run | Step | `lock` (ps) | `static` (ps) | Last window, window before (ps) | `settled` | `agree` (%) | Step met (ps) | Time points | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Passive, B-source, run G | 20 ps | 15.55 | -16.33 | 4.17, 16.50 | 1 | 9.91 | 563.7 | 53 560 | 534 s |
+| Passive, d_osc | 50 ps | 17.51 | -17.44 | 1.24, 11.64 | 1 | 10.58 | 505.9 | 33 724 | 287 s |
+| Passive, d_osc | 100 ps | 16.78 | -17.17 | 2.18, 11.73 | 1 | 10.94 | 507.2 | 27 003 | 330 s |
+| Passive, d_osc | 200 ps | 16.64 | -17.19 | 2.09, 11.23 | 1 | 10.69 | 507.2 | 23 889 | 325 s |
+| Passive, d_osc, run H | 200 ps | 18.05 | -17.09 | 2.41, 11.42 | 1 | 10.71 | 507.2 | | 333 s |
+| Multiplier, B-source, run G | 50 ps | 66.91 | -67.08 | 2.78, 637.77 | 1 | 9.27 | 567.2 | 31 106 | 393 s |
+| Multiplier, B-source | 20 ps | 12.76 | -14.44 | 4.72, 582.61 | 1 | 4.77 | 563.7 | 71 820 | 542 s |
+| Multiplier, d_osc | 100 ps | 14.92 | -15.87 | 2.69, 525.79 | 1 | 6.25 | 507.2 | 36 225 | 443 s |
+| Multiplier, d_osc | 200 ps | 14.67 | -15.73 | 3.46, 525.48 | 1 | 6.14 | 507.2 | 32 016 | 335 s |
+| Multiplier, d_osc, run H | 200 ps | 14.53 | -15.79 | 3.02, 525.31 | 1 | 6.13 | 507.2 | | 428 s |
+
+At tt the passive figures move by at most 2.5 ps (lock) and 1.1 points (agreement). The multiplier gear's lock figure at tt in run G, 66.91 ps, carried the same fault of the 50 ps step as the passive runs once did: the B-source run at 20 ps reads 12.76 ps, and d_osc 14.5 to 14.9 ps at every step. With event edges `lock_mult` at tt would move by 52 ps, far beyond its tolerance, toward the finer run. The step that the passive run meets is now 507 ps, the 0.5 ns asked for and the difference of the two buffers' loads, where the slow B-source edge added 64 ps, so `agree_pass_pct` is taken against a step about 11 % smaller.
+
+The events cost time of their own. On 200 ns pieces of the same decks (direct ngspice with rusage, tt) d_osc brings about 50 rejected time points a cycle. Neither trtol 15 nor itl4 40 changes their number, so they come from the event handling, not from the truncation error or from Newton's limit. A fixed fb source with the same ramps has a sixth as many.
+
+| Deck, 200 ns | Time points | Rejected | Newton iterations |
+| --- | --- | --- | --- |
+| Passive, B-source, 20 ps | 10 380 | 0 | 36 581 |
+| Passive, d_osc, 50 ps | 8 200 | 1 485 | 31 611 |
+| Passive, d_osc, 100 ps | 6 959 | 1 510 | 27 937 |
+| Passive, d_osc, 200 ps | 6 365 | 1 508 | 26 139 |
+| Multiplier, B-source, 50 ps | 4 768 | 254 | 19 793 |
+| Multiplier, d_osc, 100 ps | 7 537 | 1 753 | 30 512 |
+| Multiplier, d_osc, 200 ps | 6 970 | 1 742 | 28 828 |
+| Multiplier, d_osc, 200 ps, fb falling over 2.5 ns | 7 284 | 1 877 | 30 596 |
+| Multiplier, fb from a PULSE source at a fixed 156.25 MHz, 200 ps | 3 280 | 289 | 16 329 |
+
+The passive run therefore costs about a quarter less than at 20 ps, and the multiplier run with event edges about a third more than at the B-source's 50 ps.
+
+#### Ten-cycle runs and the prerun
+
+| Attempt | Figure and run | Outcome |
+| --- | --- | --- |
+| Stop 1 ns after the last source edge instead of half a period | Every figure equal to run G's (`move_pass_mv` 217.35, `move_mult_mv` 79.95, `power_mw` 17.70, all counts 32), 73.4 ns simulated instead of 75.6 ns (run H) | Kept |
+| Count the first feedback period as well, for one reference cycle less | It holds 32.156 and 32.145 oscillator cycles at tt (passive, multiplier) while the oscillator settles, against 31.995 to 32.008 in later periods (run G's ten-cycle records), which leaves little of the quarter-cycle bound for the other corners | Not kept |
+| abstol 1e-9 and vntol 1e-5, or reltol 2e-3 | On a 15 ns piece of `pll_pass` (direct ngspice, tt) Newton's iterations fall from 9 105 to 8 504 and 8 892, and fb moves by under 0.01 ps. Every time point takes 3.6 iterations whatever the tolerance, and 27 s of each run go to expanding and parsing the netlist and 8 s to the operating point | Not kept, too little |
+
+#### Event edges at ss and ff
+
+| Figure | ss, before | ss, run H | ss, B-source at 20 ps | ff, before | ff, run H | ff, B-source at 20 ps |
+| --- | --- | --- | --- | --- | --- | --- |
+| `lock_pass_ps` | 41.72 | 44.27 | | 13.55 | 13.82 | |
+| `static_pass_ps` | | -44.52 | | | -15.44 | |
+| Passive last window, window before (ps) | | 4.46, 10.37 | | | 6.46, 22.90 | |
+| `settled_pass` | 1 | 1 | | 1 | 1 | |
+| `agree_pass_pct` | 11.63 | 11.89 | | 10.05 | 11.96 | |
+| `lock_mult_ps` | 51.09 | 45.22 | 43.66 | 22.56 | 18.00 | 19.71 |
+| `static_mult_ps` | | -46.31 | -46.79 | | -21.35 | -23.94 |
+| Multiplier last window, window before (ps) | | 2.23, 553.85 | 8.93, 644.54 | 1.27, 1.26 | 13.59, 10.89 | 12.14, 11.63 |
+| `settled_mult` | 1 | 1 | 1 | 1 | 0 | 0 |
+| `agree_mult_pct` | 10.21 | 11.24 | 9.77 | 4.07 | 5.28 | 4.13 |
+| `cycles_*`, `sign_*` | 32, 1 | 32, 1 | | 32, 1 | 32, 1 | |
+| `power_mw` | | 14.19 | | | 19.88 | |
+
+The figures before are those of the CI run of commit 451b7ee as the README gives them, which equal run F's. The B-source runs at 20 ps are the bench's own multiplier decks of runs H with the edge and step of commit 70a00b9 (scratch driver, direct ngspice, judged by the bench's rule, 568 s at ss and 761 s of CPU at ff). The passive figures move by at most 2.6 ps and 1.9 points, of which about 1.2 points at ff come from the smaller step. At ff the multiplier run with event edges still creeps toward the static error by about 0.1 ps a cycle at its end (from -34.8 ps at cycle 100 to -16.1 ps at cycle 252), with 13.59 ps over its last window of 101 cycles, and is not settled. The B-source run at 20 ps creeps the same way (12.14 ps after 11.63 ps) and is not settled either. The 1.27 ps of the 50 ps run at ff therefore comes from the 50 ps grid, which pins the error where its charge per cycle balances, as it pinned `lock_mult` at tt near 67 ps. The cut failed in the multiplier gear, so that gear keeps the B-source edge at 50 ps, with its figures of run G and run F. The multiplier gear at ff is settled in the bench only through the 50 ps grid: a finer or event-driven run of the planned length leaves it unsettled, and the same run shows `lock_mult` at tt 54 ps too high. The model's own tail at ff moves by about 5 ps over the last window, so a plan that covers the transistor tail, or a multiplier gear whose tail is shorter at ff, is what is left to do.
+
+#### The whole bench
+
+| Run (s) | tt, run G | tt, run H | ss, run F | ss, run H | ff, run F | ff, run H |
+| --- | --- | --- | --- | --- | --- | --- |
+| Block runs | 276 | 232 | 344 | 245 | 429 | 351 |
+| `pll_prerun` | 37 | 27 | 45 | 31 | 47 | 50 |
+| `pass_settle` | 534 (20 ps) | 333 (200 ps, events) | 675 | 380 | 688 | 390 |
+| `mult_settle` | 393 (50 ps) | 428 (200 ps, events) | 388 | 462 | 723 | 652 |
+| `pll_pass`, `pll_mult` | 322, 350 | 251, 254 | 335, 353 | 333, 327 | 340, 334 | 337, 354 |
+| Prerun, settling and ten-cycle runs | 1635 | 1293 | 1796 | 1533 | 2132 | 1782 |
+| Loop bench in all | 1915 | 1528 | 2146 | 1781 | 2564 | 2136 |
+
+The block runs did not change, yet they took 16 % less CPU in run H than in run G at tt, and run F ran inside a CI run that kept eight or more simulations on eight cores, so most of the difference between the columns is the machine's load. Time points and Newton iterations (above) do not depend on it: with the multiplier gear on its B-source edge, the passive settling run costs about a quarter less and the ten-cycle runs 3 % less, which is 2.5 to 3 CPU-minutes a corner of the 27 to 36 that the prerun, settling and ten-cycle runs took in runs F and G. The aim of about 18 CPU-minutes a corner is not met. The multiplier run with event edges would cost about a third more.
+
