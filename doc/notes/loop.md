@@ -444,5 +444,19 @@ The figures before are those of the CI run of commit 451b7ee as the README gives
 | Prerun, settling and ten-cycle runs | 1635 | 1293 | 1796 | 1533 | 2132 | 1782 |
 | Loop bench in all | 1915 | 1528 | 2146 | 1781 | 2564 | 2136 |
 
-The block runs did not change, yet they took 16 % less CPU in run H than in run G at tt, and run F ran inside a CI run that kept eight or more simulations on eight cores, so most of the difference between the columns is the machine's load. Time points and Newton iterations (above) do not depend on it: with the multiplier gear on its B-source edge, the passive settling run costs about a quarter less and the ten-cycle runs 3 % less, which is 2.5 to 3 CPU-minutes a corner of the 27 to 36 that the prerun, settling and ten-cycle runs took in runs F and G. The aim of about 18 CPU-minutes a corner is not met. The multiplier run with event edges would cost about a third more.
+The block runs did not change, yet they took 16 % less CPU in run H than in run G at tt, and run F ran inside a CI run that kept eight or more simulations on eight cores, so most of the difference between the columns is the machine's load. Time points and Newton iterations (above) do not depend on it: with the multiplier gear on its B-source edge, the passive settling run costs about a quarter less and the ten-cycle runs 3 % less, which is about 3.5 CPU-minutes at tt of the 27 to 36 a corner that the prerun, settling and ten-cycle runs took in runs F and G. The aim of about 18 CPU-minutes a corner is not met. The multiplier run with event edges would cost about a third more.
+
+Run I is `signoff sim`, bench loop, tt, at commit b14b633, with the passive gear on event edges at 200 ps and the multiplier gear on the B-source edge at 50 ps (schematic). Every figure of its passive settling run equals run H's, and every figure of its multiplier settling run and of its ten-cycle runs equals run G's (`lock_mult_ps` 66.91, `settled_mult` 1, `move_pass_mv` 217.35, `move_mult_mv` 79.95, `power_mw` 17.70, every count 32, both signs 1).
+
+| Run I (s) | tt |
+| --- | --- |
+| Block runs | 209 |
+| `pll_prerun` | 27 |
+| `pass_settle` (200 ps, events) | 252 |
+| `mult_settle` (50 ps, B-source) | 291 |
+| `pll_pass`, `pll_mult` | 245, 256 |
+| Prerun, settling and ten-cycle runs | 1071 |
+| Loop bench in all | 1283 |
+
+Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The ss and ff corners have not been run with the multiplier gear back on its B-source edge. Their decks equal those of runs H (passive) and run F (multiplier), so their figures should be those of the two runs.
 
