@@ -458,5 +458,5 @@ Run I is `signoff sim`, bench loop, tt, at commit b14b633, with the passive gear
 | Prerun, settling and ten-cycle runs | 1071 |
 | Loop bench in all | 1283 |
 
-Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The ss and ff corners have not been run with the multiplier gear back on its B-source edge. Their decks equal those of runs H (passive) and run F (multiplier), so their figures should be those of the two runs.
+Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The whole bench has not been run at ss and ff with the multiplier gear back on its B-source edge. Each gear's runs there are generated as in runs H (passive) and in the README's CI run (multiplier), so their figures are expected to equal those runs'.
 
