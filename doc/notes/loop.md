@@ -458,5 +458,5 @@ Run I is `signoff sim`, bench loop, tt, at commit b14b633, with the passive gear
 | Prerun, settling and ten-cycle runs | 1071 |
 | Loop bench in all | 1283 |
 
-Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The whole bench has not been run at ss and ff with the multiplier gear back on its B-source edge. Each gear's runs there are generated as in runs H (passive) and in the README's CI run (multiplier), so their figures are expected to equal those runs'.
+Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The same bench at ss (`signoff sim`, bench loop, ss, commit b14b633, schematic) gives the passive figures of run H and the multiplier figures of the README's CI run (`lock_mult_ps` 51.09, `agree_mult_pct` 10.21, `settled_mult` 1), every count 32, both signs 1 and `power_mw` 14.19. It took 32, 288, 229, 259 and 250 s for the same five runs, 1058 s in all, and 1261 s for the whole bench, on a machine about as loaded as for run I. The whole bench has not been run at ff with the multiplier gear back on its B-source edge. Each gear's runs there are generated as in run H (passive) and in the README's CI run (multiplier), so their figures are expected to equal those runs', with `settle_mult` met at ff only through the 50 ps grid as above.
 
