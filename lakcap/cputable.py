@@ -1,6 +1,7 @@
 """CPU time by bench and corner from signoff's run folders."""
 
 import math
+import os
 import re
 import sys
 from collections import defaultdict
@@ -75,7 +76,7 @@ def table(build, root=None):
         try:
             seconds, how = measure(folder)
         except (Unreadable, OSError) as error:
-            shown = folder.resolve().relative_to(Path(root).resolve()) if root else folder
+            shown = os.path.relpath(folder, root) if root else folder
             unreadable.append((run, bench, point, str(shown), str(error)))
             continue
         sums[key] += seconds

@@ -99,3 +99,9 @@ def test_deck_log_older_than_its_start_is_unreadable(tmp_path):
     deck_run(tmp_path, "lakcap", "pfd", "tt", -10)
     rows, unreadable = cputable.table(tmp_path)
     assert rows == [] and "before" in unreadable[0][4]
+
+
+def test_path_outside_the_root_is_still_shown(tmp_path):
+    command_run(tmp_path / "build", "lakcap", "loop", "ff", "running\n")
+    _, unreadable = cputable.table(tmp_path / "build", root=tmp_path / "elsewhere")
+    assert unreadable[0][3].endswith("build/lakcap/spec/loop/ff")
