@@ -89,15 +89,15 @@ def table(build, root=None):
 def render(rows, unreadable):
     lines = ["CPU-minutes by bench and corner, from signoff's run folders",
              "(cpu: the bench's own cpu_total_s; wall: an ngspice deck's run time, which ngspice gives in place of CPU)",
-             f"{'run':<28} {'bench':<10} {'corner':<8} {'runs':>4} {'minutes':>8}  how"]
+             f"{'run':<32} {'bench':<10} {'corner':<8} {'runs':>4} {'minutes':>8}  how"]
     totals = defaultdict(float)
     for run, bench, corner, count, minutes, how in rows:
-        lines.append(f"{run:<28} {bench:<10} {corner:<8} {count:>4} {minutes:>8.1f}  {how}")
+        lines.append(f"{run:<32} {bench:<10} {corner:<8} {count:>4} {minutes:>8.1f}  {how}")
         totals[run] += minutes
     for run, bench, point, path, why in unreadable:
-        lines.append(f"{run:<28} {bench:<10} {point:<8} {'':>4} {'unreadable':>8}  {path}: {why}")
+        lines.append(f"{run:<32} {bench:<10} {point:<8} {'':>4} {'unreadable':>8}  {path}: {why}")
     for run, minutes in totals.items():
-        lines.append(f"{'total ' + run:<48} {minutes:>8.1f}")
+        lines.append(f"{'total ' + run:<57} {minutes:>8.1f}")
     return "\n".join(lines)
 
 

@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 451b7ee with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 387a094 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -43,21 +43,21 @@ The table comes from one run of `.ci/run` on a clean clone of commit 451b7ee wit
 | Passive peaking (`peak_pass`) | at most 1.5 dB | 0.737 | 0.520 | 0.936 | model, bench model |
 | Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.465 | 0.369 | 0.617 | model, bench model |
 | Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | 10.62 | 10.37 | model, bench model |
-| Relock after an outage, worst of 24 cases (`relock`) | at most 1.5 us | 0.967 | 1.146 | 0.890 | model, bench model |
+| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.967 | 1.146 | 0.890 | model, bench model |
 | Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 5.12, unmet | 4.59 | 2.74 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 15.55 | 41.72 | 13.55 | settling run, bench loop |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 18.05 | 44.27 | 13.82 | settling run, bench loop |
 | Multiplier gear locked (`lock_mult`) | at most 100 ps | 66.91 | 51.09 | 22.56 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
 | Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 9.91 | 11.63 | 10.05 | settling run and model, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.71 | 11.89 | 11.96 | settling run and model, bench loop |
 | Model against transistors, multiplier (`agree_mult`) | at most 20 % | 9.27 | 10.21 | 4.07 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
-| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | 934.6 (mean plus 3 sigma of 20 samples), unmet | - | - | transistors, bench cpbuf |
-| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -66.89 | - | transistors and oscillator gain, bench pfdcp |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | 563.2 (mean plus 3 sigma of 20 samples), unmet | - | - | transistors, bench cpbuf |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -66.92 | - | transistors and oscillator gain, bench pfdcp |
 | Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | no figure, unmet | - | transistors and oscillator gain, bench pfdcp |
 | Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.98 | 3.45 | 3.18 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
@@ -78,18 +78,18 @@ The table comes from one run of `.ci/run` on a clean clone of commit 451b7ee wit
 | Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
 | Output buffer input capacitance (`outbuf_cin`) | at most 20 fF | 16.2 | 16.2 | 16.0 | transistors, bench outbuf |
 | Bias start-up (`bias_startup`) | 1 | 1 | 1 | 1 | transistors, bench bias |
-| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 17 | - | - | model with the RTL, bench logic |
+| Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 21 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
 The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-In this run the passive settling runs took a 20 ps time step and the multiplier runs 50 ps, because at 50 ps the charge per cycle rippled with the phase at which the feedback edge met the time grid. That left a floor near 10 ps on the passive gear at ss, and it puts `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The passive settling runs now take their feedback edge from oscillator events, which meet the grid at breakpoints as the reference's edges do, at a 200 ps step. The multiplier runs keep the 50 ps step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule now accepts under 2 ps (the loop note, A flat record judged not settled).
+In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and it puts `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid and stands as an open item (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule accepts under 2 ps (the loop note, A flat record judged not settled).
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +440 ps at 1.4 V at tt (20 samples, bench cpbuf, schematic), while the DC currents match within 0.03 %. At 0.9 V the samples lie between -23 and 76 ps. At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.89 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +330 to +450 ps at 1.4 V at tt, while the DC currents match within 0.03 %. The row reads 563.2 ps in this run against 934.6 ps before, because the static search now holds the detector's reset through its operating point: three of the 20 samples had started with a detector flip-flop set, which made them the lowest at 1.4 V (the pump and buffer note). At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.92 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 451b7ee ended in SIGNOFF OPEN on both configurations with every planted fault caught, in 62.7 minutes and 335.5 CPU-minutes, on a machine that ran each simulation about 30 % slower than in the run before (the loop bench took 49.8, 46.6 and 54.5 CPU-minutes). The CI run of commit 0954602, whose figures equal these but for `spur_pass`, which the pfdcp bench then left without a figure, ended in SIGNOFF OPEN on both configurations, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 49.4 minutes of wall time and 251.7 CPU-minutes on 8 cores. That is above the 200 CPU-minutes that a two-core machine allows in two hours. The loop bench took 38.0, 35.8 and 42.7 CPU-minutes at tt, ss and ff, of which the passive settling run at its 20 ps step took 11 to 12, the multiplier settling run 6.5 to 12, the two ten-cycle runs, now at a 6 ps step, about 11, and the block runs 5.5 to 7. The model bench took 7 to 8 at each corner, the vco bench 6 to 8, the 20 mismatch samples of the cpbuf bench about 17 and the pfdcp bench at ss 3.6. The run of commit f9c026a, before the drawn cell and its benches, took 265.3 CPU-minutes. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The run of commit 387a094 ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 26.8 minutes of wall time and 154.6 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 25.8, 24.0 and 28.6 CPU-minutes at tt, ss and ff, the model bench 4.5, 4.7 and 5.1, the 20 mismatch samples of the cpbuf bench 8.9, the logic bench 2.0 and the planted faults' reruns 8.8 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.3 to 5.6 minutes a corner and the pump bench 4.1 to 5.1. The CI runs of commits 0954602 and 451b7ee took 251.7 and 335.5 CPU-minutes. The cuts since, each measured alone at one corner against the figures it may move, are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). Part of the fall comes from a quieter machine: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
