@@ -351,6 +351,23 @@ A clean-clone CI run of commit 70a00b9 took 258.2 CPU-minutes on 8 cores in 49.4
 
 `.ci/run` prints a table of CPU-minutes by bench and corner before its last line, read from the run folders that signoff leaves (`python3 -m lakcap.cputable build/signoff`). A command bench prints its own `cpu_total_s`. ngspice states no CPU time of its own in batch mode (its `rusage` gives elapsed and analysis times, both wall time), so a deck bench's row is the time from the command file that signoff writes before starting ngspice to the last write of its log, which is the CPU time at most on a loaded machine. A run folder whose log gives neither is printed as unreadable with its path.
 
+### The whole of CI
+
+A clean-clone run of `.ci/run` on commit 387a094, with every cut below, took 154.6 CPU-minutes and 26.8 minutes of wall time on 8 cores and ended in SIGNOFF OPEN on both configurations with every planted fault caught. Its table gave, in CPU-minutes:
+
+| Bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| loop | 25.8 | 24.0 | 28.6 |
+| model | 4.5 | 4.7 | 5.1 |
+| cpbuf, 20 samples | 8.9 | - | - |
+| pfdcp | - | 2.0 | - |
+| logic | 2.0 | - | - |
+| vco, ngspice's run time | 4.3 | 4.3 | 5.6 |
+| cp, ngspice's run time | 4.5 | 4.1 | 5.1 |
+| Planted faults' reruns | 8.8 in all | | |
+
+The deck benches' run times count ngspice's waits for a core, so they read above their CPU while the run keeps more simulations than cores (the pump bench's deck took 2.0 CPU-minutes at tt alone). Part of the fall from the 258.2 CPU-minutes of commit 70a00b9 is the machine: the same multiplier settling deck took 26 % less CPU in one run than in another (Cutting the settling and ten-cycle runs).
+
 ### The planted faults
 
 The RY fault (`tests/faults/ry_segment.patch`) was aimed at `bw_mult`, so it reran the whole model bench at tt, ss and ff, about 24 CPU-minutes. It is now aimed at `bw_mult_typical`, a row of the project on the same figure at tt alone, and reruns the model bench once. With the fault the model bench at tt reads 3.182 MHz against 2.220 MHz without it, and the row's limit is 3 MHz (`signoff sim`, bench model, tt, schematic, on a copy with the patch applied; 354 s of the bench's own CPU). The lock detector fault stays aimed at `lockdet_false` at every corner, because the pfd bench with the fault took 0.6 minutes at tt (24 flags against 0, the same kind of run), so its reruns cost about 2 CPU-minutes in all.
