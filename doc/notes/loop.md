@@ -366,7 +366,7 @@ A clean-clone run of `.ci/run` on commit 387a094, with every cut below, took 154
 | cp, ngspice's run time | 4.5 | 4.1 | 5.1 |
 | Planted faults' reruns | 8.8 in all | | |
 
-The deck benches' run times count ngspice's waits for a core, so they read above their CPU while the run keeps more simulations than cores (the pump bench's deck took 1.1 CPU-minutes at tt as a direct ngspice run beside one other, and 3.4 through `signoff sim` while seven other simulations shared the machine). Part of the fall from the 258.2 CPU-minutes of commit 70a00b9 is the machine: the same multiplier settling deck took 26 % less CPU in one run than in another (Cutting the settling and ten-cycle runs).
+The deck benches' run times count ngspice's waits for a core, so they read above their CPU while the run keeps more simulations than cores (the pump bench's deck took 1.3 CPU-minutes at tt as a direct ngspice run beside one other, and 3.4 through `signoff sim` while seven other simulations shared the machine). Part of the fall from the 258.2 CPU-minutes of commit 70a00b9 is the machine: the same multiplier settling deck took 26 % less CPU in one run than in another (Cutting the settling and ten-cycle runs).
 
 ### The planted faults
 
