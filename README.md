@@ -116,6 +116,8 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
+`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots (`doc/vco_tuning.png`, `doc/lock_pass.png` and `doc/lock_mult.png`, renewed from that run). One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
+
 ## Layout of the project
 
 | Folder | Contents |
