@@ -89,7 +89,7 @@ The logic bench passes every case since each count of the band search is weighte
 
 The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +330 to +450 ps at 1.4 V at tt, while the DC currents match within 0.03 %. The row reads 563.2 ps in this run against 934.6 ps before, because the static search now holds the detector's reset through its operating point: three of the 20 samples had started with a detector flip-flop set, which made them the lowest at 1.4 V (the pump and buffer note). At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.92 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 387a094 ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 26.8 minutes of wall time and 154.6 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 25.8, 24.0 and 28.6 CPU-minutes at tt, ss and ff, the model bench 4.5, 4.7 and 5.1, the 20 mismatch samples of the cpbuf bench 8.9, the logic bench 2.0 and the planted faults' reruns 8.8 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.3 to 5.6 minutes a corner and the pump bench 4.1 to 5.1. The CI runs of commits 0954602 and 451b7ee took 251.7 and 335.5 CPU-minutes. The cuts since, each measured alone at one corner against the figures it may move, are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). Part of the fall comes from a quieter machine: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The run of commit 387a094 ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 26.8 minutes of wall time and 154.6 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. A second clean-clone run, of commit a6dba34, which differs only in the CPU table's layout, the documents and the open list, gave the same verdicts in 22.8 minutes and 133.7 CPU-minutes. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 25.8, 24.0 and 28.6 CPU-minutes at tt, ss and ff, the model bench 4.5, 4.7 and 5.1, the 20 mismatch samples of the cpbuf bench 8.9, the logic bench 2.0 and the planted faults' reruns 8.8 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.3 to 5.6 minutes a corner and the pump bench 4.1 to 5.1. The CI runs of commits 0954602 and 451b7ee took 251.7 and 335.5 CPU-minutes. The cuts since, each measured alone at one corner against the figures it may move, are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). Part of the fall comes from a quieter machine: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
