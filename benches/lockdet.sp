@@ -33,6 +33,11 @@ cl_upb upb 0 20f
 cl_dn dn 0 20f
 cl_dnb dnb 0 20f
 
+* hold the detector in reset through the operating point
+* The operating point can leave a state latch at mid-rail, and the first edge
+* then sets one side alone, which leaves DN set into the first counted cycle.
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.rstn)=0
+
 * lock detector into a logic flip-flop
 xlock up dn fb phase_bad ref_miss vlock 0 lockdet
 xlogic clk_ref2 phase_bad 0 0 vdrv vdrv phase_seen sky130_fd_sc_hd__dfxtp_1

@@ -33,6 +33,11 @@ cl_upb upb 0 20f
 cl_dn dn 0 20f
 cl_dnb dnb 0 20f
 
+* hold the detector in reset through the operating point
+* The operating point can leave a state latch at mid-rail, and the first edge
+* then sets one side alone, which leaves DN set into the first counted cycle.
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.rstn)=0
+
 * lock detector into a logic flip-flop
 xlock up dn fb phase_bad ref_miss vlock 0 lockdet
 xlogic clk_ref2 phase_bad 0 0 vdrv vdrv phase_seen sky130_fd_sc_hd__dfxtp_1
@@ -79,7 +84,7 @@ while case le 7
   let vm = 0.5*mean(v(vpfd))
   set vmid = "$&vm"
 
-  * overlap, tau, half ratio and supply current in lock
+  * overlap, tau, path skew, half ratio and supply current in lock
   if case eq 1
     let tcyc = tstart + 3*tref - 1e-9
     let up_rise = -1
@@ -87,6 +92,8 @@ while case le 7
     let up_fall = -1
     let dn_fall = -1
     let upd_rise = -1
+    let ref_rise = -1
+    let fb_rise = -1
     let half_a = -1
     let half_b = -1
     let ref_a = -1
@@ -99,6 +106,8 @@ while case le 7
     meas tran up_fall when v(up)=$vmid fall=1 td=$&tcyc
     meas tran dn_fall when v(dn)=$vmid fall=1 td=$&tcyc
     meas tran upd_rise when v(xlock.upd)=$vmid rise=1 td=$&tcyc
+    meas tran ref_rise when v(ref)=$vmid rise=1 td=$&tcyc
+    meas tran fb_rise when v(fb)=$vmid rise=1 td=$&tcyc
     meas tran half_a when v(clk_ref2)=$vmid rise=2
     meas tran half_b when v(clk_ref2)=$vmid rise=4
     meas tran ref_a when v(ref)=$vmid rise=2
@@ -109,13 +118,16 @@ while case le 7
     meas tran ilock avg i(vlock) from=$&tfrom to=$&tto
     meas tran ihalf avg i(vhalf) from=$&tfrom to=$&tto
     let ok = up_rise gt 0 and dn_rise gt 0 and up_fall gt up_rise and dn_fall gt dn_rise and upd_rise gt up_rise
+    let ok = ok and ref_rise gt 0 and fb_rise gt 0 and up_rise gt ref_rise and dn_rise gt fb_rise
     if ok
       let overlap = 1e12*(min(up_fall, dn_fall) - max(up_rise, dn_rise))
       let tau = 1e12*(upd_rise - up_rise)
+      let skew = 1e12*((up_rise - ref_rise) - (dn_rise - fb_rise))
       echo "overlap_ps = $&overlap"
       echo "lockdet_tau_ps = $&tau"
+      echo "skew_ps = $&skew"
     else
-      echo "pfd bench: an overlap or tau edge was not found"
+      echo "pfd bench: an overlap, tau or skew edge was not found"
       set failed = 1
     end
     if half_a gt 0 and half_b gt half_a and ref_a gt 0 and ref_b gt ref_a

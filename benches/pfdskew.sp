@@ -21,6 +21,11 @@ cl_upb upb 0 20f
 cl_dn dn 0 20f
 cl_dnb dnb 0 20f
 
+* hold the detector in reset through the operating point
+* The operating point can leave a state latch at mid-rail, and the first edge
+* then sets one side alone, which leaves DN set into the first counted cycle.
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.rstn)=0
+
 .control
 set num_threads=1
 set failed = 0
