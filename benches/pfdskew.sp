@@ -14,12 +14,18 @@ xdrvfb fbs 0 0 vdrv vdrv fb sky130_fd_sc_hd__inv_2
 cw_ref ref 0 20f
 cw_fb fb 0 20f
 
-* detector into the pump's switch drivers
+* detector into the pump's switch drivers and the lock detector
+* A flip-flop clock pin on ref matches the lock detector's on fb, so both
+* inputs carry the same load.
 xpfd ref fb up upb dn dnb vpfd 0 pfd
 cl_up up 0 20f
 cl_upb upb 0 20f
 cl_dn dn 0 20f
 cl_dnb dnb 0 20f
+xlock up dn fb phase_bad ref_miss vpfd 0 lockdet
+cw_lock_up up 0 2f
+cw_lock_dn dn 0 2f
+xrefload ref 0 0 0 vdrv vdrv ref_q sky130_fd_sc_hd__dfxtp_1
 
 * hold the detector in reset through the operating point
 * The operating point can leave a state latch at mid-rail, and the first edge

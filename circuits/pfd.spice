@@ -40,7 +40,7 @@ xpassup qbu vss tu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xoutun up tu vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ about 25 fF of switch drivers and wire
 xoutup up tu vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ rise matched to the fall
 xmidun mu qbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on qb as the pass gate
-xmidup mu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.25 as=1.25 pd=9.18 ps=9.18 $ sets the crossing on the set edge
+xmidup mu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ sets the crossing on the set edge
 xoutbun upb mu vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ same load as up
 xoutbup upb mu vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ same load as up
 
@@ -75,9 +75,27 @@ xpassdp qbd vss td vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xoutdn dn td vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ as xoutun
 xoutdp dn td vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as xoutup
 xmiddn md qbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmidun
-xmiddp md qbd vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.25 as=1.25 pd=9.18 ps=9.18 $ as xmidup
+xmiddp md qbd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ as xmidup
 xoutbdn dnb md vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ as xoutbun
 xoutbdp dnb md vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as xoutbup
+
+* copy the lock detector's load onto upb and dnb
+* The lock detector and its wire load up and dn alone. Without the same load on
+* the complements each pair crossed late and the pump's lock cycle gained 1 to
+* 2 fC. The third pair stands for the 2 fF of wire to the lock detector, and on
+* dnb also for the missing-edge flip-flop's D pin.
+xdummyun1 du1 upb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the lock detector's first delay stage
+xdummyup1 du1 upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as the lock detector's first delay stage
+xdummyun2 du2 upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the lock detector's sampler input
+xdummyup2 du2 upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the lock detector's sampler input
+xdummyun3 du3 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2 fF, as the wire to the lock detector
+xdummyup3 du3 upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 2 fF, as the wire to the lock detector
+xdummydn1 dd1 dnb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xdummyun1
+xdummydp1 dd1 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xdummyup1
+xdummydn2 dd2 dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdummyun2
+xdummydp2 dd2 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdummyup2
+xdummydn3 dd3 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 4 fF, as the wire and the D pin on dn
+xdummydp3 dd3 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ about 4 fF, as the wire and the D pin on dn
 
 * reset when both states are set
 * Four inverters stretch the reset so that the overlap stays above the pump's

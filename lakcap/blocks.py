@@ -267,6 +267,14 @@ def kit_cell(name):
     return found[0].splitlines()
 
 
+def transistor(name, drain, gate, source, kind, width):
+    """A 1.8 V kit transistor of minimum length with its body on its rail and junctions for its width."""
+    body = "vss" if kind == "n" else "vdd"
+    area, perimeter = width * 0.29, 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}fet_01v8 w={width:g} l=0.15 "
+            f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}")
+
+
 def pump_alone(nets):
     """Nets of a cpbuf instance whose buffer is off and unbiased, for the pump's own runs."""
     return {"x": "vss", "bo": "vss", "buf_en": "vss", "ibias_buf": "vss", "vdd": "vdd", "vss": "vss", **nets}
@@ -923,15 +931,19 @@ class Blocks:
         self.params.update({"buf_offset": values["offset"], "buf_bw": pole, "buf_enable": enable_time,
                             "bias_startup": startup})
 
-    def lockdet_pins(self):
-        """The lock detector's input pins on UP and DN: a kit buffer each and its flip-flops' D pins.
+    @staticmethod
+    def lockdet_pins():
+        """The lock detector's input pins on UP and DN: its first delay stage and a sampler's data pair each.
 
-        The flip-flops themselves cost more to simulate than the detector and pump, and only their pins
-        load the detector.
+        The samplers themselves cost more to simulate than the detector and pump, and only their pins
+        load the detector. DN also carries the missing-edge flip-flop's D pin, taken as 2 fF.
         """
-        return ["xup_pin up vss vss vdd vdd up_pin sky130_fd_sc_hd__buf_1",
-                "xdn_pin dn vss vss vdd vdd dn_pin sky130_fd_sc_hd__buf_1",
-                "cup_pins up vss 2f", "cdn_pins dn vss 4f"]
+        lines = []
+        for net in ("up", "dn"):
+            for stage, (width_n, width_p) in (("delay", (1.2, 2.4)), ("sample", (1.0, 2.0))):
+                lines += [transistor(f"x{net}_{stage}_n", f"{net}_{stage}", net, "vss", "n", width_n),
+                          transistor(f"x{net}_{stage}_p", f"{net}_{stage}", net, "vdd", "p", width_p)]
+        return lines + ["cup_pins up vss 2f", "cdn_pins dn vss 4f"]
 
     def pulse_charge(self):
         """Charge a pulse delivers against its net width, at both gear codes, through the detector.

@@ -285,7 +285,7 @@ class StaticBench:
 
     def netlist(self, title):
         sim, vdd = self.sim, self.sim.vdd
-        kit = [name for name in ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1") if name not in sim.defined]
+        kit = [name for name in ("sky130_fd_sc_hd__buf_2",) if name not in sim.defined]
         lines = sim.preamble(title, kit)
         sim.defined.update(kit)
         detector = sim.netlist.read_text() if "pfd" in sim.ports else (ROOT / "circuits" / "pfd.spice").read_text()

@@ -1,11 +1,15 @@
 """Block measurement tests."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lakcap import blocks, gears
 
 F_OSC = 5.0e9
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def node_record(capacitance, centre=0.9, startup=20e-6, drift=1e-6, step=2e-12):
@@ -313,3 +317,35 @@ def test_session_fails_on_an_error_or_a_lost_process(simulator, command):
     with pytest.raises(RuntimeError):
         with simulator.session("divider", DIVIDER_DECK) as session:
             session.run("first", ["op", command])
+
+
+def gate_widths(lines, net):
+    """Widths of the kit transistors whose gate is the given net."""
+    widths = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[2] == net and "fet_01v8" in fields[5]:
+            widths.append(float(re.search(r"\bw=([0-9.]+)", line)[1]))
+    return sorted(widths)
+
+
+@pytest.mark.parametrize("net", ["up", "dn"])
+def test_lockdet_pins_load_like_the_cell(net):
+    cell = (ROOT / "circuits" / "lockdet.spice").read_text().splitlines()
+    pins = blocks.Blocks.lockdet_pins()
+    print(f"{net}: cell {gate_widths(cell, net)}, pins {gate_widths(pins, net)}")
+    assert gate_widths(cell, net)
+    assert gate_widths(pins, net) == gate_widths(cell, net)
+    assert not any("sky130_fd_sc_hd__" in line for line in pins)
+
+
+def test_lockdet_pins_differ_from_a_changed_cell():
+    cell = (ROOT / "circuits" / "lockdet.spice").read_text().replace("dnd1 dn vss vss sky130_fd_pr__nfet_01v8 w=1.2",
+                                                                       "dnd1 dn vss vss sky130_fd_pr__nfet_01v8 w=2.4")
+    assert gate_widths(cell.splitlines(), "dn") != gate_widths(blocks.Blocks.lockdet_pins(), "dn")
+
+
+def test_transistor_has_junctions_for_its_width():
+    line = blocks.transistor("xa", "d", "g", "vss", "p", 2.0)
+    assert line.startswith("xa d g vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ")
+    assert "ad=0.58 as=0.58 pd=4.58 ps=4.58" in line
