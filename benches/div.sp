@@ -23,13 +23,14 @@ rsn srcn inn 50
 csp inp 0 20f
 csn inn 0 20f
 
-* drive ref as the pfd sees it, through a kit driver into the pfd and half inputs
+* drive ref as the pfd sees it, through a kit driver into the pfd's input inverter and half
 * The source idles high because the driver inverts, so ref rises at tfirst
 * plus the driver delay and every 6.4 ns after.
 vrefs refs 0 pulse({vdd} 0 {tfirst} {edge} {edge} {tref/2-edge} {tref})
 xdrvref refs 0 0 vddl vddl ref sky130_fd_sc_hd__inv_2
 cw_ref ref 0 20f
-xpfdin ref 0 0 vddl vddl refb sky130_fd_sc_hd__inv_1
+xpfdinn refb ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfdinp refb ref vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhalfref ref halfrd 0 0 vddl vddl halfrq halfrd sky130_fd_sc_hd__dfxbp_1
 
 * drive restart from a logic output, inverted by its driver
@@ -46,8 +47,10 @@ cw_restart restart 0 20f
 xdiv2 inp inn d2p d2n ib2 vdd2 0 div2
 xdiv16 d2p d2n fb tap restart ref ib16 vdd16 0 div16
 
-* load fb with the pfd input, its wire and the half flip-flop
-xfbin fb 0 0 vddl vddl fbb sky130_fd_sc_hd__inv_1
+* load fb with the pfd input, its wire, the half flip-flop and the lock detector's flip-flop
+xfbinn fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbinp fbb fb vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmissclk fb 0 0 0 vddl vddl missq sky130_fd_sc_hd__dfxtp_1
 cfbw fb 0 20f
 xhalf fb halfd 0 0 vddl vddl halfq halfd sky130_fd_sc_hd__dfxbp_1
 

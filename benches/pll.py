@@ -55,7 +55,7 @@ LEAST_WINDOW = 32
 SETTLED_PS = 10.0
 
 # Detector flip-flops cleared, as the first reference cycle would leave them. Both clocks must start low:
-# a kit flip-flop with its clock high passes D, which is tied high, and no preset holds against it.
+# an armed flip-flop with its clock high sets, since D is held high, and no preset holds against it.
 DETECTOR_PRESET = {"xpfd.qup": 0, "xpfd.qdn": 0}
 
 # Divider state with fb low that puts the first fb edge 1.5 to 2.7 ns in, by corner, as the oscillator reaches its amplitude

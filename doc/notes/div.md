@@ -18,7 +18,7 @@ div16 also holds and restarts the count. restart clears a dfrtp_1 clocked by ref
 
 ## Results
 
-The div bench drives div2 at 6.0 GHz, above the highest band that the vco bench shows at any corner, through 50 Ohm and 20 fF a side with 0.5 V peak on 1.4 V. fb is loaded with a kit inv_1 (the pfd input), 20 fF of wire and a kit flip-flop, and tap with a dfxtp_1 clock pin and 20 fF. ref comes from a kit inv_2 into 20 fF, the pfd's inv_1 and a flip-flop clock, and restart from a kit inv_1. The divider is held from the start and released at five reference edges that meet the divided clock at phases a fifth of its cycle apart. The first release runs free for five fb periods.
+The div bench drives div2 at 6.0 GHz, above the highest band that the vco bench shows at any corner, through 50 Ohm and 20 fF a side with 0.5 V peak on 1.4 V. fb is loaded with the pfd's input inverter (2 and 4 um), 20 fF of wire, the half cell's flip-flop and the lock detector's dfxtp_1 clock pin, and tap with a dfxtp_1 clock pin and 20 fF. ref comes from a kit inv_2 into 20 fF, the pfd's input inverter and a flip-flop clock, and restart from a kit inv_1. The divider is held from the start and released at five reference edges that meet the divided clock at phases a fifth of its cycle apart. The first release runs free for five fb periods. Before the detector's own cells, fb and ref carried a kit inv_1 as the pfd input and fb no lock detector pin. With the present loads div_restart reads 891 to 1103, 1191 to 1404 and 715 to 907 ps at tt, ss and ff (signoff sim, bench div, schematic, 34, 31 and 35 CPU seconds), against 861 to 1138, 1156 to 1384 and 687 to 882 ps before (CI run of commit 387a094), and div_ratio and div_tap are unchanged.
 
 The bench prints the ratio of the worst of four fb periods, so a single skipped edge shows, and the worst of six spans of two tap periods, as input cycles a tap period. Both count from the second edge after the release. The delay runs from the input zero crossing that opens the div2 slave to the fb rising edge it produces, traced back stage by stage. restart_delay_ps runs from each releasing ref edge to the first fb rising edge after it, and an fb edge while held would read negative.
 
