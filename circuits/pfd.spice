@@ -2,7 +2,7 @@
 
 .subckt pfd ref fb up upb dn dnb vdd vss
 
-* ref input buffer
+* square up ref
 xinun inu ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for matching, the first stage sees the slowest edge
 xinup inu ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for a mid-rail threshold
 xclkun clku inu vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the set stack and the arm gate
@@ -32,19 +32,19 @@ xqup qup qbu vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=
 xqkun qbu qup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long weak keeper, yields to the set stack
 xqkup qbu qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long weak keeper, yields to xrstup
 
-* up and its complement
+* drive up and its complement
 * up leaves through an always-on pass gate and one inverter, upb through two
 * inverters, so both see two stages and cross within a few ps.
 xpassun qbu vdd tu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay matched to xmidun and xmidup
 xpassup qbu vss tu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay matched to xmidun and xmidup
-xoutun up tu vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ about 25 fF of switch drivers and wire
+xoutun up tu vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ about 35 fF of switch drivers, lock detector and wire
 xoutup up tu vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ rise matched to the fall
 xmidun mu qbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on qb as the pass gate
 xmidup mu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ sets the crossing on the set edge
 xoutbun upb mu vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ same load as up
 xoutbup upb mu vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ same load as up
 
-* fb input buffer
+* square up fb
 xindn ind fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xinun
 xindp ind fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xinup
 xclkdn clkd ind vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xclkun
@@ -69,7 +69,7 @@ xqdp qdn qbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=
 xqkdn qbd qdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xqkun
 xqkdp qbd qdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xqkup
 
-* dn and its complement
+* drive dn and its complement
 xpassdn qbd vdd td vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpassun
 xpassdp qbd vss td vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpassup
 xoutdn dn td vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ as xoutun
