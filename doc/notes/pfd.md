@@ -86,7 +86,9 @@ lockdet_false counts the 0, +60 and -60 ps cases already, so no case was added t
 
 ## Loads on the pump and the model
 
-The model bench at tt (signoff sim, bench model, schematic, 158 CPU seconds) meets every row: bw_pass 5.559 MHz, bw_mult 2.455 MHz, peak_pass 0.670 dB, peak_mult 0.462 dB, cold_lock 10.342 us, relock 0.864 us and the stretch row shift_hit 4.04 ps. Its block runs give a detector delay of 227.0 ps (515.7 ps in the committed parameters of the kit detector), an overlap of 380.1 ps and a lock-cycle charge of 0.39 and 1.21 fC at pump codes 1 and 2. The parameters that the logic bench reads at tt (`model/params_tt.svh`) still hold the kit detector's figures.
+The model bench at tt (signoff sim, bench model, schematic, 158 CPU seconds) meets every row: bw_pass 5.559 MHz, bw_mult 2.455 MHz, peak_pass 0.670 dB, peak_mult 0.462 dB, cold_lock 10.342 us, relock 0.864 us and the stretch row shift_hit 4.04 ps. Its block runs give a detector delay of 227.0 ps (515.7 ps in the committed parameters of the kit detector), an overlap of 380.1 ps and a lock-cycle charge of 0.39 and 1.21 fC at pump codes 1 and 2. The parameters that the logic bench reads at tt (`model/params_tt.svh`) still hold the kit detector's figures. Run once at ss and ff as well (signoff sim, bench model, schematic, 186 and 174 CPU seconds), the model bench meets every row there too: bw_pass 5.142 and 4.961 MHz, bw_mult 2.306 and 2.133 MHz, peak_pass 0.532 and 0.989 dB, peak_mult 0.394 and 0.548 dB, cold_lock 10.419 and 10.163 us, relock 0.941 and 0.736 us, shift_hit 4.43 and 3.39 ps. Its own probe of the lock detector finds 225.0 and 208.3 ps at ss and 125.0 and 116.7 ps at ff (lead and lag), and its coarse probe ends at 250 ps, so the ss threshold has 25 ps left there. The lock-cycle charge is 2.11 and 3.49 fC at ss and -0.44 and -0.04 fC at ff.
+
+The spur bench at ss (signoff sim, bench pfdcp, schematic, 60 CPU seconds) gives spur_pass -68.76 dBc (-66.92 dBc in the CI run of commit 387a094) and, as before, no spur_mult figure.
 
 With the present pump, the cpbuf bench without samples gives -310.83, 21.09 and 474.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, schematic, 13.1 CPU seconds), against -291.0, 17.6 and 446.7 ps for the mean of 20 samples with the kit detector (the pump and buffer note). The pump is being rebuilt, and these figures only show that the bench runs with the new cell.
 
