@@ -16,9 +16,11 @@ xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=2 ad=1.668 as=1.668 pd=
 xmbn pbias iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcn pcas iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xmcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L a fifth of the folding sources
+xmcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low, for the follower's long folding sources
 xmdp ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a fifth of the folding sinks
+xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.1 V, so the follower's long folding sinks stay saturated
+xmfn pfol iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmfp pfol pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, as the follower's folding sources
 
 * decode code and enable
 xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -34,38 +36,66 @@ xinv1 e1 vss vss vdd vdd e1b sky130_fd_sc_hd__inv_1
 xdl2 i2 e2 vdd vss cp_delay
 xinv2 e2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
 
-* pass the pulses to the switch drivers, or park them on the dump when en is low
-* All four paths are the same transmission gate and driver, so they add delay but no width skew.
-xmtngu up eb au vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgu up enb au vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgu au enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtngv upb eb av vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgv upb enb av vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgv av eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtngd dnb eb ad vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpgd dnb enb ad vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullgd ad eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtnge dn eb ae vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpge dn enb ae vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpullge ae enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* select each code group, static
+* A group that is not selected, and every group while en is low, keeps its units steered to the dump
+* with their switch gates still, so only the selected units' drains ever move.
+xnsel0 eb e0 vss vss vdd vdd s0b sky130_fd_sc_hd__nand2_1
+xisel0 s0b vss vss vdd vdd s0 sky130_fd_sc_hd__inv_1
+xnsel1 eb e1 vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_1
+xisel1 s1b vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
+xnsel2 eb e2 vss vss vdd vdd s2b sky130_fd_sc_hd__nand2_1
+xisel2 s2b vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1
 
-* switch drivers
-* A switch that is on sits at its cascode level (vlowp or vonn) instead of a rail, so it stays
-* saturated and holds its unit's drain still whichever way the unit is steered.
-xdrvu au gu vlowp vdd vss cp_drvp
-xdrvv av gv vlowp vdd vss cp_drvp
-xdrvd ad gd vonn vdd vss cp_drvn
-xdrve ae ge vonn vdd vss cp_drvn
+* delay the pulse complements for make-before-break
+* Each switch turns on from the pulse edge itself and off from the opposite input delayed by one
+* inverter, so both switches of a pair conduct together for 30 to 50 ps at every edge. The DN
+* inverters are stronger because the DN gates are NOR gates with slower rising edges.
+xdlu up upd vdd vss cp_inv
+xdlv upb upbd vdd vss cp_inv
+xdld dnb dnd vdd vss cp_invd
+xdle dn dnbd vdd vss cp_invd
 
-* cascode levels for the switch gates, 100 uA each
-* Every driver edge that turns a switch on moves its gate charge into the level, about 20 uA on
-* average, so each level runs at five times that and holds within a few tens of mV.
-xmlp vlowp vlowp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmlpn vlowp iref vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xclp vlowp vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, holds the level through the drivers' edges
-xmln vonn vonn vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlnp vonn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xcln vonn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+* first gate stage, shared by the groups
+xgu upb upd nu vdd vss cp_nand
+xgv up upbd nv vdd vss cp_nand
+xgd dn dnd nd vdd vss cp_nor
+xge dnb dnbd ne vdd vss cp_nor
+
+* final gate stage, one per unit beside its switch pair
+* A group has one stage for each of its units, so every group's delay is the same. The static select
+* sits at the rail end of each stack.
+xfub eb nu gub vdd vss cp_fnand
+xfvb enb nv gvb vdd vss cp_fnor
+xfdb enb nd gdb vdd vss cp_fnor
+xfeb eb ne geb vdd vss cp_fnand
+xfu0 s0 nu gu0 vdd vss cp_fnand
+xfv0 s0b nv gv0 vdd vss cp_fnor
+xfd0 s0b nd gd0 vdd vss cp_fnor
+xfe0 s0 ne ge0 vdd vss cp_fnand
+xfu1a s1 nu gu1 vdd vss cp_fnand
+xfu1b s1 nu gu1 vdd vss cp_fnand
+xfv1a s1b nv gv1 vdd vss cp_fnor
+xfv1b s1b nv gv1 vdd vss cp_fnor
+xfd1a s1b nd gd1 vdd vss cp_fnor
+xfd1b s1b nd gd1 vdd vss cp_fnor
+xfe1a s1 ne ge1 vdd vss cp_fnand
+xfe1b s1 ne ge1 vdd vss cp_fnand
+xfu2a s2 nu gu2 vdd vss cp_fnand
+xfu2b s2 nu gu2 vdd vss cp_fnand
+xfu2c s2 nu gu2 vdd vss cp_fnand
+xfu2d s2 nu gu2 vdd vss cp_fnand
+xfv2a s2b nv gv2 vdd vss cp_fnor
+xfv2b s2b nv gv2 vdd vss cp_fnor
+xfv2c s2b nv gv2 vdd vss cp_fnor
+xfv2d s2b nv gv2 vdd vss cp_fnor
+xfd2a s2b nd gd2 vdd vss cp_fnor
+xfd2b s2b nd gd2 vdd vss cp_fnor
+xfd2c s2b nd gd2 vdd vss cp_fnor
+xfd2d s2b nd gd2 vdd vss cp_fnor
+xfe2a s2 ne ge2 vdd vss cp_fnand
+xfe2b s2 ne ge2 vdd vss cp_fnand
+xfe2c s2 ne ge2 vdd vss cp_fnand
+xfe2d s2 ne ge2 vdd vss cp_fnand
 
 * switch code units to the bias or off
 xmgn0 gn0 e0 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,42 +124,45 @@ xmd0 sn0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=1 m=1 ad=4.06 as=4.06
 xmd1 sn1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmd2 sn2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=4 m=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* steering switches
-* Each unit has its own switch pair at the replica's size. The switches run saturated, so a unit's
-* drain stays put whichever way it is steered.
-xmsub vctrl gu spb vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsvb dumpp gv spb vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsdb vctrl gd snb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmseb dumpn ge snb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu0 vctrl gu sp0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv0 dumpp gv sp0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=1 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd0 vctrl gd sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse0 dumpn ge sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu1 vctrl gu sp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv1 dumpp gv sp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd1 vctrl gd sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse1 dumpn ge sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsu2 vctrl gu sp2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=4 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsv2 dumpp gv sp2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=4 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmsd2 vctrl gd sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmse2 dumpn ge sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steering switches, gates rail to rail
+* Each unit has its own switch pair at the replica's size. Every pair steers between vctrl and the
+* one dump, which the follower holds at vctrl, so a unit's drain sits at the same voltage either way.
+* The switches are narrow because their channel charge, which changes with vctrl, sets most of
+* what is left of a lock cycle's charge, and wide enough to leave the sources their headroom at 1.4 V.
+xmsub vctrl gub spb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 um starved the sources at 1.4 V at ss, 2.5 um added channel charge
+xmsvb dump gvb spb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsdb vctrl gdb snb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 60 mV across it at 0.4 V
+xmseb dump geb snb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmsu0 vctrl gu0 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsv0 dump gv0 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsd0 vctrl gd0 sn0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmse0 dump ge0 sn0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmsu1 vctrl gu1 sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsv1 dump gv1 sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsd1 vctrl gd1 sn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=2 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmse1 dump ge1 sn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=2 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmsu2 vctrl gu2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsv2 dump gv2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsd2 vctrl gd2 sn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=4 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmse2 dump ge2 sn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=4 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* dumps, each a diode near the middle of the window
-* An idle unit's drain then sees about the same switch drain voltage as when it feeds vctrl, which
-* keeps the short switches' drain-induced shift of the drain small.
-xmdumpp dumpp dumpp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdumpn dumpn dumpn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* dump follower and its bypass
+* While UP or DN runs alone the dump carries the idle side's whole current, which the follower
+* sources or sinks. The bypass takes the switch edges and the start of a lone pulse.
+xfol vctrl dump pbias pfol pcas ncas iref vdd vss cp_fol
+xcdumpa dump vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF
+xcdumpb dump vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, 3 pF in all keeps the dump within about 40 mV through a lone 1 ns pulse
 
-* replica, two units, switches held on at the cascode levels
+* replica, two units, its switches held fully on like a steering switch that is on
 xmrp rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=16 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrsp rep vlowp rp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmrsn rep vonn rn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrsp rep vss rp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsn rep vdd rn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=2 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmrn rn iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=2 m=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * replica loop
 * The amplifier sets vbp so the replica node sits at vctrl, which makes the up units match the down units there.
 * It sees vctrl through a 160 kHz low-pass. Tracking vctrl at the loop's own frequencies made vbp move,
-* which moved every idle unit's current into the dump node and pulled it off vctrl.
+* which moved every idle unit's current into the dump and pulled it off vctrl.
 xamprep rep vslow vbp pbias pcas ncas iref vdd vss cp_ota
 xrslow vctrl vslow vss sky130_fd_pr__res_xhigh_po_0p35 l=136  $ about 1 MOhm
 xcslow vslow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
@@ -158,6 +191,61 @@ xmsa ga mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends cp_ota
 
+* class-AB dump follower
+* A rail-to-rail folded cascode drives a push-pull output whose gates are held apart by a floating
+* class-AB control, so the output sources or sinks far more than its idle current.
+.subckt cp_fol inp out pbias pfol pcas ncas nbias vdd vss
+
+* input pairs, out on the mirror side
+xmn1 fa out tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold, on from about 0.6 V
+xmn2 fb inp tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp1 ga out tp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold, on up to about 1.1 V at 1.71 V
+xmp2 gb inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 10 uA
+xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, the PMOS pair works alone at 0.4 V
+
+* folded cascode
+* Both branches carry the class-AB control, so the two halves see the same voltages. With the
+* control in the output branch alone the output-side cascode left saturation at 0.4 V and the
+* follower's offset was 3 to 7 mV there.
+xmta fa pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 15 uA, long and large because the folding devices set most of the offset
+xmtb fb pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmca mp pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcb hp pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna mn ncas ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnb hn ncas gb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsa ga mn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long; more gate area put a mirror pole near 20 MHz
+xmsb gb mn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* floating class-AB control, in both branches
+xmap hp abp hn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xman hp abn hn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmapm mp abp mn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmanm mp abn mn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* control bias, two diodes from each rail, 10 uA
+* Each stack copies an output device and a control device, which sets the output's idle current.
+* Every device of the stacks and the output is low-threshold. Two standard PMOS diodes need about
+* 2 V and left the control off.
+xmbp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35 ad=0.484 as=0.484 pd=3.92 ps=3.92 $ a seventh of the output PMOS
+xmbp2 abp abp bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpi abp nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmbn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=6.92 ps=6.92 $ a seventh of the output NMOS
+xmbn2 abn abn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbni abn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* push-pull output, about 80 uA idle
+* The outputs are 0.35 um long, because at 0.15 um their current followed the dump voltage.
+xmop out hp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sources 0.5 mA with the dump at 1.4 V
+xmon out hn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sinks 0.5 mA with the dump at 0.4 V, and matches the PMOS's gm
+
+* Miller compensation with nulling resistors
+xccp out zp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, about 60 deg of margin with the 3 pF bypass
+xccn out zn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+xrzp zp hp vss sky130_fd_pr__res_high_po_0p35 l=2 $ about 2 kOhm, moves the zero into the left half plane
+xrzn zn hn vss sky130_fd_pr__res_high_po_0p35 l=2
+.ends cp_fol
+
 .subckt cp_delay in out vdd vss
 xi_in in vss vss vdd vdd in_b sky130_fd_sc_hd__inv_1
 xr in_b slow vss sky130_fd_pr__res_high_po_0p35 l=162  $ 150 k, the filter's delay resistor kind
@@ -165,22 +253,46 @@ xc slow vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25  $ 0.3 pF, about 30 ns to
 xi_out slow vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 .ends cp_delay
 
-* switch driver for the PMOS switches, vlowp on and about vdd - 0.6 V off
-* The off level stops short of the rail so that the switch turns off about as far into the edge as
-* its partner turns on. A full-rail swing left both switches of a pair off for some tens of ps, and
-* the drain's recovery added some 30 % to the charge of a short pulse.
-.subckt cp_drvp in out low vdd vss
-xmp out in hp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmh vdd vdd hp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn out in low vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends cp_drvp
+* make-before-break delay
+.subckt cp_inv a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak pull-up, sets UP's width against DN's
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.ends cp_inv
 
-* switch driver for the NMOS switches, vonn on and about 0.25 V off
-.subckt cp_drvn in out high vdd vss
-xmp out in high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn out in ln vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml vss vss ln ln sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends cp_drvn
+.subckt cp_invd a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends cp_invd
+
+* first gate stage, drives eight final stages
+.subckt cp_nand a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna y a x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cp_nand
+
+.subckt cp_nor a b y vdd vss
+xmpa y a x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the dump switch's turn-off follows within 50 ps
+xmpb x b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cp_nor
+
+* final gate stage of one unit, static select s and pulse p
+.subckt cp_fnand s p y vdd vss
+xmps y s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpp y p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp y p x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmns x s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cp_fnand
+
+.subckt cp_fnor s p y vdd vss
+xmpp y p x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmps x s vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnp y p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmns y s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends cp_fnor
 
 * filter buffer
 
