@@ -197,10 +197,12 @@ xmsb gb mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 .subckt cp_fol inp out pbias pfol pcas ncas nbias vdd vss
 
 * input pairs, out on the mirror side
-xmn1 fa out tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold, on from about 0.6 V
-xmn2 fb inp tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp1 ga out tp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold, on up to about 1.1 V at 1.71 V
-xmp2 gb inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The pairs stay small, because their gate capacitance to the body in weak inversion counts on node P.
+* Pairs of 16/2 took the follower's offset from 2.9 to 1.6 mV (sigma) at 0.9 V but put 220 fF on P.
+xmn1 fa out tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, on from about 0.6 V
+xmn2 fb inp tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1 ga out tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, on up to about 1.1 V at 1.71 V
+xmp2 gb inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 10 uA
 xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, the PMOS pair works alone at 0.4 V
 
