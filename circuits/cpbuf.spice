@@ -236,7 +236,7 @@ xmbn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.77
 xmbn2 abn abn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbni abn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* push-pull output, about 80 uA idle
+* push-pull output, about 100 uA idle
 * The outputs are 0.35 um long, because at 0.15 um their current followed the dump voltage.
 xmop out hp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sources 0.5 mA with the dump at 1.4 V
 xmon out hn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sinks 0.5 mA with the dump at 0.4 V, and matches the PMOS's gm

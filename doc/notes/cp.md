@@ -1,12 +1,14 @@
 # Charge pump (cp)
 
-The pump is a current-steering design built from 50 uA units. Each unit has a PMOS source, an NMOS sink and its own pair of steering switches, which send the unit's current either to vctrl or to a dump. The base unit is always on and the code adds one, two and four units (i0, i1, i2), so the pump current is 50 uA times (code + 1).
+The pump is a current-steering design built from 50 uA units. Each unit has a PMOS source, an NMOS sink and its own pair of steering switches, which send the unit's current either to vctrl or to one shared dump node. The base unit is always selected and the code adds one, two and four units (i0, i1, i2), so the pump current is 50 uA times (code + 1).
 
-The steering switches run saturated. A switch that is on has its gate at a cascode level instead of a rail (vlowp, about 0.5 V, for the PMOS switches and vonn, about 1.3 V, for the NMOS switches), so the unit's drain sits at that level less the switch's gate voltage (about 1.56 V above the sources' switch and 0.3 V below the sinks') whichever way the unit is steered. The charge that a pulse delivers then does not depend on where the dump sits, and the dumps need no follower. The sources dump into an NMOS diode (dumpp, about 0.88 V with the sources on it) and the sinks draw from a PMOS diode (dumpn, about 1.04 V), which keeps the drain-induced shift of the short switches small. Each level comes from a 100 uA diode with 2 pF across it, because every driver edge that turns a switch on moves its gate charge into the level.
+The switch gates swing rail to rail, so a switch that is on is fully on. A class-AB follower holds the dump at vctrl, so a unit's drain sits at the same voltage whichever way the unit is steered, and the follower sources or sinks the idle side's whole current while UP or DN runs alone. The dump has its own 3 pF bypass capacitor.
 
-A replica of two units, with its switches held on at the cascode levels, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies (see the notes on the loop at ss).
+Each switch pair is driven make-before-break. A switch turns on from the pulse edge itself and turns off from the opposite input delayed by one inverter, so both switches of a pair conduct together for 30 to 50 ps at every edge (tt). The UP side uses two NAND stages and the DN side two NOR stages. The first stage of each side is shared by the code groups, and the final stage is one gate a unit placed beside its switch pair, so every group's delay is the same. The final stage carries the group's static select (en and the delayed code bit) at the rail end of its stack. A group that is not selected, and every group while en is low, holds its vctrl switches off and its dump switches on, so only the selected units' drains ever move and the sources stay biased.
 
-The switch gates are fed from up, upb, dn and dnb through four identical transmission gates and four drivers. A PMOS switch's driver pulls its gate to vlowp to turn it on and to about vdd - 0.6 V (through an NMOS diode) to turn it off. An NMOS switch's driver pulls to vonn to turn it on and to about 0.25 V (through a PMOS diode) to turn it off. Stopping short of the rails places each switch's threshold nearer the middle of its gate swing, so the two switches of a pair hand the current over without a gap. When en is low the transmission gates open and the driver inputs are parked so that every unit is steered to its dump. The sources stay biased, so the pump is ready as soon as en rises.
+A replica of two units, with its switches held fully on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies (see the notes on the loop at ss).
+
+The dump follower is a rail-to-rail folded cascode with low-threshold input pairs (8/1 um), long folding devices for offset, and a push-pull output whose gates are held apart by a floating class-AB control. The control sits in both branches of the folded cascode, so the two halves see the same voltages. The output idles at about 100 uA, and Miller capacitors of 0.4 pF with 2 kOhm nulling resistors give about 60 degrees of margin with the bypass.
 
 ## Ports
 
@@ -23,64 +25,123 @@ The switch gates are fed from up, upb, dn and dnb through four identical transmi
 
 Feed iref from the bias cell's iref_cp. That current is vdd/2 over a res_high_po resistor, so it moves with the resistor corner (16.1 uA at ss and 24.3 uA at ff in the bias testbench). The pump current scales with it, and the product of pump current and RX stays proportional to the supply.
 
-Drive up/upb and dn/dnb as true complements with kit-cell edges. The transmission gates and the drivers delay the pulses. The UP and DN drivers are sized so that the two sides' switches hold the same effective width, and the net charge that remains in a lock cycle is listed below. The input capacitances are listed below.
+Drive up/upb and dn/dnb as true complements with kit-cell edges. The pump matches its UP and DN widths for drivers like the detector's, whose rising edges are slower than their falling edges. UP takes both of its switching edges from falling inputs (upb at the start, up at the end) and DN takes both from rising inputs, so the match depends on the driver. With ideal, identical 30 ps edges on all four pins the DN switch gates' pulse is 37 ps narrower than UP's at mid-rail (Mismatch, below). Through the detector and with the cp testbench's kit inverters the lock cycle's charge stays within 0.43 fC (Results).
 
-The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell). In lock the disturbance moves the up and down currents together, so the net charge per cycle barely changes.
+The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units and the group selects. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell).
 
-The charge a pulse delivers follows its width at close to the DC current, from about 1.1 times it for the first 25 ps to 1.0 beyond 250 ps (the block runs for the model, below). The model carries the table per gear code, with the net charge of a lock cycle, and follows a smooth curve through its measured points (see the notes on the real-number model, Pump).
+The follower's input pairs load vctrl with about 45 fF, which counts in node P's 0.45 pF (cvctrl_ff below holds the whole pump).
 
 ## Results
 
-All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, signoff sim at each signoff corner, with the saturated switches. The mismatch and spread are taken over vctrl 0.4 to 1.4 V at codes 1 and 2.
+All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, `signoff sim signoff/lakcap.toml cp` at each corner, commit cd867eb. The testbench drives the four pins through kit inverters from the same timing, as the detector does, with 0.37 ns of UP and DN overlap. A lock cycle has UP and DN together. A lone pulse of width W is a cycle in which UP (or DN) starts W before the other and both end together, and its share is that cycle's charge beyond the lock cycle's over the DC current at that voltage times W.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| iup_ua_c2 / idn_ua_c2 (uA, vctrl 0.9 V) | 143.91 / 143.91 | 145.24 / 145.25 | 142.31 / 142.31 |
-| iup_ua_c1 / idn_ua_c1 (uA, vctrl 0.9 V) | 95.94 / 95.94 | 96.83 / 96.83 | 94.87 / 94.87 |
-| mismatch_pct (worst over window and codes) | 0.025 | 0.031 | 0.011 |
-| icp_spread_pct (up current over the window) | 2.8 | 5.8 | 2.3 |
-| pulse_up_pct (UP alone for 0.5 ns, share of the DC charge) | 101.9 | 101.5 | 101.1 |
-| pulse_dn_pct (DN alone for 0.5 ns) | 99.7 | 101.0 | 99.4 |
-| net_ua_lock (code 2, 0.4 ns pulses together) | -0.39 | -0.12 | -0.21 |
-| net_ua_lock_c1 (code 1) | -0.32 | -0.19 | -0.20 |
-| idd_ua (code 2, both off) | 650 | 650 | 647 |
-| cvctrl_ff | 27.1 | 29.0 | 25.2 |
-| cin_up_ff / cin_upb_ff | 19.2 / 21.2 | 19.5 / 21.4 | 18.8 / 20.9 |
-| cin_dn_ff / cin_dnb_ff | 19.3 / 13.7 | 19.8 / 14.1 | 18.9 / 13.3 |
-| leak_na (en low, up and dn low, into vctrl) | 0.00087 | 0.43 | 0.00076 |
-| en_settle_ns (to within 3 %, up held on) | 0.62 | 0.95 | 0.47 |
+| iup_ua_c2 / idn_ua_c2 (uA, vctrl 0.9 V) | 148.46 / 148.46 | 146.97 / 146.98 | 149.00 / 149.00 |
+| iup_ua_c1 / idn_ua_c1 (uA, vctrl 0.9 V) | 98.97 / 98.97 | 97.98 / 97.99 | 99.33 / 99.34 |
+| mismatch_pct (worst over window and codes 1 and 2) | 0.0056 | 0.020 | 0.0030 |
+| icp_spread_pct (UP current over the window) | 3.8 | 9.6 | 3.7 |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V (qlock_04_fc, qlock_09_fc, qlock_14_fc) | 0.354, -0.021, -0.395 | -0.218, 0.205, 0.323 | 0.419, 0.266, -0.231 |
+| qlock_pct (worst against 0.5 fC, as no corner keeps one sign) | 79.0 | 64.5 | 83.7 |
+| Lone 0.5 and 1 ns pulses, lowest and highest share (pulse_low_pct, pulse_high_pct) | 97.40, 100.06 | 97.29, 100.17 | 97.96, 99.93 |
+| pulse_up_pct / pulse_dn_pct (0.5 ns at 0.9 V) | 100.06 / 99.75 | 100.17 / 99.81 | 99.84 / 99.77 |
+| Lone 100 ps pulses, range of the six shares | 98.6 to 100.2 | 99.6 to 101.7 | 98.4 to 100.4 |
+| Lone 10 ps pulses, range of the six shares | 96.3 to 103.6 | 99.5 to 102.7 | 88.6 to 108.0 |
+| Charge left in the lock cycle after a lone pulse, worst over the eight (qafter, fC at 0.4, 0.9, 1.4 V) | 0.54, 0.43, 0.17 | 0.09, 0.54, 0.93 | 0.87, 0.23, 1.02 |
+| Dump against vctrl in lock (dump_lock, mV at 0.4, 0.9, 1.4 V) | -0.53, -0.19, -0.25 | -2.94, -1.09, -1.13 | -0.42, -0.13, -0.17 |
+| Largest dump error over the 1 ns pulses (dump_peak, mV) | 37.5 to 39.0 | 35.8 to 38.7 | 38.3 to 41.1 |
+| Dump error 1 ns before the next cycle's pulses (dump_left, mV) | 2.1 to 7.4 | 3.4 to 4.9 | 5.0 to 9.2 |
+| idd_ua (code 2, both off) | 613 | 595 | 658 |
+| cvctrl_ff | 65.4 | 65.1 | 66.3 |
+| cin_up_ff / cin_upb_ff | 6.7 / 6.4 | 6.6 / 6.3 | 6.8 / 6.5 |
+| cin_dn_ff / cin_dnb_ff | 17.1 / 11.1 | 16.9 / 10.8 | 17.3 / 11.5 |
+| leak_na (en low, into vctrl) | 0.000005 | 0.078 | 0.0007 |
+| en_settle_ns (to within 3 %, up held on) | 1.68 | 1.50 | 1.75 |
+| CPU of the bench (user time of `signoff sim`) | 180 s | 158 s | 178 s |
 
-The supply current rose from 379 uA with the dump follower, because the idle sources and sinks now each flow to their own dump, and the two cascode levels take 100 uA each.
+The rows cp_mismatch, cp_current, cp_pulse_up, cp_pulse_dn, cp_lock, cp_pulse_low and cp_pulse_high are met at every corner. The 10 ps shares are shown for completeness. A 10 ps lead is 1.5 fC, so 0.17 fC of edge charge moves its share by 11 %.
 
-The delivered current of every code at 0.9 V (iup_ua_codeN and idn_ua_codeN, uA, up then down):
+The supply current fell from 759 uA (tt, same bench, saturated switches) to 613 uA, because the two 100 uA cascode levels are gone. The follower takes 200 to 220 uA of it (follower alone, tt, schematic). The pump is 2 % over its 0.6 mA budget at tt and 10 % over at ff.
 
-| Code | tt | ss | ff |
+### Detector overlap
+
+The overlap of UP and DN moves over corners from about 0.27 to 0.53 ns. The lock cycle was run once at both ends with a scratch copy of the testbench that holds only the lock cycles (direct ngspice, schematic, commit cd867eb).
+
+| Overlap and corner | 0.4 V | 0.9 V | 1.4 V |
 | --- | --- | --- | --- |
-| 0 | 47.97 / 47.97 | 48.42 / 48.42 | 47.44 / 47.44 |
-| 1 | 95.94 / 95.94 | 96.83 / 96.83 | 94.87 / 94.87 |
-| 2 | 143.91 / 143.92 | 145.24 / 145.25 | 142.31 / 142.31 |
-| 3 | 191.89 / 191.89 | 193.64 / 193.66 | 189.75 / 189.75 |
-| 4 | 239.86 / 239.86 | 242.05 / 242.08 | 237.18 / 237.18 |
-| 5 | 287.83 / 287.83 | 290.46 / 290.49 | 284.62 / 284.62 |
-| 6 | 335.80 / 335.80 | 338.87 / 338.91 | 332.06 / 332.06 |
-| 7 | 383.77 / 383.77 | 387.27 / 387.32 | 379.49 / 379.49 |
+| 0.27 ns, tt | 0.614 fC | 0.277 fC | 0.065 fC |
+| 0.27 ns, ff | 0.360 fC | 0.196 fC | -0.249 fC |
+| 0.53 ns, tt | 0.428 fC | 0.048 fC | -0.415 fC |
+| 0.53 ns, ss | -0.271 fC | 0.043 fC | -0.052 fC |
 
-Through the detector, with the bias cell's reference and P at the lock voltage, the block runs for the model give the charge of a one-sided pulse over the DC charge, between the widths below (code 2), and the net charge of a lock cycle.
+Every case meets the lock-cycle bound. At 0.27 ns at tt the three charges keep one sign and reach 41 % of 1.5 fC.
 
-| Corner and P | UP 0-25, 25-250, 250-1000 ps | DN, the same | Lock cycle (fC) |
+### Mismatch
+
+Both runs below were made once outside signoff with scratch decks on the kit's tt_mm library (the tt corner with MC_MM_SWITCH=1), 20 seeds (1 to 20), code 2, schematic.
+
+The UP and DN paths were driven with ideal, identical 30 ps edges on all four pins, and the switch gates of the base unit and of code group 1 were timed at mid-rail (commit f4f3648, whose drivers and switches are those of cd867eb).
+
+| Figure | Mean | Sigma |
+| --- | --- | --- |
+| DN against UP, turn-on of the vctrl switches (base unit) | 1.30 ps | 1.55 ps |
+| DN against UP, turn-off | -36.03 ps | 2.84 ps |
+| DN width less UP width | -37.33 ps | 3.25 ps |
+| The same three for group 1 | 1.55, -35.08, -36.63 ps | 1.43, 2.37, 2.85 ps |
+
+The path skew holds 4 ps (sigma) at both edges. The systematic part of the width difference is the pump's answer to its drivers' slow rising edges, as Using the pump describes.
+
+The follower's offset (dump less vctrl at the operating point, pulses off) on commit cd867eb:
+
+| vctrl | Mean | Sigma | 3 sigma |
 | --- | --- | --- | --- |
-| tt, 0.87 V | 1.10, 1.06, 1.00 | 1.06, 1.02, 0.98 | -1.09 |
-| tt, 0.80 V | 1.11, 1.06, 1.00 | 1.05, 1.02, 0.98 | 1.13 |
-| ss, 0.80 V | 1.17, 1.02, 0.99 | 1.16, 0.99, 0.98 | 2.01 |
-| ff, 0.80 V | 1.28, 1.05, 1.01 | 1.05, 1.03, 0.99 | 3.44 |
+| 0.4 V | -0.16 mV | 4.68 mV | 14.0 mV |
+| 0.9 V | 0.22 mV | 2.85 mV | 8.6 mV |
+| 1.4 V | 0.17 mV | 2.83 mV | 8.5 mV |
 
-The tt row at 0.87 V is from the block runs of the loop bench's scratch copy at its lock voltage, the others from the pulse run alone (lakcap/blocks.py, pulse_charge) at 0.8 V.
+This misses the 6 mV (3 sigma) that the lock-cycle budget allows. The attempts are under Design notes. At 1.4 V at ss, where the unit drains follow the dump at about 0.12 fC/mV, 8.5 mV is about 1.0 fC a cycle, or 7 ps of static phase error at 150 uA (3 sigma).
 
-Random mismatch was checked once outside signoff with a scratch deck on the kit's tt_mm library: 20 seeds, vctrl at 0.9 V, code 2, with up and dn both on so that the net current is the difference. The standard deviation was 0.62 % of the pump current (3 sigma 1.9 %) and the sample mean was -0.44 %. The cpbuf testbench measures the effect on static phase error with samples.
+### Through the detector and in the loop
 
-Two crossings were run once outside signoff with the same deck on the kit's combined corner library (schematic). At ss, 1.71 V and -40 C the worst mismatch was 0.051 % and the up current at 0.9 V was 150.2 uA, but net_ua_lock rose to 0.47 uA at code 2 (0.25 uA at code 1). Over a 6.4 ns cycle that is about 20 ps of equivalent static phase error at 150 uA, and it comes from switching charge rather than from the DC match. At ff, 1.71 V and 125 C the worst mismatch was 0.52 %, the up current at 0.9 V was 147.1 uA and net_ua_lock was 0.014 uA.
+| Bench and corner (signoff sim, schematic, commit cd867eb) | Figures | CPU |
+| --- | --- | --- |
+| cpbuf, tt, no samples | static_phase_04_ps -5.94, static_phase_09_ps -2.34, static_phase_14_ps -2.53 (the saturated switches gave -298.7, 14.8 and 440.0) | 20 s |
+| pfdcp, ss | spur_pass_dbc -80.21, spur_mult_dbc -87.17, static offsets of the passive gear -4.69, -0.23 and -1.14 ps and of the multiplier gear -2.23, 0.33 and -1.13 ps at 0.4, 0.9 and 1.4 V | 102 s |
+| model, tt | bw_pass 5.089 MHz, bw_mult 2.219 MHz, peak_pass 0.812 dB, peak_mult 0.473 dB, cold_lock 10.38 us, relock 0.903 us, shift_hit 1.37 ps | 224 s |
+| loop, ss | settle_pass 1 (2.84 ps peak to peak over the last window of 40 cycles, after 11.46 ps), settle_mult 1 (1.59 ps over 92 cycles, after 621.98 ps), agree_pass 12.65 %, agree_mult 9.37 %, lock_pass 12.79 ps, lock_mult 23.6 ps, power 14.14 mW | 891 s |
+
+The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 12.65 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094).
 
 ## Design notes
+
+### Rail-to-rail switching and the dump follower
+
+Drivers, first sizes. With the first gate sizes the DN switch gates' pulse was 55 ps wider than UP's at mid-rail, and the DN pair overlapped for 87 to 99 ps, because the first NOR stage rose slowly into eight final stages (scratch transient, tt, 0.9 V, schematic). Faster delay inverters and 8 um PMOS in the first NOR brought the DN overlap to 47 ps. The UP delay inverter's pull-up (1.2 um) then sets UP's width against DN's.
+
+Lock charge over the window. With 2.5 um PMOS and 1 um NMOS switches and the first follower, a lock cycle gave 0.98, 0.22 and -0.79 fC at 0.4, 0.9 and 1.4 V (cp testbench, direct ngspice, tt, schematic). With an ideal 100 Ohm follower in its place (diagnosis only) 0.4 V still gave 1.07 fC, so the spread is the switches' own. Narrower switches carry less channel charge: 1.5 um PMOS and 0.6 um NMOS switches gave 0.17, -0.19 and -0.33 fC at tt, but 1.16 fC at 1.4 V at ss, where the sources ran out of headroom (icp_spread_pct 9.6 at ss). 2.5 um PMOS switches gave 0.42, 0.01 and -0.44 fC at tt and 0.45 fC at 0.4 V at ff (lock-cycle scratch runs, schematic). The switches are now 2 um (PMOS) and 0.6 um (NMOS).
+
+Follower, first form (kept no part). The first follower had a 1 pF bypass, 6/0.15 and 3/0.15 standard-threshold outputs and two standard-threshold diodes in each class-AB stack. The PMOS stack needs about 2 V at sky130's PMOS threshold, so the control was off and the outputs idled at 8 to 22 uA. A lone 1 ns UP pulse at 0.4 V pulled the dump down by 110 mV, it recovered over about 5 ns, the lone-pulse shares at 0.4 V fell to 87 to 94 % and the lock cycle after a pulse carried up to 8 fC (cp testbench, direct ngspice, tt, schematic). Every device of the stacks and outputs is now low-threshold.
+
+Follower compensation. Miller capacitors fed into the cascode sources gave an inductive output, whose impedance peaked at 1.24 kOhm at 252 MHz with the bypass and rang for several cycles after a 15 uA step (follower alone with 2 pF, ac and transient, tt, schematic). Miller capacitors onto the output gates with 2 kOhm nulling resistors and a 3 pF bypass give a peak of about 610 Ohm at 50 MHz, a crossover of 16 to 29 MHz and 66 to 78 degrees of loop margin over the window (follower alone with its 3 pF, ac, tt, schematic, commit cd867eb).
+
+Follower offset, systematic. With 0.15 um outputs the PMOS output's current followed the dump voltage, its gate rose to 1.19 V at 0.4 V and the output-side cascode left saturation, which gave 2.6 mV of offset there. With 0.35 um low-threshold outputs the gate rose to 1.42 V, and with the class-AB control in the output branch alone the two halves of the folded cascode sat at different voltages, which gave 2.5 to 6.8 mV at 0.4 V. The control now sits in both branches, and the systematic offset is under 0.6 mV at tt. At ss, 0.4 V and 1.71 V the dump still sits 2.9 mV below vctrl in lock (dump_lock_04_mv), against the 2 mV that the follower should hold, and this is open.
+
+Follower offset, random (three attempts, unmet). The follower's offset under mismatch was checked with the tt_mm runs of Mismatch above, 20 seeds each.
+
+| Attempt | Sigma at 0.4, 0.9 and 1.4 V | Load on vctrl at tt (fF) |
+| --- | --- | --- |
+| Folding sources 15/1 and sinks 5/1 (W/L as the replica amplifier's) | 12.2, 6.0 and 8.5 mV | 61 |
+| 1. Folding sources 48/8 from their own bias line, sinks 4/4 and a 20 uA PMOS tail, with 16/2 input pairs | 2.4, 1.6 and 1.6 mV | 220 (cp testbench) |
+| 2. The same with 4/3 input pairs | 3.6, 2.3 and 2.7 mV | 80 to 115 |
+| 3. The same with 8/1 input pairs (kept) | 4.7, 2.9 and 2.8 mV | 65 |
+
+The folding devices set most of the first offset: doubling their length and width alone halved it. Sinks of 8/8 took no more off (2.3 mV at 0.4 V) and put a mirror pole near 20 MHz. The input pairs then set the rest. In weak inversion their gate capacitance to the body is not bootstrapped by the follower, so larger pairs load node P. Attempt 1 meets 6 mV (3 sigma) at 0.9 and 1.4 V but puts 190 to 236 fF on node P over the window (scratch ac runs, tt, schematic), which node P's 0.45 pF does not hold beside the oscillator's 230 to 300 fF. Attempt 3 is kept. Its best figure is 8.5 mV (3 sigma) at 1.4 V, 14 mV at 0.4 V. A follower whose pairs run in strong inversion with their folding devices scaled to match, or a low-offset output correction, would be needed to meet both.
+
+Lone pulses leave charge in the next cycle. After a lone 1 ns pulse the dump is still 2 to 9 mV off vctrl 1 ns before the next cycle's pulses (dump_left), and the next lock cycle carries up to 1.0 fC at tt and ff (qafter), about 0.7 % of the pulse's charge. The follower's crossover is 16 to 29 MHz, which its output stage's 1.5 to 2 mS against the 3 pF bypass limits. A faster follower needs more idle current than the pump's 0.6 mA budget allows.
+
+### Earlier designs
+
+The notes below are kept from earlier forms of the pump, in the order they were met. Most applied to the pump with saturated switches at cascode levels (vlowp and vonn), transmission gates and two diode dumps, which the present design replaced. Slow ring of the passive loop and Long pulses applied to the shared dump with its small follower before that. Where a note says now, it describes the pump of its time.
 
 Sink gate switches wired wrong. The first netlist swapped gate and source on the NMOS switches that connect the unit gates to iref, so the sinks were biased at 0.58 V and carried a few uA (scratch DC run, tt, schematic). The port order was corrected.
 
@@ -104,10 +165,10 @@ Both switches of a pair off at the start of a pulse. With rail-to-rail gate swin
 
 Lock charge at ss. With the first diode-limited drivers a lock cycle put 12.4 fC into P at ss (code 2, P at 0.8 V, bias-cell reference, block run for the model), about 100 ps of static error at the 117 uA that the pump gives there. The PMOS-switch drivers' turn-off devices and the NMOS-switch drivers' turn-on devices were made stronger, which gives 1.1, 2.0 and 3.4 fC at tt, ss and ff. The lock charge does not scale with the code, so the static error differs between the gears' codes. At the lock voltage at tt it is -1.09 fC at code 2 and -1.17 fC at code 1, 7.6 and 12.2 ps of static error, and the model's gear shift now shows that difference (`shift_hit` 4.65 ps at tt, bench model, and 0.29 ps from the same parameters with the lock charge set to zero). A pump whose lock charge is nearer zero, or in proportion to its current, would remove it.
 
-The random mismatch and crossing runs above were made on the pump before the saturated switches and have not been repeated.
+Random mismatch of the pump current before the saturated switches was 0.62 % sigma at 0.9 V (tt_mm, 20 seeds, up and dn both on), and the crossings at ss with -40 C and at ff with 1.71 V and 125 C gave 0.051 % and 0.52 % of systematic mismatch. Neither run was repeated on the later designs.
 
 Passive loop creeping after a phase step. The replica amplifier sees vctrl through a 160 kHz low-pass, kept from the shared-dump design after the dump became two diodes, so the match of the up and down units lags node P by about 1 us. After a phase step the passive gear's static error then crept at about 0.28 ps a cycle to the end of its settling run at ff (CI run's deck of commit e467037 at a 20 ps step). A 1.6 MHz low-pass settled the passive gear at every corner but left the multiplier gear creeping at ss (the loop note, Passive ripple at ss, attempts 5 and 6), so the pump keeps the 160 kHz low-pass. This is open.
 
 ## Cost of the bench
 
-The bench took 219 s of CPU at tt under signoff. Half of it went into its four DC sweeps, where every one of the 84 points fell back on gmin stepping under the simulator settings that signoff gives its runs, and most of the rest into the parsing of the kit models again after each of its 30 parameter changes. The sweeps now take 0.1 V steps (11 points each, the mid-window point and both ends among them), and the codes, pump states and pulses are set by altering the sources in place, with no reset. Every printed figure at tt is unchanged to its last digit (signoff sim, bench cp, tt), and the bench takes 171 s.
+The bench takes 158 to 180 s of CPU a corner (Results). Its four DC sweeps take 0.1 V steps (11 points each, the mid-window point and both ends among them), and the codes, pump states and pulses are set by altering the sources in place, with no reset. The pulse charges come from one transient a voltage of 19 reference cycles, whose UP and DN drivers each have a second source in series that moves their rising edge earlier in the lone-pulse cycles. The input capacitances are read through small sources in series with the driven pins, so the testbench no longer carries a second pump, and the recovery after enable is a short transient of its own at the end.
