@@ -19,7 +19,7 @@ xmcn pcas iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.
 xmcp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low, for the follower's long folding sources
 xmdp ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.1 V, so the follower's long folding sinks stay saturated
-xmfn pfol iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmfn pfol iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 10 uA for the follower's folding sources
 xmfp pfol pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, as the follower's folding sources
 
 * decode code and enable
@@ -39,7 +39,7 @@ xinv2 e2 vss vss vdd vdd e2b sky130_fd_sc_hd__inv_1
 * select each code group, static
 * A group that is not selected, and every group while en is low, keeps its units steered to the dump
 * with their switch gates still, so only the selected units' drains ever move.
-xnsel0 eb e0 vss vss vdd vdd s0b sky130_fd_sc_hd__nand2_1
+xnsel0 eb e0 vss vss vdd vdd s0b sky130_fd_sc_hd__nand2_1 $ en and the delayed code bit
 xisel0 s0b vss vss vdd vdd s0 sky130_fd_sc_hd__inv_1
 xnsel1 eb e1 vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_1
 xisel1 s1b vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
@@ -50,21 +50,19 @@ xisel2 s2b vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1
 * Each switch turns on from the pulse edge itself and off from the opposite input delayed by one
 * inverter, so both switches of a pair conduct together for 30 to 50 ps at every edge. The DN
 * inverters are stronger because the DN gates are NOR gates with slower rising edges.
-xdlu up upd vdd vss cp_inv
-xdlv upb upbd vdd vss cp_inv
-xdld dnb dnd vdd vss cp_invd
-xdle dn dnbd vdd vss cp_invd
-
+xdlu up upd vdd vss cp_inv $ delayed upb, so the UP vctrl switch turns off late
+xdlv upb upbd vdd vss cp_inv $ delayed up, so the UP dump switch turns off late
+xdld dnb dnd vdd vss cp_invd $ delayed dn, so the DN vctrl switch turns off late
+xdle dn dnbd vdd vss cp_invd $ delayed dnb, so the DN dump switch turns off late
 * first gate stage, shared by the groups
-xgu upb upd nu vdd vss cp_nand
-xgv up upbd nv vdd vss cp_nand
-xgd dn dnd nd vdd vss cp_nor
-xge dnb dnbd ne vdd vss cp_nor
-
+xgu upb upd nu vdd vss cp_nand $ UP vctrl switch, on at upb's fall
+xgv up upbd nv vdd vss cp_nand $ UP dump switch, on at up's fall
+xgd dn dnd nd vdd vss cp_nor $ DN vctrl switch, on at dn's rise
+xge dnb dnbd ne vdd vss cp_nor $ DN dump switch, on at dnb's rise
 * final gate stage, one per unit beside its switch pair
 * A group has one stage for each of its units, so every group's delay is the same. The static select
 * sits at the rail end of each stack.
-xfub eb nu gub vdd vss cp_fnand
+xfub eb nu gub vdd vss cp_fnand $ base unit, selected whenever en is high
 xfvb enb nv gvb vdd vss cp_fnor
 xfdb enb nd gdb vdd vss cp_fnor
 xfeb eb ne geb vdd vss cp_fnand
@@ -130,7 +128,7 @@ xmd2 sn2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 mult=4 m=4 ad=4.06 as=4.06
 * The switches are narrow because their channel charge, which changes with vctrl, sets most of
 * what is left of a lock cycle's charge, and wide enough to leave the sources their headroom at 1.4 V.
 xmsub vctrl gub spb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 um starved the sources at 1.4 V at ss, 2.5 um added channel charge
-xmsvb dump gvb spb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsvb dump gvb spb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump side, the same as its partner
 xmsdb vctrl gdb snb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 60 mV across it at 0.4 V
 xmseb dump geb snb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsu0 vctrl gu0 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -212,7 +210,7 @@ xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.5
 * follower's offset was 3 to 7 mV there.
 xmta fa pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 15 uA, long and large because the folding devices set most of the offset
 xmtb fb pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmca mp pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmca mp pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascodes on pcas and ncas
 xmcb hp pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmna mn ncas ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnb hn ncas gb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -220,9 +218,9 @@ xmsa ga mn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmsb gb mn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floating class-AB control, in both branches
-xmap hp abp hn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmap hp abp hn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating control, sets the output gates' spacing
 xman hp abn hn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmapm mp abp mn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmapm mp abp mn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same control in the mirror branch
 xmanm mp abn mn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control bias, two diodes from each rail, 10 uA
@@ -230,12 +228,11 @@ xmanm mp abn mn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * Every device of the stacks and the output is low-threshold. Two standard PMOS diodes need about
 * 2 V and left the control off.
 xmbp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.67 l=0.35 ad=0.484 as=0.484 pd=3.92 ps=3.92 $ a seventh of the output PMOS
-xmbp2 abp abp bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbpi abp nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmbp2 abp abp bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the control PMOS
+xmbpi abp nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 10 uA
 xmbn1 bn1 bn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=6.92 ps=6.92 $ a seventh of the output NMOS
-xmbn2 abn abn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbni abn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
+xmbn2 abn abn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the control NMOS
+xmbni abn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
 * push-pull output, about 100 uA idle
 * The outputs are 0.35 um long, because at 0.15 um their current followed the dump voltage.
 xmop out hp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sources 0.5 mA with the dump at 1.4 V
@@ -262,13 +259,13 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.0
 .ends cp_inv
 
 .subckt cp_invd a y vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, because the DN gates' rising edges are slower
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends cp_invd
 
 * first gate stage, drives eight final stages
 .subckt cp_nand a b y vdd vss
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight final stages at about 50 ps edges
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmna y a x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -283,14 +280,14 @@ xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * final gate stage of one unit, static select s and pulse p
 .subckt cp_fnand s p y vdd vss
-xmps y s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmps y s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit's switch gate and its wire
 xmpp y p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp y p x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmns x s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp_fnand
 
 .subckt cp_fnor s p y vdd vss
-xmpp y p x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpp y p x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series PMOS, half again the NAND's pull-up
 xmps x s vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnp y p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmns y s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
