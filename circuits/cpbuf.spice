@@ -54,6 +54,13 @@ xdlu up upd vdd vss cp_inv $ delayed upb, so the UP vctrl switch turns off late
 xdlv upb upbd vdd vss cp_inv $ delayed up, so the UP dump switch turns off late
 xdld dnb dnd vdd vss cp_invd $ delayed dn, so the DN vctrl switch turns off late
 xdle dn dnbd vdd vss cp_invd $ delayed dnb, so the DN dump switch turns off late
+
+* load up and upb as dn and dnb
+* Each UP pin carries a copy of the DN delay inverter, output open, so the detector's outputs are
+* loaded more evenly. With 6 fF on up and upb against 17 fF on dn the detector's UP edges ran early,
+* and the lock detector's lead threshold at ff moved into a region where its flags were not monotonic.
+xldu up upl vdd vss cp_invd $ dummy, about 5 fF
+xldv upb upbl vdd vss cp_invd $ dummy, about 5 fF
 * first gate stage, shared by the groups
 xgu upb upd nu vdd vss cp_nand $ UP vctrl switch, on at upb's fall
 xgv up upbd nv vdd vss cp_nand $ UP dump switch, on at up's fall
