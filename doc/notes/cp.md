@@ -8,7 +8,7 @@ Each switch pair is driven make-before-break. A switch turns on from the pulse e
 
 A replica of two units, with its switches held fully on, is closed around a rail-to-rail folded-cascode amplifier. The amplifier sets the PMOS gate line (vbp) so that the replica node sits at vctrl, and the up sources then match the down sinks at the present control voltage. The amplifier sees vctrl through a 1 MOhm and 1 pF low-pass (160 kHz), so vbp follows the lock voltage but stays still at the loop's own frequencies (see the notes on the loop at ss).
 
-The dump follower is a rail-to-rail folded cascode with low-threshold input pairs (8/1 um), long folding devices for offset, and a push-pull output whose gates are held apart by a floating class-AB control. The control sits in both branches of the folded cascode, so the two halves see the same voltages. The output idles at about 100 uA, and Miller capacitors of 0.4 pF with 2 kOhm nulling resistors give about 60 degrees of margin with the bypass.
+The dump follower is a rail-to-rail folded cascode with low-threshold input pairs (8/1 um), long folding devices for offset, and a push-pull output whose gates are held apart by a floating class-AB control. The control sits in both branches of the folded cascode, so the two halves see the same voltages. The output idles at about 100 uA, and Miller capacitors of 0.4 pF with 2 kOhm nulling resistors give 66 to 78 degrees of margin with the bypass.
 
 ## Ports
 
@@ -25,7 +25,7 @@ The dump follower is a rail-to-rail folded cascode with low-threshold input pair
 
 Feed iref from the bias cell's iref_cp. That current is vdd/2 over a res_high_po resistor, so it moves with the resistor corner (16.1 uA at ss and 24.3 uA at ff in the bias testbench). The pump current scales with it, and the product of pump current and RX stays proportional to the supply.
 
-Drive up/upb and dn/dnb as true complements with kit-cell edges. The pump matches its UP and DN widths for drivers like the detector's, whose rising edges are slower than their falling edges. UP takes both of its switching edges from falling inputs (upb at the start, up at the end) and DN takes both from rising inputs, so the match depends on the driver. With ideal, identical 30 ps edges on all four pins the DN switch gates' pulse is 37 ps narrower than UP's at mid-rail (Mismatch, below). Through the detector and with the cp testbench's kit inverters the lock cycle's charge stays within 0.43 fC (Results).
+Drive up/upb and dn/dnb as true complements with kit-cell edges. Each of up and upb carries a dummy inverter, so the four pins load the detector with 11 to 17 fF each (cin_*_ff below). The pump matches its UP and DN widths for drivers like the detector's, whose rising edges are slower than their falling edges. UP takes both of its switching edges from falling inputs (upb at the start, up at the end) and DN takes both from rising inputs, so the match depends on the driver. With ideal, identical 30 ps edges on all four pins the DN switch gates' pulse is 37 ps narrower than UP's at mid-rail (Mismatch, below). Through the detector and with the cp testbench's kit inverters the lock cycle's charge stays within 0.47 fC (Results).
 
 The code inputs pass through an RC delay of about 30 ns (150 k res_high_po and 0.3 pF MIM, the kind the filter uses for its own sequence) before they reach the units and the group selects. A code change switches the unit gates between the bias lines and the rails, which disturbs vbp and the reference diode for a few tens of ns and kicks node P through the amplifiers' inputs. On a gear edge the delay lands that kick while the filter holds node P through its Cp segments (see the lf notes, Gear change inside the cell).
 
@@ -33,31 +33,30 @@ The follower's input pairs load vctrl with about 45 fF, which counts in node P's
 
 ## Results
 
-All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, `signoff sim signoff/lakcap.toml cp` at each corner, commit cd867eb. The testbench drives the four pins through kit inverters from the same timing, as the detector does, with 0.37 ns of UP and DN overlap. A lock cycle has UP and DN together. A lone pulse of width W is a cycle in which UP (or DN) starts W before the other and both end together, and its share is that cycle's charge beyond the lock cycle's over the DC current at that voltage times W.
+All figures are from the schematic, on the cp testbench (benches/cp.sp) with an ideal 20 uA reference, `signoff sim signoff/lakcap.toml cp` at each corner, commit 232b55a. The testbench drives the four pins through kit inverters from the same timing, as the detector does, with 0.37 ns of UP and DN overlap. A lock cycle has UP and DN together. A lone pulse of width W is a cycle in which UP (or DN) starts W before the other and both end together, and its share is that cycle's charge beyond the lock cycle's over the DC current at that voltage times W.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | iup_ua_c2 / idn_ua_c2 (uA, vctrl 0.9 V) | 148.46 / 148.46 | 146.97 / 146.98 | 149.00 / 149.00 |
-| iup_ua_c1 / idn_ua_c1 (uA, vctrl 0.9 V) | 98.97 / 98.97 | 97.98 / 97.99 | 99.33 / 99.34 |
 | mismatch_pct (worst over window and codes 1 and 2) | 0.0056 | 0.020 | 0.0030 |
 | icp_spread_pct (UP current over the window) | 3.8 | 9.6 | 3.7 |
-| Lock-cycle charge at 0.4, 0.9 and 1.4 V (qlock_04_fc, qlock_09_fc, qlock_14_fc) | 0.354, -0.021, -0.395 | -0.218, 0.205, 0.323 | 0.419, 0.266, -0.231 |
-| qlock_pct (worst against 0.5 fC, as no corner keeps one sign) | 79.0 | 64.5 | 83.7 |
-| Lone 0.5 and 1 ns pulses, lowest and highest share (pulse_low_pct, pulse_high_pct) | 97.40, 100.06 | 97.29, 100.17 | 97.96, 99.93 |
-| pulse_up_pct / pulse_dn_pct (0.5 ns at 0.9 V) | 100.06 / 99.75 | 100.17 / 99.81 | 99.84 / 99.77 |
-| Lone 100 ps pulses, range of the six shares | 98.6 to 100.2 | 99.6 to 101.7 | 98.4 to 100.4 |
-| Lone 10 ps pulses, range of the six shares | 96.3 to 103.6 | 99.5 to 102.7 | 88.6 to 108.0 |
-| Charge left in the lock cycle after a lone pulse, worst over the eight (qafter, fC at 0.4, 0.9, 1.4 V) | 0.54, 0.43, 0.17 | 0.09, 0.54, 0.93 | 0.87, 0.23, 1.02 |
-| Dump against vctrl in lock (dump_lock, mV at 0.4, 0.9, 1.4 V) | -0.53, -0.19, -0.25 | -2.94, -1.09, -1.13 | -0.42, -0.13, -0.17 |
-| Largest dump error over the 1 ns pulses (dump_peak, mV) | 37.5 to 39.0 | 35.8 to 38.7 | 38.3 to 41.1 |
-| Dump error 1 ns before the next cycle's pulses (dump_left, mV) | 2.1 to 7.4 | 3.4 to 4.9 | 5.0 to 9.2 |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V (qlock_04_fc, qlock_09_fc, qlock_14_fc) | 0.382, -0.004, -0.369 | -0.179, 0.238, 0.358 | 0.466, 0.295, -0.240 |
+| qlock_pct (worst against 0.5 fC, as no corner keeps one sign) | 76.4 | 71.5 | 93.2 |
+| Lone 0.5 and 1 ns pulses, lowest and highest share (pulse_low_pct, pulse_high_pct) | 97.34, 100.05 | 97.20, 100.18 | 97.90, 99.91 |
+| pulse_up_pct / pulse_dn_pct (0.5 ns at 0.9 V) | 100.05 / 99.73 | 100.18 / 99.74 | 99.81 / 99.76 |
+| Lone 100 ps pulses, range of the six shares | 99.2 to 100.4 | 99.7 to 101.7 | 97.8 to 100.4 |
+| Lone 10 ps pulses, range of the six shares | 96.3 to 101.3 | 99.9 to 102.3 | 87.6 to 106.0 |
+| Charge left in the lock cycle after a lone pulse, worst over the eight (qafter, fC at 0.4, 0.9, 1.4 V) | 0.53, 0.43, 0.18 | 0.08, 0.54, 0.93 | 0.87, 0.23, 1.03 |
+| Dump against vctrl in lock (dump_lock, mV at 0.4, 0.9, 1.4 V) | -0.53, -0.19, -0.26 | -2.94, -1.09, -1.13 | -0.42, -0.13, -0.17 |
+| Largest dump error over the 1 ns pulses (dump_peak, mV) | 36.9 to 38.4 | 35.2 to 38.0 | 37.8 to 40.6 |
+| Dump error 1 ns before the next cycle's pulses (dump_left, mV) | 2.1 to 7.3 | 3.4 to 5.0 | 5.0 to 9.2 |
 | idd_ua (code 2, both off) | 613 | 595 | 658 |
 | cvctrl_ff | 65.4 | 65.1 | 66.3 |
-| cin_up_ff / cin_upb_ff | 6.7 / 6.4 | 6.6 / 6.3 | 6.8 / 6.5 |
+| cin_up_ff / cin_upb_ff | 12.1 / 10.7 | 11.9 / 10.6 | 12.2 / 11.0 |
 | cin_dn_ff / cin_dnb_ff | 17.1 / 11.1 | 16.9 / 10.8 | 17.3 / 11.5 |
 | leak_na (en low, into vctrl) | 0.000005 | 0.078 | 0.0007 |
 | en_settle_ns (to within 3 %, up held on) | 1.68 | 1.50 | 1.75 |
-| CPU of the bench (user time of `signoff sim`) | 180 s | 158 s | 178 s |
+| CPU of the bench (user time of `signoff sim`, three other runs beside it) | 199 s | 174 s | 198 s |
 
 The rows cp_mismatch, cp_current, cp_pulse_up, cp_pulse_dn, cp_lock, cp_pulse_low and cp_pulse_high are met at every corner. The 10 ps shares are shown for completeness. A 10 ps lead is 1.5 fC, so 0.17 fC of edge charge moves its share by 11 %.
 
@@ -65,7 +64,7 @@ The supply current fell from 759 uA (tt, same bench, saturated switches) to 613 
 
 ### Detector overlap
 
-The overlap of UP and DN moves over corners from about 0.27 to 0.53 ns. The lock cycle was run once at both ends with a scratch copy of the testbench that holds only the lock cycles (direct ngspice, schematic, commit cd867eb).
+The overlap of UP and DN moves over corners from about 0.27 to 0.53 ns. The lock cycle was run once at both ends with a scratch copy of the testbench that holds only the lock cycles (direct ngspice, schematic, commit cd867eb, before the dummy loads on up and upb).
 
 | Overlap and corner | 0.4 V | 0.9 V | 1.4 V |
 | --- | --- | --- | --- |

@@ -167,6 +167,10 @@ The attempts were made on a scratch copy of the pump, each measured with the cpb
 
 Attempt 1 cut the spread from 740 to 220 ps, but the pump's gain fell from about 0.10 to 0.075 fC/ps, because the sinks lose saturation with the lower switch level. Doubling every source and sink width to win that back (a pump-only run) raised the charge at 0.4 V again, from 6.4 to 10.7 fC, through the larger drain capacitance. The slower turn-on in attempts 2 and 3 flattened the charge against vctrl further (a spread of 165 ps in attempt 3) but shifted it by an amount that depends on the balance of the two drivers. None of the three meets 60 ps at all three voltages, and the best worst case is -159.0 ps (attempt 3). The row needs a pump whose switches keep saturation across the whole window, for example switch levels that track vctrl, with the edges of the two drivers balanced again afterwards.
 
+### Rebuilt switching
+
+The pump's switching was then rebuilt as the architecture's cp row describes: switch gates rail to rail, make-before-break pairs, only the selected units switching, and one dump held at vctrl by a class-AB follower (the pump note). The cpbuf bench without samples now reads -4.12, -0.74 and 0.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, `--samples 0`, schematic, commit 232b55a, 20 s of CPU), against -298.1, 14.3 and 440.4 ps with the saturated switches. The 20-sample run of the row static_phase has not been made on the rebuilt pump yet.
+
 ### Cost of the bench
 
 One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
