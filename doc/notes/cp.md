@@ -102,14 +102,18 @@ This misses the 6 mV (3 sigma) that the lock-cycle budget allows. The attempts a
 
 ### Through the detector and in the loop
 
-| Bench and corner (signoff sim, schematic, commit cd867eb) | Figures | CPU |
-| --- | --- | --- |
-| cpbuf, tt, no samples | static_phase_04_ps -5.94, static_phase_09_ps -2.34, static_phase_14_ps -2.53 (the saturated switches gave -298.7, 14.8 and 440.0) | 20 s |
-| pfdcp, ss | spur_pass_dbc -80.21, spur_mult_dbc -87.17, static offsets of the passive gear -4.69, -0.23 and -1.14 ps and of the multiplier gear -2.23, 0.33 and -1.13 ps at 0.4, 0.9 and 1.4 V | 102 s |
-| model, tt | bw_pass 5.089 MHz, bw_mult 2.219 MHz, peak_pass 0.812 dB, peak_mult 0.473 dB, cold_lock 10.38 us, relock 0.903 us, shift_hit 1.37 ps | 224 s |
-| loop, ss | settle_pass 1 (2.84 ps peak to peak over the last window of 40 cycles, after 11.46 ps), settle_mult 1 (1.59 ps over 92 cycles, after 621.98 ps), agree_pass 12.65 %, agree_mult 9.37 %, lock_pass 12.79 ps, lock_mult 23.6 ps, power 14.14 mW | 891 s |
+Every run below is `signoff sim` on the schematic. CPU is the user time of the whole run.
 
-The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 12.65 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094).
+| Bench and corner | Commit | Figures | CPU |
+| --- | --- | --- | --- |
+| cpbuf, tt, `--samples 0` | 232b55a | static_phase_04_ps -4.12, static_phase_09_ps -0.74, static_phase_14_ps 0.26 (the saturated switches gave -298.7, 14.8 and 440.0) | 20 s |
+| pfdcp, ss | cd867eb | spur_pass_dbc -80.21, spur_mult_dbc -87.17, static offsets of the passive gear -4.69, -0.23 and -1.14 ps and of the multiplier gear -2.23, 0.33 and -1.13 ps at 0.4, 0.9 and 1.4 V | 102 s |
+| model, tt | 232b55a | bw_pass 5.455 MHz, bw_mult 2.316 MHz, peak_pass 0.752 dB, peak_mult 0.477 dB, cold_lock 10.393 us, relock 0.916 us, shift_hit 1.46 ps | 241 s |
+| model, ff | 232b55a | bw_pass 4.557 MHz, bw_mult 1.961 MHz, peak_pass 1.065 dB, peak_mult 0.661 dB, cold_lock 10.368 us, relock 0.890 us, shift_hit 0.78 ps | 271 s |
+| loop, tt | 232b55a | settle_pass 1 (4.45 ps peak to peak over the last window of 46 cycles, after 8.14 ps), settle_mult 1 (0.50 ps over 103 cycles), agree_pass 9.55 %, agree_mult 3.87 %, lock_pass 14.49 ps, lock_mult 23.99 ps, power 17.62 mW | 1091 s |
+| loop, ss | 232b55a | settle_pass 1 (3.67 ps over 41 cycles, after 10.57 ps), settle_mult 1 (4.86 ps over 97 cycles), agree_pass 11.95 %, agree_mult 8.78 %, lock_pass 14.07 ps, lock_mult 19.58 ps, power 14.15 mW | 1059 s |
+LOOPFF
+The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 11.95 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094). The same tree without the pump's change (commit ccac1c1) gives lock_pass 18.05 ps, lock_mult 66.91 ps and agree_pass 10.71 % at tt (signoff sim, bench loop, tt, schematic, 839 s).
 
 ## Design notes
 
@@ -135,6 +139,10 @@ Follower offset, random (three attempts, unmet). The follower's offset under mis
 | 3. The same with 8/1 input pairs (kept) | 4.7, 2.9 and 2.8 mV | 65 |
 
 The folding devices set most of the first offset: doubling their length and width alone halved it. Sinks of 8/8 took no more off (2.3 mV at 0.4 V) and put a mirror pole near 20 MHz. The input pairs then set the rest. In weak inversion their gate capacitance to the body is not bootstrapped by the follower, so larger pairs load node P. Attempt 1 meets 6 mV (3 sigma) at 0.9 and 1.4 V but puts 190 to 236 fF on node P over the window (scratch ac runs, tt, schematic), which node P's 0.45 pF does not hold beside the oscillator's 230 to 300 fF. Attempt 3 is kept. Its best figure is 8.5 mV (3 sigma) at 1.4 V, 14 mV at 0.4 V. A follower whose pairs run in strong inversion with their folding devices scaled to match, or a low-offset output correction, would be needed to meet both.
+
+Detector outputs loaded unevenly. With the first drivers up and upb carried 6 fF and dn 17 fF. The detector's UP edges ran early, the lock detector's thresholds at ff moved from about 97 and -96 ps to 80 ps and somewhere between -104 and -121 ps, and the model bench at ff stopped because the flags did not rise monotonically there (signoff sim, bench model, ff, schematic, commit cd867eb). The tree before the pump's change (commit ccac1c1) gives 97 and -96 ps on the same bench. A dummy inverter on each of up and upb brings their loads to 11 to 12 fF, and the model bench runs at ff again (Results).
+
+Passive gear at tt short of settled. With the first drivers (commit cd867eb) the passive gear's settling run at tt missed settle_pass with 9.26 ps peak to peak over its last window of 48 cycles, after 8.38 ps (signoff sim, bench loop, tt, schematic, 1087 s). The phase error settled to about -39 ps after the step and then crept towards zero while node X relaxed through RX (RX times C is about 0.43 us), because the lock voltage lay 7 mV above the preset. With the dummy loads the same run meets the row with 4.45 ps after 8.14 ps. The margin is small, and the tail comes from node X, which the pump does not set.
 
 Lone pulses leave charge in the next cycle. After a lone 1 ns pulse the dump is still 2 to 9 mV off vctrl 1 ns before the next cycle's pulses (dump_left), and the next lock cycle carries up to 1.0 fC at tt and ff (qafter), about 0.7 % of the pulse's charge. The follower's crossover is 16 to 29 MHz, which its output stage's 1.5 to 2 mS against the 3 pF bypass limits. A faster follower needs more idle current than the pump's 0.6 mA budget allows.
 
