@@ -169,7 +169,16 @@ Attempt 1 cut the spread from 740 to 220 ps, but the pump's gain fell from about
 
 ### Rebuilt switching
 
-The pump's switching was then rebuilt as the architecture's cp row describes: switch gates rail to rail, make-before-break pairs, only the selected units switching, and one dump held at vctrl by a class-AB follower (the pump note). The cpbuf bench without samples now reads -4.12, -0.74 and 0.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, `--samples 0`, schematic, commit 232b55a, 20 s of CPU), against -298.1, 14.3 and 440.4 ps with the saturated switches. The 20-sample run of the row static_phase has not been made on the rebuilt pump yet.
+The pump's switching was then rebuilt as the architecture's cp row describes: switch gates rail to rail, make-before-break pairs, only the selected units switching, and one dump held at vctrl by a class-AB follower (the pump note). The cpbuf bench without samples now reads -4.12, -0.74 and 0.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, `--samples 0`, schematic, commit 232b55a, 20 s of CPU), against -298.1, 14.3 and 440.4 ps with the saturated switches. The 20-sample run of the row static_phase has not been made through signoff on the rebuilt pump yet. A scratch run of the bench's command on the same cells with the kit's mismatch switched on (seeds 1 to 20, tt, commit 232b55a) gives the following. Its samples are not signoff's, so it only estimates the row.
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| --- | --- | --- | --- | --- |
+| static_phase_04_ps | -5.65 ps | 15.83 ps | -53.14 ps | 41.85 ps |
+| static_phase_09_ps | -3.01 ps | 14.99 ps | -47.98 ps | 41.97 ps |
+| static_phase_14_ps | 0.88 ps | 16.22 ps | -47.77 ps | 49.54 ps |
+| static_phase_ps | -1.97 ps | 19.84 ps | -61.49 ps | 57.56 ps |
+
+The worst voltage now changes from sample to sample, and its sign with it, which widens the spread of static_phase_ps beyond that of each voltage. The row would read about 61.5 ps against 60 ps. The spread at each voltage is close to the detector's 17 ps (Static phase error, Results above), so the detector's matching is what is left.
 
 ### Cost of the bench
 
