@@ -44,9 +44,9 @@ set sinks {
 }
 set row_sink [concat \
     [pattern {d 2 1 r 2 b 0 2 r 1 2 d} $sinks] {{gap 1}} \
-    [fingers xmlpn n 28 2 vlowp iref vss 2] \
     {{xmref n 5.75 2 iref iref vss} {xmbn n 2.8 2 pbias iref vss} {xmcn n 2.8 2 pcas iref vss}} \
-    {{xmtn n 2.8 2 ota_tn iref vss}}]
+    {{xmfn n 2.8 2 pfol iref vss} {xmtn n 2.8 2 ota_tn iref vss}} \
+    {{fol_xmtn n 2.8 2 fol_tn iref vss} {fol_xmbpi n 2.8 2 fol_abp iref vss}}]
 
 # unit sources, two equal rows
 # Each row reads the same both ways and holds half of every group, so the groups share one
@@ -65,94 +65,153 @@ set mirrored [concat $run [lreverse $run]]
 set row_source [pattern [concat d $mirrored $mirrored d] $sources]
 
 # steering switches, each unit's pair side by side, and the replica's
-set row_nsteer {{xmsdb n 1 0.15 vctrl gd snb} {xmseb n 1 0.15 dumpn ge snb}}
-set row_psteer {{xmsub p 2.5 0.15 vctrl gu spb} {xmsvb p 2.5 0.15 dumpp gv spb}}
+set row_nsteer {{xmsdb n 0.6 0.15 vctrl gdb snb} {xmseb n 0.6 0.15 dump geb snb}}
+set row_psteer {{xmsub p 2 0.15 vctrl gub spb} {xmsvb p 2 0.15 dump gvb spb}}
 foreach {unit count} {0 1 1 2 2 4} {
     for {set k 0} {$k < $count} {incr k} {
-        lappend row_nsteer [list xmsd$unit n 1 0.15 vctrl gd sn$unit] [list xmse$unit n 1 0.15 dumpn ge sn$unit]
-        lappend row_psteer [list xmsu$unit p 2.5 0.15 vctrl gu sp$unit] [list xmsv$unit p 2.5 0.15 dumpp gv sp$unit]
+        lappend row_nsteer [list xmsd$unit n 0.6 0.15 vctrl gd$unit sn$unit] [list xmse$unit n 0.6 0.15 dump ge$unit sn$unit]
+        lappend row_psteer [list xmsu$unit p 2 0.15 vctrl gu$unit sp$unit] [list xmsv$unit p 2 0.15 dump gv$unit sp$unit]
     }
 }
-lappend row_nsteer {xmrsn n 1 0.15 rep vonn rn} {xmrsn n 1 0.15 rep vonn rn}
-lappend row_psteer {xmrsp p 2.5 0.15 rep vlowp rp} {xmrsp p 2.5 0.15 rep vlowp rp}
+lappend row_nsteer {xmrsn n 0.6 0.15 rep vdd rn} {xmrsn n 0.6 0.15 rep vdd rn}
+lappend row_psteer {xmrsp p 2 0.15 rep vss rp} {xmrsp p 2 0.15 rep vss rp}
 
-# pass gates, code switches and drivers
-set row_nswitch {
-    {xmtngu n 1 0.15 au eb up} {xmtngv n 1 0.15 av eb upb}
-    {xmtngd n 1 0.15 ad eb dnb} {xmtnge n 1 0.15 ae eb dn}
-    {xmpullgu n 0.42 0.15 au enb vss} {xmpullge n 0.42 0.15 ae enb vss}
-}
-set row_pswitch {
-    {xmtpgu p 2 0.15 au enb up} {xmtpgv p 2 0.15 av enb upb}
-    {xmtpgd p 2 0.15 ad enb dnb} {xmtpge p 2 0.15 ae enb dn}
-    {xmpullgv p 0.42 0.15 av eb vdd} {xmpullgd p 0.42 0.15 ad eb vdd}
-}
+# code switches
+set row_nswitch {}
+set row_pswitch {}
 foreach k {0 1 2} {
     lappend row_nswitch [list xmgn$k n 1 0.15 gn$k e$k iref] [list xmgo$k n 1 0.15 gn$k e${k}b vss] \
         [list xmgp$k n 1 0.15 gp$k e$k vbp]
     lappend row_pswitch [list xmgq$k p 1 0.15 gp$k e$k vdd]
 }
-lappend row_nswitch {gap 1} \
-    {drvu_xmh nl 4 0.15 vdd vdd hpu} {drvu_xmn nl 6 0.15 gu au vlowp} \
-    {drvv_xmh nl 4 0.15 vdd vdd hpv} {drvv_xmn nl 6 0.15 gv av vlowp} \
-    {drvd_xmn nl 1 0.15 gd ad lnd} {drve_xmn nl 1 0.15 ge ae lne}
-lappend row_pswitch {gap 1} \
-    {drvu_xmp pl 4 0.35 gu au hpu} {drvv_xmp pl 4 0.35 gv av hpv} \
-    {drvd_xmp pl 4 0.35 gd ad vonn} {drve_xmp pl 4 0.35 ge ae vonn}
 
-# levels, bias and amplifier PMOS
-# The amplifier's input pair is interleaved ABBA, so a gradient across the pair gives no offset.
-set row_pbias [concat [fingers xmlp p 30 1 vlowp vlowp vdd 3] {{gap 1}} \
-    {{xmbp pl 10 1 pbias pbias vdd} {xmcp pl 2 1 pcas pcas vdd} {xmdp pl 10 1 ncas pbias vdd}} \
-    [fingers xmlnp pl 100 1 vonn pbias vdd 10] \
-    [fingers xmdumpn pl 20 0.5 dumpn dumpn vdd 2] \
+# switch gate stages
+# Make-before-break delays, the four first stages, then one final stage for each unit and
+# switch, in the order of the steering row above. A final stage is a NAND (UP switch on the
+# dump and DN switch on P: select s, pulse p) or a NOR (UP switch on P and DN switch on the
+# dump), each with its series pair's inner node x.
+proc gate_inverter {name a y wp wn} {
+    return [list [list [list ${name}_xmn n $wn 0.15 $y $a vss]] [list [list ${name}_xmp p $wp 0.15 $y $a vdd]]]
+}
+proc gate_nand {name a b y wp wn} {
+    set x ${name}_x
+    return [list [list [list ${name}_xmna n $wn 0.15 $y $a $x] [list ${name}_xmnb n $wn 0.15 $x $b vss]] \
+        [list [list ${name}_xmpa p $wp 0.15 $y $a vdd] [list ${name}_xmpb p $wp 0.15 $y $b vdd]]]
+}
+proc gate_nor {name a b y wp wn fingers} {
+    set x ${name}_x
+    set p {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend p [list ${name}_xmpa p [expr {$wp / double($fingers)}] 0.15 $y $a $x]
+    }
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend p [list ${name}_xmpb p [expr {$wp / double($fingers)}] 0.15 $x $b vdd]
+    }
+    return [list [list [list ${name}_xmna n $wn 0.15 $y $a vss] [list ${name}_xmnb n $wn 0.15 $y $b vss]] $p]
+}
+set stages [list \
+    [gate_inverter dlu up upd 1.2 0.75] [gate_inverter dlv upb upbd 1.2 0.75] \
+    [gate_inverter dld dnb dnd 3 1.5] [gate_inverter dle dn dnbd 3 1.5] \
+    [gate_nand gu upb upd nu 2 2] [gate_nand gv up upbd nv 2 2] \
+    [gate_nor gd dn dnd nd 8 1 2] [gate_nor ge dnb dnbd ne 8 1 2]]
+set finals {fub {eb nu gub} fvb {enb nv gvb} fdb {enb nd gdb} feb {eb ne geb}}
+foreach {unit copies} {0 {0} 1 {1a 1b} 2 {2a 2b 2c 2d}} {
+    foreach copy $copies {
+        lappend finals fu$copy [list s$unit nu gu$unit] fv$copy [list s${unit}b nv gv$unit] \
+            fd$copy [list s${unit}b nd gd$unit] fe$copy [list s$unit ne ge$unit]
+    }
+}
+foreach {name stage_nets} $finals {
+    lassign $stage_nets sel pulse y
+    if {[string index $name 1] in {u e}} {
+        set x ${name}_x
+        lappend stages [list [list [list ${name}_xmnp n 1 0.15 $y $pulse $x] [list ${name}_xmns n 1 0.15 $x $sel vss]] \
+            [list [list ${name}_xmps p 1 0.15 $y $sel vdd] [list ${name}_xmpp p 1 0.15 $y $pulse vdd]]]
+    } else {
+        set x ${name}_x
+        lappend stages [list [list [list ${name}_xmnp n 0.5 0.15 $y $pulse vss] [list ${name}_xmns n 0.5 0.15 $y $sel vss]] \
+            [list [list ${name}_xmpp p 1.5 0.15 $y $pulse $x] [list ${name}_xmps p 1.5 0.15 $x $sel vdd]]]
+    }
+}
+set row_ngate {}
+set row_pgate {}
+foreach stage $stages {
+    lassign $stage n p
+    lappend row_ngate {*}$n
+    lappend row_pgate {*}$p
+}
+
+# bias, amplifier and follower PMOS
+# The input pairs are interleaved ABBA, so a gradient across a pair gives no offset.
+set row_pbias [concat \
+    {{xmbp pl 10 1 pbias pbias vdd} {xmcp pl 1 1 pcas pcas vdd} {xmdp pl 10 1 ncas pbias vdd}} \
+    [fingers xmfp pl 32 8 pfol pfol vdd 4] {{gap 1}} \
     {{xmtp pl 10 1 ota_tp pbias vdd}} \
     [fingers xmta pl 15 1 ota_fa pbias vdd 2] [fingers xmtb pl 15 1 ota_fb pbias vdd 2] \
     {{xmca pl 10 0.5 ota_mid pcas ota_fa} {xmcb pl 10 0.5 vbp pcas ota_fb}} \
     [pattern {a b b a} {a {xmp1 pl 2 0.5 ota_ga rep ota_tp} b {xmp2 pl 2 0.5 ota_gb vslow ota_tp}}]]
+set row_pfol [concat \
+    [fingers fol_xmtp pl 20 1 fol_tp pbias vdd 4] \
+    [pattern {a b b a a b b a} {a {fol_xmp1 pl 4 2 fol_ga dump fol_tp} b {fol_xmp2 pl 4 2 fol_gb vctrl fol_tp}}] {{gap 1}} \
+    [fingers fol_xmta pl 48 8 fol_fa pfol vdd 8] [fingers fol_xmtb pl 48 8 fol_fb pfol vdd 8] {{gap 1}} \
+    [fingers fol_xmca pl 10 0.5 fol_mp pcas fol_fa 2] [fingers fol_xmcb pl 10 0.5 fol_hp pcas fol_fb 2] \
+    {{fol_xmap pl 4 0.5 fol_hp fol_abp fol_hn} {fol_xmapm pl 4 0.5 fol_mp fol_abp fol_mn}} \
+    {{fol_xmbp1 pl 1.67 0.35 fol_bp1 fol_bp1 vdd} {fol_xmbp2 pl 4 0.5 fol_abp fol_abp fol_bp1}} \
+    [fingers fol_xmbni pl 10 1 fol_abn pbias vdd 2] \
+    [fingers fol_xmop pl 12 0.35 dump fol_hp vdd 3]]
 
-# levels and amplifier NMOS
-# The NMOS input pair is interleaved ABBA too.
+# bias, amplifier and follower NMOS
 set row_nbias [concat \
-    {{xmdn n 1 1 ncas ncas vss} {xmln n 4 3 vonn vonn vss} {xmdumpp n 8 0.5 dumpp dumpp vss}} \
+    {{xmdn n 0.42 2 ncas ncas vss}} \
     {{xmna n 4 0.5 ota_mid ncas ota_ga} {xmnb n 4 0.5 vbp ncas ota_gb}} \
     {{xmsa n 5 1 ota_ga ota_mid vss} {xmsb n 5 1 ota_gb ota_mid vss}} {{gap 1}} \
     [pattern {a b b a} {a {xmn1 nl 2 0.5 ota_fa rep ota_tn} b {xmn2 nl 2 0.5 ota_fb vslow ota_tn}}]]
-
-# the drivers' off-level diodes, each in its own well
-set row_offdiode {{gap 2} {drvd_xml plg 2 0.35 vss vss lnd} {gap 2} {drve_xml plg 2 0.35 vss vss lne}}
+set row_nfol [concat \
+    [pattern {a b b a a b b a} {a {fol_xmn1 nl 4 2 fol_fa dump fol_tn} b {fol_xmn2 nl 4 2 fol_fb vctrl fol_tn}}] {{gap 1}} \
+    {{fol_xmna n 4 0.5 fol_mn ncas fol_ga} {fol_xmnb n 4 0.5 fol_hn ncas fol_gb}} \
+    {{fol_xmsa n 4 4 fol_ga fol_mn vss} {fol_xmsb n 4 4 fol_gb fol_mn vss}} \
+    {{fol_xman nl 2 0.5 fol_hp fol_abn fol_hn} {fol_xmanm nl 2 0.5 fol_mp fol_abn fol_mn}} \
+    {{fol_xmbn1 nl 2.67 0.35 fol_bn1 fol_bn1 vss} {fol_xmbn2 nl 2 0.5 fol_abn fol_abn fol_bn1}} \
+    [fingers fol_xmon nl 18 0.35 dump fol_hn vss 4]]
 
 # resistors: {name kind l nx a b}
+# A one-leg resistor stands upright, with end a going up and end b down.
 set row_res {
     {xrslow xhigh 16.695 8 vctrl vslow}
     {dl0_xr high 20.65 8 dl0_inb dl0_slow}
     {dl1_xr high 20.65 8 dl1_inb dl1_slow}
     {dl2_xr high 20.65 8 dl2_inb dl2_slow}
+    {fol_xrzp high 2 1 fol_zp fol_hp}
+    {fol_xrzn high 2 1 fol_zn fol_hn}
 }
 
-# inverters: {name input output}
+# standard cells: {name cell pins}, the pins in the cell's port order
 set row_std {
-    tap {xinven en enb} {xinvb enb eb} {xinv0 e0 e0b} tap
-    {xinv1 e1 e1b} {xinv2 e2 e2b} {dl0_in i0 dl0_inb} tap
-    {dl0_out dl0_slow e0} {dl1_in i1 dl1_inb} {dl1_out dl1_slow e1} tap
-    {dl2_in i2 dl2_inb} {dl2_out dl2_slow e2} tap
+    tap {xinven inv_1 en enb} {xinvb inv_1 enb eb} {xinv0 inv_1 e0 e0b} tap
+    {xinv1 inv_1 e1 e1b} {xinv2 inv_1 e2 e2b} {dl0_in inv_1 i0 dl0_inb} tap
+    {dl0_out inv_1 dl0_slow e0} {dl1_in inv_1 i1 dl1_inb} {dl1_out inv_1 dl1_slow e1} tap
+    {dl2_in inv_1 i2 dl2_inb} {dl2_out inv_1 dl2_slow e2} tap
+    {xnsel0 nand2_1 eb e0 s0b} {xisel0 inv_1 s0b s0} {xnsel1 nand2_1 eb e1 s1b} tap
+    {xisel1 inv_1 s1b s1} {xnsel2 nand2_1 eb e2 s2b} {xisel2 inv_1 s2b s2} tap
 }
 
 # MIM capacitors, stacked over the rows: {name w l top bottom}
 set caps {
-    {xclp 31.6 31.6 vlowp vdd} {xcln 31.6 31.6 vonn vss} {xcc 30 30 vbp rep}
+    {xcdumpa 27.4 27.4 dump vss} {xcdumpb 27.4 27.4 dump vss}
+    {fol_xccp 14 14 dump fol_zp} {fol_xccn 14 14 dump fol_zn} {xcc 30 30 vbp rep}
     {xcslow 22.4 22.4 vslow vss} {dl0_xc 12.25 12.25 dl0_slow vss}
     {dl1_xc 12.25 12.25 dl1_slow vss} {dl2_xc 12.25 12.25 dl2_slow vss}
 }
 
 # Rows from the bottom, each flush with the spine at the east. The steering switches sit at the
-# east end of their rows and the replica's low-pass resistor just above them, which keeps the
-# wiring of node P short.
+# east end of their rows with their gate stages between them, and the replica's low-pass
+# resistor just above, which keeps the wiring of node P short.
 set rows [list \
-    {mos n} $row_sink \
-    {mos n} [concat $row_nbias {{gap 1}} $row_nswitch {{gap 1}} $row_nsteer $row_offdiode] \
+    {mos n} $row_sink {mos n} $row_nfol \
+    {mos n} [concat $row_nbias {{gap 1}} $row_nswitch {{gap 1}} $row_nsteer] \
+    {mos n} $row_ngate {mos p} $row_pgate \
     {mos p} [concat $row_pswitch {{gap 1}} $row_psteer] {res n} $row_res \
-    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias {std -} $row_std]
+    {mos p} $row_source {mos p} $row_source {mos p} $row_pbias {mos p} $row_pfol {std -} $row_std]
 
 # Row geometry, relative to the row's reference line T: the top of the diffusion for MOS rows.
 # A terminal is {net x dy dir}: dir up goes to the channel above, down to the channel below.
@@ -162,6 +221,23 @@ proc mos_half {type l} {
         p - pl { return [expr {$l / 2.0 + 0.47}] }
         plg { return 1.155 }
     }
+}
+
+# contact points of the kit cells' pins, in port order: {dx dy} from the cell origin
+# Each pin has its own column, at least 0.42 um from the next, so the stubs down to the channel
+# never touch. The NAND's output is taken on its lower arm, away from its inputs.
+set stdpins {
+    inv_1 {0.445 1.19 0.905 1.19}
+    nand2_1 {1.105 1.2 0.26 1.19 0.685 0.57}
+}
+
+# ends of an upright one-leg resistor below T
+# The contacts are 2.16 um long, centred l/2 + 1 um from the body's centre, and the top one's
+# upper edge sits 0.2 um below T.
+proc upright_ends {l} {
+    set half [expr {$l / 2.0 + 1.0}]
+    set centre [expr {-0.2 - 1.08 - $half}]
+    return [list [expr {$centre + $half}] [expr {$centre - $half}]]
 }
 
 proc plan_row {kind items} {
@@ -195,6 +271,14 @@ proc plan_row {kind items} {
             }
             res {
                 lassign $item name rkind l nx a b
+                if {$nx == 1} {
+                    set xc [expr {$x + 1.0}]
+                    lassign [upright_ends $l] dya dyb
+                    lappend terms [list $a $xc $dya up] [list $b $xc $dyb down]
+                    set bottom [expr {min($bottom, $dyb - 1.5)}]
+                    set x [expr {$x + 2.0}]
+                    continue
+                }
                 set xc [expr {$x + 3.6}]
                 set dy [expr {$rkind eq "high" ? -20.525 : -19.215}]
                 lappend terms [list $a [expr {$xc - 2.905}] $dy down] [list $b [expr {$xc + 2.905}] $dy down]
@@ -206,8 +290,10 @@ proc plan_row {kind items} {
                     set x [expr {$x + 0.46}]
                     continue
                 }
-                lassign $item name in out
-                lappend terms [list $in [expr {$x + 0.445}] -1.53 down] [list $out [expr {$x + 0.905}] -1.53 down]
+                set nets [lassign $item name cell]
+                foreach net $nets {dx dy} [dict get $::stdpins $cell] {
+                    lappend terms [list $net [expr {$x + $dx}] [expr {$dy - 2.72}] down]
+                }
                 set top 0.3
                 set bottom -3.02
                 set x [expr {$x + 1.38}]
@@ -256,6 +342,20 @@ proc draw_row {kind items x T} {
             }
             res {
                 lassign $item name rkind l nx a b
+                if {$nx == 1} {
+                    set cell [devcell sky130_fd_pr__res_${rkind}_po_0p35 l $l nx 1 snake 1 guard 0]
+                    set xc [expr {$x + 1.0}]
+                    lassign [upright_ends $l] dya dyb
+                    place $name $cell $xc [expr {$T + ($dya + $dyb) / 2.0}]
+                    # The generator puts its own li1 contacts and metal1 on each end, so only a
+                    # wider metal1 pad goes under the via.
+                    foreach dy [list $dya $dyb] {
+                        rect m1 [expr {$xc - 0.2}] [expr {$T + $dy - 0.25}] [expr {$xc + 0.2}] [expr {$T + $dy + 0.25}]
+                        via1 $xc [expr {$T + $dy}]
+                    }
+                    set x [expr {$x + 2.0}]
+                    continue
+                }
                 set cell [devcell sky130_fd_pr__res_${rkind}_po_0p35 l $l nx $nx snake 1 guard 0]
                 set xc [expr {$x + 3.6}]
                 set top [expr {$rkind eq "high" ? 10.525 : 9.865}]
@@ -274,10 +374,11 @@ proc draw_row {kind items x T} {
                     set x [expr {$x + 0.46}]
                     continue
                 }
-                place [lindex $item 0] sky130_fd_sc_hd__inv_1 $x $base
-                foreach dx {0.445 0.905} {
-                    mcon [expr {$x + $dx}] [expr {$base + 1.19}]
-                    via1 [expr {$x + $dx}] [expr {$base + 1.19}]
+                lassign $item name cell
+                place $name sky130_fd_sc_hd__$cell $x $base
+                foreach {dx dy} [dict get $::stdpins $cell] {
+                    mcon [expr {$x + $dx}] [expr {$base + $dy}]
+                    via1 [expr {$x + $dx}] [expr {$base + $dy}]
                 }
                 set x [expr {$x + 1.38}]
             }

@@ -83,16 +83,19 @@ cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of 
 
 ## Results
 
-The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl as of commit 1f77706 and the buffer re-sized in its drawn form (the cmbuf design notes, Design failures met).
+The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl for its rail-to-rail switching and dump follower, and the buffer re-sized in its drawn form (the cmbuf design notes, Design failures met).
 
 | Figure | Value | Run |
 | --- | --- | --- |
+| cp size | 256.64 x 295.99 um | layout/pump.tcl |
 | cmbuf size | 92.48 x 162.65 um | layout/buffer.tcl |
-| cpbuf size | 220.76 x 201.77 um | layout/cpbuf.tcl |
-| cpbuf.area_um2 | 44,543 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex` |
-| cpbuf.wiring_fF | 4,538 | the same run |
+| cpbuf size | 351.42 x 295.99 um | layout/cpbuf.tcl |
+| cpbuf.area_um2 | 104,020 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, after `make extracted` |
+| cpbuf.wiring_fF | 7,643 | the same run |
 
-cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The buffer's wiring adds 46 to 50 fF to each of fn1, fn2, fp1 and fp2, 114 fF to out, 40 fF to o1 and 39 fF to inp, and couples 1.6 fF from out to o1 (5.3 fF before the re-sizing).
+cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The pump is not floorplanned for its new switching yet. Its new devices stand in rows of the same table-driven script, wired one track a net through the channels, which is the wiring that left a lone UP pulse without charge on the first drawing (cpbuf-extracted on the open list). Until the pump is redrawn, the extracted cell's static phase error (row static_phase_drawn) stays open.
+
+With the saturated-switch pump of commit 1f77706 the pump measured 125.98 x 201.77 um and cpbuf 220.76 x 201.77 um, 44,543 um2 with 4,538 fF of wiring. The buffer's wiring adds 46 to 50 fF to each of fn1, fn2, fp1 and fp2, 114 fF to out, 40 fF to o1 and 39 fF to inp, and couples 1.6 fF from out to o1 (5.3 fF before the re-sizing).
 
 Before the re-sizing, cmbuf alone measured 14,169 um2 with 922 fF of wiring (a scratch configuration with the one cell cmbuf, `--only drc,lvs,pex`), and cpbuf 43,496 um2 with 5,026 fF.
 
@@ -107,3 +110,5 @@ cpbuf LVS against the stand-in. Before the pump's script existed, the top cell w
 cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with the pump of commit c404ef9 fails 8 DRC items, all inside cp at x below 86 um: li.5, capm.11 and capm.2b_a, via3.5 and met3.6 around its MIM capacitors and diffusion contacts. None lies in cmbuf, the straps or the pins, and cmbuf alone is clean. They were fixed in the pump's script, and the same run with the pump of commit 1f77706 passes DRC and LVS.
 
 Resistor join shorted to vss. With the Miller capacitor at 23 um by 23 um the plate stood taller than the zero resistor, and the metal2 run from the resistor's top end to 1 um below the plate's top crossed the stub of the resistor's guard ring. `signoff extract signoff/cpbuf.toml cpbuf` found cz merged into vss. The run now stays at the height of the resistor's end whenever that is lower, and the same check matches with the 23 um and the 19 um plate.
+
+Pump devices for the new switching. The rail-to-rail switching and the dump follower added 160 devices to the pump and removed the cascode levels, the drivers and the dump diodes. The script draws them from its device table with no floorplan work: two rows for the make-before-break delays and the gate stages (one final stage for each switch, in the order of the steering rows), one NMOS and one PMOS row for the follower with its input pairs interleaved ABBA, the follower's two 2 um nulling resistors upright in the resistor row, its two Miller capacitors and the 3 pF dump bypass in the capacitor stack, and the three group-select NAND gates (nand2_1) in the cell row. A kit cell's pins are contacted at points listed once for each cell type, each in its own column. The generator already puts contacts and metal1 on the ends of a one-leg resistor, and a second contact drawn over them broke the mcon spacing rule (Magic and KLayout, 20 and 8 errors), so only a metal1 pad goes under the via there. `signoff run signoff/cpbuf.toml --only drc,lvs` then passes, and the planted fault pump_gate_swap, moved to the new gate nets of the base unit's UP pair, fails LVS on a patched copy.
