@@ -112,7 +112,9 @@ Every run below is `signoff sim` on the schematic. CPU is the user time of the w
 | model, ff | 232b55a | bw_pass 4.557 MHz, bw_mult 1.961 MHz, peak_pass 1.065 dB, peak_mult 0.661 dB, cold_lock 10.368 us, relock 0.890 us, shift_hit 0.78 ps | 271 s |
 | loop, tt | 232b55a | settle_pass 1 (4.45 ps peak to peak over the last window of 46 cycles, after 8.14 ps), settle_mult 1 (0.50 ps over 103 cycles), agree_pass 9.55 %, agree_mult 3.87 %, lock_pass 14.49 ps, lock_mult 23.99 ps, power 17.62 mW | 1091 s |
 | loop, ss | 232b55a | settle_pass 1 (3.67 ps over 41 cycles, after 10.57 ps), settle_mult 1 (4.86 ps over 97 cycles), agree_pass 11.95 %, agree_mult 8.78 %, lock_pass 14.07 ps, lock_mult 19.58 ps, power 14.15 mW | 1059 s |
-LOOPFF
+| loop, ff | 232b55a | settle_pass 1 (7.08 ps over 52 cycles, after 22.41 ps), settle_mult 0, missed (21.63 ps over 120 cycles, after 2.49 ps), agree_pass 10.46 %, agree_mult 5.19 %, lock_pass 14.21 ps, lock_mult 25.8 ps, power 19.71 mW | 1464 s |
+
+In the multiplier gear's settling run at ff the phase error sat at -47 ps from about cycle 80, then moved to -25.7 ps between cycles 256 and 300 and stayed there, with vctrl's mean 5 mV lower during the move while node X stayed still. The run's last window holds that move, so settle_mult reads 0. The tree before the pump's change (commit ccac1c1) settles the same run at -22 to -24 ps and meets the row (1.27 ps over 101 cycles, signoff sim, bench loop, ff, schematic, 833 s). A rerun of the same deck that also saved the pump's inner nodes (direct ngspice, ff, schematic, to 1.9 us) shows the dump within 0.8 mV of vctrl, vbp still to 0.1 mV and vslow and node X moving smoothly through the move, so neither the follower nor the replica switched. The cause is open. One candidate is the pump's charge against a short lead at ff, which is uneven (lone 10 ps pulses deliver 87.6 to 106 % at ff against 96 to 103 % at tt and ss), so the loop may rest at two offsets.
 The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 11.95 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094). The same tree without the pump's change (commit ccac1c1) gives lock_pass 18.05 ps, lock_mult 66.91 ps and agree_pass 10.71 % at tt (signoff sim, bench loop, tt, schematic, 839 s).
 
 ## Design notes
@@ -123,7 +125,7 @@ Drivers, first sizes. With the first gate sizes the DN switch gates' pulse was 5
 
 Lock charge over the window. With 2.5 um PMOS and 1 um NMOS switches and the first follower, a lock cycle gave 0.98, 0.22 and -0.79 fC at 0.4, 0.9 and 1.4 V (cp testbench, direct ngspice, tt, schematic). With an ideal 100 Ohm follower in its place (diagnosis only) 0.4 V still gave 1.07 fC, so the spread is the switches' own. Narrower switches carry less channel charge: 1.5 um PMOS and 0.6 um NMOS switches gave 0.17, -0.19 and -0.33 fC at tt, but 1.16 fC at 1.4 V at ss, where the sources ran out of headroom (icp_spread_pct 9.6 at ss). 2.5 um PMOS switches gave 0.42, 0.01 and -0.44 fC at tt and 0.45 fC at 0.4 V at ff (lock-cycle scratch runs, schematic). The switches are now 2 um (PMOS) and 0.6 um (NMOS).
 
-Follower, first form (kept no part). The first follower had a 1 pF bypass, 6/0.15 and 3/0.15 standard-threshold outputs and two standard-threshold diodes in each class-AB stack. The PMOS stack needs about 2 V at sky130's PMOS threshold, so the control was off and the outputs idled at 8 to 22 uA. A lone 1 ns UP pulse at 0.4 V pulled the dump down by 110 mV, it recovered over about 5 ns, the lone-pulse shares at 0.4 V fell to 87 to 94 % and the lock cycle after a pulse carried up to 8 fC (cp testbench, direct ngspice, tt, schematic). Every device of the stacks and outputs is now low-threshold.
+Follower, first form. The first follower had a 1 pF bypass, 6/0.15 and 3/0.15 standard-threshold outputs and two standard-threshold diodes in each class-AB stack. The PMOS stack needs about 2 V at sky130's PMOS threshold, so the control was off and the outputs idled at 8 to 22 uA. A lone 1 ns UP pulse at 0.4 V pulled the dump down by 110 mV, it recovered over about 5 ns, the lone-pulse shares at 0.4 V fell to 87 to 94 % and the lock cycle after a pulse carried up to 8 fC (cp testbench, direct ngspice, tt, schematic). Every device of the stacks and outputs is now low-threshold.
 
 Follower compensation. Miller capacitors fed into the cascode sources gave an inductive output, whose impedance peaked at 1.24 kOhm at 252 MHz with the bypass and rang for several cycles after a 15 uA step (follower alone with 2 pF, ac and transient, tt, schematic). Miller capacitors onto the output gates with 2 kOhm nulling resistors and a 3 pF bypass give a peak of about 610 Ohm at 50 MHz, a crossover of 16 to 29 MHz and 66 to 78 degrees of loop margin over the window (follower alone with its 3 pF, ac, tt, schematic, commit cd867eb).
 
