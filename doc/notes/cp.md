@@ -114,7 +114,7 @@ Every run below is `signoff sim` on the schematic. CPU is the user time of the w
 | loop, ss | 232b55a | settle_pass 1 (3.67 ps over 41 cycles, after 10.57 ps), settle_mult 1 (4.86 ps over 97 cycles), agree_pass 11.95 %, agree_mult 8.78 %, lock_pass 14.07 ps, lock_mult 19.58 ps, power 14.15 mW | 1059 s |
 | loop, ff | 232b55a | settle_pass 1 (7.08 ps over 52 cycles, after 22.41 ps), settle_mult 0, missed (21.63 ps over 120 cycles, after 2.49 ps), agree_pass 10.46 %, agree_mult 5.19 %, lock_pass 14.21 ps, lock_mult 25.8 ps, power 19.71 mW | 1464 s |
 
-In the multiplier gear's settling run at ff the phase error sat at -47 ps from about cycle 80, then moved to -25.7 ps between cycles 256 and 300 and stayed there, with vctrl's mean 5 mV lower during the move while node X stayed still. The run's last window holds that move, so settle_mult reads 0. The tree before the pump's change (commit ccac1c1) settles the same run at -22 to -24 ps and meets the row (1.27 ps over 101 cycles, signoff sim, bench loop, ff, schematic, 833 s). A rerun of the same deck that also saved the pump's inner nodes (direct ngspice, ff, schematic, to 1.9 us) shows the dump within 0.8 mV of vctrl, vbp still to 0.1 mV and vslow and node X moving smoothly through the move, so neither the follower nor the replica switched. The pump's charge against the detector's offset has no flat part there either: with DN leading UP by 0 to 80 ps in every cycle, a cycle at ff and 0.85 V delivers 0.35 to -11.57 fC, within 0.1 fC of a straight line of -0.148 fC/ps (code 2, scratch deck from the cp testbench, direct ngspice, schematic). The cause is open.
+In the multiplier gear's settling run at ff the phase error sat at -47 ps from about cycle 80, then moved to -25.7 ps between cycles 256 and 300 and stayed there, with vctrl's mean 5 mV lower during the move while node X stayed still. The run's last window holds that move, so settle_mult reads 0. The tree before the pump's change (commit ccac1c1) settles the same run at -22 to -24 ps and meets the row (1.27 ps over 101 cycles, signoff sim, bench loop, ff, schematic, 833 s). A rerun of the same deck that also saved the pump's inner nodes (direct ngspice, ff, schematic, to 1.9 us) shows the dump within 0.8 mV of vctrl, vbp still to 0.1 mV and vslow and node X moving smoothly through the move, so neither the follower nor the replica switched. The pump's charge against the detector's offset has no flat part there either: with DN leading UP by 0 to 80 ps in every cycle, a cycle at ff and 0.85 V delivers 0.35 to -11.57 fC, within 0.1 fC of a straight line of -0.148 fC/ps (code 2, scratch deck from the cp testbench, direct ngspice, schematic). The same settling deck at a 20 ps step instead of 50 ps moves vctrl's mean by 1.4 mV between cycles 224 and 242, instead of 5 mV between 256 and 280, and holds it within 0.1 mV from cycle 242 to 1.9 us (direct ngspice, ff, schematic). The move therefore depends on the run's time step, as the loop note (Cutting the settling and ten-cycle runs) found for this run before. Its cause is open.
 The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 11.95 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094). The same tree without the pump's change (commit ccac1c1) gives lock_pass 18.05 ps, lock_mult 66.91 ps and agree_pass 10.71 % at tt (signoff sim, bench loop, tt, schematic, 839 s).
 
 ## Design notes
