@@ -86,7 +86,7 @@ foreach k {0 1 2} {
 }
 
 # switch gate stages
-# Make-before-break delays, the four first stages, then one final stage for each unit and
+# Make-before-break delays, the dummy loads on up and upb, the four first stages, then one final stage for each unit and
 # switch, in the order of the steering row above. A final stage is a NAND (UP switch on the
 # dump and DN switch on P: select s, pulse p) or a NOR (UP switch on P and DN switch on the
 # dump), each with its series pair's inner node x.
@@ -112,6 +112,7 @@ proc gate_nor {name a b y wp wn fingers} {
 set stages [list \
     [gate_inverter dlu up upd 1.2 0.75] [gate_inverter dlv upb upbd 1.2 0.75] \
     [gate_inverter dld dnb dnd 3 1.5] [gate_inverter dle dn dnbd 3 1.5] \
+    [gate_inverter ldu up upl 3 1.5] [gate_inverter ldv upb upbl 3 1.5] \
     [gate_nand gu upb upd nu 2 2] [gate_nand gv up upbd nv 2 2] \
     [gate_nor gd dn dnd nd 8 1 2] [gate_nor ge dnb dnbd ne 8 1 2]]
 set finals {fub {eb nu gub} fvb {enb nv gvb} fdb {enb nd gdb} feb {eb ne geb}}
@@ -152,7 +153,7 @@ set row_pbias [concat \
     [pattern {a b b a} {a {xmp1 pl 2 0.5 ota_ga rep ota_tp} b {xmp2 pl 2 0.5 ota_gb vslow ota_tp}}]]
 set row_pfol [concat \
     [fingers fol_xmtp pl 20 1 fol_tp pbias vdd 4] \
-    [pattern {a b b a a b b a} {a {fol_xmp1 pl 4 2 fol_ga dump fol_tp} b {fol_xmp2 pl 4 2 fol_gb vctrl fol_tp}}] {{gap 1}} \
+    [pattern {a b b a} {a {fol_xmp1 pl 4 1 fol_ga dump fol_tp} b {fol_xmp2 pl 4 1 fol_gb vctrl fol_tp}}] {{gap 1}} \
     [fingers fol_xmta pl 48 8 fol_fa pfol vdd 8] [fingers fol_xmtb pl 48 8 fol_fb pfol vdd 8] {{gap 1}} \
     [fingers fol_xmca pl 10 0.5 fol_mp pcas fol_fa 2] [fingers fol_xmcb pl 10 0.5 fol_hp pcas fol_fb 2] \
     {{fol_xmap pl 4 0.5 fol_hp fol_abp fol_hn} {fol_xmapm pl 4 0.5 fol_mp fol_abp fol_mn}} \
@@ -167,7 +168,7 @@ set row_nbias [concat \
     {{xmsa n 5 1 ota_ga ota_mid vss} {xmsb n 5 1 ota_gb ota_mid vss}} {{gap 1}} \
     [pattern {a b b a} {a {xmn1 nl 2 0.5 ota_fa rep ota_tn} b {xmn2 nl 2 0.5 ota_fb vslow ota_tn}}]]
 set row_nfol [concat \
-    [pattern {a b b a a b b a} {a {fol_xmn1 nl 4 2 fol_fa dump fol_tn} b {fol_xmn2 nl 4 2 fol_fb vctrl fol_tn}}] {{gap 1}} \
+    [pattern {a b b a} {a {fol_xmn1 nl 4 1 fol_fa dump fol_tn} b {fol_xmn2 nl 4 1 fol_fb vctrl fol_tn}}] {{gap 1}} \
     {{fol_xmna n 4 0.5 fol_mn ncas fol_ga} {fol_xmnb n 4 0.5 fol_hn ncas fol_gb}} \
     {{fol_xmsa n 4 4 fol_ga fol_mn vss} {fol_xmsb n 4 4 fol_gb fol_mn vss}} \
     {{fol_xman nl 2 0.5 fol_hp fol_abn fol_hn} {fol_xmanm nl 2 0.5 fol_mp fol_abn fol_mn}} \

@@ -87,11 +87,11 @@ The figures below come from signoff on the extracted layout, with the pump drawn
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| cp size | 256.64 x 295.99 um | layout/pump.tcl |
+| cp size | 241.68 x 297.83 um | layout/pump.tcl |
 | cmbuf size | 92.48 x 162.65 um | layout/buffer.tcl |
-| cpbuf size | 351.42 x 295.99 um | layout/cpbuf.tcl |
-| cpbuf.area_um2 | 104,020 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, after `make extracted` |
-| cpbuf.wiring_fF | 7,643 | the same run |
+| cpbuf size | 336.46 x 297.83 um | layout/cpbuf.tcl |
+| cpbuf.area_um2 | 100,210 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, after `make extracted` |
+| cpbuf.wiring_fF | 7,713 | the same run |
 
 cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The pump is not floorplanned for its new switching yet. Its new devices stand in rows of the same table-driven script, wired one track a net through the channels, which is the wiring that left a lone UP pulse without charge on the first drawing (cpbuf-extracted on the open list). Until the pump is redrawn, the extracted cell's static phase error (row static_phase_drawn) stays open.
 
@@ -111,4 +111,4 @@ cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with 
 
 Resistor join shorted to vss. With the Miller capacitor at 23 um by 23 um the plate stood taller than the zero resistor, and the metal2 run from the resistor's top end to 1 um below the plate's top crossed the stub of the resistor's guard ring. `signoff extract signoff/cpbuf.toml cpbuf` found cz merged into vss. The run now stays at the height of the resistor's end whenever that is lower, and the same check matches with the 23 um and the 19 um plate.
 
-Pump devices for the new switching. The rail-to-rail switching and the dump follower added 192 devices to the pump and removed 32, the cascode levels, the drivers, the pass gates and the dump diodes. The script draws them from its device table with no floorplan work: two rows for the make-before-break delays and the gate stages (one final stage for each switch, in the order of the steering rows), one NMOS and one PMOS row for the follower with its input pairs interleaved ABBA, the follower's two 2 um nulling resistors upright in the resistor row, its two Miller capacitors and the 3 pF dump bypass in the capacitor stack, and the three group-select NAND gates (nand2_1) in the cell row. A kit cell's pins are contacted at points listed once for each cell type, each in its own column. The generator already puts contacts and metal1 on the ends of a one-leg resistor, and a second contact drawn over them broke the mcon spacing rule (Magic and KLayout, 20 and 8 errors), so only a metal1 pad goes under the via there. `signoff run signoff/cpbuf.toml --only drc,lvs` then passes, and the planted fault pump_gate_swap, moved to the new gate nets of the base unit's UP pair, fails LVS on a patched copy.
+Pump devices for the new switching. The rail-to-rail switching and the dump follower added 196 devices to the pump and removed 32, the cascode levels, the drivers, the pass gates and the dump diodes. The script draws them from its device table with no floorplan work: two rows for the make-before-break delays, the dummy loads on up and upb and the gate stages (one final stage for each switch, in the order of the steering rows), one NMOS and one PMOS row for the follower with its input pairs interleaved ABBA, the follower's two 2 um nulling resistors upright in the resistor row, its two Miller capacitors and the 3 pF dump bypass in the capacitor stack, and the three group-select NAND gates (nand2_1) in the cell row. A kit cell's pins are contacted at points listed once for each cell type, each in its own column. The generator already puts contacts and metal1 on the ends of a one-leg resistor, and a second contact drawn over them broke the mcon spacing rule (Magic and KLayout, 20 and 8 errors), so only a metal1 pad goes under the via there. `signoff run signoff/cpbuf.toml --only drc,lvs` then passes, and the planted fault pump_gate_swap, moved to the new gate nets of the base unit's UP pair, fails LVS on a patched copy.
