@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, and the rebuilt pump and detector added D1 and D2. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
      - The overlap is taken per corner from the detector bench. The pump's steering switches run saturated at cascode levels, so a unit's drain does not move with the side it is steered to, and the model carries the charge of the lock cycle measured at the corner.
-     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). Both rows stay open (L14).
+     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). Both rows are met since the pump and detector were rebuilt (L14, P4).
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
      - blocker
@@ -160,8 +160,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - L14
      - Near the ends of the control window the pump loses charge at the switch edges. At 0.4 V the NMOS steering switch has under 0.1 V across it, its gate edge lifts the sink's drain above node P, and a 0.4 ns DN pulse delivers a quarter of its charge at 0.9 V. The static phase error in the multiplier gear reads -300, 15 and 440 ps at 0.4, 0.9 and 1.4 V at tt, while the DC currents match within 0.03 %.
      - blocker
-     - Not found yet. Wider switch-level diodes, slower switch turn-on and both together cut the spread to 165 ps at best (the pump and buffer note, Attempts). The pump needs switch levels that follow node P, so that its switches stay saturated over the window.
-     - Rows ``static_phase``, ``static_phase_drawn``, ``spur_pass`` and ``spur_mult``, open in ``signoff/pending``.
+     - The switching was rebuilt (P1 to P3): switch gates rail to rail, make-before-break pairs, only the selected units switching, and one dump held at node P by a class-AB follower, so a unit's drain sits at the same voltage either way. The bench without mismatch reads -4.12, -0.74 and 0.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, schematic). Three earlier attempts on switch levels and drivers reached -159 ps at best (the pump and buffer note, Attempts).
+     - Rows ``cp_lock``, ``cp_pulse_low`` and ``cp_pulse_high`` at every corner, row ``static_phase`` (-55.20 ps, 20 samples at tt) and rows ``spur_pass`` and ``spur_mult`` at ss, all met on the schematic. Row ``static_phase_drawn`` on the drawn cell stays open in ``signoff/pending``.
    * - L15
      - The first drawing of the pump ran one track a net across the cell, which put 116 fF on node P, some 130 fF on each pulse input and 70 to 230 fF on the switch drivers' and bias nodes. On the extracted cell a lone UP pulse delivered no charge and a lone DN pulse 122 % (rows ``cp_pulse_up`` and ``cp_pulse_dn``). The buffer drawn as narrow fingers drew 208 uA, and its wiring on the output stage cut its margin to 55 degrees.
      - blocker
@@ -172,6 +172,41 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - The layout is judged by LVS against the schematic in ``signoff/cpbuf.toml``.
      - The planted fault ``pump_gate_swap``, which swaps the gate wires of the base unit's UP steering pair in the pump's layout script and is caught by LVS.
+   * - P1
+     - A dump follower with 2 mV of offset needs about nine times the buffer's input area and hangs 1 to 3 pF on node P against its 0.45 pF, because every unit's switches toggled and about 230 fF of drains moved between P and the dump each cycle.
+     - major
+     - Only the selected units' switches toggle (a static group select in each final gate stage), and the follower's input capacitance counts in node P's load. Input pairs of 8/1 um keep the pump's load on P at 65 to 66 fF. Pairs of 16/2 met 6 mV at 0.9 and 1.4 V but put 190 to 236 fF on P, so the follower's offset, 8.5 to 14.0 mV at 3 sigma, is open (``cp-follower-offset`` in ``signoff/pending``).
+     - Bench ``cp`` prints ``cvctrl_ff`` (65.4, 65.1 and 66.3 fF at tt, ss and ff). Rows ``vco_cnode``, ``bw_pass`` and ``peak_pass`` at every corner (peak_pass 1.09 dB at ff, model bench). The follower's offset from 20 tt_mm seeds (the pump note, Mismatch).
+   * - P2
+     - While UP or DN runs alone the dump carries the idle side's whole current, up to 485 uA at the top code at ff. A small bypass lets the dump move by 45 to 91 mV and misplace 10 to 21 fC of a pulse, and drains switched at the reference rate load P with 36 uS, which slowed the passive ring at ss (L5).
+     - major
+     - A class-AB follower (push-pull output held apart by a floating control, about 100 uA idle) with 3 pF of its own bypass holds the dump. Through a lone 1 ns pulse the dump moves by 36 to 41 mV and the pulse still delivers 97 to 100 % of its DC charge. The lock cycle after such a pulse carries up to 1.03 fC at ff, which is open (``cp-lone-recovery``).
+     - Rows ``cp_pulse_low`` and ``cp_pulse_high`` (lone 0.5 and 1 ns UP and DN pulses at 0.4, 0.9 and 1.4 V: 97.20 to 100.18 % over the corners) and rows ``settle_pass`` and ``agree_pass`` at ss (settled, agree_pass 12.81 % against 11.89 % before the rebuild, signoff sim, bench loop, ss, schematic).
+   * - P3
+     - With full-rail complementary gates both switches of a pair are off for tens of ps on each edge at the ends of the window, and the unit drain's recovery leaves about 2 fC a lock cycle, of opposite signs at 0.4 and 1.4 V.
+     - blocker
+     - Each pair is driven make-before-break: a switch turns on from the pulse edge and off from the opposite input delayed by one inverter, so both conduct together for 35 to 48 ps at every edge (tt). Switch widths stay at what headroom needs (2 um PMOS, 0.6 um NMOS), which keeps their channel charge small.
+     - Row ``cp_lock``: the lock cycle's charge at 0.4, 0.9 and 1.4 V within 0.5 fC, or 1.5 fC with one sign (worst 0.466 fC at ff, 93 % of its bound). Bench ``cp`` prints the lone 10 ps and 100 ps pulses beside it.
+   * - P4
+     - The static phase budget was not stated in the bench's statistic (mean plus 3 sigma of the signed worst of three voltages), and it left out the pump's gate and driver skew and the buffer's offset over RY.
+     - major
+     - The budget is stated in that statistic, the lock charge stays within 0.5 fC, the pump's UP and DN paths are held to 4 ps (sigma) and the detector's to 6 ps.
+     - Row ``static_phase``: -55.20 ps (mean -5.88 ps, sigma 16.44 ps, 20 samples at tt, schematic). The pump's path skew under mismatch, 1.55 ps at turn-on, 2.84 ps at turn-off and 3.25 ps on width (sigma, 20 tt_mm seeds, the pump note). Row ``pfd_skew`` for the detector.
+   * - P5
+     - Matching the detector's paths to 6 ps needs about eight times the gate area of the kit flip-flops, which moves the overlap, and the lock detector's own race (about 10 ps sigma in minimum kit cells) could flag a part inside the static phase row at ff.
+     - major
+     - The state flip-flops, the reset path and the lock detector's samplers and tau are the project's own transistors, the ref and fb paths identical. The reset drive keeps the overlap at 307 to 494 ps over the corners. tau at ff (101 ps) with a flagging threshold of 115.8 ps and a race of 4.0 ps (sigma) leaves 103.7 ps at 3 sigma against the 60 ps row plus 2.9 ps of ripple.
+     - Rows ``pfd_skew`` (3.12 ps sigma, 20 samples at tt) and ``pfd_overlap`` (388.0, 494.1 and 306.7 ps at tt, ss and ff). The pfd deck under mismatch, lock detector included, 20 seeds at tt and at ff, with fb at 0 and plus and minus 60 ps: no cycle flagged (the detector note). Row ``lockdet_false`` at every corner.
+   * - D1
+     - The rebuilt pump turns a late crossing of a detector output pair into charge. The lock detector loaded up and dn alone, so each pair crossed late and the lock cycle carried 2.43 and 4.26 fC at codes 1 and 2 (model bench's pulse run, tt). The pump itself put 6 fF on up and upb against 17 fF on dn, and the model bench stopped at ff on thresholds that no longer rose with the offset.
+     - major
+     - The lock detector's input gates and wire are copied onto upb and dnb, and the pump carries dummy inverters on up and upb, so every output sees a like load.
+     - Bench ``pfdskew`` prints the pairs' crossings (at most 6.1 ps, ff). The model bench's own check of its loop against the linear loop, at every corner. Row ``cp_lock``.
+   * - D2
+     - Under mismatch one sample at tt started with both state nodes of the matched detector near mid-rail, the first reference edge failed to set UP, and the first counted cycle flagged phase_bad and ref_miss.
+     - minor
+     - Every bench of the detector holds qup and qdn low and the reset asserted through the operating point, as the pump's benches already did.
+     - The pfd deck under mismatch, 20 seeds at tt and at ff, with no flag (the detector note).
    * - C1
      - In tracking, one or two missing reference edges with the reference returning late by a fraction of a period. ref_miss gated the pump and no loss of lock was counted, but ref_lost never rose, so div16 was not restarted and the loop relocked from the shifted phase, 2.11 us in the passive gear and 2.12 us in the multiplier gear for a return 0.938 of a period late (logic bench, tt parameters).
      - major

@@ -114,6 +114,16 @@ Every run below is `signoff sim` on the schematic. CPU is the user time of the w
 | loop, ss | 232b55a | settle_pass 1 (3.67 ps over 41 cycles, after 10.57 ps), settle_mult 1 (4.86 ps over 97 cycles), agree_pass 11.95 %, agree_mult 8.78 %, lock_pass 14.07 ps, lock_mult 19.58 ps, power 14.15 mW | 1059 s |
 | loop, ff | 232b55a | settle_pass 1 (7.08 ps over 52 cycles, after 22.41 ps), settle_mult 0, missed (21.63 ps over 120 cycles, after 2.49 ps), agree_pass 10.46 %, agree_mult 5.19 %, lock_pass 14.21 ps, lock_mult 25.8 ps, power 19.71 mW | 1464 s |
 
+With the detector's matched cells beside this pump (the detector note) the same benches give the rows below (signoff sim, schematic, merge commit 85c91f5). Every row is met, settle_mult at ff among them, so the late move at ff described next belongs to the pump with the kit-cell detector. The margin of settle_mult at ff is still not known (settle-mult-ff on the open list).
+
+| Bench and corner | Figures | CPU |
+| --- | --- | --- |
+| loop, tt | settle_pass and settle_mult 1, lock_pass 9.09 ps, lock_mult 10.17 ps, agree_pass 10.53 %, agree_mult 4.35 %, power 17.81 mW | 1056 s |
+| loop, ss | settle_pass and settle_mult 1, lock_pass 22.82 ps, lock_mult 32.45 ps, agree_pass 12.81 %, agree_mult 8.60 %, power 14.33 mW | 1060 s |
+| loop, ff | settle_pass and settle_mult 1, lock_pass 0.96 ps, lock_mult 4.55 ps, agree_pass 8.85 %, agree_mult 2.88 %, power 19.92 mW | 1377 s |
+| model, ss and ff | bw_pass 5.033 and 4.33 MHz, bw_mult 2.21 and 1.875 MHz, peak_pass 0.541 and 1.091 dB, cold_lock at most 10.368 us, relock at most 0.89 us, shift_hit at most 1.51 ps | |
+| pfdcp, ss | spur_pass -73.09 dBc, spur_mult -84.38 dBc, static offsets -18.0 to -14.8 ps (passive) and -16.2 to -15.0 ps (multiplier) | |
+
 In the multiplier gear's settling run at ff the phase error sat at -47 ps from about cycle 80, then moved to -25.7 ps between cycles 256 and 300 and stayed there, with vctrl's mean 5 mV lower during the move while node X stayed still. The run's last window holds that move, so settle_mult reads 0. The tree before the pump's change (commit ccac1c1) settles the same run at -22 to -24 ps and meets the row (1.27 ps over 101 cycles, signoff sim, bench loop, ff, schematic, 833 s). A rerun of the same deck that also saved the pump's inner nodes (direct ngspice, ff, schematic, to 1.9 us) shows the dump within 0.8 mV of vctrl, vbp still to 0.1 mV and vslow and node X moving smoothly through the move, so neither the follower nor the replica switched. The pump's charge against the detector's offset has no flat part there either: with DN leading UP by 0 to 80 ps in every cycle, a cycle at ff and 0.85 V delivers 0.35 to -11.57 fC, within 0.1 fC of a straight line of -0.148 fC/ps (code 2, scratch deck from the cp testbench, direct ngspice, schematic). The same settling deck at a 20 ps step instead of 50 ps moves vctrl's mean by 1.4 mV between cycles 224 and 242, instead of 5 mV between 256 and 280, and holds it within 0.1 mV from cycle 242 to 1.9 us (direct ngspice, ff, schematic). The move therefore depends on the run's time step, as the loop note (Cutting the settling and ten-cycle runs) found for this run before. Its cause is open.
 The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 11.95 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094). The same tree without the pump's change (commit ccac1c1) gives lock_pass 18.05 ps, lock_mult 66.91 ps and agree_pass 10.71 % at tt (signoff sim, bench loop, tt, schematic, 839 s).
 

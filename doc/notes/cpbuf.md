@@ -180,6 +180,19 @@ The pump's switching was then rebuilt as the architecture's cp row describes: sw
 
 The worst voltage now changes from sample to sample, and its sign with it, which widens the spread of static_phase_ps beyond that of each voltage. The row would read about 61.5 ps against 60 ps. The spread at each voltage is close to the detector's 17 ps (Static phase error, Results above), so the detector's matching is what is left.
 
+### With the matched detector
+
+The detector was then rebuilt on its own matched cells, whose ref and fb paths differ by 3.1 ps (sigma) under mismatch (the detector note). With both cells, the 20 samples of the row static_phase give the following (signoff sim, bench cpbuf, tt, 20 samples, schematic, merge commit 85c91f5, 428 CPU seconds in all).
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| --- | --- | --- | --- | --- |
+| static_phase_04_ps | -8.60 ps | 11.99 ps | -44.58 ps | 27.37 ps |
+| static_phase_09_ps | -3.43 ps | 13.12 ps | -42.78 ps | 35.91 ps |
+| static_phase_14_ps | -0.11 ps | 13.12 ps | -39.47 ps | 39.25 ps |
+| static_phase_ps | -5.88 ps | 16.44 ps | -55.20 ps | 43.44 ps |
+
+The row static_phase reads -55.20 ps against 60 ps, so it is met, with 4.8 ps to spare. The worst voltage still moves from sample to sample (0.4 V in 10 samples, 0.9 V in 5 and 1.4 V in 5), which widens the spread of static_phase_ps beyond that of any one voltage. Each voltage's spread, about 13 ps (sigma), is still twice what the budget's terms add up to in quadrature (about 6 ps), and it was not broken down further.
+
 ### Cost of the bench
 
 One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
