@@ -4,7 +4,7 @@ CONFIG := signoff/lakcap.toml
 CONFIGS := $(CONFIG) signoff/cpbuf.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
-BLOCKS := bias pfd lockdet cp cmbuf shift div outbuf vco
+BLOCKS := bias pfd pfdskew lockdet cp cmbuf shift div outbuf vco
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
