@@ -6,8 +6,16 @@ ibias vdd ibias 20u
 ven en 0 {vdd}
 vin inp 0 dc 0.9 ac 1
 
-* pump half off and unbiased
-xdut 0 vdd 0 vdd 0 inp bo 0 0 0 0 0 en ibias vdd 0 cpbuf
+* pump biased and disabled, P held mid window
+* The pump shares the buffer's supply. Unbiased, its replica amplifier leaves the source gates
+* floating, and at ff the base unit then drew 28 uA, so the pump is biased and a copy of it alone
+* on a supply of its own gives the share to take off.
+iref_pump vdd iref_pump 20u
+vpump pump_p 0 0.9
+xdut 0 vdd 0 vdd pump_p inp bo 0 0 0 0 iref_pump en ibias vdd 0 cpbuf
+vsup_pump vdd_pump 0 {vdd}
+iref_alone vdd_pump iref_alone 20u
+xpump 0 vdd_pump 0 vdd_pump pump_p 0 0 0 0 iref_alone vdd_pump 0 cp
 
 * RY at code 7 back to a node held at the input, both Cp segments on the output
 vhigh high 0 {vdd}
@@ -32,7 +40,7 @@ print follow_err_mv
 
 * Take supply current and leakage at mid window
 op
-let idd_ua = -1e6 * i(vsup)
+let idd_ua = -1e6 * (i(vsup) - i(vsup_pump))
 let off_leak_na = 1e9 * abs(i(vforce))
 print idd_ua off_leak_na
 

@@ -4,11 +4,11 @@ cmbuf is a two-stage Miller op-amp wired as a unity-gain follower. The input sta
 
 Every device is written in the schematic as it is drawn: the finger's width as w and the number of fingers as m. The kit's models are binned in width, so each mirror draws its reference and its outputs with one finger width. The PMOS reference, the tail and the top sources are fingers of 4.25 um by 4 um, and the bias diode, its 10 uA copy and the output sink are fingers of 4 um by 2 um.
 
-The PMOS input pair has its well on vdd, not on the tail node. When en is low, every bias line is parked at the rail that turns its devices off, the tail node is pulled low and the output PMOS gate is pulled to vdd, so the output floats and the cell draws no supply current.
+The PMOS input pair has its well on vdd, not on the tail node. When en is low, every bias line is parked at the rail that turns its devices off, the tail node is pulled low and the output PMOS gate is pulled to vdd, so the output floats. The parking devices then fight the bias diodes, so the disabled cell still draws about 68 uA (Open items).
 
 ## Results
 
-The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf bench, `--out` folder per run), with the filter on its 10 pF ladder and RY at code 7. The supply current includes the 20 uA bias input.
+The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf bench, `--out` folder per run), with the filter on its 10 pF ladder and RY at code 7. The supply current includes the 20 uA bias input. The bench biases the pump inside cpbuf, holds node P at 0.9 V and takes off the current of a copy of the pump alone, because the rebuilt pump, left unbiased, drew 28 uA at ff through its floating source gates (the CI run of commit 0faa61f read 219.6 uA at ff that way, against 190.95 uA with the pump's share taken off, signoff sim, bench cmbuf, ff, schematic).
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -90,3 +90,5 @@ The margin leans on the zero resistor, so it falls where the resistor runs high 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
 
 On the extracted cell the cmbuf bench took 131 s of CPU at tt, 248 s at ss and 186 s at ff, and the shift bench 175 s at tt, 147 s at ss and 199 s at ff (signoff sim, with other runs on the machine).
+
+The disabled buffer is not free. With en low and its input and output held at 0.9 V it draws 68.2 uA at tt (direct ngspice on the cmbuf bench's disabled copy, schematic): 53.6 uA flow through xmvref_off into the steering reference's diode xmnrf, 7.7 uA through xmvbn_off into xmncb and 6.9 uA through xmvbp_off into xmpcb, because each parking device pulls a diode-connected line to the rail that its diode holds it away from. The passive gear runs with the buffer disabled, so this adds to its power. Parking those lines by cutting their diodes' current instead of overdriving them would remove it. This is open (cmbuf-off-current on the open list).
