@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 387a094 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 2a5a22b with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -38,41 +38,45 @@ The table comes from one run of `.ci/run` on a clean clone of commit 387a094 wit
 | Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
 | Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
 | Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 4.991 | 5.971 | 5.109 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.220 | 2.624 | 2.272 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.737 | 0.520 | 0.936 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.465 | 0.369 | 0.617 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.44 | 10.62 | 10.37 | model, bench model |
-| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.967 | 1.146 | 0.890 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 5.12, unmet | 4.59 | 2.74 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 18.05 | 44.27 | 13.82 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 66.91 | 51.09 | 22.56 | settling run, bench loop |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.080 | 5.033 | 4.330 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.244 | 2.210 | 1.875 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.719 | 0.541 | 1.091 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.515 | 0.388 | 0.689 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.29 | 10.37 | 10.16 | model, bench model |
+| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.813 | 0.890 | 0.736 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 1.01 | 1.51 | 0.09 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 9.09 | 22.82 | 0.96 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 10.17 | 32.45 | 4.55 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
 | Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.71 | 11.89 | 11.96 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 9.27 | 10.21 | 4.07 | settling run and model, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.53 | 12.81 | 8.85 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.35 | 8.60 | 2.88 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
-| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.70 | - | - | transistors alone, bench loop |
-| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | 563.2 (mean plus 3 sigma of 20 samples), unmet | - | - | transistors, bench cpbuf |
-| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -66.92 | - | transistors and oscillator gain, bench pfdcp |
-| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | no figure, unmet | - | transistors and oscillator gain, bench pfdcp |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.98 | 3.45 | 3.18 | transistors, bench shift |
-| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.025 | 0.031 | 0.011 | transistors, bench cp |
-| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 143.9 | 145.2 | 142.3 | transistors, bench cp |
-| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 101.6, 99.7 | 101.5, 100.4 | 100.9, 99.5 | transistors, bench cp |
+| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.81 | - | - | transistors alone, bench loop |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -55.20 to 43.44 (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -73.09 | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -84.38 | - | transistors and oscillator gain, bench pfdcp |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.00 | 3.37 | 3.42 | transistors, bench shift |
+| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.0056 | 0.020 | 0.0030 | transistors, bench cp |
+| Pump current at code 2 (`cp_current`) | 135 to 165 uA | 148.5 | 147.0 | 149.0 | transistors, bench cp |
+| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 100.0, 99.7 | 100.2, 99.7 | 99.8, 99.8 | transistors, bench cp |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V, worst against 0.5 fC or 1.5 fC with one sign (`cp_lock`) | 0 to 100 % | 76.4 | 71.5 | 93.2 | transistors, bench cp |
+| Lone 0.5 and 1 ns UP and DN pulses at 0.4, 0.9 and 1.4 V against DC, lowest and highest (`cp_pulse_low`, `cp_pulse_high`) | 90 to 110 % | 97.3, 100.0 | 97.2, 100.2 | 97.9, 99.9 | transistors, bench cp |
 | Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.26 | 1.00 | 0.06 | transistors, bench cmbuf |
 | Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 70.6 | 51.5 | 88.6 | transistors, bench cmbuf |
 | Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 80.9 | 83.2 | 78.9 | transistors, bench cmbuf |
-| Buffer supply current (`cmbuf_current`) | at most 200 uA | 190.3 | 189.9 | 191.8 | transistors, bench cmbuf |
+| Buffer supply current (`cmbuf_current`) | at most 200 uA | 190.3 | 189.9 | 191.0 | transistors, bench cmbuf |
 | Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
 | Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
-| Reference edge to first fb edge after restart, five release phases (`div_restart`) | 500 to 2000 ps | 861 to 1138 | 1156 to 1384 | 687 to 882 | transistors, bench div |
+| Reference edge to first fb edge after restart, five release phases (`div_restart`) | 500 to 2000 ps | 891 to 1103 | 1191 to 1404 | 715 to 907 | transistors, bench div |
+| Detector UP/DN overlap in lock (`pfd_overlap`) | 270 to 530 ps | 388.0 | 494.1 | 306.7 | transistors, bench pfd |
+| Detector path skew, ref to UP against fb to DN (`pfd_skew`) | sigma at most 6 ps | 3.12 (sigma of 20 samples) | - | - | transistors, bench pfdskew |
 | Lock detector false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
 | Missing-edge flag raised at a phase offset (`refmiss_false`) | 0 | 0 | 0 | 0 | transistors, bench pfd |
-| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 15 | 15 | transistors, bench lockdet |
+| Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 14 | 15 | transistors, bench lockdet |
 | Missing-edge flag, raised off frequency and missed (`refmiss_slip`, `refmiss_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench lockdet |
 | Output buffer swing (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
 | Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
@@ -83,21 +87,21 @@ The table comes from one run of `.ci/run` on a clean clone of commit 387a094 wit
 
 The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and it puts `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid and stands as an open item (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 1.27 ps peak to peak over its last window after 1.26 ps over the window before, both at the time grid's own noise, which the settling rule accepts under 2 ps (the loop note, A flat record judged not settled).
+In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and with the saturated-switch pump it put `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid and stands as an open item (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 0.97 ps peak to peak over its last window of 125 cycles, after 22.64 ps over the window before, where its static error moved late in the run (the pump note, Results), so `settle_mult` at ff rests on the last window of the planned run.
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error misses by far. Near the ends of the control window the pump loses charge at its switch edges, so a lock cycle puts +31.5 fC into node P at 0.4 V and -27.9 fC at 1.4 V, and the offset that cancels it is about -300 ps at 0.4 V and +330 to +450 ps at 1.4 V at tt, while the DC currents match within 0.03 %. The row reads 563.2 ps in this run against 934.6 ps before, because the static search now holds the detector's reset through its operating point: three of the 20 samples had started with a detector flip-flop set, which made them the lowest at 1.4 V (the pump and buffer note). At ss the multiplier gear finds no offset within 800 ps at 1.4 V, so the spur bench gives it no figure there, while the passive gear's spur is -66.92 dBc. Three attempts on the pump's switch levels and drivers are recorded in the pump and buffer note (best worst case -159 ps), and the design review lists the fault as L14. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The static phase error is met on the schematic since the pump's switching and the detector were rebuilt. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts at most 0.47 fC into node P at 0.4, 0.9 and 1.4 V at every corner (`cp_lock`), against +31.5 and -27.9 fC at the ends of the window before. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 3.12 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, schematic): -44.58 to 27.37 ps at 0.4 V, -42.78 to 35.91 ps at 0.9 V and -39.47 to 39.25 ps at 1.4 V. The signed worst of the three reads -55.20 to 43.44 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note, With the matched detector). The spur bench finds the static offsets at ss within -18.0 to -14.8 ps in both gears and gives -73.09 dBc in the passive gear and -84.38 dBc in the multiplier gear. The pump still misses four targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV), 2.94 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, up to 1.03 fC left in the lock cycle after a lone 1 ns pulse, and 613 to 658 uA of supply against 0.6 mA (the pump note). The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
 The run of commit 387a094 ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 26.8 minutes of wall time and 154.6 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. A second clean-clone run, of commit a6dba34, which differs only in the CPU table's layout, the documents and the open list, gave the same verdicts in 22.8 minutes and 133.7 CPU-minutes. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 25.8, 24.0 and 28.6 CPU-minutes at tt, ss and ff, the model bench 4.5, 4.7 and 5.1, the 20 mismatch samples of the cpbuf bench 8.9, the logic bench 2.0 and the planted faults' reruns 8.8 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.3 to 5.6 minutes a corner and the pump bench 4.1 to 5.1. The CI runs of commits 0954602 and 451b7ee took 251.7 and 335.5 CPU-minutes. The cuts since, each measured alone at one corner against the figures it may move, are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). Part of the fall comes from a quieter machine: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
-The pump and the filter buffer are drawn together as the cell cpbuf, by short Magic scripts in `layout/` that place the kit's devices and draw their wires (picture below, from the built GDS by `make layout-png`). The pump's unit sources and sinks stand in common-centroid arrays with dummies at their ends, and the buffer's input pairs, summing-stage sources and feedback mirror are placed A B B A with end dummies (the layout notes give each group's reason). `signoff/cpbuf.toml` judges the cell: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the static phase error on the extracted cell at every corner. The cell measures 220.8 by 201.8 um, `cpbuf.area_um2` 44,543 um² (signoff run of `signoff/cpbuf.toml`, checks drc, lvs and pex, on the commit of this README), of which the buffer takes 92.5 by 162.7 um (bounding boxes of the built GDS).
+The pump and the filter buffer are drawn together as the cell cpbuf, by short Magic scripts in `layout/` that place the kit's devices and draw their wires (picture below, from the built GDS by `make layout-png`). The pump's unit sources and sinks stand in common-centroid arrays with dummies at their ends, and the buffer's input pairs, summing-stage sources and feedback mirror are placed A B B A with end dummies (the layout notes give each group's reason). `signoff/cpbuf.toml` judges the cell: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the static phase error on the extracted cell at every corner. The cell measures 336.5 by 297.8 um, `cpbuf.area_um2` 100,210 um² (signoff run of `signoff/cpbuf.toml`, checks drc, lvs and pex, on the commit of this README), of which the buffer takes 92.5 by 162.7 um (bounding boxes of the built GDS).
 
 The capacitor multiplier makes the 10 pF integrating MIM capacitor of the filter (5,000 um², a 70.7 um square) act as 50 pF in the multiplier gear. A passive filter with the same multiplier-gear response needs 50 pF, or 25,000 um² of MIM at 2 fF/um². The multiplier saves 20,000 um² of capacitor for the 15,042 um² of the drawn buffer, which also holds its own 0.72 pF Miller capacitor, and for its 190 uA.
 
-The buffer is drawn as narrow fingers, and its schematic carries the same fingers, because the kit's models are binned in width: drawn first as 4 fingers of 7.5 um against a diode of 2 fingers of 4 um, the output sink and its mirror drew 208 uA against 188 on the schematic (bench cmbuf, tt). With its mirrors at equal finger widths and a larger Miller capacitor, every buffer row holds on the extracted cell at every corner (the buffer note). The pump as first drawn does not yet hold its rows on the extracted cell: its pulse inputs carry about 130 fF of wire, so a lone 0.5 ns pulse does not reach the switches (`cp_pulse_up` -0.09 %, bench cp, tt, extracted), and the 116 fF of wire on node P beside the unit drains lifts the gear-shift step to 6.10 mV (bench shift, tt, extracted). Until it does, `signoff/lakcap.toml` simulates the cell's schematic, and the open item `cpbuf-extracted` stands (the design review, L15). In the CI run above, `signoff/cpbuf.toml` passed DRC, LVS, extraction and its planted layout fault, and its row `static_phase_drawn` gave no figure at any corner, because on the extracted cell the search's late-feedback cycle delivers no more charge than its early one (bench cpbuf, extracted).
+The buffer is drawn as narrow fingers, and its schematic carries the same fingers, because the kit's models are binned in width: drawn first as 4 fingers of 7.5 um against a diode of 2 fingers of 4 um, the output sink and its mirror drew 208 uA against 188 on the schematic (bench cmbuf, tt). With its mirrors at equal finger widths and a larger Miller capacitor, every buffer row holds on the extracted cell at every corner (the buffer note). The pump is drawn with its rebuilt switching by the same table-driven script, with no floorplan for it yet: its gate stages and dump follower stand in rows wired one track a net through the channels (7.7 pF of wiring in the cell), and on the extracted cell the charge of a cycle hardly moves with the offset (-0.054 fC with fb 100 ps late and -0.021 fC with fb 100 ps early, bench cpbuf, tt, extracted). The saturated-switch pump as first drawn carried about 130 fF of wire on each pulse input, so a lone 0.5 ns pulse did not reach the switches (`cp_pulse_up` -0.09 %, bench cp, tt, extracted), and 116 fF of wire on node P beside the unit drains lifted the gear-shift step to 6.10 mV (bench shift, tt, extracted). Until the drawn pump holds its rows, `signoff/lakcap.toml` simulates the cell's schematic, and the open item `cpbuf-extracted` stands (the design review, L15). In the CI run above, `signoff/cpbuf.toml` passed DRC, LVS, extraction and its planted layout fault, and its row `static_phase_drawn` gave no figure at any corner.
 
 ![cpbuf layout](doc/cpbuf_layout.png)
 

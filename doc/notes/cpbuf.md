@@ -2,15 +2,15 @@
 
 ## Pump (cell cp)
 
-The pump is drawn by layout/pump.tcl, which places the kit's devices from Magic's sky130 generators and the kit's own inv_1 and tapvpwrvgnd_1 layouts, and wires them from a net table. You build it from the project's root:
+The pump is drawn by layout/pump.tcl, which places the kit's devices from Magic's sky130 generators and the kit's own inv_1, nand2_1 and tapvpwrvgnd_1 layouts, and wires them from a net table. You build it from the project's root:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
 
 It writes build/layout/cp.mag (with the generated device cells beside it), build/layout/cp.gds and build/layout/cp.pins. The cell is named cp, like the subcircuit, so it can be matched alone.
 
-Every transistor is drawn as one or more one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The two off-level diodes of the NMOS switch drivers (xml) have their body on their own source, and each sits in its own well with a generator guard ring. The inverters of the enable path and of the three code delays form one standard-cell row with a well tap at most three cells apart.
+Every transistor is drawn as one or more one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The make-before-break delays, the dummy loads on up and upb and the gate stages fill one NMOS and one PMOS row, each final stage in the order of the steering switches it drives, and the dump follower has an NMOS and a PMOS row of its own. The follower's two nulling resistors stand upright in the resistor row. The inverters of the enable path and of the three code delays and the three group-select NAND gates form one standard-cell row with a well tap at most three cells apart. The pump is not floorplanned for its rebuilt switching yet, so its gate stages stand rows away from their switches.
 
-Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The rows are flush with the spine, and the steering switches sit at the east end of their rows with the replica's low-pass resistor in the row above, so the wiring of node P is short. In each band vctrl has an empty track on either side, and complementary nets (au and av, gu and gv, up and upb) are placed two tracks apart. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
+Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The rows are flush with the spine, and the steering switches sit at the east end of their rows with the replica's low-pass resistor in the row above, so the wiring of node P is short. In each band vctrl has an empty track on either side, and complementary nets (gub and gvb, up and upb) are placed two tracks apart. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
 
 ### Matching
 
@@ -19,6 +19,7 @@ Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in
 | Up sources xmub, xmu0, xmu1, xmu2, xmrp (80 units of 10/1) | Two equal rows of 40, each a palindrome holding half of every group, one dummy at each row end | Linear gradients in x and y, for every code group and the replica alike |
 | Down sinks xmdb, xmd0, xmd1, xmd2, xmrn (10 units of 14/2) | One row, mirror-symmetric, dummy at each end. The single base and code-0 units take the two centre places, half a place either side of the centroid | Linear gradient along the row |
 | Amplifier input pairs (xmp1/xmp2, xmn1/xmn2, each 2 fingers of 2/0.5) | ABBA | Linear gradient across the pair |
+| Follower input pairs (xmp1/xmp2, xmn1/xmn2 of cp_fol, each 2 fingers of 4/1) | ABBA | Linear gradient across the pair |
 
 ### Drawn forms that differ from the schematic
 
@@ -26,13 +27,18 @@ LVS merges parallel devices and series resistors, so these forms match the schem
 
 | Device | Schematic | Drawn |
 | --- | --- | --- |
-| xmlp, xmlnp, xmlpn | w=30, 100, 28 | 3, 10 and 2 fingers of 10, 10 and 14 |
-| xmdumpn, xmta, xmtb | w=20, 15, 15 | 2 fingers of 10, 7.5 and 7.5 |
+| xmfp | w=32 l=8 | 4 fingers of 8 |
+| xmta, xmtb | w=15 | 2 fingers of 7.5 |
 | xmn1, xmn2, xmp1, xmp2 | w=4 | 2 fingers of 2 |
+| cp_fol xmta, xmtb | w=48 l=8 | 8 fingers of 6 |
+| cp_fol xmtp, xmop, xmon | w=20, 12, 18 | 4, 3 and 4 fingers of 5, 4 and 4.5 |
+| cp_fol xmn1, xmn2, xmp1, xmp2 | w=8 l=1 | 2 fingers of 4 |
+| cp_fol xmca, xmcb, xmbni | w=10 | 2 fingers of 5 |
+| cp_nor xmpa, xmpb (gd, ge) | w=8 | 2 fingers of 4 |
 | cp_delay xr | res_high_po_0p35 l=162 | 8-segment serpentine PCell, extracted l=161.95 |
 | xrslow | res_xhigh_po_0p35 l=136 | 8-segment serpentine PCell, extracted l=136.37 |
 
-The segment lengths (20.65 and 16.695 um) are set so that Magic's extracted length, which counts the bends, lands on the schematic's value. Magic's MIM generator limits a side to 30 um, so the script raises the limit to 32 um for the two 31.6 um capacitors. Both DRC decks accept them.
+The segment lengths (20.65 and 16.695 um) are set so that Magic's extracted length, which counts the bends, lands on the schematic's value. Magic's MIM generator limits a side to 30 um, and the script raises the limit to 32 um, which both DRC decks accept. The largest capacitor side is now 30 um (the replica's Miller capacitor).
 
 ### Pins
 
@@ -40,7 +46,7 @@ Every port is labelled on met2 at the cell's edge. The signal pins are 0.5 by 0.
 
 ### Results
 
-Layout of commit e7307a6, from `signoff extract` and `signoff run ... --only lvs` and `--only drc` on a scratch configuration of kind analog that includes signoff/cpbuf.limits.toml and lists cell cp alone (schematic circuits/cpbuf.spice, layout build/layout/cp.gds):
+Layout of the saturated-switch pump, commit e7307a6, from `signoff extract` and `signoff run ... --only lvs` and `--only drc` on a scratch configuration of kind analog that includes signoff/cpbuf.limits.toml and lists cell cp alone (schematic circuits/cpbuf.spice, layout build/layout/cp.gds):
 
 | Figure | Value |
 | --- | --- |
