@@ -20,7 +20,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - R2
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
-     - The overlap is taken per corner from the detector bench. The pump's steering switches run saturated at cascode levels, so a unit's drain does not move with the side it is steered to, and the model carries the charge of the lock cycle measured at the corner.
+     - The overlap is taken per corner from the detector bench. The pump's switches keep a unit's drain at one voltage whichever side it is steered to, first by running saturated at cascode levels and, since L14, fully on with the dump held at node P by a follower. The model carries the charge of the lock cycle measured at the corner.
      - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). Both rows are met since the pump and detector were rebuilt (L14, P4).
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.

@@ -20,8 +20,8 @@ After reset the logic waits 0.5 us for the bias and the oscillator, then searche
 
 | Gear | Pump | RX | RY | Cp bank | Buffer |
 | --- | --- | --- | --- | --- | --- |
-| Passive | code 2, 144 uA at tt | code 1, about 43 k | open | off | off |
-| Multiplier | code 1, 96 uA at tt | code 6, about 147 k | RX/4, about 37 k | 0.6 pF | on |
+| Passive | code 2, 148 uA at tt | code 1, about 43 k | open | off | off |
+| Multiplier | code 1, 99 uA at tt | code 6, about 147 k | RX/4, about 37 k | 0.6 pF | on |
 
 A missing reference edge raises ref_miss within one reference period, which gates the pump at once. A stopped reference raises ref_lost in the feedback clock's domain, which also turns the buffer and RY off and clears lock. When the reference returns, div16 is held and released on a reference edge, and the loop relocks in the passive gear with the band held. A loss of lock that follows a missing edge, because the reference came back at another phase, restarts div16 in the same way and is not counted as a loss. The registers are listed in the control logic note, under Registers.
 
@@ -93,7 +93,7 @@ The logic bench passes every case since each count of the band search is weighte
 
 The static phase error is met on the schematic since the pump's switching and the detector were rebuilt. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts at most 0.47 fC into node P at 0.4, 0.9 and 1.4 V at every corner (`cp_lock`), against +31.5 and -27.9 fC at the ends of the window before. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 3.12 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, schematic): -44.58 to 27.37 ps at 0.4 V, -42.78 to 35.91 ps at 0.9 V and -39.47 to 39.25 ps at 1.4 V. The signed worst of the three reads -55.20 to 43.44 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note, With the matched detector). The spur bench finds the static offsets at ss within -18.0 to -14.8 ps in both gears and gives -73.09 dBc in the passive gear and -84.38 dBc in the multiplier gear. The pump still misses four targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV), 2.94 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, up to 1.03 fC left in the lock cycle after a lone 1 ns pulse, and 613 to 658 uA of supply against 0.6 mA (the pump note). The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 387a094 ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 26.8 minutes of wall time and 154.6 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. A second clean-clone run, of commit a6dba34, which differs only in the CPU table's layout, the documents and the open list, gave the same verdicts in 22.8 minutes and 133.7 CPU-minutes. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 25.8, 24.0 and 28.6 CPU-minutes at tt, ss and ff, the model bench 4.5, 4.7 and 5.1, the 20 mismatch samples of the cpbuf bench 8.9, the logic bench 2.0 and the planted faults' reruns 8.8 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.3 to 5.6 minutes a corner and the pump bench 4.1 to 5.1. The CI runs of commits 0954602 and 451b7ee took 251.7 and 335.5 CPU-minutes. The cuts since, each measured alone at one corner against the figures it may move, are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). Part of the fall comes from a quieter machine: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The run of commit 2a5a22b ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 24.3 minutes of wall time and 139.2 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 19.1, 20.1 and 24.2 CPU-minutes at tt, ss and ff, the model bench 4.6, 4.6 and 4.9, the 20 mismatch samples of the cpbuf bench 8.5, the pfdcp bench 1.9, the logic bench 1.3, the detector's skew bench 1.5 for its 20 samples and the planted faults' reruns 6.2 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.9 minutes a corner, the pump bench 4.2 to 4.9 and the buffer bench 4.8 to 5.5. The run of commit 0faa61f before it, which differs in the buffer bench alone, took 25.5 minutes and 139.9 CPU-minutes and missed `cmbuf_current` at ff (219.6 uA), because the bench left the rebuilt pump unbiased inside cpbuf and its floating source gates drew 28 uA there. The bench now biases the pump and takes off the current of a copy of the pump alone (the buffer note). The clean-clone runs of commits 387a094 and a6dba34, with the saturated-switch pump and the kit-cell detector, took 154.6 and 133.7 CPU-minutes, and those of 0954602 and 451b7ee 251.7 and 335.5. The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
@@ -120,7 +120,7 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
-`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots (`doc/vco_tuning.png`, `doc/lock_pass.png` and `doc/lock_mult.png`, renewed from that run). One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
+`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots in `doc/` (`vco_tuning.png`, `lock_pass.png` and `lock_mult.png`) were renewed by `python3 scripts/plots.py` from the CI run of commit 2a5a22b above, and `doc/cpbuf_layout.png` by `make layout-png` from the same commit's layout. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
 
 ## Layout of the project
 
