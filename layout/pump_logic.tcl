@@ -1,0 +1,314 @@
+# Pump logic layout (cell cp_logic)
+
+set here [file dirname [file normalize [info script]]]
+source $here/common.tcl
+set cell cp_logic
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain $cell.mag $cell.gds $cell.pins] { file delete $old }
+load $cell
+drc off
+
+set width 44.75
+set height 17.4
+
+# place a cell with orientation, the child's origin at x y
+proc put {name cell orient x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# contact to a kit cell's pin, li1 up to met2
+proc pad {x y} {
+    mcon $x $y
+    via1 $x $y
+}
+
+# short met1 run at y with a via1 at each end
+proc link {y x1 x2} {
+    track $y $x1 $x2
+    via1 $x1 $y
+    via1 $x2 $y
+}
+
+# north pin: met3 on the edge, via2 down to a met2 column that ends at y
+set pins {}
+set index 0
+proc north_pin {name x y {length 0.6}} {
+    global height index
+    set half [expr {$length / 2.0}]
+    pin $name m3 [expr {$x - $half}] [expr {$height - 0.6}] [expr {$x + $half}] $height [incr index]
+    via2 $x [expr {$height - 0.3}]
+    stub $x $y [expr {$height - 0.3}]
+    via1 $x $y
+}
+
+# east pin: met1 run at y from x to the edge, then via1, met2 and via2 into the pin
+proc east_pin {name x y} {
+    global width index
+    pin $name m3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}] [incr index]
+    track $y $x [expr {$width - 1.0}]
+    via1 [expr {$width - 1.0}] $y
+    rect m2 [expr {$width - 1.13}] [expr {$y - 0.13}] [expr {$width - 0.3}] [expr {$y + 0.13}]
+    via2 [expr {$width - 0.3}] $y
+}
+
+# Resistors
+# Each res_high_po_0p35 is eight legs of 20.65 um, the form whose extracted length is the
+# schematic's 162 um, lying on its side. Orientation 270 puts both ends at the east, 90 at the
+# west. The ends are 2.905 um either side of the centre line, contacted 0.325 um in from the end.
+set rescell [devcell sky130_fd_pr__res_high_po_0p35 l 20.65 nx 8 snake 1 guard 0]
+set rbottom 3.54
+set rtop 11.74
+put dl0_xr $rescell 270 10.525 $rbottom
+put dl2_xr $rescell 270 10.525 $rtop
+put dl1_xr $rescell 90 33.295 $rbottom
+set r0x [expr {10.525 + 10.0}]
+set r1x [expr {33.295 - 10.0}]
+foreach {x y} [list $r0x [expr {$rbottom - 2.905}] $r0x [expr {$rbottom + 2.905}] \
+        $r0x [expr {$rtop - 2.905}] $r0x [expr {$rtop + 2.905}] \
+        $r1x [expr {$rbottom - 2.905}] $r1x [expr {$rbottom + 2.905}]] {
+    mcon $x $y
+}
+
+# MIM capacitors in one row along the bottom, plates on vss
+set capcell [devcell sky130_fd_pr__cap_mim_m3_1 w 12.25 l 12.25 wmax 32 lmax 32]
+set capy 6.975
+set capx {7.655 22.165 36.675}
+foreach name {dl1_xc dl2_xc dl0_xc} x $capx {
+    put $name $capcell 0 $x $capy
+}
+
+# fill the gaps between the bottom plates, which are all vss
+foreach x {14.71 29.22} {
+    rect m3 $x [expr {$capy - 6.325}] [expr {$x + 0.4}] [expr {$capy + 6.325}]
+}
+
+# Standard cells, two rows sharing the vdd rail
+# The lower row stands upright with its vss rail at ylow, the upper row is flipped with its vss
+# rail at yhigh.
+set xrow 25.0
+set ylow 10.0
+set ymid 12.72
+set yhigh 15.44
+set lower {
+    tap {dl2_out inv_1} {xinv2 inv_1} {xnsel2 nand2_1} {xisel2 inv_1}
+    {xnsel0 nand2_1} {xisel0 inv_1} {xnsel1 nand2_1} {xisel1 inv_1} tap
+}
+set upper {
+    tap {dl0_in inv_1} {dl1_in inv_1} {dl2_in inv_1} {dl0_out inv_1} {dl1_out inv_1}
+    {xinven inv_1} {xinvb inv_1} {xinv0 inv_1} {xinv1 inv_1} tap
+}
+set count 0
+foreach row [list $lower $upper] orient {0 v} y [list $ylow $yhigh] {
+    set x $xrow
+    foreach item $row {
+        if {$item eq "tap"} {
+            put tap[incr count] sky130_fd_sc_hd__tapvpwrvgnd_1 $orient $x $y
+            set x [expr {$x + 0.46}]
+        } else {
+            lassign $item name type
+            put $name sky130_fd_sc_hd__$type $orient $x $y
+            set x [expr {$x + 1.38}]
+        }
+    }
+}
+
+# pin contact points, from the cells' placements above
+# Lower row at y 11.19 (NAND inputs A at 11.2, outputs at 10.57), upper row at y 14.25.
+set pu 14.25
+set pl 11.19
+set pn 10.57
+foreach {x y} [list \
+        25.905 $pl 26.365 $pl 27.285 $pl 27.745 $pl 28.48 $pl 29.325 11.2 28.905 $pn \
+        30.045 $pl 30.505 $pl 31.24 $pl 32.085 11.2 31.665 $pn 32.805 $pl 33.265 $pl \
+        34.0 $pl 34.845 11.2 34.425 $pn 35.565 $pl 36.025 $pl \
+        25.905 $pu 26.365 $pu 27.285 $pu 27.745 $pu 28.665 $pu 29.125 $pu 30.045 $pu \
+        30.505 $pu 31.425 $pu 31.885 $pu 32.805 $pu 33.265 $pu 34.185 $pu 34.645 $pu \
+        35.565 $pu 36.025 $pu 36.945 $pu 37.405 $pu] {
+    pad $x $y
+}
+
+# Supplies
+# vss comes up from the south pin, which also reaches the capacitor plates, to both vss rails
+# in the west tap column. vdd comes down from its north pin to the shared rail in the east tap.
+pin vss m3 24.23 0.0 26.23 0.8 [incr index]
+via2 25.23 0.4
+stub 25.23 0.4 $yhigh
+via1 25.23 $ylow
+via1 25.23 $yhigh
+north_pin vdd 38.11 $ymid 2.0
+
+# Inputs straight down to their inverters in the upper row
+north_pin i0 25.905 $pu
+north_pin i1 27.285 $pu
+north_pin i2 28.665 $pu
+north_pin en 32.805 $pu
+
+# Delay 0: R0 (south-west), slow node on the east capacitor
+# upper end to dl0_in
+track 6.445 $r0x 21.1
+via1 21.1 6.445
+stub 21.1 6.445 13.3
+link 13.3 21.1 26.365
+stub 26.365 13.3 $pu
+
+# lower end to dl0_out and the capacitor
+track 0.635 $r0x 21.6
+via1 21.6 0.635
+stub 21.6 0.635 16.5
+link 16.5 21.6 30.045
+stub 30.045 $pu 16.5
+rect m2 29.915 15.87 30.6 16.13
+
+# Delay 1: R1 (south-east), slow node on the west capacitor
+# lower end to dl1_in
+track 0.635 22.2 $r1x
+via1 22.2 0.635
+stub 22.2 0.635 13.75
+link 13.75 22.2 27.745
+stub 27.745 13.75 $pu
+
+# upper end to dl1_out and the capacitor
+track 6.445 22.7 $r1x
+via1 22.7 6.445
+stub 22.7 6.445 16.95
+link 16.95 11.8 31.425
+via1 22.7 16.95
+stub 31.425 $pu 16.95
+stub 11.8 16.3 16.95
+
+# Delay 2: R2 (north-west), slow node on the middle capacitor
+# upper end to dl2_in
+via1 $r0x [expr {$rtop + 2.905}]
+stub $r0x [expr {$rtop + 2.905}] 16.05
+link 16.05 $r0x 29.125
+stub 29.125 $pu 16.05
+
+# lower end to dl2_out and the capacitor
+via1 $r0x [expr {$rtop - 2.905}]
+stub $r0x [expr {$rtop - 2.905}] 13.9
+link $pl $r0x 25.905
+rect m2 19.77 13.77 $r0x 14.03
+stub 19.9 13.9 15.2
+
+# Top plates: met4 north out of each plate to a met3 island, via2 down to the slow node
+# The islands keep 1.34 um from the MIM layer and 1.2 um from the bottom plates.
+foreach {ix iy} {11.8 16.3 19.9 15.2 30.6 16.0} {
+    rect m4 [expr {$ix - 0.5}] [expr {$capy + 5.125}] [expr {$ix + 0.5}] [expr {$iy + 0.165}]
+    rect m3 [expr {$ix - 0.25}] [expr {$iy - 0.25}] [expr {$ix + 0.25}] [expr {$iy + 0.25}]
+    via3 $ix $iy
+    via2 $ix $iy
+}
+
+# enb: xinven to xinvb, then north of the rows to its pin
+track $pu 33.265 34.185
+stub 33.265 $pu 16.5
+via1 33.265 16.5
+east_pin enb 33.265 16.5
+
+# eb: xinvb down to the three NAND inputs on the lower row's upper track, then a column to its pin
+stub 34.645 12.15 $pu
+foreach x {29.325 32.085 34.845} {
+    stub $x 11.2 12.15
+}
+link 12.15 29.325 40.0
+foreach x {32.085 34.645 34.845} {
+    via1 $x 12.15
+}
+stub 40.0 12.15 15.3
+via1 40.0 15.3
+east_pin eb 40.0 15.3
+
+# e0: dl0_out to xinv0 and xnsel0 on the upper row's lower track, jog up to its pin
+stub 30.505 13.75 $pu
+stub 35.565 13.75 $pu
+stub 31.24 $pl 13.75
+track 13.75 30.505 39.5
+foreach x {30.505 31.24 35.565} {
+    via1 $x 13.75
+}
+rect m1 39.34 13.62 39.66 14.26
+east_pin e0 39.5 14.1
+
+# e0b: xinv0 north of the rows, down a column to its pin
+stub 36.025 $pu 16.05
+link 16.05 36.025 40.5
+stub 40.5 12.9 16.05
+via1 40.5 12.9
+east_pin e0b 40.5 12.9
+
+# e1: dl1_out to xinv1 on the upper row's upper track, down to xnsel1 and along the lower row
+stub 31.885 13.3 $pu
+stub 36.945 13.3 $pu
+stub 34.0 $pl 13.3
+link 13.3 31.885 36.945
+via1 34.0 13.3
+via1 34.0 11.7
+east_pin e1 34.0 11.7
+
+# e1b: xinv1 east on the upper row's upper track, down a column to its pin
+stub 37.405 13.3 $pu
+link 13.3 37.405 39.0
+stub 39.0 10.5 13.3
+via1 39.0 10.5
+east_pin e1b 39.0 10.5
+
+# e2: dl2_out to xinv2 and xnsel2 on the lower row's upper track, down to its pin
+foreach x {26.365 27.285 28.48} {
+    stub $x $pl 11.7
+}
+link 11.7 26.365 28.48
+via1 27.285 11.7
+stub 26.365 9.3 $pl
+via1 26.365 9.3
+east_pin e2 26.365 9.3
+
+# e2b and the selects: straight down from the lower row to their pins
+foreach {x y name} {27.745 8.1 e2b 30.505 2.1 s2 33.265 6.9 s0 36.025 4.5 s1} {
+    stub $x $y $pl
+    via1 $x $y
+    east_pin $name $x $y
+}
+
+# NAND outputs to their inverters on met1, then down to their pins
+foreach {x to y name} {28.905 30.045 0.9 s2b 31.665 32.805 5.7 s0b 34.425 35.565 3.3 s1b} {
+    rect m1 [expr {$x - 0.115}] [expr {$pn - 0.13}] [expr {$to + 0.13}] [expr {$pn + 0.13}]
+    rect m1 [expr {$to - 0.13}] [expr {$pn - 0.13}] [expr {$to + 0.13}] $pl
+    stub $x $y $pn
+    via1 $x $y
+    east_pin $name $x $y
+}
+
+# The resistor implant sets the west edge in GDS, so Magic is given the same box.
+property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
+
+# write the cell, its GDS and the pin table
+# Save only this cell and its generated devices, because writeall would also rewrite the
+# kit's own standard cells in the PDK.
+foreach device [list $rescell $capcell] {
+    load $device
+    save $device.mag
+}
+load $cell
+select top cell
+save $cell.mag
+gds write $cell.gds
+# pin table: north edge west to east, east edge north to south, then south
+proc edge_order {line} {
+    global width height
+    lassign $line name layer x1 y1 x2 y2
+    if {$y2 == $height} { return [list 0 $x1] }
+    if {$x2 == $width} { return [list 1 [expr {-$y1}]] }
+    return [list 2 $x1]
+}
+set file [open $cell.pins w]
+puts $file [join [lsort -command {apply {{a b} {
+    lassign [edge_order $a] ea pa
+    lassign [edge_order $b] eb pb
+    expr {$ea != $eb ? $ea - $eb : ($pa < $pb ? -1 : $pa > $pb)}
+}}} $pins] \n]
+close $file
+puts "$cell: [format %.2f $width] x [format %.2f $height] um"
+quit -noprompt
