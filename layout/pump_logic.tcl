@@ -9,7 +9,7 @@ foreach old [glob -nocomplain $cell.mag $cell.gds $cell.pins] { file delete $old
 load $cell
 drc off
 
-set width 44.75
+set width 43.91
 set height 17.4
 
 # place a cell with orientation, the child's origin at x y
@@ -72,17 +72,14 @@ foreach {x y} [list $r0x [expr {$rbottom - 2.905}] $r0x [expr {$rbottom + 2.905}
     mcon $x $y
 }
 
-# MIM capacitors in one row along the bottom, plates on vss
+# MIM capacitors in one row along the bottom
+# At a pitch of 14.1 um the bottom plates (all vss) overlap, and each plate's met4 strip keeps
+# the 0.4 um that wide met4 asks from the next top plate.
 set capcell [devcell sky130_fd_pr__cap_mim_m3_1 w 12.25 l 12.25 wmax 32 lmax 32]
 set capy 6.975
-set capx {7.655 22.165 36.675}
+set capx {7.655 21.755 35.855}
 foreach name {dl1_xc dl2_xc dl0_xc} x $capx {
     put $name $capcell 0 $x $capy
-}
-
-# fill the gaps between the bottom plates, which are all vss
-foreach x {14.71 29.22} {
-    rect m3 $x [expr {$capy - 6.325}] [expr {$x + 0.4}] [expr {$capy + 6.325}]
 }
 
 # Standard cells, two rows sharing the vdd rail
