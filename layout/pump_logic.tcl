@@ -10,7 +10,7 @@ load $cell
 drc off
 
 set width 43.91
-set height 17.4
+set height 16.8
 
 # place a cell with orientation, the child's origin at x y
 proc put {name cell orient x y} {
@@ -86,9 +86,9 @@ foreach name {dl1_xc dl2_xc dl0_xc} x $capx {
 # The lower row stands upright with its vss rail at ylow, the upper row is flipped with its vss
 # rail at yhigh.
 set xrow 25.0
-set ylow 10.0
-set ymid 12.72
-set yhigh 15.44
+set ylow 9.7
+set ymid 12.42
+set yhigh 15.14
 set lower {
     tap {dl2_out inv_1} {xinv2 inv_1} {xnsel2 nand2_1} {xisel2 inv_1}
     {xnsel0 nand2_1} {xisel0 inv_1} {xnsel1 nand2_1} {xisel1 inv_1} tap
@@ -113,14 +113,14 @@ foreach row [list $lower $upper] orient {0 v} y [list $ylow $yhigh] {
 }
 
 # pin contact points, from the cells' placements above
-# Lower row at y 11.19 (NAND inputs A at 11.2, outputs at 10.57), upper row at y 14.25.
-set pu 14.25
-set pl 11.19
-set pn 10.57
+# Lower row at y 10.89 (NAND inputs A at 10.9, outputs at 10.27), upper row at y 13.95.
+set pu 13.95
+set pl 10.89
+set pn 10.27
 foreach {x y} [list \
-        25.905 $pl 26.365 $pl 27.285 $pl 27.745 $pl 28.48 $pl 29.325 11.2 28.905 $pn \
-        30.045 $pl 30.505 $pl 31.24 $pl 32.085 11.2 31.665 $pn 32.805 $pl 33.265 $pl \
-        34.0 $pl 34.845 11.2 34.425 $pn 35.565 $pl 36.025 $pl \
+        25.905 $pl 26.365 $pl 27.285 $pl 27.745 $pl 28.48 $pl 29.325 10.9 28.905 $pn \
+        30.045 $pl 30.505 $pl 31.24 $pl 32.085 10.9 31.665 $pn 32.805 $pl 33.265 $pl \
+        34.0 $pl 34.845 10.9 34.425 $pn 35.565 $pl 36.025 $pl \
         25.905 $pu 26.365 $pu 27.285 $pu 27.745 $pu 28.665 $pu 29.125 $pu 30.045 $pu \
         30.505 $pu 31.425 $pu 31.885 $pu 32.805 $pu 33.265 $pu 34.185 $pu 34.645 $pu \
         35.565 $pu 36.025 $pu 36.945 $pu 37.405 $pu] {
@@ -147,41 +147,41 @@ north_pin en 32.805 $pu
 # upper end to dl0_in
 track 6.445 $r0x 21.1
 via1 21.1 6.445
-stub 21.1 6.445 13.3
-link 13.3 21.1 26.365
-stub 26.365 13.3 $pu
+stub 21.1 6.445 13.0
+link 13.0 21.1 26.365
+stub 26.365 13.0 $pu
 
 # lower end to dl0_out and the capacitor
 track 0.635 $r0x 21.6
 via1 21.6 0.635
-stub 21.6 0.635 16.5
-link 16.5 21.6 30.045
-stub 30.045 $pu 16.5
-rect m2 29.915 15.87 30.6 16.13
+stub 21.6 0.635 16.15
+link 16.15 21.6 30.045
+stub 30.045 $pu 16.15
+rect m2 29.915 15.37 30.6 15.63
 
 # Delay 1: R1 (south-east), slow node on the west capacitor
 # lower end to dl1_in
 track 0.635 22.2 $r1x
 via1 22.2 0.635
-stub 22.2 0.635 13.75
-link 13.75 22.2 27.745
-stub 27.745 13.75 $pu
+stub 22.2 0.635 13.45
+link 13.45 22.2 27.745
+stub 27.745 13.45 $pu
 
 # upper end to dl1_out and the capacitor
 track 6.445 22.7 $r1x
 via1 22.7 6.445
-stub 22.7 6.445 16.95
-link 16.95 11.8 31.425
-via1 22.7 16.95
-stub 31.425 $pu 16.95
-stub 11.8 16.3 16.95
+stub 22.7 6.445 16.6
+link 16.6 11.8 31.425
+via1 22.7 16.6
+stub 31.425 $pu 16.6
+stub 11.8 15.6 16.6
 
 # Delay 2: R2 (north-west), slow node on the middle capacitor
 # upper end to dl2_in
 via1 $r0x [expr {$rtop + 2.905}]
-stub $r0x [expr {$rtop + 2.905}] 16.05
-link 16.05 $r0x 29.125
-stub 29.125 $pu 16.05
+stub $r0x [expr {$rtop + 2.905}] 15.7
+link 15.7 $r0x 29.125
+stub 29.125 $pu 15.7
 
 # lower end to dl2_out and the capacitor
 via1 $r0x [expr {$rtop - 2.905}]
@@ -192,7 +192,7 @@ stub 19.9 13.9 15.2
 
 # Top plates: met4 north out of each plate to a met3 island, via2 down to the slow node
 # The islands keep 1.34 um from the MIM layer and 1.2 um from the bottom plates.
-foreach {ix iy} {11.8 16.3 19.9 15.2 30.6 16.0} {
+foreach {ix iy} {11.8 15.6 19.9 15.2 30.6 15.5} {
     rect m4 [expr {$ix - 0.5}] [expr {$capy + 5.125}] [expr {$ix + 0.5}] [expr {$iy + 0.165}]
     rect m3 [expr {$ix - 0.25}] [expr {$iy - 0.25}] [expr {$ix + 0.25}] [expr {$iy + 0.25}]
     via3 $ix $iy
@@ -201,76 +201,76 @@ foreach {ix iy} {11.8 16.3 19.9 15.2 30.6 16.0} {
 
 # enb: xinven to xinvb, then north of the rows to its pin
 track $pu 33.265 34.185
-stub 33.265 $pu 16.5
-via1 33.265 16.5
-east_pin enb 33.265 16.5
+stub 33.265 $pu 16.2
+via1 33.265 16.2
+east_pin enb 33.265 16.2
 
 # eb: xinvb down to the three NAND inputs on the lower row's upper track, then a column to its pin
-stub 34.645 12.15 $pu
+stub 34.645 11.85 $pu
 foreach x {29.325 32.085 34.845} {
-    stub $x 11.2 12.15
+    stub $x 10.9 11.85
 }
-link 12.15 29.325 40.0
+link 11.85 29.325 40.0
 foreach x {32.085 34.645 34.845} {
-    via1 $x 12.15
+    via1 $x 11.85
 }
-stub 40.0 12.15 15.3
-via1 40.0 15.3
-east_pin eb 40.0 15.3
+stub 40.0 11.85 15.0
+via1 40.0 15.0
+east_pin eb 40.0 15.0
 
 # e0: dl0_out to xinv0 and xnsel0 on the upper row's lower track, jog up to its pin
-stub 30.505 13.75 $pu
-stub 35.565 13.75 $pu
-stub 31.24 $pl 13.75
-track 13.75 30.505 39.5
+stub 30.505 13.45 $pu
+stub 35.565 13.45 $pu
+stub 31.24 $pl 13.45
+track 13.45 30.505 39.5
 foreach x {30.505 31.24 35.565} {
-    via1 $x 13.75
+    via1 $x 13.45
 }
-rect m1 39.34 13.62 39.66 14.26
-east_pin e0 39.5 14.1
+rect m1 39.34 13.32 39.66 13.96
+east_pin e0 39.5 13.8
 
 # e0b: xinv0 north of the rows, down a column to its pin
-stub 36.025 $pu 16.05
-link 16.05 36.025 40.5
-stub 40.5 12.9 16.05
-via1 40.5 12.9
-east_pin e0b 40.5 12.9
+stub 36.025 $pu 15.7
+link 15.7 36.025 40.5
+stub 40.5 12.6 15.7
+via1 40.5 12.6
+east_pin e0b 40.5 12.6
 
 # e1: dl1_out to xinv1 on the upper row's upper track, down to xnsel1 and along the lower row
-stub 31.885 13.3 $pu
-stub 36.945 13.3 $pu
-stub 34.0 $pl 13.3
-link 13.3 31.885 36.945
-via1 34.0 13.3
-via1 34.0 11.7
-east_pin e1 34.0 11.7
+stub 31.885 13.0 $pu
+stub 36.945 13.0 $pu
+stub 34.0 $pl 13.0
+link 13.0 31.885 36.945
+via1 34.0 13.0
+via1 34.0 11.4
+east_pin e1 34.0 11.4
 
 # e1b: xinv1 east on the upper row's upper track, down a column to its pin
-stub 37.405 13.3 $pu
-link 13.3 37.405 39.0
-stub 39.0 10.5 13.3
-via1 39.0 10.5
-east_pin e1b 39.0 10.5
+stub 37.405 13.0 $pu
+link 13.0 37.405 39.0
+stub 39.0 10.2 13.0
+via1 39.0 10.2
+east_pin e1b 39.0 10.2
 
 # e2: dl2_out to xinv2 and xnsel2 on the lower row's upper track, down to its pin
 foreach x {26.365 27.285 28.48} {
-    stub $x $pl 11.7
+    stub $x $pl 11.4
 }
-link 11.7 26.365 28.48
-via1 27.285 11.7
-stub 26.365 9.3 $pl
-via1 26.365 9.3
-east_pin e2 26.365 9.3
+link 11.4 26.365 28.48
+via1 27.285 11.4
+stub 26.365 9.0 $pl
+via1 26.365 9.0
+east_pin e2 26.365 9.0
 
 # e2b and the selects: straight down from the lower row to their pins
-foreach {x y name} {27.745 8.1 e2b 30.505 2.1 s2 33.265 6.9 s0 36.025 4.5 s1} {
+foreach {x y name} {27.745 7.8 e2b 30.505 1.8 s2 33.265 6.6 s0 36.025 4.2 s1} {
     stub $x $y $pl
     via1 $x $y
     east_pin $name $x $y
 }
 
 # NAND outputs to their inverters on met1, then down to their pins
-foreach {x to y name} {28.905 30.045 0.9 s2b 31.665 32.805 5.7 s0b 34.425 35.565 3.3 s1b} {
+foreach {x to y name} {28.905 30.045 0.6 s2b 31.665 32.805 5.4 s0b 34.425 35.565 3.0 s1b} {
     rect m1 [expr {$x - 0.115}] [expr {$pn - 0.13}] [expr {$to + 0.13}] [expr {$pn + 0.13}]
     rect m1 [expr {$to - 0.13}] [expr {$pn - 0.13}] [expr {$to + 0.13}] $pl
     stub $x $y $pn
