@@ -54,7 +54,7 @@ proc east_pin {name x y} {
     via2 [expr {$width - 0.3}] $y
 }
 
-# Resistors
+# place the delay resistors
 # Each res_high_po_0p35 is eight legs of 20.65 um, the form whose extracted length is the
 # schematic's 162 um, lying on its side. Orientation 270 puts both ends at the east, 90 at the
 # west. The ends are 2.905 um either side of the centre line, contacted 0.325 um in from the end.
@@ -72,7 +72,7 @@ foreach {x y} [list $r0x [expr {$rbottom - 2.905}] $r0x [expr {$rbottom + 2.905}
     mcon $x $y
 }
 
-# MIM capacitors in one row along the bottom
+# place the capacitors in one row along the bottom
 # At a pitch of 14.1 um the bottom plates (all vss) overlap, and each plate's met4 strip keeps
 # the 0.4 um that wide met4 asks from the next top plate.
 set capcell [devcell sky130_fd_pr__cap_mim_m3_1 w 12.25 l 12.25 wmax 32 lmax 32]
@@ -82,7 +82,7 @@ foreach name {dl1_xc dl2_xc dl0_xc} x $capx {
     put $name $capcell 0 $x $capy
 }
 
-# Standard cells, two rows sharing the vdd rail
+# place the standard cells in two rows sharing the vdd rail
 # The lower row stands upright with its vss rail at ylow, the upper row is flipped with its vss
 # rail at yhigh.
 set xrow 25.0
@@ -112,8 +112,10 @@ foreach row [list $lower $upper] orient {0 v} y [list $ylow $yhigh] {
     }
 }
 
-# pin contact points, from the cells' placements above
-# Lower row at y 10.89 (NAND inputs A at 10.9, outputs at 10.27), upper row at y 13.95.
+# contact the cells' pins
+# Lower row at y 10.89 (NAND inputs A at 10.9, outputs at 10.27), upper row at y 13.95. The met1
+# tracks inside the rows lie above the contacts: 11.4 and 11.85 in the lower row, 13.0 and 13.45
+# in the upper row. Above the rows lie 15.7, 16.15 and 16.6.
 set pu 13.95
 set pl 10.89
 set pn 10.27
@@ -127,7 +129,7 @@ foreach {x y} [list \
     pad $x $y
 }
 
-# Supplies
+# wire the supplies
 # vss comes up from the south pin, which also reaches the capacitor plates, to both vss rails
 # in the west tap column. vdd comes down from its north pin to the shared rail in the east tap.
 pin vss m3 24.23 0.0 26.23 0.8 [incr index]
@@ -137,13 +139,13 @@ via1 25.23 $ylow
 via1 25.23 $yhigh
 north_pin vdd 38.11 $ymid 2.0
 
-# Inputs straight down to their inverters in the upper row
+# bring the inputs straight down to the upper row
 north_pin i0 25.905 $pu
 north_pin i1 27.285 $pu
 north_pin i2 28.665 $pu
 north_pin en 32.805 $pu
 
-# Delay 0: R0 (south-west), slow node on the east capacitor
+# wire delay 0, south-west resistor and east capacitor
 # upper end to dl0_in
 track 6.445 $r0x 21.1
 via1 21.1 6.445
@@ -159,7 +161,7 @@ link 16.15 21.6 30.045
 stub 30.045 $pu 16.15
 rect m2 29.915 15.37 30.6 15.63
 
-# Delay 1: R1 (south-east), slow node on the west capacitor
+# wire delay 1, south-east resistor and west capacitor
 # lower end to dl1_in
 track 0.635 22.2 $r1x
 via1 22.2 0.635
@@ -176,7 +178,7 @@ via1 22.7 16.6
 stub 31.425 $pu 16.6
 stub 11.8 15.6 16.6
 
-# Delay 2: R2 (north-west), slow node on the middle capacitor
+# wire delay 2, north-west resistor and middle capacitor
 # upper end to dl2_in
 via1 $r0x [expr {$rtop + 2.905}]
 stub $r0x [expr {$rtop + 2.905}] 15.7
@@ -190,7 +192,7 @@ link $pl $r0x 25.905
 rect m2 19.77 13.77 $r0x 14.03
 stub 19.9 13.9 15.2
 
-# Top plates: met4 north out of each plate to a met3 island, via2 down to the slow node
+# lead each top plate north on met4 to a met3 island, via2 down to its slow node
 # The islands keep 1.34 um from the MIM layer and 1.2 um from the bottom plates.
 foreach {ix iy} {11.8 15.6 19.9 15.2 30.6 15.5} {
     rect m4 [expr {$ix - 0.5}] [expr {$capy + 5.125}] [expr {$ix + 0.5}] [expr {$iy + 0.165}]
@@ -199,13 +201,13 @@ foreach {ix iy} {11.8 15.6 19.9 15.2 30.6 15.5} {
     via2 $ix $iy
 }
 
-# enb: xinven to xinvb, then north of the rows to its pin
+# route enb from xinven to xinvb, then north of the rows to its pin
 track $pu 33.265 34.185
 stub 33.265 $pu 16.2
 via1 33.265 16.2
 east_pin enb 33.265 16.2
 
-# eb: xinvb down to the three NAND inputs on the lower row's upper track, then a column to its pin
+# route eb from xinvb down to the three NAND inputs, then up a column to its pin
 stub 34.645 11.85 $pu
 foreach x {29.325 32.085 34.845} {
     stub $x 10.9 11.85
@@ -218,7 +220,7 @@ stub 40.0 11.85 15.0
 via1 40.0 15.0
 east_pin eb 40.0 15.0
 
-# e0: dl0_out to xinv0 and xnsel0 on the upper row's lower track, jog up to its pin
+# route e0 from dl0_out to xinv0 and xnsel0, then jog up to its pin
 stub 30.505 13.45 $pu
 stub 35.565 13.45 $pu
 stub 31.24 $pl 13.45
@@ -229,14 +231,14 @@ foreach x {30.505 31.24 35.565} {
 rect m1 39.34 13.32 39.66 13.96
 east_pin e0 39.5 13.8
 
-# e0b: xinv0 north of the rows, down a column to its pin
+# route e0b north of the rows, then down a column to its pin
 stub 36.025 $pu 15.7
 link 15.7 36.025 40.5
 stub 40.5 12.6 15.7
 via1 40.5 12.6
 east_pin e0b 40.5 12.6
 
-# e1: dl1_out to xinv1 on the upper row's upper track, down to xnsel1 and along the lower row
+# route e1 from dl1_out to xinv1, down to xnsel1 and along the lower row to its pin
 stub 31.885 13.0 $pu
 stub 36.945 13.0 $pu
 stub 34.0 $pl 13.0
@@ -245,14 +247,14 @@ via1 34.0 13.0
 via1 34.0 11.4
 east_pin e1 34.0 11.4
 
-# e1b: xinv1 east on the upper row's upper track, down a column to its pin
+# route e1b east along the upper row, then down a column to its pin
 stub 37.405 13.0 $pu
 link 13.0 37.405 39.0
 stub 39.0 10.2 13.0
 via1 39.0 10.2
 east_pin e1b 39.0 10.2
 
-# e2: dl2_out to xinv2 and xnsel2 on the lower row's upper track, down to its pin
+# route e2 from dl2_out to xinv2 and xnsel2, then down to its pin
 foreach x {26.365 27.285 28.48} {
     stub $x $pl 11.4
 }
@@ -262,14 +264,14 @@ stub 26.365 9.0 $pl
 via1 26.365 9.0
 east_pin e2 26.365 9.0
 
-# e2b and the selects: straight down from the lower row to their pins
+# drop e2b and the selects straight down to their pins
 foreach {x y name} {27.745 7.8 e2b 30.505 1.8 s2 33.265 6.6 s0 36.025 4.2 s1} {
     stub $x $y $pl
     via1 $x $y
     east_pin $name $x $y
 }
 
-# NAND outputs to their inverters on met1, then down to their pins
+# join the NAND outputs to their inverters on met1, then drop them to their pins
 foreach {x to y name} {28.905 30.045 0.6 s2b 31.665 32.805 5.4 s0b 34.425 35.565 3.0 s1b} {
     rect m1 [expr {$x - 0.115}] [expr {$pn - 0.13}] [expr {$to + 0.13}] [expr {$pn + 0.13}]
     rect m1 [expr {$to - 0.13}] [expr {$pn - 0.13}] [expr {$to + 0.13}] $pl
@@ -278,10 +280,10 @@ foreach {x to y name} {28.905 30.045 0.6 s2b 31.665 32.805 5.4 s0b 34.425 35.565
     east_pin $name $x $y
 }
 
-# The resistor implant sets the west edge in GDS, so Magic is given the same box.
+# give Magic the box that the resistor implant sets in GDS
 property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
 
-# write the cell, its GDS and the pin table
+# write the cell and its GDS
 # Save only this cell and its generated devices, because writeall would also rewrite the
 # kit's own standard cells in the PDK.
 foreach device [list $rescell $capcell] {
@@ -292,7 +294,7 @@ load $cell
 select top cell
 save $cell.mag
 gds write $cell.gds
-# pin table: north edge west to east, east edge north to south, then south
+# write the pin table, north edge west to east, east edge north to south, then south
 proc edge_order {line} {
     global width height
     lassign $line name layer x1 y1 x2 y2
