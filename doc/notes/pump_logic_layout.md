@@ -71,7 +71,7 @@ No other met3 or met4 lies within 0.6 um of the cell's box, and the nwell stays 
 | Wiring on each slow node, to vss | 18.3, 18.6 and 18.0 fF (xdl0, xdl1, xdl2) | signoff extract, cp_logic alone |
 | Code delay, i0 to s0, rising and falling | 42.7 and 30.3 ns on the schematic, 46.8 and 32.9 ns on the extracted layout | ngspice at tt, 1.8 V, cp_logic alone with en high and i0 stepped, a deck kept outside the project |
 
-The same run finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match. The slow nodes' capacitance to vss is nearly equal for the three delays although their runs differ by about 10 um, so most of it comes with the drawn capacitor rather than the wiring. Magic extracts a lone 12.25 um capacitor cell with 14.1 fF from its top plate to its bottom plate beside the device itself. The extra capacitance lengthens the code delay by about 9 % on the extracted layout.
+The signoff run finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match. The slow nodes' capacitance to vss is nearly equal for the three delays although their runs differ by about 10 um, so most of it comes with the drawn capacitor rather than the wiring. Magic extracts a lone 12.25 um capacitor cell with 14.1 fF from its top plate to its bottom plate beside the device itself. The extra capacitance lengthens the code delay by about 9 % on the extracted layout.
 
 To check the cell alone you need a schematic holding subcircuit cp_logic, with the ports of the pins table and the devices listed above, and cp_delay copied in, and a configuration that includes the pump's limits with cp_logic as its only cell, its schematic pointed at that file and parasitics = "c". `signoff extract CONFIG cp_logic` then matches the layout in about a second.
 
