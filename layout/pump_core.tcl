@@ -86,9 +86,10 @@ set yrail 0.9
 set ywire {vbp 1.7 gp0 2.16 gp1 2.62 gp2 3.08}
 set ysinkgate {gn2 3.54 gn1 4.0 gn0 4.46 iref 4.92}
 set ysink 5.8
-set yc 43.5
 set trackbase 15.6
-set ysrcb 67.14
+set ntracks 11
+set yc [expr {$ysink + 14.8 + 0.6 + 4 * 0.46 + 0.62 + $trackbase + 0.46 * ($ntracks - 1)}]
+set ysrcb [expr {$yc + $trackbase + 0.46 * ($ntracks - 1) + 0.62 + 4 * 0.46 + 1.4}]
 
 # ---------------------------------------------------------------- steering slices
 # Units of a group stand side by side, base first, then the replica's two switch pairs.
@@ -136,9 +137,10 @@ proc trackpos {side k} {
     global trackbase
     return [ypos $side [expr {$trackbase + 0.46 * $k}]]
 }
-# input track of each gate net: the two pulses, then four selects, then their complements
+# Input track of each gate net: the two pulses one track apart, then four selects and their
+# complements. The pulses of a side switch in opposite directions, so they are kept apart.
 proc trackof {net} {
-    set order {pa pb eb s0 s1 s2 enb s0b s1b s2b}
+    set order {pa - pb eb s0 s1 s2 enb s0b s1b s2b}
     return [lsearch -exact $order $net]
 }
 
