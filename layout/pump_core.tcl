@@ -83,9 +83,8 @@ set xwvdd 1.2
 
 # floorplan in y: rails, sinks, the steering section about yc, sources
 set yrail 0.9
-set ywire {vbp 1.7 gp0 2.16 gp1 2.62 gp2 3.08}
-set ysinkgate {gn2 3.54 gn1 4.0 gn0 4.46 iref 4.92}
-set ysink 5.8
+set ysinkgate {gn2 1.7 gn1 2.16 gn0 2.62 iref 3.08}
+set ysink 4.0
 set trackbase 15.6
 set ntracks 11
 set yc [expr {$ysink + 14.8 + 0.6 + 4 * 0.46 + 0.62 + $trackbase + 0.46 * ($ntracks - 1)}]
@@ -656,16 +655,18 @@ foreach drop $drops {
 }
 
 # ---------------------------------------------------------------- code switches
-# {x model gate left right}, sources down to the wires below the row
-set cswires [dict merge $ywire $ysinkgate [dict create vss $yrail]]
+# The switches of the sink gates stand at the west end of the sink gate runs, those of the
+# source gates beside the west end of the source rows. Sources and drains go to the runs below
+# or above the row, gates to the code enables.
 set epin {e0 9.0 e1 10.2 e2 11.4 e0b 12.6 e1b 13.8 e2b 15.0}
 set selpin {eb 16.2 s0 17.4 s1 18.6 s2 19.8 enb 21.0 s0b 22.2 s1b 23.4 s2b 24.6}
-set cstop 6.5
+set cswires [dict merge $ysinkgate [dict create vss $yrail]]
+set cstop 4.7
 for {set k 0} {$k < 3} {incr k} {
-    set row [list [list xmgn$k e$k iref gn$k] [list xmgo$k e${k}b gn$k vss] [list xmgp$k e$k gp$k vbp]]
-    for {set i 0} {$i < 3} {incr i} {
+    set row [list [list xmgn$k e$k iref gn$k] [list xmgo$k e${k}b gn$k vss]]
+    for {set i 0} {$i < 2} {incr i} {
         lassign [lindex $row $i] name gate left right
-        set x [expr {3.4 + 1.35 * (3 * $k + $i)}]
+        set x [expr {3.4 + 1.35 * (2 * $k + $i)}]
         set gy [mos $name nfet_01v8 1 0.15 $x $cstop 1]
         wire2 [expr {$x - $sd}] [expr {$cstop - 0.84}] [dict get $cswires $left]
         wire2 [expr {$x + $sd}] [expr {$cstop - 0.84}] [dict get $cswires $right]
@@ -674,36 +675,46 @@ for {set k 0} {$k < 3} {incr k} {
         via2 $x [dict get $epin $gate]
     }
 }
-foreach {net y} $ywire {
-    set xv [expr {$xsel + 0.55 * (8 + [lsearch {vbp gp0 gp1 gp2} $net])}]
-    track $y 3.0 $xv
-}
 
-# PMOS code switches beside the west end of the source rows
-set gpwire {gp2 72.0 gp1 72.46 gp0 72.92}
-set ewire {e0 76.6 e1 77.06 e2 77.52}
-set qtap 73.7
-set qnear 74.5
+# source gate switches: NMOS to vbp below, PMOS to vdd above, sharing the gp runs between them
+set ptap [expr {$ysrcb - 0.4}]
+set elow [list e0 [expr {$ptap + 1.7}] e1 [expr {$ptap + 1.24}] e2 [expr {$ptap + 0.78}]]
+set nbottom [expr {$ptap + 2.5}]
+set vbpwire [expr {$ptap + 4.1}]
+set gpwire [list gp2 [expr {$ptap + 4.8}] gp1 [expr {$ptap + 5.26}] gp0 [expr {$ptap + 5.72}]]
+set qtap [expr {$ptap + 6.5}]
+set qnear [expr {$ptap + 7.3}]
+set ewire [list e0 [expr {$ptap + 9.4}] e1 [expr {$ptap + 9.86}] e2 [expr {$ptap + 10.32}]]
 for {set k 0} {$k < 3} {incr k} {
     set x [expr {6.5 + 2.5 * $k}]
+    set gy [mos xmgp$k nfet_01v8 1 0.15 $x $nbottom -1]
+    wire2 [expr {$x - $sd}] [expr {$nbottom + 0.84}] $vbpwire
+    wire2 [expr {$x + $sd}] [expr {$nbottom + 0.84}] [dict get $gpwire gp$k]
+    wire2 $x $gy [dict get $elow e$k]
     set gy [mos xmgq$k pfet_01v8 1 0.15 $x [expr {$qnear + 1}] 1]
     drop [expr {$x - $sd}] $qnear $qtap
     wire2 [expr {$x + $sd}] [expr {$qnear + 0.16}] [dict get $gpwire gp$k]
     wire2 $x $gy [dict get $ewire e$k]
 }
+tapstrip p 5.8 12.4 $ptap
+track $ptap $xwvss 6.8
+via1 $xwvss $ptap
 tapstrip n 5.8 12.4 $qtap
 track $qtap $xwvdd 6.8
 via1 $xwvdd $qtap
 rect nwell 5.3 [expr {$qtap - 0.5}] 13.0 [expr {$qnear + 1.7}]
+track $vbpwire 6.0 [expr {$xsel + 0.55 * 8}]
 foreach {net y} $gpwire {
     track $y 6.0 [expr {$xsel + 0.55 * (8 + [lsearch {vbp gp0 gp1 gp2} $net])}]
 }
-foreach {net y} $ewire {
-    track $y 6.0 [expr {$xsel + 0.55 * (12 + [lsearch {e0 e1 e2} $net])}]
+foreach wires [list $elow $ewire] {
+    foreach {net y} $wires {
+        track $y 6.0 [expr {$xsel + 0.55 * (12 + [lsearch {e0 e1 e2} $net])}]
+    }
 }
 
 # ---------------------------------------------------------------- west column
-# select nets rise to both input channels, vbp and gp up to the sources, e up to the PMOS switches
+# select nets rise to both input channels, vbp and gp to the sources, e to the source gate switches
 set selnets {eb s0 s1 s2 enb s0b s1b s2b}
 for {set i 0} {$i < 8} {incr i} {
     set net [lindex $selnets $i]
@@ -722,20 +733,18 @@ for {set i 0} {$i < 8} {incr i} {
 }
 foreach net {vbp gp0 gp1 gp2} {
     set x [expr {$xsel + 0.55 * (8 + [lsearch {vbp gp0 gp1 gp2} $net])}]
-    set y1 [dict get $ywire $net]
+    set y1 [expr {$net eq "vbp" ? $vbpwire : [dict get $gpwire $net]}]
     stub $x $y1 $gatetrack($net,a)
     via1 $x $y1
     via1 $x $gatetrack($net,b)
     via1 $x $gatetrack($net,a)
-    if {$net ne "vbp"} {
-        via1 $x [dict get $gpwire $net]
-    }
 }
 foreach net {e0 e1 e2} {
     set x [expr {$xsel + 0.55 * (12 + [lsearch {e0 e1 e2} $net])}]
     set y1 [dict get $epin $net]
     stub $x $y1 [dict get $ewire $net]
     via2 $x $y1
+    via1 $x [dict get $elow $net]
     via1 $x [dict get $ewire $net]
 }
 
@@ -744,7 +753,7 @@ set height [expr {$gatetrack(gp2,a) + 2.0}]
 set yvdd [expr {$height - 1.1}]
 tapstrip p 0.4 [expr {$width - 0.4}] $yrail
 rect m1 0.4 [expr {$yvdd - 0.3}] [expr {$width - 0.4}] [expr {$yvdd + 0.3}]
-rect m2 [expr {$xwvss - 0.2}] [expr {$yrail - 0.2}] [expr {$xwvss + 0.2}] [expr {$yc + 0.2}]
+rect m2 [expr {$xwvss - 0.2}] [expr {$yrail - 0.2}] [expr {$xwvss + 0.2}] [expr {$ptap + 0.2}]
 via1 $xwvss $yrail
 rect m2 [expr {$xwvdd - 0.2}] [ypos dn 15.2] [expr {$xwvdd + 0.2}] [expr {$yvdd + 0.2}]
 via1 $xwvdd $yvdd
