@@ -47,8 +47,7 @@ proc m3h {y x1 x2} {
     rect m3 [expr {min($x1, $x2) - 0.165}] [expr {$y - 0.165}] [expr {max($x1, $x2) + 0.165}] [expr {$y + 0.165}]
 }
 
-# via1 at x y and via2 at x y+dy, joined on met2. Magic drops the via1 cut of a via1 and via2
-# painted on one spot, so the two are always kept apart.
+# via1 at x y and via2 at x y+dy, joined on met2
 proc stack {x y dy} {
     via1 $x $y
     stub $x $y [expr {$y + $dy}]
@@ -91,22 +90,19 @@ set yc [expr {$ysink + 14.8 + 0.6 + 4 * 0.46 + 0.62 + $trackbase + 0.46 * ($ntra
 set ysrcb [expr {$yc + $trackbase + 0.46 * ($ntracks - 1) + 0.62 + 4 * 0.46 + 1.4}]
 
 # ---------------------------------------------------------------- steering slices
-# Units of a group stand side by side, base first, then the replica's two switch pairs.
+# Units of a group stand side by side, base first. The replica's switches follow in a slice of their own.
 set units {b b 0 0 1a 1 1b 1 2a 2 2b 2 2c 2 2d 2}
 set groupsel {b {eb enb} 0 {s0 s0b} 1 {s1 s1b} 2 {s2 s2b}}
-set groupindex {b 0 0 1 1 2 2 3}
 set nslices [expr {[llength $units] / 2}]
 set xrep [expr {$x0 + $nslices * $slicew}]
 set xend [expr {$xrep + $slicew}]
 
-# Per side: switch model and width, the final stages' gate order by column, their widths
-# (P and N), the output lanes and the input nets. up is the side of the PMOS switches.
-# Columns 0..3 of a slice sit at x + (k + 0.5) pitch, lanes at x + m pitch.
+# Per side: the switch model and width, and the final stages' gate nets and widths (P row, N
+# row) by column, pa and pb being that side's two pulses (nu, nv or nd, ne). up is the side of
+# the PMOS switches. Columns 0..3 of a slice sit at x + (k + 0.5) pitch, lanes at x + m pitch.
 set sides {
-    up {dir 1 swmodel pfet_01v8 sww 2 swg 0.365 gate {s pa sb pb} wp {1 1 1.5 1.5} wn {1 1 0.5 0.5}
-        a gu b gv pa nu pb nv}
-    dn {dir -1 swmodel nfet_01v8 sww 0.6 swg 0.32 gate {sb pa s pb} wp {1.5 1.5 1 1} wn {0.5 0.5 1 1}
-        a gd b ge pa nd pb ne}
+    up {dir 1 swmodel pfet_01v8 sww 2 gate {s pa sb pb} wp {1 1 1.5 1.5} wn {1 1 0.5 0.5}}
+    dn {dir -1 swmodel nfet_01v8 sww 0.6 gate {sb pa s pb} wp {1.5 1.5 1 1} wn {0.5 0.5 1 1}}
 }
 
 # u is the distance from yc, so one table serves both sides
@@ -405,8 +401,8 @@ set channel(dn) {
     {c ne 6 7 {6 7}}
     {d dnd c1 4 {c1 4}}
 }
-# lanes: {lane net span}, span p-n (P strap to N strap), p-c (P strap to track c), c-n,
-# p-d-n, and out (P strap out to an input track of the slices)
+# lanes: {lane net span}, span pn from the P strap to the N strap, pc from the P strap to
+# track c, cn from track c to the N strap
 set lanes(up) {
     {2 upl pn} {3 upd pn} {4 nu pc} {5 nu cn} {6 nv pc} {7 nv cn} {8 upbd pn} {9 upbl pn}
 }
@@ -519,7 +515,7 @@ via1 $xwvss $yc
 puts "cp_core: slices and drivers drawn"
 
 # ---------------------------------------------------------------- sources and sinks
-# {net gate drain}, dummies are d
+# gate and drain nets of each unit letter, d being a dummy
 set sources {b {vbp spb} 0 {gp0 sp0} 1 {gp1 sp1} 2 {gp2 sp2} r {vbp rp}}
 set sinks {b {iref snb} 0 {gn0 sn0} 1 {gn1 sn1} 2 {gn2 sn2} r {iref rn}}
 set srcgates {vbp gp0 gp1 gp2}
@@ -539,7 +535,6 @@ set srcrow [concat d $mirrored $mirrored d]
 set sinkrow {d 2 1 r 2 b 0 2 r 1 2 d}
 
 set srcstubs {}
-set srcrows {}
 set near $ysrcb
 foreach row {b a} {
     set ntapy [expr {$near - 0.8}]

@@ -1,0 +1,132 @@
+# Pump core layout
+
+The cell cp_core holds every device of the pump (subcircuit cp in circuits/cpbuf.spice) that carries the pump's current or switches it: the make-before-break delays and dummy loads, the four first gate stages, the 32 final stages, the 16 steering switches and the replica's switches, the unit sources and sinks, and the twelve code switches. It is one of the three parts of the drawn pump (cp_logic to the west, cp_core, cp_amp to the east), and it is drawn by layout/pump_core.tcl. Every device comes from the kit's Magic generators, one finger per generated device, and every wire is written out in the script as a short run between neighbouring terminals.
+
+You build it from the project's root:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl < /dev/null
+
+The script writes build/layout/cp_core.mag, cp_core.gds, cp_core.pins and the generated device cells beside them, and takes about 2 s. A Tcl error still ends Magic with exit code 0, so check that cp_core.gds was written.
+
+## Floorplan
+
+The steering section lies about a centre line (y = 42.06 um). The PMOS half is drawn above it and the NMOS half below it, as mirror images. From the centre line outwards each half holds:
+
+1. the switch row (the PMOS or NMOS steering switches),
+2. the body ties of the switch row,
+3. the N row of the final stages, with its gates facing out,
+4. two jog runs that join each stage's P and N outputs,
+5. the P row of the final stages and its n-tap,
+6. the input channel of eleven tracks (two pulse runs one track apart, then the four selects and their complements).
+
+Between the two switch rows run vctrl (on the PMOS side of the centre line) and the dump (on the NMOS side), 0.5 um apart. The source rows stand above the PMOS half and the sink row below the NMOS half.
+
+The section is a row of nine slices, 5.12 um wide, with four device columns on a 1.28 um pitch. Each slice holds one unit: its switch pair on the two middle lanes of the slice, and its four final stages in the columns around the pair. The units stand in the order b, 0, 1a, 1b, 2a, 2b, 2c, 2d, with the replica's switches as a ninth slice at the east end. Each column's P and N gate are joined on met3 over the P row, and each stage output leaves on a met2 lane between columns. A group's units share one gate net and one drain node, so the jog runs and the met3 run of the shared drain reach into the next slice of the same group.
+
+| Side | Column 0 | Column 1 | Column 2 | Column 3 | Switch on lane 2 | Switch on lane 3 |
+| --- | --- | --- | --- | --- | --- | --- |
+| PMOS half | xfu* select | xfu* nu | xfv* select | xfv* nv | xmsu* (gu) | xmsv* (gv) |
+| NMOS half | xfd* select | xfd* nd | xfe* select | xfe* ne | xmsd* (gd) | xmse* (ge) |
+
+vctrl meets the outer strip of the lane 2 switches and the dump the outer strip of the lane 3 switches, on one met2 drop per slice that crosses from the PMOS switch row to the NMOS one. Each run is therefore crossed once per unit by the other's drop, and the two runs have the same width, neighbours and nearly the same length. East of the last unit, vctrl and the dump rise to met3 and run to their pins with rep between them.
+
+The pulse drivers (six inverters and the four first stages) stand west of the first slice, at the height of the steering section: the UP drivers above the centre line and the DN drivers below it, each as a P row and an N row facing a four-track channel. The pulse pins are at the north edge above them and drop on met3 into those channels. nu, nv, nd and ne leave the drivers on met2 and run east along the innermost input tracks to every final stage. A column of fifteen met2 risers between the drivers and the slices carries the selects from the west pins to both input channels, and vbp, gp0 to gp2 and e0 to e2 between the source rows and their switches.
+
+The switches of the sink gates (xmgn*, xmgo*) stand at the west end of the sink gate runs, under the west pins. The switches of the source gates (xmgp*, xmgq*) stand west of the source rows, beside the runs of gp0 to gp2 and vbp. The vdd and vss spines run down the east side, beside the east pins, and two narrow spines feed the drivers and code switches on the west side.
+
+## Matching
+
+| Group | Arrangement | Reason |
+| --- | --- | --- |
+| Up sources xmub, xmu0, xmu1, xmu2, xmrp (80 fingers of 10/1) | Two equal rows of 40, each reading the same both ways and holding half of every group, one dummy at each row end | Linear gradients in x and y cancel for every group and the replica alike |
+| Down sinks xmdb, xmd0, xmd1, xmd2, xmrn (10 fingers of 14/2) | One row, mirror-symmetric, dummy at each end, the base and code-0 units in the two centre places | Linear gradient along the row |
+| Steering slices | Every unit drawn alike, its stages beside its own pair, the units of a group side by side | Every switch sees the same gate wiring and the same vctrl and dump wiring |
+| vctrl and dump | Mirror images about the centre line, each crossed once a unit by the other's drop | Every switch sees the same wiring on either side |
+
+## Drawn forms
+
+LVS merges parallel devices, so a device drawn as fingers matches its schematic line when the widths add up.
+
+| Device | Schematic | Drawn |
+| --- | --- | --- |
+| xmub, xmu0, xmu1, xmu2, xmrp | w=10 l=1, m = 8, 8, 16, 32, 16 | as many fingers of 10/1, half in each source row |
+| xmdb, xmd0, xmd1, xmd2, xmrn | w=14 l=2, m = 1, 1, 2, 4, 2 | as many fingers of 14/2 in the sink row |
+| xmsu1, xmsv1, xmsd1, xmse1 | m=2 | one finger in each of slices 1a and 1b |
+| xmsu2, xmsv2, xmsd2, xmse2 | m=4 | one finger in each of slices 2a to 2d |
+| xmrsp, xmrsn | m=2 | two fingers in the replica slice |
+| Dummies | none | two 10/1 fingers in each source row and two 14/2 fingers in the sink row, with gate, source and drain on their rail, which LVS drops as shorted devices |
+
+Every other device is one finger at its schematic size, including the 8 um PMOS of the two NOR first stages (xgd, xge).
+
+## Pins
+
+Every pin is a met3 rectangle on the cell's edge, labelled and made a port. build/layout/cp_core.pins is written by the script and is the reference (um, cell origin at the lower-left corner of the bounding box).
+
+| Pin | Edge | x1, y1 to x2, y2 |
+| --- | --- | --- |
+| vdd | north | 114.98, 95.54 to 117.98, 96.54 |
+| up | north | 5.48, 95.74 to 6.08, 96.54 |
+| upb | north | 4.20, 95.74 to 4.80, 96.54 |
+| dn | north | 2.92, 95.74 to 3.52, 96.54 |
+| dnb | north | 1.64, 95.74 to 2.24, 96.54 |
+| vss | south | 113.48, 0.00 to 116.48, 1.00 |
+| e0 | west | 0.00, 8.70 to 0.80, 9.30 |
+| e1 | west | 0.00, 9.90 to 0.80, 10.50 |
+| e2 | west | 0.00, 11.10 to 0.80, 11.70 |
+| e0b | west | 0.00, 12.30 to 0.80, 12.90 |
+| e1b | west | 0.00, 13.50 to 0.80, 14.10 |
+| e2b | west | 0.00, 14.70 to 0.80, 15.30 |
+| eb | west | 0.00, 15.90 to 0.80, 16.50 |
+| s0 | west | 0.00, 17.10 to 0.80, 17.70 |
+| s1 | west | 0.00, 18.30 to 0.80, 18.90 |
+| s2 | west | 0.00, 19.50 to 0.80, 20.10 |
+| enb | west | 0.00, 20.70 to 0.80, 21.30 |
+| s0b | west | 0.00, 21.90 to 0.80, 22.50 |
+| s1b | west | 0.00, 23.10 to 0.80, 23.70 |
+| s2b | west | 0.00, 24.30 to 0.80, 24.90 |
+| dump | east | 117.98, 40.56 to 119.48, 41.16 |
+| rep | east | 117.98, 41.76 to 119.48, 42.36 |
+| vctrl | east | 117.98, 42.96 to 119.48, 43.56 |
+| vbp | east | 117.98, 76.72 to 119.48, 77.32 |
+| iref | east | 117.98, 2.78 to 119.48, 3.38 |
+
+Pins on one edge stand at least 1.2 um apart, centre to centre. No other met3 lies within 0.6 um of the edges, the cell has no met4 or met5, and every well stays at least 0.7 um inside the bounding box. Every body is tied inside the cell.
+
+## Results
+
+The cell is checked alone against a schematic of its own (a subcircuit cp_core with the part's nets as ports, holding the devices of cp listed above and the cp_* subcircuits they use), with a configuration that includes signoff/cpbuf.limits.toml and lists the one cell cp_core. Both are scratch files under build/ and are not part of the project. The wiring of a net is the sum of every capacitor of the extracted netlist that touches the net, to ground and to other nets alike, and includes the net's pin.
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| Size | 119.48 by 96.54 um | layout/pump_core.tcl, bounding box |
+| Area | 11,535 um2 | `signoff run`, checks drc and lvs, cp_core.area_um2 |
+| DRC, KLayout deck and Magic full rules | 0 errors | the same run |
+| LVS | match | the same run |
+| Wiring of up, upb, dn, dnb | 10.16, 11.71, 11.09, 12.01 fF | `signoff extract`, cp_core alone, extracted layout |
+| Wiring of vctrl | 20.21 fF, 6.96 fF of it to the dump | the same run |
+| Wiring of dump | 20.14 fF | the same run |
+| Wiring of rep | 7.57 fF | the same run |
+| Wiring of nu, nv, nd, ne | 29.13, 27.94, 32.46, 30.04 fF | the same run |
+| Wiring of the cell | 1,474 fF | the same run |
+
+The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The largest couplings on the pulse inputs are between the long met3 drops from the north edge: up to upb 3.8 fF, dn to dnb 4.2 fF and upb to dn 2.8 fF. The two pulse runs of one side couple by 3.4 fF (nu to nv) and 3.1 fF (nd to ne). No simulation of the extracted cell has been run.
+
+The planted fault tests/faults/pump_core_gate_swap.patch cross-wires the base unit's PMOS switches, so the switch to vctrl takes gvb and the switch to the dump takes gub. On a patched copy, `signoff run` with checks drc and lvs passes DRC and fails LVS with gub and gvb wired differently. No configuration builds cp_core yet, so no [[fault]] entry names the patch. The pump's top cell is still drawn by layout/pump.tcl.
+
+## Failures met
+
+Ports shorted to vdd. The first build shorted rep and vbp to vdd, because the via stacks under their east pins landed on the vdd spine. The stacks now stand east of the spine.
+
+Open runs. LVS then found iref and the sink gates apart (a 0.7 um gap between the sink gate run and the run to the pin), the NMOS half's s2b gates unconnected (its riser started at the pin, above its track), the source rows' wells floating (a 0.18 um gap between each n-tap and its run to the spine) and the replica's rn node off the sinks (the replica's drop lay east of the end of the sink drain runs). Each run now overlaps its neighbour by 1 um, the risers span from the lowest of their pin and tracks, and the sink drain runs reach the replica.
+
+Floating gates in two slices. With a column pitch of 1.275 um the column centres fell on a 2.5 nm half grid. Rounding each edge to Magic's 5 nm grid made the gate vias of column 3 in the first and last slice 0.255 um wide, and Magic wrote no via1 cut for them, so those eight gates floated. The pitch is now 1.28 um. At the same time via1 and via2 were kept 0.45 um apart on met2 wherever both meet, which was not shown to be needed.
+
+DRC. The first LVS-clean cell failed the first five rules below, and a later change the last one. All were fixed in the script.
+
+| Rule | Count | Cause | Fix |
+| --- | --- | --- | --- |
+| nwell.2a (both decks), hvi.5 (Magic) | 9, 9 and 18 | The drawn well under the PMOS switch row ended 0.01 um above the generator's own wells, leaving notches | The drawn well starts 0.1 um from the centre line, below the generator's wells |
+| diff/tap.10 (Magic) | 16 | The drivers' n-taps lay 0.1 um inside their well | The well reaches 0.3 um past the taps |
+| m2.2 (both decks) | 2 and 15 | The joins between the two source rows stood 0.09 um from the base unit's drop | The joins moved west of the slices |
+| m3.2 (both decks) | 10 and 32 | Notches where a 0.3 um met3 run met a 0.33 um via2 pad, and where a run met its pin | Runs are as wide as the pads, and each east pin reaches from its via to the edge |
+| m1.2 (both decks), and vbp shorted to e1 | 6 and 24 | Lowering the steering section brought the gate runs of the lower source row onto the runs of the source gate switches | The source gate switches are placed from the lower source row's height |
