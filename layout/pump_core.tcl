@@ -66,17 +66,19 @@ set pitch 1.28
 set slicew [expr {4 * $pitch}]
 set sd 0.22
 
-# floorplan in x
-set xdrv 4.5
+# Floorplan in x. The slices end beside the east pins, so vctrl, dump and rep stay short, and
+# the drivers stand west of the first slice under their pins, which drop over the source rows.
 set xsel 16.5
-set x0 25.0
 set xjoin $xsel
 set xfing 28.0
-set xsink 26.0
 set nsource 42
 set xspinevss [expr {$xfing + 2.04 * $nsource + 1.3}]
 set xspinevdd [expr {$xspinevss + 1.5}]
 set width [expr {$xspinevdd + 3.0}]
+set x0 [expr {$xspinevss - 2.0 - 9 * 4 * $pitch}]
+set xrise [expr {$x0 - 0.8 - 0.55 * 7}]
+set xdrv [expr {$xrise - 12.8}]
+set xsink [expr {$x0 + (9 * 4 * $pitch - 12 * 2.93) / 2}]
 set xwvss 0.5
 set xwvdd 1.2
 
@@ -608,7 +610,7 @@ tapstrip p [expr {$xsink + 0.2}] [expr {$xsinkend - 0.2}] $sinktap
 track $sinktap [expr {$xsinkend - 1.0}] $xspinevss
 via1 $xspinevss $sinktap
 foreach net $sinkdrains {
-    track $sdrain($net) [expr {$xsink + 0.5}] [expr {max($xsinkend - 1.0, $xend - 1.0)}]
+    track $sdrain($net) [expr {min($xsink + 0.5, $x0)}] [expr {max($xsinkend - 1.0, $xend - 1.0)}]
 }
 foreach {net y} $ysinkgate {
     track $y 3.0 [expr {$xsinkend - 1.0}]
@@ -713,7 +715,7 @@ foreach wires [list $elow $ewire] {
 set selnets {eb s0 s1 s2 enb s0b s1b s2b}
 for {set i 0} {$i < 8} {incr i} {
     set net [lindex $selnets $i]
-    set x [expr {$xsel + 0.55 * $i}]
+    set x [expr {$xrise + 0.55 * $i}]
     set ypin [dict get $selpin $net]
     set yup [trackpos up [trackof $net]]
     set ydn [trackpos dn [trackof $net]]
@@ -792,7 +794,7 @@ foreach {net y} [concat $epin $selpin] {
             lappend xs [expr {$xsel + 0.55 * (12 + [lsearch {e0 e1 e2} $net])}]
         }
     } else {
-        lappend xs [expr {$xsel + 0.55 * [lsearch $selnets $net]}]
+        lappend xs [expr {$xrise + 0.55 * [lsearch $selnets $net]}]
     }
     m3h $y 0.4 [tcl::mathfunc::max {*}$xs]
     pin $net m3 0.0 [expr {$y - 0.3}] 0.8 [expr {$y + 0.3}] [incr index]
