@@ -13,7 +13,7 @@ The script writes build/layout/cp_core.mag, cp_core.gds, cp_core.pins and the ge
 The steering section lies about a centre line (y = 42.06 um). The PMOS half is drawn above it and the NMOS half below it, as mirror images. From the centre line outwards each half holds:
 
 1. the switch row (the PMOS or NMOS steering switches),
-2. the body ties of the switch row,
+2. the taps of the switch row and the N row,
 3. the N row of the final stages, with its gates facing out,
 4. two jog runs that join each stage's P and N outputs,
 5. the P row of the final stages and its n-tap,
@@ -30,9 +30,9 @@ The section is a row of nine slices, 5.12 um wide, with four device columns on a
 
 vctrl meets the outer strip of the lane 2 switches and the dump the outer strip of the lane 3 switches, on one met2 drop per slice that crosses from the PMOS switch row to the NMOS one. Each run is therefore crossed once per unit by the other's drop, and the two runs have the same width, neighbours and nearly the same length. East of the last unit, vctrl and the dump rise to met3 and run to their pins with rep between them.
 
-The pulse drivers (six inverters and the four first stages) stand west of the first slice, at the height of the steering section: the UP drivers above the centre line and the DN drivers below it, each as a P row and an N row facing a four-track channel. The pulse pins are at the north edge above them and drop on met3 into those channels. nu, nv, nd and ne leave the drivers on met2 and run east along the innermost input tracks to every final stage. A column of fifteen met2 risers between the drivers and the slices carries the selects from the west pins to both input channels, and vbp, gp0 to gp2 and e0 to e2 between the source rows and their switches.
+The slices end 2 um west of the vss spine, so the replica's slice and the ends of vctrl and the dump stand beside their pins on the east edge. The pulse drivers (six inverters and the four first stages) stand west of the first slice, at the height of the steering section: the UP drivers above the centre line and the DN drivers below it, each as a P row and an N row facing a four-track channel. The pulse pins are at the north edge above them and drop on met3 over the source rows, which carry no met3, into those channels. nu, nv, nd and ne leave the drivers on met2 and run east along the innermost input tracks to every final stage. Eight met2 risers between the drivers and the slices carry the selects from the west pins to both input channels.
 
-The switches of the sink gates (xmgn*, xmgo*) stand at the west end of the sink gate runs, under the west pins. The switches of the source gates (xmgp*, xmgq*) stand west of the source rows, beside the runs of gp0 to gp2 and vbp. The vdd and vss spines run down the east side, beside the east pins, and two narrow spines feed the drivers and code switches on the west side.
+The switches of the sink gates (xmgn*, xmgo*) stand at the west end of the sink gate runs, under the west pins. The switches of the source gates (xmgp*, xmgq*) stand west of the source rows, beside the west ends of the runs of gp0 to gp2 and vbp, and seven risers west of the source rows carry vbp, gp0 to gp2 and e0 to e2 to them. The vdd and vss spines run down the east side, beside the east pins, and two narrow spines on the west side feed the drivers and code switches. The area west of the drivers, between the two groups of code switches, holds only risers and the select and supply runs, and is left for a later compaction.
 
 ## Matching
 
@@ -65,10 +65,10 @@ Every pin is a met3 rectangle on the cell's edge, labelled and made a port. buil
 | Pin | Edge | x1, y1 to x2, y2 |
 | --- | --- | --- |
 | vdd | north | 114.98, 95.54 to 117.98, 96.54 |
-| up | north | 5.48, 95.74 to 6.08, 96.54 |
-| upb | north | 4.20, 95.74 to 4.80, 96.54 |
-| dn | north | 2.92, 95.74 to 3.52, 96.54 |
-| dnb | north | 1.64, 95.74 to 2.24, 96.54 |
+| up | north | 50.43, 95.74 to 51.03, 96.54 |
+| upb | north | 49.15, 95.74 to 49.75, 96.54 |
+| dn | north | 47.87, 95.74 to 48.47, 96.54 |
+| dnb | north | 46.59, 95.74 to 47.19, 96.54 |
 | vss | south | 113.48, 0.00 to 116.48, 1.00 |
 | e0 | west | 0.00, 8.70 to 0.80, 9.30 |
 | e1 | west | 0.00, 9.90 to 0.80, 10.50 |
@@ -102,14 +102,16 @@ The cell is checked alone against a schematic of its own (a subcircuit cp_core w
 | Area | 11,535 um2 | `signoff run`, checks drc and lvs, cp_core.area_um2 |
 | DRC, KLayout deck and Magic full rules | 0 errors | the same run |
 | LVS | match | the same run |
-| Wiring of up, upb, dn, dnb | 10.16, 11.71, 11.09, 12.01 fF | `signoff extract`, cp_core alone, extracted layout |
-| Wiring of vctrl | 20.21 fF, 6.96 fF of it to the dump | the same run |
-| Wiring of dump | 20.14 fF | the same run |
-| Wiring of rep | 7.57 fF | the same run |
-| Wiring of nu, nv, nd, ne | 29.13, 27.94, 32.46, 30.04 fF | the same run |
-| Wiring of the cell | 1,474 fF | the same run |
+| Wiring of up, upb, dn, dnb | 11.11, 12.62, 11.98, 11.90 fF | `signoff extract`, cp_core alone, extracted layout |
+| Wiring of vctrl | 16.27 fF, 5.70 fF of it to the dump | the same run |
+| Wiring of dump | 15.99 fF | the same run |
+| Wiring of rep | 3.40 fF | the same run |
+| Wiring of nu, nv, nd, ne | 28.65, 27.69, 32.01, 29.35 fF | the same run |
+| Wiring of the cell | 1,498 fF | the same run |
 
-The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The largest couplings on the pulse inputs are between the long met3 drops from the north edge: up to upb 3.8 fF, dn to dnb 4.2 fF and upb to dn 2.8 fF. The two pulse runs of one side couple by 3.4 fF (nu to nv) and 3.1 fF (nd to ne). No simulation of the extracted cell has been run.
+The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The largest couplings on the pulse inputs are between the long met3 drops from the north edge: up to upb 3.8 fF, dn to dnb 4.2 fF and upb to dn 2.8 fF. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
+
+The first arrangement had the slices next to the drivers at the west end of the source rows, and vctrl, the dump and rep ran about 48 um east on met3 to their pins. It gave 20.21 fF on vctrl, 20.14 fF on the dump and 7.57 fF on rep (the same run, commit 7ef2195). Moving the slices beside the east pins took vctrl and the dump down by about 4 fF, and the pulse inputs up by 0.9 fF or less, because their drops now cross the source rows.
 
 The planted fault tests/faults/pump_core_gate_swap.patch cross-wires the base unit's PMOS switches, so the switch to vctrl takes gvb and the switch to the dump takes gub. On a patched copy, `signoff run` with checks drc and lvs passes DRC and fails LVS with gub and gvb wired differently. No configuration builds cp_core yet, so no [[fault]] entry names the patch. The pump's top cell is still drawn by layout/pump.tcl.
 
@@ -117,11 +119,11 @@ The planted fault tests/faults/pump_core_gate_swap.patch cross-wires the base un
 
 Ports shorted to vdd. The first build shorted rep and vbp to vdd, because the via stacks under their east pins landed on the vdd spine. The stacks now stand east of the spine.
 
-Open runs. LVS then found iref and the sink gates apart (a 0.7 um gap between the sink gate run and the run to the pin), the NMOS half's s2b gates unconnected (its riser started at the pin, above its track), the source rows' wells floating (a 0.18 um gap between each n-tap and its run to the spine) and the replica's rn node off the sinks (the replica's drop lay east of the end of the sink drain runs). Each run now overlaps its neighbour by 1 um, the risers span from the lowest of their pin and tracks, and the sink drain runs reach the replica.
+Open runs. LVS then found iref and the sink gates apart (a 0.7 um gap between the sink gate run and the run to the pin), the NMOS half's s2b gates unconnected (its riser started at the pin, above its track), the source rows' wells floating (a 0.18 um gap between each n-tap and its run to the spine) and the replica's rn node off the sinks (the replica's drop lay east of the end of the sink drain runs). Each run now overlaps its neighbour by 1 um, the risers span from the lowest of their pin and tracks, and the sink drain runs reach the replica. After the slices moved east, the first slice's drop to snb lay west of the start of the sink drain runs, and LVS found snb split. The runs now start at the first slice.
 
 Floating gates in two slices. With a column pitch of 1.275 um the column centres fell on a 2.5 nm half grid. Rounding each edge to Magic's 5 nm grid made the gate vias of column 3 in the first and last slice 0.255 um wide, and Magic wrote no via1 cut for them, so those eight gates floated. The pitch is now 1.28 um. At the same time via1 and via2 were kept 0.45 um apart on met2 wherever both meet, which was not shown to be needed.
 
-DRC. The first LVS-clean cell failed the first five rules below, and a later change the last one. All were fixed in the script.
+DRC. The first LVS-clean cell failed the rules of the first four rows below, and a later change those of the last row. All were fixed in the script.
 
 | Rule | Count | Cause | Fix |
 | --- | --- | --- | --- |
