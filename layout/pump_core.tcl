@@ -389,7 +389,7 @@ set drivers(dn) {
 # channel tracks: {track net from to vias}, x in lanes (integers) or columns (c..)
 set channel(up) {
     {a up 1 c6 {c1 c2 c6 1}}
-    {b upb 0 c8 {c4 c7 c8 0}}
+    {b upb -3 c8 {c4 c7 c8 -3}}
     {c upd 3 c3 {3 c3}}
     {c nu 4 5 {4 5}}
     {c nv 6 7 {6 7}}
@@ -397,7 +397,7 @@ set channel(up) {
 }
 set channel(dn) {
     {a dn -1 c4 {c2 c4 -1}}
-    {b dnb -2 c6 {c3 c6 -2}}
+    {b dnb -5 c6 {c3 c6 -5}}
     {c nd 2 3 {2 3}}
     {c dnbd 5 c5 {5 c5}}
     {c ne 6 7 {6 7}}
@@ -772,8 +772,9 @@ foreach dx {-1.0 -0.5 0 0.5 1.0} {
 pin vdd m3 [expr {$xspinevdd - 1.5}] [expr {$height - 1.0}] [expr {$xspinevdd + 1.5}] $height [incr index]
 pin vss m3 [expr {$xspinevss - 1.5}] 0.0 [expr {$xspinevss + 1.5}] 1.0 [incr index]
 
-# pulse inputs on the north edge, straight down to their driver channel
-foreach {net side m track} {up up 1 a upb up 0 b dn dn -1 a dnb dn -2 b} {
+# Drop the pulse inputs from the north edge straight into their driver channels, 2.56 um
+# apart and ordered up, dn, upb, dnb, so that each drop's nearest neighbour switches with it.
+foreach {net side m track} {up up 1 a dn dn -1 a upb up -3 b dnb dn -5 b} {
     set x [drvlane $m]
     set y [ypos $side [dict get $chan $track]]
     set y3 [stack $x $y 0.45]
