@@ -66,9 +66,9 @@ Every pin is a met3 rectangle on the cell's edge, labelled and made a port. buil
 | --- | --- | --- |
 | vdd | north | 114.98, 95.54 to 117.98, 96.54 |
 | up | north | 50.43, 95.74 to 51.03, 96.54 |
-| upb | north | 49.15, 95.74 to 49.75, 96.54 |
 | dn | north | 47.87, 95.74 to 48.47, 96.54 |
-| dnb | north | 46.59, 95.74 to 47.19, 96.54 |
+| upb | north | 45.31, 95.74 to 45.91, 96.54 |
+| dnb | north | 42.75, 95.74 to 43.35, 96.54 |
 | vss | south | 113.48, 0.00 to 116.48, 1.00 |
 | e0 | west | 0.00, 8.70 to 0.80, 9.30 |
 | e1 | west | 0.00, 9.90 to 0.80, 10.50 |
@@ -102,16 +102,16 @@ The cell is checked alone against a schematic of its own (a subcircuit cp_core w
 | Area | 11,535 um2 | `signoff run`, checks drc and lvs, cp_core.area_um2 |
 | DRC, KLayout deck and Magic full rules | 0 errors | the same run |
 | LVS | match | the same run |
-| Wiring of up, upb, dn, dnb | 11.11, 12.62, 11.98, 11.90 fF | `signoff extract`, cp_core alone, extracted layout |
+| Wiring of up, upb, dn, dnb | 10.30, 11.43, 10.14, 11.21 fF | `signoff extract`, cp_core alone, extracted layout |
 | Wiring of vctrl | 16.27 fF, 5.70 fF of it to the dump | the same run |
 | Wiring of dump | 15.99 fF | the same run |
 | Wiring of rep | 3.40 fF | the same run |
 | Wiring of nu, nv, nd, ne | 28.65, 27.69, 32.01, 29.35 fF | the same run |
 | Wiring of the cell | 1,498 fF | the same run |
 
-The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The largest couplings on the pulse inputs are between the long met3 drops from the north edge: up to upb 3.8 fF, dn to dnb 4.2 fF and upb to dn 2.8 fF. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
+The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb, so that each drop's nearest neighbour switches in the same direction. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
 
-The first arrangement had the slices next to the drivers at the west end of the source rows, and vctrl, the dump and rep ran about 48 um east on met3 to their pins. It gave 20.21 fF on vctrl, 20.14 fF on the dump and 7.57 fF on rep (the same run, commit 7ef2195). Moving the slices beside the east pins took vctrl and the dump down by about 4 fF, and the pulse inputs up by 0.9 fF or less, because their drops now cross the source rows.
+The first arrangement had the slices next to the drivers at the west end of the source rows, and vctrl, the dump and rep ran about 48 um east on met3 to their pins. It gave 20.21 fF on vctrl, 20.14 fF on the dump and 7.57 fF on rep (the same run, commit 7ef2195). Moving the slices beside the east pins took vctrl and the dump down by about 4 fF, and the pulse inputs up by 0.9 fF or less, because their drops now cross the source rows. With the four drops 1.28 um apart in the order up, upb, dn, dnb the pulse inputs carried 11.11, 12.62, 11.98 and 11.90 fF, with 3.8 fF from up to upb, 4.2 fF from dn to dnb and 2.8 fF from upb to dn (the same run, commit 85d0308).
 
 The planted fault tests/faults/pump_core_gate_swap.patch cross-wires the base unit's PMOS switches, so the switch to vctrl takes gvb and the switch to the dump takes gub. On a patched copy, `signoff run` with checks drc and lvs passes DRC and fails LVS with gub and gvb wired differently. No configuration builds cp_core yet, so no [[fault]] entry names the patch. The pump's top cell is still drawn by layout/pump.tcl.
 
