@@ -773,7 +773,8 @@ pin vdd m3 [expr {$xspinevdd - 1.5}] [expr {$height - 1.0}] [expr {$xspinevdd + 
 pin vss m3 [expr {$xspinevss - 1.5}] 0.0 [expr {$xspinevss + 1.5}] 1.0 [incr index]
 
 # Drop the pulse inputs from the north edge straight into their driver channels, 2.56 um
-# apart and ordered up, dn, upb, dnb, so that each drop's nearest neighbour switches with it.
+# apart and ordered up, dn, upb, dnb, so that only dn and upb, side by side, switch in
+# opposite directions.
 foreach {net side m track} {up up 1 a dn dn -1 a upb up -3 b dnb dn -5 b} {
     set x [drvlane $m]
     set y [ypos $side [dict get $chan $track]]

@@ -109,7 +109,7 @@ The cell is checked alone against a schematic of its own (a subcircuit cp_core w
 | Wiring of nu, nv, nd, ne | 28.65, 27.69, 32.01, 29.35 fF | the same run |
 | Wiring of the cell | 1,498 fF | the same run |
 
-The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb, so that each drop's nearest neighbour switches in the same direction. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
+The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb. up and dn, and upb and dnb, switch together in lock, so only one neighbouring pair (dn and upb) switches in opposite directions. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
 
 The first arrangement had the slices next to the drivers at the west end of the source rows, and vctrl, the dump and rep ran about 48 um east on met3 to their pins. It gave 20.21 fF on vctrl, 20.14 fF on the dump and 7.57 fF on rep (the same run, commit 7ef2195). Moving the slices beside the east pins took vctrl and the dump down by about 4 fF, and the pulse inputs up by 0.9 fF or less, because their drops now cross the source rows. With the four drops 1.28 um apart in the order up, upb, dn, dnb the pulse inputs carried 11.11, 12.62, 11.98 and 11.90 fF, with 3.8 fF from up to upb, 4.2 fF from dn to dnb and 2.8 fF from upb to dn (the same run, commit 85d0308).
 
