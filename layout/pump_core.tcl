@@ -826,7 +826,7 @@ pin iref m3 [expr {$xeast - 0.3}] [expr {$yiref - 0.3}] $width [expr {$yiref + 0
 # write the cell, its GDS and the pin table
 select top cell
 save cp_core.mag
-
+writeall force
 gds write cp_core.gds
 set file [open cp_core.pins w]
 puts $file [join $pins \n]
