@@ -58,6 +58,8 @@ LVS merges parallel devices, so a device drawn as fingers matches its schematic 
 
 Every other device is one finger at its schematic size, including the 8 um PMOS of the two NOR first stages (xgd, xge).
 
+The two switches of a pair are separate generated devices, joined by a met1 strap between their inner strips, rather than one diffusion shared by two gates. The kit's generator draws one gate net per device, and the strap is 0.9 um long. The replica's two fingers of each switch (xmrsp, xmrsn) take the two switch lanes of one slice, in the place of a unit's pair, because the replica has no gate stages.
+
 ## Pins
 
 Every pin is a met3 rectangle on the cell's edge, labelled and made a port. build/layout/cp_core.pins is written by the script and is the reference (um, cell origin at the lower-left corner of the bounding box).
