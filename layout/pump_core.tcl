@@ -92,7 +92,8 @@ set yc [expr {$ysink + 14.8 + 0.6 + 4 * 0.46 + 0.62 + $trackbase + 0.46 * ($ntra
 set ysrcb [expr {$yc + $trackbase + 0.46 * ($ntracks - 1) + 0.62 + 4 * 0.46 + 1.4}]
 
 # ---------------------------------------------------------------- steering slices
-# Units of a group stand side by side, base first. The replica's switches follow in a slice of their own.
+# Units of a group stand side by side, base first. The replica's switches follow in a slice
+# of their own.
 set units {b b 0 0 1a 1 1b 1 2a 2 2b 2 2c 2 2d 2}
 set groupsel {b {eb enb} 0 {s0 s0b} 1 {s1 s1b} 2 {s2 s2b}}
 set nslices [expr {[llength $units] / 2}]
