@@ -262,6 +262,14 @@ set bar_x2 [dict get $marks hp]
 rect m1 [expr {$bar_x1 - 0.15}] [expr {$bar_y - 0.13}] [expr {$bar_x2 + 0.15}] [expr {$bar_y + 0.13}]
 dict set terms fol_mop.g [list g $bar_x2 $bar_y $bar_y 0]
 
+# The vctrl gates of each follower pair share one met1 bar over their gate contacts and one
+# stub, which halves the met2 on vctrl.
+foreach {first second} {fol_mn2_1 fol_mn2_2 fol_mp2_1 fol_mp2_2} {
+    lassign [dict get $terms $first.g] kind x1 y
+    lassign [dict get $terms $second.g] kind x2
+    rect m1 [expr {$x1 - 0.15}] [expr {$y - 0.13}] [expr {$x2 + 0.15}] [expr {$y + 0.13}]
+}
+
 # diode of xmbp1, gate to the top of its drain
 lassign [dict get $terms fol_mbp1.g] kind gate_x gate_y
 lassign [dict get $terms fol_mbp1.d] kind drain_x low high
@@ -275,7 +283,7 @@ link iref [lane iref] {fol_mtn.g fol_mbpi.g ota_mtn.g mfn.g mbn.g mref.g mref.d 
 link fol_tn [lane fol_tn] [concat [each fol_mn1 2 s] [each fol_mn2 2 s] fol_mtn.d]
 link fol_fa [lane fol_fa] [concat [each fol_mn1 2 d] [each fol_mca 2 s]] [dict get $marks fa]
 link fol_fb [lane fol_fb] [concat [each fol_mn2 2 d] [each fol_mcb 2 s]] [dict get $marks fb]
-link vctrl [lane vctrl] [concat [each fol_mn2 2 g] [each fol_mp2 2 g] xrslow.vctrl] $pinx
+link vctrl [lane vctrl] {fol_mn2_1.g fol_mp2_1.g xrslow.vctrl} $pinx
 link fol_mn [lane fol_mn] {fol_mna.d fol_mapm.s fol_manm.s fol_msa.g fol_msb.g}
 link fol_hn [lane fol_hn] [concat {fol_mnb.d fol_map.s fol_man.s xrzn.top} [each fol_mon 4 g]]
 link dump [lane dump] [concat [each fol_mn1 2 g] [each fol_mp1 2 g] [each fol_mon 4 d] [each fol_mop 3 d]] $pinx
@@ -476,7 +484,7 @@ foreach a $tracks {
     }
 }
 
-set file [open ../scratch/sides.txt w]
+set file [open $cell.stubs w]
 puts $file [join $sides \n]
 close $file
 
