@@ -161,10 +161,10 @@ set row_a [concat \
     {{fol_mn1_1 nl 4 1} {fol_mn2_1 nl 4 1} {fol_mn2_2 nl 4 1} {fol_mn1_2 nl 4 1}} \
     {{fol_mtn n 2.8 2}} {{gap 1.0}} \
     {{fol_mnb n 4 0.5} {fol_mna n 4 0.5}} \
-    {{fol_msa n 4 4} {fol_msb n 4 4}} \
+    {{fol_msa_1 n 2 4} {fol_msb_1 n 2 4} {fol_msb_2 n 2 4} {fol_msa_2 n 2 4}} \
     {{fol_mbpi n 2.8 2} {fol_man nl 2 0.5} {fol_manm nl 2 0.5}} \
     {{fol_mbn2 nl 2 0.5} {fol_mbn1 nl 2.67 0.35}} \
-    [fingers fol_mon nl 4.5 0.35 4] {{gap 1}} \
+    [fingers fol_mon nl 4.5 0.35 4] {{gap 1.8}} \
     {{ota_mn1_1 nl 2 0.5} {ota_mn2_1 nl 2 0.5} {ota_mn2_2 nl 2 0.5} {ota_mn1_2 nl 2 0.5}} \
     {{ota_mtn n 2.8 2}} \
     {{ota_mna n 4 0.5} {ota_mnb n 4 0.5}} \
@@ -190,23 +190,31 @@ set row_c [concat \
 set tap_a 1.0
 set top_a [expr {$tap_a + 1.2 + 5.75}]
 set pitch 0.46
-set count_a 21
+set count_a 18
 proc track_a {k} {
     return [expr {$::top_a + 0.9 + $::pitch * $k}]
 }
 
 # channel A run of each net, counted from row A
 set lanes {
-    iref 0 fol_tn 1 ncas 1 fol_gb 2 fol_bn1 2 ota_tn 2 ota_mid 2 fol_hn 3 ota_fb 3 ota_ga 4
-    pfol 4 ota_fa 5 dump 6 fol_abn 7 fol_hp 8 rep 9 fol_fa 10 fol_bp1 10 fol_ga 11 fol_abp 11
-    fol_mn 12 pbias 13 pcas 14 vbp 15 fol_mp 16 ota_gb 16 vslow 17 fol_fb 18 ota_tp 18 vctrl 19
-    fol_tp 20
+    iref 0 fol_hn 1 ota_tn 1 ota_mid 1 pfol 1 fol_tn 2 ncas 2 vslow 3 fol_gb 4 fol_bn1 4
+    ota_ga 4 dump 5 fol_hp 6 fol_fa 7 fol_abn 7 vbp 8 fol_ga 9 fol_mn 10 rep 11 fol_fb 12
+    fol_abp 12 ota_gb 12 fol_tp 13 pcas 13 vctrl 14 fol_mp 14 ota_fa 14 pbias 15 fol_bp1 16
+    ota_fb 16 ota_tp 17
 }
 proc lane {net} {
     return [track_a [dict get $::lanes $net]]
 }
-set base_b [expr {[track_a [expr {$count_a - 1}]] + 0.9}]
-set tap_b [expr {$base_b + 10 + 1.2}]
+
+# The lower capacitor row sets the height of channel A: the band between the capacitor rows
+# lies over channel C, and the lower plates keep 1.34 um from the vss pin and tap vias.
+set low_row 2.4
+set band [expr {$low_row + 27.8 + 1.55}]
+set tap_b [expr {$band - 1.45}]
+set base_b [expr {$tap_b - 1.2 - 10}]
+if {[track_a [expr {$count_a - 1}]] + 0.9 > $base_b} {
+    error "channel A does not fit under the capacitors"
+}
 proc track_c {k} {
     return [expr {$::tap_b + 0.9 + $::pitch * $k}]
 }
@@ -284,11 +292,11 @@ link fol_tn [lane fol_tn] [concat [each fol_mn1 2 s] [each fol_mn2 2 s] fol_mtn.
 link fol_fa [lane fol_fa] [concat [each fol_mn1 2 d] [each fol_mca 2 s]] [dict get $marks fa]
 link fol_fb [lane fol_fb] [concat [each fol_mn2 2 d] [each fol_mcb 2 s]] [dict get $marks fb]
 link vctrl [lane vctrl] {fol_mn2_1.g fol_mp2_1.g xrslow.vctrl} $pinx
-link fol_mn [lane fol_mn] {fol_mna.d fol_mapm.s fol_manm.s fol_msa.g fol_msb.g}
+link fol_mn [lane fol_mn] [concat {fol_mna.d fol_mapm.s fol_manm.s} [each fol_msa 2 g] [each fol_msb 2 g]]
 link fol_hn [lane fol_hn] [concat {fol_mnb.d fol_map.s fol_man.s xrzn.top} [each fol_mon 4 g]]
 link dump [lane dump] [concat [each fol_mn1 2 g] [each fol_mp1 2 g] [each fol_mon 4 d] [each fol_mop 3 d]] $pinx
-link fol_ga [lane fol_ga] [concat [each fol_mp1 2 d] {fol_mna.s fol_msa.d}]
-link fol_gb [lane fol_gb] [concat [each fol_mp2 2 d] {fol_mnb.s fol_msb.d}]
+link fol_ga [lane fol_ga] [concat [each fol_mp1 2 d] fol_mna.s [each fol_msa 2 d]]
+link fol_gb [lane fol_gb] [concat [each fol_mp2 2 d] fol_mnb.s [each fol_msb 2 d]]
 link rep [lane rep] [concat [each ota_mn1 2 g] [each ota_mp1 2 g]] $pinx
 link fol_abn [lane fol_abn] [concat {fol_man.g fol_manm.g fol_mbn2.d fol_mbn2.g} [each fol_mbni 2 d]]
 link fol_abp [lane fol_abp] {fol_map.g fol_mapm.g fol_mbp2.d fol_mbp2.g fol_mbpi.d}
@@ -325,7 +333,7 @@ link pfol [track_c 2] [concat [each fol_mta 2 g] [each fol_mtb 2 g] [each mfp 2 
 riser pfol [dict get $marks pfol] [lane pfol] [track_c 2]
 
 # supplies
-set vss_terms [concat {fol_mtn.s fol_msa.s fol_msb.s fol_mbn1.s fol_mbpi.s} [each fol_mon 4 s] \
+set vss_terms [concat {fol_mtn.s fol_mbn1.s fol_mbpi.s} [each fol_msa 2 s] [each fol_msb 2 s] [each fol_mon 4 s] \
     {ota_mtn.s ota_msa.s ota_msb.s mfn.s mbn.s mref.s mcn.s mdn.s}]
 link vss $tap_a $vss_terms
 set vdd_terms [concat [each fol_mtp 4 s] {fol_mbp1.s} [each fol_mbni 2 s] [each fol_mop 3 s] \
@@ -339,7 +347,6 @@ foreach {net x high} {dump 5.0 3 rep 5.6 5 vbp 6.2 4 vslow 6.8 6} {
 
 # MIM capacitors in two rows with a band between them over channel C, where each plate
 # lands on via2 outside every capacitor
-set band [expr {$tap_b + 1.45}]
 proc capacitor {name w x y} {
     set cx [expr {$x + $w / 2.0 + 0.93}]
     set cy [expr {$y + $w / 2.0 + 0.2}]
@@ -383,7 +390,6 @@ proc drop {net x y} {
 }
 
 set plates [dict create]
-set low_row [expr {$band - 1.55 - 27.8}]
 set high_row [expr {$band + 1.55}]
 capacitor xcdumpa 27.4 2.5 $low_row
 capacitor xcdumpb 27.4 33.26 $low_row
@@ -433,7 +439,7 @@ rect m3 [expr {$x2 - 0.3}] [expr {$band - 0.15}] $x3 [expr {$band + 0.15}]
 rect m3 [expr {$x3 - 0.3}] [expr {$band - 1.6}] $x3 [expr {$band + 0.15}]
 
 # taps and wells
-set east [expr {max($end_b, $end_c) + 0.5}]
+set east [expr {max($end_a, $end_b, $end_c) + 0.5}]
 tapstrip p 4.8 [expr {$east + 0.7}] $tap_a
 tapstrip n [expr {$west - 0.2}] [expr {$east - 0.3}] $tap_b
 tapstrip n [expr {$west - 0.2}] [expr {$end_c + 1.6}] $tap_c
