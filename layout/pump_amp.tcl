@@ -190,17 +190,20 @@ set row_c [concat \
 set tap_a 1.0
 set top_a [expr {$tap_a + 1.2 + 5.75}]
 set pitch 0.46
-set count_a 18
+set count_a 17
 proc track_a {k} {
     return [expr {$::top_a + 0.9 + $::pitch * $k}]
 }
 
-# channel A run of each net, counted from row A
+# Channel A lane of each net, counted from row A, as printed by
+# python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp
+# A stub rising from row A must end below every stub falling from row B beside it, and the pins
+# stand three lanes apart. Rerun it whenever a device moves.
 set lanes {
-    iref 0 fol_hn 1 ota_tn 1 ota_mid 1 pfol 1 fol_tn 2 ncas 2 vslow 3 fol_gb 4 fol_bn1 4
-    ota_ga 4 dump 5 fol_hp 6 fol_fa 7 fol_abn 7 vbp 8 fol_ga 9 fol_mn 10 rep 11 fol_fb 12
-    fol_abp 12 ota_gb 12 fol_tp 13 pcas 13 vctrl 14 fol_mp 14 ota_fa 14 pbias 15 fol_bp1 16
-    ota_fb 16 ota_tp 17
+    iref 0 fol_hn 1 ota_mid 1 ota_tn 1 pfol 1 fol_tn 2 ncas 2 vslow 3 fol_bn1 4 fol_gb 4
+    ota_ga 4 dump 5 fol_hp 6 fol_abn 7 fol_fa 7 rep 8 fol_ga 9 ota_gb 9 fol_mn 10 ota_fa 10
+    vbp 11 fol_abp 12 fol_fb 12 ota_fb 12 fol_tp 13 pcas 13 fol_mp 14 ota_tp 14 vctrl 14
+    pbias 15 fol_bp1 16
 }
 proc lane {net} {
     return [track_a [dict get $::lanes $net]]
@@ -490,8 +493,14 @@ foreach a $tracks {
     }
 }
 
+# Write the stubs of channel A, from which python3 -m lakcap.lanes finds the lanes above.
 set file [open $cell.stubs w]
-puts $file [join $sides \n]
+foreach side $sides {
+    lassign $side net x kind y
+    if {$y > [track_a 0] - 0.01 && $y < $base_b} {
+        puts $file [format "%s %.3f %s" $net $x $kind]
+    }
+}
 close $file
 
 # write the cell, its GDS and the pin table
