@@ -75,11 +75,14 @@ def cycles(nets, below):
     return groups
 
 
-def assign(stubs, pins=(), pin_lanes=3, near=NEAR):
-    """Lane of every net from the row below up, lanes shared where the runs stand apart."""
-    absent = sorted(set(pins) - set(stubs))
+def assign(stubs, pins=(), pin_lanes=3, near=NEAR, quiet=()):
+    """Lane of every net from the row below up, lanes shared where the runs stand apart.
+
+    A quiet net has no run beside it on the lanes next to its own, over its own span.
+    """
+    absent = sorted((set(pins) | set(quiet)) - set(stubs))
     if absent:
-        raise ValueError("pins without stubs in the channel: " + " ".join(absent))
+        raise ValueError("pins or quiet nets without stubs in the channel: " + " ".join(absent))
     below = constraints(stubs, near)
     loops = cycles(stubs, below)
     if loops:
@@ -88,6 +91,10 @@ def assign(stubs, pins=(), pin_lanes=3, near=NEAR):
     lanes = {}
     left = set(stubs)
     lane = 0
+
+    def apart(first, second):
+        return span[first][1] + GAP < span[second][0] or span[second][1] + GAP < span[first][0]
+
     while left:
         ready = sorted((net for net in left if below[net] <= set(lanes)), key=lambda net: (span[net][0], net))
         taken = []
@@ -96,6 +103,11 @@ def assign(stubs, pins=(), pin_lanes=3, near=NEAR):
             if any(not (end + GAP < other_start or other_end + GAP < start) for other_start, other_end in taken):
                 continue
             if net in pins and any(abs(lane - lanes[pin]) < pin_lanes for pin in pins if pin in lanes):
+                continue
+            beside = [other for other, other_lane in lanes.items() if other_lane == lane - 1]
+            if any(not apart(net, other) for other in beside if other in quiet or net in quiet):
+                continue
+            if net in quiet and any(not apart(net, other) for other in ready if lanes.get(other) == lane):
                 continue
             taken.append((start, end))
             lanes[net] = lane
@@ -107,12 +119,14 @@ def assign(stubs, pins=(), pin_lanes=3, near=NEAR):
 
 
 def main(argv):
-    if len(argv) < 2:
-        print("usage: python3 -m lakcap.lanes STUBS [PIN...]", file=sys.stderr)
+    quiet = {argv[index + 1] for index, word in enumerate(argv[:-1]) if word == "--quiet"}
+    words = [word for index, word in enumerate(argv) if word != "--quiet" and (index == 0 or argv[index - 1] != "--quiet")]
+    if len(words) < 2:
+        print("usage: python3 -m lakcap.lanes STUBS [PIN...] [--quiet NET]...", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as file:
-            lanes = assign(read(file.read()), pins=set(argv[2:]))
+        with open(words[1]) as file:
+            lanes = assign(read(file.read()), pins=set(words[2:]), quiet=quiet)
     except (OSError, ValueError) as error:
         print(f"lanes: {error}", file=sys.stderr)
         return 1

@@ -157,14 +157,13 @@ proc each {name count side} {
 set marks [dict create]
 set west 9.6
 set row_a [concat \
-    {{gap 2.0 rzn} {gap 2.0 rzp}} \
     {{fol_mn1_1 nl 4 1} {fol_mn2_1 nl 4 1} {fol_mn2_2 nl 4 1} {fol_mn1_2 nl 4 1}} \
     {{fol_mtn n 2.8 2}} {{gap 1.0}} \
     {{fol_mnb n 4 0.5} {fol_mna n 4 0.5}} \
     {{fol_msa_1 n 2 4} {fol_msb_1 n 2 4} {fol_msb_2 n 2 4} {fol_msa_2 n 2 4}} \
     {{fol_mbpi n 2.8 2} {fol_man nl 2 0.5} {fol_manm nl 2 0.5}} \
     {{fol_mbn2 nl 2 0.5} {fol_mbn1 nl 2.67 0.35}} \
-    [fingers fol_mon nl 4.5 0.35 4] {{gap 1.8}} \
+    [fingers fol_mon nl 4.5 0.35 4] {{gap 0.9}} \
     {{ota_mn1_1 nl 2 0.5} {ota_mn2_1 nl 2 0.5} {ota_mn2_2 nl 2 0.5} {ota_mn1_2 nl 2 0.5}} \
     {{ota_mtn n 2.8 2}} \
     {{ota_mna n 4 0.5} {ota_mnb n 4 0.5}} \
@@ -190,20 +189,20 @@ set row_c [concat \
 set tap_a 1.0
 set top_a [expr {$tap_a + 1.2 + 5.75}]
 set pitch 0.46
-set count_a 17
+set count_a 22
 proc track_a {k} {
-    return [expr {$::top_a + 0.9 + $::pitch * $k}]
+    return [expr {$::top_a + 0.8 + $::pitch * $k}]
 }
 
 # Channel A lane of each net, counted from row A, as printed by
-# python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp
-# A stub rising from row A must end below every stub falling from row B beside it, and the pins
-# stand three lanes apart. Rerun it whenever a device moves.
+# python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl
+# A stub rising from row A must end below every stub falling from row B beside it, the pins
+# stand three lanes apart, and no run lies beside vctrl's. Rerun it whenever a device moves.
 set lanes {
-    iref 0 fol_hn 1 ota_mid 1 ota_tn 1 pfol 1 fol_tn 2 ncas 2 vslow 3 fol_bn1 4 fol_gb 4
-    ota_ga 4 dump 5 fol_hp 6 fol_abn 7 fol_fa 7 rep 8 fol_ga 9 ota_gb 9 fol_mn 10 ota_fa 10
-    vbp 11 fol_abp 12 fol_fb 12 ota_fb 12 fol_tp 13 pcas 13 fol_mp 14 ota_tp 14 vctrl 14
-    pbias 15 fol_bp1 16
+    iref 0 fol_tn 1 ncas 1 fol_hn 2 ota_tn 2 pfol 2 fol_abp 3 fol_bn1 3 fol_fa 3 ota_mid 3
+    fol_abn 4 fol_ga 4 fol_gb 5 fol_fb 6 vbp 7 fol_mn 8 ota_fa 8 vslow 9 fol_tp 10 pcas 10
+    fol_mp 11 ota_gb 11 pbias 12 vctrl 12 dump 15 fol_hp 16 fol_bp1 17 rep 18 ota_ga 19
+    ota_fb 20 ota_tp 21
 }
 proc lane {net} {
     return [track_a [dict get $::lanes $net]]
@@ -215,7 +214,7 @@ set low_row 2.4
 set band [expr {$low_row + 27.8 + 1.55}]
 set tap_b [expr {$band - 1.45}]
 set base_b [expr {$tap_b - 1.2 - 10}]
-if {[track_a [expr {$count_a - 1}]] + 0.9 > $base_b} {
+if {[track_a [expr {$count_a - 1}]] + 0.5 > $base_b} {
     error "channel A does not fit under the capacitors"
 }
 proc track_c {k} {
@@ -224,9 +223,10 @@ proc track_c {k} {
 set base_c [expr {[track_c 8] + 0.9}]
 set tap_c [expr {$base_c + 24 + 1.2}]
 
-set end_a [row $row_a 0.6 $top_a up]
+set end_a [row $row_a 2.5 $top_a up]
 set end_b [row $row_b $west $base_b down]
 set end_c [row $row_c $west $base_c down]
+puts "rows end at [format %.2f $end_a] [format %.2f $end_b] [format %.2f $end_c]"
 
 # west pin stack: the run reaches x = 0.9, where via1 and via2 lift it to the met3 pin
 set pins {}
@@ -251,19 +251,19 @@ foreach {net dx} {vslow -2.905 vctrl 2.905} {
     dict set terms xrslow.$net [list g $x $rslow_end $rslow_end 0]
 }
 
-# The nulling resistors stand upright at the west end of row A. The top end goes up to
-# channel A, the bottom end steps east on met1 and rises on its own met2 line.
-foreach {name mark step} {xrzn rzn 1.3 xrzp rzp 0.8} {
-    set x [dict get $marks $mark]
-    set upper [expr {$top_a - 1.28}]
-    set lower [expr {$top_a - 5.28}]
-    place $name [devcell sky130_fd_pr__res_high_po_0p35 l 2 nx 1 snake 1 guard 0] $x [expr {($upper + $lower) / 2.0}]
+# The nulling resistors stand upright above xrslow. The bottom end drops to channel A, the top
+# end steps west on met1 and drops on its own met2 line to channel C.
+set upright_y [expr {$rslow_top + 4.3}]
+foreach {name x} {xrzn 2.9 xrzp 4.4} {
+    set upper [expr {$upright_y + 2.0}]
+    set lower [expr {$upright_y - 2.0}]
+    place $name [devcell sky130_fd_pr__res_high_po_0p35 l 2 nx 1 snake 1 guard 0] $x $upright_y
     foreach y [list $upper $lower] {
         rect m1 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
     }
-    rect m1 [expr {$x - 0.2}] [expr {$lower - 0.15}] [expr {$x + $step + 0.13}] [expr {$lower + 0.15}]
-    dict set terms $name.top [list g $x $upper $upper 0]
-    dict set terms $name.bottom [list g [expr {$x + $step}] $lower $lower 0]
+    rect m1 [expr {$x - 0.93}] [expr {$upper - 0.15}] [expr {$x + 0.2}] [expr {$upper + 0.15}]
+    dict set terms $name.top [list g [expr {$x - 0.8}] $upper $upper 0]
+    dict set terms $name.bottom [list g $x $lower $lower 0]
 }
 
 # follower output gates: a met1 bar over the three gate contacts of xmop, down at the gap east
@@ -296,7 +296,7 @@ link fol_fa [lane fol_fa] [concat [each fol_mn1 2 d] [each fol_mca 2 s]] [dict g
 link fol_fb [lane fol_fb] [concat [each fol_mn2 2 d] [each fol_mcb 2 s]] [dict get $marks fb]
 link vctrl [lane vctrl] {fol_mn2_1.g fol_mp2_1.g xrslow.vctrl} $pinx
 link fol_mn [lane fol_mn] [concat {fol_mna.d fol_mapm.s fol_manm.s} [each fol_msa 2 g] [each fol_msb 2 g]]
-link fol_hn [lane fol_hn] [concat {fol_mnb.d fol_map.s fol_man.s xrzn.top} [each fol_mon 4 g]]
+link fol_hn [lane fol_hn] [concat {fol_mnb.d fol_map.s fol_man.s xrzn.bottom} [each fol_mon 4 g]]
 link dump [lane dump] [concat [each fol_mn1 2 g] [each fol_mp1 2 g] [each fol_mon 4 d] [each fol_mop 3 d]] $pinx
 link fol_ga [lane fol_ga] [concat [each fol_mp1 2 d] fol_mna.s [each fol_msa 2 d]]
 link fol_gb [lane fol_gb] [concat [each fol_mp2 2 d] fol_mnb.s [each fol_msb 2 d]]
@@ -307,7 +307,7 @@ link fol_bn1 [lane fol_bn1] {fol_mbn1.d fol_mbn1.g fol_mbn2.s}
 link fol_bp1 [lane fol_bp1] {fol_mbp1.d fol_mbp2.s}
 link vbp [lane vbp] {ota_mcb.d ota_mnb.d} $pinx
 link fol_mp [lane fol_mp] [concat [each fol_mca 2 d] {fol_mapm.d fol_manm.d}]
-link fol_hp [lane fol_hp] [concat [each fol_mcb 2 d] {fol_map.d fol_man.d fol_mop.g xrzp.top}]
+link fol_hp [lane fol_hp] [concat [each fol_mcb 2 d] {fol_map.d fol_man.d fol_mop.g xrzp.bottom}]
 link fol_tp [lane fol_tp] [concat [each fol_mp1 2 s] [each fol_mp2 2 s] [each fol_mtp 4 d]]
 
 # channel A, replica amplifier
@@ -424,8 +424,8 @@ link dump [track_c 3] {} 5.0 73.0
 link vbp [track_c 4] {} 6.2 13.5
 link rep [track_c 5] {} 5.6 $rep_x
 link vslow [track_c 6] {} 6.8 52.48
-link fol_zp [track_c 7] {xrzp.bottom} $zp_x
-link fol_zn [track_c 8] {xrzn.bottom} $zn_x
+link fol_zp [track_c 7] {xrzp.top} $zp_x
+link fol_zn [track_c 8] {xrzn.top} $zn_x
 
 # vss plates: each bottom-row plate steps down from its east margin onto the row A tap, and
 # xcslow reaches xcdumpb through the band on the same margins
@@ -443,7 +443,7 @@ rect m3 [expr {$x3 - 0.3}] [expr {$band - 1.6}] $x3 [expr {$band + 0.15}]
 
 # taps and wells
 set east [expr {max($end_a, $end_b, $end_c) + 0.5}]
-tapstrip p 4.8 [expr {$east + 0.7}] $tap_a
+tapstrip p 0.6 [expr {$east + 0.7}] $tap_a
 tapstrip n [expr {$west - 0.2}] [expr {$east - 0.3}] $tap_b
 tapstrip n [expr {$west - 0.2}] [expr {$end_c + 1.6}] $tap_c
 foreach mark {tap1 tap2 tap3 tap4} {

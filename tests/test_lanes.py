@@ -64,3 +64,22 @@ def test_command_fails_without_its_file(tmp_path):
     missing = subprocess.run([sys.executable, "-m", "lakcap.lanes", str(tmp_path / "none")],
                              capture_output=True, text=True)
     assert missing.returncode != 0
+
+
+def test_quiet_net_keeps_its_neighbour_lanes_free_over_its_span():
+    text = "q 1.0 A\nq 4.0 A\na 2.0 A\na 3.0 A\nb 1.5 A\nb 3.5 A\nc 9.0 A\nc 10.0 A\n"
+    plain = lanes.assign(stubs(text))
+    quiet = lanes.assign(stubs(text), quiet={"q"})
+    overlapping = [net for net in "ab" if abs(quiet[net] - quiet["q"]) <= 1]
+    assert overlapping == []
+    assert max(quiet.values()) > max(plain.values())
+
+
+def test_command_takes_quiet_nets(tmp_path):
+    path = tmp_path / "cell.stubs"
+    path.write_text("q 1.0 A\nq 4.0 A\na 2.0 A\na 3.0 A\n")
+    done = subprocess.run([sys.executable, "-m", "lakcap.lanes", str(path), "--quiet", "q"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    found = dict(line.split() for line in done.stdout.split("\n")[1:] if line)
+    assert abs(int(found["q"]) - int(found["a"])) >= 2
