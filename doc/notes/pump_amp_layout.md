@@ -15,7 +15,7 @@ The devices stand in three rows, each device one finger from the kit's generator
 | Band, from the south | Contents |
 | --- | --- |
 | Row A tap | substrate tap strip, vss |
-| Row A | every NMOS, with its wires going up: follower, replica amplifier, then the reference diode and its mirrors at the east end. The follower's nulling resistors stand upright at the west end. |
+| Row A | every NMOS, with its wires going up: follower, replica amplifier, then the reference diode and its mirrors at the east end |
 | Channel A | met1 lanes joining rows A and B, met2 stubs from both rows |
 | Row B | the short PMOS, with their wires going down: follower, replica amplifier, bias |
 | Row B tap | n tap strip, vdd |
@@ -23,11 +23,11 @@ The devices stand in three rows, each device one finger from the kit's generator
 | Row C | the follower's long folding sources and xmfp, wires down, with n tap columns between the fingers |
 | Row C tap | n tap strip, vdd, and the vdd pin |
 
-The replica low-pass resistor xrslow stands west of rows B and C, with both ends just above channel A. The columns over it carry the capacitor lines from channel C down to channel A, and the zp and zn lines of the nulling resistors up to channel C.
+The replica low-pass resistor xrslow stands west of rows B and C, with both ends just above channel A, and the follower's two nulling resistors stand upright above it. The columns over xrslow carry the capacitor lines from channel C down to channel A and the hp and hn lines from the nulling resistors down to channel A. The other end of each nulling resistor steps west on met1 and drops to its lane in channel C.
 
 Every stub is a straight met2 line from a device contact to its lane, with a via1 at each end. Source and drain stubs keep to the outer edge of their contact and gate stubs are 0.14 um wide, so a gate stub passes its own source and drain contacts on devices of 0.5 um and longer. The PMOS of row B bring their gates down through the device for that reason. The two gates of 0.35 um length in row B are joined otherwise: the three gates of xmop share a met1 bar that drops at a gap east of them, and xmbp1's gate meets the top of its drain on met2. The vctrl gates of each follower pair share a met1 bar and one stub.
 
-The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp` finds it from the stubs that the script writes: a stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, and the pins' lanes stand three lanes (1.38 um) apart. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has 17 lanes.
+The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl` finds it from the stubs that the script writes. A stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, the pins' lanes stand three lanes (1.38 um) apart, and the lanes on either side of vctrl hold no run over vctrl's span. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has 22 lanes, the first 0.8 um above row A and the last 0.5 um under row B.
 
 The capacitors stand in two rows with a band between them over channel C. Each top plate leaves on met4 and each bottom plate on a met3 tab into the band, where a via2 (and a via3) lands it on a met2 line down or up to its lane in channel C. The landings stand clear of the stubs of row C. The lower row (xcdumpa, xcdumpb, xccn) lies over rows A and B, and the upper row (xcc, xcslow, xccp) over row C. The two rows set the cell's height, and the band's place sets the height of channel A. The vss plates of the lower row step down from their east margins onto the row A tap, and xcslow joins xcdumpb across the band.
 
@@ -73,11 +73,11 @@ The kit's models are binned in width, so a finger of a different width from the 
 
 | Pin | Layer | x1, y1 to x2, y2 (um, cell origin) | Edge |
 | --- | --- | --- | --- |
-| iref | met3 | 0.00, 8.55 to 1.20, 9.15 | west |
-| dump | met3 | 0.00, 10.85 to 1.20, 11.45 | west |
-| rep | met3 | 0.00, 12.23 to 1.20, 12.83 | west |
-| vbp | met3 | 0.00, 13.61 to 1.20, 14.21 | west |
-| vctrl | met3 | 0.00, 14.99 to 1.20, 15.59 | west |
+| iref | met3 | 0.00, 8.45 to 1.20, 9.05 | west |
+| vbp | met3 | 0.00, 11.67 to 1.20, 12.27 | west |
+| vctrl | met3 | 0.00, 13.97 to 1.20, 14.57 | west |
+| dump | met3 | 0.00, 15.35 to 1.20, 15.95 | west |
+| rep | met3 | 0.00, 16.73 to 1.20, 17.33 | west |
 | vss | met3 | 30.56, 0.00 to 32.96, 0.60 | south |
 | vdd | met3 | 40.00, 60.68 to 42.40, 64.40 | north |
 
@@ -89,18 +89,18 @@ The figures come from the extracted layout of cp_amp alone, with a scratch confi
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Size | 86.60 x 64.40 um | layout/pump_amp.tcl, GDS bounding box |
-| Area | 5,577 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
+| Size | 84.35 x 64.40 um | layout/pump_amp.tcl, GDS bounding box |
+| Area | 5,432 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
 | DRC, KLayout deck and Magic full rules | clean | the same run |
 | LVS | match | the same run |
-| vctrl wiring | 11.47 fF (limit 12 fF) | signoff extract, cp_amp alone |
-| dump wiring | 236.0 fF | the same |
-| rep wiring | 149.9 fF | the same |
-| vbp wiring | 110.9 fF | the same |
+| vctrl wiring | 11.56 fF (limit 12 fF) | signoff extract, cp_amp alone |
+| dump wiring | 234.1 fF | the same |
+| rep wiring | 148.5 fF | the same |
+| vbp wiring | 110.7 fF | the same |
 
-Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 155 fF from dump to vss (xcdumpa and xcdumpb), 20.5 and 18.2 fF from dump to zp and zn (xccp and xccn), and 82.2 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 42 fF, rep 68 fF and vbp 29 fF. Of rep's, 15 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
+Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 155.8 fF from dump to vss (xcdumpa and xcdumpb), 18.9 and 18.2 fF from dump to zp and zn (xccp and xccn), and 81.3 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 41 fF, rep 67 fF and vbp 29 fF. Of rep's, 15 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
 
-Of vctrl's 11.47 fF, 4.7 fF is to vss (substrate and the xcdumpa plate over channel A), 1.3 fF to the follower's tp lane and 1.0 fF to its fb lane.
+Of vctrl's 11.56 fF, 4.5 fF is to vss (substrate and the xcdumpa plate over channel A), 1.2 fF to dump and 1.2 fF to the follower's tp.
 
 ## Failures met
 
@@ -114,14 +114,18 @@ Same-net vias too close (via.2, m1.2, m2.2). A vdd stub of row B and one of row 
 
 Via pads at the lanes (m2.2). On 0.5 um devices a gate stub 0.26 um wide passed 0.135 um from the source or drain via at the lane. Gate stubs are now 0.14 um wide and the source and drain vias at the lane sit on their stub's centre.
 
-Nulling resistors beside the row A tap (poly.9, 0.48 um). The tap strip now starts 1.2 um east of them.
+Nulling resistors beside the row A tap (poly.9, 0.48 um). While the resistors stood at the west end of row A, the tap strip started 1.2 um east of them. They now stand above xrslow.
 
 Latch-up distance in row C (LU.3). The middle of a 24 um finger stood 15.34 um from the taps above and below. n tap columns now stand at both ends of the folding sources, between their B fingers, and at both ends of xmfp.
 
 Landing pads (m3.6, via3.5). A via3 over a via2 left less than 0.24 um2 of met3. Each top-plate landing now has a 0.6 um met3 pad.
 
-vctrl over its limit. The first drawing put 14.37 fF on vctrl, with a stub from every gate of the follower's vctrl side. Each pair's two gates now share a bar and one stub, which gave 11.27 fF. The ABBA folding sinks that followed moved the lanes, and the figure is 11.47 fF.
+vctrl over its limit (two times). The first drawing put 14.37 fF on vctrl, with a stub from every gate of the follower's vctrl side. Each pair's two gates now share a bar and one stub, which gave 11.27 fF, and 11.47 fF after the ABBA folding sinks moved the lanes. Moving the nulling resistors out of row A put vslow on the lane under vctrl and the follower's tp on the lane above it, and vctrl rose to 12.30 fF. lakcap.lanes now keeps the lanes beside vctrl free over its span, which needs 22 lanes, and the first and last lanes moved 0.1 and 0.4 um closer to the rows so that 22 fit. vctrl is 11.56 fF.
+
+Nulling resistors out of row A. With the resistors above xrslow, hn drops at x = 2.9 um beside the dump gate of the follower's first NMOS finger, and dump and hn each had to lie under the other. Row A now starts at 2.5 um, and the gap before the replica amplifier in row A is 0.9 um, where other values from 0.6 to 3.0 um left one to three such pairs.
 
 ## Open items
 
-The cell's width is set by row A (86 um) and its height by the two capacitor rows, so it is about 1.7 times the capacitor area. Moving the nulling resistors out of row A would take about 3.4 um off the width. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
+The cell's width is set by rows A and B (82.3 and 83.0 um) and its height by the two capacitor rows. Two rows of these capacitors with their band need at least 80.5 um by 64.4 um (5,184 um2), so the cell is within 5% of that. A smaller cell needs another capacitor arrangement, and a three-row arrangement worked out by hand (63 um wide, 82 um tall) comes to the same area.
+
+vctrl is 0.44 fF under its limit. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
