@@ -156,40 +156,69 @@ proc each {name count side} {
 # channel C, long PMOS with wires down. Gaps are named where a riser or a resistor passes.
 set marks [dict create]
 set west 9.6
-set row_a [concat \
-    {{fol_mn1_1 nl 4 1} {fol_mn2_1 nl 4 1} {fol_mn2_2 nl 4 1} {fol_mn1_2 nl 4 1}} \
-    {{fol_mtn n 2.8 2}} {{gap 1.0}} \
-    {{fol_mnb n 4 0.5} {fol_mna n 4 0.5}} \
-    {{fol_msa_1 n 2 4} {fol_msb_1 n 2 4} {fol_msb_2 n 2 4} {fol_msa_2 n 2 4}} \
-    {{fol_mbpi n 2.8 2} {fol_man nl 2 0.5} {fol_manm nl 2 0.5}} \
-    {{fol_mbn2 nl 2 0.5} {fol_mbn1 nl 2.67 0.35}} \
-    [fingers fol_mon nl 4.5 0.35 4] {{gap 0.9}} \
-    {{ota_mn1_1 nl 2 0.5} {ota_mn2_1 nl 2 0.5} {ota_mn2_2 nl 2 0.5} {ota_mn1_2 nl 2 0.5}} \
-    {{ota_mtn n 2.8 2}} \
-    {{ota_mna n 4 0.5} {ota_mnb n 4 0.5}} \
-    {{ota_msa n 5 1} {ota_msb n 5 1}} {{gap 1}} \
-    {{mfn n 2.8 2} {mbn n 2.8 2} {mref n 5.75 2} {mcn n 2.8 2} {mdn n 0.42 2}}]
-set row_b [concat \
-    {{gap 0.6}} {{fol_mp1_1 pl 4 1} {fol_mp2_1 pl 4 1} {fol_mp2_2 pl 4 1} {fol_mp1_2 pl 4 1}} \
-    [fingers fol_mtp pl 5 1 4] {{gap 1.6 fa}} \
-    {{fol_mca_1 pl 5 0.5} {fol_mcb_1 pl 5 0.5} {fol_mcb_2 pl 5 0.5} {fol_mca_2 pl 5 0.5}} {{gap 0.9 fb}} \
-    {{fol_mapm pl 4 0.5} {fol_map pl 4 0.5}} \
-    {{fol_mbp2 pl 4 0.5} {fol_mbp1 pl 1.67 0.35}} [fingers fol_mbni pl 5 1 2] \
-    [fingers fol_mop pl 4 0.35 3] {{gap 1.0 hp}} \
-    {{ota_mp1_1 pl 2 0.5} {ota_mp2_1 pl 2 0.5} {ota_mp2_2 pl 2 0.5} {ota_mp1_2 pl 2 0.5}} \
-    [fingers ota_mtp pl 5 1 2] \
-    {{ota_mta_1 pl 7.5 1} {ota_mtb_1 pl 7.5 1} {ota_mtb_2 pl 7.5 1} {ota_mta_2 pl 7.5 1}} \
-    {{ota_mca pl 10 0.5} {ota_mcb pl 10 0.5}} {{gap 0.9 pfol}} \
-    [fingers mbp pl 5 1 2] [fingers mdp pl 5 1 2] {{mcp pl 1 1}}]
-set row_c [concat \
-    {{gap 1.4 tap1} {fol_mta_1 pl 24 8} {fol_mtb_1 pl 24 8} {gap 1.4 tap2} {fol_mtb_2 pl 24 8} {fol_mta_2 pl 24 8}} \
-    {{gap 1.4 tap3} {mfp_1 pl 16 8} {mfp_2 pl 16 8} {gap 1.4 tap4}}]
+set row_a {}
+set row_b {}
+set row_c {}
+
+# follower NMOS pair A B B A, flanked by the follower's two NMOS cascodes
+# A gradient along the row cancels, and both halves see a device of one size on their outer side.
+lappend row_a {fol_mnb n 4 0.5} {fol_mn1_1 nl 4 1} {fol_mn2_1 nl 4 1} {fol_mn2_2 nl 4 1} {fol_mn1_2 nl 4 1} \
+    {fol_mna n 4 0.5} {gap 1.0}
+
+# follower folding sinks A B B A, flanked by two 2.8/2 devices
+# After the folding sources the sinks set most of the follower's offset.
+lappend row_a {fol_mtn n 2.8 2} {fol_msa_1 n 2 4} {fol_msb_1 n 2 4} {fol_msb_2 n 2 4} {fol_msa_2 n 2 4} \
+    {fol_mbpi n 2.8 2}
+
+# follower control, its bias and output
+lappend row_a {fol_man nl 2 0.5} {fol_manm nl 2 0.5} {fol_mbn2 nl 2 0.5} {fol_mbn1 nl 2.67 0.35} \
+    {*}[fingers fol_mon nl 4.5 0.35 4] {gap 1.2}
+
+# replica amplifier NMOS pair A B B A, flanked by its two cascodes, then its tail and sinks
+lappend row_a {ota_mna n 4 0.5} {ota_mn1_1 nl 2 0.5} {ota_mn2_1 nl 2 0.5} {ota_mn2_2 nl 2 0.5} \
+    {ota_mn1_2 nl 2 0.5} {ota_mnb n 4 0.5} {ota_mtn n 2.8 2} {ota_msa n 5 1} {ota_msb n 5 1} {gap 1}
+
+# reference diode among its 10 uA mirrors, every one 2 um long
+lappend row_a {mfn n 2.8 2} {mbn n 2.8 2} {mref n 5.75 2} {mcn n 2.8 2} {mdn n 0.42 2}
+
+# follower PMOS pair A B B A, flanked by the two class-AB control PMOS, then its tail
+# The pair stays near the west edge to keep vctrl short, and the control device on the west
+# takes the well edge, which would otherwise shift one A finger.
+lappend row_b {gap 0.6} {fol_map pl 4 0.5} {fol_mp1_1 pl 4 1} {fol_mp2_1 pl 4 1} \
+    {fol_mp2_2 pl 4 1} {fol_mp1_2 pl 4 1} {fol_mapm pl 4 0.5} {*}[fingers fol_mtp pl 5 1 4] {gap 1.6 fa}
+
+# follower PMOS cascodes A B B A between the two riser gaps, so both halves of the folded cascode are drawn alike
+lappend row_b {fol_mca_1 pl 5 0.5} {fol_mcb_1 pl 5 0.5} {fol_mcb_2 pl 5 0.5} {fol_mca_2 pl 5 0.5} {gap 0.9 fb}
+
+# follower control bias and output
+lappend row_b {fol_mbp2 pl 4 0.5} {fol_mbp1 pl 1.67 0.35} \
+    {*}[fingers fol_mbni pl 5 1 2] {*}[fingers fol_mop pl 4 0.35 3] {gap 1.0 hp}
+
+# replica amplifier PMOS pair A B B A between its tail fingers, folding sources A B B A between its cascodes
+# The folding sources carry the pair's current, so their mismatch enters the offset directly.
+lappend row_b {ota_mtp_1 pl 5 1} {ota_mp1_1 pl 2 0.5} {ota_mp2_1 pl 2 0.5} {ota_mp2_2 pl 2 0.5} \
+    {ota_mp1_2 pl 2 0.5} {ota_mtp_2 pl 5 1} {ota_mca pl 10 0.5} \
+    {ota_mta_1 pl 7.5 1} {ota_mtb_1 pl 7.5 1} {ota_mtb_2 pl 7.5 1} {ota_mta_2 pl 7.5 1} \
+    {ota_mcb pl 10 0.5} {gap 0.9 pfol}
+
+# bias PMOS
+lappend row_b {*}[fingers mbp pl 5 1 2] {*}[fingers mdp pl 5 1 2] {mcp pl 1 1}
+
+# follower folding sources A B B A, an n tap column at each end and between the B fingers
+# They set most of the follower's offset. Each finger has a tap on one side and its twin or the
+# other half on the other, mirrored about the centre, and the group stands 2 um clear of the
+# well's west edge.
+lappend row_c {gap 2.0} {gap 1.4 tap1} {fol_mta_1 pl 24 8} {fol_mtb_1 pl 24 8} {gap 1.4 tap2} \
+    {fol_mtb_2 pl 24 8} {fol_mta_2 pl 24 8} {gap 1.4 tap3}
+
+# the folding sources' diode
+lappend row_c {mfp_1 pl 16 8} {mfp_2 pl 16 8} {gap 1.4 tap4}
 
 # heights
 set tap_a 1.0
 set top_a [expr {$tap_a + 1.2 + 5.75}]
 set pitch 0.46
-set count_a 22
+set count_a 20
 proc track_a {k} {
     return [expr {$::top_a + 0.8 + $::pitch * $k}]
 }
@@ -199,10 +228,10 @@ proc track_a {k} {
 # A stub rising from row A must end below every stub falling from row B beside it, the pins
 # stand three lanes apart, and no run lies beside vctrl's. Rerun it whenever a device moves.
 set lanes {
-    iref 0 fol_tn 1 ncas 1 fol_hn 2 ota_tn 2 pfol 2 fol_abp 3 fol_bn1 3 fol_fa 3 ota_mid 3
-    fol_abn 4 fol_ga 4 fol_gb 5 fol_fb 6 vbp 7 fol_mn 8 ota_fa 8 vslow 9 fol_tp 10 pcas 10
-    fol_mp 11 ota_gb 11 pbias 12 vctrl 12 dump 15 fol_hp 16 fol_bp1 17 rep 18 ota_ga 19
-    ota_fb 20 ota_tp 21
+    iref 0 fol_bn1 1 fol_gb 1 ota_mid 1 pfol 1 ncas 2 fol_mp 3 fol_tn 3 ota_tn 3 vbp 4 fol_mn 5
+    ota_fa 5 fol_abn 6 fol_fb 6 ota_fb 6 dump 7 fol_hn 8 fol_ga 9 fol_fa 10 rep 11 fol_hp 12
+    ota_ga 12 fol_abp 13 ota_tp 13 fol_tp 14 pcas 14 pbias 15 fol_bp1 16 vctrl 16 vslow 18
+    ota_gb 19
 }
 proc lane {net} {
     return [track_a [dict get $::lanes $net]]
@@ -396,22 +425,29 @@ set plates [dict create]
 set high_row [expr {$band + 1.55}]
 capacitor xcdumpa 27.4 2.5 $low_row
 capacitor xcdumpb 27.4 33.26 $low_row
-capacitor xccn 14 64.02 [expr {$low_row + 27.8 - 14.4}]
+capacitor xccn 14 65.02 [expr {$low_row + 27.8 - 14.4}]
 capacitor xcc 30 2.5 $high_row
 capacitor xcslow 22.4 35.86 $high_row
 capacitor xccp 14 61.62 $high_row
 
-# Each landing stands clear of the stubs of row C, which pass the band.
-land xcdumpa top 8.3
-land xcdumpb top 42.04
-land xccn top 73.0
-land xccp top 73.0
-land xcc top 13.5
-land xcslow top 52.48
-foreach {net x} {dump 8.3 dump 42.04 dump 73.0 vbp 13.5 vslow 52.48} {
-    set track [dict get {dump 3 vbp 4 vslow 6} $net]
-    drop $net $x [track_c $track]
+# Each landing stands 2 um from the gate of a row C finger, clear of the stubs that pass the band.
+proc beside {name offset} {
+    return [expr {[lindex [dict get $::terms $name.g] 1] + $offset}]
 }
+set dump_x [list 8.3 [beside fol_mtb_2 2.0] 73.0]
+set vbp_x [beside fol_mta_1 -2.0]
+set vslow_x [beside mfp_1 -2.0]
+land xcdumpa top [lindex $dump_x 0]
+land xcdumpb top [lindex $dump_x 1]
+land xccn top [lindex $dump_x 2]
+land xccp top [lindex $dump_x 2]
+land xcc top $vbp_x
+land xcslow top $vslow_x
+foreach x $dump_x {
+    drop dump $x [track_c 3]
+}
+drop vbp $vbp_x [track_c 4]
+drop vslow $vslow_x [track_c 6]
 set rep_x [land xcc bottom]
 drop rep $rep_x [track_c 5]
 set zp_x [land xccp bottom]
@@ -420,10 +456,10 @@ set zn_x [land xccn bottom]
 drop fol_zn $zn_x [track_c 8]
 
 # channel C runs of the plates and the nulling resistors
-link dump [track_c 3] {} 5.0 73.0
-link vbp [track_c 4] {} 6.2 13.5
+link dump [track_c 3] {} 5.0 {*}$dump_x
+link vbp [track_c 4] {} 6.2 $vbp_x
 link rep [track_c 5] {} 5.6 $rep_x
-link vslow [track_c 6] {} 6.8 52.48
+link vslow [track_c 6] {} 6.8 $vslow_x
 link fol_zp [track_c 7] {xrzp.top} $zp_x
 link fol_zn [track_c 8] {xrzn.top} $zn_x
 
@@ -450,7 +486,7 @@ foreach mark {tap1 tap2 tap3 tap4} {
     vtap [dict get $marks $mark] [expr {$base_c + 0.3}] [expr {$base_c + 23.7}] $tap_c
 }
 rect nwell [expr {$west - 0.5}] [expr {$base_b - 0.45}] $east [expr {$tap_c + 0.5}]
-riser vdd [expr {$end_c + 1.0}] $tap_b $tap_c
+riser vdd [dict get $marks tap4] $tap_b $tap_c
 set top [expr {max($tap_c + 1.3, [lindex [dict get $plates xcc] 3] + 0.7)}]
 set right [expr {$east + 0.7}]
 
