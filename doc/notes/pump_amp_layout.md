@@ -27,21 +27,24 @@ The replica low-pass resistor xrslow stands west of rows B and C, with both ends
 
 Every stub is a straight met2 line from a device contact to its lane, with a via1 at each end. Source and drain stubs keep to the outer edge of their contact and gate stubs are 0.14 um wide, so a gate stub passes its own source and drain contacts on devices of 0.5 um and longer. The PMOS of row B bring their gates down through the device for that reason. The two gates of 0.35 um length in row B are joined otherwise: the three gates of xmop share a met1 bar that drops at a gap east of them, and xmbp1's gate meets the top of its drain on met2. The vctrl gates of each follower pair share a met1 bar and one stub.
 
-The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl` finds it from the stubs that the script writes. A stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, the pins' lanes stand three lanes (1.38 um) apart, and the lanes on either side of vctrl hold no run over vctrl's span. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has 22 lanes, the first 0.8 um above row A and the last 0.5 um under row B.
+The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl` finds it from the stubs that the script writes. A stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, the pins' lanes stand three lanes (1.38 um) apart, and the lanes on either side of vctrl hold no run over vctrl's span. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has room for 22 lanes, the first 0.8 um above row A and the last 0.5 um under row B, and uses 20.
 
 The capacitors stand in two rows with a band between them over channel C. Each top plate leaves on met4 and each bottom plate on a met3 tab into the band, where a via2 (and a via3) lands it on a met2 line down or up to its lane in channel C. The landings stand clear of the stubs of row C. The lower row (xcdumpa, xcdumpb, xccn) lies over rows A and B, and the upper row (xcc, xcslow, xccp) over row C. The two rows set the cell's height, and the band's place sets the height of channel A. The vss plates of the lower row step down from their east margins onto the row A tap, and xcslow joins xcdumpb across the band.
 
 ## Matching
 
+Each matched group is interleaved and flanked by two devices of one size, so both halves have the same neighbours. No dummies are drawn: dummies at the ends of the four input-pair groups made rows A and B 7 um wider (Failures met).
+
 | Group | Placement | Reason |
 | --- | --- | --- |
-| Follower input pairs xmn1/xmn2 and xmp1/xmp2 | two fingers each, A B B A | A linear gradient across a pair cancels. |
-| Follower folding sources xmta/xmtb | two fingers each of 24/8, A B B A, an n tap column at each end and between the B fingers | They set most of the follower's offset. Each finger has a tap on one side and a finger on the other, mirrored about the centre. |
-| Follower folding sinks xmsa/xmsb | two fingers each of 2/4, A B B A | After the folding sources they are the largest share of the offset. |
-| Follower PMOS cascodes xmca/xmcb | two fingers each, A B B A | Both halves of the folded cascode drawn alike. |
-| Follower NMOS cascodes xmnb/xmna, controls xmap/xmapm and xman/xmanm | each pair side by side, same orientation | Their mismatch reaches the output through the cascodes' gain, so adjacency is enough. |
-| Replica amplifier pairs xmn1/xmn2 and xmp1/xmp2 | two fingers each, A B B A | As the follower's pairs. |
-| Replica amplifier folding sources xmta/xmtb | two fingers each, A B B A | They set the amplifier's offset, which moves vbp. |
+| Follower NMOS pair xmn1/xmn2 | two fingers each, A B B A, between xmnb and xmna | A linear gradient across the pair cancels, and the outer fingers see one size of neighbour. |
+| Follower PMOS pair xmp1/xmp2 | two fingers each, A B B A, between xmap and xmapm | As the NMOS pair. xmap also stands between the pair and the well's west edge. |
+| Follower folding sources xmta/xmtb | two fingers each of 24/8, A B B A, an n tap column at each end and between the B fingers, 2 um from the well's west edge | They set most of the follower's offset. Each finger has a tap on one side and a finger on the other, mirrored about the centre. |
+| Follower folding sinks xmsa/xmsb | two fingers each of 2/4, A B B A, between xmtn and xmbpi (both 2.8/2) | After the folding sources they are the largest share of the offset. |
+| Follower PMOS cascodes xmca/xmcb | two fingers each, A B B A, between the two riser gaps | Both halves of the folded cascode drawn alike. |
+| Follower NMOS cascodes xmna/xmnb, controls xmap/xmapm and xman/xmanm | xmna/xmnb and xmap/xmapm flank the input pairs, xman/xmanm side by side | Their mismatch reaches the output through the cascodes' gain, and each pair is drawn alike in its row. |
+| Replica amplifier pairs xmn1/xmn2 and xmp1/xmp2 | two fingers each, A B B A, between its NMOS cascodes and between two fingers of its PMOS tail | As the follower's pairs. |
+| Replica amplifier folding sources xmta/xmtb | two fingers each, A B B A, between xmca and xmcb | They carry the pair's current, so their mismatch enters the amplifier's offset, which moves vbp. |
 | Reference diode xmref and the 10 uA mirrors | all 2 um long, xmref among xmfn, xmbn and xmcn | A shared length keeps the ratios. |
 
 The lanes of fa and fb (and of the other half pairs) differ in length. No current flows in them, so they add capacitance but no offset.
@@ -74,10 +77,10 @@ The kit's models are binned in width, so a finger of a different width from the 
 | Pin | Layer | x1, y1 to x2, y2 (um, cell origin) | Edge |
 | --- | --- | --- | --- |
 | iref | met3 | 0.00, 8.45 to 1.20, 9.05 | west |
-| vbp | met3 | 0.00, 11.67 to 1.20, 12.27 | west |
-| vctrl | met3 | 0.00, 13.97 to 1.20, 14.57 | west |
-| dump | met3 | 0.00, 15.35 to 1.20, 15.95 | west |
-| rep | met3 | 0.00, 16.73 to 1.20, 17.33 | west |
+| vbp | met3 | 0.00, 10.29 to 1.20, 10.89 | west |
+| dump | met3 | 0.00, 11.67 to 1.20, 12.27 | west |
+| rep | met3 | 0.00, 13.51 to 1.20, 14.11 | west |
+| vctrl | met3 | 0.00, 15.81 to 1.20, 16.41 | west |
 | vss | met3 | 30.56, 0.00 to 32.96, 0.60 | south |
 | vdd | met3 | 40.00, 60.68 to 42.40, 64.40 | north |
 
@@ -93,14 +96,14 @@ The figures come from the extracted layout of cp_amp alone, with a scratch confi
 | Area | 5,432 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
 | DRC, KLayout deck and Magic full rules | clean | the same run |
 | LVS | match | the same run |
-| vctrl wiring | 11.56 fF (limit 12 fF) | signoff extract, cp_amp alone |
-| dump wiring | 234.1 fF | the same |
-| rep wiring | 148.5 fF | the same |
-| vbp wiring | 110.7 fF | the same |
+| vctrl wiring | 11.54 fF (limit 12 fF) | signoff extract, cp_amp alone |
+| dump wiring | 236.8 fF | the same |
+| rep wiring | 150.8 fF | the same |
+| vbp wiring | 112.7 fF | the same |
 
-Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 155.8 fF from dump to vss (xcdumpa and xcdumpb), 18.9 and 18.2 fF from dump to zp and zn (xccp and xccn), and 81.3 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 41 fF, rep 67 fF and vbp 29 fF. Of rep's, 15 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
+Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 154.1 fF from dump to vss (xcdumpa and xcdumpb), 18.8 and 18.2 fF from dump to zp and zn (xccp and xccn), and 81.7 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 46 fF, rep 69 fF and vbp 31 fF. Of rep's, 13.6 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
 
-Of vctrl's 11.56 fF, 4.5 fF is to vss (substrate and the xcdumpa plate over channel A), 1.2 fF to dump and 1.2 fF to the follower's tp.
+Of vctrl's 11.54 fF, 4.5 fF is to vss (substrate and the xcdumpa plate over channel A), 1.0 fF to the follower's tp and 0.9 fF to vslow.
 
 ## Failures met
 
@@ -122,10 +125,16 @@ Landing pads (m3.6, via3.5). A via3 over a via2 left less than 0.24 um2 of met3.
 
 vctrl over its limit (two times). The first drawing put 14.37 fF on vctrl, with a stub from every gate of the follower's vctrl side. Each pair's two gates now share a bar and one stub, which gave 11.27 fF, and 11.47 fF after the ABBA folding sinks moved the lanes. Moving the nulling resistors out of row A put vslow on the lane under vctrl and the follower's tp on the lane above it, and vctrl rose to 12.30 fF. lakcap.lanes now keeps the lanes beside vctrl free over its span, which needs 22 lanes, and the first and last lanes moved 0.1 and 0.4 um closer to the rows so that 22 fit. vctrl is 11.56 fF.
 
-Nulling resistors out of row A. With the resistors above xrslow, hn drops at x = 2.9 um beside the dump gate of the follower's first NMOS finger, and dump and hn each had to lie under the other. Row A now starts at 2.5 um, and the gap before the replica amplifier in row A is 0.9 um, where other values from 0.6 to 3.0 um left one to three such pairs.
+Nulling resistors out of row A. With the resistors above xrslow, hn drops at x = 2.9 um beside the dump gate of the follower's first NMOS finger, and dump and hn each had to lie under the other. Row A then started at 2.5 um with a gap of 0.9 um before the replica amplifier, where other values from 0.6 to 3.0 um left one to three such pairs. After the flanking below, the gap is 1.2 um.
+
+Dummies at the input pairs (attempt, not kept). A dummy of the pair's size at each end of the four input-pair groups made rows A and B 89.6 and 90.2 um long and the cell 5,893 um2, 8.5% more (`signoff run CONFIG --only drc,lvs`, before the landings were fixed). Each group is now flanked by two devices of one size from its own amplifier instead, which gives both halves the same neighbours at no area.
+
+Shorts at the capacitor landings. Moving row C 2 um east, clear of the well edge, put three landings (vbp, dump, vslow) onto source stubs of row C, and LVS found dump shorted to vbp and to vdd. The landings are now placed 2 um from the gate of a row C finger. The vdd riser between the row B and row C taps then stood beside the pfol riser and moved into the east tap column of row C, and xccn moved 1 um east to keep its zn tab clear of the pfol riser.
+
+vctrl after the flanking (11.97 fF). With two tail fingers on each side of the follower's PMOS pair, vctrl's lane reached 4.6 um further east. The pair is now flanked by the two class-AB control PMOS (1.54 um each), and vctrl is 11.54 fF.
 
 ## Open items
 
-The cell's width is set by rows A and B (82.3 and 83.0 um) and its height by the two capacitor rows. Two rows of these capacitors with their band need at least 80.5 um by 64.4 um (5,184 um2), so the cell is within 5% of that. A smaller cell needs another capacitor arrangement, and a three-row arrangement worked out by hand (63 um wide, 82 um tall) comes to the same area.
+The cell's width is set by rows A and B (82.6 and 83.0 um) and its height by the two capacitor rows. Two rows of these capacitors with their band need at least 80.5 um by 64.4 um (5,184 um2), so the cell is within 5% of that. A smaller cell needs another capacitor arrangement, and a three-row arrangement worked out by hand (63 um wide, 82 um tall) comes to the same area.
 
-vctrl is 0.44 fF under its limit. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
+vctrl is 0.46 fF under its limit. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
