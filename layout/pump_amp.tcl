@@ -266,9 +266,8 @@ proc westpin {net y index} {
     pin $net m3 0 [expr {$y - 0.3}] 1.2 [expr {$y + 0.3}] $index
 }
 
-# resistors
-# The replica low-pass resistor stands west of rows B and C with both ends in channel A, vslow
-# to the west.
+# The replica low-pass resistor stands west of rows B and C with both ends just above channel A,
+# vslow to the west.
 set rslow_x 1.6
 set rslow_end [expr {$base_b + 0.4}]
 set rslow_top [expr {$rslow_end + 19.215}]
@@ -372,6 +371,7 @@ set vdd_terms [concat [each fol_mtp 4 s] {fol_mbp1.s} [each fol_mbni 2 s] [each 
     [each ota_mtp 2 s] [each ota_mta 2 s] [each ota_mtb 2 s] [each mbp 2 s] [each mdp 2 s] {mcp.s} \
     [each fol_mta 2 s] [each fol_mtb 2 s] [each mfp 2 s]]
 link vdd $tap_b $vdd_terms
+
 # west risers from channel A to channel C, over the low-pass resistor
 foreach {net x high} {dump 5.0 3 rep 5.6 5 vbp 6.2 4 vslow 6.8 6} {
     riser $net $x [lane $net] [track_c $high]
@@ -488,7 +488,6 @@ foreach mark {tap1 tap2 tap3 tap4} {
 rect nwell [expr {$west - 0.5}] [expr {$base_b - 0.45}] $east [expr {$tap_c + 0.5}]
 riser vdd [dict get $marks tap4] $tap_b $tap_c
 set top [expr {max($tap_c + 1.3, [lindex [dict get $plates xcc] 3] + 0.7)}]
-set right [expr {$east + 0.7}]
 
 # pins
 westpin iref [lane iref] 1
@@ -529,6 +528,11 @@ foreach a $tracks {
     }
 }
 
+# Stop before writing anything when the check failed.
+if {$clashes > 0} {
+    error "$clashes clashes in the wiring"
+}
+
 # Write the stubs of channel A, from which python3 -m lakcap.lanes finds the lanes above.
 set file [open $cell.stubs w]
 foreach side $sides {
@@ -541,11 +545,12 @@ close $file
 
 # write the cell, its GDS and the pin table
 select top cell
+lassign [box values] llx lly urx ury
 save $cell.mag
 writeall force
 gds write $cell.gds
 set file [open $cell.pins w]
 puts $file [join $pins \n]
 close $file
-puts "$cell: [format %.2f $right] x [format %.2f $top] um, $clashes clashes"
+puts "$cell: [format %.2f [expr {($urx - $llx) / 200.0}]] x [format %.2f [expr {($ury - $lly) / 200.0}]] um, lower left at [expr {$llx / 200.0}] [expr {$lly / 200.0}]"
 quit -noprompt
