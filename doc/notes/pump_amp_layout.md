@@ -6,7 +6,7 @@ cp_amp is the part of the pump that holds its bias, the dump follower (cp_fol), 
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_amp.tcl < /dev/null
 ```
 
-The script writes build/layout/cp_amp.mag, cp_amp.gds, cp_amp.pins, the generated device cells and cp_amp.stubs (the stubs of channel A, below). It prints the cell's size and the number of clashes its own wiring check found, which must be 0. Magic exits 0 after a Tcl error, so check that the GDS was written.
+The script writes build/layout/cp_amp.mag, cp_amp.gds, cp_amp.pins, the generated device cells and cp_amp.stubs (the stubs of channel A, below). It prints the cell's size and lower-left corner. Before it writes anything it checks its own wiring, and it stops with an error when met2 of two nets comes closer than 0.14 um or two runs share a lane. Magic exits 0 after a Tcl error, so check that the GDS was written.
 
 ## Floorplan
 
@@ -92,10 +92,11 @@ The figures come from the extracted layout of cp_amp alone, with a scratch confi
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Size | 84.35 x 64.40 um | layout/pump_amp.tcl, GDS bounding box |
+| Size | 84.35 x 64.40 um (Magic's box 84.22 um wide, without the p implant of the row A tap at the east edge) | layout/pump_amp.tcl, GDS bounding box |
 | Area | 5,432 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
 | DRC, KLayout deck and Magic full rules | clean | the same run |
 | LVS | match | the same run |
+| Extraction (pex) | passes | `signoff run CONFIG --only drc,lvs,pex` |
 | vctrl wiring | 11.54 fF (limit 12 fF) | signoff extract, cp_amp alone |
 | dump wiring | 236.8 fF | the same |
 | rep wiring | 150.8 fF | the same |
