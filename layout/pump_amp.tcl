@@ -184,7 +184,7 @@ lappend row_a {mfn n 2.8 2} {mbn n 2.8 2} {mref n 5.75 2} {mcn n 2.8 2} {mdn n 0
 # follower PMOS pair A B B A, flanked by the two class-AB control PMOS, then its tail
 # The pair stays near the west edge to keep vctrl short, and the control device on the west
 # takes the well edge, which would otherwise shift one A finger.
-lappend row_b {gap 0.6} {fol_map pl 4 0.5} {fol_mp1_1 pl 4 1} {fol_mp2_1 pl 4 1} \
+lappend row_b {fol_map pl 4 0.5} {fol_mp1_1 pl 4 1} {fol_mp2_1 pl 4 1} \
     {fol_mp2_2 pl 4 1} {fol_mp1_2 pl 4 1} {fol_mapm pl 4 0.5} {*}[fingers fol_mtp pl 5 1 4] {gap 1.6 fa}
 
 # follower PMOS cascodes A B B A between the two riser gaps, so both halves of the folded cascode are drawn alike
@@ -218,7 +218,7 @@ lappend row_c {mfp_1 pl 16 8} {mfp_2 pl 16 8} {gap 1.4 tap4}
 set tap_a 1.0
 set top_a [expr {$tap_a + 1.2 + 5.75}]
 set pitch 0.46
-set count_a 20
+set count_a 22
 proc track_a {k} {
     return [expr {$::top_a + 0.8 + $::pitch * $k}]
 }
@@ -228,10 +228,10 @@ proc track_a {k} {
 # A stub rising from row A must end below every stub falling from row B beside it, the pins
 # stand three lanes apart, and no run lies beside vctrl's. Rerun it whenever a device moves.
 set lanes {
-    iref 0 fol_bn1 1 fol_gb 1 ota_mid 1 pfol 1 ncas 2 fol_mp 3 fol_tn 3 ota_tn 3 vbp 4 fol_mn 5
-    ota_fa 5 fol_abn 6 fol_fb 6 ota_fb 6 dump 7 fol_hn 8 fol_ga 9 fol_fa 10 rep 11 fol_hp 12
-    ota_ga 12 fol_abp 13 ota_tp 13 fol_tp 14 pcas 14 pbias 15 fol_bp1 16 vctrl 16 vslow 18
-    ota_gb 19
+    iref 0 ncas 1 fol_bn1 2 fol_tn 2 ota_mid 2 pfol 2 vbp 3 fol_gb 4 ota_tn 4 fol_hn 5 ota_fa 5
+    fol_fa 6 ota_fb 6 rep 7 fol_mn 8 ota_ga 8 fol_fb 9 fol_tp 10 pcas 10 fol_ga 11 dump 12
+    fol_hp 13 fol_abp 14 fol_mp 15 fol_abn 16 vctrl 16 fol_bp1 17 vslow 18 ota_tp 19 ota_gb 20
+    pbias 21
 }
 proc lane {net} {
     return [track_a [dict get $::lanes $net]]
@@ -503,6 +503,17 @@ foreach x {40.6 41.8} {
 }
 pin vdd m3 40.0 [expr {$tap_c - 0.3}] 42.4 $top 7
 
+# Write the stubs of channel A, from which python3 -m lakcap.lanes finds the lanes above, even
+# when the check below fails.
+set file [open $cell.stubs w]
+foreach side $sides {
+    lassign $side net x kind y
+    if {$y > [track_a 0] - 0.01 && $y < $base_b} {
+        puts $file [format "%s %.3f %s" $net $x $kind]
+    }
+}
+close $file
+
 # Check the hand wiring: met2 of two nets closer than 0.14 um, or runs of two nets on one line.
 set clashes 0
 set count [llength $stubs]
@@ -532,16 +543,6 @@ foreach a $tracks {
 if {$clashes > 0} {
     error "$clashes clashes in the wiring"
 }
-
-# Write the stubs of channel A, from which python3 -m lakcap.lanes finds the lanes above.
-set file [open $cell.stubs w]
-foreach side $sides {
-    lassign $side net x kind y
-    if {$y > [track_a 0] - 0.01 && $y < $base_b} {
-        puts $file [format "%s %.3f %s" $net $x $kind]
-    }
-}
-close $file
 
 # write the cell, its GDS and the pin table
 select top cell
