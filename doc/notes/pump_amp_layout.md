@@ -27,7 +27,7 @@ The replica low-pass resistor xrslow stands west of rows B and C, with both ends
 
 Every stub is a straight met2 line from a device contact to its lane, with a via1 at each end. Source and drain stubs keep to the outer edge of their contact and gate stubs are 0.14 um wide, so a gate stub passes its own source and drain contacts on devices of 0.5 um and longer. The PMOS of row B bring their gates down through the device for that reason. The two gates of 0.35 um length in row B are joined otherwise: the three gates of xmop share a met1 bar that drops at a gap east of them, and xmbp1's gate meets the top of its drain on met2. The vctrl gates of each follower pair share a met1 bar and one stub.
 
-The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl` finds it from the stubs that the script writes. A stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, the pins' lanes stand three lanes (1.38 um) apart, and the lanes on either side of vctrl hold no run over vctrl's span. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has room for 22 lanes, the first 0.8 um above row A and the last 0.5 um under row B, and uses 20.
+The lane of each net in channel A is listed in the script. `python3 -m lakcap.lanes build/layout/cp_amp.stubs iref vctrl dump rep vbp --quiet vctrl` finds it from the stubs that the script writes. A stub rising from row A must end below every stub falling from row B within 0.42 um of it, runs share a lane where they stand 0.6 um apart, the pins' lanes stand three lanes (1.38 um) apart, and the lanes on either side of vctrl hold no run over vctrl's span. When a device moves, rerun the script, run the command and paste its lanes into the script. If it reports stubs that no order can keep apart, move one of the devices named. Channel A has room for 22 lanes, the first 0.8 um above row A and the last 0.5 um under row B, and uses all 22.
 
 The capacitors stand in two rows with a band between them over channel C. Each top plate leaves on met4 and each bottom plate on a met3 tab into the band, where a via2 (and a via3) lands it on a met2 line down or up to its lane in channel C. The landings stand clear of the stubs of row C. The lower row (xcdumpa, xcdumpb, xccn) lies over rows A and B, and the upper row (xcc, xcslow, xccp) over row C. The two rows set the cell's height, and the band's place sets the height of channel A. The vss plates of the lower row step down from their east margins onto the row A tap, and xcslow joins xcdumpb across the band.
 
@@ -77,9 +77,9 @@ The kit's models are binned in width, so a finger of a different width from the 
 | Pin | Layer | x1, y1 to x2, y2 (um, cell origin) | Edge |
 | --- | --- | --- | --- |
 | iref | met3 | 0.00, 8.45 to 1.20, 9.05 | west |
-| vbp | met3 | 0.00, 10.29 to 1.20, 10.89 | west |
-| dump | met3 | 0.00, 11.67 to 1.20, 12.27 | west |
-| rep | met3 | 0.00, 13.51 to 1.20, 14.11 | west |
+| vbp | met3 | 0.00, 9.83 to 1.20, 10.43 | west |
+| rep | met3 | 0.00, 11.67 to 1.20, 12.27 | west |
+| dump | met3 | 0.00, 13.97 to 1.20, 14.57 | west |
 | vctrl | met3 | 0.00, 15.81 to 1.20, 16.41 | west |
 | vss | met3 | 30.56, 0.00 to 32.96, 0.60 | south |
 | vdd | met3 | 40.00, 60.68 to 42.40, 64.40 | north |
@@ -92,19 +92,19 @@ The figures come from the extracted layout of cp_amp alone, with a scratch confi
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| Size | 84.35 x 64.40 um (Magic's box 84.22 um wide, without the p implant of the row A tap at the east edge) | layout/pump_amp.tcl, GDS bounding box |
-| Area | 5,432 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
+| Size | 83.90 x 64.40 um (Magic's box 83.77 um wide, without the p implant of the row A tap at the east edge) | layout/pump_amp.tcl, GDS bounding box |
+| Area | 5,403 um2 (capacitors 3,295 um2) | `signoff run CONFIG --only drc,lvs`, cp_amp.area_um2 |
 | DRC, KLayout deck and Magic full rules | clean | the same run |
 | LVS | match | the same run |
 | Extraction (pex) | passes | `signoff run CONFIG --only drc,lvs,pex` |
-| vctrl wiring | 11.54 fF (limit 12 fF) | signoff extract, cp_amp alone |
-| dump wiring | 236.8 fF | the same |
-| rep wiring | 150.8 fF | the same |
-| vbp wiring | 112.7 fF | the same |
+| vctrl wiring | 11.49 fF (limit 12 fF) | signoff extract, cp_amp alone |
+| dump wiring | 235.8 fF | the same |
+| rep wiring | 150.9 fF | the same |
+| vbp wiring | 112.1 fF | the same |
 
-Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 154.1 fF from dump to vss (xcdumpa and xcdumpb), 18.8 and 18.2 fF from dump to zp and zn (xccp and xccn), and 81.7 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 46 fF, rep 69 fF and vbp 31 fF. Of rep's, 13.6 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
+Most of the wiring of dump, rep and vbp lies between the two plates of one capacitor: 154.6 fF from dump to vss (xcdumpa and xcdumpb), 18.8 and 18.2 fF from dump to zp and zn (xccp and xccn), and 82.0 fF from rep to vbp (xcc). These are about 5% of each capacitor, and the extraction reports them beside the capacitor devices. Without them dump has 44 fF, rep 69 fF and vbp 30 fF. Of rep's, 13.6 fF couples to pfol, because xcc's bottom plate lies over the gates of the folding sources in row C.
 
-Of vctrl's 11.54 fF, 4.5 fF is to vss (substrate and the xcdumpa plate over channel A), 1.0 fF to the follower's tp and 0.9 fF to vslow.
+Of vctrl's 11.49 fF, 4.3 fF is to vss (substrate and the xcdumpa plate over channel A), 0.9 fF to vslow and 0.8 fF to the follower's fb.
 
 ## Failures met
 
@@ -132,10 +132,10 @@ Dummies at the input pairs (attempt, not kept). A dummy of the pair's size at ea
 
 Shorts at the capacitor landings. Moving row C 2 um east, clear of the well edge, put three landings (vbp, dump, vslow) onto source stubs of row C, and LVS found dump shorted to vbp and to vdd. The landings are now placed 2 um from the gate of a row C finger. The vdd riser between the row B and row C taps then stood beside the pfol riser and moved into the east tap column of row C, and xccn moved 1 um east to keep its zn tab clear of the pfol riser.
 
-vctrl after the flanking (11.97 fF). With two tail fingers on each side of the follower's PMOS pair, vctrl's lane reached 4.6 um further east. The pair is now flanked by the two class-AB control PMOS (1.54 um each), and vctrl is 11.54 fF.
+vctrl after the flanking (11.97 fF). With two tail fingers on each side of the follower's PMOS pair, vctrl's lane reached 4.6 um further east. The pair is now flanked by the two class-AB control PMOS (1.54 um each), and vctrl was 11.54 fF. With the flanking, row B no longer needs the 0.6 um offset at its west end that the first drawing took to break a pair of stubs. Without it the lanes were found again (22 of them), row B is 82.4 um long and vctrl is 11.49 fF.
 
 ## Open items
 
-The cell's width is set by rows A and B (82.6 and 83.0 um) and its height by the two capacitor rows. Two rows of these capacitors with their band need at least 80.5 um by 64.4 um (5,184 um2), so the cell is within 5% of that. A smaller cell needs another capacitor arrangement, and a three-row arrangement worked out by hand (63 um wide, 82 um tall) comes to the same area.
+The cell's width is set by row A (82.6 um) and its height by the two capacitor rows. Two rows of these capacitors with their band need at least 80.5 um by 64.4 um (5,184 um2), so the cell is within 5% of that. A smaller cell needs another capacitor arrangement, and a three-row arrangement worked out by hand (63 um wide, 82 um tall) comes to the same area.
 
-vctrl is 0.46 fF under its limit. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
+vctrl is 0.51 fF under its limit, and channel A has no lane to spare. The top script and the join with cp_core add to vctrl outside this cell, and the whole node is judged there.
