@@ -8,7 +8,7 @@ BLOCKS := bias pfd pfdskew lockdet cp cmbuf shift div outbuf vco
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup benches layout extracted layout-png blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
+.PHONY: all setup benches layout extracted layout-png filter-area blocks model loop plots model-params test unit signoff crossings clean vco-curves FORCE
 
 # Independent benches run side by side, one a core, the longest first
 JOBS ?= $(shell nproc)
@@ -38,6 +38,9 @@ blocks: $(addprefix bench-,$(BLOCKS))
 layout:
 	@echo "== layout of cpbuf"
 	rm -rf build/layout
+	$(MAGIC) layout/pump_logic.tcl < /dev/null
+	$(MAGIC) layout/pump_core.tcl < /dev/null
+	$(MAGIC) layout/pump_amp.tcl < /dev/null
 	$(MAGIC) layout/pump.tcl < /dev/null
 	$(MAGIC) layout/buffer.tcl < /dev/null
 	$(MAGIC) layout/cpbuf.tcl < /dev/null
@@ -52,6 +55,10 @@ extracted: layout
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
+
+# The multiplier gear's filter area against a passive filter of the same response
+filter-area: layout
+	$(PYTHON_EXE) scripts/filter_area.py
 
 model: bench-model
 

@@ -218,7 +218,7 @@ alter vua dc = $supply
 alter vub dc = 0
 alter vda dc = $supply
 alter vdb dc = 0
-save i(vctl) v(charge) v(xdut.xcp.dump)
+save i(vctl) v(charge) v(xdut.xcp_dump)
 foreach volts 0.4 0.9 1.4
   set tag = "14"
   if $volts < 1
@@ -295,7 +295,7 @@ foreach volts 0.4 0.9 1.4
   echo "qafter_{$tag}_fc = $&after_fc"
 
   * dump against vctrl in the lock cycle, over the 1 ns pulses, and left before the next cycle's pulses
-  let dump_error = v(xdut.xcp.dump) - $volts
+  let dump_error = v(xdut.xcp_dump) - $volts
   let dump_size = abs(dump_error)
   meas tran dump_lock avg dump_error from=14.8n to=21.2n
   meas tran dump_peak max dump_size from=98n to=123.6n

@@ -57,7 +57,7 @@ lassign [place cp xcp 0 0] px1 py1 px2 py2
 lassign [place cmbuf xbuf 0 0] bx1 by1 bx2 by2
 select cell xbuf
 delete
-set bufx [expr {$px2 + [um 2] - $bx1}]
+set bufx [expr {$px2 + [um 4] - $bx1}]
 set bufy [expr {$py1 - $by1}]
 place cmbuf xbuf $bufx $bufy
 
@@ -67,24 +67,22 @@ proc at {pin dx dy} {
     return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# join the supplies: a metal3 strap from each buffer rail west onto the pump's trunk
-set stack {m1 via1 m2 via2 m3}
-foreach net {vdd vss} {
-    lassign [at [dict get $pump $net] 0 0] tlayer tx1 ty1 tx2 ty2
-    lassign [at [dict get $buffer $net] $bufx $bufy] blayer bx1 by1 bx2 by2
-    if {$by1 < $ty1 || $by2 > $ty2} { error "cpbuf: buffer $net rail misses the pump's trunk" }
-    rect m3 [expr {$tx1 + 30}] $by1 [expr {$bx1 + 40}] $by2
-    set from [lsearch $stack $tlayer]
-    if {$from < 0} { error "cpbuf: pump $net pin on $tlayer" }
-    # stack contacts from the trunk up to the strap
-    set cx [expr {($tx1 + $tx2) / 2}]
-    for {set y [expr {$by1 + 40}]} {$y + 40 <= $by2} {incr y 90} {
-        for {set k $from} {$k < 4} {incr k 2} {
-            set cut [lindex $stack [expr {$k + 1}]]
-            set half [expr {$cut eq "via1" ? 26 : 28}]
-            rect [lindex $stack $k] [expr {$cx - 40}] [expr {$y - 40}] [expr {$cx + 40}] [expr {$y + 40}]
-            rect [lindex $stack [expr {$k + 2}]] [expr {$cx - 40}] [expr {$y - 40}] [expr {$cx + 40}] [expr {$y + 40}]
-            rect $cut [expr {$cx - $half}] [expr {$y - $half}] [expr {$cx + $half}] [expr {$y + $half}]
+# Join the supplies. The pump's rails end at its east edge: vss runs on east and up a met3
+# strap to the buffer's vss pin, vdd on east and down a met4 strap onto the buffer's vdd pin,
+# so the two straps cross each other's stubs on different metals.
+set edge [expr {$bufx + $bx1}]
+foreach {net layer column} [list vss m3 [expr {$edge - [um 3]}] vdd m4 [expr {$edge - [um 1.2]}]] {
+    lassign [at [dict get $pump $net] 0 0] - rx1 ry1 rx2 ry2
+    lassign [at [dict get $buffer $net] $bufx $bufy] - qx1 qy1 qx2 qy2
+    set qy [expr {($qy1 + $qy2) / 2}]
+    rect m3 [expr {$rx2 - 40}] $ry1 [expr {$column + 120}] $ry2
+    rect $layer [expr {$column - 120}] [expr {min($ry1, $qy - 60)}] [expr {$column + 120}] [expr {max($ry2, $qy + 60)}]
+    rect $layer [expr {$column - 120}] [expr {$qy - 60}] [expr {$qx1 + 120}] [expr {$qy + 60}]
+    if {$layer eq "m4"} {
+        # contacts from the rail up to the strap and from the strap down onto the pin
+        foreach {cx cy} [list $column [expr {($ry1 + $ry2) / 2}] [expr {$qx1 + 60}] $qy] {
+            rect m3 [expr {$cx - 40}] [expr {$cy - 40}] [expr {$cx + 40}] [expr {$cy + 40}]
+            rect via3 [expr {$cx - 32}] [expr {$cy - 32}] [expr {$cx + 32}] [expr {$cy + 32}]
         }
     }
 }
