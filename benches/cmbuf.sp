@@ -8,14 +8,15 @@ vin inp 0 dc 0.9 ac 1
 
 * pump biased and disabled, P held mid window
 * The pump shares the buffer's supply. Unbiased, its replica amplifier leaves the source gates
-* floating, and at ff the base unit then drew 28 uA, so the pump is biased and a copy of it alone
-* on a supply of its own gives the share to take off.
+* floating, and at ff the base unit then drew 28 uA, so the pump is biased. A second cpbuf on a
+* supply of its own, its pump biased the same way and its buffer disabled, gives the share to
+* take off. The disabled buffer draws only leakage, so the difference is the enabled buffer's own.
 iref_pump vdd iref_pump 20u
 vpump pump_p 0 0.9
 xdut 0 vdd 0 vdd pump_p inp bo 0 0 0 0 iref_pump en ibias vdd 0 cpbuf
-vsup_pump vdd_pump 0 {vdd}
-iref_alone vdd_pump iref_alone 20u
-xpump 0 vdd_pump 0 vdd_pump pump_p 0 0 0 0 iref_alone vdd_pump 0 cp
+vsup_alone vdd_alone 0 {vdd}
+iref_alone vdd_alone iref_alone 20u
+xalone 0 vdd_alone 0 vdd_alone pump_p pump_p pump_p 0 0 0 0 iref_alone 0 vdd_alone vdd_alone 0 cpbuf
 
 * RY at code 7 back to a node held at the input, both Cp segments on the output
 vhigh high 0 {vdd}
@@ -23,10 +24,13 @@ vlow low 0 0
 xlf inp inp bo high high high high low low high low vdd 0 lf
 
 * Disabled copy with its output forced to mid supply, fed by a kit mirror so the bias pin can rise
-vsup_off vdd_off 0 {vdd}
+* The mirror and the pump's reference sit on a supply of their own, so vsup_off carries only the
+* disabled cell.
+vsup_ref vdd_ref 0 {vdd}
 iref_off ref_off 0 20u
-xmref_off ref_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmout_off ibias_off ref_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref_off ref_off ref_off vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmout_off ibias_off ref_off vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vsup_off vdd_off 0 {vdd}
 vforce out_off 0 0.9
 xoff 0 vdd_off 0 vdd_off 0 out_off out_off 0 0 0 0 0 low ibias_off vdd_off 0 cpbuf
 
@@ -40,9 +44,10 @@ print follow_err_mv
 
 * Take supply current and leakage at mid window
 op
-let idd_ua = -1e6 * (i(vsup) - i(vsup_pump))
+let idd_ua = -1e6 * (i(vsup) - i(vsup_alone))
+let idd_off_ua = -1e6 * i(vsup_off)
 let off_leak_na = 1e9 * abs(i(vforce))
-print idd_ua off_leak_na
+print idd_ua idd_off_ua off_leak_na
 
 * Recover the loop gain from the follower response, A = H / (1 - H)
 set gbw_min = 1e12

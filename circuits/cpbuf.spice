@@ -321,11 +321,14 @@ xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=0.87 as=0.87 pd=6.435 
 xmnr1 pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the PMOS reference, one finger of the diode
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.25 l=4 m=2 ad=0.9244 as=0.9244 pd=6.81 ps=6.81  $ PMOS reference, 10 uA, drawn as the tail and top sources so the ratios hold
 xmnr2 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA for the PMOS cascode gate, a narrow finger because its ratio hardly matters
-xmpcb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak lvt diode, leaves about 0.5 V across the top sources
+xmpcb vbp vbp pcs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak lvt diode, leaves about 0.5 V across the top sources
+xmpcb_on pcs enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode when disabled, so xmvbp_off parks vbp without current
 xmpcn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.875 l=2 ad=0.2538 as=0.2538 pd=2.33 ps=2.33  $ 2.5 uA for the NMOS cascode gate
-xmncb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, leaves about 0.4 V across the bottom mirror
+xmncb vbn vbn ncs vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, leaves about 0.4 V across the bottom mirror
+xmncb_on ncs en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode when disabled, so xmvbn_off parks vbn without current
 xmprf vref pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.875 l=2 ad=0.2538 as=0.2538 pd=2.33 ps=2.33  $ 2.5 uA for the steering reference
-xmnrf vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steering reference near 0.7 V, inside both pairs' range at 1.71 V
+xmnrf vref vref rfs vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steering reference near 0.7 V, inside both pairs' range at 1.71 V
+xmnrf_on rfs en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode when disabled, so xmvref_off parks vref without current
 
 * Pull the PMOS bias line down hard while it is still near vdd after enable. The 10 uA
 * reference alone takes over 100 ns to slew that line, longer than the precharge window.
