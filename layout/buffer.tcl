@@ -1,478 +1,752 @@
-# lakcap filter buffer layout
+# Filter buffer layout (cell cmbuf)
 
+set here [file dirname [file normalize [info script]]]
+source $here/common.tcl
 set cell cmbuf
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain $cell.mag $cell.gds $cell.pins] { file delete $old }
 drc off
-units internal
-snap internal
 load $cell
-select top cell
-box 0 0 0 0
 
-# Coordinates are Magic's internal units (5 nm).
-proc um {value} { expr {int(round($value * 200.0))} }
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}i ${y1}i ${x2}i ${y2}i
-    paint $layer
-}
+# Every coordinate below is in um, from the cell's lower-left corner. A device is placed by
+# the lower-left corner of its diffusion. Its drain and source strips are numbered from the
+# west and carry metal1 over the whole diffusion, and each finger has its own gate pad above
+# (below in row E).
 
-# via stacks, with the extra enclosure along the wire that leaves them
-proc via1 {x y {along y}} {
-    if {$along eq "y"} { set hx 26; set hy 32 } else { set hx 32; set hy 26 }
-    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect metal2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
-    rect metal3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 38}] [expr {$y - 32}] [expr {$x + 38}] [expr {$y + 32}]
-    rect metal4 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
-proc mcon {x y} {
-    rect metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-}
-proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 26}] [expr {min($y1, $y2)}] [expr {$x + 26}] [expr {max($y1, $y2)}]
-}
-
-# read a generated device back from its .mag, layer -> rectangles
-proc read_def {name} {
+# read a generated device back, in um about its origin
+proc shapes {def} {
     set layers [dict create]
     set layer ""
-    set fd [open $name.mag]
+    set scale 100.0
+    set fd [open $def.mag]
     foreach line [split [read $fd] "\n"] {
+        # Magic writes the file at the coarsest scale that holds its shapes
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {100.0 * $b / $a}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            dict lappend layers $layer [list [expr {$x1 / $scale}] [expr {$y1 / $scale}] \
+                [expr {$x2 / $scale}] [expr {$y2 / $scale}]]
         }
     }
     close $fd
     return $layers
 }
 proc extent {rects} {
-    set x1 1000000000; set y1 1000000000; set x2 -1000000000; set y2 -1000000000
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach r $rects {
-        set x1 [expr {min($x1, [lindex $r 0])}]
-        set y1 [expr {min($y1, [lindex $r 1])}]
-        set x2 [expr {max($x2, [lindex $r 2])}]
-        set y2 [expr {max($y2, [lindex $r 3])}]
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
     }
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Device groups, each kept whole in one row. Fields: instance, kit device, w, l, fingers,
-# drain, gate, source, body.
-set groups {}
-
-# enable switches, PMOS
-lappend groups {
-  xmi1       pfet_01v8      1     0.15 1 enb  en   vdd  vdd
-  xmpu       pfet_01v8      0.5   0.15 1 pb   en   vdd  vdd
-  xmvbn_off  pfet_01v8      0.5   0.15 1 vbn  en   vdd  vdd
-  xmvref_off pfet_01v8      0.5   0.15 1 vref en   vdd  vdd
-  xmpo_off   pfet_01v8      0.5   0.15 1 o1   en   vdd  vdd
-  xmkn2      pfet_01v8      1     0.15 1 kx   enb  vdd  vdd
-  xmkn1      pfet_01v8      1     0.15 1 kick pbl  kx   vdd
-  xmks1      pfet_01v8      0.42  1    1 pbl  pb   vdd  vdd
-}
-
-# bias, PMOS
-lappend groups {
-  xmpb       pfet_01v8      4.25  4    2 pb   pb   vdd  vdd
-  xmpcn      pfet_01v8      0.875 2    1 vbn  pb   vdd  vdd
-  xmprf      pfet_01v8      0.875 2    1 vref pb   vdd  vdd
-  xmpcb      pfet_01v8_lvt  0.5   4    1 vbp  vbp  vdd  vdd
-  xmpt       pfet_01v8      4.25  4    5 tp   pb   vdd  vdd
-}
-
-# steering device, in its own well on the tail
-lappend groups {
-  xmps       pfet_01v8_lvt  8     1.2  5 sw   vref tp   tp
-}
-
-# enable switches and start-up kick, NMOS
-lappend groups {
-  xmi2       nfet_01v8      0.5   0.15 1 enb  en   vss  vss
-  xmen       nfet_01v8      2     0.15 1 ibias en  nb   vss
-  xmpd       nfet_01v8      0.5   0.15 1 nb   enb  vss  vss
-  xmtp_off   nfet_01v8      0.5   0.15 1 tp   enb  vss  vss
-  xmvbp_off  nfet_01v8      0.5   0.15 1 vbp  enb  vss  vss
-  xmks2      nfet_01v8      2     0.15 1 pbl  pb   vss  vss
-  xmkn3      nfet_01v8      0.5   0.15 1 kick pbl  vss  vss
-  xmkn4      nfet_01v8      0.5   0.15 1 kick enb  vss  vss
-  xmkick     nfet_01v8      1     0.5  1 pb   kick vss  vss
-}
-
-# bias, NMOS
-lappend groups {
-  xmnb       nfet_01v8      4     2    2 nb   nb   vss  vss
-  xmnr1      nfet_01v8      4     2    1 pb   nb   vss  vss
-  xmnr2      nfet_01v8      1     2    1 vbp  nb   vss  vss
-  xmncb      nfet_01v8      0.5   8    1 vbn  vbn  vss  vss
-  xmnrf      nfet_01v8      2     2    1 vref vref vss  vss
-}
-
-# tail mirror and output sink
-lappend groups {
-  xmns       nfet_01v8      4.8   2    2 sw   sw   vss  vss
-  xmnt       nfet_01v8      4.8   2    2 tn   sw   vss  vss
-  xmno       nfet_01v8      4     2    7 out  nb   vss  vss
-}
-
-# Feedback mirror, A B B A with a dummy at each end as for the input pairs. After the pairs
-# it is the largest share of the offset.
-lappend groups {
-  dn5w       nfet_01v8      2.5   3    1 vss  vss  vss  vss
-  xmn5_0     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
-  xmn6_0     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
-  xmn6_1     nfet_01v8      2.5   3    1 fn2  a1   vss  vss
-  xmn5_1     nfet_01v8      2.5   3    1 fn1  a1   vss  vss
-  dn5e       nfet_01v8      2.5   3    1 vss  vss  vss  vss
-}
-
-# NMOS cascodes
-lappend groups {
-  xmn7       nfet_01v8      4     0.5  1 a1   vbn  fn1  vss
-  xmn8       nfet_01v8      4     0.5  1 o1   vbn  fn2  vss
-}
-
-# NMOS input pair in four blocks placed A B B A, so both halves share one centroid and a
-# linear gradient cancels. The end dummies give the outer blocks the same neighbours as the
-# inner ones.
-lappend groups {
-  dn1w       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
-  xmn1_0     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
-  xmn2_0     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
-  xmn2_1     nfet_01v8_lvt  5.25  2    2 fp2  inp  tn   vss
-  xmn1_1     nfet_01v8_lvt  5.25  2    2 fp1  out  tn   vss
-  dn1e       nfet_01v8_lvt  5.25  2    1 vss  vss  vss  vss
-}
-
-# PMOS input pair, placed as the NMOS pair
-lappend groups {
-  dp1w       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
-  xmp1_0     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
-  xmp2_0     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
-  xmp2_1     pfet_01v8_lvt  12.5  1.2  4 fn2  inp  tp   vdd
-  xmp1_1     pfet_01v8_lvt  12.5  1.2  4 fn1  out  tp   vdd
-  dp1e       pfet_01v8_lvt  12.5  1.2  1 vdd  vdd  vdd  vdd
-}
-
-# Summing-stage sources, A B B A with end dummies. They carry the pairs' current, so their
-# mismatch comes straight into the offset.
-lappend groups {
-  dp3w       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
-  xmp3_0     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
-  xmp4_0     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
-  xmp4_1     pfet_01v8      4.25  4    3 fp2  pb   vdd  vdd
-  xmp3_1     pfet_01v8      4.25  4    3 fp1  pb   vdd  vdd
-  dp3e       pfet_01v8      4.25  4    1 vdd  vdd  vdd  vdd
-}
-
-# PMOS cascodes and output device
-lappend groups {
-  xmp5       pfet_01v8_lvt  5     0.5  2 a1   vbp  fp1  vdd
-  xmp6       pfet_01v8_lvt  5     0.5  2 o1   vbp  fp2  vdd
-  xmpo_0     pfet_01v8      10    0.18 1 out  o1   vdd  vdd
-  xmpo_1     pfet_01v8      10    0.18 1 out  o1   vdd  vdd
-}
-
-# Rows end at 65 um. The PMOS pair alone is wider and takes a row of its own.
-set row_width [um 65]
-
-# make each device once and find its terminals: net, x, y, kind, side
-set made [dict create]
-proc device {type parameters} {
+# make a MOS device once for each size, bare, with its gate contacts on one side
+proc mos {type w l nf side} {
     global made
-    set key "$type $parameters"
-    if {![dict exists $made $key]} {
-        set def [magic::gencell_makecell sky130::$type {*}$parameters]
+    set key "$type $w $l $nf $side"
+    if {![info exists made($key)]} {
+        set def [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
         writeall force $def
-        dict set made $key [list $def [read_def $def]]
-    }
-    return [dict get $made $key]
-}
-proc corner {shapes} {
-    lassign [extent [dict get $shapes locali]] x1 y1 x2 y2
-    return [list [expr {$x1 + 17}] [expr {$y2 - 17}]]
-}
-set parts {}
-foreach group $groups {
-    set list {}
-    foreach {inst type w l nf d g s b} $group {
-        lassign [device sky130_fd_pr__$type [list w $w l $l nf $nf topc 0 botc 1]] def shapes
-        set viali [dict get $shapes viali]
-        set lowest [lindex [lsort -integer -index 1 $viali] 0 1]
-        set terms {}
-        set index 0
-        foreach r [lsort -integer -index 0 $viali] {
-            lassign $r x1 y1 x2 y2
-            if {$y1 == $lowest} { continue }
-            lappend terms [list [expr {$index % 2 ? $d : $s}] [expr {($x1 + $x2) / 2}] [expr {$y2 - 26}] strip up]
-            incr index
+        set layers [shapes $def]
+        set diff {}
+        foreach layer {ndiff pdiff nmos pmos nmoslvt pmoslvt} {
+            if {[dict exists $layers $layer]} { lappend diff {*}[dict get $layers $layer] }
         }
-        lassign [extent [lsearch -all -inline -index 1 $viali $lowest]] x1 y1 x2 y2
-        set bar [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
-        lappend terms [list $g [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2 - 4}] gate down]
-        lappend terms [list $b {*}[corner $shapes] ring up]
-        lappend list [list $inst $def $shapes $terms $bar]
+        set strips [lsort -real -index 0 [concat \
+            [expr {[dict exists $layers ndiffc] ? [dict get $layers ndiffc] : {}}] \
+            [expr {[dict exists $layers pdiffc] ? [dict get $layers pdiffc] : {}}]]]
+        set pads [lsort -real -index 0 [dict get $layers polycont]]
+        set made($key) [list $def [extent $diff] $strips $pads]
     }
-    lappend parts $list
+    return $made($key)
 }
 
-# add the zero resistor (cz on top, o1 below) and the Miller capacitor (top plate on out)
-lassign [device sky130_fd_pr__res_high_po_0p69 {l 15.5}] rdef rshapes
-set ends [lsort -integer -index 1 [dict get $rshapes viali]]
-lassign [lindex $ends 0] x1 y1 x2 y2
-set rterms [list [list o1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] strip down]]
-lappend rterms [list vss {*}[corner $rshapes] ring up]
-lassign [device sky130_fd_pr__cap_mim_m3_1 {w 19 l 19}] cdef cshapes
-lassign [lindex [dict get $cshapes mimcapcontact] 0] x1 y1 x2 y2
-set cterms [list [list out [expr {($x1 + $x2) / 2}] [expr {$y2 - 160}] plate up]]
-lappend parts [list [list xcc $cdef $cshapes $cterms {}] [list xrz $rdef $rshapes $rterms {}]]
-
-# lay a row out west to east, origins on the row's centre line
-# Separate wells keep 1.27 um apart. Runs of PMOS on vdd share one well instead.
-proc arrange {list} {
-    set x 0
-    set previous ""
-    set top 0
-    set bottom 0
-    set placed {}
-    foreach part $list {
-        lassign $part inst def shapes terms bar
-        set all {}
-        dict for {layer rects} $shapes { if {$layer ne "checkpaint"} { lappend all {*}$rects } }
-        lassign [extent $all] px1 py1 px2 py2
-        set well [expr {[dict exists $shapes nwell] ? [lindex [lindex $terms end] 0] : "-"}]
-        if {$previous eq ""} {
-            set gap 0
-        } elseif {$well ne "-" && $previous ne "-" && $well ne $previous} {
-            set gap [um 1.4]
-        } else {
-            set gap [um 0.6]
-        }
-        set ox [expr {$x + $gap - $px1}]
-        lappend placed [list $inst $def $ox $shapes $terms $bar $well]
-        set x [expr {$ox + $px2}]
-        set top [expr {max($top, $py2)}]
-        set bottom [expr {min($bottom, $py1)}]
-        set previous $well
+# place a device, diffusion corner at x y, and keep its strips and pads
+proc device {name type w l strips gates x y {side top}} {
+    global strip pad diff net
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} { error "$name: $nf fingers need [expr {$nf + 1}] strips" }
+    lassign [mos $type $w $l $nf $side] def box local pads
+    lassign $box dx1 dy1 dx2 dy2
+    set ox [expr {$x - $dx1}]
+    set oy [expr {$y - $dy1}]
+    place $name $def $ox $oy
+    set diff($name) [list $x $y [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
+    set strip($name) {}
+    foreach r $local n $strips {
+        lassign $r x1 y1 x2 y2
+        lappend strip($name) [list [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1 - 0.06}] [expr {$oy + $y2 + 0.06}] $n]
     }
-    return [list $placed $x $bottom $top]
+    set pad($name) {}
+    foreach r $pads g $gates {
+        lassign $r x1 y1 x2 y2
+        lappend pad($name) [list [expr {$ox + $x1 - 0.06}] [expr {$oy + $y1 - 0.03}] \
+            [expr {$ox + $x2 + 0.06}] [expr {$oy + $y2 + 0.03}] $g]
+    }
+    return [expr {$ox + $dx2}]
 }
 
-# fill rows group by group up to the row width
-set layout {}
-set row {}
-foreach group $parts {
-    set wider [concat $row $group]
-    if {$row ne {} && [lindex [arrange $wider] 1] > $row_width} {
-        lappend layout [arrange $row]
-        set row $group
+# terminal positions
+proc sx {name i} { global strip; lindex $strip($name) $i 0 }
+proc gx {name i} {
+    global pad
+    lassign [lindex $pad($name) $i] x1 y1 x2 y2
+    expr {($x1 + $x2) / 2}
+}
+proc top {name} { global diff; lindex $diff($name) 3 }
+proc bottom {name} { global diff; lindex $diff($name) 1 }
+proc west {name} { global diff; lindex $diff($name) 0 }
+proc east {name} { global diff; lindex $diff($name) 2 }
+
+# wiring
+proc v1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc v2 {x y} { via2 $x $y }
+proc m2h {y x1 x2} { rect m2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.15}] }
+proc m2v {x y1 y2} { rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.16}] }
+proc m1h {y x1 x2} { rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}] }
+proc m1v {x y1 y2} { rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}] }
+proc m3v {x y1 y2} { rect m3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}] }
+proc m3h {y x1 x2} { rect m3 [expr {min($x1, $x2) - 0.17}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.17}] [expr {$y + 0.17}] }
+
+# strip i to a metal2 run at height y
+proc sd {name i y} { v1 [sx $name $i] $y }
+
+# strip i down (or up) to height y on metal1, for a rail strip under the row
+proc drop {name i y} {
+    global strip
+    lassign [lindex $strip($name) $i] x y1 y2
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $y1)}] [expr {$x + 0.115}] [expr {max($y, $y2)}]
+}
+
+# join the gate pads of fingers i1 to i2 on metal1
+proc bar {name i1 i2} {
+    global pad
+    lassign [lindex $pad($name) $i1] x1 y1
+    lassign [lindex $pad($name) $i2] - - x2 y2
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# gate pad i up to a metal2 run at height y
+proc rise {name i y {x ""}} {
+    global pad
+    lassign [lindex $pad($name) $i] x1 y1 x2 y2
+    if {$x eq ""} { set x [expr {($x1 + $x2) / 2}] }
+    m1v $x [expr {($y1 + $y2) / 2}] $y
+    v1 $x $y
+}
+
+# diode: strip i joined to the gate pad of finger g over the diffusion's top edge
+proc diode {name i g} {
+    global strip pad
+    lassign [lindex $strip($name) $i] x sy1 sy2
+    lassign [lindex $pad($name) $g] x1 y1 x2 y2
+    if {$y1 > $sy2} {
+        rect m1 [expr {$x - 0.115}] $sy2 [expr {$x + 0.115}] $y2
     } else {
-        set row $wider
+        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $sy1
     }
-}
-lappend layout [arrange $row]
-
-# list the nets of one channel, supplies outermost
-proc channel_nets {placed side} {
-    set names {}
-    foreach p $placed {
-        foreach t [lindex $p 4] {
-            if {[lindex $t 4] eq $side} { lappend names [lindex $t 0] }
-        }
-    }
-    set names [lsort -unique $names]
-    set inner [lsearch -all -inline -not -regexp $names {^(vdd|vss)$}]
-    set outer [lsearch -all -inline -regexp $names {^(vdd|vss)$}]
-    return [list $inner $outer]
+    rect m1 [expr {min($x - 0.115, $x1)}] $y1 [expr {max($x + 0.115, $x2)}] $y2
 }
 
-# stack the rows, each between its gate channel below and its drain channel above
-set track [dict create]
-set rowy {}
-set y 0
-set n 0
-foreach row $layout {
-    lassign $row placed width bottom top
-    lassign [channel_nets $placed down] inner outer
-    foreach net [concat [lreverse $outer] [lreverse $inner]] {
-        set half [expr {$net in {vdd vss} ? [um 0.6] : [um 0.2]}]
-        set y [expr {$y + [um 0.4] + $half}]
-        dict set track $n,down,$net [list $y $half]
-        set y [expr {$y + $half}]
-    }
-    set y [expr {$y + [um 0.5] - $bottom}]
-    lappend rowy $y
-    set y [expr {$y + $top + [um 0.5]}]
-    lassign [channel_nets $placed up] inner outer
-    foreach net [concat $inner $outer] {
-        set half [expr {$net in {vdd vss} ? [um 0.6] : [um 0.2]}]
-        set y [expr {$y + [um 0.4] + $half}]
-        dict set track $n,up,$net [list $y $half]
-        set y [expr {$y + $half}]
-    }
-    set y [expr {$y + [um 0.4]}]
-    incr n
-}
-set cell_top $y
-
-# place the devices
-set n 0
-foreach row $layout {
-    set oy [lindex $rowy $n]
-    foreach p [lindex $row 0] {
-        lassign $p inst def ox
-        box 0 0 0 0
-        getcell $def child 0 0 parent ${ox}i ${oy}i
-        identify $inst
-    }
-    incr n
-}
-
-# merge the wells of neighbouring PMOS on vdd
-set n 0
-foreach row $layout {
-    set oy [lindex $rowy $n]
-    set run {}
-    foreach p [concat [lindex $row 0] {{end}}] {
-        lassign $p inst def ox shapes terms bar well
-        if {$well eq "vdd"} {
-            lappend run [lmap r [dict get $shapes nwell] {
-                list [expr {[lindex $r 0] + $ox}] [expr {[lindex $r 1] + $oy}] \
-                    [expr {[lindex $r 2] + $ox}] [expr {[lindex $r 3] + $oy}]
-            }]
-        } else {
-            if {[llength $run] > 1} { rect nwell {*}[extent [concat {*}$run]] }
-            set run {}
-        }
-    }
-    incr n
-}
-
-# wire every terminal to its track
-set span [dict create]
-proc reach {key x} {
-    upvar span span
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] x1 x2
-        dict set span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+# tap strip with contacts on li only, for the sides of a guard ring
+proc tapli {kind x1 y1 x2 y2} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2}]
+        rect ${kind}sc [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
     } else {
-        dict set span $key [list $x $x]
+        set xc [expr {($x1 + $x2) / 2}]
+        rect ${kind}sc [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
     }
 }
-set n 0
-foreach row $layout {
-    set oy [lindex $rowy $n]
-    foreach p [lindex $row 0] {
-        lassign $p inst def ox shapes terms bar
-        if {$bar ne ""} {
-            lassign $bar x1 y1 x2 y2
-            rect metal1 [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
-        }
-        foreach t $terms {
-            lassign $t net x y kind side
-            set x [expr {$x + $ox}]
-            set y [expr {$y + $oy}]
-            lassign [dict get $track $n,$side,$net] ty
-            switch $kind {
-                strip { via1 $x $y }
-                ring { mcon $x $y; via1 $x $y }
-                gate { via1 $x $y x }
-            }
-            if {$kind eq "plate"} {
-                rect metal4 [expr {$x - 40}] $y [expr {$x + 40}] $ty
-                via3 $x $ty
-            } else {
-                stub $x $y $ty
-                via2 $x $ty
-            }
-            reach $n,$side,$net $x
-        }
+
+# guard ring: the row's tap strip closes it below, li-only sides and top
+proc ring {kind x1 y1 x2 y2} {
+    tapli $kind $x1 $y1 [expr {$x1 + 0.41}] $y2
+    tapli $kind [expr {$x2 - 0.41}] $y1 $x2 $y2
+    tapli $kind $x1 [expr {$y2 - 0.41}] $x2 $y2
+}
+
+# west rails: vss on metal1, vdd on metal2
+set vss_x 1.3
+set vdd_x 2.2
+set x0 3.2
+
+# row F, NMOS switches and weak bias devices, single fingers because short gates of a
+# multi-finger device get their contacts alternately above and below
+set yF 2.8
+set x $x0
+foreach {name w l strips gate} {
+    xmen       2   0.15 {ibias nb}  en
+    xmpd       0.5 0.15 {nb vss}    enb
+    xmi2       0.5 0.15 {vss enb}   en
+    xmtp_off   0.5 0.15 {tp vss}    enb
+    xmvbp_off  0.5 0.15 {vss vbp}   enb
+    xmnr2      1   2    {vbp vss}   nb
+    xmkn4      0.5 0.15 {vss kick}  enb
+    xmkn3      0.5 0.15 {kick vss}  pbl
+    xmkick     1   0.5  {vss pb}    kick
+    xmks2      2   0.15 {vss pbl}   pb
+    xmncb      0.5 8    {vbn ncs}   vbn
+    xmncb_on   1   0.15 {ncs vss}   en
+    xmnrf_on   1   0.15 {vss rfs}   en
+    xmnrf      2   2    {rfs vref}  vref
+} {
+    set x [expr {[device $name nfet_01v8 $w $l $strips [list $gate] $x $yF] + 0.5}]
+}
+set eastF $x
+
+# row E, PMOS switches, reference and tail, with the summing-stage cascodes
+# Its gate contacts face row F, so both rows share the gate runs between them.
+set yE 9.8
+set x $x0
+foreach {name w l strips gate} {
+    xmi1       1    0.15 {vdd enb}  en
+    xmpu       0.5  0.15 {pb vdd}   en
+    xmvbn_off  0.5  0.15 {vdd vbn}  en
+    xmvref_off 0.5  0.15 {vref vdd} en
+    xmpo_off   0.5  0.15 {vdd o1}   en
+    xmks1      0.42 1    {vdd pbl}  pb
+    xmkn2      1    0.15 {vdd kx}   enb
+    xmkn1      1    0.15 {kx kick}  pbl
+} {
+    set x [expr {[device $name pfet_01v8 $w $l $strips [list $gate] $x $yE bottom] + 0.5}]
+}
+set x [device xmpcn pfet_01v8 0.875 2 {vbn vdd vref} {pb pb} $x $yE bottom]
+set x [device xmpcb_on pfet_01v8 1 0.15 {vdd pcs} {enb} [expr {$x + 0.5}] $yE bottom]
+set x [device xmpcb pfet_01v8_lvt 0.5 4 {pcs vbp} {vbp} [expr {$x + 0.8}] $yE bottom]
+set x [device xmpb pfet_01v8 4.25 4 {tp vdd tp vdd tp vdd pb vdd} {pb pb pb pb pb pb pb} [expr {$x + 0.8}] $yE bottom]
+set x [device xmp5 pfet_01v8_lvt 5 0.5 {fp1 a1 fp1} {vbp vbp} [expr {$x + 0.8}] $yE bottom]
+set x [device xmp6 pfet_01v8_lvt 5 0.5 {fp2 o1 fp2} {vbp vbp} [expr {$x + 0.6}] $yE bottom]
+set eastE $x
+
+# row D, summing-stage sources
+# A B B A blocks of three fingers with a dummy at each end. They carry the pairs' current, so
+# their mismatch comes straight into the offset.
+set yDt 15.4
+set yD 16.1
+set x [expr {$x0 + 0.81}]
+set x [device dp3w pfet_01v8 4.25 4 {vdd vdd} {vdd} $x $yD]
+set x [device xmp34 pfet_01v8 4.25 4 {fp1 vdd fp1 vdd fp2 vdd fp2 vdd fp2 vdd fp1 vdd fp1} \
+    {pb pb pb pb pb pb pb pb pb pb pb pb} [expr {$x + 0.5}] $yD]
+set x [device dp3e pfet_01v8 4.25 4 {vdd vdd} {vdd} [expr {$x + 0.5}] $yD]
+set eastD [expr {$x + 0.81}]
+
+# row C, NMOS input pair and tail mirror
+# Four blocks of two fingers placed A B B A, so both halves share one centroid and a linear
+# gradient cancels. The end dummies give the outer blocks the same neighbours as the inner ones.
+set yCt 25.4
+set yC 26.0
+set x [expr {$x0 + 0.81}]
+set x [device dn1w nfet_01v8_lvt 5.25 2 {vss vss} {vss} $x $yC]
+set x [device xmn12 nfet_01v8_lvt 5.25 2 {tn fp1 tn fp2 tn fp2 tn fp1 tn} \
+    {out out inp inp inp inp out out} [expr {$x + 0.5}] $yC]
+set x [device dn1e nfet_01v8_lvt 5.25 2 {vss vss} {vss} [expr {$x + 0.5}] $yC]
+set eastPairC [expr {$x + 0.81}]
+set x [device xmns nfet_01v8 4.8 2 {vss sw vss tn vss} {sw sw sw sw} [expr {$eastPairC + 0.6}] $yC]
+set eastC $x
+
+# row B, NMOS bias mirror and output sink, feedback mirror and NMOS cascodes
+set yBt 34.4
+set yB 35.0
+set xres 4.2
+set x [device xmno nfet_01v8 4 2 {out vss out vss out vss out vss nb vss pb} \
+    {nb nb nb nb nb nb nb nb nb nb} [expr {$xres + 1.6}] $yB]
+# Feedback mirror, A B B A with end dummies as for the pairs. After the pairs it is the
+# largest share of the offset.
+set x5 [expr {$x + 0.6}]
+set x [device dn5w nfet_01v8 2.5 3 {vss vss} {vss} [expr {$x5 + 0.81}] $yB]
+set x [device xmn56 nfet_01v8 2.5 3 {fn1 vss fn2 vss fn1} {a1 a1 a1 a1} [expr {$x + 0.5}] $yB]
+set x [device dn5e nfet_01v8 2.5 3 {vss vss} {vss} [expr {$x + 0.5}] $yB]
+set east56 [expr {$x + 0.81}]
+set x [device xmn7 nfet_01v8 4 0.5 {a1 fn1} {vbn} [expr {$east56 + 0.6}] $yB]
+set x [device xmn8 nfet_01v8 4 0.5 {fn2 o1} {vbn} [expr {$x + 0.5}] $yB]
+set eastB $x
+
+# row A, PMOS input pair, steering device and output device
+set yAt 42.7
+set yA 43.4
+set xA [expr {$xres + 1.6}]
+set x [device dp1w pfet_01v8_lvt 12.5 1.2 {vdd vdd} {vdd} [expr {$xA + 0.81}] $yA]
+set x [device xmp12 pfet_01v8_lvt 12.5 1.2 \
+    {tp fn1 tp fn1 tp fn2 tp fn2 tp fn2 tp fn2 tp fn1 tp fn1 tp} \
+    {out out out out inp inp inp inp inp inp inp inp out out out out} [expr {$x + 0.5}] $yA]
+set x [device dp1e pfet_01v8_lvt 12.5 1.2 {vdd vdd} {vdd} [expr {$x + 0.5}] $yA]
+set eastPairA [expr {$x + 0.81}]
+set x [device xmpo_0 pfet_01v8 10 0.18 {vdd out} {o1} [expr {$eastPairA + 0.6}] $yA]
+set x [device xmpo_1 pfet_01v8 10 0.18 {out vdd} {o1} [expr {$x + 0.5}] $yA]
+set eastPo [expr {$x + 0.4}]
+# The steering device has its well on the tail, so it stands in a well and ring of its own.
+set xps [expr {$eastPo + 2.2}]
+set x [device xmps pfet_01v8_lvt 8 1.2 {tp sw tp sw tp sw} {vref vref vref vref vref} [expr {$xps + 0.81}] $yA]
+set eastPs [expr {$x + 0.81}]
+
+# body ties, guard rings and wells
+# Each row's tap strip carries metal1 to its rail at the west. The rings of the matched groups
+# close on it, with their other sides on li so that metal1 can cross them.
+proc row_tap {kind x1 x2 y} {
+    global vss_x vdd_x
+    tapstrip $kind $x1 $x2 $y
+    if {$kind eq "p"} {
+        m1h $y $vss_x [expr {$x1 + 0.5}]
+    } else {
+        m1h $y $vdd_x [expr {$x1 + 0.5}]
+        v1 $vdd_x $y
     }
-    incr n
+}
+row_tap p $x0 $eastF 1.0
+row_tap n $x0 [expr {max($eastD, $eastE)}] $yDt
+ring n $x0 [expr {$yDt - 0.205}] $eastD [expr {$yD + 4.25 + 1.3}]
+row_tap p $x0 [expr {$eastD + 1.2}] $yCt
+ring p $x0 [expr {$yCt - 0.205}] $eastPairC [expr {$yC + 5.25 + 1.3}]
+row_tap p [expr {$xres + 1.2}] $eastB $yBt
+ring p $x5 [expr {$yBt - 0.205}] $east56 [expr {$yB + 2.5 + 1.3}]
+row_tap n $xA $eastPo $yAt
+ring n $xA [expr {$yAt - 0.205}] $eastPairA [expr {$yA + 12.5 + 1.3}]
+tapli n $xps [expr {$yAt - 0.205}] $eastPs [expr {$yAt + 0.205}]
+ring n $xps [expr {$yAt - 0.205}] $eastPs [expr {$yA + 8 + 1.3}]
+rect nwell [expr {$x0 - 0.4}] [expr {$yE - 1.0}] [expr {max($eastD, $eastE) + 0.4}] [expr {$yD + 4.25 + 1.7}]
+rect nwell [expr {$xA - 0.4}] [expr {$yAt - 0.5}] [expr {$eastPo + 0.4}] [expr {$yA + 12.5 + 1.7}]
+rect nwell [expr {$xps - 0.4}] [expr {$yAt - 0.5}] [expr {$eastPs + 0.4}] [expr {$yA + 8 + 1.7}]
+
+# zero resistor, upright at the west of rows A and B, its top end (cz) under the
+# capacitor's bottom-plate contact
+set rdef [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 15.5]
+writeall force $rdef
+set yres [expr {$yB + 10.48}]
+place xrz $rdef $xres $yres
+mcon [expr {$xres - 0.91}] [expr {$yB + 1.0}]
+m1h [expr {$yB + 1.0}] $vss_x [expr {$xres - 0.91}]
+
+# Miller capacitor over rows A and B, mirrored so that its bottom-plate contact strip lies west
+set cdef [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19 l 19]
+writeall force $cdef
+set capx [expr {$x0 + 0.1 + 10.43}]
+set capy [expr {$yA + 12.5 + 2.0 - 9.7}]
+box [um $capx] [um $capy] [um $capx] [um $capy]
+getcell $cdef h child 0 0
+identify xcc
+
+# via stacks
+proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc v3 {x y} {
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    via3 $x $y
 }
 
-# join the resistor's top end to the capacitor's bottom plate beside the plate's edge
-set n [expr {[llength $layout] - 1}]
-set oy [lindex $rowy $n]
-set placed [lindex $layout $n 0]
-lassign [lindex $placed end] - - rox
-lassign [lindex $placed end-1] - - cox
-lassign [lindex $ends 1] x1 y1 x2 y2
-set rx [expr {$rox + ($x1 + $x2) / 2}]
-set ry [expr {$oy + ($y1 + $y2) / 2}]
-lassign [lindex [dict get $cshapes mimcap] 0] x1 y1 x2 y2
-set bx [expr {$cox + $x2 + 74}]
-set by [expr {min($ry, $oy + $y2 - 200)}]
-via1 $rx $ry
-if {$by < $ry} { stub $rx $ry $by }
-rect metal2 $bx [expr {$by - 26}] $rx [expr {$by + 26}]
-via2 $bx $by
-
-# join a net's tracks in different channels on a riser west of the rows
-set ports {inp out en ibias vdd vss}
-set keys [dict create]
-foreach key [lsort [dict keys $track]] {
-    dict lappend keys [lindex [split $key ,] 2] $key
-}
-set x [expr {-[um 1.2]}]
-dict for {net list} $keys {
-    if {[llength $list] < 2} { continue }
-    set ys [lmap key $list { lindex [dict get $track $key] 0 }]
-    stub $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    foreach key $list {
-        via2 $x [lindex [dict get $track $key] 0]
-        reach $key $x
-    }
-    set x [expr {$x - [um 0.8]}]
-}
-set cell_west [expr {$x - [um 0.6]}]
-
-# paint the tracks, ports run out to the west edge
-set pins [dict create]
-dict for {key value} $track {
-    lassign [split $key ,] n side net
-    lassign $value y half
-    lassign [dict get $span $key] x1 x2
-    set x1 [expr {$x1 - [um 0.5]}]
-    set x2 [expr {$x2 + [um 0.5]}]
-    if {$net in $ports && ![dict exists $pins $net]} {
-        set x1 $cell_west
-        dict set pins $net [list $cell_west [expr {$y - $half}] [expr {$cell_west + [um 1]}] [expr {$y + $half}]]
-    }
-    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+# join two neighbouring strips on metal1 at height y
+proc bridge {name1 i1 name2 i2 y} {
+    rect m1 [expr {[sx $name1 $i1] - 0.115}] [expr {$y - 0.13}] [expr {[sx $name2 $i2] + 0.115}] [expr {$y + 0.13}]
 }
 
-# label the ports and write the pin table
+# rails
+# A substrate tie along the top edge keeps the capacitor and the pair's gate runs more than
+# 0.6 um inside the cell, as the top cell's joins need.
+set ytop_tap [expr {$yA + 12.5 + 3.4}]
+m1v $vss_x 1.0 $ytop_tap
+row_tap p $x0 [expr {$eastD + 1.2}] $ytop_tap
+m2v $vdd_x $yDt $yAt
+foreach name {xmpd xmtp_off xmnr2 xmkn3 xmncb_on} { drop $name 1 1.0 }
+foreach name {xmi2 xmvbp_off xmkn4 xmkick xmks2 xmnrf_on} { drop $name 0 1.0 }
+foreach name {xmi1 xmvbn_off xmpo_off xmks1 xmkn2 xmpcb_on} { drop $name 0 $yDt }
+foreach name {xmpu xmvref_off xmpcn} { drop $name 1 $yDt }
+foreach i {1 3 5 7} { drop xmpb $i $yDt }
+foreach i {1 3 5 7 9 11} { drop xmp34 $i $yDt }
+foreach i {0 2 4} { drop xmns $i $yCt }
+foreach i {1 3 5 7 9} { drop xmno $i $yBt }
+foreach i {1 3} { drop xmn56 $i $yBt }
+drop xmpo_0 0 $yAt
+drop xmpo_1 1 $yAt
+
+# dummies, every terminal on the rail
+foreach {name rail} {dp3w yDt dp3e yDt dn1w yCt dn1e yCt dn5w yBt dn5e yBt dp1w yAt dp1e yAt} {
+    lassign [lindex $pad($name) 0] - - - y2
+    rect m1 [expr {[sx $name 0] - 0.115}] [top $name] [expr {[sx $name 1] + 0.115}] $y2
+    drop $name 0 [set $rail]
+    drop $name 1 [set $rail]
+}
+
+# run heights: F under row F, O over a row's diffusion, FE between the gates of rows F and E,
+# U over row E's switches
+set FL1 1.65; set FL2 2.25
+set FO 3.05
+set FE1 5.8; set FE2 6.4; set FE3 7.0; set FE4 7.6; set FE5 8.2; set FE6 8.8
+set EO 10.05
+set EU1 11.4; set EU2 12.0; set EU3 12.6; set EU4 13.2
+
+# local joins in rows F and E
+bridge xmen 1 xmpd 0 $FO
+bridge xmvbp_off 1 xmnr2 0 $FO
+bridge xmkn4 1 xmkn3 0 $FO
+bridge xmncb 1 xmncb_on 0 $FO
+bridge xmnrf_on 1 xmnrf 0 $FO
+bridge xmkn2 1 xmkn1 0 $EO
+bridge xmpcb_on 1 xmpcb 0 $EO
+diode xmncb 0 0
+diode xmnrf 1 0
+diode xmpcb 1 0
+bar xmpcn 0 1
+bar xmpb 0 6
+diode xmpb 6 5
+
+# ibias, from the pin
+sd xmen 0 $FO
+v2 [sx xmen 0] $FO
+
+# en: gates of rows F and E
+set x1 [gx xmen 0]
+foreach name {xmen xmi2 xmncb_on xmnrf_on xmi1 xmpu xmvbn_off xmvref_off xmpo_off} { rise $name 0 $FE2 }
+m2h $FE2 $x1 [gx xmnrf_on 0]
+v2 $x1 $FE2
+
+# enb: xmi2 and xmi1 drive the gates of rows F and E
+foreach name {xmpd xmtp_off xmvbp_off xmkn4 xmkn2 xmpcb_on} { rise $name 0 $FE1 }
+m2h $FE1 [gx xmpd 0] [gx xmpcb_on 0]
+sd xmi2 1 $FO
+v2 [sx xmi2 1] $FO
+m3v [sx xmi2 1] $FO $FE1
+v2 [sx xmi2 1] $FE1
+drop xmi1 1 $EU1
+v1 [sx xmi1 1] $EU1
+m2h $EU1 [sx xmi1 1] 5.4
+v2 5.4 $EU1
+m3v 5.4 $FE1 $EU1
+v2 5.4 $FE1
+
+# pb: reference diode, its mirrors and the kick and parking devices
+rise xmks2 0 $FE3
+rise xmks1 0 $FE3
+rise xmpcn 1 $FE3
+set xpb [gx xmpb 0]
+rise xmpb 0 $FE3
+m2h $FE3 [sx xmpu 0] $xpb
+sd xmpu 0 $EO
+v2 [sx xmpu 0] $EO
+m3v [sx xmpu 0] $FE3 $EO
+v2 [sx xmpu 0] $FE3
+sd xmkick 1 $FO
+v2 [sx xmkick 1] $FO
+m3v [sx xmkick 1] $FO $FE3
+v2 [sx xmkick 1] $FE3
+
+# pbl
+rise xmkn3 0 $FE4
+rise xmkn1 0 $FE4
+m2h $FE4 [sx xmks1 1] [sx xmks2 1]
+sd xmks2 1 $FO
+v2 [sx xmks2 1] $FO
+m3v [sx xmks2 1] $FO $FE4
+v2 [sx xmks2 1] $FE4
+v1 [sx xmks1 1] 10.01
+v2 [sx xmks1 1] 10.01
+m3v [sx xmks1 1] $FE4 10.01
+v2 [sx xmks1 1] $FE4
+
+# kick
+set xk 13.41
+v12 $xk $FO
+sd xmkn1 1 $EO
+m2h $EO [sx xmkn1 1] $xk
+v2 $xk $EO
+m3v $xk $FO $EO
+v2 $xk $FE5
+rise xmkick 0 $FE5
+m2h $FE5 $xk [gx xmkick 0]
+
+# nb: from the input pin's switch to the diode in row B
+drop xmpd 0 $FL1
+v1 [sx xmpd 0] $FL1
+m2h $FL1 [sx xmpd 0] 8.0
+v2 8.0 $FL1
+m3v 8.0 $FL1 $FE6
+v2 8.0 $FE6
+rise xmnr2 0 $FE6
+set xnb 29.6
+m2h $FE6 8.0 $xnb
+v2 $xnb $FE6
+
+# vbp: parking device, its mirror and the cascode gates
+drop xmnr2 0 $FL1
+v1 [sx xmnr2 0] $FL1
+m2h $FL1 [sx xmnr2 0] 21.0
+v2 21.0 $FL1
+m3v 21.0 $FL1 $FE1
+v2 21.0 $FE1
+rise xmpcb 0 $FE1
+bar xmp5 0 1
+bar xmp6 0 1
+rise xmp5 0 $FE1
+rise xmp6 1 $FE1
+m2h $FE1 21.0 [gx xmp6 1]
+
+# tp: parking device to the tail sources
+drop xmtp_off 0 $FL2
+v1 [sx xmtp_off 0] $FL2
+set xtp [sx xmpb 0]
+m2h $FL2 [sx xmtp_off 0] $xtp
+v2 $xtp $FL2
+m3v $xtp $FL2 $EU4
+v2 $xtp $EU4
+foreach i {0 2 4} { sd xmpb $i $EU4 }
+m2h $EU4 $xtp [sx xmpb 4]
+
+# vbn
+drop xmvbn_off 1 $EU1
+v1 [sx xmvbn_off 1] $EU1
+drop xmpcn 0 $EU1
+v1 [sx xmpcn 0] $EU1
+sd xmncb 0 $FO
+v2 [sx xmncb 0] $FO
+m3v [sx xmncb 0] $FO $EU1
+v2 [sx xmncb 0] $EU1
+set xvbn 53.0
+m2h $EU1 [sx xmvbn_off 1] $xvbn
+v2 $xvbn $EU1
+
+# vref
+drop xmvref_off 0 $EU2
+v1 [sx xmvref_off 0] $EU2
+drop xmpcn 2 $EU2
+v1 [sx xmpcn 2] $EU2
+set xvref [sx xmnrf 1]
+sd xmnrf 1 $FO
+v2 $xvref $FO
+m2h $EU2 [sx xmvref_off 0] $xvref
+v2 $xvref $EU2
+
+# o1 in row E
+drop xmpo_off 1 $EU3
+v1 [sx xmpo_off 1] $EU3
+sd xmp6 1 $EU3
+set xo1 56.8
+m2h $EU3 [sx xmpo_off 1] [sx xmp6 1]
+v2 $xo1 $EU3
+
+# summing-stage cascodes
+foreach i {0 2} { sd xmp5 $i 10.4 }
+m2h 10.4 [sx xmp5 0] [sx xmp5 2]
+foreach i {0 2} { sd xmp6 $i 11.0 }
+m2h 11.0 [sx xmp6 0] [sx xmp6 2]
+sd xmp5 1 11.8
+v2 [sx xmp5 1] 11.8
+
+# row D, summing-stage sources: fp1 and fp2 under the strips, pb over the gates
+set DO1 16.9; set DO2 17.7; set DG 22.0
+foreach i {0 2 10 12} { sd xmp34 $i $DO1 }
+foreach i {4 6 8} { sd xmp34 $i $DO2 }
+m2h $DO1 [sx xmp34 0] [sx xmp34 12]
+m2h $DO2 18.685 [sx xmp6 2]
+bar xmp34 0 11
+rise xmp34 4 $DG $xpb
+v2 $xpb $DG
+m3v $xpb $FE3 37.2
+v2 $xpb $FE3
+
+# fp1 and fp2 between the pairs, the sources and the cascodes
+set CO1 26.6; set CO2 27.4; set CO3 28.2
+v2 [sx xmp5 2] 10.4
+m3v [sx xmp5 2] 10.4 $DO1
+v2 [sx xmp5 2] $DO1
+v2 [sx xmp6 2] 11.0
+m3v [sx xmp6 2] 11.0 $DO2
+v2 [sx xmp6 2] $DO2
+foreach i {1 7} { sd xmn12 $i $CO2 }
+foreach i {3 5} { sd xmn12 $i $CO3 }
+m2h $CO2 [sx xmn12 1] [sx xmn12 7]
+m2h $CO3 [sx xmn12 3] [sx xmn12 5]
+v2 [sx xmn12 1] $CO2
+m3v [sx xmn12 1] $DO1 $CO2
+v2 [sx xmn12 1] $DO1
+v2 [sx xmn12 5] $CO3
+m3v [sx xmn12 5] $DO2 $CO3
+v2 [sx xmn12 5] $DO2
+
+# tn: pair sources to the tail sink
+foreach i {0 2 4 6 8} { sd xmn12 $i $CO1 }
+sd xmns 3 $CO1
+m2h $CO1 [sx xmn12 0] [sx xmns 3]
+
+# sw: steering device to the NMOS tail mirror
+diode xmns 1 0
+bar xmns 0 3
+set xsw 41.3
+sd xmns 1 $CO2
+m2h $CO2 [sx xmns 1] $xsw
+v2 $xsw $CO2
+
+# pair gates in row C
+set CG1 33.0; set CG2 33.6
+set xinp 25.6; set xout 26.4
+bar xmn12 0 1
+bar xmn12 2 5
+bar xmn12 6 7
+rise xmn12 0 $CG1
+rise xmn12 7 $CG1
+rise xmn12 3 $CG2
+m2h $CG1 [gx xmn12 0] $xout
+m2h $CG2 [gx xmn12 3] $xinp
+v2 $xout $CG1
+v2 $xinp $CG2
+
+# row B: output sink, bias diode and feedback mirror
+set BO1 35.6; set BO2 36.4; set BO3 37.2; set BO4 38.0; set BG1 40.0; set BG2 40.6
+foreach i {0 2 4 6} { sd xmno $i $BO1 }
+m2h $BO1 [sx xmno 0] $xout
+v2 $xout $BO1
+bar xmno 0 9
+diode xmno 8 8
+sd xmno 8 $BO2
+m2h $BO2 [sx xmno 8] $xnb
+v2 $xnb $BO2
+m3v $xnb $FE6 $BO2
+sd xmno 10 $BO3
+m2h $BO3 $xpb [sx xmno 10]
+v2 $xpb $BO3
+
+# fn1 and fn2 in row B
+foreach i {0 4} { sd xmn56 $i $BO1 }
+sd xmn7 1 $BO1
+sd xmn56 2 $BO2
+sd xmn8 0 $BO2
+set xfn1 33.8; set xfn2 34.6
+m2h $BO1 $xfn1 [sx xmn7 1]
+m2h $BO2 $xfn2 [sx xmn8 0]
+v2 $xfn1 $BO1
+v2 $xfn2 $BO2
+
+# a1: mirror gates, NMOS cascode drain and PMOS cascode drain
+bar xmn56 0 3
+rise xmn56 3 $BO4
+sd xmn7 0 $BO4
+set xa1 [sx xmp5 1]
+m2h $BO4 [gx xmn56 3] $xa1
+v2 $xa1 $BO4
+m3v $xa1 11.8 $BO4
+
+# vbn to the NMOS cascode gates
+rise xmn7 0 $BG1
+rise xmn8 0 $BG1
+m2h $BG1 $xvbn [gx xmn8 0]
+v2 $xvbn $BG1
+m3v $xvbn $EU1 $BG1
+
+# o1: resistor bottom, NMOS cascode drain, PMOS cascode drain, output gate
+sd xmn8 1 $BO3
+m2h $BO3 [sx xmn8 1] $xo1
+v2 $xo1 $BO3
+set rbottom [expr {$yres - 8.75}]
+m1v $xres $rbottom $BG2
+v1 $xres $BG2
+m2h $BG2 $xres $xo1
+v2 $xo1 $BG2
+
+# row A: PMOS pair and steering device
+set AO1 44.2; set AO2 45.0; set AO3 45.8; set AO4 46.6; set AG0 52.4; set AG1 54.4; set AG2 57.7; set AG3 58.3
+foreach i {0 2 4 6 8 10 12 14 16} { sd xmp12 $i $AO1 }
+foreach i {0 2 4} { sd xmps $i $AO1 }
+set xring [expr {$xps + 0.205}]
+mcon $xring $AO1
+v1 $xring $AO1
+m2h $AO1 [sx xmp12 0] [sx xmps 4]
+set xtpa 40.5
+v2 $xtpa $AO1
+m3v $xtpa $EU4 $AO1
+v2 $xtpa $EU4
+m2h $EU4 [sx xmpb 4] $xtpa
+
+foreach i {1 3 13 15} { sd xmp12 $i $AO2 }
+m2h $AO2 [sx xmp12 1] $xfn1
+v2 $xfn1 $AO2
+m3v $xfn1 $BO1 $AO2
+foreach i {5 7 9 11} { sd xmp12 $i $AO3 }
+m2h $AO3 [sx xmp12 5] $xfn2
+v2 $xfn2 $AO3
+m3v $xfn2 $BO2 $AO3
+
+foreach i {1 3 5} { sd xmps $i $AO2 }
+m2h $AO2 $xsw [sx xmps 5]
+v2 $xsw $AO2
+m3v $xsw $CO2 $AO2
+
+# vref to the steering gate
+bar xmps 0 4
+rise xmps 2 $AG0
+m2h $AG0 $xvref [gx xmps 2]
+v2 $xvref $AG0
+m3v $xvref $FO $AG0
+
+# output device
+sd xmpo_0 1 $AO4
+sd xmpo_1 0 $AO4
+m2h $AO4 $xout [sx xmpo_1 0]
+v2 $xout $AO4
+rise xmpo_0 0 $AG1
+rise xmpo_1 0 $AG1
+m2h $AG1 [gx xmpo_0 0] $xo1
+v2 $xo1 $AG1
+m3v $xo1 $EU3 $AG1
+
+# pair gates in row A
+bar xmp12 0 3
+bar xmp12 4 11
+bar xmp12 12 15
+rise xmp12 1 $AG2
+rise xmp12 14 $AG2
+rise xmp12 7 $AG3
+m2h $AG2 [gx xmp12 1] [gx xmp12 14]
+m2h $AG3 [gx xmp12 7] $xinp
+v2 $xout $AG2
+v2 $xinp $AG3
+m3v $xout 32.7 $AG2
+m3v $xinp $CG2 $AG3
+
+# Miller capacitor: top plate on metal4 to out, bottom plate down to the resistor's top end
+set ytop [expr {$capy + 0.0}]
+rect m4 20.0 [expr {$ytop - 0.3}] $xout [expr {$ytop + 0.3}]
+v3 $xout $ytop
+set rtop [expr {$yres + 8.75}]
+v12 $xres $rtop
+
+# pins on the west edge
+set pins {}
 set index 1
-set fd [open $cell.pins w]
-foreach net $ports {
-    lassign [dict get $pins $net] x1 y1 x2 y2
-    box ${x1}i ${y1}i ${x2}i ${y2}i
-    label $net c metal3
-    port make $index
-    if {$net in {vdd vss}} {
-        port use [expr {$net eq "vdd" ? "power" : "ground"}]
+proc edge_pin {name x1 y1 x2 y2} {
+    global pins index
+    pin $name m3 $x1 $y1 $x2 $y2 $index
+    if {$name in {vdd vss}} {
+        port use [expr {$name eq "vdd" ? "power" : "ground"}]
         port class inout
     }
     incr index
-    puts $fd [format "%s m3 %.3f %.3f %.3f %.3f" $net \
-        [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
-close $fd
+rect m3 0 [expr {$FO - 0.17}] [expr {[sx xmen 0] + 0.17}] [expr {$FO + 0.17}]
+edge_pin ibias 0 [expr {$FO - 0.17}] 1.0 [expr {$FO + 0.17}]
+rect m3 0 [expr {$FE2 - 0.17}] [expr {[gx xmen 0] + 0.17}] [expr {$FE2 + 0.17}]
+edge_pin en 0 [expr {$FE2 - 0.17}] 1.0 [expr {$FE2 + 0.17}]
+rect m3 0 32.53 [expr {$xout + 0.17}] 32.87
+edge_pin out 0 32.53 1.0 32.87
+rect m3 0 [expr {$CG2 - 0.17}] [expr {$xinp + 0.17}] [expr {$CG2 + 0.17}]
+edge_pin inp 0 [expr {$CG2 - 0.17}] 1.0 [expr {$CG2 + 0.17}]
+rect m3 0 20.0 [expr {$vdd_x + 0.2}] 22.0
+v2 $vdd_x 21.0
+edge_pin vdd 0 20.0 1.0 22.0
+rect m3 0 12.0 [expr {$vss_x + 0.3}] 14.0
+v12 $vss_x 13.0
+edge_pin vss 0 12.0 1.0 14.0
 
-# write the cell
+# write the cell and its pin table
+set fd [open $cell.pins w]
+puts $fd [join $pins "\n"]
+close $fd
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "cmbuf: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
