@@ -9,7 +9,7 @@ foreach old [glob -nocomplain $cell.mag $cell.gds $cell.pins] { file delete $old
 drc off
 load $cell
 
-# Every coordinate below is in um, from the cell's lower-left corner. A device is placed by
+# Every coordinate below is in um, from the cell's origin on its west edge. A device is placed by
 # the lower-left corner of its diffusion. Its drain and source strips are numbered from the
 # west and carry metal1 over the whole diffusion, and each finger has its own gate pad above
 # (below in row E).
@@ -66,7 +66,7 @@ proc mos {type w l nf side} {
 
 # place a device, diffusion corner at x y, and keep its strips and pads
 proc device {name type w l strips gates x y {side top}} {
-    global strip pad diff net
+    global strip pad diff
     set nf [llength $gates]
     if {[llength $strips] != $nf + 1} { error "$name: $nf fingers need [expr {$nf + 1}] strips" }
     lassign [mos $type $w $l $nf $side] def box local pads
@@ -97,9 +97,6 @@ proc gx {name i} {
     expr {($x1 + $x2) / 2}
 }
 proc top {name} { global diff; lindex $diff($name) 3 }
-proc bottom {name} { global diff; lindex $diff($name) 1 }
-proc west {name} { global diff; lindex $diff($name) 0 }
-proc east {name} { global diff; lindex $diff($name) 2 }
 
 # wiring
 proc v1 {x y} {
@@ -113,7 +110,6 @@ proc m2v {x y1 y2} { rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.16}] [e
 proc m1h {y x1 x2} { rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}] }
 proc m1v {x y1 y2} { rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}] }
 proc m3v {x y1 y2} { rect m3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}] }
-proc m3h {y x1 x2} { rect m3 [expr {min($x1, $x2) - 0.17}] [expr {$y - 0.17}] [expr {max($x1, $x2) + 0.17}] [expr {$y + 0.17}] }
 
 # strip i to a metal2 run at height y
 proc sd {name i y} { v1 [sx $name $i] $y }
@@ -142,7 +138,7 @@ proc rise {name i y {x ""}} {
     v1 $x $y
 }
 
-# diode: strip i joined to the gate pad of finger g over the diffusion's top edge
+# diode: strip i joined to the gate pad of finger g across the diffusion's edge
 proc diode {name i g} {
     global strip pad
     lassign [lindex $strip($name) $i] x sy1 sy2
@@ -196,8 +192,8 @@ foreach {name w l strips gate} {
     xmkn3      0.5 0.15 {kick vss}  pbl
     xmkick     1   0.5  {vss pb}    kick
     xmks2      2   0.15 {vss pbl}   pb
-    xmncb      0.5 8    {vbn ncs}   vbn
-    xmncb_on   1   0.15 {ncs vss}   en
+    xmvbn_off  0.5 0.15 {vss vbn}   enb
+    xmncb      0.5 8    {vbn vss}   vbn
     xmnrf_on   1   0.15 {vss rfs}   en
     xmnrf      2   2    {rfs vref}  vref
 } {
@@ -212,7 +208,6 @@ set x $x0
 foreach {name w l strips gate} {
     xmi1       1    0.15 {vdd enb}  en
     xmpu       0.5  0.15 {pb vdd}   en
-    xmvbn_off  0.5  0.15 {vdd vbn}  en
     xmvref_off 0.5  0.15 {vref vdd} en
     xmpo_off   0.5  0.15 {vdd o1}   en
     xmks1      0.42 1    {vdd pbl}  pb
@@ -272,7 +267,8 @@ set x [device xmn7 nfet_01v8 4 0.5 {a1 fn1} {vbn} [expr {$east56 + 0.6}] $yB]
 set x [device xmn8 nfet_01v8 4 0.5 {fn2 o1} {vbn} [expr {$x + 0.5}] $yB]
 set eastB $x
 
-# row A, PMOS input pair, steering device and output device
+# row A, PMOS input pair, output device and steering device
+# The pair is placed as the NMOS pair, four blocks A B B A with end dummies, for the same reason.
 set yAt 42.7
 set yA 43.4
 set xA [expr {$xres + 1.6}]
@@ -355,9 +351,9 @@ set ytop_tap [expr {$yA + 12.5 + 3.4}]
 m1v $vss_x 1.0 $ytop_tap
 row_tap p $x0 [expr {$eastD + 1.2}] $ytop_tap
 m2v $vdd_x $yDt $yAt
-foreach name {xmpd xmtp_off xmnr2 xmkn3 xmncb_on} { drop $name 1 1.0 }
-foreach name {xmi2 xmvbp_off xmkn4 xmkick xmks2 xmnrf_on} { drop $name 0 1.0 }
-foreach name {xmi1 xmvbn_off xmpo_off xmks1 xmkn2 xmpcb_on} { drop $name 0 $yDt }
+foreach name {xmpd xmtp_off xmnr2 xmkn3 xmncb} { drop $name 1 1.0 }
+foreach name {xmi2 xmvbp_off xmkn4 xmkick xmks2 xmvbn_off xmnrf_on} { drop $name 0 1.0 }
+foreach name {xmi1 xmpo_off xmks1 xmkn2 xmpcb_on} { drop $name 0 $yDt }
 foreach name {xmpu xmvref_off xmpcn} { drop $name 1 $yDt }
 foreach i {1 3 5 7} { drop xmpb $i $yDt }
 foreach i {1 3 5 7 9 11} { drop xmp34 $i $yDt }
@@ -387,7 +383,7 @@ set EU1 11.4; set EU2 12.0; set EU3 12.6; set EU4 13.2
 bridge xmen 1 xmpd 0 $FO
 bridge xmvbp_off 1 xmnr2 0 $FO
 bridge xmkn4 1 xmkn3 0 $FO
-bridge xmncb 1 xmncb_on 0 $FO
+bridge xmvbn_off 1 xmncb 0 $FO
 bridge xmnrf_on 1 xmnrf 0 $FO
 bridge xmkn2 1 xmkn1 0 $EO
 bridge xmpcb_on 1 xmpcb 0 $EO
@@ -404,13 +400,14 @@ v2 [sx xmen 0] $FO
 
 # en: gates of rows F and E
 set x1 [gx xmen 0]
-foreach name {xmen xmi2 xmncb_on xmnrf_on xmi1 xmpu xmvbn_off xmvref_off xmpo_off} { rise $name 0 $FE2 }
+foreach name {xmen xmi2 xmnrf_on xmi1 xmpu xmvref_off xmpo_off} { rise $name 0 $FE2 }
 m2h $FE2 $x1 [gx xmnrf_on 0]
 v2 $x1 $FE2
 
 # enb: xmi2 and xmi1 drive the gates of rows F and E
-foreach name {xmpd xmtp_off xmvbp_off xmkn4 xmkn2 xmpcb_on} { rise $name 0 $FE1 }
+foreach name {xmpd xmtp_off xmvbp_off xmkn4 xmvbn_off xmkn2 xmpcb_on} { rise $name 0 $FE1 }
 m2h $FE1 [gx xmpd 0] [gx xmpcb_on 0]
+rect m1 [expr {[gx xmvbn_off 0] - 0.13}] [expr {$FE1 - 0.16}] [expr {[gx xmpcb_on 0] + 0.13}] [expr {$FE1 + 0.16}]
 sd xmi2 1 $FO
 v2 [sx xmi2 1] $FO
 m3v [sx xmi2 1] $FO $FE1
@@ -469,7 +466,8 @@ m2h $FL1 [sx xmpd 0] 8.0
 v2 8.0 $FL1
 m3v 8.0 $FL1 $FE6
 v2 8.0 $FE6
-rise xmnr2 0 $FE6
+# off centre, clear of the gate of xmkn2 above it
+rise xmnr2 0 $FE6 11.2
 set xnb 29.6
 m2h $FE6 8.0 $xnb
 v2 $xnb $FE6
@@ -500,8 +498,6 @@ foreach i {0 2 4} { sd xmpb $i $EU4 }
 m2h $EU4 $xtp [sx xmpb 4]
 
 # vbn
-drop xmvbn_off 1 $EU1
-v1 [sx xmvbn_off 1] $EU1
 drop xmpcn 0 $EU1
 v1 [sx xmpcn 0] $EU1
 sd xmncb 0 $FO
@@ -509,7 +505,7 @@ v2 [sx xmncb 0] $FO
 m3v [sx xmncb 0] $FO $EU1
 v2 [sx xmncb 0] $EU1
 set xvbn 53.0
-m2h $EU1 [sx xmvbn_off 1] $xvbn
+m2h $EU1 [sx xmpcn 0] $xvbn
 v2 $xvbn $EU1
 
 # vref
@@ -527,7 +523,7 @@ v2 $xvref $EU2
 drop xmpo_off 1 $EU3
 v1 [sx xmpo_off 1] $EU3
 sd xmp6 1 $EU3
-set xo1 56.8
+set xo1 [expr {([sx xmpb 7] + [sx xmp5 0]) / 2}]
 m2h $EU3 [sx xmpo_off 1] [sx xmp6 1]
 v2 $xo1 $EU3
 
