@@ -4,26 +4,38 @@ cmbuf is a two-stage Miller op-amp wired as a unity-gain follower. The input sta
 
 Every device is written in the schematic as it is drawn: the finger's width as w and the number of fingers as m. The kit's models are binned in width, so each mirror draws its reference and its outputs with one finger width. The PMOS reference, the tail and the top sources are fingers of 4.25 um by 4 um, and the bias diode, its 10 uA copy and the output sink are fingers of 4 um by 2 um.
 
-The PMOS input pair has its well on vdd, not on the tail node. When en is low, every bias line is parked at the rail that turns its devices off, the tail node is pulled low and the output PMOS gate is pulled to vdd, so the output floats. The parking devices then fight the bias diodes, so the disabled cell still draws about 68 uA (Open items).
+The PMOS input pair has its well on vdd, not on the tail node. When en is low, every bias line is parked at the rail that turns its devices off, the tail node is pulled low and the output PMOS gate is pulled to vdd, so the output floats. The diodes that hold the steering reference (xmnrf) and the PMOS cascode gate (xmpcb) each have a switch in series, open while en is low, so that their parked lines draw no current. The NMOS cascode gate is parked low, which keeps the parked output gate from driving current through the summing stage. The disabled cell then draws only leakage (Design failures met, Disabled buffer drawing 68 uA).
 
 ## Results
 
-The figures below are from signoff sim on the extracted layout of cpbuf (cmbuf bench, `--out` folder per run), with the filter on its 10 pF ladder and RY at code 7. The supply current includes the 20 uA bias input. The bench biases the pump inside cpbuf, holds node P at 0.9 V and takes off the current of a copy of the pump alone, because the rebuilt pump, left unbiased, drew 28 uA at ff through its floating source gates (the CI run of commit 0faa61f read 219.6 uA at ff that way, against 190.95 uA with the pump's share taken off, signoff sim, bench cmbuf, ff, schematic).
+The figures below are from signoff sim on the extracted layout of cpbuf with the redrawn buffer (cmbuf bench, a scratch copy of the configuration with cpbuf's layout key, `--out` folder per run), with the filter on its 10 pF ladder and RY at code 7. The supply current includes the 20 uA bias input. The bench biases the pump inside cpbuf and holds node P at 0.9 V, because the rebuilt pump, left unbiased, drew 28 uA at ff through its floating source gates (the CI run of commit 0faa61f read 219.6 uA at ff that way). It takes off the current of a second cpbuf whose pump is biased the same way and whose buffer is disabled, so the difference is the enabled buffer's own current. idd_off_ua is the supply current of a third cpbuf with both parts disabled and the pump unbiased with P at vdd, where the pump draws 6.2 nA at tt, 139 nA at ss and 2.4 nA at ff (direct ngspice of the pump alone, schematic). With P at 0 it drew 28.8 uA at ff.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| follow_err_mv | 0.257 | 0.999 | 0.058 |
-| gbw_mhz | 64.5 | 46.6 | 79.8 |
-| pm_deg | 65.8 | 69.2 | 64.6 |
-| idd_ua | 190.3 | 189.9 | 191.8 |
-| off_leak_na | 0.0058 | 0.091 | 0.0043 |
-| shift step_max_mv (shift bench) | 6.10 | 5.16 | 5.87 |
+| follow_err_mv | 0.257 | 1.003 | 0.058 |
+| gbw_mhz | 69.1 | 49.3 | 86.7 |
+| pm_deg | 70.2 | 73.7 | 68.7 |
+| idd_ua | 190.30 | 189.90 | 190.98 |
+| idd_off_ua | 0.0074 | 0.158 | 0.0034 |
+| off_leak_na | 0.0058 | 0.067 | 0.0043 |
+| CPU of the run (s) | 265 | 226 | 243 |
 
-The schematic in its drawn form (cmbuf bench, `--schematic`, tt) gives 0.26 mV, 70.6 MHz, 80.9 degrees and 190.28 uA, so its current now agrees with the extracted cell's 190.30 uA. Its margin is higher because it carries no wiring. The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. The margin is lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist).
+The schematic in its drawn form (signoff sim, bench cmbuf, schematic) gives the following.
 
-The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (MC_MM_SWITCH=1 on the tt models, seeds 1 to 20, follower with the cmbuf bench's load) on the extracted netlist, where every finger is a device of its own and draws its own mismatch. The runs used the netlist of attempt 14 below, whose DC circuit is the design's. The 3 sigma offset is 4.2 mV at 0.4 V and 6.0 mV at 1.1 V, the largest over 0.4, 0.7, 0.9, 1.1 and 1.4 V, with means between -0.43 and +0.13 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| follow_err_mv | 0.260 | 1.009 | 0.059 |
+| gbw_mhz | 70.5 | 51.2 | 88.6 |
+| pm_deg | 81.1 | 83.3 | 79.1 |
+| idd_ua | 190.28 | 189.88 | 190.96 |
+| idd_off_ua | 0.0066 | 0.149 | 0.0025 |
+| CPU of the run (s) | 230 | 191 | 223 |
 
-The enable was checked with a deck of its own (direct ngspice, extracted netlist): X on 8 pF, the output from 0 V into 0.6 pF, en through a kit inverter. The output comes within 5 mV of X 67, 69 and 96 ns after enable at 0.5, 0.9 and 1.3 V at tt, 96, 94 and 130 ns at ss, and 47, 51 and 69 ns at ff. The cell before the re-sizing gives 56, 65 and 79 ns at tt, 92, 91 and 114 ns at ss, and 40, 50 and 60 ns at ff on the same deck, so the larger Miller capacitor adds up to 17 ns at tt and 16 ns at ss, well inside the 205 ns precharge. X moves by at most -4.7 mV at tt and -5.3 mV at ss, as before.
+Before the off-current fix the schematic gave 0.26 mV, 70.6 MHz, 80.9 degrees and 190.28 uA at tt (the same bench), so the enabled buffer is unchanged. The margin on the extracted cell is 4 to 5 degrees higher than on the first drawing (65.8, 69.2 and 64.6 degrees at tt, ss and ff), with 26.7 fF of wiring on o1 against 40 fF. The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. On the first drawing the margin was lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist of the first drawing). That sweep has not been repeated on the redrawn cell.
+
+The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (MC_MM_SWITCH=1 on the tt models, seeds 1 to 20, follower with the cmbuf bench's load) on the extracted netlist, where every finger is a device of its own and draws its own mismatch. The runs used the netlist of attempt 14 below (the first drawing), whose DC circuit is the design's less the off-current switches, which are open only while disabled. The 3 sigma offset is 4.2 mV at 0.4 V and 6.0 mV at 1.1 V, the largest over 0.4, 0.7, 0.9, 1.1 and 1.4 V, with means between -0.43 and +0.13 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
+
+The enable was checked on the first drawing with a deck of its own (direct ngspice, extracted netlist): X on 8 pF, the output from 0 V into 0.6 pF, en through a kit inverter. The output comes within 5 mV of X 67, 69 and 96 ns after enable at 0.5, 0.9 and 1.3 V at tt, 96, 94 and 130 ns at ss, and 47, 51 and 69 ns at ff. The cell before the re-sizing gives 56, 65 and 79 ns at tt, 92, 91 and 114 ns at ss, and 40, 50 and 60 ns at ff on the same deck, so the larger Miller capacitor adds up to 17 ns at tt and 16 ns at ss, well inside the 205 ns precharge. X moves by at most -4.7 mV at tt and -5.3 mV at ss, as before.
 
 ## Design failures met
 
@@ -79,6 +91,14 @@ Gear-shift step above 5 mV on the extracted cell (shift bench, signoff sim, extr
 
 The pump's code moves at the gear edge (from 150 uA to 100 uA), and its switch nodes swing and couple charge into P through the wiring. The buffer before the re-sizing and the design differ in compensation, output stage and currents, yet their steps differ by 0.12 mV, so the buffer has little hold on this figure. The fix belongs to the pump's layout, which must keep P's wiring away from the switch nodes or shield it.
 
+With the rebuilt pump (drawn from its table, 7.3 pF of wiring in cpbuf) and the redrawn buffer, the extracted cell gives 15.28 mV at tt (signoff sim, bench shift, tt, extracted, 58 s of CPU), against 3.00 mV on the schematic (the same bench, schematic, 88 s). Direct ngspice on that run's deck gives 15.28 mV without the buffer's wiring capacitance (every capacitor on a buffer net, x or bo, 90 of the reduced netlist's 921) and 3.10 mV without the pump's (every capacitor on a pump net or p, 773), about a minute of CPU each. The miss still lies in the pump's wiring. ss and ff have not been run with this drawing.
+
+Disabled buffer drawing 68 uA. With en low and its input and output held at 0.9 V the buffer drew 68.2 uA at tt, 48.7 uA at ss and 97.1 uA at ff (direct ngspice of cmbuf alone, en low, its bias pin fed from a kit mirror, schematic). Each parking device pulled a diode-connected bias line to the rail that its diode holds it away from: at tt 53.6 uA ran through xmvref_off into xmnrf, 7.7 uA through xmvbn_off into xmncb and 6.9 uA through xmvbp_off into xmpcb. The passive gear runs with the buffer disabled, so all of it was lost there.
+
+A switch in series with each of the three diodes, open while en is low, brought the figure at 0.9 V down to 0.091 uA at tt. With the input and output at 0.4 and 1.4 V the cell still drew 3.2 and 10.6 uA at tt, 4.8 and 13.5 uA at ss and 3.5 and 8.7 uA at ff (the same deck). The output gate o1 is parked at vdd, and with both cascode gates parked on, current ran from it through xmn8 into the feedback mirror, and through xmp6, the NMOS pair and xmp5 into a1, which turned the mirror on. A further switch parking the NMOS tail gate sw changed nothing, because the current does not pass the tail. The NMOS cascode gate vbn is therefore parked low through an NMOS switch instead of high, which turns xmn7 and xmn8 off and cuts both paths, and xmncb, whose gate is then at 0 V, needs no switch. The disabled buffer now draws 0.35, 0.35 and 0.36 nA at 0.4, 0.9 and 1.4 V at tt, 8.5, 8.4 and 8.4 nA at ss and 0.14 nA at ff (the same deck, under a second of CPU each).
+
+vbn now restarts from below, against the choice recorded under Slow power-up, so the enable was compared on one deck (direct ngspice, schematic, X on 8 pF, the output from 0 V into 0.6 pF, an ideal 20 uA bias source, about 4.5 s of CPU a run). The output comes within 5 mV of X 82.6, 90.4 and 100.8 ns after enable at 0.5, 0.9 and 1.3 V at tt, against 82.1, 90.7 and 101.5 ns with vbn parked high, and 79.3, 84.9 and 93.9 ns at ss, against 79.3, 85.2 and 94.9 ns. The ideal bias source lifts the bias pin while the buffer is off, so these times run longer than the enable check under Results, and only their comparison is meant. The bench's disabled copy now reads idd_off_ua of 0.0074, 0.158 and 0.0034 uA on the extracted cell, most of it the unbiased pump's leakage (Results).
+
 ## Open items
 
 The cmbuf bench took 13 CPU-minutes at tt (signoff sim, bench cmbuf, 801 s of CPU before it was stopped, with other runs on the machine). Its DC sweep of the follower in 5 mV steps fell back on dynamic gmin stepping at almost every one of its 201 points. In 20 mV steps (51 points) the sweep converges from one point to the next, takes about 10 s, and gives the same following error (0.360 mV at tt, against 0.36 in the CI run of f6d9b75), and the whole deck takes 29 s with the same crossover and margin at every common-mode voltage (direct ngspice on the bench's own deck, tt). The error is a smooth function of the input over the window, so 20 mV steps resolve its largest value.
@@ -89,6 +109,4 @@ The margin leans on the zero resistor, so it falls where the resistor runs high 
 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
 
-On the extracted cell the cmbuf bench took 131 s of CPU at tt, 248 s at ss and 186 s at ff, and the shift bench 175 s at tt, 147 s at ss and 199 s at ff (signoff sim, with other runs on the machine).
-
-The disabled buffer is not free. With en low and its input and output held at 0.9 V it draws 68.2 uA at tt (direct ngspice on the cmbuf bench's disabled copy, schematic): 53.6 uA flow through xmvref_off into the steering reference's diode xmnrf, 7.7 uA through xmvbn_off into xmncb and 6.9 uA through xmvbp_off into xmpcb, because each parking device pulls a diode-connected line to the rail that its diode holds it away from. The passive gear runs with the buffer disabled, so this adds to its power. Parking those lines by cutting their diodes' current instead of overdriving them would remove it. This is open (cmbuf-off-current on the open list).
+On the first drawing's extracted cell the cmbuf bench took 131 s of CPU at tt, 248 s at ss and 186 s at ff, and the shift bench 175 s at tt, 147 s at ss and 199 s at ff (signoff sim, with other runs on the machine). With the bench's third cpbuf and the redrawn cell it takes 265, 226 and 243 s (Results).

@@ -14,56 +14,101 @@ The last script runs either of the first two itself when its output is missing. 
 
 ## Buffer cell
 
-The 44 transistors of cmbuf stand in rows. Each device has the generator's guard ring, which is its body tap, and the ring is wired to its net like any other terminal (vdd or vss, and tp for the steering device xmps, whose well sits on the tail). Consecutive PMOS on vdd share one merged well. Every row has two channels of metal3 tracks, one track per net. Sources, drains and rings go up on metal2 stubs to the channel above the row, and gates go down to the channel below. A net with tracks in more than one channel is joined by a metal2 riser west of the rows. Supplies get 1.2 um tracks and signals 0.4 um tracks.
+cmbuf is drawn in six abutted rows of bare kit devices (generator cells with no guard ring), with the Miller capacitor over the west end of the two top rows. Each matched group stands in one diffusion with its dummies and one guard ring. The wiring is written out run by run in layout/buffer.tcl between neighbouring terminals, so no net has a track of its own.
 
-The rows are filled group by group up to a width of 65 um, and a group (a matched array, or the enable switches of one type) is never split. The Miller capacitor and the zero resistor take the last row. The resistor's top end reaches the capacitor's bottom plate on metal2 beside the plate's edge, at the height of the resistor's end or 1 um below the plate's top, whichever is lower, and the top plate rises on metal4 to the out track. A plate taller than the resistor would otherwise bring that metal2 run over the resistor's ring stub, which shorts cz to vss.
+| Row, from the bottom | Contents | Body tie |
+| --- | --- | --- |
+| F | NMOS enable and parking switches, the kick pull-down, the weak bias devices xmnr2, xmncb and xmnrf, and xmnrf's series switch | p tap strip below |
+| E | PMOS enable and parking switches, xmks1, xmpcn and xmprf, xmpcb with its series switch, the reference xmpb with the tail xmpt, the cascodes xmp5 and xmp6 | n tap strip above, shared with row D |
+| D | summing-stage sources xmp3 and xmp4 | guard ring |
+| C | NMOS input pair, then the tail mirror xmns and xmnt | guard ring around the pair, p tap strip below |
+| B | output sink xmno with the bias diode xmnb and xmnr1, the feedback mirror xmn5 and xmn6, the NMOS cascodes xmn7 and xmn8 | guard ring around the mirror, p tap strip below |
+| A | PMOS input pair, output device xmpo, steering device xmps | guard ring around the pair, xmps in a well and ring of its own on tp |
 
-The ports are metal3 pins on the west edge, facing the pump.
+The zero resistor xrz stands upright at the west end of rows A and B, under the capacitor, and a p tap strip runs along the top edge. Rows F and E face each other with their gate contacts, so that en, enb, pb, pbl and kick join the gates of both rows on metal2 runs between them. The capacitor is mirrored so that its bottom-plate contact strip lies over the resistor's top end, which joins it with one via stack.
+
+The layers are used as follows. Each strip of drain or source carries metal1 over its diffusion, and a rail strip runs on into the row's tap strip. Gate pads are joined by metal1 bars and rise on metal1 to metal2. Metal2 runs horizontally over the diffusion (one height for each net of the group) and between the rows, and metal3 runs vertically from row to row. Under the capacitor's metal3 plate only li1, metal1 and metal2 are drawn, so every net of the two rows beneath it leaves eastward on metal2 before it turns onto metal3. The top plate reaches out on metal4. vss runs on a metal1 spine and vdd on a metal2 spine at the west edge.
+
+The ports are metal3 pins on the west edge, facing the pump, and are listed in build/layout/cmbuf.pins, which the script writes.
 
 | Port | Layer | x1, y1 to x2, y2 (um, cell origin) |
 | --- | --- | --- |
-| inp | met3 | -19.40, 79.86 to -18.40, 80.26 |
-| out | met3 | -19.40, 72.26 to -18.40, 72.66 |
-| en | met3 | -19.40, 2.80 to -18.40, 3.20 |
-| ibias | met3 | -19.40, 49.87 to -18.40, 50.27 |
-| vdd | met3 | -19.40, 13.84 to -18.40, 15.04 |
-| vss | met3 | -19.40, 57.07 to -18.40, 58.27 |
+| inp | met3 | 0.00, 33.43 to 1.00, 33.77 |
+| out | met3 | 0.00, 32.53 to 1.00, 32.87 |
+| en | met3 | 0.00, 6.23 to 1.00, 6.57 |
+| ibias | met3 | 0.00, 2.88 to 1.00, 3.22 |
+| vdd | met3 | 0.00, 20.00 to 1.00, 22.00 |
+| vss | met3 | 0.00, 12.00 to 1.00, 14.00 |
 
-The pin table build/layout/cmbuf.pins is written by the script and is the reference. Positions move when the device table changes.
+No other metal3 or metal4 lies within 0.6 um of the cell's bounding box, and the wells lie at least 0.7 um inside it.
 
 ### Matching
 
 | Group | Placement | Reason |
 | --- | --- | --- |
-| Input pairs xmp1/xmp2 and xmn1/xmn2 | four blocks A B B A, a dummy of the same device at each end | Both halves share one centroid, so a linear gradient cancels. The dummies give the outer blocks the same neighbours as the inner ones. |
-| Summing-stage sources xmp3/xmp4 | A B B A with end dummies | They carry the pairs' current, so their mismatch enters the offset directly. |
-| Feedback mirror xmn5/xmn6 | A B B A with end dummies | After the pairs it is the largest share of the offset. |
+| Input pairs xmp1/xmp2 and xmn1/xmn2 | each in one diffusion, four blocks A B B A sharing their tail strips, a dummy finger at each end, one guard ring | Both halves share one centroid, so a linear gradient cancels. The dummies give the outer blocks the same neighbours as the inner ones. |
+| Summing-stage sources xmp3/xmp4 | one diffusion, A B B A blocks of three fingers sharing their vdd strips, end dummies, one guard ring | They carry the pairs' current, so their mismatch enters the offset directly. |
+| Feedback mirror xmn5/xmn6 | one diffusion of four single fingers A B B A, end dummies, one guard ring | After the pairs it is the largest share of the offset. |
 
-The dummies have gate, source, drain and body on their rail, and the LVS drops them as shorted devices.
+The dummies stand in their own diffusion, 0.5 um from the group, with gate, source, drain and body on their rail, and the LVS drops them as shorted devices.
 
 ### Drawn forms
 
-Every device of cmbuf is written in the schematic as it is drawn, with the finger's width as w and the number of fingers as m, so the schematic simulates the drawn cell. The kit's models are binned in width, so a mirror keeps its ratio only when its reference and its outputs use one finger width. LVS merges parallel devices, so a device that was split into blocks matches its schematic line exactly.
+Every device of cmbuf is written in the schematic as it is drawn, with the finger's width as w and the number of fingers as m, so the schematic simulates the drawn cell. The kit's models are binned in width, so a mirror keeps its ratio only when its reference and its outputs use one finger width. LVS merges parallel devices, so fingers that share a diffusion with another device match their schematic line exactly.
 
-| Device | Drawn | Reference it matches |
+| Device | Drawn | Diffusion shared with |
 | --- | --- | --- |
-| xmp1, xmp2 | 2 blocks of 4 fingers, w=12.5 l=1.2 (m=8) | the pair |
-| xmn1, xmn2 | 2 blocks of 2 fingers, w=5.25 l=2 (m=4) | the pair |
-| xmp3, xmp4 | 2 blocks of 3 fingers, w=4.25 l=4 (m=6) | xmpb |
-| xmn5, xmn6 | 2 blocks of 1 finger, w=2.5 l=3 (m=2) | each other |
-| xmpb | 2 fingers, w=4.25 l=4 | |
-| xmpt | 5 fingers, w=4.25 l=4 | xmpb |
-| xmnb | 2 fingers, w=4 l=2 | |
-| xmnr1 | 1 finger, w=4 l=2 | xmnb |
-| xmno | 7 fingers, w=4 l=2 | xmnb |
+| xmp1, xmp2 | 2 blocks of 4 fingers each, w=12.5 l=1.2 (m=8) | each other |
+| xmn1, xmn2 | 2 blocks of 2 fingers each, w=5.25 l=2 (m=4) | each other |
+| xmp3, xmp4 | 2 blocks of 3 fingers each, w=4.25 l=4 (m=6) | each other |
+| xmn5, xmn6 | 2 single fingers each, w=2.5 l=3 (m=2) | each other |
+| xmpb, xmpt | 2 and 5 fingers, w=4.25 l=4 | each other |
+| xmno, xmnb, xmnr1 | 7, 2 and 1 fingers, w=4 l=2 | each other |
 | xmns, xmnt | 2 fingers each, w=4.8 l=2 | each other |
+| xmpcn, xmprf | 1 finger each, w=0.875 l=2 | each other |
 | xmps | 5 fingers, w=8 l=1.2 | |
 | xmp5, xmp6 | 2 fingers each, w=5 l=0.5 | |
 | xmpo | 2 devices of 1 finger, w=10 l=0.18 | |
-| xcc | MIM, 23 x 23 um | |
-| xrz | res_high_po_0p69, l=16 | |
+| xcc | MIM, 19 x 19 um | |
+| xrz | res_high_po_0p69, l=15.5, with its own guard ring | |
 
-Devices shorter than 0.26 um keep one finger, because below that length the generator alternates the gate contacts of its fingers between top and bottom, and the gate channel is below the row. xmpo is therefore drawn as two separate single-finger devices. The three 2.5 uA bias lines (xmnr2, xmpcn, xmprf) and every other device are drawn as one finger at the schematic's size.
+Devices shorter than 0.26 um keep one finger, because below that length the generator alternates the gate contacts of its fingers between top and bottom. The enable switches, the kick devices and xmpo are therefore single fingers, each in its own diffusion. The three 2.5 uA bias lines (xmnr2, xmpcn, xmprf) and every other device are drawn at the schematic's size.
+
+### Size and wiring
+
+cmbuf measures 68.08 by 58.96 um, and `cmbuf.area_um2` reads 4,013.7 um2 against the 6,000 um2 allowed (signoff run of a scratch configuration with the one cell cmbuf, checks drc, lvs and pex, extracted layout). The same run gives 544.6 fF of wiring in all. The first drawing measured 14,169 um2 with 922 fF before its re-sizing, and after it carried 39 fF on inp, 114 fF on out, 40 fF on o1 and 46 to 50 fF on each of fn1, fn2, fp1 and fp2. The nets that set the buffer's speed and offset carry the following wiring capacitance, each the sum of every capacitor of the extracted netlist that touches the net.
+
+| Net | Route | Wiring (fF) |
+| --- | --- | --- |
+| inp | pin to a metal3 run east of the capacitor, which joins the gate runs above row C and row A | 38.2 |
+| out | pin and the metal3 run beside inp, the sink strips in row B, the output device in row A, the top plate on metal4 | 85.5 |
+| o1 | resistor bottom end on metal2 under the capacitor to a metal3 run at the east end, which joins xmn8 (row B), xmp6 and xmpo_off (row E) and xmpo's gates (row A) | 26.7 |
+| fn1, fn2 | PMOS pair strips in row A, one metal3 run each down to the mirror and cascodes in row B | 26.2, 24.7 |
+| fp1, fp2 | NMOS pair strips in row C, one metal3 run each up to the sources in row D, and on to the cascodes in row E | 20.9, 17.5 |
+
+out couples 8.0 fF to inp, mostly where their metal3 runs lie side by side, and 0.74 fF to o1. 35.0 fF lie between out and cz in the capacitor's own fringe, beside its 0.72 pF. The figures are from `signoff extract` on the same scratch configuration.
+
+With this buffer, cpbuf measures 311.93 by 297.83 um, `cpbuf.area_um2` 92,978 um2 with 7,317 fF of wiring (signoff run of signoff/cpbuf.toml, checks drc, lvs and pex, after `make extracted`).
+
+### Failures met
+
+Half-sized devices. The script reads each generated device back from its .mag file for the positions of its strips and pads. Magic writes a file at the coarsest scale that holds its shapes, so some devices were read at half their size and placed over their neighbours. The scale is now read from the file's magscale line.
+
+Wells too close (Magic DRC, nwell.2a). The steering device's well stood 1.1 um from the pair's well against 1.27 um. It now stands 1.4 um away.
+
+Strips too close to the gate bars (Magic DRC, 128 errors of met1.2). The gate pads were taken 0.06 um taller than the generator draws them, so the bars that join them came within 0.13 um of the strips' ends. The pads are now read as drawn, 0.03 um beyond the poly contact.
+
+Guard ring against the gate contacts (Magic DRC, 112 errors of licon.14 and 49 of licon.9). A ring's top side 1 um above the diffusion came within 0.19 um of the poly contacts. The top sides now stand 1.3 um above the diffusion.
+
+inp and out too close to the capacitor (Magic DRC, 8 errors of capm.11). Their metal3 runs stood 1.17 um from the capacitor's edge against the 1.34 um that Magic's rule asks. They now stand 1.47 um from it.
+
+cpbuf not written. The capacitor and the resistor were made but not saved, so the top cell could not read cmbuf's subtree and wrote no GDS. Both cells are now written when they are made.
+
+A short between nb and enb (LVS, 26 nets in the layout against 27 in the schematic). When xmvbn_off moved from row E to row F, row E shifted west and the gate riser of xmkn2 came down onto the riser of xmnr2. xmnr2's riser now stands off the centre of its wide gate pad.
+
+Metal3 at the cell's edge. The pin runs started 0.17 um west of the pins, and the inp run over row A ended 0.02 um from the top edge. The runs now start at the edge, and a p tap strip along the top edge holds the metal3 and the capacitor more than 0.6 um inside the cell.
+
+With these fixes the first redraw met the area. `signoff run signoff/cpbuf.toml --only drc,lvs` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with it.
 
 ## Top cell
 
