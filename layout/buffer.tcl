@@ -302,6 +302,7 @@ proc row_tap {kind x1 x2 y} {
 row_tap p $x0 $eastF 1.0
 row_tap n $x0 [expr {max($eastD, $eastE)}] $yDt
 ring n $x0 [expr {$yDt - 0.205}] $eastD [expr {$yD + 4.25 + 1.3}]
+# Row C's tap runs on to the east edge, which holds the edge 0.7 um clear of row D's well.
 row_tap p $x0 [expr {$eastD + 1.2}] $yCt
 ring p $x0 [expr {$yCt - 0.205}] $eastPairC [expr {$yC + 5.25 + 1.3}]
 row_tap p [expr {$xres + 1.2}] $eastB $yBt
@@ -326,7 +327,7 @@ m1h [expr {$yB + 1.0}] $vss_x [expr {$xres - 0.91}]
 # Miller capacitor over rows A and B, mirrored so that its bottom-plate contact strip lies west
 set cdef [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19 l 19]
 writeall force $cdef
-set capx [expr {$x0 + 0.1 + 10.43}]
+set capx [expr {$x0 + 0.1 + 10.43}]; # centre of the 20.86 um plate
 set capy [expr {$yA + 12.5 + 2.0 - 9.7}]
 box [um $capx] [um $capy] [um $capx] [um $capy]
 getcell $cdef h child 0 0
@@ -407,6 +408,7 @@ v2 $x1 $FE2
 # enb: xmi2 and xmi1 drive the gates of rows F and E
 foreach name {xmpd xmtp_off xmvbp_off xmkn4 xmvbn_off xmkn2 xmpcb_on} { rise $name 0 $FE1 }
 m2h $FE1 [gx xmpd 0] [gx xmpcb_on 0]
+# Fill between the risers of xmvbn_off and xmpcb_on, which stand 0.07 um apart on one net.
 rect m1 [expr {[gx xmvbn_off 0] - 0.13}] [expr {$FE1 - 0.16}] [expr {[gx xmpcb_on 0] + 0.13}] [expr {$FE1 + 0.16}]
 sd xmi2 1 $FO
 v2 [sx xmi2 1] $FO
@@ -448,7 +450,7 @@ v2 [sx xmks1 1] 10.01
 m3v [sx xmks1 1] $FE4 10.01
 v2 [sx xmks1 1] $FE4
 
-# kick
+# kick, its column on the bridge of xmkn4 and xmkn3
 set xk 13.41
 v12 $xk $FO
 sd xmkn1 1 $EO
@@ -535,15 +537,16 @@ m2h 11.0 [sx xmp6 0] [sx xmp6 2]
 sd xmp5 1 11.8
 v2 [sx xmp5 1] 11.8
 
-# row D, summing-stage sources: fp1 and fp2 under the strips, pb over the gates
+# row D, summing-stage sources: fp1 and fp2 over the diffusion, pb over the gates
 set DO1 16.9; set DO2 17.7; set DG 22.0
 foreach i {0 2 10 12} { sd xmp34 $i $DO1 }
 foreach i {4 6 8} { sd xmp34 $i $DO2 }
 m2h $DO1 [sx xmp34 0] [sx xmp34 12]
-m2h $DO2 18.685 [sx xmp6 2]
+m2h $DO2 [sx xmn12 5] [sx xmp6 2]
 bar xmp34 0 11
 rise xmp34 4 $DG $xpb
 v2 $xpb $DG
+# pb runs on up to the bias strip of row B
 m3v $xpb $FE3 37.2
 v2 $xpb $FE3
 
@@ -706,9 +709,8 @@ m3v $xout 32.7 $AG2
 m3v $xinp $CG2 $AG3
 
 # Miller capacitor: top plate on metal4 to out, bottom plate down to the resistor's top end
-set ytop [expr {$capy + 0.0}]
-rect m4 20.0 [expr {$ytop - 0.3}] $xout [expr {$ytop + 0.3}]
-v3 $xout $ytop
+rect m4 20.0 [expr {$capy - 0.3}] $xout [expr {$capy + 0.3}]
+v3 $xout $capy
 set rtop [expr {$yres + 8.75}]
 v12 $xres $rtop
 
