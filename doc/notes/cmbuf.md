@@ -31,7 +31,7 @@ The schematic in its drawn form (signoff sim, bench cmbuf, schematic) gives the 
 | idd_off_ua | 0.0066 | 0.149 | 0.0025 |
 | CPU of the run (s) | 230 | 191 | 223 |
 
-Before the off-current fix the schematic gave 0.26 mV, 70.6 MHz, 80.9 degrees and 190.28 uA at tt (the same bench), so the enabled buffer is unchanged. The margin on the extracted cell is 4 to 5 degrees higher than on the first drawing (65.8, 69.2 and 64.6 degrees at tt, ss and ff), with 26.7 fF of wiring on o1 against 40 fF. The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. On the first drawing the margin was lowest at 0.7 V, where both pairs conduct and the crossover peaks: 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist of the first drawing). That sweep has not been repeated on the redrawn cell.
+Before the off-current fix the schematic gave 0.26 mV, 70.6 MHz, 80.9 degrees and 190.28 uA at tt (the same bench), so the enabled buffer is unchanged. The margin on the extracted cell is 4 to 5 degrees higher than on the first drawing (65.8, 69.2 and 64.6 degrees at tt, ss and ff), with 26.7 fF of wiring on o1 against 40 fF. The bench reads the loop at 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 V. Between those points the margin dips where both pairs conduct and the crossover peaks. On the first drawing it was lowest at 0.7 V, 64.3 degrees at tt and 63.3 at ff (direct ngspice on the bench's deck, extracted netlist of the first drawing). On the redrawn cell it is lowest at 0.75 V, 69.1 degrees at tt and 67.4 at ff, with the crossover at 89 and 107 MHz (direct ngspice on the bench's deck from the runs above, the loop alone at 0.6 to 0.8 V in 50 mV steps, 128 and 119 s of CPU).
 
 The input offset was estimated outside signoff with direct ngspice runs of the kit's mismatch models (MC_MM_SWITCH=1 on the tt models, seeds 1 to 20, follower with the cmbuf bench's load) on the extracted netlist, where every finger is a device of its own and draws its own mismatch. The runs used the netlist of attempt 14 below (the first drawing), whose DC circuit is the design's less the off-current switches, which are open only while disabled. The 3 sigma offset is 4.2 mV at 0.4 V and 6.0 mV at 1.1 V, the largest over 0.4, 0.7, 0.9, 1.1 and 1.4 V, with means between -0.43 and +0.13 mV, against the 8 mV budget. Twenty seeds give the sigma to about 15 %.
 
