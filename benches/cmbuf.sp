@@ -25,7 +25,8 @@ xlf inp inp bo high high high high low low high low vdd 0 lf
 
 * Disabled copy with its output forced to mid supply, fed by a kit mirror so the bias pin can rise
 * The mirror sits on a supply of its own, so vsup_off carries only the disabled cell. Its pump is
-* unbiased with P at vdd, where it draws a few nA. With P at 0 its floating source gates drew 28 uA at ff.
+* unbiased with P at vdd, where it draws only leakage (0.14 uA at ss). With P at 0 its floating source
+* gates drew 28 uA at ff.
 vsup_ref vdd_ref 0 {vdd}
 iref_off ref_off 0 20u
 xmref_off ref_off ref_off vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
