@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, and the rebuilt pump and detector added D1 and D2. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +161,17 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Near the ends of the control window the pump loses charge at the switch edges. At 0.4 V the NMOS steering switch has under 0.1 V across it, its gate edge lifts the sink's drain above node P, and a 0.4 ns DN pulse delivers a quarter of its charge at 0.9 V. The static phase error in the multiplier gear reads -300, 15 and 440 ps at 0.4, 0.9 and 1.4 V at tt, while the DC currents match within 0.03 %.
      - blocker
      - The switching was rebuilt (P1 to P3): switch gates rail to rail, make-before-break pairs, only the selected units switching, and one dump held at node P by a class-AB follower, so a unit's drain sits at the same voltage either way. The bench without mismatch reads -4.12, -0.74 and 0.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, schematic). Three earlier attempts on switch levels and drivers reached -159 ps at best (the pump and buffer note, Attempts).
-     - Rows ``cp_lock``, ``cp_pulse_low`` and ``cp_pulse_high`` at every corner, row ``static_phase`` (-55.20 ps, 20 samples at tt) and rows ``spur_pass`` and ``spur_mult`` at ss, all met on the schematic. Row ``static_phase_drawn`` on the drawn cell stays open in ``signoff/pending``.
+     - Rows ``cp_lock``, ``cp_pulse_low`` and ``cp_pulse_high`` at every corner, row ``static_phase`` (-55.20 ps, 20 samples at tt) and rows ``spur_pass`` and ``spur_mult`` at ss, all met on the schematic. Row ``static_phase_drawn`` on the extracted cell at every corner since the pump was redrawn (L15).
    * - L15
      - The first drawing of the pump ran one track a net across the cell, which put 116 fF on node P, some 130 fF on each pulse input and 70 to 230 fF on the switch drivers' and bias nodes. On the extracted cell a lone UP pulse delivered no charge and a lone DN pulse 122 % (rows ``cp_pulse_up`` and ``cp_pulse_dn``). The buffer drawn as narrow fingers drew 208 uA, and its wiring on the output stage cut its margin to 55 degrees.
      - blocker
-     - The buffer's schematic carries its drawn fingers, with mirrors of equal finger width, and was re-tuned on the extracted cell. The pump's floorplan puts its drivers beside the switches.
-     - The cp and cmbuf rows on the extracted cell. Until they hold there, ``signoff/lakcap.toml`` simulates the cell's schematic (pending row ``cpbuf-extracted``).
+     - The buffer's schematic carries its drawn fingers, with mirrors of equal finger width, and was re-tuned on the extracted cell. The pump is drawn by hand as three parts (logic, core, amplifiers), each driver beside the switch pair it drives and the pulse pins over the drivers, and its wires are short runs written out in the scripts. On the extracted cpbuf the pulse inputs carry 10.1 to 11.4 fF of wiring and node P 28.7 fF (``python3 -m lakcap.wiring`` on the extracted netlist).
+     - ``signoff/lakcap.toml`` simulates the extracted cpbuf in every bench and in the closed loop. Row ``static_phase_drawn`` on the extracted cell at every corner (signoff/cpbuf.toml, bench cpbuf), and the cp, cmbuf and shift rows on the extracted cell.
    * - L16
-     - A slip in the layout script, such as two switch gates swapped, changes the drawn cell but not the schematic that the benches simulate.
+     - A slip in the layout script, such as two switches cross-wired, changes the drawn cell but not the schematic that the benches simulate.
      - major
      - The layout is judged by LVS against the schematic in ``signoff/cpbuf.toml``.
-     - The planted fault ``pump_gate_swap``, which swaps the gate wires of the base unit's UP steering pair in the pump's layout script and is caught by LVS.
+     - The planted fault ``pump_switch_swap``, which cross-wires the base unit's UP steering pair in the pump core's script so that the switch to node P takes the dump switch's gate, and is caught by LVS.
    * - P1
      - A dump follower with 2 mV of offset needs about nine times the buffer's input area and hangs 1 to 3 pF on node P against its 0.45 pF, because every unit's switches toggled and about 230 fF of drains moved between P and the dump each cycle.
      - major
@@ -227,3 +227,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - The override value follows the band kept by the last finished search (or band 8 after reset), never a trial band, and setting band_override ends the running search.
      - The logic bench's case ``override_search``: after a cold lock and a restart, band_override set in each of the five count windows, with status read in lock.
+   * - A1
+     - The multiplier's 10 pF MIM takes 5,000 um2 where a passive filter of the same multiplier-gear response needs 25,000 um2, but the buffer as first drawn, with a guard ring on every device and a channel of tracks on each side of every row, took 92.5 by 162.7 um, about 15,000 um2, which left a saving of about 5,000 um2.
+     - major
+     - The buffer is drawn in six abutted rows, each matched group in one diffusion with its dummies and one guard ring, and the Miller capacitor over the devices: 68.08 by 58.96 um, 4,014 um2 (bounding box of the built GDS).
+     - ``make filter-area``: the filter in the multiplier gear (MIM, RX and RY ladders, buffer) against the passive filter of the same response, given in the README.

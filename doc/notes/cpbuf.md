@@ -2,64 +2,11 @@
 
 ## Pump (cell cp)
 
-The pump is drawn by layout/pump.tcl, which places the kit's devices from Magic's sky130 generators and the kit's own inv_1, nand2_1 and tapvpwrvgnd_1 layouts, and wires them from a net table. You build it from the project's root:
+The pump is drawn by hand as three parts that layout/pump.tcl places west to east and joins: cp_logic (enable, code delays and group selects), cp_core (sources, sinks, steering switches and their gate stages) and cp_amp (bias, replica amplifier, dump follower and the pump's capacitors). The layout note gives the joins and the pins, and the pump core, pump amplifier and pump logic layout notes give each part's floorplan, matching and figures.
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
+The pump as first drawn (below) stood in rows placed from a device table and wired one track a net through channels and a spine of trunks. That wiring put 116 fF on node P and about 130 fF on each pulse input, and with the rebuilt switching 7.7 pF in the cell, and on the extracted cell a cycle's charge hardly moved with the offset. The redrawn cell carries 10.1 to 11.4 fF on each pulse input and 28.7 fF on node P (`python3 -m lakcap.wiring` on build/extracted/cpbuf.spice).
 
-It writes build/layout/cp.mag (with the generated device cells beside it), build/layout/cp.gds and build/layout/cp.pins. The cell is named cp, like the subcircuit, so it can be matched alone.
-
-Every transistor is drawn as one or more one-finger devices in rows, NMOS and PMOS rows apart. Each row has a tap strip along its lower edge, tied to vss (substrate) or vdd (nwell), so every body reaches its rail through taps. The make-before-break delays, the dummy loads on up and upb and the gate stages fill one NMOS and one PMOS row, each final stage in the order of the steering switches it drives, and the dump follower has an NMOS and a PMOS row of its own. The follower's two nulling resistors stand upright in the resistor row. The inverters of the enable path and of the three code delays and the three group-select NAND gates form one standard-cell row with a well tap at most three cells apart. The pump is not floorplanned for its rebuilt switching yet, so its gate stages stand rows away from their switches.
-
-Gates are wired up and sources and drains down, on met2 stubs, to met1 tracks in the channel between rows, one track per net and band. A net that leaves its band runs east on its track to a met2 trunk in the spine at the east side of the cell. Trunks whose spans do not overlap share a spine column. The rows are flush with the spine, and the steering switches sit at the east end of their rows with the replica's low-pass resistor in the row above, so the wiring of node P is short. In each band vctrl has an empty track on either side, and complementary nets (gub and gvb, up and upb) are placed two tracks apart. The MIM capacitors are stacked over the west end of the rows (their plates are met3 and met4, and everything under them is on li1, met1 and met2). Each bottom plate runs east on met3 and each top plate leaves north and runs east on met4, so no capacitor wire crosses another capacitor.
-
-### Matching
-
-| Group | Arrangement | What it cancels |
-| --- | --- | --- |
-| Up sources xmub, xmu0, xmu1, xmu2, xmrp (80 units of 10/1) | Two equal rows of 40, each a palindrome holding half of every group, one dummy at each row end | Linear gradients in x and y, for every code group and the replica alike |
-| Down sinks xmdb, xmd0, xmd1, xmd2, xmrn (10 units of 14/2) | One row, mirror-symmetric, dummy at each end. The single base and code-0 units take the two centre places, half a place either side of the centroid | Linear gradient along the row |
-| Amplifier input pairs (xmp1/xmp2, xmn1/xmn2, each 2 fingers of 2/0.5) | ABBA | Linear gradient across the pair |
-| Follower input pairs (xmp1/xmp2, xmn1/xmn2 of cp_fol, each 2 fingers of 4/1) | ABBA | Linear gradient across the pair |
-
-### Drawn forms that differ from the schematic
-
-LVS merges parallel devices and series resistors, so these forms match the schematic's sizes (the resistors within 0.3 %):
-
-| Device | Schematic | Drawn |
-| --- | --- | --- |
-| xmfp | w=32 l=8 | 4 fingers of 8 |
-| xmta, xmtb | w=15 | 2 fingers of 7.5 |
-| xmn1, xmn2, xmp1, xmp2 | w=4 | 2 fingers of 2 |
-| cp_fol xmta, xmtb | w=48 l=8 | 8 fingers of 6 |
-| cp_fol xmtp, xmop, xmon | w=20, 12, 18 | 4, 3 and 4 fingers of 5, 4 and 4.5 |
-| cp_fol xmn1, xmn2, xmp1, xmp2 | w=8 l=1 | 2 fingers of 4 |
-| cp_fol xmca, xmcb, xmbni | w=10 | 2 fingers of 5 |
-| cp_nor xmpa, xmpb (gd, ge) | w=8 | 2 fingers of 4 |
-| cp_delay xr | res_high_po_0p35 l=162 | 8-segment serpentine PCell, extracted l=161.95 |
-| xrslow | res_xhigh_po_0p35 l=136 | 8-segment serpentine PCell, extracted l=136.37 |
-
-The segment lengths (20.65 and 16.695 um) are set so that Magic's extracted length, which counts the bends, lands on the schematic's value. Magic's MIM generator limits a side to 30 um, and the script raises the limit to 32 um, which both DRC decks accept. The largest capacitor side is now 30 um (the replica's Miller capacitor).
-
-### Pins
-
-Every port is labelled on met2 at the cell's edge. The signal pins are 0.5 by 0.8 um at the bottom edge. vdd and vss are 3 um wide trunks along the full height at the east edge, vdd outermost, so a cell to the east reaches both directly. build/layout/cp.pins lists one pin a line as `name layer x1 y1 x2 y2`, in um in the cell's own coordinates, in the schematic's port order. Note that the area over the cell is not free on met3 and met4 (capacitors and their wires).
-
-### Results
-
-Layout of the saturated-switch pump, commit e7307a6, from `signoff extract` and `signoff run ... --only lvs` and `--only drc` on a scratch configuration of kind analog that includes signoff/cpbuf.limits.toml and lists cell cp alone (schematic circuits/cpbuf.spice, layout build/layout/cp.gds):
-
-| Figure | Value |
-| --- | --- |
-| Size | 126.3 by 201.8 um (cp.area_um2 = 25480) |
-| LVS | match, 124 devices and 12 ports |
-| DRC, KLayout deck and Magic full rules | 0 errors |
-| Wiring capacitance (cp.wiring_fF, Magic, c only) | 3.6 pF in all, 116 fF on vctrl |
-| vctrl to up, upb, dn, dnb | 0.6 to 1.3 fF each |
-| Between complementary nets (au av, ad ae, gu gv, gd ge, up upb, dn dnb) | 3.5 to 8.8 fF |
-
-With the planted fault tests/faults/pump_gate_swap.patch applied to a copy, LVS fails with gu and gv wired differently.
-
-### Layout failures met
+### Failures of the first drawing
 
 Overlapping devices. The first build placed the 10/1 source units at half their pitch, and Magic extracted merged devices of l=0.62. Tcl's `expr` divided the integer length 1 by 2 as an integer. Every half length is now divided by 2.0.
 

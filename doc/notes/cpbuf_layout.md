@@ -1,16 +1,35 @@
 # cpbuf layout
 
-cpbuf is drawn as two Magic cells side by side: the charge pump cp to the west and the filter buffer cmbuf to the east, 2 um apart with their bottoms aligned. The top cell adds only the supply joins and the sixteen port pins. Each part has its own script, and every device comes from the kit's Magic generators (sky130::sky130_fd_pr__* through magic::gencell_makecell), so the extracted sizes are the kit's own.
+cpbuf is drawn as two Magic cells side by side: the charge pump cp to the west and the filter buffer cmbuf to the east, 4 um apart with their bottoms aligned. The pump is itself three parts, cp_logic, cp_core and cp_amp, which its top script places and joins. Every device comes from the kit's Magic generators (sky130::sky130_fd_pr__* through magic::gencell_makecell) or is a kit standard cell, so the extracted sizes are the kit's own, and every wire is written out in the scripts as a short run between neighbouring terminals.
 
-You build the layout from the project's root:
+`make layout` runs the scripts in this order from the project's root, each as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc SCRIPT < /dev/null`:
 
-```
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/buffer.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cpbuf.tcl
-```
+| Script | Cell | Note |
+| --- | --- | --- |
+| layout/pump_logic.tcl | cp_logic | the pump logic layout note |
+| layout/pump_core.tcl | cp_core | the pump core layout note |
+| layout/pump_amp.tcl | cp_amp | the pump amplifier layout note |
+| layout/pump.tcl | cp | below |
+| layout/buffer.tcl | cmbuf | below |
+| layout/cpbuf.tcl | cpbuf | below |
 
-The last script runs either of the first two itself when its output is missing. Everything lands in build/layout: cp, cmbuf and cpbuf as .mag and .gds, the generated device cells, and a pin table for each part (one line a pin: name, layer, x1 y1 x2 y2 in um). The three scripts take about 6 s together. `$PYTHON_EXE scripts/layout_png.py` (a Python with the klayout module) draws doc/cpbuf_layout.png from build/layout/cpbuf.gds, and fails when the GDS is missing.
+A Tcl error ends Magic with exit code 0, so the target fails on a missing build/layout/cpbuf.gds instead. Everything lands in build/layout: each cell as .mag and .gds, the generated device cells, and a pin table for each cell (one line a pin: name, layer, x1 y1 x2 y2 in um). The scripts take about 10 s together. `make layout-png` draws doc/cpbuf_layout.png from build/layout/cpbuf.gds with a Python that has the klayout module, and `make filter-area` prints the filter's area in the multiplier gear against a passive filter of the same response.
+
+## Pump cell
+
+layout/pump.tcl places the three parts west to east, cp_logic, cp_core and cp_amp, 16 and 7 um apart, over a 3 um met3 vss rail along the bottom and under a 3 um met3 vdd rail along the top. Each part's vss pin on its south edge and vdd pin on its north edge is strapped straight to its rail. cp_amp is raised so that its vctrl pin faces the core's, and node P crosses the 7 um gap as one straight met4 run between the two pins.
+
+Every other net between two parts is joined in the gap between them by three runs: met2 east from just outside the left part's pin to the net's own column, met3 up or down the column, and met4 east onto the right part's pin. Each metal runs one way only in a gap, so no two joins can touch, whatever the heights of the pins. The columns are 0.9 um apart. The gap between cp_logic and cp_core carries the fourteen selects and code enables, the gap between cp_core and cp_amp the dump, rep, vbp and iref.
+
+| cp port | Part pin |
+| --- | --- |
+| up, upb, dn, dnb | cp_core, north edge, over the pulse drivers |
+| vctrl | cp_core, east edge |
+| en, i2, i1, i0 | cp_logic, north edge |
+| iref | cp_amp, west edge |
+| vdd, vss | east ends of the rails |
+
+The pulse pins lie 2 um under the vdd rail, so a cell above reaches them on met4.
 
 ## Buffer cell
 
@@ -112,11 +131,11 @@ With these fixes the first redraw met the area. `signoff run signoff/cpbuf.toml 
 
 ## Top cell
 
-cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of it, and joins the supplies. The pump's vdd and vss are metal2 trunks along its east edge, and a metal3 strap from each of the buffer's rail pins runs west onto its trunk with a column of via2 contacts. The script stops with a message if a rail pin lies outside its trunk. Each of the sixteen ports is a rectangle on the part's pin layer, drawn in the top cell over that pin, with its label.
+cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 4 um east of it, and joins the supplies in that gap. The pump's vss rail runs east and up a met3 strap onto the buffer's vss pin, and its vdd rail runs east and down a met4 strap onto the buffer's vdd pin, so the two straps cross each other's stubs on different metals. Each of the sixteen ports is a rectangle on the part's pin layer, drawn in the top cell over that pin, with its label.
 
 | cpbuf port | Part pin |
 | --- | --- |
-| up, upb, dn, dnb, i2, i1, i0 | cp, same name (met2, north edge) |
+| up, upb, dn, dnb, i2, i1, i0 | cp, same name (met3) |
 | p | cp vctrl |
 | cp_en | cp en |
 | iref_cp | cp iref |
@@ -124,7 +143,65 @@ cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 2 um east of 
 | bo | cmbuf out |
 | buf_en | cmbuf en |
 | ibias_buf | cmbuf ibias |
-| vdd, vss | cmbuf vdd, vss (met3, on the strap) |
+| vdd, vss | cmbuf vdd, vss (met3) |
+
+## Results
+
+The figures below come from the layout of the merge commit that joined the redrawn pump and buffer, through `make extracted` and `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, with the bounding boxes read from build/layout/cpbuf.gds and the wiring of single nets from `python3 -m lakcap.wiring build/extracted/cpbuf.spice NET...` (all capacitors touching the net, to ground and to other nets).
+
+| Figure | Value |
+| --- | --- |
+| cp (cp_logic, cp_core, cp_amp and their joins) | 270.08 x 106.54 um, 28,775 um2 |
+| cp_logic, cp_core, cp_amp | 738, 11,535 and 5,403 um2 |
+| cmbuf | 68.08 x 58.96 um, 4,014 um2 |
+| cpbuf | 342.04 x 106.67 um |
+| cpbuf.area_um2 | 36,483 |
+| cpbuf.wiring_fF | 3,686 |
+| Wiring of up, upb, dn, dnb | 10.30, 11.43, 10.14, 11.21 fF |
+| Wiring of node P (p) | 28.67 fF |
+| Wiring of x and bo | 38.18 and 85.49 fF |
+
+cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The pulse inputs are held to at most 20 fF of wiring and node P to at most 50 fF.
+
+The pump's first drawing, from one table-driven script with one track a net, measured 241.68 x 297.83 um, and cpbuf 336.46 x 297.83 um, 100,210 um2 with 7,713 fF of wiring (commit 2a5a22b). With the saturated-switch pump of commit 1f77706 cpbuf was 44,543 um2 with 4,538 fF, and before the buffer's re-sizing 43,496 um2 with 5,026 fF.
+
+To check while you draw, `signoff extract signoff/cpbuf.toml cpbuf` runs the match in seconds and writes build/extracted/cpbuf.spice.
+
+## Failures met
+
+Half-sized devices. The script reads each generated device back from its .mag file for the positions of its strips and pads. Magic writes a file at the coarsest scale that holds its shapes, so some devices were read at half their size and placed over their neighbours. The scale is now read from the file's magscale line.
+
+Wells too close (Magic DRC, nwell.2a). The steering device's well stood 1.1 um from the pair's well against 1.27 um. It now stands 1.4 um away.
+
+Strips too close to the gate bars (Magic DRC, 128 errors of met1.2). The gate pads were taken 0.06 um taller than the generator draws them, so the bars that join them came within 0.13 um of the strips' ends. The pads are now read as drawn, 0.03 um beyond the poly contact.
+
+Guard ring against the gate contacts (Magic DRC, 112 errors of licon.14 and 49 of licon.9). A ring's top side 1 um above the diffusion came within 0.19 um of the poly contacts. The top sides now stand 1.3 um above the diffusion.
+
+inp and out too close to the capacitor (Magic DRC, 8 errors of capm.11). Their metal3 runs stood 1.17 um from the capacitor's edge against the 1.34 um that Magic's rule asks. They now stand 1.47 um from it.
+
+cpbuf not written. The capacitor and the resistor were made but not saved, so the top cell could not read cmbuf's subtree and wrote no GDS. Both cells are now written when they are made.
+
+A short between nb and enb (LVS, 26 nets in the layout against 27 in the schematic). When xmvbn_off moved from row E to row F, row E shifted west and the gate riser of xmkn2 came down onto the riser of xmnr2. xmnr2's riser now stands off the centre of its wide gate pad.
+
+Metal3 at the cell's edge. The pin runs started 0.17 um west of the pins, and the inp run over row A ended 0.02 um from the top edge. The runs now start at the edge, and a p tap strip along the top edge holds the metal3 and the capacitor more than 0.6 um inside the cell.
+
+With these fixes the first redraw met the area. `signoff run signoff/cpbuf.toml --only drc,lvs` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with it.
+
+## Top cell
+
+cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 4 um east of it, and joins the supplies in that gap. The pump's vss rail runs east and up a met3 strap onto the buffer's vss pin, and its vdd rail runs east and down a met4 strap onto the buffer's vdd pin, so the two straps cross each other's stubs on different metals. Each of the sixteen ports is a rectangle on the part's pin layer, drawn in the top cell over that pin, with its label.
+
+| cpbuf port | Part pin |
+| --- | --- |
+| up, upb, dn, dnb, i2, i1, i0 | cp, same name (met3) |
+| p | cp vctrl |
+| cp_en | cp en |
+| iref_cp | cp iref |
+| x | cmbuf inp |
+| bo | cmbuf out |
+| buf_en | cmbuf en |
+| ibias_buf | cmbuf ibias |
+| vdd, vss | cmbuf vdd, vss (met3) |
 
 ## Results
 
@@ -157,3 +234,9 @@ cpbuf DRC inside the pump. `signoff run signoff/cpbuf.toml --only drc,lvs` with 
 Resistor join shorted to vss. With the Miller capacitor at 23 um by 23 um the plate stood taller than the zero resistor, and the metal2 run from the resistor's top end to 1 um below the plate's top crossed the stub of the resistor's guard ring. `signoff extract signoff/cpbuf.toml cpbuf` found cz merged into vss. The run now stays at the height of the resistor's end whenever that is lower, and the same check matches with the 23 um and the 19 um plate.
 
 Pump devices for the new switching. The rail-to-rail switching and the dump follower added 196 devices to the pump and removed 32, the cascode levels, the drivers, the pass gates and the dump diodes. The script draws them from its device table with no floorplan work: two rows for the make-before-break delays, the dummy loads on up and upb and the gate stages (one final stage for each switch, in the order of the steering rows), one NMOS and one PMOS row for the follower with its input pairs interleaved ABBA, the follower's two 2 um nulling resistors upright in the resistor row, its two Miller capacitors and the 3 pF dump bypass in the capacitor stack, and the three group-select NAND gates (nand2_1) in the cell row. A kit cell's pins are contacted at points listed once for each cell type, each in its own column. The generator already puts contacts and metal1 on the ends of a one-leg resistor, and a second contact drawn over them broke the mcon spacing rule (Magic and KLayout, 20 and 8 errors), so only a metal1 pad goes under the via there. `signoff run signoff/cpbuf.toml --only drc,lvs` then passes, and the planted fault pump_gate_swap, moved to the new gate nets of the base unit's UP pair, fails LVS on a patched copy.
+
+Node P shorted to vbp. In the first build of the pump's top, vctrl crossed the gap between cp_core and cp_amp as a straight met3 run, and the met3 column that carries vbp down the same gap cut across it. `signoff extract` on a scratch configuration with the cell cp found vctrl joined to the vbp net (the Miller capacitor's top plate, the code switches xmgp* and the source gates). The straight run is now met4, which no column uses.
+
+Crossing joins. The joins between parts were first planned on two metals, met3 out of the left part and met4 into the right one, with the columns on met2. A met3 run could then pass another net's contact stack within a spacing, and with pins on both edges at a 1.2 um pitch the order of columns that avoids it had cycles (e0, e1b, e1 and e2 between cp_logic and cp_core). Each metal now runs one way only in a gap (met2 east, met3 along the column, met4 east), so the joins never meet whatever the pin heights.
+
+Kit cells rewritten. `writeall force`, which the first pump script ended with, also rewrites the kit's standard cells that the pump loads (inv_1, nand2_1, tapvpwrvgnd_1) inside the PDK's own folder. The top and logic scripts save only their own cell and generated devices; cp_core and cp_amp load no kit cell.
