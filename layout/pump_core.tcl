@@ -619,6 +619,9 @@ foreach {net y} $ysinkgate {
 
 # drops from the switch pairs onto the source and sink drain tracks, on a lane clear of every
 # finger's drain stub
+# Each drop climbs to met4 across the final stages and the input channel. On met3 it ran 0.31 um
+# from the met3 gate join of the nu (nd) column and coupled 0.65 fF a slice into the unit drain,
+# which moved the lock cycle's charge by 1 to 3.5 fC.
 foreach drop $drops {
     lassign $drop side group j x yjog
     set net [dict get {b b 0 0 1 1 2 2 r r} $group]
@@ -647,9 +650,18 @@ foreach drop $drops {
     if {$landing eq ""} {
         error "no landing for the $side drop of slice $j"
     }
+    set s [dict get $sides $side dir]
     m3h $yjog [expr {$x + 2.5 * $pitch}] $landing
-    set y3 [stack $landing $ty [expr {$side eq "up" ? -0.45 : 0.45}]]
-    m3v $landing $yjog $y3
+    set y3 [stack $landing $ty [expr {-0.45 * $s}]]
+    set ylow [expr {$yjog + 1.0 * $s}]
+    set yhigh [expr {$y3 - 1.0 * $s}]
+    m3v $landing $yjog $ylow
+    m3v $landing $y3 $yhigh
+    foreach y [list $ylow $yhigh] {
+        rect m3 [expr {$landing - 0.2}] [expr {$y - 0.2}] [expr {$landing + 0.2}] [expr {$y + 0.2}]
+        via3 $landing $y
+    }
+    rect m4 [expr {$landing - 0.165}] [expr {min($ylow, $yhigh) - 0.165}] [expr {$landing + 0.165}] [expr {max($ylow, $yhigh) + 0.165}]
 }
 
 # ---------------------------------------------------------------- code switches
