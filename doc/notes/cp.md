@@ -127,6 +127,72 @@ With the detector's matched cells beside this pump (the detector note) the same 
 In the multiplier gear's settling run at ff the phase error sat at -47 ps from about cycle 80, then moved to -25.7 ps between cycles 256 and 300 and stayed there, with vctrl's mean 5 mV lower during the move while node X stayed still. The run's last window holds that move, so settle_mult reads 0. The tree before the pump's change (commit ccac1c1) settles the same run at -22 to -24 ps and meets the row (1.27 ps over 101 cycles, signoff sim, bench loop, ff, schematic, 833 s). A rerun of the same deck that also saved the pump's inner nodes (direct ngspice, ff, schematic, to 1.9 us) shows the dump within 0.8 mV of vctrl, vbp still to 0.1 mV and vslow and node X moving smoothly through the move, so neither the follower nor the replica switched. The pump's charge against the detector's offset has no flat part there either: with DN leading UP by 0 to 80 ps in every cycle, a cycle at ff and 0.85 V delivers 0.35 to -11.57 fC, within 0.1 fC of a straight line of -0.148 fC/ps (code 2, scratch deck from the cp testbench, direct ngspice, schematic). The same settling deck at a 20 ps step instead of 50 ps moves vctrl's mean by 1.4 mV between cycles 224 and 242, instead of 5 mV between 256 and 280, and holds it within 0.1 mV from cycle 242 to 1.9 us (direct ngspice, ff, schematic). The move therefore depends on the run's time step, as the loop note (Cutting the settling and ten-cycle runs) found for this run before. Its cause is open.
 The passive gear's ring at ss stays settled with the follower on the dump (the design review's P2): agree_pass reads 11.95 % against 11.89 % with the saturated switches (clean-clone CI run of commit 387a094). The same tree without the pump's change (commit ccac1c1) gives lock_pass 18.05 ps, lock_mult 66.91 ps and agree_pass 10.71 % at tt (signoff sim, bench loop, tt, schematic, 839 s).
 
+## Lock charge on the drawn pump
+
+The lakcap configuration simulates the extracted cpbuf (`make extracted`), so the cp testbench runs on the drawn pump. The tables below are from `signoff sim signoff/lakcap.toml cp --corner C -j 1` and `signoff sim signoff/cpbuf.toml cpbuf --corner C -j 1`, extracted layout, at the two commits named.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V, commit 910bbc1 (fC) | 3.19, 2.23, 1.70 | 1.51, 1.55, 1.28 | 4.09, 3.08, 1.57 |
+| cp_lock, commit 910bbc1 | 212.6 %, missed | 103.1 %, missed | 272.3 %, missed |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V, commit dd602b5 (fC) | 0.98, 0.48, 0.80 | 0.40, 0.55, 0.77 | 1.20, 0.69, 0.37 |
+| cp_lock, commit dd602b5 (one sign, against 1.5 fC) | 65.5 % | 51.3 % | 79.8 % |
+| cp_mismatch, commit dd602b5 | 0.0047 % | 0.011 % | 0.0028 % |
+| cp_current, commit dd602b5 | 148.46 uA | 146.97 uA | 149.00 uA |
+| cp_pulse_up / cp_pulse_dn, commit dd602b5 | 98.14 / 103.95 % | 101.50 / 108.30 % | 97.40 / 102.22 % |
+| cp_pulse_low / cp_pulse_high, commit dd602b5 | 96.14 / 103.95 % | 99.31 / 108.30 % | 95.72 / 102.22 % |
+| static_phase_drawn, commit 910bbc1 | -6.31 ps | -18.74 ps | -4.09 ps |
+| static_phase_drawn at 0.4, 0.9 and 1.4 V, commit dd602b5 | 4.42, 4.82, -1.00 ps | -10.71, -6.72, -15.24 ps | 9.70, 9.12, 5.20 ps |
+
+Every pump row and static_phase_drawn are met at every corner at commit dd602b5. The pulse pins' input capacitance did not move (cin_up_ff, cin_upb_ff, cin_dn_ff and cin_dnb_ff 22.37, 22.11, 27.24 and 22.30 fF at tt at both commits), so the detector sees the same load. In the whole extracted cpbuf (`python3 -m lakcap.wiring build/extracted/cpbuf.spice`, commit dd602b5) up, upb, dn and dnb carry 10.30, 11.43, 10.14 and 11.21 fF of wiring and node P 28.69 fF, against 20 and 50 fF. cp_pulse_dn at ss (108.3 %) has the least margin of the pump rows.
+
+### Cause
+
+On the schematic the same bench gives 0.38, 0.00 and -0.37 fC at tt, so the charge came from the drawn wiring. Each unit's drain (sp, sn) reached its source or sink row on a met3 drop that crossed the final stages. The drop ran 0.31 um beside the met3 join of the column whose gate is nu (nd on the DN side), so every slice coupled about 0.65 fF from nu into its source drain and from nd into its sink drain (2.54 fF from nu to sp2 and 2.65 fF from nd to sn2, the four units of group 2). The other pulse of each side, nv and ne, coupled 0.06 fF a slice. Taking only those eight capacitors out of the extracted netlist moved the lock charge to 0.35, 0.38 and 0.99 fC at tt, -0.02, 0.74 and 1.26 fC at ss and 0.50, 0.65 and 0.71 fC at ff (lock-cycle runs below).
+
+### Attempts
+
+Every diagnosis below was made with a scratch copy of the cp testbench's own deck and netlist at that corner, edited and rerun for the lock cycle alone at 0.4, 0.9 and 1.4 V (direct ngspice, extracted layout of commit 910bbc1 unless named). Its charge is within 0.15 fC of the bench's qlock at tt and ss, and within 0.3 fC at ff. Charges are in fC at 0.4, 0.9 and 1.4 V.
+
+| Change to the extracted netlist | tt | ss | ff |
+| --- | --- | --- | --- |
+| None | 3.19, 2.23, 1.70 | 1.47, 1.50, 1.26 | 4.24, 3.36, 1.88 |
+| No wiring on nu, nv, nd and ne | 0.07, -0.08, -0.10 | -0.34, 0.86, 2.07 | 0.73, 0.66, 0.10 |
+| Half the wiring on nu, nv, nd and ne | 1.44, 0.88, 0.69 | 1.16, 1.99, 3.01 | 2.18, 1.72, 0.74 |
+| 30 % of the wiring on nu, nv, nd and ne | 0.78, 0.36, 0.27 | | |
+| No wiring on nu and nv | 1.11, 0.30, -0.12 | 1.34, 1.73, 2.69 | 1.65, 0.88, -0.40 |
+| No wiring on nd and ne | 2.08, 1.78, 1.70 | -0.25, 0.61, 0.71 | 3.31, 3.07, 2.34 |
+| No wiring on nu | -3.51, -4.23, -4.04 | -3.90, -3.73, -1.85 | -1.56, -2.29, -2.93 |
+| No wiring on nv | 7.40, 6.36, 5.23 | 7.53, 8.04, 7.34 | 7.15, 6.24, 4.24 |
+| No wiring on nd | 5.06, 7.22, 7.42 | 3.59, 7.02, 7.26 | 4.02, 6.43, 6.19 |
+| No wiring on ne | -0.05, -3.49, -4.40 | -1.56, -4.58, -5.11 | 2.77, -0.38, -2.50 |
+| No wiring on the sp nodes (69 to 153 fF) | 1.53, 0.63, 0.37 | | |
+| No wiring on the sn nodes (16 to 39 fF) | 2.48, 2.23, 2.19 | | |
+| No coupling from nu to sp and from nd to sn | 0.35, 0.38, 0.99 | -0.02, 0.74, 1.26 | 0.50, 0.65, 0.71 |
+| xdlu pull-up 1.2 to 3 um | 1.36, 0.39, 0.09 | -1.24, -1.40, -1.61 | 2.83, 1.92, 0.56 |
+| xldu doubled | 0.57, -0.40, -0.78 | -2.01, -2.49, -4.25 | |
+| The four first stages doubled | 6.41, 6.10, 4.93 | | |
+| xdld pull-down 1.5 to 1 um | 1.05, -0.86, -1.52 | -1.89, -2.86, -3.19 | 2.73, 1.11, -0.52 |
+| xdld pull-down 1.5 to 2.5 um | 5.16, 5.02, 4.60 | 4.61, 5.54, 5.36 | 5.56, 5.33, 3.99 |
+| xdle pull-down 1.5 to 1 um | 5.77, 5.63, 5.22 | 4.65, 6.22, 6.06 | 5.73, 5.69, 4.39 |
+| xdle pull-down 1.5 to 2.5 um | 0.91, -0.67, -1.31 | -0.58, -2.02, -2.36 | 2.87, 1.37, -0.29 |
+
+Each pulse net alone moves the charge by 4 to 7 fC, and the four nearly cancel, so the lock charge is a small difference between the two sides' make-before-break edges. Every delay change moved ss furthest, while the charge at commit 910bbc1 was largest at ff, so no resizing of the delays, dummies or first stages met the row at all three corners. Lighter wiring on all four pulse nets helped tt and ff but raised ss at 1.4 V to 2 to 3 fC, because the rest of the drawn wiring then sets the balance at ss.
+
+1. Drops on met4 (kept, commit dd602b5). Each drop now leaves its met3 jog near the switch pair through a via3 and crosses the final stages and the input channel on met4, 0.33 um wide, returning to met3 and met2 1 um from the drain run of its source or sink row. The coupling from nu to sp2 fell from 2.54 to 0.66 fF and from nd to sn2 from 2.65 to 0.71 fF, and the couplings of the other units fell below the 0.5 fF that the reduced netlist keeps. sp2 and sn2 lost 3.8 and 4.0 fF of wiring. DRC and LVS pass (`signoff run signoff/cpbuf.toml --only drc,lvs`). The bench figures are in the table at the head of this section, and the lock-cycle runs gave 0.98, 0.48 and 0.80 fC at tt, 0.37, 0.51 and 0.75 fC at ss and 1.38, 0.97 and 0.69 fC at ff.
+2. Delay inverters on top of attempt 1 (lock-cycle runs on the extracted layout of commit dd602b5, not kept). The charge is one sign at every corner after attempt 1, so a small shift down would add margin at ff. Each change moved ss more than ff, and none improved the worst corner.
+
+| Change | tt | ss | ff |
+| --- | --- | --- | --- |
+| xdlu pull-up 1.2 to 1.5 um | 0.48, -0.03, 0.37 | -0.37, -0.26, 0.06 | 1.06, 0.65, 0.40 |
+| xdlv pull-up 1.2 to 1.5 um | 1.82, 1.31, 1.56 | 1.58, 1.85, 2.26 | 1.95, 1.55, 1.21 |
+| xdle pull-down 1.5 to 1.75 um | 0.23, -0.48, -0.19 | -0.40, -0.74, -0.52 | 0.90, 0.32, -0.01 |
+| xdld pull-down 1.5 to 1.25 um | 0.14, -0.78, -0.51 | -1.04, -1.31, -1.10 | 0.83, 0.06, -0.29 |
+
+The xdlu change would keep the row at every corner (96 % at tt with a sign change, 74 % at ss, 71 % at ff), which is no better than attempt 1's 80 % at ff, so the delays stay as they were.
+
+What is left is the balance itself. The make-before-break timing of each side still depends on about 30 fF of wiring on each of nu, nv, nd and ne, and at ff the charge at 0.4 V (1.20 fC) uses 80 % of the bound. A pump whose final stages see less of the pulse runs' wiring, or whose two switch edges of a side are timed from one net, would make the charge less sensitive to the drawing.
+
 ## Design notes
 
 ### Rail-to-rail switching and the dump follower

@@ -30,7 +30,7 @@ The section is a row of nine slices, 5.12 um wide, with four device columns on a
 
 vctrl meets the outer strip of the lane 2 switches and the dump the outer strip of the lane 3 switches, on one met2 drop per slice that crosses from the PMOS switch row to the NMOS one. Each run is therefore crossed once per unit by the other's drop, and the two runs have the same width, neighbours and nearly the same length. East of the last unit, vctrl and the dump rise to met3 and run to their pins with rep between them.
 
-The slices end 2 um west of the vss spine, so the replica's slice and the ends of vctrl and the dump stand beside their pins on the east edge. The pulse drivers (six inverters and the four first stages) stand west of the first slice, at the height of the steering section: the UP drivers above the centre line and the DN drivers below it, each as a P row and an N row facing a four-track channel. The pulse pins are at the north edge above them and drop on met3 over the source rows, which carry no met3, into those channels. nu, nv, nd and ne leave the drivers on met2 and run east along the innermost input tracks to every final stage. Eight met2 risers between the drivers and the slices carry the selects from the west pins to both input channels.
+The slices end 2 um west of the vss spine, so the replica's slice and the ends of vctrl and the dump stand beside their pins on the east edge. The pulse drivers (six inverters and the four first stages) stand west of the first slice, at the height of the steering section: the UP drivers above the centre line and the DN drivers below it, each as a P row and an N row facing a four-track channel. The pulse pins are at the north edge above them and drop on met3 over the source rows, which carry no met3, into those channels. nu, nv, nd and ne leave the drivers on met2 and run east along the innermost input tracks to every final stage. Eight met2 risers between the drivers and the slices carry the selects from the west pins to both input channels. Each slice's shared drain leaves the switch pair on a short met3 jog, rises to met4 to cross the final stages and the input channel, and returns to met3 and met2 1 um from the drain run of its source or sink row. On met3 the drop ran 0.31 um beside the gate join of the nu (nd) column and coupled that pulse into the unit drain, which unbalanced the lock cycle (the pump note, Lock charge on the drawn pump).
 
 The switches of the sink gates (xmgn*, xmgo*) stand at the west end of the sink gate runs, under the west pins. The switches of the source gates (xmgp*, xmgq*) stand west of the source rows, beside the west ends of the runs of gp0 to gp2 and vbp, and seven risers west of the source rows carry vbp, gp0 to gp2 and e0 to e2 to them. The vdd and vss spines run down the east side, beside the east pins, and two narrow spines on the west side feed the drivers and code switches. The area west of the drivers, between the two groups of code switches, holds only risers and the select and supply runs, and is left for a later compaction.
 
@@ -92,7 +92,7 @@ Every pin is a met3 rectangle on the cell's edge, labelled and made a port. buil
 | vbp | east | 117.98, 76.72 to 119.48, 77.32 |
 | iref | east | 117.98, 2.78 to 119.48, 3.38 |
 
-Pins on one edge stand at least 1.2 um apart, centre to centre. No other met3 lies within 0.6 um of the edges, the cell has no met4 or met5, and every well stays at least 0.7 um inside the bounding box. Every body is tied inside the cell.
+Pins on one edge stand at least 1.2 um apart, centre to centre. No other met3 lies within 0.6 um of the edges, the only met4 is the drain drops inside the steering section, the cell has no met5, and every well stays at least 0.7 um inside the bounding box. Every body is tied inside the cell.
 
 ## Results
 
@@ -110,6 +110,8 @@ The cell is checked alone against a schematic of its own (a subcircuit cp_core w
 | Wiring of rep | 3.40 fF | the same run |
 | Wiring of nu, nv, nd, ne | 28.65, 27.69, 32.01, 29.35 fF | the same run |
 | Wiring of the cell | 1,498 fF | the same run |
+
+The figures above were taken before the drain drops moved to met4. After the move the whole extracted cpbuf (`python3 -m lakcap.wiring build/extracted/cpbuf.spice`, commit dd602b5, extracted layout) gives 27.32, 27.45, 30.54 and 29.40 fF on nu, nv, nd and ne, 0.66 fF from nu to sp2 (2.54 fF before) and 0.71 fF from nd to sn2 (2.65 fF before). The pulse inputs and vctrl did not change.
 
 The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb. up and dn, and upb and dnb, switch together in lock, so only one neighbouring pair (dn and upb) switches in opposite directions. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
 
