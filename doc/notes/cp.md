@@ -129,7 +129,7 @@ The passive gear's ring at ss stays settled with the follower on the dump (the d
 
 ## Lock charge on the drawn pump
 
-The lakcap configuration simulates the extracted cpbuf (`make extracted`), so the cp testbench runs on the drawn pump. The tables below are from `signoff sim signoff/lakcap.toml cp --corner C -j 1` and `signoff sim signoff/cpbuf.toml cpbuf --corner C -j 1`, extracted layout, at the two commits named.
+The lakcap configuration simulates the extracted cpbuf (`make extracted`), so the cp testbench runs on the drawn pump. The table below is from `signoff sim signoff/lakcap.toml cp --corner C -j 1` and `signoff sim signoff/cpbuf.toml cpbuf --corner C -j 1`, extracted layout, at the two commits named.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -180,7 +180,7 @@ Every diagnosis below was made with a scratch copy of the cp testbench's own dec
 Each pulse net alone moves the charge by 4 to 7 fC, and the four nearly cancel, so the lock charge is a small difference between the two sides' make-before-break edges. Every delay change moved ss furthest, while the charge at commit 910bbc1 was largest at ff, so no resizing of the delays, dummies or first stages met the row at all three corners. Lighter wiring on all four pulse nets helped tt and ff but raised ss at 1.4 V to 2 to 3 fC, because the rest of the drawn wiring then sets the balance at ss.
 
 1. Drops on met4 (kept, commit dd602b5). Each drop now leaves its met3 jog near the switch pair through a via3 and crosses the final stages and the input channel on met4, 0.33 um wide, returning to met3 and met2 1 um from the drain run of its source or sink row. The coupling from nu to sp2 fell from 2.54 to 0.66 fF and from nd to sn2 from 2.65 to 0.71 fF, and the couplings of the other units fell below the 0.5 fF that the reduced netlist keeps. sp2 and sn2 lost 3.8 and 4.0 fF of wiring. DRC and LVS pass (`signoff run signoff/cpbuf.toml --only drc,lvs`). The bench figures are in the table at the head of this section, and the lock-cycle runs gave 0.98, 0.48 and 0.80 fC at tt, 0.37, 0.51 and 0.75 fC at ss and 1.38, 0.97 and 0.69 fC at ff.
-2. Delay inverters on top of attempt 1 (lock-cycle runs on the extracted layout of commit dd602b5, not kept). The charge is one sign at every corner after attempt 1, so a small shift down would add margin at ff. Each change moved ss more than ff, and none improved the worst corner.
+2. Delay inverters and pulse wiring on top of attempt 1 (lock-cycle runs on the extracted layout of commit dd602b5, not kept). The charge is one sign at every corner after attempt 1, so a small shift down would add margin at ff. Each delay change moved ss more than ff.
 
 | Change | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -188,8 +188,11 @@ Each pulse net alone moves the charge by 4 to 7 fC, and the four nearly cancel, 
 | xdlv pull-up 1.2 to 1.5 um | 1.82, 1.31, 1.56 | 1.58, 1.85, 2.26 | 1.95, 1.55, 1.21 |
 | xdle pull-down 1.5 to 1.75 um | 0.23, -0.48, -0.19 | -0.40, -0.74, -0.52 | 0.90, 0.32, -0.01 |
 | xdld pull-down 1.5 to 1.25 um | 0.14, -0.78, -0.51 | -1.04, -1.31, -1.10 | 0.83, 0.06, -0.29 |
+| No coupling left from nu to sp2 and from nd to sn2 | 0.87, 0.41, 0.83 | 0.29, 0.51, 0.81 | 1.25, 0.86, 0.70 |
+| 80 % of the wiring on nu and nv | 0.90, 0.42, 0.72 | 1.15, 1.49, 2.40 | 1.21, 0.82, 0.50 |
+| 80 % of the wiring on nd and ne | 0.80, 0.35, 0.67 | -0.04, 0.26, 0.54 | 1.31, 0.91, 0.64 |
 
-The xdlu change would keep the row at every corner (96 % at tt with a sign change, 74 % at ss, 71 % at ff), which is no better than attempt 1's 80 % at ff, so the delays stay as they were.
+The xdlu change would keep the row at every corner in these runs, but its worst corner (tt, where the charge changes sign and reaches 0.48 fC, 96 %) is worse than attempt 1's (ff, 92 % in the same runs and 80 % on the bench), so the delays stay as they were. The coupling that is left after attempt 1 moves the charge by 0.15 fC or less, and lighter wiring on one side's pulse nets either raises ss or leaves ff where it is, so no further layout change of those runs was made.
 
 What is left is the balance itself. The make-before-break timing of each side still depends on about 30 fF of wiring on each of nu, nv, nd and ne, and at ff the charge at 0.4 V (1.20 fC) uses 80 % of the bound. A pump whose final stages see less of the pulse runs' wiring, or whose two switch edges of a side are timed from one net, would make the charge less sensitive to the drawing.
 
