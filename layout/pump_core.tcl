@@ -657,6 +657,8 @@ foreach drop $drops {
     set yhigh [expr {$y3 - 1.0 * $s}]
     m3v $landing $yjog $ylow
     m3v $landing $y3 $yhigh
+    # Set each via3 on a 0.4 um met3 pad for its 0.09 um enclosure, 1 um from the via2 pads so
+    # that the pads leave no notch in the met3.
     foreach y [list $ylow $yhigh] {
         rect m3 [expr {$landing - 0.2}] [expr {$y - 0.2}] [expr {$landing + 0.2}] [expr {$y + 0.2}]
         via3 $landing $y
