@@ -191,8 +191,9 @@ Each pulse net alone moves the charge by 4 to 7 fC, and the four nearly cancel, 
 | No coupling left from nu to sp2 and from nd to sn2 | 0.87, 0.41, 0.83 | 0.29, 0.51, 0.81 | 1.25, 0.86, 0.70 |
 | 80 % of the wiring on nu and nv | 0.90, 0.42, 0.72 | 1.15, 1.49, 2.40 | 1.21, 0.82, 0.50 |
 | 80 % of the wiring on nd and ne | 0.80, 0.35, 0.67 | -0.04, 0.26, 0.54 | 1.31, 0.91, 0.64 |
+| No coupling from nu to nv (3.23 fF) or from nd to ne (2.98 fF) | 0.65, 0.18, 0.51 | 0.91, 1.19, 2.17 | 1.15, 0.76, 0.44 |
 
-The xdlu change would keep the row at every corner in these runs, but its worst corner (tt, where the charge changes sign and reaches 0.48 fC, 96 %) is worse than attempt 1's (ff, 92 % in the same runs and 80 % on the bench), so the delays stay as they were. The coupling that is left after attempt 1 moves the charge by 0.15 fC or less, and lighter wiring on one side's pulse nets either raises ss or leaves ff where it is, so no further layout change of those runs was made.
+The xdlu change would keep the row at every corner in these runs, but its worst corner (tt, where the charge changes sign and reaches 0.48 fC, 96 %) is worse than attempt 1's (ff, 92 % in the same runs and 80 % on the bench), so the delays stay as they were. The coupling that is left after attempt 1 moves the charge by 0.15 fC or less, and lighter wiring on one side's pulse nets, or less coupling between the two pulse runs of a side, either raises ss or leaves ff where it is, so no further layout change of those runs was made.
 
 What is left is the balance itself. The make-before-break timing of each side still depends on about 30 fF of wiring on each of nu, nv, nd and ne, and at ff the charge at 0.4 V (1.20 fC) uses 80 % of the bound. A pump whose final stages see less of the pulse runs' wiring, or whose two switch edges of a side are timed from one net, would make the charge less sensitive to the drawing.
 
