@@ -23,8 +23,9 @@ FIRST_EDGE = 3e-9
 WINDOW_LEAD = 1e-9
 
 # Between the pulses nearly every time point sits at this cap, so it sets the run's cost. At 20 ps each
-# harmonic's sideband stays within 0.2 dB of a 10 ps cap at tt and ss, at 40 ps the fifth moves by 0.3 dB.
-RIPPLE_STEP_PS = 20
+# harmonic's sideband stays within 0.2 dB of a 10 ps cap at tt and ss, but with the extracted pump fb
+# reached the detector's pins 1.01 ps off the offset asked in the multiplier gear at ss (0.15 ps at 10 ps).
+RIPPLE_STEP_PS = 10
 BENCH_CURRENT = "20u"
 
 # Node P creeps by the residual charge, but its cycle means must stay inside the span that Kvco is taken over

@@ -32,9 +32,12 @@ def reduce(text, couple_min=0.0, ground="vss", supplies=("vss", "vdd")):
     Transistors are parallel when their gate, body, model, width and length agree and their channel joins the
     same two nets; a source and drain given the other way round swap their diffusion figures. The merged
     device takes the mean diffusion figures and m, which ngspice multiplies back, so the currents and
-    junction capacitances equal those of the separate fingers. A net's capacitors to either supply become one
-    to ground, which holds while the supplies are constant, and coupling capacitors under couple_min farads
-    between two signal nets go to ground at both ends, which keeps the capacitance that each net sees.
+    junction capacitances equal those of the separate fingers. It also takes mult, the kit's own count of
+    fingers, which divides each draw of the mismatch model by the root of the gate area. With m alone the
+    merged fingers would share one draw of a single finger's size, far wider than the drawn fingers'. A
+    net's capacitors to either supply become one to ground, which holds while the supplies are constant,
+    and coupling capacitors under couple_min farads between two signal nets go to ground at both ends,
+    which keeps the capacitance that each net sees.
     """
     supplies = set(supplies)
     head, tail, others = [], [], []
@@ -82,6 +85,7 @@ def reduce(text, couple_min=0.0, ground="vss", supplies=("vss", "vdd")):
             if "w" not in params or "l" not in params:
                 raise ValueError(f"line {number_}: transistor without w and l")
             count = number(params.pop("m", "1"))
+            fingers = number(params.pop("mult", "1"))
             if drain == gate == source == body:
                 continue
             if drain > source:
@@ -91,10 +95,12 @@ def reduce(text, couple_min=0.0, ground="vss", supplies=("vss", "vdd")):
                         params[one], params[other] = params.get(other, "0"), params.get(one, "0")
             key = (model, drain, gate, source, body, number(params["w"]), number(params["l"]))
             if key not in transistors:
-                transistors[key] = {"name": name, "count": 0.0, "sums": defaultdict(float), "params": params}
+                transistors[key] = {"name": name, "count": 0.0, "fingers": 0.0, "sums": defaultdict(float),
+                                    "params": params}
                 order.append(key)
             entry = transistors[key]
             entry["count"] += count
+            entry["fingers"] += fingers
             for item in DIFFUSION:
                 entry["sums"][item] += count * number(params.get(item, "0"))
             continue
@@ -109,6 +115,7 @@ def reduce(text, couple_min=0.0, ground="vss", supplies=("vss", "vdd")):
         params = dict(entry["params"])
         for item in DIFFUSION:
             params[item] = f"{entry['sums'][item] / entry['count']:.6g}"
+        params["mult"] = f"{entry['fingers']:g}"
         params["m"] = f"{entry['count']:g}"
         text_params = " ".join(f"{k}={v}" for k, v in params.items())
         lines.append(f"{entry['name']} {drain} {gate} {source} {body} {model} {text_params}")

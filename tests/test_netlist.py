@@ -36,6 +36,19 @@ def test_parallel_fingers_merge_with_source_and_drain_swapped():
     assert float(params["ps"]) == pytest.approx(10.0)
 
 
+def test_merged_fingers_keep_their_mismatch_count():
+    text = HEAD + (
+        "X1 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "X2 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "X3 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "X4 a h b vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2\n"
+        "X5 a h b vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3\n"
+    ) + TAIL
+    merged = {fields[2]: dict(field.split("=") for field in fields[6:]) for fields in devices(netlist.reduce(text))}
+    assert float(merged["g"]["m"]) == 3 and float(merged["g"]["mult"]) == 3
+    assert float(merged["h"]["m"]) == 5 and float(merged["h"]["mult"]) == 5
+
+
 def test_different_widths_or_gates_stay_apart():
     text = HEAD + (
         "X1 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n"

@@ -146,6 +146,18 @@ The detector was then rebuilt on its own matched cells, whose ref and fb paths d
 
 The row static_phase reads -55.20 ps against 60 ps, so it is met, with 4.8 ps to spare. The worst voltage still moves from sample to sample (0.4 V in 10 samples, 0.9 V in 5 and 1.4 V in 5), which widens the spread of static_phase_ps beyond that of any one voltage. Each voltage's spread, about 13 ps (sigma), is still twice what the budget's terms add up to in quadrature (about 6 ps), and it was not broken down further.
 
+### On the drawn cell
+
+The row static_phase_drawn of signoff/cpbuf.toml runs the same search, without mismatch, on the extracted cpbuf at every corner. With the hand-drawn pump and the compact buffer it reads as follows (signoff sim signoff/cpbuf.toml, bench cpbuf, extracted layout of the pump core with its drain drops on met4).
+
+| Corner | 0.4 V | 0.9 V | 1.4 V | static_phase_ps |
+| --- | --- | --- | --- | --- |
+| tt | 4.42 ps | 4.82 ps | -1.00 ps | 4.82 ps |
+| ss | -10.71 ps | -6.72 ps | -15.24 ps | -15.24 ps |
+| ff | 9.70 ps | 9.12 ps | 5.20 ps | 9.70 ps |
+
+Before the drain drops were moved, the same cell read -6.31, -18.74 and -4.09 ps at tt, ss and ff, while its lock-cycle charge missed cp_lock (the pump note, Lock charge on the drawn pump). The table-drawn pump before it gave no figure, because a cycle's charge hardly moved with the offset (-0.054 fC with fb 100 ps late and -0.021 fC 100 ps early at tt).
+
 ### Cost of the bench
 
 One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).

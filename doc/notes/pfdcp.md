@@ -8,7 +8,7 @@ For each gear the bench first finds the static offset at vctrl 0.4, 0.9 and 1.4 
 
 At that voltage the oscillator is run with its loads as in the block runs' tuning (bias cell, div2, div16, outbuf, trunk and fb and tap loads). A bounded search finds the band nearest 5.0 GHz there. It counts bands 8 and 9, goes to the band their step points to with its two neighbours, and then to the neighbours of the nearest band found, for at most four rounds. Every point is a transient of its own from the operating point and a current kick, counted from 3 to 5.2 ns. Kvco is the slope between the chosen voltage less and plus 50 mV in that band. The oscillator's load on vctrl is then measured at the chosen voltage in that band with the block runs' settled ramps of both signs, the method that gives the oscillator's share of the model's cnode figure.
 
-The ripple run holds the detector, one cpbuf instance and the filter in the gear's codes (passive: ry_en low and the buffer off, multiplier: ry_en high and the buffer on). Reference and fb come from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) with fb held at the static offset, and the lock detector's input pins and 10 fF of wire load UP and DN. The pump's and the buffer's references are 20 uA bench currents. Node P is free. It carries the oscillator's measured load as a capacitor and the analog top's wire, because a running oscillator on node P would need 5 ps steps over the whole run. P, X and the buffer output start at the chosen voltage. The run lasts eight reference cycles with steps of at most 20 ps.
+The ripple run holds the detector, one cpbuf instance and the filter in the gear's codes (passive: ry_en low and the buffer off, multiplier: ry_en high and the buffer on). Reference and fb come from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) with fb held at the static offset, and the lock detector's input pins and 10 fF of wire load UP and DN. The pump's and the buffer's references are 20 uA bench currents. Node P is free. It carries the oscillator's measured load as a capacitor and the analog top's wire, because a running oscillator on node P would need 5 ps steps over the whole run. P, X and the buffer output start at the chosen voltage. The run lasts eight reference cycles with steps of at most 10 ps. At 20 ps, with the extracted pump and buffer, the interpolated fb edge at the detector's pins landed 1.01 ps off the offset asked in the multiplier gear at ss (-14.24 against -15.25 ps), which the bench's 1 ps check refused (clean-clone CI run of commit b80c006). At 10 ps the same run gives -15.10 ps, and the passive gear -11.13 against -11.19 ps, at about the same CPU (direct ngspice on that run's decks).
 
 The spur arithmetic is in lakcap/spur.py. Over four whole cycles from 1 ns before the fourth reference edge, P is resampled onto 4096 points a cycle. The drift is the slope of the four cycle means, which a periodic ripple does not move, and it is removed. The amplitude A_n of harmonics 1 to 5 comes from a DFT over exactly those cycles, and each gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)) by narrowband FM. The largest is the spur.
 
