@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 2a5a22b with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors. The pump and buffer are simulated from the schematic of their drawn cell, which carries the buffer's drawn fingers and no wire loads (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 9102f83 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors, except the pump and the buffer, which every bench and the closed loop take from their drawn cell, extracted with its wiring capacitance (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -38,36 +38,36 @@ The table comes from one run of `.ci/run` on a clean clone of commit 2a5a22b wit
 | Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
 | Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
 | Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.080 | 5.033 | 4.330 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.244 | 2.210 | 1.875 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.719 | 0.541 | 1.091 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.515 | 0.388 | 0.689 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.29 | 10.37 | 10.16 | model, bench model |
-| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.813 | 0.890 | 0.736 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 1.01 | 1.51 | 0.09 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 9.09 | 22.82 | 0.96 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 10.17 | 32.45 | 4.55 | settling run, bench loop |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.436 | 5.220 | 4.323 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.369 | 2.255 | 1.986 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.708 | 0.546 | 1.091 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.463 | 0.382 | 0.700 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.27 | 10.23 | 10.16 | model, bench model |
+| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.788 | 0.775 | 0.736 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.56 | 5.81, unmet | 4.28 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 5.87 | 7.81 | 11.33 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 3.66 | 15.73 | 5.75 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
 | Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 10.53 | 12.81 | 8.85 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.35 | 8.60 | 2.88 | settling run and model, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 11.80 | 15.60 | 11.92 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.36 | 10.32 | 2.94 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
-| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.81 | - | - | transistors alone, bench loop |
-| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -55.20 to 43.44 (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
-| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -73.09 | - | transistors and oscillator gain, bench pfdcp |
-| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -84.38 | - | transistors and oscillator gain, bench pfdcp |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 3.00 | 3.37 | 3.42 | transistors, bench shift |
-| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.0056 | 0.020 | 0.0030 | transistors, bench cp |
+| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.90 | - | - | transistors alone, bench loop |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -36.94 to 50.29 (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -72.89 | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -89.38 | - | transistors and oscillator gain, bench pfdcp |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.73 | 3.39 | 3.31 | transistors, bench shift |
+| Pump mismatch (`cp_mismatch`) | at most 1 % | 0.0047 | 0.011 | 0.0028 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 148.5 | 147.0 | 149.0 | transistors, bench cp |
-| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 100.0, 99.7 | 100.2, 99.7 | 99.8, 99.8 | transistors, bench cp |
-| Lock-cycle charge at 0.4, 0.9 and 1.4 V, worst against 0.5 fC or 1.5 fC with one sign (`cp_lock`) | 0 to 100 % | 76.4 | 71.5 | 93.2 | transistors, bench cp |
-| Lone 0.5 and 1 ns UP and DN pulses at 0.4, 0.9 and 1.4 V against DC, lowest and highest (`cp_pulse_low`, `cp_pulse_high`) | 90 to 110 % | 97.3, 100.0 | 97.2, 100.2 | 97.9, 99.9 | transistors, bench cp |
+| Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 98.1, 103.9 | 101.5, 108.3 | 97.4, 102.2 | transistors, bench cp |
+| Lock-cycle charge at 0.4, 0.9 and 1.4 V, worst against 0.5 fC or 1.5 fC with one sign (`cp_lock`) | 0 to 100 % | 65.5 | 51.3 | 79.8 | transistors, bench cp |
+| Lone 0.5 and 1 ns UP and DN pulses at 0.4, 0.9 and 1.4 V against DC, lowest and highest (`cp_pulse_low`, `cp_pulse_high`) | 90 to 110 % | 96.1, 103.9 | 99.3, 108.3 | 95.7, 102.2 | transistors, bench cp |
 | Buffer following error (`cmbuf_follow`) | at most 10 mV | 0.26 | 1.00 | 0.06 | transistors, bench cmbuf |
-| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 70.6 | 51.5 | 88.6 | transistors, bench cmbuf |
-| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 80.9 | 83.2 | 78.9 | transistors, bench cmbuf |
+| Buffer crossover (`cmbuf_gbw`) | at least 40 MHz | 69.1 | 49.3 | 86.7 | transistors, bench cmbuf |
+| Buffer phase margin (`cmbuf_margin`) | at least 60 deg | 70.2 | 73.7 | 68.7 | transistors, bench cmbuf |
 | Buffer supply current (`cmbuf_current`) | at most 200 uA | 190.3 | 189.9 | 191.0 | transistors, bench cmbuf |
 | Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
 | Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
@@ -91,17 +91,41 @@ In this run the passive settling runs take their feedback edge from the events o
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error is met on the schematic since the pump's switching and the detector were rebuilt. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts at most 0.47 fC into node P at 0.4, 0.9 and 1.4 V at every corner (`cp_lock`), against +31.5 and -27.9 fC at the ends of the window before. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 3.12 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, schematic): -44.58 to 27.37 ps at 0.4 V, -42.78 to 35.91 ps at 0.9 V and -39.47 to 39.25 ps at 1.4 V. The signed worst of the three reads -55.20 to 43.44 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note, With the matched detector). The spur bench finds the static offsets at ss within -18.0 to -14.8 ps in both gears and gives -73.09 dBc in the passive gear and -84.38 dBc in the multiplier gear. The pump still misses four targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV), 2.94 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, up to 1.03 fC left in the lock cycle after a lone 1 ns pulse, and 613 to 658 uA of supply against 0.6 mA (the pump note). The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The static phase error is met on the drawn cell. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 3.12 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -24.91 to 37.21 ps at 0.4 V, -24.20 to 38.27 ps at 0.9 V and -33.85 to 37.50 ps at 1.4 V. The signed worst of the three reads -36.94 to 50.29 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note). The spur bench finds the static offsets at ss within -15.3 to -2.3 ps in both gears and gives -72.89 dBc in the passive gear and -89.38 dBc in the multiplier gear.
 
-The run of commit 2a5a22b ended in SIGNOFF OPEN on both configurations with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 24.3 minutes of wall time and 139.2 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 19.1, 20.1 and 24.2 CPU-minutes at tt, ss and ff, the model bench 4.6, 4.6 and 4.9, the 20 mismatch samples of the cpbuf bench 8.5, the pfdcp bench 1.9, the logic bench 1.3, the detector's skew bench 1.5 for its 20 samples and the planted faults' reruns 6.2 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.9 minutes a corner, the pump bench 4.2 to 4.9 and the buffer bench 4.8 to 5.5. The run of commit 0faa61f before it, which differs in the buffer bench alone, took 25.5 minutes and 139.9 CPU-minutes and missed `cmbuf_current` at ff (219.6 uA), because the bench left the rebuilt pump unbiased inside cpbuf and its floating source gates drew 28 uA there. The bench now biases the pump and takes off the current of a copy of the pump alone (the buffer note). The clean-clone runs of commits 387a094 and a6dba34, with the saturated-switch pump and the kit-cell detector, took 154.6 and 133.7 CPU-minutes, and those of 0954602 and 451b7ee 251.7 and 335.5. The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The stretch row `shift_hit` reads 4.56, 5.81 and 4.28 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by 3.4 to 4.2 ps (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+
+The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 19.5, 20.0 and 24.6 CPU-minutes at tt, ss and ff, the model bench 3.9, 3.9 and 4.5, the 20 mismatch samples of the cpbuf bench 8.0, the pfdcp bench 2.5, the logic bench 1.5, the detector's skew bench 1.7 for its 20 samples and the planted faults' reruns 6.3 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.1 to 3.6 minutes a corner, the pump bench 4.4 to 5.6 and the buffer bench 3.7 to 5.4. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
+
+The run of commit b80c006 before it, with the same cell, ended in SIGNOFF FAIL on two rows. `static_phase` read 73.61 ps, because the reduction of the extracted netlist merged each device's fingers with m alone, so the kit's mismatch model drew one finger's spread for the whole device. The reduced netlist now carries the kit's finger count (mult) as well. `spur_pass` and `spur_mult` gave no figure, because at the ripple run's 20 ps step cap fb reached the detector 1.01 ps off the offset asked, against the bench's 1 ps check. The cap is now 10 ps at about the same CPU (the reference spur note). Earlier clean-clone runs, with the pump and buffer simulated from their schematic, took 139.2 CPU-minutes (commit 2a5a22b), 154.6 and 133.7 (commits 387a094 and a6dba34) and 251.7 and 335.5 (commits 0954602 and 451b7ee). The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
-The pump and the filter buffer are drawn together as the cell cpbuf, by short Magic scripts in `layout/` that place the kit's devices and draw their wires (picture below, from the built GDS by `make layout-png`). The pump's unit sources and sinks stand in common-centroid arrays with dummies at their ends, and the buffer's input pairs, summing-stage sources and feedback mirror are placed A B B A with end dummies (the layout notes give each group's reason). `signoff/cpbuf.toml` judges the cell: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the static phase error on the extracted cell at every corner. The cell measures 336.5 by 297.8 um, `cpbuf.area_um2` 100,210 um² (signoff run of `signoff/cpbuf.toml`, checks drc, lvs and pex, on the commit of this README), of which the buffer takes 92.5 by 162.7 um (bounding boxes of the built GDS).
+The pump and the filter buffer are drawn together as the cell cpbuf, by short Magic scripts in `layout/` that place the kit's devices and write out every wire as a short run between neighbouring terminals (picture below, from the built GDS by `make layout-png`). The pump is three parts joined by its top script: the enable and code logic, the core with the unit sources and sinks, the steering slices and their gate stages, and the amplifiers with the bias and the pump's capacitors. Each unit's gate stages stand beside its own switch pair, and the pulse drivers stand under the pulse pins. The pump's unit sources and sinks stand in common-centroid arrays with dummies at their ends, the amplifiers' input pairs are interleaved A B B A, and the buffer's input pairs, summing-stage sources and feedback mirror are placed A B B A with end dummies, each group in one diffusion and one guard ring (the layout notes give each group's reason). `signoff/cpbuf.toml` judges the cell: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance-only extraction, and the static phase error on the extracted cell at every corner. `signoff/lakcap.toml` simulates the extracted cell in every bench and in the closed loop.
 
-The capacitor multiplier makes the 10 pF integrating MIM capacitor of the filter (5,000 um², a 70.7 um square) act as 50 pF in the multiplier gear. A passive filter with the same multiplier-gear response needs 50 pF, or 25,000 um² of MIM at 2 fF/um². The multiplier saves 20,000 um² of capacitor for the 15,042 um² of the drawn buffer, which also holds its own 0.72 pF Miller capacitor, and for its 190 uA.
+| Figure | Value | Run |
+| --- | --- | --- |
+| cpbuf | 342.04 x 106.67 um, `cpbuf.area_um2` 36,483 um², 3,686 fF of wiring | `signoff run signoff/cpbuf.toml`, checks drc, lvs and pex |
+| Pump (cp) | 270.08 x 106.54 um, 28,775 um² | bounding box of the built GDS |
+| Pump parts: logic, core, amplifiers | 738, 11,535 and 5,403 um² | bounding boxes of the built GDS |
+| Buffer (cmbuf) | 68.08 x 58.96 um, 4,014 um² | bounding box of the built GDS |
+| Wiring on the pulse inputs up, upb, dn, dnb | 10.30, 11.43, 10.14, 11.21 fF (at most 20) | `python3 -m lakcap.wiring` on the extracted netlist |
+| Wiring on node P | 28.69 fF (at most 50) | the same |
 
-The buffer is drawn as narrow fingers, and its schematic carries the same fingers, because the kit's models are binned in width: drawn first as 4 fingers of 7.5 um against a diode of 2 fingers of 4 um, the output sink and its mirror drew 208 uA against 188 on the schematic (bench cmbuf, tt). With its mirrors at equal finger widths and a larger Miller capacitor, every buffer row holds on the extracted cell at every corner (the buffer note). The pump is drawn with its rebuilt switching by the same table-driven script, with no floorplan for it yet: its gate stages and dump follower stand in rows wired one track a net through the channels (7.7 pF of wiring in the cell), and on the extracted cell the charge of a cycle hardly moves with the offset (-0.054 fC with fb 100 ps late and -0.021 fC with fb 100 ps early, bench cpbuf, tt, extracted). The saturated-switch pump as first drawn carried about 130 fF of wire on each pulse input, so a lone 0.5 ns pulse did not reach the switches (`cp_pulse_up` -0.09 %, bench cp, tt, extracted), and 116 fF of wire on node P beside the unit drains lifted the gear-shift step to 6.10 mV (bench shift, tt, extracted). Until the drawn pump holds its rows, `signoff/lakcap.toml` simulates the cell's schematic, and the open item `cpbuf-extracted` stands (the design review, L15). In the CI run above, `signoff/cpbuf.toml` passed DRC, LVS, extraction and its planted layout fault, and its row `static_phase_drawn` gave no figure at any corner.
+The capacitor multiplier makes the 10 pF integrating MIM capacitor of the filter (5,000 um², a 70.7 um square) act as 50 pF in the multiplier gear. A passive filter with the same multiplier-gear response needs 50 pF, or 25,000 um² of MIM at 2 fF/um². `make filter-area` adds up the filter's area in the multiplier gear from its netlist and the built GDS, with each resistor leg at the footprint of the kit generator's 0.69 um array (the filter is not drawn yet) and the buffer at its bounding box:
+
+| Part | Multiplier gear (um²) | Passive filter, same response (um²) |
+| --- | --- | --- |
+| Integrating MIM | 5,000 | 25,000 |
+| Cp segments | 293 | 293 |
+| RX ladder | 657 | 657 |
+| RY ladder | 164 | - |
+| Buffer | 4,014 | - |
+| Total | 10,128 | 25,950 |
+
+The filter in the multiplier gear takes 39 % of the passive filter's area, and the buffer draws 190 uA. The first drawing of the buffer, with a guard ring on every device and a channel of tracks beside every row, took 15,042 um² and left the filter at 82 % (the design review, A1).
+
+With the pump's first, table-driven drawing (one track a net through channels and trunks), node P carried 116 fF of wiring and each pulse input about 130 fF, a lone UP pulse delivered no charge, and a cycle's charge hardly moved with the offset (the design review, L15). The redrawn pump holds every pump row on the extracted cell. Its lock-cycle charge first read 212.6, 103.1 and 272.3 % of its bound at tt, ss and ff, because each unit's drain drop ran beside a first-stage output's gate join and picked up about 0.65 fF of it per slice; the drops now cross that region on met4 (the pump note, Lock charge on the drawn pump). The buffer's rows hold on the extracted cell at every corner, and its disabled current is leakage only (the buffer note).
 
 ![cpbuf layout](doc/cpbuf_layout.png)
 
@@ -116,18 +140,19 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | `make layout` | Draws the pump and buffer in Magic from `layout/`, into `build/layout/cpbuf.gds` |
 | `make extracted` | Extracts the drawn cell through signoff and reduces its netlist for simulation, into `build/extracted/` |
 | `make layout-png` | Renews `doc/cpbuf_layout.png` from the built GDS |
+| `make filter-area` | Prints the filter's area in the multiplier gear against a passive filter of the same response |
 | `make crossings` | Runs each block's bench once at the crossings of the supply, temperature and process ranges, outside CI |
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
-`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots in `doc/` (`vco_tuning.png`, `lock_pass.png` and `lock_mult.png`) were renewed by `python3 scripts/plots.py` from the CI run of commit 2a5a22b above, and `doc/cpbuf_layout.png` by `make layout-png` from the same commit's layout. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
+`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots `vco_tuning.png`, `lock_pass.png` and `lock_mult.png` in `doc/` were renewed by `python3 scripts/plots.py` from the CI run of commit 9102f83 above, and `doc/cpbuf_layout.png` by `make layout-png` from the same commit's layout. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `circuits/` | One SPICE subcircuit per block, with the reason for each size beside the device. `cpbuf.spice` holds the drawn pump and buffer, with their devices as drawn, and `pll.spice` is the hierarchy file of the analog top |
-| `layout/` | The Magic scripts of the pump (`pump.tcl`), the buffer (`buffer.tcl`) and their top cell (`cpbuf.tcl`), with shared drawing procedures |
+| `layout/` | The Magic scripts of the pump's parts (`pump_logic.tcl`, `pump_core.tcl`, `pump_amp.tcl`) and its top (`pump.tcl`), the buffer (`buffer.tcl`) and their top cell (`cpbuf.tcl`), with shared drawing procedures |
 | `rtl/` | The control logic, one SystemVerilog module a file, top `lakcap_ctrl` |
 | `model/` | The real-number model, one module per analog block around the control logic, and its two generated parameter files |
 | `benches/` | ngspice decks of the block benches, `pll.py` (benches model and loop), `cpbuf.py` (static phase error), `pfdcp.py` (reference spur), and the logic and reset benches |

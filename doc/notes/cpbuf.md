@@ -158,6 +158,17 @@ The row static_phase_drawn of signoff/cpbuf.toml runs the same search, without m
 
 Before the drain drops were moved, the same cell read -6.31, -18.74 and -4.09 ps at tt, ss and ff, while its lock-cycle charge missed cp_lock (the pump note, Lock charge on the drawn pump). The table-drawn pump before it gave no figure, because a cycle's charge hardly moved with the offset (-0.054 fC with fb 100 ps late and -0.021 fC 100 ps early at tt).
 
+With mismatch, the 20 samples of the row static_phase on the extracted cell give the following (clean-clone CI run of commit 9102f83, signoff/lakcap.toml, bench cpbuf, tt, 20 samples, extracted layout).
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| --- | --- | --- | --- | --- |
+| static_phase_04_ps | 6.15 ps | 10.35 ps | -24.91 ps | 37.21 ps |
+| static_phase_09_ps | 7.03 ps | 10.41 ps | -24.20 ps | 38.27 ps |
+| static_phase_14_ps | 1.83 ps | 11.89 ps | -33.85 ps | 37.50 ps |
+| static_phase_ps | 6.67 ps | 14.54 ps | -36.94 ps | 50.29 ps |
+
+The run of commit b80c006 read -54.67 to 73.61 ps for static_phase_ps, with each voltage's sigma 15 to 19 ps. Its reduced netlist merged each device's parallel fingers into one device with m alone, and the kit's mismatch model divides its draw by the root of w times l times mult, so every merged device drew the spread of a single finger, the same for all its copies. The reduction now writes mult equal to the number of fingers merged, as the schematic does.
+
 ### Cost of the bench
 
 One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
