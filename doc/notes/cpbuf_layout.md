@@ -147,7 +147,7 @@ cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 4 um east of 
 
 ## Results
 
-The figures below come from the layout of the merge commit that joined the redrawn pump and buffer, through `make extracted` and `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, with the bounding boxes read from build/layout/cpbuf.gds and the wiring of single nets from `python3 -m lakcap.wiring build/extracted/cpbuf.spice NET...` (all capacitors touching the net, to ground and to other nets).
+The figures below come from the layout of commit 9102f83, through `make extracted` and `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, with the bounding boxes read from build/layout/cpbuf.gds and the wiring of single nets from `python3 -m lakcap.wiring build/extracted/cpbuf.spice NET...` (all capacitors touching the net, to ground and to other nets).
 
 | Figure | Value |
 | --- | --- |
@@ -158,66 +158,12 @@ The figures below come from the layout of the merge commit that joined the redra
 | cpbuf.area_um2 | 36,483 |
 | cpbuf.wiring_fF | 3,686 |
 | Wiring of up, upb, dn, dnb | 10.30, 11.43, 10.14, 11.21 fF |
-| Wiring of node P (p) | 28.67 fF |
+| Wiring of node P (p) | 28.69 fF |
 | Wiring of x and bo | 38.18 and 85.49 fF |
 
 cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The pulse inputs are held to at most 20 fF of wiring and node P to at most 50 fF.
 
 The pump's first drawing, from one table-driven script with one track a net, measured 241.68 x 297.83 um, and cpbuf 336.46 x 297.83 um, 100,210 um2 with 7,713 fF of wiring (commit 2a5a22b). With the saturated-switch pump of commit 1f77706 cpbuf was 44,543 um2 with 4,538 fF, and before the buffer's re-sizing 43,496 um2 with 5,026 fF.
-
-To check while you draw, `signoff extract signoff/cpbuf.toml cpbuf` runs the match in seconds and writes build/extracted/cpbuf.spice.
-
-## Failures met
-
-Half-sized devices. The script reads each generated device back from its .mag file for the positions of its strips and pads. Magic writes a file at the coarsest scale that holds its shapes, so some devices were read at half their size and placed over their neighbours. The scale is now read from the file's magscale line.
-
-Wells too close (Magic DRC, nwell.2a). The steering device's well stood 1.1 um from the pair's well against 1.27 um. It now stands 1.4 um away.
-
-Strips too close to the gate bars (Magic DRC, 128 errors of met1.2). The gate pads were taken 0.06 um taller than the generator draws them, so the bars that join them came within 0.13 um of the strips' ends. The pads are now read as drawn, 0.03 um beyond the poly contact.
-
-Guard ring against the gate contacts (Magic DRC, 112 errors of licon.14 and 49 of licon.9). A ring's top side 1 um above the diffusion came within 0.19 um of the poly contacts. The top sides now stand 1.3 um above the diffusion.
-
-inp and out too close to the capacitor (Magic DRC, 8 errors of capm.11). Their metal3 runs stood 1.17 um from the capacitor's edge against the 1.34 um that Magic's rule asks. They now stand 1.47 um from it.
-
-cpbuf not written. The capacitor and the resistor were made but not saved, so the top cell could not read cmbuf's subtree and wrote no GDS. Both cells are now written when they are made.
-
-A short between nb and enb (LVS, 26 nets in the layout against 27 in the schematic). When xmvbn_off moved from row E to row F, row E shifted west and the gate riser of xmkn2 came down onto the riser of xmnr2. xmnr2's riser now stands off the centre of its wide gate pad.
-
-Metal3 at the cell's edge. The pin runs started 0.17 um west of the pins, and the inp run over row A ended 0.02 um from the top edge. The runs now start at the edge, and a p tap strip along the top edge holds the metal3 and the capacitor more than 0.6 um inside the cell.
-
-With these fixes the first redraw met the area. `signoff run signoff/cpbuf.toml --only drc,lvs` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with it.
-
-## Top cell
-
-cpbuf.tcl reads both pin tables, places cp at the origin and cmbuf 4 um east of it, and joins the supplies in that gap. The pump's vss rail runs east and up a met3 strap onto the buffer's vss pin, and its vdd rail runs east and down a met4 strap onto the buffer's vdd pin, so the two straps cross each other's stubs on different metals. Each of the sixteen ports is a rectangle on the part's pin layer, drawn in the top cell over that pin, with its label.
-
-| cpbuf port | Part pin |
-| --- | --- |
-| up, upb, dn, dnb, i2, i1, i0 | cp, same name (met3) |
-| p | cp vctrl |
-| cp_en | cp en |
-| iref_cp | cp iref |
-| x | cmbuf inp |
-| bo | cmbuf out |
-| buf_en | cmbuf en |
-| ibias_buf | cmbuf ibias |
-| vdd, vss | cmbuf vdd, vss (met3) |
-
-## Results
-
-The figures below come from signoff on the extracted layout, with the pump drawn by layout/pump.tcl for its rail-to-rail switching and dump follower, and the buffer re-sized in its drawn form (the cmbuf design notes, Design failures met).
-
-| Figure | Value | Run |
-| --- | --- | --- |
-| cp size | 241.68 x 297.83 um | layout/pump.tcl |
-| cmbuf size | 92.48 x 162.65 um | layout/buffer.tcl |
-| cpbuf size | 336.46 x 297.83 um | layout/cpbuf.tcl |
-| cpbuf.area_um2 | 100,210 | `signoff run signoff/cpbuf.toml --only drc,lvs,pex`, after `make extracted` |
-| cpbuf.wiring_fF | 7,713 | the same run |
-
-cpbuf has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in the same run. The pump is not floorplanned for its new switching yet. Its new devices stand in rows of the same table-driven script, wired one track a net through the channels, which is the wiring that left a lone UP pulse without charge on the first drawing (cpbuf-extracted on the open list). Until the pump is redrawn, the extracted cell's static phase error (row static_phase_drawn) stays open.
-
-With the saturated-switch pump of commit 1f77706 the pump measured 125.98 x 201.77 um and cpbuf 220.76 x 201.77 um, 44,543 um2 with 4,538 fF of wiring. The buffer's wiring adds 46 to 50 fF to each of fn1, fn2, fp1 and fp2, 114 fF to out, 40 fF to o1 and 39 fF to inp, and couples 1.6 fF from out to o1 (5.3 fF before the re-sizing).
 
 Before the re-sizing, cmbuf alone measured 14,169 um2 with 922 fF of wiring (a scratch configuration with the one cell cmbuf, `--only drc,lvs,pex`), and cpbuf 43,496 um2 with 5,026 fF.
 
