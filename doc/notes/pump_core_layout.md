@@ -113,11 +113,11 @@ The cell is checked alone against a schematic of its own (a subcircuit cp_core w
 
 The figures above were taken before the drain drops moved to met4. After the move the whole extracted cpbuf (`python3 -m lakcap.wiring build/extracted/cpbuf.spice`, commit dd602b5, extracted layout) gives 27.32, 27.45, 30.54 and 29.40 fF on nu, nv, nd and ne, 0.66 fF from nu to sp2 (2.54 fF before) and 0.71 fF from nd to sn2 (2.65 fF before). The pulse inputs and vctrl did not change.
 
-The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb. up and dn, and upb and dnb, switch together in lock, so only one neighbouring pair (dn and upb) switches in opposite directions. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). No simulation of the extracted cell has been run.
+The limits for the pump's part are at most 15 fF on each pulse input and at most 30 fF on vctrl, so all of them are met. The pulse inputs drop from the north edge on met3, 2.56 um apart and in the order up, dn, upb, dnb. up and dn, and upb and dnb, switch together in lock, so only one neighbouring pair (dn and upb) switches in opposite directions. The largest couplings between them are 1.4 fF (up to dn, upb to dn and upb to dnb), and up to upb and dn to dnb are 1.1 fF each. The two pulse runs of one side couple by 3.2 fF (nu to nv) and 3.0 fF (nd to ne). The extracted cell is simulated in every bench of signoff/lakcap.toml as part of cpbuf (the pump note, Lock charge on the drawn pump).
 
 The first arrangement had the slices next to the drivers at the west end of the source rows, and vctrl, the dump and rep ran about 48 um east on met3 to their pins. It gave 20.21 fF on vctrl, 20.14 fF on the dump and 7.57 fF on rep (the same run, commit 7ef2195). Moving the slices beside the east pins took vctrl and the dump down by about 4 fF, and the pulse inputs up by 0.9 fF or less, because their drops now cross the source rows. With the four drops 1.28 um apart in the order up, upb, dn, dnb the pulse inputs carried 11.11, 12.62, 11.98 and 11.90 fF, with 3.8 fF from up to upb, 4.2 fF from dn to dnb and 2.8 fF from upb to dn (the same run, commit 85d0308).
 
-The planted fault tests/faults/pump_core_gate_swap.patch cross-wires the base unit's PMOS switches, so the switch to vctrl takes gvb and the switch to the dump takes gub. On a patched copy, `signoff run` with checks drc and lvs passes DRC and fails LVS with gub and gvb wired differently. No configuration builds cp_core yet, so no [[fault]] entry names the patch. The pump's top cell is still drawn by layout/pump.tcl.
+The planted fault tests/faults/pump_switch_swap.patch cross-wires the base unit's PMOS switches, so the switch to vctrl takes gvb and the switch to the dump takes gub. On a patched copy, `signoff run` with checks drc and lvs passes DRC and fails LVS with gub and gvb wired differently. It is the layout fault of signoff/cpbuf.toml, whose build (`make layout`) draws cp_core and the pump's top layout/pump.tcl.
 
 ## Failures met
 
