@@ -129,7 +129,7 @@ The passive gear's ring at ss stays settled with the follower on the dump (the d
 
 ## Lock charge on the drawn pump
 
-The lakcap configuration simulates the extracted cpbuf (`make extracted`), so the cp testbench runs on the drawn pump. The table below is from `signoff sim signoff/lakcap.toml cp --corner C -j 1` and `signoff sim signoff/cpbuf.toml cpbuf --corner C -j 1`, extracted layout, at the two commits named.
+The lakcap configuration simulates the extracted cpbuf (`make extracted`), so the cp testbench runs on the drawn pump. The testbench reads the dump by its extracted name (xdut.xcp_dump), because the extracted netlist is flat. A run on the schematic (`signoff sim ... --schematic`) has no such node, its dump_lock, dump_peak and dump_left measures fail in ngspice, and it prints those three figures empty, so the dump figures of the table in Results come from the schematic before the change and those of the open list from the extracted cell. The table below is from `signoff sim signoff/lakcap.toml cp --corner C -j 1` and `signoff sim signoff/cpbuf.toml cpbuf --corner C -j 1`, extracted layout, at the two commits named.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
