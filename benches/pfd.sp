@@ -84,6 +84,32 @@ while case le 7
   let vm = 0.5*mean(v(vpfd))
   set vmid = "$&vm"
 
+  * count UP/DN pulse pairs on the first nine reference edges
+  * A pair is both pulses above mid-rail within half a period of the edge
+  * and both back below it at the half period.
+  if case eq 1
+    let pairs = 0
+    let edge = 0
+    while edge le 8
+      let tfrom = tstart + edge*tref
+      let thalf = tfrom + tref/2
+      let up_peak = 9
+      let dn_peak = 9
+      let up_half = 9
+      let dn_half = 9
+      meas tran up_peak max v(up) from=$&tfrom to=$&thalf
+      meas tran dn_peak max v(dn) from=$&tfrom to=$&thalf
+      meas tran up_half find v(up) at=$&thalf
+      meas tran dn_half find v(dn) at=$&thalf
+      if up_peak gt $vmid and dn_peak gt $vmid and up_half lt $vmid and dn_half lt $vmid
+        let pairs = pairs + 1
+      end
+      let edge = edge + 1
+    end
+    let pairs_per_edge = pairs/9
+    echo "pairs_per_edge = $&pairs_per_edge"
+  end
+
   * overlap, tau, path skew, half ratio and supply current in lock
   if case eq 1
     let tcyc = tstart + 3*tref - 1e-9
@@ -101,13 +127,20 @@ while case le 7
     let ipfd = 1
     let ilock = 1
     let ihalf = 1
-    meas tran up_rise when v(up)=$vmid rise=1 td=$&tcyc
-    meas tran dn_rise when v(dn)=$vmid rise=1 td=$&tcyc
-    meas tran up_fall when v(up)=$vmid fall=1 td=$&tcyc
-    meas tran dn_fall when v(dn)=$vmid fall=1 td=$&tcyc
-    meas tran upd_rise when v(xlock.upd)=$vmid rise=1 td=$&tcyc
-    meas tran ref_rise when v(ref)=$vmid rise=1 td=$&tcyc
-    meas tran fb_rise when v(fb)=$vmid rise=1 td=$&tcyc
+
+    * time the pulses only where every edge gave a pair, since a missing
+    * pulse leaves these measures with nothing to find
+    if pairs_per_edge ge 1
+      meas tran up_rise when v(up)=$vmid rise=1 td=$&tcyc
+      meas tran dn_rise when v(dn)=$vmid rise=1 td=$&tcyc
+      meas tran up_fall when v(up)=$vmid fall=1 td=$&tcyc
+      meas tran dn_fall when v(dn)=$vmid fall=1 td=$&tcyc
+      meas tran upd_rise when v(xlock.upd)=$vmid rise=1 td=$&tcyc
+      meas tran ref_rise when v(ref)=$vmid rise=1 td=$&tcyc
+      meas tran fb_rise when v(fb)=$vmid rise=1 td=$&tcyc
+    else
+      echo "pfd bench: only $&pairs of 9 reference edges gave an UP/DN pair"
+    end
     meas tran half_a when v(clk_ref2)=$vmid rise=2
     meas tran half_b when v(clk_ref2)=$vmid rise=4
     meas tran ref_a when v(ref)=$vmid rise=2
