@@ -11,14 +11,17 @@ xclkup clku inu vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * arm while ref is low and reset is off
 * The arm node is the master latch of a D flip-flop with D held high. It is
 * cleared by reset and set again only once the clock is low, so a clock that
-* is still high after reset cannot set the state twice.
+* is still high after reset cannot set the state twice. The clock cuts the
+* keeper's pull-down while it is low, so the series pfets set arm with no
+* ratioed fight, which slow and cold pfets would lose.
 xarmrup apu rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off during reset
 xarmcup armu clku apu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets arm while the clock is low
 xarmrun armu rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears arm within the reset pulse
 xarmiun armbu armu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, smallest
 xarmiup armbu armu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, smallest
-xarmkun armu armbu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long weak keeper, yields to xarmcup
+xarmkun armu armbu kau vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long weak keeper, holds arm low while the clock is high
 xarmkup armu armbu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long weak keeper, yields to xarmrun
+xarmgun kau clku vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, off while the clock is low
 
 * set on the rising ref edge, clear on reset
 * The clock gate sits at the top of the stack, so the set edge sees one
@@ -56,8 +59,9 @@ xarmcdp armd clkd apd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xarmrdn armd rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xarmrun
 xarmidn armbd armd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmiun
 xarmidp armbd armd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmiup
-xarmkdn armd armbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmkun
+xarmkdn armd armbd kad vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmkun
 xarmkdp armd armbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmkup
+xarmgdn kad clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xarmgun
 
 * set on the rising fb edge, clear on reset
 xsetcdn qbd clkd sad vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsetcun
