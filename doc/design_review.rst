@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, the detector at the cold end of the slow corner D3, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,11 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - minor
      - Every bench of the detector holds qup and qdn low and the reset asserted through the operating point, as the pump's benches already did.
      - The pfd deck under mismatch, 20 seeds at tt and at ff, with no flag (the detector note).
+   * - D3
+     - At ss, 1.71 V and -40 C each arm node's series pfets lost to its keeper, so the detector stopped pulsing after one edge.
+     - blocker
+     - The clock cuts the arm keeper's pull-down while low.
+     - Rows ``pfd_pairs_cold`` and ``pfd_overlap_cold``.
    * - C1
      - In tracking, one or two missing reference edges with the reference returning late by a fraction of a period. ref_miss gated the pump and no loss of lock was counted, but ref_lost never rose, so div16 was not restarted and the loop relocked from the shifted phase, 2.11 us in the passive gear and 2.12 us in the multiplier gear for a return 0.938 of a period late (logic bench, tt parameters).
      - major

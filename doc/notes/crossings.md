@@ -13,11 +13,11 @@ crossings/crossings.toml holds these corners with the same kit, cells, schematic
 
 ## Sources of each run
 
-Every run is on the schematics with their estimated wire loads, through `make crossings` with the BLOCKS of each group. bias, pfd (with lockdet and half), div (div2 and div16) and outbuf ran on commit a4177b6. cp, cmbuf and shift ran on the same tree with the pump, filter, buffer, their benches and the gear codes taken from commit 99337d3 (circuits/lf.spice, cp.spice, cmbuf.spice, cpbuf.spice, benches/shift.sp, cp.sp, cmbuf.sp and lakcap/gears.py). vco ran with those files and with circuits/vco.spice, benches/vco.sp, benches/vco_post.py and lakcap/tuning.py from commit d8106af, whose configuration adds the rows vco_cnode, vco_stress and vco_drift that crossings/crossings.toml also holds. The scratch runs of the bias section ran on the tree of the vco runs. CPU time is user time of the whole run, on a loaded machine.
+Every run is on the schematics with their estimated wire loads, through `make crossings` with the BLOCKS of each group. The detector's benches (pfd, pfdskew and lockdet) ran on commit f7d5162, with the detector's arm keeper clocked, each as `signoff sim crossings/crossings.toml BENCH --corner CROSSING`. bias, div (div2 and div16) and outbuf ran on commit a4177b6. cp, cmbuf and shift ran on the same tree with the pump, filter, buffer, their benches and the gear codes taken from commit 99337d3 (circuits/lf.spice, cp.spice, cmbuf.spice, cpbuf.spice, benches/shift.sp, cp.sp, cmbuf.sp and lakcap/gears.py). vco ran with those files and with circuits/vco.spice, benches/vco.sp, benches/vco_post.py and lakcap/tuning.py from commit d8106af, whose configuration adds the rows vco_cnode, vco_stress and vco_drift that crossings/crossings.toml also holds. The scratch runs of the bias section ran on the tree of the vco runs. CPU time is user time of the whole run, on a loaded machine.
 
 ## Results
 
-Every row of bias, pfd, div, outbuf and cp is met at every crossing. shift_step is missed at ss_cold, ff_hot_low and ff_highrc, cmbuf_margin at ff_highrc, and vco_high and vco_drift at ff_highrc, and the vco bench gave no figure at ss_lowrc. Figures without a row are printed by the benches and given for comparison with the sign-off corners.
+Every row of bias, of the detector's three benches, and of div, outbuf and cp is met at every crossing. shift_step is missed at ss_cold, ff_hot_low and ff_highrc, cmbuf_margin at ff_highrc, and vco_high and vco_drift at ff_highrc, and the vco bench gave no figure at ss_lowrc. Figures without a row are printed by the benches and given for comparison with the sign-off corners.
 
 ### bias
 
@@ -30,20 +30,28 @@ Every row of bias, pfd, div, outbuf and cp is met at every crossing. shift_step 
 | iref_rx_drift_pct | 0.096 | 0.087 | 0.001 | 0.162 |
 | CPU (s) | 3.0 | 3.3 | 2.7 | 2.6 |
 
-### pfd
+### pfd, pfdskew and lockdet
+
+The pfdskew row takes 20 mismatch samples at each crossing under `signoff sim`, and the other figures are nominal.
 
 | Figure | ss_cold | ff_hot_low | ss_lowrc | ff_highrc |
 | --- | --- | --- | --- | --- |
+| pairs_per_edge (row pfd_pairs, exactly 1) | 1, met | 1, met | 1, met | 1, met |
+| overlap_ps (row pfd_overlap, 270 to 530) | 510.3, met | 374.1, met | 492.2, met | 307.0, met |
 | lockdet_false (at most 0) | 0, met | 0, met | 0, met | 0, met |
 | lockdet_missed (at most 0) | 0, met | 0, met | 0, met | 0, met |
-| lockdet_offfreq (at least 4) | 14, met | 15, met | 15, met | 15, met |
 | refmiss_false (at most 0) | 0, met | 0, met | 0, met | 0, met |
+| skew_ps, sigma of 20 samples (row pfd_skew, at most 6) | 4.44, met | 2.78, met | 3.66, met | 2.19, met |
+| lockdet_offfreq (at least 4) | 14, met | 15, met | 14, met | 15, met |
+| refmiss_slip (at most 0) | 0, met | 0, met | 0, met | 0, met |
 | refmiss_missed (at most 0) | 0, met | 0, met | 0, met | 0, met |
-| overlap_ps | 496 | 334 | 520 | 267 |
-| lockdet_tau_ps | 228 | 141 | 199 | 118 |
-| Flags at +150, -150 ps (of 8 each) | 0, 0 | 8, 8 | 8, 8 | 8, 8 |
-| Supply current, pfd, lockdet, half (uA) | 66, 14, 9 | 72, 16, 10 | 69, 14, 10 | 75, 16, 11 |
-| CPU (s) | 258 | 300 | 307 | 282 |
+| lockdet_tau_ps | 179.3 | 130.4 | 179.7 | 101.6 |
+| Flags at +150, -150 ps (of 8 each) | 0, 0 | 8, 0 | 0, 0 | 8, 8 |
+| Pulse-width difference, sigma of 20 samples (ps) | 9.10 | 3.67 | 5.68 | 3.47 |
+| Supply current, pfd, lockdet, half (uA) | 144, 29, 9 | 164, 33, 11 | 154, 32, 10 | 162, 32, 11 |
+| CPU (s), pfd, lockdet, pfdskew with 20 samples | 19, 30, 100 | 17, 25, 79 | 17, 27, 75 | 26, 43, 83 |
+
+ss_lowrc and ff_highrc differ from the sign-off corners ss and ff only in the passives, which these cells do not use, so their figures are the corners' own. Before the arm keeper was clocked, the detector gave one UP/DN pair in nine reference edges at ss_cold and no overlap (the detector note).
 
 ### div
 
@@ -158,7 +166,7 @@ The output buffer meets its rows with the real bias at every crossing. The divid
 
 ## Other observations
 
-At ss_cold the lock detector's tau is 228 ps, so fb 150 ps early or late is no longer flagged (0 of 8 each way, against 8 at every other corner and crossing). The rows ask for no flag at 60 ps and a flag at 400 ps, and both hold.
+At ss_cold and ss_lowrc, as at ss, the lock detector's tau is about 179 ps and fb 150 ps early or late is not flagged (0 of 8 each way). At ff_hot_low only fb 150 ps late is flagged. The rows ask for no flag at 60 ps and a flag at 400 ps, and both hold. The detector's pulse-width difference, its share of the static phase error, has a sigma of 9.10 ps at ss_cold against 4.43 ps at tt, and no static phase row is taken there.
 
 At ff_hot_low the pump's systematic mismatch is 0.37 %, against 0.01 to 0.05 % elsewhere, still inside 1 %.
 

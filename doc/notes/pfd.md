@@ -1,6 +1,6 @@
 # Detector, lock detector and half divider
 
-The detector is built from the project's own transistors, with the ref and fb paths identical. Each input goes through two inverters to a state flip-flop with D held high. The flip-flop's master is the arm node, which is cleared by reset and set again only while its clock is low, so a clock that stays high after reset cannot set the state twice. The slave is the node qb, which a stack of three nfets (clock at the top, arm, and rstn at the foot) pulls low on the rising clock edge, and which a wide pfet pulls high on reset. Weak long-channel keepers hold arm and qb, and an inverter gives the state (qup, qdn) to the reset gate. up leaves qb through an always-on pass gate and one inverter, upb through two inverters, so the pair crosses within a few ps, and dn and dnb are the same. A nand of qup and qdn, four delay inverters and two drivers (rst and rstn) clear both sides. The delay inverters are common to both sides, so their mismatch moves no edge of up against dn, and only the wide reset pfet and the output stages set the difference of the pulse widths. The lock detector and its wire load up and dn alone, so upb and dnb carry a copy of that load in dummy gates (the lock detector's two input gates and about 2 fF, and on dnb about 2 fF more for the missing-edge flip-flop's D pin).
+The detector is built from the project's own transistors, with the ref and fb paths identical. Each input goes through two inverters to a state flip-flop with D held high. The flip-flop's master is the arm node, which is cleared by reset and set again only while its clock is low, so a clock that stays high after reset cannot set the state twice. The slave is the node qb, which a stack of three nfets (clock at the top, arm, and rstn at the foot) pulls low on the rising clock edge, and which a wide pfet pulls high on reset. Weak long-channel keepers hold arm and qb, and an inverter gives the state (qup, qdn) to the reset gate. The arm keeper's nfet reaches ground through a small nfet gated by the clock, so it holds arm low only while the clock is high, and the two series pfets set arm with no ratioed fight. up leaves qb through an always-on pass gate and one inverter, upb through two inverters, so the pair crosses within a few ps, and dn and dnb are the same. A nand of qup and qdn, four delay inverters and two drivers (rst and rstn) clear both sides. The delay inverters are common to both sides, so their mismatch moves no edge of up against dn, and only the wide reset pfet and the output stages set the difference of the pulse widths. The lock detector and its wire load up and dn alone, so upb and dnb carry a copy of that load in dummy gates (the lock detector's two input gates and about 2 fF, and on dnb about 2 fF more for the missing-edge flip-flop's D pin).
 
 The lock detector delays each pulse by tau through three of the reset path's delay inverters and one of its drivers, and samples the other pulse on the delayed edge with a true single-phase flip-flop of its own transistors. The sampler's first stage follows the inverse of the data while its clock is low, its second stage evaluates on the rising clock, and its third holds the sample behind a weak keeper, so the race between data and clock lies in two stages. A kit nand2_2 raises phase_bad when either sample is low, and the level holds until the next pulse. A kit dfxtp_1 clocked by fb samples DN and drives ref_miss. In every cycle with a reference edge, DN was cleared by the detector's reset before the next fb edge, and fb reaches this flip-flop a whole fb-to-dn delay (about 220 ps at tt) before its own DN edge, so ref_miss is high only when a reference edge went missing and left DN set. The half divider is a dfxbp_1 toggle followed by a buf_2.
 
@@ -17,26 +17,26 @@ Every testbench of the detector holds its state flip-flops cleared and its reset
 
 ## Figures
 
-The figures below are from the schematic under `signoff sim` at each corner (bench named in the row). Each bench ran beside up to two other simulations on a shared machine.
+The figures below are from the schematic under `signoff sim` at each corner (bench named in the row). The column ss, -40 C is the slow corner with only its temperature moved to -40 C, the pfd bench's own run for the rows `pfd_pairs_cold` and `pfd_overlap_cold`, and for the lockdet bench the crossing ss_cold of `crossings/crossings.toml`, which has the same process, supply, temperature and passives.
 
-| Figure | tt | ss | ff | Bench |
-| --- | --- | --- | --- | --- |
-| UP/DN overlap in lock (ps), row `pfd_overlap` 270 to 530 | 388.0 | 494.1 | 306.7 | pfd |
-| Path skew, ref to up less fb to dn (ps) | -1.24 | -1.28 | -1.01 | pfd |
-| Path skew (ps), row `pfd_skew` | -1.10 | -1.24 | -0.92 | pfdskew |
-| Overlap (ps) | 381.1 | 484.7 | 301.3 | pfdskew |
-| Pulse-width difference, up less dn (ps) | 0.33 | 0.29 | 0.23 | pfdskew |
-| Complement crossing at the set and reset edges, worse pair (ps) | 1.1, 1.9 | 0.7, 3.4 | 1.8, 6.1 | pfdskew |
-| Lock detector tau, up to its delayed copy (ps) | 135.6 | 177.3 | 101.4 | pfd |
-| Flags at 0, +60, -60 ps (of 8 each) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | pfd |
-| Flags at +150, -150, +400, -400 ps (of 8 each) | 8 each | 0, 0, 8, 8 | 8 each | pfd |
-| Flags with fb 1 MHz fast, slow (of 16 main cycles) | 15, 15 | 14, 14 | 15, 15 | lockdet |
-| half_ratio | 2 | 2 | 2 | pfd |
-| ref_miss rises at any offset or off frequency | 0 | 0 | 0 | pfd, lockdet |
-| ref_miss low after a missing edge | 0 | 0 | 0 | lockdet |
-| ref_miss rise after the first missing edge (ns) | 6.77 | 6.89 | 6.69 | lockdet |
-| Supply current, pfd, lockdet, half (uA) | 161.1, 32.0, 10.2 | 155.6, 31.6, 9.8 | 170.7, 32.4, 11.0 | pfd |
-| CPU seconds, pfd, lockdet, pfdskew | 18.5, 24.8, 3.3 | 17.6, 22.7, 3.5 | 28.9, 43.3, 3.5 | |
+| Figure | tt | ss | ff | ss, -40 C | Bench |
+| --- | --- | --- | --- | --- | --- |
+| UP/DN overlap in lock (ps), rows `pfd_overlap` and `pfd_overlap_cold` 270 to 530 | 392.0 | 492.2 | 307.0 | 510.3 | pfd |
+| UP/DN pairs per reference edge, rows `pfd_pairs` and `pfd_pairs_cold` exactly 1 | 1 | 1 | 1 | 1 | pfd |
+| Path skew, ref to up less fb to dn (ps) | -1.22 | -1.28 | -1.02 | -1.31 | pfd |
+| Path skew (ps), row `pfd_skew` | -1.09 | -1.24 | -0.92 | not run | pfdskew |
+| Overlap (ps) | 381.0 | 484.7 | 301.5 | not run | pfdskew |
+| Pulse-width difference, up less dn (ps) | 0.31 | 0.29 | 0.23 | not run | pfdskew |
+| Complement crossing at the set and reset edges, worse pair (ps) | 1.1, 1.9 | 0.7, 3.5 | 1.8, 6.1 | not run | pfdskew |
+| Lock detector tau, up to its delayed copy (ps) | 134.8 | 179.7 | 101.6 | 179.3 | pfd |
+| Flags at 0, +60, -60 ps (of 8 each) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | pfd |
+| Flags at +150, -150, +400, -400 ps (of 8 each) | 8 each | 0, 0, 8, 8 | 8 each | 0, 0, 8, 8 | pfd |
+| Flags with fb 1 MHz fast, slow (of 16 main cycles) | 15, 15 | 14, 14 | 15, 15 | 14, 14 | lockdet |
+| half_ratio | 2 | 2 | 2 | 2 | pfd |
+| ref_miss rises at any offset or off frequency | 0 | 0 | 0 | 0 | pfd, lockdet |
+| ref_miss low after a missing edge | 0 | 0 | 0 | 0 | lockdet |
+| ref_miss rise after the first missing edge (ns) | 6.77 | 6.89 | 6.70 | 6.97 | lockdet |
+| Supply current, pfd, lockdet, half (uA) | 157.8, 32.3, 10.2 | 154.2, 31.7, 9.8 | 161.8, 32.4, 11.0 | 144.4, 29.0, 9.3 | pfd |
 
 The pfdskew bench loads the detector as the analog top does: 20 fF of switch drivers on each output, the lock detector with 2 fF of wire on up and dn, and a flip-flop clock pin on ref to match the lock detector's on fb. The path skew of about -1 ps that remains is the missing-edge flip-flop's D pin on dn. The pfd bench reads its skew in the same way, with the half divider's clock pin on ref. Both currents are within their budgets (0.3 mA for the detector and 0.1 mA for the lock detector).
 
@@ -46,11 +46,11 @@ The pfdskew bench runs the detector for three reference cycles with ref and fb r
 
 | Figure, 20 mismatch samples at tt | Sigma (ps) | Range (ps) |
 | --- | --- | --- |
-| Path skew, ref to up less fb to dn | 2.89 | -5.70 to 5.62 |
-| Pulse-width difference, up less dn | 4.56 | -5.92 to 13.28 |
-| Overlap | 2.58 | 375.8 to 386.4 |
+| Path skew, ref to up less fb to dn | 2.77 | -6.20 to 3.26 |
+| Pulse-width difference, up less dn | 4.43 | -6.12 to 9.68 |
+| Overlap | 2.66 | 374.4 to 385.0 |
 
-These are direct ngspice runs of the pfdskew deck with the kit's mismatch switched on and seeds 1 to 20, three at a time, because `signoff sim` runs its 20 samples eight at a time. The deck includes the whole kit cell library, so the same seeds draw other values than under signoff. Under `signoff sim` with its 20 samples, the first version of the cell (the detector alone, before the dummy loads and the lock detector were added to the bench) gave a skew sigma of 3.00 ps, a pulse-width difference of 3.21 ps and an overlap sigma of 1.70 ps. The pulse-width difference is the detector's own share of the static phase error, because in lock the pump balances the widths of UP and DN, not their rising edges. With the kit flip-flops the path skew had a sigma of 16.9 ps (the pump and buffer note) and about 13 ps over 8 direct runs of the pfdskew deck.
+These are the 20 samples of `signoff sim` (bench pfdskew, tt, schematic) that the row takes. The same command gives a skew sigma of 3.66 ps at ss and 2.19 ps at ff. The kit's mismatch draws follow the order of the devices in the netlist, so a device added anywhere in the detector gives each seed other values. The skew sigma read 3.12 ps on the same 20 seeds before the arm keeper was clocked, with nominal skews within 0.01 ps of the present ones. The pulse-width difference is the detector's own share of the static phase error, because in lock the pump balances the widths of UP and DN, not their rising edges. With the kit flip-flops the path skew had a sigma of 16.9 ps (the pump and buffer note) and about 13 ps over 8 direct runs of the pfdskew deck.
 
 ## Lock detector threshold and race
 
@@ -75,22 +75,35 @@ The rule of the architecture's lockdet row (Blocks) holds at tt and ff with marg
 
 ## Detector and lock detector under mismatch
 
-The pfd bench's deck, as signoff writes it at tt, was run by ngspice with the kit's mismatch switched on, as the combined library's tt_mm and ff_mm sections do (`MC_MM_SWITCH=1`), and seeds 1 to 20 at tt and at ff, with the corner's supply, temperature and resistor and capacitor models, which these cells do not use. The deck's fixed offsets include fb 60 ps late and early, the static phase error's 3-sigma bound. No cycle was flagged at 0, +60 or -60 ps in any of the 40 runs, and lockdet_false, lockdet_missed and refmiss_false were 0 in each.
+The pfd bench ran with 20 mismatch samples at tt and at ff (`signoff sim --samples 20`, schematic). The deck's fixed offsets include fb 60 ps late and early, the static phase error's 3-sigma bound. No cycle was flagged at 0, +60 or -60 ps in any of the 40 runs, every run gave an UP/DN pair on each of its nine edges, and lockdet_false, lockdet_missed and refmiss_false were 0 in each.
 
-| Corner, 20 seeds | Overlap (ps) | tau (ps) | Flags at 0, +60, -60 ps | Flags at +150, -150 ps | CPU seconds a run |
+| Corner, 20 samples | Overlap (ps) | tau (ps) | Flags at 0, +60, -60 ps | Flags at +150, -150 ps | CPU seconds a run |
 | --- | --- | --- | --- | --- | --- |
-| tt | 375.7 to 391.3 | 130.4 to 138.2 | 0 in every run | 0 to 8, by seed | 23.3 |
-| ff | 305.2 to 311.2 | 98.8 to 104.9 | 0 in every run | 8 in every run | 35.5 |
+| tt | 374.8 to 387.7 | 129.8 to 139.8 | 0 in every run | 6 to 8 and 0 to 8, by sample | 21.9 |
+| ff | 301.0 to 309.5 | 99.6 to 105.7 | 0 in every run | 8 in every run | 31.2 |
 
-lockdet_false counts the 0, +60 and -60 ps cases already, so no case was added to the bench.
+The same command at the crossing ss_cold (`crossings/crossings.toml`) gave a pair on every edge and an overlap of 490.4 to 512.5 ps over its 20 samples. lockdet_false counts the 0, +60 and -60 ps cases already, so no case was added to the bench.
 
-## Loads on the pump and the model
+## What the detector feeds
 
-The model bench at tt (signoff sim, bench model, schematic, 158 CPU seconds) meets every row: bw_pass 5.559 MHz, bw_mult 2.455 MHz, peak_pass 0.670 dB, peak_mult 0.462 dB, cold_lock 10.342 us, relock 0.864 us and the stretch row shift_hit 4.04 ps. Its block runs give a detector delay of 227.0 ps (515.7 ps in the committed parameters of the kit detector), an overlap of 380.1 ps and a lock-cycle charge of 0.39 and 1.21 fC at pump codes 1 and 2. The parameters that the logic bench reads at tt (`model/params_tt.svh`) still hold the kit detector's figures. Run once at ss and ff as well (signoff sim, bench model, schematic, 186 and 174 CPU seconds), the model bench meets every row there too: bw_pass 5.142 and 4.961 MHz, bw_mult 2.306 and 2.133 MHz, peak_pass 0.532 and 0.989 dB, peak_mult 0.394 and 0.548 dB, cold_lock 10.419 and 10.163 us, relock 0.941 and 0.736 us, shift_hit 4.43 and 3.39 ps. Its own probe of the lock detector finds 225.0 and 208.3 ps at ss and 125.0 and 116.7 ps at ff (lead and lag), and its coarse probe ends at 250 ps, so the ss threshold has 25 ps left there. The lock-cycle charge is 2.11 and 3.49 fC at ss and -0.44 and -0.04 fC at ff.
+The model bench with the present detector and the extracted pump and buffer (signoff sim, bench model, 207, 190 and 239 CPU seconds at tt, ss and ff) meets every binding row at every corner. The stretch row shift_hit reads 5.81 ps at ss against 5 ps, as before the detector was mended (the pump note).
 
-The spur bench at ss (signoff sim, bench pfdcp, schematic, 60 CPU seconds) gives spur_pass -68.76 dBc (-66.92 dBc in the CI run of commit 387a094) and, as before, no spur_mult figure.
+| Figure, bench model | tt | ss | ff |
+| --- | --- | --- | --- |
+| Detector delay, ref to UP (ps) | 241.1 | 318.6 | 177.1 |
+| Overlap (ps) | 384.2 | 493.2 | 303.9 |
+| Lock-cycle charge at pump codes 1 and 2 (fC) | -0.65, -1.64 | 0.19, -0.28 | -1.27, -2.56 |
+| Lock detector threshold, its own probe, lead and lag (ps) | 166.7, 141.7 | 216.7, 200.0 | 133.3, 108.3 |
+| bw_pass, bw_mult (MHz) | 5.465, 2.391 | 5.199, 2.247 | 4.304, 1.984 |
+| peak_pass, peak_mult (dB) | 0.708, 0.464 | 0.545, 0.383 | 1.089, 0.682 |
+| cold_lock, relock (us) | 10.252, 0.775 | 10.227, 0.775 | 10.163, 0.736 |
+| shift_hit, stretch (ps) | 4.46 | 5.81 | 4.34 |
 
-With the present pump, the cpbuf bench without samples gives -310.83, 21.09 and 474.26 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, schematic, 13.1 CPU seconds), against -291.0, 17.6 and 446.7 ps for the mean of 20 samples with the kit detector (the pump and buffer note). The pump is being rebuilt, and these figures only show that the bench runs with the new cell.
+The model's probe steps 50 ps and then 8.3 ps inside the bracket, so its thresholds are coarser than the sweep above. `model/params_tt.svh`, which the logic bench reads, is renewed from the tt run (`make model-params`), and the logic bench passes its 21 cases with it.
+
+The spur bench at ss (signoff sim, bench pfdcp, extracted layout, 112 CPU seconds) gives spur_pass -72.88 dBc and spur_mult -89.37 dBc, with static offsets of -11.0 to -2.1 ps in the passive gear and -15.2 to -6.6 ps in the multiplier gear over 0.4, 0.9 and 1.4 V.
+
+The cpbuf bench without samples gives 4.55, 4.61 and -0.96 ps at 0.4, 0.9 and 1.4 V (signoff sim, bench cpbuf, tt, extracted layout), against 4.41, 4.81 and -1.00 ps before the arm keeper was clocked. Its 20 mismatch samples give -45.39 to 64.18 ps (mean and 3 sigma of the signed worst of the three voltages), so the row static_phase is missed and stands open. The same 20 seeds gave -36.94 to 50.29 ps before, and the nominal figures show that the detector's timing did not move, so the difference is in the draws (Matching, above).
 
 ## Benches
 
@@ -136,6 +149,15 @@ With the copied gates and wire the model bench met its check (peak_pass 0.785 ag
 ## First cycle set one side alone under mismatch
 
 In the first run of the pfd bench under mismatch at tt, seed 14 flagged one cycle at 0 ps and raised ref_miss (lockdet_false 1, refmiss_false 1). The operating point had left qb near 0.88 V on both sides and rst near mid-rail, so arm charged slowly and the first ref edge found it at 0.96 V and failed to set the up side. DN then stayed set for a whole cycle, ref_miss sampled it at the next fb edge, and the lock detector's first counted cycle saw UP alone. A latch has a mid-rail operating point, so this can follow any solver start. The pfd, lockdet and pfdskew benches now hold qup and qdn low and rstn low through the operating point, as the pump and buffer benches already did, and seed 14 gives lockdet_false 0 and refmiss_false 0. The 40 runs above were made after that change, on the final cells.
+
+## Arm node at the slow corner and -40 C
+
+At ss with only the temperature moved to -40 C (1.71 V, high resistance and capacitance), the detector gave an UP/DN pair on its first reference edge and none after (`pairs_per_edge` 0.111 and no overlap, signoff sim, bench pfd, schematic). After a 200 ns supply ramp at the same corner none of 8 edges pulsed (scratch deck of the pfd bench's circuit). Each arm node was set by two series pfets of 1 um against the arm keeper's nfet (0.42 by 1 um), which stays on while arm is low. There the pfets lost the ratio. arm stopped at 0.69 V with the node between the pfets at 1.46 V, the keeper's sense inverter never flipped, and the set stack was never armed again. ss at 125 C and ff at -40 C pulse, and the crossing runs had taken only the earlier kit-cell detector to ss and -40 C, so no bench had run the matched detector there.
+
+1. Series pfets of 2 um: arm reached 1.75 V and 8 of 8 edges pulsed after the supply ramp (scratch deck, ss at -40 C only). The fight stays ratioed, with its margin set by two device types that move apart over process and temperature.
+2. A 0.42 um nfet gated by the clock between the keeper's nfet and ground, so the keeper holds arm low only while the clock is high and lets go while the pfets set it. arm reaches 1.74 V, 8 of 8 edges pulse after the supply ramp, and every detector row holds at tt, ss, ff, at ss and -40 C and at the four crossings (Figures, and the crossings note). On the pfdskew bench the nominal skew, overlap and pulse-width difference move by at most 0.22 ps at any corner. The pfd bench, at its coarser 50 ps maximum step, reads the overlap up to 4.1 ps apart (387.95 and 392.0 ps at tt). This is kept, because it removes the ratio rather than moving it, and it adds one minimum gate to each clock net.
+
+The rows `pfd_pairs` (every corner), `pfd_pairs_cold` and `pfd_overlap_cold` (ss at -40 C) hold the case.
 
 ## Earlier detector of kit cells
 
