@@ -195,8 +195,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
    * - P5
      - Matching the detector's paths to 6 ps needs about eight times the gate area of the kit flip-flops, which moves the overlap, and the lock detector's own race (about 10 ps sigma in minimum kit cells) could flag a part inside the static phase row at ff.
      - major
-     - The state flip-flops, the reset path and the lock detector's samplers and tau are the project's own transistors, the ref and fb paths identical. The reset drive keeps the overlap at 307 to 494 ps over the corners. tau at ff (101 ps) with a flagging threshold of 115.8 ps and a race of 4.0 ps (sigma) leaves 103.7 ps at 3 sigma against the 60 ps row plus 2.9 ps of ripple.
-     - Rows ``pfd_skew`` (3.12 ps sigma, 20 samples at tt) and ``pfd_overlap`` (388.0, 494.1 and 306.7 ps at tt, ss and ff). The pfd deck under mismatch, lock detector included, 20 seeds at tt and at ff, with fb at 0 and plus and minus 60 ps: no cycle flagged (the detector note). Row ``lockdet_false`` at every corner.
+     - The state flip-flops, the reset path and the lock detector's samplers and tau are the project's own transistors, the ref and fb paths identical. The reset drive keeps the overlap at 307 to 510 ps over the corners and ss at -40 C. tau at ff (101.6 ps) with a flagging threshold of 112.0 ps at the pins and a race of 2.7 ps (sigma) leaves 103.8 ps at 3 sigma against the 60 ps row plus 2.9 ps of ripple.
+     - Rows ``pfd_skew`` (2.77 ps sigma, 20 samples at tt) and ``pfd_overlap`` (392.0, 492.2 and 307.0 ps at tt, ss and ff). The pfd bench under mismatch, lock detector included, 20 samples at tt and at ff, with fb at 0 and plus and minus 60 ps: no cycle flagged (the detector note). Row ``lockdet_false`` at every corner.
    * - D1
      - The rebuilt pump turns a late crossing of a detector output pair into charge. The lock detector loaded up and dn alone, so each pair crossed late and the lock cycle carried 2.43 and 4.26 fC at codes 1 and 2 (model bench's pulse run, tt). The pump itself put 6 fF on up and upb against 17 fF on dn, and the model bench stopped at ff on thresholds that no longer rose with the offset.
      - major
@@ -206,7 +206,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Under mismatch one sample at tt started with both state nodes of the matched detector near mid-rail, the first reference edge failed to set UP, and the first counted cycle flagged phase_bad and ref_miss.
      - minor
      - Every bench of the detector holds qup and qdn low and the reset asserted through the operating point, as the pump's benches already did.
-     - The pfd deck under mismatch, 20 seeds at tt and at ff, with no flag (the detector note).
+     - The pfd bench under mismatch, 20 samples at tt and at ff, with no flag (the detector note).
    * - D3
      - At ss, 1.71 V and -40 C each arm node's series pfets lost to its keeper, so the detector stopped pulsing after one edge.
      - blocker

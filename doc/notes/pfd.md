@@ -54,24 +54,28 @@ These are the 20 samples of `signoff sim` (bench pfdskew, tt, schematic) that th
 
 ## Lock detector threshold and race
 
-The threshold is the smallest offset that is flagged. It was found by a separate sweep (scratch script, not in the project) that feeds the detector and lock detector from kit buf_2 drivers, as the model bench does, with three cycles in lock and then probe cycles at twice the reference rate, in 20 ps steps and then in 2 ps steps inside the bracket. Each offset is read three ways: at the sources, at the detector's pins (ref and fb), and at the lock detector's pins (up against dn, with the offset in lock taken off). The last is the lock detector's own threshold and race, and the pin figure adds the detector's skew.
+The threshold is the smallest offset that is flagged, with every larger offset flagged and no smaller one. It was found by a separate sweep (scratch script, not in the project) on the present detector. Kit buf_2 drivers with 20 fF of wire feed ref and fb from sources with 60 ps edges, ref also drives the half cell and fb the lock detector's missing-edge flip-flop, and each output carries 20 fF in place of the pump, with 2 fF more on up and dn. Three cycles in lock are followed by probe cycles at twice the reference rate, in 20 ps steps and then in 2 ps steps inside the bracket, and phase_bad is read at 0.8 of each probe cycle (ngspice, trap, steps of at most 10 ps). Each threshold is read three ways: at the sources, at the detector's pins (fb less ref), and at the lock detector's pins (dn less up). The last is the lock detector's own threshold and race, and the pin figure adds the detector's skew. No run flagged a cycle at 0 or 60 ps either way, and every run flagged 400 ps.
 
 | Threshold (ps), fb late and fb early | tt | ss | ff |
 | --- | --- | --- | --- |
-| At the sources | 137, 153 | 179, 193 | 111, 123 |
-| At the detector's pins | 141.7, 148.3 | 184.2, 187.8 | 115.8, 118.2 |
-| Up against dn | 145.5, 144.5 | 186.5, 185.5 | 117.9, 116.1 |
+| At the sources | 142, 144 | 184, 186 | 112, 114 |
+| At the detector's pins | 142.0, 144.1 | 184.0, 186.0 | 112.0, 114.0 |
+| Up against dn | 143.0, 142.9 | 185.1, 184.6 | 112.9, 113.2 |
+
+The two inputs carry like loads, so in lock fb and ref cross within 0.02 ps at the pins and the source and pin figures agree. At tt, fb 140 ps late lies within about 0.2 ps of the race and was flagged in some runs with a finer step, so that threshold is 140 or 142 ps.
 
 | Race, 20 mismatch seeds, fb late and fb early | Mean (ps) | Sigma (ps) | Smallest (ps) |
 | --- | --- | --- | --- |
-| tt, up against dn | 144.7, 144.7 | 3.29, 2.25 | 138.4, 141.9 |
-| tt, detector's pins | 141.3, 148.1 | 4.38, 4.25 | 131.9, 142.2 |
-| ff, up against dn | 118.2, 117.2 | 2.71, 2.64 | 110.2, 110.4 |
-| ff, detector's pins | 115.8, 119.6 | 4.03, 2.84 | 106.2, 115.6 |
+| tt, up against dn | 142.7, 142.9 | 2.29, 2.90 | 136.5, 138.1 |
+| tt, detector's pins | 142.1, 144.0 | 4.00, 4.29 | 133.4, 133.8 |
+| tt, sources | 141.7, 144.3 | 8.39, 8.59 | 120, 128 |
+| ff, up against dn | 112.5, 112.4 | 1.43, 1.99 | 109.1, 108.9 |
+| ff, detector's pins | 111.9, 113.3 | 2.69, 3.23 | 106.5, 105.4 |
+| ff, sources | 111.6, 113.6 | 6.00, 6.51 | 96, 102 |
 
-At the sources the sigma is 7.2 and 7.5 ps at tt and 6.4 and 4.8 ps at ff, most of it from the kit drivers of the sweep. Doubling the samplers' or the delay's devices left the figure at the sources unchanged (7.1 and 7.0 ps at tt, on an earlier version), which is how the drivers were found. The sweep takes about 17 CPU seconds a seed. The model bench finds 166.7 and 141.7 ps at tt (lead and lag, its own coarse and fine probe through kit drivers).
+The seeds are the kit's mismatch (`MC_MM_SWITCH=1`, seeds 1 to 20) on the whole deck, drivers included. At the sources most of the spread is the drivers', whose fb less ref in lock has a sigma of 6.01 ps at tt and 4.45 ps at ff. The sweep takes about 58 CPU seconds a nominal corner and 69 a seed. The model bench finds 166.7 and 141.7 ps at tt (lead and lag, its own coarser probe with the pump as the load, What the detector feeds below).
 
-The rule of the architecture's lockdet row (Blocks) holds at tt and ff with margin. At ff the threshold at the detector's pins, 115.8 ps less 3 sigma (12.1 ps), leaves 103.7 ps against the static phase error's 60 ps plus the settling runs' ripple (at most 2.9 ps peak to peak, the loop note), and the smallest of the 20 seeds is 106.2 ps. tau at ff (101 ps) is 205 ps shorter than the overlap there, and the samplers' hold time is a few ps. At ss the threshold is larger (184 ps at the pins) and the race was not run under mismatch.
+The rule of the architecture's lockdet row (Blocks) holds at tt and ff with margin. At ff the threshold at the detector's pins less 3 sigma leaves 103.8 and 103.6 ps (fb late and early), against the static phase error's 60 ps plus the settling runs' ripple (at most 2.9 ps peak to peak, the loop note), and the smallest of the 20 seeds is 105.4 ps. tau at ff (101.6 ps) is 205 ps shorter than the overlap there, and the samplers' hold time is a few ps. At ss the threshold is larger (184 ps at the pins) and the race was not run under mismatch.
 
 ## Detector and lock detector under mismatch
 
