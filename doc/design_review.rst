@@ -21,7 +21,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - Static phase error was budgeted on a 150 ps UP/DN overlap, while kit flip-flops give 0.35 to 0.39 ns at tt and 0.7 to 0.8 ns at ss. Pump mismatch of 10 % on 0.76 ns alone is 76 ps.
      - blocker
      - The overlap is taken per corner from the detector bench. The pump's switches keep a unit's drain at one voltage whichever side it is steered to, first by running saturated at cascode levels and, since L14, fully on with the dump held at node P by a follower. The model carries the charge of the lock cycle measured at the corner.
-     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). Both rows are met since the pump and detector were rebuilt (L14, P4).
+     - Bench ``pfd`` prints ``overlap_ps``. Bench ``cp`` prints the UP/DN mismatch over 0.4 to 1.4 V (row ``cp_mismatch``). Bench ``cpbuf``, driven by the pfd cell, finds the static phase error under mismatch (row ``static_phase``, 20 samples), and bench ``pfdcp`` the spur at ss (rows ``spur_pass`` and ``spur_mult``). The spur rows are met since the pump and detector were rebuilt (L14, P4), and ``static_phase`` stands open at -45.39 to 64.18 ps on the extracted cell (20 samples, L15).
    * - R3
      - Four binary steps end on the band to one side of the target, so the kept band could need vctrl below 0.4 V, and passive acquisition had no exit.
      - blocker
@@ -166,7 +166,7 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - The first drawing of the pump ran one track a net across the cell, which put 116 fF on node P, some 130 fF on each pulse input and 70 to 230 fF on the switch drivers' and bias nodes. On the extracted cell a lone UP pulse delivered no charge and a lone DN pulse 122 % (rows ``cp_pulse_up`` and ``cp_pulse_dn``). The buffer drawn as narrow fingers drew 208 uA, and its wiring on the output stage cut its margin to 55 degrees.
      - blocker
      - The buffer's schematic carries its drawn fingers, with mirrors of equal finger width, and was re-tuned on the extracted cell. The pump is drawn by hand as three parts (logic, core, amplifiers), each driver beside the switch pair it drives and the pulse pins over the drivers, and its wires are short runs written out in the scripts. On the extracted cpbuf the pulse inputs carry 10.1 to 11.4 fF of wiring and node P 28.7 fF (``python3 -m lakcap.wiring`` on the extracted netlist).
-     - ``signoff/lakcap.toml`` simulates the extracted cpbuf in every bench and in the closed loop. In the clean-clone CI run of commit 9102f83, row ``static_phase_drawn`` reads 4.82, -15.24 and 9.70 ps at tt, ss and ff on the extracted cell (``signoff/cpbuf.toml``, bench cpbuf, SIGNOFF PASS), and every cp, cmbuf and shift row, ``static_phase`` (-36.94 to 50.29 ps, 20 samples) and the spur rows are met on it. The lock-cycle charge first missed ``cp_lock`` at every corner through coupling from the first-stage outputs into the unit drains, and the drains now cross that region on met4 (the pump note, Lock charge on the drawn pump).
+     - ``signoff/lakcap.toml`` simulates the extracted cpbuf in every bench and in the closed loop. In the clean-clone CI run of commit 1c3353b, row ``static_phase_drawn`` reads 4.61, -15.24 and 9.64 ps at tt, ss and ff on the extracted cell (``signoff/cpbuf.toml``, bench cpbuf, SIGNOFF PASS), and every cp, cmbuf and shift row and the spur rows are met on it. ``static_phase`` reads -45.39 to 64.18 ps (20 samples) and stands open. The lock-cycle charge first missed ``cp_lock`` at every corner through coupling from the first-stage outputs into the unit drains, and the drains now cross that region on met4 (the pump note, Lock charge on the drawn pump).
    * - L16
      - A slip in the layout script, such as two switches cross-wired, changes the drawn cell but not the schematic that the benches simulate.
      - major

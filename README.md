@@ -27,7 +27,7 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 9102f83 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors, except the pump and the buffer, which every bench and the closed loop take from their drawn cell, extracted with its wiring capacitance (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 1c3353b with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors, except the pump and the buffer, which every bench and the closed loop take from their drawn cell, extracted with its wiring capacitance (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -38,27 +38,27 @@ The table comes from one run of `.ci/run` on a clean clone of commit 9102f83 wit
 | Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
 | Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
 | Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.436 | 5.220 | 4.323 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.369 | 2.255 | 1.986 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.708 | 0.546 | 1.091 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.463 | 0.382 | 0.700 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.27 | 10.23 | 10.16 | model, bench model |
-| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.788 | 0.775 | 0.736 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.56 | 5.81, unmet | 4.28 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 5.87 | 7.81 | 11.33 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 3.66 | 15.73 | 5.75 | settling run, bench loop |
+| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.465 | 5.199 | 4.304 | model, bench model |
+| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.391 | 2.247 | 1.984 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.708 | 0.545 | 1.089 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.464 | 0.383 | 0.682 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.25 | 10.23 | 10.16 | model, bench model |
+| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.775 | 0.775 | 0.736 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.46 | 5.81, unmet | 4.34 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 5.88 | 7.49 | 11.26 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 3.98 | 16.00 | 6.96 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 11.80 | 15.60 | 11.92 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.36 | 10.32 | 2.94 | settling run and model, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 0, unmet | settling run, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 11.65 | 15.86 | 11.87 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.32 | 10.65 | 2.93 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.90 | - | - | transistors alone, bench loop |
-| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -36.94 to 50.29 (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
-| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -72.89 | - | transistors and oscillator gain, bench pfdcp |
-| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -89.38 | - | transistors and oscillator gain, bench pfdcp |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -45.39 to 64.18, unmet (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -72.88 | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -89.37 | - | transistors and oscillator gain, bench pfdcp |
 | Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.73 | 3.39 | 3.31 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.0047 | 0.011 | 0.0028 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 148.5 | 147.0 | 149.0 | transistors, bench cp |
@@ -72,8 +72,10 @@ The table comes from one run of `.ci/run` on a clean clone of commit 9102f83 wit
 | Division ratio at 6.0 GHz (`div_ratio`) | exactly 32 | 32 | 32 | 32 | transistors, bench div |
 | Search tap ratio (`div_tap`) | exactly 16 | 16 | 16 | 16 | transistors, bench div |
 | Reference edge to first fb edge after restart, five release phases (`div_restart`) | 500 to 2000 ps | 891 to 1103 | 1191 to 1404 | 715 to 907 | transistors, bench div |
-| Detector UP/DN overlap in lock (`pfd_overlap`) | 270 to 530 ps | 388.0 | 494.1 | 306.7 | transistors, bench pfd |
-| Detector path skew, ref to UP against fb to DN (`pfd_skew`) | sigma at most 6 ps | 3.12 (sigma of 20 samples) | - | - | transistors, bench pfdskew |
+| Detector UP/DN overlap in lock (`pfd_overlap`) | 270 to 530 ps | 392.0 | 492.2 | 307.0 | transistors, bench pfd |
+| Detector UP/DN pairs per reference edge, first nine edges (`pfd_pairs`) | exactly 1 | 1 | 1 | 1 | transistors, bench pfd |
+| Detector pairs and overlap at ss with -40 C (`pfd_pairs_cold`, `pfd_overlap_cold`) | exactly 1, 270 to 530 ps | - | 1, 510.3 | - | transistors, bench pfd |
+| Detector path skew, ref to UP against fb to DN (`pfd_skew`) | sigma at most 6 ps | 2.77 (sigma of 20 samples) | - | - | transistors, bench pfdskew |
 | Lock detector false and missed flags (`lockdet_false`, `lockdet_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench pfd |
 | Missing-edge flag raised at a phase offset (`refmiss_false`) | 0 | 0 | 0 | 0 | transistors, bench pfd |
 | Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 14 | 15 | transistors, bench lockdet |
@@ -87,17 +89,17 @@ The table comes from one run of `.ci/run` on a clean clone of commit 9102f83 wit
 
 The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
 
-In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and with the saturated-switch pump it put `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff is met only through the 50 ps grid and stands as an open item (the loop note, Cutting the settling and ten-cycle runs). In this run every settling run is judged settled. The multiplier gear at ff ends with 0.97 ps peak to peak over its last window of 125 cycles, after 22.64 ps over the window before, where its static error moved late in the run (the pump note, Results), so `settle_mult` at ff rests on the last window of the planned run.
+In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and with the saturated-switch pump it put `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff rests on the 50 ps grid (the loop note, Cutting the settling and ten-cycle runs). In this run the multiplier gear at ff is not judged settled. It ends with 11.34 ps peak to peak over its last window of 117 cycles, after 11.51 ps over the window before, against 10 ps, where the run of commit 9102f83 ended with 0.97 ps after 22.64 ps. The detector's timing moved by under 0.3 ps between the two (the detector note, Arm node at the slow corner and -40 C), so the 50 ps grid no longer pins the error, and `settle_mult` stands open at ff with the gear's slow tail.
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error is met on the drawn cell. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 3.12 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -24.91 to 37.21 ps at 0.4 V, -24.20 to 38.27 ps at 0.9 V and -33.85 to 37.50 ps at 1.4 V. The signed worst of the three reads -36.94 to 50.29 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note). The spur bench finds the static offsets at ss within -15.3 to -2.3 ps in both gears and gives -72.89 dBc in the passive gear and -89.38 dBc in the multiplier gear.
+The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -34.55 to 45.73 ps at 0.4 V, -36.90 to 57.43 ps at 0.9 V and -36.93 to 49.22 ps at 1.4 V. The signed worst of the three reads -45.39 to 64.18 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note). The same 20 seeds read -36.94 to 50.29 ps before the detector's arm keeper was clocked, with nominal figures within 0.2 ps of the present ones. A device added to the detector changes every later mismatch draw of a seed, so that pass rested on its 20 draws, and the row stands open. The spur bench finds the static offsets at ss within -15.3 to -2.1 ps in both gears and gives -72.88 dBc in the passive gear and -89.37 dBc in the multiplier gear.
 
-The stretch row `shift_hit` reads 4.56, 5.81 and 4.28 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by 3.4 to 4.2 ps (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The stretch row `shift_hit` reads 4.46, 5.81 and 4.34 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by 3.4 to 4.1 ps (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, under the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 19.5, 20.0 and 24.6 CPU-minutes at tt, ss and ff, the model bench 3.9, 3.9 and 4.5, the 20 mismatch samples of the cpbuf bench 8.0, the pfdcp bench 2.5, the logic bench 1.5, the detector's skew bench 1.7 for its 20 samples and the planted faults' reruns 6.3 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.1 to 3.6 minutes a corner, the pump bench 4.4 to 5.6 and the buffer bench 3.7 to 5.4. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
+The run of commit 1c3353b ended in SIGNOFF FAIL on `signoff/lakcap.toml`, on `settle_mult` at ff, which now stands open, and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 42.0 minutes of wall time and 231.6 CPU-minutes on 8 cores, over the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 31.1, 32.2 and 44.5 CPU-minutes at tt, ss and ff, the model bench 5.0, 4.8 and 6.7, the 20 mismatch samples of the cpbuf bench 15.4, the pfdcp bench 3.6, the logic bench 1.8, the detector's skew bench 1.6 for its 20 samples and the planted faults' reruns 10.5 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.7 minutes a corner, the pump bench 8.9 to 11.5 and the buffer bench 8.1 to 10.1. Its decks are those of the run of commit 9102f83 but for the detector's two added devices and the pfd bench's run at ss and -40 C (0.6 CPU-minutes), and the machine ran slower that day: the cpbuf bench's deck without samples took 21.7 CPU seconds at one time and 45.2 to 49.2 an hour and a half later on the same tree. The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml` in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, with the loop bench at 19.5, 20.0 and 24.6 CPU-minutes and the 20 mismatch samples of the cpbuf bench at 8.0. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
 
-The run of commit b80c006 before it, with the same cell, ended in SIGNOFF FAIL on two rows. `static_phase` read 73.61 ps, because the reduction of the extracted netlist merged each device's fingers with m alone, so the kit's mismatch model drew one finger's spread for the whole device. The reduced netlist now carries the kit's finger count (mult) as well. `spur_pass` and `spur_mult` gave no figure, because at the ripple run's 20 ps step cap fb reached the detector 1.01 ps off the offset asked, against the bench's 1 ps check. The cap is now 10 ps at about the same CPU (the reference spur note). Earlier clean-clone runs, with the pump and buffer simulated from their schematic, took 139.2 CPU-minutes (commit 2a5a22b), 154.6 and 133.7 (commits 387a094 and a6dba34) and 251.7 and 335.5 (commits 0954602 and 451b7ee). The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
+The run of commit b80c006 before that, with the same cell, ended in SIGNOFF FAIL on two rows. `static_phase` read 73.61 ps, because the reduction of the extracted netlist merged each device's fingers with m alone, so the kit's mismatch model drew one finger's spread for the whole device. The reduced netlist now carries the kit's finger count (mult) as well. `spur_pass` and `spur_mult` gave no figure, because at the ripple run's 20 ps step cap fb reached the detector 1.01 ps off the offset asked, against the bench's 1 ps check. The cap is now 10 ps at about the same CPU (the reference spur note). Earlier clean-clone runs, with the pump and buffer simulated from their schematic, took 139.2 CPU-minutes (commit 2a5a22b), 154.6 and 133.7 (commits 387a094 and a6dba34) and 251.7 and 335.5 (commits 0954602 and 451b7ee). The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
 ## Drawn pump and buffer
 
@@ -145,7 +147,7 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
-`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots `vco_tuning.png`, `lock_pass.png` and `lock_mult.png` in `doc/` were renewed by `python3 scripts/plots.py` from the CI run of commit 9102f83 above, and `doc/cpbuf_layout.png` by `make layout-png` from the same commit's layout. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
+`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots `vco_tuning.png`, `lock_pass.png` and `lock_mult.png` in `doc/` were renewed by `python3 scripts/plots.py` from the CI run of commit 1c3353b above, and `doc/cpbuf_layout.png` by `make layout-png` from the layout of commit 9102f83, which is unchanged since. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
 
 ## Layout of the project
 

@@ -148,17 +148,26 @@ The row static_phase reads -55.20 ps against 60 ps, so it is met, with 4.8 ps to
 
 ### On the drawn cell
 
-The row static_phase_drawn of signoff/cpbuf.toml runs the same search, without mismatch, on the extracted cpbuf at every corner. With the hand-drawn pump and the compact buffer it reads as follows (signoff sim signoff/cpbuf.toml, bench cpbuf, extracted layout of the pump core with its drain drops on met4).
+The row static_phase_drawn of signoff/cpbuf.toml runs the same search, without mismatch, on the extracted cpbuf at every corner. With the hand-drawn pump and the compact buffer it reads as follows (clean-clone CI run of commit 1c3353b, signoff/cpbuf.toml, bench cpbuf, extracted layout of the pump core with its drain drops on met4).
 
 | Corner | 0.4 V | 0.9 V | 1.4 V | static_phase_ps |
 | --- | --- | --- | --- | --- |
-| tt | 4.42 ps | 4.82 ps | -1.00 ps | 4.82 ps |
-| ss | -10.71 ps | -6.72 ps | -15.24 ps | -15.24 ps |
-| ff | 9.70 ps | 9.12 ps | 5.20 ps | 9.70 ps |
+| tt | 4.55 ps | 4.61 ps | -0.96 ps | 4.61 ps |
+| ss | -10.57 ps | -6.59 ps | -15.24 ps | -15.24 ps |
+| ff | 9.64 ps | 8.87 ps | 4.95 ps | 9.64 ps |
 
 Before the drain drops were moved, the same cell read -6.31, -18.74 and -4.09 ps at tt, ss and ff, while its lock-cycle charge missed cp_lock (the pump note, Lock charge on the drawn pump). The table-drawn pump before it gave no figure, because a cycle's charge hardly moved with the offset (-0.054 fC with fb 100 ps late and -0.021 fC 100 ps early at tt).
 
-With mismatch, the 20 samples of the row static_phase on the extracted cell give the following (clean-clone CI run of commit 9102f83, signoff/lakcap.toml, bench cpbuf, tt, 20 samples, extracted layout).
+With mismatch, the 20 samples of the row static_phase on the extracted cell give the following (clean-clone CI run of commit 1c3353b, signoff/lakcap.toml, bench cpbuf, tt, 20 samples, extracted layout).
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+| --- | --- | --- | --- | --- |
+| static_phase_04_ps | 5.59 ps | 13.38 ps | -34.55 ps | 45.73 ps |
+| static_phase_09_ps | 10.26 ps | 15.72 ps | -36.90 ps | 57.43 ps |
+| static_phase_14_ps | 6.15 ps | 14.36 ps | -36.93 ps | 49.22 ps |
+| static_phase_ps | 9.40 ps | 18.26 ps | -45.38 ps | 64.18 ps |
+
+The row static_phase reads 64.18 ps against 60 ps, so it is missed and stands open. The worst voltage is 0.9 V in 9 samples, 1.4 V in 6 and 0.4 V in 5. On the detector before its arm keeper was clocked, the same 20 seeds gave the figures below (clean-clone CI run of commit 9102f83), with nominal figures within 0.2 ps of the present ones (the table above and the detector note). The two devices added to the detector change every later mismatch draw of each seed, so the two sets are different draws of one spread, and the earlier pass rested on its draws.
 
 | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- |
