@@ -97,7 +97,7 @@ The static phase error misses its 60 ps on the drawn cell under mismatch. The pu
 
 The stretch row `shift_hit` reads 4.46, 5.81 and 4.34 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by 3.4 to 4.1 ps (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 1c3353b ended in SIGNOFF FAIL on `signoff/lakcap.toml`, on `settle_mult` at ff, which now stands open, and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 42.0 minutes of wall time and 231.6 CPU-minutes on 8 cores, over the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 31.1, 32.2 and 44.5 CPU-minutes at tt, ss and ff, the model bench 5.0, 4.8 and 6.7, the 20 mismatch samples of the cpbuf bench 15.4, the pfdcp bench 3.6, the logic bench 1.8, the detector's skew bench 1.6 for its 20 samples and the planted faults' reruns 10.5 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.7 minutes a corner, the pump bench 8.9 to 11.5 and the buffer bench 8.1 to 10.1. Its decks are those of the run of commit 9102f83 but for the detector's two added devices and the pfd bench's run at ss and -40 C (0.6 CPU-minutes), and the machine ran slower that day: the cpbuf bench's deck without samples took 21.7 CPU seconds at one time and 45.2 to 49.2 an hour and a half later on the same tree. The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml` in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, with the loop bench at 19.5, 20.0 and 24.6 CPU-minutes and the 20 mismatch samples of the cpbuf bench at 8.0. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
+The run of commit 98c0882, with `settle_mult` on the open list, gave every figure of the table again and ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught, in 43.3 minutes of wall time and 238.4 CPU-minutes on 8 cores. The run of commit 1c3353b before it ended in SIGNOFF FAIL on `signoff/lakcap.toml`, on `settle_mult` at ff, and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 42.0 minutes of wall time and 231.6 CPU-minutes on 8 cores, over the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 31.1, 32.2 and 44.5 CPU-minutes at tt, ss and ff, the model bench 5.0, 4.8 and 6.7, the 20 mismatch samples of the cpbuf bench 15.4, the pfdcp bench 3.6, the logic bench 1.8, the detector's skew bench 1.6 for its 20 samples and the planted faults' reruns 10.5 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.7 minutes a corner, the pump bench 8.9 to 11.5 and the buffer bench 8.1 to 10.1. The decks of both runs are those of the run of commit 9102f83 but for the detector's two added devices and the pfd bench's run at ss and -40 C (0.6 CPU-minutes), and the machine ran slower that day: the cpbuf bench's deck without samples took 21.7 CPU seconds at one time and 45.2 to 49.2 an hour and a half later on the same tree. The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml` in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, with the loop bench at 19.5, 20.0 and 24.6 CPU-minutes and the 20 mismatch samples of the cpbuf bench at 8.0. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
 
 The run of commit b80c006 before that, with the same cell, ended in SIGNOFF FAIL on two rows. `static_phase` read 73.61 ps, because the reduction of the extracted netlist merged each device's fingers with m alone, so the kit's mismatch model drew one finger's spread for the whole device. The reduced netlist now carries the kit's finger count (mult) as well. `spur_pass` and `spur_mult` gave no figure, because at the ripple run's 20 ps step cap fb reached the detector 1.01 ps off the offset asked, against the bench's 1 ps check. The cap is now 10 ps at about the same CPU (the reference spur note). Earlier clean-clone runs, with the pump and buffer simulated from their schematic, took 139.2 CPU-minutes (commit 2a5a22b), 154.6 and 133.7 (commits 387a094 and a6dba34) and 251.7 and 335.5 (commits 0954602 and 451b7ee). The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 

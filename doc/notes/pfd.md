@@ -42,7 +42,7 @@ The pfdskew bench loads the detector as the analog top does: 20 fF of switch dri
 
 ## Matching
 
-The pfdskew bench runs the detector for three reference cycles with ref and fb rising together, and times the third at the detector's pins (steps of at most 10 ps, about 3.5 CPU seconds a run). Its row `pfd_skew` takes the sigma of `skew_ps` over 20 mismatch samples at tt and the nominal figure at ss and ff, within 6 ps.
+The pfdskew bench runs the detector for three reference cycles with ref and fb rising together, and times the third at the detector's pins (steps of at most 10 ps, about 3.5 CPU seconds a run). Its row `pfd_skew` takes the sigma of `skew_ps` over 20 mismatch samples at tt, within 6 ps, and `signoff run` runs the bench at tt alone.
 
 | Figure, 20 mismatch samples at tt | Sigma (ps) | Range (ps) |
 | --- | --- | --- |
