@@ -569,7 +569,7 @@ The passive run therefore costs about a quarter less than at 20 ps, and the mult
 | `cycles_*`, `sign_*` | 32, 1 | 32, 1 | | 32, 1 | 32, 1 | |
 | `power_mw` | | 14.19 | | | 19.88 | |
 
-The figures before are those of the CI run of commit 451b7ee as the README gives them, which equal run F's. The B-source runs at 20 ps are the bench's own multiplier decks of runs H with the edge and step of commit 70a00b9 (scratch driver, direct ngspice, judged by the bench's rule, 568 s at ss and 761 s of CPU at ff). The passive figures move by at most 2.6 ps and 1.9 points, of which about 1.2 points at ff come from the smaller step. At ff the multiplier run with event edges still creeps toward the static error by about 0.1 ps a cycle at its end (from -34.8 ps at cycle 100 to -16.1 ps at cycle 252), with 13.59 ps over its last window of 101 cycles, and is not settled. The B-source run at 20 ps creeps the same way (12.14 ps after 11.63 ps) and is not settled either. The 1.27 ps of the 50 ps run at ff therefore comes from the 50 ps grid, which pins the error where its charge per cycle balances, as it pinned `lock_mult` at tt near 67 ps. The cut failed in the multiplier gear, so that gear keeps the B-source edge at 50 ps, with its figures of run G and run F. The multiplier gear at ff is settled in the bench only through the 50 ps grid: a finer or event-driven run of the planned length leaves it unsettled, and the same run shows `lock_mult` at tt 54 ps too high. The model's own tail at ff moves by about 5 ps over the last window, so a plan that covers the transistor tail, or a multiplier gear whose tail is shorter at ff, is what is left to do.
+The figures before are those of the CI run of commit 451b7ee as the README gives them, which equal run F's. The B-source runs at 20 ps are the bench's own multiplier decks of runs H with the edge and step of commit 70a00b9 (scratch driver, direct ngspice, judged by the bench's rule, 568 s at ss and 761 s of CPU at ff). The passive figures move by at most 2.6 ps and 1.9 points, of which about 1.2 points at ff come from the smaller step. At ff the multiplier run with event edges still creeps toward the static error by about 0.1 ps a cycle at its end (from -34.8 ps at cycle 100 to -16.1 ps at cycle 252), with 13.59 ps over its last window of 101 cycles, and is not settled. The B-source run at 20 ps creeps the same way (12.14 ps after 11.63 ps) and is not settled either. The 1.27 ps of the 50 ps run at ff therefore comes from the 50 ps grid, which pins the error where its charge per cycle balances, as it pinned `lock_mult` at tt near 67 ps. The cut failed in the multiplier gear, so that gear keeps the B-source edge at 50 ps, with its figures of run G and run F. The multiplier gear at ff is settled in the bench only through the 50 ps grid: a finer or event-driven run of the planned length leaves it unsettled, and the same run shows `lock_mult` at tt 54 ps too high. The model's own tail at ff moves by about 5 ps over the last window, so a plan that covers the transistor tail, or a multiplier gear whose tail is shorter at ff, is what is left to do. With the detector's arm keeper clocked, which moved the detector's nominal timing by under 0.3 ps, the 50 ps run at ff no longer settles either: 11.34 ps over its last window of 117 cycles after 11.51 ps (clean-clone CI runs of commits 1c3353b and 98c0882, extracted pump and buffer), so `settle_mult` stands open at ff.
 
 #### The whole bench
 
