@@ -34,9 +34,9 @@ CREEP_LIMIT = KVCO_SPAN
 # fb must reach the detector's pins at the static offset, which is taken there, within the kit buffers' own skew
 OFFSET_TOLERANCE = 1e-12
 
-# Oscillator: each point from its own operating point, counted once the swing has settled
-COUNT_START_NS = 3.0
-COUNT_STOP_NS = 5.2
+# Oscillator: each point from its own operating point, its slow bias nodes held through start-up as the block runs do
+COUNT_START_NS = blocks.COUNT_FROM_NS
+COUNT_STOP_NS = blocks.COUNT_FROM_NS + blocks.COUNT_NS
 SEARCH_ROUNDS = 4
 
 
@@ -64,11 +64,12 @@ class Bench:
         sim = self.sim
         lines = sim.preamble(f"oscillator, {name}") + self.blocks.oscillator_loads(div16=div16)
         lines += ["vctrl vctrl 0 0.9", *self.blocks.band_sources(0),
-                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", ".save v(vco_p) v(vco_n)"]
-        body = []
+                  "ikick vco_p vco_n pulse(0 1m 50p 20p 20p 100p 1)", *blocks.hold_elements(blocks.HELD_NODES)]
+        body = [*blocks.hold_values(blocks.HELD_NODES), "save v(vco_p) v(vco_n)"]
+        stop = COUNT_STOP_NS + 0.5
         for index, (band, volts) in enumerate(points):
             body += self.blocks.band_alters(band)
-            body += [f"alter vctrl dc={volts:.4f}", f"tran {blocks.STEP_PS}p {COUNT_STOP_NS}n 0 {blocks.STEP_PS}p",
+            body += [f"alter vctrl dc={volts:.4f}", f"tran {blocks.STEP_PS}p {stop}n 0 {blocks.STEP_PS}p",
                      "let diff = v(vco_p) - v(vco_n)", f"wrdata {name}_{index}.txt diff", "destroy all"]
         sim.run(name, lines + sim.control(body))
         found = {}

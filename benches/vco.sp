@@ -33,21 +33,65 @@ xfb_load fb 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_2
 * kick the tank from its true operating point, about 0.1 V differential
 ikick outp outn pulse(0 1m 50p 20p 20p 100p 1)
 
+* hold the slow bias nodes at their operating point through start-up
+* The start-up pulls charge through the varactors and the tail mirror's gate, and the level ladders and the
+* mirror gate then take 50 to 100 ns to return. None of them carries a DC current in steady oscillation, so
+* their settled values are the operating point's. Switches hold them there until 3 ns and then let go.
+vheld0 held0 0 0
+vheld1 held1 0 0
+vheld2 held2 0 0
+vheld3 held3 0 0
+vheld4 held4 0 0
+vheld5 held5 0 0
+vheld6 held6 0 0
+vheld7 held7 0 0
+sheld0 held0 xdut.vlev1 hold 0 holdswitch
+sheld1 held1 xdut.vlev2 hold 0 holdswitch
+sheld2 held2 xdut.vlev3 hold 0 holdswitch
+sheld3 held3 xdut.vtemp hold 0 holdswitch
+sheld4 held4 xdut.vtref1 hold 0 holdswitch
+sheld5 held5 xdut.vtref2 hold 0 holdswitch
+sheld6 held6 xdut.vtref3 hold 0 holdswitch
+sheld7 held7 ibias_vco hold 0 holdswitch
+vhold hold 0 pwl(0 0 1 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
+* take the held values from the operating point, switches open
+* The ladders and the mirror gate carry no current that depends on the band or the control, so one operating
+* point serves every run at this temperature.
+save v(vdd) v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.vtemp) v(xdut.vtref1) v(xdut.vtref2) v(xdut.vtref3) v(ibias_vco)
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
+let held0 = v(xdut.vlev1)
+let held1 = v(xdut.vlev2)
+let held2 = v(xdut.vlev3)
+let held3 = v(xdut.vtemp)
+let held4 = v(xdut.vtref1)
+let held5 = v(xdut.vtref2)
+let held6 = v(xdut.vtref3)
+let held7 = v(ibias_vco)
+alter vheld0 dc = $&held0
+alter vheld1 dc = $&held1
+alter vheld2 dc = $&held2
+alter vheld3 dc = $&held3
+alter vheld4 dc = $&held4
+alter vheld5 dc = $&held5
+alter vheld6 dc = $&held6
+alter vheld7 dc = $&held7
+alter @vhold[pwl] = [ 0 1 3n 1 3.05n 0 ]
 setplot const
 let vsup = $supply
 let corner_temp = $temp
 set best_band = -1
 set best_error = 1e12
+save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
 
 * sweep every band at the window's ends and middle, one start-up a point
-* The swing has settled within 1 % by 3 ns. A staircase of the control read Kvco about 10 % low at ff, because the
-* tank's common mode takes tens of nanoseconds to follow each step, so every point starts from its own operating point.
+* Each point counts ten cycles from 4 ns. A staircase of the control was rejected, because after each step the
+* ladders take tens of nanoseconds to recover, so every point starts from its own operating point.
 echo "band vctrl_v freq_hz" > vco_table.txt
 echo "case device volts" > vco_stress.txt
 let band = 0
@@ -69,7 +113,7 @@ while band < 16
 
     * largest voltage across two terminals of any 1.8 V device of the tank and bank
     * Band 0 at 1.4 V has the largest swing with every switch open, and band 15 at 0.4 V has every switch
-    * closed. Those two points run on to 6.5 ns.
+    * closed. Those two points save the nodes below.
     let stress_point = 0
     if band = 0
       if $vc = 1.4
@@ -126,14 +170,14 @@ while band < 16
       echo "band$&band ladder $&ladder" >> vco_stress.txt
       save v(outp) v(outn) v(vdd) i(vctrl) i(vsupply)
     else
-      tran 4p 4.4n 0 4p
+      tran 4p 6.5n 0 4p
     end
     let tstart = -1
     let tstop = -1
-    meas tran tstart when v(outp)=v(outn) rise=1 td=3n
-    meas tran tstop when v(outp)=v(outn) rise=6 td=3n
-    if tstart >= 3e-9 and tstop > tstart
-      let freq = 5/(tstop - tstart)
+    meas tran tstart when v(outp)=v(outn) rise=1 td=4n
+    meas tran tstop when v(outp)=v(outn) rise=11 td=4n
+    if tstart >= 3.9e-9 and tstop > tstart
+      let freq = 10/(tstop - tstart)
       echo "$&band $vc $&freq" >> vco_table.txt
       let miss = abs(freq - 5e9)
       if $vc = 0.9 and miss < $best_error
@@ -167,13 +211,13 @@ alter vbit3 dc = $&level3
 * add the centre band's inner points for its gain at the lock point
 foreach vc 0.65 1.15
   alter @vctrl[pwl] = [ 0 $vc 1 $vc ]
-  tran 4p 4.4n 0 4p
+  tran 4p 6.5n 0 4p
   let tstart = -1
   let tstop = -1
-  meas tran tstart when v(outp)=v(outn) rise=1 td=3n
-  meas tran tstop when v(outp)=v(outn) rise=6 td=3n
-  if tstart >= 3e-9 and tstop > tstart
-    let freq = 5/(tstop - tstart)
+  meas tran tstart when v(outp)=v(outn) rise=1 td=4n
+  meas tran tstop when v(outp)=v(outn) rise=11 td=4n
+  if tstart >= 3.9e-9 and tstop > tstart
+    let freq = 10/(tstop - tstart)
     echo "$&center $vc $&freq" >> vco_table.txt
   else
     echo "$&center $vc nan" >> vco_table.txt
@@ -183,19 +227,20 @@ foreach vc 0.65 1.15
 end
 
 * swing, current and settling at 0.9 V
+* The same ten cycles as the table's, then ten cycles 90 ns on, so settle_mhz shows what a longer run would read.
 alter @vctrl[pwl] = [ 0 0.9 1 0.9 ]
 echo "name value" > vco_wave.txt
 set early_freq = nan
 save v(outp) v(outn) v(xdut.ctap) i(vsupply)
-tran 4p 16n 0 4p
-meas tran early_start when v(outp)=v(outn) rise=1 td=4.2n
-meas tran early_stop when v(outp)=v(outn) rise=11 td=4.2n
-meas tran late_start when v(outp)=v(outn) rise=1 td=13n
-meas tran late_stop when v(outp)=v(outn) rise=11 td=13n
-meas tran swing_high max v(outp) from=14n to=16n
-meas tran swing_low min v(outp) from=14n to=16n
-meas tran common avg v(xdut.ctap) from=14n to=16n
-meas tran supply_avg avg i(vsupply) from=14n to=16n
+tran 4p 92.5n 0 4p
+meas tran early_start when v(outp)=v(outn) rise=1 td=4n
+meas tran early_stop when v(outp)=v(outn) rise=11 td=4n
+meas tran late_start when v(outp)=v(outn) rise=1 td=90n
+meas tran late_stop when v(outp)=v(outn) rise=11 td=90n
+meas tran swing_high max v(outp) from=90n to=92.5n
+meas tran swing_low min v(outp) from=90n to=92.5n
+meas tran common avg v(xdut.ctap) from=90n to=92.5n
+meas tran supply_avg avg i(vsupply) from=90n to=92.5n
 if early_stop > early_start and late_stop > late_start and late_start > early_stop
   let early = 10/(early_stop - early_start)
   set early_freq = "$&early"
@@ -285,9 +330,34 @@ foreach celsius -40 27 125
     echo "$celsius $&center $early_freq" >> vco_drift.txt
   else
     option temp = $celsius
+
+    * hold at this temperature's operating point
+    alter @vhold[pwl] = [ 0 0 1 0 ]
+    save v(xdut.vlev1) v(xdut.vlev2) v(xdut.vlev3) v(xdut.vtemp) v(xdut.vtref1) v(xdut.vtref2) v(xdut.vtref3) v(ibias_vco)
+    op
+    let held0 = v(xdut.vlev1)
+    let held1 = v(xdut.vlev2)
+    let held2 = v(xdut.vlev3)
+    let held3 = v(xdut.vtemp)
+    let held4 = v(xdut.vtref1)
+    let held5 = v(xdut.vtref2)
+    let held6 = v(xdut.vtref3)
+    let held7 = v(ibias_vco)
+    alter vheld0 dc = $&held0
+    alter vheld1 dc = $&held1
+    alter vheld2 dc = $&held2
+    alter vheld3 dc = $&held3
+    alter vheld4 dc = $&held4
+    alter vheld5 dc = $&held5
+    alter vheld6 dc = $&held6
+    alter vheld7 dc = $&held7
+    destroy all
+    alter @vhold[pwl] = [ 0 1 3n 1 3.05n 0 ]
+    save v(outp) v(outn)
+
     tran 4p 6.5n 0 4p
-    meas tran tstart when v(outp)=v(outn) rise=1 td=4.2n
-    meas tran tstop when v(outp)=v(outn) rise=11 td=4.2n
+    meas tran tstart when v(outp)=v(outn) rise=1 td=4n
+    meas tran tstop when v(outp)=v(outn) rise=11 td=4n
     if tstop > tstart
       let freq = 10/(tstop - tstart)
       echo "$celsius $&center $&freq" >> vco_drift.txt

@@ -108,15 +108,17 @@ cw_gate gate vss 2f
 .ends vco_level
 
 * one band bit, MIM pairs switched across the tank
-* The open switch's nodes are pulled to vlev1 through long PMOS, so their swing stays between about 0.3 and 1.6 V.
+* The open switch's nodes are pulled to vlev1, so their swing stays between about 0.3 and 1.6 V. Long PMOS at a
+* gate drive just above threshold rectified the swing and took over a microsecond to settle, and the band then
+* drifted by 10 to 20 MHz after each switch, so the pull-ups are short lvt devices, which settle in a few ns.
 .subckt vco_band outp outn bit bias vdd vss units=1
 xcp outp sp sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31 m={units} $ least step near 45 MHz
 xcn outn sn sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31 m={units}
 xsw sp bit sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m={units} ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp sp bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn sn bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
-xup sp bit bias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
-xun sn bit bias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup sp bit bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xun sn bit bias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_sp sp vss {units*1f}
 cw_sn sn vss {units*1f}
 .ends vco_band

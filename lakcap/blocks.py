@@ -18,21 +18,18 @@ CNODE_VOLTS = (0.4, 0.9, 1.4)
 STEP_PS = 4
 KICK_VOLTS = 0.05
 
-# Oscillator staircase: first point after start-up, then each step settles before its count
-# The varactor gates recover from a control step through their 80 fF coupling capacitors in well under
-# 2 ns. At tt a 2 ns wait reads band 0 within 0.8 MHz of a 4 ns wait at every point.
-START_NS = 3.0
-SETTLE_NS = 2.0
-COUNT_NS = 1.0
+# Oscillator points: one start-up each, the slow bias nodes held at their operating point until HOLD_NS
+# The level ladders and the tail mirror's gate take 50 to 100 ns to recover from the start-up, and none of them
+# carries a DC current in steady oscillation, so their settled values are the operating point's. With them held
+# the count from 4 ns lies within 0.5 MHz of a count 90 ns on (the vco bench's settle_mhz).
+HOLD_NS = 3.0
+COUNT_FROM_NS = 4.0
+COUNT_NS = 2.0
+HELD_NODES = ("xvco.vlev1", "xvco.vlev2", "xvco.vlev3", "xvco.vtemp", "xvco.vtref1", "xvco.vtref2", "xvco.vtref3",
+              "ibias_vco")
 
 # Current kick that starts the tank from its operating point
 KICK = "0 1m 50p 20p 20p 100p 1"
-
-# Park run: a kick four times larger brings the swing up within 2 ns, so each band is counted from 2 ns.
-# Only the band search reads the bands away from the target, and they read within 0.9 MHz of their count
-# from 3 ns after the smaller kick, against steps of 35 to 45 MHz between bands.
-PARK_KICK = "0 4m 50p 20p 20p 100p 1"
-PARK_START_NS = 2.0
 
 # Start-up reaches 90 % of its swing in 1.2 to 2 ns at the corners; the last 3 ns give the final swing
 STARTUP_NS = 12
@@ -354,18 +351,22 @@ def frequency_between(t, vdiff, start, stop):
     return count / (last - first)
 
 
-def staircase(volts):
-    """PWL of the control voltage for one band and the count window of each point."""
-    points, windows, now = [], [], 0.0
-    for index, level in enumerate(volts):
-        settle = START_NS if index == 0 else SETTLE_NS
-        if index:
-            points.append((now, volts[index - 1]))
-            now += 0.05
-        points.append((now, level))
-        windows.append(((now + settle) * 1e-9, (now + settle + COUNT_NS) * 1e-9))
-        now += settle + COUNT_NS
-    return points, windows, now * 1e-9
+def hold_elements(nodes):
+    """Switches that hold each node at a source of its own while the control hold is high."""
+    lines = []
+    for index, node in enumerate(nodes):
+        lines += [f"vheld{index} held{index} 0 0", f"sheld{index} held{index} {node} hold 0 holdswitch"]
+    return lines + ["vhold hold 0 pwl(0 0 1 0)", ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+
+
+def hold_values(nodes):
+    """Commands that set each hold source to its node's operating point, with the switches open, and close the
+    switches from the start of every later run until HOLD_NS."""
+    body = ["alter @vhold[pwl] = [ 0 0 1 0 ]", "save " + " ".join(f"v({node})" for node in nodes), "op"]
+    for index, node in enumerate(nodes):
+        body += [f"let held{index} = v({node})", f"alter vheld{index} dc = $&held{index}"]
+    release = HOLD_NS * 1e-9
+    return body + ["destroy all", f"alter @vhold[pwl] = [ 0 1 {release:.4e} 1 {release + 50e-12:.4e} 0 ]"]
 
 
 def measured_bands(at_park):
@@ -612,44 +613,47 @@ class Blocks:
         """Every band at the park voltage, then whole curves of the band nearest the target and its neighbours."""
         sim = self.sim
         lines = sim.preamble("oscillator tuning") + self.oscillator_loads()
-        # Start from the operating point with a current kick, as the vco bench does. An initial condition of vdd
-        # on the tank pulled the varactor levels about 0.25 V low through the coupling capacitors for longer than
-        # the staircase, which read the curves flat and high at ss. KLU fails from this operating point.
+        # Start from the operating point with a current kick, as the vco bench does. KLU fails from this
+        # operating point.
         lines += [f"vctrl vctrl 0 pwl(0 {PARK_VOLTS} 1 {PARK_VOLTS})", *self.band_sources(0),
-                  f"ikick vco_p vco_n pulse({PARK_KICK})", ".save v(vco_p) v(vco_n)"]
-        park_stop = (PARK_START_NS + COUNT_NS) * 1e-9
+                  f"ikick vco_p vco_n pulse({KICK})", *hold_elements(HELD_NODES)]
+        stop = (COUNT_FROM_NS + COUNT_NS + 0.5) * 1e-9
+        window = (COUNT_FROM_NS * 1e-9, (COUNT_FROM_NS + COUNT_NS) * 1e-9)
         with sim.session("tuning", lines) as session:
-            body = []
+            body = [*hold_values(HELD_NODES), "save v(vco_p) v(vco_n)"]
             for band in range(16):
                 body += self.band_alters(band)
-                body += [f"tran {STEP_PS}p {park_stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
                          f"wrdata park_{band}.txt diff", "destroy all"]
             session.run("tuning_park", body)
             at_park = {}
             for band in range(16):
                 record = waves.read_table(sim.folder / f"park_{band}.txt")
-                at_park[band] = frequency_between(record["time"], record["diff"], PARK_START_NS * 1e-9, park_stop)
+                at_park[band] = frequency_between(record["time"], record["diff"], *window)
 
             # Whole curves where the loop can lock
             whole = measured_bands(at_park)
-            points, windows, stop = staircase(MODEL_VOLTS)
-            pwl = " ".join(f"{when:.3f}n {level:.3f}" for when, level in points)
-            body = [f"alter @vctrl[pwl] = [ {pwl} ]", f"alter @ikick[pulse] = [ {KICK} ]"]
+            body = []
             for band in whole:
                 body += self.band_alters(band)
-                body += [f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
-                         "let mid = 0.5*(v(vco_p) + v(vco_n))", f"wrdata tuning_{band}.txt diff mid", "destroy all"]
+                for index, volts in enumerate(MODEL_VOLTS):
+                    body += [f"alter @vctrl[pwl] = [ 0 {volts:.3f} 1 {volts:.3f} ]",
+                             f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p", "let diff = v(vco_p) - v(vco_n)",
+                             "let mid = 0.5*(v(vco_p) + v(vco_n))", f"wrdata tuning_{band}_{index}.txt diff mid",
+                             "destroy all"]
             session.run("tuning", body)
 
         table, swing = {}, {}
         for band in whole:
-            record = waves.read_table(sim.folder / f"tuning_{band}.txt")
-            t, diff = record["time"], record["diff"]
-            freqs = [frequency_between(t, diff, *window) for window in windows]
+            freqs = []
+            for index in range(len(MODEL_VOLTS)):
+                record = waves.read_table(sim.folder / f"tuning_{band}_{index}.txt")
+                freqs.append(frequency_between(record["time"], record["diff"], *window))
             if np.any(np.diff(freqs) <= 0):
                 raise RuntimeError(f"band {band}: frequency does not rise with vctrl: {freqs}")
             table[band] = list(zip(MODEL_VOLTS, freqs))
-            last = (t >= windows[-1][0]) & (t <= windows[-1][1])
+            t, diff = record["time"], record["diff"]
+            last = (t >= window[0]) & (t <= window[1])
             swing[band] = (0.5 * (np.max(diff[last]) - np.min(diff[last])), float(np.mean(record["mid"][last])))
         self.table, self.swing = table, swing
         curves = shifted_curves(table, at_park)

@@ -118,14 +118,20 @@ def test_divider_delay_rejects_copies_that_disagree():
 
 # Small helpers
 
-def test_staircase_windows_follow_the_steps():
-    points, windows, stop = blocks.staircase([0.4, 0.9, 1.4])
-    assert [level for _, level in points][::2][:1] == [0.4]
-    assert len(windows) == 3
-    assert windows[0][0] == pytest.approx(blocks.START_NS * 1e-9)
-    for (start, stop_), (next_start, _) in zip(windows, windows[1:]):
-        assert stop_ < next_start
-    assert windows[-1][1] == pytest.approx(stop)
+def test_hold_opens_for_the_operating_point_and_closes_until_release():
+    nodes = ("xvco.vlev1", "ibias_vco")
+    elements = blocks.hold_elements(nodes)
+    assert "sheld0 held0 xvco.vlev1 hold 0 holdswitch" in elements
+    assert "sheld1 held1 ibias_vco hold 0 holdswitch" in elements
+    body = blocks.hold_values(nodes)
+    assert body.index("alter @vhold[pwl] = [ 0 0 1 0 ]") < body.index("op")
+    assert body.index("op") < body.index("alter vheld1 dc = $&held1")
+    closing = body[-1]
+    assert closing.startswith("alter @vhold[pwl] = [ 0 1 ")
+    knots = [float(value) for value in closing.split("= [")[1].split("]")[0].split()]
+    assert knots[2] == pytest.approx(blocks.HOLD_NS * 1e-9)
+    assert knots[5] == 0 and knots[4] > knots[2]
+    assert blocks.HOLD_NS < blocks.COUNT_FROM_NS
 
 
 def test_settled_time():
