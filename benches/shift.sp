@@ -33,7 +33,7 @@ xi_up low_n vss vss vdd vdd up sky130_fd_sc_hd__inv_1
 xi_upb high_n vss vss vdd vdd upb sky130_fd_sc_hd__inv_1
 xi_dn low_n vss vss vdd vdd dn sky130_fd_sc_hd__inv_1
 xi_dnb high_n vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
-xcpbuf up upb dn dnb p x bo high low pass mult iref_cp buf_en iref_buf vdd vss cpbuf
+xcpbuf up upb dn dnb p x bo high low pass high iref_cp buf_en iref_buf vdd vss cpbuf
 xlf p x bo mult mult pass ry_en mult mult cp_pre low vdd vss lf
 cvar p vss 0.25p
 .ends shift_lane

@@ -7,7 +7,7 @@ F_TARGET = F_REF * N_DIV
 
 # reset codes of the two register columns
 GEARS = {
-    "pass": {"icp": 2, "rx": 1, "cp": 0},
+    "pass": {"icp": 3, "rx": 1, "cp": 0},
     "mult": {"icp": 1, "rx": 6, "cp": 3},
 }
 

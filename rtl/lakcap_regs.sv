@@ -26,7 +26,7 @@ module lakcap_regs (
 );
 
   // Reset codes, which must agree with lakcap/gears.py
-  localparam logic [2:0] PASS_ICP = 3'd2;
+  localparam logic [2:0] PASS_ICP = 3'd3;
   localparam logic [2:0] PASS_RX = 3'd1;
   localparam logic [1:0] PASS_CP = 2'd0;
   localparam logic [2:0] MULT_ICP = 3'd1;

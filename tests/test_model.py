@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lakcap import model
+from lakcap import gears, model
 from lakcap.gears import F_REF, N_DIV
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -90,13 +90,13 @@ def test_open_loop_matches_the_continuous_loop_well_below_the_reference(nominal)
     r, c = nominal["rx"][model.gear_codes("pass")["rx"]], nominal["c_int"]
     cp = model.cnode_at(nominal, 0.9)
     z = (1 + s * r * c) / (s * (c + cp) * (1 + s * r * c * cp / (c + cp)))
-    expected = 150e-6 * z * 115e6 / (s * N_DIV)
+    expected = gears.pump_current(model.gear_codes("pass")["icp"]) * z * 115e6 / (s * N_DIV)
     assert abs(gain[0]) == pytest.approx(abs(expected), rel=0.02)
     assert abs(np.angle(gain[0] / expected)) < 0.02
 
 
 def test_linear_loop_on_the_nominal_set(nominal):
-    passive = model.linear_loop(nominal, "pass")
+    passive = model.linear_loop(nominal, "pass", {"icp": 2})
     mult = model.linear_loop(nominal, "mult")
     assert passive["bw_mhz"] == pytest.approx(5.23, rel=0.02)
     assert passive["peak_db"] == pytest.approx(0.82, abs=0.05)
@@ -111,35 +111,37 @@ def test_more_pump_current_widens_the_loop(nominal):
 
 
 def test_pump_gain_follows_the_side_of_the_static_error(nominal):
+    code = model.gear_codes("pass")["icp"]
     nominal["icp_up"] = [1.02 * x for x in nominal["icp_dn"]]
     nominal["cp_leak"] = 0.0
-    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_dn"][2], rel=1e-9)
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_dn"][code], rel=1e-9)
     nominal["cp_leak"] = -200e-9
-    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_up"][2], rel=1e-9)
+    assert model.pump_gain(nominal, "pass", model.gear_codes("pass")) == pytest.approx(nominal["icp_up"][code], rel=1e-9)
     nominal["buf_offset"] = 10e-3
     assert model.pump_gain(nominal, "mult", model.gear_codes("mult")) == pytest.approx(nominal["icp_dn"][1], rel=1e-9)
 
 
 def test_pump_gain_is_the_slope_at_the_static_width(nominal):
-    nominal["cp_gain_up"][2] = [1.3, 1.0, 1.0]
-    nominal["cp_gain_dn"][2] = [0.8, 1.0, 1.0]
-    codes = model.gear_codes("pass")
+    codes = model.gear_codes("pass", {"icp": 2})
+    code = codes["icp"]
+    nominal["cp_gain_up"][code] = [1.3, 1.0, 1.0]
+    nominal["cp_gain_dn"][code] = [0.8, 1.0, 1.0]
 
     # 200 nA out of P over a period is 1.28 fC, which UP alone gives in about 6.5 ps
     nominal["cp_leak"] = -200e-9
     side, width = model.static_pulse(nominal, "pass", codes)
     assert side == "up"
-    assert nominal["icp_up"][2] * model.pulse_charge(nominal, "up", 2, width) == pytest.approx(1.28e-15, rel=1e-6)
+    assert nominal["icp_up"][code] * model.pulse_charge(nominal, "up", code, width) == pytest.approx(1.28e-15, rel=1e-6)
     assert width == pytest.approx(6.4895e-12, rel=1e-3)
-    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3128 * nominal["icp_up"][2], rel=1e-3)
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(1.3128 * nominal["icp_up"][code], rel=1e-3)
 
     # lock pulses that put 5 fC into P leave DN alone to take it back, in about 41 ps
     nominal["cp_leak"] = 0.0
-    nominal["cp_lock_q"][2] = 5e-15
+    nominal["cp_lock_q"][code] = 5e-15
     side, width = model.static_pulse(nominal, "pass", codes)
     assert side == "dn"
     assert width == pytest.approx(40.851e-12, rel=1e-3)
-    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(0.86039 * nominal["icp_dn"][2], rel=1e-3)
+    assert model.pump_gain(nominal, "pass", codes) == pytest.approx(0.86039 * nominal["icp_dn"][code], rel=1e-3)
 
 
 # Pump charge curve
@@ -418,14 +420,14 @@ def test_model_pump_delivers_the_smooth_charge(nominal, tmp_path):
 
 @needs_model
 def test_lock_charge_moves_the_static_error(nominal, tmp_path):
-    # 1.5 fC into P on every lock cycle must be taken back by DN alone, 10 ps at 150 uA
+    # 1.5 fC into P on every lock cycle must be taken back by DN alone, 7.5 ps at 200 uA
     nominal["cp_leak"] = 0.0
     base = model.step_response(nominal, "pass", step_s=0.1e-9, stop_s=1.5e-6, folder=tmp_path / "base")
     nominal["cp_lock_q"] = [1.5e-15] * 8
     moved = model.step_response(nominal, "pass", step_s=0.1e-9, stop_s=1.5e-6, folder=tmp_path / "moved")
     shift = np.mean(moved["errors_s"][-16:]) - np.mean(base["errors_s"][-16:])
     print(f"static error moved by {shift * 1e12:.2f} ps")
-    assert shift == pytest.approx(-1.5e-15 / nominal["icp_dn"][2], abs=2e-12)
+    assert shift == pytest.approx(-1.5e-15 / nominal["icp_dn"][model.gear_codes("pass")["icp"]], abs=2e-12)
 
 
 @needs_model
