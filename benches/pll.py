@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lakcap import blocks, edges, model, phase, power, waves  # noqa: E402
+from lakcap import blockcache, blocks, edges, model, phase, power, waves  # noqa: E402
 from lakcap.gears import F_TARGET, GEARS, N_DIV, T_REF  # noqa: E402
 
 STEP_NS = 0.5
@@ -115,10 +115,22 @@ class Bench:
     # Blocks and the model
 
     def measure(self):
-        params = self.blocks.measure()
+        # The model and loop benches of a corner need the same block runs, so the first to start them stores
+        # the result and the other reads it
+        sim = self.sim
+        sources = [sim.header, sim.netlist, ROOT / "circuits" / "pll.spice", *sorted((ROOT / "lakcap").glob("*.py"))]
+        key = blockcache.inputs_key(sources, f"vdd {self.vdd}")
+        found = blockcache.shared(key, self.measure_blocks, log)
+        params = found["params"]
         blocks_ = self.blocks
+        blocks_.band, blocks_.lock_volts, blocks_.kvco = found["band"], found["lock_volts"], found["kvco"]
+        blocks_.curve = tuple(np.array(values) for values in found["curve"])
+        blocks_.cnode_vco = {float(volts): tuple(values) for volts, values in found["cnode_vco"].items()}
         self.band, self.lock_volts, self.kvco, self.curve = (blocks_.band, blocks_.lock_volts, blocks_.kvco,
                                                              blocks_.curve)
+        print(f"band_locked = {self.band}")
+        print(f"vctrl_lock_v = {self.lock_volts:.4f}")
+        print(f"kvco_lock_mhz_v = {self.kvco / 1e6:.2f}")
         self.cnode = blocks_.cnode_at_lock()
         print(f"cnode_vco_ff = {self.cnode * 1e15:.1f}")
         self.check_node_capacitance()
@@ -140,6 +152,16 @@ class Bench:
         log(f"wrote {self.params_path}")
         self.params = params
         return params
+
+    def measure_blocks(self):
+        """Every block run at this corner, as plain values that JSON can hold."""
+        params = self.blocks.measure()
+        blocks_ = self.blocks
+        plain = lambda value: np.asarray(value, dtype=float).tolist()  # noqa: E731
+        return {"params": {key: plain(value) for key, value in params.items()}, "band": int(blocks_.band),
+                "lock_volts": float(blocks_.lock_volts), "kvco": float(blocks_.kvco),
+                "curve": [plain(values) for values in blocks_.curve],
+                "cnode_vco": {str(volts): plain(values) for volts, values in blocks_.cnode_vco.items()}}
 
     def check_node_capacitance(self):
         """The settled figure against the vco bench's own method at the same voltages."""

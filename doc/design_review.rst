@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, the detector at the cold end of the slow corner D3, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, the detector at the cold end of the slow corner D3, the oscillator read settled V1, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - The buffer is drawn in six abutted rows, each matched group in one diffusion with its dummies and one guard ring, and the Miller capacitor over the devices: 68.08 by 58.96 um, 4,014 um2 (bounding box of the built GDS).
      - ``make filter-area``: the filter in the multiplier gear (MIM, RX and RY ladders, buffer) against the passive filter of the same response, given in the README.
+   * - V1
+     - Counts 3 ns after start-up were unsettled. Settled, ss keeps band 3 on its flat top, and bw_pass fell to 3.72 MHz.
+     - major
+     - lvt band pull-ups, held bias nodes, passive pump at 200 uA.
+     - Rows ``vco_settle``, ``bw_pass_kept_ss``, ``bw_mult_kept_ss``.

@@ -705,9 +705,6 @@ class Blocks:
         slopes = np.diff(freqs) / np.diff(volts)
         kvco = float(np.interp(lock, (volts[:-1] + volts[1:]) / 2, slopes))
         self.band, self.lock_volts, self.kvco, self.curve = band, lock, kvco, (volts, freqs)
-        print(f"band_locked = {band}")
-        print(f"vctrl_lock_v = {lock:.4f}")
-        print(f"kvco_lock_mhz_v = {kvco / 1e6:.2f}")
 
     def node_capacitance(self, session):
         """Oscillator load on vctrl in the lock band, settled, beside the vco bench's own figure.

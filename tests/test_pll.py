@@ -190,7 +190,7 @@ def blocks_with_table(table):
     return found
 
 
-def test_lock_point_takes_the_band_whose_target_is_nearest_the_middle(capsys):
+def test_lock_point_takes_the_band_whose_target_is_nearest_the_middle():
     volts = [0.4, 0.65, 0.9, 1.15, 1.4]
     table = {
         3: [(v, 4.90e9 + 0.12e9 * (v - 0.4)) for v in volts],
@@ -202,7 +202,6 @@ def test_lock_point_takes_the_band_whose_target_is_nearest_the_middle(capsys):
     assert found.band == 4
     assert found.lock_volts == pytest.approx(0.4 + 0.05 / 0.12, rel=1e-6)
     assert found.kvco == pytest.approx(0.12e9, rel=1e-6)
-    assert "band_locked = 4" in capsys.readouterr().out
 
 
 def test_lock_point_with_no_band_reaching_the_target_fails():

@@ -20,7 +20,7 @@ After reset the logic waits 0.5 us for the bias and the oscillator, then searche
 
 | Gear | Pump | RX | RY | Cp bank | Buffer |
 | --- | --- | --- | --- | --- | --- |
-| Passive | code 2, 148 uA at tt | code 1, about 43 k | open | off | off |
+| Passive | code 3, 200 uA nominal | code 1, about 43 k | open | off | off |
 | Multiplier | code 1, 99 uA at tt | code 6, about 147 k | RX/4, about 37 k | 0.6 pF | on |
 
 A missing reference edge raises ref_miss within one reference period, which gates the pump at once. A stopped reference raises ref_lost in the feedback clock's domain, which also turns the buffer and RY off and clears lock. When the reference returns, div16 is held and released on a reference edge, and the loop relocks in the passive gear with the band held. A loss of lock that follows a missing edge, because the reference came back at another phase, restarts div16 in the same way and is not counted as a loss. The registers are listed in the control logic note, under Registers.

@@ -50,7 +50,7 @@ The ss and ff figures include the res corner (about 14 %) and the temperature, w
 
 ## Gear shift
 
-The shift bench starts cold (buffer off, Cp code 0, unselected segments at 0 V), enables cmbuf with cp_pre high for 16 main cycles and then switches to the multiplier column on one edge: pump code 2 to 1, RX code 1 to 6, Cp code 0 to 3, RY closed. It prints the largest excursion of P in the 100 ns after that edge against P just before it. Node P carries 0.25 pF for the oscillator. All figures are from the schematic, shift bench, signoff sim at each corner, with the final pump and filter.
+The shift bench starts cold (buffer off, Cp code 0, unselected segments at 0 V), enables cmbuf with cp_pre high for 16 main cycles and then switches to the multiplier column on one edge: pump code 3 to 1, RX code 1 to 6, Cp code 0 to 3, RY closed. It prints the largest excursion of P in the 100 ns after that edge against P just before it. Node P carries 0.25 pF for the oscillator. All figures are from the schematic, shift bench, signoff sim at each corner, with the final pump and filter.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |

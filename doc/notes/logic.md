@@ -79,7 +79,7 @@ One or two missing reference edges raise ref_miss but not ref_lost, because the 
 | Address | Register | Bits | Reset |
 | --- | --- | --- | --- |
 | 0 | ctrl | 3 restart (write only, self-clearing), 2 band_override, 1 hold_passive, 0 enable | enable |
-| 1 | passive | 7:6 cp, 5:3 rx, 2:0 icp | cp 0, rx 1, icp 2 |
+| 1 | passive | 7:6 cp, 5:3 rx, 2:0 icp | cp 0, rx 1, icp 3 |
 | 2 | multiplier | as passive | cp 3, rx 6, icp 1 |
 | 3 | band | 3:0 override value, which follows the band kept by the last finished search while band_override is clear | 8 |
 | 4 | status | 7:4 state, 3 cal_fail (cleared by a lock in acquisition), 2 ref_lost (sticky, cleared by writing bit 2), 1 gear, 0 locked | read only |

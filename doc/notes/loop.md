@@ -41,7 +41,7 @@ Each parameter is measured at the corner with the block's real neighbours where 
 | `cnode_mult_extra` | AC into P with RY closed less RY open, multiplier RX code |
 | `park_v`, `park_r` | park on, P forced to 0.8 and 1.0 V |
 | `buf_offset`, `buf_bw`, `buf_enable` | follower with the multiplier-gear load and P held: output minus input, the single pole that gives its phase lag at 10 MHz, and the time from enable to within 5 mV with the precharge on |
-| `vco_freq` | one start-up a band from the operating point and a current kick, the control stepped through the five points, five cycles counted after 2 ns of settling at each (3 ns for the first) |
+| `vco_freq` | one start-up a point from the operating point and a current kick, with the level ladders and the tail mirror's gate held at their operating point until 3 ns, ten cycles counted from 4 ns |
 | `vco_startup` | reset band at 0.9 V, from its operating point and a 0.15 pC differential kick, to 90 % of the swing over the last 3 ns of 30 ns |
 | `div_delay`, `restart_delay` | two driven copies of div2 and div16 (below); the faster copy is then restarted and released on a reference edge |
 | `half_delay` | ref to clk_ref2, both edges, in the detector run |

@@ -87,13 +87,13 @@ A second set, tests/cases/model_slow.json, with slow-corner values (pump 19% low
 
 ## Cost of the block runs
 
-The block runs of lakcap/blocks.py measure the model's parameters at each corner, in the model bench, in the loop bench and again in every planted fault on those benches, so each CPU-second is paid several times a corner. The cost of a transient is the number of time points times the number of devices, and each deck pays 1 to 8.4 s to expand and parse the netlist with the SKY130 models (direct ngspice at tt, 1 to 2 s for an oscillator deck and 8.4 s for the detector deck). The runs are kept cheap as follows.
+The block runs of lakcap/blocks.py measure the model's parameters at each corner. The model and loop benches of a corner need the same runs, so the first bench to start them stores the result in build/block_runs under a digest of its inputs (the corner's header, the cell netlist less its comments, the analog top and the Python of lakcap), and the other bench waits for it and reads it. A planted fault changes a netlist, so it runs its own. In a run of the model and loop benches side by side at tt the loop bench read the model bench's result (signoff sim, tt). The cost of a transient is the number of time points times the number of devices, and each deck pays 1 to 8.4 s to expand and parse the netlist with the SKY130 models (direct ngspice at tt, 1 to 2 s for an oscillator deck and 8.4 s for the detector deck). The runs are kept cheap as follows.
 
 - The start-up and node-capacitance runs leave div16 out, and its bias line ends in a diode. div16 is more than half of the oscillator deck's devices, and the tank sees it only through div2. Both figures are unchanged by it (within 0.1 fF at tt).
 - The node-capacitance runs take steps of 8 ps, 25 a cycle, because their figure is a current averaged over whole cycles. The tuning and start-up runs keep 4 ps.
 - The divider run takes steps of 8 ps. Its edges are interpolated between time points, and both delays move by under 1 ps.
 - The tuning runs (park voltage and whole curves), the start-up and node-capacitance runs and the two detector runs each keep their circuit in one ngspice session in pipe mode, so each deck is expanded once. Each run still prints its own CPU time, and the session leaves NAME.sp, which replays it in batch mode.
-- The park run counts every band from 2 ns after a 4 mA kick, where the whole curves keep 3 ns after 1 mA. Only the band search reads the bands away from the target, and they move by at most 0.9 MHz.
+- Every tuning point, at the park voltage and on the whole curves, is a transient of 6.5 ns from the operating point and a 1 mA kick, with the level ladders and the tail mirror's gate held at their operating point until 3 ns, counted over ten cycles from 4 ns (the oscillator note, How the bench measures).
 - The fine detector run probes only the points inside each bracket, because the coarse run has already flagged and cleared the bracket's ends, and both detector records end with their last probe cycle. The detector deck saves only the signals it records and uses KLU. The pump's two amplifiers send its operating point through gmin stepping (about 1100 Newton iterations) in both runs, because a session cannot take a nodeset once the deck is loaded.
 - The buffer's phase lag at 10 MHz is the 81st point of its bandwidth sweep, so one AC run gives both.
 - The pump's sixteen current points use source stepping, which reaches them several times faster than gmin stepping and gives the same currents within 1e-5. Its leakage and AC runs come first with the default stepping, because source stepping left the disabled pump's leakage wrong.
@@ -134,7 +134,7 @@ The largest change is the oscillator's settled load at 0.9 V at ss, 1.3 fF or 1.
 
 Three other savings were tried and not kept. Steps of 100 ps in the detector runs moved `pfd_delay` by 6 % and the lag threshold by one fine step. Steps of 8 ps in the start-up run end on a repeated time point, and the start-up time is read in 0.2 ns bins, so that run keeps 4 ps. Moving the node-capacitance run's settled ramps 6 ns earlier saved another 15 s at tt but moved the settled figure by 1.5 %.
 
-The tuning run was the largest block run left, about 7 minutes a bench and corner for every band at the five model voltages. It now counts every band at the park voltage alone, where the band search counts, and runs the staircase only for the band nearest the target at that voltage and its two neighbours, the bands in which the loop can lock. Every other band's curve is the nearest whole curve moved onto its own point at the park voltage, which the band search is the only reader of. At tt and ss the run chooses the same band, lock voltage and Kvco as before (band 6 at 0.7484 V and 105.59 MHz/V at tt, band 2 at 0.7267 V against 0.7245 V at ss, direct runs of the tuning block run on the CI run's netlists of commit e467037), and it takes 124 to 132 s against 417 to 444 s. The start-up run now lasts 12 ns, which gives the same start-up time at tt as 30 ns.
+The tuning run was the largest block run left, about 7 minutes a bench and corner for every band at the five model voltages. It now counts every band at the park voltage alone, where the band search counts, and measures whole curves only for the band nearest the target at that voltage and its two neighbours, the bands in which the loop can lock. Every other band's curve is the nearest whole curve moved onto its own point at the park voltage, which the band search is the only reader of. At tt and ss the run chooses the same band, lock voltage and Kvco as before (band 6 at 0.7484 V and 105.59 MHz/V at tt, band 2 at 0.7267 V against 0.7245 V at ss, direct runs of the tuning block run on the CI run's netlists of commit e467037), and it takes 124 to 132 s against 417 to 444 s. The start-up run now lasts 12 ns, which gives the same start-up time at tt as 30 ns.
 
 With the shared sessions, the shorter park and detector runs and the pump's source stepping, the block runs took 220, 226 and 279 s against 256, 271 and 348 s at tt, ss and ff when the old and new code ran at once on the same machine (direct runs of the block code through the bench's ngspice settings), and every figure that the model bench prints stayed the same at tt, ss and ff, but for the vco bench's method of the node capacitance at 0.4 V at ss (249.0 against 249.1 fF). The loop note lists every attempt with its figures under Cutting the block runs and the vco bench.
 
@@ -179,3 +179,14 @@ With the pump's UP and DN currents 2% apart, the model's bandwidth differed from
 ### Pump gain at a segment edge
 
 The first pump table changed its gain in steps at 25 and 250 ps. At ss the DN pulse that balances a lock cycle lies at 20 ps in the multiplier gear and 24 ps in the passive gear, and the 2 ps tones of `transfer` swing the width across the 25 ps edge, where the gain falls from 1.22 to 0.99. No single gain then described the pump, and the multiplier peaking read 0.675 dB against 0.345 dB for the linear loop, which took the first segment's gain. The charge now follows the spline described under Pump, and the linear loop takes its slope at the static width. A monotone piecewise cubic (slopes from the weighted harmonic mean of the neighbouring gains) was tried first. It removed the step, but its slope curves strongly over the first 25 ps, and with the tones swinging the width by about 20 ps the multiplier peaking still read 0.465 dB against 0.352 dB (model transfer at ss on the parameters of the model bench's block runs).
+
+### Passive bandwidth at ss
+
+On the settled oscillator the kept bands lock at 124.7 MHz/V at tt, 81.7 at ss and 99.1 at ff. With the passive pump at code 2 (150 uA) the passive bandwidth was 6.430, 3.721 and 4.538 MHz, below its 4 MHz at ss. The passive gear now runs at code 3 (200 uA), the finer of its two knobs, because the next RX code is 55 % higher. One run of `signoff sim signoff/lakcap.toml model` at each corner (model, schematic) gives the figures below. The multiplier gear, relock and cold lock do not move.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| bw_pass (MHz), code 2 / code 3 | 6.430 / 8.754 | 3.721 / 5.145 | 4.538 / 6.262 |
+| peak_pass (dB), code 2 / code 3 | 0.596 / 0.514 | 0.636 / 0.499 | 1.062 / 0.874 |
+| shift_hit (ps), code 2 / code 3 | 5.84 / 4.14 | 6.50 / 1.93 | 4.50 / 3.53 |
+| bw_mult (MHz) | 2.846 | 1.645 | 2.102 |

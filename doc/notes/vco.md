@@ -18,7 +18,7 @@ The tank common mode falls by about 0.3 V from -40 to 125 C, because the bias ce
 
 ### Band bank
 
-The bank has four binary bits of MIM pairs (4.31 um square a unit) switched by NMOS across the tank. The open switch's nodes are pulled to vlev1 through 4 um PMOS, so their swing stays between about 0.4 and 1.6 V and the switch, its pull-downs and pull-ups stay under 1.95 V. The step at 0.9 V runs from about 35 MHz in the lowest bands to about 47 MHz in the highest.
+The bank has four binary bits of MIM pairs (4.31 um square a unit) switched by NMOS across the tank. The open switch's nodes are pulled to vlev1 through lvt PMOS of 0.42 by 0.35 um a unit, so their swing stays between about 0.4 and 1.6 V and the switch, its pull-downs and pull-ups stay under 1.95 V. The pull-ups settle within a few nanoseconds after a band change. The step at 0.9 V runs from about 34 MHz in the lowest bands to about 50 MHz in the highest.
 
 ### Device stress
 
@@ -26,54 +26,48 @@ The bench takes the largest voltage between any two terminals of every 1.8 V dev
 
 ## Results
 
-Each figure is from one run of `signoff sim signoff/lakcap.toml vco --corner CORNER` on the schematic, with the coupling capacitors at 80 fF.
+Each figure is from one run of `signoff sim signoff/lakcap.toml vco --corner CORNER` on the schematic of this oscillator, with every point counted settled (How the bench measures). The tt and ss runs were made on commit 4105dcf and the ff run on commit 4ef2466, which share the oscillator and the bench's counts.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| f_low_ghz | 4.648 | 4.450 | 4.847 |
-| f_high_ghz | 5.332 | 5.140 | 5.500 |
-| overlap_min | 0.571 | 0.382 | 0.651 |
-| band step at 0.9 V, smallest to largest (MHz) | 34.2 to 45.5 | 35.7 to 47.5 | 31.9 to 41.7 |
-| band nearest 5.0 GHz at 0.9 V | 7 | 2 | 11 |
-| lock voltage (V) | 1.044 | 0.703 | 0.795 |
-| Kvco at the lock point (MHz/V) | 115.6 | 106.8 | 100.4 |
-| segment slopes of that band, 0.4 to 1.4 V (MHz/V) | 71, 122, 120, 65 | 100, 109, 68, 25 | 44, 97, 138, 114 |
-| node P capacitance at 0.4 / 0.9 / 1.4 V (fF) | 271 / 188 / 97 | 226 / 124 / 75 | 299 / 250 / 120 |
-| centre band at 0.9 V, -40 / 27 / 125 C (GHz) | 4.9749 / 4.9817 / 4.9802 | 5.0209 / 5.0250 / 5.0210 | 5.0091 / 5.0047 / 4.9958 |
-| drift_mhz, largest minus smallest (MHz) | 6.79 | 4.09 | 13.30 |
-| stress_v, largest terminal-pair voltage (V) | 1.840 | 1.777 | 1.912 |
-| swing a side at 0.9 V, centre band (V) | 0.401 | 0.426 | 0.431 |
-| tank peak, centre band (V) | 1.567 | 1.393 | 1.764 |
-| tank common mode (V) | 1.179 | 0.972 | 1.350 |
-| supply current of the bench, bias cell and loads included (mA) | 9.07 | 7.51 | 9.71 |
-| settle_mhz | -3.43 | -0.98 | -3.59 |
-| analysis_s, ngspice analysis time (s) | 1238 | 1239 | 1361 |
+| f_low_ghz | 4.643 | 4.449 | 4.841 |
+| f_high_ghz | 5.357 | 5.170 | 5.524 |
+| overlap_min | 0.561 | 0.382 | 0.626 |
+| band step at 0.9 V, smallest to largest (MHz) | 35.2 to 48.8 | 36.5 to 50.7 | 33.6 to 45.8 |
+| band nearest 5.0 GHz at 0.9 V | 7 | 3 | 11 |
+| lock voltage (V) | 1.015 | 0.983 | 0.832 |
+| Kvco at the lock point (MHz/V) | 124.8 | 81.8 | 99.1 |
+| segment slopes of that band, 0.4 to 1.4 V (MHz/V) | 65, 117, 125, 75 | 96, 114, 75, 28 | 36, 87, 139, 130 |
+| node P capacitance at 0.4 / 0.9 / 1.4 V (fF) | 272.1 / 189.6 / 93.9 | 230.9 / 121.8 / 73.6 | 299.8 / 249.4 / 119.1 |
+| centre band at 0.9 V, -40 / 27 / 125 C (GHz) | 4.9722 / 4.9856 / 4.9919 | 4.9741 / 4.9860 / 4.9938 | 5.0059 / 5.0077 / 5.0020 |
+| drift_mhz, largest minus smallest (MHz) | 19.73 | 19.61 | 5.72 |
+| stress_v, largest terminal-pair voltage (V) | 1.831 | 1.779 | 1.909 |
+| swing a side at 0.9 V, centre band (V) | 0.381 | 0.396 | 0.411 |
+| tank peak, centre band (V) | 1.569 | 1.383 | 1.765 |
+| tank common mode (V) | 1.200 | 0.994 | 1.371 |
+| supply current of the bench, bias cell and loads included (mA) | 8.97 | 7.42 | 9.54 |
+| settle_mhz, count 90 ns on less the table's count (MHz) | -0.08 | -0.68 | 1.10 |
+| analysis_s, ngspice analysis time (s) | 278 | 280 | 364 |
 
-The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of the closed band 0 switch and body to drain of its pull-up in band 15 at ff (vdd of 1.89 V against a node 22 mV below ground).
+The largest terminal-pair voltage is gate to substrate of the top varactor level in band 0 at 1.4 V at tt and ss, and gate to drain of a closed band 0 switch in band 15 at ff (vdd of 1.89 V against a node about 20 mV below ground). Kvco at the lock point misses 100 to 130 MHz/V at ss and ff, and the drift misses 10 MHz at tt and ss (Open items). settle_mhz misses its 1 MHz at ff. There the ladders take up about 4 mV when the holds let go, because the ripple that the tank puts on them through the varactors only starts then, and they recover over about 40 ns (scratch runs of 150 ns, band 11 at 0.9 V). Holding them through 200 Ohm in place of 1 Ohm, or holding the varactor gates as well, left 0.6 MHz or more at ff and moved tt and ss further.
 
 ### How the bench measures
 
-The tuning table of every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V is written to vco_tuning.txt in the run folder. Every point is a transient of its own from the operating point and a current kick, and the frequency is counted over five cycles from 3 ns, when the swing has settled within 1 % at every corner. The frequency still falls by 1 to 4 MHz over the next tens of nanoseconds as the tail capacitor and the tank's common mode settle (settle_mhz compares the windows at 4.2 and 13 ns), much alike at every control voltage, so the slopes are hardly affected. At ff in band 11 (scratch runs of 20 ns at one control voltage) the slope from 0.65 to 1.15 V read 117.5 MHz/V at 4.2 ns and 115.1 MHz/V at 20 ns.
+The tuning table of every band at 0.4, 0.65, 0.9, 1.15 and 1.4 V is written to vco_tuning.txt in the run folder. Every point is a transient of 6.5 ns from the operating point and a 1 mA kick, and the frequency is counted over ten cycles from 4 ns. The level ladders (vlev1 to vlev3, vtemp, vtref1 to vtref3) and the tail mirror's gate (ibias_vco) are held at their operating point by switches until 3 ns. Start-up pulls charge through the varactors and the mirror's gate capacitance, and left alone these nodes take 50 to 100 ns to return. None of them carries a DC current in steady oscillation, so their settled values are the operating point's, and the held count is the settled one. The bench checks this on the centre band at 0.9 V. It counts ten cycles 90 ns after start-up as well, and settle_mhz, the later count less the table's, has its own row (vco_settle, within 1 MHz).
 
-A staircase of the control in one transient a band, with 1 ns of settling after each step, was tried to save time and rejected. Each step is followed by a settling of several MHz that lasts tens of nanoseconds, so the later points of a band read low and Kvco at ff came out 10 % low (103 against 115 MHz/V for the slope above). A ladder of four times the current did not change that reading, so the level ladder is not the cause.
+A staircase of the control in one transient a band was tried to save time and rejected. After each step the ladders recover over tens of nanoseconds, so the later points of a band read low and Kvco at ff came out 10 % low.
 
-The node P capacitance is taken in one transient. The first 0.1 V ramp over 4 ns starts 20 ns after the kick, and the ramps at 0.9 and 1.4 V follow 14.5 ns apart after the control has moved over 2 ns. Each ramp has whole-cycle baselines before and after it. The first ramp is placed as in the earlier deck, which started a run of its own for each voltage, and it gives the largest figure at every corner. With a plain 200 fF capacitor on the control and two sine sources for the tank, the three ramps read 192, 196 and 200 fF, where the earlier deck read 194.5 fF at each, so the method is good to about 4 %.
+The node P capacitance is taken in one transient. The first 0.1 V ramp over 4 ns starts 20 ns after the kick, and the ramps at 0.9 and 1.4 V follow 14.5 ns apart after the control has moved over 2 ns. Each ramp has whole-cycle baselines before and after it. The first ramp gives the largest figure at every corner. With a plain 200 fF capacitor on the control and two sine sources for the tank, the three ramps read 192, 196 and 200 fF, so the method is good to about 4 %.
 
-The bench simulates about 460 ns at each corner against about 730 ns before. Its analysis took 1238 s at tt, 1239 s at ss and 1361 s at ff, printed as analysis_s, with the machine loaded to between 10 and 15 runs on 8 cores. A second run at tt with the final deck, with the machine at a load of about 2 to 6, gave the same figures in 706 s. The earlier deck took 1058 s at ss with the earlier oscillator under a load like the first runs', and 780, 607 and 689 s in its own earlier runs. The aim of 5 CPU-minutes a corner is not reached. The rest of the cost is the 80 start-ups of the tuning table (about 350 ns), which the staircase would have saved at the price of the error above.
+The bench simulates about 500 ns at each corner. Its analysis took 278 s at tt and 280 s at ss (analysis_s), with the machine at a load of about 5 on 8 cores.
 
 ### Tuning curves in the block runs
 
-The block runs of the model measure every band with a staircase of the control in one transient a band, with 4 ns of settling after each step. They started the tank from an initial condition of vdd on one side and vdd less 50 mV on the other. With that start the tank's common mode falls from vdd to its operating point while the tail capacitor charges, and the coupling capacitors drag the varactor gates down with it. The gates pull their charge from the level ladder through 5 kOhm, so the levels sat about 0.25 V low for the whole staircase (vlev1 0.65 to 0.70 V against 0.914 V from 3 to 30 ns, ss, band 2, scratch runs with the bench's loads). Lower levels move the varactors' transition to lower control voltages, so the curves read high and flat: at ss band 3 read 4.952, 4.985, 5.002, 5.007 and 5.009 GHz in the block runs against 4.919, 4.946, 4.974, 4.992 and 4.998 GHz in the vco bench, and the model locked band 3 at 0.877 V with Kvco 47.9 MHz/V where the bench finds band 2 at 0.725 V with 113.6 MHz/V.
-
-The vco bench is right. It starts each point from the operating point with a small kick, and a run of 70 ns at one control voltage (ss, band 2, 0.65 and 1.4 V) moved by about 3 MHz from the bench's reading (-2.9 MHz at 0.65 V and +3.3 MHz at 1.4 V after 70 ns). The block runs now start the same way, and with the earlier oscillator they read every band at ss within about 2 MHz of the bench (bands 0 to 8, for example 4.965, 4.990, 5.018, 5.037 and 5.044 GHz in band 2). The staircase still differs from single points by up to 9 MHz/V in a segment's slope (ss, band 2: 100, 113, 74 and 30 against 109, 114, 69 and 25 MHz/V), for the reason given under How the bench measures.
-
-The node capacitance run of the block runs still starts from the same initial condition, so its levels are low while it measures (see Model rows at ss).
+The block runs of the model read the oscillator as the bench does: every band at the park voltage, then the whole curves of the band nearest 5.0 GHz there and of its two neighbours, each point a held start-up counted over ten cycles from 4 ns. At ss they keep band 3 and lock it at 0.983 V with 81.71 MHz/V, at tt band 7 at 1.015 V with 124.71 MHz/V and at ff band 11 at 0.832 V with 99.13 MHz/V (signoff sim, bench model, schematic).
 
 ### Tuning curves over temperature
 
-`make vco-curves` runs every band at the model's five voltages at tt and -40, 27 and 125 C, with the bench's loads, and writes model/vco_curves_tt.txt. It counts five cycles from 3 ns, as the bench does.
-
-The table holds the curves that the logic bench uses for its temperature case. It was made with the 200 fF coupling capacitors and ten cycles from 4.2 ns, and it has not been made again since. In it the band nearest 5.0 GHz at 0.9 V (band 6) moves by 6.3 MHz over the range, but the correction is set for that band: the spread at 0.9 V grows to 12 MHz in band 0 and to 19 MHz in band 15, where the tank's other capacitance and the swing differ. The run took 512, 461 and 519 s of analysis at -40, 27 and 125 C, with one worker.
+`make vco-curves` runs every band at the model's five voltages at tt and -40, 27 and 125 C, with the bench's loads and holds, and writes model/vco_curves_tt.txt, which the logic bench uses for its temperature case.
 
 ## Design failures met
 
@@ -101,54 +95,46 @@ The first build of the four groups took vtemp from a divider on vlev1. The divid
 
 The first bench counted 15 cycles from 5 ns in an 8.2 ns transient. Below about 4.65 GHz the 16th crossing fell after the end, and those points came out as nan. The bench now counts five cycles from 3 ns in a 4.4 ns transient, which finds its sixth crossing down to about 4.29 GHz, and the drift runs count ten cycles from 4.2 ns in 6.5 ns.
 
+### Band switch nodes that settled over a microsecond
+
+The open switches' nodes were pulled to vlev1 through PMOS of 0.42 by 4 um, whose gate drive (vlev1 against a grounded gate) sits just above threshold. Such a pull-up conducts far more when its node swings above vlev1 than below, so it rectified the swing and pulled the nodes down, from 0.94 V to 0.72 V at ss, with a time constant of several hundred nanoseconds. The band's frequency climbed with them, by about 8 MHz from 3 ns to 690 ns (ss, band 2, 0.9 V, scratch run of 1.5 us with the bench's loads), and the loss they added flattened the ss curve. Settled, band 3 at ss read 4930.0, 4953.7, 4982.7, 5001.9 and 5009.1 MHz at 0.4, 0.65, 0.9, 1.15 and 1.4 V and band 2 5030.0 MHz at 0.9 V (scratch runs of 1.2 us, counted over the last 100 ns and still climbing 2 MHz over the last 600 ns). The search then keeps band 3, which locks near 1.12 V at about 59 MHz/V. The pull-ups are now lvt PMOS of 0.42 by 0.35 um, whose nodes settle within a few nanoseconds at 0.86 V at ss. With them band 2 at ss settles at 5041.5 MHz within about 10 ns.
+
+### Counts taken before the bias nodes settled
+
+The bench and the block runs counted each point from 3 ns after a small kick. The ladders and the tail mirror's gate were still recovering from start-up then, and with the old pull-ups the band switch nodes had hardly started to move. On those counts bands 2 and 3 at ss lay about equally far from 5.0 GHz at 0.9 V, so the model's search kept band 2, which locks at 0.73 V at 104 MHz/V, where the settled oscillator gives band 3. The counts are now held and checked as described under How the bench measures. On the old pull-ups the check read settle_mhz 4.37 MHz at tt.
+
+### Model rows at ss on the flat curve
+
+On the settled oscillator with the fast pull-ups, the model at ss kept band 3 at 0.983 V with 81.71 MHz/V and gave bw_pass 3.721 MHz against 4 MHz, with the passive pump at code 2 (signoff sim, bench model, ss, schematic). bw_mult read 1.645 MHz. The passive gear now runs at code 3 (the model note, Passive bandwidth at ss).
+
 ## Open items
 
-### Drift at ff
+### Drift
 
-The centre band drifts by 6.8 MHz at tt and 4.1 MHz at ss, but by 13.3 MHz at ff (5.0091 GHz at -40 C to 4.9958 GHz at 125 C), against 10 MHz, so the row is not in the configuration. At ff the varactor's lower threshold leaves the temperature groups past their steep region at the cold end. These attempts were made:
+On settled counts the centre band at 0.9 V drifts by 19.73 MHz at tt and 19.61 MHz at ss and by 5.72 MHz at ff (Results), against 10 MHz, so vco_drift misses at tt and ss. The band now rises with temperature at tt and ss. The temperature groups were sized on counts taken 4.2 to 6.5 ns after start-up, before the bias nodes had settled, and on the old band pull-ups, so they over-correct on the settled oscillator. `make vco-curves` gives 12.6 to 22.9 MHz over every band at tt. A band kept at one end of the range may sit near the edge of its curve at the other. Band 3 at ss reaches 5.019 GHz at 1.4 V at 125 C but only 5.005 GHz at -40 C, on the flat top of its curve (point runs of the vco bench's circuit), so a large temperature change after lock needs a new search. These attempts were made, all on unsettled counts:
 
 1. The fixed ladder alone: 31.6 MHz at tt (scratch run with the bench loads).
 2. Control levels biased from the tank common mode: 5.2 MHz at tt, but the ss overlap fell to about 0.1.
 3. One group of ten temperature varactors on vlev1: 9.35 (tt), 8.4 (ss) and 12.0 MHz (ff), vco bench runs.
-4. Four groups on four bias points: 6.3 (tt), 4.4 (ss) and 12.8 MHz (ff) with the 200 fF coupling capacitors. In scratch runs (without the bench's wire load and with its earlier control ladder) the same groups gave 8.7, 5.6 and 7.2 MHz, so the ff figure moved with the control levels.
+4. Four groups on four bias points: 6.3 (tt), 4.4 (ss) and 12.8 MHz (ff) with the 200 fF coupling capacitors, and 6.8, 4.1 and 13.3 MHz with the 80 fF coupling capacitors.
 
-With the 80 fF coupling capacitors (this design) the same groups give 6.8 (tt, band 7), 4.1 (ss) and 13.3 MHz (ff), vco bench runs, so the change of coupling added 0.5 MHz at ff. A fifth group biased above vtref3 for the cold end at ff, sized against the tt and ss spreads, is the next step.
+The groups must be sized again on settled counts.
 
 ### Kvco at the lock point
 
-Kvco at the lock point is 115.6 MHz/V at tt, 106.8 at ss and 100.4 at ff (vco bench, this design), inside 100 to 130 MHz/V, but with 0.4 % to spare at ff, and it depends on where the bands fall against 5.0 GHz. Over lock points from 0.72 to 1.08 V, which the band nearest 5.0 GHz at 0.9 V can reach, the centre band's curve gives 108 to 121 MHz/V at tt, 58 to 109 at ss and 85 to 137 at ff. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.2 V lower at ss than at ff. Which part of its band's curve the lock point lands on then depends on where the band falls against 5.0 GHz. These attempts were made:
+On settled counts Kvco at the lock point is 124.8 MHz/V at tt, 81.8 at ss and 99.1 at ff (Results), against 100 to 130 MHz/V, and it depends on where the bands fall against 5.0 GHz. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.25 V lower at ss than at ff. At ss the kept band locks near 1 V on the flat top of its curve, and at ff near 0.83 V below its steep part. The loop's bandwidth rows hold at every corner with the passive gear at code 3 (the model note, Passive bandwidth at ss). These attempts were made:
 
 1. A model of the kit's varactor equations with the swing, for one to three levels: the ratio of highest to lowest Kvco over 0.65 to 1.15 V and the three corners was at least 1.45 for every level set tried, where 100 to 130 MHz/V allows 1.3.
 2. Three levels of 4, 4 and 5 varactors on a ladder at 0.86, 1.12 and 1.38 V: 110.2 (tt), 96.8 (ss) and 135.1 MHz/V (ff), vco bench runs with one group of temperature varactors.
 3. A fifth varactor on the middle level lifted the ss slope, but node P at 0.4 V reached 339 fF at ff (scratch run, band 12). A coupling capacitor 1.5 times larger raised the ss slope by 2 % (scratch run).
 4. The control ladder raised to 0.95, 1.20 and 1.37 V: 135.6 (tt), 113.6 (ss) and 131.4 MHz/V (ff), vco bench runs with 200 fF coupling capacitors and ten cycles counted from 4.2 ns.
 5. A ladder that follows the varactor's threshold. The only kit devices whose model moves with it are the varactors themselves, and a transistor moves with the corner's temperature as well. A diode-connected 1.8 V NMOS of 4 by 1 um moves the wrong way at the paired corners, by -0.064 to -0.006 V at ss from 0.2 to 20 uA. At its zero temperature coefficient a 5 V NMOS of 4 by 0.5 um moves +0.072 V at ss and -0.062 V at ff at a fixed current, but no current source on the chip is fixed at both: fed through a resistor from vdd, a Vgs multiplier on it gave -0.044 V at ss and +0.034 V at ff at its top level (1.42 V), and fed from the bias cell it gave +0.088 and -0.073 V but rose 0.18 V from -40 to 125 C at tt, which would add about 20 MHz of drift. DC scratch runs, not built into the oscillator. A model of the varactor equations with the swing, fitted to the bench's curves, also found no split of 10 to 17 varactors a side over five levels from 0.7 to 1.39 V that keeps node P under 318 fF and holds Kvco closer than 77 to 152 MHz/V over lock points from 0.72 to 1.08 V at the three corners, because at the same place on the curve Kvco at ss runs about 15 % below ff.
-6. Coupling capacitors of 80 fF in place of 200 fF (this design), measured with the staircase bench described above: 106.8 (tt), 104.9 (ss) and 95.5 MHz/V (ff). The staircase reads Kvco low at ff, so this bench was not kept.
-7. The same design with every point started on its own (this design and bench): 115.6 (tt, band 7 at 1.044 V), 106.8 (ss, band 2 at 0.703 V) and 100.4 MHz/V (ff, band 11 at 0.795 V). The smaller coupling capacitors raised every band by a few MHz, which moved the ff lock point from 0.884 to 0.795 V, below the steep part of its curve.
+6. Coupling capacitors of 80 fF in place of 200 fF, measured with the staircase bench: 106.8 (tt), 104.9 (ss) and 95.5 MHz/V (ff). The staircase reads Kvco low at ff, so this bench was not kept.
+7. The same design with every point started on its own and counted from 3 ns, before the bias nodes settled: 115.6 (tt, band 7 at 1.044 V), 106.8 (ss, band 2 at 0.703 V) and 100.4 MHz/V (ff, band 11 at 0.795 V).
+8. lvt band pull-ups and settled counts (this design): 124.8 (tt), 81.8 (ss) and 99.1 MHz/V (ff), vco bench runs.
+9. A level ladder on a diode-connected lvt PMOS, whose voltage moves +0.075 V at ss and -0.075 V at ff at 27 C and a fixed current (DC scratch runs). Fed from the bias cell it rose by 0.3 V from -40 to 125 C at tt. Fed through a resistor, or from a copy of the ladder's current, the current's own corner took the tracking back, and its top level sat 0.02 to 0.05 V lower at ss than at tt. With ideal sources at the levels that full tracking would give, the kept bands read about 130, 92 and 142 MHz/V (scratch runs of the vco bench's circuit, nine points a band), so tracking alone does not hold the window.
 
-A fixed capacitor about 2 fF larger (xcfix 17.28 um square) would lower every band by about 5 MHz and, from the tables above, move the lock points to about 0.76 V in band 6 at tt, 0.76 V in band 2 at ss and 0.86 V in band 11 at ff, with about 122, 108 and 111 MHz/V. That needs new runs at the three corners. A level ladder built on a reference that holds the current of a 5 V NMOS at its zero temperature coefficient (its gate-source voltage across a resistor, held by an amplifier), with every level a resistor ratio of that voltage, would follow about two thirds of the varactor's threshold without a temperature coefficient, and is the way to hold Kvco over the whole reach of the lock point.
-
-### Model rows at ss
-
-The loop rows of the model at ss (bw_pass, peak_pass, peak_mult, cold_lock and relock) and bw_mult at ff missed because the block runs read the oscillator's curves flat at ss and steep at ff (see Tuning curves in the block runs). These attempts were made:
-
-1. The block runs' tuning started from the operating point with a current kick, with the 80 fF coupling capacitors, one run of `signoff sim signoff/lakcap.toml model --corner ss` (model). The block runs now lock band 2 at 0.727 V with Kvco 104.3 MHz/V, against band 3 at 0.877 V with 47.9 MHz/V before, and the model gives bw_pass 5.121 MHz (linear loop 5.147), peak_pass 0.526 dB, bw_mult 2.259 MHz, peak_mult 0.380 dB, cold lock 10.68 us at the worst of four phases, relock 1.057 us at the worst case and a shift hit of 0.47 ps, every one inside its limit. The bench still exited with a failure, because its own check of the node capacitance found the settled figure 20.2 % from the vco bench's method (202.8 against 250.6 fF at 0.4 V, where the vco bench reads 225.6 fF), so signoff recorded no figure for these rows. The node capacitance run of the block runs still starts the tank from vdd. Started from the operating point with a current kick, as the tuning run now is, the same run reads 231.9, 119.9 and 75.4 fF settled at 0.4, 0.9 and 1.4 V against 249.1, 127.8 and 80.1 fF by the vco bench's method, at most 6.9 % apart, where the vco bench reads 225.6, 123.7 and 74.5 fF (scratch run of that block run at ss in band 2). bw_mult at ff was not run again. The vco bench now reads 100.4 MHz/V at the ff lock point, against 168 MHz/V in the earlier block runs, so the multiplier bandwidth at ff should fall to about 2 MHz (the tt figure of 2.24 MHz scaled by Kvco, an estimate, not a run).
-
-2. The node capacitance run of the block runs also started from the operating point with the kick, and the pump with saturated switches and the model's pulse-charge table came in (clean-clone CI run of commit 7f99cf7, bench model, ss). The node capacitance check held (7.1 %), and every row is inside its limit at ss: bw_pass 5.719 MHz, peak_pass 0.546 dB, bw_mult 2.605 MHz, peak_mult 0.675 dB, cold lock 10.70 us, relock 1.223 us. The bench still exits with a failure, because the multiplier peaking differs from the linear loop's 0.345 dB by 0.33 dB, more than the 10 % allowed, so signoff records no figure for these rows at ss. At tt and ff the model and the linear loop agree (bw_mult 2.333 against 2.369 MHz at ff, which now meets its row). The cause is the model's pump: at ss the lock cycle's charge is cancelled by a DN pulse of about 17 ps in the multiplier gear and 24 ps in the passive gear, close to the 25 ps edge of the first segment of the pulse-charge table, and the 2 ps tones cross that edge, where the charge per ps changes from 1.20 to 0.99 of the DC current.
-3. With the tones cut from 2 to 0.5 ps (the same parameters, model transfer outside the bench), the multiplier gear agrees with the linear loop at ss (2.706 MHz and 0.345 dB against 2.713 MHz and 0.345 dB), and tt and ff still agree in both gears. The passive gear at ss then reads 5.819 MHz and 0.609 dB against 6.155 MHz and 0.474 dB, because its static DN pulse sits within 1 ps of the segment edge, where no single gain describes the model's pump. The tones were left at 2 ps. A pump table that changes its charge per ps smoothly across the widths, and a linear loop that takes the slope at the static pulse width, would remove the edge.
-4. The model's pump now delivers a charge that follows a smooth curve of the pulse width through the same measured points, and the linear loop takes the pump's gain as the slope of that curve at the static DN width of each gear (see the notes on the real-number model, Pump). At ss that width is 20.2 ps in the multiplier gear and 24.1 ps in the passive gear, where the slope is 1.209 and 1.182 of the DC current. A monotone piecewise cubic through the points was tried first. Its slope falls from 1.25 to 1.13 over the first 25 ps, the tones swing the width by about 20 ps, and the multiplier peaking read 0.465 dB against 0.352 dB (model transfer outside the bench, on the parameters that the ss block runs give, the same as in the runs below). The curve kept is a cubic spline with a continuous second derivative, whose slope falls only from 1.23 to 1.20 over the first 25 ps. One run of `signoff sim signoff/lakcap.toml model` at each corner (model) gives the figures below, and the bench passes its own comparison at all three.
-
-| Figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| bw_pass (MHz), model against linear loop | 5.315 / 5.300 | 6.092 / 6.043 | 5.281 / 5.315 |
-| peak_pass (dB) | 0.724 / 0.698 | 0.566 / 0.479 | 0.922 / 0.920 |
-| bw_mult (MHz) | 2.342 / 2.323 | 2.671 / 2.686 | 2.354 / 2.393 |
-| peak_mult (dB) | 0.438 / 0.468 | 0.386 / 0.347 | 0.570 / 0.570 |
-| cold_lock (us) | 10.424 | 10.662 | 10.355 |
-| relock (us) | 0.852 | 1.185 | 0.877 |
-| shift_hit (ps) | 4.49 | 4.62 | 2.64 |
-
-The passive peaking at ss is the closest to the 10 % allowed (0.087 dB). It does not come from the pump. The tones move node P by up to about 17 mV at the reference edges, across the model's 20 mV bins of node P's capacitance, and with that capacitance held at its lock value the same run reads 6.014 MHz and 0.493 dB against 6.043 MHz and 0.479 dB (model transfer outside the bench). With 0.5 ps tones it reads 6.016 MHz and 0.484 dB.
+A level ladder built on a reference that holds the current of a 5 V NMOS at its zero temperature coefficient (its gate-source voltage across a resistor, held by an amplifier), with every level a resistor ratio of that voltage, would follow about two thirds of the varactor's threshold without a temperature coefficient, and is the way to narrow the spread over the whole reach of the lock point. It was not built.
 
 ### Band step
 
