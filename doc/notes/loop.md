@@ -599,3 +599,7 @@ Run I is `signoff sim`, bench loop, tt, at commit b14b633, with the passive gear
 
 Its multiplier settling deck equals run G's and took 26 % less CPU, and its block runs 24 % less, so at run G's load its prerun, settling and ten-cycle runs would take about 1430 s, 13 % less than run G's 1635 s. The same bench at ss (`signoff sim`, bench loop, ss, commit b14b633, schematic) gives the passive figures of run H and the multiplier figures of the README's CI run (`lock_mult_ps` 51.09, `agree_mult_pct` 10.21, `settled_mult` 1), every count 32, both signs 1 and `power_mw` 14.19. It took 32, 288, 229, 259 and 250 s for the same five runs, 1058 s in all, and 1261 s for the whole bench, on a machine about as loaded as for run I. The whole bench has not been run at ff with the multiplier gear back on its B-source edge. Each gear's runs there are generated as in run H (passive) and in the README's CI run (multiplier), so their figures are expected to equal those runs', with `settle_mult` met at ff only through the 50 ps grid as above.
 
+
+### The multiplier gear at ff on the settled oscillator
+
+With the oscillator read settled (the oscillator note, How the bench measures) and the passive gear at code 3, the loop bench keeps band 11 at ff and locks it at 0.832 V with 99.13 MHz/V, where it kept the same band at 0.853 V with 94.68 MHz/V before. Its plan for the multiplier gear now ends the run at 1.421 us with a window of 111 cycles, and the run settles (`settle_mult` 1, `lock_mult` 0.49 ps, `agree_mult` 1.84 %, signoff sim, bench loop, ff, commit 4ef2466, extracted pump and buffer). At ss the same gear keeps band 3 at 81.71 MHz/V, and its plan runs to the longest 2.995 us with a window of 142 cycles, which took 914 s of CPU, the largest run of the bench. The bench took 1890, 2265 and 1961 s of CPU at tt, ss and ff, its block runs included.
