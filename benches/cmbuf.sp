@@ -35,24 +35,19 @@ vsup_off vdd_off 0 {vdd}
 vforce out_off 0 0.9
 xoff 0 vdd_off 0 vdd_off vdd_off out_off out_off 0 0 0 0 0 low ibias_off vdd_off 0 cpbuf
 
+* Solve with KLU and keep each ac run's operating point
+* Every operating point of this deck fails the plain Newton attempt and is found by gmin stepping, so
+* noopiter drops only the failed attempt. In signoff's HSPICE mode a dc sweep solves each point from the
+* start as op does, so the follower's error is read at the ac runs' kept points and at five more.
+.option klu noopiter keepopinfo
+
 .control
 set num_threads=1
 
-* Sweep the input over the control window
-dc vin 0.4 1.4 0.1
-let follow_err_mv = 1000 * vecmax(abs(v(bo) - v(inp)))
-print follow_err_mv
-
-* Take supply current and leakage at mid window
-op
-let idd_ua = -1e6 * (i(vsup) - i(vsup_alone))
-let idd_off_ua = -1e6 * i(vsup_off)
-let off_leak_na = 1e9 * abs(i(vforce))
-print idd_ua idd_off_ua off_leak_na
-
-* Recover the loop gain from the follower response, A = H / (1 - H)
+* Read the loop gain at six inputs, A = H / (1 - H), and the follower's error at each
 set gbw_min = 1e12
 set pm_min = 1e3
+set follow_max = 0
 foreach vcm 0.4 0.6 0.8 1.0 1.2 1.4
   alter vin dc = $vcm
   ac dec 40 1e4 1e10
@@ -74,9 +69,33 @@ foreach vcm 0.4 0.6 0.8 1.0 1.2 1.4
   if pm < $pm_min
     set pm_min = "$&pm"
   end
+
+  * Read the error at the run's own operating point
+  setplot previous
+  let follow = 1000 * abs(v(bo) - v(inp))
+  if follow > $follow_max
+    set follow_max = "$&follow"
+  end
 end
 echo "gbw_mhz = $gbw_min"
 echo "pm_deg = $pm_min"
+
+* Solve the inputs between those, with supply current and leakage at mid window
+foreach vcm 0.5 0.7 0.9 1.1 1.3
+  alter vin dc = $vcm
+  op
+  let follow = 1000 * abs(v(bo) - v(inp))
+  if follow > $follow_max
+    set follow_max = "$&follow"
+  end
+  if $vcm eq 0.9
+    let idd_ua = -1e6 * (i(vsup) - i(vsup_alone))
+    let idd_off_ua = -1e6 * i(vsup_off)
+    let off_leak_na = 1e9 * abs(i(vforce))
+    print idd_ua idd_off_ua off_leak_na
+  end
+end
+echo "follow_err_mv = $follow_max"
 .endc
 
 .end

@@ -62,16 +62,20 @@ fcharge 0 charge vctl 1
 ccharge charge 0 0.1p
 rcharge charge 0 1e8
 
+* solve with KLU and keep each ac run's operating point
+* Every operating point of this deck fails the plain Newton attempt and is found by gmin stepping, so
+* noopiter drops only the failed attempt.
+.option klu noopiter keepopinfo
+
 .control
 set num_threads=1
 
-* The sources are altered in place, because alterparam needs a reset that parses the kit models again.
-op
-let supply_now = v(vdd)
-set supply = "$&supply_now"
-
 * sweep the window with up on, then dn on, at code 2 and code 1
+* The sources are altered in place, because alterparam needs a reset that parses the kit models again.
+* The supply for the levels is read from the first sweep.
 dc vctl 0.4 1.4 0.1
+let supply_now = v(vdd)[0]
+set supply = "$&supply_now"
 alter vua dc = $supply
 alter vub dc = 0
 alter vda dc = 0
@@ -126,7 +130,12 @@ end
 echo "icp_spread_pct = $&icp_spread_pct"
 
 * delivered current of every code at 0.9 V, up alone then dn alone
-foreach code 0 1 2 3 4 5 6 7
+* Codes 1 and 2 at 0.9 V are points of the sweeps, so they are not solved again.
+echo "iup_ua_code1 = $&iup_ua_c1"
+echo "idn_ua_code1 = $&idn_ua_c1"
+echo "iup_ua_code2 = $&iup_ua_c2"
+echo "idn_ua_code2 = $&idn_ua_c2"
+foreach code 0 3 4 5 6 7
   let bit2 = floor($code/4)
   let bit1 = floor(($code - 4*bit2)/2)
   let bit0 = $code - 4*bit2 - 2*bit1
@@ -153,22 +162,22 @@ foreach code 0 1 2 3 4 5 6 7
 end
 alter vi2 dc = 0
 
-* quiescent current and node capacitances at code 2, both off
+* node capacitances at code 2, both off, one pin at a time
 alter vi1 dc = $supply
 alter vi0 dc = 0
 alter vua dc = $supply
 alter vub dc = 0
 alter vda dc = $supply
 alter vdb dc = 0
-op
-let idd_ua = -i(vsup)*1e6
-echo "idd_ua = $&idd_ua"
-
-* node capacitances, one pin at a time
 alter vctl acmag=1
 ac lin 1 100meg 100meg
 let cvctrl_ff = abs(imag(i(vctl)))/(2*pi*100e6)*1e15
 echo "cvctrl_ff = $&cvctrl_ff"
+
+* quiescent current at the first run's operating point
+setplot previous
+let idd_ua = -i(vsup)*1e6
+echo "idd_ua = $&idd_ua"
 alter vctl acmag=0
 alter vpu acmag=1
 ac lin 1 100meg 100meg
