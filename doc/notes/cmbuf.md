@@ -110,3 +110,5 @@ The margin leans on the zero resistor, so it falls where the resistor runs high 
 The body effect on the PMOS pair raises its threshold by about 0.15 V. The follow error stays below 1.2 mV over 0.3 to 1.5 V at every corner, so both pairs still cover the window, but the crossings (ss with fast PMOS, for example) have not been run.
 
 On the first drawing's extracted cell the cmbuf bench took 131 s of CPU at tt, 248 s at ss and 186 s at ff, and the shift bench 175 s at tt, 147 s at ss and 199 s at ff (signoff sim, with other runs on the machine). With the bench's third cpbuf and the redrawn cell it takes 265, 226 and 243 s (Results).
+
+The bench now reads the follower's error at the loop-gain runs' own operating points and at the five inputs between them, in place of a dc sweep that signoff's HSPICE mode solves point by point from the start, and it solves with KLU. With every figure unchanged, that took its CPU from 310, 288 and 403 s to 106, 114 and 145 s at tt, ss and ff (signoff sim, extracted cell, both decks side by side on a loaded machine).

@@ -261,3 +261,5 @@ Passive loop creeping after a phase step. The replica amplifier sees vctrl throu
 ## Cost of the bench
 
 The bench takes 158 to 180 s of CPU a corner (Results). Its four DC sweeps take 0.1 V steps (11 points each, the mid-window point and both ends among them), and the codes, pump states and pulses are set by altering the sources in place, with no reset. The pulse charges come from one transient a voltage of 19 reference cycles, whose UP and DN drivers each have a second source in series that moves their rising edge earlier in the lone-pulse cycles. The input capacitances are read through small sources in series with the driven pins, so the testbench no longer carries a second pump, and the recovery after enable is a short transient of its own at the end.
+
+The deck now solves with KLU, skips the plain Newton attempt that each of its operating points fails, and takes its supply, its quiescent current and the currents of codes 1 and 2 from runs it already makes. With every figure unchanged, that took its CPU from 283, 229 and 284 s to 232, 189 and 235 s at tt, ss and ff (signoff sim, extracted cell, both decks side by side on a loaded machine).
