@@ -27,39 +27,40 @@ A missing reference edge raises ref_miss within one reference period, which gate
 
 ## Results
 
-The table comes from one run of `.ci/run` on a clean clone of commit 1c3353b with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors, except the pump and the buffer, which every bench and the closed loop take from their drawn cell, extracted with its wiring capacitance (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
+The table comes from one run of `.ci/run` on a clean clone of commit 8777846 with an empty HOME, at the typical (tt: 1.8 V, 27 C), slow (ss: 1.71 V, 125 C, high resistance and capacitance) and fast (ff: 1.89 V, -40 C, low resistance and capacitance) corners. Block rows are from the schematics on transistors, except the pump and the buffer, which every bench and the closed loop take from their drawn cell, extracted with its wiring capacitance (Drawn pump and buffer, below). Model rows come from the real-number model with the block parameters that the bench measured at that corner. Settling rows come from the settling run, with the pump, filter, buffer, detector, lock detector and bias on transistors around a behavioural oscillator and divider fitted at the corner. Cycle, sign and power rows come from one ten-cycle run a gear with every block on transistors, started in lock. "no figure" means that the bench gave no value for the row at that corner, and a dash that the row is not required there.
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.648 | 4.450 | 4.847 | transistors, bench vco |
-| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.332 | 5.139 | 5.500 | transistors, bench vco |
-| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.571 | 0.382 | 0.651 | transistors, bench vco |
-| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 271.1 | 225.6 | 299.2 | transistors, bench vco |
-| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.840 | 1.777 | 1.912 | transistors, bench vco |
-| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 6.79 | 4.09 | 13.3, unmet | transistors, bench vco |
-| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 115.6 | 106.8 | 100.4 | transistors, bench vco |
-| Passive bandwidth (`bw_pass`) | 4 to 10 MHz | 5.465 | 5.199 | 4.304 | model, bench model |
-| Multiplier bandwidth (`bw_mult`) | 1.5 to 3 MHz | 2.391 | 2.247 | 1.984 | model, bench model |
-| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.708 | 0.545 | 1.089 | model, bench model |
-| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.464 | 0.383 | 0.682 | model, bench model |
-| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.25 | 10.23 | 10.16 | model, bench model |
-| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.775 | 0.775 | 0.736 | model, bench model |
-| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.46 | 5.81, unmet | 4.34 | model, bench model |
-| Passive gear locked (`lock_pass`) | at most 100 ps | 5.88 | 7.49 | 11.26 | settling run, bench loop |
-| Multiplier gear locked (`lock_mult`) | at most 100 ps | 3.98 | 16.00 | 6.96 | settling run, bench loop |
+| VCO lowest frequency, every band (`vco_low`) | at most 4.9 GHz | 4.643 | 4.449 | 4.841 | transistors, bench vco |
+| VCO highest frequency, every band (`vco_high`) | at least 5.1 GHz | 5.357 | 5.170 | 5.524 | transistors, bench vco |
+| Smallest overlap of adjacent bands (`vco_overlap`) | at least 0.25 band | 0.561 | 0.382 | 0.626 | transistors, bench vco |
+| Oscillator load on node P (`vco_cnode`) | at most 330 fF | 272.1 | 230.9 | 299.8 | transistors, bench vco |
+| Largest voltage on a 1.8 V device of the tank and bank (`vco_stress`) | at most 1.95 V | 1.831 | 1.779 | 1.909 | transistors, bench vco |
+| Drift of the locked band, -40 to 125 C (`vco_drift`) | at most 10 MHz | 19.73, unmet | 19.61, unmet | 5.72 | transistors, bench vco |
+| Settled count, 90 ns on less the table's count (`vco_settle`) | -1 to 1 MHz | -0.08 | -0.68 | 1.10, unmet | transistors, bench vco |
+| Kvco at the lock point (`vco_kvco`) | 100 to 130 MHz/V | 124.8 | 81.8, unmet | 99.1, unmet | transistors, bench vco |
+| Passive bandwidth (`bw_pass`, and `bw_pass_kept_ss` at ss) | 4 to 10 MHz | 8.754 | 5.145 | 6.262 | model, bench model |
+| Multiplier bandwidth (`bw_mult`, and `bw_mult_kept_ss` at ss) | 1.5 to 3 MHz | 2.846 | 1.645 | 2.102 | model, bench model |
+| Passive peaking (`peak_pass`) | at most 1.5 dB | 0.514 | 0.499 | 0.874 | model, bench model |
+| Multiplier peaking (`peak_mult`) | at most 1.5 dB | 0.409 | 0.475 | 0.661 | model, bench model |
+| Cold lock through search and shift (`cold_lock`) | at most 15 us | 10.24 | 10.45 | 10.15 | model, bench model |
+| Relock after an outage or one or two missing edges, worst of 26 cases (`relock`) | at most 1.5 us | 0.775 | 0.967 | 0.685 | model, bench model |
+| Phase hit of the gear shift (`shift_hit`, stretch) | at most 5 ps | 4.14 | 5.78, unmet | 3.38 | model, bench model |
+| Passive gear locked (`lock_pass`) | at most 100 ps | 1.78 | 22.77 | 7.35 | settling run, bench loop |
+| Multiplier gear locked (`lock_mult`) | at most 100 ps | 5.48 | 17.53 | 0.49 | settling run, bench loop |
 | Passive gear settled (`settle_pass`) | 1 | 1 | 1 | 1 | settling run, bench loop |
-| Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 0, unmet | settling run, bench loop |
-| Model against transistors, passive (`agree_pass`) | at most 20 % | 11.65 | 15.86 | 11.87 | settling run and model, bench loop |
-| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 4.32 | 10.65 | 2.93 | settling run and model, bench loop |
+| Multiplier gear settled (`settle_mult`) | 1 | 1 | 1 | 1 | settling run, bench loop |
+| Model against transistors, passive (`agree_pass`) | at most 20 % | 7.59 | 8.47 | 16.17 | settling run and model, bench loop |
+| Model against transistors, multiplier (`agree_mult`) | at most 20 % | 6.75 | 5.06 | 1.84 | settling run and model, bench loop |
 | VCO cycles per feedback period, passive (`cycles_pass`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, passive (`sign_pass`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
-| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.90 | - | - | transistors alone, bench loop |
+| Supply power in lock, larger gear (`power`) | at most 35 mW | 17.89 | - | - | transistors alone, bench loop |
 | Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -45.39 to 64.18, unmet (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
-| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -72.88 | - | transistors and oscillator gain, bench pfdcp |
-| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -89.37 | - | transistors and oscillator gain, bench pfdcp |
-| Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.73 | 3.39 | 3.31 | transistors, bench shift |
+| Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -68.61 | - | transistors and oscillator gain, bench pfdcp |
+| Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -88.24 | - | transistors and oscillator gain, bench pfdcp |
+| Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.70 | 3.40 | 3.35 | transistors, bench shift |
 | Pump mismatch (`cp_mismatch`) | at most 1 % | 0.0047 | 0.011 | 0.0028 | transistors, bench cp |
 | Pump current at code 2 (`cp_current`) | 135 to 165 uA | 148.5 | 147.0 | 149.0 | transistors, bench cp |
 | Charge of a 0.5 ns pulse against DC, UP and DN (`cp_pulse_up`, `cp_pulse_dn`) | 90 to 110 % | 98.1, 103.9 | 101.5, 108.3 | 97.4, 102.2 | transistors, bench cp |
@@ -87,17 +88,19 @@ The table comes from one run of `.ci/run` on a clean clone of commit 1c3353b wit
 | Logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 6 | 0, 21 | - | - | model with the RTL, bench logic |
 | Outputs unknown after reset (`reset_unknowns`) | 0 | 0 | - | - | RTL in Icarus, bench reset |
 
-The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge, and the oscillator note, Model rows at ss).
+The model bench meets its own comparison with the linear loop at every corner, since the model's pump carries the charge of a pulse on a smooth curve through the measured widths and the linear loop takes the pump's gain as that curve's slope at each gear's static pulse width (the model note, Pump gain at a segment edge).
 
-In this run the passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step. At 50 ps the B-source edge rippled the pump's charge per cycle with the phase at which it met the grid, which left a floor near 10 ps on the passive gear at ss, and with the saturated-switch pump it put `lock_mult` at tt 54 ps above a run at 20 ps (12.76 ps). The multiplier runs keep that edge and step, because with event edges, as at 20 ps, the multiplier gear at ff is not settled within the planned run, so `settle_mult` at ff rests on the 50 ps grid (the loop note, Cutting the settling and ten-cycle runs). In this run the multiplier gear at ff is not judged settled. It ends with 11.34 ps peak to peak over its last window of 117 cycles, after 11.51 ps over the window before, against 10 ps, where the run of commit 9102f83 ended with 0.97 ps after 22.64 ps. The detector's timing moved by under 0.3 ps between the two (the detector note, Arm node at the slow corner and -40 C), so the 50 ps grid no longer pins the error, and `settle_mult` stands open at ff with the gear's slow tail.
+Every point of the oscillator's tuning is counted settled: the level ladders and the tail mirror's gate are held at their operating point through start-up, and the band switches' pull-ups are short lvt devices that settle within a few nanoseconds, where the long PMOS before them took over a microsecond (the oscillator note, How the bench measures). On settled counts the search keeps band 7 at tt, band 3 at ss and band 11 at ff, which lock at 124.8, 81.8 and 99.1 MHz/V. Kvco at the lock point therefore misses 100 to 130 MHz/V at ss and ff, because the varactor's threshold moves by 0.112 V either way at those corners and the level ladder does not follow it, and the drift misses its 10 MHz at tt and ss (19.73 and 19.61 MHz), because the temperature varactors were sized on counts taken before the tank's bias nodes had settled. Kept at 125 C, band 3 at ss reaches only 5.005 GHz at 1.4 V at -40 C, so a large temperature change after lock may need a new search. At ff the settled count lies 1.10 MHz from a count 90 ns on, against 1 MHz. With the passive pump at code 2 the passive bandwidth at ss read 3.721 MHz, so the passive gear runs at code 3 (200 uA), which puts it at 5.1 to 8.8 MHz over the corners (the model note, Passive bandwidth at ss).
+
+The passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step (the loop note, Cutting the settling and ten-cycle runs). On the settled oscillator the multiplier gear at ff settles within its planned run of 1.42 us (the loop note, The multiplier gear at ff on the settled oscillator).
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
 
-The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -34.55 to 45.73 ps at 0.4 V, -36.90 to 57.43 ps at 0.9 V and -36.93 to 49.22 ps at 1.4 V. The signed worst of the three reads -45.39 to 64.18 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note). The same 20 seeds read -36.94 to 50.29 ps before the detector's arm keeper was clocked, with nominal figures within 0.2 ps of the present ones. A device added to the detector changes every later mismatch draw of a seed, so that pass rested on its 20 draws, and the row stands open. The spur bench finds the static offsets at ss within -15.3 to -2.1 ps in both gears and gives -72.88 dBc in the passive gear and -89.37 dBc in the multiplier gear.
+The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). Over the 20 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -34.55 to 45.73 ps at 0.4 V, -36.90 to 57.43 ps at 0.9 V and -36.93 to 49.22 ps at 1.4 V. The signed worst of the three reads -45.39 to 64.18 ps, a wider spread because the worst voltage, and its sign with it, moves from sample to sample (the pump and buffer note). The same 20 seeds read -36.94 to 50.29 ps before the detector's arm keeper was clocked, with nominal figures within 0.2 ps of the present ones. A device added to the detector changes every later mismatch draw of a seed, so that pass rested on its 20 draws, and the row stands open. The spur bench finds the static offsets at ss at -11.4 ps in the passive gear and -15.2 ps in the multiplier gear, and gives -68.61 dBc and -88.24 dBc.
 
-The stretch row `shift_hit` reads 4.46, 5.81 and 4.34 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by 3.4 to 4.1 ps (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
+The stretch row `shift_hit` reads 4.14, 5.78 and 3.38 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic's pump. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by that difference (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
-The run of commit 98c0882, with `settle_mult` on the open list, gave every figure of the table again and ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught, in 43.3 minutes of wall time and 238.4 CPU-minutes on 8 cores. The run of commit 1c3353b before it ended in SIGNOFF FAIL on `signoff/lakcap.toml`, on `settle_mult` at ff, and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 42.0 minutes of wall time and 231.6 CPU-minutes on 8 cores, over the 180 that leave a machine with 2 cores room inside CI's two hours. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 31.1, 32.2 and 44.5 CPU-minutes at tt, ss and ff, the model bench 5.0, 4.8 and 6.7, the 20 mismatch samples of the cpbuf bench 15.4, the pfdcp bench 3.6, the logic bench 1.8, the detector's skew bench 1.6 for its 20 samples and the planted faults' reruns 10.5 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 3.3 to 3.7 minutes a corner, the pump bench 8.9 to 11.5 and the buffer bench 8.1 to 10.1. The decks of both runs are those of the run of commit 9102f83 but for the detector's two added devices and the pfd bench's run at ss and -40 C (0.6 CPU-minutes), and the machine ran slower that day: the cpbuf bench's deck without samples took 21.7 CPU seconds at one time and 45.2 to 49.2 an hour and a half later on the same tree. The run of commit 9102f83 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml` in 24.3 minutes of wall time and 138.3 CPU-minutes on 8 cores, with the loop bench at 19.5, 20.0 and 24.6 CPU-minutes and the 20 mismatch samples of the cpbuf bench at 8.0. The extracted cell costs about what its schematic did (139.2 CPU-minutes for the schematic's run of commit 2a5a22b).
+The run of commit 8777846 ended in SIGNOFF OPEN on `signoff/lakcap.toml` and SIGNOFF PASS on `signoff/cpbuf.toml`, with every planted fault caught (three in `signoff/lakcap.toml`, the layout slip in `signoff/cpbuf.toml`), in 33.9 minutes of wall time and 174.5 CPU-minutes on 8 cores, inside the 180 that leave a machine with 2 cores room inside CI's two hours, with 3 % to spare. `.ci/run` prints the CPU-minutes of every bench and corner before its last line. In this run the loop bench took 29.4, 34.8 and 30.8 CPU-minutes at tt, ss and ff and the model bench 0.8, 1.2 and 0.7, because the two benches of a corner share their block runs, which the first to start them measures (the model note, Cost of the block runs). The 20 mismatch samples of the cpbuf bench took 11.2, the pfdcp bench 3.8 and the planted faults' reruns 8.6 in all. The deck benches' rows are ngspice's run times, which count its waits on a loaded machine: the vco bench 4.9 to 5.8 minutes a corner, the pump bench 5.5 to 5.8 and the buffer bench 2.2 to 2.9, where the run of commit 98c0882 took 8.9 to 11.5 and 8.1 to 10.1 for the last two, before their decks stopped solving operating points twice (the pump note, Cost of the bench). The run of commit ac6c407, with the earlier pump and buffer decks and three other ngspice runs on the machine, gave every figure of the table again in 42.5 minutes of wall time and 197.8 CPU-minutes. The machine's speed moves these figures by up to half from day to day (the cpbuf bench's deck without samples took 21.7 to 49.2 CPU seconds on one tree within two hours), so the margin under 180 is thin.
 
 The run of commit b80c006 before that, with the same cell, ended in SIGNOFF FAIL on two rows. `static_phase` read 73.61 ps, because the reduction of the extracted netlist merged each device's fingers with m alone, so the kit's mismatch model drew one finger's spread for the whole device. The reduced netlist now carries the kit's finger count (mult) as well. `spur_pass` and `spur_mult` gave no figure, because at the ripple run's 20 ps step cap fb reached the detector 1.01 ps off the offset asked, against the bench's 1 ps check. The cap is now 10 ps at about the same CPU (the reference spur note). Earlier clean-clone runs, with the pump and buffer simulated from their schematic, took 139.2 CPU-minutes (commit 2a5a22b), 154.6 and 133.7 (commits 387a094 and a6dba34) and 251.7 and 335.5 (commits 0954602 and 451b7ee). The cuts since those two are the passive settling run's event-driven feedback edge, fewer ngspice sessions and shorter records in the block runs, a cheaper operating point in the static search, shorter pump-bench and ripple runs, and the RY fault aimed at the multiplier bandwidth at tt alone (the loop note, Cutting CI under 180 CPU-minutes). The machine's own speed moves the figure as well: the same multiplier settling deck took 26 % less CPU in one run than in another. Device bypass was tried on every run of the loop bench and left out: it moved the passive gear's first cycles at ff by up to 89 ps and stopped the tuning run at ff and a ten-cycle run at tt on cosh errors (the loop note, Cutting the runs again).
 
@@ -147,7 +150,7 @@ You need the tools that this machine carries: ngspice, the SKY130 kit under `$PD
 | `make vco-curves` | Renews `model/vco_curves_tt.txt`, the tuning curves at -40, 27 and 125 C that the logic bench uses |
 | `make model-params` | Renews `model/params_tt.svh`, the typical block parameters that the logic bench uses |
 
-`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots `vco_tuning.png`, `lock_pass.png` and `lock_mult.png` in `doc/` were renewed by `python3 scripts/plots.py` from the CI run of commit 1c3353b above, and `doc/cpbuf_layout.png` by `make layout-png` from the layout of commit 9102f83, which is unchanged since. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
+`make` on a clean clone of commit ff8ca53 with an empty HOME took 13.8 minutes of wall time and 38.6 CPU-minutes on 8 cores, with every bench at tt, and ended with its plots. The plots `vco_tuning.png`, `lock_pass.png` and `lock_mult.png` in `doc/` were renewed by `python3 scripts/plots.py` from the CI run of commit 8777846 above, and `doc/cpbuf_layout.png` by `make layout-png` from the layout of commit 9102f83, which is unchanged since. One bench at a time, on commit 70a00b9, it took 46.7 minutes. The closed loop is the longest bench, so it starts first.
 
 ## Layout of the project
 

@@ -182,11 +182,12 @@ The first pump table changed its gain in steps at 25 and 250 ps. At ss the DN pu
 
 ### Passive bandwidth at ss
 
-On the settled oscillator the kept bands lock at 124.7 MHz/V at tt, 81.7 at ss and 99.1 at ff. With the passive pump at code 2 (150 uA) the passive bandwidth was 6.430, 3.721 and 4.538 MHz, below its 4 MHz at ss. The passive gear now runs at code 3 (200 uA), the finer of its two knobs, because the next RX code is 55 % higher. One run of `signoff sim signoff/lakcap.toml model` at each corner (model, schematic) gives the figures below. The multiplier gear, relock and cold lock do not move.
+On the settled oscillator the kept bands lock at 124.7 MHz/V at tt, 81.7 at ss and 99.1 at ff. With the passive pump at code 2 (150 uA) the passive bandwidth was 6.430, 3.721 and 4.538 MHz, below its 4 MHz at ss. The passive gear now runs at code 3 (200 uA), the finer of its two knobs, because the next RX code is 55 % higher. The figures below come from one run of `signoff sim signoff/lakcap.toml model` at each corner at code 2 (commit 4105dcf) and from the clean-clone CI run of commit ac6c407 at code 3 (model, extracted pump and buffer). The multiplier gear and the cold lock do not move, and the relock moves by 0.013 us at ff.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | bw_pass (MHz), code 2 / code 3 | 6.430 / 8.754 | 3.721 / 5.145 | 4.538 / 6.262 |
 | peak_pass (dB), code 2 / code 3 | 0.596 / 0.514 | 0.636 / 0.499 | 1.062 / 0.874 |
-| shift_hit (ps), code 2 / code 3 | 5.84 / 4.14 | 6.50 / 1.93 | 4.50 / 3.53 |
+| shift_hit (ps), code 2 / code 3 | 5.84 / 4.14 | 6.50 / 5.78 | 4.50 / 3.38 |
+| relock (us), code 2 / code 3 | 0.775 / 0.775 | 0.967 / 0.967 | 0.698 / 0.685 |
 | bw_mult (MHz) | 2.846 | 1.645 | 2.102 |

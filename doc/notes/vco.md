@@ -26,7 +26,7 @@ The bench takes the largest voltage between any two terminals of every 1.8 V dev
 
 ## Results
 
-Each figure is from one run of `signoff sim signoff/lakcap.toml vco --corner CORNER` on the schematic of this oscillator, with every point counted settled (How the bench measures). The tt and ss runs were made on commit 4105dcf and the ff run on commit 4ef2466, which share the oscillator and the bench's counts.
+Each figure is from one run of `signoff sim signoff/lakcap.toml vco --corner CORNER` on the schematic of this oscillator, with every point counted settled (How the bench measures). The tt and ss runs were made on commit 4105dcf and the ff run on commit 4ef2466, which share the oscillator and the bench's counts. The clean-clone CI run of commit ac6c407 gave every figure again but the analysis time (350, 347 and 398 s on a machine loaded by the whole CI).
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -97,7 +97,7 @@ The first bench counted 15 cycles from 5 ns in an 8.2 ns transient. Below about 
 
 ### Band switch nodes that settled over a microsecond
 
-The open switches' nodes were pulled to vlev1 through PMOS of 0.42 by 4 um, whose gate drive (vlev1 against a grounded gate) sits just above threshold. Such a pull-up conducts far more when its node swings above vlev1 than below, so it rectified the swing and pulled the nodes down, from 0.94 V to 0.72 V at ss, with a time constant of several hundred nanoseconds. The band's frequency climbed with them, by about 8 MHz from 3 ns to 690 ns (ss, band 2, 0.9 V, scratch run of 1.5 us with the bench's loads), and the loss they added flattened the ss curve. Settled, band 3 at ss read 4930.0, 4953.7, 4982.7, 5001.9 and 5009.1 MHz at 0.4, 0.65, 0.9, 1.15 and 1.4 V and band 2 5030.0 MHz at 0.9 V (scratch runs of 1.2 us, counted over the last 100 ns and still climbing 2 MHz over the last 600 ns). The search then keeps band 3, which locks near 1.12 V at about 59 MHz/V. The pull-ups are now lvt PMOS of 0.42 by 0.35 um, whose nodes settle within a few nanoseconds at 0.86 V at ss. With them band 2 at ss settles at 5041.5 MHz within about 10 ns.
+The open switches' nodes were pulled to vlev1 through PMOS of 0.42 by 4 um, whose gate drive (vlev1 against a grounded gate) sits just above threshold. Such a pull-up conducts far more when its node swings above vlev1 than below, so it rectified the swing and pulled the nodes down, from 0.94 V to 0.72 V at ss, with a time constant of several hundred nanoseconds. The band's frequency climbed with them, by about 8 MHz from 3 ns to 690 ns (ss, band 2, 0.9 V, scratch run of 1.5 us with the bench's loads), and the loss they added flattened the ss curve. Settled, band 3 at ss read 4930.0, 4953.7, 4982.7, 5001.9 and 5009.1 MHz at 0.4, 0.65, 0.9, 1.15 and 1.4 V and band 2 5030.0 MHz at 0.9 V (scratch runs of 1.2 us, counted over the last 100 ns and still climbing 2 MHz over the last 600 ns). The search then keeps band 3, which locks near 1.12 V at about 59 MHz/V. The pull-ups are now lvt PMOS of 0.42 by 0.35 um, whose nodes settle within a few nanoseconds at 0.86 V at ss. With them and the bias nodes held through start-up, band 2 at ss reads 5041.9 MHz counted from 3 ns and 5041.5 MHz at 120 ns (scratch runs with the bench's loads).
 
 ### Counts taken before the bias nodes settled
 
