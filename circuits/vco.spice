@@ -108,9 +108,9 @@ cw_gate gate vss 2f
 .ends vco_level
 
 * one band bit, MIM pairs switched across the tank
-* The open switch's nodes are pulled to vlev1, so their swing stays between about 0.3 and 1.6 V. Long PMOS at a
-* gate drive just above threshold rectified the swing and took over a microsecond to settle, and the band then
-* drifted by 10 to 20 MHz after each switch, so the pull-ups are short lvt devices, which settle in a few ns.
+* The open switch's nodes are pulled to vlev1, so their swing stays between about 0.3 and 1.6 V. The pull-ups are
+* short lvt devices, which settle in a few ns. A long PMOS with its gate drive just above threshold rectifies the
+* swing and takes over a microsecond to settle, which moves the band by about 10 MHz after each switch.
 .subckt vco_band outp outn bit bias vdd vss units=1
 xcp outp sp sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31 m={units} $ least step near 45 MHz
 xcn outn sn sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31 m={units}

@@ -21,7 +21,7 @@ KICK_VOLTS = 0.05
 # Oscillator points: one start-up each, the slow bias nodes held at their operating point until HOLD_NS
 # The level ladders and the tail mirror's gate take 50 to 100 ns to recover from the start-up, and none of them
 # carries a DC current in steady oscillation, so their settled values are the operating point's. With them held
-# the count from 4 ns lies within 0.5 MHz of a count 90 ns on (the vco bench's settle_mhz).
+# the count from 4 ns lies within about 1 MHz of a count 90 ns on (the vco bench's settle_mhz).
 HOLD_NS = 3.0
 COUNT_FROM_NS = 4.0
 COUNT_NS = 2.0
