@@ -122,7 +122,7 @@ The groups must be sized again on settled counts.
 
 ### Kvco at the lock point
 
-On settled counts Kvco at the lock point is 124.8 MHz/V at tt, 81.8 at ss and 99.1 at ff (Results), against 100 to 130 MHz/V, and it depends on where the bands fall against 5.0 GHz. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.25 V lower at ss than at ff. At ss the kept band locks near 1 V on the flat top of its curve, and at ff near 0.83 V below its steep part. The loop's bandwidth rows hold at every corner with the passive gear at code 3 (the model note, Passive bandwidth at ss). These attempts were made:
+On settled counts Kvco at the lock point is 124.8 MHz/V at tt, 81.8 at ss and 99.1 at ff (Results), against 100 to 130 MHz/V, and it depends on where the bands fall against 5.0 GHz. The varactor's threshold moves by +0.112 V at ss and -0.112 V at ff, and the corners pair the slow process with 125 C and the fast process with -40 C, so the same ladder puts the steep part of the curve about 0.25 V lower at ss than at ff. At ss the kept band locks near 1 V on the flat top of its curve, and at ff near 0.83 V below its steep part. The loop's bandwidth rows hold at every corner with the passive gear at code 3 (the model note, Passive bandwidth at ss). Over lock points within half a band step of the park voltage, nine-point scratch runs of the settled curves give about 109 to 132 MHz/V at tt, 60 to 119 at ss and 100 to 150 at ff, so a band that lands on the flat top of the ss curve or on the steep part of the ff curve would take a bandwidth row outside its range. These attempts were made:
 
 1. A model of the kit's varactor equations with the swing, for one to three levels: the ratio of highest to lowest Kvco over 0.65 to 1.15 V and the three corners was at least 1.45 for every level set tried, where 100 to 130 MHz/V allows 1.3.
 2. Three levels of 4, 4 and 5 varactors on a ladder at 0.86, 1.12 and 1.38 V: 110.2 (tt), 96.8 (ss) and 135.1 MHz/V (ff), vco bench runs with one group of temperature varactors.
