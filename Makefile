@@ -83,9 +83,15 @@ unit:
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, and a failed one fails the target after the others have run
+# Every configuration runs whole, and a failed one fails the target after the others have run. signoff runs five
+# benches side by side for every eight cores, at least two. Static phase samples averaged 33.0 CPU seconds with
+# eight ngspice runs side by side on the eight cores, 23.7 s with four and 22.4 s with two, and the three loop
+# benches, the longest, hold three places for most of the run.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$((n * 5 / 8)); echo $$((j < 2 ? 2 : j)))
+
 signoff:
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config ($(SIGNOFF_JOBS) benches at a time)"; \
+	signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # Each block bench once at each crossing of the ranges, outside CI. A missed row is reported and the
 # run goes on; a bench that crashes or gives no figure is listed at the end and fails the target.

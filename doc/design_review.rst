@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, the detector at the cold end of the slow corner D3, the oscillator read settled V1, and the drawn buffer's area added A1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
+The plan was reviewed before design started, by reading and reckoning only. A second reading of the plan and the specification added cases S1 to S5. The first loop was then reviewed as built (L1 to L6, L12, L13), and the revised plan was read once more (L7 to L11). The benches of the pump and buffer and their drawn cell added L14 to L16. Running the control logic around the model in cases that the logic bench did not use added C1 to C4. A review of the pump and detector rows against their measured figures added P1 to P5, the rebuilt pump and detector added D1 and D2, the detector at the cold end of the slow corner D3, the oscillator read settled V1, the drawn buffer's area added A1, and the static phase error over 60 mismatch samples added M1. Each finding below has the case that failed, its severity, the fix taken into the design and the bench, run or row that covers it. A finding whose part is not built yet points to its row on the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan was reviewed before design started, by reading and reckoning only. A se
      - major
      - lvt band pull-ups, held bias nodes, passive pump at 200 uA.
      - Rows ``vco_settle``, ``bw_pass_kept_ss``, ``bw_mult_kept_ss``.
+   * - M1
+     - Over 60 samples, with the top level's cells, static phase error reads 74.22 ps, mostly from the steering switches' threshold spread.
+     - major
+     - None kept: larger or lvt NMOS switches broke cp_lock or the lone-pulse charge.
+     - Row ``static_phase_60``.

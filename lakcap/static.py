@@ -38,12 +38,25 @@ EDGE = 60e-12
 # never converges on this deck, so noopiter skips its 100 iterations.
 OPTIONS = (".option klu chgtol=1e-15 trtol=3 noopiter",)
 
-# Gmin stepping takes about 2700 iterations at 0.9 and 1.4 V and source stepping about 700, so every operating
-# point goes to source stepping first. Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA
-# flowing out of P, so a point that puts more than OP_CURRENT_LIMIT into P is found again by gmin stepping.
+# Gmin stepping takes about 5,300 more Newton iterations than source stepping over the three operating points of
+# a sample at tt, about 40 % of the run, so every operating point goes to source stepping first. Source stepping
+# once settled a mismatch sample at 1.4 V with 1.1 mA flowing out of P, so a point that puts more than
+# OP_CURRENT_LIMIT into P, or whose probes' charges differ by a share of twice the sweep times the pump current
+# outside PROBE_SWING, or sum to more than PROBE_CENTRE of it (a zero over twice the sweep away), is found again
+# by gmin stepping in the same run.
 FIRST_SOLVER = "gminsteps=0"
 FALLBACK_SOLVER = "gminsteps=1"
 OP_CURRENT_LIMIT = 10e-6
+PROBE_SWING = (0.5, 1.5)
+PROBE_CENTRE = 2.0
+
+# At about one operating point in 100 source stepping fails and ngspice takes the point from a transient run.
+# Its default 10 us took over 6 CPU-minutes at such a point, and a 100 ns one once left a state whose probes
+# passed the checks above with the zero 60 ps from those of the sample's other voltages. A run whose log shows a
+# transient operating point is therefore repeated with gmin stepping first at every voltage, and a repeat that
+# needs one again fails. OPTRAN bounds the first run's transient.
+OPTRAN = "optran 0 0 1 1n 100n 0"
+TRANSIENT_OP = "Transient op started"
 
 # Detector nets held through the operating point. Holding the reset as well as the outputs makes both
 # flip-flops start cleared. With only the outputs held, gmin stepping left a flip-flop set at 7 of the 40
@@ -59,8 +72,21 @@ LEAD = gears.T_REF / 2 - EDGE / 2
 INTEGRATOR_C = 0.1e-12
 INTEGRATOR_R = 1e8
 
-# Bench references of pump and buffer, as the pump's own testbench feeds them
-IREF = 20e-6
+# Kit cells that the surroundings use beside those of the listed cells: the reference's input buffer and div16's
+# output inverter
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
+
+# Clock pins on ref and fb, from the kit's Liberty at tt: the two half cells' sky130_fd_sc_hd__dfxbp_1 and div16's
+# release flip-flop, a sky130_fd_sc_hd__dfrtp_1. Drawn as the flip-flops themselves they cost about a quarter
+# more time, and their mismatch acts on no edge that the detector sees.
+HALF_PIN = 1.78e-15
+RELEASE_PIN = 1.79e-15
+
+# Source resistance of the reference's board driver
+SOURCE_OHMS = 50
+
+# Wire loads of the top level on ref, fb, UP and DN and their complements, and div16's own on fb
+TOP_WIRES = {"ref": "20f", "fb": "25f", "up": "10f", "upb": "10f", "dn": "10f", "dnb": "10f"}
 
 # fb at the detector's pins may sit this far from its planned offset, after the buffers' own skew
 OFFSET_TOLERANCE = 3e-12
@@ -177,15 +203,16 @@ def integrated_charges(t, volts, lows, period, capacitance=INTEGRATOR_C, resista
 
 # Decks
 
-def include_cells(sim, cells):
+def include_cells(sim, cells, defined):
     """.include lines for leaf cells that the netlist lacks, with the kit cells they use.
 
-    When a configuration brings only some cells, the others come from their schematics here. A cell
-    that the netlist holds is never included again.
+    When a configuration brings only some cells, the others come from their schematics here. defined holds the
+    subcircuits that the deck has so far and gains those included, so a cell is included once a deck and never
+    when the netlist holds it. The simulator learns the included cells' ports.
     """
     lines, kit = [], []
     for cell in cells:
-        if cell in sim.ports:
+        if cell in defined:
             continue
         path = ROOT / "circuits" / f"{cell}.spice"
         if not path.is_file():
@@ -196,12 +223,12 @@ def include_cells(sim, cells):
         if cell not in found:
             raise RuntimeError(f"{path} does not define {cell}")
         sim.ports.update(found)
-        sim.defined.update(found)
+        defined.update(found)
         kit += [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text) if name not in kit]
     for name in kit:
-        if name not in sim.defined:
+        if name not in defined:
             lines += blocks.kit_cell(name)
-            sim.defined.add(name)
+            defined.add(name)
     return lines
 
 
@@ -255,6 +282,40 @@ def pwl_vector(knots):
     return " ".join(f"{when:.6e} {level:.4f}" for when, level in knots)
 
 
+def inverted(knots, vdd):
+    """The same edges with the levels swapped, for a source that drives an inverter."""
+    return [(when, vdd - level) for when, level in knots]
+
+
+def surroundings(sim, ref, fb):
+    """Every cell that the top level puts on the detector's pins, the pump's references and fb's driver.
+
+    ref comes through a 50 Ohm source and a kit buffer. fb comes from div16's output inverter, whose source is
+    the inverse of the given knots. ref also clocks div16's release flip-flop and a half cell, fb the lock
+    detector and the other half cell; the flip-flops stand as their clock pins. The bias cell feeds the pump and
+    the buffer, and its other outputs sink into diodes as the other blocks' mirrors. The nets carry the top
+    level's wire loads.
+    """
+    vdd = sim.vdd
+    bias = {"en": "vdd", "iref_cp": "iref_cp", "ibias_buf": "ibias_buf", "ibias_vco": "ibias_vco",
+            "ibias_div2": "ibias_div2", "ibias_div16": "ibias_div16", "ibias_out": "ibias_out", "vdd": "vdd",
+            "vss": "vss"}
+    return [f"vrefsrc refsrc 0 pwl({pwl_vector(ref)})", f"rrefsrc refsrc refpad {SOURCE_OHMS}",
+            "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+            f"vfbsrc fbsrc 0 pwl({pwl_vector(inverted(fb, vdd))})",
+            "xfbdrv fbsrc vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
+            f"crelease_pin ref vss {RELEASE_PIN:.4g}",
+            sim.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                         "dnb": "dnb", "vdd": "vdd", "vss": "vss"}),
+            sim.instance("xlockdet", "lockdet", {"up": "up", "dn": "dn", "fb": "fb", "phase_bad": "phase_bad",
+                                                 "ref_miss": "ref_miss", "vdd": "vdd", "vss": "vss"}),
+            f"chalf_ref_pin ref vss {HALF_PIN:.4g}", f"chalf_fb_pin fb vss {HALF_PIN:.4g}",
+            sim.instance("xbias", "bias", bias),
+            *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
+              for net in ("ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
+            *[f"cw_{net} {net} vss {value}" for net, value in TOP_WIRES.items()]]
+
+
 @dataclass
 class Search:
     """One control voltage: fb offsets at the detector and charges of the late, early and refinement cycles."""
@@ -285,26 +346,25 @@ class StaticBench:
 
     def netlist(self, title):
         sim, vdd = self.sim, self.sim.vdd
-        kit = [name for name in ("sky130_fd_sc_hd__buf_2",) if name not in sim.defined]
+        # Each deck stands alone, so what it defines starts from the netlist's own subcircuits every time
+        defined = set(sim.defined)
+        kit = [name for name in KIT_CELLS if name not in defined]
         lines = sim.preamble(title, kit)
-        sim.defined.update(kit)
-        detector = sim.netlist.read_text() if "pfd" in sim.ports else (ROOT / "circuits" / "pfd.spice").read_text()
-        lines += include_cells(sim, ("pfd", "cpbuf", "lf"))
+        defined.update(kit)
+        detector = sim.netlist.read_text() if "pfd" in defined else (ROOT / "circuits" / "pfd.spice").read_text()
+        lines += include_cells(sim, ("bias", "pfd", "lockdet", "cpbuf", "lf"), defined)
         check_detector(detector)
         tools = blocks.Blocks(sim)
         ref, fb = cycle_knots([0.0] * len(PLAN), self.start, vdd)
         icp = self.codes["icp"]
         level = lambda bit: "vdd" if bit else "vss"  # noqa: E731
-        lines += [*tools.driven_detector(ref, fb),
-                  *tools.lockdet_pins(),
-                  *[f"cw_{net} {net} vss 10f" for net in ("up", "upb", "dn", "dnb")],
+        lines += [*surroundings(sim, ref, fb),
                   sim.instance("xcpbuf", "cpbuf", {
                       "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "p": "p", "x": "x", "bo": "bo",
                       "cp_en": "vdd", "i2": level(icp >> 2 & 1), "i1": level(icp >> 1 & 1), "i0": level(icp & 1),
                       "iref_cp": "iref_cp", "buf_en": level(self.multiplied), "ibias_buf": "ibias_buf",
                       "vdd": "vdd", "vss": "vss"}),
                   sim.instance("xlf", "lf", tools.filter_nets(self.codes, int(self.multiplied))),
-                  f"iiref_cp vdd iref_cp {IREF:.4g}", f"iibias_buf vdd ibias_buf {IREF:.4g}",
                   f"vp p 0 {VOLTS[1]}", f"vx x 0 {VOLTS[1]}",
                   "fcharge 0 charge vp 1", f"ccharge charge 0 {INTEGRATOR_C:.4g}", f"rcharge charge 0 {INTEGRATOR_R:.4g}",
                   ".ic " + " ".join(f"v(xpfd.{net})={level}" for net, level in DETECTOR_STATE.items()),
@@ -312,7 +372,27 @@ class StaticBench:
                   *self.options]
         return lines
 
-    def control(self, name, volts_list):
+    def probes(self):
+        """Control lines that take the operating point's current into P and the charges of the two probes."""
+        period, start = gears.T_REF, self.start
+        lines = [f"let op_current = v(charge)[0]/{INTEGRATOR_R:.4g}"]
+        for cycle, probe in enumerate(("late", "early"), start=FIRST_PROBE):
+            low = start + cycle * period - LEAD
+            lines += [f"meas tran {probe}_from find v(charge) at={low:.6e}",
+                      f"meas tran {probe}_to find v(charge) at={low + period:.6e}",
+                      f"meas tran {probe}_leak avg v(charge) from={low:.6e} to={low + period:.6e}",
+                      f"let q_{probe} = {INTEGRATOR_C:.4g}*({probe}_to - {probe}_from)"
+                      f" + {probe}_leak*{period / INTEGRATOR_R:.6e}"]
+        scale = f"{2 * SWEEP * self.slope:.6e}"
+        return lines + [f"let swing = (q_late - q_early)/{scale}", f"let centre = (q_late + q_early)/{scale}"]
+
+    def misjudged(self):
+        """The control condition under which a run's operating point is found again by the fallback solver."""
+        low, high = PROBE_SWING
+        return (f"(abs(op_current) gt {OP_CURRENT_LIMIT:.4g}) + (swing lt {low:g}) + (swing gt {high:g})"
+                f" + (abs(centre) gt {PROBE_CENTRE:g}) gt 0")
+
+    def control(self, name, volts_list, first=FIRST_SOLVER, fallback=FALLBACK_SOLVER):
         """Per voltage: run to the end of the early probe, place the refinement cycle from the line through the
         two probes' charges, and resume."""
         vdd, period, start = self.sim.vdd, gears.T_REF, self.start
@@ -327,32 +407,30 @@ class StaticBench:
         ref = ref[:-4] + flat + ref[-4:]
         fixed = fb[:-4] + flat
         fb = fixed + fb[-4:]
+
+        # fb's source drives div16's inverter, so its levels are the inverse of fb's
+        fb, fixed = inverted(fb, vdd), inverted(fixed, vdd)
         stop = edge + period - LEAD + 0.05e-9
-        body = [f"echo \"sweep {SWEEP:.6e}\" > {name}.txt"]
+        body = [OPTRAN, f"echo \"sweep {SWEEP:.6e}\" > {name}.txt"]
         run = [f"stop when time > {pause:.6e}", f"tran 5p {stop:.6e} 0 {self.step:.4e}"]
         for index, volts in enumerate(volts_list):
             body += [f"alter vp dc={volts:.4f}", f"alter vx dc={volts:.4f}",
                      f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]", f"alter @vfbsrc[pwl] = [ {pwl_vector(fb)} ]",
-                     f"option {FIRST_SOLVER}", *run]
+                     f"option {first}", *run, *self.probes()]
 
-            # Judge the operating point by its current into P, which the integrator holds as R times the current.
-            # destroy all drops every vector, so the fallback's flag is set after the rerun.
-            body += [f"let op_current = v(charge)[0]/{INTEGRATOR_R:.4g}", "let fallback = 0",
-                     f"if abs(op_current) > {OP_CURRENT_LIMIT:.4g}",
-                     f"  option {FALLBACK_SOLVER}", "  delete all", "  destroy all",
-                     *[f"  {line}" for line in run],
-                     f"  let op_current = v(charge)[0]/{INTEGRATOR_R:.4g}",
+            # Judge the operating point by its current into P, which the integrator holds as R times the current,
+            # and by the probes' charges. destroy all drops every vector, so the fallback's flag is set after the
+            # rerun.
+            body += ["let fallback = 0",
+                     f"if {self.misjudged()}",
+                     f"  option {fallback}", "  delete all", "  destroy all",
+                     *[f"  {line}" for line in run + self.probes()],
                      "  let fallback = 1",
                      "end",
                      f"echo \"op_current_{index} $&op_current\" >> {name}.txt",
+                     f"echo \"swing_{index} $&swing\" >> {name}.txt",
+                     f"echo \"centre_{index} $&centre\" >> {name}.txt",
                      f"echo \"fallback_{index} $&fallback\" >> {name}.txt"]
-            for cycle, probe in enumerate(("late", "early"), start=FIRST_PROBE):
-                low = start + cycle * period - LEAD
-                body += [f"meas tran {probe}_from find v(charge) at={low:.6e}",
-                         f"meas tran {probe}_to find v(charge) at={low + period:.6e}",
-                         f"meas tran {probe}_leak avg v(charge) from={low:.6e} to={low + period:.6e}",
-                         f"let q_{probe} = {INTEGRATOR_C:.4g}*({probe}_to - {probe}_from)"
-                         f" + {probe}_leak*{period / INTEGRATOR_R:.6e}"]
 
             # as placement() places it
             reach = f"{1 + OVERSHOOT}/{self.slope:.6e}"
@@ -372,10 +450,11 @@ class StaticBench:
                      f"if estimate < -{LIMIT:.6e}", f"  let estimate = -{LIMIT:.6e}", "end",
                      f"echo \"estimate_{index} $&estimate\" >> {name}.txt"]
             knots = []
-            for number, (when, level) in enumerate(fb_knots(edge, 0.0, vdd)[:2]):
+            refined = inverted(fb_knots(edge, 0.0, vdd), vdd)
+            for number, (when, level) in enumerate(refined[:2]):
                 body.append(f"let knot{number} = {when:.6e} + estimate")
                 knots.append(f"$&knot{number} {level:.4f}")
-            knots.append(pwl_vector(fb_knots(edge, 0.0, vdd)[2:]))
+            knots.append(pwl_vector(refined[2:]))
             body += [f"alter @vrefsrc[pwl] = [ {pwl_vector(ref)} ]",
                      f"alter @vfbsrc[pwl] = [ {pwl_vector(fixed)} {' '.join(knots)} ]",
                      "delete all", "resume",
@@ -387,15 +466,22 @@ class StaticBench:
         sim = self.sim
         name = name or f"static_{self.gear}"
         lines = self.netlist(f"static phase, {self.gear} gear")
-        sim.run(name, lines + sim.control(self.control(name, volts_list)))
+        text = sim.run(name, lines + sim.control(self.control(name, volts_list)))
+        if TRANSIENT_OP in text:
+            log("source stepping failed at an operating point, so the run is repeated with gmin stepping first")
+            name = f"{name}_gmin"
+            text = sim.run(name, lines + sim.control(self.control(name, volts_list, FALLBACK_SOLVER, FALLBACK_SOLVER)))
+            if TRANSIENT_OP in text:
+                raise RuntimeError(f"{name}: gmin and source stepping both failed at an operating point")
         names = ["sweep"] + [f"{kind}_{index}" for index in range(len(volts_list))
-                             for kind in ("estimate", "op_current", "fallback")]
+                             for kind in ("estimate", "op_current", "swing", "centre", "fallback")]
         values = blocks.read_values(sim.folder / f"{name}.txt", names)
         if not math.isclose(values["sweep"], SWEEP, rel_tol=1e-6):
             raise RuntimeError(f"the run swept {values['sweep']:.4g} s, not {SWEEP:.4g} s")
         found = {}
         for index, volts in enumerate(volts_list):
-            check_operating_point(volts, values[f"op_current_{index}"], values[f"fallback_{index}"])
+            check_operating_point(volts, values[f"op_current_{index}"], values[f"fallback_{index}"],
+                                  values[f"swing_{index}"], values[f"centre_{index}"])
             offsets, charges = self.cycles(sim.folder / f"{name}_{index}.txt", values[f"estimate_{index}"])
 
             # The skew of the kit buffers moves all three offsets alike
@@ -440,16 +526,27 @@ class StaticBench:
         return offsets[FIRST_PROBE:], integrated_charges(t, table["v(charge)"], lows, gears.T_REF)
 
 
-def check_operating_point(volts, current, fallback, limit=OP_CURRENT_LIMIT):
-    """Fail on an operating point whose current into P is out of bounds even after the fallback solver."""
-    if fallback not in (0, 1) or not math.isfinite(current):
-        raise RuntimeError(f"{volts} V: garbled operating point record ({current}, fallback {fallback})")
+def check_operating_point(volts, current, fallback, swing, centre, limit=OP_CURRENT_LIMIT, bounds=PROBE_SWING,
+                          reach=PROBE_CENTRE):
+    """Fail on an operating point whose current into P, or whose probes' charges, are out of bounds even after the
+    fallback solver. swing and centre are the difference and the sum of the probes' charges over twice the sweep
+    times the pump current."""
+    values = (current, swing, centre)
+    if fallback not in (0, 1) or not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"{volts} V: garbled operating point record ({current}, swing {swing}, "
+                           f"centre {centre}, fallback {fallback})")
     if fallback:
-        log(f"{volts} V: source stepping put over {limit * 1e6:.3g} uA into P, so gmin stepping found the point "
-            f"again ({current * 1e6:.3g} uA)")
+        log(f"{volts} V: source stepping left the point out of bounds, so gmin stepping found it again "
+            f"({current * 1e6:.3g} uA into P, swing {swing:.3f}, centre {centre:.3f})")
     if abs(current) > limit:
         raise RuntimeError(f"{volts} V: the operating point puts {current * 1e6:.3g} uA into P, "
                            f"over {limit * 1e6:.3g} uA")
+    if not bounds[0] <= swing <= bounds[1]:
+        raise RuntimeError(f"{volts} V: the probes' charges differ by {swing:.3f} of twice the sweep times the pump "
+                           f"current, outside {bounds[0]:g} to {bounds[1]:g}")
+    if abs(centre) > reach:
+        raise RuntimeError(f"{volts} V: the probes' charges sum to {centre:.3f} of twice the sweep times the pump "
+                           f"current, beyond {reach:g} either way")
 
 
 def static_offsets(sim, gear, volts_list=VOLTS):

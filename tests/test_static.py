@@ -143,17 +143,21 @@ def test_integrator_refuses_a_short_or_garbled_record():
         static.integrated_charges(t[::-1], np.zeros_like(t), [0.0], 1e-9)
 
 
-def test_cells_missing_from_the_netlist_are_included_once():
+def test_cells_missing_from_the_netlist_are_included_once_a_deck():
     sim = SimpleNamespace(ports={"cpbuf": ["up"], "pfd": ["ref"], "sky130_fd_sc_hd__inv_1": ["A"]},
                           defined={"cpbuf", "pfd", "sky130_fd_sc_hd__inv_1"})
-    lines = static.include_cells(sim, ("pfd", "cpbuf", "lf"))
+    defined = set(sim.defined)
+    lines = static.include_cells(sim, ("pfd", "cpbuf", "lf"), defined)
     includes = [line for line in lines if line.startswith(".include")]
     assert len(includes) == 1 and includes[0].endswith('circuits/lf.spice"')
-    assert "lf" in sim.ports and "lf_sw" in sim.ports
+    assert "lf" in sim.ports and "lf_sw" in sim.ports and "lf" in defined
     subckts = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
     assert "sky130_fd_sc_hd__inv_1" not in subckts
     assert "sky130_fd_sc_hd__nor2_1" in subckts
-    assert static.include_cells(sim, ("pfd", "cpbuf", "lf")) == []
+    assert static.include_cells(sim, ("pfd", "cpbuf", "lf"), defined) == []
+
+    # A second deck, as the spur bench builds one for each gear, includes the cell again
+    assert static.include_cells(sim, ("pfd", "cpbuf", "lf"), set(sim.defined)) == lines
 
 
 DETECTOR = """* detector
@@ -184,39 +188,97 @@ def test_detector_without_a_held_net_fails():
 
 
 def test_operating_point_within_bounds_passes_either_way():
-    static.check_operating_point(0.9, 74e-9, 0)
-    static.check_operating_point(1.4, -74e-9, 1)
+    static.check_operating_point(0.9, 74e-9, 0, 1.0, 0.1)
+    static.check_operating_point(1.4, -74e-9, 1, 0.97, -0.3)
+    static.check_operating_point(0.4, 0.0, 0, static.PROBE_SWING[0], static.PROBE_CENTRE)
+    static.check_operating_point(0.4, 0.0, 1, static.PROBE_SWING[1], -static.PROBE_CENTRE)
 
 
 @pytest.mark.parametrize("current", [1.1e-3, -1.1e-3, 11e-6])
 def test_operating_point_out_of_bounds_fails(current):
     with pytest.raises(RuntimeError, match="into P"):
-        static.check_operating_point(1.4, current, 1)
+        static.check_operating_point(1.4, current, 1, 1.0, 0.0)
 
 
-@pytest.mark.parametrize("current, fallback", [(math.nan, 0), (1e-8, 2), (math.inf, 1)])
-def test_garbled_operating_point_record_fails(current, fallback):
+@pytest.mark.parametrize("swing", [0.49, 1.51, -1.0, 0.0])
+def test_probe_swing_out_of_bounds_fails(swing):
+    with pytest.raises(RuntimeError, match="probes' charges differ"):
+        static.check_operating_point(0.9, 74e-9, 1, swing, 0.0)
+
+
+# A run left by ngspice's transient operating point in a wrong state: probes of -117 and -89 fC
+@pytest.mark.parametrize("centre", [-10.3, 2.01, -2.01, 10.3])
+def test_probe_centre_out_of_bounds_fails(centre):
+    with pytest.raises(RuntimeError, match="sum to"):
+        static.check_operating_point(1.4, -1.2e-7, 1, 1.41, centre)
+
+
+@pytest.mark.parametrize("current, fallback, swing, centre", [(math.nan, 0, 1.0, 0.0), (1e-8, 2, 1.0, 0.0),
+                                                              (math.inf, 1, 1.0, 0.0), (1e-8, 0, math.nan, 0.0),
+                                                              (1e-8, 0, 1.0, math.inf)])
+def test_garbled_operating_point_record_fails(current, fallback, swing, centre):
     with pytest.raises(RuntimeError, match="garbled"):
-        static.check_operating_point(0.4, current, fallback)
+        static.check_operating_point(0.4, current, fallback, swing, centre)
 
 
 def test_each_voltage_starts_with_source_stepping_and_falls_back_to_gmin():
     bench = static.StaticBench(SimpleNamespace(vdd=1.8), "mult")
     body = bench.control("run", [0.4, 0.9, 1.4])
     text = "\n".join(body)
-    guard = f"if abs(op_current) > {static.OP_CURRENT_LIMIT:.4g}"
+    guard = f"if {bench.misjudged()}"
+    assert body[0] == static.OPTRAN
     assert text.count(f"option {static.FIRST_SOLVER}") == 3
     assert text.count(f"option {static.FALLBACK_SOLVER}") == 3
     assert text.count(guard) == 3
     for index in range(3):
         assert f'echo "op_current_{index} $&op_current" >> run.txt' in body
+        assert f'echo "swing_{index} $&swing" >> run.txt' in body
+        assert f'echo "centre_{index} $&centre" >> run.txt' in body
         assert f'echo "fallback_{index} $&fallback" >> run.txt' in body
 
-    # The fallback reruns the same transient before the probes are measured
+    # The probes are measured after the first run, and the fallback reruns the same transient and measures again
     start = body.index(guard)
     first = max(index for index in range(start) if body[index].startswith("tran "))
     rerun = body[start:body.index("end", start)]
     assert body[first - 2] == f"option {static.FIRST_SOLVER}" and body[first - 1].startswith("stop when")
-    assert rerun[-3].strip() == body[first]
+    assert body[first + 1:start - 1] == bench.probes()
+    assert [line.strip() for line in rerun[4:-1]] == [body[first - 1], body[first], *bench.probes()]
     assert rerun.index("  destroy all") < rerun.index("  let fallback = 1")
-    assert body.index("meas tran late_from find v(charge) at=3.530000e-09") > start
+    assert "meas tran late_from find v(charge) at=3.530000e-09" in bench.probes()
+
+
+def test_fallback_condition_in_ngspice_terms():
+    bench = static.StaticBench(SimpleNamespace(vdd=1.8), "mult")
+    condition = bench.misjudged()
+    assert f"abs(op_current) gt {static.OP_CURRENT_LIMIT:.4g}" in condition
+    assert "swing lt 0.5" in condition and "swing gt 1.5" in condition and "abs(centre) gt 2" in condition
+    # twice the sweep times the pump's 100 uA in the multiplier gear
+    assert bench.probes()[-2:] == ["let swing = (q_late - q_early)/2.000000e-14",
+                                   "let centre = (q_late + q_early)/2.000000e-14"]
+
+
+class TransientOpSimulator:
+    """Stands in for the simulator: every run's log shows ngspice's transient operating point."""
+
+    def __init__(self):
+        self.vdd, self.runs = 1.8, []
+
+    def run(self, name, lines):
+        self.runs.append((name, lines))
+        return f"Warning: source stepping failed\nNote: {static.TRANSIENT_OP}\n"
+
+    def control(self, body):
+        return body
+
+
+def test_transient_operating_point_repeats_the_run_with_gmin_first_then_fails(monkeypatch):
+    sim = TransientOpSimulator()
+    bench = static.StaticBench(sim, "mult")
+    monkeypatch.setattr(static.StaticBench, "netlist", lambda self, title: ["* deck"])
+    with pytest.raises(RuntimeError, match="both failed"):
+        bench.search([0.4, 0.9, 1.4], name="run")
+    assert [name for name, _ in sim.runs] == ["run", "run_gmin"]
+    first, repeat = ("\n".join(lines) for _, lines in sim.runs)
+    assert first.count(f"option {static.FIRST_SOLVER}") == 3
+    assert repeat.count(f"option {static.FALLBACK_SOLVER}") == 6 and f"option {static.FIRST_SOLVER}" not in repeat
+    assert "> run_gmin.txt" in repeat

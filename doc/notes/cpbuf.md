@@ -28,7 +28,17 @@ The static phase error is the offset of fb against ref at which a reference cycl
 
 ### The testbench
 
-The pfd cell is driven from two PWL sources through kit buffers (sky130_fd_sc_hd__buf_2, 20 fF of wire each) with 60 ps edges. Its outputs carry 10 fF of wire and the lock detector's input pins. One cpbuf instance takes the multiplier gear's pump code from lakcap/gears.py with cp_en and buf_en high, and its pump and buffer references are bench currents of 20 uA, as in the pump's own testbench. The lf cell has the multiplier gear's RX and Cp codes, ry_en high, and cp_pre and park low. Where the netlist under test holds only cpbuf (the drawn cell's own configuration), the bench includes the pfd and lf schematics itself.
+The detector, pump and buffer see the cells that the top level puts around them (`surroundings` in lakcap/static.py):
+
+| Net | Driver | Loads besides the detector |
+| --- | --- | --- |
+| ref | PWL source with 60 ps edges, 50 Ohm, kit buffer sky130_fd_sc_hd__buf_2 | 20 fF of wire, the clock pins of a half cell and of div16's release flip-flop |
+| fb | PWL source with 60 ps edges into div16's output inverter, sky130_fd_sc_hd__inv_2 | 25 fF of wire (20 fF at the top level, 5 fF inside div16), the lock detector, the clock pin of the other half cell |
+| UP, DN | the detector | the lock detector on transistors, the pump, 10 fF of wire each |
+| UPB, DNB | the detector | the pump, 10 fF of wire each |
+| iref_cp, ibias_buf | the bias cell, enabled | the pump and the buffer; the bias cell's other four outputs sink into diode-connected NMOS as the other blocks' mirrors |
+
+The three flip-flops on ref and fb stand as their clock pins, 1.78 and 1.79 fF from the kit's Liberty at tt: drawn whole they cost about a quarter more time, and their mismatch moves no edge that the detector sees. One cpbuf instance takes the multiplier gear's pump code from lakcap/gears.py with cp_en and buf_en high. The lf cell has the multiplier gear's RX and Cp codes, ry_en high, and cp_pre and park low. Where the netlist under test holds only cpbuf (the drawn cell's own configuration), the bench includes the other cells' schematics itself.
 
 Node P and node X are both held at vctrl by bench sources. No current flows in RX in lock, so X sits at the mean of P, and the buffer drives RY from X plus its own offset. The current of P's source is integrated in the run on a 0.1 pF capacitor with a 100 MOhm leak that is added back, because the held node's capacitance rings from step to step under trap and a plain sum of the sampled current moved a cycle's charge by several fC. A cycle's charge is taken between the ends of the falling reference edges before and after it.
 
@@ -65,7 +75,9 @@ The first cycle after the operating point carried 12 fC more than the second at 
 
 ### The operating point
 
-Each voltage's operating point is found by source stepping, which takes about 700 Newton iterations where gmin stepping takes about 2,700 at 0.9 and 1.4 V. The plain Newton attempt never converges on this deck and is skipped (noopiter). Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA flowing out of P, so a point that puts more than 10 uA into P is found again by gmin stepping, and the bench fails if that point does too. The bench writes the current into P at each operating point and whether it fell back to gmin stepping.
+Each voltage's operating point is found by source stepping, which at tt takes about 5,300 fewer Newton iterations over a sample's three points than gmin stepping, about 40 % of the run. The plain Newton attempt never converges on this deck and is skipped (noopiter). The run then judges each point, and finds it again by gmin stepping in the same run, when it puts more than 10 uA into P, when its two probes' charges differ by less than half or more than 1.5 times twice the sweep times the pump current, or when they sum to more than twice that (a zero over 200 ps away). Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA flowing out of P.
+
+At about one point in 60 source stepping fails, and ngspice then takes the point from a transient run. Its default 10 us took over 6 CPU-minutes at such a point, so the bench bounds it to 100 ns. A 100 ns transient left sample 1 at 0.9 V in a state whose probes passed the checks above, with its zero at 74.18 ps against 15.20 and 14.12 ps at 0.4 and 1.4 V. A run whose log shows a transient operating point is therefore repeated with gmin stepping first at every voltage, and a repeat that needs one again fails. The bench writes each point's current into P, its probes' swing and sum, and whether it fell back.
 
 The detector's reset is held through the operating point together with its outputs, so both flip-flops start cleared. With only the outputs held, gmin stepping left one flip-flop set at 7 of the 40 points at 0.9 and 1.4 V of the 20 samples at tt, its output held at 0 V by the .ic, and its pulse at the start of the run moved the 1.4 V figure of samples 9, 13 and 15 by 73.8, 46.5 and 67.9 ps, which made samples 9 and 15 the lowest of the 20. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, settle about 50 mV and 0.25 V apart under the two solvers. With the reset held, source stepping moves the 20 samples by at most 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V against gmin stepping (the loop note, Cutting the cpbuf and pfdcp benches). A pump and detector in which every node has one DC level would make the figures independent of the solver.
 
@@ -158,26 +170,39 @@ The row static_phase_drawn of signoff/cpbuf.toml runs the same search, without m
 
 Before the drain drops were moved, the same cell read -6.31, -18.74 and -4.09 ps at tt, ss and ff, while its lock-cycle charge missed cp_lock (the pump note, Lock charge on the drawn pump). The table-drawn pump before it gave no figure, because a cycle's charge hardly moved with the offset (-0.054 fC with fb 100 ps late and -0.021 fC 100 ps early at tt).
 
-With mismatch, the 20 samples of the row static_phase on the extracted cell give the following (clean-clone CI run of commit 1c3353b, signoff/lakcap.toml, bench cpbuf, tt, 20 samples, extracted layout).
+### Under mismatch
+
+The row static_phase of the specification takes 20 samples; the row static_phase_60 (signoff/lakcap.toml) takes 60, and both read static_phase_ps, the worst of the three voltages with its sign. With the top level's cells around the detector and pump, the 60 samples give the following (signoff sim, bench cpbuf, tt, 60 samples, extracted layout, commit COMMITX).
 
 | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- |
-| static_phase_04_ps | 5.59 ps | 13.38 ps | -34.55 ps | 45.73 ps |
-| static_phase_09_ps | 10.26 ps | 15.72 ps | -36.90 ps | 57.43 ps |
-| static_phase_14_ps | 6.15 ps | 14.36 ps | -36.93 ps | 49.22 ps |
-| static_phase_ps | 9.40 ps | 18.26 ps | -45.38 ps | 64.18 ps |
+| static_phase_04_ps | 7.02 ps | 15.08 ps | -38.23 ps | 52.27 ps |
+| static_phase_09_ps | 7.31 ps | 19.82 ps | -52.16 ps | 66.79 ps |
+| static_phase_14_ps | 1.50 ps | 19.15 ps | -55.94 ps | 58.94 ps |
+| static_phase_ps | 6.10 ps | 22.70 ps | -62.01 ps | 74.22 ps |
 
-The row static_phase reads 64.18 ps against 60 ps, so it is missed and stands open. The worst voltage is 0.9 V in 9 samples, 1.4 V in 6 and 0.4 V in 5. On the detector before its arm keeper was clocked, the same 20 seeds gave the figures below (clean-clone CI run of commit 9102f83), with nominal figures within 0.2 ps of the present ones (the table above and the detector note). The two devices added to the detector change every later mismatch draw of each seed, so the two sets are different draws of one spread, and the earlier pass rested on its draws.
+Both rows are missed and stand open: static_phase_60 reads 74.22 ps, and static_phase, on the first 20 of the same samples, 71.47 ps. The worst voltage is 1.4 V in 24 samples, 0.9 V in 22 and 0.4 V in 14. Three blocks of 20 samples give 71.47, 73.06 and 78.44 ps. Five of the 60 runs were repeated with gmin stepping (The operating point, above).
 
-| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+The same bench with the earlier surroundings (kit buffers on ref and fb, the lock detector's input pins, ideal 20 uA references) read 63.90 ps over 60 samples (signoff sim, bench cpbuf, tt, 60 samples, extracted layout, commit ac8d431), with a sigma of 13.3, 16.8 and 17.7 ps at 0.4, 0.9 and 1.4 V. The cells added draw mismatch of their own and, since ngspice draws each device's mismatch in netlist order, give every later device a new draw, so the two sets of 60 are different draws as well as different decks. The 20 samples that had passed at 50.29 ps, with sigmas near 10.4 ps, were drawn before two devices were added to the detector, and those 20 draws lay low: three blocks of 20 of the earlier deck's 60 samples gave 64.18, 58.85 and 55.90 ps.
+
+### Failure: the steering switches' threshold spread
+
+What failed. Over 60 samples the row misses 60 ps (above).
+
+Cause. Scratch runs of the earlier deck with the kit's mismatch switched on in one group of devices at a time (seeds 1 to 16, tt, extracted layout) gave a sigma at 0.4, 0.9 and 1.4 V of 8.5, 7.1 and 2.4 ps from the eight PMOS steering switches, 5.3, 12.7 and 14.6 ps from the eight NMOS steering switches, and 5 ps or less from each other group: the pump's gate stages, its sources, replica and follower, the detector, the buffer, and the kit cells, wires and filter. A switch pair's threshold difference sets where its unit's drain node sits in each of the two states, and the drain's capacitance carries that step into P once a cycle: 20 mV on one UP switch's gate moved the figure by 9 to 10 ps at 0.4 and 0.9 V. The kit's mismatch model multiplies a 0.6 by 0.15 um NMOS's threshold spread by 3.2 for its short, narrow channel, to about 35 mV.
+
+Attempts. Each changed the NMOS steering switches and the replica's NMOS switches alike. The pump bench's figures are direct ngspice runs of its deck on the extracted cell with the switch lines resized (scratch, the 0.6 um drawing's wiring); the static phase figures are scratch runs of the earlier deck unless stated.
+
+| Attempt | Change | Static phase, mean + 3 sigma | Pump bench | Kept |
 | --- | --- | --- | --- | --- |
-| static_phase_04_ps | 6.15 ps | 10.35 ps | -24.91 ps | 37.21 ps |
-| static_phase_09_ps | 7.03 ps | 10.41 ps | -24.20 ps | 38.27 ps |
-| static_phase_14_ps | 1.83 ps | 11.89 ps | -33.85 ps | 37.50 ps |
-| static_phase_ps | 6.67 ps | 14.54 ps | -36.94 ps | 50.29 ps |
+| 1 | 2 by 0.15 um, drawn and extracted (DRC and LVS clean) | 47.49 ps, 60 samples, this deck (signoff sim) | cp_lock 141.2 % at ff (qlock_04 2.12 fC, 1.20 before); charge after a lone pulse 2.14 fC at ff, 1.20 before | no: cp_lock missed at ff, a listed miss 78 % worse |
+| 1 | 1.2 by 0.15 um | 11.0, 9.4 and 7.2 ps sigma at 0.4, 0.9 and 1.4 V, 16 samples | cp_lock 103.2 % at ff, charge after a lone pulse 1.67 fC at ff | no |
+| 2 | 1.2 by 0.3 um | 42.42 ps, 59 samples | cp_lock 106.7 % at ff | no: cp_lock missed at ff |
+| 2 | 0.6 by 0.3 um | 50.75 ps, 30 samples, this deck | cp_lock 122.7 % at ss (qlock_14 1.84 fC, 0.77 before) | no: cp_lock missed at ss |
+| 3 | 0.6 by 0.15 um lvt | 59.10 ps, 36 samples, this deck | cp_lock held; charge after a lone pulse 1.19 fC at tt and 1.49 fC at ff, 0.99 and 1.20 before | no: a listed miss over 20 % worse |
 
-The run of commit b80c006 read -54.67 to 73.61 ps for static_phase_ps, with each voltage's sigma 15 to 19 ps. Its reduced netlist merged each device's parallel fingers into one device with m alone, and the kit's mismatch model divides its draw by the root of w times l times mult, so every merged device drew the spread of a single finger, the same for all its copies. The reduction now writes mult equal to the number of fingers merged, as the schematic does.
+Every switch that matches better adds charge at the switch edges, which moves the lock cycle's charge and the charge left after a lone pulse at ff or ss, where the pump's drivers were balanced for the 0.6 um switches (the pump note, Lock charge on the drawn pump). Widening the PMOS switches from 2 to 4 um as well moved the spread at 0.4 V by under 1 ps. The row needs the switch edges rebalanced for larger NMOS switches at every corner, or a drain node whose capacitance does not carry the pair's threshold step into P.
 
 ### Cost of the bench
 
-One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt takes 12,017 Newton iterations, about 1,800 of them in the three operating points and the rest in the twelve transient cycles, about 170 time points a cycle, most of them in the 1.4 ns after the rising edges. Under signoff sim with two samples side by side and other runs on the machine, a sample took 17 to 32 CPU seconds and the 20 samples at tt took 481 s (bench cpbuf, tt, schematic). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
+One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt took 13,421 Newton iterations before the top level's cells were added, about 2,100 of them in the three operating points and the rest in the twelve transient cycles, most of them in the 1.4 ns after the rising edges. Under signoff sim with eight samples side by side, a sample now takes 38 to 75 CPU seconds, and up to 134 s where the run is repeated with gmin stepping; the 60 samples at tt took 3,078 s of user time (bench cpbuf, tt, extracted layout, commit COMMITX). Samples of the earlier deck averaged 33.0 CPU seconds with eight runs side by side, 23.7 s with four and 22.4 s with two (scratch runs, tt). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
