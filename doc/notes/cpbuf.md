@@ -172,7 +172,7 @@ Before the drain drops were moved, the same cell read -6.31, -18.74 and -4.09 ps
 
 ### Under mismatch
 
-The row static_phase of the specification takes 20 samples; the row static_phase_60 (signoff/lakcap.toml) takes 60, and both read static_phase_ps, the worst of the three voltages with its sign. With the top level's cells around the detector and pump, the 60 samples give the following (signoff sim, bench cpbuf, tt, 60 samples, extracted layout, commit COMMITX).
+The row static_phase of the specification takes 20 samples; the row static_phase_60 (signoff/lakcap.toml) takes 60, and both read static_phase_ps, the worst of the three voltages with its sign. With the top level's cells around the detector and pump, the 60 samples give the following (signoff sim, bench cpbuf, tt, 60 samples, extracted layout, commit feaff18).
 
 | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- |
@@ -205,4 +205,4 @@ Every switch that matches better adds charge at the switch edges, which moves th
 
 ### Cost of the bench
 
-One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt took 13,421 Newton iterations before the top level's cells were added, about 2,100 of them in the three operating points and the rest in the twelve transient cycles, most of them in the 1.4 ns after the rising edges. Under signoff sim with eight samples side by side, a sample now takes 38 to 75 CPU seconds, and up to 134 s where the run is repeated with gmin stepping; the 60 samples at tt took 3,078 s of user time (bench cpbuf, tt, extracted layout, commit COMMITX). Samples of the earlier deck averaged 33.0 CPU seconds with eight runs side by side, 23.7 s with four and 22.4 s with two (scratch runs, tt). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
+One run is a single ngspice session. Reading the netlist and the kit's models takes about 1.9 s. Sample 1 at tt took 13,421 Newton iterations before the top level's cells were added, about 2,100 of them in the three operating points and the rest in the twelve transient cycles, most of them in the 1.4 ns after the rising edges. Under signoff sim with eight samples side by side, a sample now takes 38 to 75 CPU seconds, and up to 134 s where the run is repeated with gmin stepping; the 60 samples at tt took 3,078 s of user time (bench cpbuf, tt, extracted layout, commit feaff18). Samples of the earlier deck averaged 33.0 CPU seconds with eight runs side by side, 23.7 s with four and 22.4 s with two (scratch runs, tt). The cuts that were tried are in the loop note (Cutting the cpbuf and pfdcp benches).
