@@ -82,7 +82,7 @@ The table comes from one run of `.ci/run` on a clean clone of commit 8777846 wit
 | Missing-edge flag raised at a phase offset (`refmiss_false`) | 0 | 0 | 0 | 0 | transistors, bench pfd |
 | Flagged cycles off frequency (`lockdet_offfreq`) | at least 4 | 15 | 14 | 15 | transistors, bench lockdet |
 | Missing-edge flag, raised off frequency and missed (`refmiss_slip`, `refmiss_missed`) | 0 | 0, 0 | 0, 0 | 0, 0 | transistors, bench lockdet |
-| Output buffer swing (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
+| Output buffer swing, 0.8 V peak drive through 50 Ohm (`outbuf_swing`) | at least 400 mV | 611.5 | 571.6 | 597.4 | transistors, bench outbuf |
 | Output buffer current (`outbuf_current`) | at most 5.0 mA | 3.82 | 3.37 | 4.06 | transistors, bench outbuf |
 | Output buffer input capacitance (`outbuf_cin`) | at most 20 fF | 16.2 | 16.2 | 16.0 | transistors, bench outbuf |
 | Bias start-up (`bias_startup`) | 1 | 1 | 1 | 1 | transistors, bench bias |
@@ -96,6 +96,8 @@ Every point of the oscillator's tuning is counted settled: the level ladders and
 The passive settling runs take their feedback edge from the events of a behavioural oscillator, which meet the time grid at breakpoints as the reference's edges do, at a 200 ps step, and the multiplier runs take a B-source edge at a 50 ps step (the loop note, Cutting the settling and ten-cycle runs). On the settled oscillator the multiplier gear at ff settles within its planned run of 1.42 us (the loop note, The multiplier gear at ff on the settled oscillator).
 
 The logic bench passes every case since each count of the band search is weighted over the two halves of its window, which reads the two bands either side of the target to a fraction of a count with no longer search (the logic note, attempts 4 to 6).
+
+The output buffer's swing row is driven from 0.8 V peak sources through 50 Ohm a side. On the oscillator's own swing at the top of the control window (1.4 V, lock band), with the same 100 Ohm and 250 fF a side, the far-end swing falls below 400 mV at tt and ss; no bench of the project drives the buffer from the oscillator yet.
 
 The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). The bench puts the top level's cells around the detector and pump: ref through 50 Ohm and a kit buffer, fb from div16's output inverter, the lock detector on transistors, the bias cell, and the top level's wire loads. Over 60 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -38.23 to 52.27 ps at 0.4 V, -52.16 to 66.79 ps at 0.9 V and -55.94 to 58.94 ps at 1.4 V, and the signed worst of the three -62.01 to 74.22 ps (row `static_phase_60`). The specification's row takes the first 20 of the same samples and reads -50.31 to 71.47 ps; three blocks of 20 read 71.47, 73.06 and 78.44 ps. Most of the spread is the steering switches' threshold spread, which sets where a unit's drain sits on either side, the NMOS switches' most at 0.9 and 1.4 V. Wider, longer and low-threshold NMOS switches cut it (47.49 ps over 60 samples at 2 um wide) but each moved `cp_lock` out of its bound at ff or ss, or the charge after a lone pulse up by a fifth or more, so none was kept (the pump and buffer note, Failure: the steering switches' threshold spread). The spur bench finds the static offsets at ss at -11.4 ps in the passive gear and -15.2 ps in the multiplier gear, and gives -68.61 dBc and -88.24 dBc.
 

@@ -13,6 +13,8 @@ The output buffer is one CML stage. A low-threshold NMOS pair (9 um a side) swit
 | Input capacitance a side, 0.8 V peak drive (fF) | 16.2 | 16.2 | 16.0 |
 | Tail node, average (V) | 0.35 | 0.17 | 0.54 |
 
+The swing rows take the bench's 0.8 V and 0.5 V peak drives through 50 Ohm a side. On the oscillator's own swing at the top of the control window (1.4 V, lock band), with the same 100 Ohm and 250 fF a side, the far-end swing falls below 400 mV at tt and ss; the outbuf bench does not drive the buffer from the oscillator.
+
 The tank common mode is taken as the supply less 0.4 V, so 1.31 V at ss.
 
 ## Design failures
