@@ -50,11 +50,11 @@ OP_CURRENT_LIMIT = 10e-6
 PROBE_SWING = (0.5, 1.5)
 PROBE_CENTRE = 2.0
 
-# At about one operating point in 100 source stepping fails and ngspice takes the point from a transient run.
+# At about one operating point in 60 source stepping fails and ngspice takes the point from a transient run.
 # Its default 10 us took over 6 CPU-minutes at such a point, and a 100 ns one once left a state whose probes
 # passed the checks above with the zero 60 ps from those of the sample's other voltages. A run whose log shows a
-# transient operating point is therefore repeated with gmin stepping first at every voltage, and a repeat that
-# needs one again fails. OPTRAN bounds the first run's transient.
+# transient operating point is therefore repeated with gmin stepping first at every voltage, falling back to source
+# stepping, and a repeat that needs one again fails. OPTRAN bounds the first run's transient.
 OPTRAN = "optran 0 0 1 1n 100n 0"
 TRANSIENT_OP = "Transient op started"
 
@@ -85,8 +85,9 @@ RELEASE_PIN = 1.79e-15
 # Source resistance of the reference's board driver
 SOURCE_OHMS = 50
 
-# Wire loads of the top level on ref, fb, UP and DN and their complements, and div16's own on fb
-TOP_WIRES = {"ref": "20f", "fb": "25f", "up": "10f", "upb": "10f", "dn": "10f", "dnb": "10f"}
+# Nets that carry a wire load of the analog top (circuits/pll.spice), and div16's own wire on fb inside the cell
+TOP_WIRES = ("ref", "fb", "up", "upb", "dn", "dnb")
+DIV16_FB_WIRE = 5e-15
 
 # fb at the detector's pins may sit this far from its planned offset, after the buffers' own skew
 OFFSET_TOLERANCE = 3e-12
@@ -313,7 +314,8 @@ def surroundings(sim, ref, fb):
             sim.instance("xbias", "bias", bias),
             *[f"xm{net}_diode {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
               for net in ("ibias_vco", "ibias_div2", "ibias_div16", "ibias_out")],
-            *[f"cw_{net} {net} vss {value}" for net, value in TOP_WIRES.items()]]
+            *[f"cw_{net} {net} vss {blocks.pll_wire(f'cw_{net}'):.4g}" for net in TOP_WIRES],
+            f"cw_div16_fb fb vss {DIV16_FB_WIRE:.4g}"]
 
 
 @dataclass
@@ -470,7 +472,7 @@ class StaticBench:
         if TRANSIENT_OP in text:
             log("source stepping failed at an operating point, so the run is repeated with gmin stepping first")
             name = f"{name}_gmin"
-            text = sim.run(name, lines + sim.control(self.control(name, volts_list, FALLBACK_SOLVER, FALLBACK_SOLVER)))
+            text = sim.run(name, lines + sim.control(self.control(name, volts_list, FALLBACK_SOLVER, FIRST_SOLVER)))
             if TRANSIENT_OP in text:
                 raise RuntimeError(f"{name}: gmin and source stepping both failed at an operating point")
         names = ["sweep"] + [f"{kind}_{index}" for index in range(len(volts_list))

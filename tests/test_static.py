@@ -280,5 +280,7 @@ def test_transient_operating_point_repeats_the_run_with_gmin_first_then_fails(mo
     assert [name for name, _ in sim.runs] == ["run", "run_gmin"]
     first, repeat = ("\n".join(lines) for _, lines in sim.runs)
     assert first.count(f"option {static.FIRST_SOLVER}") == 3
-    assert repeat.count(f"option {static.FALLBACK_SOLVER}") == 6 and f"option {static.FIRST_SOLVER}" not in repeat
+    # The repeat starts each point with gmin stepping and falls back to source stepping, never the same solver twice
+    assert repeat.count(f"option {static.FALLBACK_SOLVER}") == 3 and repeat.count(f"option {static.FIRST_SOLVER}") == 3
+    assert repeat.index(f"option {static.FALLBACK_SOLVER}") < repeat.index(f"option {static.FIRST_SOLVER}")
     assert "> run_gmin.txt" in repeat

@@ -77,7 +77,7 @@ The first cycle after the operating point carried 12 fC more than the second at 
 
 Each voltage's operating point is found by source stepping, which at tt takes about 5,300 fewer Newton iterations over a sample's three points than gmin stepping, about 40 % of the run. The plain Newton attempt never converges on this deck and is skipped (noopiter). The run then judges each point, and finds it again by gmin stepping in the same run, when it puts more than 10 uA into P, when its two probes' charges differ by less than half or more than 1.5 times twice the sweep times the pump current, or when they sum to more than twice that (a zero over 200 ps away). Source stepping once settled a mismatch sample at 1.4 V with 1.1 mA flowing out of P.
 
-At about one point in 60 source stepping fails, and ngspice then takes the point from a transient run. Its default 10 us took over 6 CPU-minutes at such a point, so the bench bounds it to 100 ns. A 100 ns transient left sample 1 at 0.9 V in a state whose probes passed the checks above, with its zero at 74.18 ps against 15.20 and 14.12 ps at 0.4 and 1.4 V. A run whose log shows a transient operating point is therefore repeated with gmin stepping first at every voltage, and a repeat that needs one again fails. The bench writes each point's current into P, its probes' swing and sum, and whether it fell back.
+At about one point in 60 source stepping fails, and ngspice then takes the point from a transient run. Its default 10 us took over 6 CPU-minutes at such a point, so the bench bounds it to 100 ns. A 100 ns transient left sample 1 at 0.9 V in a state whose probes passed the checks above, with its zero at 74.18 ps against 15.20 and 14.12 ps at 0.4 and 1.4 V. A run whose log shows a transient operating point is therefore repeated with gmin stepping first at every voltage, falling back to source stepping, and a repeat that needs one again fails. The bench writes each point's current into P, its probes' swing and sum, and whether it fell back.
 
 The detector's reset is held through the operating point together with its outputs, so both flip-flops start cleared. With only the outputs held, gmin stepping left one flip-flop set at 7 of the 40 points at 0.9 and 1.4 V of the 20 samples at tt, its output held at 0 V by the .ic, and its pulse at the start of the run moved the 1.4 V figure of samples 9, 13 and 15 by 73.8, 46.5 and 67.9 ps, which made samples 9 and 15 the lowest of the 20. The supply node hp of the UP switch drivers (cp_drvp), which only the subthreshold current of xmh holds, and the filter's park divider, which floats while the park switches are off, settle about 50 mV and 0.25 V apart under the two solvers. With the reset held, source stepping moves the 20 samples by at most 0.38, 0.95 and 2.05 ps at 0.4, 0.9 and 1.4 V against gmin stepping (the loop note, Cutting the cpbuf and pfdcp benches). A pump and detector in which every node has one DC level would make the figures independent of the solver.
 
