@@ -57,8 +57,8 @@ The table comes from one run of `.ci/run` on a clean clone of commit 8777846 wit
 | VCO cycles per feedback period, multiplier (`cycles_mult`) | exactly 32 | 32 | 32 | 32 | transistors alone, bench loop |
 | Correction of a 50 ps offset, multiplier (`sign_mult`) | 1 | 1 | 1 | 1 | transistors alone, bench loop |
 | Supply power in lock, larger gear (`power`) | at most 35 mW | 17.89 | - | - | transistors alone, bench loop |
-| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -50.31 to 71.47, unmet (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
-| The same over 60 samples (`static_phase_60`) | -60 to 60 ps, mean and 3 sigma | -62.01 to 74.22, unmet | - | - | transistors, bench cpbuf |
+| Static phase error, multiplier gear, worst of 0.4, 0.9 and 1.4 V (`static_phase`) | -60 to 60 ps, mean and 3 sigma | -50.55 to 71.68, unmet (mean and 3 sigma of 20 samples) | - | - | transistors, bench cpbuf |
+| The same over 60 samples (`static_phase_60`) | -60 to 60 ps, mean and 3 sigma | -62.15 to 74.30, unmet | - | - | transistors, bench cpbuf |
 | Reference spur, passive gear (`spur_pass`) | at most -45 dBc | - | -68.61 | - | transistors and oscillator gain, bench pfdcp |
 | Reference spur, multiplier gear (`spur_mult`) | at most -45 dBc | - | -88.24 | - | transistors and oscillator gain, bench pfdcp |
 | Node P step at the gear edge (`shift_step`) | at most 5 mV | 2.70 | 3.40 | 3.35 | transistors, bench shift |
