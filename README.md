@@ -99,7 +99,7 @@ The logic bench passes every case since each count of the band search is weighte
 
 The output buffer's swing row is driven from 0.8 V peak sources through 50 Ohm a side. On the oscillator's own swing at the top of the control window (1.4 V, lock band), with the same 100 Ohm and 250 fF a side, the far-end swing falls below 400 mV at tt and ss; no bench of the project drives the buffer from the oscillator yet.
 
-The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). The bench puts the top level's cells around the detector and pump: ref through 50 Ohm and a kit buffer, fb from div16's output inverter, the lock detector on transistors, the bias cell, and the top level's wire loads. Over 60 samples at tt each voltage gives the following (mean and 3 sigma, bench cpbuf, extracted layout): -38.23 to 52.27 ps at 0.4 V, -52.16 to 66.79 ps at 0.9 V and -55.94 to 58.94 ps at 1.4 V, and the signed worst of the three -62.01 to 74.22 ps (row `static_phase_60`). The specification's row takes the first 20 of the same samples and reads -50.31 to 71.47 ps; three blocks of 20 read 71.47, 73.06 and 78.44 ps. Most of the spread is the steering switches' threshold spread, which sets where a unit's drain sits on either side, the NMOS switches' most at 0.9 and 1.4 V. Wider, longer and low-threshold NMOS switches cut it (47.49 ps over 60 samples at 2 um wide) but each moved `cp_lock` out of its bound at ff or ss, or the charge after a lone pulse up by a fifth or more, so none was kept (the pump and buffer note, Failure: the steering switches' threshold spread). The spur bench finds the static offsets at ss at -11.4 ps in the passive gear and -15.2 ps in the multiplier gear, and gives -68.61 dBc and -88.24 dBc.
+The static phase error misses its 60 ps on the drawn cell under mismatch. The pump's switch gates swing rail to rail, each pair is driven make-before-break, only the selected units switch, and a class-AB follower holds the dump at node P, so one lock cycle puts 0.37 to 1.20 fC into node P at 0.4, 0.9 and 1.4 V at every corner, with one sign (`cp_lock`, extracted layout), against +31.5 and -27.9 fC at the ends of the window before the rebuild. The detector's state flip-flops, its reset path and the lock detector's samplers are the project's own matched transistors, which take the skew of the ref and fb paths from 16.9 to 2.77 ps (sigma). The bench puts the top level's cells around the detector and pump: ref through 50 Ohm and a kit buffer, fb from div16's output inverter, the lock detector on transistors, the bias cell, and the top level's wire loads. Over 60 samples at tt each voltage gives the following (mean and 3 sigma, signoff sim of commit feaff18, bench cpbuf, extracted layout; the CI run of commit 37b4ca4 reads 74.30 and 71.68 ps for the two rows): -38.23 to 52.27 ps at 0.4 V, -52.16 to 66.79 ps at 0.9 V and -55.94 to 58.94 ps at 1.4 V, and the signed worst of the three -62.01 to 74.22 ps (row `static_phase_60`). The specification's row takes the first 20 of the same samples and reads -50.31 to 71.47 ps; three blocks of 20 read 71.47, 73.06 and 78.44 ps. Most of the spread is the steering switches' threshold spread, which sets where a unit's drain sits on either side, the NMOS switches' most at 0.9 and 1.4 V. Wider, longer and low-threshold NMOS switches cut it (47.49 ps over 60 samples at 2 um wide) but each moved `cp_lock` out of its bound at ff or ss, or the charge after a lone pulse up by a fifth or more, so none was kept (the pump and buffer note, Failure: the steering switches' threshold spread). The spur bench finds the static offsets at ss at -11.4 ps in the passive gear and -15.2 ps in the multiplier gear, and gives -68.61 dBc and -88.24 dBc.
 
 The stretch row `shift_hit` reads 4.14, 5.78 and 3.38 ps and misses its 5 ps at ss, where it read 1.01, 1.51 and 0.09 ps on the schematic's pump. The drawn pump's lock-cycle charge has one sign, so each gear, at its own pump current, keeps its own static offset, and the model's shift moves the static error by that difference (bench model). The delay resizes that centre the charge on zero trade `cp_lock` margin at another corner (the pump note, Lock charge on the drawn pump). The pump still misses three targets of the architecture, each on the open list: the dump follower's offset (8.5 to 14.0 mV at 3 sigma against 6 mV, schematic), 3.19 mV between the dump and node P in lock at ss and 0.4 V against 2 mV, and up to 1.97 fC left in the lock cycle after a lone 1 ns pulse. On the drawn cell the pump draws 497, 493 and 505 uA at tt, ss and ff (bench cp, code 2), inside its 0.6 mA, against 613 to 658 uA on the schematic. The noise budget and the logic's OpenROAD flow are not built yet. These rows stand in `signoff/pending` with every row that is missed above and the crossings that fail, so a sign-off run ends in SIGNOFF OPEN at best, and no release can be cut while they stand.
 
